@@ -1,0 +1,4 @@
+fn main() {
+    eprintln!("evalflop: no subcommand yet");
+    std::process::exit(2);
+}
