@@ -1,0 +1,37 @@
+# evalflop — top-level build. `make` builds every cell and view; `make test` runs the full check.
+# Topic rules live in mk/*.mk; each check writes one result line per item under build/results/
+# (see flow/results.sh) and `make test` ends with the summary line "N passed, M failed".
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python3
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BUILD := build
+EVALFLOP := target/release/evalflop
+JOBS ?= $(shell nproc)
+
+# Cell list: one source of truth, the CDL files written by hand.
+CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
+
+.PHONY: all cells test check-results clean tool
+all: cells
+
+tool: $(EVALFLOP)
+$(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
+	cargo build --release --locked -q 2>/dev/null || cargo build --release -q
+
+# Topic makefiles add their build targets to ALL_TARGETS and their checks to TEST_TARGETS.
+ALL_TARGETS :=
+TEST_TARGETS :=
+include $(sort $(wildcard mk/*.mk))
+
+all: $(ALL_TARGETS)
+
+test:
+	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
+	@bash flow/stagetime.sh start
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS)
+	@bash flow/results.sh
+
+clean:
+	rm -rf $(BUILD)
