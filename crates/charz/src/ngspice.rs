@@ -1,0 +1,149 @@
+//! ngspice decks: run directories with the kit .spiceinit, PWL sources, batch runs in parallel
+//! (one deck per core, each ngspice single-threaded), and `.meas` results parsing.
+use crate::{kit, Result};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::{Arc, Mutex};
+use std::time::Instant;
+
+/// Creates `dir` and puts a copy of the kit's .spiceinit into it, with `set num_threads=1` added
+/// (decks run in parallel, one per core).
+pub fn prepare_dir(dir: &Path) -> Result<()> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+    let src = kit::spiceinit();
+    let mut init = std::fs::read_to_string(&src).map_err(|e| format!("{}: {e}", src.display()))?;
+    init.push_str("\n* evalflop: one thread per ngspice, decks run in parallel\nset num_threads=1\n");
+    std::fs::write(dir.join(".spiceinit"), init).map_err(|e| format!("{}: {e}", dir.display()))
+}
+
+/// A piecewise-linear source value list "t1 v1 t2 v2 ..." from (seconds, volts) points.
+pub fn pwl(points: &[(f64, f64)]) -> String {
+    let mut s = String::from("PWL(");
+    for (i, (t, v)) in points.iter().enumerate() {
+        if i > 0 {
+            s.push(' ');
+        }
+        s.push_str(&format!("{:.4e} {:.4}", t, v));
+    }
+    s.push(')');
+    s
+}
+
+/// Points of a digital waveform: `initial` level until the first event; each event (time, level)
+/// is a linear ramp of `ramp` seconds starting at `time`. Levels are 0/1, scaled by `vdd`.
+pub fn digital_points(initial: u8, events: &[(f64, u8)], ramp: f64, vdd: f64) -> Vec<(f64, f64)> {
+    let lv = |b: u8| if b == 0 { 0.0 } else { vdd };
+    let mut pts = vec![(0.0, lv(initial))];
+    let mut cur = initial;
+    for &(t, b) in events {
+        if b == cur {
+            continue;
+        }
+        pts.push((t, lv(cur)));
+        pts.push((t + ramp, lv(b)));
+        cur = b;
+    }
+    pts
+}
+
+/// One batch run: the deck file inside its directory.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub dir: PathBuf,
+    pub deck: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct RunOut {
+    /// ngspice's standard output and error (the log; `.meas` results are in it).
+    pub log: String,
+    /// Wall time of the ngspice process in seconds.
+    pub seconds: f64,
+    pub ok: bool,
+}
+
+/// Runs `ngspice -b deck` inside the deck's directory (so the .spiceinit there is read);
+/// the log is also written to `<deck>.log`.
+pub fn run_batch(job: &Job) -> Result<RunOut> {
+    let t0 = Instant::now();
+    let out = Command::new("ngspice")
+        .arg("-b")
+        .arg(&job.deck)
+        .current_dir(&job.dir)
+        .env("PDK", "ihp-sg13g2")
+        .env("PDK_ROOT", kit::pdk_root())
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|e| format!("ngspice: {e}"))?;
+    let seconds = t0.elapsed().as_secs_f64();
+    let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&out.stderr));
+    let _ = std::fs::write(job.dir.join(format!("{}.log", job.deck)), &log);
+    Ok(RunOut { ok: out.status.success(), log, seconds })
+}
+
+/// Runs all jobs, `threads` at a time (0 = one per core), results in job order.
+pub fn run_parallel(jobs: &[Job], threads: usize) -> Vec<Result<RunOut>> {
+    let n = if threads == 0 {
+        std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+    } else {
+        threads
+    };
+    let next = Arc::new(Mutex::new(0usize));
+    let results: Arc<Mutex<Vec<Option<Result<RunOut>>>>> = Arc::new(Mutex::new(vec![None; jobs.len()]));
+    let jobs = Arc::new(jobs.to_vec());
+    let mut hs = Vec::new();
+    for _ in 0..n.min(jobs.len().max(1)) {
+        let (next, results, jobs) = (next.clone(), results.clone(), jobs.clone());
+        hs.push(std::thread::spawn(move || loop {
+            let i = {
+                let mut g = next.lock().unwrap();
+                let i = *g;
+                *g += 1;
+                i
+            };
+            if i >= jobs.len() {
+                break;
+            }
+            let r = run_batch(&jobs[i]);
+            results.lock().unwrap()[i] = Some(r);
+        }));
+    }
+    for h in hs {
+        let _ = h.join();
+    }
+    let v = std::mem::take(&mut *results.lock().unwrap());
+    v.into_iter().map(|r| r.unwrap_or_else(|| Err("job not run".into()))).collect()
+}
+
+/// `.meas` results printed by ngspice in batch mode: lines "name = value ...".
+/// Measurements that failed are absent.
+pub fn parse_meas(log: &str) -> HashMap<String, f64> {
+    let mut m = HashMap::new();
+    for l in log.lines() {
+        let mut it = l.split_whitespace();
+        let (Some(name), Some(eq), Some(val)) = (it.next(), it.next(), it.next()) else { continue };
+        if eq != "=" {
+            continue;
+        }
+        if let Ok(v) = val.parse::<f64>() {
+            m.insert(name.to_ascii_lowercase(), v);
+        }
+    }
+    m
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn meas_and_pwl() {
+        let m = parse_meas("s0                  =  1.199e+00\nqmin = -2.0e-03 from= 1e-9 to= 2e-9\nfoo bar\n");
+        assert_eq!(m["s0"], 1.199);
+        assert_eq!(m["qmin"], -2.0e-3);
+        let p = digital_points(0, &[(1e-9, 1), (2e-9, 1), (3e-9, 0)], 1e-11, 1.2);
+        assert_eq!(p.len(), 5);
+        assert!(pwl(&p).starts_with("PWL(0.0000e0 0.0000 1.0000e-9 0.0000"));
+    }
+}
