@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Make damaged copies of a good cell GDS for the damage checks (written under build/ only).
+
+usage: damage.py m1space GOOD.gds TOPCELL OUT.gds
+         grow one Metal1 shape toward its nearest Metal1 neighbour (a different shape) so that the gap
+         becomes M1_b - 20 nm (M1_b read from the kit's rule JSON). The kit DRC must flag M1.b.
+       damage.py nocont GOOD.gds TOPCELL OUT.gds
+         remove the only Cont of a GatPoly node (a gate whose poly island has exactly one contact), so that
+         the node is cut off from Metal1. The kit LVS must report a mismatch.
+The top cell keeps its name (LVS matches it against the cell's CDL subcircuit). Prints what it changed.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import checklib as cl  # noqa: E402
+
+
+def m1space(ly, top):
+    m1b = cl.rule_value_nm("M1_b")
+    target = m1b - 20
+    li = ly.layer(*cl.LAYERS["Metal1"])
+    m1 = db.Region(top.begin_shapes_rec(li)).merged()
+    # edge pairs between different Metal1 polygons closer than 1 um
+    pairs = m1.isolated_check(1000, False, db.Metrics.Projection)
+    best = None
+    for ep in pairs.each():
+        e1, e2 = ep.first, ep.second
+        # facing, axis-parallel edges
+        if e1.dx() == 0 and e2.dx() == 0:
+            lo = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+            hi = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+            gap = abs(e1.p1.x - e2.p1.x)
+            run = hi - lo
+        elif e1.dy() == 0 and e2.dy() == 0:
+            lo = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+            hi = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+            gap = abs(e1.p1.y - e2.p1.y)
+            run = hi - lo
+        else:
+            continue
+        if run < 100 or gap <= target:
+            continue
+        if best is None or gap < best[0]:
+            best = (gap, e1, e2, lo, hi)
+    if best is None:
+        raise SystemExit("damage m1space: no pair of facing Metal1 edges found")
+    gap, e1, e2, lo, hi = best
+    grow = gap - target
+    if e1.dx() == 0:
+        x1, x2 = e1.p1.x, e2.p1.x
+        nx = x1 + grow if x2 > x1 else x1 - grow
+        box = db.Box(min(x1, nx), lo, max(x1, nx), hi)
+    else:
+        y1, y2 = e1.p1.y, e2.p1.y
+        ny = y1 + grow if y2 > y1 else y1 - grow
+        box = db.Box(lo, min(y1, ny), hi, max(y1, ny))
+    top.shapes(li).insert(box)
+    new = db.Region(top.begin_shapes_rec(li)).merged()
+    assert new.count() == m1.count(), "the grown shape touched its neighbour"
+    viol = new.isolated_check(m1b)
+    assert not viol.is_empty(), "damage did not produce a gap below M1_b"
+    return "Metal1 grown by box %s: gap %d nm -> %d nm (M1_b = %d nm)" % (box, gap, target, m1b)
+
+
+def nocont(ly, top):
+    lc, lp = ly.layer(*cl.LAYERS["Cont"]), ly.layer(*cl.LAYERS["GatPoly"])
+    top.flatten(True)
+    poly = db.Region(top.shapes(lp)).merged()
+    conts = [s for s in top.shapes(lc).each()]
+    for p in sorted(poly.each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+        pr = db.Region(p)
+        on = [s for s in conts if not (pr & db.Region(s.polygon)).is_empty()]
+        if len(on) == 1:
+            s = on[0]
+            box = s.bbox()
+            top.shapes(lc).erase(s)
+            return "removed the only Cont %s of the GatPoly node at %s" % (box, p.bbox())
+    raise SystemExit("damage nocont: no GatPoly node with exactly one contact")
+
+
+def main():
+    mode, good, topname, out = sys.argv[1:5]
+    ly = db.Layout()
+    ly.read(good)
+    top = ly.cell(topname)
+    what = {"m1space": m1space, "nocont": nocont}[mode](ly, top)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+    print("damage %s %s -> %s: %s" % (mode, good, out, what))
+
+
+if __name__ == "__main__":
+    main()
