@@ -1,0 +1,49 @@
+# Parasitic extraction (Magic, C-only) and the post-layout functional check (issue 4).
+#   make pex         build/pex/<cell>.spice for every library cell (from build/gds/<cell>.gds,
+#                    made by `make cells`) and for the kit flops (from the kit GDS);
+#                    build/reports/pex.tsv (cell, MOSFETs, capacitors, extraction seconds)
+#   make postlayout  one ngspice transient per flop and corner (tt, ss) on the extracted
+#                    netlist against the Verilog model in Icarus; build/reports/postlayout.tsv
+PEX_DIR := $(BUILD)/pex
+KIT_FLOPS := sg13g2_dfrbpq_1 sg13g2_dfrbp_1
+KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+# Flops = the library cells whose CDL has a CK pin (evf_inv_1 is not a flop).
+FLOP_CELLS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ .*\bCK\b' cdl/evf_*.cdl 2>/dev/null))))
+PEX_CELLS := $(CELLS) $(KIT_FLOPS)
+PEX_NETLISTS := $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(PEX_CELLS)))
+CHARZ_PL := target/release/charz-postlayout
+PL_CORNERS ?= tt,ss
+
+.PHONY: pex pex-netlists postlayout
+ALL_TARGETS += pex
+TEST_TARGETS += postlayout
+
+pex: pex-netlists
+	@mkdir -p $(BUILD)/reports
+	@{ printf 'cell\tmosfets\tcapacitors\textract_s\n'; cat $(PEX_DIR)/*.pex.tsv; } > $(BUILD)/reports/pex.tsv
+	@column -t -s $$'\t' $(BUILD)/reports/pex.tsv
+
+pex-netlists: $(PEX_NETLISTS)
+
+$(PEX_DIR)/%.spice: $(BUILD)/gds/%.gds flow/magic/extract.tcl flow/magic/extract.sh
+	flow/magic/extract.sh $< $* $(PEX_DIR)
+
+$(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(KIT_FLOPS))): $(PEX_DIR)/%.spice: flow/magic/extract.tcl flow/magic/extract.sh
+	flow/magic/extract.sh $(KIT_GDS) $* $(PEX_DIR)
+
+$(CHARZ_PL): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+	cargo build --release -q -p evalflop-charz --bin charz-postlayout
+
+# Extraction runs first (-k: a cell without GDS/netlist still gets its failing result line);
+# every flop x corner writes one result.
+postlayout: $(CHARZ_PL)
+	-@$(MAKE) --no-print-directory -k pex
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh postlayout $(CHARZ_PL) --pex $(PEX_DIR) --out $(BUILD)/postlayout \
+	  --report $(BUILD)/reports/postlayout.tsv --verilog verilog/evalflop.v --corners $(PL_CORNERS) \
+	  --jobs $(JOBS) $(FLOP_CELLS) $(KIT_FLOPS) || { for c in $(FLOP_CELLS) $(KIT_FLOPS); do \
+	  flow/result.sh postlayout $$c fail $(BUILD)/reports/postlayout.tsv; done; exit 1; }
+	@tail -n +2 $(BUILD)/reports/postlayout.tsv | while IFS=$$'\t' read -r cell corner cyc skip mis rest; do \
+	  st=$$(printf '%s\n' "$$rest" | cut -f7); rep=$$(printf '%s\n' "$$rest" | cut -f8); \
+	  flow/result.sh postlayout $$cell-$$corner $$st $$rep; done
+	@column -t -s $$'\t' $(BUILD)/reports/postlayout.tsv | cut -c1-150
