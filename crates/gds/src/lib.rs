@@ -185,7 +185,7 @@ struct Writer {
 impl Writer {
     fn header(&mut self, rt: u16, len: usize) {
         let total = len + 4;
-        debug_assert!(total <= 0xFFFF && total % 2 == 0);
+        debug_assert!(total <= 0xFFFF && total.is_multiple_of(2));
         self.out.extend_from_slice(&(total as u16).to_be_bytes());
         self.out.extend_from_slice(&rt.to_be_bytes());
     }
@@ -365,7 +365,7 @@ fn write_cell(w: &mut Writer, cell: &Cell) -> Result<(), GdsError> {
             }
             Shape::Path(p) => {
                 let n = p.points.len();
-                if n < 2 || n > MAX_XY_POINTS {
+                if !(2..=MAX_XY_POINTS).contains(&n) {
                     return Err(GdsError::PointCount { cell: name.to_string(), what: "path", count: n });
                 }
                 if p.width < 0 {
@@ -445,6 +445,196 @@ pub fn write_file(lib: &Library, path: impl AsRef<FsPath>) -> std::io::Result<()
     }
     std::fs::write(path, bytes)
 }
+
+// ------------------------------------------------------------------------------------- reader
+
+/// Read a GDSII stream into the geom model: enough for our own files and for the kit's cell
+/// libraries (BOUNDARY, PATH, TEXT, SREF, AREF; BOX, NODE and properties are skipped).
+/// An axis-aligned 4-corner BOUNDARY becomes a `Shape::Rect`, any other a `Shape::Polygon`.
+/// Layers are named "layer/datatype" (the stream has no names). The database unit must be 1 nm.
+pub fn read_library(bytes: &[u8]) -> Result<Library, String> {
+    use geom::{Array, Label, Layer, Path, Polygon, Rect};
+    struct Rec<'a> {
+        rt: u16,
+        data: &'a [u8],
+    }
+    let mut recs = Vec::new();
+    let mut i = 0;
+    while i < bytes.len() {
+        if i + 4 > bytes.len() {
+            return Err(format!("truncated record header at byte {i}"));
+        }
+        let len = u16::from_be_bytes([bytes[i], bytes[i + 1]]) as usize;
+        if len < 4 || i + len > bytes.len() {
+            return Err(format!("bad record length {len} at byte {i}"));
+        }
+        let rt = u16::from_be_bytes([bytes[i + 2], bytes[i + 3]]);
+        recs.push(Rec { rt, data: &bytes[i + 4..i + len] });
+        i += len;
+        if rt == rec::ENDLIB {
+            break;
+        }
+    }
+    let i16s = |d: &[u8]| -> Vec<i16> { d.chunks_exact(2).map(|c| i16::from_be_bytes([c[0], c[1]])).collect() };
+    let i32s = |d: &[u8]| -> Vec<i32> { d.chunks_exact(4).map(|c| i32::from_be_bytes([c[0], c[1], c[2], c[3]])).collect() };
+    let real = |d: &[u8]| -> f64 { real8_decode(d[..8].try_into().unwrap()) };
+    let string = |d: &[u8]| -> String {
+        let end = d.iter().position(|&b| b == 0).unwrap_or(d.len());
+        String::from_utf8_lossy(&d[..end]).into_owned()
+    };
+    let points = |d: &[u8]| -> Vec<Point> {
+        i32s(d).chunks_exact(2).map(|c| Point::new(c[0] as Nm, c[1] as Nm)).collect()
+    };
+    let mut lib = Library::new("");
+    let mut cell: Option<Cell> = None;
+    let mut k = 0;
+    // Element state
+    #[derive(Default)]
+    struct El {
+        kind: u16,
+        layer: i16,
+        dt: i16,
+        pathtype: i16,
+        width: i32,
+        xy: Vec<Point>,
+        sname: String,
+        string: String,
+        reflect: bool,
+        angle: f64,
+        mag: f64,
+        colrow: (i16, i16),
+    }
+    let mut el: Option<El> = None;
+    while k < recs.len() {
+        let r = &recs[k];
+        k += 1;
+        let d = r.data;
+        match r.rt {
+            rec::HEADER | rec::BGNLIB => {}
+            rec::LIBNAME => lib.name = string(d),
+            rec::UNITS => {
+                let db_m = real(&d[8..16]);
+                if (db_m - 1e-9).abs() > 1e-15 {
+                    return Err(format!("database unit {db_m} m, only 1 nm is supported"));
+                }
+            }
+            rec::BGNSTR => cell = Some(Cell::new("")),
+            rec::STRNAME => cell.as_mut().ok_or("STRNAME outside a structure")?.name = string(d),
+            rec::ENDSTR => lib.cells.push(cell.take().ok_or("ENDSTR outside a structure")?),
+            rec::BOUNDARY | rec::PATH | rec::SREF | rec::AREF | rec::TEXT | 0x2D00 /*BOX*/ | 0x1500 /*NODE*/ => {
+                el = Some(El { kind: r.rt, mag: 1.0, ..Default::default() })
+            }
+            rec::LAYER => el.as_mut().ok_or("LAYER outside an element")?.layer = i16s(d)[0],
+            rec::DATATYPE | rec::TEXTTYPE => el.as_mut().ok_or("DATATYPE outside an element")?.dt = i16s(d)[0],
+            rec::PATHTYPE => el.as_mut().ok_or("PATHTYPE outside an element")?.pathtype = i16s(d)[0],
+            rec::WIDTH => el.as_mut().ok_or("WIDTH outside an element")?.width = i32s(d)[0],
+            rec::XY => el.as_mut().ok_or("XY outside an element")?.xy = points(d),
+            rec::SNAME => el.as_mut().ok_or("SNAME outside an element")?.sname = string(d),
+            rec::STRING => el.as_mut().ok_or("STRING outside an element")?.string = string(d),
+            rec::STRANS => el.as_mut().ok_or("STRANS outside an element")?.reflect = d[0] & 0x80 != 0,
+            rec::ANGLE => el.as_mut().ok_or("ANGLE outside an element")?.angle = real(d),
+            0x1B05 /*MAG*/ => el.as_mut().ok_or("MAG outside an element")?.mag = real(d),
+            rec::COLROW => {
+                let v = i16s(d);
+                el.as_mut().ok_or("COLROW outside an element")?.colrow = (v[0], v[1]);
+            }
+            rec::ENDEL => {
+                let e = el.take().ok_or("ENDEL outside an element")?;
+                let c = cell.as_mut().ok_or("element outside a structure")?;
+                let layer = || Layer::new(&format!("{}/{}", e.layer, e.dt), e.layer, e.dt);
+                let orient = || -> Result<Orient, String> {
+                    if (e.mag - 1.0).abs() > 1e-12 {
+                        return Err(format!("{}: reference to {} with magnification {}", c.name, e.sname, e.mag));
+                    }
+                    let a = e.angle.round();
+                    if (e.angle - a).abs() > 1e-9 {
+                        return Err(format!("{}: reference angle {}", c.name, e.angle));
+                    }
+                    Orient::from_gds(e.reflect, a as i32).ok_or(format!("{}: reference angle {}", c.name, e.angle))
+                };
+                match e.kind {
+                    rec::BOUNDARY => {
+                        let mut p = e.xy.clone();
+                        if p.len() > 1 && p.first() == p.last() {
+                            p.pop();
+                        }
+                        let is_rect = p.len() == 4 && {
+                            let xs: std::collections::BTreeSet<_> = p.iter().map(|q| q.x).collect();
+                            let ys: std::collections::BTreeSet<_> = p.iter().map(|q| q.y).collect();
+                            xs.len() == 2
+                                && ys.len() == 2
+                                && (0..4).all(|j| {
+                                    let (a, b) = (p[j], p[(j + 1) % 4]);
+                                    (a.x == b.x) != (a.y == b.y)
+                                })
+                        };
+                        let shape = if is_rect {
+                            Shape::Rect(Rect::new(p[0].x, p[0].y, p[2].x, p[2].y))
+                        } else {
+                            Shape::Polygon(Polygon { points: p })
+                        };
+                        let l = layer();
+                        c.shapes.push((l, shape));
+                    }
+                    rec::PATH => {
+                        let end = match e.pathtype {
+                            0 => PathEnd::Flush,
+                            2 => PathEnd::HalfWidth,
+                            t => return Err(format!("{}: PATH with PATHTYPE {t} is not supported", c.name)),
+                        };
+                        let l = layer();
+                        c.shapes.push((l, Shape::Path(Path { points: e.xy.clone(), width: (e.width as Nm).abs(), end })));
+                    }
+                    rec::TEXT => {
+                        let at = *e.xy.first().ok_or("TEXT without XY")?;
+                        let l = layer();
+                        c.labels.push(Label { layer: l, text: e.string.clone(), at });
+                    }
+                    rec::SREF => {
+                        let o = orient()?;
+                        let at = *e.xy.first().ok_or("SREF without XY")?;
+                        c.instances.push(Instance { cell: e.sname.clone(), at, orient: o, array: None });
+                    }
+                    rec::AREF => {
+                        let o = orient()?;
+                        if e.xy.len() != 3 || e.colrow.0 <= 0 || e.colrow.1 <= 0 {
+                            return Err(format!("{}: malformed AREF of {}", c.name, e.sname));
+                        }
+                        let (cols, rows) = (e.colrow.0 as Nm, e.colrow.1 as Nm);
+                        let (p0, p1, p2) = (e.xy[0], e.xy[1], e.xy[2]);
+                        let (dx1, dy1, dx2, dy2) = (p1.x - p0.x, p1.y - p0.y, p2.x - p0.x, p2.y - p0.y);
+                        if dx1 % cols != 0 || dy1 % cols != 0 || dx2 % rows != 0 || dy2 % rows != 0 {
+                            return Err(format!("{}: AREF of {} with a pitch off the 1 nm grid", c.name, e.sname));
+                        }
+                        c.instances.push(Instance {
+                            cell: e.sname.clone(),
+                            at: p0,
+                            orient: o,
+                            array: Some(Array {
+                                cols: cols as u16,
+                                rows: rows as u16,
+                                col_pitch: Point::new(dx1 / cols, dy1 / cols),
+                                row_pitch: Point::new(dx2 / rows, dy2 / rows),
+                            }),
+                        });
+                    }
+                    _ => {} // BOX, NODE
+                }
+            }
+            rec::ENDLIB => return Ok(lib),
+            _ => {} // PRESENTATION, ELFLAGS, PLEX, properties, generations, ...
+        }
+    }
+    Err("stream ends without ENDLIB".to_string())
+}
+
+/// Read a GDSII file (see [`read_library`]).
+pub fn read_file(path: impl AsRef<FsPath>) -> Result<Library, String> {
+    let p = path.as_ref();
+    let b = std::fs::read(p).map_err(|e| format!("{}: {e}", p.display()))?;
+    read_library(&b).map_err(|e| format!("{}: {e}", p.display()))
+}
+
 
 #[cfg(test)]
 mod tests {

@@ -85,7 +85,7 @@ fn stream_layout_is_as_specified() {
     let mut last = 0;
     while i < b.len() {
         let len = u16::from_be_bytes([b[i], b[i + 1]]) as usize;
-        assert!(len >= 4 && len % 2 == 0);
+        assert!(len >= 4 && len.is_multiple_of(2));
         last = i;
         i += len;
     }
@@ -206,5 +206,65 @@ proptest! {
         let d = gds21::GdsFloat64::decode(u64::from_be_bytes(b));
         prop_assert!((d - v).abs() <= v.abs() * 1e-15, "{} -> {}", v, d);
         prop_assert!((gds::real8_decode(b) - v).abs() <= v.abs() * 1e-15);
+    }
+}
+
+// ---------------------------------------------------------------- our own reader
+
+fn same_as_model(lib: &Library, back: &Library) {
+    assert_eq!(back.name, lib.name);
+    let mut want = common::expected(lib);
+    let mut have = common::expected(back);
+    want.sort_by(|a, b| a.0.cmp(&b.0));
+    have.sort_by(|a, b| a.0.cmp(&b.0));
+    assert_eq!(have, want);
+}
+
+#[test]
+fn own_reader_reads_the_sample() {
+    let lib = sample();
+    let back = gds::read_library(&gds::write_library(&lib)).unwrap();
+    same_as_model(&lib, &back);
+    // Rectangles come back as rectangles, with the layer named by its numbers.
+    let leaf = back.cell("leaf").unwrap();
+    assert_eq!(leaf.rects_on(&Layer::new("8/0", 8, 0)).collect::<Vec<_>>(), vec![Rect::new(0, 0, 480, 3780)]);
+    assert!(matches!(leaf.shapes[2].1, Shape::Polygon(_)));
+    // Writing what we read gives the same bytes (layer names are not in the stream).
+    assert_eq!(gds::write_library(&back), gds::write_library(&lib));
+}
+
+#[test]
+fn own_reader_reads_the_kit_cells() {
+    let Ok(root) = std::env::var("PDK_ROOT") else {
+        eprintln!("SKIP own_reader_reads_the_kit_cells: PDK_ROOT not set");
+        return;
+    };
+    let path = format!("{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds");
+    if !std::path::Path::new(&path).exists() {
+        eprintln!("SKIP own_reader_reads_the_kit_cells: {path} absent");
+        return;
+    }
+    let lib = gds::read_file(&path).unwrap();
+    let inv = lib.cell("sg13g2_inv_1").expect("kit inverter");
+    let outline: Vec<_> = inv.rects_on(&Layer::new("189/4", 189, 4)).collect();
+    assert_eq!(outline, vec![Rect::new(0, 0, 1440, 3780)]);
+    assert!(inv.labels.iter().any(|l| l.text == "Y"));
+    // Cross-check element counts with gds21.
+    let g = gds21::GdsLibrary::load(&path).unwrap();
+    for s in &g.structs {
+        let c = lib.cell(&s.name).unwrap();
+        let n = s.elems.iter().filter(|e| !matches!(e, gds21::GdsElement::GdsBox(_) | gds21::GdsElement::GdsNode(_))).count();
+        assert_eq!(c.shapes.len() + c.labels.len() + c.instances.len(), n, "{}", s.name);
+    }
+}
+
+proptest! {
+    #![proptest_config(ProptestConfig { cases: 200, ..ProptestConfig::default() })]
+    #[test]
+    fn own_reader_reads_random_libraries(lib in arb_library()) {
+        let bytes = gds::write_library(&lib);
+        let back = gds::read_library(&bytes).unwrap();
+        same_as_model(&lib, &back);
+        prop_assert_eq!(gds::write_library(&back), bytes);
     }
 }

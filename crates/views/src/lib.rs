@@ -184,8 +184,7 @@ pub fn parse_um(s: &str) -> Result<Nm, String> {
     }
     let i: Nm = if ip.is_empty() { 0 } else { ip.parse().map_err(|_| format!("number too large: {s}"))? };
     let mut f = 0;
-    for (k, c) in fp_trim.chars().chain(std::iter::repeat('0')).take(3).enumerate() {
-        let _ = k;
+    for c in fp_trim.chars().chain(std::iter::repeat('0')).take(3) {
         f = f * 10 + (c as u8 - b'0') as Nm;
     }
     let v = i * 1000 + f;
@@ -409,7 +408,7 @@ pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String
     let pins = rects_on(cell, layers::METAL1_PIN);
     // Union-find over touching rectangles.
     let mut parent: Vec<usize> = (0..pins.len()).collect();
-    fn find(p: &mut Vec<usize>, i: usize) -> usize {
+    fn find(p: &mut [usize], i: usize) -> usize {
         let mut r = i;
         while p[r] != r {
             r = p[r];
@@ -440,12 +439,12 @@ pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String
         }
     }
     let mut out: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-    for i in 0..pins.len() {
+    for (i, r) in pins.iter().enumerate() {
         let g = find(&mut parent, i);
         match names.get(&g).map(|v| v.as_slice()) {
-            Some([name]) => out.entry(name.clone()).or_default().push(pins[i]),
+            Some([name]) => out.entry(name.clone()).or_default().push(*r),
             Some(v) => errs.push(format!("{}: one Metal1.pin shape carries labels {}", cell.name, v.join(", "))),
-            None => errs.push(format!("{}: Metal1.pin rectangle {:?} carries no label", cell.name, pins[i])),
+            None => errs.push(format!("{}: Metal1.pin rectangle {:?} carries no label", cell.name, r)),
         }
     }
     errs.dedup();

@@ -284,3 +284,15 @@ fn from_cell_refuses_bad_labels() {
     short.pop();
     assert!(lef_from_cell(&toy(), "CoreSite", &short).unwrap_err().iter().any(|m| m.contains("VSS")));
 }
+
+#[test]
+fn check_runs_on_the_written_gds() {
+    // The make-test check reads the GDS file, not the in-memory model.
+    let mut lib = geom::Library::new("evalflop");
+    lib.cells.push(toy());
+    let back = gds::read_library(&gds::write_library(&lib)).unwrap();
+    let (_, text) = toy_lef();
+    assert!(check_lef_against_gds(&text, &back.cells).is_empty());
+    let moved = text.replace("RECT 0.355 1.400 0.605 2.000 ;", "RECT 0.835 1.400 1.085 2.000 ;");
+    assert_eq!(check_lef_against_gds(&moved, &back.cells).len(), 1);
+}
