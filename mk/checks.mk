@@ -1,16 +1,94 @@
-# Kit-derived row template and the KLayout check pipeline (DRC, LVS, XOR, damaged copies).
+# Kit-derived row template and the KLayout check pipeline: DRC (cells, 4x2 arrays, mixed row with kit
+# cells), LVS, XOR against the kit cells, damaged copies. Scripts: flow/klayout/*.py (run with $PYTHON_EXE).
+# Every layout is its own make target so `make -j` runs them in parallel.
+#   make drc | lvs | xor-check | damage-check | template-check
+#   one item: make drc-cell-evf_inv_1, drc-array-evf_inv_1, drc-mixed, lvs-cell-evf_inv_1, xor-cell-evf_inv_1
+# Reports: build/reports/drc.tsv, lvs.tsv, xor.tsv, damage.tsv (+ per-layout files in build/reports/*/).
 KL := flow/klayout
+KPY := $(PYTHON_EXE)
 ROW_TOML := tech/sg13g2_row.toml
+# where the cell GDS and CDL come from (override only to try the pipeline on stand-ins)
+CELL_GDS_DIR ?= $(BUILD)/gds
+CELL_CDL_DIR ?= cdl
+# the good cell the damaged copies are made from
+DAMAGE_CELL ?= $(firstword $(filter evf_inv_1,$(CELLS)) $(CELLS))
 
 # ---------------------------------------------------------------- row template
 .PHONY: row-template template-check
 row-template:
-	$(PYTHON_EXE) $(KL)/measure_row.py $(ROW_TOML)
+	$(KPY) $(KL)/measure_row.py $(ROW_TOML)
 
 TEST_TARGETS += template-check
 template-check:
 	@mkdir -p $(BUILD)/template
-	@flow/stagetime.sh template $(PYTHON_EXE) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; \
+	@flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; \
 	if diff -u $(ROW_TOML) $(BUILD)/template/sg13g2_row.toml > $(BUILD)/template/diff.txt; then \
 	  flow/result.sh template sg13g2_row pass $(BUILD)/template/diff.txt; \
-	else flow/result.sh template sg13g2_row fail $(BUILD)/template/diff.txt; echo "template-check: $(ROW_TOML) differs from the kit measurement, see $(BUILD)/template/diff.txt"; fi
+	else flow/result.sh template sg13g2_row fail $(BUILD)/template/diff.txt; \
+	  echo "template-check: $(ROW_TOML) differs from the kit measurement, see $(BUILD)/template/diff.txt"; exit 1; fi
+
+# ---------------------------------------------------------------- DRC
+DRC_CELL := $(addprefix drc-cell-,$(CELLS))
+DRC_ARRAY := $(addprefix drc-array-,$(CELLS))
+DRC_MIXED := $(if $(CELLS),drc-mixed)
+.PHONY: drc $(DRC_CELL) $(DRC_ARRAY) drc-mixed
+TEST_TARGETS += drc
+drc: $(DRC_CELL) $(DRC_ARRAY) $(DRC_MIXED)
+
+$(DRC_CELL): drc-cell-%: $(CELL_GDS_DIR)/%.gds
+	@flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $< $*
+
+$(BUILD)/arrays/array_%.gds: $(CELL_GDS_DIR)/%.gds $(KL)/arrays.py
+	@$(KPY) $(KL)/arrays.py array $* $< $@
+$(DRC_ARRAY): drc-array-%: $(BUILD)/arrays/array_%.gds
+	@flow/stagetime.sh "drc array_$*" $(KPY) $(KL)/drc.py array_$* $< array_$*
+
+$(BUILD)/arrays/mixed.gds: $(foreach c,$(CELLS),$(CELL_GDS_DIR)/$(c).gds) $(KL)/arrays.py
+	@$(KPY) $(KL)/arrays.py mixed $@ $(foreach c,$(CELLS),$(CELL_GDS_DIR)/$(c).gds)
+drc-mixed: $(BUILD)/arrays/mixed.gds
+	@flow/stagetime.sh "drc mixed" $(KPY) $(KL)/drc.py mixed $< mixed
+
+# ---------------------------------------------------------------- LVS
+LVS_CELL := $(addprefix lvs-cell-,$(CELLS))
+.PHONY: lvs $(LVS_CELL)
+TEST_TARGETS += lvs
+lvs: $(LVS_CELL)
+$(LVS_CELL): lvs-cell-%: $(CELL_GDS_DIR)/%.gds $(CELL_CDL_DIR)/%.cdl
+	@flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $< $* $(CELL_CDL_DIR)/$*.cdl
+
+# ---------------------------------------------------------------- XOR against every kit cell
+XOR_CELL := $(addprefix xor-cell-,$(CELLS))
+.PHONY: xor-check xor-selftest $(XOR_CELL)
+TEST_TARGETS += xor-check
+xor-check: $(XOR_CELL) xor-selftest
+$(XOR_CELL): xor-cell-%: $(CELL_GDS_DIR)/%.gds
+	@$(KPY) $(KL)/xor.py $* $< $*
+# The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
+# and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different.
+$(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py
+	@$(KPY) $(KL)/standin.py sg13g2_inv_1 xortest_inv_1 $@
+$(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py m1space $< xortest_inv_1 $@
+xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_1_m1.gds
+	@$(KPY) $(KL)/xor.py xor_selftest_kit_copy $< xortest_inv_1 --check xor-selftest --expect-equal sg13g2_inv_1
+	@$(KPY) $(KL)/xor.py xor_selftest_one_shape $(word 2,$^) xortest_inv_1 --check xor-selftest
+
+# ---------------------------------------------------------------- damaged copies
+.PHONY: damage-check damage-drc-m1space damage-lvs-nocont
+TEST_TARGETS += damage-check
+damage-check: $(if $(DAMAGE_CELL),damage-drc-m1space damage-lvs-nocont)
+$(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py m1space $< $* $@
+$(BUILD)/damage/%_nocont.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py nocont $< $* $@
+damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds
+	@flow/stagetime.sh "damage drc m1space" $(KPY) $(KL)/drc.py damage_m1space_$(DAMAGE_CELL) $< $(DAMAGE_CELL) --check damage --expect-errors M1.b
+damage-lvs-nocont: $(BUILD)/damage/$(DAMAGE_CELL)_nocont.gds $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl
+	@flow/stagetime.sh "damage lvs nocont" $(KPY) $(KL)/lvs.py damage_nocont_$(DAMAGE_CELL) $< $(DAMAGE_CELL) $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl --check damage --expect-mismatch
+
+# ---------------------------------------------------------------- stand-ins for trying the pipeline
+# make checks-standin; then e.g. make -j drc lvs CELLS="evf_inv_1 evf_dfrbpq_1" CELL_GDS_DIR=build/standin CELL_CDL_DIR=build/standin
+.PHONY: checks-standin
+checks-standin:
+	$(KPY) $(KL)/standin.py sg13g2_inv_1 evf_inv_1 $(BUILD)/standin/evf_inv_1.gds $(BUILD)/standin/evf_inv_1.cdl
+	$(KPY) $(KL)/standin.py sg13g2_dfrbpq_1 evf_dfrbpq_1 $(BUILD)/standin/evf_dfrbpq_1.gds $(BUILD)/standin/evf_dfrbpq_1.cdl
