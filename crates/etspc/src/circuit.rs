@@ -1,0 +1,87 @@
+//! The flat transistor circuit the checker works on: supplies, ports and clock nets resolved.
+use netlist::{Mos, Subckt};
+use std::collections::{BTreeMap, BTreeSet};
+
+/// Drive of a p-device relative to an n-device of the same W/L in SG13G2 (hole vs electron
+/// mobility); used only to decide which side wins in ratioed (N-MOS-like) blocks.
+pub const P_WEAKNESS: f64 = 2.5;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Rail {
+    High,
+    Low,
+}
+
+pub struct Circuit {
+    pub name: String,
+    pub mos: Vec<Mos>,
+    pub pmos: Vec<bool>,
+    pub ports: Vec<String>,
+    pub rails: BTreeMap<String, Rail>,
+    /// Clock nets and their polarity relative to the clock pin (false = in phase, true = inverted).
+    pub clocks: BTreeMap<String, bool>,
+    pub clock_pin: String,
+}
+
+fn rail_by_name(n: &str) -> Option<Rail> {
+    let l = n.to_ascii_lowercase();
+    let l = l.trim_end_matches('!');
+    if l == "0" || l.starts_with("vss") || l.starts_with("gnd") {
+        Some(Rail::Low)
+    } else if l.starts_with("vdd") || l.starts_with("vcc") {
+        Some(Rail::High)
+    } else {
+        None
+    }
+}
+
+impl Circuit {
+    /// Supplies come from names and from bulk ties (p bulks are high, n bulks low), so extracted
+    /// netlists with odd supply names still work.
+    pub fn new(flat: &Subckt, clock: Option<&str>) -> Result<Circuit, String> {
+        let pmos: Vec<bool> = flat.mos.iter().map(|m| m.is_pmos()).collect();
+        let mut rails = BTreeMap::new();
+        for (m, &p) in flat.mos.iter().zip(&pmos) {
+            rails.insert(m.b.clone(), if p { Rail::High } else { Rail::Low });
+        }
+        let mut all: BTreeSet<&str> = BTreeSet::new();
+        for m in &flat.mos {
+            for n in [&m.d, &m.g, &m.s, &m.b] {
+                all.insert(n);
+            }
+        }
+        for n in &all {
+            if let Some(r) = rail_by_name(n) {
+                rails.insert(n.to_string(), r);
+            }
+        }
+        let find = |want: &str| -> Option<String> {
+            flat.ports.iter().chain(all.iter().map(|s| s.to_string()).collect::<Vec<_>>().iter()).find(|p| p.eq_ignore_ascii_case(want)).cloned()
+        };
+        let clock_pin = match clock {
+            Some(c) => find(c).ok_or_else(|| format!("clock net {c} not found in {}", flat.name))?,
+            None => find("CK").or_else(|| find("CLK")).ok_or_else(|| format!("no clock net CK or CLK in {} (name it with --clock)", flat.name))?,
+        };
+        if !flat.mos.iter().any(|m| m.g == clock_pin) {
+            return Err(format!("clock net {clock_pin} drives no transistor gate in {}", flat.name));
+        }
+        let mut clocks = BTreeMap::new();
+        clocks.insert(clock_pin.clone(), false);
+        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, clock_pin })
+    }
+
+    pub fn is_rail(&self, n: &str) -> bool {
+        self.rails.contains_key(n)
+    }
+
+    pub fn is_port(&self, n: &str) -> bool {
+        self.ports.iter().any(|p| p == n)
+    }
+
+    /// Resistance-like cost of one device for the ratio decision: L/(W·m), p devices weaker.
+    pub fn cost(&self, i: usize) -> f64 {
+        let m = &self.mos[i];
+        let r = m.l_nm as f64 / (m.w_nm as f64 * m.m.max(1) as f64);
+        if self.pmos[i] { r * P_WEAKNESS } else { r }
+    }
+}
