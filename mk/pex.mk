@@ -18,10 +18,14 @@ PL_CORNERS ?= tt,ss
 ALL_TARGETS += pex
 TEST_TARGETS += postlayout
 
-pex: pex-netlists
-	@mkdir -p $(BUILD)/reports
-	@{ printf 'cell\tmosfets\tcapacitors\textract_s\n'; cat $(PEX_DIR)/*.pex.tsv; } > $(BUILD)/reports/pex.tsv
+# The table lists what was extracted; pex fails if any library cell or kit flop has no netlist.
+pex:
+	-@$(MAKE) --no-print-directory -k pex-netlists
+	@mkdir -p $(BUILD)/reports $(PEX_DIR)
+	@{ printf 'cell\tmosfets\tcapacitors\textract_s\n'; for c in $(PEX_CELLS); do \
+	  cat $(PEX_DIR)/$$c.pex.tsv 2>/dev/null || printf '%s\t-\t-\tmissing\n' $$c; done; } > $(BUILD)/reports/pex.tsv
 	@column -t -s $$'\t' $(BUILD)/reports/pex.tsv
+	@! grep -q missing $(BUILD)/reports/pex.tsv
 
 pex-netlists: $(PEX_NETLISTS)
 
@@ -37,7 +41,7 @@ $(CHARZ_PL): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
 # Extraction runs first (-k: a cell without GDS/netlist still gets its failing result line);
 # every flop x corner writes one result.
 postlayout: $(CHARZ_PL)
-	-@$(MAKE) --no-print-directory -k pex
+	-@$(MAKE) --no-print-directory pex
 	@mkdir -p $(BUILD)/reports
 	@flow/stagetime.sh postlayout $(CHARZ_PL) --pex $(PEX_DIR) --out $(BUILD)/postlayout \
 	  --report $(BUILD)/reports/postlayout.tsv --verilog verilog/evalflop.v --corners $(PL_CORNERS) \
