@@ -1,7 +1,7 @@
 //! One checked netlist: blocks, their classes, and the data-flow queries chains need.
 use crate::blocks::{partition, Block};
 use crate::circuit::Circuit;
-use crate::classify::{classify, derive_clocks, parity, phase_values, settle_dp, Class, Kind, Parity};
+use crate::classify::{classify, derive_clocks, find_split_outputs, parity, phase_values, settle_dp, Class, Kind, Parity};
 use std::cell::RefCell;
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -16,6 +16,7 @@ impl Analysis {
     pub fn new(mut circuit: Circuit) -> Analysis {
         let blocks = partition(&circuit);
         let bufs = derive_clocks(&mut circuit, &blocks);
+        find_split_outputs(&mut circuit, &blocks);
         let mut classes: Vec<Class> = blocks.iter().map(|b| classify(&circuit, b, &bufs)).collect();
         let values = phase_values(&circuit, &blocks, &classes);
         settle_dp(&mut classes, &values);
@@ -33,13 +34,14 @@ impl Analysis {
         }
         self.blocks
             .iter()
-            .filter(|b| self.classes[b.id].kind != Kind::ClockBuf && (b.gates.contains(net) || b.terms.contains(net)))
+            .filter(|b| self.classes[b.id].kind != Kind::ClockBuf && b.gates.iter().chain(b.terms.iter()).any(|g| self.circuit.rep(g) == net))
             .map(|b| b.id)
             .collect()
     }
 
     pub fn data_outputs(&self, b: usize) -> Vec<String> {
-        self.blocks[b].outputs.iter().filter(|o| self.is_data_net(o)).cloned().collect()
+        // One entry per signal: split outputs are represented by their first net.
+        self.blocks[b].outputs.iter().filter(|o| self.is_data_net(o) && !self.circuit.alias.contains_key(*o)).cloned().collect()
     }
 
     /// Data ports not driven by any block.

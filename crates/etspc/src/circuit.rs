@@ -21,6 +21,11 @@ pub struct Circuit {
     /// Clock nets and their polarity relative to the clock pin (false = in phase, true = inverted).
     pub clocks: BTreeMap<String, bool>,
     pub clock_pin: String,
+    /// Name of the clock the phases are stated against: the pin, or the inverted clock when the
+    /// data blocks only ever see the inverted clock (phases are then relative to that net).
+    pub phase_ref: String,
+    /// Split outputs of one block that carry the same signal: member -> representative net.
+    pub alias: BTreeMap<String, String>,
 }
 
 fn rail_by_name(n: &str) -> Option<Rail> {
@@ -67,7 +72,12 @@ impl Circuit {
         }
         let mut clocks = BTreeMap::new();
         clocks.insert(clock_pin.clone(), false);
-        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, clock_pin })
+        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, phase_ref: clock_pin.clone(), clock_pin, alias: BTreeMap::new() })
+    }
+
+    /// The net standing for `n` (itself unless it is a split output).
+    pub fn rep<'a>(&'a self, n: &'a str) -> &'a str {
+        self.alias.get(n).map(|s| s.as_str()).unwrap_or(n)
     }
 
     pub fn is_rail(&self, n: &str) -> bool {

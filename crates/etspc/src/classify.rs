@@ -112,7 +112,53 @@ fn beh_name(b: Beh) -> &'static str {
 
 /// Inputs whose value is free in an evaluation (clocks are fixed by the phase).
 fn free_inputs(c: &Circuit, b: &Block) -> Vec<String> {
-    b.gates.iter().chain(b.terms.iter()).filter(|n| !c.clocks.contains_key(*n)).cloned().collect::<BTreeSet<_>>().into_iter().collect()
+    b.gates.iter().chain(b.terms.iter()).filter(|n| !c.clocks.contains_key(*n)).map(|n| c.rep(n).to_string()).collect::<BTreeSet<_>>().into_iter().collect()
+}
+
+/// Split outputs (Razavi Fig. 7): outputs of one block that are equal whenever all are driven in
+/// some clock phase carry one signal; the next stage sees them as one input, otherwise their
+/// independent enumeration would invent fights and floats that cannot occur.
+pub fn find_split_outputs(c: &mut Circuit, blocks: &[Block]) {
+    for _ in 0..blocks.len() + 1 {
+        let mut changed = false;
+        for b in blocks {
+            let outs: Vec<String> = b.outputs.iter().filter(|o| !c.clocks.contains_key(*o) && !c.alias.contains_key(*o)).cloned().collect();
+            if outs.len() < 2 {
+                continue;
+            }
+            let vars = free_inputs(c, b);
+            if vars.len() > MAX_INPUTS {
+                continue;
+            }
+            for ck in [false, true] {
+                let (mut agree, mut seen) = (true, false);
+                let mut vals = std::collections::BTreeSet::new();
+                for a in assignments(&vars, &clock_assign(c, ck)) {
+                    let lv: Vec<Level> = outs.iter().map(|o| eval(c, b, o, &a).level).collect();
+                    if lv.iter().any(|&l| l == Level::Float) {
+                        continue;
+                    }
+                    seen = true;
+                    vals.insert(lv[0] == Level::One);
+                    if lv.iter().any(|&l| l != lv[0]) {
+                        agree = false;
+                        break;
+                    }
+                }
+                // Transparent in this phase (both values seen) and always equal: one signal.
+                if agree && seen && vals.len() == 2 {
+                    for o in &outs[1..] {
+                        c.alias.insert(o.clone(), outs[0].clone());
+                    }
+                    changed = true;
+                    break;
+                }
+            }
+        }
+        if !changed {
+            return;
+        }
+    }
 }
 
 fn clock_assign(c: &Circuit, ck: bool) -> Assign {
@@ -162,6 +208,26 @@ fn merge(bs: &[Beh]) -> Beh {
 
 /// Find derived clocks: static blocks fed only by clocks (inverters, buffers) produce clock nets.
 pub fn derive_clocks(c: &mut Circuit, blocks: &[Block]) -> BTreeSet<usize> {
+    let bufs = clock_buffers(c, blocks);
+    // If every clocked data block sees only inverted clocks, state phases against that clock
+    // (a local ckb driving the whole flop): the E-TSPC block families are defined by the clock
+    // the block receives.
+    let used: BTreeSet<(String, bool)> = blocks
+        .iter()
+        .filter(|b| !bufs.contains(&b.id))
+        .flat_map(|b| b.gates.iter().filter_map(|g| c.clocks.get(g).map(|&p| (g.clone(), p))))
+        .collect();
+    if !used.is_empty() && used.iter().all(|(_, p)| *p) {
+        for v in c.clocks.values_mut() {
+            *v = !*v;
+        }
+        let names: Vec<String> = used.iter().map(|(n, _)| n.clone()).collect();
+        c.phase_ref = names.join("/");
+    }
+    bufs
+}
+
+fn clock_buffers(c: &mut Circuit, blocks: &[Block]) -> BTreeSet<usize> {
     let mut bufs = BTreeSet::new();
     loop {
         let mut changed = false;
@@ -218,7 +284,7 @@ pub fn classify(c: &Circuit, b: &Block, clock_bufs: &BTreeSet<usize>) -> Class {
         }
         per_phase[ck as usize] = merge(&bs);
     }
-    let ckn = &c.clock_pin;
+    let ckn = &c.phase_ref;
     let phases = format!("{ckn}=0 {}, {ckn}=1 {}", beh_name(per_phase[0]), beh_name(per_phase[1]));
     use Beh::*;
     let holdish = |x: Beh| matches!(x, HoldRise | HoldFall | Hold | Partial);
@@ -273,7 +339,7 @@ pub fn phase_values(c: &Circuit, blocks: &[Block], classes: &[Class]) -> [BTreeM
                 if cl.is_latch() || matches!(cl.kind, Kind::Unknown(_)) {
                     continue;
                 }
-                let vars: Vec<String> = b.gates.iter().chain(b.terms.iter()).filter(|n| !known.contains_key(*n)).cloned().collect::<BTreeSet<_>>().into_iter().collect();
+                let vars: Vec<String> = b.gates.iter().chain(b.terms.iter()).filter(|n| !known.contains_key(*n)).map(|n| c.rep(n).to_string()).collect::<BTreeSet<_>>().into_iter().collect();
                 if vars.len() > MAX_INPUTS {
                     continue;
                 }
@@ -292,6 +358,11 @@ pub fn phase_values(c: &Circuit, blocks: &[Block], classes: &[Class]) -> [BTreeM
                         seen = Some(l);
                     }
                     if let (true, Some(l)) = (same, seen) {
+                        for (m, r) in &c.alias {
+                            if r == o {
+                                known.insert(m.clone(), l == Level::One);
+                            }
+                        }
                         known.insert(o.clone(), l == Level::One);
                         changed = true;
                     }

@@ -52,6 +52,7 @@ pub struct Report {
     pub top: String,
     pub clock: String,
     pub clocks: Vec<String>,
+    pub phase_ref: String,
     pub blocks: Vec<BlockRow>,
     pub chains: Vec<String>,
     pub violations: Vec<Finding>,
@@ -161,6 +162,7 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
         file: file.to_string(),
         top: c.name.clone(),
         clock: c.clock_pin.clone(),
+        phase_ref: c.phase_ref.clone(),
         clocks: c.clocks.iter().map(|(n, inv)| if *inv { format!("~{n}") } else { n.clone() }).collect(),
         blocks,
         chains: all_chains.iter().map(|ch| chain_text(an, ch)).collect(),
@@ -190,7 +192,7 @@ impl Report {
 
     pub fn text(&self) -> String {
         let mut s = String::new();
-        let _ = writeln!(s, "{} ({}), clock {} (clock nets: {})", self.top, self.file, self.clock, self.clocks.join(" "));
+        let _ = writeln!(s, "{} ({}), clock {} (clock nets: {}; phases stated against {})", self.top, self.file, self.clock, self.clocks.join(" "), self.phase_ref);
         for b in &self.blocks {
             let _ = writeln!(
                 s,

@@ -16,7 +16,6 @@ pub struct Violation {
 
 #[derive(Debug, Clone)]
 pub struct Exception {
-    pub chain: usize,
     /// Rules waived on this chain.
     pub waived: Vec<String>,
     pub detail: String,
@@ -134,7 +133,7 @@ pub fn check_chain(an: &Analysis, ci: usize, ch: &Chain) -> (Vec<Violation>, Opt
     let mut exc = None;
     if !r45.is_empty() {
         if let Some(why) = series_tspc(an, ch) {
-            exc = Some(Exception { chain: ci, waived: r45.iter().map(|v| v.rule.clone()).collect(), detail: why });
+            exc = Some(Exception { waived: r45.iter().map(|v| v.rule.clone()).collect(), detail: why });
             r45.clear();
         }
     }

@@ -28,7 +28,7 @@ pub fn eval(c: &Circuit, b: &Block, out: &str, a: &Assign) -> Drive {
         match c.rails.get(n) {
             Some(Rail::High) => Some(true),
             Some(Rail::Low) => Some(false),
-            None => a.get(n).copied(),
+            None => a.get(n).or_else(|| a.get(c.rep(n))).copied(),
         }
     };
     // Dijkstra over nets with device cost; sources are rails and channel terminals.

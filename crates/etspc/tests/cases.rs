@@ -1,0 +1,99 @@
+//! Runs every hand-made case in tests/cases/etspc/ and compares with the expectations written in
+//! its header comments:
+//!   * expect: PASS|FAIL|STATIC          verdict
+//!   * expect-violation: RULE BLOCK...   one line per finding; the set must match exactly
+//!   * expect-class: NAME=CLASS ...      classes of named blocks
+//!   * expect-exceptions: N              number of chains accepted under re
+//!   * expect-error: TEXT                the one-line error the netlist must give
+use std::collections::BTreeSet;
+use std::path::PathBuf;
+
+fn cases_dir() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/etspc")
+}
+
+fn check_case(path: &PathBuf) -> Result<(), String> {
+    let text = std::fs::read_to_string(path).map_err(|e| e.to_string())?;
+    let expect = |key: &str| -> Vec<String> {
+        text.lines().filter_map(|l| l.strip_prefix(&format!("* {key}:")).map(|v| v.trim().to_string())).collect()
+    };
+    let res = etspc::check_file(path, None, None);
+    if let Some(want) = expect("expect-error").first() {
+        let e = match res {
+            Err(e) => e,
+            Ok(r) => return Err(format!("expected error '{want}', got verdict {}", r.verdict.as_str())),
+        };
+        if e.contains('\n') || !e.ends_with(want.as_str()) && !e.contains(want.as_str()) {
+            return Err(format!("error '{e}' does not match '{want}' or is not one line"));
+        }
+        return Ok(());
+    }
+    let r = res?;
+    let verdict = expect("expect").first().cloned().ok_or("case has no '* expect:' line")?;
+    if r.verdict.as_str() != verdict {
+        return Err(format!("verdict {} != {verdict}\n{}", r.verdict.as_str(), r.text()));
+    }
+    let want: BTreeSet<String> = expect("expect-violation").into_iter().collect();
+    let got: BTreeSet<String> = r.violations.iter().map(|v| format!("{} {}", v.rule, v.blocks.join(" "))).collect();
+    if want != got {
+        return Err(format!("violations {got:?} != expected {want:?}\n{}", r.text()));
+    }
+    for line in expect("expect-class") {
+        for pair in line.split_whitespace() {
+            let (name, class) = pair.split_once('=').ok_or(format!("bad expect-class {pair}"))?;
+            let b = r.blocks.iter().find(|b| b.name == name).ok_or(format!("no block {name}\n{}", r.text()))?;
+            if b.class != class {
+                return Err(format!("block {name} is {} not {class}\n{}", b.class, r.text()));
+            }
+        }
+    }
+    if let Some(n) = expect("expect-exceptions").first() {
+        let n: usize = n.parse().map_err(|_| format!("bad expect-exceptions {n}"))?;
+        if r.exceptions.len() != n {
+            return Err(format!("{} exceptions applied, expected {n}\n{}", r.exceptions.len(), r.text()));
+        }
+    }
+    Ok(())
+}
+
+#[test]
+fn every_case_has_its_expected_verdict() {
+    let mut files: Vec<PathBuf> = std::fs::read_dir(cases_dir()).unwrap().filter_map(|e| e.ok().map(|e| e.path())).filter(|p| p.extension().is_some_and(|x| x == "cdl")).collect();
+    files.sort();
+    assert!(files.len() >= 15, "cases missing in {}", cases_dir().display());
+    let mut failed = vec![];
+    for f in &files {
+        if let Err(e) = check_case(f) {
+            failed.push(format!("{}: {e}", f.display()));
+        }
+    }
+    assert!(failed.is_empty(), "{} of {} cases failed:\n{}", failed.len(), files.len(), failed.join("\n"));
+}
+
+#[test]
+fn r3a_and_r5_cases_flag_exactly_those_rules() {
+    let r = etspc::check_file(&cases_dir().join("r3a_fail.cdl"), None, None).unwrap();
+    let rules: Vec<&str> = r.violations.iter().map(|v| v.rule.as_str()).collect();
+    assert_eq!(rules, ["r3a"]);
+    assert_eq!(r.violations[0].inversions, Some(0));
+    let r = etspc::check_file(&cases_dir().join("r5_fail.cdl"), None, None).unwrap();
+    let rules: Vec<&str> = r.violations.iter().map(|v| v.rule.as_str()).collect();
+    assert_eq!(rules, ["r5"]);
+}
+
+#[test]
+fn cli_exit_status_and_formats() {
+    let d = cases_dir();
+    let s = |f: &str| d.join(f).display().to_string();
+    assert_eq!(etspc::cli_main(&["rules".into(), s("tspc_ok.cdl")]), 0);
+    assert_eq!(etspc::cli_main(&[s("r3a_fail.cdl"), "--format".into(), "tsv".into()]), 1);
+    assert_eq!(etspc::cli_main(&[s("r3a_fail.cdl"), "--format".into(), "json".into()]), 1);
+    assert_eq!(etspc::cli_main(&[s("bad_device.cdl")]), 2);
+    assert_eq!(etspc::cli_main(&[s("tspc_ok.cdl"), "--clock".into(), "NOPE".into()]), 2);
+    assert_eq!(etspc::cli_main(&[s("tspc_series.cdl"), "--top".into(), "tspc".into()]), 0);
+    assert_eq!(etspc::cli_main(&[]), 2);
+    let r = etspc::check_file(&d.join("r3a_fail.cdl"), None, None).unwrap();
+    let j = r.json();
+    assert!(j.starts_with('{') && j.contains("\"rule\":\"r3a\""));
+    assert!(r.tsv_row().contains("r3a:y1>y2"));
+}
