@@ -42,10 +42,17 @@ impl Devices {
             if &m.b != bulk {
                 return Err(format!("{}: {} bulk is {}, expected {}", sub.name, m.name, m.b, bulk));
             }
-            if m.w_nm > room || m.w_nm < f.cont + 2 * f.act_enc_cont {
-                return Err(format!("{}: {} w={} nm does not fit the row (max {room} nm)", sub.name, m.name, m.w_nm));
+            if m.w_nm < f.cont + 2 * f.act_enc_cont {
+                return Err(format!("{}: {} w={} nm is too narrow for a contact", sub.name, m.name, m.w_nm));
             }
-            list.push(Device { name: m.name.clone(), pmos, d: m.d.clone(), g: m.g.clone(), s: m.s.clone(), w: m.w_nm });
+            // A device wider than the row is drawn as parallel fingers; LVS combines them again.
+            let fingers = (m.w_nm + room - 1) / room;
+            let part = (m.w_nm / fingers / 5) * 5;
+            for i in 0..fingers {
+                let w = if i + 1 == fingers { m.w_nm - part * (fingers - 1) } else { part };
+                let name = if fingers > 1 { format!("{}_f{i}", m.name) } else { m.name.clone() };
+                list.push(Device { name, pmos, d: m.d.clone(), g: m.g.clone(), s: m.s.clone(), w });
+            }
         }
         Ok(Devices { name: sub.name.clone(), ports: sub.ports.clone(), vdd, vss, list })
     }

@@ -55,12 +55,13 @@ impl Frame {
         let m1_ymin = row.vss_rail.1 + m1_space;
         let m1_ymax = row.vdd_rail.0 - m1_space;
         // NMOS Activ bottom: Metal1 on its first contact clears the rail, the gate end cap clears the
-        // substrate tap's Activ, and the Activ clears the tap's Activ and pSD.
+        // substrate tap's Activ, and the Activ and gate clear the tap's Activ and pSD (pSD.d, pSD.j).
         let n_act_y0 = *[
             m1_ymin - act_enc_cont + m1_endcap_cont,
             row.vss_tap_activ_y.1 + poly_act_space + poly_endcap,
             row.vss_tap_activ_y.1 + act_space,
             row.psd_tap_y.1 + r.nm("pSD_d"),
+            row.psd_tap_y.1 + r.nm("pSD_j"),
         ]
         .iter()
         .max()
@@ -69,6 +70,7 @@ impl Frame {
             m1_ymax + act_enc_cont - m1_endcap_cont,
             row.vdd_tap_activ_y.0 - poly_act_space - poly_endcap,
             row.vdd_tap_activ_y.0 - act_space,
+            row.psd_pmos_y.1 - r.nm("pSD_i"),
         ]
         .iter()
         .min()

@@ -220,6 +220,9 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
     let mut assign: BTreeMap<String, Nm> = BTreeMap::new();
     let mut on_track: Vec<Vec<(usize, usize)>> = vec![Vec::new(); f.tracks.len()];
     let needs: std::collections::BTreeSet<String> = nets.iter().map(|n| n.0.clone()).collect();
+    if std::env::var("EVALFLOP_DEBUG").is_ok() {
+        eprintln!("cols {} nets {:?}", cols.len(), nets);
+    }
     if !solve(f, &cols, &nets, 0, &needs, &mut assign, &mut on_track) {
         return Err("no Metal2 track assignment".into());
     }
