@@ -65,14 +65,18 @@ impl Circuit {
         };
         let clock_pin = match clock {
             Some(c) => find(c).ok_or_else(|| format!("clock net {c} not found in {}", flat.name))?,
-            None => find("CK").or_else(|| find("CLK")).ok_or_else(|| format!("no clock net CK or CLK in {} (name it with --clock)", flat.name))?,
+            // No clock pin and none named: an unclocked cell (a clock inverter, a gate); every
+            // block then classifies as static or as a Dp block, which is what such a cell is.
+            None => find("CK").or_else(|| find("CLK")).unwrap_or_default(),
         };
-        if !flat.mos.iter().any(|m| m.g == clock_pin) {
-            return Err(format!("clock net {clock_pin} drives no transistor gate in {}", flat.name));
-        }
         let mut clocks = BTreeMap::new();
-        clocks.insert(clock_pin.clone(), false);
-        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, phase_ref: clock_pin.clone(), clock_pin, alias: BTreeMap::new() })
+        if !clock_pin.is_empty() {
+            if !flat.mos.iter().any(|m| m.g == clock_pin) {
+                return Err(format!("clock net {clock_pin} drives no transistor gate in {}", flat.name));
+            }
+            clocks.insert(clock_pin.clone(), false);
+        }
+        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, phase_ref: if clock_pin.is_empty() { "clock".into() } else { clock_pin.clone() }, clock_pin, alias: BTreeMap::new() })
     }
 
     /// The net standing for `n` (itself unless it is a split output).

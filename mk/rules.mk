@@ -1,0 +1,41 @@
+# E-TSPC composition-rule check (issue 5): `evalflop rules` on every cell's hand-written CDL, on
+# every extracted netlist present in build/pex/, and on a damaged copy of evf_tspc_1 with D and CK
+# swapped (which must be rejected). Writes build/reports/rules.tsv
+# (cell, netlist kind, verdict, block classes, violations, chains under the exception re).
+# A cell passes when the checker finds no violation (PASS) or a static topology (STATIC).
+#   make rules-check
+RULES_DIR := $(BUILD)/rules
+RULES := $(EVALFLOP) rules
+RULES_DAMAGE_CELL := evf_tspc_1
+
+.PHONY: rules-check
+TEST_TARGETS += rules-check
+
+# One checker run per netlist; its TSV row goes to the table, its text report is the result's report.
+# Extracted netlists are taken as they are present when the check runs (made by `make pex`).
+rules-check: $(EVALFLOP)
+	@mkdir -p $(RULES_DIR) $(BUILD)/reports
+	@printf 'cell\tkind\tverdict\tblocks\tviolations\texceptions\n' > $(BUILD)/reports/rules.tsv
+	@for c in $(CELLS); do \
+	  for kind in cdl pex; do \
+	    if [ $$kind = cdl ]; then f=cdl/$$c.cdl; else f=$(BUILD)/pex/$$c.spice; [ -f $$f ] || continue; fi; \
+	    rep=$(RULES_DIR)/$$c.$$kind.txt; \
+	    $(RULES) $$f --top $$c > $$rep 2>&1; \
+	    row=$$($(RULES) $$f --top $$c --format tsv 2>/dev/null | tail -n +2 | cut -f3-); \
+	    [ -n "$$row" ] || row=$$(printf 'ERROR\t-\t%s\t0' "$$(head -c 300 $$rep | tr '\t\n' '  ')"); \
+	    printf '%s\t%s\t%s\n' $$c $$kind "$$row" >> $(BUILD)/reports/rules.tsv; \
+	    case "$$row" in PASS*|STATIC*) st=pass;; *) st=fail;; esac; \
+	    flow/result.sh rules $$c-$$kind $$st $$rep; \
+	  done; \
+	done
+	@if [ -f cdl/$(RULES_DAMAGE_CELL).cdl ]; then \
+	  f=$(RULES_DIR)/$(RULES_DAMAGE_CELL)_dck.cdl; rep=$(RULES_DIR)/$(RULES_DAMAGE_CELL)_dck.txt; \
+	  sed -E '/^[Mm]/{s/ D / @@ /g; s/ CK / D /g; s/ @@ / CK /g}' cdl/$(RULES_DAMAGE_CELL).cdl > $$f; \
+	  if cmp -s $$f cdl/$(RULES_DAMAGE_CELL).cdl; then echo "rules-check: D/CK swap changed nothing in $(RULES_DAMAGE_CELL)" > $$rep; st=fail; \
+	  else $(RULES) $$f --top $(RULES_DAMAGE_CELL) > $$rep 2>&1; rc=$$?; \
+	    if [ $$rc -eq 1 ]; then st=pass; else st=fail; fi; fi; \
+	  row=$$($(RULES) $$f --top $(RULES_DAMAGE_CELL) --format tsv 2>/dev/null | tail -n +2 | cut -f3-); \
+	  printf '%s\t%s\t%s\n' $(RULES_DAMAGE_CELL) damaged-D-CK-swap "$$row" >> $(BUILD)/reports/rules.tsv; \
+	  flow/result.sh rules $(RULES_DAMAGE_CELL)-dck-rejected $$st $$rep; \
+	fi
+	@column -t -s $$'\t' $(BUILD)/reports/rules.tsv | cut -c1-200
