@@ -34,6 +34,7 @@ DRC_MIXED := $(if $(CELLS),drc-mixed)
 .PHONY: drc $(DRC_CELL) $(DRC_ARRAY) drc-mixed
 TEST_TARGETS += drc
 drc: $(DRC_CELL) $(DRC_ARRAY) $(DRC_MIXED)
+	@$(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed)
 
 $(DRC_CELL): drc-cell-%: $(CELL_GDS_DIR)/%.gds
 	@flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $< $*
@@ -53,6 +54,7 @@ LVS_CELL := $(addprefix lvs-cell-,$(CELLS))
 .PHONY: lvs $(LVS_CELL)
 TEST_TARGETS += lvs
 lvs: $(LVS_CELL)
+	@$(KPY) $(KL)/report.py lvs $(CELLS)
 $(LVS_CELL): lvs-cell-%: $(CELL_GDS_DIR)/%.gds $(CELL_CDL_DIR)/%.cdl
 	@flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $< $* $(CELL_CDL_DIR)/$*.cdl
 
@@ -61,6 +63,7 @@ XOR_CELL := $(addprefix xor-cell-,$(CELLS))
 .PHONY: xor-check xor-selftest $(XOR_CELL)
 TEST_TARGETS += xor-check
 xor-check: $(XOR_CELL) xor-selftest
+	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
 $(XOR_CELL): xor-cell-%: $(CELL_GDS_DIR)/%.gds
 	@$(KPY) $(KL)/xor.py $* $< $*
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
@@ -77,6 +80,7 @@ xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_
 .PHONY: damage-check damage-drc-m1space damage-lvs-nocont
 TEST_TARGETS += damage-check
 damage-check: $(if $(DAMAGE_CELL),damage-drc-m1space damage-lvs-nocont)
+	@$(KPY) $(KL)/report.py damage $(if $(DAMAGE_CELL),damage_m1space_$(DAMAGE_CELL) damage_nocont_$(DAMAGE_CELL))
 $(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py m1space $< $* $@
 $(BUILD)/damage/%_nocont.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py

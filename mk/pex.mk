@@ -29,6 +29,13 @@ pex:
 
 pex-netlists: $(PEX_NETLISTS)
 
+# One extraction pass that never stops the build: checks that read extracted netlists depend on it,
+# and a cell whose layout is missing shows up in their results rather than blocking the others.
+PEX_STAMP := $(BUILD)/pex.stamp
+$(PEX_STAMP): $(CELLS_STAMP)
+	-@$(MAKE) --no-print-directory -k pex
+	@touch $@
+
 $(PEX_DIR)/%.spice: $(BUILD)/gds/%.gds flow/magic/extract.tcl flow/magic/extract.sh
 	flow/magic/extract.sh $< $* $(PEX_DIR)
 

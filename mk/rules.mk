@@ -13,7 +13,7 @@ TEST_TARGETS += rules-check
 
 # One checker run per netlist; its TSV row goes to the table, its text report is the result's report.
 # Extracted netlists are taken as they are present when the check runs (made by `make pex`).
-rules-check: $(EVALFLOP)
+rules-check: $(EVALFLOP) $(PEX_STAMP)
 	@mkdir -p $(RULES_DIR) $(BUILD)/reports
 	@printf 'cell\tkind\tverdict\tblocks\tviolations\texceptions\n' > $(BUILD)/reports/rules.tsv
 	@for c in $(CELLS); do \

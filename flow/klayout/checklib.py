@@ -25,23 +25,27 @@ def result(check, item, ok, report):
     print("%-5s %s %s  (%s)" % ("PASS" if ok else "FAIL", check, item, report))
 
 
-def write_row(table, name, fields):
-    """One row per layout: build/reports/<table>/<name>.row, then rebuild build/reports/<table>.tsv
-    from all rows under a lock (safe with make -j)."""
-    d = os.path.join(REPORTS, table)
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, name + ".row"), "w") as f:
-        f.write("\t".join([name] + [str(x) for x in fields]) + "\n")
-    with open(os.path.join(REPORTS, "." + table + ".lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        rows = []
-        for p in sorted(glob.glob(os.path.join(d, "*.row"))):
-            rows.append(open(p).read())
-        header = {"drc": "name\terrors\trules", "lvs": "name\tresult\tdetail"}.get(table, "name\tresult")
-        tmp = os.path.join(REPORTS, table + ".tsv.tmp")
-        with open(tmp, "w") as f:
-            f.write(header + "\n" + "".join(rows))
-        os.replace(tmp, os.path.join(REPORTS, table + ".tsv"))
+HEADERS = {"drc": "name\terrors\trules\tstatus", "lvs": "name\tresult\tdetail\tstatus",
+           "xor": "name\tresult\tdetail\tstatus", "damage": "name\tresult\tdetail\tstatus"}
+
+
+def row_path(table, name):
+    return os.path.join(REPORTS, table, name + ".row")
+
+
+def clear_row(table, name):
+    """Called when a check starts, so that a stale row never stands in for this run's result."""
+    try:
+        os.remove(row_path(table, name))
+    except FileNotFoundError:
+        pass
+
+
+def write_row(table, name, fields, ok):
+    """One row per layout: build/reports/<table>/<name>.row (assembled into <table>.tsv by report.py)."""
+    os.makedirs(os.path.join(REPORTS, table), exist_ok=True)
+    with open(row_path(table, name), "w") as f:
+        f.write("\t".join([name] + [str(x) for x in fields] + ["pass" if ok else "fail"]) + "\n")
 
 
 def lyrdb_counts(path):

@@ -26,6 +26,7 @@ def main():
     ap.add_argument("--check", default="drc")
     ap.add_argument("--expect-errors", metavar="RULE")
     a = ap.parse_args()
+    cl.clear_row("damage" if a.expect_errors else "drc", a.name)
 
     run_dir = os.path.join("build/drc", a.name)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -74,13 +75,13 @@ def main():
     rules = ",".join("%s:%d" % (k, counts[k]) for k in sorted(counts)) or "-"
     if a.expect_errors:
         ok = bool(dbs) and all(decks_ran.values()) and errors > 0 and a.expect_errors in counts
-        cl.write_row("damage", a.name, ["caught" if ok else "missed", "drc %d errors %s" % (errors, rules)])
+        cl.write_row("damage", a.name, ["caught" if ok else "missed", "drc %d errors %s" % (errors, rules)], ok)
     else:
         ok = not problems and errors == 0
-        cl.write_row("drc", a.name, [errors if dbs else "no-result", rules])
+        cl.write_row("drc", a.name, [errors if dbs else "no-result", rules], ok)
     cl.result(a.check, a.name, ok, report)
     print("drc %s: %d errors (%s) in %.1f s" % (a.name, errors, rules, dt))
-    return 0 if ok else 1
+    return 0  # result recorded; `make drc|lvs|...` (report.py) and flow/results.sh judge
 
 
 if __name__ == "__main__":

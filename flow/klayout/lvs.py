@@ -38,6 +38,7 @@ def main():
     ap.add_argument("--check", default="lvs")
     ap.add_argument("--expect-mismatch", action="store_true")
     a = ap.parse_args()
+    cl.clear_row("damage" if a.expect_mismatch else "lvs", a.name)
 
     run_dir = os.path.join("build/lvs", a.name)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -88,13 +89,13 @@ def main():
     detail = "ports %d/%d" % (len(lay_ports or []), len(sch_ports or []))
     if a.expect_mismatch:
         ok = bool(logtxt) and verdict == "mismatch"
-        cl.write_row("damage", a.name, ["caught" if ok else "missed", "lvs %s %s" % (verdict, detail)])
+        cl.write_row("damage", a.name, ["caught" if ok else "missed", "lvs %s %s" % (verdict, detail)], ok)
     else:
         ok = match
-        cl.write_row("lvs", a.name, [verdict, detail])
+        cl.write_row("lvs", a.name, [verdict, detail], ok)
     cl.result(a.check, a.name, ok, report)
     print("lvs %s: %s, %s in %.1f s" % (a.name, verdict, detail, dt))
-    return 0 if ok else 1
+    return 0  # result recorded; `make drc|lvs|...` (report.py) and flow/results.sh judge
 
 
 if __name__ == "__main__":

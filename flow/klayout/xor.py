@@ -38,6 +38,7 @@ def main():
     ap.add_argument("--check", default="xor")
     ap.add_argument("--expect-equal", metavar="KITCELL")
     a = ap.parse_args()
+    cl.clear_row("xor", a.name)
 
     ly = db.Layout()
     ly.read(a.gds)
@@ -65,9 +66,9 @@ def main():
         ok = equal == [a.expect_equal] or a.expect_equal in equal
     else:
         ok = not equal and len(rows) > 0
-    cl.write_row("xor", a.name, ["equal:" + ",".join(equal) if equal else "differs", "%d kit cells" % len(rows)])
+    cl.write_row("xor", a.name, ["equal:" + ",".join(equal) if equal else "differs", "%d kit cells" % len(rows)], ok)
     cl.result(a.check, a.name, ok, report)
-    return 0 if ok else 1
+    return 0  # result recorded; `make drc|lvs|...` (report.py) and flow/results.sh judge
 
 
 if __name__ == "__main__":

@@ -1,0 +1,49 @@
+# Layout of every cell from its hand-written CDL (evalflop cells), the library LEF, and the cell table.
+#   make cells   build/gds/<cell>.gds for every cdl/evf_*.cdl, build/reports/cells-layout.tsv
+#   make lef     views/lef/evalflop.lef regenerated from the layout (committed)
+#   make test    layout-check (every CDL gave a layout), lef-check (committed LEF equals the regenerated
+#                one; every LEF pin lies on its Metal1 pin shape; a moved pin is caught), cells-table
+CELLS_STAMP := $(BUILD)/cells.stamp
+LEF_COMMITTED := views/lef/evalflop.lef
+
+.PHONY: cells lef layout-check lef-check cells-table
+ALL_TARGETS += cells lef
+
+cells: $(CELLS_STAMP)
+# One run lays out all cells on all cores; a cell that fails is reported by layout-check, and the
+# others still get built, so the stamp is made whatever the exit status.
+$(CELLS_STAMP): $(EVALFLOP) $(wildcard cdl/*.cdl) tech/sg13g2_row.toml
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh layout $(EVALFLOP) cells --out $(BUILD) > $(BUILD)/reports/layout.log 2>&1; \
+	  cat $(BUILD)/reports/layout.log; touch $@
+$(BUILD)/gds/%.gds: $(CELLS_STAMP)
+	@test -f $@ || { echo "no layout for $* (see $(BUILD)/reports/layout.log)"; exit 1; }
+$(BUILD)/lef/evalflop.lef: $(CELLS_STAMP)
+
+lef: $(BUILD)/lef/evalflop.lef
+	@cp $< $(LEF_COMMITTED)
+
+TEST_TARGETS += layout-check lef-check cells-table
+layout-check: $(CELLS_STAMP)
+	@for c in $(CELLS); do \
+	  if grep -q "^$$c	" $(BUILD)/reports/cells-layout.tsv; then flow/result.sh layout $$c pass $(BUILD)/reports/layout.log; \
+	  else flow/result.sh layout $$c fail $(BUILD)/reports/layout.log; fi; done
+
+lef-check: $(CELLS_STAMP)
+	@mkdir -p $(BUILD)/reports/lef
+	@if diff -u $(LEF_COMMITTED) $(BUILD)/lef/evalflop.lef > $(BUILD)/reports/lef/diff.txt; then \
+	  flow/result.sh lef committed-equals-regenerated pass $(BUILD)/reports/lef/diff.txt; \
+	else flow/result.sh lef committed-equals-regenerated fail $(BUILD)/reports/lef/diff.txt; fi
+	@if $(EVALFLOP) lef-check $(BUILD)/lef/evalflop.lef $(BUILD)/gds/*.gds > $(BUILD)/reports/lef/pins.txt; then \
+	  flow/result.sh lef pins-on-layout pass $(BUILD)/reports/lef/pins.txt; \
+	else flow/result.sh lef pins-on-layout fail $(BUILD)/reports/lef/pins.txt; fi
+	@# Damaged copy: the D pin of the first flop moved by one routing track must be caught.
+	@c=$$(ls $(BUILD)/gds | grep -m1 tspc_1); c=$${c%.gds}; \
+	  $(EVALFLOP) lef-move-pin $(BUILD)/lef/evalflop.lef $$c D 480 $(BUILD)/reports/lef/moved_pin.lef && \
+	  if $(EVALFLOP) lef-check $(BUILD)/reports/lef/moved_pin.lef $(BUILD)/gds/*.gds > $(BUILD)/reports/lef/moved_pin.txt; then \
+	    flow/result.sh damage lef-moved-pin fail $(BUILD)/reports/lef/moved_pin.txt; \
+	  else flow/result.sh damage lef-moved-pin pass $(BUILD)/reports/lef/moved_pin.txt; fi
+
+# The cell table joins the layout facts with the DRC and LVS results (run after them).
+cells-table: $(CELLS_STAMP) drc lvs
+	@flow/cells_table.sh $(BUILD)/reports > $(BUILD)/reports/cells.tsv; column -t -s $$'\t' $(BUILD)/reports/cells.tsv

@@ -1,0 +1,28 @@
+# Behavioural Verilog models and schematic-level sizing benches (owner: models/CDL).
+# make verilog-check      Icarus + Yosys read verilog/evalflop.v cleanly
+# make schematic-check    ngspice benches per cell on the hand-written CDL (sim/schematic/bench.py):
+#                         96-cycle random-D run vs the Icarus model, divide-by-2, dominance of the
+#                         ratioed / N-MOS-like blocks; one result per cell (check "schematic").
+FLOP_CELLS := $(filter-out evf_inv_1,$(CELLS))
+SCH_DIR := $(BUILD)/sim/schematic
+
+.PHONY: schematic-check verilog-check
+TEST_TARGETS += schematic-check verilog-check
+
+schematic-check: $(addprefix $(SCH_DIR)/,$(addsuffix .done,$(FLOP_CELLS)))
+
+# one ngspice at a time per cell job; run in parallel with -j (make test uses -j$(JOBS))
+$(SCH_DIR)/%.done: cdl/%.cdl cdl/evf_inv_1.cdl verilog/evalflop.v verilog/tb/tb_flop.v sim/schematic/bench.py sim/schematic/stim.txt
+	@mkdir -p $(SCH_DIR)/$*
+	@if flow/stagetime.sh schematic-$* $(PYTHON_EXE) sim/schematic/bench.py $* $(SCH_DIR)/$* > $(SCH_DIR)/$*.log 2>&1; \
+	  then flow/result.sh schematic $* pass $(SCH_DIR)/$*/report.txt; \
+	  else flow/result.sh schematic $* fail $(SCH_DIR)/$*/report.txt; fi
+	@touch $@
+
+verilog-check:
+	@mkdir -p $(BUILD)/sim/verilog
+	@if iverilog -g2012 -Wall -o $(BUILD)/sim/verilog/evalflop.vvp verilog/evalflop.v > $(BUILD)/sim/verilog/check.log 2>&1 && \
+	    yosys -q -p "read_verilog verilog/evalflop.v; hierarchy; proc" >> $(BUILD)/sim/verilog/check.log 2>&1 && \
+	    ! grep -qi 'warning' $(BUILD)/sim/verilog/check.log; \
+	  then flow/result.sh verilog evalflop.v pass $(BUILD)/sim/verilog/check.log; \
+	  else flow/result.sh verilog evalflop.v fail $(BUILD)/sim/verilog/check.log; fi

@@ -1,0 +1,55 @@
+# evalflop
+
+A flip-flop cell library and evaluation bench for the IHP SG13G2 130 nm open PDK: which single-phase
+or static flop moves a bit through a serialiser or PRBS chain at 1.2 V for the least energy, once
+parasitics are in. Layout is generated in Rust from hand-written CDL; the kit's own decks judge it.
+
+## Set-up on a fresh machine
+
+```
+make
+make test
+```
+
+`make` builds every cell and view into `build/` (git-ignored); `make test` runs the full check and
+ends with the line `N passed, M failed`. Both expect the machine's EDA tools (KLayout, Magic, ngspice,
+Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `make test`.
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make cells` | lays out every `cdl/evf_*.cdl` into `build/gds/<cell>.gds` (`evalflop cells`); size table in `build/reports/cells-layout.tsv` |
+| `make lef` | regenerates the committed `views/lef/evalflop.lef` from the layout |
+| `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each, and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
+| `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
+| `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
+| `make damage-check` | damaged copies (Metal1 spacing cut, only contact of a node removed) must be caught by DRC / LVS |
+| `make pex` | Magic extraction of every cell and of the kit's `sg13g2_dfrbpq_1`, `sg13g2_dfrbp_1` into `build/pex/` |
+| `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus |
+| `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
+| `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance) |
+| `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
+
+The cell table (width in sites, area, transistor count, DRC errors, LVS result) is written by
+`make cells-table` (part of `make test`) to `build/reports/cells.tsv`:
+
+```
+make cells-table && column -t -s $'\t' build/reports/cells.tsv
+```
+
+## Layout
+
+- `tech/sg13g2_row.toml` holds the row template measured from the kit's cells by
+  `flow/klayout/measure_row.py` (height 3.78 um, site 0.48 um, rails, NWell/pSD edges, tap policy, pin
+  tracks). Rule values come from the kit's `sg13g2_tech_default.json`, layer numbers from its `.lyp`.
+- `crates/cells` generates each layout from the CDL: devices are split into channel-connected stages,
+  laid as diffusion chains of an NMOS row (on the VSS side) and a PMOS row (VDD side) on a column grid
+  equal to the kit's vertical routing tracks (0.48 um), gates contacted between the rows, nets joined
+  by Metal1 stripes in their columns and horizontal Metal2 tracks (declared as LEF OBS). Substrate and
+  well taps lie under both rails in every cell, as in the kit. Signal pins are Metal1 stripes centred on
+  a routing track.
+
+## Extraction
+
+See `flow/magic/README.md` for the extraction flow and the `pre_layout=0` decision.
