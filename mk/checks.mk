@@ -85,10 +85,11 @@ $(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py m1space $< $* $@
 $(BUILD)/damage/%_nocont.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py nocont $< $* $@
-damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds
-	@flow/stagetime.sh "damage drc m1space" $(KPY) $(KL)/drc.py damage_m1space_$(DAMAGE_CELL) $< $(DAMAGE_CELL) --check damage --expect-errors M1.b
-damage-lvs-nocont: $(BUILD)/damage/$(DAMAGE_CELL)_nocont.gds $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl
-	@flow/stagetime.sh "damage lvs nocont" $(KPY) $(KL)/lvs.py damage_nocont_$(DAMAGE_CELL) $< $(DAMAGE_CELL) $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl --check damage --expect-mismatch
+# caught = more M1.b errors than the good cell has / LVS mismatch where the good cell matches
+damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds drc-cell-$(DAMAGE_CELL)
+	@flow/stagetime.sh "damage drc m1space" $(KPY) $(KL)/drc.py damage_m1space_$(DAMAGE_CELL) $< $(DAMAGE_CELL) --check damage --expect-errors M1.b --baseline $(BUILD)/reports/drc/$(DAMAGE_CELL).tsv
+damage-lvs-nocont: $(BUILD)/damage/$(DAMAGE_CELL)_nocont.gds $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl lvs-cell-$(DAMAGE_CELL)
+	@flow/stagetime.sh "damage lvs nocont" $(KPY) $(KL)/lvs.py damage_nocont_$(DAMAGE_CELL) $< $(DAMAGE_CELL) $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl --check damage --expect-mismatch --baseline $(BUILD)/reports/lvs/$(DAMAGE_CELL).row
 
 # ---------------------------------------------------------------- stand-ins for trying the pipeline
 # make checks-standin; then e.g. make -j drc lvs CELLS="evf_inv_1 evf_dfrbpq_1" CELL_GDS_DIR=build/standin CELL_CDL_DIR=build/standin

@@ -25,6 +25,7 @@ def main():
     ap.add_argument("topcell")
     ap.add_argument("--check", default="drc")
     ap.add_argument("--expect-errors", metavar="RULE")
+    ap.add_argument("--baseline", metavar="TSV", help="the good layout's report: RULE must rise above its count there")
     a = ap.parse_args()
     cl.clear_row("damage" if a.expect_errors else "drc", a.name)
 
@@ -74,7 +75,14 @@ def main():
 
     rules = ",".join("%s:%d" % (k, counts[k]) for k in sorted(counts)) or "-"
     if a.expect_errors:
-        ok = bool(dbs) and all(decks_ran.values()) and errors > 0 and a.expect_errors in counts
+        base = 0
+        if a.baseline:
+            for line in open(a.baseline):
+                t = line.rstrip("\n").split("\t")
+                if len(t) == 2 and t[0] == a.expect_errors:
+                    base = int(t[1])
+        ok = bool(dbs) and all(decks_ran.values()) and counts.get(a.expect_errors, 0) > base
+        rules += " (%s in the good layout: %d)" % (a.expect_errors, base)
         cl.write_row("damage", a.name, ["caught" if ok else "missed", "drc %d errors %s" % (errors, rules)], ok)
     else:
         ok = not problems and errors == 0

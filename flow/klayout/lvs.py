@@ -37,6 +37,7 @@ def main():
     ap.add_argument("cdl")
     ap.add_argument("--check", default="lvs")
     ap.add_argument("--expect-mismatch", action="store_true")
+    ap.add_argument("--baseline", metavar="ROW", help="the good cell's lvs row: it must match for the damage to count")
     a = ap.parse_args()
     cl.clear_row("damage" if a.expect_mismatch else "lvs", a.name)
 
@@ -89,6 +90,10 @@ def main():
     detail = "ports %d/%d" % (len(lay_ports or []), len(sch_ports or []))
     if a.expect_mismatch:
         ok = bool(logtxt) and verdict == "mismatch"
+        if a.baseline:
+            good = os.path.exists(a.baseline) and open(a.baseline).read().split("\t")[1] == "match"
+            detail += " (good cell %s)" % ("matches" if good else "does not match: damage not shown")
+            ok = ok and good
         cl.write_row("damage", a.name, ["caught" if ok else "missed", "lvs %s %s" % (verdict, detail)], ok)
     else:
         ok = match
