@@ -98,9 +98,3 @@ checks-standin:
 	$(KPY) $(KL)/standin.py sg13g2_inv_1 evf_inv_1 $(BUILD)/standin/evf_inv_1.gds $(BUILD)/standin/evf_inv_1.cdl
 	$(KPY) $(KL)/standin.py sg13g2_dfrbpq_1 evf_dfrbpq_1 $(BUILD)/standin/evf_dfrbpq_1.gds $(BUILD)/standin/evf_dfrbpq_1.cdl
 
-# ---------------------------------------------------------------- cell table
-# build/reports/cells.tsv: width in sites, area, transistors (CDL), DRC errors (alone, 4x2 array), LVS
-.PHONY: cells-report
-TEST_TARGETS += cells-report
-cells-report: $(DRC_CELL) $(DRC_ARRAY) $(LVS_CELL)
-	@$(KPY) $(KL)/cells_report.py $(CELL_GDS_DIR) $(CELL_CDL_DIR) $(CELLS)
