@@ -225,7 +225,9 @@ fn row_ok(r: &[Slot]) -> bool {
 /// Appends a stage, sharing the boundary column when both rows agree there (same contact net,
 /// or one side empty), else abutting, else leaving one empty column.
 fn append(pl: &mut Placement, n: Vec<Slot>, p: Vec<Slot>) {
-    for overlap in [1usize, 0] {
+    // Column 0 is the cell edge and stays empty: the first stage starts at column 1.
+    let first = pl.n.len() == 1 && pl.p.len() == 1;
+    for overlap in if first { vec![0usize] } else { vec![1usize, 0] } {
         let mut a = pl.clone();
         let mut ok = true;
         for (row, add) in [(&mut a.n, &n), (&mut a.p, &p)] {
