@@ -45,5 +45,5 @@ lef-check: $(CELLS_STAMP)
 	  else flow/result.sh damage lef-moved-pin pass $(BUILD)/reports/lef/moved_pin.txt; fi
 
 # The cell table joins the layout facts with the DRC and LVS results (run after them).
-cells-table: $(CELLS_STAMP) drc lvs
+cells-table: $(CELLS_STAMP) $(addprefix drc-cell-,$(CELLS)) $(addprefix drc-array-,$(CELLS)) $(addprefix lvs-cell-,$(CELLS))
 	@flow/cells_table.sh $(BUILD)/reports > $(BUILD)/reports/cells.tsv; column -t -s $$'\t' $(BUILD)/reports/cells.tsv
