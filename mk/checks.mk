@@ -98,3 +98,16 @@ checks-standin:
 	$(KPY) $(KL)/standin.py sg13g2_inv_1 evf_inv_1 $(BUILD)/standin/evf_inv_1.gds $(BUILD)/standin/evf_inv_1.cdl
 	$(KPY) $(KL)/standin.py sg13g2_dfrbpq_1 evf_dfrbpq_1 $(BUILD)/standin/evf_dfrbpq_1.gds $(BUILD)/standin/evf_dfrbpq_1.cdl
 
+
+# Damaged copies of a TSPC flop's layout (issue 3): D and CK swapped, an inner node cut. LVS must catch both.
+TSPC_DAMAGE_CELL ?= $(firstword $(filter evf_tspc_1,$(CELLS)))
+.PHONY: damage-lvs-swapdck damage-lvs-cutvia
+damage-check: $(if $(TSPC_DAMAGE_CELL),damage-lvs-swapdck damage-lvs-cutvia)
+$(BUILD)/damage/%_swapdck.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py swapdck $< $* $@
+$(BUILD)/damage/%_cutvia.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py cutvia $< $* $@
+damage-lvs-swapdck: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_swapdck.gds
+	@flow/stagetime.sh "damage lvs swapdck" $(KPY) $(KL)/lvs.py damage_swapdck_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch
+damage-lvs-cutvia: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutvia.gds
+	@flow/stagetime.sh "damage lvs cutvia" $(KPY) $(KL)/lvs.py damage_cutvia_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch

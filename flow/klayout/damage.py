@@ -7,6 +7,10 @@ usage: damage.py m1space GOOD.gds TOPCELL OUT.gds
        damage.py nocont GOOD.gds TOPCELL OUT.gds
          remove the only Cont of a GatPoly node (a gate whose poly island has exactly one contact), so that
          the node is cut off from Metal1. The kit LVS must report a mismatch.
+       damage.py swapdck GOOD.gds TOPCELL OUT.gds
+         swap the D and CK port texts (inputs swapped); LVS must report a mismatch.
+       damage.py cutvia GOOD.gds TOPCELL OUT.gds
+         remove one Via1, cutting a net between its Metal1 terminal and its Metal2 track; LVS must mismatch.
 The top cell keeps its name (LVS matches it against the cell's CDL subcircuit). Prints what it changed.
 """
 import os
@@ -81,12 +85,39 @@ def nocont(ly, top):
     raise SystemExit("damage nocont: no GatPoly node with exactly one contact")
 
 
+def swaptext(ly, top, a="D", b="CK"):
+    """Swap the port texts a and b on Metal1 text (8/25): the pins change places, the wiring does not."""
+    lt = ly.layer(8, 25)
+    done = []
+    for s in list(top.shapes(lt).each()):
+        t = s.text
+        if t.string in (a, b):
+            t.string = b if t.string == a else a
+            s.text = t
+            done.append(t.string)
+    if sorted(done) != sorted([a, b]):
+        raise SystemExit("damage swapdck: texts %s and %s not both found" % (a, b))
+    return "swapped the port texts %s and %s" % (a, b)
+
+
+def cutvia(ly, top):
+    """Remove the leftmost Via1: the cell's terminal in that column loses its Metal2 net."""
+    lv = ly.layer(19, 0)
+    top.flatten(True)
+    vias = sorted(top.shapes(lv).each(), key=lambda s: (s.bbox().left, s.bbox().bottom))
+    if not vias:
+        raise SystemExit("damage cutvia: no Via1")
+    box = vias[0].bbox()
+    top.shapes(lv).erase(vias[0])
+    return "removed Via1 %s: an inner node is cut" % box
+
+
 def main():
     mode, good, topname, out = sys.argv[1:5]
     ly = db.Layout()
     ly.read(good)
     top = ly.cell(topname)
-    what = {"m1space": m1space, "nocont": nocont}[mode](ly, top)
+    what = {"m1space": m1space, "nocont": nocont, "swapdck": swaptext, "cutvia": cutvia}[mode](ly, top)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
     print("damage %s %s -> %s: %s" % (mode, good, out, what))
