@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Schematic-level sizing benches for the evalflop cells (ngspice, SG13G2 kit models).
+
+Usage: bench.py CELL OUTDIR       runs every bench of one cell, prints a summary, exit 0 = pass
+
+Benches, all on the hand-written CDL in cdl/CELL.cdl (M devices become X calls of the kit's
+sg13_lv_nmos/sg13_lv_pmos subcircuits):
+  seq    NBITS cycles of the pseudo-random D in stim.txt at CLOCK_MHZ; Q is sampled just before
+         every next active edge and compared with the Icarus run of verilog/evalflop.v on the same
+         stimulus (verilog/tb/tb_flop.v), and must be full swing (<=10% / >=90% of VDD).
+  div2   D = !Q through evf_inv_1; Q must toggle every cycle, full swing.
+  dom    DC check of every ratioed / N-MOS-like block (E-TSPC Table 1): the block's two devices
+         with their gates forced to the conducting condition; the output level is compared with
+         the threshold of what it drives (see THRESH below); margin must be >= MARGIN_MV.
+Corners (transient): tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, sf/fs 1.08 V 125 C.
+Corners (dominance): ss, sf, fs at 1.08 V and 125 C and -40 C (tt 1.2 V 25 C shown for reference).
+"""
+import os, re, subprocess, sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
+STIM = os.path.join(ROOT, 'sim/schematic/stim.txt')
+CLOCK_MHZ = 500.0
+TRAN_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ff', 1.32, -40), ('sf', 1.08, 125), ('fs', 1.08, 125)]
+DOM_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ss', 1.08, -40), ('sf', 1.08, 125), ('sf', 1.08, -40),
+               ('fs', 1.08, 125), ('fs', 1.08, -40)]
+DOM_REQUIRED = {'ss', 'sf', 'fs'}
+MARGIN_MV = 100.0
+TRISE = 50e-12          # clock and data edges
+
+# Ratioed / N-MOS-like blocks: (output net, pull-up device, pull-down device,
+#   forced gate nets {net: 0|1}, dominant level 'low'|'high', what the output drives, Table-1 text)
+# THRESH kinds: 'vtn'  drives an NMOS that must stay off (holding node / precharged node behind it):
+#                      threshold = constant-current Vt of that NMOS (100 nA * W/L at Vds = VDD);
+#               'vtp'  drives a PMOS that must stay off: threshold = VDD - |Vt| of that PMOS;
+#               'inv'  drives the static output inverter: threshold = its switching point VM.
+BLOCKS = {
+    'tspcr': [('c', 'MP1', 'MN3', {'b': 0, 'ckb': 1}, 'low', 'vtn',
+               'N-MOS-like p-dynamic, ckb=1 (CK=0): output low independently of inputs'),
+              ('xn', 'MP2', 'MN4', {'ckb': 0, 'c': 1}, 'low', 'inv',
+               'N-MOS-like p-latch, ckb=0 (CK=1): output low if the n-logic conducts')],
+    'etspc': [('a', 'MP0', 'MN0', {'CK': 0, 'D': 1}, 'low', 'vtn',
+               'N-MOS-like p-latch, CK=0: output low if the n-logic conducts'),
+              ('qb', 'MP2', 'MN3', {'y': 0, 'CK': 1}, 'high', 'inv',
+               'N-MOS-like n-latch, CK=1: output high if the p-logic conducts')],
+    'etspcf': [('b', 'MP0', 'MN0', {'D': 0, 'CK': 1}, 'high', 'vtp',
+                'N-MOS-like n-latch, CK=1: output high if the p-logic conducts'),
+               ('c', 'MP1', 'MN1', {'b': 0, 'CK': 1}, 'low', 'vtn',
+                'N-MOS-like p-dynamic, CK=1: output low independently of inputs'),
+               ('xn', 'MP2', 'MN2', {'CK': 0, 'c': 1}, 'low', 'inv',
+                'N-MOS-like p-latch, CK=0: output low if the n-logic conducts')],
+}
+
+
+def topo(cell):
+    return re.sub(r'^evf_|_\d+$', '', cell)
+
+
+def read_cdl(cell):
+    txt = open(os.path.join(ROOT, 'cdl', cell + '.cdl')).read()
+    devs = {}
+    for l in txt.splitlines():
+        if l.startswith('M'):
+            f = l.split()
+            p = dict(kv.split('=') for kv in f[6:])
+            devs[f[0]] = dict(d=f[1], g=f[2], s=f[3], b=f[4], model=f[5], w=float(p['w'].rstrip('u')))
+    return txt, devs
+
+
+def cdl_to_spice(txt):
+    return '\n'.join(('X' + l) if l.startswith('M') else l for l in txt.splitlines()) + '\n'
+
+
+def header(corner, vdd, temp):
+    return (f'* evalflop schematic bench\n.lib cornerMOSlv.lib mos_{corner}\n.temp {temp}\n'
+            f'.param vdd={vdd}\n')
+
+
+def spiceinit(d):
+    src = open(os.path.join(KIT, 'libs.tech/ngspice/.spiceinit')).read()
+    open(os.path.join(d, '.spiceinit'), 'w').write(src + '\nset num_threads=1\n')
+
+
+def run(d, name):
+    r = subprocess.run(['ngspice', '-b', name + '.cir'], cwd=d, capture_output=True, text=True, timeout=900,
+                       env=dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=os.path.dirname(KIT)))
+    open(os.path.join(d, name + '.log'), 'w').write(r.stdout + r.stderr)
+    return r.returncode
+
+
+def read_wrdata(path):
+    rows = []
+    for l in open(path):
+        f = l.split()
+        try:
+            rows.append([float(x) for x in f])
+        except ValueError:
+            pass
+    return rows
+
+
+def interp(rows, col, t):
+    lo, hi = 0, len(rows) - 1
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if rows[m][0] <= t:
+            lo = m
+        else:
+            hi = m
+    a, b = rows[lo], rows[hi]
+    if b[0] == a[0]:
+        return a[col]
+    return a[col] + (b[col] - a[col]) * (t - a[0]) / (b[0] - a[0])
+
+
+def expected(cell, neg, nbits, d):
+    out = os.path.join(d, 'expected.txt')
+    vvp = os.path.join(d, 'tb.vvp')
+    subprocess.run(['iverilog', '-g2012', f'-DCELL={cell}', f'-DNEG={neg}', f'-DSTIM="{STIM}"',
+                    f'-DNBITS={nbits}', f'-DOUT="{out}"', '-o', vvp,
+                    os.path.join(ROOT, 'verilog/evalflop.v'), os.path.join(ROOT, 'verilog/tb/tb_flop.v')],
+                   check=True)
+    subprocess.run(['vvp', '-n', vvp], check=True, capture_output=True)
+    return open(out).read().strip()
+
+
+def load(cell):
+    """Q load: drive 1 = one evf_inv_1 input + 5 fF wire; drive 2 = twice that."""
+    n = 2 if cell.endswith('_2') else 1
+    return ''.join(f'Xld{i} Q ld{i} vdd 0 evf_inv_1\n' for i in range(n)) + f'Cw Q 0 {5 * n}f\n'
+
+
+def tran_deck(cell, corner, vdd, temp, mode, bits):
+    T = 1e-6 / CLOCK_MHZ
+    neg = topo(cell) == 'etspcf'
+    inv = cdl_to_spice(open(os.path.join(ROOT, 'cdl/evf_inv_1.cdl')).read())
+    s = header(corner, vdd, temp) + cdl_to_spice(read_cdl(cell)[0]) + inv
+    s += 'Vdd vdd 0 {vdd}\n'
+    v0, v1 = ('{vdd}', '0') if neg else ('0', '{vdd}')
+    s += f'Vck CK 0 PULSE({v0} {v1} {T - TRISE / 2} {TRISE} {TRISE} {T / 2 - TRISE} {T})\n'
+    n = len(bits) if mode == 'seq' else 24
+    if mode == 'seq':
+        pts = ['0 0']
+        prev = 0
+        for k, b in enumerate(bits):
+            t = (k + 0.5) * T
+            pts.append(f'{t - TRISE / 2} {prev * vdd}')
+            pts.append(f'{t + TRISE / 2} {b * vdd}')
+            prev = b
+        s += 'Vd D 0 PWL(' + ' '.join(pts) + ')\n'
+    else:
+        s += 'Xfb Q D vdd 0 evf_inv_1\n'
+    s += f'Xdut D CK Q vdd 0 {cell}\n' + load(cell)
+    tstop = (n + 1) * T
+    s += (f'.control\nset wr_singlescale\ntran 2p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v(D)\n.endc\n.end\n')
+    return s, T, n
+
+
+def check_tran(cell, corner, vdd, temp, d, bits, exp):
+    res = {}
+    for mode in ('seq', 'div2'):
+        deck, T, n = tran_deck(cell, corner, vdd, temp, mode, bits)
+        name = f'{mode}'
+        open(os.path.join(d, name + '.cir'), 'w').write(deck)
+        rc = run(d, name)
+        if rc != 0 or not os.path.exists(os.path.join(d, mode + '.txt')):
+            res[mode] = (False, f'ngspice rc={rc}')
+            continue
+        rows = read_wrdata(os.path.join(d, mode + '.txt'))
+        os.remove(os.path.join(d, mode + '.txt'))
+        got, worst, errs = [], 0.0, 0
+        for k in range(n):
+            v = interp(rows, 1, (k + 1.95) * T)
+            bit = 1 if v > vdd / 2 else 0
+            got.append(bit)
+            if mode == 'seq' or k >= 2:   # div2 starts from an undefined DC state: settle 2 cycles
+                worst = max(worst, (vdd - v) if bit else v)
+        if mode == 'seq':
+            for k in range(n):
+                if exp[k] in '01' and int(exp[k]) != got[k]:
+                    errs += 1
+            ok = errs == 0 and worst <= 0.1 * vdd
+            res[mode] = (ok, f'{n} cycles, {errs} mismatches, worst level {worst * 1000:.0f} mV from rail'
+                         f', Q={"".join(map(str, got))}')
+        else:
+            tog = sum(1 for k in range(2, n) if got[k] == got[k - 1])
+            ok = tog == 0 and worst <= 0.1 * vdd
+            res[mode] = (ok, f'{n} cycles, {tog} missed toggles, worst level {worst * 1000:.0f} mV from rail')
+    return res
+
+
+def dom_deck(cell, corner, vdd, temp):
+    txt, devs = read_cdl(cell)
+    s = header(corner, vdd, temp) + 'Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVlo lo 0 0\nVsw sw 0 0\n'
+    meas = []
+    for i, (out, pu, pd, force, lvl, kind, _) in enumerate(BLOCKS[topo(cell)]):
+        for dn in (pu, pd):
+            dv = devs[dn]
+            nets = []
+            for k in ('d', 'g', 's', 'b'):
+                n = dv[k]
+                if n == out:
+                    n = f'o{i}'
+                elif n == 'VDD':
+                    n = 'vdd'
+                elif n == 'VSS':
+                    n = '0'
+                else:
+                    n = 'hi' if force[n] else 'lo'
+                nets.append(n)
+            s += f'X{dn}_{i} {" ".join(nets)} {dv["model"]} w={dv["w"]}u l=0.13u ng=1 m=1\n'
+        # the driven device(s): gate = out
+        drv = [(k, v) for k, v in devs.items() if v['g'] == out]
+        if kind == 'inv':
+            n_ = max((v for k, v in drv if 'nmos' in v['model']), key=lambda v: v['w'])
+            p_ = max((v for k, v in drv if 'pmos' in v['model']), key=lambda v: v['w'])
+            s += f'XIn{i} vi{i} sw 0 0 sg13_lv_nmos w={n_["w"]}u l=0.13u ng=1 m=1\n'
+            s += f'XIp{i} vi{i} sw vdd vdd sg13_lv_pmos w={p_["w"]}u l=0.13u ng=1 m=1\n'
+            meas.append((i, f'meas dc th{i} find v(sw) when v(vi{i})={vdd / 2} cross=1'))
+        elif kind == 'vtn':
+            n_ = max((v for k, v in drv if 'nmos' in v['model']), key=lambda v: v['w'])
+            icc = 100e-9 * n_['w'] / 0.13
+            s += f'Vtd{i} td{i} 0 {{vdd}}\nXT{i} td{i} sw 0 0 sg13_lv_nmos w={n_["w"]}u l=0.13u ng=1 m=1\n'
+            meas.append((i, f'meas dc th{i} find v(sw) when i(Vtd{i})=-{icc:.4e} cross=1'))
+        else:
+            p_ = max((v for k, v in drv if 'pmos' in v['model']), key=lambda v: v['w'])
+            icc = 100e-9 * p_['w'] / 0.13
+            s += f'XT{i} 0 sw vdd vdd sg13_lv_pmos w={p_["w"]}u l=0.13u ng=1 m=1\nVtd{i} vdd tdp{i} 0\n'
+            s = s.replace(f'XT{i} 0 sw vdd vdd', f'XT{i} 0 sw tdp{i} vdd')
+            meas.append((i, f'meas dc th{i} find v(sw) when i(Vtd{i})={icc:.4e} cross=1'))
+    s += '.control\nop\n'
+    for i, _ in enumerate(BLOCKS[topo(cell)]):
+        s += f'echo "OUT{i} $&v(o{i})"\n'
+    s += 'dc Vsw 0 {} 0.5m\n'.format(vdd)
+    for i, m in meas:
+        s += m + f'\necho "TH{i} $&th{i}"\n'
+    s += '.endc\n.end\n'
+    return s
+
+
+def check_dom(cell, corner, vdd, temp, d):
+    open(os.path.join(d, 'dom.cir'), 'w').write(dom_deck(cell, corner, vdd, temp))
+    run(d, 'dom')
+    log = open(os.path.join(d, 'dom.log')).read()
+    _, devs = read_cdl(cell)
+    out = []
+    for i, (net, pu, pd, force, lvl, kind, cond) in enumerate(BLOCKS[topo(cell)]):
+        mo = re.search(rf'^OUT{i} (\S+)', log, re.M)
+        mt = re.search(rf'^TH{i} (\S+)', log, re.M)
+        if not mo or not mt:
+            out.append((net, False, 'measurement failed', cond))
+            continue
+        v, th = float(mo.group(1)), float(mt.group(1))
+        if kind == 'vtp':
+            th = th  # gate voltage at which the PMOS reaches the cc current = VDD - |Vtp|
+        margin = (th - v) if lvl == 'low' else (v - th)
+        ratio = devs[pd]['w'] / devs[pu]['w']
+        dom = pd if lvl == 'low' else pu
+        out.append((net, margin * 1000 >= MARGIN_MV,
+                    f'{lvl} dominant ({dom}), Wn/Wp={devs[pd]["w"]}/{devs[pu]["w"]}={ratio:.2f}, '
+                    f'out={v * 1000:.0f} mV, threshold({kind})={th * 1000:.0f} mV, margin={margin * 1000:.0f} mV',
+                    cond))
+    return out
+
+
+def main():
+    cell, outdir = sys.argv[1], sys.argv[2]
+    os.makedirs(outdir, exist_ok=True)
+    bits = [int(x) for x in open(STIM).read().split()]
+    exp = expected(cell, 1 if topo(cell) == 'etspcf' else 0, len(bits), outdir)
+    lines, ok = [f'cell {cell}  clock {CLOCK_MHZ:.0f} MHz  expected (Icarus) Q={exp}'], True
+    for corner, vdd, temp in TRAN_CORNERS:
+        d = os.path.join(outdir, f'{corner}_{temp}')
+        os.makedirs(d, exist_ok=True)
+        spiceinit(d)
+        for mode, (o, msg) in check_tran(cell, corner, vdd, temp, d, bits, exp).items():
+            ok &= o
+            lines.append(f'{"PASS" if o else "FAIL"} {mode:5s} {corner} {vdd} V {temp} C: {msg}')
+    if topo(cell) in BLOCKS:
+        for corner, vdd, temp in DOM_CORNERS:
+            d = os.path.join(outdir, f'dom_{corner}_{temp}')
+            os.makedirs(d, exist_ok=True)
+            spiceinit(d)
+            for net, o, msg, cond in check_dom(cell, corner, vdd, temp, d):
+                req = corner in DOM_REQUIRED
+                if req:
+                    ok &= o
+                tag = ('PASS' if o else 'FAIL') if req else 'INFO'
+                lines.append(f'{tag} dom   {corner} {vdd} V {temp} C node {net}: {msg}  [{cond}]')
+    rep = '\n'.join(lines) + f'\nRESULT {"pass" if ok else "fail"}\n'
+    open(os.path.join(outdir, 'report.txt'), 'w').write(rep)
+    print(rep, end='')
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == '__main__':
+    main()

@@ -1,0 +1,94 @@
+// evalflop behavioural models. Icarus (-g2012) and Yosys compatible.
+// One module per cell of cdl/; no supply pins. No reset: Q starts at X.
+`timescale 1ns/1ps
+
+// evf_inv_1: clock inverter
+module evf_inv_1 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+endmodule
+
+// evf_c2mos_1: static C2MOS master-slave, samples D on the rising edge of CK
+module evf_c2mos_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_c2mos_2: static C2MOS master-slave, samples D on the rising edge of CK
+module evf_c2mos_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspc_1: conventional 9T TSPC + output inverter, samples D on the rising edge of CK
+module evf_tspc_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspc_2: conventional 9T TSPC + output inverter, samples D on the rising edge of CK
+module evf_tspc_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspcs_1: split-output TSPC (two clocked devices), samples D on the rising edge of CK
+module evf_tspcs_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspcs_2: split-output TSPC (two clocked devices), samples D on the rising edge of CK
+module evf_tspcs_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspcr_1: ratioed TSPC (local ckb, NMOS-dominant slave), samples D on the rising edge of CK
+module evf_tspcr_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_tspcr_2: ratioed TSPC (local ckb, NMOS-dominant slave), samples D on the rising edge of CK
+module evf_tspcr_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_etspc_1: E-TSPC with N-MOS-like latch blocks, samples D on the rising edge of CK
+module evf_etspc_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_etspc_2: E-TSPC with N-MOS-like latch blocks, samples D on the rising edge of CK
+module evf_etspc_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(posedge CK) Q <= D;
+endmodule
+
+// evf_etspcf_1: fall-edge E-TSPC (design D04), samples D on the falling edge of CK
+module evf_etspcf_1 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(negedge CK) Q <= D;
+endmodule
+
+// evf_etspcf_2: fall-edge E-TSPC (design D04), samples D on the falling edge of CK
+module evf_etspcf_2 (D, CK, Q);
+  input D, CK;
+  output reg Q;
+  always @(negedge CK) Q <= D;
+endmodule
