@@ -20,7 +20,7 @@ import os, re, subprocess, sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 STIM = os.path.join(ROOT, 'sim/schematic/stim.txt')
-CLOCK_MHZ = 500.0
+CLOCK_MHZ = float(os.environ.get('EVF_CLOCK_MHZ', 500.0))   # override only for exploration
 TRAN_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ff', 1.32, -40), ('sf', 1.08, 125), ('fs', 1.08, 125)]
 DOM_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ss', 1.08, -40), ('sf', 1.08, 125), ('sf', 1.08, -40),
                ('fs', 1.08, 125), ('fs', 1.08, -40)]
@@ -57,7 +57,7 @@ def topo(cell):
 
 
 def read_cdl(cell):
-    txt = open(os.path.join(ROOT, 'cdl', cell + '.cdl')).read()
+    txt = open(os.path.join(os.environ.get('EVF_CDL_DIR', os.path.join(ROOT, 'cdl')), cell + '.cdl')).read()
     devs = {}
     for l in txt.splitlines():
         if l.startswith('M'):
