@@ -2,7 +2,7 @@ use crate::devices::Devices;
 use crate::place::{Placement, Slot};
 use crate::Frame;
 use geom::Nm;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// Something in one column that Metal1 must reach: a diffusion contact stack or a gate pad.
 #[derive(Clone, Debug)]
@@ -146,11 +146,40 @@ fn col_geom(devs: &Devices, f: &Frame, pl: &Placement, k: usize) -> Result<ColGe
     Ok(g)
 }
 
-/// Metal1 stripe of one terminal given its via height (if any), grown to the minimum area away
+/// The Metal2 of one net: one track, or two tracks (a dogleg) that both run over the net's whole
+/// span; each terminal column takes a via to either, and column `join` to both, so that its
+/// Metal1 stripe ties the two tracks together.
+#[derive(Clone, Copy, Debug)]
+pub struct Wire {
+    pub a: Nm,
+    pub b: Nm,
+    pub join: usize,
+}
+
+impl Wire {
+    fn single(y: Nm) -> Wire {
+        Wire { a: y, b: y, join: usize::MAX }
+    }
+    fn is_dogleg(&self) -> bool {
+        self.a != self.b
+    }
+    /// The via heights the net's terminal in column k may take, in order of preference.
+    fn choices(&self, k: usize) -> Vec<Vec<Nm>> {
+        if !self.is_dogleg() {
+            vec![vec![self.a]]
+        } else if k == self.join {
+            vec![vec![self.a, self.b]]
+        } else {
+            vec![vec![self.a], vec![self.b]]
+        }
+    }
+}
+
+/// Metal1 stripe of one terminal given its via heights (if any), grown to the minimum area away
 /// from the column's other terminal.
-fn stripe(f: &Frame, t: &Term, via: Option<Nm>, grow_down: bool) -> (Nm, Nm) {
+fn stripe(f: &Frame, t: &Term, vias: &[Nm], grow_down: bool) -> (Nm, Nm) {
     let (mut y0, mut y1) = t.base;
-    if let Some(y) = via {
+    for &y in vias {
         y0 = y0.min(y - f.via_reach());
         y1 = y1.max(y + f.via_reach());
     }
@@ -167,29 +196,45 @@ fn stripe(f: &Frame, t: &Term, via: Option<Nm>, grow_down: bool) -> (Nm, Nm) {
     (y0, y1)
 }
 
-/// Stripes of one column under a track assignment, or None when they clash.
-fn column_stripes(f: &Frame, g: &ColGeom, track: &BTreeMap<String, Nm>) -> Option<Vec<(String, Nm, Nm, Option<Nm>)>> {
-    let via = |t: &Term| if t.supply { None } else { track.get(&t.net).copied() };
+/// Stripes of one column k under a track assignment (the first via choice of its dogleg nets
+/// that fits), or None when they clash.
+fn column_stripes(
+    f: &Frame,
+    k: usize,
+    g: &ColGeom,
+    track: &BTreeMap<String, Wire>,
+) -> Option<Vec<(String, Nm, Nm, Vec<Nm>)>> {
+    let choices = |t: &Term| {
+        if t.supply {
+            vec![vec![]]
+        } else {
+            track.get(&t.net).map_or(vec![vec![]], |w| w.choices(k))
+        }
+    };
     match g.terms.as_slice() {
         [] => Some(vec![]),
-        [t] => {
-            let s = stripe(f, t, via(t), t.base.0 > f.height / 2);
-            ok_range(f, t, s).then(|| vec![(t.net.clone(), s.0, s.1, via(t))])
-        }
-        [a, b] if a.net == b.net => {
-            let v = via(a);
-            let sa = stripe(f, a, v, false);
-            let sb = stripe(f, b, None, false);
+        [t] => choices(t).into_iter().find_map(|v| {
+            let s = stripe(f, t, &v, t.base.0 > f.height / 2);
+            ok_range(f, t, s).then(|| vec![(t.net.clone(), s.0, s.1, v)])
+        }),
+        [a, b] if a.net == b.net => choices(a).into_iter().find_map(|v| {
+            let sa = stripe(f, a, &v, false);
+            let sb = stripe(f, b, &[], false);
             let s = (sa.0.min(sb.0), sa.1.max(sb.1));
-            Some(vec![(a.net.clone(), s.0, s.1, v)])
-        }
+            ok_range(f, a, s).then(|| vec![(a.net.clone(), s.0, s.1, v)])
+        }),
         [a, b] => {
-            let sa = stripe(f, a, via(a), true);
-            let sb = stripe(f, b, via(b), false);
-            if !ok_range(f, a, sa) || !ok_range(f, b, sb) || sa.1 + f.m1_space > sb.0 {
-                return None;
-            }
-            Some(vec![(a.net.clone(), sa.0, sa.1, via(a)), (b.net.clone(), sb.0, sb.1, via(b))])
+            let cb = choices(b);
+            choices(a).into_iter().find_map(|va| {
+                cb.iter().find_map(|vb| {
+                    let sa = stripe(f, a, &va, true);
+                    let sb = stripe(f, b, vb, false);
+                    if !ok_range(f, a, sa) || !ok_range(f, b, sb) || sa.1 + f.m1_space > sb.0 {
+                        return None;
+                    }
+                    Some(vec![(a.net.clone(), sa.0, sa.1, va.clone()), (b.net.clone(), sb.0, sb.1, vb.clone())])
+                })
+            })
         }
         _ => None,
     }
@@ -214,67 +259,213 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
             }
         }
     }
-    let mut nets: Vec<(String, usize, usize)> =
-        span.iter().filter(|(_, v)| v.len() > 1).map(|(n, v)| (n.clone(), v[0], *v.last().unwrap())).collect();
-    nets.sort_by_key(|(_, a, b)| std::cmp::Reverse(b - a));
-    let mut assign: BTreeMap<String, Nm> = BTreeMap::new();
-    let mut on_track: Vec<Vec<(usize, usize)>> = vec![Vec::new(); f.tracks.len()];
-    let needs: std::collections::BTreeSet<String> = nets.iter().map(|n| n.0.clone()).collect();
+    let mut nets: Vec<Net> = span
+        .iter()
+        .filter(|(_, v)| v.len() > 1)
+        .map(|(n, v)| Net { name: n.clone(), a: v[0], b: *v.last().unwrap(), cols: v.clone() })
+        .collect();
+    nets.sort_by_key(|n| std::cmp::Reverse(n.b - n.a));
+    let needs: BTreeSet<String> = nets.iter().map(|n| n.name.clone()).collect();
     if std::env::var("EVALFLOP_DEBUG").is_ok() {
-        eprintln!("cols {} nets {:?}", cols.len(), nets);
+        eprintln!("cols {} nets {:?}", cols.len(), nets.iter().map(|n| (&n.name, n.a, n.b)).collect::<Vec<_>>());
+        if std::env::var("EVALFLOP_DEBUG").as_deref() == Ok("2") {
+            let t: Vec<String> = cols.iter().map(|g| g.terms.iter().map(|t| if t.supply { "-".to_string() } else { t.net.clone() }).collect::<Vec<_>>().join("/")).collect();
+            eprintln!("  terms {}", t.join(" "));
+        }
     }
-    if !solve(f, &cols, &nets, 0, &needs, &mut assign, &mut on_track) {
+    let cyclic = cyclic_nets(&cols, &nets);
+    // Straight tracks first; doglegs only when no straight assignment exists, with a bounded search,
+    // and only for nets on a cycle of column order constraints (one column wants net x's track below
+    // net y's, another the reverse), which no straight assignment can satisfy.
+    let mut found = None;
+    for dogleg in [false, true] {
+        if dogleg && cyclic.is_empty() {
+            break;
+        }
+        let mut s = Solver {
+            f,
+            cols: &cols,
+            nets: &nets,
+            needs: &needs,
+            dogleg: if dogleg { cyclic.clone() } else { BTreeSet::new() },
+            budget: if dogleg { DOGLEG_BUDGET } else { u64::MAX },
+            assign: BTreeMap::new(),
+            on_track: vec![Vec::new(); f.tracks.len()],
+        };
+        let ok = s.solve(0);
+        if std::env::var("EVALFLOP_DEBUG").is_ok() {
+            eprintln!("  dogleg {dogleg} {cyclic:?} ok {ok} spent {}", if dogleg { DOGLEG_BUDGET - s.budget } else { u64::MAX - s.budget });
+        }
+        if ok {
+            found = Some(s.assign);
+            break;
+        }
+    }
+    let Some(mut assign) = found else {
         return Err("no Metal2 track assignment".into());
+    };
+    let per_col = |assign: &BTreeMap<String, Wire>| -> Option<Vec<Vec<(String, Nm, Nm, Vec<Nm>)>>> {
+        cols.iter().enumerate().map(|(k, g)| column_stripes(f, k, g, assign)).collect()
+    };
+    // A dogleg track that only its join column uses is dropped: the net runs on the other one.
+    let mut per = per_col(&assign).expect("checked by solve");
+    for n in &nets {
+        let w = assign[&n.name];
+        if !w.is_dogleg() {
+            continue;
+        }
+        let used = |y: Nm| per.iter().enumerate().any(|(k, c)| k != w.join && c.iter().any(|s| s.0 == n.name && s.3.contains(&y)));
+        let keep = if !used(w.b) { Some(w.a) } else if !used(w.a) { Some(w.b) } else { None };
+        if let Some(y) = keep {
+            assign.insert(n.name.clone(), Wire::single(y));
+            per = per_col(&assign).ok_or("dropping an unused dogleg track broke a column")?;
+        }
     }
     let mut stripes = Vec::new();
     let mut vias = Vec::new();
-    for (k, g) in cols.iter().enumerate() {
-        for (net, y0, y1, v) in column_stripes(f, g, &assign).expect("checked by solve") {
-            stripes.push((k, net, y0, y1));
-            if let Some(y) = v {
+    // Per net and track: the columns with a via there.
+    let mut reach: BTreeMap<(String, Nm), (usize, usize)> = BTreeMap::new();
+    for (k, c) in per.into_iter().enumerate() {
+        for (net, y0, y1, v) in c {
+            for &y in &v {
+                let e = reach.entry((net.clone(), y)).or_insert((k, k));
+                e.1 = k;
                 vias.push((k, y));
             }
+            stripes.push((k, net, y0, y1));
         }
     }
-    let m2 = nets.iter().map(|(n, a, b)| (n.clone(), assign[n], *a, *b)).collect();
+    let mut m2 = Vec::new();
+    for n in &nets {
+        let w = assign[&n.name];
+        for y in if w.is_dogleg() { vec![w.a, w.b] } else { vec![w.a] } {
+            let (c0, c1) = reach[&(n.name.clone(), y)];
+            m2.push((n.name.clone(), y, c0, c1));
+        }
+    }
     Ok(Routing { cols, stripes, vias, m2 })
 }
 
-/// Backtracking over tracks, net by net; a column is checked once every net it needs is placed.
-fn solve(
-    f: &Frame,
-    cols: &[ColGeom],
-    nets: &[(String, usize, usize)],
-    i: usize,
-    needs: &std::collections::BTreeSet<String>,
-    assign: &mut BTreeMap<String, Nm>,
-    on_track: &mut Vec<Vec<(usize, usize)>>,
-) -> bool {
-    if i == nets.len() {
-        return true;
-    }
-    let (net, a, b) = &nets[i];
-    for t in 0..f.tracks.len() {
-        // Two lines on one track need a free column between their via columns.
-        if on_track[t].iter().any(|&(c, d)| !(*a >= d + 2 || c >= *b + 2)) {
-            continue;
-        }
-        assign.insert(net.clone(), f.tracks[t]);
-        let ok = cols.iter().all(|g| {
-            if !g.terms.iter().any(|x| &x.net == net) {
-                return true;
+/// Nets on a cycle of the vertical constraint graph: in a column with two different nets, the
+/// lower terminal's via must sit below the upper terminal's.
+fn cyclic_nets(cols: &[ColGeom], nets: &[Net]) -> BTreeSet<String> {
+    let idx: BTreeMap<&str, usize> = nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
+    let n = nets.len();
+    let mut reach = vec![vec![false; n]; n];
+    for g in cols {
+        if let [a, b] = g.terms.as_slice() {
+            if let (Some(&i), Some(&j)) = (idx.get(a.net.as_str()), idx.get(b.net.as_str())) {
+                if i != j {
+                    reach[i][j] = true;
+                }
             }
-            let ready = g.terms.iter().all(|x| x.supply || !needs.contains(&x.net) || assign.contains_key(&x.net));
-            !ready || column_stripes(f, g, assign).is_some()
-        });
-        if ok {
-            on_track[t].push((*a, *b));
-            if solve(f, cols, nets, i + 1, needs, assign, on_track) {
-                return true;
-            }
-            on_track[t].pop();
         }
-        assign.remove(net);
     }
-    false
+    for k in 0..n {
+        for i in 0..n {
+            if reach[i][k] {
+                for j in 0..n {
+                    if reach[k][j] {
+                        reach[i][j] = true;
+                    }
+                }
+            }
+        }
+    }
+    (0..n).filter(|&i| reach[i][i]).map(|i| nets[i].name.clone()).collect()
+}
+
+/// A net that needs Metal2: its first and last terminal columns and all of them.
+#[derive(Debug)]
+struct Net {
+    name: String,
+    a: usize,
+    b: usize,
+    cols: Vec<usize>,
+}
+
+/// Column checks the dogleg search may spend on one placement before it gives up (deterministic).
+const DOGLEG_BUDGET: u64 = 4000;
+
+struct Solver<'a> {
+    f: &'a Frame,
+    cols: &'a [ColGeom],
+    nets: &'a [Net],
+    needs: &'a BTreeSet<String>,
+    /// Nets that may take a dogleg.
+    dogleg: BTreeSet<String>,
+    budget: u64,
+    assign: BTreeMap<String, Wire>,
+    /// Per track the column spans already on it.
+    on_track: Vec<Vec<(usize, usize)>>,
+}
+
+impl Solver<'_> {
+    /// Two lines on one track need a free column between their via columns.
+    fn free(&self, t: usize, a: usize, b: usize) -> bool {
+        self.on_track[t].iter().all(|&(c, d)| a >= d + 2 || c >= b + 2)
+    }
+
+    /// Every column of `net` whose nets are all assigned still has non-clashing stripes.
+    fn columns_ok(&mut self, net: &Net) -> bool {
+        for &k in &net.cols {
+            let g = &self.cols[k];
+            let ready = g.terms.iter().all(|x| x.supply || !self.needs.contains(&x.net) || self.assign.contains_key(&x.net));
+            if !ready {
+                continue;
+            }
+            self.budget = self.budget.saturating_sub(1);
+            if column_stripes(self.f, k, g, &self.assign).is_none() {
+                return false;
+            }
+        }
+        true
+    }
+
+    /// Backtracking over tracks, net by net; a column is checked once every net it needs is placed.
+    fn solve(&mut self, i: usize) -> bool {
+        if i == self.nets.len() {
+            return true;
+        }
+        if self.budget == 0 {
+            return false;
+        }
+        let net = &self.nets[i];
+        let nt = self.f.tracks.len();
+        let mut options: Vec<(Vec<usize>, Wire)> = Vec::new();
+        for t in 0..nt {
+            options.push((vec![t], Wire::single(self.f.tracks[t])));
+        }
+        if self.dogleg.contains(&net.name) {
+            for &j in &net.cols {
+                for t1 in 0..nt {
+                    for t2 in t1 + 1..nt {
+                        options.push((vec![t1, t2], Wire { a: self.f.tracks[t1], b: self.f.tracks[t2], join: j }));
+                    }
+                }
+            }
+        }
+        for (ts, w) in options {
+            if !ts.iter().all(|&t| self.free(t, net.a, net.b)) {
+                continue;
+            }
+            self.assign.insert(net.name.clone(), w);
+            if self.columns_ok(net) {
+                for &t in &ts {
+                    self.on_track[t].push((net.a, net.b));
+                }
+                if self.solve(i + 1) {
+                    return true;
+                }
+                for &t in &ts {
+                    self.on_track[t].pop();
+                }
+            }
+            self.assign.remove(&net.name);
+            if self.budget == 0 {
+                return false;
+            }
+        }
+        false
+    }
 }
