@@ -36,16 +36,22 @@ TEST_TARGETS += drc
 drc: $(DRC_CELL) $(DRC_ARRAY) $(DRC_MIXED)
 	@$(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed)
 
-$(DRC_CELL): drc-cell-%: $(CELL_GDS_DIR)/%.gds
-	@flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $< $*
+# A cell without layout gets a failing result here instead of stopping the other checks.
+NO_GDS = { echo "$(1) $*: no layout, see $(BUILD)/reports/layout.log"; flow/result.sh $(1) $(2) fail $(BUILD)/reports/layout.log; }
+$(DRC_CELL): drc-cell-%: $(CELLS_STAMP)
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $(CELL_GDS_DIR)/$*.gds $*; \
+	else $(call NO_GDS,drc,$*); fi
 
 $(BUILD)/arrays/array_%.gds: $(CELL_GDS_DIR)/%.gds $(KL)/arrays.py
 	@$(KPY) $(KL)/arrays.py array $* $< $@
-$(DRC_ARRAY): drc-array-%: $(BUILD)/arrays/array_%.gds
-	@flow/stagetime.sh "drc array_$*" $(KPY) $(KL)/drc.py array_$* $< array_$*
+$(DRC_ARRAY): drc-array-%: $(CELLS_STAMP)
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then $(MAKE) --no-print-directory -s $(BUILD)/arrays/array_$*.gds && \
+	  flow/stagetime.sh "drc array_$*" $(KPY) $(KL)/drc.py array_$* $(BUILD)/arrays/array_$*.gds array_$*; \
+	else $(call NO_GDS,drc,array_$*); fi
 
-$(BUILD)/arrays/mixed.gds: $(foreach c,$(CELLS),$(CELL_GDS_DIR)/$(c).gds) $(KL)/arrays.py
-	@$(KPY) $(KL)/arrays.py mixed $@ $(foreach c,$(CELLS),$(CELL_GDS_DIR)/$(c).gds)
+# Every cell that has a layout (a missing one already fails its own checks).
+$(BUILD)/arrays/mixed.gds: $(CELLS_STAMP) $(KL)/arrays.py
+	@$(KPY) $(KL)/arrays.py mixed $@ $(wildcard $(foreach c,$(CELLS),$(CELL_GDS_DIR)/$(c).gds))
 drc-mixed: $(BUILD)/arrays/mixed.gds
 	@flow/stagetime.sh "drc mixed" $(KPY) $(KL)/drc.py mixed $< mixed
 
@@ -55,8 +61,9 @@ LVS_CELL := $(addprefix lvs-cell-,$(CELLS))
 TEST_TARGETS += lvs
 lvs: $(LVS_CELL)
 	@$(KPY) $(KL)/report.py lvs $(CELLS)
-$(LVS_CELL): lvs-cell-%: $(CELL_GDS_DIR)/%.gds $(CELL_CDL_DIR)/%.cdl
-	@flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $< $* $(CELL_CDL_DIR)/$*.cdl
+$(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $(CELL_GDS_DIR)/$*.gds $* $(CELL_CDL_DIR)/$*.cdl; \
+	else $(call NO_GDS,lvs,$*); fi
 
 # ---------------------------------------------------------------- XOR against every kit cell
 XOR_CELL := $(addprefix xor-cell-,$(CELLS))
@@ -64,8 +71,8 @@ XOR_CELL := $(addprefix xor-cell-,$(CELLS))
 TEST_TARGETS += xor-check
 xor-check: $(XOR_CELL) xor-selftest
 	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
-$(XOR_CELL): xor-cell-%: $(CELL_GDS_DIR)/%.gds
-	@$(KPY) $(KL)/xor.py $* $< $*
+$(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
 # and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different.
 $(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py
