@@ -44,6 +44,8 @@ impl Circuit {
     /// Supplies come from names and from bulk ties (p bulks are high, n bulks low), so extracted
     /// netlists with odd supply names still work.
     pub fn new(flat: &Subckt, clock: Option<&str>) -> Result<Circuit, String> {
+        let merged = merge_parallel(flat);
+        let flat = &merged;
         let pmos: Vec<bool> = flat.mos.iter().map(|m| m.is_pmos()).collect();
         let mut rails = BTreeMap::new();
         for (m, &p) in flat.mos.iter().zip(&pmos) {
@@ -98,4 +100,24 @@ impl Circuit {
         let r = m.l_nm as f64 / (m.w_nm as f64 * m.m.max(1) as f64);
         if self.pmos[i] { r * P_WEAKNESS } else { r }
     }
+}
+
+/// Parallel devices (same type, gate and channel nets) act as one device of the summed width:
+/// layouts draw wide devices as fingers, and the ratio decision must see their total strength.
+fn merge_parallel(flat: &Subckt) -> Subckt {
+    let mut out = flat.clone();
+    out.mos.clear();
+    for m in &flat.mos {
+        let key = |x: &netlist::Mos| {
+            let (a, b) = if x.s <= x.d { (&x.s, &x.d) } else { (&x.d, &x.s) };
+            (x.is_pmos(), x.g.clone(), a.clone(), b.clone(), x.l_nm)
+        };
+        if let Some(t) = out.mos.iter_mut().find(|t| key(t) == key(m)) {
+            t.w_nm = t.w_nm * t.m.max(1) as i64 + m.w_nm * m.m.max(1) as i64;
+            t.m = 1;
+        } else {
+            out.mos.push(m.clone());
+        }
+    }
+    out
 }
