@@ -12,14 +12,15 @@ MP0 a1 D VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
 MP1 a2 CK a1 VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
 MN0 a2 D VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 * stage 2: pull-up gate a1 only reaches |Vtp| when low (passed through MP1), so the
-* PMOS is made wide (1.0u) to keep its drive; NMOS stack CK/a2 0.64u each
-MP2 b1 a1 VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=1
+* PMOS is made the widest single finger (1.5u; 1.0u failed 1 GHz at mos_ss); NMOS stack
+* CK/a2 0.64u each
+MP2 b1 a1 VDD VDD sg13_lv_pmos m=1 w=1.5u l=0.13u ng=1
 MN1 b2 CK b1 VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 MN2 b2 a2 VSS VSS sg13_lv_nmos m=1 w=0.64u l=0.13u ng=1
 * split inverter: NMOS gate b2 only reaches VDD-Vtn (passed through MN1), hence the
-* wider NMOS (0.74u); PMOS 0.64u
-MP3 xn b1 VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-MN3 xn b2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+* wide NMOS (1.0u, the NMOS maximum); PMOS 0.42u (its gate b1 swings rail to rail)
+MP3 xn b1 VDD VDD sg13_lv_pmos m=1 w=0.42u l=0.13u ng=1
+MN3 xn b2 VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 * output inverter: drive 2 = twice sg13g2_inv_1, split into two parallel one-finger
 * devices per type (2 x n 0.74u, 2 x p 1.12u), as sg13g2_inv_2 (ng=2) but one finger each
 MN4 Q xn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1

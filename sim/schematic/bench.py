@@ -174,7 +174,7 @@ def check_tran(cell, corner, vdd, temp, d, bits, exp):
             bit = 1 if v > vdd / 2 else 0
             got.append(bit)
             if mode == 'seq' or k >= 2:   # div2 starts from an undefined DC state: settle 2 cycles
-                worst = max(worst, (vdd - v) if bit else v)
+                worst = max(worst, abs(vdd - v) if bit else abs(v))
         if mode == 'seq':
             for k in range(n):
                 if exp[k] in '01' and int(exp[k]) != got[k]:
