@@ -4,6 +4,8 @@
 //! Everything here uses only the standard library; ngspice, iverilog and vvp are run as programs.
 
 pub mod kit;
+pub mod measure;
+pub mod table;
 pub mod ngspice;
 pub mod postlayout;
 pub mod spice;

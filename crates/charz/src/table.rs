@@ -1,0 +1,296 @@
+//! reports/comparison.md and reports/datasheet.md from the characterisation results
+//! (build/reports/char.tsv written by `charz-char run`), and the re-simulation check `char-check`.
+use crate::measure::{self, CellResult, Options};
+use crate::{ngspice, Corner, Result};
+use std::collections::HashMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// The kit flop whose clock-to-Q at the typical corner sets the comparison target.
+pub const REFERENCE: &str = "sg13g2_dfrbpq_1";
+
+fn read(p: &Path) -> Result<String> {
+    std::fs::read_to_string(p).map_err(|e| format!("{}: {e}", p.display()))
+}
+
+/// cell -> (area um^2, transistors) from build/reports/cells-layout.tsv.
+fn layout(p: &Path) -> Result<HashMap<String, (f64, String)>> {
+    let mut m = HashMap::new();
+    for l in read(p)?.lines().skip(1) {
+        let f: Vec<&str> = l.split('\t').collect();
+        if f.len() >= 5 {
+            m.insert(f[0].to_string(), (f[3].parse().unwrap_or(f64::NAN), f[4].to_string()));
+        }
+    }
+    Ok(m)
+}
+
+/// cell -> MOSFETs of the extracted netlist, from build/reports/pex.tsv.
+fn pex_mos(p: &Path) -> HashMap<String, String> {
+    let mut m = HashMap::new();
+    if let Ok(t) = read(p) {
+        for l in t.lines().skip(1) {
+            let f: Vec<&str> = l.split('\t').collect();
+            if f.len() >= 2 {
+                m.insert(f[0].to_string(), f[1].to_string());
+            }
+        }
+    }
+    m
+}
+
+/// Area of a kit cell from the kit LEF SIZE (um^2).
+pub fn kit_area(cell: &str) -> Result<f64> {
+    let lef = crate::kit::kit().join("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+    let t = read(&lef)?;
+    let mut inside = false;
+    for l in t.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 2 && w[0] == "MACRO" {
+            inside = w[1] == cell;
+        } else if inside && w.len() >= 4 && w[0] == "SIZE" && w[2] == "BY" {
+            return Ok(w[1].parse::<f64>().unwrap_or(f64::NAN) * w[3].parse::<f64>().unwrap_or(f64::NAN));
+        }
+    }
+    Err(format!("{}: no SIZE for {cell}", lef.display()))
+}
+
+fn f1(v: f64) -> String {
+    if v.is_finite() {
+        format!("{v:.1}")
+    } else {
+        "-".into()
+    }
+}
+fn f2(v: f64) -> String {
+    if v.is_finite() {
+        format!("{v:.2}")
+    } else {
+        "-".into()
+    }
+}
+
+fn tcq(r: &CellResult) -> f64 {
+    0.5 * (r.tcq_r + r.tcq_f)
+}
+
+const BENCH: &str = "Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device \
+`pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal \
+40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist); clock 1 GHz at both corners; D changes T/4 \
+after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `sg13g2_inv_1` plus 2 fF \
+wire; RESET_B tied high. Fixed step `.tran 10p`, fixed stimulus: deterministic.\n\n\
+- **Energy/bit** = (DUT supply energy + energy of the D and CK driver inverters minus that of identical unloaded \
+reference inverters on the same inputs) / clock periods: the cell's own supply energy plus the energy the drivers \
+spend because of the D and CK pin loads (the drivers' own internal energy is excluded). PRBS7 = x^7+x^6+1, seed \
+0x7F, 127 bits cyclic (64 D transitions, activity 0.5), 127-period window. 0 % = mean of D held low and D held high; \
+100 % = D alternating; 32-period window.\n\
+- **Function**: Q sampled T/10 before each active edge (edges 3..128 of the PRBS run) must equal the bit taken at \
+the previous edge, beyond 10 %/90 % VDD; a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the \
+winner and the ranking (its numbers are shown for the record only).\n\
+- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall after edge 4 of the PRBS run; \
+CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.\n\
+- **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per \
+frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; geometric \
+4-section of [0.5, 16] GHz in 3 rounds (bracket 5.6 %); the highest passing frequency is given.\n";
+
+/// Writes the comparison table and the datasheet.
+pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, comparison: &Path, datasheet: &Path, _wall: &str) -> Result<()> {
+    let rs = measure::read_tsv(tsv)?;
+    let lay = layout(layout_tsv)?;
+    let mos = pex_mos(pex_tsv);
+    let mut cells: Vec<String> = Vec::new();
+    for r in &rs {
+        if !cells.contains(&r.cell) {
+            cells.push(r.cell.clone());
+        }
+    }
+    let area = |c: &str| -> f64 {
+        if crate::kit::is_kit_cell(c) {
+            kit_area(c).unwrap_or(f64::NAN)
+        } else {
+            lay.get(c).map(|x| x.0).unwrap_or(f64::NAN)
+        }
+    };
+    let tr = |c: &str| -> String {
+        lay.get(c).map(|x| x.1.clone()).or_else(|| mos.get(c).cloned()).unwrap_or("-".into())
+    };
+    let get = |c: &str, k: &str| rs.iter().find(|r| r.cell == c && r.corner == k);
+    let mut s = String::new();
+    let _ = writeln!(s, "# evalflop comparison table (generated by `make table`; do not edit)\n");
+    let _ = writeln!(s, "All figures from **extracted netlists** (Magic, C-only). Corners: **tt** = `mos_tt`, 1.20 V, 25 C; **ss** = `mos_ss`, 1.08 V, 125 C.\n");
+    let _ = writeln!(s, "{BENCH}");
+    // winner
+    let refr = get(REFERENCE, "tt");
+    let target = refr.map(tcq).unwrap_or(f64::NAN);
+    let _ = writeln!(s, "## Winner (tt, extracted)\n");
+    let mut elig: Vec<&CellResult> = rs
+        .iter()
+        .filter(|r| r.corner == "tt" && r.mismatches == 0 && r.e_prbs.is_finite() && tcq(r).is_finite() && tcq(r) <= target && r.f_toggle.is_finite())
+        .collect();
+    elig.sort_by(|a, b| a.e_prbs.partial_cmp(&b.e_prbs).unwrap());
+    let _ = writeln!(
+        s,
+        "Sizing has **not** been swept yet, so energy at exactly equal clock-to-Q is not available. The comparison made \
+here: target clock-to-Q = the mean clock-to-Q of the kit's `{REFERENCE}` in this bench at tt ({} ps); every cell that is functional in the PRBS run and whose \
+measured mean clock-to-Q is at or below the target is eligible, and among those the lowest PRBS7 energy per bit wins \
+(a faster cell could be downsized to the target and would then use less energy, so its figure is an upper bound at \
+equal delay). Energy x clock-to-Q is listed beside it. **Left to do:** the equal-delay sweep (size each topology, \
+extract each point, interpolate energy at the target).\n",
+        f1(target)
+    );
+    match elig.first() {
+        Some(w) => {
+            let _ = writeln!(
+                s,
+                "**Winner: `{}`** — {} fJ/bit at {} ps mean clock-to-Q (target {} ps); `{REFERENCE}`: {} fJ/bit.\n",
+                w.cell,
+                f1(w.e_prbs),
+                f1(tcq(w)),
+                f1(target),
+                refr.map(|r| f1(r.e_prbs)).unwrap_or("-".into())
+            );
+            let _ = writeln!(s, "Eligible cells by energy/bit (tt): {}\n", elig.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs))).collect::<Vec<_>>().join(", "));
+        }
+        None => {
+            let _ = writeln!(s, "No cell meets the target.\n");
+        }
+    }
+    let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && r.mismatches == 0 && (r.e_prbs * tcq(r)).is_finite()).collect();
+    ranking.sort_by(|a, b| (a.e_prbs * tcq(a)).partial_cmp(&(b.e_prbs * tcq(b))).unwrap());
+    let _ = writeln!(s, "By energy x clock-to-Q (tt, fJ*ns): {}\n", ranking.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs * tcq(r) * 1e-3))).collect::<Vec<_>>().join(", "));
+    for k in ["tt", "ss"] {
+        let _ = writeln!(s, "## Corner {k} ({}), extracted netlists\n", if k == "tt" { "mos_tt, 1.20 V, 25 C" } else { "mos_ss, 1.08 V, 125 C" });
+        let _ = writeln!(s, "| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | toggle GHz | PRBS Q errors | note |");
+        let _ = writeln!(s, "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|");
+        for c in &cells {
+            let Some(r) = get(c, k) else { continue };
+            let _ = writeln!(
+                s,
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |",
+                c,
+                f2(area(c)),
+                tr(c),
+                f1(r.e_prbs),
+                f1(r.e_0),
+                f1(r.e_100),
+                f1(r.tcq_r),
+                f1(r.tcq_f),
+                f1(tcq(r)),
+                f1(r.e_prbs * tcq(r) * 1e-3),
+                f2(r.f_toggle),
+                if r.mismatches == usize::MAX { "-".to_string() } else { r.mismatches.to_string() },
+                r.note
+            );
+        }
+        let _ = writeln!(s);
+    }
+    let _ = writeln!(s, "Not yet in this table: setup/hold, minimum clock rate (retention), kit flops from their schematic netlists, Liberty views.\n");
+    let _ = writeln!(s, "<!-- char-check data: cell corner tcq_r_ps tcq_f_ps");
+    for r in &rs {
+        if r.tcq_r.is_finite() && r.tcq_f.is_finite() {
+            let _ = writeln!(s, "{} {} {:.1} {:.1}", r.cell, r.corner, r.tcq_r, r.tcq_f);
+        }
+    }
+    let _ = writeln!(s, "-->");
+    std::fs::write(comparison, &s).map_err(|e| format!("{}: {e}", comparison.display()))?;
+
+    // datasheet
+    let mut d = String::new();
+    let _ = writeln!(d, "# evalflop datasheet (generated by `make table`; do not edit)\n");
+    let _ = writeln!(d, "Extracted netlists; tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Bench and methods: see reports/comparison.md. \
+Setup/hold, retention (lowest clock rate of dynamic cells) and Liberty views are not measured yet.\n");
+    for c in &cells {
+        let _ = writeln!(d, "## {c}\n");
+        let _ = writeln!(d, "Area {} um2, {} transistors{}.\n", f2(area(c)), tr(c), if crate::kit::is_kit_cell(c) { " (kit cell, area from kit LEF)" } else { "" });
+        let _ = writeln!(d, "| figure | tt | ss |\n|---|---:|---:|");
+        let row = |name: &str, f: &dyn Fn(&CellResult) -> String| -> String {
+            format!("| {name} | {} | {} |", get(c, "tt").map(f).unwrap_or("-".into()), get(c, "ss").map(f).unwrap_or("-".into()))
+        };
+        let _ = writeln!(d, "{}", row("energy/bit PRBS7 @ 1 GHz (fJ)", &|r| f1(r.e_prbs)));
+        let _ = writeln!(d, "{}", row("  of which cell supply / D pin / CK pin (fJ)", &|r| format!("{} / {} / {}", f1(r.e_dut), f2(r.e_dpin), f1(r.e_ckpin))));
+        let _ = writeln!(d, "{}", row("energy/bit 0 % / 100 % activity (fJ)", &|r| format!("{} / {}", f1(r.e_0), f1(r.e_100))));
+        let _ = writeln!(d, "{}", row("clock-to-Q rise / fall (ps)", &|r| format!("{} / {}", f1(r.tcq_r), f1(r.tcq_f))));
+        let _ = writeln!(d, "{}", row("CK pin slew 20-80 % (ps)", &|r| f1(r.ck_slew)));
+        let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));
+        let _ = writeln!(d, "{}", row("PRBS run: wrong Q samples of 126", &|r| if r.mismatches == usize::MAX { "-".into() } else { r.mismatches.to_string() }));
+        let notes: Vec<String> = ["tt", "ss"].iter().filter_map(|k| get(c, k).filter(|r| !r.note.is_empty()).map(|r| format!("{k}: {}", r.note))).collect();
+        if !notes.is_empty() {
+            let _ = writeln!(d, "\nNotes: {}", notes.join("; "));
+        }
+        let _ = writeln!(d);
+    }
+    std::fs::write(datasheet, &d).map_err(|e| format!("{}: {e}", datasheet.display()))
+}
+
+/// Committed clock-to-Q values (cell, corner) -> (rise, fall) from the comparison table.
+pub fn committed_tcq(comparison: &Path) -> Result<HashMap<(String, String), (f64, f64)>> {
+    let t = read(comparison)?;
+    let mut m = HashMap::new();
+    let mut on = false;
+    for l in t.lines() {
+        if l.starts_with("<!-- char-check data") {
+            on = true;
+            continue;
+        }
+        if l.starts_with("-->") {
+            break;
+        }
+        if on {
+            let w: Vec<&str> = l.split_whitespace().collect();
+            if w.len() == 4 {
+                m.insert((w[0].to_string(), w[1].to_string()), (w[2].parse().unwrap_or(f64::NAN), w[3].parse().unwrap_or(f64::NAN)));
+            }
+        }
+    }
+    Ok(m)
+}
+
+/// Re-simulates the clock-to-Q arc (tt) of every cell and compares with the committed table
+/// (within 10 %). Writes `<out>/check.txt`; prints one line per cell "cell pass|fail ...".
+pub fn check(cells: &[String], o: &Options, comparison: &Path) -> Result<bool> {
+    let want = committed_tcq(comparison)?;
+    let c = Corner::typ();
+    std::fs::create_dir_all(&o.out_dir).map_err(|e| e.to_string())?;
+    let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
+    let mut jobs = Vec::new();
+    let mut ok_cells = Vec::new();
+    let mut all = true;
+    for cell in cells {
+        match measure::load_dut(&o.pex_dir, cell) {
+            Ok(d) => {
+                let dir = out.join(cell);
+                ngspice::prepare_dir(&dir)?;
+                std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
+                std::fs::write(dir.join("tcq.sp"), measure::energy_deck(&d, &c, o, false)).map_err(|e| e.to_string())?;
+                jobs.push(ngspice::Job { dir, deck: "tcq.sp".into() });
+                ok_cells.push(cell.clone());
+            }
+            Err(e) => {
+                println!("{cell} fail {e}");
+                all = false;
+            }
+        }
+    }
+    let runs = ngspice::run_parallel(&jobs, o.jobs);
+    for (cell, r) in ok_cells.iter().zip(runs) {
+        let m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+        let got = (m.get("tcq_r").map(|v| v * 1e12), m.get("tcq_f").map(|v| v * 1e12));
+        let line = match (want.get(&(cell.clone(), "tt".to_string())), got) {
+            (Some(&(wr, wf)), (Some(gr), Some(gf))) => {
+                let ok = (gr - wr).abs() <= 0.1 * wr && (gf - wf).abs() <= 0.1 * wf;
+                all &= ok;
+                format!("{cell} {} rise {gr:.1} ps (table {wr:.1}), fall {gf:.1} ps (table {wf:.1})", if ok { "pass" } else { "fail" })
+            }
+            (None, _) => {
+                all = false;
+                format!("{cell} fail no committed clock-to-Q in {}", comparison.display())
+            }
+            _ => {
+                all = false;
+                format!("{cell} fail clock-to-Q not measured")
+            }
+        };
+        println!("{line}");
+    }
+    Ok(all)
+}
