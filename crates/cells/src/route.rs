@@ -163,15 +163,32 @@ impl Wire {
     fn is_dogleg(&self) -> bool {
         self.a != self.b
     }
-    /// The via heights the net's terminal in column k may take, in order of preference.
-    fn choices(&self, k: usize) -> Vec<Vec<Nm>> {
+    /// The via sets the net's terminal in column k may take, in order of preference.
+    fn choices(&self, k: usize) -> Choices {
         if !self.is_dogleg() {
-            vec![vec![self.a]]
+            Choices([Vias([self.a, 0], 1), NO_VIAS], 1)
         } else if k == self.join {
-            vec![vec![self.a, self.b]]
+            Choices([Vias([self.a, self.b], 2), NO_VIAS], 1)
         } else {
-            vec![vec![self.a], vec![self.b]]
+            Choices([Vias([self.a, 0], 1), Vias([self.b, 0], 1)], 2)
         }
+    }
+}
+
+/// Up to two via heights on one terminal (no allocation: the solver checks columns often).
+#[derive(Clone, Copy, Debug)]
+struct Vias([Nm; 2], usize);
+const NO_VIAS: Vias = Vias([0, 0], 0);
+impl Vias {
+    fn ys(&self) -> &[Nm] {
+        &self.0[..self.1]
+    }
+}
+/// Up to two alternative via sets.
+struct Choices([Vias; 2], usize);
+impl Choices {
+    fn iter(&self) -> impl Iterator<Item = Vias> + '_ {
+        self.0[..self.1].iter().copied()
     }
 }
 
@@ -196,48 +213,59 @@ fn stripe(f: &Frame, t: &Term, vias: &[Nm], grow_down: bool) -> (Nm, Nm) {
     (y0, y1)
 }
 
+/// One stripe of a column: terminal index, extent, vias.
+type Fit = (usize, Nm, Nm, Vias);
+
 /// Stripes of one column k under a track assignment (the first via choice of its dogleg nets
 /// that fits), or None when they clash.
+/// `wires` holds the Metal2 of each terminal's net (None for supplies and single-column nets).
+fn column_fit(f: &Frame, k: usize, g: &ColGeom, wires: [Option<Wire>; 2]) -> Option<([Fit; 2], usize)> {
+    let choices = |i: usize| wires[i].map_or(Choices([NO_VIAS, NO_VIAS], 1), |w| w.choices(k));
+    const NONE: Fit = (0, 0, 0, NO_VIAS);
+    match g.terms.as_slice() {
+        [] => Some(([NONE, NONE], 0)),
+        [t] => choices(0).iter().find_map(|v| {
+            let s = stripe(f, t, v.ys(), t.base.0 > f.height / 2);
+            ok_range(f, t, s).then_some(([(0, s.0, s.1, v), NONE], 1))
+        }),
+        [a, b] if a.net == b.net => choices(0).iter().find_map(|v| {
+            let sa = stripe(f, a, v.ys(), false);
+            let sb = stripe(f, b, &[], false);
+            let s = (sa.0.min(sb.0), sa.1.max(sb.1));
+            ok_range(f, a, s).then_some(([(0, s.0, s.1, v), NONE], 1))
+        }),
+        [a, b] => {
+            let cb = choices(1);
+            choices(0).iter().find_map(|va| {
+                cb.iter().find_map(|vb| {
+                    let sa = stripe(f, a, va.ys(), true);
+                    let sb = stripe(f, b, vb.ys(), false);
+                    if !ok_range(f, a, sa) || !ok_range(f, b, sb) || sa.1 + f.m1_space > sb.0 {
+                        return None;
+                    }
+                    Some(([(0, sa.0, sa.1, va), (1, sb.0, sb.1, vb)], 2))
+                })
+            })
+        }
+        _ => None,
+    }
+}
+
+/// The stripes of column k as (net, y0, y1, via heights).
 fn column_stripes(
     f: &Frame,
     k: usize,
     g: &ColGeom,
     track: &BTreeMap<String, Wire>,
 ) -> Option<Vec<(String, Nm, Nm, Vec<Nm>)>> {
-    let choices = |t: &Term| {
-        if t.supply {
-            vec![vec![]]
-        } else {
-            track.get(&t.net).map_or(vec![vec![]], |w| w.choices(k))
+    let mut wires = [None; 2];
+    for (w, t) in wires.iter_mut().zip(&g.terms) {
+        if !t.supply {
+            *w = track.get(&t.net).copied();
         }
-    };
-    match g.terms.as_slice() {
-        [] => Some(vec![]),
-        [t] => choices(t).into_iter().find_map(|v| {
-            let s = stripe(f, t, &v, t.base.0 > f.height / 2);
-            ok_range(f, t, s).then(|| vec![(t.net.clone(), s.0, s.1, v)])
-        }),
-        [a, b] if a.net == b.net => choices(a).into_iter().find_map(|v| {
-            let sa = stripe(f, a, &v, false);
-            let sb = stripe(f, b, &[], false);
-            let s = (sa.0.min(sb.0), sa.1.max(sb.1));
-            ok_range(f, a, s).then(|| vec![(a.net.clone(), s.0, s.1, v)])
-        }),
-        [a, b] => {
-            let cb = choices(b);
-            choices(a).into_iter().find_map(|va| {
-                cb.iter().find_map(|vb| {
-                    let sa = stripe(f, a, &va, true);
-                    let sb = stripe(f, b, vb, false);
-                    if !ok_range(f, a, sa) || !ok_range(f, b, sb) || sa.1 + f.m1_space > sb.0 {
-                        return None;
-                    }
-                    Some(vec![(a.net.clone(), sa.0, sa.1, va.clone()), (b.net.clone(), sb.0, sb.1, vb.clone())])
-                })
-            })
-        }
-        _ => None,
     }
+    let (fits, n) = column_fit(f, k, g, wires)?;
+    Some(fits[..n].iter().map(|&(i, y0, y1, v)| (g.terms[i].net.clone(), y0, y1, v.ys().to_vec())).collect())
 }
 
 fn ok_range(f: &Frame, t: &Term, s: (Nm, Nm)) -> bool {
@@ -265,7 +293,6 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
         .map(|(n, v)| Net { name: n.clone(), a: v[0], b: *v.last().unwrap(), cols: v.clone() })
         .collect();
     nets.sort_by_key(|n| std::cmp::Reverse(n.b - n.a));
-    let needs: BTreeSet<String> = nets.iter().map(|n| n.name.clone()).collect();
     if std::env::var("EVALFLOP_DEBUG").is_ok() {
         eprintln!("cols {} nets {:?}", cols.len(), nets.iter().map(|n| (&n.name, n.a, n.b)).collect::<Vec<_>>());
         if std::env::var("EVALFLOP_DEBUG").as_deref() == Ok("2") {
@@ -274,6 +301,7 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
         }
     }
     let cyclic = cyclic_nets(&cols, &nets);
+    let none = BTreeSet::new();
     // Straight tracks first; doglegs only when no straight assignment exists, with a bounded search,
     // and only for nets on a cycle of column order constraints (one column wants net x's track below
     // net y's, another the reverse), which no straight assignment can satisfy.
@@ -282,22 +310,19 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
         if dogleg && cyclic.is_empty() {
             break;
         }
-        let mut s = Solver {
+        let mut s = Solver::new(
             f,
-            cols: &cols,
-            nets: &nets,
-            needs: &needs,
-            dogleg: if dogleg { cyclic.clone() } else { BTreeSet::new() },
-            budget: if dogleg { DOGLEG_BUDGET } else { u64::MAX },
-            assign: BTreeMap::new(),
-            on_track: vec![Vec::new(); f.tracks.len()],
-        };
+            &cols,
+            &nets,
+            if dogleg { &cyclic } else { &none },
+            if dogleg { DOGLEG_BUDGET } else { u64::MAX },
+        );
         let ok = s.solve(0);
         if std::env::var("EVALFLOP_DEBUG").is_ok() {
             eprintln!("  dogleg {dogleg} {cyclic:?} ok {ok} spent {}", if dogleg { DOGLEG_BUDGET - s.budget } else { u64::MAX - s.budget });
         }
         if ok {
-            found = Some(s.assign);
+            found = Some(s.result());
             break;
         }
     }
@@ -385,41 +410,96 @@ struct Net {
 }
 
 /// Column checks the dogleg search may spend on one placement before it gives up (deterministic).
-const DOGLEG_BUDGET: u64 = 4000;
+const DOGLEG_BUDGET: u64 = 20000;
 
 struct Solver<'a> {
     f: &'a Frame,
     cols: &'a [ColGeom],
     nets: &'a [Net],
-    needs: &'a BTreeSet<String>,
-    /// Nets that may take a dogleg.
-    dogleg: BTreeSet<String>,
+    /// Per column and terminal: the index in `nets` of the terminal's net, if it needs Metal2.
+    term_net: Vec<[Option<usize>; 2]>,
+    /// Per net: may it take a dogleg.
+    dogleg: Vec<bool>,
     budget: u64,
-    assign: BTreeMap<String, Wire>,
+    assign: Vec<Option<Wire>>,
     /// Per track the column spans already on it.
     on_track: Vec<Vec<(usize, usize)>>,
 }
 
-impl Solver<'_> {
+impl<'a> Solver<'a> {
+    fn new(f: &'a Frame, cols: &'a [ColGeom], nets: &'a [Net], dogleg: &BTreeSet<String>, budget: u64) -> Self {
+        let idx: BTreeMap<&str, usize> = nets.iter().enumerate().map(|(i, n)| (n.name.as_str(), i)).collect();
+        let term_net = cols
+            .iter()
+            .map(|g| {
+                let mut r = [None; 2];
+                for (x, t) in r.iter_mut().zip(&g.terms) {
+                    if !t.supply {
+                        *x = idx.get(t.net.as_str()).copied();
+                    }
+                }
+                r
+            })
+            .collect();
+        Solver {
+            f,
+            cols,
+            nets,
+            term_net,
+            dogleg: nets.iter().map(|n| dogleg.contains(&n.name)).collect(),
+            budget,
+            assign: vec![None; nets.len()],
+            on_track: vec![Vec::new(); f.tracks.len()],
+        }
+    }
+
+    fn result(&self) -> BTreeMap<String, Wire> {
+        self.nets.iter().zip(&self.assign).map(|(n, w)| (n.name.clone(), w.expect("solved"))).collect()
+    }
+
     /// Two lines on one track need a free column between their via columns.
     fn free(&self, t: usize, a: usize, b: usize) -> bool {
         self.on_track[t].iter().all(|&(c, d)| a >= d + 2 || c >= b + 2)
     }
 
-    /// Every column of `net` whose nets are all assigned still has non-clashing stripes.
-    fn columns_ok(&mut self, net: &Net) -> bool {
-        for &k in &net.cols {
-            let g = &self.cols[k];
-            let ready = g.terms.iter().all(|x| x.supply || !self.needs.contains(&x.net) || self.assign.contains_key(&x.net));
-            if !ready {
+    /// Every column of net i whose nets are all assigned still has non-clashing stripes.
+    fn columns_ok(&mut self, i: usize) -> bool {
+        for &k in &self.nets[i].cols {
+            let tn = self.term_net[k];
+            if tn.iter().flatten().any(|&j| self.assign[j].is_none()) {
                 continue;
             }
             self.budget = self.budget.saturating_sub(1);
-            if column_stripes(self.f, k, g, &self.assign).is_none() {
+            let wires = tn.map(|x| x.and_then(|j| self.assign[j]));
+            if column_fit(self.f, k, &self.cols[k], wires).is_none() {
                 return false;
             }
         }
         true
+    }
+
+    /// Tries net i on tracks t1 and t2 (equal for a straight wire).
+    fn try_wire(&mut self, i: usize, t1: usize, t2: usize, w: Wire) -> bool {
+        let (a, b) = (self.nets[i].a, self.nets[i].b);
+        if !self.free(t1, a, b) || !self.free(t2, a, b) {
+            return false;
+        }
+        self.assign[i] = Some(w);
+        if self.columns_ok(i) {
+            self.on_track[t1].push((a, b));
+            if t2 != t1 {
+                self.on_track[t2].push((a, b));
+            }
+            if self.solve(i + 1) {
+                return true;
+            }
+            if t2 != t1 {
+                self.on_track[t2].pop();
+            }
+            self.on_track[t1].pop();
+        }
+        self.assign[i] = None;
+        false
     }
 
     /// Backtracking over tracks, net by net; a column is checked once every net it needs is placed.
@@ -427,43 +507,29 @@ impl Solver<'_> {
         if i == self.nets.len() {
             return true;
         }
-        if self.budget == 0 {
-            return false;
-        }
-        let net = &self.nets[i];
         let nt = self.f.tracks.len();
-        let mut options: Vec<(Vec<usize>, Wire)> = Vec::new();
         for t in 0..nt {
-            options.push((vec![t], Wire::single(self.f.tracks[t])));
-        }
-        if self.dogleg.contains(&net.name) {
-            for &j in &net.cols {
-                for t1 in 0..nt {
-                    for t2 in t1 + 1..nt {
-                        options.push((vec![t1, t2], Wire { a: self.f.tracks[t1], b: self.f.tracks[t2], join: j }));
-                    }
-                }
-            }
-        }
-        for (ts, w) in options {
-            if !ts.iter().all(|&t| self.free(t, net.a, net.b)) {
-                continue;
-            }
-            self.assign.insert(net.name.clone(), w);
-            if self.columns_ok(net) {
-                for &t in &ts {
-                    self.on_track[t].push((net.a, net.b));
-                }
-                if self.solve(i + 1) {
-                    return true;
-                }
-                for &t in &ts {
-                    self.on_track[t].pop();
-                }
-            }
-            self.assign.remove(&net.name);
             if self.budget == 0 {
                 return false;
+            }
+            if self.try_wire(i, t, t, Wire::single(self.f.tracks[t])) {
+                return true;
+            }
+        }
+        if self.dogleg[i] {
+            for jj in 0..self.nets[i].cols.len() {
+                let j = self.nets[i].cols[jj];
+                for t1 in 0..nt {
+                    for t2 in t1 + 1..nt {
+                        if self.budget == 0 {
+                            return false;
+                        }
+                        let w = Wire { a: self.f.tracks[t1], b: self.f.tracks[t2], join: j };
+                        if self.try_wire(i, t1, t2, w) {
+                            return true;
+                        }
+                    }
+                }
             }
         }
         false
