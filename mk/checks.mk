@@ -118,3 +118,22 @@ damage-lvs-swapdck: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_swapdck.gds
 	@flow/stagetime.sh "damage lvs swapdck" $(KPY) $(KL)/lvs.py damage_swapdck_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch
 damage-lvs-cutvia: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutvia.gds
 	@flow/stagetime.sh "damage lvs cutvia" $(KPY) $(KL)/lvs.py damage_cutvia_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch
+
+# The precharged inner node of the TSPC master (net y of evf_tspc_1: the n-dynamic stage's output)
+# cut in the layout (issue 4): kit LVS must mismatch, and the post-layout simulation of the cut
+# copy's extraction must disagree with the Verilog model.
+CUT_NET ?= y
+.PHONY: damage-lvs-cutnode damage-sim-cutnode
+damage-check: $(if $(TSPC_DAMAGE_CELL),damage-lvs-cutnode damage-sim-cutnode)
+$(BUILD)/damage/%_cutnode.gds: $(CELLS_STAMP) $(KL)/damage.py
+	@$(KPY) $(KL)/damage.py cutnet $(CELL_GDS_DIR)/$*.gds $* $@ $(CUT_NET) $(BUILD)/nets/$*.tsv
+damage-lvs-cutnode: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutnode.gds
+	@flow/stagetime.sh "damage lvs cutnode" $(KPY) $(KL)/lvs.py damage_cutnode_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch
+damage-sim-cutnode: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutnode.gds $(CHARZ_PL)
+	@d=$(BUILD)/damage/cutnode; rm -rf $$d; mkdir -p $$d/pex; \
+	flow/magic/extract.sh $< $(TSPC_DAMAGE_CELL) $$d/pex > $$d/extract.log 2>&1; \
+	flow/stagetime.sh "damage sim cutnode" $(CHARZ_PL) --pex $$d/pex --out $$d/postlayout --report $$d/postlayout.tsv \
+	  --verilog verilog/evalflop.v --corners tt --jobs 1 $(TSPC_DAMAGE_CELL) > $$d/run.log 2>&1; \
+	if awk -F'\t' 'NR>1 && $$12=="fail" && $$5>0 {f=1} END {exit !f}' $$d/postlayout.tsv; then \
+	  flow/result.sh damage sim-cutnode-$(TSPC_DAMAGE_CELL) pass $$d/postlayout.tsv; \
+	else flow/result.sh damage sim-cutnode-$(TSPC_DAMAGE_CELL) fail $$d/postlayout.tsv; fi

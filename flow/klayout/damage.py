@@ -11,6 +11,8 @@ usage: damage.py m1space GOOD.gds TOPCELL OUT.gds
          swap the D and CK port texts (inputs swapped); LVS must report a mismatch.
        damage.py cutvia GOOD.gds TOPCELL OUT.gds
          remove one Via1, cutting a net between its Metal1 terminal and its Metal2 track; LVS must mismatch.
+       damage.py cutnet GOOD.gds TOPCELL OUT.gds NET NETS.tsv
+         remove the Metal2 of net NET (as the generator lists it in build/nets/TOPCELL.tsv).
 The top cell keeps its name (LVS matches it against the cell's CDL subcircuit). Prints what it changed.
 """
 import os
@@ -112,12 +114,35 @@ def cutvia(ly, top):
     return "removed Via1 %s: an inner node is cut" % box
 
 
+def cutnet(ly, top, net, nets_tsv):
+    """Remove the Metal2 of one named net (from the generator's build/nets/<cell>.tsv): its
+    terminals in different columns are no longer joined, i.e. the node is cut."""
+    l2 = ly.layer(10, 0)
+    top.flatten(True)
+    want = []
+    for line in open(nets_tsv).read().splitlines()[1:]:
+        n, layer, x0, y0, x1, y1 = line.split("\t")
+        if n == net and layer == "Metal2":
+            want.append(db.Box(int(x0), int(y0), int(x1), int(y1)))
+    if not want:
+        raise SystemExit("damage cutnet: net %s has no Metal2 in %s" % (net, nets_tsv))
+    gone = [s for s in top.shapes(l2).each() if s.bbox() in want]
+    for s in gone:
+        top.shapes(l2).erase(s)
+    if len(gone) != len(want):
+        raise SystemExit("damage cutnet: found %d of %d Metal2 shapes of %s" % (len(gone), len(want), net))
+    return "removed the Metal2 of net %s (%d shape(s)): the node is cut" % (net, len(gone))
+
+
 def main():
     mode, good, topname, out = sys.argv[1:5]
     ly = db.Layout()
     ly.read(good)
     top = ly.cell(topname)
-    what = {"m1space": m1space, "nocont": nocont, "swapdck": swaptext, "cutvia": cutvia}[mode](ly, top)
+    if mode == "cutnet":
+        what = cutnet(ly, top, sys.argv[5], sys.argv[6])
+    else:
+        what = {"m1space": m1space, "nocont": nocont, "swapdck": swaptext, "cutvia": cutvia}[mode](ly, top)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
     print("damage %s %s -> %s: %s" % (mode, good, out, what))

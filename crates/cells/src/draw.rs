@@ -104,10 +104,15 @@ pub fn draw(t: &tech::Tech, f: &Frame, devs: &Devices, pl: &Placement, r: &Routi
         c.rect(&via1, Rect::centred(f.x(*k), *y, f.via, f.via));
     }
     let mut metal2_rects = Vec::new();
-    for (_, y, a, b) in &r.m2 {
+    let mut routes = Vec::new();
+    for (net, y, a, b) in &r.m2 {
         let rr = Rect::new(f.x(*a) - f.via_reach(), y - f.m2_w / 2, f.x(*b) + f.via_reach(), y - f.m2_w / 2 + f.m2_w);
         c.rect(&m2, rr);
         metal2_rects.push(rr);
+        routes.push((net.clone(), "Metal2".to_string(), rr));
+    }
+    for (k, net, y0, y1) in &r.stripes {
+        routes.push((net.clone(), "Metal1".to_string(), Rect::new(f.x(*k) - hm, *y0, f.x(*k) + hm, *y1)));
     }
 
     // Pins: the longest Metal1 stripe of each signal port, on its column's routing track.
@@ -128,5 +133,6 @@ pub fn draw(t: &tech::Tech, f: &Frame, devs: &Devices, pl: &Placement, r: &Routi
         transistors: devs.list.len(),
         pins,
         metal2_rects,
+        routes,
     }
 }

@@ -26,6 +26,9 @@ pub struct Generated {
     /// Signal pins: name -> (Metal1 pin rectangle), in port order of the CDL.
     pub pins: Vec<(String, geom::Rect)>,
     pub metal2_rects: Vec<geom::Rect>,
+    /// Routing shapes by net (net, layer, rectangle): what a damaged-copy test needs to cut a
+    /// named node, and a reader needs to find a net without extraction.
+    pub routes: Vec<(String, String, geom::Rect)>,
 }
 
 /// Generates the layout of `sub` (one subcircuit of a hand-written CDL).

@@ -68,6 +68,13 @@ fn build_one(tech: &tech::Tech, cdl: &Path, out: &Path) -> Result<Built, String>
     lib.cells.push(g.cell.clone());
     let gds = out.join("gds").join(format!("{}.gds", sub.name));
     gds::write_file(&lib, &gds).map_err(|e| format!("{}: {e}", gds.display()))?;
+    let nets: String = g
+        .routes
+        .iter()
+        .map(|(n, l, r)| format!("{n}\t{l}\t{}\t{}\t{}\t{}\n", r.x0, r.y0, r.x1, r.y1))
+        .collect();
+    let nets_path = out.join("nets").join(format!("{}.tsv", sub.name));
+    std::fs::write(&nets_path, format!("net\tlayer\tx0\ty0\tx1\ty1\n{nets}")).map_err(|e| format!("{}: {e}", nets_path.display()))?;
     let specs = pin_specs(sub, &pininfo(cdl));
     let lef = views::lef_from_cell(&g.cell, &tech.row.site_name, &specs).map_err(|e| e.join("; "));
     let area = g.width_nm as f64 * tech.row.height as f64 * 1e-6;
@@ -98,7 +105,7 @@ pub fn run(args: &[String]) -> i32 {
         cdls.retain(|p| o.only.iter().any(|c| p.file_stem().is_some_and(|s| s == c.as_str())));
     }
     cdls.sort();
-    for d in ["gds", "lef", "reports"] {
+    for d in ["gds", "lef", "reports", "nets"] {
         let _ = std::fs::create_dir_all(o.out.join(d));
     }
     // Cells are independent: generate them on all cores.
