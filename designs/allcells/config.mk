@@ -1,0 +1,2 @@
+export DESIGN_NAME = allcells
+include $(EVF_ROOT)/designs/common.mk

@@ -1,0 +1,2 @@
+export DESIGN_NAME = ser8
+include $(EVF_ROOT)/designs/common.mk
