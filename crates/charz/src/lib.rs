@@ -8,6 +8,7 @@ pub mod measure;
 pub mod table;
 pub mod ngspice;
 pub mod postlayout;
+pub mod setuphold;
 pub mod spice;
 pub mod stim;
 pub mod verilog;

@@ -95,6 +95,8 @@ pub struct CellResult {
     pub ck_slew: f64,
     /// GHz
     pub f_toggle: f64,
+    /// Setup D rise / D fall, hold D rise / D fall (ps), see crate::setuphold.
+    pub sh: [f64; 4],
     /// PRBS run: samples where Q differs from the D bit taken at the previous active edge
     /// (126 samples; a level between 10 % and 90 % VDD counts as a mismatch).
     pub mismatches: usize,
@@ -373,6 +375,7 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
             r.e_ckpin = f64::NAN;
             r.ck_slew = f64::NAN;
             r.mismatches = usize::MAX;
+            r.sh = [f64::NAN; 4];
             r.tcq_r = f64::NAN;
             r.tcq_f = f64::NAN;
             r.f_toggle = f64::NAN;
@@ -439,6 +442,55 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
             it.hi = hi;
         }
     }
+    // setup/hold: per arc bracket (fail end, pass end, pin offset of the pass end if simulated)
+    let mut sh: Vec<[(f64, f64, f64); 4]> = items.iter().map(|_| [(crate::setuphold::LO, crate::setuphold::HI, f64::NAN); 4]).collect();
+    for round in 0..crate::setuphold::ROUNDS {
+        let mut jobs = Vec::new();
+        let mut offs_all = Vec::new();
+        for (i, it) in items.iter().enumerate() {
+            let d = duts[it.di].as_ref().unwrap();
+            let offs: [Vec<f64>; 4] = std::array::from_fn(|a| {
+                let (lo, hi, _) = sh[i][a];
+                (1..=3).map(|k| lo + (hi - lo) * k as f64 / 4.0).collect()
+            });
+            let deck = format!("sh_r{round}.sp");
+            write(&it.dir.join(&deck), &crate::setuphold::deck(d, &it.c, &offs, o.c_wire, o.tstep))?;
+            jobs.push(Job { dir: it.dir.clone(), deck });
+            offs_all.push(offs);
+        }
+        let runs = ngspice::run_parallel(&jobs, o.jobs);
+        for (i, it) in items.iter().enumerate() {
+            let r = &mut res[it.ri];
+            let Some(m) = account(r, &runs[i]) else { continue };
+            let ev = crate::setuphold::evaluate(&m, &offs_all[i], it.c.vdd);
+            for a in 0..4 {
+                let (pass, pin) = &ev[a];
+                let (mut lo, mut hi, mut hp) = sh[i][a];
+                for k in (0..3).rev() {
+                    if pass[k] {
+                        hi = offs_all[i][a][k];
+                        hp = pin[k];
+                    } else {
+                        lo = offs_all[i][a][k];
+                        break;
+                    }
+                }
+                sh[i][a] = (lo, hi, hp);
+            }
+        }
+    }
+    for (i, it) in items.iter().enumerate() {
+        let r = &mut res[it.ri];
+        for a in 0..4 {
+            let (lo, _, hp) = sh[i][a];
+            r.sh[a] = hp * 1e12;
+            if hp.is_nan() {
+                r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", crate::setuphold::ARCS[a].0, crate::setuphold::HI * 1e12));
+            } else if lo == crate::setuphold::LO {
+                r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", crate::setuphold::ARCS[a].0));
+            }
+        }
+    }
     for it in &items {
         let r = &mut res[it.ri];
         if it.lo_seen {
@@ -498,7 +550,7 @@ fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, f64>
     }
 }
 
-pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tmismatches\tsim_s\truns\tnote";
+pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\tsim_s\truns\tnote";
 
 pub fn write_tsv(p: &Path, rs: &[CellResult]) -> Result<()> {
     let mut s = String::from(TSV_HEADER);
@@ -506,8 +558,9 @@ pub fn write_tsv(p: &Path, rs: &[CellResult]) -> Result<()> {
     for r in rs {
         let _ = writeln!(
             s,
-            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{}\t{:.1}\t{}\t{}",
-            r.cell, r.corner, r.e_prbs, r.e_0, r.e_100, r.e_dut, r.e_dpin, r.e_ckpin, r.tcq_r, r.tcq_f, r.ck_slew, r.f_toggle, r.mismatches, r.sim_s, r.runs, r.note
+            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{:.1}\t{}\t{}",
+            r.cell, r.corner, r.e_prbs, r.e_0, r.e_100, r.e_dut, r.e_dpin, r.e_ckpin, r.tcq_r, r.tcq_f, r.ck_slew, r.f_toggle,
+            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.sim_s, r.runs, r.note
         );
     }
     write(p, &s)
@@ -518,7 +571,7 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
     let mut v = Vec::new();
     for l in t.lines().skip(1) {
         let f: Vec<&str> = l.split('\t').collect();
-        if f.len() < 15 {
+        if f.len() < 19 {
             continue;
         }
         let x = |i: usize| f[i].parse::<f64>().unwrap_or(f64::NAN);
@@ -535,10 +588,11 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
             tcq_f: x(9),
             ck_slew: x(10),
             f_toggle: x(11),
-            mismatches: f[12].parse().unwrap_or(usize::MAX),
-            sim_s: x(13),
-            runs: f[14].parse().unwrap_or(0),
-            note: f.get(15).unwrap_or(&"").to_string(),
+            sh: [x(12), x(13), x(14), x(15)],
+            mismatches: f[16].parse().unwrap_or(usize::MAX),
+            sim_s: x(17),
+            runs: f[18].parse().unwrap_or(0),
+            note: f.get(19).unwrap_or(&"").to_string(),
         });
     }
     Ok(v)

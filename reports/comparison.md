@@ -8,6 +8,7 @@ Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell lay
 - **Function**: Q sampled T/10 before each active edge (edges 3..128 of the PRBS run) must equal the bit taken at the previous edge, beyond 10 %/90 % VDD; a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
 - **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall after edge 4 of the PRBS run; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; geometric 4-section of [0.5, 16] GHz in 3 rounds (bracket 5.6 %); the highest passing frequency is given.
+- **Setup / hold** (D rise and D fall): separate bench, clock period 2 ns, arc at the third active edge; D through a kit inverter. Setup: D changes `s` before the edge; hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). Bisection: the offset bracket [-400, 800] ps cut in four by three copies per round (all arcs of a cell in one deck), 4 rounds (4.7 ps). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) of the passing end of the final bracket; negative = the window extends beyond the edge.
 
 ## Winner (tt, extracted)
 
@@ -17,47 +18,47 @@ Sizing has **not** been swept yet, so energy at exactly equal clock-to-Q is not 
 
 Eligible cells by energy/bit (tt): `evf_tspc_1` 20.3, `evf_tspc_2` 22.9, `sg13g2_dfrbpq_1` 45.0, `evf_etspc_1` 67.8, `evf_etspc_2` 71.0, `evf_tspcr_1` 73.4, `evf_tspcr_2` 73.5, `evf_etspcf_1` 99.8, `evf_etspcf_2` 100.8
 
-By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.2, `evf_tspc_2` 2.9, `evf_tspcs_1` 4.1, `evf_c2mos_1` 6.5, `sg13g2_dfrbpq_1` 7.1, `evf_etspc_1` 7.2, `sg13g2_dfrbp_1` 8.5, `evf_c2mos_2` 8.5, `evf_etspc_2` 8.7, `evf_etspcf_1` 10.8, `evf_tspcr_1` 11.1, `evf_tspcr_2` 11.2, `evf_etspcf_2` 12.0
+By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.2, `evf_tspc_2` 2.9, `evf_tspcs_1` 4.5, `evf_tspcs_2` 5.7, `evf_c2mos_1` 6.5, `sg13g2_dfrbpq_1` 7.1, `evf_etspc_1` 7.2, `sg13g2_dfrbp_1` 8.5, `evf_c2mos_2` 8.5, `evf_etspc_2` 8.7, `evf_etspcf_1` 10.8, `evf_tspcr_1` 11.1, `evf_tspcr_2` 11.2, `evf_etspcf_2` 12.0
 
 ## Corner tt (mos_tt, 1.20 V, 25 C), extracted netlists
 
-| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | toggle GHz | PRBS Q errors | note |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 37.2 | 23.4 | 50.7 | 127.2 | 221.5 | 174.3 | 6.5 | 2.83 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 41.7 | 25.4 | 57.5 | 163.2 | 246.6 | 204.9 | 8.5 | 2.28 | 0 |  |
-| evf_etspc_1 | 27.22 | 10 | 67.8 | 61.8 | 73.9 | 90.9 | 121.1 | 106.0 | 7.2 | 5.42 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 71.0 | 62.5 | 79.4 | 123.4 | 122.4 | 122.9 | 8.7 | 4.86 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 99.8 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 5.42 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 100.8 | 92.3 | 108.7 | 112.0 | 126.3 | 119.2 | 12.0 | 4.60 | 0 |  |
-| evf_tspc_1 | 27.22 | 11 | 20.3 | 12.7 | 27.8 | 97.3 | 119.7 | 108.5 | 2.2 | 5.13 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 22.9 | 13.5 | 32.1 | 113.6 | 136.6 | 125.1 | 2.9 | 5.13 | 0 |  |
-| evf_tspcr_1 | 32.66 | 12 | 73.4 | 66.3 | 79.5 | 152.6 | 150.7 | 151.6 | 11.1 | 4.60 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 73.5 | 64.6 | 81.2 | 136.9 | 167.2 | 152.1 | 11.2 | 3.71 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 17.0 | 4.8 | 28.4 | 388.0 | 100.1 | 244.1 | 4.1 | 1.40 | 0 |  |
-| evf_tspcs_2 | 34.47 | 14 | 17.8 | 3.7 | 31.7 | 471.9 | 44.9 | 258.4 | 4.6 | 1.19 | 16 | NOT FUNCTIONAL in the PRBS run (16/126 samples wrong) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.0 | 27.5 | 62.3 | 151.9 | 162.0 | 156.9 | 7.1 | 2.83 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 48.9 | 27.6 | 69.6 | 174.0 | 173.6 | 173.8 | 8.5 | 2.68 | 0 |  |
+| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | PRBS Q errors | note |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| evf_c2mos_1 | 45.36 | 24 | 37.2 | 23.4 | 50.7 | 127.2 | 221.5 | 174.3 | 6.5 | 136.0 / 119.5 | -87.0 / -31.4 | 2.83 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 41.7 | 25.4 | 57.5 | 163.2 | 246.6 | 204.9 | 8.5 | 143.2 / 117.7 | -81.4 / -37.0 | 2.28 | 0 |  |
+| evf_etspc_1 | 27.22 | 10 | 67.8 | 61.8 | 73.9 | 90.9 | 121.1 | 106.0 | 7.2 | -13.0 / 70.3 | -35.9 / 52.1 | 5.42 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 71.0 | 62.5 | 79.4 | 123.4 | 122.4 | 122.9 | 8.7 | -11.2 / 67.1 | -28.4 / 45.9 | 4.86 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 99.8 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.5 / 4.8 | 25.0 / -17.5 | 5.42 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 100.8 | 92.3 | 108.7 | 112.0 | 126.3 | 119.2 | 12.0 | 49.7 / 1.8 | 41.8 / -19.6 | 4.60 | 0 |  |
+| evf_tspc_1 | 27.22 | 11 | 20.3 | 12.7 | 27.8 | 97.3 | 119.7 | 108.5 | 2.2 | 8.9 / 64.5 | -39.4 / 38.7 | 5.13 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 22.9 | 13.5 | 32.1 | 113.6 | 136.6 | 125.1 | 2.9 | 37.9 / 65.4 | -35.9 / 47.0 | 5.13 | 0 |  |
+| evf_tspcr_1 | 32.66 | 12 | 73.4 | 66.3 | 79.5 | 152.6 | 150.7 | 151.6 | 11.1 | 35.5 / -32.6 | 76.8 / -10.4 | 4.60 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 73.5 | 64.6 | 81.2 | 136.9 | 167.2 | 152.1 | 11.2 | 33.7 / -25.0 | 68.6 / -8.6 | 3.71 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 18.0 | 4.8 | 29.7 | 356.6 | 140.1 | 248.4 | 4.5 | 400.2 / 87.6 | -32.1 / 36.8 | 1.33 | 0 |  |
+| evf_tspcs_2 | 34.47 | 14 | 22.2 | 6.2 | 35.9 | 390.3 | 123.7 | 257.0 | 5.7 | 473.1 / 102.4 | 5.3 / 20.7 | 1.13 | 0 |  |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.0 | 27.5 | 62.3 | 151.9 | 162.0 | 156.9 | 7.1 | 169.9 / 143.4 | -28.8 / -23.0 | 2.83 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 48.9 | 27.6 | 69.6 | 174.0 | 173.6 | 173.8 | 8.5 | 164.8 / 143.2 | -24.2 / -13.7 | 2.68 | 0 |  |
 
 ## Corner ss (mos_ss, 1.08 V, 125 C), extracted netlists
 
-| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | toggle GHz | PRBS Q errors | note |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 30.0 | 19.2 | 40.9 | 211.8 | 358.1 | 285.0 | 8.5 | 1.74 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 33.7 | 20.9 | 46.4 | 275.9 | 397.1 | 336.5 | 11.3 | 1.48 | 0 |  |
-| evf_etspc_1 | 27.22 | 10 | 37.9 | 33.0 | 42.8 | 150.2 | 192.8 | 171.5 | 6.5 | 3.51 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 40.4 | 33.5 | 47.1 | 206.7 | 194.3 | 200.5 | 8.1 | 2.83 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 53.6 | 48.2 | 58.6 | 171.4 | 177.8 | 174.6 | 9.4 | 3.33 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 54.4 | 47.7 | 60.8 | 181.5 | 202.6 | 192.1 | 10.5 | 2.99 | 0 |  |
-| evf_tspc_1 | 27.22 | 11 | 16.5 | 10.3 | 22.5 | 158.3 | 192.5 | 175.4 | 2.9 | 3.33 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 18.6 | 11.0 | 25.8 | 186.3 | 219.8 | 203.1 | 3.8 | 3.15 | 0 |  |
-| evf_tspcr_1 | 32.66 | 12 | 43.3 | 37.7 | 48.3 | 246.4 | 246.7 | 246.6 | 10.7 | 2.83 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 43.3 | 36.2 | 49.6 | 220.5 | 271.8 | 246.2 | 10.7 | 2.40 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 11.1 | 4.1 | 12.9 | 7627.5 | 7100.2 | 7363.9 | 81.5 | 0.69 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong) |
-| evf_tspcs_2 | 34.47 | 14 | 9.9 | 3.1 | 10.3 | 20127.6 | 21196.5 | 20662.0 | 205.4 | 0.62 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.4 | 22.1 | 50.6 | 243.0 | 262.8 | 252.9 | 9.2 | 1.74 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.3 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 1.65 | 0 |  |
+| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | PRBS Q errors | note |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| evf_c2mos_1 | 45.36 | 24 | 30.0 | 19.2 | 40.9 | 211.8 | 358.1 | 285.0 | 8.5 | 221.2 / 194.2 | -136.8 / -53.4 | 1.74 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 33.7 | 20.9 | 46.4 | 275.9 | 397.1 | 336.5 | 11.3 | 234.4 / 186.3 | -131.3 / -59.8 | 1.48 | 0 |  |
+| evf_etspc_1 | 27.22 | 10 | 37.9 | 33.0 | 42.8 | 150.2 | 192.8 | 171.5 | 6.5 | -27.8 / 115.6 | -62.6 / 81.1 | 3.51 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 40.4 | 33.5 | 47.1 | 206.7 | 194.3 | 200.5 | 8.1 | -19.8 / 113.5 | -55.3 / 74.7 | 2.83 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 53.6 | 48.2 | 58.6 | 171.4 | 177.8 | 174.6 | 9.4 | 87.8 / 8.8 | 44.1 / -37.9 | 3.33 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 54.4 | 47.7 | 60.8 | 181.5 | 202.6 | 192.1 | 10.5 | 92.6 / -0.8 | 67.7 / -43.4 | 2.99 | 0 |  |
+| evf_tspc_1 | 27.22 | 11 | 16.5 | 10.3 | 22.5 | 158.3 | 192.5 | 175.4 | 2.9 | 27.3 / 105.9 | -61.4 / 67.6 | 3.33 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 18.6 | 11.0 | 25.8 | 186.3 | 219.8 | 203.1 | 3.8 | 68.0 / 106.8 | -57.5 / 76.6 | 3.15 | 0 |  |
+| evf_tspcr_1 | 32.66 | 12 | 43.3 | 37.7 | 48.3 | 246.4 | 246.7 | 246.6 | 10.7 | 58.3 / -56.2 | 123.8 / -24.1 | 2.83 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 43.3 | 36.2 | 49.6 | 220.5 | 271.8 | 246.2 | 10.7 | 56.5 / -39.3 | 110.7 / -16.9 | 2.40 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 11.5 | 4.1 | 12.9 | 7656.6 | 7157.6 | 7407.1 | 84.9 | - / 142.2 | -43.5 / 62.8 | 0.66 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps |
+| evf_tspcs_2 | 34.47 | 14 | 13.7 | 5.1 | 15.3 | 20268.0 | 21263.1 | 20765.5 | 285.1 | - / 161.3 | - / 36.2 | 0.56 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.4 | 22.1 | 50.6 | 243.0 | 262.8 | 252.9 | 9.2 | 283.5 / 238.7 | -40.0 / -28.7 | 1.74 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.3 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 278.6 / 238.9 | -35.2 / -14.8 | 1.65 | 0 |  |
 
-Not yet in this table: setup/hold, minimum clock rate (retention), kit flops from their schematic netlists, Liberty views.
+Not yet in this table: minimum clock rate (retention), kit flops from their schematic netlists, Liberty views.
 
 <!-- char-check data: cell corner tcq_r_ps tcq_f_ps
 evf_c2mos_1 tt 127.2 221.5
@@ -80,10 +81,10 @@ evf_tspcr_1 tt 152.6 150.7
 evf_tspcr_1 ss 246.4 246.7
 evf_tspcr_2 tt 136.9 167.2
 evf_tspcr_2 ss 220.5 271.8
-evf_tspcs_1 tt 388.0 100.1
-evf_tspcs_1 ss 7627.5 7100.2
-evf_tspcs_2 tt 471.9 44.9
-evf_tspcs_2 ss 20127.6 21196.5
+evf_tspcs_1 tt 356.6 140.1
+evf_tspcs_1 ss 7656.6 7157.6
+evf_tspcs_2 tt 390.3 123.7
+evf_tspcs_2 ss 20268.0 21263.1
 sg13g2_dfrbpq_1 tt 151.9 162.0
 sg13g2_dfrbpq_1 ss 243.0 262.8
 sg13g2_dfrbp_1 tt 174.0 173.6
