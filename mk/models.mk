@@ -5,6 +5,9 @@
 #                         ratioed / N-MOS-like blocks; one result per cell (check "schematic").
 FLOP_CELLS := $(filter-out evf_inv_1,$(CELLS))
 SCH_DIR := $(BUILD)/sim/schematic
+# Transient corners of the schematic bench: tt and ss are checked on the extracted netlists by
+# `make postlayout`, so the schematic runs cover the others (all five: SCH_TRAN_CORNERS=tt,ss,ff,sf,fs).
+SCH_TRAN_CORNERS ?= ff,sf,fs
 
 .PHONY: schematic-check verilog-check
 TEST_TARGETS += schematic-check verilog-check
@@ -14,7 +17,7 @@ schematic-check: $(addprefix $(SCH_DIR)/,$(addsuffix .done,$(FLOP_CELLS)))
 # one ngspice at a time per cell job; run in parallel with -j (make test uses -j$(JOBS))
 $(SCH_DIR)/%.done: cdl/%.cdl cdl/evf_inv_1.cdl verilog/evalflop.v verilog/tb/tb_flop.v sim/schematic/bench.py sim/schematic/stim.txt
 	@mkdir -p $(SCH_DIR)/$*
-	@if flow/stagetime.sh schematic-$* $(PYTHON_EXE) sim/schematic/bench.py $* $(SCH_DIR)/$* > $(SCH_DIR)/$*.log 2>&1; \
+	@if EVF_TRAN_CORNERS=$(SCH_TRAN_CORNERS) flow/stagetime.sh schematic-$* $(PYTHON_EXE) sim/schematic/bench.py $* $(SCH_DIR)/$* > $(SCH_DIR)/$*.log 2>&1; \
 	  then flow/result.sh schematic $* pass $(SCH_DIR)/$*/report.txt; \
 	  else flow/result.sh schematic $* fail $(SCH_DIR)/$*/report.txt; fi
 	@touch $@

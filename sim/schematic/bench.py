@@ -22,6 +22,11 @@ KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 STIM = os.path.join(ROOT, 'sim/schematic/stim.txt')
 CLOCK_MHZ = float(os.environ.get('EVF_CLOCK_MHZ', 500.0))   # override only for exploration
 TRAN_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ff', 1.32, -40), ('sf', 1.08, 125), ('fs', 1.08, 125)]
+# make test runs the transients at the corners the post-layout check (tt, ss on extracted netlists)
+# does not cover; EVF_TRAN_CORNERS=tt,ss,ff,sf,fs runs them all for sizing work.
+if os.environ.get('EVF_TRAN_CORNERS'):
+    _want = os.environ['EVF_TRAN_CORNERS'].split(',')
+    TRAN_CORNERS = [c for c in TRAN_CORNERS if c[0] in _want]
 DOM_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ss', 1.08, -40), ('sf', 1.08, 125), ('sf', 1.08, -40),
                ('fs', 1.08, 125), ('fs', 1.08, -40)]
 DOM_REQUIRED = {'ss', 'sf', 'fs'}
