@@ -2,7 +2,9 @@
 # every extracted netlist present in build/pex/, and on a damaged copy of evf_tspc_1 with D and CK
 # swapped (which must be rejected). Writes build/reports/rules.tsv
 # (cell, netlist kind, verdict, block classes, violations, chains under the exception re).
-# A cell passes when the checker finds no violation (PASS) or a static topology (STATIC).
+# A cell passes when the checker's verdict and violated rules equal the expectation written for its
+# topology in tests/cases/rules/expected.tsv: PASS, STATIC, or (split-output TSPC) FAIL on r5, which
+# the datasheet states; an unexpected verdict in either direction fails.
 #   make rules-check
 RULES_DIR := $(BUILD)/rules
 RULES := $(EVALFLOP) rules
@@ -24,7 +26,9 @@ rules-check: $(EVALFLOP) $(PEX_STAMP)
 	    row=$$($(RULES) $$f --top $$c --format tsv 2>/dev/null | tail -n +2 | cut -f3-); \
 	    [ -n "$$row" ] || row=$$(printf 'ERROR\t-\t%s\t0' "$$(head -c 300 $$rep | tr '\t\n' '  ')"); \
 	    printf '%s\t%s\t%s\n' $$c $$kind "$$row" >> $(BUILD)/reports/rules.tsv; \
-	    case "$$row" in PASS*|STATIC*) st=pass;; *) st=fail;; esac; \
+	    exp=$$(flow/rules_expected.sh $$c); verdict=$$(printf '%s' "$$row" | cut -f1); \
+	    rules=$$(printf '%s' "$$row" | cut -f3 | tr ';' '\n' | cut -d: -f1 | grep -v '^-$$' | paste -sd, -); rules=$${rules:--}; \
+	    if [ "$$verdict $$rules" = "$$exp" ]; then st=pass; else st=fail; echo "rules $$c ($$kind): got '$$verdict $$rules', expected '$$exp' (tests/cases/rules/expected.tsv)" >> $$rep; fi; \
 	    flow/result.sh rules $$c-$$kind $$st $$rep; \
 	  done; \
 	done
