@@ -47,3 +47,13 @@ lef-check: $(CELLS_STAMP)
 # The cell table joins the layout facts with the DRC and LVS results (run after them).
 cells-table: $(CELLS_STAMP) $(addprefix drc-cell-,$(CELLS)) $(addprefix drc-array-,$(CELLS)) $(addprefix lvs-cell-,$(CELLS))
 	@flow/cells_table.sh $(BUILD)/reports > $(BUILD)/reports/cells.tsv; column -t -s $$'\t' $(BUILD)/reports/cells.tsv
+
+# Two builds give byte-identical GDS: lay every cell out again into a second folder and compare.
+TEST_TARGETS += gds-determinism
+.PHONY: gds-determinism
+gds-determinism: $(CELLS_STAMP)
+	@rm -rf $(BUILD)/again; mkdir -p $(BUILD)/again
+	@$(EVALFLOP) cells --out $(BUILD)/again > $(BUILD)/again/layout.log 2>&1; \
+	for f in $(BUILD)/gds/*.gds; do c=$$(basename $$f .gds); \
+	  if cmp -s $$f $(BUILD)/again/gds/$$c.gds; then flow/result.sh gds-determinism $$c pass $(BUILD)/again/layout.log; \
+	  else flow/result.sh gds-determinism $$c fail $(BUILD)/again/layout.log; fi; done
