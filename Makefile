@@ -14,7 +14,6 @@ JOBS ?= $(shell nproc)
 CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
 
 .PHONY: all cells test check-results clean tool
-all: cells
 
 tool: $(EVALFLOP)
 $(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
@@ -25,7 +24,9 @@ ALL_TARGETS :=
 TEST_TARGETS :=
 include $(sort $(wildcard mk/*.mk))
 
-all: $(ALL_TARGETS)
+# `make` builds every view in parallel: layout, LEF, extraction, characterisation, Liberty, tables.
+all:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(ALL_TARGETS)
 
 test:
 	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
