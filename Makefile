@@ -14,6 +14,7 @@ JOBS ?= $(shell nproc)
 CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
 
 .PHONY: all cells test check-results clean tool
+.DEFAULT_GOAL := all
 
 tool: $(EVALFLOP)
 $(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
