@@ -2,9 +2,16 @@
 use netlist::{Mos, Subckt};
 use std::collections::{BTreeMap, BTreeSet};
 
-/// Drive of a p-device relative to an n-device of the same W/L in SG13G2 (hole vs electron
-/// mobility); used only to decide which side wins in ratioed (N-MOS-like) blocks.
-pub const P_WEAKNESS: f64 = 2.5;
+/// How much weaker a p-device is than an n-device of the same W/L in SG13G2: the ratio of
+/// saturation currents per width, Idsat(sg13_lv_nmos) / |Idsat(sg13_lv_pmos)|, at |Vgs| = |Vds| = 1.2 V,
+/// W = 1 um, L = 0.13 um, corner mos_tt, 27 C (kit cornerMOSlv.lib, ngspice 2026-12-16):
+/// n 400.5 uA/um, p 211.5 uA/um -> 1.89. (Deep in the linear region, |Vds| = 0.1 V, the same devices
+/// give 128.2 / 48.6 uA/um = 2.64; the previous rough 2.5 was close to that.) A ratio fight in an
+/// N-MOS-like block is decided while the output swings through mid-rail, where the winning side is
+/// near saturation, so the saturation ratio is the one used. Deck: build/etspc_ratio/ratio.sp
+/// (not committed; recreate from this comment). Used only to decide which side wins in ratioed
+/// (N-MOS-like) blocks, never to waive a rule.
+pub const P_WEAKNESS: f64 = 1.89;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Rail {
