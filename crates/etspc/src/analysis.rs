@@ -19,7 +19,7 @@ impl Analysis {
         find_split_outputs(&mut circuit, &blocks);
         let mut classes: Vec<Class> = blocks.iter().map(|b| classify(&circuit, b, &bufs)).collect();
         let values = phase_values(&circuit, &blocks, &classes);
-        settle_dp(&mut classes, &values);
+        settle_dp(&circuit, &blocks, &mut classes, &values);
         Analysis { circuit, blocks, classes, parity_cache: RefCell::new(BTreeMap::new()) }
     }
 

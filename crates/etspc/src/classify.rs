@@ -24,7 +24,7 @@ pub enum Kind {
 }
 
 /// n or p side of the E-TSPC block families.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Side {
     N,
     P,
@@ -376,15 +376,107 @@ pub fn phase_values(c: &Circuit, blocks: &[Block], classes: &[Class]) -> [BTreeM
     out
 }
 
-/// Settle each Dp block's n/p type from the precharge values of its pc-inputs.
-pub fn settle_dp(classes: &mut [Class], values: &[BTreeMap<String, bool>; 2]) {
-    for cl in classes.iter_mut() {
-        if let Kind::Dp { ph, .. } = cl.kind {
-            // PH pc-inputs precharge high, PL ones low; the phase in which they do names the type.
+/// What feeds a Dp block's pc-inputs, found by walking back through static blocks.
+#[derive(Default)]
+struct Feeders {
+    /// Sides of the nearest dynamic or typed Dp blocks reached.
+    sides: BTreeSet<Side>,
+    /// Labels of those blocks (for messages), and of latches reached instead.
+    names: Vec<String>,
+    latches: Vec<String>,
+    /// A Dp block not typed yet was reached.
+    pending: bool,
+}
+
+fn feeders(c: &Circuit, blocks: &[Block], classes: &[Class], driver: &BTreeMap<String, usize>, me: usize) -> Feeders {
+    let mut f = Feeders::default();
+    let mut seen: BTreeSet<String> = BTreeSet::new();
+    let mut todo: Vec<String> = classes[me].pc.iter().map(|n| c.rep(n).to_string()).collect();
+    while let Some(n) = todo.pop() {
+        if c.clocks.contains_key(&n) || c.is_rail(&n) || !seen.insert(n.clone()) {
+            continue;
+        }
+        let Some(&d) = driver.get(&n) else { continue }; // external input: feeds no precharge
+        let cl = &classes[d];
+        let label = format!("{}[{}]", cl.label(), blocks[d].name);
+        match cl.kind {
+            Kind::NDyn | Kind::PDyn | Kind::Dp { n: Some(_), .. } => {
+                if d != me {
+                    f.sides.insert(cl.side().unwrap());
+                    f.names.push(label);
+                }
+            }
+            Kind::Dp { n: None, .. } => f.pending |= d != me,
+            Kind::NLatch | Kind::PLatch => f.latches.push(label),
+            Kind::Static => todo.extend(blocks[d].gates.iter().chain(blocks[d].terms.iter()).map(|g| c.rep(g).to_string())),
+            Kind::ClockBuf | Kind::Unknown(_) => {}
+        }
+    }
+    f.names.sort();
+    f.names.dedup();
+    f.latches.sort();
+    f.latches.dedup();
+    f
+}
+
+/// Settle each Dp block's n/p type. The paper (§2.1) names a Dp block n or p by the phase in
+/// which its pc-inputs sit at their precharge value (PH high, PL low); Theorem 1 shows that value
+/// is the one the nearest dynamic or Dp block feeding the pc-inputs imposes in its precharge
+/// phase, *provided* r3 holds. So the type comes from that nearest block (through static blocks):
+/// fed by n-dynamic/n-Dp blocks it is an n-Dp block, and a wrong inversion count then shows up as
+/// the r3b–r3e violation it is, not as an untypable block. Only when no dynamic or Dp block feeds
+/// the pc-inputs does the clock-fixed value of the pc-inputs decide (`values`, index = clock).
+pub fn settle_dp(c: &Circuit, blocks: &[Block], classes: &mut [Class], values: &[BTreeMap<String, bool>; 2]) {
+    let mut driver: BTreeMap<String, usize> = BTreeMap::new();
+    for b in blocks {
+        for n in &b.nets {
+            driver.insert(n.clone(), b.id);
+        }
+    }
+    let dps: Vec<usize> = (0..classes.len()).filter(|&i| classes[i].is_dp()).collect();
+    // Upstream Dp blocks first: type a block only once every Dp block feeding it is typed; what a
+    // loop of Dp blocks leaves over is typed from whatever typed feeders it has.
+    for final_round in [false, true] {
+        loop {
+            let mut changed = false;
+            for &i in &dps {
+                let Kind::Dp { ph, n: None } = classes[i].kind else { continue };
+                let f = feeders(c, blocks, classes, &driver, i);
+                if f.pending && !final_round {
+                    continue;
+                }
+                let kind = match f.sides.len() {
+                    1 => Kind::Dp { ph, n: Some(f.sides.contains(&Side::N)) },
+                    0 => continue,
+                    _ => Kind::Unknown(format!(
+                        "{} block whose pc-inputs ({}) are fed by both n- and p- blocks ({}): neither an n-Dp nor a p-Dp block",
+                        if ph { "PH" } else { "PL" },
+                        classes[i].pc.join(" "),
+                        f.names.join(", ")
+                    )),
+                };
+                classes[i].kind = kind;
+                changed = true;
+            }
+            if !changed {
+                break;
+            }
+        }
+    }
+    // No dynamic or Dp block feeds the pc-inputs: the phase in which the clock alone fixes them at
+    // the precharge value (PH high, PL low) names the type.
+    for &i in &dps {
+        let cl = &mut classes[i];
+        if let Kind::Dp { ph, n: None } = cl.kind {
             let want = ph;
             let at = |ck: usize| !cl.pc.is_empty() && cl.pc.iter().all(|n| values[ck].get(n) == Some(&want));
             let n = if at(0) { Some(true) } else if at(1) { Some(false) } else { None };
             cl.kind = Kind::Dp { ph, n };
+            if n.is_none() {
+                let f = feeders(c, blocks, classes, &driver, i);
+                let by = if f.latches.is_empty() { String::new() } else { format!(" (only by {})", f.latches.join(", ")) };
+                classes[i].phases = format!("pc-inputs ({}) are fed by no dynamic or Dp block{by} and the clock does not precharge them in either phase", classes[i].pc.join(" "));
+            }
         }
     }
 }
@@ -406,6 +498,9 @@ pub fn parity(c: &Circuit, b: &Block, cl: &Class, input: &str, out: &str) -> Par
         Kind::PLatch => (vec![false], None),
         Kind::NDyn => (vec![true], Some(true)),
         Kind::PDyn => (vec![false], Some(false)),
+        // A floating Dp output keeps the value its pc-inputs force (PH low, PL high): a non-pc
+        // input that only cuts the other network still decides what the block passes on.
+        Kind::Dp { ph, .. } => (vec![false, true], Some(!ph)),
         _ => (vec![false, true], None),
     };
     let others: Vec<String> = free_inputs(c, b).into_iter().filter(|n| n != input).collect();

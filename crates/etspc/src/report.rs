@@ -96,7 +96,6 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
             class: cl.label(),
             phases: match &cl.kind {
                 Kind::Unknown(why) => why.clone(),
-                Kind::Dp { n: None, .. } => format!("pc-inputs {} are not precharged by the clock in either phase", cl.pc.join(" ")),
                 _ => cl.phases.clone(),
             },
             inputs: b.gates.iter().chain(b.terms.iter()).cloned().collect(),
@@ -110,7 +109,7 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
     for (b, cl) in an.classes.iter().enumerate() {
         let why = match &cl.kind {
             Kind::Unknown(w) => w.clone(),
-            Kind::Dp { n: None, .. } => format!("{} block whose pc-inputs ({}) are not precharged by the clock in either phase (clock and data swapped?)", cl.label(), cl.pc.join(" ")),
+            Kind::Dp { n: None, .. } => format!("{} block: {} (clock and data swapped?)", cl.label(), cl.phases),
             _ => continue,
         };
         found.push(Violation { rule: "unclassified".into(), blocks: vec![b], chain: usize::MAX, inversions: None, detail: why });

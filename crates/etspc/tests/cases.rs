@@ -2,7 +2,7 @@
 //! its header comments:
 //!   * expect: PASS|FAIL|STATIC          verdict
 //!   * expect-violation: RULE BLOCK...   one line per finding; the set must match exactly
-//!   * expect-class: NAME=CLASS ...      classes of named blocks
+//!   * expect-class: NAME=CLASS ...      classes of named blocks ('_' stands for a space: ph=PH_n-Dp)
 //!   * expect-exceptions: N              number of chains accepted under re
 //!   * expect-error: TEXT                the one-line error the netlist must give
 use std::collections::BTreeSet;
@@ -42,7 +42,7 @@ fn check_case(path: &PathBuf) -> Result<(), String> {
         for pair in line.split_whitespace() {
             let (name, class) = pair.split_once('=').ok_or(format!("bad expect-class {pair}"))?;
             let b = r.blocks.iter().find(|b| b.name == name).ok_or(format!("no block {name}\n{}", r.text()))?;
-            if b.class != class {
+            if b.class.replace(' ', "_") != class {
                 return Err(format!("block {name} is {} not {class}\n{}", b.class, r.text()));
             }
         }
