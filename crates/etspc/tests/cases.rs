@@ -82,6 +82,26 @@ fn r3a_and_r5_cases_flag_exactly_those_rules() {
 }
 
 #[test]
+fn r3b_to_r3e_cases_flag_exactly_their_rule() {
+    // Each failing case breaks one parity rule between a Dp block and its neighbour; the Dp block
+    // must be typed (not left unclassifiable) and only that rule reported, with the count found.
+    for (case, rule, blocks, inv) in [
+        ("r3b_fail.cdl", "r3b", ["ph1", "ph2"], 0),
+        ("r3c_fail.cdl", "r3c", ["ph", "pl"], 1),
+        ("r3d_fail.cdl", "r3d", ["y1", "ph"], 1),
+        ("r3d_p_fail.cdl", "r3d", ["z1", "pl"], 1),
+        ("r3e_fail.cdl", "r3e", ["y1", "pl"], 0),
+    ] {
+        let r = etspc::check_file(&cases_dir().join(case), None, None).unwrap();
+        let got: Vec<(String, Vec<String>, Option<u32>)> = r.violations.iter().map(|v| (v.rule.clone(), v.blocks.clone(), v.inversions)).collect();
+        assert_eq!(got, [(rule.to_string(), blocks.map(String::from).to_vec(), Some(inv))], "{case}\n{}", r.text());
+        let ok = case.replace("_fail", "_ok");
+        let r = etspc::check_file(&cases_dir().join(&ok), None, None).unwrap();
+        assert_eq!(r.verdict, etspc::Verdict::Pass, "{ok}\n{}", r.text());
+    }
+}
+
+#[test]
 fn cli_exit_status_and_formats() {
     let d = cases_dir();
     let s = |f: &str| d.join(f).display().to_string();
