@@ -3,6 +3,7 @@
 //!
 //! Everything here uses only the standard library; ngspice, iverilog and vvp are run as programs.
 
+pub mod dominance;
 pub mod kit;
 pub mod measure;
 pub mod table;

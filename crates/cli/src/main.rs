@@ -1,5 +1,6 @@
 //! evalflop: one command line for the library's build steps.
 mod cells_cmd;
+mod dominance_cmd;
 mod lef_cmd;
 
 fn main() {
@@ -9,6 +10,7 @@ fn main() {
         Some("lef-check") => lef_cmd::check(&args[1..]),
         Some("lef-move-pin") => lef_cmd::move_pin(&args[1..]),
         Some("rules") => etspc::cli_main(&args[1..]),
+        Some("dominance") => dominance_cmd::run(&args[1..]),
         _ => {
             eprintln!("usage: evalflop <cells|lef-check|lef-move-pin|rules> ...\n  cells [--cdl-dir D] [--out BUILD] [--template T] [CELL...]\n  rules FILE [--top NAME] [--clock NET] [--format tsv|json]");
             2
