@@ -4,7 +4,7 @@ export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export VERILOG_FILES = $(EVF_ROOT)/designs/$(DESIGN_NAME)/$(DESIGN_NAME).v
 export SDC_FILE = $(EVF_ROOT)/designs/$(DESIGN_NAME)/constraint.sdc
-export VERILOG_DEFINES = -DEVF_FLOP=$(EVF_FLOP)
+export VERILOG_DEFINES = -DEVF_FLOP=$(EVF_FLOP) $(EVF_DEFINES)
 export VERILOG_INCLUDE_DIRS = $(EVF_ROOT)/designs
 
 export ADDITIONAL_LEFS = $(EVF_LEF)

@@ -41,17 +41,100 @@ res = $(call rundir,$(1))/results/ihp-sg13g2/$(1)/base
 ORFS_ENV = EVF_ROOT=$(CURDIR) EVF_FLOP=$(FLOP) EVF_LEF=$(abspath $(EVF_LEF)) \
   EVF_GDS="$(abspath $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds))" \
   EVF_LIB_TT=$(abspath $(EVF_LIB_TT)) EVF_LIB_SS=$(abspath $(EVF_LIB_SS)) \
-  $(if $(filter $(KIT_FLOP),$(FLOP)),VERILOG_DEFINES=-DEVF_KITFLOP) \
+  $(if $(filter $(KIT_FLOP),$(FLOP)),EVF_DEFINES=-DEVF_KITFLOP) \
   FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(ORFS_CORES)
 
-.PHONY: designs $(addprefix design-,$(DESIGNS))
-ALL_TARGETS += designs
-designs: $(addprefix design-,$(DESIGNS))
+# Blocks built for this FLOP (allcells does not use FLOP: built only with an evalflop FLOP)
+BLOCKS := $(if $(filter $(KIT_FLOP),$(FLOP)),$(DESIGNS_FLOP),$(DESIGNS))
+KIT_LIB_DIR := $(KIT_REF)/lib
+STA_LIBS_tt = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(EVF_LIB_TT)
+STA_LIBS_ss = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(EVF_LIB_SS)
+DES_REP = $(BUILD)/reports/designs
 
-# One ORFS run per block; the blocks are independent, so make -j runs them in parallel.
-$(addprefix design-,$(DESIGNS)): design-%: $(CELLS_STAMP) $(EVF_LEF) $(EVF_LIB_TT) $(EVF_LIB_SS)
-	@mkdir -p $(call rundir,$*)
-	@flow/stagetime.sh "orfs $* $(FLOP)" bash -c 'cd $(call rundir,$*) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(ORFS_ENV) \
-	  make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/designs/$*/config.mk > flow.log 2>&1' \
-	  || { echo "ORFS $* failed, see $(call rundir,$*)/flow.log"; tail -20 $(call rundir,$*)/flow.log; exit 1; }
-	@echo "ORFS $* ($(FLOP), $(LIB_KIND) Liberty): $(call res,$*)/6_final.gds"
+.PHONY: designs designs-check designs-report
+ALL_TARGETS += designs
+TEST_TARGETS += designs-check
+
+# ---------------------------------------------------------------- one block: $(1) = name
+# design-flow-X runs ORFS from scratch in its own folder (the blocks are independent: make -j runs them
+# in parallel) and records the result "designs flow_X_FLOP"; a failed run does not stop make, so every
+# check of the other blocks still runs and each check of this block records its own failure (no layout).
+define DESIGN_RULES
+.PHONY: design-flow-$(1) design-drc-$(1) design-lvs-$(1) design-sta-$(1)
+# The ORFS run (from scratch) is a stamp holding pass|fail; it reruns only when an input changed.
+$(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_LEF) $(EVF_LIB_TT) $(EVF_LIB_SS) designs/$(1)/$(1).v \
+    designs/$(1)/constraint.sdc designs/$(1)/config.mk designs/common.mk designs/evf_ff.vh
+	@rm -rf $(call rundir,$(1)); mkdir -p $(call rundir,$(1))
+	@if flow/stagetime.sh "orfs $(1) $(FLOP)" bash -c 'cd $(call rundir,$(1)) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(ORFS_ENV) \
+	  make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/designs/$(1)/config.mk > flow.log 2>&1' \
+	  && [ -f $(call res,$(1))/6_final.gds ]; then echo pass > $$@; else echo fail > $$@; fi
+design-flow-$(1): $(call rundir,$(1))/flow.stamp
+	@if grep -q pass $$<; then echo "ORFS $(1) ($(FLOP), $(LIB_KIND) Liberty): $(call res,$(1))/6_final.gds"; \
+	  flow/result.sh designs flow_$(1)_$(FLOP) pass $(call rundir,$(1))/flow.log; \
+	else echo "ORFS $(1) ($(FLOP)) FAILED, see $(call rundir,$(1))/flow.log:"; grep -m5 -E "ERROR|Error" $(call rundir,$(1))/flow.log; \
+	  flow/result.sh designs flow_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
+
+$(call rundir,$(1))/$(1)_full.cdl: $(call rundir,$(1))/flow.stamp
+	@if [ -f $(call res,$(1))/6_final.odb ]; then \
+	  ODB=$(call res,$(1))/6_final.odb OUT=$(call rundir,$(1))/$(1).cdl MASTERS="$(KIT_CDL) $(foreach c,$(CELLS),cdl/$(c).cdl)" \
+	    openroad -exit -no_init flow/orfs/write_cdl.tcl > $(call rundir,$(1))/write_cdl.log 2>&1 && \
+	  cat $(KIT_CDL) $(foreach c,$(CELLS),cdl/$(c).cdl) $(call rundir,$(1))/$(1).cdl > $$@; fi
+
+# kit DRC (both decks, --no_density) and kit LVS (deep) of the merged GDS
+design-drc-$(1): design-flow-$(1)
+	@if [ -f $(call res,$(1))/6_final.gds ]; then flow/stagetime.sh "drc block $(1)" \
+	  $(PYTHON_EXE) flow/klayout/drc.py block_$(1)_$(FLOP) $(call res,$(1))/6_final.gds $(1) --check designs-drc; \
+	else flow/result.sh designs-drc block_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
+design-lvs-$(1): $(call rundir,$(1))/$(1)_full.cdl
+	@if [ -f $(call res,$(1))/6_final.gds ] && [ -f $$< ]; then flow/stagetime.sh "lvs block $(1)" \
+	  $(PYTHON_EXE) flow/klayout/lvs.py block_$(1)_$(FLOP) $(call res,$(1))/6_final.gds $(1) $$< --check designs-lvs; \
+	else flow/result.sh designs-lvs block_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
+
+# OpenSTA, typical and slow corner, routed netlist + SPEF: slack at the stated clock and min period
+design-sta-$(1): design-flow-$(1)
+	@for c in tt ss; do \
+	  if [ -f $(call res,$(1))/6_final.spef ]; then \
+	    LIBS="$$$$( [ $$$$c = tt ] && echo '$(STA_LIBS_tt)' || echo '$(STA_LIBS_ss)')" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) \
+	    SPEF=$(call res,$(1))/6_final.spef SDC="designs/$(1)/constraint.sdc $(wildcard designs/$(1)/clocks.sdc)" CORNER=$$$$c OUT=$(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv \
+	    sta -no_init -exit flow/orfs/sta.tcl > $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt 2>&1; \
+	  fi; \
+	  if [ -f $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv ] && awk -F'\t' '{exit !($$$$4 >= 0 && $$$$5 >= 0)}' $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv; then \
+	    flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c pass $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; \
+	  else flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c fail $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; fi; \
+	  grep -hs "stated period\|min period" $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt | sed "s/^/sta $(1) $(FLOP) $$$$c: /"; \
+	done
+endef
+$(foreach d,$(BLOCKS),$(eval $(call DESIGN_RULES,$(d))))
+
+designs: $(addprefix design-flow-,$(BLOCKS))
+	@fail=0; for d in $(BLOCKS); do [ -f $(DES_BUILD)/$$( [ $$d = allcells ] && echo all || echo $(FLOP))/$$d/results/ihp-sg13g2/$$d/base/6_final.gds ] \
+	  || { echo "designs: $$d has no merged GDS"; fail=1; }; done; exit $$fail
+
+# ---------------------------------------------------------------- gate-level Icarus benches
+# kit models: only the modules the netlist uses, specify blocks stripped (flow/orfs/kit_models.py)
+SIM_MODELS = verilog/evalflop.v
+.PHONY: design-sim-prbs7 design-sim-serdes
+design-sim-prbs7: design-flow-prbs7
+	@d=$(call rundir,prbs7); n=$(call res,prbs7)/6_final.v; rep=$(DES_REP)/sim_prbs7_$(FLOP).txt; \
+	if [ -f $$n ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models.v $$n > $$rep 2>&1 && \
+	  iverilog -g2012 -o $$d/tb_prbs7.vvp verilog/tb/tb_prbs7.v $$n $(SIM_MODELS) $$d/kit_models.v >> $$rep 2>&1 && \
+	  vvp -n $$d/tb_prbs7.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
+	else flow/result.sh designs-sim prbs7_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
+design-sim-serdes: design-flow-ser8 design-flow-des8
+	@d=$(DES_BUILD)/$(FLOP); ns=$(call res,ser8)/6_final.v; nd=$(call res,des8)/6_final.v; rep=$(DES_REP)/sim_serdes_$(FLOP).txt; \
+	if [ -f $$ns ] && [ -f $$nd ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models_serdes.v $$ns $$nd > $$rep 2>&1 && \
+	  iverilog -g2012 -o $$d/tb_serdes.vvp verilog/tb/tb_serdes.v $$ns $$nd $(SIM_MODELS) $$d/kit_models_serdes.v >> $$rep 2>&1 && \
+	  vvp -n $$d/tb_serdes.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim serdes_$(FLOP) pass $$rep; \
+	else flow/result.sh designs-sim serdes_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
+
+designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d) design-sta-$(d)) design-sim-prbs7 design-sim-serdes
+
+# ---------------------------------------------------------------- report (both flops side by side)
+# make designs-report REPORT_FLOPS="evf_tspc_1 sg13g2_dfrbpq_1": stats of every routed run that exists
+REPORT_FLOPS ?= $(FLOP) $(KIT_FLOP)
+designs-report:
+	@mkdir -p $(DES_REP)
+	@for r in $(DES_BUILD)/*/*/results/ihp-sg13g2/*/base/6_final.odb; do \
+	  [ -f $$r ] || continue; f=$$(echo $$r | cut -d/ -f3); b=$$(echo $$r | cut -d/ -f4); \
+	  ODB=$$r OUT=$(DES_REP)/stats_$${b}_$$f.tsv openroad -exit -no_init flow/orfs/block_stats.tcl > /dev/null 2>&1; done
+	@$(PYTHON_EXE) flow/orfs/report.py reports/demonstrators.md $(LIB_KIND) $(REPORT_FLOPS)

@@ -1,15 +1,9 @@
-# ser8: stated bit clock 1 GHz (1.0 ns). The divided clocks come from the counter flops; counter value
-# n = t mod 8 after clk rising edge t, so (source edge numbers: 1 = first rise, 3 = second rise, ...)
-#   c2 = n[0]: rises at t=1, falls t=2 -> edges {3 5 7}
-#   c4 = n[1]: rises at t=2, falls t=4 -> edges {5 9 13}
-#   c8 = n[2]: rises at t=4, falls t=8 -> edges {9 17 25}
+# ser8, SDC for the ORFS run: stated bit clock 1 GHz (1.0 ns). The divided clocks (clocks.sdc) are NOT
+# given to ORFS: OpenROAD's clock_tree_synthesis dies (signal 11) on generated clocks defined at a flop's
+# Q pin here; the signoff STA (flow/orfs/sta.tcl) reads this file and clocks.sdc.
 set clk_period 1.0
 create_clock -name clk -period $clk_period [get_ports clk]
-create_generated_clock -name c2 -source [get_ports clk] -edges {3 5 7}   [get_pins u_cnt0/Q]
-create_generated_clock -name c4 -source [get_ports clk] -edges {5 9 13}  [get_pins u_cnt1/Q]
-create_generated_clock -name c8 -source [get_ports clk] -edges {9 17 25} [get_pins u_cnt2/Q]
-set_input_delay 0.1 -clock clk [get_ports rst]
-set_input_delay 0.2 -clock c8 [get_ports {din[*]}]
+set_input_delay 0.1 -clock clk [get_ports {rst din[*]}]
 set_output_delay 0.1 -clock clk [get_ports dout]
 set_input_transition 0.05 [all_inputs]
 set_load 0.005 [all_outputs]

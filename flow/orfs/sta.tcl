@@ -1,0 +1,44 @@
+# OpenSTA on a routed block: Liberty of one corner (kit + ours), the routed netlist, its SPEF, the block's
+# SDC with propagated clocks. Reports setup/hold slack at the stated clock and the smallest clk period
+# with non-negative setup and hold slack (bisection on the SDC's clk_period; generated clocks follow).
+# env: LIBS NETLIST TOP SPEF SDC (files, read in order) CORNER OUT (summary line file)
+foreach l $::env(LIBS) { read_liberty $l }
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+read_spef $::env(SPEF)
+set sdc_text ""
+foreach f $::env(SDC) { append sdc_text [read [open $f]] "\n" }
+regexp {set clk_period ([0-9.]+)} $sdc_text -> stated
+
+proc apply_period {p} {
+  global sdc_text
+  regsub {set clk_period [0-9.]+} $sdc_text "set clk_period $p" t
+  set f [open /tmp/evf_sta_[pid].sdc w]; puts $f $t; close $f
+  read_sdc /tmp/evf_sta_[pid].sdc
+  set_propagated_clock [all_clocks]
+}
+proc ws {kind} {
+  set v [sta::worst_slack_cmd $kind]
+  return $v
+}
+apply_period $stated
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+report_check_types -max_slew -max_capacitance -violators
+set s_max [sta::time_sta_ui [sta::worst_slack_cmd max]]
+set s_min [sta::time_sta_ui [sta::worst_slack_cmd min]]
+puts "stated period $stated ns: worst setup slack $s_max ns, worst hold slack $s_min ns"
+# bisection for the smallest period meeting setup and hold (hold does not depend on it here except
+# through the generated clocks' edges, so both are checked)
+set lo 0.05; set hi [expr {$stated * 4}]
+for {set i 0} {$i < 14} {incr i} {
+  set mid [expr {($lo + $hi) / 2.0}]
+  apply_period $mid
+  if {[sta::time_sta_ui [sta::worst_slack_cmd max]] >= 0 && [sta::time_sta_ui [sta::worst_slack_cmd min]] >= 0} { set hi $mid } else { set lo $mid }
+}
+set fmax [expr {1.0 / $hi}]
+puts [format "min period %.3f ns (fmax %.2f GHz)" $hi $fmax]
+set f [open $::env(OUT) w]
+puts $f [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f\t%.2f" $::env(TOP) $::env(CORNER) $stated $s_max $s_min $hi $fmax]
+close $f
+file delete /tmp/evf_sta_[pid].sdc
