@@ -12,6 +12,7 @@ pub mod postlayout;
 pub mod setuphold;
 pub mod spice;
 pub mod stim;
+pub mod sweep;
 pub mod verilog;
 
 /// Error type of this crate: a message.

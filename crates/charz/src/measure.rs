@@ -508,7 +508,7 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
     Ok(res)
 }
 
-fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c: &Corner, _o: &Options) {
+pub fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c: &Corner, _o: &Options) {
     // energy = -VDD * integral of the source current (ngspice: current into the + node), fJ per bit
     let tot = |nm: &str| {
         let n = if nm == "prbs" { N_BITS as f64 } else { N_ACT as f64 };
