@@ -92,3 +92,129 @@ module evf_etspcf_2 (D, CK, Q);
   output reg Q;
   always @(negedge CK) Q <= D;
 endmodule
+
+// evf_tspcxor_1: TSPC flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_tspcxor_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_tspcmux_1: TSPC 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_tspcmux_1 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_tspcnand_1: TSPC flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_tspcnand_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule
+
+// evf_tspcxor_2: TSPC flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_tspcxor_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_tspcmux_2: TSPC 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_tspcmux_2 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_tspcnand_2: TSPC flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_tspcnand_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule
+
+// evf_c2mosxor_1: static C2MOS flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_c2mosxor_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_c2mosmux_1: static C2MOS 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_c2mosmux_1 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_c2mosnand_1: static C2MOS flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_c2mosnand_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule
+
+// evf_c2mosxor_2: static C2MOS flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_c2mosxor_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_c2mosmux_2: static C2MOS 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_c2mosmux_2 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_c2mosnand_2: static C2MOS flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_c2mosnand_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule
+
+// evf_etspcxor_1: E-TSPC flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_etspcxor_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_etspcmux_1: E-TSPC 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_etspcmux_1 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_etspcnand_1: E-TSPC flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_etspcnand_1 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule
+
+// evf_etspcxor_2: E-TSPC flop with the XOR in the master, samples A xor B on the rising edge of CK
+module evf_etspcxor_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= A ^ B;
+endmodule
+
+// evf_etspcmux_2: E-TSPC 2:1 mux-flop, samples (S ? D1 : D0) on the rising edge of CK
+module evf_etspcmux_2 (D0, D1, S, CK, Q);
+  input D0, D1, S, CK;
+  output reg Q;
+  always @(posedge CK) Q <= S ? D1 : D0;
+endmodule
+
+// evf_etspcnand_2: E-TSPC flop with the NAND in the master, samples !(A & B) on the rising edge of CK
+module evf_etspcnand_2 (A, B, CK, Q);
+  input A, B, CK;
+  output reg Q;
+  always @(posedge CK) Q <= ~(A & B);
+endmodule

@@ -1,0 +1,50 @@
+.SUBCKT evf_tspcxor_1 A B CK Q VDD VSS
+*.PININFO A:I B:I CK:I Q:O VDD:B VSS:B
+* evf_tspcxor_1 -- rising-edge TSPC flop (evf_tspc_1) with the logic merged into the
+* master's first stage (Razavi Fig. 7(c): the latch's input devices replaced by dual
+* logic blocks; Saxena, TSPC div-2 with a NAND in the master latch): Q <= A xor B.
+* Hand-written LVS reference (not derived from layout).
+* Composition rules: XOR and MUX are binate (they need an input in both polarities), and
+* every TSPC block is one inverting CMOS stage, so the master's p-latch alone can only make
+* negative-unate functions of the pins. An inverter after a latch is no way out (it turns
+* the latch's hold-time fall into a rise at the n-dynamic stage's input: the race the rules
+* forbid). The nearest correct form keeps the one unavoidable inversion as a static gate
+* in front of the merged p-latch (the NAND n = !(A&B)). It breaks E-TSPC rule r1 at the cell input
+* only (a chain input entering a static block: electrically the gate of a flop-plus-gate,
+* with its delay in the setup time); `make rules-check` expects FAIL r1 for this cell.
+* Stage 1 p-latch XNOR (transparent CK=0) as an OAI21 of the pins and their NAND:
+* x = !(n & (A|B)) = !(A^B), n = !(A&B) (XOR = NAND & OR). Stage 2 n-dynamic: y = !x;
+* stage 3 n-latch: qb = !y; output inverter Q = !qb = A^B. One static NAND (4T, one
+* net) instead of two input inverters (4T, two nets, and an XNOR of 8 devices).
+* static NAND n = !(A&B): drives one PMOS and one NMOS gate of stage 1; NMOS two high
+* 0.84u each (as an inverter of n 0.42u), PMOS 0.64u each
+MN0 n A nn VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+MN1 nn B VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+MP0 n A VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MP1 n B VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+* stage 1, OAI21 p-latch: pull-up = (n PMOS || A,B PMOS in series) in series with the
+* CK PMOS next to x: three high through A,B (1.5 x 0.84u = 1.26u each), two high
+* through n (0.84u as evf_tspc)
+MP2 p1 A VDD VDD sg13_lv_pmos m=1 w=1.26u l=0.13u ng=1
+MP3 x1 B p1 VDD sg13_lv_pmos m=1 w=1.26u l=0.13u ng=1
+MP4 x1 n VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MP5 x CK x1 VDD sg13_lv_pmos m=1 w=1.26u l=0.13u ng=1
+* pull-down = n NMOS in series with (A || B NMOS): two high, 0.84u each
+MN2 x n n1 VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+MN3 n1 A VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+MN4 n1 B VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
+* stage 2, n-dynamic (as evf_tspc): precharge p 0.64u; evaluation stack 0.74u each so y
+* falls quickly after CK rises (limits the race glitch on qb, Razavi Fig. 9); x now has
+* more drain capacitance, the stack is unchanged
+MP6 y CK VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
+MN5 y x y1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN6 y1 CK VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+* stage 3, n-latch (as evf_tspc): pull-up p 0.84u; NMOS stack kept weaker (0.52u) than
+* stage 2 for the same race reason
+MP7 qb y VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MN7 qb CK q1 VSS sg13_lv_nmos m=1 w=0.52u l=0.13u ng=1
+MN8 q1 y VSS VSS sg13_lv_nmos m=1 w=0.52u l=0.13u ng=1
+* output inverter: drive 1 = sg13g2_inv_1 strength (n 0.74u / p 1.12u)
+MN9 Q qb VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP8 Q qb VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS
