@@ -39,3 +39,6 @@ sweep: $(CHARZ_SWEEP) $(EVALFLOP) $(PEX_DIR)/$(SWEEP_KIT).spice $(addprefix cdl/
 	  --clamped $(SWEEP_DIR)/cdl/clamped.tsv --anchor $(SWEEP_KIT) --md reports/sweep.md --svg $(SWEEP_DIR)/energy_vs_tcq.svg
 	@convert -density 110 $(SWEEP_DIR)/energy_vs_tcq.svg $(SWEEP_DIR)/energy_vs_tcq.png 2>/dev/null \
 	  && echo "wrote $(SWEEP_DIR)/energy_vs_tcq.png" || echo "no PNG (ImageMagick convert failed); SVG at $(SWEEP_DIR)/energy_vs_tcq.svg"
+
+# reports/comparison.md (make table) takes its equal-delay section from reports/sweep.md: sweep first.
+table: sweep

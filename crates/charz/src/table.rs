@@ -203,6 +203,10 @@ extract each point, interpolate energy at the target).\n",
         }
     }
     let _ = writeln!(s, "-->");
+    // equal-delay result of the sizing sweep (crate::sweep, `make sweep`), when present
+    if let Ok(sw) = std::fs::read_to_string(comparison.with_file_name("sweep.md")) {
+        s = crate::sweep::merge_into_comparison(&s, &sw);
+    }
     std::fs::write(comparison, &s).map_err(|e| format!("{}: {e}", comparison.display()))?;
 
     // datasheet
