@@ -7,7 +7,8 @@
 //! are tied to consistent values (the clock pin to its phase), and a DC operating point gives the
 //! level of the block's output, which both networks drive.
 //!
-//! Threshold of what the output drives, measured in the same deck by a DC sweep on separate
+//! Threshold of what the output drives, measured in the same deck by a DC sweep (5 mV steps,
+//! linear interpolation: within 0.1 mV of a 1 mV sweep) on separate
 //! devices of the extracted size:
 //!  - `Vtn`: output must stay low and drives an NMOS that must stay off (a holding or precharged
 //!    node behind it): the constant-current threshold of that NMOS, gate voltage at which it
@@ -239,7 +240,7 @@ pub fn deck(text: &str, cell: &str, b: &DomBlock, c: &DomCorner) -> Result<Strin
         }
     };
     s.push_str(&format!(
-        ".control\nop\nlet lvl = v(dom_out)\necho \"lvl = $&lvl\"\ndc Vsw 0 {vdd} 1m\n{meas}\n.endc\n.end\n"
+        ".control\nop\nlet lvl = v(dom_out)\necho \"lvl = $&lvl\"\ndc Vsw 0 {vdd} 5m\n{meas}\n.endc\n.end\n"
     ));
     Ok(s)
 }
@@ -248,24 +249,38 @@ fn safe(n: &str) -> String {
     n.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect()
 }
 
-/// Runs every block of one cell at every corner (in parallel) and returns one row per pair.
-/// `label` names the cell in the rows (the cell itself, or a damaged copy).
-pub fn run(label: &str, netlist: &Path, cell: &str, blocks: &[DomBlock], corners: &[DomCorner], outdir: &Path, jobs: usize) -> Result<Vec<DomRow>> {
-    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{}: {e}", netlist.display()))?;
+/// One cell (or damaged copy) to check: report label, extracted netlist, subckt name, blocks.
+pub struct DomCell {
+    pub label: String,
+    pub netlist: PathBuf,
+    pub cell: String,
+    pub blocks: Vec<DomBlock>,
+}
+
+/// Runs every block of every cell at every corner in one pool (`jobs` decks at a time, 0 = one
+/// per core) and returns, per cell, one row per block and corner.
+pub fn run_all(cells: &[DomCell], corners: &[DomCorner], outdir: &Path, jobs: usize) -> Vec<Result<Vec<DomRow>>> {
     let mut js = vec![];
     let mut meta = vec![];
-    for (bi, b) in blocks.iter().enumerate() {
-        for c in corners {
-            let dir: PathBuf = outdir.join(label).join(format!("b{bi}_{}_{}_{}", safe(&b.out), c.name, c.temp_c as i64));
-            prepare_dir(&dir)?;
-            std::fs::write(dir.join("dom.cir"), deck(&text, cell, b, c)?).map_err(|e| format!("{}: {e}", dir.display()))?;
-            js.push(Job { dir, deck: "dom.cir".into() });
-            meta.push((b, c));
-        }
+    let mut out: Vec<Result<Vec<DomRow>>> = vec![];
+    for (ci, dc) in cells.iter().enumerate() {
+        let r: Result<()> = (|| {
+            let text = std::fs::read_to_string(&dc.netlist).map_err(|e| format!("{}: {e}", dc.netlist.display()))?;
+            for (bi, b) in dc.blocks.iter().enumerate() {
+                for c in corners {
+                    let dir: PathBuf = outdir.join(&dc.label).join(format!("b{bi}_{}_{}_{}", safe(&b.out), c.name, c.temp_c as i64));
+                    prepare_dir(&dir)?;
+                    std::fs::write(dir.join("dom.cir"), deck(&text, &dc.cell, b, c)?).map_err(|e| format!("{}: {e}", dir.display()))?;
+                    js.push(Job { dir, deck: "dom.cir".into() });
+                    meta.push((ci, b, c));
+                }
+            }
+            Ok(())
+        })();
+        out.push(r.map(|_| vec![]));
     }
     let res = run_parallel(&js, jobs);
-    let mut rows = vec![];
-    for ((b, c), r) in meta.into_iter().zip(res) {
+    for ((ci, b, c), r) in meta.into_iter().zip(res) {
         let (level, th, secs) = match r {
             Ok(o) => {
                 let m = crate::ngspice::parse_meas(&o.log);
@@ -277,20 +292,22 @@ pub fn run(label: &str, netlist: &Path, cell: &str, blocks: &[DomBlock], corners
             (Some(l), Some(t)) => Some(1000.0 * if b.high { l - t } else { t - l }),
             _ => None,
         };
-        rows.push(DomRow {
-            cell: label.into(),
-            block: b.name.clone(),
-            condition: b.condition.clone(),
-            corner: c.label(),
-            required: c.required,
-            level,
-            thresh: th,
-            thresh_kind: b.thresh.describe(),
-            margin_mv: margin,
-            ratio: b.ratio.clone(),
-            pass: margin.is_some_and(|m| m >= MARGIN_MV),
-            seconds: secs,
-        });
+        if let Ok(rows) = &mut out[ci] {
+            rows.push(DomRow {
+                cell: cells[ci].label.clone(),
+                block: b.name.clone(),
+                condition: b.condition.clone(),
+                corner: c.label(),
+                required: c.required,
+                level,
+                thresh: th,
+                thresh_kind: b.thresh.describe(),
+                margin_mv: margin,
+                ratio: b.ratio.clone(),
+                pass: margin.is_some_and(|m| m >= MARGIN_MV),
+                seconds: secs,
+            });
+        }
     }
-    Ok(rows)
+    out
 }

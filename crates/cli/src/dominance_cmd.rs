@@ -6,7 +6,7 @@
 //! netlist; charz::dominance forces each condition in ngspice (DC operating point) at tt (shown)
 //! and ss/sf/fs 1.08 V, 125 C and -40 C (required), and compares the output level with the
 //! threshold of what it drives. Exit 0 when every required row passes, 1 otherwise, 2 on error.
-use charz::dominance::{self, DomBlock, DomCorner, DomRow, Thresh, MARGIN_MV};
+use charz::dominance::{self, DomBlock, DomCell, DomCorner, DomRow, Thresh, MARGIN_MV};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -184,8 +184,9 @@ pub fn run(args: &[String]) -> i32 {
     let corners = DomCorner::all();
     let mut all: Vec<DomRow> = vec![];
     let mut status = 0;
+    let t0 = Instant::now();
+    let mut todo: Vec<DomCell> = vec![];
     for cell in &cells {
-        let t0 = Instant::now();
         let nl = netlist.clone().unwrap_or_else(|| pex.join(format!("{cell}.spice")));
         let lab = label.clone().unwrap_or(cell.clone());
         let fights = match etspc::fights_file(&nl, Some(cell), None) {
@@ -204,10 +205,15 @@ pub fn run(args: &[String]) -> i32 {
             all.push(DomRow { cell: lab.clone(), block: "-".into(), condition: "no N-MOS-like or ratioed block".into(), corner: "-".into(), required: false, level: None, thresh: None, thresh_kind: "-".into(), margin_mv: None, ratio: "-".into(), pass: true, seconds: 0.0 });
             continue;
         }
-        match dominance::run(&lab, &nl, cell, &blocks, &corners, &out, jobs) {
+        todo.push(DomCell { label: lab, netlist: nl, cell: cell.clone(), blocks });
+    }
+    let ndecks: usize = todo.iter().map(|c| c.blocks.len() * corners.len()).sum();
+    let results = dominance::run_all(&todo, &corners, &out, jobs);
+    for (dc, res) in todo.iter().zip(results) {
+        match res {
             Ok(rows) => {
                 let sim: f64 = rows.iter().map(|r| r.seconds).sum();
-                println!("{lab}: {} block condition(s) x {} corners, {:.2} s wall ({:.2} s ngspice total) on {}", blocks.len(), corners.len(), t0.elapsed().as_secs_f64(), sim, nl.display());
+                println!("{}: {} block condition(s) x {} corners, {:.2} s ngspice (sum over decks) on {}", dc.label, dc.blocks.len(), corners.len(), sim, dc.netlist.display());
                 for r in &rows {
                     let m = r.margin_mv.map_or("-".to_string(), |v| format!("{v:.0}"));
                     println!("  {:<26} {:<16} level {:>6} thr {:>6} margin {:>5} mV  {}{}", r.block, r.corner, r.level.map_or("-".into(), |v| format!("{v:.3}")), r.thresh.map_or("-".into(), |v| format!("{v:.3}")), m, if r.pass { "pass" } else { "FAIL" }, if r.required { "" } else { " (reference)" });
@@ -217,9 +223,11 @@ pub fn run(args: &[String]) -> i32 {
                 }
                 all.extend(rows);
             }
-            Err(e) => { eprintln!("evalflop dominance: {lab}: {e}"); status = 2; }
+            Err(e) => { eprintln!("evalflop dominance: {}: {e}", dc.label); status = 2; }
         }
     }
+    println!("dominance: {} cell(s), {ndecks} ngspice decks, {:.2} s wall", cells.len(), t0.elapsed().as_secs_f64());
+    all.sort_by(|a, b| a.cell.cmp(&b.cell));
     if let Some(t) = tsv {
         let mut s = format!("{}\n", dominance::TSV_HEADER);
         for r in &all {

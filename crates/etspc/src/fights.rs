@@ -182,3 +182,27 @@ pub(crate) fn fights(an: &Analysis) -> Vec<Fight> {
     }
     out
 }
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    /// The ratioed TSPC flop: two fights, stage c (ckb=1, b=0: MN3 wins against MP1) and stage xn
+    /// (ckb=0, c=1: MN4 wins against MP2, drives the output inverter).
+    #[test]
+    fn tspcr_fights() {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../cdl/evf_tspcr_1.cdl");
+        let f = crate::fights_file(&p, Some("evf_tspcr_1"), None).unwrap();
+        assert_eq!(f.len(), 2);
+        let c = f.iter().find(|x| x.out == "c").unwrap();
+        assert!(!c.high && c.phase && c.label == "N-MOS-like p-dynamic");
+        assert_eq!(c.winners.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["MN3"]);
+        assert_eq!(c.losers.iter().map(|d| d.name.as_str()).collect::<Vec<_>>(), ["MP1"]);
+        assert!((c.wl_win / c.wl_lose - 1.0 / 0.42).abs() < 1e-9);
+        assert!(c.inputs.contains(&("b".into(), false)) && c.inputs.contains(&("ckb".into(), true)));
+        assert_eq!(c.clock_pin, Some(("CK".into(), false)));
+        assert!(!c.drives_static && c.driven.iter().all(|d| d.name == "MN4"));
+        let xn = f.iter().find(|x| x.out == "xn").unwrap();
+        assert!(!xn.high && !xn.phase && xn.drives_static);
+    }
+}

@@ -20,11 +20,11 @@ margin ≥ 100 mV at ss, sf and fs (1.08 V, 125 °C and −40 °C); tt 1.20 V 25
 | evf_etspc_2 | qb (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X7+X8 1.50u / X5 0.30u = 5.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.907 | 0.508 | 399 | 417 | 438 | pass |
 | evf_etspc_2 | a (a_781_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D=1] | X11 0.84u / X10 0.30u = 2.80 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.049 | 0.267 | 218 | 323 | 327 | pass |
 | evf_etspcf_1 | c (a_397_96#) | N-MOS-like p-dynamic, CK=1: output low independently of inputs [CK=1 b=0] | X1+X5 1.00u / X7 0.42u = 2.38 | Vtn of driven NMOS 0.84/0.13 at 100nA*W/L | fs 1.08V 125C | 0.061 | 0.266 | 205 | 306 | 312 | pass |
-| evf_etspcf_1 | b (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 D=0] | X3+X6 1.50u / X4 0.30u = 5.00 | VDD-\|Vtp\| of driven PMOS 0.42/0.13 at 100nA*W/L | sf 1.08V 125C | 0.977 | 0.817 | 160 | 264 | 231 | pass |
+| evf_etspcf_1 | b (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 D=0] | X3+X6 1.50u / X4 0.30u = 5.00 | VDD-\|Vtp\| of driven PMOS 0.42/0.13 at 100nA*W/L | sf 1.08V 125C | 0.977 | 0.817 | 159 | 264 | 231 | pass |
 | evf_etspcf_1 | xn (a_781_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 c=1] | X9 0.84u / X8 0.42u = 2.00 | switching point of driven inverter n0.74/p1.12 | fs 1.08V 125C | 0.071 | 0.514 | 443 | 474 | 525 | pass |
 | evf_etspcf_2 | xn (a_66_576#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 c=1] | X1 0.84u / X9 0.42u = 2.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.071 | 0.508 | 438 | 467 | 520 | pass |
 | evf_etspcf_2 | c (a_397_96#) | N-MOS-like p-dynamic, CK=1: output low independently of inputs [CK=1 b=0] | X3+X8 1.00u / X11 0.42u = 2.38 | Vtn of driven NMOS 0.84/0.13 at 100nA*W/L | fs 1.08V 125C | 0.061 | 0.266 | 205 | 306 | 312 | pass |
-| evf_etspcf_2 | b (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 D=0] | X5+X6 1.50u / X7 0.30u = 5.00 | VDD-\|Vtp\| of driven PMOS 0.42/0.13 at 100nA*W/L | sf 1.08V 125C | 0.977 | 0.817 | 160 | 264 | 231 | pass |
+| evf_etspcf_2 | b (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 D=0] | X5+X6 1.50u / X7 0.30u = 5.00 | VDD-\|Vtp\| of driven PMOS 0.42/0.13 at 100nA*W/L | sf 1.08V 125C | 0.977 | 0.817 | 159 | 264 | 231 | pass |
 | evf_etspcmux_1 | a (a_1165_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_66_96#=0] | X3+X13 1.00u + X7+X18 1.00u / X14 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcmux_1 | qb (a_354_310#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X10+X15 1.50u / X16 0.30u = 5.00 | switching point of driven inverter n0.74/p1.12 | sf 1.08V 125C | 0.977 | 0.584 | 393 | 410 | 432 | pass |
 | evf_etspcmux_2 | a (a_781_600#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_1549_532#=0] | X5+X20 1.00u + X0+X1 1.00u / X13 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
