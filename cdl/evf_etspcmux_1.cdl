@@ -4,7 +4,8 @@
 * logic merged into the N-MOS-like p-latch: its single data NMOS becomes an n-logic
 * network (E-TSPC paper sec. 2.1: blocks with logic; Razavi Fig. 7(c)): Q <= S ? D1 : D0.
 * Hand-written LVS reference (not derived from layout).
-* Table 1 conditions as evf_etspc: N-MOS-like p-latch, CK=0: a low when the n-logic
+* The p-latch node is x here (a in evf_etspc): net names are case-blind and A is a pin.
+* Table 1 conditions as evf_etspc: N-MOS-like p-latch, CK=0: x low when the n-logic
 *   conducts -> NMOS dominant; N-MOS-like n-latch, CK=1: qb high when MP (y) conducts.
 * Composition rules: XOR and MUX are binate (they need an input in both polarities), and
 * every TSPC block is one inverting CMOS stage, so the master's p-latch alone can only make
@@ -14,21 +15,21 @@
 * in front of the merged p-latch (sn = !S). It breaks E-TSPC rule r1 at the cell input
 * only (a chain input entering a static block: electrically the gate of a flop-plus-gate,
 * with its delay in the setup time); `make rules-check` expects FAIL r1 for this cell.
-* a = !(S&D1 | sn&D0) (CK=0, sn = !S), y = !a, qb = !y, Q = !qb = S ? D1 : D0.
+* x = !(S&D1 | sn&D0) (CK=0, sn = !S), y = !x, qb = !y, Q = !qb = S ? D1 : D0.
 * select inverter sn = !S: static; drives one 1.0u NMOS gate; n 0.42u / p 0.64u
 * keeps its delay (part of the setup time of S) short
 MN0 sn S VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP0 sn S VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
 * N-MOS-like AOI22 p-latch: n-logic (S,D1 in series || sn,D0 in series), two high,
-* must win against MP (CK) and keep a below Vtn of stage 2: 1.0u each against p 0.3u
-MP1 a CK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN1 a D1 n1 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
+* must win against MP (CK) and keep x below Vtn of stage 2: 1.0u each against p 0.3u
+MP1 x CK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN1 x D1 n1 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 MN2 n1 S VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
-MN3 a D0 n2 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
+MN3 x D0 n2 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 MN4 n2 sn VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 * n-dynamic stage (as evf_etspc): precharge p 0.64u, evaluation stack 0.74u each
 MP2 y CK VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-MN5 y a y1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN5 y x y1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN6 y1 CK VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 * N-MOS-like n-latch (as evf_etspc): MP (y) 1.5u must win against MN (CK) 0.3u
 MP3 qb y VDD VDD sg13_lv_pmos m=1 w=1.5u l=0.13u ng=1

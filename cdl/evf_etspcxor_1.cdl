@@ -4,7 +4,8 @@
 * logic merged into the N-MOS-like p-latch: its single data NMOS becomes an n-logic
 * network (E-TSPC paper sec. 2.1: blocks with logic; Razavi Fig. 7(c)): Q <= A xor B.
 * Hand-written LVS reference (not derived from layout).
-* Table 1 conditions as evf_etspc: N-MOS-like p-latch, CK=0: a low when the n-logic
+* The p-latch node is x here (a in evf_etspc): net names are case-blind and A is a pin.
+* Table 1 conditions as evf_etspc: N-MOS-like p-latch, CK=0: x low when the n-logic
 *   conducts -> NMOS dominant; N-MOS-like n-latch, CK=1: qb high when MP (y) conducts.
 * Composition rules: XOR and MUX are binate (they need an input in both polarities), and
 * every TSPC block is one inverting CMOS stage, so the master's p-latch alone can only make
@@ -14,7 +15,7 @@
 * in front of the merged p-latch (the NAND n = !(A&B)). It breaks E-TSPC rule r1 at the cell input
 * only (a chain input entering a static block: electrically the gate of a flop-plus-gate,
 * with its delay in the setup time); `make rules-check` expects FAIL r1 for this cell.
-* a = !(n & (A|B)) = !(A^B) (CK=0, n = !(A&B): XOR = NAND & OR), y = !a, qb = !y,
+* x = !(n & (A|B)) = !(A^B) (CK=0, n = !(A&B): XOR = NAND & OR), y = !x, qb = !y,
 * Q = !qb = A^B. One static NAND instead of two input inverters.
 * static NAND n = !(A&B): drives one 1.0u NMOS gate; NMOS two high 0.84u each (as an
 * inverter of n 0.42u), PMOS 0.64u each
@@ -23,15 +24,15 @@ MN1 nn B VSS VSS sg13_lv_nmos m=1 w=0.84u l=0.13u ng=1
 MP0 n A VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
 MP1 n B VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
 * N-MOS-like OAI21 p-latch: n-logic n in series with (A || B), two high, must win
-* against MP (CK) and keep a below Vtn of stage 2: 1.0u each (0.5u effective, the
+* against MP (CK) and keep x below Vtn of stage 2: 1.0u each (0.5u effective, the
 * NMOS limit) against p 0.3u
-MP2 a CK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
-MN2 a n n1 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
+MP2 x CK VDD VDD sg13_lv_pmos m=1 w=0.3u l=0.13u ng=1
+MN2 x n n1 VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 MN3 n1 A VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 MN4 n1 B VSS VSS sg13_lv_nmos m=1 w=1.0u l=0.13u ng=1
 * n-dynamic stage (as evf_etspc): precharge p 0.64u, evaluation stack 0.74u each
 MP3 y CK VDD VDD sg13_lv_pmos m=1 w=0.64u l=0.13u ng=1
-MN5 y a y1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MN5 y x y1 VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 MN6 y1 CK VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
 * N-MOS-like n-latch (as evf_etspc): MP (y) 1.5u must win against MN (CK) 0.3u
 MP4 qb y VDD VDD sg13_lv_pmos m=1 w=1.5u l=0.13u ng=1

@@ -9,9 +9,15 @@ sg13_lv_nmos/sg13_lv_pmos subcircuits):
          every next active edge and compared with the Icarus run of verilog/evalflop.v on the same
          stimulus (verilog/tb/tb_flop.v), and must be full swing (<=10% / >=90% of VDD).
   div2   D = !Q through evf_inv_1; Q must toggle every cycle, full swing.
-  dom    DC check of every ratioed / N-MOS-like block (E-TSPC Table 1): the block's two devices
-         with their gates forced to the conducting condition; the output level is compared with
+  dom    DC check of every ratioed / N-MOS-like block (E-TSPC Table 1): the block's devices
+         (one pull-up, one pull-down device or series stack) with their gates forced to the
+         conducting condition; the output level is compared with
          the threshold of what it drives (see THRESH below); margin must be >= MARGIN_MV.
+Merged-logic flops (evf_<t>xor/mux/nand_*, issue 8): seq drives every data input (A B, or
+D0 D1 S) with its own stream, stream i = stim.txt rotated by 32*i bits, against the Icarus run
+of the cell's model on the same streams (bench written by merged_tb()); div2 closes the loop
+through the logic: XOR and NAND with A = Q, B = 1 (Q toggles with no inverter), mux with
+S = 1, D1 = !Q through evf_inv_1, D0 = 0.
 Corners (transient): tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, sf/fs 1.08 V 125 C.
 Corners (dominance): ss, sf, fs at 1.08 V and 125 C and -40 C (tt 1.2 V 25 C shown for reference).
 """
@@ -48,6 +54,20 @@ BLOCKS = {
                'N-MOS-like p-latch, CK=0: output low if the n-logic conducts'),
               ('qb', 'MP2', 'MN3', {'y': 0, 'CK': 1}, 'high', 'inv',
                'N-MOS-like n-latch, CK=1: output high if the p-logic conducts')],
+    # merged-logic E-TSPC (issue 8): the n-logic of the p-latch is a two-high stack; the worst
+    # conducting path (one branch, both devices) is checked against the CK PMOS
+    'etspcnand': [('x', 'MP0', ('MN0', 'MN1'), {'CK': 0, 'A': 1, 'B': 1}, 'low', 'vtn',
+                   'N-MOS-like NAND p-latch, CK=0: output low if the n-logic (A, B in series) conducts'),
+                  ('qb', 'MP2', 'MN4', {'y': 0, 'CK': 1}, 'high', 'inv',
+                   'N-MOS-like n-latch, CK=1: output high if the p-logic conducts')],
+    'etspcxor': [('x', 'MP2', ('MN2', 'MN3'), {'CK': 0, 'n': 1, 'A': 1}, 'low', 'vtn',
+                  'N-MOS-like OAI21 p-latch, CK=0: output low if the n-logic (n, A in series) conducts'),
+                 ('qb', 'MP4', 'MN7', {'y': 0, 'CK': 1}, 'high', 'inv',
+                  'N-MOS-like n-latch, CK=1: output high if the p-logic conducts')],
+    'etspcmux': [('x', 'MP1', ('MN1', 'MN2'), {'CK': 0, 'D1': 1, 'S': 1}, 'low', 'vtn',
+                  'N-MOS-like AOI22 p-latch, CK=0: output low if the n-logic (D1, S in series) conducts'),
+                 ('qb', 'MP3', 'MN7', {'y': 0, 'CK': 1}, 'high', 'inv',
+                  'N-MOS-like n-latch, CK=1: output high if the p-logic conducts')],
     'etspcf': [('b', 'MP0', 'MN0', {'D': 0, 'CK': 1}, 'high', 'vtp',
                 'N-MOS-like n-latch, CK=1: output high if the p-logic conducts'),
                ('c', 'MP1', 'MN1', {'b': 0, 'CK': 1}, 'low', 'vtn',
@@ -59,6 +79,58 @@ BLOCKS = {
 
 def topo(cell):
     return re.sub(r'^evf_|_\d+$', '', cell)
+
+
+def pins(cell):
+    """Ports of the cell's .SUBCKT line, in order."""
+    for l in read_cdl(cell)[0].splitlines():
+        if l.upper().startswith('.SUBCKT'):
+            return l.split()[2:]
+    raise ValueError(f'{cell}: no .SUBCKT line')
+
+
+def data_pins(cell):
+    """Data inputs: D of a flop, or the inputs of the merged-logic flops (A B, D0 D1 S)."""
+    return [p for p in pins(cell) if p not in ('CK', 'Q', 'QN', 'VDD', 'VSS')]
+
+
+def merged(cell):
+    return data_pins(cell) != ['D']
+
+
+def streams(cell, bits):
+    """One stream per data input: stream i = the stimulus rotated by 32*i bits."""
+    n = len(bits)
+    return {p: [bits[(k + 32 * i) % n] for k in range(n)] for i, p in enumerate(data_pins(cell))}
+
+
+def merged_tb(cell, strm, d):
+    """Icarus bench of a merged-logic flop on the streams of streams() with the timing of
+    verilog/tb/tb_flop.v (edge k at (k+1)*T, inputs take bit k at (k+0.5)*T, Q sampled at
+    (k+1.95)*T); returns Q one character per cycle."""
+    n = len(next(iter(strm.values())))
+    regs, reads, sets, conns = [], [], [], []
+    for p, b in strm.items():
+        f = os.path.join(d, f'stim_{p}.txt')
+        open(f, 'w').write(''.join(f'{x}\n' for x in b))
+        regs.append(f'  reg {p} = 1\'b0;\n  reg m_{p} [0:{n - 1}];\n')
+        reads.append(f'    $readmemb("{f}", m_{p});\n')
+        sets.append(f' {p} = m_{p}[k];')
+        conns.append(f'.{p}({p})')
+    out = os.path.join(d, 'expected.txt')
+    tb = (f'`timescale 1ns/1ps\nmodule tb;\n  parameter real T = 2.0;\n  reg CK = 1\'b0;\n  wire Q;\n'
+          f'{"".join(regs)}  integer k, j, fd;\n  {cell} dut ({", ".join(conns)}, .CK(CK), .Q(Q));\n'
+          f'  initial begin\n{"".join(reads)}    fd = $fopen("{out}", "w");\n'
+          f'    for (k = 0; k < {n}; k = k + 1) begin\n      #(T/2) begin{"".join(sets)} if (k > 0) CK = ~CK; end\n'
+          f'      #(T/2) CK = ~CK;\n    end\n  end\n'
+          f'  initial begin\n    #(1.95*T);\n    for (j = 0; j < {n}; j = j + 1) begin\n      $fwrite(fd, "%b", Q);\n'
+          f'      #(T);\n    end\n    $fwrite(fd, "\\n"); $fclose(fd); $finish;\n  end\nendmodule\n')
+    path = os.path.join(d, 'tb_merged.v')
+    open(path, 'w').write(tb)
+    vvp = os.path.join(d, 'tb.vvp')
+    subprocess.run(['iverilog', '-g2012', '-o', vvp, os.path.join(ROOT, 'verilog/evalflop.v'), path], check=True)
+    subprocess.run(['vvp', '-n', vvp], check=True, capture_output=True)
+    return open(out).read().strip()
 
 
 def read_cdl(cell):
@@ -144,20 +216,26 @@ def tran_deck(cell, corner, vdd, temp, mode, bits):
     v0, v1 = ('{vdd}', '0') if neg else ('0', '{vdd}')
     s += f'Vck CK 0 PULSE({v0} {v1} {T - TRISE / 2} {TRISE} {TRISE} {T / 2 - TRISE} {T})\n'
     n = len(bits) if mode == 'seq' else 24
+    dp = data_pins(cell)
     if mode == 'seq':
-        pts = ['0 0']
-        prev = 0
-        for k, b in enumerate(bits):
-            t = (k + 0.5) * T
-            pts.append(f'{t - TRISE / 2} {prev * vdd}')
-            pts.append(f'{t + TRISE / 2} {b * vdd}')
-            prev = b
-        s += 'Vd D 0 PWL(' + ' '.join(pts) + ')\n'
-    else:
+        for p, b in streams(cell, bits).items():
+            pts = ['0 0']
+            prev = 0
+            for k, x in enumerate(b):
+                t = (k + 0.5) * T
+                pts.append(f'{t - TRISE / 2} {prev * vdd}')
+                pts.append(f'{t + TRISE / 2} {x * vdd}')
+                prev = x
+            s += f'V{p} {p} 0 PWL(' + ' '.join(pts) + ')\n'
+    elif dp == ['D']:
         s += 'Xfb Q D vdd 0 evf_inv_1\n'
-    s += f'Xdut D CK Q vdd 0 {cell}\n' + load(cell)
+    elif dp == ['A', 'B']:      # XOR / NAND with A = Q, B = 1: Q' = !Q through the merged logic
+        s += 'VA_fb A Q 0\nVB B 0 {vdd}\n'
+    else:                       # mux-flop: S = 1, D1 = !Q, D0 = 0
+        s += 'Xfb Q D1 vdd 0 evf_inv_1\nVS S 0 {vdd}\nVD0 D0 0 0\n'
+    s += f'Xdut {" ".join(dp)} CK Q vdd 0 {cell}\n' + load(cell)
     tstop = (n + 1) * T
-    s += (f'.control\nset wr_singlescale\ntran 2p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v(D)\n.endc\n.end\n')
+    s += (f'.control\nset wr_singlescale\ntran 2p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
     return s, T, n
 
 
@@ -199,7 +277,7 @@ def dom_deck(cell, corner, vdd, temp):
     s = header(corner, vdd, temp) + 'Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVlo lo 0 0\nVsw sw 0 0\n'
     meas = []
     for i, (out, pu, pd, force, lvl, kind, _) in enumerate(BLOCKS[topo(cell)]):
-        for dn in (pu, pd):
+        for dn in (pu,) + (pd if isinstance(pd, tuple) else (pd,)):
             dv = devs[dn]
             nets = []
             for k in ('d', 'g', 's', 'b'):
@@ -210,8 +288,10 @@ def dom_deck(cell, corner, vdd, temp):
                     n = 'vdd'
                 elif n == 'VSS':
                     n = '0'
-                else:
+                elif n in force:
                     n = 'hi' if force[n] else 'lo'
+                else:                   # inner node of a series stack
+                    n = f'i{i}_{n}'
                 nets.append(n)
             s += f'X{dn}_{i} {" ".join(nets)} {dv["model"]} w={dv["w"]}u l=0.13u ng=1 m=1\n'
         # the driven device(s): gate = out
@@ -259,10 +339,12 @@ def check_dom(cell, corner, vdd, temp, d):
         if kind == 'vtp':
             th = th  # gate voltage at which the PMOS reaches the cc current = VDD - |Vtp|
         margin = (th - v) if lvl == 'low' else (v - th)
-        ratio = devs[pd]['w'] / devs[pu]['w']
-        dom = pd if lvl == 'low' else pu
+        pds = pd if isinstance(pd, tuple) else (pd,)
+        wn = 1.0 / sum(1.0 / devs[x]['w'] for x in pds)     # series stack: effective width
+        ratio = wn / devs[pu]['w']
+        dom = '+'.join(pds) if lvl == 'low' else pu
         out.append((net, margin * 1000 >= MARGIN_MV,
-                    f'{lvl} dominant ({dom}), Wn/Wp={devs[pd]["w"]}/{devs[pu]["w"]}={ratio:.2f}, '
+                    f'{lvl} dominant ({dom}), Wn/Wp={wn:.3g}/{devs[pu]["w"]}={ratio:.2f}, '
                     f'out={v * 1000:.0f} mV, threshold({kind})={th * 1000:.0f} mV, margin={margin * 1000:.0f} mV',
                     cond))
     return out
@@ -272,7 +354,10 @@ def main():
     cell, outdir = sys.argv[1], sys.argv[2]
     os.makedirs(outdir, exist_ok=True)
     bits = [int(x) for x in open(STIM).read().split()]
-    exp = expected(cell, 1 if topo(cell) == 'etspcf' else 0, len(bits), outdir)
+    if merged(cell):
+        exp = merged_tb(cell, streams(cell, bits), outdir)
+    else:
+        exp = expected(cell, 1 if topo(cell) == 'etspcf' else 0, len(bits), outdir)
     lines, ok = [f'cell {cell}  clock {CLOCK_MHZ:.0f} MHz  expected (Icarus) Q={exp}'], True
     for corner, vdd, temp in TRAN_CORNERS:
         d = os.path.join(outdir, f'{corner}_{temp}')

@@ -5,10 +5,12 @@
 //! Bench (both corners, stated in flow/magic/README.md):
 //! - clock period `period` (default 2 ns = 500 MHz), `cycles` active edges (default 80), first
 //!   active edge at one period; fall-edge cells (evf_etspcf_*) have their active edge falling;
-//! - D bit k is applied `period/4` after active edge k-1; the bits come from the stimulus file
-//!   (16-bit LFSR, fixed seed) that the Verilog bench reads too;
-//! - D and the clock are ideal PWL ramps (40 ps) into a kit sg13g2_inv_1 each (schematic netlist),
-//!   whose outputs drive the pins;
+//! - every data input (D; A B of the merged XOR/NAND flops; D0 D1 S of the mux-flops) gets its
+//!   own pseudo-random stream: data input i (in port order) reads the stimulus file of stream i
+//!   (16-bit LFSR, fixed seed, stream i entered i*20000 bits later, see stim::stream), which the
+//!   Verilog bench reads too; bit k of every stream is applied `period/4` after active edge k-1;
+//! - each data input and the clock are ideal PWL ramps (40 ps) into a kit sg13g2_inv_1 each
+//!   (schematic netlist), whose outputs drive the pins;
 //! - Q and QN each drive one kit sg13g2_inv_1 input plus 2 fF of wire;
 //! - outputs are sampled `period/10` before every active edge (cycles+1 samples); a sample is
 //!   correct when it is within 10 % of VDD of the rail the Verilog model gives; leading samples
@@ -37,6 +39,56 @@ pub enum Role {
     Qn,
     TieHigh,
     TieLow,
+}
+
+/// How the functional bench drives a port: a fixed role, or data input `i` fed by stimulus
+/// stream `i` (D of a flop is data input 0; A B, D0 D1 S of the merged-logic flops are 0, 1, 2).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Pin {
+    Fixed(Role),
+    Data(usize),
+}
+
+/// Most data inputs a bench drives (stimulus files stim.txt, stim1.txt, ...).
+pub const MAX_DATA: usize = 4;
+
+/// Data inputs of the merged-logic flops besides D: A, B (XOR/NAND in the master), D0, D1, S
+/// (2:1 mux-flop).
+pub fn is_logic_input(port: &str) -> bool {
+    matches!(port.to_ascii_uppercase().as_str(), "A" | "B" | "D0" | "D1" | "S")
+}
+
+/// Bench pins of a cell's ports, in port order: D and the logic inputs are numbered data inputs.
+pub fn bench_pins(ports: &[String]) -> Result<Vec<(String, Pin)>> {
+    let mut next = 0;
+    let mut v = Vec::new();
+    for p in ports {
+        let pin = if is_logic_input(p) {
+            Pin::Data(next)
+        } else {
+            match role(p)? {
+                Role::D => Pin::Data(next),
+                r => Pin::Fixed(r),
+            }
+        };
+        if let Pin::Data(_) = pin {
+            next += 1;
+            if next > MAX_DATA {
+                return Err(format!("port {p}: more than {MAX_DATA} data inputs"));
+            }
+        }
+        v.push((p.clone(), pin));
+    }
+    Ok(v)
+}
+
+/// Stimulus file of data stream `i` in the work directory.
+pub fn stim_file(dir: &Path, i: usize) -> PathBuf {
+    if i == 0 {
+        dir.join("stim.txt")
+    } else {
+        dir.join(format!("stim{i}.txt"))
+    }
 }
 
 /// Role of a port by its name (our cells: D CK Q QN VDD VSS; kit flops: CLK Q_N RESET_B).
@@ -168,7 +220,7 @@ fn io<T>(r: std::io::Result<T>, what: &Path) -> Result<T> {
 }
 
 /// The ngspice deck text of one run.
-pub fn deck(cell: &str, ports: &[(String, Role)], corner: &Corner, t: &Timing, bits: &[u8], opt: &Options) -> String {
+pub fn deck(cell: &str, ports: &[(String, Pin)], corner: &Corner, t: &Timing, streams: &[Vec<u8>], opt: &Options) -> String {
     let vdd = corner.vdd;
     let mut s = String::new();
     let _ = writeln!(s, "* evalflop post-layout functional check: {cell}, {} ({}, {} V, {} C)", corner.name, corner.mos_lib, vdd, corner.temp_c);
@@ -189,31 +241,37 @@ pub fn deck(cell: &str, ports: &[(String, Role)], corner: &Corner, t: &Timing, b
         ck_ev.push((t.edge_time(k) + t.period / 2.0, 1 - inact));
     }
     let ck = ngspice::digital_points(1 - inact, &ck_ev, opt.ramp, vdd);
-    let d_ev: Vec<(f64, u8)> = (1..t.cycles).map(|j| (t.edge_time(j - 1) + t.d_delay, 1 - bits[j])).collect();
-    let d = ngspice::digital_points(1 - bits[0], &d_ev, opt.ramp, vdd);
-    let _ = writeln!(s, "* clock: period {:.0} ps, active edge {:?}; data from the stimulus file", t.period * 1e12, t.edge);
+    let _ = writeln!(s, "* clock: period {:.0} ps, active edge {:?}; data from the stimulus files (one stream per data input)", t.period * 1e12, t.edge);
     let _ = writeln!(s, "Vck ck_n 0 {}", ngspice::pwl(&ck));
     let _ = writeln!(s, "Xdrv_ck ck ck_n vdd vss sg13g2_inv_1");
-    let _ = writeln!(s, "Vd d_n 0 {}", ngspice::pwl(&d));
-    let _ = writeln!(s, "Xdrv_d d d_n vdd vss sg13g2_inv_1");
     let mut nodes = Vec::new();
     let mut outs = Vec::new();
     for (p, r) in ports {
         nodes.push(match r {
-            Role::Vdd | Role::TieHigh => "vdd",
-            Role::Vss | Role::TieLow => "vss",
-            Role::D => "d",
-            Role::Clock => "ck",
-            Role::Q => {
-                outs.push("q");
-                "q"
+            Pin::Data(i) => {
+                // D keeps its node name d; the other data inputs are in_<pin>
+                let n = if p.eq_ignore_ascii_case("D") { "d".to_string() } else { format!("in_{}", p.to_ascii_lowercase()) };
+                let bits = &streams[*i];
+                let ev: Vec<(f64, u8)> = (1..t.cycles).map(|j| (t.edge_time(j - 1) + t.d_delay, 1 - bits[j])).collect();
+                let pts = ngspice::digital_points(1 - bits[0], &ev, opt.ramp, vdd);
+                let _ = writeln!(s, "* data input {p}: stream {i}");
+                let _ = writeln!(s, "V{n} {n}_n 0 {}", ngspice::pwl(&pts));
+                let _ = writeln!(s, "Xdrv_{n} {n} {n}_n vdd vss sg13g2_inv_1");
+                n
             }
-            Role::Qn => {
+            Pin::Fixed(Role::Vdd | Role::TieHigh) => "vdd".into(),
+            Pin::Fixed(Role::Vss | Role::TieLow) => "vss".into(),
+            Pin::Fixed(Role::D) => unreachable!("D is a data input"),
+            Pin::Fixed(Role::Clock) => "ck".into(),
+            Pin::Fixed(Role::Q) => {
+                outs.push("q");
+                "q".into()
+            }
+            Pin::Fixed(Role::Qn) => {
                 outs.push("qn");
-                "qn"
+                "qn".into()
             }
         });
-        let _ = p;
     }
     let _ = writeln!(s, "Xdut {} {cell}_pex", nodes.join(" "));
     for o in &outs {
@@ -240,16 +298,28 @@ pub fn run(cells: &[String], corners: &[Corner], opt: &Options) -> Result<Vec<Ou
     let out = &opt.out_dir;
     io(std::fs::create_dir_all(out), out)?;
     let out = io(std::fs::canonicalize(out), out)?;
-    let stim_path = out.join("stim.txt");
-    let bits = stim::lfsr16(opt.seed, opt.cycles);
-    stim::write(&stim_path, &bits, &format!("D bits, LFSR x^16+x^14+x^13+x^11+1 seed 0x{:04X}, {} bits", opt.seed, opt.cycles))?;
-    let bits = stim::read(&stim_path)?; // the decks use the file, as the Verilog bench does
+    let mut streams = Vec::new();
+    for i in 0..MAX_DATA {
+        let path = stim_file(&out, i);
+        let bits = stim::stream(opt.seed, i, opt.cycles);
+        stim::write(
+            &path,
+            &bits,
+            &format!(
+                "data input {i} bits (D, or A B / D0 D1 S in port order), LFSR x^16+x^14+x^13+x^11+1 seed 0x{:04X} entered {} bits later, {} bits",
+                opt.seed,
+                i * stim::STREAM_STRIDE,
+                opt.cycles
+            ),
+        )?;
+        streams.push(stim::read(&path)?); // the decks use the files, as the Verilog bench does
+    }
 
     let mut prepared = Vec::new();
     let mut outcomes = Vec::new();
     for cell in cells {
         let cdir = out.join(cell);
-        match prepare_cell(cell, corners, opt, &cdir, &stim_path, &bits) {
+        match prepare_cell(cell, corners, opt, &cdir, &out, &streams) {
             Ok(mut v) => prepared.append(&mut v),
             Err(e) => {
                 for c in corners {
@@ -296,21 +366,20 @@ fn failed(cell: &str, corner: &str, dir: &Path, e: &str) -> Outcome {
     }
 }
 
-fn prepare_cell(cell: &str, corners: &[Corner], opt: &Options, cdir: &Path, stim_path: &Path, bits: &[u8]) -> Result<Vec<Prepared>> {
+fn prepare_cell(cell: &str, corners: &[Corner], opt: &Options, cdir: &Path, stim_dir: &Path, streams: &[Vec<u8>]) -> Result<Vec<Prepared>> {
     let netlist = opt.pex_dir.join(format!("{cell}.spice"));
     let text = io(std::fs::read_to_string(&netlist), &netlist)?;
     let names = spice::subckt_ports(&text, cell)?;
-    let mut ports = Vec::new();
-    for p in names {
-        let r = role(&p)?;
-        ports.push((p, r));
+    let ports = bench_pins(&names)?;
+    if !ports.iter().any(|(_, r)| matches!(r, Pin::Data(_))) {
+        return Err(format!("{}: no data input (D, A B, D0 D1 S)", netlist.display()));
     }
-    for need in [Role::D, Role::Clock, Role::Q, Role::Vdd, Role::Vss] {
-        if !ports.iter().any(|(_, r)| *r == need) {
+    for need in [Role::Clock, Role::Q, Role::Vdd, Role::Vss] {
+        if !ports.iter().any(|(_, r)| *r == Pin::Fixed(need)) {
             return Err(format!("{}: no {need:?} port", netlist.display()));
         }
     }
-    let has_qn = ports.iter().any(|(_, r)| *r == Role::Qn);
+    let has_qn = ports.iter().any(|(_, r)| *r == Pin::Fixed(Role::Qn));
     let t = Timing::new(opt.period, opt.cycles, active_edge(cell));
     io(std::fs::create_dir_all(cdir), cdir)?;
     let sources = if kit::is_kit_cell(cell) {
@@ -323,7 +392,8 @@ fn prepare_cell(cell: &str, corners: &[Corner], opt: &Options, cdir: &Path, stim
     };
     let expected_path = cdir.join("expected.txt");
     let tb = cdir.join("tb.v");
-    io(std::fs::write(&tb, verilog::bench(cell, &ports, &t, stim_path, &expected_path)), &tb)?;
+    let stims: Vec<PathBuf> = (0..MAX_DATA).map(|i| stim_file(stim_dir, i)).collect();
+    io(std::fs::write(&tb, verilog::bench(cell, &ports, &t, &stims, &expected_path)), &tb)?;
     let expected = verilog::run(&sources, &tb, &expected_path, cdir, has_qn)?;
     if expected.len() != t.cycles + 1 {
         return Err(format!("Verilog bench gave {} samples, want {}", expected.len(), t.cycles + 1));
@@ -336,7 +406,7 @@ fn prepare_cell(cell: &str, corners: &[Corner], opt: &Options, cdir: &Path, stim
         let dir = cdir.join(&c.name);
         ngspice::prepare_dir(&dir)?;
         io(std::fs::write(dir.join("dut.spice"), &dut), &dir)?;
-        io(std::fs::write(dir.join("deck.sp"), deck(cell, &ports, c, &t, bits, opt)), &dir)?;
+        io(std::fs::write(dir.join("deck.sp"), deck(cell, &ports, c, &t, streams, opt)), &dir)?;
         v.push(Prepared { cell: cell.into(), corner: c.clone(), dir, has_qn, expected: expected.clone(), timing: t.clone() });
     }
     Ok(v)

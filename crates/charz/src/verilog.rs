@@ -1,6 +1,6 @@
 //! Icarus Verilog benches: the expected output sequence of a cell comes from its Verilog model,
 //! simulated on the same stimulus file the ngspice deck uses.
-use crate::postlayout::{Edge, Role, Timing};
+use crate::postlayout::{Edge, Pin, Role, Timing};
 use crate::{kit, Result};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -29,10 +29,10 @@ pub fn kit_sources(cell: &str, dir: &Path) -> Result<Vec<PathBuf>> {
     Ok(vec![p, kit::stdcell_udp()])
 }
 
-/// Text of the bench module `tb`: reads the stimulus bits with $readmemb, drives the clock and D
-/// with the timing of `t` (the ngspice deck uses the same instants), and at every sample instant
-/// writes "k Q [QN]" into `expected`.
-pub fn bench(cell: &str, ports: &[(String, Role)], t: &Timing, stim: &Path, expected: &Path) -> String {
+/// Text of the bench module `tb`: reads the stimulus bits with $readmemb (data input i from
+/// `stims[i]`), drives the clock and every data input with the timing of `t` (the ngspice deck
+/// uses the same instants), and at every sample instant writes "k Q [QN]" into `expected`.
+pub fn bench(cell: &str, ports: &[(String, Pin)], t: &Timing, stims: &[PathBuf], expected: &Path) -> String {
     let n = t.cycles;
     let (inact, act) = match t.edge {
         Edge::Rise => (0, 1),
@@ -42,24 +42,34 @@ pub fn bench(cell: &str, ports: &[(String, Role)], t: &Timing, stim: &Path, expe
     let mut conns = Vec::new();
     let mut qn_name = None;
     let mut q_name = String::new();
+    let mut ndata = 0;
     for (p, r) in ports {
         let c = match r {
-            Role::Vdd | Role::Vss => continue,
-            Role::D => "D".to_string(),
-            Role::Clock => "CK".to_string(),
-            Role::Q => {
+            Pin::Fixed(Role::Vdd | Role::Vss) => continue,
+            Pin::Data(i) => {
+                ndata = ndata.max(i + 1);
+                format!("D[{i}]")
+            }
+            Pin::Fixed(Role::D) => unreachable!("D is a data input"),
+            Pin::Fixed(Role::Clock) => "CK".to_string(),
+            Pin::Fixed(Role::Q) => {
                 q_name = p.clone();
                 "Q".to_string()
             }
-            Role::Qn => {
+            Pin::Fixed(Role::Qn) => {
                 qn_name = Some(p.clone());
                 "QN".to_string()
             }
-            Role::TieHigh => "1'b1".to_string(),
-            Role::TieLow => "1'b0".to_string(),
+            Pin::Fixed(Role::TieHigh) => "1'b1".to_string(),
+            Pin::Fixed(Role::TieLow) => "1'b0".to_string(),
         };
         conns.push(format!(".{p}({c})"));
     }
+    let ndata = ndata.max(1);
+    let mems: String = (0..ndata).map(|i| format!("  reg mem{i} [0:N-1];\n")).collect();
+    let reads: String = (0..ndata).map(|i| format!("    $readmemb(\"{}\", mem{i});\n", stims[i].display())).collect();
+    let set = |k: &str| -> String { (0..ndata).map(|i| format!(" D[{i}] = mem{i}[{k}];")).collect() };
+    let (set0, setj) = (set("0"), set("j"));
     let _ = q_name;
     let fmt = if qn_name.is_some() { "\"%0d %b %b\\n\", k, Q, QN" } else { "\"%0d %b\\n\", k, Q" };
     format!(
@@ -71,16 +81,15 @@ module tb;
   localparam integer T0 = {t0};         // first active edge, ps
   localparam integer TD = {td};         // D changes TD after an active edge
   localparam integer TS = {ts};         // samples TS before an active edge
-  reg mem [0:N-1];
-  reg D, CK;
+{mems}  reg [{dmax}:0] D;                  // data input i = D[i], stream i
+  reg CK;
   wire Q, QN;
   integer k, f;
   {cell} dut ({conns});
   initial begin
-    $readmemb("{stim}", mem);
-    f = $fopen("{exp}", "w");
+{reads}    f = $fopen("{exp}", "w");
     CK = 1'b{inact};
-    D = mem[0];
+   {set0}
   end
   // clock: active edge k at T0 + k*T (k = 0..N-1), back to the inactive level T/2 later
   initial begin
@@ -93,7 +102,7 @@ module tb;
   initial begin : data
     integer j;
     for (j = 1; j < N; j = j + 1) begin
-      #(T0 + (j-1)*T + TD - $time) D = mem[j];
+      #(T0 + (j-1)*T + TD - $time);{setj}
     end
   end
   // samples: before active edge k, k = 0..N (sample k shows the bit taken at edge k-1)
@@ -114,7 +123,7 @@ endmodule
         td = ps(t.d_delay),
         ts = ps(t.sample_before),
         conns = conns.join(", "),
-        stim = stim.display(),
+        dmax = ndata - 1,
         exp = expected.display(),
     )
 }
