@@ -105,7 +105,11 @@ for cell in sorted(sizes):
         o.append("      }\n    }\n  }\n")
         continue
     if cell not in tcq:
-        sys.exit("bringup_lib: no clock-to-Q for %s in %s" % (cell, char_tsv))
+        # not characterised yet (e.g. a new cell with other pins): left out, said loudly
+        print("bringup_lib: WARNING %s left out (no clock-to-Q in %s)" % (cell, char_tsv), file=sys.stderr)
+        o.pop()
+        o.pop()
+        continue
     fall = "etspcf" in cell
     edge = "falling" if fall else "rising"
     o.append("    ff (IQ, IQN) { next_state : \"D\"; clocked_on : \"%sCK\"; }\n" % ("!" if fall else ""))
@@ -123,4 +127,4 @@ for cell in sorted(sizes):
     o.append("      }\n    }\n  }\n")
 o.append("}\n")
 open(out, "w").write("".join(o))
-print("bringup_lib: wrote TEMPORARY %s (%d cells, corner %s)" % (out, len(sizes), corner))
+print("bringup_lib: wrote TEMPORARY %s (corner %s)" % (out, corner))
