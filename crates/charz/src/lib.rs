@@ -5,6 +5,9 @@
 
 pub mod dominance;
 pub mod kit;
+pub mod libcheck;
+pub mod liberty;
+pub mod retention;
 pub mod measure;
 pub mod table;
 pub mod ngspice;

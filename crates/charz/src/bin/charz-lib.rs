@@ -1,0 +1,114 @@
+//! charz-lib: Liberty views, the Liberty arc check, the STA netlist and the retention runs (issue 6).
+//! Usage: charz-lib run [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--jobs N] CELL...
+//!        charz-lib write [--data FILE] [--char-tsv FILE] [--layout FILE] [--corners tt,ss] --libdir DIR
+//!        charz-lib check [--pex DIR] [--out DIR] [--jobs N] --lib FILE [--lib FILE...] CELL...
+//!        charz-lib halve --lib FILE --cell CELL --to FILE
+//!        charz-lib verilog --to FILE CELL...
+//!        charz-lib retention [--pex DIR] [--out DIR] [--data FILE] [--jobs N] CELL...
+use charz::liberty::{self, CellInfo};
+use charz::Corner;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+fn die(m: String) -> ! {
+    eprintln!("charz-lib: {m}");
+    std::process::exit(2)
+}
+
+fn main() {
+    let mut args = std::env::args().skip(1);
+    let mode = args.next().unwrap_or_else(|| die("mode run|write|check|halve|verilog|retention".into()));
+    let mut pex = PathBuf::from("build/pex");
+    let mut out = PathBuf::from("build/liberty");
+    let mut data = PathBuf::from("build/reports/lib.tsv");
+    let mut char_tsv = PathBuf::from("build/reports/char.tsv");
+    let mut layout = PathBuf::from("build/reports/cells-layout.tsv");
+    let mut libdir = PathBuf::from("views/lib");
+    let mut libs: Vec<PathBuf> = Vec::new();
+    let mut to = PathBuf::new();
+    let mut hcell = String::new();
+    let mut corners = vec![Corner::typ(), Corner::slow()];
+    let mut jobs = 0usize;
+    let mut cells = Vec::new();
+    while let Some(a) = args.next() {
+        let mut val = || args.next().unwrap_or_else(|| die(format!("{a} needs a value")));
+        match a.as_str() {
+            "--pex" => pex = val().into(),
+            "--out" => out = val().into(),
+            "--data" => data = val().into(),
+            "--char-tsv" => char_tsv = val().into(),
+            "--layout" => layout = val().into(),
+            "--libdir" => libdir = val().into(),
+            "--lib" => libs.push(val().into()),
+            "--to" => to = val().into(),
+            "--cell" => hcell = val(),
+            "--corners" => corners = val().split(',').map(|c| Corner::by_name(c).unwrap_or_else(|e| die(e))).collect(),
+            "--jobs" => jobs = val().parse().unwrap_or_else(|_| die("bad --jobs".into())),
+            _ if a.starts_with("--") => die(format!("unknown option {a}")),
+            _ => cells.push(a),
+        }
+    }
+    match mode.as_str() {
+        "run" => {
+            let t0 = std::time::Instant::now();
+            let (v, n, sim) = liberty::run(&pex, &out, &cells, &corners, jobs).unwrap_or_else(|e| die(e));
+            liberty::write_data(&data, &v).unwrap_or_else(|e| die(e));
+            println!("charz-lib run: {} cells x {} corners, {n} ngspice runs, {sim:.1} s simulated, wall {:.1} s", cells.len(), corners.len(), t0.elapsed().as_secs_f64());
+        }
+        "write" => {
+            let v = liberty::read_data(&data).unwrap_or_else(|e| die(e));
+            let ch = charz::measure::read_tsv(&char_tsv).unwrap_or_else(|e| die(e));
+            let lay = std::fs::read_to_string(&layout).unwrap_or_else(|e| die(format!("{}: {e}", layout.display())));
+            std::fs::create_dir_all(&libdir).unwrap_or_else(|e| die(e.to_string()));
+            for c in &corners {
+                let mut info = BTreeMap::new();
+                for l in lay.lines().skip(1) {
+                    let f: Vec<&str> = l.split('\t').collect();
+                    if f.len() < 4 {
+                        continue;
+                    }
+                    let mut sh = [f64::NAN; 4];
+                    let mut note = String::new();
+                    if let Some(r) = ch.iter().find(|r| r.cell == f[0] && r.corner == c.name) {
+                        for k in 0..4 {
+                            sh[k] = r.sh[k] * 1e-3;
+                        }
+                        if r.mismatches != 0 {
+                            note = format!("NOT FUNCTIONAL at this corner in the 1 GHz PRBS run ({} of 126 Q samples wrong); figures are for the record only", r.mismatches);
+                        }
+                        for k in 0..4 {
+                            if !sh[k].is_finite() {
+                                // no passing offset inside the bisection bracket: state the bracket end
+                                sh[k] = charz::setuphold::HI * 1e9;
+                                note.push_str(&format!("{}{} constraint: no pass up to {} ns in the bisection, bracket end written", if note.is_empty() { "" } else { "; " }, ["setup rise", "setup fall", "hold rise", "hold fall"][k], sh[k]));
+                            }
+                        }
+                    }
+                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, note });
+                }
+                let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
+                let p = libdir.join(format!("{}.lib", liberty::lib_name(c)));
+                std::fs::write(&p, text).unwrap_or_else(|e| die(e.to_string()));
+                println!("wrote {}", p.display());
+            }
+        }
+        "check" => {
+            let ok = charz::libcheck::check(&pex, &out, &cells, &libs, jobs).unwrap_or_else(|e| die(e));
+            std::process::exit(if ok { 0 } else { 1 });
+        }
+        "halve" => {
+            let lib = std::fs::read_to_string(&libs[0]).unwrap_or_else(|e| die(e.to_string()));
+            let h = liberty::halve_table(&lib, &hcell, "cell_rise").unwrap_or_else(|e| die(e));
+            std::fs::write(&to, h).unwrap_or_else(|e| die(e.to_string()));
+        }
+        "verilog" => {
+            std::fs::write(&to, charz::libcheck::verilog(&cells)).unwrap_or_else(|e| die(e.to_string()));
+        }
+        "retention" => {
+            let t0 = std::time::Instant::now();
+            let n = charz::retention::run(&pex, &out, &data, &cells, jobs).unwrap_or_else(|e| die(e));
+            println!("charz-lib retention: {} cells, {n} ngspice runs, wall {:.1} s", cells.len(), t0.elapsed().as_secs_f64());
+        }
+        _ => die(format!("unknown mode {mode}")),
+    }
+}

@@ -1,0 +1,298 @@
+//! Retention of the dynamic cells (issue 6, item 5): the lowest clock rate that keeps state,
+//! by simulation on the extracted netlists at 125 C.
+//!
+//! Bench (one deck per cell, corner and round; every hold time and case is a DUT copy):
+//! - corners: `ss125` = mos_ss, 1.08 V, 125 C (the slow library corner) and `ff125` = mos_ff,
+//!   1.32 V (the kit's fast library voltage), 125 C: the fast devices leak most;
+//! - ideal PWL sources on D and CK (40 ps ramps), Q loaded by one 2 fF capacitor, clock period
+//!   T = 4 ns around the hold: active edge e0 at T captures !b, e1 at 2T captures b; D goes to !b
+//!   T/4 after e1 (the input opposes the stored value during the hold: worst case);
+//! - the clock stops for `h`: either in its active phase (the return to the inactive level comes
+//!   h later) or in its inactive phase (the next active edge comes h later); next active edge
+//!   e2 = e1 + T + h;
+//! - kept = Q still on the b side of VDD/2 50 ps before e2 **and** Q at the !b level (beyond
+//!   10 %/90 % VDD) T/2 after e2 (the stage that held !b during the stop delivers it);
+//! - cases: stored b = 0 and 1 x stopped in the active or inactive phase (4 cases); the retention
+//!   time is the shortest over the cases of the longest hold that is kept (all shorter holds
+//!   kept too); lowest clock rate = 1 / (2 x retention time) (half a period may float);
+//! - search: round 1 holds 10 ns x 4^k (k = 0..6, up to 41 us; a cell that keeps every case up
+//!   to 41 us is reported as "below" the rate of that hold); round 2: 6 holds geometric
+//!   inside the bracket of the limiting case (step 4^(1/7) = 22 %), all 4 cases again.
+use crate::measure::{load_dut, Dut};
+use crate::ngspice::{self, Job};
+use crate::postlayout::{active_edge, Edge, Role};
+use crate::{Corner, Result};
+use std::collections::HashMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+const T: f64 = 4e-9;
+const RAMP: f64 = 40e-12;
+const C_Q: f64 = 2e-15;
+pub const H0: f64 = 10e-9;
+pub const STEP1: f64 = 4.0;
+pub const N1: usize = 7;
+pub const N2: usize = 6;
+/// Maximum time step during the long holds (s).
+const TMAX: f64 = 50e-9;
+
+pub fn corners() -> Vec<Corner> {
+    vec![
+        Corner { name: "ss125".into(), mos_lib: "mos_ss".into(), vdd: 1.08, temp_c: 125.0 },
+        Corner { name: "ff125".into(), mos_lib: "mos_ff".into(), vdd: 1.32, temp_c: 125.0 },
+    ]
+}
+
+/// Cases: (stored bit b, clock stopped in the active phase).
+const CASES: [(u8, bool); 4] = [(0, false), (1, false), (0, true), (1, true)];
+
+fn line(d: &Dut, name: &str) -> String {
+    let nodes: Vec<String> = d
+        .ports
+        .iter()
+        .enumerate()
+        .map(|(i, (_, r))| match r {
+            Role::Vdd | Role::TieHigh => "vdd".into(),
+            Role::Vss | Role::TieLow => "vss".into(),
+            Role::D => format!("d_{name}"),
+            Role::Clock => format!("ck_{name}"),
+            Role::Q => format!("q_{name}"),
+            Role::Qn => format!("qn_{name}_{i}"),
+        })
+        .collect();
+    format!("X{name} {} {}_pex", nodes.join(" "), d.cell)
+}
+
+pub fn deck(d: &Dut, c: &Corner, holds: &[f64]) -> String {
+    let vdd = c.vdd;
+    let edge = active_edge(&d.cell);
+    let (inact, act) = if edge == Edge::Rise { (0u8, 1u8) } else { (1u8, 0u8) };
+    let mut s = String::new();
+    let _ = writeln!(s, "* evalflop retention: {}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
+    let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include dut.spice\n.temp {}", c.mos_lib, c.temp_c);
+    let _ = writeln!(s, "Vvdd vdd 0 {vdd}\nVvss vss 0 0");
+    let (e0, e1) = (T, 2.0 * T);
+    let mut stop: f64 = 0.0;
+    let mut meas = String::new();
+    for (ci, (b, stop_active)) in CASES.iter().enumerate() {
+        for (hi, h) in holds.iter().enumerate() {
+            let nm = format!("c{ci}h{hi}");
+            let e2 = e1 + T + h;
+            let mut ev = vec![(e0, act), (e0 + T / 2.0, inact), (e1, act)];
+            ev.push((if *stop_active { e1 + T / 2.0 + h } else { e1 + T / 2.0 }, inact));
+            ev.push((e2, act));
+            ev.push((e2 + T / 2.0, inact));
+            let ck = ngspice::digital_points(inact, &ev, RAMP, vdd);
+            let dv = ngspice::digital_points(1 - b, &[(e0 + T / 4.0, *b), (e1 + T / 4.0, 1 - b)], RAMP, vdd);
+            let _ = writeln!(s, "* case {ci}: stored {b}, clock stopped in its {} phase, hold {h:e} s", if *stop_active { "active" } else { "inactive" });
+            let _ = writeln!(s, "Vck_{nm} ck_{nm} 0 {}\nVd_{nm} d_{nm} 0 {}", ngspice::pwl(&ck), ngspice::pwl(&dv));
+            let _ = writeln!(s, "{}\nCq_{nm} q_{nm} 0 {C_Q:e}", line(d, &nm));
+            let _ = writeln!(meas, ".meas tran a_{nm} FIND v(q_{nm}) AT={:e}", e2 - 50e-12);
+            let _ = writeln!(meas, ".meas tran b_{nm} FIND v(q_{nm}) AT={:e}", e2 + T / 2.0);
+            stop = stop.max(e2 + T / 2.0 + 0.1e-9);
+        }
+    }
+    let _ = writeln!(s, ".tran 10p {stop:e} 0 {TMAX:e}\n{meas}.end");
+    s
+}
+
+/// Per case, per hold: kept?
+fn kept(m: &HashMap<String, f64>, n: usize, vdd: f64) -> Vec<Vec<bool>> {
+    CASES
+        .iter()
+        .enumerate()
+        .map(|(ci, (b, _))| {
+            (0..n)
+                .map(|hi| {
+                    let a = m.get(&format!("a_c{ci}h{hi}")).copied();
+                    let bb = m.get(&format!("b_c{ci}h{hi}")).copied();
+                    match (a, bb) {
+                        (Some(a), Some(bb)) => {
+                            let ok_a = if *b == 1 { a > vdd / 2.0 } else { a < vdd / 2.0 };
+                            let ok_b = if *b == 1 { bb < 0.1 * vdd } else { bb > 0.9 * vdd };
+                            ok_a && ok_b
+                        }
+                        _ => false,
+                    }
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// (longest kept hold with all shorter kept, first failing hold) of one case; NaN if none.
+fn bracket(holds: &[f64], k: &[bool]) -> (f64, f64) {
+    let first_fail = k.iter().position(|x| !x);
+    match first_fail {
+        Some(0) => (f64::NAN, holds[0]),
+        Some(i) => (holds[i - 1], holds[i]),
+        None => (holds[holds.len() - 1], f64::NAN),
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Ret {
+    pub cell: String,
+    pub corner: String,
+    /// retention time (s): longest kept hold; `fail` = first failing hold above it
+    pub hold: f64,
+    pub fail: f64,
+    pub case: String,
+}
+
+fn case_name(ci: usize) -> String {
+    let (b, a) = CASES[ci];
+    format!("Q={b}, clock stopped {}", if a { "active" } else { "inactive" })
+}
+
+/// Runs both rounds for every cell at both corners; writes `data` (TSV). Returns ngspice runs.
+pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -> Result<usize> {
+    std::fs::create_dir_all(out).map_err(|e| e.to_string())?;
+    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
+    let cs = corners();
+    let mut items = Vec::new();
+    for cell in cells {
+        let d = load_dut(pex, cell)?;
+        for c in &cs {
+            let dir = out.join(cell).join(&c.name);
+            ngspice::prepare_dir(&dir)?;
+            std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
+            items.push((cell.clone(), c.clone(), dir));
+        }
+    }
+    let holds1: Vec<f64> = (0..N1).map(|k| H0 * STEP1.powi(k as i32)).collect();
+    let mut runs = 0;
+    let mut js = Vec::new();
+    for (cell, c, dir) in &items {
+        let d = load_dut(pex, cell)?;
+        std::fs::write(dir.join("ret_r1.sp"), deck(&d, c, &holds1)).map_err(|e| e.to_string())?;
+        js.push(Job { dir: dir.clone(), deck: "ret_r1.sp".into() });
+    }
+    let rs = ngspice::run_parallel(&js, jobs);
+    runs += js.len();
+    // round 2 inside the limiting case's bracket
+    let mut brk = Vec::new();
+    let mut js2 = Vec::new();
+    for ((cell, c, dir), r) in items.iter().zip(rs) {
+        let m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+        let k = kept(&m, holds1.len(), c.vdd);
+        let (ci, (p, f)) = (0..CASES.len())
+            .map(|ci| (ci, bracket(&holds1, &k[ci])))
+            .min_by(|a, b| a.1 .1.partial_cmp(&b.1 .1).unwrap_or(std::cmp::Ordering::Equal).then(a.0.cmp(&b.0)))
+            .unwrap();
+        // (a case with no failure has f = NaN; min_by puts a finite f first only if compared:
+        //  handle explicitly)
+        let worst = (0..CASES.len()).filter(|&ci| bracket(&holds1, &k[ci]).1.is_finite()).min_by(|&a, &b| {
+            bracket(&holds1, &k[a]).1.partial_cmp(&bracket(&holds1, &k[b]).1).unwrap().then(a.cmp(&b))
+        });
+        let (ci, p, f) = match worst {
+            Some(w) => {
+                let (p, f) = bracket(&holds1, &k[w]);
+                (w, p, f)
+            }
+            None => (ci, p, f),
+        };
+        if p.is_finite() && f.is_finite() {
+            let h2: Vec<f64> = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
+            let d = load_dut(pex, cell)?;
+            std::fs::write(dir.join("ret_r2.sp"), deck(&d, c, &h2)).map_err(|e| e.to_string())?;
+            js2.push(Job { dir: dir.clone(), deck: "ret_r2.sp".into() });
+            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((js2.len() - 1, h2))));
+        } else {
+            brk.push((cell.clone(), c.name.clone(), ci, p, f, None));
+        }
+    }
+    let rs2 = ngspice::run_parallel(&js2, jobs);
+    runs += js2.len();
+    let mut res = Vec::new();
+    for (cell, corner, ci, p, f, r2) in brk {
+        let (mut hold, mut fail, mut case) = (p, f, ci);
+        if let Some((ji, h2)) = r2 {
+            let vdd = cs.iter().find(|c| c.name == corner).unwrap().vdd;
+            let m = rs2[ji].as_ref().map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+            let k = kept(&m, h2.len(), vdd);
+            // the refined retention = min over cases of the longest kept hold in [p, f)
+            let mut best = (f64::INFINITY, f, ci);
+            for c2 in 0..CASES.len() {
+                let first_fail = k[c2].iter().position(|x| !x);
+                let (hp, hf) = match first_fail {
+                    Some(0) => (p, h2[0]),
+                    Some(i) => (h2[i - 1], h2[i]),
+                    None => (h2[h2.len() - 1], f),
+                };
+                if first_fail.is_some() && hp < best.0 {
+                    best = (hp, hf, c2);
+                }
+            }
+            if best.0.is_finite() {
+                hold = best.0;
+                fail = best.1;
+                case = best.2;
+            } else {
+                hold = h2[h2.len() - 1];
+            }
+        }
+        res.push(Ret { cell, corner, hold, fail, case: case_name(case) });
+    }
+    let mut s = String::from("cell\tcorner\tretention_s\tfirst_fail_s\tf_min_hz\tlimiting_case\n");
+    for r in &res {
+        let fmin = if r.hold.is_finite() { 1.0 / (2.0 * r.hold) } else { f64::NAN };
+        let _ = writeln!(s, "{}\t{}\t{:.4e}\t{:.4e}\t{:.4e}\t{}", r.cell, r.corner, r.hold, r.fail, fmin, r.case);
+    }
+    std::fs::write(data, s).map_err(|e| format!("{}: {e}", data.display()))?;
+    Ok(runs)
+}
+
+/// Reads build/reports/retention.tsv: (cell, corner) -> (retention s, first fail s, f_min Hz, case).
+pub fn read(p: &Path) -> HashMap<(String, String), (f64, f64, f64, String)> {
+    let mut m = HashMap::new();
+    if let Ok(t) = std::fs::read_to_string(p) {
+        for l in t.lines().skip(1) {
+            let f: Vec<&str> = l.split('\t').collect();
+            if f.len() >= 6 {
+                let x = |i: usize| f[i].parse::<f64>().unwrap_or(f64::NAN);
+                m.insert((f[0].to_string(), f[1].to_string()), (x(2), x(3), x(4), f[5].to_string()));
+            }
+        }
+    }
+    m
+}
+
+/// Text of the lowest clock rate of one cell at one retention corner, for the reports.
+pub fn describe(m: &HashMap<(String, String), (f64, f64, f64, String)>, cell: &str, corner: &str) -> String {
+    if cell.starts_with("evf_c2mos_") || crate::kit::is_kit_cell(cell) {
+        return "static".into();
+    }
+    match m.get(&(cell.to_string(), corner.to_string())) {
+        None => "-".into(),
+        Some((h, f, fmin, _)) => {
+            if !h.is_finite() {
+                format!("> {} (lost within {})", hz(1.0 / (2.0 * f)), secs(*f))
+            } else if !f.is_finite() {
+                format!("< {} (kept {})", hz(*fmin), secs(*h))
+            } else {
+                format!("{} (kept {})", hz(*fmin), secs(*h))
+            }
+        }
+    }
+}
+
+fn hz(v: f64) -> String {
+    if v >= 1e9 {
+        format!("{:.2} GHz", v * 1e-9)
+    } else if v >= 1e6 {
+        format!("{:.2} MHz", v * 1e-6)
+    } else {
+        format!("{:.2} kHz", v * 1e-3)
+    }
+}
+
+fn secs(v: f64) -> String {
+    if v >= 1e-3 {
+        format!("{:.2} ms", v * 1e3)
+    } else if v >= 1e-6 {
+        format!("{:.2} us", v * 1e6)
+    } else {
+        format!("{:.1} ns", v * 1e9)
+    }
+}

@@ -1,0 +1,76 @@
+# Liberty views, Liberty checks, retention and the characterisation speed bench (issue 6).
+#   make liberty            views/lib/evalflop_typ_1p20V_25C.lib and evalflop_slow_1p08V_125C.lib (committed):
+#                           `liberty-runs` (3x3 clock-to-Q tables, pin caps, clock power, leakage of every
+#                           cell at tt and ss, build/reports/lib.tsv) then `liberty-write` (with the
+#                           setup/hold of build/reports/char.tsv). `make table` runs both (and retention)
+#   make retention          lowest clock rate that keeps state, dynamic cells, mos_ss/mos_ff at 125 C
+#                           -> build/reports/retention.tsv (read by the comparison table and datasheet)
+#   make liberty-check      (test) OpenSTA reads the kit Liberty and ours with no warning and reports a
+#                           path through every cell of build/liberty/allcells.v at both corners; the
+#                           Liberty runs are repeated and the files written again under build/ must
+#                           equal the committed ones
+#   make liberty-arc-check  (test) one clock-to-Q (A->Y) arc per cell re-simulated at tt at a point
+#                           between the grid points within 10 % of the committed Liberty table
+#                           (interpolated); a copy with one cell_rise table halved must be caught
+#   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
+CHARZ_LIB := target/release/charz-lib
+# The plain D flip-flops (ports D CK Q VDD VSS) and evf_inv_1; the merged-logic flops (issue 8) are not
+# in the Liberty views yet.
+LIB_FLOPS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +D +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
+LIB_CELLS = $(LIB_FLOPS) evf_inv_1
+LIB_CORNERS ?= tt,ss
+LIB_DIR := views/lib
+LIB_FILES := $(LIB_DIR)/evalflop_typ_1p20V_25C.lib $(LIB_DIR)/evalflop_slow_1p08V_125C.lib
+DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_FLOPS))
+HALVED_CELL ?= evf_tspc_1
+
+.PHONY: liberty liberty-runs liberty-write retention liberty-check liberty-arc-check bench-char
+ALL_TARGETS += liberty
+TEST_TARGETS += liberty-check liberty-arc-check
+
+$(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+	cargo build --release -q -p evalflop-charz --bin charz-lib
+
+liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh liberty $(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/runs --data $(BUILD)/reports/lib.tsv \
+	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) | tee $(BUILD)/reports/lib-run.log
+
+liberty-write: $(CHARZ_LIB)
+	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(BUILD)/reports/char.tsv \
+	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(LIB_DIR)
+
+# `make liberty` alone: the setup/hold come from the last `make table` run (build/reports/char.tsv)
+liberty: $(CHARZ_LIB)
+	@test -f $(BUILD)/reports/char.tsv || $(MAKE) --no-print-directory table
+	@test -f $(BUILD)/reports/lib.tsv -a $(BUILD)/reports/lib.tsv -nt $(BUILD)/pex.stamp || $(MAKE) --no-print-directory liberty-runs
+	@$(MAKE) --no-print-directory liberty-write
+
+retention: $(CHARZ_LIB) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh retention $(CHARZ_LIB) retention --pex $(PEX_DIR) --out $(BUILD)/retention \
+	  --data $(BUILD)/reports/retention.tsv --jobs $(JOBS) $(DYN_CELLS) | tee $(BUILD)/reports/retention-run.log
+
+liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/liberty/test
+	@flow/liberty/sta_check.sh $(BUILD)/liberty/test $(LIB_CELLS)
+	@$(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/test/runs --data $(BUILD)/liberty/test/lib.tsv \
+	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) > $(BUILD)/liberty/test/run.log 2>&1; \
+	  $(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(BUILD)/reports/char.tsv \
+	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(BUILD)/liberty/test/lib >> $(BUILD)/liberty/test/run.log 2>&1; \
+	  for f in $(notdir $(LIB_FILES)); do \
+	  if diff -u $(LIB_DIR)/$$f $(BUILD)/liberty/test/lib/$$f > $(BUILD)/liberty/test/$$f.diff 2>&1; then st=pass; else st=fail; fi; \
+	  flow/result.sh liberty-check regen-$${f%.lib} $$st $(BUILD)/liberty/test/$$f.diff; echo "liberty-check regen-$${f%.lib} $$st"; done
+
+liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/liberty/arc
+	@$(CHARZ_LIB) halve --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
+	@$(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
+	  --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --lib $(BUILD)/liberty/arc/halved.lib $(LIB_CELLS) > $(BUILD)/liberty/arc/check.txt; \
+	  for c in $(LIB_CELLS); do \
+	  if grep -q "^$$c pass $(LIB_DIR)/" $(BUILD)/liberty/arc/check.txt; then st=pass; else st=fail; fi; \
+	  flow/result.sh liberty-arc-check $$c $$st $(BUILD)/liberty/arc/check.txt; done; \
+	  if grep -q "^$(HALVED_CELL) fail $(BUILD)/liberty/arc/halved.lib" $(BUILD)/liberty/arc/check.txt; then st=pass; else st=fail; fi; \
+	  flow/result.sh liberty-arc-check halved-$(HALVED_CELL)-caught $$st $(BUILD)/liberty/arc/check.txt; \
+	  grep -v "halved.lib" $(BUILD)/liberty/arc/check.txt; grep "^$(HALVED_CELL) .*halved.lib" $(BUILD)/liberty/arc/check.txt; \
+	  echo "halved copy ($(HALVED_CELL) cell_rise x 0.5) caught: $$st"
