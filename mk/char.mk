@@ -22,9 +22,11 @@ table: $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	  --tsv $(BUILD)/reports/char.tsv --corners $(CHAR_CORNERS) --jobs $(JOBS) $(CHAR_CELLS) | tee $(BUILD)/reports/char-run.log; \
 	  t1=$$(date +%s.%N); awk -v a=$$t0 -v b=$$t1 -v n=$$(nproc) -v j=$(JOBS) 'BEGIN{printf "char run wall %.1f s on %s cores (JOBS=%s)\n", b-a, n, j}' \
 	  | tee $(BUILD)/reports/char-wall.txt
+	@$(MAKE) --no-print-directory liberty-runs retention
 	@$(CHARZ_CHAR) table --tsv $(BUILD)/reports/char.tsv --layout $(BUILD)/reports/cells-layout.tsv \
 	  --pex-tsv $(BUILD)/reports/pex.tsv --comparison reports/comparison.md --datasheet reports/datasheet.md
 	@echo "wrote reports/comparison.md reports/datasheet.md"
+	@$(MAKE) --no-print-directory liberty-write
 
 char-check: $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	@mkdir -p $(BUILD)/reports

@@ -25,7 +25,7 @@ DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_FLOPS))
 HALVED_CELL ?= evf_tspc_1
 
 .PHONY: liberty liberty-runs liberty-write retention liberty-check liberty-arc-check bench-char
-ALL_TARGETS += liberty
+ALL_TARGETS += liberty bench-char
 TEST_TARGETS += liberty-check liberty-arc-check
 
 $(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
@@ -74,3 +74,8 @@ liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	  flow/result.sh liberty-arc-check halved-$(HALVED_CELL)-caught $$st $(BUILD)/liberty/arc/check.txt; \
 	  grep -v "halved.lib" $(BUILD)/liberty/arc/check.txt; grep "^$(HALVED_CELL) .*halved.lib" $(BUILD)/liberty/arc/check.txt; \
 	  echo "halved copy ($(HALVED_CELL) cell_rise x 0.5) caught: $$st"
+
+BENCH_CELL ?= evf_tspc_1
+bench-char: $(CHARZ_LIB) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/bench-char
+	@$(CHARZ_LIB) bench --pex $(PEX_DIR) --out $(BUILD)/bench-char --cell $(BENCH_CELL) --to reports/bench-char.md

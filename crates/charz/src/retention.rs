@@ -296,3 +296,44 @@ fn secs(v: f64) -> String {
         format!("{:.1} ns", v * 1e9)
     }
 }
+
+/// Section of reports/comparison.md: lowest clock rate of every flop at both retention corners.
+pub fn comparison_section(m: &HashMap<(String, String), (f64, f64, f64, String)>, cells: &[String]) -> String {
+    let mut s = String::from("## Minimum clock rate (retention, extracted netlists)\n\n");
+    s.push_str("Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is survived): ideal D/CK \
+sources, Q on 2 fF; Q=0 and Q=1 stored, clock stopped in its active or in its inactive phase, D driven to the opposite \
+value during the stop (worst case); kept = Q still on its side of VDD/2 at the end of the stop and the next active edge \
+delivers the new D. Holds 10 ns x 4^k up to 41 us, then 6 steps of 22 % inside the bracket of the limiting case. \
+**ss 125 C** = mos_ss, 1.08 V, 125 C; **ff 125 C** = mos_ff, 1.32 V, 125 C (leaks most). Static cells (C2MOS with \
+feedback, kit flops): \"static\".\n\n");
+    s.push_str("| cell | min clock ss 125 C | min clock ff 125 C | limiting case (ss / ff) |\n|---|---:|---:|---|\n");
+    for c in cells {
+        let case = |k: &str| m.get(&(c.clone(), k.to_string())).map(|x| x.3.clone()).unwrap_or("-".into());
+        let st = describe(m, c, "ss125") == "static";
+        s.push_str(&format!(
+            "| {c} | {} | {} | {} |\n",
+            describe(m, c, "ss125"),
+            describe(m, c, "ff125"),
+            if st { "-".into() } else { format!("{} / {}", case("ss125"), case("ff125")) }
+        ));
+    }
+    s
+}
+
+/// Lines of one datasheet section: lowest clock rate and the Liberty pin figures.
+pub fn datasheet_lines(m: &HashMap<(String, String), (f64, f64, f64, String)>, lib: &[crate::liberty::LibData], cell: &str) -> String {
+    let mut s = format!(
+        "\nLowest clock rate that keeps state: **{}** at mos_ss 1.08 V 125 C; {} at mos_ff 1.32 V 125 C.\n",
+        describe(m, cell, "ss125"),
+        describe(m, cell, "ff125")
+    );
+    for k in ["tt", "ss"] {
+        if let Some(r) = lib.iter().find(|r| r.cell == cell && r.corner == k) {
+            s.push_str(&format!(
+                "\nLiberty {k}: D pin {:.2} / {:.2} fF (rise / fall), CK pin {:.2} / {:.2} fF, clock-pin energy {:.2} / {:.2} fJ per CK rise / fall (D held), leakage {:.1} pW (CK high {:.1}, CK low {:.1}).\n",
+                r.cap_in[0] * 1e3, r.cap_in[1] * 1e3, r.cap_ck[0] * 1e3, r.cap_ck[1] * 1e3, r.e_ck[0] * 1e3, r.e_ck[1] * 1e3, r.leak, r.leak_ck[0], r.leak_ck[1]
+            ));
+        }
+    }
+    s
+}

@@ -4,6 +4,7 @@
 //!        charz-lib check [--pex DIR] [--out DIR] [--jobs N] --lib FILE [--lib FILE...] CELL...
 //!        charz-lib halve --lib FILE --cell CELL --to FILE
 //!        charz-lib verilog --to FILE CELL...
+//!        charz-lib bench [--pex DIR] [--out DIR] --cell CELL --to FILE
 //!        charz-lib retention [--pex DIR] [--out DIR] [--data FILE] [--jobs N] CELL...
 use charz::liberty::{self, CellInfo};
 use charz::Corner;
@@ -100,6 +101,11 @@ fn main() {
             let lib = std::fs::read_to_string(&libs[0]).unwrap_or_else(|e| die(e.to_string()));
             let h = liberty::halve_table(&lib, &hcell, "cell_rise").unwrap_or_else(|e| die(e));
             std::fs::write(&to, h).unwrap_or_else(|e| die(e.to_string()));
+        }
+        "bench" => {
+            let t = charz::libcheck::bench(&pex, &out, &hcell).unwrap_or_else(|e| die(e));
+            std::fs::write(&to, &t).unwrap_or_else(|e| die(e.to_string()));
+            print!("{t}");
         }
         "verilog" => {
             std::fs::write(&to, charz::libcheck::verilog(&cells)).unwrap_or_else(|e| die(e.to_string()));
