@@ -9,6 +9,9 @@ usage: damage.py m1space GOOD.gds TOPCELL OUT.gds
          the node is cut off from Metal1. The kit LVS must report a mismatch.
        damage.py swapdck GOOD.gds TOPCELL OUT.gds
          swap the D and CK port texts (inputs swapped); LVS must report a mismatch.
+       damage.py swaptext GOOD.gds TOPCELL OUT.gds A B
+         swap the port texts A and B (any two pins, e.g. S and D0 of a mux-flop); LVS must mismatch
+         when the two inputs are not interchangeable.
        damage.py cutvia GOOD.gds TOPCELL OUT.gds
          remove one Via1, cutting a net between its Metal1 terminal and its Metal2 track; LVS must mismatch.
        damage.py cutnet GOOD.gds TOPCELL OUT.gds NET NETS.tsv
@@ -98,7 +101,7 @@ def swaptext(ly, top, a="D", b="CK"):
             s.text = t
             done.append(t.string)
     if sorted(done) != sorted([a, b]):
-        raise SystemExit("damage swapdck: texts %s and %s not both found" % (a, b))
+        raise SystemExit("damage swaptext: texts %s and %s not both found" % (a, b))
     return "swapped the port texts %s and %s" % (a, b)
 
 
@@ -141,6 +144,8 @@ def main():
     top = ly.cell(topname)
     if mode == "cutnet":
         what = cutnet(ly, top, sys.argv[5], sys.argv[6])
+    elif mode == "swaptext":
+        what = swaptext(ly, top, sys.argv[5], sys.argv[6])
     else:
         what = {"m1space": m1space, "nocont": nocont, "swapdck": swaptext, "cutvia": cutvia}[mode](ly, top)
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
