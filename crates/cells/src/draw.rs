@@ -8,6 +8,7 @@ use geom::{Cell, Point, Rect};
 pub fn draw(t: &tech::Tech, f: &Frame, devs: &Devices, pl: &Placement, r: &Routing) -> Generated {
     let l = &t.layers;
     let row = &t.row;
+    let (m2pin, m2txt) = (l.get("Metal2.pin"), l.get("Metal2.text"));
     let (activ, poly, cont, m1, m1pin, m1txt, via1, m2) = (
         l.get("Activ.drawing"),
         l.get("GatPoly.drawing"),
@@ -124,6 +125,14 @@ pub fn draw(t: &tech::Tech, f: &Frame, devs: &Devices, pl: &Placement, r: &Routi
             c.rect(&m1pin, pr);
             c.label(&m1txt, p, Point::new(f.x(*k), (y0 + y1) / 2));
             pins.push((p.clone(), pr));
+        }
+        // The port's Metal2 is part of the pin too (the router's access from Metal3).
+        for (i, (_, l, rr)) in routes.iter().filter(|(n, l, _)| n == p && l == "Metal2").enumerate() {
+            let _ = l;
+            c.rect(&m2pin, *rr);
+            if i == 0 {
+                c.label(&m2txt, p, Point::new((rr.x0 + rr.x1) / 2, (rr.y0 + rr.y1) / 2));
+            }
         }
     }
     Generated {

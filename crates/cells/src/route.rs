@@ -287,10 +287,24 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
             }
         }
     }
+    // Every signal port gets Metal2, declared as part of its LEF pin: a router reaches the pin
+    // from Metal3 anywhere along it, where a short Metal1 stripe between the cell's own Metal2
+    // tracks would leave it no access point. A port on one column gets a stub over the next
+    // column (for the Metal2 minimum area).
     let mut nets: Vec<Net> = span
         .iter()
-        .filter(|(_, v)| v.len() > 1)
-        .map(|(n, v)| Net { name: n.clone(), a: v[0], b: *v.last().unwrap(), cols: v.clone() })
+        .filter(|(n, v)| v.len() > 1 || devs.is_port(n))
+        .map(|(n, v)| {
+            let (mut a, mut b) = (v[0], *v.last().unwrap());
+            if a == b {
+                if b + 2 < ncols {
+                    b += 1;
+                } else {
+                    a -= 1;
+                }
+            }
+            Net { name: n.clone(), a, b, cols: v.clone() }
+        })
         .collect();
     nets.sort_by_key(|n| std::cmp::Reverse(n.b - n.a));
     if std::env::var("EVALFLOP_DEBUG").is_ok() {
@@ -364,7 +378,10 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
     for n in &nets {
         let w = assign[&n.name];
         for y in if w.is_dogleg() { vec![w.a, w.b] } else { vec![w.a] } {
-            let (c0, c1) = reach[&(n.name.clone(), y)];
+            let (mut c0, mut c1) = reach[&(n.name.clone(), y)];
+            if c0 == c1 {
+                (c0, c1) = (c0.min(n.a), c1.max(n.b));
+            }
             m2.push((n.name.clone(), y, c0, c1));
         }
     }

@@ -22,6 +22,8 @@ pub mod layers {
     pub const METAL1_TEXT: (i16, i16) = (8, 25);
     pub const VIA1: (i16, i16) = (19, 0);
     pub const METAL2: (i16, i16) = (10, 0);
+    pub const METAL2_PIN: (i16, i16) = (10, 2);
+    pub const METAL2_TEXT: (i16, i16) = (10, 25);
     pub const PR_BOUNDARY: (i16, i16) = (189, 4);
 }
 
@@ -400,12 +402,22 @@ pub fn outline(cell: &Cell) -> Result<Rect, String> {
 /// (edges included). Errors: unlabelled groups, groups with two names, labels on no pin shape,
 /// non-rectangular 8/2 shapes.
 pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String>> {
+    pin_shapes_on(cell, layers::METAL1_PIN, layers::METAL1_TEXT, "Metal1")
+}
+
+/// The same for Metal2.pin (10/2) shapes named by Metal2 text (10/25): optional extra pin
+/// geometry a router can reach from above.
+pub fn metal2_pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String>> {
+    pin_shapes_on(cell, layers::METAL2_PIN, layers::METAL2_TEXT, "Metal2")
+}
+
+fn pin_shapes_on(cell: &Cell, pin: (i16, i16), text: (i16, i16), lname: &str) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String>> {
     let mut errs = Vec::new();
-    let n = non_rects_on(cell, layers::METAL1_PIN);
+    let n = non_rects_on(cell, pin);
     if n > 0 {
-        errs.push(format!("{}: {n} non-rectangular Metal1.pin shapes", cell.name));
+        errs.push(format!("{}: {n} non-rectangular {lname}.pin shapes", cell.name));
     }
-    let pins = rects_on(cell, layers::METAL1_PIN);
+    let pins = rects_on(cell, pin);
     // Union-find over touching rectangles.
     let mut parent: Vec<usize> = (0..pins.len()).collect();
     fn find(p: &mut [usize], i: usize) -> usize {
@@ -425,7 +437,7 @@ pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String
         }
     }
     let mut names: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-    for l in cell.labels.iter().filter(|l| l.layer.key() == layers::METAL1_TEXT) {
+    for l in cell.labels.iter().filter(|l| l.layer.key() == text) {
         let hit = pins.iter().position(|r| r.x0 <= l.at.x && l.at.x <= r.x1 && r.y0 <= l.at.y && l.at.y <= r.y1);
         match hit {
             Some(i) => {
@@ -435,7 +447,7 @@ pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String
                     v.push(l.text.clone());
                 }
             }
-            None => errs.push(format!("{}: label {} at ({}, {}) lies on no Metal1.pin shape", cell.name, l.text, l.at.x, l.at.y)),
+            None => errs.push(format!("{}: label {} at ({}, {}) lies on no {lname}.pin shape", cell.name, l.text, l.at.x, l.at.y)),
         }
     }
     let mut out: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
@@ -443,8 +455,8 @@ pub fn pin_shapes(cell: &Cell) -> Result<BTreeMap<String, Vec<Rect>>, Vec<String
         let g = find(&mut parent, i);
         match names.get(&g).map(|v| v.as_slice()) {
             Some([name]) => out.entry(name.clone()).or_default().push(*r),
-            Some(v) => errs.push(format!("{}: one Metal1.pin shape carries labels {}", cell.name, v.join(", "))),
-            None => errs.push(format!("{}: Metal1.pin rectangle {:?} carries no label", cell.name, r)),
+            Some(v) => errs.push(format!("{}: one {lname}.pin shape carries labels {}", cell.name, v.join(", "))),
+            None => errs.push(format!("{}: {lname}.pin rectangle {:?} carries no label", cell.name, r)),
         }
     }
     errs.dedup();
@@ -467,6 +479,12 @@ pub fn lef_from_cell(cell: &Cell, site: &str, pins: &[PinSpec]) -> Result<LefMac
         errs.push(format!("{}: prBoundary starts at ({}, {}), LEF ORIGIN is 0 0", cell.name, ol.x0, ol.y0));
     }
     let shapes = pin_shapes(cell)?;
+    let shapes2 = metal2_pin_shapes(cell)?;
+    for name in shapes2.keys() {
+        if !shapes.contains_key(name) {
+            errs.push(format!("{}: Metal2 pin {name} has no Metal1 pin", cell.name));
+        }
+    }
     for name in shapes.keys() {
         if !pins.iter().any(|p| &p.name == name) {
             errs.push(format!("{}: labelled pin {name} is not in the pin list", cell.name));
@@ -479,12 +497,19 @@ pub fn lef_from_cell(cell: &Cell, site: &str, pins: &[PinSpec]) -> Result<LefMac
             Some(rs) => {
                 let mut rs = rs.clone();
                 rs.sort();
+                let mut rs2 = shapes2.get(&p.name).cloned().unwrap_or_default();
+                rs2.sort();
+                let rects = rs
+                    .into_iter()
+                    .map(|r| ("Metal1".to_string(), r))
+                    .chain(rs2.into_iter().map(|r| ("Metal2".to_string(), r)))
+                    .collect();
                 lef_pins.push(LefPin {
                     name: p.name.clone(),
                     direction: p.direction,
                     use_: p.use_,
                     abutment: matches!(p.use_, PinUse::Power | PinUse::Ground),
-                    rects: rs.into_iter().map(|r| ("Metal1".to_string(), r)).collect(),
+                    rects,
                 });
             }
         }
@@ -499,8 +524,12 @@ pub fn lef_from_cell(cell: &Cell, site: &str, pins: &[PinSpec]) -> Result<LefMac
     let all_pins: Vec<Rect> = shapes.values().flatten().copied().collect();
     let mut obs: Vec<(String, Rect)> =
         region::difference(&rects_on(cell, layers::METAL1), &all_pins).into_iter().map(|r| ("Metal1".to_string(), r)).collect();
+    let pins2: Vec<Rect> = shapes2.values().flatten().copied().collect();
     for (key, name) in [(layers::VIA1, "Via1"), (layers::METAL2, "Metal2")] {
         let mut rs: Vec<Rect> = cell.shapes.iter().filter(|(l, _)| l.key() == key).map(|(_, s)| shape_bbox(s)).collect();
+        if key == layers::METAL2 {
+            rs = region::difference(&rs, &pins2);
+        }
         rs.sort();
         rs.dedup();
         obs.extend(rs.into_iter().map(|r| (name.to_string(), r)));
@@ -550,7 +579,15 @@ pub fn check_lef_against_gds(lef_text: &str, gds_cells: &[Cell]) -> Vec<String> 
                 continue;
             }
         };
+        let shapes2 = match metal2_pin_shapes(cell) {
+            Ok(s) => s,
+            Err(e) => {
+                errs.extend(e);
+                continue;
+            }
+        };
         let m1 = rects_on(cell, layers::METAL1);
+        let m2 = rects_on(cell, layers::METAL2);
         for p in &m.pins {
             if p.rects.is_empty() {
                 errs.push(format!("{}: pin {} has no port rectangle", m.name, p.name));
@@ -560,17 +597,22 @@ pub fn check_lef_against_gds(lef_text: &str, gds_cells: &[Cell]) -> Vec<String> 
                 errs.push(format!("{}: pin {} has no labelled Metal1.pin shape in the GDS", m.name, p.name));
                 continue;
             }
+            let own2 = shapes2.get(&p.name).cloned().unwrap_or_default();
             for (l, r) in &p.rects {
                 let at = format!("{} {} {} {}", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
-                if l != "Metal1" {
-                    errs.push(format!("{}: pin {} has a port on {l} ({at}); only Metal1 ports are made", m.name, p.name));
-                    continue;
+                let (own, drawn) = match l.as_str() {
+                    "Metal1" => (&own, &m1),
+                    "Metal2" => (&own2, &m2),
+                    _ => {
+                        errs.push(format!("{}: pin {} has a port on {l} ({at}); only Metal1 and Metal2 ports are made", m.name, p.name));
+                        continue;
+                    }
+                };
+                if !region::covered(r, own) {
+                    errs.push(format!("{}: pin {} rectangle {at} is not on the {l}.pin shapes labelled {}", m.name, p.name, p.name));
                 }
-                if !region::covered(r, &own) {
-                    errs.push(format!("{}: pin {} rectangle {at} is not on the Metal1.pin shapes labelled {}", m.name, p.name, p.name));
-                }
-                if !region::covered(r, &m1) {
-                    errs.push(format!("{}: pin {} rectangle {at} is not on Metal1 drawing", m.name, p.name));
+                if !region::covered(r, drawn) {
+                    errs.push(format!("{}: pin {} rectangle {at} is not on {l} drawing", m.name, p.name));
                 }
             }
         }
