@@ -1,6 +1,6 @@
 # Liberty views, Liberty checks, retention and the characterisation speed bench (issue 6).
 #   make liberty            views/lib/evalflop_typ_1p20V_25C.lib and evalflop_slow_1p08V_125C.lib (committed):
-#                           `liberty-runs` (3x3 clock-to-Q tables, pin caps, clock power, leakage of every
+#                           `liberty-runs` (3x4 clock-to-Q tables, pin caps, clock power, leakage of every
 #                           cell at tt and ss, build/reports/lib.tsv) then `liberty-write` (with the
 #                           setup/hold of build/reports/char.tsv). `make table` runs both (and retention)
 #   make retention          lowest clock rate that keeps state, dynamic cells, mos_ss/mos_ff at 125 C

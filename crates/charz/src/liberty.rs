@@ -4,8 +4,8 @@
 //! - DUT = extracted netlist (`pre_layout=0`, see crate::measure); D and CK are **ideal** PWL
 //!   sources on the pins (as a Liberty characteriser does); Liberty slew = 20-80 % time, so an
 //!   ideal linear ramp of slew s lasts s/0.6;
-//! - clock-to-Q: one DUT copy per (CK slew, Q load) point of the 3x3 grid [`SLEWS`] x [`LOADS`]
-//!   (a subset of the kit's 7x7 index values), Q loaded by a capacitor only; clock period
+//! - clock-to-Q: one DUT copy per (CK slew, Q load) point of the 3x4 grid [`SLEWS`] x [`LOADS`]
+//!   (kit index values, plus 0.006 pF), Q loaded by a capacitor only; clock period
 //!   [`T_LIB`]; D (ideal, 0.0186 ns slew) changes T/2 after each active edge with the sequence
 //!   0, 0, 1, 0 (T/4 after the active edge): the Q rise is taken at active edge 2, the Q fall at edge 3 (CK pin 50 % -> Q 50 %);
 //!   rise/fall transition = Q 20-80 % time;
@@ -25,7 +25,7 @@
 //!   phase; it is in these figures);
 //! - setup/hold: taken from the setup/hold bisection of `charz-char run` (build/reports/char.tsv,
 //!   10 % clock-to-Q push-out, kit-inverter-driven pins): written as scalar constraints;
-//! - evf_inv_1: A -> Y, same 3x3 grid, copy per point, A rises at 1 ns and falls at 3 ns.
+//! - evf_inv_1: A -> Y, same 3x4 grid, copy per point, A rises at 1 ns and falls at 3 ns.
 use crate::measure::{load_dut, Dut};
 use crate::ngspice::{self, Job};
 use crate::postlayout::{active_edge, Edge, Role};
@@ -35,8 +35,14 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 /// CK / A input slews (ns, 20-80 %) and output loads (pF) of the NLDM tables.
-pub const SLEWS: [f64; 3] = [0.0186, 0.174, 0.6408];
-pub const LOADS: [f64; 3] = [0.001, 0.0234, 0.0648];
+pub const NS: usize = 3;
+pub const NL: usize = 4;
+pub const SLEWS: [f64; NS] = [0.0186, 0.174, 0.6408];
+/// (0.006 pF added between the kit's first two load points: with 0.001 / 0.0234 only, linear
+/// interpolation at 0.012 pF was 7-13 % below the simulated delay)
+pub const LOADS: [f64; NL] = [0.001, 0.006, 0.0234, 0.0648];
+/// Name of the delay table template.
+pub const TEMPLATE: &str = "evf_delay_3x4";
 /// Point re-simulated by the arc check (between grid points, so interpolation is exercised).
 pub const CHECK_POINT: (f64, f64) = (0.0966, 0.012);
 /// Clock period of the Liberty bench (s).
@@ -56,8 +62,8 @@ pub struct LibData {
     pub cell: String,
     pub corner: String,
     /// [rise, fall][slew][load] delays and output transitions (ns); NaN = not measured.
-    pub delay: [[[f64; 3]; 3]; 2],
-    pub trans: [[[f64; 3]; 3]; 2],
+    pub delay: [[[f64; NL]; NS]; 2],
+    pub trans: [[[f64; NL]; NS]; 2],
     /// input pin (D or A) rise / fall capacitance, clock pin rise / fall capacitance (pF)
     pub cap_in: [f64; 2],
     pub cap_ck: [f64; 2],
@@ -259,7 +265,7 @@ fn get(m: &std::collections::HashMap<String, f64>, k: &str) -> f64 {
 pub fn parse(cell: &str, c: &Corner, m: &std::collections::HashMap<String, f64>, flop: bool) -> LibData {
     let mut r = LibData { cell: cell.into(), corner: c.name.clone(), ..Default::default() };
     for (k, _) in grid().iter().enumerate() {
-        let (i, j) = (k / 3, k % 3);
+        let (i, j) = (k / NL, k % NL);
         r.delay[0][i][j] = get(m, &format!("dlr_{k}")) * 1e9;
         r.delay[1][i][j] = get(m, &format!("dlf_{k}")) * 1e9;
         r.trans[0][i][j] = get(m, &format!("trr_{k}")) * 1e9;
@@ -387,7 +393,7 @@ pub fn read_data(p: &Path) -> Result<Vec<LibData>> {
         }
         let r = m.entry(key).or_insert_with(|| LibData { cell: f[0].into(), corner: f[1].into(), ..Default::default() });
         let x: Vec<f64> = f[3..].iter().map(|v| v.parse().unwrap_or(f64::NAN)).collect();
-        let tab = |x: &[f64]| -> [[f64; 3]; 3] { std::array::from_fn(|i| std::array::from_fn(|j| x.get(3 * i + j).copied().unwrap_or(f64::NAN))) };
+        let tab = |x: &[f64]| -> [[f64; NL]; NS] { std::array::from_fn(|i| std::array::from_fn(|j| x.get(NL * i + j).copied().unwrap_or(f64::NAN))) };
         match f[2] {
             "delay_rise" => r.delay[0] = tab(&x),
             "delay_fall" => r.delay[1] = tab(&x),
@@ -417,7 +423,7 @@ pub fn lib_name(c: &Corner) -> String {
     format!("evalflop_{kind}_{v}V_{}C", c.temp_c as i64)
 }
 
-fn l3(a: &[f64; 3]) -> String {
+fn l3(a: &[f64]) -> String {
     a.iter().map(|x| format!("{x}")).collect::<Vec<_>>().join(", ")
 }
 
@@ -425,13 +431,13 @@ fn v6(x: f64) -> String {
     format!("{x:.6}")
 }
 
-fn table(s: &mut String, ind: &str, name: &str, t: &[[f64; 3]; 3]) {
-    let _ = writeln!(s, "{ind}{name} (evf_delay_3x3) {{");
+fn table(s: &mut String, ind: &str, name: &str, t: &[[f64; NL]; NS]) {
+    let _ = writeln!(s, "{ind}{name} ({TEMPLATE}) {{");
     let _ = writeln!(s, "{ind}  index_1 (\"{}\");", l3(&SLEWS));
     let _ = writeln!(s, "{ind}  index_2 (\"{}\");", l3(&LOADS));
     let _ = writeln!(s, "{ind}  values ( \\");
     for (i, row) in t.iter().enumerate() {
-        let _ = writeln!(s, "{ind}    \"{}\"{}", row.iter().map(|x| v6(*x)).collect::<Vec<_>>().join(", "), if i < 2 { ", \\" } else { " \\" });
+        let _ = writeln!(s, "{ind}    \"{}\"{}", row.iter().map(|x| v6(*x)).collect::<Vec<_>>().join(", "), if i + 1 < NS { ", \\" } else { " \\" });
     }
     let _ = writeln!(s, "{ind}  );\n{ind}}}");
 }
@@ -504,7 +510,7 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "  voltage_map (VDD, {});\n  voltage_map (VSS, 0);", c.vdd);
     let _ = writeln!(s, "  operating_conditions ({name}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", c.temp_c, c.vdd);
     let _ = writeln!(s, "  default_operating_conditions : {name};");
-    let _ = writeln!(s, "  lu_table_template (evf_delay_3x3) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;");
+    let _ = writeln!(s, "  lu_table_template ({TEMPLATE}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;");
     let _ = writeln!(s, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", l3(&SLEWS), l3(&LOADS));
     let maxtr = SLEWS[2];
     let maxcap = LOADS[2];

@@ -82,7 +82,28 @@ By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.2, `evf_tspc_2` 2.9, `evf_tsp
 | sg13g2_dfrbpq_1 | 48.99 | 32 | 36.4 | 22.1 | 50.6 | 243.0 | 262.8 | 252.9 | 9.2 | 283.5 / 238.7 | -40.0 / -28.7 | 1.74 | 0 |  |
 | sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.3 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 278.6 / 238.9 | -35.2 / -14.8 | 1.65 | 0 |  |
 
-Not yet in this table: minimum clock rate (retention), kit flops from their schematic netlists, Liberty views.
+## Minimum clock rate (retention, extracted netlists)
+
+Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is survived): ideal D/CK sources, Q on 2 fF; Q=0 and Q=1 stored, clock stopped in its active or in its inactive phase, D driven to the opposite value during the stop (worst case); kept = Q still on its side of VDD/2 at the end of the stop and the next active edge delivers the new D. Holds 10 ns x 4^k up to 41 us, then 6 steps of 22 % inside the bracket of the limiting case. **ss 125 C** = mos_ss, 1.08 V, 125 C; **ff 125 C** = mos_ff, 1.32 V, 125 C (leaks most). Static cells (C2MOS with feedback, kit flops): "static".
+
+| cell | min clock ss 125 C | min clock ff 125 C | limiting case (ss / ff) |
+|---|---:|---:|---|
+| evf_c2mos_1 | static | static | - |
+| evf_c2mos_2 | static | static | - |
+| evf_etspc_1 | 88.45 kHz (kept 5.65 us) | 2.56 MHz (kept 195.0 ns) | Q=1, clock stopped inactive / Q=1, clock stopped inactive |
+| evf_etspc_2 | 48.83 kHz (kept 10.24 us) | 2.56 MHz (kept 195.0 ns) | Q=0, clock stopped active / Q=1, clock stopped active |
+| evf_etspcf_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_etspcf_2 | 40.05 kHz (kept 12.48 us) | 4.64 MHz (kept 107.7 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_tspc_1 | 160.22 kHz (kept 3.12 us) | 6.90 MHz (kept 72.5 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| evf_tspc_2 | 160.22 kHz (kept 3.12 us) | 5.66 MHz (kept 88.3 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| evf_tspcr_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_tspcr_2 | 48.83 kHz (kept 10.24 us) | 4.64 MHz (kept 107.7 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_tspcs_1 | 131.44 kHz (kept 3.80 us) | 5.66 MHz (kept 88.3 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| evf_tspcs_2 | 195.31 kHz (kept 2.56 us) | 8.41 MHz (kept 59.4 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| sg13g2_dfrbpq_1 | static | static | - |
+| sg13g2_dfrbp_1 | static | static | - |
+
+Not yet in this table: kit flops from their schematic netlists. Liberty views: views/lib (`make liberty`).
 
 <!-- char-check data: cell corner tcq_r_ps tcq_f_ps
 evf_c2mos_1 tt 127.2 221.5
