@@ -262,11 +262,23 @@ fn append(pl: &mut Placement, n: Vec<Slot>, p: Vec<Slot>) {
 /// Searches placements (stage order, chain decompositions, orders and orientations) with a fixed
 /// seed and returns the narrowest one that routes, then the one with the least Metal2.
 pub fn search(devs: &Devices, f: &Frame) -> Result<(Placement, Routing), String> {
-    let mut rng = Rng::new(seed_parts());
+    // A hard cell gets further rounds with more samples and fresh seeds (still deterministic).
+    let mut last = String::new();
+    for round in 0..3u64 {
+        match search_round(devs, f, seed_parts() + round, 6000 * (1 + 2 * round as usize)) {
+            Ok(r) => return Ok(r),
+            Err(e) => last = e,
+        }
+    }
+    Err(last)
+}
+
+fn search_round(devs: &Devices, f: &Frame, seed: u64, samples: usize) -> Result<(Placement, Routing), String> {
+    let mut rng = Rng::new(seed);
     let groups = stages(devs);
     let mut cands: Vec<Placement> = Vec::new();
     let mut seen = std::collections::HashSet::new();
-    for _ in 0..6000 {
+    for _ in 0..samples {
         let mut order: Vec<usize> = (0..groups.len()).collect();
         if rng.below(3) != 0 {
             for i in (1..order.len()).rev() {
