@@ -96,22 +96,28 @@ pub fn bench(pex: &Path, out: &Path, cell: &str) -> Result<String> {
     let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
     let g = liberty::grid();
     let dir = out.join("packed");
-    liberty::prepare(pex, &dir, cell, &c, &g, true)?;
+    let (_, decks) = liberty::prepare(pex, &dir, cell, &c, &g, true)?;
+    let pj: Vec<Job> = decks.iter().map(|d| Job { dir: dir.clone(), deck: d.clone() }).collect();
     let t0 = std::time::Instant::now();
-    let rp = ngspice::run_parallel(&[Job { dir: dir.clone(), deck: "lib.sp".into() }], 1);
+    let rp = ngspice::run_parallel(&pj, 1);
     let w_packed = t0.elapsed().as_secs_f64();
+    let n_packed = pj.len();
     let mp = rp.into_iter().next().unwrap().map(|r| ngspice::parse_meas(&r.log))?;
     let mut js = Vec::new();
     for (k, p) in g.iter().enumerate() {
         let d = out.join(format!("single{k}"));
-        liberty::prepare(pex, &d, cell, &c, &[*p], k == 0)?;
-        js.push(Job { dir: d, deck: "lib.sp".into() });
+        let (_, decks) = liberty::prepare(pex, &d, cell, &c, &[*p], k == 0)?;
+        for dk in decks {
+            js.push(Job { dir: d.clone(), deck: dk });
+        }
     }
     let t0 = std::time::Instant::now();
     let rs = ngspice::run_parallel(&js, 1);
     let w_single = t0.elapsed().as_secs_f64();
+    let n_single = js.len();
     let mut maxdiff: f64 = 0.0;
-    for (k, r) in rs.into_iter().enumerate() {
+    for (k, r) in rs.into_iter().enumerate().filter(|(i, _)| js[*i].deck == "lib.sp") {
+        let k = js[..k].iter().filter(|j| j.deck == "lib.sp").count();
         let m = ngspice::parse_meas(&r?.log);
         for q in ["dlr", "dlf"] {
             let a = mp.get(&format!("{q}_{k}")).copied().unwrap_or(f64::NAN);
@@ -124,9 +130,11 @@ pub fn bench(pex: &Path, out: &Path, cell: &str) -> Result<String> {
     let _ = writeln!(s, "Liberty measurements of `{cell}` at tt (mos_tt, 1.20 V, 25 C): 3x4 clock-to-Q/transition grid, pin caps, \
 clock-pin energy, leakage (4 power copies). Each variant run one ngspice at a time on this machine.\n");
     let _ = writeln!(s, "| variant | ngspice runs | wall s |\n|---|---:|---:|");
-    let _ = writeln!(s, "| all points as copies in one deck | 1 | {w_packed:.1} |");
-    let _ = writeln!(s, "| one point per run (baseline) | {} | {w_single:.1} |", g.len());
-    let _ = writeln!(s, "\nSpeed-up (baseline / packed wall time): **{:.2}x**, runs {}:1. Largest clock-to-Q difference between the two: {:.2} %.",
-        w_single / w_packed, g.len(), 100.0 * maxdiff);
+    let _ = writeln!(s, "| all grid points as copies in one deck (+ the power/leakage deck) | {n_packed} | {w_packed:.1} |");
+    let _ = writeln!(s, "| one grid point per run (+ the power/leakage deck; baseline) | {n_single} | {w_single:.1} |");
+    let _ = writeln!(s, "\nSpeed-up (baseline / packed wall time): **{:.2}x**, runs {n_single}:{n_packed}. Largest clock-to-Q difference between the two: {:.2} %. \
+Note: copies pay off when their sources switch at the same times; copies with unrelated event times slow every copy \
+down (the retention decks are therefore split by clock-stop phase).",
+        w_single / w_packed, 100.0 * maxdiff);
     Ok(s)
 }

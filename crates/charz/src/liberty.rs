@@ -138,9 +138,10 @@ pub fn grid() -> Vec<(f64, f64)> {
     v
 }
 
-/// Flop deck: one clock-to-Q copy per (slew, load) point of `pts`; with `power`, the pin-cap
-/// measurements on copy 0 and the two power/leakage copies.
-pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], power: bool) -> String {
+/// Flop deck: one clock-to-Q copy per (slew, load) point of `pts`; with `caps`, the pin-cap
+/// measurements on copy 0; with `power`, the four power/leakage copies and the long leakage tail
+/// (a deck of its own in the Liberty runs: the tail costs little with 4 copies).
+pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], caps: bool, power: bool) -> String {
     let mut s = String::new();
     header(&mut s, "clock-to-Q, pin caps, clock power, leakage", &d.cell, c);
     let vdd = c.vdd;
@@ -180,7 +181,7 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], power: bool) -> String
             let _ = writeln!(s, ".meas tran tr{nm}_{k} TRIG v(q{k}) VAL={lo} {qdir}=1 TD={td:e} TARG v(q{k}) VAL={hi} {qdir}=1 TD={td:e}");
         }
     }
-    if power {
+    if caps {
         // pin caps on copy 0: D rises at te(1)+T/2, falls at te(2)+T/2; CK pin edges at te(2) and te(2)+T/2
         let r0 = ramp(pts[0].0);
         let win = |t: f64, r: f64| (t - 5e-12, t + r + 150e-12);
@@ -194,6 +195,9 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], power: bool) -> String
             let (a, b) = win(t, r);
             let _ = writeln!(s, ".meas tran {nm} INTEG i({src}) FROM={a:e} TO={b:e}");
         }
+    }
+    if power {
+        let (ck_r, ck_f) = if edge == Edge::Rise { (te(2), te(2) + T_LIB / 2.0) } else { (te(2) + T_LIB / 2.0, te(2)) };
         for b in ["00", "10"] {
             for (nm, t) in [("er", ck_r), ("ef", ck_f)] {
                 let _ = writeln!(s, ".meas tran {nm}_{b} INTEG i(vsp{b}) FROM={:e} TO={:e}", t - 50e-12, t - 50e-12 + T_LIB / 2.0);
@@ -305,8 +309,9 @@ fn is_flop(d_ports: &[String]) -> bool {
     d_ports.iter().any(|p| matches!(p.to_ascii_uppercase().as_str(), "CK" | "CLK"))
 }
 
-/// Writes the deck of one cell (full grid or given points) into `dir`; returns (deck name, is flop).
-pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool) -> Result<bool> {
+/// Writes the decks of one cell (full grid or given points) into `dir`: lib.sp and, for a flop
+/// with `power`, pwr.sp; returns (is flop, deck names).
+pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool) -> Result<(bool, Vec<String>)> {
     ngspice::prepare_dir(dir)?;
     let p = pex_dir.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
@@ -315,14 +320,21 @@ pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, 
     let deck = if flop {
         let d = load_dut(pex_dir, cell)?;
         std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
-        flop_deck(&d, c, pts, power)
+        if power {
+            std::fs::write(dir.join("pwr.sp"), flop_deck(&d, c, &[], false, true)).map_err(|e| e.to_string())?;
+        }
+        flop_deck(&d, c, pts, power, false)
     } else {
         let dut = spice::rename_subckt(&spice::set_pre_layout(&text, 0), cell, &format!("{cell}_pex"));
         std::fs::write(dir.join("dut.spice"), dut).map_err(|e| e.to_string())?;
         inv_deck(cell, &ports, c, pts, power)
     };
     std::fs::write(dir.join("lib.sp"), deck).map_err(|e| e.to_string())?;
-    Ok(flop)
+    let mut decks = vec!["lib.sp".to_string()];
+    if flop && power {
+        decks.push("pwr.sp".into());
+    }
+    Ok((flop, decks))
 }
 
 /// Runs the full Liberty decks of every cell x corner; returns the data and (ngspice runs, sim s).
@@ -334,21 +346,28 @@ pub fn run(pex_dir: &Path, out: &Path, cells: &[String], corners: &[Corner], job
     for cell in cells {
         for c in corners {
             let dir = out.join(cell).join(&c.name);
-            let flop = prepare(pex_dir, &dir, cell, c, &grid(), true)?;
-            js.push(Job { dir, deck: "lib.sp".into() });
-            items.push((cell.clone(), c.clone(), flop));
+            let (flop, decks) = prepare(pex_dir, &dir, cell, c, &grid(), true)?;
+            let first = js.len();
+            for deck in decks {
+                js.push(Job { dir: dir.clone(), deck });
+            }
+            items.push((cell.clone(), c.clone(), flop, first, js.len()));
         }
     }
     let rs = ngspice::run_parallel(&js, jobs);
     let mut v = Vec::new();
     let mut sim = 0.0;
-    for ((cell, c, flop), r) in items.iter().zip(rs) {
-        let r = r?;
-        sim += r.seconds;
-        if !r.ok {
-            return Err(format!("ngspice failed on {cell} {} (see {}/lib.sp.log)", c.name, out.join(cell).join(&c.name).display()));
+    for (cell, c, flop, a, b) in &items {
+        let mut m = std::collections::HashMap::new();
+        for k in *a..*b {
+            let r = rs[k].as_ref().map_err(|e| e.clone())?;
+            sim += r.seconds;
+            if !r.ok {
+                return Err(format!("ngspice failed on {cell} {} (see {}/{}.log)", c.name, js[k].dir.display(), js[k].deck));
+            }
+            m.extend(ngspice::parse_meas(&r.log));
         }
-        v.push(parse(cell, c, &ngspice::parse_meas(&r.log), *flop));
+        v.push(parse(cell, c, &m, *flop));
     }
     Ok((v, js.len(), sim))
 }

@@ -1,7 +1,8 @@
 //! Retention of the dynamic cells (issue 6, item 5): the lowest clock rate that keeps state,
 //! by simulation on the extracted netlists at 125 C.
 //!
-//! Bench (one deck per cell, corner and round; every hold time and case is a DUT copy):
+//! Bench (two decks per cell, corner and round, one per clock-stop phase; every hold time and
+//! stored value is a DUT copy):
 //! - corners: `ss125` = mos_ss, 1.08 V, 125 C (the slow library corner) and `ff125` = mos_ff,
 //!   1.32 V (the kit's fast library voltage), 125 C: the fast devices leak most;
 //! - ideal PWL sources on D and CK (40 ps ramps), Q loaded by one 2 fF capacitor, clock period
@@ -45,6 +46,10 @@ pub fn corners() -> Vec<Corner> {
 
 /// Cases: (stored bit b, clock stopped in the active phase).
 const CASES: [(u8, bool); 4] = [(0, false), (1, false), (0, true), (1, true)];
+/// Cases per deck: copies whose sources switch at the same times share a deck (every source
+/// event forces small time steps on the whole deck, so unrelated event times in one deck cost
+/// more than a second ngspice run).
+const GROUPS: [&[usize]; 2] = [&[0, 1], &[2, 3]];
 
 fn line(d: &Dut, name: &str) -> String {
     let nodes: Vec<String> = d
@@ -63,7 +68,8 @@ fn line(d: &Dut, name: &str) -> String {
     format!("X{name} {} {}_pex", nodes.join(" "), d.cell)
 }
 
-pub fn deck(d: &Dut, c: &Corner, holds: &[f64]) -> String {
+/// Deck with the copies of the given cases (indices into CASES) x holds.
+pub fn deck(d: &Dut, c: &Corner, holds: &[f64], cases: &[usize]) -> String {
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
     let (inact, act) = if edge == Edge::Rise { (0u8, 1u8) } else { (1u8, 0u8) };
@@ -74,7 +80,8 @@ pub fn deck(d: &Dut, c: &Corner, holds: &[f64]) -> String {
     let (e0, e1) = (T, 2.0 * T);
     let mut stop: f64 = 0.0;
     let mut meas = String::new();
-    for (ci, (b, stop_active)) in CASES.iter().enumerate() {
+    for &ci in cases {
+        let (b, stop_active) = &CASES[ci];
         for (hi, h) in holds.iter().enumerate() {
             let nm = format!("c{ci}h{hi}");
             let e2 = e1 + T + h;
@@ -165,23 +172,29 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
     let mut js = Vec::new();
     for (cell, c, dir) in &items {
         let d = load_dut(pex, cell)?;
-        std::fs::write(dir.join("ret_r1.sp"), deck(&d, c, &holds1)).map_err(|e| e.to_string())?;
-        js.push(Job { dir: dir.clone(), deck: "ret_r1.sp".into() });
+        for (g, cases) in GROUPS.iter().enumerate() {
+            let deck_name = format!("ret_r1_{g}.sp");
+            std::fs::write(dir.join(&deck_name), deck(&d, c, &holds1, cases)).map_err(|e| e.to_string())?;
+            js.push(Job { dir: dir.clone(), deck: deck_name });
+        }
     }
     let rs = ngspice::run_parallel(&js, jobs);
     runs += js.len();
+    let merged = |rs: &[Result<ngspice::RunOut>], i: usize| -> HashMap<String, f64> {
+        let mut m = HashMap::new();
+        for g in 0..GROUPS.len() {
+            if let Ok(r) = &rs[GROUPS.len() * i + g] {
+                m.extend(ngspice::parse_meas(&r.log));
+            }
+        }
+        m
+    };
     // round 2 inside the limiting case's bracket
     let mut brk = Vec::new();
     let mut js2 = Vec::new();
-    for ((cell, c, dir), r) in items.iter().zip(rs) {
-        let m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+    for (i, (cell, c, dir)) in items.iter().enumerate() {
+        let m = merged(&rs, i);
         let k = kept(&m, holds1.len(), c.vdd);
-        let (ci, (p, f)) = (0..CASES.len())
-            .map(|ci| (ci, bracket(&holds1, &k[ci])))
-            .min_by(|a, b| a.1 .1.partial_cmp(&b.1 .1).unwrap_or(std::cmp::Ordering::Equal).then(a.0.cmp(&b.0)))
-            .unwrap();
-        // (a case with no failure has f = NaN; min_by puts a finite f first only if compared:
-        //  handle explicitly)
         let worst = (0..CASES.len()).filter(|&ci| bracket(&holds1, &k[ci]).1.is_finite()).min_by(|&a, &b| {
             bracket(&holds1, &k[a]).1.partial_cmp(&bracket(&holds1, &k[b]).1).unwrap().then(a.cmp(&b))
         });
@@ -190,14 +203,19 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
                 let (p, f) = bracket(&holds1, &k[w]);
                 (w, p, f)
             }
-            None => (ci, p, f),
+            // every case kept every hold
+            None => (0, holds1[holds1.len() - 1], f64::NAN),
         };
         if p.is_finite() && f.is_finite() {
             let h2: Vec<f64> = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
             let d = load_dut(pex, cell)?;
-            std::fs::write(dir.join("ret_r2.sp"), deck(&d, c, &h2)).map_err(|e| e.to_string())?;
-            js2.push(Job { dir: dir.clone(), deck: "ret_r2.sp".into() });
-            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((js2.len() - 1, h2))));
+            let first = js2.len();
+            for (g, cases) in GROUPS.iter().enumerate() {
+                let deck_name = format!("ret_r2_{g}.sp");
+                std::fs::write(dir.join(&deck_name), deck(&d, c, &h2, cases)).map_err(|e| e.to_string())?;
+                js2.push(Job { dir: dir.clone(), deck: deck_name });
+            }
+            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((first / GROUPS.len(), h2))));
         } else {
             brk.push((cell.clone(), c.name.clone(), ci, p, f, None));
         }
@@ -209,7 +227,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
         let (mut hold, mut fail, mut case) = (p, f, ci);
         if let Some((ji, h2)) = r2 {
             let vdd = cs.iter().find(|c| c.name == corner).unwrap().vdd;
-            let m = rs2[ji].as_ref().map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+            let m = merged(&rs2, ji);
             let k = kept(&m, h2.len(), vdd);
             // the refined retention = min over cases of the longest kept hold in [p, f)
             let mut best = (f64::INFINITY, f, ci);

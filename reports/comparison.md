@@ -90,16 +90,16 @@ Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is sur
 |---|---:|---:|---|
 | evf_c2mos_1 | static | static | - |
 | evf_c2mos_2 | static | static | - |
-| evf_etspc_1 | 88.45 kHz (kept 5.65 us) | 2.56 MHz (kept 195.0 ns) | Q=1, clock stopped inactive / Q=1, clock stopped inactive |
-| evf_etspc_2 | 48.83 kHz (kept 10.24 us) | 2.56 MHz (kept 195.0 ns) | Q=0, clock stopped active / Q=1, clock stopped active |
-| evf_etspcf_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
-| evf_etspcf_2 | 40.05 kHz (kept 12.48 us) | 4.64 MHz (kept 107.7 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
-| evf_tspc_1 | 160.22 kHz (kept 3.12 us) | 6.90 MHz (kept 72.5 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| evf_etspc_1 | 131.44 kHz (kept 3.80 us) | 2.56 MHz (kept 195.0 ns) | Q=0, clock stopped active / Q=1, clock stopped inactive |
+| evf_etspc_2 | 48.83 kHz (kept 10.24 us) | 2.10 MHz (kept 237.8 ns) | Q=0, clock stopped active / Q=1, clock stopped active |
+| evf_etspcf_1 | 131.44 kHz (kept 3.80 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped active / Q=0, clock stopped inactive |
+| evf_etspcf_2 | 40.05 kHz (kept 12.48 us) | 3.81 MHz (kept 131.2 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_tspc_1 | 131.44 kHz (kept 3.80 us) | 4.64 MHz (kept 107.7 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
 | evf_tspc_2 | 160.22 kHz (kept 3.12 us) | 5.66 MHz (kept 88.3 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
-| evf_tspcr_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
+| evf_tspcr_1 | 131.44 kHz (kept 3.80 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped active / Q=0, clock stopped inactive |
 | evf_tspcr_2 | 48.83 kHz (kept 10.24 us) | 4.64 MHz (kept 107.7 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
 | evf_tspcs_1 | 131.44 kHz (kept 3.80 us) | 5.66 MHz (kept 88.3 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
-| evf_tspcs_2 | 195.31 kHz (kept 2.56 us) | 8.41 MHz (kept 59.4 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
+| evf_tspcs_2 | 160.22 kHz (kept 3.12 us) | 8.41 MHz (kept 59.4 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
 | sg13g2_dfrbpq_1 | static | static | - |
 | sg13g2_dfrbp_1 | static | static | - |
 

@@ -20,9 +20,9 @@ Area 45.36 um2, 24 transistors.
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.19 / 2.16 fF (rise / fall), CK pin 8.25 / 7.69 fF, clock-pin energy -0.17 / 11.02 fJ per CK rise / fall (D held), leakage 435.0 pW (CK high 603.5, CK low 266.5).
+Liberty tt: D pin 2.19 / 2.16 fF (rise / fall), CK pin 8.25 / 7.69 fF, clock-pin energy -0.18 / 11.03 fJ per CK rise / fall (D held), leakage 435.0 pW (CK high 603.5, CK low 266.5).
 
-Liberty ss: D pin 2.12 / 2.09 fF (rise / fall), CK pin 8.45 / 8.57 fF, clock-pin energy 0.10 / 9.01 fJ per CK rise / fall (D held), leakage 1367.7 pW (CK high 1664.6, CK low 1070.7).
+Liberty ss: D pin 2.12 / 2.09 fF (rise / fall), CK pin 8.45 / 8.57 fF, clock-pin energy 0.09 / 9.01 fJ per CK rise / fall (D held), leakage 1367.7 pW (CK high 1664.7, CK low 1070.7).
 
 ## evf_c2mos_2
 
@@ -42,9 +42,9 @@ Area 48.99 um2, 26 transistors.
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.08 / 2.06 fF (rise / fall), CK pin 9.00 / 9.18 fF, clock-pin energy 0.49 / 11.79 fJ per CK rise / fall (D held), leakage 494.0 pW (CK high 664.3, CK low 323.6).
+Liberty tt: D pin 2.08 / 2.06 fF (rise / fall), CK pin 9.00 / 9.18 fF, clock-pin energy 0.48 / 11.80 fJ per CK rise / fall (D held), leakage 494.0 pW (CK high 664.4, CK low 323.6).
 
-Liberty ss: D pin 2.01 / 1.99 fF (rise / fall), CK pin 9.01 / 9.54 fF, clock-pin energy 0.63 / 9.65 fJ per CK rise / fall (D held), leakage 1672.1 pW (CK high 1971.3, CK low 1372.9).
+Liberty ss: D pin 2.01 / 1.99 fF (rise / fall), CK pin 9.01 / 9.54 fF, clock-pin energy 0.62 / 9.65 fJ per CK rise / fall (D held), leakage 1672.2 pW (CK high 1971.4, CK low 1372.9).
 
 ## evf_etspc_1
 
@@ -62,11 +62,11 @@ Area 27.22 um2, 10 transistors.
 | max toggle rate (GHz) | 5.42 | 3.51 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **88.45 kHz (kept 5.65 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.14 / 1.71 fF (rise / fall), CK pin 4.22 / 4.84 fF, clock-pin energy 132.51 / 82.75 fJ per CK rise / fall (D held), leakage 53203297.2 pW (CK high 68130295.3, CK low 38276299.1).
+Liberty tt: D pin 2.14 / 1.71 fF (rise / fall), CK pin 4.22 / 4.84 fF, clock-pin energy 132.50 / 82.75 fJ per CK rise / fall (D held), leakage 53203297.2 pW (CK high 68130295.3, CK low 38276299.1).
 
-Liberty ss: D pin 2.08 / 1.64 fF (rise / fall), CK pin 4.09 / 4.63 fF, clock-pin energy 62.96 / 42.78 fJ per CK rise / fall (D held), leakage 25796041.4 pW (CK high 32485751.8, CK low 19106330.9).
+Liberty ss: D pin 2.08 / 1.64 fF (rise / fall), CK pin 4.09 / 4.63 fF, clock-pin energy 62.97 / 42.77 fJ per CK rise / fall (D held), leakage 25796041.3 pW (CK high 32485751.7, CK low 19106330.9).
 
 ## evf_etspc_2
 
@@ -84,11 +84,11 @@ Area 29.03 um2, 12 transistors.
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 2.10 MHz (kept 237.8 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.12 / 1.70 fF (rise / fall), CK pin 6.03 / 5.34 fF, clock-pin energy 131.35 / 84.82 fJ per CK rise / fall (D held), leakage 53204049.9 pW (CK high 68131704.6, CK low 38276395.3).
+Liberty tt: D pin 2.12 / 1.70 fF (rise / fall), CK pin 6.03 / 5.34 fF, clock-pin energy 131.35 / 84.82 fJ per CK rise / fall (D held), leakage 53204049.9 pW (CK high 68131704.4, CK low 38276395.3).
 
-Liberty ss: D pin 2.06 / 1.63 fF (rise / fall), CK pin 5.56 / 5.15 fF, clock-pin energy 62.00 / 44.43 fJ per CK rise / fall (D held), leakage 25797148.0 pW (CK high 32487949.9, CK low 19106346.0).
+Liberty ss: D pin 2.06 / 1.63 fF (rise / fall), CK pin 5.56 / 5.15 fF, clock-pin energy 62.00 / 44.43 fJ per CK rise / fall (D held), leakage 25797147.9 pW (CK high 32487949.8, CK low 19106346.0).
 
 ## evf_etspcf_1
 
@@ -106,11 +106,11 @@ Area 27.22 um2, 10 transistors.
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.08 / 3.15 fF (rise / fall), CK pin 5.29 / 4.43 fF, clock-pin energy 235.09 / 112.56 fJ per CK rise / fall (D held), leakage 86875090.0 pW (CK high 120995268.0, CK low 52754912.0).
+Liberty tt: D pin 2.08 / 3.15 fF (rise / fall), CK pin 5.29 / 4.43 fF, clock-pin energy 235.09 / 112.57 fJ per CK rise / fall (D held), leakage 86875090.0 pW (CK high 120995268.0, CK low 52754911.9).
 
-Liberty ss: D pin 1.99 / 3.07 fF (rise / fall), CK pin 5.19 / 4.31 fF, clock-pin energy 115.08 / 58.23 fJ per CK rise / fall (D held), leakage 43131798.0 pW (CK high 59397937.2, CK low 26865658.8).
+Liberty ss: D pin 1.99 / 3.07 fF (rise / fall), CK pin 5.19 / 4.31 fF, clock-pin energy 115.08 / 58.22 fJ per CK rise / fall (D held), leakage 43131798.0 pW (CK high 59397937.2, CK low 26865658.8).
 
 ## evf_etspcf_2
 
@@ -128,9 +128,9 @@ Area 27.22 um2, 12 transistors.
 | max toggle rate (GHz) | 4.60 | 2.99 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **40.05 kHz (kept 12.48 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **40.05 kHz (kept 12.48 us)** at mos_ss 1.08 V 125 C; 3.81 MHz (kept 131.2 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.34 / 3.44 fF (rise / fall), CK pin 4.20 / 3.83 fF, clock-pin energy 235.71 / 112.30 fJ per CK rise / fall (D held), leakage 86875448.7 pW (CK high 120995748.0, CK low 52755149.4).
+Liberty tt: D pin 2.34 / 3.44 fF (rise / fall), CK pin 4.20 / 3.83 fF, clock-pin energy 235.70 / 112.31 fJ per CK rise / fall (D held), leakage 86875448.7 pW (CK high 120995748.0, CK low 52755149.4).
 
 Liberty ss: D pin 2.26 / 3.36 fF (rise / fall), CK pin 4.06 / 3.74 fF, clock-pin energy 115.54 / 57.99 fJ per CK rise / fall (D held), leakage 43132531.2 pW (CK high 59398785.0, CK low 26866277.3).
 
@@ -150,9 +150,9 @@ Area 27.22 um2, 11 transistors.
 | max toggle rate (GHz) | 5.13 | 3.33 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.64 / 2.41 fF (rise / fall), CK pin 4.76 / 5.26 fF, clock-pin energy 0.71 / 5.37 fJ per CK rise / fall (D held), leakage 123.5 pW (CK high 54.7, CK low 192.4).
+Liberty tt: D pin 2.64 / 2.41 fF (rise / fall), CK pin 4.76 / 5.26 fF, clock-pin energy 0.70 / 5.38 fJ per CK rise / fall (D held), leakage 123.6 pW (CK high 54.7, CK low 192.4).
 
 Liberty ss: D pin 2.58 / 2.33 fF (rise / fall), CK pin 4.59 / 5.06 fF, clock-pin energy 0.62 / 4.38 fJ per CK rise / fall (D held), leakage 372.2 pW (CK high 410.9, CK low 333.6).
 
@@ -174,9 +174,9 @@ Area 30.84 um2, 13 transistors.
 
 Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 5.66 MHz (kept 88.3 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.23 / 2.13 fF (rise / fall), CK pin 4.85 / 5.67 fF, clock-pin energy 0.60 / 5.34 fJ per CK rise / fall (D held), leakage 183.7 pW (CK high 49.9, CK low 317.4).
+Liberty tt: D pin 2.23 / 2.13 fF (rise / fall), CK pin 4.85 / 5.67 fF, clock-pin energy 0.59 / 5.35 fJ per CK rise / fall (D held), leakage 183.7 pW (CK high 50.0, CK low 317.5).
 
-Liberty ss: D pin 2.16 / 2.05 fF (rise / fall), CK pin 4.55 / 5.47 fF, clock-pin energy 0.58 / 4.35 fJ per CK rise / fall (D held), leakage 596.7 pW (CK high 659.3, CK low 534.2).
+Liberty ss: D pin 2.16 / 2.05 fF (rise / fall), CK pin 4.55 / 5.47 fF, clock-pin energy 0.58 / 4.35 fJ per CK rise / fall (D held), leakage 596.8 pW (CK high 659.3, CK low 534.2).
 
 ## evf_tspcr_1
 
@@ -194,9 +194,9 @@ Area 32.66 um2, 12 transistors.
 | max toggle rate (GHz) | 4.60 | 2.83 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
-Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.38 / 2.79 fF (rise / fall), CK pin 2.68 / 2.65 fF, clock-pin energy 107.57 / 112.93 fJ per CK rise / fall (D held), leakage 52810440.6 pW (CK high 52754852.0, CK low 52866029.1).
+Liberty tt: D pin 2.38 / 2.79 fF (rise / fall), CK pin 2.68 / 2.65 fF, clock-pin energy 107.57 / 112.94 fJ per CK rise / fall (D held), leakage 52810440.6 pW (CK high 52754852.0, CK low 52866029.1).
 
 Liberty ss: D pin 2.30 / 2.71 fF (rise / fall), CK pin 2.62 / 2.57 fF, clock-pin energy 55.40 / 59.56 fJ per CK rise / fall (D held), leakage 26890017.7 pW (CK high 26865738.4, CK low 26914297.0).
 
@@ -218,7 +218,7 @@ Area 36.29 um2, 14 transistors.
 
 Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.69 / 3.12 fF (rise / fall), CK pin 2.57 / 2.53 fF, clock-pin energy 107.03 / 113.56 fJ per CK rise / fall (D held), leakage 52810560.5 pW (CK high 52755044.4, CK low 52866076.6).
+Liberty tt: D pin 2.69 / 3.12 fF (rise / fall), CK pin 2.57 / 2.53 fF, clock-pin energy 107.03 / 113.57 fJ per CK rise / fall (D held), leakage 52810560.5 pW (CK high 52755044.4, CK low 52866076.6).
 
 Liberty ss: D pin 2.60 / 3.04 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin energy 54.91 / 60.01 fJ per CK rise / fall (D held), leakage 26890392.5 pW (CK high 26866365.2, CK low 26914419.8).
 
@@ -240,7 +240,7 @@ Area 30.84 um2, 12 transistors.
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 5.66 MHz (kept 88.3 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.47 / 2.56 fF (rise / fall), CK pin 2.53 / 3.76 fF, clock-pin energy -1.59 / 1.62 fJ per CK rise / fall (D held), leakage 130.6 pW (CK high 272.5, CK low -11.3).
+Liberty tt: D pin 2.47 / 2.56 fF (rise / fall), CK pin 2.53 / 3.76 fF, clock-pin energy -1.59 / 1.62 fJ per CK rise / fall (D held), leakage 130.6 pW (CK high 272.6, CK low -11.3).
 
 Liberty ss: D pin 2.39 / 2.46 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy -1.27 / 1.30 fJ per CK rise / fall (D held), leakage 771.1 pW (CK high 1015.8, CK low 526.4).
 
@@ -262,11 +262,11 @@ Area 34.47 um2, 14 transistors.
 | max toggle rate (GHz) | 1.13 | 0.56 |
 | PRBS run: wrong Q samples of 126 | 0 | 48 |
 
-Lowest clock rate that keeps state: **195.31 kHz (kept 2.56 us)** at mos_ss 1.08 V 125 C; 8.41 MHz (kept 59.4 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 8.41 MHz (kept 59.4 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.92 / 2.43 fF (rise / fall), CK pin 2.54 / 3.35 fF, clock-pin energy -2.06 / 2.09 fJ per CK rise / fall (D held), leakage 163.6 pW (CK high 416.2, CK low -89.0).
+Liberty tt: D pin 2.92 / 2.43 fF (rise / fall), CK pin 2.54 / 3.35 fF, clock-pin energy -2.07 / 2.10 fJ per CK rise / fall (D held), leakage 163.6 pW (CK high 416.2, CK low -89.0).
 
-Liberty ss: D pin 2.84 / 2.34 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy -1.66 / 1.69 fJ per CK rise / fall (D held), leakage 1056.8 pW (CK high 1414.1, CK low 699.5).
+Liberty ss: D pin 2.84 / 2.34 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy -1.66 / 1.69 fJ per CK rise / fall (D held), leakage 1056.8 pW (CK high 1414.1, CK low 699.4).
 
 Notes: ss: NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps
 
