@@ -127,12 +127,9 @@ pub fn draw(t: &tech::Tech, f: &Frame, devs: &Devices, pl: &Placement, r: &Routi
             pins.push((p.clone(), pr));
         }
         // The port's Metal2 is part of the pin too (the router's access from Metal3).
-        for (i, (_, l, rr)) in routes.iter().filter(|(n, l, _)| n == p && l == "Metal2").enumerate() {
-            let _ = l;
+        for (_, _, rr) in routes.iter().filter(|(n, l, _)| n == p && l == "Metal2") {
             c.rect(&m2pin, *rr);
-            if i == 0 {
-                c.label(&m2txt, p, Point::new((rr.x0 + rr.x1) / 2, (rr.y0 + rr.y1) / 2));
-            }
+            c.label(&m2txt, p, Point::new((rr.x0 + rr.x1) / 2, (rr.y0 + rr.y1) / 2));
         }
     }
     Generated {

@@ -553,6 +553,11 @@ pub fn check_lef_against_gds(lef_text: &str, gds_cells: &[Cell]) -> Vec<String> 
     if macros.is_empty() {
         errs.push("LEF has no MACRO".to_string());
     }
+    for c in gds_cells {
+        if !macros.iter().any(|m| m.name == c.name) {
+            errs.push(format!("{}: layout cell has no MACRO in the LEF", c.name));
+        }
+    }
     for m in &macros {
         let Some(cell) = gds_cells.iter().find(|c| c.name == m.name) else {
             errs.push(format!("{}: no such cell in the GDS", m.name));
