@@ -92,7 +92,7 @@ design-lvs-$(1): $(call rundir,$(1))/$(1)_full.cdl
 
 # OpenSTA, typical and slow corner, routed netlist + SPEF: slack at the stated clock and min period
 design-sta-$(1): design-flow-$(1)
-	@for c in tt ss; do \
+	@mkdir -p $(DES_REP); for c in tt ss; do \
 	  if [ -f $(call res,$(1))/6_final.spef ]; then \
 	    LIBS="$$$$( [ $$$$c = tt ] && echo '$(STA_LIBS_tt)' || echo '$(STA_LIBS_ss)')" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) \
 	    SPEF=$(call res,$(1))/6_final.spef SDC="designs/$(1)/constraint.sdc $(wildcard designs/$(1)/clocks.sdc)" CORNER=$$$$c OUT=$(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv \
