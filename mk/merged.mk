@@ -14,13 +14,16 @@ $(BUILD)/damage/%_swapsd0.gds: $(CELLS_STAMP) $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py swaptext $(CELL_GDS_DIR)/$*.gds $* $@ S D0
 damage-lvs-swapsd0: $(BUILD)/damage/$(MUX_DAMAGE_CELL)_swapsd0.gds lvs-cell-$(MUX_DAMAGE_CELL)
 	@flow/stagetime.sh "damage lvs swapsd0" $(KPY) $(KL)/lvs.py damage_swapsd0_$(MUX_DAMAGE_CELL) $< $(MUX_DAMAGE_CELL) $(CELL_CDL_DIR)/$(MUX_DAMAGE_CELL).cdl --check damage --expect-mismatch
-# caught = the damaged extraction simulates (extraction and bench both work: compared cycles > 0)
-# and disagrees with the model in at least one cycle
-damage-sim-swapsd0: $(BUILD)/damage/$(MUX_DAMAGE_CELL)_swapsd0.gds $(CHARZ_PL)
+# caught = the damaged extraction has the good cell's ports (a clean swap, no label merged away),
+# simulates (compared cycles > 0) and disagrees with the model in at least one cycle
+# (PEX_DIR and CHARZ_PL are set in mk/pex.mk, read after this file: prerequisites name the files)
+damage-sim-swapsd0: $(BUILD)/damage/$(MUX_DAMAGE_CELL)_swapsd0.gds $(BUILD)/pex/$(MUX_DAMAGE_CELL).spice target/release/charz-postlayout
 	@d=$(BUILD)/damage/swapsd0; rm -rf $$d; mkdir -p $$d/pex; \
 	flow/magic/extract.sh $< $(MUX_DAMAGE_CELL) $$d/pex > $$d/extract.log 2>&1; \
 	flow/stagetime.sh "damage sim swapsd0" $(CHARZ_PL) --pex $$d/pex --out $$d/postlayout --report $$d/postlayout.tsv \
 	  --verilog verilog/evalflop.v --corners tt --jobs 1 $(MUX_DAMAGE_CELL) > $$d/run.log 2>&1; \
-	if awk -F'\t' 'NR>1 && $$12=="fail" && $$3>0 && $$5>0 {f=1} END {exit !f}' $$d/postlayout.tsv; then \
+	ports() { grep -i -m1 '^\.subckt' $$1 | tr ' ' '\n' | tail -n +3 | sort | paste -sd' '; }; \
+	if [ "$$(ports $$d/pex/$(MUX_DAMAGE_CELL).spice)" = "$$(ports $(PEX_DIR)/$(MUX_DAMAGE_CELL).spice)" ] && \
+	  awk -F'\t' 'NR>1 && $$12=="fail" && $$3>0 && $$5>0 {f=1} END {exit !f}' $$d/postlayout.tsv; then \
 	  flow/result.sh damage sim-swapsd0-$(MUX_DAMAGE_CELL) pass $$d/postlayout.tsv; \
 	else flow/result.sh damage sim-swapsd0-$(MUX_DAMAGE_CELL) fail $$d/postlayout.tsv; fi

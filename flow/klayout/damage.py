@@ -91,18 +91,28 @@ def nocont(ly, top):
 
 
 def swaptext(ly, top, a="D", b="CK"):
-    """Swap the port texts a and b on Metal1 text (8/25): the pins change places, the wiring does not."""
-    lt = ly.layer(8, 25)
+    """Swap the port texts a and b on every text layer that labels pins (Metal1 text 8/25 and,
+    where the generator gives the port Metal2, Metal2 text 10/25): the pins change places, the
+    wiring does not. Both names must be found on each layer that has either."""
     done = []
-    for s in list(top.shapes(lt).each()):
-        t = s.text
-        if t.string in (a, b):
-            t.string = b if t.string == a else a
-            s.text = t
-            done.append(t.string)
-    if sorted(done) != sorted([a, b]):
-        raise SystemExit("damage swaptext: texts %s and %s not both found" % (a, b))
-    return "swapped the port texts %s and %s" % (a, b)
+    for layer in ((8, 25), (10, 25)):
+        lt = ly.layer(*layer)
+        here = []
+        for s in list(top.shapes(lt).each()):
+            if not s.is_text():
+                continue
+            t = s.text
+            if t.string in (a, b):
+                t.string = b if t.string == a else a
+                s.text = t
+                here.append(t.string)
+        if here and sorted(here) != sorted([a, b]):
+            raise SystemExit("damage swaptext: texts %s and %s not both found on layer %d/%d" % (a, b, layer[0], layer[1]))
+        if here:
+            done.append("%d/%d" % layer)
+    if not done:
+        raise SystemExit("damage swaptext: texts %s and %s not found" % (a, b))
+    return "swapped the port texts %s and %s on layers %s" % (a, b, ", ".join(done))
 
 
 def cutvia(ly, top):
