@@ -106,7 +106,7 @@ def swaptext(ly, top, a="D", b="CK"):
                 t.string = b if t.string == a else a
                 s.text = t
                 here.append(t.string)
-        if here and sorted(here) != sorted([a, b]):
+        if here and set(here) != {a, b}:   # a pin may carry more than one text (dogleg Metal2)
             raise SystemExit("damage swaptext: texts %s and %s not both found on layer %d/%d" % (a, b, layer[0], layer[1]))
         if here:
             done.append("%d/%d" % layer)
