@@ -12,91 +12,91 @@ Corner **tt** (`mos_tt`, 1.20 V, 25 C), **extracted** netlists (Magic, C-only), 
 
 | topology | factor | variant | area um2 | devices at floor | E/bit PRBS7 fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | on envelope | function |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---|---|
-| evf_c2mos_1 | 0.50 | `evf_c2mos_1_x050` | 45.36 | 16 | 32.1 | 148.4 | 333.6 | 241.0 | yes | ok |
-| evf_c2mos_1 | 0.60 | `evf_c2mos_1_x060` | 45.36 | 15 | 32.8 | 145.9 | 302.7 | 224.3 | yes | ok |
-| evf_c2mos_1 | 0.70 | `evf_c2mos_1_x070` | 45.36 | 15 | 33.8 | 145.3 | 272.2 | 208.8 | yes | ok |
-| evf_c2mos_1 | 0.85 | `evf_c2mos_1_x085` | 45.36 | 9 | 35.4 | 136.1 | 242.3 | 189.2 | yes | ok |
-| evf_c2mos_1 | 1.00 | `evf_c2mos_1_x100` | 45.36 | 0 | 37.2 | 127.2 | 221.5 | 174.3 | yes | ok |
-| evf_c2mos_1 | 1.40 | `evf_c2mos_1_x140` | 48.99 | 0 | 45.6 | 127.5 | 234.8 | 181.2 |  | ok |
-| evf_c2mos_1 | 2.00 | `evf_c2mos_1_x200` | 81.65 | 0 | 65.9 | 131.4 | 203.6 | 167.5 | yes | ok |
-| evf_etspc_1 | 0.50 | `evf_etspc_1_x050` | 25.40 | 2 | 61.8 | 104.1 | 277.3 | 190.7 | yes | ok |
-| evf_etspc_1 | 0.60 | `evf_etspc_1_x060` | 25.40 | 2 | 63.3 | 101.9 | 199.0 | 150.4 | yes | ok |
-| evf_etspc_1 | 0.70 | `evf_etspc_1_x070` | 25.40 | 2 | 64.7 | 101.3 | 166.3 | 133.8 | yes | ok |
-| evf_etspc_1 | 0.85 | `evf_etspc_1_x085` | 27.22 | 2 | 66.2 | 92.6 | 145.9 | 119.2 | yes | ok |
-| evf_etspc_1 | 1.00 | `evf_etspc_1_x100` | 27.22 | 0 | 67.8 | 90.9 | 121.1 | 106.0 | yes | ok |
-| evf_etspc_1 | 1.40 | `evf_etspc_1_x140` | 38.10 | 0 | 93.1 | 117.2 | 144.2 | 130.7 |  | ok |
+| evf_c2mos_1 | 0.50 | `evf_c2mos_1_x050` | 45.36 | 16 | 32.6 | 149.4 | 335.4 | 242.4 | yes | ok |
+| evf_c2mos_1 | 0.60 | `evf_c2mos_1_x060` | 45.36 | 15 | 33.3 | 146.9 | 304.4 | 225.6 | yes | ok |
+| evf_c2mos_1 | 0.70 | `evf_c2mos_1_x070` | 45.36 | 15 | 34.2 | 146.2 | 273.6 | 209.9 | yes | ok |
+| evf_c2mos_1 | 0.85 | `evf_c2mos_1_x085` | 45.36 | 9 | 35.9 | 136.8 | 243.4 | 190.1 | yes | ok |
+| evf_c2mos_1 | 1.00 | `evf_c2mos_1_x100` | 45.36 | 0 | 37.7 | 128.0 | 222.4 | 175.2 | yes | ok |
+| evf_c2mos_1 | 1.40 | `evf_c2mos_1_x140` | 48.99 | 0 | 46.1 | 129.1 | 236.8 | 182.9 |  | ok |
+| evf_c2mos_1 | 2.00 | `evf_c2mos_1_x200` | 81.65 | 0 | 66.1 | 133.6 | 206.0 | 169.8 | yes | ok |
+| evf_etspc_1 | 0.50 | `evf_etspc_1_x050` | 25.40 | 2 | 62.1 | 104.1 | 278.3 | 191.2 | yes | ok |
+| evf_etspc_1 | 0.60 | `evf_etspc_1_x060` | 25.40 | 2 | 63.6 | 101.9 | 199.8 | 150.9 | yes | ok |
+| evf_etspc_1 | 0.70 | `evf_etspc_1_x070` | 25.40 | 2 | 65.0 | 101.4 | 166.9 | 134.2 | yes | ok |
+| evf_etspc_1 | 0.85 | `evf_etspc_1_x085` | 27.22 | 2 | 66.5 | 94.4 | 147.1 | 120.8 | yes | ok |
+| evf_etspc_1 | 1.00 | `evf_etspc_1_x100` | 27.22 | 0 | 68.1 | 92.7 | 122.1 | 107.4 | yes | ok |
+| evf_etspc_1 | 1.40 | `evf_etspc_1_x140` | 38.10 | 0 | 93.2 | 117.6 | 144.6 | 131.1 |  | ok |
 | evf_etspc_1 | 2.00 | `evf_etspc_1_x200` | 38.10 | 0 | 130.1 | 108.1 | 137.7 | 122.9 |  | ok |
-| evf_etspcf_1 | 0.50 | `evf_etspcf_1_x050` | 23.59 | 3 | 79.4 | 149.4 | 127.8 | 138.6 | yes | ok |
-| evf_etspcf_1 | 0.60 | `evf_etspcf_1_x060` | 23.59 | 3 | 80.8 | 135.2 | 127.8 | 131.5 | yes | ok |
-| evf_etspcf_1 | 0.70 | `evf_etspcf_1_x070` | 23.59 | 3 | 82.0 | 127.1 | 129.2 | 128.1 | yes | ok |
-| evf_etspcf_1 | 0.85 | `evf_etspcf_1_x085` | 27.22 | 1 | 90.0 | 110.1 | 108.7 | 109.4 | yes | ok |
+| evf_etspcf_1 | 0.50 | `evf_etspcf_1_x050` | 23.59 | 3 | 79.7 | 153.0 | 130.4 | 141.7 | yes | ok |
+| evf_etspcf_1 | 0.60 | `evf_etspcf_1_x060` | 23.59 | 3 | 81.1 | 138.0 | 130.2 | 134.1 | yes | ok |
+| evf_etspcf_1 | 0.70 | `evf_etspcf_1_x070` | 23.59 | 3 | 82.3 | 129.6 | 131.5 | 130.6 | yes | ok |
+| evf_etspcf_1 | 0.85 | `evf_etspcf_1_x085` | 27.22 | 1 | 90.1 | 111.6 | 110.6 | 111.1 | yes | ok |
 | evf_etspcf_1 | 1.00 | `evf_etspcf_1_x100` | 27.22 | 0 | 99.8 | 106.3 | 109.9 | 108.1 | yes | ok |
-| evf_etspcf_1 | 1.40 | `evf_etspcf_1_x140` | 30.84 | 0 | 135.2 | 93.7 | 101.2 | 97.5 | yes | ok |
-| evf_etspcf_1 | 2.00 | `evf_etspcf_1_x200` | 34.47 | 0 | 189.7 | 99.1 | 88.2 | 93.7 | yes | ok |
-| evf_tspc_1 | 0.50 | `evf_tspc_1_x050` | 27.22 | 3 | 16.8 | 117.4 | 172.9 | 145.2 | yes | ok |
-| evf_tspc_1 | 0.60 | `evf_tspc_1_x060` | 27.22 | 1 | 17.6 | 115.2 | 156.1 | 135.7 | yes | ok |
-| evf_tspc_1 | 0.70 | `evf_tspc_1_x070` | 27.22 | 1 | 18.7 | 107.4 | 145.7 | 126.5 | yes | ok |
-| evf_tspc_1 | 0.85 | `evf_tspc_1_x085` | 27.22 | 0 | 20.3 | 99.7 | 134.4 | 117.1 |  | ok |
-| evf_tspc_1 | 1.00 | `evf_tspc_1_x100` | 27.22 | 0 | 20.3 | 97.3 | 119.7 | 108.5 | yes | ok |
+| evf_etspcf_1 | 1.40 | `evf_etspcf_1_x140` | 30.84 | 0 | 135.3 | 94.0 | 101.6 | 97.8 | yes | ok |
+| evf_etspcf_1 | 2.00 | `evf_etspcf_1_x200` | 34.47 | 0 | 190.0 | 100.8 | 89.9 | 95.3 | yes | ok |
+| evf_tspc_1 | 0.50 | `evf_tspc_1_x050` | 27.22 | 3 | 16.1 | 123.5 | 184.8 | 154.2 | yes | ok |
+| evf_tspc_1 | 0.60 | `evf_tspc_1_x060` | 27.22 | 1 | 16.9 | 121.6 | 165.4 | 143.5 | yes | ok |
+| evf_tspc_1 | 0.70 | `evf_tspc_1_x070` | 27.22 | 1 | 17.9 | 113.0 | 153.0 | 133.0 | yes | ok |
+| evf_tspc_1 | 0.85 | `evf_tspc_1_x085` | 27.22 | 0 | 19.4 | 104.2 | 139.7 | 121.9 | yes | ok |
+| evf_tspc_1 | 1.00 | `evf_tspc_1_x100` | 27.22 | 0 | 21.0 | 98.0 | 131.5 | 114.8 | yes | ok |
 | evf_tspc_1 | 1.40 | `evf_tspc_1_x140` | 36.29 | 0 | 31.3 | 117.0 | 125.2 | 121.1 |  | ok |
-| evf_tspc_1 | 2.00 | `evf_tspc_1_x200` | 45.36 | 0 | 42.5 | 95.2 | 130.3 | 112.8 |  | ok |
-| evf_tspcr_1 | 0.50 | `evf_tspcr_1_x050` | 32.66 | 5 | 50.5 | 169.3 | 154.1 | 161.7 | yes | ok |
-| evf_tspcr_1 | 0.60 | `evf_tspcr_1_x060` | 32.66 | 3 | 51.8 | 157.6 | 156.4 | 157.0 | yes | ok |
-| evf_tspcr_1 | 0.70 | `evf_tspcr_1_x070` | 32.66 | 3 | 53.1 | 152.2 | 159.7 | 155.9 | yes | ok |
-| evf_tspcr_1 | 0.85 | `evf_tspcr_1_x085` | 32.66 | 0 | 62.4 | 143.0 | 167.6 | 155.3 | yes | ok |
-| evf_tspcr_1 | 1.00 | `evf_tspcr_1_x100` | 32.66 | 0 | 73.4 | 152.6 | 150.7 | 151.6 | yes | ok |
-| evf_tspcr_1 | 1.40 | `evf_tspcr_1_x140` | 36.29 | 0 | 97.6 | 129.1 | 135.1 | 132.1 | yes | ok |
-| evf_tspcr_1 | 2.00 | `evf_tspcr_1_x200` | 48.99 | 0 | 146.4 | 151.6 | 150.1 | 150.8 |  | ok |
-| evf_tspcs_1 | 0.50 | `evf_tspcs_1_x050` | 27.22 | 2 | 10.9 | 7067.9 | 7178.8 | 7123.4 |  | NOT FUNCTIONAL (32 wrong) |
-| evf_tspcs_1 | 0.60 | `evf_tspcs_1_x060` | 27.22 | 2 | 13.9 | 470.6 | 124.4 | 297.5 | yes | ok |
-| evf_tspcs_1 | 0.70 | `evf_tspcs_1_x070` | 27.22 | 2 | 14.8 | 425.0 | 133.8 | 279.4 | yes | ok |
-| evf_tspcs_1 | 0.85 | `evf_tspcs_1_x085` | 30.84 | 0 | 15.2 | 322.8 | 131.1 | 226.9 | yes | ok |
-| evf_tspcs_1 | 1.00 | `evf_tspcs_1_x100` | 30.84 | 0 | 18.0 | 356.6 | 140.1 | 248.4 |  | ok |
+| evf_tspc_1 | 2.00 | `evf_tspc_1_x200` | 45.36 | 0 | 42.5 | 95.2 | 130.3 | 112.8 | yes | ok |
+| evf_tspcr_1 | 0.50 | `evf_tspcr_1_x050` | 32.66 | 5 | 52.3 | 171.6 | 160.8 | 166.2 | yes | ok |
+| evf_tspcr_1 | 0.60 | `evf_tspcr_1_x060` | 32.66 | 3 | 53.5 | 159.7 | 162.6 | 161.1 | yes | ok |
+| evf_tspcr_1 | 0.70 | `evf_tspcr_1_x070` | 32.66 | 3 | 54.8 | 154.1 | 165.9 | 160.0 | yes | ok |
+| evf_tspcr_1 | 0.85 | `evf_tspcr_1_x085` | 32.66 | 0 | 63.8 | 147.5 | 173.0 | 160.2 |  | ok |
+| evf_tspcr_1 | 1.00 | `evf_tspcr_1_x100` | 32.66 | 0 | 73.5 | 154.0 | 152.7 | 153.3 | yes | ok |
+| evf_tspcr_1 | 1.40 | `evf_tspcr_1_x140` | 36.29 | 0 | 99.2 | 133.2 | 140.0 | 136.6 | yes | ok |
+| evf_tspcr_1 | 2.00 | `evf_tspcr_1_x200` | 48.99 | 0 | 146.6 | 153.3 | 152.1 | 152.7 |  | ok |
+| evf_tspcs_1 | 0.50 | `evf_tspcs_1_x050` | 27.22 | 2 | 10.9 | 7077.1 | 7182.2 | 7129.6 |  | NOT FUNCTIONAL (32 wrong) |
+| evf_tspcs_1 | 0.60 | `evf_tspcs_1_x060` | 27.22 | 2 | 13.9 | 472.6 | 124.9 | 298.8 | yes | ok |
+| evf_tspcs_1 | 0.70 | `evf_tspcs_1_x070` | 27.22 | 2 | 14.8 | 426.7 | 134.4 | 280.6 | yes | ok |
+| evf_tspcs_1 | 0.85 | `evf_tspcs_1_x085` | 30.84 | 0 | 14.9 | 323.4 | 138.9 | 231.1 | yes | ok |
+| evf_tspcs_1 | 1.00 | `evf_tspcs_1_x100` | 30.84 | 0 | 18.4 | 360.6 | 142.3 | 251.5 |  | ok |
 | evf_tspcs_1 | 1.40 | `evf_tspcs_1_x140` | 38.10 | 0 | 22.8 | 422.1 | 144.8 | 283.5 |  | ok |
-| evf_tspcs_1 | 2.00 | `evf_tspcs_1_x200` | 45.36 | 0 | 34.9 | 370.7 | 126.0 | 248.3 |  | ok |
+| evf_tspcs_1 | 2.00 | `evf_tspcs_1_x200` | 45.36 | 0 | 35.0 | 371.6 | 126.8 | 249.2 |  | ok |
 | kit | - | `sg13g2_dfrbpq_1` | - | - | 45.0 | 151.9 | 162.0 | 156.9 | - | ok |
 
 ## Primary target: energy per bit at clock-to-Q = 156.9 ps (tt, extracted)
 
 | topology | E/bit at target fJ | fastest functional clk-Q ps | slowest envelope clk-Q ps | status |
 |---|---:|---:|---:|---|
-| evf_c2mos_1 | - | 167.5 | 241.0 | cannot reach the target (fastest 167.5 ps) |
-| evf_etspc_1 | 63.1 | 106.0 | 190.7 | interpolated |
-| evf_etspcf_1 | ≤ 79.4 | 93.7 | 138.6 | every point faster than the target: upper bound |
-| evf_tspc_1 | ≤ 16.8 | 108.5 | 145.2 | every point faster than the target: upper bound |
-| evf_tspcr_1 | 51.8 | 132.1 | 161.7 | interpolated |
-| evf_tspcs_1 | - | 226.9 | 297.5 | cannot reach the target (fastest 226.9 ps) |
+| evf_c2mos_1 | - | 169.8 | 242.4 | cannot reach the target (fastest 169.8 ps) |
+| evf_etspc_1 | 63.4 | 107.4 | 191.2 | interpolated |
+| evf_etspcf_1 | ≤ 79.7 | 95.3 | 141.7 | every point faster than the target: upper bound |
+| evf_tspc_1 | ≤ 16.1 | 112.8 | 154.2 | every point faster than the target: upper bound |
+| evf_tspcr_1 | 63.4 | 136.6 | 166.2 | interpolated |
+| evf_tspcs_1 | - | 231.1 | 298.8 | cannot reach the target (fastest 231.1 ps) |
 | kit `sg13g2_dfrbpq_1` | 45.0 at 156.9 ps | 156.9 | - | the anchor |
 
-**Primary target winner at equal clock-to-Q (156.9 ps, tt, extracted): `evf_tspc_1`** — ≤ 16.8 fJ/bit (upper bound: every swept size of it is faster than the target; its slowest point is already below every other topology's figure at the target); kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 37 % of it).
+**Primary target winner at equal clock-to-Q (156.9 ps, tt, extracted): `evf_tspc_1`** — ≤ 16.1 fJ/bit (upper bound: every swept size of it is faster than the target; its slowest point is already below every other topology's figure at the target); kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 36 % of it).
 
-Not fully resolved: the upper bounds `evf_etspcf_1` (≤ 79.4) lie above the winner's figure (their true energy at the target is at most the bound, possibly lower); a sweep reaching down to the target would settle them (the gap to the winner is the margin).
+Not fully resolved: the upper bounds `evf_etspcf_1` (≤ 79.7) lie above the winner's figure (their true energy at the target is at most the bound, possibly lower); a sweep reaching down to the target would settle them (the gap to the winner is the margin).
 
-Interpolated at the target, lowest first: `evf_tspcr_1` 51.8, `evf_etspc_1` 63.1
+Interpolated at the target, lowest first: `evf_tspcr_1` 63.4, `evf_etspc_1` 63.4
 
-Upper bounds (every sweep point faster than the target): `evf_tspc_1` ≤ 16.8, `evf_etspcf_1` ≤ 79.4
+Upper bounds (every sweep point faster than the target): `evf_tspc_1` ≤ 16.1, `evf_etspcf_1` ≤ 79.7
 
 Cannot reach 156.9 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
 
 
-**Check target = 132.1 ps**: the fastest point of the slowest topology among those that reach the primary target (every such topology reaches it; fewer are bounded). It checks that the winner does not depend on the target choice.
+**Check target = 136.6 ps**: the fastest point of the slowest topology among those that reach the primary target (every such topology reaches it; fewer are bounded). It checks that the winner does not depend on the target choice.
 
-## Check target: energy per bit at clock-to-Q = 132.1 ps (tt, extracted)
+## Check target: energy per bit at clock-to-Q = 136.6 ps (tt, extracted)
 
 | topology | E/bit at target fJ | fastest functional clk-Q ps | slowest envelope clk-Q ps | status |
 |---|---:|---:|---:|---|
-| evf_c2mos_1 | - | 167.5 | 241.0 | cannot reach the target (fastest 167.5 ps) |
-| evf_etspc_1 | 64.9 | 106.0 | 190.7 | interpolated |
-| evf_etspcf_1 | 80.7 | 93.7 | 138.6 | interpolated |
-| evf_tspc_1 | 18.0 | 108.5 | 145.2 | interpolated |
-| evf_tspcr_1 | 97.6 | 132.1 | 161.7 | interpolated |
-| evf_tspcs_1 | - | 226.9 | 297.5 | cannot reach the target (fastest 226.9 ps) |
+| evf_c2mos_1 | - | 169.8 | 242.4 | cannot reach the target (fastest 169.8 ps) |
+| evf_etspc_1 | 64.8 | 107.4 | 191.2 | interpolated |
+| evf_etspcf_1 | 80.7 | 95.3 | 141.7 | interpolated |
+| evf_tspc_1 | 17.5 | 112.8 | 154.2 | interpolated |
+| evf_tspcr_1 | 99.2 | 136.6 | 166.2 | interpolated |
+| evf_tspcs_1 | - | 231.1 | 298.8 | cannot reach the target (fastest 231.1 ps) |
 | kit `sg13g2_dfrbpq_1` | 45.0 at 156.9 ps | 156.9 | - | the anchor |
 
-**Check target winner at equal clock-to-Q (132.1 ps, tt, extracted): `evf_tspc_1`** — 18.0 fJ/bit, interpolated at the target; kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 40 % of it).
+**Check target winner at equal clock-to-Q (136.6 ps, tt, extracted): `evf_tspc_1`** — 17.5 fJ/bit, interpolated at the target; kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 39 % of it).
 
-Interpolated at the target, lowest first: `evf_tspc_1` 18.0, `evf_etspc_1` 64.9, `evf_etspcf_1` 80.7, `evf_tspcr_1` 97.6
+Interpolated at the target, lowest first: `evf_tspc_1` 17.5, `evf_etspc_1` 64.8, `evf_etspcf_1` 80.7, `evf_tspcr_1` 99.2
 
-Cannot reach 132.1 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
+Cannot reach 136.6 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
 
 Plot: `build/sweep/energy_vs_tcq.png` (energy per bit vs clock-to-Q, one curve per topology, the target as a vertical line, the kit flop as a cross).
