@@ -103,25 +103,75 @@ pub struct CellResult {
     pub sim_s: f64,
     pub runs: usize,
     pub note: String,
+    /// Q is the complement of the bench's D (merged NAND flop measured with B = 1); not in the TSV.
+    pub invert: bool,
 }
 
 pub struct Dut {
     pub cell: String,
     pub ports: Vec<(String, Role)>,
     pub text: String,
+    /// Merged-logic flops (issue 8) are measured as a plain D flop: one data input takes the
+    /// bench's D stimulus, the others are tied so that the logic passes it (`ties` says how).
+    /// `invert`: Q is the complement of the bench's D (NAND flop with B = 1, Q = !A).
+    pub invert: bool,
+    pub ties: String,
+}
+
+/// Kind of a merged-logic flop by its name (evf_<topology>{xor,mux,nand}_<drive>): "xor", "mux",
+/// "nand", or None for a plain flop.
+pub fn merged_kind(cell: &str) -> Option<&'static str> {
+    if !cell.starts_with("evf_") {
+        return None;
+    }
+    let base = cell.rsplit_once('_').map(|x| x.0).unwrap_or(cell);
+    ["xor", "mux", "nand"].into_iter().find(|k| base.ends_with(k))
+}
+
+/// Bench roles of the logic inputs of a merged-logic flop so that it acts as a D flop:
+/// XOR: A = data, B = 0 (Q = A); NAND: A = data, B = 1 (Q = !A, inverting);
+/// mux: D0 = data, S = 0, D1 = 0 (Q = D0). Returns (port roles in port order, invert, description).
+pub fn merged_ties(cell: &str, names: &[String]) -> Result<(Vec<Role>, bool, String)> {
+    let up: Vec<String> = names.iter().map(|n| n.to_ascii_uppercase()).collect();
+    let has = |p: &str| up.iter().any(|n| n == p);
+    let (kind, invert, desc) = if has("S") && has("D0") && has("D1") {
+        ("mux", false, "data on D0, S = 0, D1 = 0 (Q = D0)")
+    } else if has("A") && has("B") && cell.contains("nand") {
+        ("nand", true, "data on A, B = 1 (Q = !A, inverting)")
+    } else if has("A") && has("B") && cell.contains("xor") {
+        ("xor", false, "data on A, B = 0 (Q = A)")
+    } else {
+        return Err(format!("{cell}: logic inputs {names:?} of no known merged flop (xor/nand/mux)"));
+    };
+    let mut v = Vec::new();
+    for n in &up {
+        let r = match (kind, n.as_str()) {
+            ("mux", "D0") | ("xor", "A") | ("nand", "A") => Role::D,
+            ("mux", "S") | ("mux", "D1") | ("xor", "B") => Role::TieLow,
+            ("nand", "B") => Role::TieHigh,
+            _ => role(n)?,
+        };
+        v.push(r);
+    }
+    Ok((v, invert, desc.to_string()))
 }
 
 pub fn load_dut(pex_dir: &Path, cell: &str) -> Result<Dut> {
     let p = pex_dir.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     let names = spice::subckt_ports(&text, cell)?;
-    let mut ports = Vec::new();
-    for n in names {
-        let r = role(&n)?;
-        ports.push((n, r));
-    }
+    let (mut invert, mut ties) = (false, String::new());
+    let roles: Vec<Role> = if names.iter().any(|n| crate::postlayout::is_logic_input(n)) {
+        let (r, inv, desc) = merged_ties(cell, &names)?;
+        invert = inv;
+        ties = desc;
+        r
+    } else {
+        names.iter().map(|n| role(n)).collect::<Result<Vec<_>>>()?
+    };
+    let ports = names.into_iter().zip(roles).collect();
     let dut = spice::rename_subckt(&spice::set_pre_layout(&text, 0), cell, &format!("{cell}_pex"));
-    Ok(Dut { cell: cell.into(), ports, text: dut })
+    Ok(Dut { cell: cell.into(), ports, text: dut, invert, ties })
 }
 
 fn header(s: &mut String, what: &str, cell: &str, c: &Corner) {
@@ -246,8 +296,10 @@ pub fn energy_deck(d: &Dut, c: &Corner, o: &Options, act: bool) -> String {
     // clock-to-Q on the PRBS copy
     let bits = &patterns()[0];
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
-    let jr = (4..bits.len()).find(|&j| bits[j] == 1 && bits[j - 1] == 0).unwrap();
-    let jf = (4..bits.len()).find(|&j| bits[j] == 0 && bits[j - 1] == 1).unwrap();
+    // Q edges: the bits as Q shows them (complemented for an inverting merged flop)
+    let qb: Vec<u8> = bits.iter().map(|b| b ^ d.invert as u8).collect();
+    let jr = (4..qb.len()).find(|&j| qb[j] == 1 && qb[j - 1] == 0).unwrap();
+    let jf = (4..qb.len()).find(|&j| qb[j] == 0 && qb[j - 1] == 1).unwrap();
     let h = vdd / 2.0;
     for (nm, j, qdir) in [("tcq_r", jr, "RISE"), ("tcq_f", jf, "FALL")] {
         let td = te(j) - t / 8.0;
@@ -277,8 +329,15 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
         let _ = writeln!(s, "* copy {k}: {:.4} GHz", f * 1e-9);
         let _ = writeln!(s, "Vck{k} ckn{k} 0 {}", ngspice::pwl(&ck));
         let _ = writeln!(s, "Xckdrv{k} ck{k} ckn{k} vdd vss sg13g2_inv_1");
-        let _ = writeln!(s, "{}", dut_line(d, &format!("dut{k}"), &format!("d{k}"), &format!("ck{k}"), &format!("q{k}"), &format!("qn{k}"), "vdd"));
-        let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss sg13g2_inv_1\nCw{k} q{k} 0 {:e}", o.c_wire);
+        if d.invert {
+            // inverting merged flop (NAND, B = 1): Q straight back to the data input; the kit
+            // inverter stays on Q as a load so that Q sees what it sees in the other cells
+            let _ = writeln!(s, "{}", dut_line(d, &format!("dut{k}"), &format!("q{k}"), &format!("ck{k}"), &format!("q{k}"), &format!("qn{k}"), "vdd"));
+            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss sg13g2_inv_1\nCw{k} q{k} 0 {:e}", o.c_wire);
+        } else {
+            let _ = writeln!(s, "{}", dut_line(d, &format!("dut{k}"), &format!("d{k}"), &format!("ck{k}"), &format!("q{k}"), &format!("qn{k}"), "vdd"));
+            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss sg13g2_inv_1\nCw{k} q{k} 0 {:e}", o.c_wire);
+        }
         if has_qn(d) {
             let _ = writeln!(s, "Xldn{k} ldn{k} qn{k} vdd vss sg13g2_inv_1\nCwn{k} qn{k} 0 {:e}", o.c_wire);
         }
@@ -385,6 +444,10 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
                     res.push(r);
                 }
                 Ok(d) => {
+                    r.invert = d.invert;
+                    if !d.ties.is_empty() {
+                        r.note.push_str(&format!("measured as a D flop: {}; ", d.ties));
+                    }
                     let dir = out.join(cell).join(&c.name);
                     ngspice::prepare_dir(&dir)?;
                     write(&dir.join("dut.spice"), &d.text)?;
@@ -462,7 +525,7 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
         for (i, it) in items.iter().enumerate() {
             let r = &mut res[it.ri];
             let Some(m) = account(r, &runs[i]) else { continue };
-            let ev = crate::setuphold::evaluate(&m, &offs_all[i], it.c.vdd);
+            let ev = crate::setuphold::evaluate(&m, &offs_all[i], it.c.vdd, r.invert);
             for a in 0..4 {
                 let (pass, pin) = &ev[a];
                 let (mut lo, mut hi, mut hp) = sh[i][a];
@@ -522,7 +585,10 @@ pub fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, 
     let mut mis = 0;
     for j in 2..=N_BITS {
         let ok = match m.get(&format!("fq_{j}")) {
-            Some(&v) => (bits[j] == 1 && v > 0.9 * c.vdd) || (bits[j] == 0 && v < 0.1 * c.vdd),
+            Some(&v) => {
+                let b = bits[j] ^ r.invert as u8;
+                (b == 1 && v > 0.9 * c.vdd) || (b == 0 && v < 0.1 * c.vdd)
+            }
             None => false,
         };
         if !ok {
@@ -593,6 +659,7 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
             sim_s: x(17),
             runs: f[18].parse().unwrap_or(0),
             note: f.get(19).unwrap_or(&"").to_string(),
+            invert: false,
         });
     }
     Ok(v)

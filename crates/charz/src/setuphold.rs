@@ -90,7 +90,8 @@ pub fn deck(d: &Dut, c: &Corner, offs: &[Vec<f64>; 4], c_wire: f64, tstep: f64) 
     let _ = writeln!(s, ".tran {tstep:e} {:e}", te(2) + T / 2.0);
     let td = te(2) - T / 4.0;
     for (id, nv, _) in &copies {
-        let qdir = if *nv == 1 { "RISE" } else { "FALL" };
+        // Q's new value: the complement of D's for an inverting merged flop (NAND, B = 1)
+        let qdir = if (*nv ^ d.invert as u8) == 1 { "RISE" } else { "FALL" };
         let _ = writeln!(s, ".meas tran tcq_{id} TRIG v(ck{id}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{id}) VAL={h} {qdir}=1 TD={td:e}");
         let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", te(2) + 0.45 * T);
         let _ = writeln!(s, ".meas tran ckx_{id} WHEN v(ck{id})={h} {ckdir}=1 TD={td:e}");
@@ -103,7 +104,7 @@ pub fn deck(d: &Dut, c: &Corner, offs: &[Vec<f64>; 4], c_wire: f64, tstep: f64) 
 }
 
 /// Per arc: (pass flags of the copies, pin-referenced offsets of the copies).
-pub fn evaluate(m: &std::collections::HashMap<String, f64>, offs: &[Vec<f64>; 4], vdd: f64) -> Vec<(Vec<bool>, Vec<f64>)> {
+pub fn evaluate(m: &std::collections::HashMap<String, f64>, offs: &[Vec<f64>; 4], vdd: f64, invert: bool) -> Vec<(Vec<bool>, Vec<f64>)> {
     let mut out = Vec::new();
     for (a, (nm, setup, nv)) in ARCS.iter().enumerate() {
         let tref = m.get(&format!("tcq_ref{nv}")).copied();
@@ -112,7 +113,8 @@ pub fn evaluate(m: &std::collections::HashMap<String, f64>, offs: &[Vec<f64>; 4]
         for i in 0..offs[a].len() {
             let id = format!("{nm}{i}");
             let q = m.get(&format!("qs_{id}")).copied();
-            let ok_q = q.map_or(false, |v| if *nv == 1 { v > 0.9 * vdd } else { v < 0.1 * vdd });
+            let qv = *nv ^ invert as u8;
+            let ok_q = q.map_or(false, |v| if qv == 1 { v > 0.9 * vdd } else { v < 0.1 * vdd });
             let ok_t = match (m.get(&format!("tcq_{id}")), tref) {
                 (Some(t), Some(r)) => *t <= PUSH * r,
                 _ => false,

@@ -9,6 +9,14 @@ use std::path::Path;
 /// The kit flop whose clock-to-Q at the typical corner sets the comparison target.
 pub const REFERENCE: &str = "sg13g2_dfrbpq_1";
 
+/// Merged-logic flops (issue 8): evf_<topology>{xor,mux,nand}_<drive>. They are measured as D
+/// flops (logic inputs tied, see measure::merged_ties) and shown in the tables, but the winner and
+/// the ranking stay over the plain topologies.
+pub fn is_merged(cell: &str) -> bool {
+    let base = cell.rsplit_once('_').map(|x| x.0).unwrap_or(cell);
+    cell.starts_with("evf_") && (base.ends_with("xor") || base.ends_with("mux") || base.ends_with("nand"))
+}
+
 fn read(p: &Path) -> Result<String> {
     std::fs::read_to_string(p).map_err(|e| format!("{}: {e}", p.display()))
 }
@@ -98,7 +106,13 @@ Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **a
 clock-to-Q with D held (10 % push-out criterion). Bisection: the offset bracket [-400, 800] ps cut in four by three \
 copies per round (all arcs of a cell in one deck), 4 rounds (4.7 ps). Given: CK pin 50 % minus D pin 50 % (setup), \
 D pin 50 % minus CK pin 50 % (hold) of the passing end of the final bracket; negative = the window extends beyond \
-the edge.\n";
+the edge.\n\
+- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
+D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on \
+A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are \
+Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter \
+left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). Their setup/hold are of that data input with the others \
+tied. They are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
 
 /// Writes the comparison table and the datasheet.
 pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, comparison: &Path, datasheet: &Path, _wall: &str) -> Result<()> {
@@ -132,7 +146,7 @@ pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, comparison: 
     let _ = writeln!(s, "## Winner (tt, extracted)\n");
     let mut elig: Vec<&CellResult> = rs
         .iter()
-        .filter(|r| r.corner == "tt" && r.mismatches == 0 && r.e_prbs.is_finite() && tcq(r).is_finite() && tcq(r) <= target && r.f_toggle.is_finite())
+        .filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && r.e_prbs.is_finite() && tcq(r).is_finite() && tcq(r) <= target && r.f_toggle.is_finite())
         .collect();
     elig.sort_by(|a, b| a.e_prbs.partial_cmp(&b.e_prbs).unwrap());
     let _ = writeln!(
@@ -162,7 +176,7 @@ extract each point, interpolate energy at the target).\n",
             let _ = writeln!(s, "No cell meets the target.\n");
         }
     }
-    let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && r.mismatches == 0 && (r.e_prbs * tcq(r)).is_finite()).collect();
+    let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && (r.e_prbs * tcq(r)).is_finite()).collect();
     ranking.sort_by(|a, b| (a.e_prbs * tcq(a)).partial_cmp(&(b.e_prbs * tcq(b))).unwrap());
     let _ = writeln!(s, "By energy x clock-to-Q (tt, fJ*ns): {}\n", ranking.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs * tcq(r) * 1e-3))).collect::<Vec<_>>().join(", "));
     for k in ["tt", "ss"] {
