@@ -14,14 +14,17 @@
 #                           (interpolated); a copy with one cell_rise table halved must be caught
 #   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
 CHARZ_LIB := target/release/charz-lib
-# The plain D flip-flops (ports D CK Q VDD VSS) and evf_inv_1; the merged-logic flops (issue 8) are not
-# in the Liberty views yet.
-LIB_FLOPS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +D +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
+# The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (issue 8: A B CK Q, D0 D1 S CK Q;
+# characterised as D flops with the other inputs tied, see crates/charz/src/measure.rs) and evf_inv_1.
+LIB_PLAIN := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +D +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
+LIB_MERGED := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +(A +B|D0 +D1 +S) +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
+LIB_FLOPS := $(LIB_PLAIN) $(LIB_MERGED)
 LIB_CELLS = $(LIB_FLOPS) evf_inv_1
 LIB_CORNERS ?= tt,ss
 LIB_DIR := views/lib
 LIB_FILES := $(LIB_DIR)/evalflop_typ_1p20V_25C.lib $(LIB_DIR)/evalflop_slow_1p08V_125C.lib
-DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_FLOPS))
+# retention: the plain dynamic flops (the merged cells are not in the retention run yet)
+DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_PLAIN))
 HALVED_CELL ?= evf_tspc_1
 
 .PHONY: liberty liberty-runs liberty-write retention liberty-check liberty-arc-check bench-char

@@ -70,7 +70,14 @@ pub fn verilog(cells: &[String]) -> String {
         let q = format!("n{n}");
         n += 1;
         let _ = writeln!(wires, "  wire {q};");
-        let _ = writeln!(body, "  {f} u_{f} (.D({cur}), .CK(clk), .Q({q}));");
+        // merged-logic flops: the path goes through the input that is measured, the others tied
+        let din = match crate::measure::merged_kind(f) {
+            Some("xor") => format!(".A({cur}), .B(1'b0)"),
+            Some("nand") => format!(".A({cur}), .B(1'b1)"),
+            Some(_) => format!(".D0({cur}), .D1(1'b0), .S(1'b0)"),
+            None => format!(".D({cur})"),
+        };
+        let _ = writeln!(body, "  {f} u_{f} ({din}, .CK(clk), .Q({q}));");
         cur = q;
         if i == 0 {
             for inv in &invs {

@@ -174,8 +174,10 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], caps: bool, power: boo
     let stop = if power { te(3) + T_LIB / 2.0 + LEAK_WAIT + LEAK_WIN } else { te(3) + 0.9 * T_LIB };
     let _ = writeln!(s, ".tran 5p {stop:e} 0 {TMAX:e}");
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
+    // Q rises at edge 2 and falls at edge 3; for an inverting merged flop (NAND, B = 1) the other way
+    let (er, ef) = if d.invert { (3usize, 2usize) } else { (2usize, 3usize) };
     for k in 0..pts.len() {
-        for (nm, e, qdir, lo, hi) in [("r", 2usize, "RISE", 0.2 * vdd, 0.8 * vdd), ("f", 3usize, "FALL", 0.8 * vdd, 0.2 * vdd)] {
+        for (nm, e, qdir, lo, hi) in [("r", er, "RISE", 0.2 * vdd, 0.8 * vdd), ("f", ef, "FALL", 0.8 * vdd, 0.2 * vdd)] {
             let td = te(e) - T_LIB / 4.0;
             let _ = writeln!(s, ".meas tran dl{nm}_{k} TRIG v(ck{k}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{k}) VAL={h} {qdir}=1 TD={td:e}");
             let _ = writeln!(s, ".meas tran tr{nm}_{k} TRIG v(q{k}) VAL={lo} {qdir}=1 TD={td:e} TARG v(q{k}) VAL={hi} {qdir}=1 TD={td:e}");
@@ -550,6 +552,19 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
         if !inf.note.is_empty() {
             let _ = writeln!(s, "    /* {} */", inf.note);
         }
+        if let Some(k) = crate::measure::merged_kind(&r.cell) {
+            let how = match k {
+                "xor" => "A driven, B = 0 (Q = A)",
+                "nand" => "A driven, B = 1 (Q = !A; clock-to-Q rise = Q rise at an A fall)",
+                _ => "D0 driven, S = 0, D1 = 0 (Q = D0)",
+            };
+            let pins = if k == "mux" { "D1 and S" } else { "B" };
+            let _ = writeln!(
+                s,
+                "    /* merged-logic flop: clock-to-Q, pin capacitance and setup/hold measured with {how}; the \
+capacitance and setup/hold of {pins} are those of the driven input (not measured per pin yet) */"
+            );
+        }
         let _ = writeln!(s, "    area : {:.4};\n    cell_footprint : \"{}\";\n    cell_leakage_power : {:.3};", inf.area, r.cell, r.leak);
         if r.leak_ck[0].is_finite() {
             for (w, v) in [("CK", r.leak_ck[0]), ("!CK", r.leak_ck[1])] {
@@ -569,7 +584,16 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
             } else {
                 ("CK", "rising_edge", "setup_rising", "hold_rising")
             };
-            let _ = writeln!(s, "    ff (IQ,IQN) {{\n      clocked_on : \"{ck}\";\n      next_state : \"D\";\n    }}");
+            // merged-logic flops (issue 8): next_state is the logic; the data pins are listed with the
+            // figures of the input measured as a D flop (others tied), see the cell comment
+            let kind = crate::measure::merged_kind(&r.cell);
+            let (next, dpins): (&str, &[&str]) = match kind {
+                Some("xor") => ("(A^B)", &["A", "B"]),
+                Some("nand") => ("!(A&B)", &["A", "B"]),
+                Some("mux") => ("(S&D1)|(!S&D0)", &["D0", "D1", "S"]),
+                _ => ("D", &["D"]),
+            };
+            let _ = writeln!(s, "    ff (IQ,IQN) {{\n      clocked_on : \"{ck}\";\n      next_state : \"{next}\";\n    }}");
             let _ = writeln!(s, "    pin (CK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : {maxtr};");
             pg_and_pin_attrs(&mut s, "      ");
             cap(&mut s, &r.cap_ck);
@@ -577,16 +601,18 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
             scalar(&mut s, "        ", "rise_power", r.e_ck[0]);
             scalar(&mut s, "        ", "fall_power", r.e_ck[1]);
             let _ = writeln!(s, "      }}\n    }}");
-            let _ = writeln!(s, "    pin (D) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {maxtr};");
-            pg_and_pin_attrs(&mut s, "      ");
-            cap(&mut s, &r.cap_in);
-            for (ty, a, b) in [(st, inf.sh[0], inf.sh[1]), (ht, inf.sh[2], inf.sh[3])] {
-                let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_type : {ty};");
-                scalar(&mut s, "        ", "rise_constraint", a);
-                scalar(&mut s, "        ", "fall_constraint", b);
-                let _ = writeln!(s, "      }}");
+            for dp in dpins {
+                let _ = writeln!(s, "    pin ({dp}) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {maxtr};");
+                pg_and_pin_attrs(&mut s, "      ");
+                cap(&mut s, &r.cap_in);
+                for (ty, a, b) in [(st, inf.sh[0], inf.sh[1]), (ht, inf.sh[2], inf.sh[3])] {
+                    let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_type : {ty};");
+                    scalar(&mut s, "        ", "rise_constraint", a);
+                    scalar(&mut s, "        ", "fall_constraint", b);
+                    let _ = writeln!(s, "      }}");
+                }
+                let _ = writeln!(s, "    }}");
             }
-            let _ = writeln!(s, "    }}");
             let _ = writeln!(s, "    pin (Q) {{\n      direction : \"output\";\n      function : \"IQ\";\n      max_capacitance : {maxcap};");
             pg_and_pin_attrs(&mut s, "      ");
             let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_sense : non_unate;\n        timing_type : {tt};");
