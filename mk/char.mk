@@ -2,7 +2,9 @@
 #   make table       energy/bit (PRBS7, 0 %, 100 %), clock-to-Q, divide-by-2 toggle rate of every flop and
 #                    the kit flops at tt and ss on build/pex netlists (charz-char run, decks in parallel,
 #                    one per core); writes build/reports/char.tsv, reports/comparison.md, reports/datasheet.md
-#                    (both committed); wall time in build/reports/char-wall.txt
+#                    (both committed); wall time in build/reports/char-wall.txt. Merged-logic flops (issue 8)
+#                    are measured as D flops (other inputs tied); the flop + separate kit gate benches
+#                    (`charz-char pairs`, tt only) -> build/reports/char-pairs.tsv, a section of comparison.md
 #   make char-check  re-simulates the clock-to-Q arc (tt) of every flop and compares with the committed
 #                    reports/comparison.md (within 10 %)
 CHARZ_CHAR := target/release/charz-char
@@ -20,6 +22,8 @@ table: $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	@mkdir -p $(BUILD)/reports
 	@t0=$$(date +%s.%N); flow/stagetime.sh char $(CHARZ_CHAR) run --pex $(PEX_DIR) --out $(BUILD)/char \
 	  --tsv $(BUILD)/reports/char.tsv --corners $(CHAR_CORNERS) --jobs $(JOBS) $(CHAR_CELLS) | tee $(BUILD)/reports/char-run.log; \
+	  flow/stagetime.sh char-pairs $(CHARZ_CHAR) run --pex $(PEX_DIR) --out $(BUILD)/char-pairs \
+	  --tsv $(BUILD)/reports/char-pairs.tsv --corners tt --jobs $(JOBS) $$($(CHARZ_CHAR) pairs) | tee -a $(BUILD)/reports/char-run.log; \
 	  t1=$$(date +%s.%N); awk -v a=$$t0 -v b=$$t1 -v n=$$(nproc) -v j=$(JOBS) 'BEGIN{printf "char run wall %.1f s on %s cores (JOBS=%s)\n", b-a, n, j}' \
 	  | tee $(BUILD)/reports/char-wall.txt
 	@$(MAKE) --no-print-directory liberty-runs retention

@@ -156,7 +156,65 @@ pub fn merged_ties(cell: &str, names: &[String]) -> Result<(Vec<Role>, bool, Str
     Ok((v, invert, desc.to_string()))
 }
 
+/// Flop + separate kit gate (issue 8 comparison): bench name `kp_<xor|mux|nand>_<flop>`, e.g.
+/// `kp_xor_sg13g2_dfrbpq_1` = kit `sg13g2_xor2_1` (kit schematic netlist) driving D of the extracted
+/// flop; ports as the merged cell (A B CK Q / D0 D1 S CK Q); the gate sits on the DUT supply, so its
+/// energy is in the cell energy. Returns (kind, kit gate, flop).
+pub fn kit_pair(cell: &str) -> Option<(&'static str, &'static str, &str)> {
+    let rest = cell.strip_prefix("kp_")?;
+    let (k, flop) = rest.split_once('_')?;
+    let (kind, gate) = match k {
+        "xor" => ("xor", "sg13g2_xor2_1"),
+        "mux" => ("mux", "sg13g2_mux2_1"),
+        "nand" => ("nand", "sg13g2_nand2_1"),
+        _ => return None,
+    };
+    Some((kind, gate, flop))
+}
+
+/// Label of a bench cell in the reports: a kit pair as "gate + flop".
+pub fn label(cell: &str) -> String {
+    match kit_pair(cell) {
+        Some((_, g, f)) => format!("{g} + {f}"),
+        None => cell.to_string(),
+    }
+}
+
+fn load_pair(pex_dir: &Path, cell: &str, kind: &str, gate: &str, flop: &str) -> Result<Dut> {
+    let f = load_dut(pex_dir, flop)?;
+    let mut text = f.text.clone();
+    let ports: Vec<&str> = if kind == "mux" { vec!["D0", "D1", "S", "CK", "Q", "VDD", "VSS"] } else { vec!["A", "B", "CK", "Q", "VDD", "VSS"] };
+    let _ = writeln!(text, "* {cell}: kit {gate} (kit schematic netlist) driving D of {flop} (as above)");
+    let _ = writeln!(text, ".subckt {cell}_pex {}", ports.join(" "));
+    // kit gate pin order: xor2/nand2 (X|Y) A B VDD VSS; mux2 X A0 A1 S VDD VSS
+    if kind == "mux" {
+        let _ = writeln!(text, "Xgate gd D0 D1 S VDD VSS {gate}");
+    } else {
+        let _ = writeln!(text, "Xgate gd A B VDD VSS {gate}");
+    }
+    let nodes: Vec<String> = f
+        .ports
+        .iter()
+        .enumerate()
+        .map(|(i, (_, r))| match r {
+            Role::Vdd | Role::TieHigh => "VDD".to_string(),
+            Role::Vss | Role::TieLow => "VSS".to_string(),
+            Role::D => "gd".to_string(),
+            Role::Clock => "CK".to_string(),
+            Role::Q => "Q".to_string(),
+            Role::Qn => format!("qn_int{i}"),
+        })
+        .collect();
+    let _ = writeln!(text, "Xflop {} {flop}_pex\n.ends", nodes.join(" "));
+    let names: Vec<String> = ports.iter().map(|p| p.to_string()).collect();
+    let (roles, invert, ties) = merged_ties(&format!("x{kind}"), &names)?;
+    Ok(Dut { cell: cell.into(), ports: names.into_iter().zip(roles).collect(), text, invert, ties })
+}
+
 pub fn load_dut(pex_dir: &Path, cell: &str) -> Result<Dut> {
+    if let Some((kind, gate, flop)) = kit_pair(cell) {
+        return load_pair(pex_dir, cell, kind, gate, flop);
+    }
     let p = pex_dir.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     let names = spice::subckt_ports(&text, cell)?;

@@ -78,6 +78,100 @@ fn f2(v: f64) -> String {
     }
 }
 
+/// Topologies that have merged-logic flops (issue 8) and the merges.
+pub const MERGED_TOPOS: [&str; 3] = ["tspc", "c2mos", "etspc"];
+pub const MERGES: [(&str, &str); 3] = [("xor", "sg13g2_xor2_1"), ("mux", "sg13g2_mux2_1"), ("nand", "sg13g2_nand2_1")];
+
+/// Flop + kit gate bench cells of `make table` (drive 1): per merge, the kit flop and each
+/// topology's own unmerged flop.
+pub fn pair_cells() -> Vec<String> {
+    let mut v = Vec::new();
+    for (k, _) in MERGES {
+        v.push(format!("kp_{k}_sg13g2_dfrbpq_1"));
+        for t in MERGED_TOPOS {
+            v.push(format!("kp_{k}_evf_{t}_1"));
+        }
+    }
+    v
+}
+
+fn setup_max(r: &CellResult) -> f64 {
+    r.sh[0].max(r.sh[1])
+}
+
+fn pairs_section(rs: &[CellResult], pairs: &[CellResult], area: &dyn Fn(&str) -> f64) -> String {
+    let mut s = String::new();
+    let _ = writeln!(s, "## Merged-logic flops vs flop + separate kit gate (tt, drive 1)\n");
+    let _ = writeln!(
+        s,
+        "Same bench as above (tt only). `gate + flop` = the kit gate (kit schematic netlist, on the DUT supply so its \
+energy is counted) driving D of the flop (extracted, as everywhere here); it is driven and tied exactly like the merged \
+cell (XOR: B = 0, NAND: B = 1, mux: S = 0, D1 = 0), so it is measured as a D flop with the gate in front. The gate's \
+delay is not in clock-to-Q but in setup, so the timing cost is given as **setup + clock-to-Q** = max(setup rise, fall) \
++ mean clock-to-Q (data-to-Q through the flop). Area = flop area + kit gate area (kit LEF). Saving = (gate + own flop) \
+minus merged cell (positive = the merge saves).\n"
+    );
+    let _ = writeln!(s, "| merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | PRBS Q errors |");
+    let _ = writeln!(s, "|---|---|---:|---:|---:|---:|---:|---:|---:|");
+    let find = |v: &[CellResult], c: &str| v.iter().find(|r| r.cell == c && r.corner == "tt").cloned();
+    let mut sav = String::new();
+    for (k, gate) in MERGES {
+        let mut rows: Vec<(String, CellResult, f64)> = Vec::new();
+        let kp = format!("kp_{k}_sg13g2_dfrbpq_1");
+        if let Some(r) = find(pairs, &kp) {
+            rows.push((measure::label(&kp), r, area(gate) + area("sg13g2_dfrbpq_1")));
+        }
+        for t in MERGED_TOPOS {
+            let m = format!("evf_{t}{k}_1");
+            let p = format!("kp_{k}_evf_{t}_1");
+            let rm = find(rs, &m);
+            let rp = find(pairs, &p);
+            if let Some(r) = &rm {
+                rows.push((m.clone(), r.clone(), area(&m)));
+            }
+            if let Some(r) = &rp {
+                rows.push((measure::label(&p), r.clone(), area(gate) + area(&format!("evf_{t}_1"))));
+            }
+            if let (Some(a), Some(b)) = (rm, rp) {
+                let ea = a.e_prbs;
+                let eb = b.e_prbs;
+                let da = setup_max(&a) + tcq(&a);
+                let db = setup_max(&b) + tcq(&b);
+                let (aa, ab) = (area(&m), area(gate) + area(&format!("evf_{t}_1")));
+                let _ = writeln!(
+                    sav,
+                    "| {k} | `{m}` vs `{gate}` + `evf_{t}_1` | {} fJ ({} %) | {} ps | {} ps | {} um2 ({} %) |{}",
+                    f1(eb - ea),
+                    f1(100.0 * (eb - ea) / eb),
+                    f1(tcq(&b) - tcq(&a)),
+                    f1(db - da),
+                    f2(ab - aa),
+                    f1(100.0 * (ab - aa) / ab),
+                    if a.mismatches != 0 || b.mismatches != 0 { " (a PRBS error: not comparable)" } else { "" }
+                );
+            }
+        }
+        for (c, r, ar) in rows {
+            let _ = writeln!(
+                s,
+                "| {k} | {c} | {} | {} | {} | {} | {} | {} | {} |",
+                f2(ar),
+                f1(r.e_prbs),
+                f1(tcq(&r)),
+                f1(setup_max(&r)),
+                f1(setup_max(&r) + tcq(&r)),
+                f2(r.f_toggle),
+                if r.mismatches == usize::MAX { "-".to_string() } else { r.mismatches.to_string() }
+            );
+        }
+    }
+    let _ = writeln!(s, "\nSaving of each merged cell against its own unmerged flop + the kit gate (tt):\n");
+    let _ = writeln!(s, "| merge | compared | energy/bit saved | clk-Q saved | setup + clk-Q saved | area saved |\n|---|---|---:|---:|---:|---:|");
+    s.push_str(&sav);
+    let _ = writeln!(s);
+    s
+}
+
 fn tcq(r: &CellResult) -> f64 {
     0.5 * (r.tcq_r + r.tcq_f)
 }
@@ -208,6 +302,10 @@ extract each point, interpolate energy at the target).\n",
             );
         }
         let _ = writeln!(s);
+    }
+    // merged-logic flops against flop + separate kit gate (build/reports/char-pairs.tsv, `make table`)
+    if let Ok(pairs) = measure::read_tsv(&tsv.with_file_name("char-pairs.tsv")) {
+        let _ = write!(s, "{}", pairs_section(&rs, &pairs, &area));
     }
     let ret = crate::retention::read(&tsv.with_file_name("retention.tsv"));
     let _ = writeln!(s, "{}", crate::retention::comparison_section(&ret, &cells));

@@ -2,6 +2,7 @@
 //! Usage: charz-char run [--pex DIR] [--out DIR] [--tsv FILE] [--corners tt,ss] [--jobs N] CELL...
 //!        charz-char table --tsv FILE --layout build/reports/cells-layout.tsv --pex-tsv build/reports/pex.tsv
 //!                         --comparison reports/comparison.md --datasheet reports/datasheet.md
+//!        charz-char pairs   (names of the flop + kit gate bench cells, see charz::table::pair_cells)
 //!        charz-char check [--pex DIR] [--out DIR] --comparison reports/comparison.md [--jobs N] CELL...
 use charz::measure::{self, Options};
 use charz::Corner;
@@ -49,6 +50,7 @@ fn main() {
             let n: usize = rs.iter().map(|r| r.runs).sum();
             println!("charz-char: {} cells x {} corners, {n} ngspice runs, wall {:.1} s", cells.len(), corners.len(), t0.elapsed().as_secs_f64());
         }
+        "pairs" => println!("{}", charz::table::pair_cells().join(" ")),
         "table" => {
             charz::table::write_reports(&tsv, &layout, &pex_tsv, &comparison, &datasheet, &wall).unwrap_or_else(|e| die(e));
         }
