@@ -725,6 +725,22 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
 
 #[cfg(test)]
 mod tests {
+    use crate::postlayout::Role;
+    #[test]
+    fn merged_ties_and_pairs() {
+        let v = |a: &[&str]| a.iter().map(|x| x.to_string()).collect::<Vec<_>>();
+        let (r, inv, _) = super::merged_ties("evf_tspcnand_1", &v(&["A", "B", "CK", "Q", "VDD", "VSS"])).unwrap();
+        assert!(inv);
+        assert_eq!(&r[..2], &[Role::D, Role::TieHigh]);
+        let (r, inv, _) = super::merged_ties("evf_tspcxor_1", &v(&["A", "B", "CK", "Q", "VDD", "VSS"])).unwrap();
+        assert!(!inv);
+        assert_eq!(&r[..2], &[Role::D, Role::TieLow]);
+        let (r, _, _) = super::merged_ties("evf_c2mosmux_2", &v(&["D0", "D1", "S", "CK", "Q", "VDD", "VSS"])).unwrap();
+        assert_eq!(&r[..3], &[Role::D, Role::TieLow, Role::TieLow]);
+        assert_eq!(super::merged_kind("evf_etspcmux_2"), Some("mux"));
+        assert_eq!(super::merged_kind("evf_etspc_2"), None);
+        assert_eq!(super::kit_pair("kp_nand_evf_tspc_1"), Some(("nand", "sg13g2_nand2_1", "evf_tspc_1")));
+    }
     #[test]
     fn prbs7_balance() {
         let p = super::prbs7(0x7f);
