@@ -21,3 +21,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 export GPL_TIMING_DRIVEN = 0
 export TNS_END_PERCENT = 100
+
+# Timing repair sees both Liberty corners (typ and slow): hold at the slow corner is fixed in the
+# flow, not found later by the sign-off STA.
+export CORNERS = typ slow
