@@ -30,6 +30,12 @@ Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `mak
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance) |
 | `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
+| `make dominance-check` | every N-MOS-like / ratioed block (from the rule checker) forced to its Table 1 condition on the extracted netlist at ss/sf/fs; `build/reports/dominance.tsv`, `reports/dominance.md` |
+| `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
+| `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
+| `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
+| `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA and gate-level benches |
+| `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 
 The cell table (width in sites, area, transistor count, DRC errors, LVS result) is written by
 `make cells-table` (part of `make test`) to `build/reports/cells.tsv`:
@@ -49,6 +55,16 @@ make cells-table && column -t -s $'\t' build/reports/cells.tsv
   by Metal1 stripes in their columns and horizontal Metal2 tracks (declared as LEF OBS). Substrate and
   well taps lie under both rails in every cell, as in the kit. Signal pins are Metal1 stripes centred on
   a routing track.
+
+## Damaged copies
+
+`make test` makes each from a good cell and expects the real check to catch it: a Metal1 spacing cut
+(DRC), the only contact of a gate removed (LVS), D and CK texts swapped on `evf_tspc_1` (LVS; and the
+CDL with D/CK swapped is rejected by the rule checker), a Via1 removed and the TSPC master's precharged
+node `y` cut (LVS and post-layout simulation), S and D0 swapped on `evf_tspcmux_1` (LVS and simulation),
+a LEF pin moved one track (LEF check), a Liberty delay halved (arc re-simulation), the ratioed slave
+pull-down of `evf_tspcr_1` narrowed (dominance check at the skewed corner). The test output lists
+each by name; `reports/ci-times.md` holds the stage times of the last run.
 
 ## Extraction
 
