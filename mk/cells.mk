@@ -12,7 +12,10 @@ ALL_TARGETS += cells lef
 cells: $(CELLS_STAMP)
 # One run lays out all cells on all cores; a cell that fails is reported by layout-check, and the
 # others still get built, so the stamp is made whatever the exit status.
-$(CELLS_STAMP): $(EVALFLOP) $(wildcard cdl/*.cdl) tech/sg13g2_row.toml
+# Prerequisites are the generator's sources, not its binary: `cargo test` may relink the binary
+# mid-run, and a layout rewritten then would pull the GDS from under the running checks.
+LAYOUT_SOURCES := $(shell find crates/geom crates/gds crates/tech crates/cells crates/views crates/netlist crates/cli -name '*.rs' -o -name Cargo.toml)
+$(CELLS_STAMP): $(LAYOUT_SOURCES) $(wildcard cdl/*.cdl) tech/sg13g2_row.toml | $(EVALFLOP)
 	@mkdir -p $(BUILD)/reports
 	@flow/stagetime.sh layout $(EVALFLOP) cells --out $(BUILD) > $(BUILD)/reports/layout.log 2>&1; \
 	  cat $(BUILD)/reports/layout.log; touch $@
