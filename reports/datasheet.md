@@ -8,14 +8,14 @@ Area 45.36 um2, 24 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 37.2 | 30.0 |
-|   of which cell supply / D pin / CK pin (fJ) | 24.4 / 0.63 / 12.2 | 19.7 / 0.52 / 9.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 23.4 / 50.7 | 19.2 / 40.9 |
-| clock-to-Q rise / fall (ps) | 127.2 / 221.5 | 211.8 / 358.1 |
-| CK pin slew 20-80 % (ps) | 37.6 | 55.8 |
-| setup D rise / D fall (ps) | 136.0 / 119.5 | 221.2 / 194.2 |
-| hold D rise / D fall (ps) | -87.0 / -31.4 | -136.8 / -53.4 |
-| max toggle rate (GHz) | 2.83 | 1.74 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 37.7 | 30.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 24.5 / 0.81 / 12.4 | 19.7 / 0.68 / 10.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 23.7 / 51.4 | 19.4 / 41.5 |
+| clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
+| CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
+| setup D rise / D fall (ps) | 135.0 / 123.5 | 219.9 / 198.3 |
+| hold D rise / D fall (ps) | -86.3 / -34.3 | -140.0 / -55.8 |
+| max toggle rate (GHz) | 2.83 | 1.65 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
@@ -30,13 +30,13 @@ Area 48.99 um2, 26 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 41.7 | 33.7 |
-|   of which cell supply / D pin / CK pin (fJ) | 28.2 / 0.64 / 12.8 | 22.8 / 0.53 / 10.4 |
-| energy/bit 0 % / 100 % activity (fJ) | 25.4 / 57.5 | 20.9 / 46.4 |
-| clock-to-Q rise / fall (ps) | 163.2 / 246.6 | 275.9 / 397.1 |
-| CK pin slew 20-80 % (ps) | 37.4 | 55.5 |
-| setup D rise / D fall (ps) | 143.2 / 117.7 | 234.4 / 186.3 |
-| hold D rise / D fall (ps) | -81.4 / -37.0 | -131.3 / -59.8 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.5 | 34.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 28.4 / 0.79 / 13.2 | 23.0 / 0.66 / 10.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 26.0 / 58.5 | 21.3 / 47.3 |
+| clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
+| CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
+| setup D rise / D fall (ps) | 143.1 / 117.7 | 238.4 / 191.4 |
+| hold D rise / D fall (ps) | -81.6 / -35.5 | -136.1 / -63.1 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
@@ -46,20 +46,164 @@ Liberty tt: D pin 2.08 / 2.06 fF (rise / fall), CK pin 9.00 / 9.18 fF, clock-pin
 
 Liberty ss: D pin 2.01 / 1.99 fF (rise / fall), CK pin 9.01 / 9.54 fF, clock-pin energy 0.62 / 9.65 fJ per CK rise / fall (D held), leakage 1672.2 pW (CK high 1971.4, CK low 1372.9).
 
+## evf_c2mosmux_1
+
+Area 76.20 um2, 32 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 43.4 | 35.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 30.5 / 1.11 / 11.8 | 25.1 / 0.90 / 9.5 |
+| energy/bit 0 % / 100 % activity (fJ) | 24.9 / 62.0 | 20.1 / 50.6 |
+| clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.6 / 397.2 |
+| CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
+| setup D rise / D fall (ps) | 268.4 / 229.1 | 434.7 / 367.7 |
+| hold D rise / D fall (ps) | -146.1 / -72.5 | -227.8 / -122.0 |
+| max toggle rate (GHz) | 1.94 | 1.19 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 2.98 / 2.76 fF (rise / fall), CK pin 8.91 / 8.41 fF, clock-pin energy 0.05 / 12.25 fJ per CK rise / fall (D held), leakage 526.0 pW (CK high 677.2, CK low 374.8).
+
+Liberty ss: D pin 2.87 / 2.65 fF (rise / fall), CK pin 8.52 / 8.36 fF, clock-pin energy 0.25 / 9.95 fJ per CK rise / fall (D held), leakage 1604.1 pW (CK high 1767.9, CK low 1440.3).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_c2mosmux_2
+
+Area 83.46 um2, 34 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 46.7 | 37.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.2 / 1.06 / 16.4 | 23.6 / 0.87 / 13.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 29.2 / 64.0 | 23.6 / 51.4 |
+| clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
+| CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
+| setup D rise / D fall (ps) | 185.9 / 167.4 | 303.6 / 266.5 |
+| hold D rise / D fall (ps) | -127.1 / -62.8 | -202.0 / -103.2 |
+| max toggle rate (GHz) | 2.16 | 1.33 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 2.82 / 2.79 fF (rise / fall), CK pin 11.46 / 12.18 fF, clock-pin energy -3.32 / 15.55 fJ per CK rise / fall (D held), leakage 584.9 pW (CK high 737.5, CK low 432.2).
+
+Liberty ss: D pin 2.72 / 2.68 fF (rise / fall), CK pin 11.33 / 12.21 fF, clock-pin energy -2.46 / 12.66 fJ per CK rise / fall (D held), leakage 1915.0 pW (CK high 2085.9, CK low 1744.0).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_c2mosnand_1
+
+Area 54.43 um2, 26 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.7 | 34.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.3 / 1.43 / 11.9 | 23.8 / 1.18 / 9.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 25.9 / 58.3 | 21.3 / 47.8 |
+| clock-to-Q rise / fall (ps) | 268.5 / 202.8 | 440.6 / 333.2 |
+| CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
+| setup D rise / D fall (ps) | 141.8 / 152.3 | 234.7 / 248.1 |
+| hold D rise / D fall (ps) | -125.4 / -41.4 | -196.3 / -71.3 |
+| max toggle rate (GHz) | 2.40 | 1.48 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.41 / 3.40 fF (rise / fall), CK pin 8.70 / 7.59 fF, clock-pin energy 1.02 / 12.62 fJ per CK rise / fall (D held), leakage 461.6 pW (CK high 625.2, CK low 298.0).
+
+Liberty ss: D pin 3.31 / 3.30 fF (rise / fall), CK pin 8.66 / 8.32 fF, clock-pin energy 1.00 / 10.25 fJ per CK rise / fall (D held), leakage 1530.9 pW (CK high 1797.3, CK low 1264.5).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
+## evf_c2mosnand_2
+
+Area 54.43 um2, 28 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 43.4 | 35.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.9 / 1.42 / 12.1 | 24.1 / 1.16 / 9.8 |
+| energy/bit 0 % / 100 % activity (fJ) | 25.4 / 61.1 | 20.3 / 48.8 |
+| clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.5 |
+| CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
+| setup D rise / D fall (ps) | 166.6 / 149.3 | 274.0 / 243.8 |
+| hold D rise / D fall (ps) | -114.2 / -49.1 | -180.0 / -83.5 |
+| max toggle rate (GHz) | 2.54 | 1.48 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.59 / 3.70 fF (rise / fall), CK pin 8.71 / 8.92 fF, clock-pin energy 0.94 / 11.77 fJ per CK rise / fall (D held), leakage 547.2 pW (CK high 712.7, CK low 381.8).
+
+Liberty ss: D pin 3.50 / 3.60 fF (rise / fall), CK pin 8.53 / 8.94 fF, clock-pin energy 0.98 / 9.59 fJ per CK rise / fall (D held), leakage 1988.1 pW (CK high 2270.3, CK low 1705.9).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
+## evf_c2mosxor_1
+
+Area 76.20 um2, 32 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.8 | 34.7 |
+|   of which cell supply / D pin / CK pin (fJ) | 28.5 / 2.27 / 12.0 | 23.3 / 1.82 / 9.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 23.9 / 61.5 | 19.6 / 49.6 |
+| clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
+| CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
+| setup D rise / D fall (ps) | 200.0 / 219.7 | 330.9 / 350.0 |
+| hold D rise / D fall (ps) | -162.9 / -69.0 | -254.8 / -118.7 |
+| max toggle rate (GHz) | 2.16 | 1.33 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 6.07 / 6.05 fF (rise / fall), CK pin 8.29 / 8.28 fF, clock-pin energy 0.46 / 11.11 fJ per CK rise / fall (D held), leakage 499.8 pW (CK high 675.1, CK low 324.4).
+
+Liberty ss: D pin 5.94 / 5.91 fF (rise / fall), CK pin 8.12 / 8.69 fF, clock-pin energy 0.60 / 9.03 fJ per CK rise / fall (D held), leakage 1686.1 pW (CK high 1873.9, CK low 1498.4).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
+
+## evf_c2mosxor_2
+
+Area 83.46 um2, 34 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 53.0 | 42.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 33.7 / 2.04 / 17.2 | 27.6 / 1.65 / 13.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 31.3 / 74.5 | 25.7 / 59.4 |
+| clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
+| CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
+| setup D rise / D fall (ps) | 180.2 / 195.0 | 301.8 / 312.0 |
+| hold D rise / D fall (ps) | -152.5 / -55.0 | -239.7 / -91.4 |
+| max toggle rate (GHz) | 2.28 | 1.13 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 5.47 / 5.47 fF (rise / fall), CK pin 12.41 / 11.53 fF, clock-pin energy -1.05 / 14.88 fJ per CK rise / fall (D held), leakage 547.2 pW (CK high 728.8, CK low 365.5).
+
+Liberty ss: D pin 5.34 / 5.33 fF (rise / fall), CK pin 12.10 / 12.12 fF, clock-pin energy -0.64 / 12.12 fJ per CK rise / fall (D held), leakage 1996.6 pW (CK high 2191.6, CK low 1801.5).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
+
 ## evf_etspc_1
 
 Area 27.22 um2, 10 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 67.8 | 37.9 |
-|   of which cell supply / D pin / CK pin (fJ) | 60.0 / 0.64 / 7.1 | 31.6 / 0.52 / 5.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 61.8 / 73.9 | 33.0 / 42.8 |
-| clock-to-Q rise / fall (ps) | 90.9 / 121.1 | 150.2 / 192.8 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 68.1 | 38.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 60.1 / 0.86 / 7.1 | 31.6 / 0.71 / 5.8 |
+| energy/bit 0 % / 100 % activity (fJ) | 61.8 / 74.5 | 33.0 / 43.3 |
+| clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
-| setup D rise / D fall (ps) | -13.0 / 70.3 | -27.8 / 115.6 |
-| hold D rise / D fall (ps) | -35.9 / 52.1 | -62.6 / 81.1 |
-| max toggle rate (GHz) | 5.42 | 3.51 |
+| setup D rise / D fall (ps) | -14.0 / 74.1 | -24.4 / 119.4 |
+| hold D rise / D fall (ps) | -35.2 / 48.5 | -66.1 / 78.8 |
+| max toggle rate (GHz) | 5.42 | 3.33 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
@@ -74,13 +218,13 @@ Area 29.03 um2, 12 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 71.0 | 40.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 62.2 / 0.65 / 8.1 | 33.3 / 0.52 / 6.5 |
-| energy/bit 0 % / 100 % activity (fJ) | 62.5 / 79.4 | 33.5 / 47.1 |
-| clock-to-Q rise / fall (ps) | 123.4 / 122.4 | 206.7 / 194.3 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 71.7 | 41.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 61.9 / 0.84 / 9.0 | 33.1 / 0.68 / 7.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 64.0 / 79.5 | 34.8 / 47.2 |
+| clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
-| setup D rise / D fall (ps) | -11.2 / 67.1 | -19.8 / 113.5 |
-| hold D rise / D fall (ps) | -28.4 / 45.9 | -55.3 / 74.7 |
+| setup D rise / D fall (ps) | -25.8 / 72.0 | -45.7 / 118.0 |
+| hold D rise / D fall (ps) | -37.7 / 69.4 | -69.7 / 116.8 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
@@ -118,14 +262,14 @@ Area 27.22 um2, 12 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 100.8 | 54.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 93.8 / 1.17 / 5.8 | 48.7 / 0.96 / 4.7 |
-| energy/bit 0 % / 100 % activity (fJ) | 92.3 / 108.7 | 47.7 / 60.8 |
-| clock-to-Q rise / fall (ps) | 112.0 / 126.3 | 181.5 / 202.6 |
-| CK pin slew 20-80 % (ps) | 16.1 | 26.0 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 101.0 | 54.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 94.1 / 1.16 / 5.8 | 49.0 / 0.96 / 4.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.2 | 47.8 / 61.1 |
+| clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
+| CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
 | setup D rise / D fall (ps) | 49.7 / 1.8 | 92.6 / -0.8 |
 | hold D rise / D fall (ps) | 41.8 / -19.6 | 67.7 / -43.4 |
-| max toggle rate (GHz) | 4.60 | 2.99 |
+| max toggle rate (GHz) | 4.36 | 2.99 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **40.05 kHz (kept 12.48 us)** at mos_ss 1.08 V 125 C; 3.81 MHz (kept 131.2 ns) at mos_ff 1.32 V 125 C.
@@ -134,20 +278,164 @@ Liberty tt: D pin 2.34 / 3.44 fF (rise / fall), CK pin 4.20 / 3.83 fF, clock-pin
 
 Liberty ss: D pin 2.26 / 3.36 fF (rise / fall), CK pin 4.06 / 3.74 fF, clock-pin energy 115.54 / 57.99 fJ per CK rise / fall (D held), leakage 43132531.2 pW (CK high 59398785.0, CK low 26866277.3).
 
+## evf_etspcmux_1
+
+Area 54.43 um2, 19 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 77.8 | 45.9 |
+|   of which cell supply / D pin / CK pin (fJ) | 62.9 / 1.15 / 13.8 | 33.9 / 0.95 / 11.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 68.4 / 87.3 | 38.3 / 53.5 |
+| clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
+| CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
+| setup D rise / D fall (ps) | -13.6 / 130.4 | -30.5 / 215.4 |
+| hold D rise / D fall (ps) | -44.7 / 58.0 | -91.5 / 98.6 |
+| max toggle rate (GHz) | 3.71 | 2.16 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.18 / 2.46 fF (rise / fall), CK pin 7.99 / 8.71 fF, clock-pin energy 131.48 / 86.07 fJ per CK rise / fall (D held), leakage 53043113.3 pW (CK high 68129460.7, CK low 37956766.0).
+
+Liberty ss: D pin 3.10 / 2.39 fF (rise / fall), CK pin 7.70 / 7.73 fF, clock-pin energy 62.10 / 45.64 fJ per CK rise / fall (D held), leakage 25716347.4 pW (CK high 32484757.9, CK low 18947937.0).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_etspcmux_2
+
+Area 58.06 um2, 21 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 70.5 | 40.2 |
+|   of which cell supply / D pin / CK pin (fJ) | 63.1 / 1.13 / 6.3 | 34.1 / 0.95 / 5.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 61.5 / 79.6 | 32.8 / 47.4 |
+| clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
+| CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
+| setup D rise / D fall (ps) | -7.2 / 110.0 | -10.5 / 177.7 |
+| hold D rise / D fall (ps) | -52.4 / 51.3 | -91.2 / 82.7 |
+| max toggle rate (GHz) | 4.36 | 2.68 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.14 / 2.72 fF (rise / fall), CK pin 4.16 / 4.33 fF, clock-pin energy 132.92 / 81.90 fJ per CK rise / fall (D held), leakage 53044678.5 pW (CK high 68132697.8, CK low 37956659.2).
+
+Liberty ss: D pin 3.07 / 2.65 fF (rise / fall), CK pin 3.96 / 4.06 fF, clock-pin energy 63.32 / 42.23 fJ per CK rise / fall (D held), leakage 25718473.7 pW (CK high 32489036.6, CK low 18947910.7).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_etspcnand_1
+
+Area 39.92 um2, 15 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 73.4 | 42.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 62.2 / 1.15 / 10.1 | 33.4 / 0.96 / 8.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 64.4 / 82.1 | 35.1 / 49.5 |
+| clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
+| CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
+| setup D rise / D fall (ps) | -17.0 / 74.5 | -26.2 / 120.7 |
+| hold D rise / D fall (ps) | -32.2 / 47.5 | -63.4 / 80.6 |
+| max toggle rate (GHz) | 3.71 | 2.40 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.20 / 2.30 fF (rise / fall), CK pin 6.16 / 6.70 fF, clock-pin energy 131.84 / 83.77 fJ per CK rise / fall (D held), leakage 53042679.4 pW (CK high 68128832.6, CK low 37956526.2).
+
+Liberty ss: D pin 3.14 / 2.21 fF (rise / fall), CK pin 6.04 / 6.28 fF, clock-pin energy 62.48 / 43.78 fJ per CK rise / fall (D held), leakage 25715993.6 pW (CK high 32483954.7, CK low 18948032.5).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
+## evf_etspcnand_2
+
+Area 43.55 um2, 17 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 74.0 | 42.9 |
+|   of which cell supply / D pin / CK pin (fJ) | 64.6 / 1.16 / 8.3 | 35.2 / 0.95 / 6.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 63.1 / 84.7 | 34.0 / 51.5 |
+| clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
+| CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
+| setup D rise / D fall (ps) | -14.1 / 103.2 | -24.6 / 167.4 |
+| hold D rise / D fall (ps) | -78.0 / 58.4 | -137.3 / 101.6 |
+| max toggle rate (GHz) | 3.51 | 2.28 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 2.91 / 2.43 fF (rise / fall), CK pin 5.05 / 5.32 fF, clock-pin energy 132.33 / 83.02 fJ per CK rise / fall (D held), leakage 53043161.2 pW (CK high 68129488.5, CK low 37956833.9).
+
+Liberty ss: D pin 2.84 / 2.35 fF (rise / fall), CK pin 4.89 / 5.07 fF, clock-pin energy 62.79 / 43.18 fJ per CK rise / fall (D held), leakage 25716787.3 pW (CK high 32484940.8, CK low 18948633.8).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
+## evf_etspcxor_1
+
+Area 48.99 um2, 19 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 74.2 | 42.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 61.9 / 2.38 / 9.9 | 32.6 / 1.98 / 8.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 65.3 / 83.5 | 35.7 / 49.6 |
+| clock-to-Q rise / fall (ps) | 103.9 / 184.4 | 171.9 / 312.1 |
+| CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
+| setup D rise / D fall (ps) | -7.3 / 197.2 | -11.8 / 318.3 |
+| hold D rise / D fall (ps) | -101.2 / 155.7 | -194.2 / 264.6 |
+| max toggle rate (GHz) | 2.83 | 1.65 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 8.01 / 7.19 fF (rise / fall), CK pin 6.34 / 6.70 fF, clock-pin energy 132.16 / 84.11 fJ per CK rise / fall (D held), leakage 53044452.5 pW (CK high 68130964.8, CK low 37957940.2).
+
+Liberty ss: D pin 7.89 / 7.07 fF (rise / fall), CK pin 6.21 / 6.33 fF, clock-pin energy 62.59 / 43.98 fJ per CK rise / fall (D held), leakage 25717963.0 pW (CK high 32486611.5, CK low 18949314.4).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
+
+## evf_etspcxor_2
+
+Area 52.62 um2, 21 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 83.3 | 50.3 |
+|   of which cell supply / D pin / CK pin (fJ) | 65.5 / 2.52 / 15.3 | 36.0 / 2.03 / 12.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 70.9 / 95.8 | 40.3 / 60.1 |
+| clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
+| CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
+| setup D rise / D fall (ps) | -5.6 / 158.8 | -17.2 / 254.6 |
+| hold D rise / D fall (ps) | -83.0 / 59.3 | -159.9 / 99.0 |
+| max toggle rate (GHz) | 2.83 | 1.74 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 7.15 / 5.97 fF (rise / fall), CK pin 9.53 / 8.84 fF, clock-pin energy 129.96 / 88.83 fJ per CK rise / fall (D held), leakage 53043698.5 pW (CK high 68130861.5, CK low 37956535.6).
+
+Liberty ss: D pin 7.04 / 5.84 fF (rise / fall), CK pin 8.89 / 8.04 fF, clock-pin energy 60.96 / 47.89 fJ per CK rise / fall (D held), leakage 25717442.6 pW (CK high 32487002.4, CK low 18947882.9).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
+
 ## evf_tspc_1
 
 Area 27.22 um2, 11 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 20.3 | 16.5 |
-|   of which cell supply / D pin / CK pin (fJ) | 12.4 / 0.75 / 7.1 | 10.1 / 0.62 / 5.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 12.7 / 27.8 | 10.3 / 22.5 |
-| clock-to-Q rise / fall (ps) | 97.3 / 119.7 | 158.3 / 192.5 |
-| CK pin slew 20-80 % (ps) | 23.4 | 35.3 |
-| setup D rise / D fall (ps) | 8.9 / 64.5 | 27.3 / 105.9 |
-| hold D rise / D fall (ps) | -39.4 / 38.7 | -61.4 / 67.6 |
-| max toggle rate (GHz) | 5.13 | 3.33 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 21.0 | 17.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 12.8 / 0.99 / 7.3 | 10.4 / 0.82 / 5.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.3 / 28.6 | 10.8 / 23.2 |
+| clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
+| CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
+| setup D rise / D fall (ps) | 44.7 / 79.0 | 72.6 / 124.3 |
+| hold D rise / D fall (ps) | -44.3 / 39.5 | -75.0 / 69.5 |
+| max toggle rate (GHz) | 4.86 | 2.99 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
@@ -162,14 +450,14 @@ Area 30.84 um2, 13 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 22.9 | 18.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 14.6 / 0.73 / 7.6 | 11.8 / 0.61 / 6.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 13.5 / 32.1 | 11.0 / 25.8 |
-| clock-to-Q rise / fall (ps) | 113.6 / 136.6 | 186.3 / 219.8 |
-| CK pin slew 20-80 % (ps) | 24.0 | 36.5 |
-| setup D rise / D fall (ps) | 37.9 / 65.4 | 68.0 / 106.8 |
-| hold D rise / D fall (ps) | -35.9 / 47.0 | -57.5 / 76.6 |
-| max toggle rate (GHz) | 5.13 | 3.15 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 23.3 | 18.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 14.7 / 0.85 / 7.7 | 11.9 / 0.71 / 6.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.7 / 32.6 | 11.1 / 26.2 |
+| clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
+| CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
+| setup D rise / D fall (ps) | 42.0 / 70.1 | 66.7 / 111.1 |
+| hold D rise / D fall (ps) | -36.0 / 47.4 | -61.9 / 77.2 |
+| max toggle rate (GHz) | 5.13 | 2.99 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 5.66 MHz (kept 88.3 ns) at mos_ff 1.32 V 125 C.
@@ -178,20 +466,116 @@ Liberty tt: D pin 2.23 / 2.13 fF (rise / fall), CK pin 4.85 / 5.67 fF, clock-pin
 
 Liberty ss: D pin 2.16 / 2.05 fF (rise / fall), CK pin 4.55 / 5.47 fF, clock-pin energy 0.58 / 4.35 fJ per CK rise / fall (D held), leakage 596.8 pW (CK high 659.3, CK low 534.2).
 
+## evf_tspcmux_1
+
+Area 63.50 um2, 24 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 31.2 | 25.2 |
+|   of which cell supply / D pin / CK pin (fJ) | 15.0 / 3.03 / 13.1 | 12.2 / 2.45 / 10.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 19.0 / 43.0 | 15.3 / 34.8 |
+| clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
+| CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
+| setup D rise / D fall (ps) | 45.0 / 132.2 | 80.2 / 219.6 |
+| hold D rise / D fall (ps) | -82.5 / 28.5 | -141.8 / 43.5 |
+| max toggle rate (GHz) | 3.71 | 2.28 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 8.10 / 6.46 fF (rise / fall), CK pin 8.41 / 9.65 fF, clock-pin energy -3.24 / 9.20 fJ per CK rise / fall (D held), leakage -29.7 pW (CK high -84.4, CK low 25.1).
+
+Liberty ss: D pin 7.96 / 6.29 fF (rise / fall), CK pin 8.19 / 9.17 fF, clock-pin energy -2.47 / 7.47 fJ per CK rise / fall (D held), leakage 456.2 pW (CK high 321.4, CK low 591.1).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_tspcmux_2
+
+Area 67.13 um2, 26 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 32.1 | 25.9 |
+|   of which cell supply / D pin / CK pin (fJ) | 19.8 / 2.54 / 9.8 | 15.9 / 2.05 / 7.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 17.7 / 46.2 | 14.3 / 37.1 |
+| clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
+| CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
+| setup D rise / D fall (ps) | 47.1 / 129.7 | 86.2 / 212.9 |
+| hold D rise / D fall (ps) | -75.9 / 57.4 | -121.1 / 96.6 |
+| max toggle rate (GHz) | 3.91 | 2.16 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 6.92 / 6.63 fF (rise / fall), CK pin 6.12 / 7.11 fF, clock-pin energy 0.71 / 7.44 fJ per CK rise / fall (D held), leakage -488.2 pW (CK high -826.2, CK low -150.2).
+
+Liberty ss: D pin 6.79 / 6.49 fF (rise / fall), CK pin 5.72 / 6.75 fF, clock-pin energy 0.62 / 6.00 fJ per CK rise / fall (D held), leakage 77.8 pW (CK high -3.6, CK low 159.2).
+
+Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
+
+## evf_tspcnand_1
+
+Area 38.10 um2, 15 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 24.7 | 20.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 15.9 / 1.30 / 7.4 | 12.9 / 1.07 / 6.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.3 / 35.3 | 10.8 / 28.7 |
+| clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
+| CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
+| setup D rise / D fall (ps) | 7.9 / 91.9 | 15.1 / 145.9 |
+| hold D rise / D fall (ps) | -57.0 / 35.9 | -97.0 / 61.9 |
+| max toggle rate (GHz) | 3.33 | 2.16 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.41 / 2.93 fF (rise / fall), CK pin 5.21 / 5.47 fF, clock-pin energy 0.27 / 5.60 fJ per CK rise / fall (D held), leakage 89.6 pW (CK high 74.7, CK low 104.5).
+
+Liberty ss: D pin 3.31 / 2.81 fF (rise / fall), CK pin 4.99 / 5.23 fF, clock-pin energy 0.34 / 4.56 fJ per CK rise / fall (D held), leakage 621.0 pW (CK high 582.6, CK low 659.3).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
+## evf_tspcnand_2
+
+Area 41.73 um2, 17 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 27.6 | 22.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 18.6 / 1.16 / 7.8 | 15.1 / 0.95 / 6.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 14.8 / 39.8 | 12.0 / 32.3 |
+| clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
+| CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
+| setup D rise / D fall (ps) | 3.2 / 101.9 | 6.1 / 165.9 |
+| hold D rise / D fall (ps) | -67.2 / 49.9 | -111.9 / 84.4 |
+| max toggle rate (GHz) | 3.71 | 2.28 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 3.03 / 2.85 fF (rise / fall), CK pin 5.05 / 5.32 fF, clock-pin energy 1.11 / 6.00 fJ per CK rise / fall (D held), leakage -104.2 pW (CK high -527.9, CK low 319.4).
+
+Liberty ss: D pin 2.93 / 2.73 fF (rise / fall), CK pin 4.86 / 5.06 fF, clock-pin energy 0.91 / 4.87 fJ per CK rise / fall (D held), leakage 735.2 pW (CK high 373.6, CK low 1096.9).
+
+Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
+
 ## evf_tspcr_1
 
 Area 32.66 um2, 12 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 73.4 | 43.3 |
-|   of which cell supply / D pin / CK pin (fJ) | 68.4 / 0.95 / 4.1 | 39.2 / 0.79 / 3.3 |
-| energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.5 | 37.7 / 48.3 |
-| clock-to-Q rise / fall (ps) | 152.6 / 150.7 | 246.4 / 246.7 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 73.5 | 43.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 68.5 / 0.95 / 4.1 | 39.3 / 0.79 / 3.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.7 | 37.7 / 48.5 |
+| clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
 | setup D rise / D fall (ps) | 35.5 / -32.6 | 58.3 / -56.2 |
 | hold D rise / D fall (ps) | 76.8 / -10.4 | 123.8 / -24.1 |
-| max toggle rate (GHz) | 4.60 | 2.83 |
+| max toggle rate (GHz) | 4.36 | 2.68 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
@@ -206,14 +590,14 @@ Area 36.29 um2, 14 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 73.5 | 43.3 |
-|   of which cell supply / D pin / CK pin (fJ) | 69.2 / 1.22 / 3.0 | 39.9 / 1.00 / 2.4 |
-| energy/bit 0 % / 100 % activity (fJ) | 64.6 / 81.2 | 36.2 / 49.6 |
-| clock-to-Q rise / fall (ps) | 136.9 / 167.2 | 220.5 / 271.8 |
-| CK pin slew 20-80 % (ps) | 14.8 | 20.2 |
-| setup D rise / D fall (ps) | 33.7 / -25.0 | 56.5 / -39.3 |
-| hold D rise / D fall (ps) | 68.6 / -8.6 | 110.7 / -16.9 |
-| max toggle rate (GHz) | 3.71 | 2.40 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 75.1 | 44.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 70.0 / 1.22 / 3.9 | 40.5 / 1.00 / 3.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.0 | 37.5 / 51.1 |
+| clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
+| CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
+| setup D rise / D fall (ps) | 25.4 / -28.4 | 48.3 / -47.0 |
+| hold D rise / D fall (ps) | 72.0 / -4.7 | 114.3 / -13.3 |
+| max toggle rate (GHz) | 3.71 | 2.28 |
 | PRBS run: wrong Q samples of 126 | 0 | 0 |
 
 Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
@@ -228,13 +612,13 @@ Area 30.84 um2, 12 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 18.0 | 11.5 |
-|   of which cell supply / D pin / CK pin (fJ) | 11.9 / 0.78 / 5.3 | 6.4 / 0.64 / 4.4 |
-| energy/bit 0 % / 100 % activity (fJ) | 4.8 / 29.7 | 4.1 / 12.9 |
-| clock-to-Q rise / fall (ps) | 356.6 / 140.1 | 7656.6 / 7157.6 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 18.4 | 11.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 12.2 / 0.99 / 5.3 | 6.5 / 0.81 / 4.4 |
+| energy/bit 0 % / 100 % activity (fJ) | 4.8 / 30.6 | 4.1 / 13.5 |
+| clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 7683.6 / 7151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
-| setup D rise / D fall (ps) | 400.2 / 87.6 | - / 142.2 |
-| hold D rise / D fall (ps) | -32.1 / 36.8 | -43.5 / 62.8 |
+| setup D rise / D fall (ps) | 403.8 / 96.7 | - / 149.7 |
+| hold D rise / D fall (ps) | -36.1 / 37.9 | -46.4 / 64.7 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
 | PRBS run: wrong Q samples of 126 | 0 | 48 |
 
@@ -252,14 +636,14 @@ Area 34.47 um2, 14 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 22.2 | 13.7 |
-|   of which cell supply / D pin / CK pin (fJ) | 14.4 / 0.80 / 7.0 | 7.3 / 0.65 / 5.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 6.2 / 35.9 | 5.1 / 15.3 |
-| clock-to-Q rise / fall (ps) | 390.3 / 123.7 | 20268.0 / 21263.1 |
-| CK pin slew 20-80 % (ps) | 23.0 | 35.3 |
-| setup D rise / D fall (ps) | 473.1 / 102.4 | - / 161.3 |
-| hold D rise / D fall (ps) | 5.3 / 20.7 | - / 36.2 |
-| max toggle rate (GHz) | 1.13 | 0.56 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 20.3 | 11.3 |
+|   of which cell supply / D pin / CK pin (fJ) | 14.5 / 1.06 / 4.7 | 6.6 / 0.88 / 3.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.1 | 3.6 / 12.3 |
+| clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 19978.7 / 21281.8 |
+| CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
+| setup D rise / D fall (ps) | 477.7 / 94.5 | - / 151.7 |
+| hold D rise / D fall (ps) | -35.5 / 43.7 | - / 70.8 |
+| max toggle rate (GHz) | 1.26 | 0.62 |
 | PRBS run: wrong Q samples of 126 | 0 | 48 |
 
 Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 8.41 MHz (kept 59.4 ns) at mos_ff 1.32 V 125 C.
@@ -269,6 +653,54 @@ Liberty tt: D pin 2.92 / 2.43 fF (rise / fall), CK pin 2.54 / 3.35 fF, clock-pin
 Liberty ss: D pin 2.84 / 2.34 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy -1.66 / 1.69 fJ per CK rise / fall (D held), leakage 1056.8 pW (CK high 1414.1, CK low 699.4).
 
 Notes: ss: NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps
+
+## evf_tspcxor_1
+
+Area 63.50 um2, 22 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 28.6 | 23.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 15.1 / 3.60 / 9.9 | 12.2 / 2.87 / 7.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 15.1 / 41.6 | 12.2 / 33.4 |
+| clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
+| CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
+| setup D rise / D fall (ps) | 66.8 / 174.7 | 123.5 / 280.1 |
+| hold D rise / D fall (ps) | -107.9 / 8.3 | -189.9 / 15.7 |
+| max toggle rate (GHz) | 3.33 | 2.04 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 9.13 / 9.63 fF (rise / fall), CK pin 6.38 / 7.34 fF, clock-pin energy -0.10 / 5.33 fJ per CK rise / fall (D held), leakage 464.9 pW (CK high 522.1, CK low 407.7).
+
+Liberty ss: D pin 8.95 / 9.40 fF (rise / fall), CK pin 6.22 / 6.79 fF, clock-pin energy 0.11 / 4.36 fJ per CK rise / fall (D held), leakage 990.8 pW (CK high 1023.7, CK low 957.9).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
+
+## evf_tspcxor_2
+
+Area 67.13 um2, 24 transistors.
+
+| figure | tt | ss |
+|---|---:|---:|
+| energy/bit PRBS7 @ 1 GHz (fJ) | 34.2 | 27.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 18.4 / 3.56 / 12.3 | 14.8 / 2.85 / 9.8 |
+| energy/bit 0 % / 100 % activity (fJ) | 18.5 / 49.4 | 14.9 / 39.7 |
+| clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.9 / 221.3 |
+| CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
+| setup D rise / D fall (ps) | 44.3 / 181.3 | 75.6 / 292.4 |
+| hold D rise / D fall (ps) | -105.3 / 19.4 | -188.3 / 27.7 |
+| max toggle rate (GHz) | 3.15 | 1.94 |
+| PRBS run: wrong Q samples of 126 | 0 | 0 |
+
+Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
+
+Liberty tt: D pin 9.79 / 9.51 fF (rise / fall), CK pin 8.18 / 8.91 fF, clock-pin energy 0.34 / 6.01 fJ per CK rise / fall (D held), leakage 449.2 pW (CK high 369.3, CK low 529.0).
+
+Liberty ss: D pin 9.64 / 9.33 fF (rise / fall), CK pin 7.84 / 8.23 fF, clock-pin energy 0.37 / 4.85 fJ per CK rise / fall (D held), leakage 1305.9 pW (CK high 1269.1, CK low 1342.7).
+
+Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
 ## sg13g2_dfrbpq_1
 
