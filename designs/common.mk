@@ -1,5 +1,5 @@
 # Shared ORFS settings for the evalflop demonstrators (included by designs/<name>/config.mk).
-# mk/designs.mk exports: EVF_ROOT (repo), EVF_FLOP (flop cell), EVF_LEF, EVF_GDS (list), EVF_LIB_TT, EVF_LIB_SS.
+# mk/designs.mk exports: EVF_ROOT (repo), EVF_FLOP (flop cell), EVF_LEF, EVF_GDS_DIR, EVF_LIB_TT, EVF_LIB_SS.
 export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export VERILOG_FILES = $(EVF_ROOT)/designs/$(DESIGN_NAME)/$(DESIGN_NAME).v
@@ -8,7 +8,8 @@ export VERILOG_DEFINES = -DEVF_FLOP=$(EVF_FLOP) $(EVF_DEFINES)
 export VERILOG_INCLUDE_DIRS = $(EVF_ROOT)/designs
 
 export ADDITIONAL_LEFS = $(EVF_LEF)
-export ADDITIONAL_GDS = $(EVF_GDS)
+# the cell GDS are listed when ORFS runs (after `make cells`), not when the evalflop make is parsed
+export ADDITIONAL_GDS = $(wildcard $(EVF_GDS_DIR)/evf_*.gds)
 export ADDITIONAL_TYP_LIBS = $(EVF_LIB_TT)
 export ADDITIONAL_SLOW_LIBS = $(EVF_LIB_SS)
 

@@ -39,7 +39,7 @@ rundir = $(DES_BUILD)/$(if $(filter allcells,$(1)),all,$(FLOP))/$(1)
 res = $(call rundir,$(1))/results/ihp-sg13g2/$(1)/base
 
 ORFS_ENV = EVF_ROOT=$(CURDIR) EVF_FLOP=$(FLOP) EVF_LEF=$(abspath $(EVF_LEF)) \
-  EVF_GDS="$(abspath $(wildcard $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)))" \
+  EVF_GDS_DIR=$(abspath $(BUILD)/gds) \
   EVF_LIB_TT=$(abspath $(EVF_LIB_TT)) EVF_LIB_SS=$(abspath $(EVF_LIB_SS)) \
   $(if $(filter $(KIT_FLOP),$(FLOP)),EVF_DEFINES=-DEVF_KITFLOP) \
   FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(ORFS_CORES)

@@ -39,8 +39,11 @@ liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@flow/stagetime.sh liberty $(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/runs --data $(BUILD)/reports/lib.tsv \
 	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) | tee $(BUILD)/reports/lib-run.log
 
+# The setup/hold and function figures the Liberty takes from the characterisation are committed
+# beside it (views/lib/char.tsv), so `make test` can regenerate the Liberty without the full table run.
 liberty-write: $(CHARZ_LIB)
-	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(BUILD)/reports/char.tsv \
+	@cp $(BUILD)/reports/char.tsv $(LIB_DIR)/char.tsv
+	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(LIB_DIR)
 
 # `make liberty` alone: the setup/hold come from the last `make table` run (build/reports/char.tsv)
@@ -59,7 +62,7 @@ liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@flow/liberty/sta_check.sh $(BUILD)/liberty/test $(LIB_CELLS)
 	@$(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/test/runs --data $(BUILD)/liberty/test/lib.tsv \
 	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) > $(BUILD)/liberty/test/run.log 2>&1; \
-	  $(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(BUILD)/reports/char.tsv \
+	  $(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(BUILD)/liberty/test/lib >> $(BUILD)/liberty/test/run.log 2>&1; \
 	  for f in $(notdir $(LIB_FILES)); do \
 	  if diff -u $(LIB_DIR)/$$f $(BUILD)/liberty/test/lib/$$f > $(BUILD)/liberty/test/$$f.diff 2>&1; then st=pass; else st=fail; fi; \

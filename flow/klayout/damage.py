@@ -116,12 +116,19 @@ def swaptext(ly, top, a="D", b="CK"):
 
 
 def cutvia(ly, top):
-    """Remove the leftmost Via1: the cell's terminal in that column loses its Metal2 net."""
+    """Remove the leftmost Via1 that a Metal2 line shares with another: that terminal is cut off its net."""
     lv = ly.layer(19, 0)
+    l2 = ly.layer(10, 0)
     top.flatten(True)
-    vias = sorted(top.shapes(lv).each(), key=lambda s: (s.bbox().left, s.bbox().bottom))
+    m2 = [s.bbox() for s in top.shapes(l2).each()]
+    allv = list(top.shapes(lv).each())
+    # Only a via whose Metal2 line joins it to another via cuts a net (a pin stub's lone via does not).
+    def joined(v):
+        b = v.bbox()
+        return any(m.overlaps(b) and sum(1 for w in allv if m.overlaps(w.bbox())) >= 2 for m in m2)
+    vias = sorted((v for v in allv if joined(v)), key=lambda s: (s.bbox().left, s.bbox().bottom))
     if not vias:
-        raise SystemExit("damage cutvia: no Via1")
+        raise SystemExit("damage cutvia: no Via1 on a shared Metal2 line")
     box = vias[0].bbox()
     top.shapes(lv).erase(vias[0])
     return "removed Via1 %s: an inner node is cut" % box
