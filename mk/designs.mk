@@ -115,13 +115,13 @@ designs: $(addprefix design-flow-,$(BLOCKS))
 SIM_MODELS = verilog/evalflop.v
 .PHONY: design-sim-prbs7 design-sim-serdes
 design-sim-prbs7: design-flow-prbs7
-	@d=$(call rundir,prbs7); n=$(call res,prbs7)/6_final.v; rep=$(DES_REP)/sim_prbs7_$(FLOP).txt; \
+	@mkdir -p $(DES_REP); d=$(call rundir,prbs7); n=$(call res,prbs7)/6_final.v; rep=$(DES_REP)/sim_prbs7_$(FLOP).txt; \
 	if [ -f $$n ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models.v $$n > $$rep 2>&1 && \
 	  iverilog -g2012 -o $$d/tb_prbs7.vvp verilog/tb/tb_prbs7.v $$n $(SIM_MODELS) $$d/kit_models.v >> $$rep 2>&1 && \
 	  vvp -n $$d/tb_prbs7.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
 	else flow/result.sh designs-sim prbs7_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
 design-sim-serdes: design-flow-ser8 design-flow-des8
-	@d=$(DES_BUILD)/$(FLOP); ns=$(call res,ser8)/6_final.v; nd=$(call res,des8)/6_final.v; rep=$(DES_REP)/sim_serdes_$(FLOP).txt; \
+	@mkdir -p $(DES_REP); d=$(DES_BUILD)/$(FLOP); ns=$(call res,ser8)/6_final.v; nd=$(call res,des8)/6_final.v; rep=$(DES_REP)/sim_serdes_$(FLOP).txt; \
 	if [ -f $$ns ] && [ -f $$nd ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models_serdes.v $$ns $$nd > $$rep 2>&1 && \
 	  iverilog -g2012 -o $$d/tb_serdes.vvp verilog/tb/tb_serdes.v $$ns $$nd $(SIM_MODELS) $$d/kit_models_serdes.v >> $$rep 2>&1 && \
 	  vvp -n $$d/tb_serdes.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim serdes_$(FLOP) pass $$rep; \
