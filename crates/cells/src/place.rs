@@ -34,6 +34,11 @@ impl Placement {
 /// A diffusion chain: devices in order, each with its (left net, right net).
 type Chain = Vec<(usize, String, String)>;
 
+/// Positions in `left` of the devices with a source or drain on `net`.
+fn touching(devs: &Devices, left: &[usize], net: &str) -> Vec<usize> {
+    (0..left.len()).filter(|&j| devs.list[left[j]].s == net || devs.list[left[j]].d == net).collect()
+}
+
 /// Builds diffusion chains of one row greedily; `rng` picks among equal choices so that the
 /// search sees different decompositions.
 fn chains(devs: &Devices, members: &[usize], pmos: bool, rng: &mut Rng) -> Vec<Chain> {
@@ -46,19 +51,11 @@ fn chains(devs: &Devices, members: &[usize], pmos: bool, rng: &mut Rng) -> Vec<C
         let mut chain: Chain = vec![(first, a, b)];
         loop {
             let end = chain.last().unwrap().2.clone();
-            let cands: Vec<usize> = (0..left.len())
-                .filter(|&j| {
-                    let e = &devs.list[left[j]];
-                    e.s == end || e.d == end
-                })
-                .collect();
+            let cands = touching(devs, &left, &end);
             if cands.is_empty() {
                 break;
             }
-            // Prefer sharing a net that needs no contact: it saves a column.
-            let internal: Vec<usize> = cands.iter().copied().filter(|_| devs.is_internal(&end, pmos)).collect();
-            let pick = if !internal.is_empty() { internal[rng.below(internal.len())] } else { cands[rng.below(cands.len())] };
-            let j = left.remove(pick);
+            let j = left.remove(cands[rng.below(cands.len())]);
             let e = &devs.list[j];
             let other = if e.s == end { e.d.clone() } else { e.s.clone() };
             chain.push((j, end, other));
@@ -66,12 +63,7 @@ fn chains(devs: &Devices, members: &[usize], pmos: bool, rng: &mut Rng) -> Vec<C
         // Grow the other end too.
         loop {
             let end = chain[0].1.clone();
-            let cands: Vec<usize> = (0..left.len())
-                .filter(|&j| {
-                    let e = &devs.list[left[j]];
-                    e.s == end || e.d == end
-                })
-                .collect();
+            let cands = touching(devs, &left, &end);
             if cands.is_empty() {
                 break;
             }
