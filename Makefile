@@ -14,6 +14,9 @@ JOBS ?= $(shell nproc)
 CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
 
 .PHONY: all cells test check-results clean tool
+# No build product is intermediate: a sub-make reaching build/gds/<cell>.gds through a pattern chain
+# (the DRC arrays, extraction) would otherwise delete the cell GDS under the checks still reading it.
+.SECONDARY:
 .DEFAULT_GOAL := all
 
 tool: $(EVALFLOP)
