@@ -28,7 +28,9 @@ DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_PLAIN))
 HALVED_CELL ?= evf_tspc_1
 
 .PHONY: liberty liberty-runs liberty-write retention liberty-check liberty-arc-check bench-char
-ALL_TARGETS += liberty bench-char
+# `make` writes the Liberty files through `make table` (liberty-write); `liberty` is not in ALL_TARGETS,
+# where it would start a second table run beside that one
+ALL_TARGETS += bench-char
 TEST_TARGETS += liberty-check liberty-arc-check
 
 $(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)

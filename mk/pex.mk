@@ -18,23 +18,23 @@ PL_CORNERS ?= tt,ss
 ALL_TARGETS += pex
 TEST_TARGETS += postlayout
 
-# The table lists what was extracted; pex fails if any library cell or kit flop has no netlist.
-pex:
+# One extraction pass, made once per make run (every check that reads extracted netlists depends on
+# the stamp, never on a sub-make of its own: two sub-makes would lay out and extract the same cells at
+# the same time and write each other's files). It never stops the build: a cell whose layout is missing
+# shows up in its checks' results rather than blocking the others; `make pex` fails if any is missing.
+PEX_STAMP := $(BUILD)/pex.stamp
+$(PEX_STAMP): $(CELLS_STAMP) flow/magic/extract.tcl flow/magic/extract.sh
 	-@$(MAKE) --no-print-directory -k pex-netlists
 	@mkdir -p $(BUILD)/reports $(PEX_DIR)
 	@{ printf 'cell\tmosfets\tcapacitors\textract_s\n'; for c in $(PEX_CELLS); do \
 	  cat $(PEX_DIR)/$$c.pex.tsv 2>/dev/null || printf '%s\t-\t-\tmissing\n' $$c; done; } > $(BUILD)/reports/pex.tsv
+	@touch $@
+
+pex: $(PEX_STAMP)
 	@column -t -s $$'\t' $(BUILD)/reports/pex.tsv
 	@! grep -q missing $(BUILD)/reports/pex.tsv
 
 pex-netlists: $(PEX_NETLISTS)
-
-# One extraction pass that never stops the build: checks that read extracted netlists depend on it,
-# and a cell whose layout is missing shows up in their results rather than blocking the others.
-PEX_STAMP := $(BUILD)/pex.stamp
-$(PEX_STAMP): $(CELLS_STAMP)
-	-@$(MAKE) --no-print-directory -k pex
-	@touch $@
 
 $(PEX_DIR)/%.spice: $(BUILD)/gds/%.gds flow/magic/extract.tcl flow/magic/extract.sh
 	flow/magic/extract.sh $< $* $(PEX_DIR)
@@ -45,10 +45,9 @@ $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(KIT_FLOPS))): $(PEX_DIR)/%.spice: f
 $(CHARZ_PL): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
 	cargo build --release -q -p evalflop-charz --bin charz-postlayout
 
-# Extraction runs first (-k: a cell without GDS/netlist still gets its failing result line);
+# Extraction runs first (a cell without GDS/netlist still gets its failing result line);
 # every flop x corner writes one result.
-postlayout: $(CHARZ_PL)
-	-@$(MAKE) --no-print-directory pex
+postlayout: $(CHARZ_PL) $(PEX_STAMP)
 	@mkdir -p $(BUILD)/reports
 	@flow/stagetime.sh postlayout $(CHARZ_PL) --pex $(PEX_DIR) --out $(BUILD)/postlayout \
 	  --report $(BUILD)/reports/postlayout.tsv --verilog verilog/evalflop.v --corners $(PL_CORNERS) \
