@@ -26,9 +26,9 @@ module tb_serdes;
     @(posedge clk) #1 rst_d = 0;       // des8's counter samples rst on falling edges: change it mid-high
 
   end
-  // a new word after every rising edge of ser8's word clock (taken on the next one)
-  always @(posedge wclk_s) if (!rst_s) begin
-    @(negedge clk);
+  // a new word on every falling edge of ser8's word clock wclk (its interface, designs/ser8/clocks.sdc:
+  // din launched on wclk falling, taken on the next rising edge, half a word period later)
+  always @(negedge wclk_s) if (!rst_s) begin
     din = $random(seed);
     sent[ns] = din; ns = ns + 1;
   end
