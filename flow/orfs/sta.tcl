@@ -30,11 +30,22 @@ set s_min [sta::time_sta_ui [sta::worst_slack_cmd min]]
 puts "stated period $stated ns: worst setup slack $s_max ns, worst hold slack $s_min ns"
 # bisection for the smallest period meeting setup and hold (hold does not depend on it here except
 # through the generated clocks' edges, so both are checked)
+# Each bisection point is judged by the majority of three periods p - 0.1 ps, p, p + 0.1 ps: OpenSTA
+# pairs the edges of a generated clock and its master modulo the generated period in floating point,
+# and at isolated periods (des8: 2.025 and 1.359375 ns, not 2.024 or 2.035) a launch and a capture
+# edge that coincide come out one rounding step apart, so the path gets a zero-length setup window
+# (slack -0.57 ns at a period where its neighbours have +0.76 ns). A real violation holds over an
+# interval of periods; the vote only removes such isolated points from the min-period search. The
+# verdict at the stated period above is not affected (it is a single exact evaluation).
+proc meets {p} {
+  apply_period $p
+  return [expr {[sta::time_sta_ui [sta::worst_slack_cmd max]] >= 0 && [sta::time_sta_ui [sta::worst_slack_cmd min]] >= 0}]
+}
 set lo 0.05; set hi [expr {$stated * 4}]
 for {set i 0} {$i < 14} {incr i} {
   set mid [expr {($lo + $hi) / 2.0}]
-  apply_period $mid
-  if {[sta::time_sta_ui [sta::worst_slack_cmd max]] >= 0 && [sta::time_sta_ui [sta::worst_slack_cmd min]] >= 0} { set hi $mid } else { set lo $mid }
+  set votes [expr {[meets [expr {$mid - 0.0001}]] + [meets $mid] + [meets [expr {$mid + 0.0001}]]}]
+  if {$votes >= 2} { set hi $mid } else { set lo $mid }
 }
 set fmax [expr {1.0 / $hi}]
 puts [format "min period %.3f ns (fmax %.2f GHz)" $hi $fmax]
