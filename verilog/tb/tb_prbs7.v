@@ -11,8 +11,12 @@ module tb_prbs7;
 
   reg [6:0] ref_q;
   reg [126:0] first;
-  integer i, errors = 0, ones = 0;
+  integer i, errors = 0, ones = 0, fd = 0;
+  reg [1023:0] seqfile;
+  // +seq=FILE: the observed output bits (one per line, 0/1/x) are written to FILE for the extracted
+  // transient of the same block (flow/designs/prbs7_tran.py compares them bit by bit).
   initial begin
+    if ($value$plusargs("seq=%s", seqfile)) fd = $fopen(seqfile, "w");
     @(posedge clk); @(negedge clk);      // one rising edge with load=1: seed loaded
     ref_q = 7'h7f;
     load = 0;
@@ -22,6 +26,7 @@ module tb_prbs7;
         errors = errors + 1;
         if (errors < 10) $display("prbs7 bit %0d: got %b, expected %b", i, prbs, ref_q[6]);
       end
+      if (fd != 0) $fdisplay(fd, "%b", prbs);
       if (i < 127) begin first[i] = prbs; ones = ones + (prbs === 1'b1); end
       else if (prbs !== first[i - 127]) begin
         errors = errors + 1;
@@ -33,6 +38,7 @@ module tb_prbs7;
     if (ones != 64) begin errors = errors + 1; $display("prbs7: %0d ones in a period, expected 64", ones); end
     if (errors == 0) $display("PASS prbs7: 254 bits (2 periods of 127) equal the reference");
     else $display("FAIL prbs7: %0d errors", errors);
+    if (fd != 0) $fclose(fd);
     $finish;
   end
 endmodule

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+"""One ngspice transient of the Magic-extracted prbs7 block (issue 9 check 4) and its energy per bit.
+
+usage: prbs7_tran.py EXTRACTED.spice GATE_SEQ.txt OUTDIR [--period NS] [--bits N]
+
+EXTRACTED.spice  Magic extraction of the routed merged GDS (flow/magic/extract.sh; hierarchical: one
+                 subcircuit per cell master, top `prbs7` with ports clk load prbs VDD VSS in any order)
+GATE_SEQ.txt     the bits the gate-level Icarus bench (verilog/tb/tb_prbs7.v, +seq=FILE) observed on
+                 `prbs`, one per line: bit i is the output after rising clk edge i (edge 0 loads the seed)
+OUTDIR           deck, .spiceinit copy, dut.spice, ngspice log, report.txt and summary.tsv
+
+Bench (typical corner: `.lib cornerMOSlv.lib mos_tt`, 1.20 V, 25 C; kit models; pre_layout=0 on every
+extracted device as everywhere in the project, flow/magic/README.md):
+- the extracted subcircuits are renamed <name>_pex so they can sit beside the kit's schematic netlist
+  (whose sg13g2_inv_1 drives and loads the block, as in the cell benches of crates/charz);
+- clk: ideal 40 ps ramps into a kit sg13g2_inv_1 whose output drives the clk port; rising clk edge k at
+  T0 + k*T; an identical unloaded inverter on the same input (own supply) is the reference;
+- load: high until T/2 after edge 0, then low (one rising edge with load = 1, as in the gate bench),
+  through a kit sg13g2_inv_1;
+- prbs drives a kit sg13g2_inv_1 plus 2 fF;
+- `.option rshunt=1e12` (1 pA per volt from every node to ground, as the dominance benches): the fill
+  cells' isolated metal pieces are nodes with capacitors only, which leave the DC matrix singular;
+  `.option klu` (the sparse solver needs about 7 x the time on this 3,000-node netlist; same
+  waveforms to 6 digits on a 5 ns run);
+- `.tran 10p`; bit i is sampled T/10 before edge i+1 and is valid only within 10 % of VDD of a rail;
+- energy per bit = [E(block VDD) + E(clk driver) - E(unloaded reference driver)] / 127 over the 127
+  periods from T/8 after edge 1 to T/8 after edge 128 (the cell benches' definition: the block's own
+  supply energy plus what its clk pin load costs the driver).
+Pass: every sampled bit 0..N-1 equals the gate-level bit (N = 128 by default: the 127-bit period and
+its first repeat).
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+args = sys.argv[1:]
+opts = {"--period": "1.0", "--bits": "128"}
+pos = []
+i = 0
+while i < len(args):
+    if args[i] in opts:
+        opts[args[i]] = args[i + 1]
+        i += 2
+    else:
+        pos.append(args[i])
+        i += 1
+if len(pos) != 3:
+    sys.exit(__doc__)
+pex, seqf, out = pos
+T = float(opts["--period"]) * 1e-9
+NB = int(opts["--bits"])
+VDD = 1.2
+T0 = 2e-9
+RAMP = 40e-12
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
+os.makedirs(out, exist_ok=True)
+
+# ---------------------------------------------------------------- extracted netlist -> dut.spice
+text = open(pex).read()
+# logical lines (join '+' continuations)
+lines = []
+for l in text.splitlines():
+    if l.startswith("+") and lines:
+        lines[-1] += " " + l[1:].strip()
+    else:
+        lines.append(l)
+subs = {l.split()[1] for l in lines if l.lower().startswith(".subckt ")}
+if "prbs7" not in subs:
+    sys.exit("prbs7_tran: no subcircuit prbs7 in %s" % pex)
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+dut = ["* %s, subcircuits renamed <name>_pex, pre_layout=0 on every MOSFET (flow/designs/prbs7_tran.py)" % pex]
+nmos = ncap = 0
+ports = None
+for l in lines:
+    w = l.split()
+    if not w:
+        continue
+    if w[0].lower() == ".subckt":
+        if w[1] == "prbs7":
+            ports = w[2:]
+        w[1] += "_pex"
+    elif w[0][0] in "Xx":
+        if any(t.lower() in MOS for t in w):
+            w = [t for t in w if not t.lower().startswith("pre_layout=")] + ["pre_layout=0"]
+            nmos += 1
+        elif w[-1] in subs:
+            w[-1] += "_pex"
+    elif w[0][0] in "Cc":
+        ncap += 1
+    dut.append(" ".join(w))
+open(os.path.join(out, "dut.spice"), "w").write("\n".join(dut) + "\n")
+need = {"clk", "load", "prbs", "VDD", "VSS"}
+if set(ports) != need:
+    sys.exit("prbs7_tran: prbs7 ports %s, expected %s" % (ports, sorted(need)))
+
+# ---------------------------------------------------------------- .spiceinit copy (one thread)
+si = open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read()
+open(os.path.join(out, ".spiceinit"), "w").write(si + "\nset num_threads=1\n")
+
+# ---------------------------------------------------------------- deck
+def pwl(points):
+    return "PWL(" + " ".join("%.6gp %.4g" % (t * 1e12, v) for t, v in points) + ")"
+
+
+# clock source = inverse of the clk pin (a kit inverter follows): pin low before T0 - T/2
+ck = [(0, VDD)]
+for k in range(NB + 1):
+    tr = T0 + k * T
+    # pin rises at tr (source falls), pin falls at tr + T/2 (source rises)
+    ck += [(tr - RAMP / 2, VDD), (tr + RAMP / 2, 0), (tr + T / 2 - RAMP / 2, 0), (tr + T / 2 + RAMP / 2, VDD)]
+tload = T0 + T / 2
+ld = [(0, 0), (tload - RAMP / 2, 0), (tload + RAMP / 2, VDD)]   # source: pin = !source
+tstop = T0 + NB * T + 0.2 * T
+w0, w1 = T0 + T + T / 8, T0 + 128 * T + T / 8
+if w1 > tstop:
+    tstop = w1 + 0.05 * T
+samples = [T0 + i * T + 0.9 * T for i in range(NB)]
+port_node = {"clk": "ck", "load": "ld", "prbs": "q", "VDD": "vdut", "VSS": "0"}
+deck = ["* prbs7 extracted block, mos_tt 1.20 V 25 C (flow/designs/prbs7_tran.py)",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".include %s" % os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
+        ".include dut.spice",
+        ".temp 25",
+        ".option rshunt=1e12 klu",
+        "Vdut vdut 0 %g" % VDD, "Vck vck 0 %g" % VDD, "Vckr vckr 0 %g" % VDD, "Vvdd vdd 0 %g" % VDD,
+        "Vcks cks 0 " + pwl(ck),
+        "Vlds lds 0 " + pwl(ld),
+        "Xdck ck cks vck 0 sg13g2_inv_1",
+        "Xdckr ckr cks vckr 0 sg13g2_inv_1",
+        "Xdld ld lds vdd 0 sg13g2_inv_1",
+        "Xdut %s prbs7_pex" % " ".join(port_node[p] for p in ports),
+        "Xlq qb q vdd 0 sg13g2_inv_1",
+        "Cq q 0 2f",
+        ".tran 10p %.6gp" % (tstop * 1e12),
+        ".measure tran e_dut integ i(Vdut) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12),
+        ".measure tran e_ck integ i(Vck) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12),
+        ".measure tran e_ckr integ i(Vckr) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12)]
+deck += [".measure tran s%d find v(q) at=%.6gp" % (i, t * 1e12) for i, t in enumerate(samples)]
+deck += [".end"]
+open(os.path.join(out, "prbs7.sp"), "w").write("\n".join(deck) + "\n")
+
+# ---------------------------------------------------------------- run
+t0 = time.time()
+env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")  # the kit .spiceinit reads both
+r = subprocess.run(["ngspice", "-b", "prbs7.sp"], cwd=out, capture_output=True, text=True, env=env)
+secs = time.time() - t0
+open(os.path.join(out, "ngspice.log"), "w").write(r.stdout + r.stderr)
+m = {}
+for l in (r.stdout + r.stderr).splitlines():
+    mm = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", l)
+    if mm:
+        try:
+            m[mm.group(1).lower()] = float(mm.group(2))
+        except ValueError:
+            pass
+
+gate = [l.strip() for l in open(seqf) if l.strip()]
+rep = ["prbs7 extracted transient: %s" % pex,
+       "devices: %d MOSFETs, %d capacitors; clock period %.3g ns; ngspice %.1f s (exit %d)" % (nmos, ncap, T * 1e9, secs, r.returncode)]
+bad = 0
+sim = ""
+for i in range(NB):
+    v = m.get("s%d" % i)
+    g = gate[i] if i < len(gate) else "?"
+    if v is None:
+        b = "?"
+    elif v >= 0.9 * VDD:
+        b = "1"
+    elif v <= 0.1 * VDD:
+        b = "0"
+    else:
+        b = "x"
+    sim += b
+    ok = b == g and b in "01"
+    bad += not ok
+    rep.append("bit %3d  t=%8.3f ns  v(prbs)=%s  spice %s  gate %s  %s" % (
+        i, samples[i] * 1e9, "%.3f" % v if v is not None else "-", b, g, "ok" if ok else "MISMATCH"))
+e = None
+if all(k in m for k in ("e_dut", "e_ck", "e_ckr")):
+    e_dut = -VDD * m["e_dut"]
+    e_ckpin = -VDD * (m["e_ck"] - m["e_ckr"])
+    e = (e_dut + e_ckpin) / 127.0
+    rep.insert(2, "energy over 127 periods: block VDD %.1f fJ, clk pin (driver minus reference) %.1f fJ -> %.2f fJ/bit"
+               % (e_dut * 1e15, e_ckpin * 1e15, e * 1e15))
+status = "pass" if bad == 0 and r.returncode == 0 and len(gate) >= NB else "fail"
+rep.insert(2, "%s: %d of %d bits equal the gate-level sequence (%d mismatches)" % (status.upper(), NB - bad, NB, bad))
+open(os.path.join(out, "report.txt"), "w").write("\n".join(rep) + "\n")
+with open(os.path.join(out, "summary.tsv"), "w") as f:
+    f.write("block\tperiod_ns\tbits\tmismatches\tenergy_fJ_per_bit\tngspice_s\tresult\n")
+    f.write("prbs7\t%.3f\t%d\t%d\t%s\t%.1f\t%s\n" % (T * 1e9, NB, bad, "%.2f" % (e * 1e15) if e is not None else "-", secs, status))
+print("\n".join(rep[:4]))
+sys.exit(0 if status == "pass" else 1)
