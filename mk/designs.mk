@@ -3,7 +3,12 @@
 #   make designs FLOP=sg13g2_dfrbpq_1   the same blocks with the kit flop (side-by-side row)
 #   make designs-check           kit DRC + LVS of each merged GDS, OpenSTA (typ, slow) with SPEF,
 #                                Icarus gate-level benches (prbs7 127-bit period, ser8->des8 round trip)
-#   make designs-report          reports/demonstrators.md (area, cell count, max clock; both flops)
+#   make designs-report          reports/demonstrators.md (area, cell count, max clock, energy/bit; both
+#                                flops: runs the kit-flop build, its STA and its prbs7 transient first)
+#   make design-tran-prbs7       Magic extraction of the routed prbs7 + one ngspice transient (mos_tt
+#                                1.2 V 25 C) compared bit by bit with the gate-level sequence; energy/bit
+#   make design-rules-<block>    evalflop rules on the block's transistor netlist (block CDL + cell CDLs
+#                                + kit CDL); all part of designs-check
 # Liberty: views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib when present, otherwise a TEMPORARY
 # bring-up Liberty written under build/designs/lib/ by flow/orfs/bringup_lib.py (see that file).
 FLOP ?= evf_tspc_1
@@ -118,7 +123,7 @@ design-sim-prbs7: design-flow-prbs7
 	@mkdir -p $(DES_REP); d=$(call rundir,prbs7); n=$(call res,prbs7)/6_final.v; rep=$(DES_REP)/sim_prbs7_$(FLOP).txt; \
 	if [ -f $$n ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models.v $$n > $$rep 2>&1 && \
 	  iverilog -g2012 -o $$d/tb_prbs7.vvp verilog/tb/tb_prbs7.v $$n $(SIM_MODELS) $$d/kit_models.v >> $$rep 2>&1 && \
-	  vvp -n $$d/tb_prbs7.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
+	  vvp -n $$d/tb_prbs7.vvp +seq=$$d/gate_seq.txt >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
 	else flow/result.sh designs-sim prbs7_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
 design-sim-serdes: design-flow-ser8 design-flow-des8
 	@mkdir -p $(DES_REP); d=$(DES_BUILD)/$(FLOP); ns=$(call res,ser8)/6_final.v; nd=$(call res,des8)/6_final.v; rep=$(DES_REP)/sim_serdes_$(FLOP).txt; \
@@ -127,21 +132,55 @@ design-sim-serdes: design-flow-ser8 design-flow-des8
 	  vvp -n $$d/tb_serdes.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim serdes_$(FLOP) pass $$rep; \
 	else flow/result.sh designs-sim serdes_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
 
-# STA in the gate: the blocks whose constraints are complete. ser8 (input-port hold against the divided
-# clock c8, whose network delay the port constraint does not model yet) and allcells (hold of
-# evf_tspcs_* at the slow corner, which the hold bisection cannot resolve: the cell misses its 0.9 ns
-# observation window at ss) fail STA today; `make designs-sta-open` runs them and they are listed as
-# open failures in the issue notes, not passed.
-STA_GATED := $(filter prbs7 des8,$(BLOCKS))
+# STA in the gate: the blocks whose constraints are complete. ser8's word interface (din launched on the
+# falling edge of the wclk port, designs/ser8/clocks.sdc) is stated since its port hold against c8 was
+# found; allcells (hold of evf_tspcs_* at the slow corner, which the hold bisection cannot resolve: the
+# cell misses its 0.9 ns observation window at ss) fails STA today; `make designs-sta-open` runs it and
+# it is listed as an open failure in the issue notes, not passed.
+STA_GATED := $(filter prbs7 ser8 des8,$(BLOCKS))
 STA_OPEN := $(filter-out $(STA_GATED),$(BLOCKS))
 .PHONY: designs-sta-open
 designs-sta-open: $(foreach d,$(STA_OPEN),design-sta-$(d))
-designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d)) $(foreach d,$(STA_GATED),design-sta-$(d)) design-sim-prbs7 design-sim-serdes
+designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d)) $(foreach d,$(STA_GATED),design-sta-$(d)) design-sim-prbs7 design-sim-serdes \
+  design-tran-prbs7 $(foreach d,$(DESIGNS_FLOP),design-rules-$(d))
+
+# ---------------------------------------------------------------- extracted prbs7 transient (check 4)
+# Magic (flow/magic/extract.sh, the cells' extraction script) on the routed merged GDS, then one ngspice
+# transient at mos_tt 1.20 V 25 C, pre_layout=0 (flow/designs/prbs7_tran.py): its output sampled every
+# period must equal, bit by bit, the sequence the gate-level bench observed (design-sim-prbs7 writes it).
+.PHONY: design-tran-prbs7
+$(call rundir,prbs7)/pex/prbs7.spice: $(call rundir,prbs7)/flow.stamp flow/magic/extract.sh flow/magic/extract.tcl
+	@rm -f $@; if [ -f $(call res,prbs7)/6_final.gds ]; then flow/stagetime.sh "pex block prbs7 $(FLOP)" \
+	  flow/magic/extract.sh $(call res,prbs7)/6_final.gds prbs7 $(@D) || true; fi
+design-tran-prbs7: $(call rundir,prbs7)/pex/prbs7.spice design-sim-prbs7
+	@d=$(call rundir,prbs7); rep=$$d/tran/report.txt; mkdir -p $$d/tran; \
+	if [ -f $$d/pex/prbs7.spice ] && [ -f $$d/gate_seq.txt ] && flow/stagetime.sh "tran block prbs7 $(FLOP)" \
+	  $(PYTHON_EXE) flow/designs/prbs7_tran.py $$d/pex/prbs7.spice $$d/gate_seq.txt $$d/tran; then \
+	  flow/result.sh designs-tran prbs7_$(FLOP) pass $$rep; \
+	else [ -f $$rep ] || echo "no extracted netlist or gate-level sequence (see $$d/pex, $(DES_REP)/sim_prbs7_$(FLOP).txt)" > $$rep; \
+	  flow/result.sh designs-tran prbs7_$(FLOP) fail $$rep; fi; head -3 $$rep
+
+# ---------------------------------------------------------------- composition rules (check 5)
+# evalflop rules on the block's transistor-level netlist: the block CDL from write_cdl with every cell
+# master (kit CDL read from $$PDK_ROOT, our cdl/) in one file, flattened by the checker; clock = clk.
+define DESIGN_RULES_CHECK
+.PHONY: design-rules-$(1)
+design-rules-$(1): $(call rundir,$(1))/$(1)_full.cdl $(EVALFLOP)
+	@mkdir -p $(DES_REP); rep=$(DES_REP)/rules_$(1)_$(FLOP).txt; \
+	if [ -f $$< ] && flow/stagetime.sh "rules block $(1)" $(EVALFLOP) rules $$< --top $(1) --clock clk > $$$$rep 2>&1; then \
+	  flow/result.sh designs-rules $(1)_$(FLOP) pass $$$$rep; \
+	else [ -f $$< ] || echo "no block CDL $$<" > $$$$rep; flow/result.sh designs-rules $(1)_$(FLOP) fail $$$$rep; fi; tail -1 $$$$rep | cut -c1-200
+endef
+$(foreach d,$(DESIGNS_FLOP),$(eval $(call DESIGN_RULES_CHECK,$(d))))
 
 # ---------------------------------------------------------------- report (both flops side by side)
 # make designs-report REPORT_FLOPS="evf_tspc_1 sg13g2_dfrbpq_1": stats of every routed run that exists
 REPORT_FLOPS ?= $(FLOP) $(KIT_FLOP)
-designs-report:
+.PHONY: designs-kit
+# the kit-flop row: ORFS, STA and the extracted prbs7 transient of the blocks with sg13g2_dfrbpq_1
+designs-kit:
+	-@$(MAKE) --no-print-directory -k FLOP=$(KIT_FLOP) designs $(foreach d,$(DESIGNS_FLOP),design-sta-$(d)) design-tran-prbs7
+designs-report: designs-kit $(foreach d,$(BLOCKS),design-sta-$(d)) design-tran-prbs7
 	@mkdir -p $(DES_REP)
 	@for r in $(DES_BUILD)/*/*/results/ihp-sg13g2/*/base/6_final.odb; do \
 	  [ -f $$r ] || continue; f=$$(echo $$r | cut -d/ -f3); b=$$(echo $$r | cut -d/ -f4); \

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes reports/demonstrators.md from build/reports/designs/: stats_<block>_<flop>.tsv (block_stats.tcl)
-and sta_<block>_<flop>_<corner>.tsv (sta.tcl), for every flop that was built.
+and sta_<block>_<flop>_<corner>.tsv (sta.tcl), and from build/designs/<flop>/prbs7/tran/summary.tsv (the
+extracted prbs7 transient, flow/designs/prbs7_tran.py), for every flop that was built.
 usage: report.py OUT.md LIB_KIND FLOP [FLOP ...]
 """
 import os
@@ -23,13 +24,30 @@ lines = ["# Demonstrators placed and routed by OpenROAD (ORFS, ihp-sg13g2)", "",
          "Cells: every instance but fill cells (kit buffers, clock buffers, ties, muxes included); area = sum of",
          "the cells' LEF SIZE. STA: OpenSTA, routed netlist + OpenRCX SPEF, propagated clocks, kit Liberty plus",
          "ours; 'slack' at the block's stated clock (SDC), 'min period' = smallest clk period with setup and hold",
-         "slack >= 0 (bisection; I/O delays held fixed).", ""]
+         "slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period).",
+         "Energy/bit (prbs7 only): one ngspice transient of the Magic extraction (C-only) of the routed merged GDS,",
+         "mos_tt 1.20 V 25 C, pre_layout=0, clk at the stated 1 GHz through a kit sg13g2_inv_1, prbs into a kit",
+         "sg13g2_inv_1 + 2 fF: (block VDD energy + clk-driver energy minus an unloaded reference driver's) over 127",
+         "periods / 127, i.e. per output bit, clock tree, muxes and XOR included; the transient's 128 output bits",
+         "equal the gate-level simulation's (flow/designs/prbs7_tran.py).", ""]
 if lib_kind != "views":
     lines += ["**Liberty: TEMPORARY bring-up file (flow/orfs/bringup_lib.py)**: clock-to-Q from the extracted-netlist",
               "characterisation (build/reports/char.tsv), load slope, transitions, setup/hold and pin caps are",
               "placeholders. The STA numbers below are therefore indicative only until views/lib/*.lib exists.", ""]
 lines += ["| block | flop | cells | flops | cell area um2 | flop area um2 | core um2 | tt slack @ stated (ns) | tt min period ns (fmax GHz) | ss slack (ns) | ss min period ns (fmax GHz) | energy/bit |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+def energy(b, f):
+    if b != "prbs7":
+        return "-"
+    t = row(os.path.join("build/designs", f, "prbs7/tran/summary.tsv")) and \
+        open(os.path.join("build/designs", f, "prbs7/tran/summary.tsv")).read().split("\n")[1].split("\t")
+    if not t:
+        return "not run"
+    if t[6] != "pass":
+        return "transient FAILED (%s mismatches)" % t[3]
+    return "%s fJ" % t[4]
+
+
 for b in BLOCKS:
     for f in flops:
         key = "all" if b == "allcells" else f
@@ -46,7 +64,10 @@ for b in BLOCKS:
             return ("%s (%s)" % (r[5], r[6])) if r else "-"
         lines.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             b, "all cells" if b == "allcells" else f, st[1], st[3], st[2], st[4], st[5], sl(tt), mp(tt), sl(ss), mp(ss),
-            "not yet (extracted transient, issue 9 item 4)"))
+            energy(b, f)))
+lines.append("")
+lines.append("Rows per block: the evalflop flop (%s) and the kit flop built the same way (`make designs "
+             "FLOP=sg13g2_dfrbpq_1`, its RESET_B tied high)." % flops[0])
 lines.append("")
 open(out, "w").write("\n".join(lines) + "\n")
 print("wrote %s" % out)
