@@ -23,6 +23,12 @@ tool: $(EVALFLOP)
 $(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
 	cargo build --release --locked -q 2>/dev/null || cargo build --release -q
 
+# Stamps that topic files name as prerequisites (defined here: mk/*.mk are read in name order)
+CELLS_STAMP := $(BUILD)/cells.stamp
+PEX_STAMP := $(BUILD)/pex.stamp
+PEX_DIR := $(BUILD)/pex
+CHARZ_PL := target/release/charz-postlayout
+
 # Topic makefiles add their build targets to ALL_TARGETS and their checks to TEST_TARGETS.
 ALL_TARGETS :=
 TEST_TARGETS :=

@@ -3,7 +3,6 @@
 #   make lef     views/lef/evalflop.lef regenerated from the layout (committed)
 #   make test    layout-check (every CDL gave a layout), lef-check (committed LEF equals the regenerated
 #                one; every LEF pin lies on its Metal1 pin shape; a moved pin is caught), cells-table
-CELLS_STAMP := $(BUILD)/cells.stamp
 LEF_COMMITTED := views/lef/evalflop.lef
 
 .PHONY: cells lef layout-check lef-check cells-table

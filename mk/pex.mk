@@ -4,14 +4,12 @@
 #                    build/reports/pex.tsv (cell, MOSFETs, capacitors, extraction seconds)
 #   make postlayout  one ngspice transient per flop and corner (tt, ss) on the extracted
 #                    netlist against the Verilog model in Icarus; build/reports/postlayout.tsv
-PEX_DIR := $(BUILD)/pex
 KIT_FLOPS := sg13g2_dfrbpq_1 sg13g2_dfrbp_1
 KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 # Flops = the library cells whose CDL has a CK pin (evf_inv_1 is not a flop).
 FLOP_CELLS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ .*\bCK\b' cdl/evf_*.cdl 2>/dev/null))))
 PEX_CELLS := $(CELLS) $(KIT_FLOPS)
 PEX_NETLISTS := $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(PEX_CELLS)))
-CHARZ_PL := target/release/charz-postlayout
 PL_CORNERS ?= tt,ss
 
 .PHONY: pex pex-netlists postlayout
@@ -22,7 +20,6 @@ TEST_TARGETS += postlayout
 # the stamp, never on a sub-make of its own: two sub-makes would lay out and extract the same cells at
 # the same time and write each other's files). It never stops the build: a cell whose layout is missing
 # shows up in its checks' results rather than blocking the others; `make pex` fails if any is missing.
-PEX_STAMP := $(BUILD)/pex.stamp
 $(PEX_STAMP): $(CELLS_STAMP) flow/magic/extract.tcl flow/magic/extract.sh
 	-@$(MAKE) --no-print-directory -k pex-netlists
 	@mkdir -p $(BUILD)/reports $(PEX_DIR)
