@@ -123,8 +123,9 @@ design-sim-prbs7: design-flow-prbs7
 	@mkdir -p $(DES_REP); d=$(call rundir,prbs7); n=$(call res,prbs7)/6_final.v; rep=$(DES_REP)/sim_prbs7_$(FLOP).txt; \
 	if [ -f $$n ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models.v $$n > $$rep 2>&1 && \
 	  iverilog -g2012 -o $$d/tb_prbs7.vvp verilog/tb/tb_prbs7.v $$n $(SIM_MODELS) $$d/kit_models.v >> $$rep 2>&1 && \
-	  vvp -n $$d/tb_prbs7.vvp +seq=$$d/gate_seq.txt >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
-	else flow/result.sh designs-sim prbs7_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
+	  vvp -n $$d/tb_prbs7.vvp +seq=$$d/gate_seq.new >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim prbs7_$(FLOP) pass $$rep; \
+	else flow/result.sh designs-sim prbs7_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true; \
+	if [ -f $$d/gate_seq.new ]; then cmp -s $$d/gate_seq.new $$d/gate_seq.txt && rm $$d/gate_seq.new || mv $$d/gate_seq.new $$d/gate_seq.txt; fi
 design-sim-serdes: design-flow-ser8 design-flow-des8
 	@mkdir -p $(DES_REP); d=$(DES_BUILD)/$(FLOP); ns=$(call res,ser8)/6_final.v; nd=$(call res,des8)/6_final.v; rep=$(DES_REP)/sim_serdes_$(FLOP).txt; \
 	if [ -f $$ns ] && [ -f $$nd ] && $(PYTHON_EXE) flow/orfs/kit_models.py $$d/kit_models_serdes.v $$ns $$nd > $$rep 2>&1 && \
@@ -152,13 +153,18 @@ designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d)) $(foreach 
 $(call rundir,prbs7)/pex/prbs7.spice: $(call rundir,prbs7)/flow.stamp flow/magic/extract.sh flow/magic/extract.tcl
 	@rm -f $@; if [ -f $(call res,prbs7)/6_final.gds ]; then flow/stagetime.sh "pex block prbs7 $(FLOP)" \
 	  flow/magic/extract.sh $(call res,prbs7)/6_final.gds prbs7 $(@D) || true; fi
-design-tran-prbs7: $(call rundir,prbs7)/pex/prbs7.spice design-sim-prbs7
-	@d=$(call rundir,prbs7); rep=$$d/tran/report.txt; mkdir -p $$d/tran; \
-	if [ -f $$d/pex/prbs7.spice ] && [ -f $$d/gate_seq.txt ] && flow/stagetime.sh "tran block prbs7 $(FLOP)" \
-	  $(PYTHON_EXE) flow/designs/prbs7_tran.py $$d/pex/prbs7.spice $$d/gate_seq.txt $$d/tran; then \
-	  flow/result.sh designs-tran prbs7_$(FLOP) pass $$rep; \
-	else [ -f $$rep ] || echo "no extracted netlist or gate-level sequence (see $$d/pex, $(DES_REP)/sim_prbs7_$(FLOP).txt)" > $$rep; \
-	  flow/result.sh designs-tran prbs7_$(FLOP) fail $$rep; fi; head -3 $$rep
+# The transient (several minutes) reruns only when the netlist, the script or the gate-level sequence
+# changed (the bench rewrites gate_seq.txt only when its content differs); the result is written each time.
+$(call rundir,prbs7)/gate_seq.txt: design-sim-prbs7
+$(call rundir,prbs7)/tran/summary.tsv: $(call rundir,prbs7)/pex/prbs7.spice $(call rundir,prbs7)/gate_seq.txt flow/designs/prbs7_tran.py
+	@d=$(call rundir,prbs7); rm -rf $$d/tran; mkdir -p $$d/tran; \
+	if [ -f $$d/pex/prbs7.spice ] && [ -f $$d/gate_seq.txt ]; then flow/stagetime.sh "tran block prbs7 $(FLOP)" \
+	  $(PYTHON_EXE) flow/designs/prbs7_tran.py $$d/pex/prbs7.spice $$d/gate_seq.txt $$d/tran || true; \
+	else echo "no extracted netlist or gate-level sequence (see $$d/pex, $(DES_REP)/sim_prbs7_$(FLOP).txt)" > $$d/tran/report.txt; fi
+design-tran-prbs7: $(call rundir,prbs7)/tran/summary.tsv
+	@d=$(call rundir,prbs7); rep=$$d/tran/report.txt; \
+	if [ -f $< ] && [ "$$(tail -1 $< | cut -f7)" = pass ]; then flow/result.sh designs-tran prbs7_$(FLOP) pass $$rep; \
+	else flow/result.sh designs-tran prbs7_$(FLOP) fail $$rep; fi; head -4 $$rep
 
 # ---------------------------------------------------------------- composition rules (check 5)
 # evalflop rules on the block's transistor-level netlist: the block CDL from write_cdl with every cell
