@@ -18,6 +18,22 @@ t1=$(date +%s.%N)
 if [ ! -s "$out/$cell.spice" ] || ! grep -qi "^\.subckt $cell " "$out/$cell.spice"; then
   echo "extract.sh: no subcircuit $cell in $out/$cell.spice (see $out/$cell.extract.log)" >&2; exit 1
 fi
+# Magic writes the capacitors in hash-table order and with either node first, both of which change from
+# run to run (same elements); that moves ngspice's matrix sums in the last digits and so the Liberty
+# figures at their rounding edge. Each is written with its nodes in name order, the list sorted and
+# renumbered in place of the first one, so a netlist is reproducible.
+python3 - "$out/$cell.spice" <<'PY'
+import re, sys
+p = sys.argv[1]
+lines = open(p).read().split('\n')
+cap = re.compile(r'^C\d+ (\S+) (\S+) (\S+)$')
+caps = [' '.join(sorted(m.group(1, 2)) + [m.group(3)]) for m in map(cap.match, lines) if m]
+if caps:
+    first = next(i for i, l in enumerate(lines) if cap.match(l))
+    rest = [l for l in lines if not cap.match(l)]
+    body = [f'C{i} {c}' for i, c in enumerate(sorted(caps))]
+    open(p, 'w').write('\n'.join(rest[:first] + body + rest[first:]))
+PY
 nmos=$(grep -ci '^X.* sg13_' "$out/$cell.spice" || true)
 ncap=$(grep -ci '^C' "$out/$cell.spice" || true)
 awk -v c="$cell" -v m="$nmos" -v k="$ncap" -v a="$t0" -v b="$t1" \
