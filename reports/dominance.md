@@ -15,6 +15,8 @@ margin ≥ 100 mV at ss, sf and fs (1.08 V, 125 °C and −40 °C); tt 1.20 V 25
 | evf_c2mosmux_2 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
 | evf_c2mosnand_1 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
 | evf_c2mosnand_2 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
+| evf_c2mosxor_1 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
+| evf_c2mosxor_2 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
 | evf_etspc_1 | a (a_397_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D=1] | X2 0.84u / X7 0.30u = 2.80 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.049 | 0.267 | 218 | 323 | 327 | pass |
 | evf_etspc_1 | qb (a_162_310#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X3+X4 1.50u / X8 0.30u = 5.00 | switching point of driven inverter n0.74/p1.12 | sf 1.08V 125C | 0.977 | 0.584 | 393 | 410 | 432 | pass |
 | evf_etspc_2 | qb (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X7+X8 1.50u / X5 0.30u = 5.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.907 | 0.508 | 399 | 417 | 438 | pass |
@@ -25,17 +27,17 @@ margin ≥ 100 mV at ss, sf and fs (1.08 V, 125 °C and −40 °C); tt 1.20 V 25
 | evf_etspcf_2 | xn (a_66_576#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 c=1] | X1 0.84u / X9 0.42u = 2.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.071 | 0.508 | 438 | 467 | 520 | pass |
 | evf_etspcf_2 | c (a_397_96#) | N-MOS-like p-dynamic, CK=1: output low independently of inputs [CK=1 b=0] | X3+X8 1.00u / X11 0.42u = 2.38 | Vtn of driven NMOS 0.84/0.13 at 100nA*W/L | fs 1.08V 125C | 0.061 | 0.266 | 205 | 306 | 312 | pass |
 | evf_etspcf_2 | b (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 D=0] | X5+X6 1.50u / X7 0.30u = 5.00 | VDD-\|Vtp\| of driven PMOS 0.42/0.13 at 100nA*W/L | sf 1.08V 125C | 0.977 | 0.817 | 159 | 264 | 231 | pass |
-| evf_etspcmux_1 | a (a_1165_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_66_96#=0] | X3+X13 1.00u + X7+X18 1.00u / X14 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcmux_1 | x (a_1165_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_66_96#=0] | X3+X13 1.00u + X7+X18 1.00u / X14 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcmux_1 | qb (a_354_310#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X10+X15 1.50u / X16 0.30u = 5.00 | switching point of driven inverter n0.74/p1.12 | sf 1.08V 125C | 0.977 | 0.584 | 393 | 410 | 432 | pass |
-| evf_etspcmux_2 | a (a_781_600#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_1549_532#=0] | X5+X20 1.00u + X0+X1 1.00u / X13 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcmux_2 | x (a_781_600#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [CK=0 D0=0 D1=1 S=1 a_1549_532#=0] | X5+X20 1.00u + X0+X1 1.00u / X13 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcmux_2 | qb (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X15+X17 1.50u / X10 0.30u = 5.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.907 | 0.508 | 399 | 417 | 438 | pass |
-| evf_etspcnand_1 | a (a_1165_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=1 CK=0] | X1+X14 1.00u + X0+X2 1.00u / X10 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcnand_1 | x (a_1165_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=1 CK=0] | X1+X14 1.00u + X0+X2 1.00u / X10 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcnand_1 | qb (a_354_336#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X8+X11 1.50u / X13 0.30u = 5.00 | switching point of driven inverter n0.30/p0.42 | sf 1.08V 125C | 0.977 | 0.582 | 394 | 411 | 439 | pass |
-| evf_etspcnand_2 | a (a_973_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=1 CK=0] | X0+X1 1.00u + X14+X16 1.00u / X12 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcnand_2 | x (a_973_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=1 CK=0] | X0+X1 1.00u + X14+X16 1.00u / X12 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcnand_2 | qb (a_162_326#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X9+X10 1.50u / X15 0.30u = 5.00 | switching point of driven inverter n0.42/p0.64 | sf 1.08V 125C | 0.977 | 0.588 | 388 | 406 | 431 | pass |
-| evf_etspcxor_1 | a (a_1218_600#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=0 CK=0 a_397_532#=1] | X6+X7 1.00u + X5+X17 1.00u / X14 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcxor_1 | x (a_1218_600#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=0 CK=0 a_397_532#=1] | X6+X7 1.00u + X5+X17 1.00u / X14 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcxor_1 | qb (a_162_310#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X10+X11 1.50u / X16 0.30u = 5.00 | switching point of driven inverter n0.74/p1.12 | sf 1.08V 125C | 0.977 | 0.584 | 393 | 410 | 432 | pass |
-| evf_etspcxor_2 | a (a_1357_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=0 CK=0 a_781_532#=1] | X2+X20 1.00u + X0+X1 1.00u / X16 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
+| evf_etspcxor_2 | x (a_1357_96#) | N-MOS-like p-latch, CK=0: output low if the n-logic conducts [A=1 B=0 CK=0 a_781_532#=1] | X2+X20 1.00u + X0+X1 1.00u / X16 0.30u = 1.67 | Vtn of driven NMOS 0.74/0.13 at 100nA*W/L | fs 1.08V 125C | 0.089 | 0.267 | 179 | 281 | 281 | pass |
 | evf_etspcxor_2 | qb (a_66_96#) | N-MOS-like n-latch, CK=1: output high if the p-logic conducts [CK=1 y=0] | X15+X17 1.50u / X9 0.30u = 5.00 | switching point of driven inverter n1.48/p2.24 | fs 1.08V 125C | 0.907 | 0.508 | 399 | 417 | 438 | pass |
 | evf_inv_1 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
 | evf_tspc_1 | — | no N-MOS-like or ratioed block | | | | | | | | | pass |
