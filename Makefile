@@ -21,7 +21,7 @@ CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
 
 tool: $(EVALFLOP)
 $(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
-	cargo build --release --locked -q 2>/dev/null || cargo build --release -q
+	flow/stagetime.sh "cargo build" bash -c "cargo build --release --locked -q 2>/dev/null || cargo build --release -q"
 
 # Stamps that topic files name as prerequisites (defined here: mk/*.mk are read in name order)
 CELLS_STAMP := $(BUILD)/cells.stamp
