@@ -47,7 +47,7 @@ lef-check: $(CELLS_STAMP)
 	  else flow/result.sh damage lef-moved-pin pass $(BUILD)/reports/lef/moved_pin.txt; fi
 
 # The cell table joins the layout facts with the DRC and LVS results (run after them).
-cells-table: $(CELLS_STAMP) $(addprefix drc-cell-,$(CELLS)) $(addprefix drc-array-,$(CELLS)) $(addprefix lvs-cell-,$(CELLS))
+cells-table: $(CELLS_STAMP) drc-batch $(addprefix lvs-cell-,$(CELLS))
 	@flow/cells_table.sh $(BUILD)/reports > $(BUILD)/reports/cells.tsv; column -t -s $$'\t' $(BUILD)/reports/cells.tsv
 
 # Two builds give byte-identical GDS: lay every cell out again into a second folder and compare.

@@ -28,16 +28,25 @@ template-check:
 	  echo "template-check: $(ROW_TOML) differs from the kit measurement, see $(BUILD)/template/diff.txt"; exit 1; fi
 
 # ---------------------------------------------------------------- DRC
+# The gate runs every cell and every 4x2 array in one kit run (drc.py --batch: layouts side by side,
+# further apart than any rule reaches, markers given back to their layout) and the mixed row in another;
+# the kit deck loads in ~30 s, so one run per layout cost 63 loads. drc-cell-X / drc-array-X run one alone.
 DRC_CELL := $(addprefix drc-cell-,$(CELLS))
 DRC_ARRAY := $(addprefix drc-array-,$(CELLS))
 DRC_MIXED := $(if $(CELLS),drc-mixed)
-.PHONY: drc $(DRC_CELL) $(DRC_ARRAY) drc-mixed
+ARRAY_GDS := $(addprefix $(BUILD)/arrays/array_,$(addsuffix .gds,$(CELLS)))
+.PHONY: drc drc-batch $(DRC_CELL) $(DRC_ARRAY) drc-mixed
 TEST_TARGETS += drc
-drc: $(DRC_CELL) $(DRC_ARRAY) $(DRC_MIXED)
+drc: drc-batch $(DRC_MIXED)
 	@$(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed)
 
 # A cell without layout gets a failing result here instead of stopping the other checks.
 NO_GDS = { echo "$(1) $*: no layout, see $(BUILD)/reports/layout.log"; flow/result.sh $(1) $(2) fail $(BUILD)/reports/layout.log; }
+# an array of a cell without layout is not made; the batch then records that layout as missing
+drc-batch: $(CELLS_STAMP)
+	@-$(MAKE) --no-print-directory -k -s $(ARRAY_GDS) 2>/dev/null
+	@flow/stagetime.sh "drc batch cells+arrays" $(KPY) $(KL)/drc.py --batch cells_arrays \
+	  $(foreach c,$(CELLS),$(c)=$(CELL_GDS_DIR)/$(c).gds:$(c) array_$(c)=$(BUILD)/arrays/array_$(c).gds:array_$(c))
 $(DRC_CELL): drc-cell-%: $(CELLS_STAMP)
 	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $(CELL_GDS_DIR)/$*.gds $*; \
 	else $(call NO_GDS,drc,$*); fi
@@ -93,7 +102,7 @@ $(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 $(BUILD)/damage/%_nocont.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py nocont $< $* $@
 # caught = more M1.b errors than the good cell has / LVS mismatch where the good cell matches
-damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds drc-cell-$(DAMAGE_CELL)
+damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds drc-batch
 	@flow/stagetime.sh "damage drc m1space" $(KPY) $(KL)/drc.py damage_m1space_$(DAMAGE_CELL) $< $(DAMAGE_CELL) --check damage --expect-errors M1.b --baseline $(BUILD)/reports/drc/$(DAMAGE_CELL).tsv
 damage-lvs-nocont: $(BUILD)/damage/$(DAMAGE_CELL)_nocont.gds $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl lvs-cell-$(DAMAGE_CELL)
 	@flow/stagetime.sh "damage lvs nocont" $(KPY) $(KL)/lvs.py damage_nocont_$(DAMAGE_CELL) $< $(DAMAGE_CELL) $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl --check damage --expect-mismatch --baseline $(BUILD)/reports/lvs/$(DAMAGE_CELL).row
