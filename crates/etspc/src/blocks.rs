@@ -17,6 +17,13 @@ pub struct Block {
     pub terms: BTreeSet<String>,
     /// Nets of the block seen outside it (gates of other blocks, ports, terminals of others).
     pub outputs: Vec<String>,
+    /// Gate nets the block reads as clocks (filled once clocks are known).
+    pub clk: BTreeSet<String>,
+    /// Clock domain: the root its clock inputs are made from, and whether the block sees that
+    /// root inverted on every clock input (its phases are then stated against the inverted clock).
+    pub dom: Option<(String, bool)>,
+    /// Clock inputs made from different roots: no phase to state the block against.
+    pub dom_err: Option<String>,
 }
 
 fn find(p: &mut Vec<usize>, x: usize) -> usize {
@@ -86,6 +93,9 @@ pub fn partition(c: &Circuit) -> Vec<Block> {
             gates: BTreeSet::new(),
             terms: BTreeSet::new(),
             outputs: vec![],
+            clk: BTreeSet::new(),
+            dom: None,
+            dom_err: None,
         });
         b.mos.push(i);
         for n in [&m.d, &m.s] {

@@ -18,10 +18,15 @@ pub struct Step {
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Start {
-    External(String),
+    /// At external input `0`, or past the static blocks it enters, at net `1` (Definition 1,
+    /// item 2, read for external inputs as for block outputs; see `chains`).
+    External(String, String),
     /// After block `0` (an opposite-side block), at net `1`.
     After(usize, String),
+    /// After block `0` of another clock domain, at net `1`: an input of this domain's system.
+    Domain(usize, String),
 }
+
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum End {
@@ -34,6 +39,8 @@ pub enum End {
     Dangling,
     /// Stopped at a block the checker could not classify.
     Unclassified(usize),
+    /// At the input of a block of another clock domain: an output of this domain's system.
+    Domain(usize),
 }
 
 #[derive(Debug, Clone)]
@@ -64,7 +71,10 @@ impl Walk<'_> {
         self.out.push(Chain { side: self.side, start: start.clone(), steps: path.to_vec(), end });
     }
 
-    fn walk(&mut self, start: &Start, net: &str, path: &mut Vec<Step>, first_nonstatic: bool) {
+    /// `dom`: the chain's clock domain once known; `foreign`: a domain whose blocks end the chain
+    /// (the one a Domain start leaves).
+    #[allow(clippy::too_many_arguments)]
+    fn walk(&mut self, start: &Start, net: &str, path: &mut Vec<Step>, first_nonstatic: bool, dom: Option<&(String, bool)>, foreign: Option<&(String, bool)>) {
         if self.overflow {
             return;
         }
@@ -74,6 +84,18 @@ impl Walk<'_> {
             if first_nonstatic && cl.is_static() {
                 continue;
             }
+            let bd = self.an.domain(b);
+            // A chain leaving another domain must enter a clocked block of this one first.
+            if foreign.is_some() && dom.is_none() && bd.is_none() {
+                continue;
+            }
+            if let Some(d) = bd {
+                if foreign == Some(d) || dom.is_some_and(|x| x != d) {
+                    self.record(start, path, End::Domain(b));
+                    continue;
+                }
+            }
+            let dom = dom.or(bd);
             let unclassified = matches!(cl.kind, Kind::Unknown(_) | Kind::Dp { n: None, .. });
             if unclassified {
                 self.record(start, path, End::Unclassified(b));
@@ -97,7 +119,7 @@ impl Walk<'_> {
                     self.record(start, path, End::Output(o.clone()));
                 }
                 if !self.an.readers(&o).is_empty() {
-                    self.walk(start, &o, path, false);
+                    self.walk(start, &o, path, false, dom, foreign);
                 } else if !self.an.circuit.is_port(&o) {
                     self.record(start, path, End::Dangling);
                 }
@@ -107,30 +129,57 @@ impl Walk<'_> {
     }
 }
 
+/// Nets from which chains start past `from`: the nets themselves and the outputs of the static
+/// blocks that follow them (Definition 1, item 2: a chain starts after the last static block).
+fn past_statics(an: &Analysis, from: Vec<String>) -> Vec<String> {
+    let mut seen: BTreeSet<String> = BTreeSet::new();
+    let mut out = vec![];
+    let mut todo = from;
+    while let Some(n) = todo.pop() {
+        if !seen.insert(n.clone()) {
+            continue;
+        }
+        out.push(n.clone());
+        for r in an.readers(&n) {
+            if an.classes[r].is_static() {
+                todo.extend(an.data_outputs(r));
+            }
+        }
+    }
+    out
+}
+
 /// All x-data chains of the circuit; Err if there are more than MAX_CHAINS.
+///
+/// Starts (Definition 1, item 2): an external input; the output of an opposite-side block; and,
+/// with several clock domains, the output of a block of another domain (an input of this domain's
+/// system, like an external input). In every case static blocks that follow are passed over and
+/// the chain starts at the output of the last static block. The paper writes that clause for block
+/// outputs; it is applied to external inputs too because the proofs use a chain input only through
+/// its stability in the evaluation phase (hyp2 for an external input, Theorem 4 for a p-latch
+/// output, Theorem 5 case ii.a "any number of static inversions"), and a static function of
+/// stable inputs is stable: a gate in front of a flop is the Fig. 3 situation seen with the circuit
+/// boundary drawn one gate earlier. r1 then still forbids a chain input at a pc-input.
 pub fn chains(an: &Analysis, side: Side) -> Result<Vec<Chain>, String> {
     let mut w = Walk { an, side, out: vec![], overflow: false };
     for n in an.external_inputs() {
-        let st = Start::External(n.clone());
-        w.walk(&st, &n, &mut vec![], false);
+        for at in past_statics(an, vec![n.clone()]) {
+            let st = Start::External(n.clone(), at.clone());
+            w.walk(&st, &at, &mut vec![], true, None, None);
+        }
     }
     for (b, cl) in an.classes.iter().enumerate() {
-        if cl.side() != Some(side.other()) {
-            continue;
-        }
-        // Past the opposite-side block, trailing static blocks are not part of the chain.
-        let mut seen: BTreeSet<String> = BTreeSet::new();
-        let mut todo: Vec<String> = an.data_outputs(b);
-        while let Some(n) = todo.pop() {
-            if !seen.insert(n.clone()) {
-                continue;
+        let dom = an.domain(b);
+        if cl.side() == Some(side.other()) {
+            for n in past_statics(an, an.data_outputs(b)) {
+                let st = Start::After(b, n.clone());
+                w.walk(&st, &n, &mut vec![], true, dom, None);
             }
-            let st = Start::After(b, n.clone());
-            w.walk(&st, &n, &mut vec![], true);
-            for r in an.readers(&n) {
-                if an.classes[r].is_static() {
-                    todo.extend(an.data_outputs(r));
-                }
+        }
+        if let Some(d) = dom {
+            for n in past_statics(an, an.data_outputs(b)) {
+                let st = Start::Domain(b, n.clone());
+                w.walk(&st, &n, &mut vec![], true, None, Some(d));
             }
         }
     }

@@ -25,12 +25,27 @@ pub struct Circuit {
     pub pmos: Vec<bool>,
     pub ports: Vec<String>,
     pub rails: BTreeMap<String, Rail>,
-    /// Clock nets and their polarity relative to the clock pin (false = in phase, true = inverted).
+    /// Clock nets and their polarity relative to their root (false = in phase, true = inverted).
     pub clocks: BTreeMap<String, bool>,
+    /// Root of each clock net: the net it is buffered or inverted from (the clock pin, or the
+    /// output of a data block when a clock is derived, e.g. a counter flop's Q).
+    pub roots: BTreeMap<String, String>,
+    /// Nets every reader reads as a clock: the named clock pin and what static blocks fed by such
+    /// nets only make of them (local inverted clocks, clock-tree buffers).
+    pub global: BTreeSet<String>,
+    /// Per device: its gate reads a clock (a clock pin of an instance, a global clock, or a net
+    /// that only feeds clock inputs through static buffers/inverters).
+    pub ck_dev: Vec<bool>,
+    /// Instance clock pins: (instance path prefix, flat net on its CK/CLK pin).
+    pub pin_groups: Vec<(String, String)>,
+    /// Nets held constant by tie structures (kit tiehi/tielo): treated as supplies.
+    pub ties: Vec<(String, Rail)>,
     pub clock_pin: String,
     /// Name of the clock the phases are stated against: the pin, or the inverted clock when the
     /// data blocks only ever see the inverted clock (phases are then relative to that net).
     pub phase_ref: String,
+    /// The header's reference is the inverted named clock.
+    pub ref_inv: bool,
     /// Split outputs of one block that carry the same signal: member -> representative net.
     pub alias: BTreeMap<String, String>,
 }
@@ -50,7 +65,9 @@ fn rail_by_name(n: &str) -> Option<Rail> {
 impl Circuit {
     /// Supplies come from names and from bulk ties (p bulks are high, n bulks low), so extracted
     /// netlists with odd supply names still work.
-    pub fn new(flat: &Subckt, clock: Option<&str>) -> Result<Circuit, String> {
+    /// `clock_pins`: (instance path prefix, flat net) of every instance pin named as a clock
+    /// (CK, CLK or the named clock): devices of that instance gated by that net read a clock.
+    pub fn new(flat: &Subckt, clock: Option<&str>, clock_pins: &[(String, String)]) -> Result<Circuit, String> {
         let merged = merge_parallel(flat);
         let flat = &merged;
         let pmos: Vec<bool> = flat.mos.iter().map(|m| m.is_pmos()).collect();
@@ -69,6 +86,7 @@ impl Circuit {
                 rails.insert(n.to_string(), r);
             }
         }
+        let ties = find_ties(flat, &pmos, &mut rails);
         let find = |want: &str| -> Option<String> {
             flat.ports.iter().chain(all.iter().map(|s| s.to_string()).collect::<Vec<_>>().iter()).find(|p| p.eq_ignore_ascii_case(want)).cloned()
         };
@@ -79,13 +97,46 @@ impl Circuit {
             None => find("CK").or_else(|| find("CLK")).unwrap_or_default(),
         };
         let mut clocks = BTreeMap::new();
+        let mut global = BTreeSet::new();
+        let mut ck_dev: Vec<bool> = vec![false; flat.mos.len()];
         if !clock_pin.is_empty() {
             if !flat.mos.iter().any(|m| m.g == clock_pin) {
                 return Err(format!("clock net {clock_pin} drives no transistor gate in {}", flat.name));
             }
             clocks.insert(clock_pin.clone(), false);
+            global.insert(clock_pin.clone());
         }
-        Ok(Circuit { name: flat.name.clone(), mos: flat.mos.clone(), pmos, ports: flat.ports.clone(), rails, clocks, phase_ref: if clock_pin.is_empty() { "clock".into() } else { clock_pin.clone() }, clock_pin, alias: BTreeMap::new() })
+        for (i, m) in flat.mos.iter().enumerate() {
+            if global.contains(&m.g) || clock_pins.iter().any(|(pre, net)| &m.g == net && m.name.starts_with(pre.as_str())) {
+                ck_dev[i] = true;
+            }
+        }
+        let mut roots = BTreeMap::new();
+        if !clock_pin.is_empty() {
+            roots.insert(clock_pin.clone(), clock_pin.clone());
+        }
+        Ok(Circuit {
+            name: flat.name.clone(),
+            mos: flat.mos.clone(),
+            pmos,
+            ports: flat.ports.clone(),
+            rails,
+            clocks,
+            roots,
+            global,
+            ck_dev,
+            ties,
+            pin_groups: clock_pins.to_vec(),
+            phase_ref: if clock_pin.is_empty() { "clock".into() } else { clock_pin.clone() },
+            ref_inv: false,
+            clock_pin,
+            alias: BTreeMap::new(),
+        })
+    }
+
+    /// Is the gate of device `i` a clock input?
+    pub fn is_ck(&self, i: usize) -> bool {
+        self.ck_dev[i]
     }
 
     /// The net standing for `n` (itself unless it is a split output).
@@ -106,6 +157,46 @@ impl Circuit {
         let m = &self.mos[i];
         let r = m.l_nm as f64 / (m.w_nm as f64 * m.m.max(1) as f64);
         if self.pmos[i] { r * P_WEAKNESS } else { r }
+    }
+}
+
+/// Tie structures (kit tiehi/tielo): a net whose only channel devices are of one type, each
+/// between the net and the supply that type pulls to (n to the low rail, p to the high rail), and
+/// each gated by the supply that turns it on, by a net already found tied to that level, or by the
+/// net itself (diode connection), can only ever move towards that supply: it is a constant.
+/// Top ports are never taken as tied (something outside may drive them).
+fn find_ties(flat: &Subckt, pmos: &[bool], rails: &mut BTreeMap<String, Rail>) -> Vec<(String, Rail)> {
+    let mut ties = vec![];
+    let mut on_net: BTreeMap<&String, Vec<usize>> = BTreeMap::new();
+    for (i, m) in flat.mos.iter().enumerate() {
+        on_net.entry(&m.d).or_default().push(i);
+        if m.s != m.d {
+            on_net.entry(&m.s).or_default().push(i);
+        }
+    }
+    loop {
+        let mut changed = false;
+        for (n, devs) in &on_net {
+            if rails.contains_key(*n) || flat.ports.contains(*n) {
+                continue;
+            }
+            let p = pmos[devs[0]];
+            let want = if p { Rail::High } else { Rail::Low };
+            let on = if p { Rail::Low } else { Rail::High };
+            let ok = devs.iter().all(|&i| {
+                let m = &flat.mos[i];
+                let other = if &m.d == *n { &m.s } else { &m.d };
+                pmos[i] == p && rails.get(other) == Some(&want) && (&m.g == *n || rails.get(&m.g) == Some(&on))
+            });
+            if ok {
+                rails.insert((*n).clone(), want);
+                ties.push(((*n).clone(), want));
+                changed = true;
+            }
+        }
+        if !changed {
+            return ties;
+        }
     }
 }
 

@@ -13,6 +13,8 @@ pub enum Kind {
     Static,
     /// Static block whose only inputs are clocks: makes a derived clock.
     ClockBuf,
+    /// Block whose only inputs are clocks and whose outputs nobody reads: a dummy clock load (CTS).
+    ClockLoad,
     NDyn,
     PDyn,
     NLatch,
@@ -48,6 +50,9 @@ pub struct Class {
     pub phases: String,
     /// pc-inputs of a Dp block.
     pub pc: Vec<String>,
+    /// Inputs that a static block computes from this block's other inputs (a local select
+    /// inverter): enumerated as that function, not as free inputs. (net, driving block id)
+    pub derived: Vec<(String, usize)>,
 }
 
 impl Class {
@@ -75,6 +80,7 @@ impl Class {
         let k = match &self.kind {
             Kind::Static => if self.ratio.is_some() { "static (ratioed)".into() } else { "static".into() },
             Kind::ClockBuf => "clock-buffer".into(),
+            Kind::ClockLoad => "clock-load".into(),
             Kind::NDyn => "n-dynamic".into(),
             Kind::PDyn => "p-dynamic".into(),
             Kind::NLatch => "n-latch".into(),
@@ -111,8 +117,41 @@ fn beh_name(b: Beh) -> &'static str {
 }
 
 /// Inputs whose value is free in an evaluation (clocks are fixed by the phase).
-fn free_inputs(c: &Circuit, b: &Block) -> Vec<String> {
-    b.gates.iter().chain(b.terms.iter()).filter(|n| !c.clocks.contains_key(*n)).map(|n| c.rep(n).to_string()).collect::<BTreeSet<_>>().into_iter().collect()
+pub fn free_inputs(c: &Circuit, b: &Block) -> Vec<String> {
+    b.gates.iter().chain(b.terms.iter()).filter(|n| !b.clk.contains(*n)).map(|n| c.rep(n).to_string()).collect::<BTreeSet<_>>().into_iter().collect()
+}
+
+/// Values of a block's clock inputs when its own clock (its domain's, inverted if the block only
+/// sees the inverted root) is `ck`.
+pub fn clock_assign(c: &Circuit, b: &Block, ck: bool) -> Assign {
+    let inv = b.dom.as_ref().is_some_and(|d| d.1);
+    b.clk.iter().map(|n| (n.clone(), ck ^ c.clocks.get(n).copied().unwrap_or(false) ^ inv)).collect()
+}
+
+/// Name of the clock a block's phases are stated against.
+pub fn ref_name(c: &Circuit, b: &Block) -> String {
+    match &b.dom {
+        Some((root, true)) => {
+            // the nets the block sees that are the inverted root, or ~root when it sees none
+            let names: Vec<String> = b.clk.iter().filter(|n| c.clocks.get(*n) == Some(&true)).cloned().collect();
+            if names.is_empty() { format!("~{root}") } else { names.join("/") }
+        }
+        Some((root, false)) => root.clone(),
+        None => c.phase_ref.clone(),
+    }
+}
+
+/// Fill the derived inputs of `a` (in order; each driver's inputs are already in `a`).
+pub fn complete(c: &Circuit, blocks: &[Block], derived: &[(String, usize)], a: &mut Assign, skip: Option<&str>) {
+    for _ in 0..2 {
+        for (n, d) in derived {
+            if Some(n.as_str()) == skip {
+                continue;
+            }
+            let v = eval(c, &blocks[*d], n, a).level == Level::One;
+            a.insert(n.clone(), v);
+        }
+    }
 }
 
 /// Split outputs (Razavi Fig. 7): outputs of one block that are equal whenever all are driven in
@@ -122,7 +161,7 @@ pub fn find_split_outputs(c: &mut Circuit, blocks: &[Block]) {
     for _ in 0..blocks.len() + 1 {
         let mut changed = false;
         for b in blocks {
-            let outs: Vec<String> = b.outputs.iter().filter(|o| !c.clocks.contains_key(*o) && !c.alias.contains_key(*o)).cloned().collect();
+            let outs: Vec<String> = b.outputs.iter().filter(|o| !c.global.contains(*o) && !c.alias.contains_key(*o)).cloned().collect();
             if outs.len() < 2 {
                 continue;
             }
@@ -133,7 +172,7 @@ pub fn find_split_outputs(c: &mut Circuit, blocks: &[Block]) {
             for ck in [false, true] {
                 let (mut agree, mut seen) = (true, false);
                 let mut vals = std::collections::BTreeSet::new();
-                for a in assignments(&vars, &clock_assign(c, ck)) {
+                for a in assignments(&vars, &clock_assign(c, b, ck)) {
                     let lv: Vec<Level> = outs.iter().map(|o| eval(c, b, o, &a).level).collect();
                     if lv.iter().any(|&l| l == Level::Float) {
                         continue;
@@ -161,16 +200,15 @@ pub fn find_split_outputs(c: &mut Circuit, blocks: &[Block]) {
     }
 }
 
-fn clock_assign(c: &Circuit, ck: bool) -> Assign {
-    c.clocks.iter().map(|(n, &inv)| (n.clone(), ck ^ inv)).collect()
-}
-
 /// Behaviour of one output in one phase, plus the weakest ratio of any fight.
-fn behaviour(c: &Circuit, b: &Block, out: &str, ck: bool, vars: &[String]) -> (Beh, Option<f64>) {
-    let base = clock_assign(c, ck);
+fn behaviour(c: &Circuit, b: &Block, out: &str, ck: bool, vars: &[String], dep: &Dep) -> (Beh, Option<f64>) {
+    let base = clock_assign(c, b, ck);
     let (mut one, mut zero, mut flt) = (false, false, false);
     let mut ratio: Option<f64> = None;
-    for a in assignments(vars, &base) {
+    for mut a in assignments(vars, &base) {
+        if let Some((blocks, derived)) = dep {
+            complete(c, blocks, derived, &mut a, None);
+        }
         let d = eval(c, b, out, &a);
         if let Some(r) = d.fight {
             ratio = Some(ratio.map_or(r, |x: f64| x.min(r)));
@@ -206,45 +244,63 @@ fn merge(bs: &[Beh]) -> Beh {
     if bs.iter().all(|&x| x == first) { first } else { Beh::Hold }
 }
 
-/// Find derived clocks: static blocks fed only by clocks (inverters, buffers) produce clock nets.
-pub fn derive_clocks(c: &mut Circuit, blocks: &[Block]) -> BTreeSet<usize> {
-    let bufs = clock_buffers(c, blocks);
-    // If every clocked data block sees only inverted clocks, state phases against that clock
-    // (a local ckb driving the whole flop): the E-TSPC block families are defined by the clock
-    // the block receives.
-    let used: BTreeSet<(String, bool)> = blocks
-        .iter()
-        .filter(|b| !bufs.contains(&b.id))
-        .flat_map(|b| b.gates.iter().filter_map(|g| c.clocks.get(g).map(|&p| (g.clone(), p))))
-        .collect();
-    if !used.is_empty() && used.iter().all(|(_, p)| *p) {
-        for v in c.clocks.values_mut() {
-            *v = !*v;
-        }
-        let names: Vec<String> = used.iter().map(|(n, _)| n.clone()).collect();
-        c.phase_ref = names.join("/");
+/// Optional local dependencies for an evaluation: the blocks and the derived inputs to fill.
+pub type Dep<'a> = Option<(&'a [Block], &'a [(String, usize)])>;
+
+/// The output `o` of a block whose single non-supply input is `i` follows or inverts it:
+/// Some(true) inverting, Some(false) buffering, None otherwise.
+fn single_input_polarity(c: &Circuit, b: &Block, o: &str) -> Option<(String, bool)> {
+    if !b.terms.is_empty() || b.gates.len() != 1 {
+        return None;
     }
-    bufs
+    let i = b.gates.iter().next().unwrap().clone();
+    let lv = |v: bool| eval(c, b, o, &[(i.clone(), v)].into_iter().collect()).level;
+    match (lv(false), lv(true)) {
+        (Level::One, Level::Zero) => Some((i, true)),
+        (Level::Zero, Level::One) => Some((i, false)),
+        _ => None,
+    }
 }
 
-fn clock_buffers(c: &mut Circuit, blocks: &[Block]) -> BTreeSet<usize> {
+/// Find the clocks. A net is a clock for the devices that read it as one:
+/// * the named clock pin, and what static blocks fed only by such nets make of it (local inverted
+///   clocks, clock-tree buffers): clocks for every reader (`global`);
+/// * an instance's clock pin (CK/CLK): a clock for that instance's devices (set by the caller);
+/// * the input of a static buffer/inverter whose outputs are read as clocks only: the buffer is a
+///   clock buffer and its input is read as a clock (clock trees of derived clocks).
+/// Each clock net gets a root (traced back through single-input static blocks, clock buffers or
+/// not, e.g. to a counter flop's latch node) and a polarity against it; each clocked block a
+/// domain (root, and whether it sees the root inverted on every clock input).
+/// Returns the clock-buffer blocks.
+pub fn derive_clocks(c: &mut Circuit, blocks: &mut [Block]) -> BTreeSet<usize> {
     let mut bufs = BTreeSet::new();
+    let mut by_gate: BTreeMap<String, Vec<usize>> = BTreeMap::new();
+    for (i, m) in c.mos.iter().enumerate() {
+        by_gate.entry(m.g.clone()).or_default().push(i);
+    }
+    // Forward from the named clock: static blocks fed only by global clocks.
     loop {
         let mut changed = false;
-        for b in blocks {
-            if bufs.contains(&b.id) || !b.terms.is_empty() || b.gates.is_empty() || !b.gates.iter().all(|g| c.clocks.contains_key(g)) {
+        for b in blocks.iter() {
+            if bufs.contains(&b.id) || !b.terms.is_empty() || b.gates.is_empty() || !b.gates.iter().all(|g| c.global.contains(g)) {
                 continue;
             }
             let mut any = false;
             for o in &b.outputs {
-                let lo = eval(c, b, o, &clock_assign(c, false)).level;
-                let hi = eval(c, b, o, &clock_assign(c, true)).level;
+                let at = |ck: bool| -> Assign { b.gates.iter().map(|g| (g.clone(), ck ^ c.clocks[g])).collect() };
+                let lo = eval(c, b, o, &at(false)).level;
+                let hi = eval(c, b, o, &at(true)).level;
                 let pol = match (lo, hi) {
                     (Level::Zero, Level::One) => false,
                     (Level::One, Level::Zero) => true,
                     _ => continue,
                 };
                 c.clocks.insert(o.clone(), pol);
+                c.roots.insert(o.clone(), c.clock_pin.clone());
+                c.global.insert(o.clone());
+                for &i in by_gate.get(o).map(|v| v.as_slice()).unwrap_or(&[]) {
+                    c.ck_dev[i] = true;
+                }
                 any = true;
             }
             if any {
@@ -253,30 +309,180 @@ fn clock_buffers(c: &mut Circuit, blocks: &[Block]) -> BTreeSet<usize> {
             }
         }
         if !changed {
-            return bufs;
+            break;
         }
     }
+    let term_read: BTreeSet<String> = blocks.iter().flat_map(|b| b.terms.iter().cloned()).collect();
+    // A net read only as a clock (at least once, never as data, no port).
+    let clock_only = |c: &Circuit, n: &str| -> bool {
+        let devs = by_gate.get(n).map(|v| v.as_slice()).unwrap_or(&[]);
+        !devs.is_empty() && devs.iter().all(|&i| c.ck_dev[i]) && !term_read.contains(n) && !c.is_port(n)
+    };
+    // Backward: static buffers/inverters that only feed clock inputs.
+    loop {
+        let mut changed = false;
+        for b in blocks.iter() {
+            if bufs.contains(&b.id) || b.outputs.is_empty() || !b.outputs.iter().all(|o| clock_only(c, o)) {
+                continue;
+            }
+            if !b.outputs.iter().all(|o| single_input_polarity(c, b, o).is_some()) {
+                continue;
+            }
+            for &i in &b.mos {
+                if !c.is_rail(&c.mos[i].g) {
+                    c.ck_dev[i] = true;
+                }
+            }
+            bufs.insert(b.id);
+            changed = true;
+        }
+        if !changed {
+            break;
+        }
+    }
+    // Roots and polarities of every net read as a clock.
+    let mut driver: BTreeMap<String, usize> = BTreeMap::new();
+    for b in blocks.iter() {
+        for n in &b.nets {
+            driver.insert(n.clone(), b.id);
+        }
+    }
+    let ck_nets: BTreeSet<String> = (0..c.mos.len()).filter(|&i| c.ck_dev[i]).map(|i| c.mos[i].g.clone()).collect();
+    for n in &ck_nets {
+        if c.global.contains(n) {
+            continue;
+        }
+        let (mut at, mut pol) = (n.clone(), false);
+        let mut seen = BTreeSet::new();
+        while seen.insert(at.clone()) {
+            if c.global.contains(&at) {
+                pol ^= c.clocks[&at];
+                at = c.clock_pin.clone();
+                break;
+            }
+            let Some(&d) = driver.get(&at) else { break };
+            let Some((i, inv)) = single_input_polarity(c, &blocks[d], &at) else { break };
+            pol ^= inv;
+            at = i;
+        }
+        c.clocks.insert(n.clone(), pol);
+        c.roots.insert(n.clone(), at);
+    }
+    // Domains of the clocked blocks. The blocks of one flop instance (the innermost instance with a
+    // clock pin that holds all their devices; the top for a flat cell) share one reference: the clock
+    // on that pin, or its inverted copy when every clocked data block of the instance sees only the
+    // inverted copy (a local ckb driving the whole flop). So a flop on an inverted or derived clock is
+    // its own domain, while a cell that mixes CK and ckb blocks keeps them in one (and its ckb blocks
+    // are judged against CK).
+    let group = |b: &Block| -> Option<(String, String)> {
+        c.pin_groups
+            .iter()
+            .filter(|(pre, _)| b.mos.iter().all(|&i| c.mos[i].name.starts_with(pre.as_str())))
+            .max_by_key(|(pre, _)| pre.len())
+            .cloned()
+    };
+    let mut members: BTreeMap<Option<(String, String)>, Vec<usize>> = BTreeMap::new();
+    for b in blocks.iter_mut() {
+        b.clk = b.mos.iter().filter(|&&i| c.ck_dev[i] && !c.is_rail(&c.mos[i].g)).map(|&i| c.mos[i].g.clone()).collect();
+        if b.clk.is_empty() {
+            continue;
+        }
+        let roots: BTreeSet<&String> = b.clk.iter().map(|n| &c.roots[n]).collect();
+        if roots.len() > 1 {
+            b.dom_err = Some(format!("clocked by nets of unrelated clocks ({})", roots.into_iter().cloned().collect::<Vec<_>>().join(", ")));
+            continue;
+        }
+        b.dom = Some((roots.into_iter().next().unwrap().clone(), false));
+        // clock buffers and dummy clock loads (no outputs) do not set a flop's reference
+        if !bufs.contains(&b.id) && !b.outputs.is_empty() {
+            members.entry(group(b)).or_default().push(b.id);
+        }
+    }
+    for (g, ids) in &members {
+        // Polarity of the group's clock pin against its root (the top: the named clock, false).
+        let pin_pol = g.as_ref().map_or(false, |(_, net)| c.clocks.get(net).copied().unwrap_or(false));
+        let all_inv = ids.iter().all(|&i| blocks[i].clk.iter().all(|n| c.clocks[n] != pin_pol));
+        let inv = pin_pol ^ all_inv;
+        for &i in ids {
+            if let Some(d) = blocks[i].dom.as_mut() {
+                d.1 = inv;
+            }
+        }
+        if g.is_none() && all_inv && ids.iter().all(|&i| blocks[i].dom.as_ref().is_some_and(|d| d.0 == c.clock_pin)) {
+            // The header's reference for a flat cell on a local inverted clock.
+            let names: BTreeSet<&String> = ids.iter().flat_map(|&i| blocks[i].clk.iter()).collect();
+            c.phase_ref = names.into_iter().cloned().collect::<Vec<_>>().join("/");
+            c.ref_inv = true;
+        }
+    }
+    bufs
 }
 
 pub fn classify(c: &Circuit, b: &Block, clock_bufs: &BTreeSet<usize>) -> Class {
-    let mk = |kind: Kind, phases: String| Class { kind, ratio: None, phases, pc: vec![] };
+    classify_dep(c, b, clock_bufs, None)
+}
+
+/// Classify a block whose failing (unclassifiable or Dp-looking) behaviour may come from treating
+/// a locally made input as free: if some inputs are outputs of static blocks whose inputs are all
+/// among this block's other inputs (a mux's select inverter), enumerate them as those functions.
+/// The block is accepted only if it then behaves as a static block.
+pub fn classify_local(c: &Circuit, blocks: &[Block], classes: &[Class], bi: usize, clock_bufs: &BTreeSet<usize>) -> Option<Class> {
+    let b = &blocks[bi];
+    let vars = free_inputs(c, b);
+    let mut derived = vec![];
+    for n in &vars {
+        let Some(d) = blocks.iter().position(|x| x.id != bi && x.nets.contains(n) && x.outputs.contains(n)) else { continue };
+        let (db, dc) = (&blocks[d], &classes[d]);
+        if dc.kind != Kind::Static || dc.ratio.is_some() || !db.clk.is_empty() || !db.terms.is_empty() {
+            continue;
+        }
+        if free_inputs(c, db).iter().all(|x| x != n && vars.contains(x)) {
+            derived.push((n.clone(), d));
+        }
+    }
+    if derived.is_empty() {
+        return None;
+    }
+    let mut cl = classify_dep(c, b, clock_bufs, Some((blocks, &derived)));
+    if cl.kind != Kind::Static {
+        return None;
+    }
+    let made: Vec<String> = derived.iter().map(|(n, d)| format!("{n} made by static[{}]", blocks[*d].name)).collect();
+    cl.phases = format!("{} ({})", cl.phases, made.join(", "));
+    cl.derived = derived;
+    Some(cl)
+}
+
+fn classify_dep(c: &Circuit, b: &Block, clock_bufs: &BTreeSet<usize>, dep: Dep) -> Class {
+    let mk = |kind: Kind, phases: String| Class { kind, ratio: None, phases, pc: vec![], derived: vec![] };
     if clock_bufs.contains(&b.id) {
         return mk(Kind::ClockBuf, "clock".into());
     }
+    if let Some(e) = &b.dom_err {
+        return mk(Kind::Unknown(e.clone()), String::new());
+    }
+    let vars: Vec<String> = {
+        let d: BTreeSet<&String> = dep.map(|(_, d)| d.iter().map(|x| &x.0).collect()).unwrap_or_default();
+        free_inputs(c, b).into_iter().filter(|n| !d.contains(n)).collect()
+    };
     if b.outputs.is_empty() {
+        // A CTS dummy load: clock inputs only, drives nothing. Anything else driving nothing is
+        // left for a designer to look at.
+        if vars.is_empty() && !b.clk.is_empty() {
+            return mk(Kind::ClockLoad, "clock load (drives nothing)".into());
+        }
         return mk(Kind::Unknown(format!("block of {} devices drives nothing", b.mos.len())), String::new());
     }
-    let vars = free_inputs(c, b);
     if vars.len() > MAX_INPUTS {
         return mk(Kind::Unknown(format!("{} inputs, more than the {MAX_INPUTS} enumerated", vars.len())), String::new());
     }
-    let clocked = b.gates.iter().chain(b.terms.iter()).any(|g| c.clocks.contains_key(g));
+    let clocked = !b.clk.is_empty();
     let mut ratio: Option<f64> = None;
     let mut per_phase = [Beh::Hold; 2];
     for ck in [false, true] {
         let mut bs = vec![];
         for o in &b.outputs {
-            let (beh, r) = behaviour(c, b, o, ck, &vars);
+            let (beh, r) = behaviour(c, b, o, ck, &vars, &dep);
             if let Some(r) = r {
                 ratio = Some(ratio.map_or(r, |x: f64| x.min(r)));
             }
@@ -284,7 +490,7 @@ pub fn classify(c: &Circuit, b: &Block, clock_bufs: &BTreeSet<usize>) -> Class {
         }
         per_phase[ck as usize] = merge(&bs);
     }
-    let ckn = &c.phase_ref;
+    let ckn = ref_name(c, b);
     let phases = format!("{ckn}=0 {}, {ckn}=1 {}", beh_name(per_phase[0]), beh_name(per_phase[1]));
     use Beh::*;
     let holdish = |x: Beh| matches!(x, HoldRise | HoldFall | Hold | Partial);
@@ -315,7 +521,7 @@ pub fn classify(c: &Circuit, b: &Block, clock_bufs: &BTreeSet<usize>) -> Class {
             _ => Kind::Unknown(format!("clocked block with no E-TSPC behaviour ({phases})")),
         }
     };
-    let mut cl = Class { kind, ratio, phases, pc: vec![] };
+    let mut cl = Class { kind, ratio, phases, pc: vec![], derived: vec![] };
     if let Kind::Dp { ph, .. } = cl.kind {
         // pc-inputs: PH inputs on n devices, PL inputs on p devices.
         let pc: BTreeSet<String> = b.mos.iter().filter(|&&i| c.pmos[i] != ph).map(|&i| c.mos[i].g.clone()).filter(|g| !c.is_rail(g)).collect();
@@ -330,8 +536,10 @@ pub fn phase_values(c: &Circuit, blocks: &[Block], classes: &[Class]) -> [BTreeM
     let mut out = [BTreeMap::new(), BTreeMap::new()];
     for ck in [false, true] {
         let known = &mut out[ck as usize];
-        for (n, &inv) in &c.clocks {
-            known.insert(n.clone(), ck ^ inv);
+        // Nets every reader reads as a clock, in the header's phase (derived clocks of other roots
+        // have no fixed value in a phase of this one).
+        for n in &c.global {
+            known.insert(n.clone(), ck ^ c.clocks[n] ^ c.ref_inv);
         }
         for _ in 0..blocks.len() + 1 {
             let mut changed = false;
@@ -393,7 +601,7 @@ fn feeders(c: &Circuit, blocks: &[Block], classes: &[Class], driver: &BTreeMap<S
     let mut seen: BTreeSet<String> = BTreeSet::new();
     let mut todo: Vec<String> = classes[me].pc.iter().map(|n| c.rep(n).to_string()).collect();
     while let Some(n) = todo.pop() {
-        if c.clocks.contains_key(&n) || c.is_rail(&n) || !seen.insert(n.clone()) {
+        if c.global.contains(&n) || c.is_rail(&n) || !seen.insert(n.clone()) {
             continue;
         }
         let Some(&d) = driver.get(&n) else { continue }; // external input: feeds no precharge
@@ -409,7 +617,7 @@ fn feeders(c: &Circuit, blocks: &[Block], classes: &[Class], driver: &BTreeMap<S
             Kind::Dp { n: None, .. } => f.pending |= d != me,
             Kind::NLatch | Kind::PLatch => f.latches.push(label),
             Kind::Static => todo.extend(blocks[d].gates.iter().chain(blocks[d].terms.iter()).map(|g| c.rep(g).to_string())),
-            Kind::ClockBuf | Kind::Unknown(_) => {}
+            Kind::ClockBuf | Kind::ClockLoad | Kind::Unknown(_) => {}
         }
     }
     f.names.sort();
@@ -492,7 +700,7 @@ pub enum Parity {
 }
 
 /// How `out` follows `input` while the block passes data (evaluation/transparent phases).
-pub fn parity(c: &Circuit, b: &Block, cl: &Class, input: &str, out: &str) -> Parity {
+pub fn parity(c: &Circuit, blocks: &[Block], b: &Block, cl: &Class, input: &str, out: &str) -> Parity {
     let (phases, float_as): (Vec<bool>, Option<bool>) = match cl.kind {
         Kind::NLatch => (vec![true], None),
         Kind::PLatch => (vec![false], None),
@@ -503,7 +711,9 @@ pub fn parity(c: &Circuit, b: &Block, cl: &Class, input: &str, out: &str) -> Par
         Kind::Dp { ph, .. } => (vec![false, true], Some(!ph)),
         _ => (vec![false, true], None),
     };
-    let others: Vec<String> = free_inputs(c, b).into_iter().filter(|n| n != input).collect();
+    // Inputs a static block makes from the others follow them, unless the input asked about is
+    // one of them (then it is flipped on its own: the block's local response to it).
+    let others: Vec<String> = free_inputs(c, b).into_iter().filter(|n| n != input && !cl.derived.iter().any(|d| &d.0 == n)).collect();
     let (mut inc, mut dec) = (false, false);
     let val = |l: Level| match l {
         Level::One => Some(true),
@@ -511,12 +721,15 @@ pub fn parity(c: &Circuit, b: &Block, cl: &Class, input: &str, out: &str) -> Par
         Level::Float => float_as,
     };
     for ck in phases {
-        let base = clock_assign(c, ck);
+        let base = clock_assign(c, b, ck);
         for mut a in assignments(&others, &base) {
-            a.insert(input.to_string(), false);
-            let v0 = val(eval(c, b, out, &a).level);
-            a.insert(input.to_string(), true);
-            let v1 = val(eval(c, b, out, &a).level);
+            let mut at = |v: bool| {
+                a.insert(input.to_string(), v);
+                complete(c, blocks, &cl.derived, &mut a, Some(input));
+                val(eval(c, b, out, &a).level)
+            };
+            let v0 = at(false);
+            let v1 = at(true);
             match (v0, v1) {
                 (Some(false), Some(true)) => inc = true,
                 (Some(true), Some(false)) => dec = true,

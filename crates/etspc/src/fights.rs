@@ -4,7 +4,7 @@
 //! conditions in ngspice and measures the output level.
 use crate::analysis::Analysis;
 use crate::circuit::Rail;
-use crate::classify::{Class, Kind};
+use crate::classify::{clock_assign, free_inputs, ref_name, Class, Kind};
 use crate::switch::{assignments, eval, Assign, Level};
 use std::collections::{BTreeMap, BTreeSet};
 
@@ -138,17 +138,20 @@ pub(crate) fn fights(an: &Analysis) -> Vec<Fight> {
     let mut out = vec![];
     for (bi, b) in an.blocks.iter().enumerate() {
         let cl = &an.classes[bi];
-        if cl.ratio.is_none() || matches!(cl.kind, Kind::ClockBuf | Kind::Unknown(_)) {
+        if cl.ratio.is_none() || matches!(cl.kind, Kind::ClockBuf | Kind::ClockLoad | Kind::Unknown(_)) {
             continue;
         }
-        let vars: Vec<String> = b.gates.iter().chain(b.terms.iter()).filter(|n| !c.clocks.contains_key(*n)).map(|n| c.rep(n).to_string()).collect::<BTreeSet<_>>().into_iter().collect();
+        let vars: Vec<String> = free_inputs(c, b).into_iter().filter(|n| !cl.derived.iter().any(|d| &d.0 == n)).collect();
+        let phase_ref = ref_name(c, b);
+        let dom_inv = b.dom.as_ref().is_some_and(|d| d.1);
         for o in &b.outputs {
-            if c.alias.contains_key(o) || c.clocks.contains_key(o) {
+            if c.alias.contains_key(o) || c.global.contains(o) {
                 continue;
             }
             for ph in [false, true] {
-                let base: Assign = c.clocks.iter().map(|(n, &inv)| (n.clone(), ph ^ inv)).collect();
-                for a in assignments(&vars, &base) {
+                let base: Assign = clock_assign(c, b, ph);
+                for mut a in assignments(&vars, &base) {
+                    crate::classify::complete(c, &an.blocks, &cl.derived, &mut a, None);
                     let dr = eval(c, b, o, &a);
                     let Some(r) = dr.fight else { continue };
                     let high = dr.level == Level::One;
@@ -162,12 +165,12 @@ pub(crate) fn fights(an: &Analysis) -> Vec<Fight> {
                         label: cl.label(),
                         block: b.name.clone(),
                         out: o.clone(),
-                        phase_ref: c.phase_ref.clone(),
+                        phase_ref: phase_ref.clone(),
                         phase: ph,
-                        clock_pin: if c.clock_pin.is_empty() { None } else { Some((c.clock_pin.clone(), a.get(&c.clock_pin).copied().unwrap_or(ph))) },
+                        clock_pin: if c.clock_pin.is_empty() { None } else { Some((c.clock_pin.clone(), a.get(&c.clock_pin).copied().unwrap_or(ph ^ dom_inv ^ c.clocks.get(&c.clock_pin).copied().unwrap_or(false)))) },
                         inputs,
                         high,
-                        condition: table1(cl, &c.phase_ref, ph, high),
+                        condition: table1(cl, &phase_ref, ph, high),
                         winners: win.iter().map(|&i| dev(an, i)).collect(),
                         losers: lose.iter().map(|&i| dev(an, i)).collect(),
                         wl_win: 1.0 / dw,

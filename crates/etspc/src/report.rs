@@ -53,6 +53,8 @@ pub struct Report {
     pub clock: String,
     pub clocks: Vec<String>,
     pub phase_ref: String,
+    /// Nets held by tie structures, with their level.
+    pub ties: Vec<String>,
     pub blocks: Vec<BlockRow>,
     pub chains: Vec<String>,
     pub violations: Vec<Finding>,
@@ -63,8 +65,10 @@ pub struct Report {
 fn chain_text(an: &Analysis, ch: &Chain) -> String {
     let mut s = format!("{}-chain: ", ch.side.tag());
     match &ch.start {
-        Start::External(n) => s.push_str(&format!("{n} (input)")),
+        Start::External(n, at) if n == at => s.push_str(&format!("{n} (input)")),
+        Start::External(n, at) => s.push_str(&format!("{at} (input {n} past static blocks)")),
         Start::After(b, n) => s.push_str(&format!("{n} (after {})", an.block_label(*b))),
+        Start::Domain(b, n) => s.push_str(&format!("{n} (from {} of another clock domain)", an.block_label(*b))),
     }
     for st in &ch.steps {
         let _ = write!(s, " -> {} -> {}", an.block_label(st.block), st.output);
@@ -75,6 +79,7 @@ fn chain_text(an: &Analysis, ch: &Chain) -> String {
         End::Cycle(b) => s.push_str(&format!(" (loops back to {})", an.block_label(*b))),
         End::Dangling => s.push_str(" (unused)"),
         End::Unclassified(b) => s.push_str(&format!(" (stops at unclassifiable {})", an.block_label(*b))),
+        End::Domain(b) => s.push_str(&format!(" (ends at input of {} of another clock domain)", an.block_label(*b))),
     }
     let inv: Option<u32> = ch.steps.iter().try_fold(0u32, |a, st| match st.parity {
         Parity::Inverting => Some(a + 1),
@@ -149,7 +154,7 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
         );
     }
     let violations: Vec<Finding> = by_key.into_values().collect();
-    let dataful = an.classes.iter().any(|cl| !matches!(cl.kind, Kind::Static | Kind::ClockBuf));
+    let dataful = an.classes.iter().any(|cl| !matches!(cl.kind, Kind::Static | Kind::ClockBuf | Kind::ClockLoad));
     let verdict = if !violations.is_empty() {
         Verdict::Fail
     } else if !dataful {
@@ -162,7 +167,17 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
         top: c.name.clone(),
         clock: c.clock_pin.clone(),
         phase_ref: c.phase_ref.clone(),
-        clocks: c.clocks.iter().map(|(n, inv)| if *inv { format!("~{n}") } else { n.clone() }).collect(),
+        clocks: c
+            .clocks
+            .iter()
+            .map(|(n, inv)| {
+                let root = c.roots.get(n).map(|s| s.as_str()).unwrap_or(n);
+                let r = if root == n || root == c.clock_pin { String::new() } else { format!(" of {root}") };
+                let flip = *inv ^ c.ref_inv && root == c.clock_pin || *inv && root != c.clock_pin;
+                format!("{}{n}{r}", if flip { "~" } else { "" })
+            })
+            .collect(),
+        ties: c.ties.iter().map(|(n, r)| format!("{n}={}", if *r == crate::circuit::Rail::High { 1 } else { 0 })).collect(),
         blocks,
         chains: all_chains.iter().map(|ch| chain_text(an, ch)).collect(),
         violations,
@@ -174,7 +189,7 @@ pub fn build(an: &Analysis, file: &str) -> Result<Report, String> {
 impl Report {
     /// Classes of the data blocks in a compact form: `p-latch(X) n-dynamic(Y) ...`.
     pub fn block_summary(&self) -> String {
-        self.blocks.iter().filter(|b| b.class != "clock-buffer").map(|b| format!("{}({})", b.class, b.name)).collect::<Vec<_>>().join(" ")
+        self.blocks.iter().filter(|b| b.class != "clock-buffer" && b.class != "clock-load").map(|b| format!("{}({})", b.class, b.name)).collect::<Vec<_>>().join(" ")
     }
 
     pub fn summary_line(&self) -> String {
@@ -192,6 +207,9 @@ impl Report {
     pub fn text(&self) -> String {
         let mut s = String::new();
         let _ = writeln!(s, "{} ({}), clock {} (clock nets: {}; phases stated against {})", self.top, self.file, self.clock, self.clocks.join(" "), self.phase_ref);
+        if !self.ties.is_empty() {
+            let _ = writeln!(s, "  tied nets (constants): {}", self.ties.join(" "));
+        }
         for b in &self.blocks {
             let _ = writeln!(
                 s,

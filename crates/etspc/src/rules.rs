@@ -153,7 +153,7 @@ fn series_tspc(an: &Analysis, ch: &Chain) -> Option<String> {
         return None;
     }
     let start_ok = match &ch.start {
-        Start::External(_) => true,
+        Start::External(..) | Start::Domain(..) => true,
         Start::After(b, _) => cls(*b).is_latch() && cls(*b).side() == Some(ch.side.other()),
     };
     let End::Before(dynb, _) = &ch.end else { return None };

@@ -1,0 +1,33 @@
+* A block whose second flop has its D and CK connections swapped (D = the clock tree, CK = the first
+* flop's Q): taking instance clock pins as clocks makes q0 a clock for X1's devices, and the block is
+* still rejected: X1's stages read the real clock as data and are no E-TSPC blocks.
+* expect: FAIL
+* expect-violation: unclassified X1/x
+* --- cells shared by the hierarchical cases (hand-written, kit-like structures) ---
+.SUBCKT tspc D CK Q VDD VSS
+MP1 x1 D VDD VDD sg13_lv_pmos w=1u l=0.13u
+MP2 x CK x1 VDD sg13_lv_pmos w=1u l=0.13u
+MN1 x D VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP3 y CK VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN2 y x y1 VSS sg13_lv_nmos w=0.5u l=0.13u
+MN3 y1 CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP4 qb y VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN4 qb CK q1 VSS sg13_lv_nmos w=0.5u l=0.13u
+MN5 q1 y VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP5 Q qb VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN6 Q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+.SUBCKT inv A Y VDD VSS
+MP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+.SUBCKT buf X A VDD VSS
+MP0 n1 A VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN0 n1 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+MP1 X n1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+MN1 X n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ENDS
+.SUBCKT instance_dck_swap_fail DIN CK Q VDD VSS
+X0 DIN CK q0 VDD VSS tspc
+X1 CK q0 Q VDD VSS tspc
+.ENDS
