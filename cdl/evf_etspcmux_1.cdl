@@ -12,9 +12,9 @@
 * negative-unate functions of the pins. An inverter after a latch is no way out (it turns
 * the latch's hold-time fall into a rise at the n-dynamic stage's input: the race the rules
 * forbid). The nearest correct form keeps the one unavoidable inversion as a static gate
-* in front of the merged p-latch (sn = !S). It breaks E-TSPC rule r1 at the cell input
-* only (a chain input entering a static block: electrically the gate of a flop-plus-gate,
-* with its delay in the setup time); `make rules-check` expects FAIL r1 for this cell.
+* in front of the merged p-latch (sn = !S). Definition 1 starts the p-chain
+* past that gate (a gate in front of a flop, its delay in the setup time), so r1 holds;
+* `make rules-check` expects PASS (argument: tests/cases/rules/expected.tsv).
 * x = !(S&D1 | sn&D0) (CK=0, sn = !S), y = !x, qb = !y, Q = !qb = S ? D1 : D0.
 * select inverter sn = !S: static; drives one 1.0u NMOS gate; n 0.42u / p 0.64u
 * keeps its delay (part of the setup time of S) short

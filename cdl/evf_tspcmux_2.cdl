@@ -9,9 +9,9 @@
 * negative-unate functions of the pins. An inverter after a latch is no way out (it turns
 * the latch's hold-time fall into a rise at the n-dynamic stage's input: the race the rules
 * forbid). The nearest correct form keeps the one unavoidable inversion as a static gate
-* in front of the merged p-latch (sn = !S). It breaks E-TSPC rule r1 at the cell input
-* only (a chain input entering a static block: electrically the gate of a flop-plus-gate,
-* with its delay in the setup time); `make rules-check` expects FAIL r1 for this cell.
+* in front of the merged p-latch (sn = !S). Definition 1 starts the p-chain
+* past that gate (a gate in front of a flop, its delay in the setup time), so r1 holds;
+* `make rules-check` expects PASS (argument: tests/cases/rules/expected.tsv).
 * Stage 1 p-latch AOI22 (transparent CK=0): x = !(S&D1 | sn&D0), sn = !S.
 * Stage 2 n-dynamic: y = !x; stage 3 n-latch: qb = !y; output inverter Q = !qb.
 * select inverter sn = !S: static, unclocked, drives one PMOS and one NMOS gate of

@@ -3,8 +3,9 @@
 # swapped (which must be rejected). Writes build/reports/rules.tsv
 # (cell, netlist kind, verdict, block classes, violations, chains under the exception re).
 # A cell passes when the checker's verdict and violated rules equal the expectation written for its
-# topology in tests/cases/rules/expected.tsv: PASS, STATIC, or (split-output TSPC) FAIL on r5, which
-# the datasheet states; an unexpected verdict in either direction fails.
+# topology in tests/cases/rules/expected.tsv: PASS, STATIC, or (split-output TSPC) FAIL on r5, a true
+# violation of the composition rules that the checker must keep reporting (the why column gives the
+# argument from the paper for every verdict); an unexpected verdict in either direction fails.
 #   make rules-check
 RULES_DIR := $(BUILD)/rules
 RULES := $(EVALFLOP) rules
