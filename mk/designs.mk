@@ -8,7 +8,7 @@
 #   make design-tran-prbs7       Magic extraction of the routed prbs7 + one ngspice transient (mos_tt
 #                                1.2 V 25 C) compared bit by bit with the gate-level sequence; energy/bit
 #   make design-rules-<block>    evalflop rules on the block's transistor netlist (block CDL + cell CDLs
-#                                + kit CDL); `make designs-rules-open` (not in the gate yet, see below)
+#                                + kit CDL), in designs-check for every block (check 5)
 # Liberty: views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib when present, otherwise a TEMPORARY
 # bring-up Liberty written under build/designs/lib/ by flow/orfs/bringup_lib.py (see that file).
 FLOP ?= evf_tspc_1
@@ -142,15 +142,11 @@ STA_GATED := $(filter prbs7 ser8 des8,$(BLOCKS))
 STA_OPEN := $(filter-out $(STA_GATED),$(BLOCKS))
 .PHONY: designs-sta-open
 designs-sta-open: $(foreach d,$(STA_OPEN),design-sta-$(d))
+# composition-rule check on every block's transistor netlist (check 5; see "composition rules" below),
+# gated for the evalflop flop; the kit-flop blocks (FLOP=sg13g2_dfrbpq_1) are only for the report row
+RULES_GATED := $(if $(filter $(KIT_FLOP),$(FLOP)),,$(foreach d,$(BLOCKS),design-rules-$(d)))
 designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d)) $(foreach d,$(STA_GATED),design-sta-$(d)) design-sim-prbs7 design-sim-serdes \
-  design-tran-prbs7
-# The rule checker on the block netlists is NOT in the gate yet: it fails on all three blocks for
-# limits of the checker, not of the cells (kit mux2's internal select inverter and tie cells read as
-# unclassified / hold-only blocks, one clock modelled so the counter-made c2/c4/c8 and des8's clkb read
-# as unclocked, r1 on inputs through ORFS input buffers, CTS dummy loads). `make designs-rules-open`
-# runs it; the issue notes list it as open.
-.PHONY: designs-rules-open
-designs-rules-open: $(foreach d,$(DESIGNS_FLOP),design-rules-$(d))
+  design-tran-prbs7 $(RULES_GATED)
 
 # ---------------------------------------------------------------- extracted prbs7 transient (check 4)
 # Magic (flow/magic/extract.sh, the cells' extraction script) on the routed merged GDS, then one ngspice
@@ -176,15 +172,21 @@ design-tran-prbs7: $(call rundir,prbs7)/tran/summary.tsv
 # ---------------------------------------------------------------- composition rules (check 5)
 # evalflop rules on the block's transistor-level netlist: the block CDL from write_cdl with every cell
 # master (kit CDL read from $$PDK_ROOT, our cdl/) in one file, flattened by the checker; clock = clk.
+# The checker takes kit tie cells as constants, a kit mux2's select inverter as the function it is,
+# flop clock pins (CK/CLK of each instance) and what drives them through static buffers/inverters as
+# clocks (derived clocks: counter bits, an inverted clock), inputs through static input buffers, and
+# CTS dummy loads (tests/cases/rules/*.cdl). flow/rules_block.sh passes a block with no finding, or
+# whose every finding lies inside one instance of a cell expected to FAIL on that rule (allcells holds
+# evf_tspcs_*: true r5 violations of that cell, tests/cases/rules/expected.tsv).
 define DESIGN_RULES_CHECK
 .PHONY: design-rules-$(1)
-design-rules-$(1): $(call rundir,$(1))/$(1)_full.cdl $(EVALFLOP)
+design-rules-$(1): $(call rundir,$(1))/$(1)_full.cdl $(EVALFLOP) flow/rules_block.sh tests/cases/rules/expected.tsv
 	@mkdir -p $(DES_REP); rep=$(DES_REP)/rules_$(1)_$(FLOP).txt; \
-	if [ -f $$< ] && flow/stagetime.sh "rules block $(1)" $(EVALFLOP) rules $$< --top $(1) --clock clk > $$$$rep 2>&1; then \
+	if flow/stagetime.sh "rules block $(1)" flow/rules_block.sh $(EVALFLOP) $$< $(1) $$$$rep; then \
 	  flow/result.sh designs-rules $(1)_$(FLOP) pass $$$$rep; \
-	else [ -f $$< ] || echo "no block CDL $$<" > $$$$rep; flow/result.sh designs-rules $(1)_$(FLOP) fail $$$$rep; fi; tail -1 $$$$rep | cut -c1-200
+	else flow/result.sh designs-rules $(1)_$(FLOP) fail $$$$rep; fi; { grep -m1 "^$(1): " $$$$rep; tail -1 $$$$rep; } | uniq | cut -c1-160
 endef
-$(foreach d,$(DESIGNS_FLOP),$(eval $(call DESIGN_RULES_CHECK,$(d))))
+$(foreach d,$(BLOCKS),$(eval $(call DESIGN_RULES_CHECK,$(d))))
 
 # ---------------------------------------------------------------- report (both flops side by side)
 # make designs-report REPORT_FLOPS="evf_tspc_1 sg13g2_dfrbpq_1": stats of every routed run that exists
