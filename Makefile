@@ -38,10 +38,21 @@ include $(sort $(wildcard mk/*.mk))
 all:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(ALL_TARGETS)
 
+# Order of the gate on few cores: the tools and the layout first (every check waits for them, and both
+# use all cores themselves), then the longest chain (ORFS -> extracted prbs7 transient, the block checks),
+# then the cell checks, and last the checks nothing waits for. make -j starts runnable goals in the
+# order given; without this a 2-core run spent its first 11 minutes on schematic benches with the
+# layout waiting (reports/ci-times.md).
+TEST_FIRST := design-tran-prbs7 designs-check
+TEST_LAST := gds-determinism schematic-check cargo-test
+TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGETS)) \
+  $(filter $(TEST_LAST),$(TEST_TARGETS))
+
 test:
 	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
 	@bash flow/stagetime.sh start
-	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_TARGETS)
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP)
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_ORDER)
 	@bash flow/results.sh
 
 clean:

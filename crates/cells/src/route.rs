@@ -314,6 +314,19 @@ pub fn route(devs: &Devices, f: &Frame, pl: &Placement) -> Result<Routing, Strin
             eprintln!("  terms {}", t.join(" "));
         }
     }
+    // Two wires share a track only with a free column between their via columns: net spans
+    // [a, b + 1] on one track must be disjoint, so more such spans over one column than tracks
+    // means no assignment exists (a dogleg takes two tracks over its span, never fewer). Checked
+    // first because the exhaustive straight search below can take long to find that out.
+    let mut depth = vec![0usize; cols.len() + 2];
+    for n in &nets {
+        for d in &mut depth[n.a..=n.b + 1] {
+            *d += 1;
+        }
+    }
+    if depth.iter().any(|&d| d > f.tracks.len()) {
+        return Err("no Metal2 track assignment".into());
+    }
     let cyclic = cyclic_nets(&cols, &nets);
     let none = BTreeSet::new();
     // Straight tracks first; doglegs only when no straight assignment exists, with a bounded search,
