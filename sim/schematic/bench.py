@@ -235,9 +235,10 @@ def tran_deck(cell, corner, vdd, temp, mode, bits):
         s += 'Xfb Q D1 vdd 0 evf_inv_1\nVS S 0 {vdd}\nVD0 D0 0 0\n'
     s += f'Xdut {" ".join(dp)} CK Q vdd 0 {cell}\n' + load(cell)
     tstop = (n + 1) * T
-    # tstep 10p caps the step at 10 ps (5 points on a 50 ps edge); 2p gave the same sampled Q and
-    # levels on evf_tspc_1 at ff/sf/fs and took 4.7x longer (118 s vs 25 s for the cell's bench)
-    s += (f'.control\nset wr_singlescale\ntran 10p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
+    # tstep caps ngspice's step (edges are breakpoints, truncation error control stays). 50p gives
+    # reports identical to 10p (evf_tspc_1, evf_c2mosxor_2 at ff/sf/fs) in 2.7x less time
+    # (8 s vs 22 s, 23 s vs 65 s); 10p had in turn matched 2p at 4.7x less.
+    s += (f'.control\nset wr_singlescale\ntran 50p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
     return s, T, n
 
 
