@@ -66,31 +66,20 @@ for b in BLOCKS:
             b, "all cells" if b == "allcells" else f, st[1], st[3], st[2], st[4], st[5], sl(tt), mp(tt), sl(ss), mp(ss),
             energy(b, f)))
 lines.append("")
-# violation messages of the checker, grouped by what they are about (the checker's own words)
-KINDS = [("floats for some inputs", "unclassifiable static gate (floats for some inputs)"),
-         ("unclocked block that only hold", "unclocked hold-only block (tie cells)"),
-         ("drives nothing", "block drives nothing"),
-         ("Dp(unprecharged)", "Dp(unprecharged) block (flop on a counter-made clock)"),
-         ("no E-TSPC behaviour", "clocked block with no E-TSPC behaviour")]
+# the checker's verdict per block (clock clk; derived clocks per flop instance)
 rules = []
 for b in ["prbs7", "ser8", "des8"]:
     path = os.path.join(R, "rules_%s_%s.txt" % (b, flops[0]))
     if os.path.exists(path):
-        t = open(path).read().splitlines()
-        summ = t[-1].split(":")[0] + ": " + t[-1].split(":", 1)[1].split("violation")[0].strip() + " violation(s)" if t else "-"
-        ex = sum(1 for l in t if "exception applied" in l)
-        kinds = {}
-        for l in t:
-            if "VIOLATION" not in l:
-                continue
-            k = next((v for pat, v in KINDS if v and pat in l), None) or l.split()[1]
-            kinds[k] = kinds.get(k, 0) + 1
-        rules.append("| %s | %s | %d | %s |" % (b, summ.replace("|", "/"), ex,
-                                               "; ".join("%s: %d" % kv for kv in sorted(kinds.items())) or "-"))
+        # the checker's summary line: "<top>: VERDICT — N chains ..., exception re applied Kx — blocks ..."
+        summ = next((l for l in open(path).read().splitlines() if l.startswith(b + ": ")), "")
+        parts = summ.split(" — ")
+        verdict = parts[0].split(": ", 1)[1] if ": " in parts[0] else "no summary line"
+        rules.append("| %s | %s | %s |" % (b, verdict, parts[1] if len(parts) > 1 else "-"))
 if rules:
     lines += ["Composition-rule checker (`evalflop rules`, clock clk) on each block's transistor netlist (block CDL from",
               "write_cdl + cdl/ + kit CDL), %s build; details in build/reports/designs/rules_<block>_<flop>.txt:" % flops[0], "",
-              "| block | verdict | series-TSPC exception applied | violations by kind |", "|---|---|---|---|"] + rules + [""]
+              "| block | verdict | data chains |", "|---|---|---|"] + rules + [""]
 lines.append("Rows per block: the evalflop flop (%s) and the kit flop built the same way (`make designs "
              "FLOP=sg13g2_dfrbpq_1`, its RESET_B tied high)." % flops[0])
 lines.append("")
