@@ -3,7 +3,7 @@
 # transistor netlist (block CDL + cell CDLs + kit CDL, flattened), clock `clk`; exit 0 when it passes.
 # A block passes when the checker finds no violation, or when every finding lies inside one instance
 # of a library cell whose own expected verdict (tests/cases/rules/expected.tsv) is FAIL on that very
-# rule (allcells instantiates evf_tspcs_*, whose r5 findings are true violations of the cell itself):
+# rule (a withdrawn cell, views/lib/dont_use.tsv, whose findings are true violations of the cell itself):
 # anything between cells, any unclassified block, any other rule fails the block.
 set -u
 ev=$1; cdl=$2; top=$3; rep=$4

@@ -133,15 +133,10 @@ design-sim-serdes: design-flow-ser8 design-flow-des8
 	  vvp -n $$d/tb_serdes.vvp >> $$rep 2>&1 && grep -q "^PASS" $$rep; then flow/result.sh designs-sim serdes_$(FLOP) pass $$rep; \
 	else flow/result.sh designs-sim serdes_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
 
-# STA in the gate: the blocks whose constraints are complete. ser8's word interface (din launched on the
-# falling edge of the wclk port, designs/ser8/clocks.sdc) is stated since its port hold against c8 was
-# found; allcells (hold of evf_tspcs_* at the slow corner, which the hold bisection cannot resolve: the
-# cell misses its 0.9 ns observation window at ss) fails STA today; `make designs-sta-open` runs it and
-# it is listed as an open failure in the issue notes, not passed.
-STA_GATED := $(filter prbs7 ser8 des8,$(BLOCKS))
-STA_OPEN := $(filter-out $(STA_GATED),$(BLOCKS))
-.PHONY: designs-sta-open
-designs-sta-open: $(foreach d,$(STA_OPEN),design-sta-$(d))
+# STA in the gate, every block. ser8's word interface (din launched on the falling edge of the wclk port,
+# designs/ser8/clocks.sdc) is stated since its port hold against c8 was found; allcells passes since the
+# withdrawn evf_tspcs_* (views/lib/dont_use.tsv: its hold at the slow corner could not be resolved) left it.
+STA_GATED := $(BLOCKS)
 # composition-rule check on every block's transistor netlist (check 5; see "composition rules" below),
 # gated for the evalflop flop; the kit-flop blocks (FLOP=sg13g2_dfrbpq_1) are only for the report row
 RULES_GATED := $(if $(filter $(KIT_FLOP),$(FLOP)),,$(foreach d,$(BLOCKS),design-rules-$(d)))

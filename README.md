@@ -34,7 +34,7 @@ Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `mak
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
-| `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; prbs7, ser8, des8), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check`; `make designs-sta-open` (allcells STA) is not in the gate yet |
+| `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 
 The cell table (width in sites, area, transistor count, DRC errors, LVS result) is written by
