@@ -81,7 +81,7 @@ TEST_TARGETS += xor-check
 xor-check: $(XOR_CELL) xor-selftest
 	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
 $(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
-	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "xor $*" $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
 # and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different.
 $(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py

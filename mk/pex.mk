@@ -21,7 +21,7 @@ TEST_TARGETS += postlayout
 # the same time and write each other's files). It never stops the build: a cell whose layout is missing
 # shows up in its checks' results rather than blocking the others; `make pex` fails if any is missing.
 $(PEX_STAMP): $(CELLS_STAMP) flow/magic/extract.tcl flow/magic/extract.sh
-	-@$(MAKE) --no-print-directory -k pex-netlists
+	-@flow/stagetime.sh pex $(MAKE) --no-print-directory -k pex-netlists
 	@mkdir -p $(BUILD)/reports $(PEX_DIR)
 	@{ printf 'cell\tmosfets\tcapacitors\textract_s\n'; for c in $(PEX_CELLS); do \
 	  cat $(PEX_DIR)/$$c.pex.tsv 2>/dev/null || printf '%s\t-\t-\tmissing\n' $$c; done; } > $(BUILD)/reports/pex.tsv
