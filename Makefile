@@ -38,11 +38,13 @@ include $(sort $(wildcard mk/*.mk))
 all:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(ALL_TARGETS)
 
-# Order of the gate on few cores: the tools and the layout first (every check waits for them, and both
-# use all cores themselves), then the longest chain (ORFS -> extracted prbs7 transient, the block checks),
-# then the cell checks, and last the checks nothing waits for. make -j starts runnable goals in the
-# order given; without this a 2-core run spent its first 11 minutes on schematic benches with the
-# layout waiting (reports/ci-times.md).
+# Order of the gate on few cores. make -j walks the goals in order, starts what is ready, waits for a free
+# slot where it must, and comes back to a target that was not ready only on its next walk, after all the
+# goals: a 2-core run spent its first 11 minutes on schematic benches with the layout waiting, and
+# started the block DRC of allcells 29 minutes after its layout existed (reports/ci-times.md). So: the
+# tools, the layout and the inputs of the longest job (TEST_PREP, from mk/*.mk) first; then the longest
+# job and the block checks, the cell checks, and last the checks nothing waits for.
+TEST_PREP ?=
 TEST_FIRST := design-tran-prbs7 designs-check
 TEST_LAST := gds-determinism schematic-check cargo-test
 TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGETS)) \
@@ -51,7 +53,7 @@ TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGET
 test:
 	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
 	@bash flow/stagetime.sh start
-	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP)
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP)
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_ORDER)
 	@bash flow/results.sh
 

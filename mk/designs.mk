@@ -159,6 +159,12 @@ $(call rundir,prbs7)/tran/summary.tsv: $(call rundir,prbs7)/pex/prbs7.spice $(ca
 	if [ -f $$d/pex/prbs7.spice ] && [ -f $$d/gate_seq.txt ]; then flow/stagetime.sh "tran block prbs7 $(FLOP)" \
 	  $(PYTHON_EXE) flow/designs/prbs7_tran.py $$d/pex/prbs7.spice $$d/gate_seq.txt $$d/tran || true; \
 	else echo "no extracted netlist or gate-level sequence (see $$d/pex, $(DES_REP)/sim_prbs7_$(FLOP).txt)" > $$d/tran/report.txt; fi
+# The gate makes the transient's inputs before everything else (TEST_PREP, see the top Makefile): the
+# transient is the longest single job, and make -j only starts what was not ready on its first walk
+# through the goals after a whole walk, i.e. near the end of the run.
+.PHONY: design-tran-prbs7-inputs
+TEST_PREP += design-tran-prbs7-inputs
+design-tran-prbs7-inputs: $(call rundir,prbs7)/pex/prbs7.spice $(call rundir,prbs7)/gate_seq.txt
 design-tran-prbs7: $(call rundir,prbs7)/tran/summary.tsv
 	@d=$(call rundir,prbs7); rep=$$d/tran/report.txt; \
 	if [ -f $< ] && [ "$$(tail -1 $< | cut -f7)" = pass ]; then flow/result.sh designs-tran prbs7_$(FLOP) pass $$rep; \
@@ -190,7 +196,7 @@ REPORT_FLOPS ?= $(FLOP) $(KIT_FLOP)
 # the kit-flop row: ORFS, STA and the extracted prbs7 transient of the blocks with sg13g2_dfrbpq_1
 designs-kit:
 	-@$(MAKE) --no-print-directory -k FLOP=$(KIT_FLOP) designs $(foreach d,$(DESIGNS_FLOP),design-sta-$(d)) design-tran-prbs7
-designs-report: designs-kit $(foreach d,$(BLOCKS),design-sta-$(d)) design-tran-prbs7
+designs-report: designs-kit $(foreach d,$(BLOCKS),design-sta-$(d)) design-tran-prbs7 $(RULES_GATED)
 	@mkdir -p $(DES_REP)
 	@for r in $(DES_BUILD)/*/*/results/ihp-sg13g2/*/base/6_final.odb; do \
 	  [ -f $$r ] || continue; f=$$(echo $$r | cut -d/ -f3); b=$$(echo $$r | cut -d/ -f4); \
