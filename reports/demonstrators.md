@@ -13,22 +13,22 @@ equal the gate-level simulation's (flow/designs/prbs7_tran.py).
 
 | block | flop | cells | flops | cell area um2 | flop area um2 | core um2 | tt slack @ stated (ns) | tt min period ns (fmax GHz) | ss slack (ns) | ss min period ns (fmax GHz) | energy/bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| prbs7 | evf_tspc_1 | 28 | 7 | 448.16 | 190.51 | 11583.1 | 0.477 @ 1.000 | 0.523 (1.91) | 0.234 @ 1.000 | 0.766 (1.31) | 345.49 fJ |
-| prbs7 | sg13g2_dfrbpq_1 | 35 | 7 | 651.37 | 344.74 | 11583.1 | 0.437 @ 1.000 | 0.563 (1.78) | 0.110 @ 1.000 | 0.890 (1.12) | 511.23 fJ |
+| prbs7 | evf_tspc_1 | 28 | 7 | 448.16 | 190.51 | 11583.1 | 0.477 @ 1.000 | 0.523 (1.91) | 0.234 @ 1.000 | 0.766 (1.31) | 230.09 fJ |
+| prbs7 | sg13g2_dfrbpq_1 | 35 | 7 | 651.37 | 344.74 | 11583.1 | 0.437 @ 1.000 | 0.563 (1.78) | 0.110 @ 1.000 | 0.890 (1.12) | 339.46 fJ |
 | ser8 | evf_tspc_1 | 52 | 18 | 874.54 | 489.89 | 11583.1 | 0.399 @ 1.000 | 0.601 (1.66) | 0.114 @ 1.000 | 0.886 (1.13) | - |
 | ser8 | sg13g2_dfrbpq_1 | 67 | 18 | 1362.61 | 885.43 | 11583.1 | 0.310 @ 1.000 | 0.691 (1.45) | -0.091 @ 1.000 | 1.092 (0.92) | - |
 | des8 | evf_tspc_1 | 47 | 19 | 783.82 | 517.10 | 11583.1 | 0.247 @ 1.000 | 0.572 (1.75) | 0.085 @ 1.000 | 0.916 (1.09) | - |
 | des8 | sg13g2_dfrbpq_1 | 66 | 19 | 1353.54 | 932.60 | 11583.1 | 0.212 @ 1.000 | 0.576 (1.74) | 0.071 @ 1.000 | 0.930 (1.08) | - |
-| allcells | all cells | 64 | 12 | 1836.17 | 397.35 | 11583.1 | 0.328 @ 2.000 | 1.344 (0.74) | 0.079 @ 2.000 | 1.843 (0.54) | - |
+| allcells | all cells | 55 | 10 | 1745.45 | 332.04 | 11583.1 | 0.317 @ 2.000 | 1.366 (0.73) | 0.055 @ 2.000 | 1.890 (0.53) | - |
 
 Composition-rule checker (`evalflop rules`, clock clk) on each block's transistor netlist (block CDL from
 write_cdl + cdl/ + kit CDL), evf_tspc_1 build; details in build/reports/designs/rules_<block>_<flop>.txt:
 
-| block | verdict | series-TSPC exception applied | violations by kind |
-|---|---|---|---|
-| prbs7 | prbs7: FAIL — 36 violation(s) | 0 | block drives nothing: 1; unclassifiable static gate (floats for some inputs): 7; unclocked hold-only block (tie cells): 28 |
-| ser8 | ser8: FAIL — 51 violation(s) | 5 | Dp(unprecharged) block (flop on a counter-made clock): 42; r1: 1; unclassifiable static gate (floats for some inputs): 8 |
-| des8 | des8: FAIL — 33 violation(s) | 8 | Dp(unprecharged) block (flop on a counter-made clock): 24; block drives nothing: 1; clocked block with no E-TSPC behaviour: 3; r1: 2; r5: 2; unclassifiable static gate (floats for some inputs): 1 |
+| block | verdict | data chains |
+|---|---|---|
+| prbs7 | PASS | 26 chains obey r1-r5, exception re applied 15x |
+| ser8 | PASS | 79 chains obey r1-r5, exception re applied 38x |
+| des8 | PASS | 60 chains obey r1-r5, exception re applied 25x |
 
 Rows per block: the evalflop flop (evf_tspc_1) and the kit flop built the same way (`make designs FLOP=sg13g2_dfrbpq_1`, its RESET_B tied high).
 
