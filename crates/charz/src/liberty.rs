@@ -477,6 +477,8 @@ pub struct CellInfo {
     /// setup D rise, setup D fall, hold D rise, hold D fall (ns)
     pub sh: [f64; 4],
     pub note: String,
+    /// Why the cell is withdrawn from use (crate::dont_use), if it is.
+    pub dont_use: Option<String>,
 }
 
 /// One Liberty file for corner `c`.
@@ -564,6 +566,9 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
                 "    /* merged-logic flop: clock-to-Q, pin capacitance and setup/hold measured with {how}; the \
 capacitance and setup/hold of {pins} are those of the driven input (not measured per pin yet) */"
             );
+        }
+        if let Some(why) = &inf.dont_use {
+            let _ = writeln!(s, "    /* withdrawn from use ({}): {why} */\n    dont_use : true;", crate::dont_use::LIST);
         }
         let _ = writeln!(s, "    area : {:.4};\n    cell_footprint : \"{}\";\n    cell_leakage_power : {:.3};", inf.area, r.cell, r.leak);
         if r.leak_ck[0].is_finite() {

@@ -172,6 +172,10 @@ minus merged cell (positive = the merge saves).\n"
     s
 }
 
+fn withdrawn(cell: &str) -> Option<String> {
+    crate::dont_use::reason(cell)
+}
+
 fn tcq(r: &CellResult) -> f64 {
     0.5 * (r.tcq_r + r.tcq_f)
 }
@@ -240,7 +244,7 @@ pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, comparison: 
     let _ = writeln!(s, "## Winner (tt, extracted)\n");
     let mut elig: Vec<&CellResult> = rs
         .iter()
-        .filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && r.e_prbs.is_finite() && tcq(r).is_finite() && tcq(r) <= target && r.f_toggle.is_finite())
+        .filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && withdrawn(&r.cell).is_none() && r.e_prbs.is_finite() && tcq(r).is_finite() && tcq(r) <= target && r.f_toggle.is_finite())
         .collect();
     elig.sort_by(|a, b| a.e_prbs.partial_cmp(&b.e_prbs).unwrap());
     let _ = writeln!(
@@ -270,7 +274,7 @@ extract each point, interpolate energy at the target).\n",
             let _ = writeln!(s, "No cell meets the target.\n");
         }
     }
-    let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && (r.e_prbs * tcq(r)).is_finite()).collect();
+    let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && withdrawn(&r.cell).is_none() && (r.e_prbs * tcq(r)).is_finite()).collect();
     ranking.sort_by(|a, b| (a.e_prbs * tcq(a)).partial_cmp(&(b.e_prbs * tcq(b))).unwrap());
     let _ = writeln!(s, "By energy x clock-to-Q (tt, fJ*ns): {}\n", ranking.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs * tcq(r) * 1e-3))).collect::<Vec<_>>().join(", "));
     for k in ["tt", "ss"] {
@@ -333,6 +337,9 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
     for c in &cells {
         let _ = writeln!(d, "## {c}\n");
         let _ = writeln!(d, "Area {} um2, {} transistors{}.\n", f2(area(c)), tr(c), if crate::kit::is_kit_cell(c) { " (kit cell, area from kit LEF)" } else { "" });
+        if let Some(why) = withdrawn(c) {
+            let _ = writeln!(d, "**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): {why}.\n");
+        }
         let _ = writeln!(d, "| figure | tt | ss |\n|---|---:|---:|");
         let row = |name: &str, f: &dyn Fn(&CellResult) -> String| -> String {
             format!("| {name} | {} | {} |", get(c, "tt").map(f).unwrap_or("-".into()), get(c, "ss").map(f).unwrap_or("-".into()))

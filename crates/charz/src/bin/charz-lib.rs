@@ -85,7 +85,7 @@ fn main() {
                             }
                         }
                     }
-                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, note });
+                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, note, dont_use: charz::dont_use::reason(f[0]) });
                 }
                 let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
                 let p = libdir.join(format!("{}.lib", liberty::lib_name(c)));
