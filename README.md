@@ -21,7 +21,7 @@ Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `mak
 |---|---|
 | `make cells` | lays out every `cdl/evf_*.cdl` into `build/gds/<cell>.gds` (`evalflop cells`); size table in `build/reports/cells-layout.tsv` |
 | `make lef` | regenerates the committed `views/lef/evalflop.lef` from the layout |
-| `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each, and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
+| `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
 | `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
 | `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
 | `make damage-check` | damaged copies (Metal1 spacing cut, only contact of a node removed) must be caught by DRC / LVS |
