@@ -60,15 +60,19 @@ pub struct RunOut {
     pub log: String,
     /// Wall time of the ngspice process in seconds.
     pub seconds: f64,
+    /// CPU time (user + system) of the ngspice process in seconds (NaN if not reported).
+    pub cpu: f64,
     pub ok: bool,
 }
 
-/// Runs `ngspice -b deck` inside the deck's directory (so the .spiceinit there is read);
-/// the log is also written to `<deck>.log`.
+/// Runs `ngspice -b deck` inside the deck's directory (so the .spiceinit there is read), through
+/// `sh` whose `times` reports the CPU time of ngspice at the end of the log; the log is also
+/// written to `<deck>.log`.
 pub fn run_batch(job: &Job) -> Result<RunOut> {
     let t0 = Instant::now();
-    let out = Command::new("ngspice")
-        .arg("-b")
+    let out = Command::new("sh")
+        .arg("-c")
+        .arg("ngspice -b \"$0\"; r=$?; times >&2; exit $r")
         .arg(&job.deck)
         .current_dir(&job.dir)
         .env("PDK", "ihp-sg13g2")
@@ -80,7 +84,32 @@ pub fn run_batch(job: &Job) -> Result<RunOut> {
     let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
     log.push_str(&String::from_utf8_lossy(&out.stderr));
     let _ = std::fs::write(job.dir.join(format!("{}.log", job.deck)), &log);
-    Ok(RunOut { ok: out.status.success(), log, seconds })
+    let cpu = cpu_of(&log);
+    // per-run times for the speed accounting (EVF_RUNLOG=FILE: appends "dir<TAB>deck<TAB>wall s<TAB>CPU s")
+    if let Ok(f) = std::env::var("EVF_RUNLOG") {
+        use std::io::Write as _;
+        if let Ok(mut fh) = std::fs::OpenOptions::new().create(true).append(true).open(f) {
+            let _ = writeln!(fh, "{}\t{}\t{:.3}\t{:.3}", job.dir.display(), job.deck, seconds, cpu);
+        }
+    }
+    Ok(RunOut { ok: out.status.success(), log, seconds, cpu })
+}
+
+/// CPU seconds (user + system) of the ngspice child from the `times` line at the end of the log.
+pub fn cpu_of(log: &str) -> f64 {
+    let sec = |t: &str| -> Option<f64> {
+        let (m, s) = t.trim_end_matches('s').split_once('m')?;
+        Some(m.parse::<f64>().ok()? * 60.0 + s.parse::<f64>().ok()?)
+    };
+    for l in log.lines().rev() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() == 2 {
+            if let (Some(a), Some(b)) = (sec(w[0]), sec(w[1])) {
+                return a + b;
+            }
+        }
+    }
+    f64::NAN
 }
 
 /// Runs all jobs, `threads` at a time (0 = one per core), results in job order.
@@ -145,5 +174,6 @@ mod tests {
         let p = digital_points(0, &[(1e-9, 1), (2e-9, 1), (3e-9, 0)], 1e-11, 1.2);
         assert_eq!(p.len(), 5);
         assert!(pwl(&p).starts_with("PWL(0.0000e0 0.0000 1.0000e-9 0.0000"));
+        assert_eq!(cpu_of("x = 1\n0m0.01s 0m0.00s\n1m2.50s 0m0.25s\n"), 62.75);
     }
 }

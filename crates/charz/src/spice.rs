@@ -77,6 +77,79 @@ pub fn rename_subckt(text: &str, old: &str, new: &str) -> String {
     out
 }
 
+/// Internal nodes of subcircuit `name` (nodes of its element lines that are not ports or
+/// ground), in order of first appearance.
+pub fn internal_nodes(text: &str, name: &str) -> Result<Vec<String>> {
+    let ports: Vec<String> = subckt_ports(text, name)?.iter().map(|p| p.to_ascii_lowercase()).collect();
+    let mut inside = false;
+    let mut v: Vec<String> = Vec::new();
+    for l in logical_lines(text) {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.is_empty() {
+            continue;
+        }
+        if w[0].eq_ignore_ascii_case(".subckt") {
+            inside = w.get(1).map(|n| n.eq_ignore_ascii_case(name)) == Some(true);
+            continue;
+        }
+        if w[0].eq_ignore_ascii_case(".ends") {
+            inside = false;
+            continue;
+        }
+        if !inside || w[0].starts_with('*') {
+            continue;
+        }
+        let nodes: &[&str] = match w[0].chars().next().map(|c| c.to_ascii_lowercase()) {
+            // subcircuit call: nodes up to the subcircuit name (the last word before parameters)
+            Some('x') => {
+                let k = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
+                if k < 2 { &[] } else { &w[1..k - 1] }
+            }
+            Some('c') | Some('r') if w.len() >= 3 => &w[1..3],
+            _ => &[],
+        };
+        for n in nodes {
+            let lc = n.to_ascii_lowercase();
+            if lc != "0" && !ports.contains(&lc) && !v.iter().any(|x| x.eq_ignore_ascii_case(n)) {
+                v.push(n.to_string());
+            }
+        }
+    }
+    Ok(v)
+}
+
+/// Copy of subcircuit `name` (only that one) as `new` with the given internal nodes appended to
+/// its ports, so that a deck can hold them at fixed voltages.
+pub fn expose_nodes(text: &str, name: &str, new: &str, nodes: &[String]) -> String {
+    let mut out = String::new();
+    let mut inside = false;
+    for l in logical_lines(text) {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1].eq_ignore_ascii_case(name) {
+            inside = true;
+            let mut v: Vec<String> = w.iter().map(|x| x.to_string()).collect();
+            v[1] = new.to_string();
+            let k = v.iter().position(|t| t.contains('=')).unwrap_or(v.len());
+            for (i, n) in nodes.iter().enumerate() {
+                v.insert(k + i, n.clone());
+            }
+            out.push_str(&v.join(" "));
+            out.push('\n');
+            continue;
+        }
+        if inside {
+            if w.first().map(|x| x.eq_ignore_ascii_case(".ends")) == Some(true) {
+                out.push_str(&format!(".ends {new}\n"));
+                inside = false;
+            } else {
+                out.push_str(&l);
+                out.push('\n');
+            }
+        }
+    }
+    out
+}
+
 /// Device counts of an extracted netlist: (MOSFET calls, capacitors).
 pub fn count_devices(text: &str) -> (usize, usize) {
     let (mut m, mut c) = (0, 0);
