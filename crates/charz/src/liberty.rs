@@ -1,31 +1,41 @@
 //! Liberty views from simulations of the extracted netlists (issue 6, item "Liberty").
 //!
-//! Bench of the Liberty runs (one ngspice deck per cell and corner, all points as copies):
+//! Bench of the Liberty runs (per cell and corner one deck per CK slew and one power deck, all
+//! points as copies; then two small DC decks for the leakage):
 //! - DUT = extracted netlist (`pre_layout=0`, see crate::measure); D and CK are **ideal** PWL
 //!   sources on the pins (as a Liberty characteriser does); Liberty slew = 20-80 % time, so an
-//!   ideal linear ramp of slew s lasts s/0.6;
+//!   ideal linear ramp of slew s lasts s/0.6; fixed step control, maximum step [`TMAX`];
 //! - clock-to-Q: one DUT copy per (CK slew, Q load) point of the 3x4 grid [`SLEWS`] x [`LOADS`]
-//!   (kit index values, plus 0.006 pF), Q loaded by a capacitor only; clock period
-//!   [`T_LIB`]; D (ideal, 0.0186 ns slew) changes T/2 after each active edge with the sequence
-//!   0, 0, 1, 0 (T/4 after the active edge): the Q rise is taken at active edge 2, the Q fall at edge 3 (CK pin 50 % -> Q 50 %);
-//!   rise/fall transition = Q 20-80 % time;
-//! - pin capacitance: charge drawn from the ideal D (CK) source of copy 0 (fastest slew) during
-//!   one rising and one falling ramp (window: ramp start - 5 ps to ramp end + 150 ps), / VDD;
-//! - clock pin internal power: two more copies with D held at 0 and at 1 (Q 1 fF, fastest slew),
-//!   each with its own supply: supply energy over the half period that starts 50 ps before a CK
-//!   pin rise (fall), mean of the two copies, in pJ. Static current is **not** subtracted (the
-//!   E-TSPC cells' ratioed current during clocking differs from the settled one, so a subtraction
-//!   gave negative energies): at the bench period T_LIB these figures are the whole clock-driven
-//!   supply energy, and an STA tool that adds cell_leakage_power counts static power twice for
-//!   the E-TSPC cells (upper bound; negligible for the other cells);
-//! - leakage: supply current x VDD over 5 ns starting 60 ns after the last clock edge (dynamic
-//!   nodes drift for tens of ns), mean of D = 0 and D = 1, once with the clock held in its inactive
-//!   and once in its active phase (two more copies): `leakage_power` when CK / !CK, and
-//!   cell_leakage_power = mean of the two (the E-TSPC cells draw a static ratioed current in one
-//!   phase; it is in these figures);
-//! - setup/hold: taken from the setup/hold bisection of `charz-char run` (build/reports/char.tsv,
-//!   10 % clock-to-Q push-out, kit-inverter-driven pins): written as scalar constraints;
-//! - evf_inv_1: A -> Y, same 3x4 grid, copy per point, A rises at 1 ns and falls at 3 ns.
+//!   (kit index values, plus 0.006 pF), Q loaded by a capacitor only; clock period [`T_LIB`], first
+//!   active edge at [`T0`]; D (ideal, 0.0186 ns slew) is 0, 1, 0 at the three active edges (it
+//!   changes T/4 after an edge): the Q rise is taken at edge 1, the Q fall at edge 2 (CK pin 50 % ->
+//!   Q 50 %); rise/fall transition = Q 20-80 % time;
+//! - pin capacitance: charge drawn from the ideal D (CK) source of the first copy (fastest slew)
+//!   during one rising and one falling ramp (window: ramp start - 5 ps to ramp end + 150 ps), / VDD;
+//!   a merged-logic flop's other data inputs each on a copy of their own, driven like D with the
+//!   other inputs in the input's first sensitizing state (crate::measure::sensitizations);
+//! - clock pin internal power: four power copies (D held 0 / 1, own supplies): the supply energy of
+//!   one whole clock period (D held, so the state returns and charge stored on the nodes cancels;
+//!   integrated by the simulator itself through a 1 F capacitor), mean of the copies, half on each
+//!   CK edge. Static current is **not** subtracted: at the bench period these figures are the whole
+//!   clock-driven supply energy, and an STA tool that adds cell_leakage_power counts static power
+//!   twice for the E-TSPC cells (upper bound; negligible for the other cells). (Per-edge windows of
+//!   half a period gave negative energies: charge the clock couples in at one edge returns at the
+//!   other.);
+//! - leakage: after the last active edge the clock stays in its inactive phase (two copies) or its
+//!   active phase (two copies); [`LEAK_SETTLE`] after its last transition every node voltage of
+//!   each copy is taken, and the copies' DC operating points are solved from there ([`leak_deck`],
+//!   inputs held): nodes that held a stored level and leave it in the free DC solution (dynamic
+//!   storage) are held at their rail ([`movers`]); leakage = power that all sources together
+//!   deliver = power dissipated in the cell at that state; `leakage_power` when CK / !CK = mean of
+//!   D = 0 and 1, cell_leakage_power = mean of the two (the E-TSPC cells draw a static ratioed
+//!   current in one phase; it is in these figures). (The supply current averaged over a window in
+//!   the held phase was negative for some dynamic cells: floating nodes drift and charge pumped
+//!   above VDD by the clock flows back into the supply.);
+//! - setup/hold: from the setup/hold bisection of `charz-char run` (views/lib/char.tsv, 10 %
+//!   clock-to-Q push-out, kit-inverter-driven pins), per data input: written as scalar constraints;
+//! - evf_inv_1: A -> Y, same 3x4 grid, copy per point, A rises at 1 ns and falls at 3 ns; leakage =
+//!   supply current of a held input (a static inverter settles).
 use crate::measure::{load_dut, Dut};
 use crate::ngspice::{self, Job};
 use crate::postlayout::{active_edge, Edge, Role};
@@ -45,14 +55,15 @@ pub const LOADS: [f64; NL] = [0.001, 0.006, 0.0234, 0.0648];
 pub const TEMPLATE: &str = "evf_delay_3x4";
 /// Point re-simulated by the arc check (between grid points, so interpolation is exercised).
 pub const CHECK_POINT: (f64, f64) = (0.0966, 0.012);
-/// Clock period of the Liberty bench (s).
+/// Clock period of the Liberty bench (s) and its first active edge.
 pub const T_LIB: f64 = 4e-9;
-/// Leakage: wait after the last clock edge (clock in its inactive phase) and averaging window (s);
-/// dynamic nodes drift for tens of ns after the edge.
-pub const LEAK_WAIT: f64 = 60e-9;
-pub const LEAK_WIN: f64 = 5e-9;
-/// Maximum time step of the Liberty transients (s; print step 5 ps).
-pub const TMAX: f64 = 20e-12;
+pub const T0: f64 = 0.5e-9;
+/// Leakage: the node voltages of the held state are taken this long after the last clock edge.
+pub const LEAK_SETTLE: f64 = 2e-9;
+/// Maximum time step of the Liberty transients (s; print step 5 ps). 10 ps as in the other
+/// benches: at 20 ps a 22 ps output transition came out 21 % long and the CK pin charge 6 % high
+/// (against 2 ps), unless other copies' source events happened to add time points.
+pub const TMAX: f64 = 10e-12;
 /// Slew of the D source (ns).
 pub const D_SLEW: f64 = 0.0186;
 
@@ -67,7 +78,9 @@ pub struct LibData {
     /// input pin (D or A) rise / fall capacitance, clock pin rise / fall capacitance (pF)
     pub cap_in: [f64; 2],
     pub cap_ck: [f64; 2],
-    /// clock pin internal energy on CK rise / fall (pJ)
+    /// the other data inputs of a merged-logic flop: (pin, [rise, fall] capacitance, pF)
+    pub cap_pins: Vec<(String, [f64; 2])>,
+    /// clock pin internal energy on CK rise / fall (pJ): half the energy of a whole clock period each
     pub e_ck: [f64; 2],
     /// leakage (pW): mean of the two clock phases; per phase: [CK high, CK low]
     pub leak: f64,
@@ -105,12 +118,13 @@ fn flop_line(d: &Dut, name: &str, nd: &str, nck: &str, nq: &str, nvdd: &str) -> 
     format!("X{name} {} {}_pex", nodes.join(" "), d.cell)
 }
 
+/// Active edge k (ideal source time).
 fn te(k: usize) -> f64 {
-    T_LIB * (k + 1) as f64
+    T0 + T_LIB * k as f64
 }
 
-/// Pin-level clock points: active edges at te(k), k = 0..n (the first edge at T); with
-/// `hold_active` the clock stays at its active level after the last active edge.
+/// Pin-level clock points: active edges at te(k), k = 0..n; with `hold_active` the clock stays at
+/// its active level after the last active edge.
 fn ck_pin(edge: Edge, n: usize, r: f64, vdd: f64) -> Vec<(f64, f64)> {
     ck_pin_h(edge, n, r, vdd, false)
 }
@@ -138,45 +152,61 @@ pub fn grid() -> Vec<(f64, f64)> {
     v
 }
 
-/// Flop deck: one clock-to-Q copy per (slew, load) point of `pts`; with `caps`, the pin-cap
-/// measurements on copy 0; with `power`, the four power/leakage copies and the long leakage tail
-/// (a deck of its own in the Liberty runs: the tail costs little with 4 copies).
-pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], caps: bool, power: bool) -> String {
+/// The other data inputs of a merged-logic flop with the way each is driven for its pin
+/// capacitance (its first sensitization, crate::measure::sensitizations).
+fn other_pins(d: &Dut) -> Vec<(String, Dut)> {
+    let mut v: Vec<(String, Dut)> = Vec::new();
+    let ss = crate::measure::sensitizations(d);
+    for s in ss.iter().skip(1) {
+        if s.pin != ss[0].pin && !v.iter().any(|(p, _)| *p == s.pin) {
+            v.push((s.pin.clone(), crate::measure::with_sens(d, s)));
+        }
+    }
+    v
+}
+
+/// Clock-to-Q deck: one DUT copy per (slew, load) point of `pts` (ideal CK ramp of that slew,
+/// capacitor load; copies numbered from `k0`); D (ideal, [`D_SLEW`]) is 0 at active edge 0, 1 at
+/// edge 1, 0 at edge 2 (it changes T/4 after edges 0 and 1): Q rises at edge 1 and falls at edge 2
+/// (the other way for an inverting merged flop). With `caps`, the pin capacitances on the first
+/// copy (D and CK) and, for a merged-logic flop, one more copy per other data input driven like D;
+/// with `power`, the power copies ([`power_copies`]).
+pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], k0: usize, caps: bool, power: Option<&[String]>) -> String {
     let mut s = String::new();
-    header(&mut s, "clock-to-Q, pin caps, clock power, leakage", &d.cell, c);
+    header(&mut s, "clock-to-Q, pin caps, clock pin energy, held states", &d.cell, c);
     let vdd = c.vdd;
     let h = vdd / 2.0;
     let edge = active_edge(&d.cell);
-    let n_edges = 4;
+    let n_edges = 3;
     let rd = ramp(D_SLEW);
-    // D: 0 at edges 0, 1; 1 at edge 2; 0 at edge 3 (changes T/2 after edges 1 and 2)
-    let d_ev = vec![(te(1) + T_LIB / 4.0, 1u8), (te(2) + T_LIB / 4.0, 0u8)];
+    let d_ev = vec![(te(0) + T_LIB / 4.0, 1u8), (te(1) + T_LIB / 4.0, 0u8)];
     let dpts = ngspice::pwl(&ngspice::digital_points(0, &d_ev, rd, vdd));
-    for (k, (sl, ld)) in pts.iter().enumerate() {
+    for (i, (sl, ld)) in pts.iter().enumerate() {
+        let k = k0 + i;
         let _ = writeln!(s, "* copy {k}: CK slew {sl} ns, Q load {ld} pF");
         let _ = writeln!(s, "Vck{k} ck{k} 0 {}", ngspice::pwl(&ck_pin(edge, n_edges, ramp(*sl), vdd)));
         let _ = writeln!(s, "Vd{k} d{k} 0 {dpts}");
         let _ = writeln!(s, "{}", flop_line(d, &format!("dut{k}"), &format!("d{k}"), &format!("ck{k}"), &format!("q{k}"), "vdd"));
         let _ = writeln!(s, "Cl{k} q{k} 0 {:e}", ld * 1e-12);
     }
-    if power {
-        for (b, ph) in [(0u8, 0u8), (1, 0), (0, 1), (1, 1)] {
-            let b = format!("{b}{ph}");
-            let bv = b.as_bytes()[0] - b'0';
-            let _ = writeln!(s, "* power copy p{b}: D held {bv}, clock held in its {} phase after the last active edge", if ph == 0 { "inactive" } else { "active" });
-            let _ = writeln!(s, "Vckp{b} ckp{b} 0 {}", ngspice::pwl(&ck_pin_h(edge, n_edges, ramp(SLEWS[0]), vdd, ph == 1)));
-            let _ = writeln!(s, "Vdp{b} dp{b} 0 {}", if bv == 0 { 0.0 } else { vdd });
-            let _ = writeln!(s, "Vsp{b} vsp{b} 0 {vdd}");
-            let _ = writeln!(s, "{}", flop_line(d, &format!("p{b}"), &format!("dp{b}"), &format!("ckp{b}"), &format!("qp{b}"), &format!("vsp{b}")));
-            let _ = writeln!(s, "Clp{b} qp{b} 0 {:e}", LOADS[0] * 1e-12);
-        }
+    let others = if caps { other_pins(d) } else { Vec::new() };
+    for (p, dp) in &others {
+        let _ = writeln!(s, "* pin capacitance of {p}: {}", dp.ties);
+        let _ = writeln!(s, "Vckc{p} ckc{p} 0 {}", ngspice::pwl(&ck_pin(edge, n_edges, ramp(pts[0].0), vdd)));
+        let _ = writeln!(s, "Vdc{p} dc{p} 0 {dpts}");
+        let _ = writeln!(s, "{}", flop_line(dp, &format!("c{p}"), &format!("dc{p}"), &format!("ckc{p}"), &format!("qc{p}"), "vdd"));
+        let _ = writeln!(s, "Clc{p} qc{p} 0 {:e}", pts[0].1 * 1e-12);
     }
-    let stop = if power { te(3) + T_LIB / 2.0 + LEAK_WAIT + LEAK_WIN } else { te(3) + 0.9 * T_LIB };
+    let mut pmeas = String::new();
+    let mut stop = if pts.is_empty() { 0.0 } else { te(2) + 0.9 * T_LIB };
+    if let Some(nodes) = power {
+        stop = stop.max(power_copies(&mut s, &mut pmeas, d, c, nodes));
+    }
     let _ = writeln!(s, ".tran 5p {stop:e} 0 {TMAX:e}");
+    s.push_str(&pmeas);
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
-    // Q rises at edge 2 and falls at edge 3; for an inverting merged flop (NAND, B = 1) the other way
-    let (er, ef) = if d.invert { (3usize, 2usize) } else { (2usize, 3usize) };
-    for k in 0..pts.len() {
+    let (er, ef) = if d.invert { (2usize, 1usize) } else { (1usize, 2usize) };
+    for k in k0..k0 + pts.len() {
         for (nm, e, qdir, lo, hi) in [("r", er, "RISE", 0.2 * vdd, 0.8 * vdd), ("f", ef, "FALL", 0.8 * vdd, 0.2 * vdd)] {
             let td = te(e) - T_LIB / 4.0;
             let _ = writeln!(s, ".meas tran dl{nm}_{k} TRIG v(ck{k}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{k}) VAL={h} {qdir}=1 TD={td:e}");
@@ -184,34 +214,183 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], caps: bool, power: boo
         }
     }
     if caps {
-        // pin caps on copy 0: D rises at te(1)+T/2, falls at te(2)+T/2; CK pin edges at te(2) and te(2)+T/2
+        // D rises at te(0)+T/4, falls at te(1)+T/4; CK pin edges at te(1) and te(1)+T/2
         let r0 = ramp(pts[0].0);
+        let (vd, vck) = (format!("vd{k0}"), format!("vck{k0}"));
         let win = |t: f64, r: f64| (t - 5e-12, t + r + 150e-12);
-        let (ck_r, ck_f) = if edge == Edge::Rise { (te(2), te(2) + T_LIB / 2.0) } else { (te(2) + T_LIB / 2.0, te(2)) };
-        for (nm, src, t, r) in [
-            ("qd_r", "vd0", te(1) + T_LIB / 4.0, rd),
-            ("qd_f", "vd0", te(2) + T_LIB / 4.0, rd),
-            ("qck_r", "vck0", ck_r, r0),
-            ("qck_f", "vck0", ck_f, r0),
-        ] {
+        let (ck_r, ck_f) = if edge == Edge::Rise { (te(1), te(1) + T_LIB / 2.0) } else { (te(1) + T_LIB / 2.0, te(1)) };
+        let mut q = vec![
+            ("qd_r".to_string(), vd.clone(), te(0) + T_LIB / 4.0, rd),
+            ("qd_f".to_string(), vd, te(1) + T_LIB / 4.0, rd),
+            ("qck_r".to_string(), vck.clone(), ck_r, r0),
+            ("qck_f".to_string(), vck, ck_f, r0),
+        ];
+        for (p, _) in &others {
+            q.push((format!("qp{p}_r"), format!("vdc{p}"), te(0) + T_LIB / 4.0, rd));
+            q.push((format!("qp{p}_f"), format!("vdc{p}"), te(1) + T_LIB / 4.0, rd));
+        }
+        for (nm, src, t, r) in q {
             let (a, b) = win(t, r);
             let _ = writeln!(s, ".meas tran {nm} INTEG i({src}) FROM={a:e} TO={b:e}");
         }
     }
-    if power {
-        let (ck_r, ck_f) = if edge == Edge::Rise { (te(2), te(2) + T_LIB / 2.0) } else { (te(2) + T_LIB / 2.0, te(2)) };
-        for b in ["00", "10"] {
-            for (nm, t) in [("er", ck_r), ("ef", ck_f)] {
-                let _ = writeln!(s, ".meas tran {nm}_{b} INTEG i(vsp{b}) FROM={:e} TO={:e}", t - 50e-12, t - 50e-12 + T_LIB / 2.0);
-            }
-        }
-        for b in ["00", "10", "01", "11"] {
-            let w0 = te(3) + T_LIB / 2.0 + LEAK_WAIT;
-            let _ = writeln!(s, ".meas tran il_{b} AVG i(vsp{b}) FROM={w0:e} TO={:e}", w0 + LEAK_WIN);
-        }
-    }
     let _ = writeln!(s, ".end");
     s
+}
+
+/// Power copies: (D level, clock held in its active phase after the last edge).
+pub const PCOPIES: [(u8, bool); 4] = [(0, false), (1, false), (0, true), (1, true)];
+
+fn pname(k: usize) -> String {
+    let (b, a) = PCOPIES[k];
+    format!("p{b}{}", a as u8)
+}
+
+/// Power copies of the Liberty deck: four copies (D held 0 / 1; after the last of the three
+/// active edges the clock stays in its inactive / active phase), each on its own supply, Q on
+/// 1 fF, fastest CK slew.
+/// - clock pin energy: supply charge over the whole clock period from 50 ps before active edge 1 to
+///   50 ps before edge 2 (D held: the state returns, so charge stored on the nodes cancels),
+///   integrated by the simulator itself (a 1 F capacitor fed with the supply current over that
+///   window), x VDD, mean of the four copies;
+/// - leakage: the voltage of every node of each copy [`LEAK_SETTLE`] after the clock's last
+///   transition, for [`leak_deck`].
+fn power_copies(s: &mut String, meas: &mut String, d: &Dut, c: &Corner, nodes: &[String]) -> f64 {
+    let vdd = c.vdd;
+    let edge = active_edge(&d.cell);
+    let n_edges = 3;
+    let (w0, w1) = (te(1) - 50e-12, te(2) - 50e-12);
+    for (k, (b, act)) in PCOPIES.iter().enumerate() {
+        let p = pname(k);
+        let _ = writeln!(s, "* power copy {p}: D held {b}, clock held in its {} phase after the last active edge", if *act { "active" } else { "inactive" });
+        let _ = writeln!(s, "Vck{p} ck{p} 0 {}", ngspice::pwl(&ck_pin_h(edge, n_edges, ramp(SLEWS[0]), vdd, *act)));
+        let _ = writeln!(s, "Vd{p} d{p} 0 {}", if *b == 0 { 0.0 } else { vdd });
+        let _ = writeln!(s, "Vs{p} vs{p} 0 {vdd}");
+        let _ = writeln!(s, "{}", flop_line(d, &p, &format!("d{p}"), &format!("ck{p}"), &format!("q{p}"), &format!("vs{p}")));
+        let _ = writeln!(s, "Cl{p} q{p} 0 {:e}", LOADS[0] * 1e-12);
+        // (1e15 ohm: a DC path for the integrator node; its time constant is 1e15 s)
+        let _ = writeln!(s, "Bq{p} nq{p} 0 I=i(Vs{p})*u(time-{w0:e})*u({w1:e}-time)\nCq{p} nq{p} 0 1\nRq{p} nq{p} 0 1e15");
+    }
+    let ts = te(2) + T_LIB / 2.0 + LEAK_SETTLE;
+    for k in 0..PCOPIES.len() {
+        let p = pname(k);
+        let _ = writeln!(meas, ".meas tran eq_{p} FIND v(nq{p}) AT={:e}", w1 + 10e-12);
+        for (i, n) in nodes.iter().enumerate() {
+            let _ = writeln!(meas, ".meas tran nv_{p}_{i} FIND v(x{p}.{}) AT={ts:e}", n.to_ascii_lowercase());
+        }
+        let _ = writeln!(meas, ".meas tran nq_{p} FIND v(q{p}) AT={ts:e}");
+        let _ = writeln!(meas, ".meas tran nck_{p} FIND v(ck{p}) AT={ts:e}");
+    }
+    ts + 10e-12
+}
+
+/// Leakage deck of the held states: every copy of the power deck as a DC operating point, the
+/// inputs at their held levels, each node of the cell (`pexp.spice`: the cell with its internal
+/// nodes as ports) started from the voltage it had in the power deck (`.nodeset`); the nodes in
+/// `pinned[k]` (copy k) are held at that voltage by a source. Leakage = power that all sources
+/// together deliver = power dissipated in the cell's devices at the DC state (>= 0).
+pub fn leak_deck(d: &Dut, c: &Corner, nodes: &[String], m: &std::collections::HashMap<String, f64>, pinned: &[Vec<bool>]) -> Result<String> {
+    let mut s = String::new();
+    let vdd = c.vdd;
+    let _ = writeln!(s, "* evalflop Liberty bench (leakage at the held states): {}, {} ({}, {} V, {} C)", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
+    let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include pexp.spice\n.temp {}", c.mos_lib, c.temp_c);
+    let _ = writeln!(s, "Vdum dum 0 0");
+    let mut meas = String::new();
+    for k in 0..PCOPIES.len() {
+        let p = pname(k);
+        let (b, _) = PCOPIES[k];
+        let g = |key: String| m.get(&key).copied().ok_or(format!("{} {}: {key} not measured", d.cell, c.name));
+        let vck = g(format!("nck_{p}"))?;
+        // sources: (name, node, volts); power = sum of -V x I over the names starting with v{p}_
+        let mut src: Vec<(String, String, f64)> = vec![
+            (format!("V{p}_s"), format!("vs{p}"), vdd),
+            (format!("V{p}_d"), format!("d{p}"), if b == 0 { 0.0 } else { vdd }),
+            (format!("V{p}_ck"), format!("ck{p}"), vck),
+            (format!("V{p}_th"), format!("th{p}"), vdd),
+        ];
+        let mut free: Vec<(String, f64)> = vec![(format!("q{p}"), g(format!("nq_{p}"))?.clamp(0.0, vdd))];
+        let mut ports: Vec<String> = Vec::new();
+        for (i, (_, r)) in d.ports.iter().enumerate() {
+            ports.push(match r {
+                Role::Vdd => format!("vs{p}"),
+                Role::TieHigh => format!("th{p}"),
+                Role::Vss | Role::TieLow => "0".into(),
+                Role::D => format!("d{p}"),
+                Role::Clock => format!("ck{p}"),
+                Role::Q => format!("q{p}"),
+                Role::Qn => format!("qn{p}_{i}"),
+            });
+        }
+        for (i, _) in nodes.iter().enumerate() {
+            let v = g(format!("nv_{p}_{i}"))?;
+            let n = format!("n{p}_{i}");
+            if pinned.get(k).and_then(|x| x.get(i)).copied().unwrap_or(false) {
+                // a stored level: held at its rail (charge the clock pumped beyond it decays)
+                src.push((format!("V{p}_n{i}"), n.clone(), if v > 0.5 * vdd { vdd } else { 0.0 }));
+            } else {
+                free.push((n.clone(), v.clamp(0.0, vdd)));
+            }
+            ports.push(n);
+        }
+        for (nm, node, v) in &src {
+            let _ = writeln!(s, "{nm} {node} 0 {v:e}");
+            let _ = writeln!(meas, ".meas dc i_{} FIND i({nm}) AT=0", nm.to_ascii_lowercase());
+        }
+        for (n, v) in &free {
+            let _ = writeln!(s, ".nodeset v({n})={v:e}");
+        }
+        for (i, _) in nodes.iter().enumerate() {
+            let _ = writeln!(meas, ".meas dc dc_{p}_{i} FIND v(n{p}_{i}) AT=0");
+        }
+        let _ = writeln!(s, "X{p} {} {}_pexp", ports.join(" "), d.cell);
+    }
+    let _ = writeln!(s, ".dc Vdum 0 1 1\n{meas}.end");
+    Ok(s)
+}
+
+/// Nodes of each copy to hold (at their rail) in the second leakage deck: those that sat at a
+/// stored level in the power deck (within 15 % of VDD of a rail, or beyond it) and move by more
+/// than 5 % of VDD in the free DC solution (dynamic storage: left alone it leaks away, which a
+/// cell clocked above its lowest rate never lets happen). Static cells have none.
+pub fn movers(nodes: &[String], m: &std::collections::HashMap<String, f64>, vdd: f64) -> Vec<Vec<bool>> {
+    (0..PCOPIES.len())
+        .map(|k| {
+            let p = pname(k);
+            (0..nodes.len())
+                .map(|i| {
+                    let v = m.get(&format!("nv_{p}_{i}")).copied().unwrap_or(f64::NAN);
+                    let dc = m.get(&format!("dc_{p}_{i}")).copied().unwrap_or(f64::NAN);
+                    let stored = v < 0.15 * vdd || v > 0.85 * vdd;
+                    stored && (dc - v.clamp(0.0, vdd)).abs() > 0.05 * vdd
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// Leakage power (W) of power copy k from the (last) leakage deck `lk`: the sum over the copy's
+/// sources of V x the current it delivers.
+fn leak_power(m: &std::collections::HashMap<String, f64>, lk: &str, k: usize) -> f64 {
+    let pre = format!("v{}_", pname(k));
+    let mut tot = 0.0;
+    let mut any = false;
+    for l in lk.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() < 4 || !w[0].to_ascii_lowercase().starts_with(&pre) {
+            continue;
+        }
+        let nm = w[0].to_ascii_lowercase();
+        let v: f64 = w[3].parse().unwrap_or(f64::NAN);
+        match m.get(&format!("i_{nm}")) {
+            // the source's current flows into its + node: delivered power = -V x I
+            Some(i) => {
+                tot += -v * i;
+                any = true;
+            }
+            None => return f64::NAN,
+        }
+    }
+    if any { tot } else { f64::NAN }
 }
 
 /// Inverter deck (evf_inv_1 ports A Y VDD VSS).
@@ -243,7 +422,7 @@ pub fn inv_deck(cell: &str, ports: &[String], c: &Corner, pts: &[(f64, f64)], po
             let _ = writeln!(s, "{}", line(&format!("p{b}"), &format!("ap{b}"), &format!("yp{b}"), &format!("vsp{b}")));
         }
     }
-    let _ = writeln!(s, ".tran 5p 5e-9");
+    let _ = writeln!(s, ".tran 5p 5e-9 0 {TMAX:e}");
     for k in 0..pts.len() {
         // cell_rise: A falls (3 ns) -> Y rises; cell_fall: A rises (1 ns) -> Y falls
         for (nm, td, adir, ydir, lo, hi) in [("r", 2.5e-9, "FALL", "RISE", 0.2 * vdd, 0.8 * vdd), ("f", 0.5e-9, "RISE", "FALL", 0.8 * vdd, 0.2 * vdd)] {
@@ -256,6 +435,7 @@ pub fn inv_deck(cell: &str, ports: &[String], c: &Corner, pts: &[(f64, f64)], po
         let _ = writeln!(s, ".meas tran qd_r INTEG i(va0) FROM={:e} TO={:e}", 1e-9 - 5e-12, 1e-9 + r0 + 150e-12);
         let _ = writeln!(s, ".meas tran qd_f INTEG i(va0) FROM={:e} TO={:e}", 3e-9 - 5e-12, 3e-9 + r0 + 150e-12);
         for b in 0..2 {
+            // a static inverter: the supply current settles to its DC value (the input held 4 ns)
             let _ = writeln!(s, ".meas tran il_{b} AVG i(vsp{b}) FROM=4e-9 TO=5e-9");
         }
     }
@@ -267,8 +447,9 @@ fn get(m: &std::collections::HashMap<String, f64>, k: &str) -> f64 {
     m.get(k).copied().unwrap_or(f64::NAN)
 }
 
-/// Fills a LibData from the `.meas` results of a full deck.
-pub fn parse(cell: &str, c: &Corner, m: &std::collections::HashMap<String, f64>, flop: bool) -> LibData {
+/// Fills a LibData from the `.meas` results of the decks of one cell (`lk`: the leakage deck's
+/// text, flops only).
+pub fn parse(d: Option<&Dut>, cell: &str, c: &Corner, m: &std::collections::HashMap<String, f64>, lk: &str) -> LibData {
     let mut r = LibData { cell: cell.into(), corner: c.name.clone(), ..Default::default() };
     for (k, _) in grid().iter().enumerate() {
         let (i, j) = (k / NL, k % NL);
@@ -279,31 +460,32 @@ pub fn parse(cell: &str, c: &Corner, m: &std::collections::HashMap<String, f64>,
     }
     // sources deliver charge with negative current
     r.cap_in = [-get(m, "qd_r") / c.vdd * 1e12, get(m, "qd_f") / c.vdd * 1e12];
-    if !flop {
+    let Some(d) = d else {
         let leak_i = -(get(m, "il_0") + get(m, "il_1")) / 2.0;
         r.leak = leak_i * c.vdd * 1e12;
         r.leak_ck = [f64::NAN; 2];
-    }
-    if flop {
-        // static current with the clock pin held high / low (mean over D = 0, 1)
-        let fall = active_edge(cell) == Edge::Fall;
-        let i_ph = |ph: u8| -(get(m, &format!("il_0{ph}")) + get(m, &format!("il_1{ph}"))) / 2.0;
-        let (i_hi, i_lo) = if fall { (i_ph(0), i_ph(1)) } else { (i_ph(1), i_ph(0)) };
-        r.leak_ck = [i_hi * c.vdd * 1e12, i_lo * c.vdd * 1e12];
-        r.leak = (r.leak_ck[0] + r.leak_ck[1]) / 2.0;
-        r.cap_ck = [-get(m, "qck_r") / c.vdd * 1e12, get(m, "qck_f") / c.vdd * 1e12];
-        // whole supply energy of the half period after the pin edge (static current included)
-        for (x, nm) in [(0, "er"), (1, "ef")] {
-            let mut e = 0.0;
-            for b in ["00", "10"] {
-                e += -get(m, &format!("{nm}_{b}")) * c.vdd;
-            }
-            r.e_ck[x] = e / 2.0 * 1e12;
-        }
-    } else {
         r.cap_ck = [f64::NAN; 2];
         r.e_ck = [f64::NAN; 2];
+        return r;
+    };
+    for (p, _) in other_pins(d) {
+        let cc = [-get(m, &format!("qp{}_r", p.to_ascii_lowercase())) / c.vdd * 1e12, get(m, &format!("qp{}_f", p.to_ascii_lowercase())) / c.vdd * 1e12];
+        r.cap_pins.push((p, cc));
     }
+    r.cap_ck = [-get(m, "qck_r") / c.vdd * 1e12, get(m, "qck_f") / c.vdd * 1e12];
+    // leakage per clock phase, mean over D = 0, 1
+    let fall = active_edge(cell) == Edge::Fall;
+    let ph = |act: bool| -> f64 {
+        let ks: Vec<usize> = (0..PCOPIES.len()).filter(|&k| PCOPIES[k].1 == act).collect();
+        ks.iter().map(|&k| leak_power(m, lk, k)).sum::<f64>() / ks.len() as f64 * 1e12
+    };
+    let (p_act, p_inact) = (ph(true), ph(false));
+    // active phase = CK high for a rising-edge flop
+    r.leak_ck = if fall { [p_inact, p_act] } else { [p_act, p_inact] };
+    r.leak = (r.leak_ck[0] + r.leak_ck[1]) / 2.0;
+    // energy of one whole clock period (static current included), half on each edge
+    let e: f64 = (0..PCOPIES.len()).map(|k| get(m, &format!("eq_{}", pname(k))) * c.vdd).sum::<f64>() / PCOPIES.len() as f64;
+    r.e_ck = [e / 2.0 * 1e12, e / 2.0 * 1e12];
     r
 }
 
@@ -311,67 +493,166 @@ fn is_flop(d_ports: &[String]) -> bool {
     d_ports.iter().any(|p| matches!(p.to_ascii_uppercase().as_str(), "CK" | "CLK"))
 }
 
-/// Writes the decks of one cell (full grid or given points) into `dir`: lib.sp and, for a flop
-/// with `power`, pwr.sp; returns (is flop, deck names).
-pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool) -> Result<(bool, Vec<String>)> {
+/// A cell prepared for the Liberty runs.
+pub struct Prep {
+    pub dir: std::path::PathBuf,
+    pub cell: String,
+    pub dut: Option<Dut>,
+    pub nodes: Vec<String>,
+    /// transient decks (lib<n>.sp, pwr.sp)
+    pub decks: Vec<String>,
+    /// with the power copies (then the leakage decks follow)
+    pub power: bool,
+}
+
+/// How the points of a flop's Liberty run are put into decks.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Split {
+    /// one deck per CK slew (the pin capacitances in the first), the power copies in a deck of
+    /// their own: copies that switch at the same times share a deck (the Liberty runs)
+    Slew,
+    /// everything in one deck
+    One,
+    /// one deck per point, the power copies in a deck of their own
+    Point,
+}
+
+/// Writes the transient decks of one cell (full grid or given points) into `dir`: lib*.sp (with
+/// `power`: pin capacitances and, for a flop, the power copies, and pexp.spice for the leakage
+/// decks).
+pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool) -> Result<Prep> {
+    prepare_split(pex_dir, dir, cell, c, pts, power, Split::Slew)
+}
+
+pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool, split: Split) -> Result<Prep> {
     ngspice::prepare_dir(dir)?;
     let p = pex_dir.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     let ports = spice::subckt_ports(&text, cell)?;
     let flop = is_flop(&ports);
-    let deck = if flop {
+    let mut decks: Vec<(String, String)> = Vec::new();
+    let (dut, nodes) = if flop {
         let d = load_dut(pex_dir, cell)?;
         std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
+        let nodes = spice::internal_nodes(&d.text, &format!("{cell}_pex"))?;
         if power {
-            std::fs::write(dir.join("pwr.sp"), flop_deck(&d, c, &[], false, true)).map_err(|e| e.to_string())?;
+            let pexp = spice::expose_nodes(&d.text, &format!("{cell}_pex"), &format!("{cell}_pexp"), &nodes);
+            std::fs::write(dir.join("pexp.spice"), pexp).map_err(|e| e.to_string())?;
         }
-        flop_deck(&d, c, pts, power, false)
+        // groups of consecutive points (index of the first, points)
+        let mut groups: Vec<(usize, Vec<(f64, f64)>)> = Vec::new();
+        for (k, p) in pts.iter().enumerate() {
+            let new = match split {
+                Split::One => groups.is_empty(),
+                Split::Point => true,
+                Split::Slew => groups.last().map_or(true, |g| g.1[0].0 != p.0),
+            };
+            if new {
+                groups.push((k, vec![*p]));
+            } else {
+                groups.last_mut().unwrap().1.push(*p);
+            }
+        }
+        let pw = power.then_some(&nodes[..]);
+        for (gi, (k0, g)) in groups.iter().enumerate() {
+            let with_power = if split == Split::One { pw } else { None };
+            decks.push((format!("lib{gi}.sp"), flop_deck(&d, c, g, *k0, power && gi == 0, with_power)));
+        }
+        if split != Split::One && power {
+            decks.push(("pwr.sp".into(), flop_deck(&d, c, &[], 0, false, pw)));
+        }
+        (Some(d), nodes)
     } else {
         let dut = spice::rename_subckt(&spice::set_pre_layout(&text, 0), cell, &format!("{cell}_pex"));
         std::fs::write(dir.join("dut.spice"), dut).map_err(|e| e.to_string())?;
-        inv_deck(cell, &ports, c, pts, power)
+        decks.push(("lib0.sp".into(), inv_deck(cell, &ports, c, pts, power)));
+        (None, Vec::new())
     };
-    std::fs::write(dir.join("lib.sp"), deck).map_err(|e| e.to_string())?;
-    let mut decks = vec!["lib.sp".to_string()];
-    if flop && power {
-        decks.push("pwr.sp".into());
+    for (n, t) in &decks {
+        std::fs::write(dir.join(n), t).map_err(|e| e.to_string())?;
     }
-    Ok((flop, decks))
+    Ok(Prep { dir: dir.to_path_buf(), cell: cell.to_string(), dut, nodes, decks: decks.into_iter().map(|x| x.0).collect(), power })
 }
 
-/// Runs the full Liberty decks of every cell x corner; returns the data and (ngspice runs, sim s).
-pub fn run(pex_dir: &Path, out: &Path, cells: &[String], corners: &[Corner], jobs: usize) -> Result<(Vec<LibData>, usize, f64)> {
-    std::fs::create_dir_all(out).map_err(|e| e.to_string())?;
-    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
+/// Runs the decks of prepared cells: the transient decks all in parallel, then the leakage decks
+/// (written from the power decks' held states). Returns per cell the merged `.meas` results and
+/// the leakage deck text, and (ngspice runs, wall s, CPU s).
+pub fn run_prepared(preps: &[(Prep, Corner)], jobs: usize) -> Result<(Vec<(std::collections::HashMap<String, f64>, String)>, usize, f64, f64)> {
     let mut js = Vec::new();
-    let mut items = Vec::new();
-    for cell in cells {
-        for c in corners {
-            let dir = out.join(cell).join(&c.name);
-            let (flop, decks) = prepare(pex_dir, &dir, cell, c, &grid(), true)?;
-            let first = js.len();
-            for deck in decks {
-                js.push(Job { dir: dir.clone(), deck });
-            }
-            items.push((cell.clone(), c.clone(), flop, first, js.len()));
+    let mut idx = Vec::new();
+    for (p, _) in preps {
+        let first = js.len();
+        for deck in &p.decks {
+            js.push(Job { dir: p.dir.clone(), deck: deck.clone() });
         }
+        idx.push((first, js.len()));
     }
     let rs = ngspice::run_parallel(&js, jobs);
-    let mut v = Vec::new();
-    let mut sim = 0.0;
-    for (cell, c, flop, a, b) in &items {
+    let (mut wall, mut cpu) = (0.0, 0.0);
+    let mut ms = Vec::new();
+    for ((p, c), (a, b)) in preps.iter().zip(&idx) {
         let mut m = std::collections::HashMap::new();
         for k in *a..*b {
             let r = rs[k].as_ref().map_err(|e| e.clone())?;
-            sim += r.seconds;
+            wall += r.seconds;
+            cpu += if r.cpu.is_finite() { r.cpu } else { 0.0 };
             if !r.ok {
-                return Err(format!("ngspice failed on {cell} {} (see {}/{}.log)", c.name, js[k].dir.display(), js[k].deck));
+                return Err(format!("ngspice failed on {} {} (see {}/{}.log)", p.cell, c.name, js[k].dir.display(), js[k].deck));
             }
             m.extend(ngspice::parse_meas(&r.log));
         }
-        v.push(parse(cell, c, &m, *flop));
+        ms.push(m);
     }
-    Ok((v, js.len(), sim))
+    // leakage: a free DC solution from the held states, then (cells with dynamic storage) one
+    // with the stored nodes held
+    let mut texts = vec![String::new(); preps.len()];
+    let mut nruns = js.len();
+    for pass in 0..2 {
+        let mut lj = Vec::new();
+        for (i, (p, c)) in preps.iter().enumerate() {
+            let (Some(d), true) = (&p.dut, p.power) else { continue };
+            let pins = if pass == 0 { vec![vec![false; p.nodes.len()]; PCOPIES.len()] } else { movers(&p.nodes, &ms[i], c.vdd) };
+            if pass == 1 && !pins.iter().flatten().any(|x| *x) {
+                continue;
+            }
+            let t = leak_deck(d, c, &p.nodes, &ms[i], &pins)?;
+            let deck = format!("leak{pass}.sp");
+            std::fs::write(p.dir.join(&deck), &t).map_err(|e| e.to_string())?;
+            texts[i] = t;
+            lj.push((i, Job { dir: p.dir.clone(), deck }));
+        }
+        let jl: Vec<Job> = lj.iter().map(|(_, j)| j.clone()).collect();
+        let rl = ngspice::run_parallel(&jl, jobs);
+        nruns += jl.len();
+        for ((i, j), r) in lj.iter().zip(rl) {
+            let r = r?;
+            wall += r.seconds;
+            cpu += if r.cpu.is_finite() { r.cpu } else { 0.0 };
+            if !r.ok {
+                return Err(format!("ngspice failed on {} (see {}/{}.log)", preps[*i].0.cell, j.dir.display(), j.deck));
+            }
+            // the second pass's currents replace the first's
+            ms[*i].extend(ngspice::parse_meas(&r.log));
+        }
+    }
+    Ok((ms.into_iter().zip(texts).collect(), nruns, wall, cpu))
+}
+
+/// Runs the full Liberty decks of every cell x corner; returns the data and (ngspice runs, wall s,
+/// CPU s).
+pub fn run(pex_dir: &Path, out: &Path, cells: &[String], corners: &[Corner], jobs: usize) -> Result<(Vec<LibData>, usize, f64, f64)> {
+    std::fs::create_dir_all(out).map_err(|e| e.to_string())?;
+    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
+    let mut preps = Vec::new();
+    for cell in cells {
+        for c in corners {
+            let dir = out.join(cell).join(&c.name);
+            preps.push((prepare(pex_dir, &dir, cell, c, &grid(), true)?, c.clone()));
+        }
+    }
+    let (ms, n, wall, cpu) = run_prepared(&preps, jobs)?;
+    let v = preps.iter().zip(&ms).map(|((p, c), (m, lk))| parse(p.dut.as_ref(), &p.cell, c, m, lk)).collect();
+    Ok((v, n, wall, cpu))
 }
 
 fn fmt(v: f64) -> String {
@@ -393,6 +674,9 @@ pub fn write_data(p: &Path, v: &[LibData]) -> Result<()> {
         }
         let _ = writeln!(s, "{pre}\tcap_in\t{}\t{}", fmt(r.cap_in[0]), fmt(r.cap_in[1]));
         let _ = writeln!(s, "{pre}\tcap_ck\t{}\t{}", fmt(r.cap_ck[0]), fmt(r.cap_ck[1]));
+        for (p, cc) in &r.cap_pins {
+            let _ = writeln!(s, "{pre}\tcap_pin\t{p}\t{}\t{}", fmt(cc[0]), fmt(cc[1]));
+        }
         let _ = writeln!(s, "{pre}\te_ck\t{}\t{}", fmt(r.e_ck[0]), fmt(r.e_ck[1]));
         let _ = writeln!(s, "{pre}\tleak\t{}\t{}\t{}", fmt(r.leak), fmt(r.leak_ck[0]), fmt(r.leak_ck[1]));
     }
@@ -422,6 +706,10 @@ pub fn read_data(p: &Path) -> Result<Vec<LibData>> {
             "trans_fall" => r.trans[1] = tab(&x),
             "cap_in" => r.cap_in = [x[0], x[1]],
             "cap_ck" => r.cap_ck = [x[0], x[1]],
+            "cap_pin" if f.len() >= 6 => {
+                let y = |i: usize| f[i].parse().unwrap_or(f64::NAN);
+                r.cap_pins.push((f[3].to_string(), [y(4), y(5)]));
+            }
             "e_ck" => r.e_ck = [x[0], x[1]],
             "leak" => {
                 r.leak = x[0];
@@ -474,8 +762,9 @@ fn pg_and_pin_attrs(s: &mut String, ind: &str) {
 /// Per-cell extra data for the Liberty writer.
 pub struct CellInfo {
     pub area: f64,
-    /// setup D rise, setup D fall, hold D rise, hold D fall (ns)
-    pub sh: [f64; 4],
+    /// per data input: setup rise, setup fall, hold rise, hold fall (ns), the input's worst over
+    /// the sensitizing states of the other inputs
+    pub sh: Vec<(String, [f64; 4])>,
     pub note: String,
     /// Why the cell is withdrawn from use (crate::dont_use), if it is.
     pub dont_use: Option<String>,
@@ -489,11 +778,14 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "   Generated by `charz-lib write` (crates/charz/src/liberty.rs) from ngspice runs on the extracted");
     let _ = writeln!(s, "   netlists (Magic, C-only parasitics); corner {} = {}, {} V, {} C. Do not edit.", c.name, c.mos_lib, c.vdd, c.temp_c);
     let _ = writeln!(s, "   Delay tables: {}x{} grid (input slew 20-80 % x output load), ideal sources on the pins,", SLEWS.len(), LOADS.len());
-    let _ = writeln!(s, "   capacitive load only; setup/hold: scalar constraints from the bisection on a 10 % clock-to-Q");
-    let _ = writeln!(s, "   push-out with kit-inverter-driven pins (reports/comparison.md); internal power: clock pin only");
-    let _ = writeln!(s, "   (D held), whole supply energy of the {} ns half period after each CK pin edge, static current", T_LIB * 0.5e9);
-    let _ = writeln!(s, "   included (E-TSPC: counted again by cell_leakage_power, an upper bound); data-dependent energy is");
-    let _ = writeln!(s, "   not in this file (see reports/datasheet.md). Leakage: clock held in each phase 60 ns, mean. */");
+    let _ = writeln!(s, "   capacitive load only; setup/hold: scalar constraints per data input (worst over the states of the");
+    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a 10 % clock-to-Q push-out with");
+    let _ = writeln!(s, "   kit-inverter-driven pins (reports/comparison.md); internal power: clock pin only (D held), supply");
+    let _ = writeln!(s, "   energy of one whole {} ns clock period (the state returns, so stored charge cancels), half on each", T_LIB * 1e9);
+    let _ = writeln!(s, "   edge, static current included (E-TSPC: counted again by cell_leakage_power, an upper bound);");
+    let _ = writeln!(s, "   data-dependent energy is not in this file (see reports/datasheet.md). Leakage: power dissipated");
+    let _ = writeln!(s, "   at the DC state with the clock held in each phase (D = 0 and 1), dynamic storage nodes held at");
+    let _ = writeln!(s, "   their levels; mean of the phases. */");
     let _ = writeln!(s, "library ({name}) {{");
     for l in [
         "delay_model : table_lookup;",
@@ -560,11 +852,10 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
                 "nand" => "A driven, B = 1 (Q = !A; clock-to-Q rise = Q rise at an A fall)",
                 _ => "D0 driven, S = 0, D1 = 0 (Q = D0)",
             };
-            let pins = if k == "mux" { "D1 and S" } else { "B" };
             let _ = writeln!(
                 s,
-                "    /* merged-logic flop: clock-to-Q, pin capacitance and setup/hold measured with {how}; the \
-capacitance and setup/hold of {pins} are those of the driven input (not measured per pin yet) */"
+                "    /* merged-logic flop: clock-to-Q and clock power measured with {how}; pin capacitance and \
+setup/hold per data input (setup/hold: worst over the states of the other inputs that pass the input to Q) */"
             );
         }
         if let Some(why) = &inf.dont_use {
@@ -606,11 +897,18 @@ capacitance and setup/hold of {pins} are those of the driven input (not measured
             scalar(&mut s, "        ", "rise_power", r.e_ck[0]);
             scalar(&mut s, "        ", "fall_power", r.e_ck[1]);
             let _ = writeln!(s, "      }}\n    }}");
-            for dp in dpins {
+            // the bench's D input is the first of `dpins` (A; D0); the others have their own figures
+            for (n, dp) in dpins.iter().enumerate() {
                 let _ = writeln!(s, "    pin ({dp}) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {maxtr};");
                 pg_and_pin_attrs(&mut s, "      ");
-                cap(&mut s, &r.cap_in);
-                for (ty, a, b) in [(st, inf.sh[0], inf.sh[1]), (ht, inf.sh[2], inf.sh[3])] {
+                let cc = if n == 0 {
+                    r.cap_in
+                } else {
+                    r.cap_pins.iter().find(|(p, _)| p == dp).map(|x| x.1).ok_or(format!("{} {}: no capacitance of pin {dp}", r.cell, c.name))?
+                };
+                cap(&mut s, &cc);
+                let sh = inf.sh.iter().find(|(p, _)| p == dp).map(|x| x.1).ok_or(format!("{} {}: no setup/hold of pin {dp}", r.cell, c.name))?;
+                for (ty, a, b) in [(st, sh[0], sh[1]), (ht, sh[2], sh[3])] {
                     let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_type : {ty};");
                     scalar(&mut s, "        ", "rise_constraint", a);
                     scalar(&mut s, "        ", "fall_constraint", b);

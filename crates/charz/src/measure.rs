@@ -1,6 +1,6 @@
-//! Characterisation on extracted netlists (issue 6, first version): energy per bit on PRBS7 data
-//! (and at 0 % / 100 % data activity), clock-to-Q rise/fall at one slew/load point, and the
-//! maximum toggle rate as a divide-by-2.
+//! Characterisation on extracted netlists (issue 6): energy per bit on PRBS7 data (and at 0 % /
+//! 100 % data activity), clock-to-Q rise/fall, function, the maximum toggle rate as a divide-by-2,
+//! and setup/hold (crate::setuphold), per data input for the merged-logic flops (issue 8).
 //!
 //! Bench (both corners; stated in reports/comparison.md too):
 //! - DUT = Magic extraction, every device `pre_layout=0` (flow/magic/README.md), renamed `<cell>_pex`;
@@ -12,21 +12,27 @@
 //!   drivers spend because of the D and CK pin loads; the driver's own internal energy is excluded;
 //! - outputs Q (and QN) each drive one kit `sg13g2_inv_1` plus `c_wire` of wire; other inputs
 //!   (RESET_B) tied high;
-//! - energy window: 127 clock periods, from T/8 after active edge 0 to T/8 after active edge 127;
-//!   D changes T/4 after an active edge. PRBS7 (x^7+x^6+1, seed 0x7F), cyclic, so D toggles 64
-//!   times in the window; 0 %: mean of D held 0 and D held 1; 100 %: D alternates every cycle.
-//!   The PRBS copy has its own deck (129 periods); the three activity copies share one deck with a
-//!   32-period window.
-//! - function: in the PRBS copy Q is sampled T/10 before every active edge from edge 3 on and must
-//!   be the bit taken at the previous edge (beyond 10 %/90 % VDD); mismatches are reported and a
-//!   cell with any is flagged NOT FUNCTIONAL (its figures are shown but not compared);
-//! - clock-to-Q: in the PRBS copy, CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q
-//!   fall after edge 4; the CK pin 20-80 % slew at that edge is reported;
+//! - energy deck ([`energy_deck`]): D changes T/4 after an active edge; the data bits are the de
+//!   Bruijn sequence [`DB4`] repeated; after [`DB_WARM`] warm-up periods, [`N_WIN`] periods are
+//!   measured, each from T/8 after an active edge to T/8 after the next, and each sees a different
+//!   4-bit data history (bits taken two edges before, one edge before, at its start and at its end).
+//!   PRBS7 (x^7+x^6+1, cyclic, 127 bits) holds every 4-bit history 8 times except 0000 (7 times), so
+//!   its energy per bit = (8 x sum of the 16 period energies - E(0000)) / 127, exact when a period's
+//!   energy depends on the last four bits only ([`prbs_deck`] runs all 127 periods to check that);
+//!   0 % = mean of the 0000 and 1111 periods, 100 % = mean of 0101 and 1010;
+//! - function: Q sampled T/10 before the end edge of every measured period must be the bit taken at
+//!   its start edge (beyond 10 %/90 % VDD); mismatches are reported and a cell with any is flagged
+//!   NOT FUNCTIONAL (its figures are shown but not compared);
+//! - clock-to-Q: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall at an edge inside
+//!   the measured periods; the CK pin 20-80 % slew at the rise edge is reported;
 //! - toggle: Q -> kit sg13g2_inv_1 -> D (plus `c_wire` on Q), clock through a kit inverter (ideal
 //!   ramp min(40 ps, T/5)); one deck per frequency; 12 active edges; pass = Q sampled at the last 6
-//!   ideal active-edge times alternates with levels below 0.2 VDD / above 0.8 VDD. Search: geometric
-//!   4-section of [0.5, 16] GHz, 3 rounds of 3 decks (bracket ratio 32^(1/64) = 5.6 %); result =
-//!   the highest passing frequency of the final bracket (assumes pass/fail is monotonic).
+//!   ideal active-edge times alternates with levels below 0.2 VDD / above 0.8 VDD. Search: bisection
+//!   on the geometric grid of 2^tog_rounds = 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per
+//!   round; result = the highest passing grid frequency below the first failing one (assumes
+//!   pass/fail is monotonic; then the same grid point as the earlier 4-section search);
+//! - fixed step control everywhere (`.tran 10p stop 0 10p`), fixed stimulus, every search a fixed
+//!   sequence of decks: a rerun gives the same figures (make test compares the tables byte for byte).
 use crate::ngspice::{self, Job};
 use crate::postlayout::{active_edge, role, Edge, Role};
 use crate::{kit, spice, Corner, Result};
@@ -42,10 +48,12 @@ pub struct Options {
     pub ramp: f64,
     pub c_wire: f64,
     pub jobs: usize,
-    /// Toggle search interval (Hz) and rounds of the 4-section search (3 decks per round).
+    /// Toggle search interval (Hz) and rounds of the bisection (one deck per round).
     pub tog_lo: f64,
     pub tog_hi: f64,
     pub tog_rounds: usize,
+    /// Only the energy deck (no toggle or setup/hold search): for comparing energy decks.
+    pub energy_only: bool,
 }
 
 impl Default for Options {
@@ -60,7 +68,8 @@ impl Default for Options {
             jobs: 0,
             tog_lo: 0.5e9,
             tog_hi: 16e9,
-            tog_rounds: 3,
+            tog_rounds: 6,
+            energy_only: false,
         }
     }
 }
@@ -97,10 +106,16 @@ pub struct CellResult {
     pub f_toggle: f64,
     /// Setup D rise / D fall, hold D rise / D fall (ps), see crate::setuphold.
     pub sh: [f64; 4],
-    /// PRBS run: samples where Q differs from the D bit taken at the previous active edge
-    /// (126 samples; a level between 10 % and 90 % VDD counts as a mismatch).
+    /// Per data input (D; A, B; D0, D1, S): setup rise / fall, hold rise / fall (ps), the worst
+    /// (largest) over the sensitizing states of the other inputs (merged-logic flops, issue 8).
+    pub sh_pins: Vec<(String, [f64; 4])>,
+    /// Energy run: samples where Q differs from the D bit taken at the previous active edge
+    /// (one per measured window; a level between 10 % and 90 % VDD counts as a mismatch).
     pub mismatches: usize,
+    pub samples: usize,
+    /// ngspice wall and CPU seconds (not in the TSV: they differ run to run).
     pub sim_s: f64,
+    pub cpu_s: f64,
     pub runs: usize,
     pub note: String,
     /// Q is the complement of the bench's D (merged NAND flop measured with B = 1); not in the TSV.
@@ -154,6 +169,75 @@ pub fn merged_ties(cell: &str, names: &[String]) -> Result<(Vec<Role>, bool, Str
         v.push(r);
     }
     Ok((v, invert, desc.to_string()))
+}
+
+/// One way of driving a flop for setup/hold: the data input that takes the stimulus (`pin`), the
+/// others tied; `invert`: Q is the complement of `pin`.
+#[derive(Clone, Debug)]
+pub struct Sens {
+    pub pin: String,
+    pub roles: Vec<Role>,
+    pub invert: bool,
+    pub desc: String,
+}
+
+/// Sensitizations of a flop for setup/hold per data input (issue 8). The first is the bench's own
+/// D-flop configuration (the figures of the comparison table). Merged-logic flops:
+/// XOR: A with B = 0 and B = 1, B with A = 0 and A = 1; NAND: A with B = 1, B with A = 1;
+/// mux: D0 with S = 0 (D1 = 0), D1 with S = 1 (D0 = 0), S with D0 = 0, D1 = 1 and with D0 = 1, D1 = 0.
+/// Flop + kit gate benches and plain flops: their bench configuration only.
+pub fn sensitizations(d: &Dut) -> Vec<Sens> {
+    let first = Sens {
+        pin: d.ports.iter().find(|(_, r)| *r == Role::D).map(|(n, _)| n.to_ascii_uppercase()).unwrap_or("D".into()),
+        roles: d.ports.iter().map(|(_, r)| *r).collect(),
+        invert: d.invert,
+        desc: d.ties.clone(),
+    };
+    let Some(kind) = merged_kind(&d.cell) else { return vec![first] };
+    let names: Vec<String> = d.ports.iter().map(|(n, _)| n.to_ascii_uppercase()).collect();
+    // (driven pin, tie levels of the others, invert)
+    let cases: Vec<(&str, Vec<(&str, u8)>, bool)> = match kind {
+        "xor" => vec![("A", vec![("B", 0)], false), ("A", vec![("B", 1)], true), ("B", vec![("A", 0)], false), ("B", vec![("A", 1)], true)],
+        "nand" => vec![("A", vec![("B", 1)], true), ("B", vec![("A", 1)], true)],
+        _ => vec![
+            ("D0", vec![("S", 0), ("D1", 0)], false),
+            ("D1", vec![("S", 1), ("D0", 0)], false),
+            ("S", vec![("D0", 0), ("D1", 1)], false),
+            ("S", vec![("D0", 1), ("D1", 0)], true),
+        ],
+    };
+    let mut v = Vec::new();
+    for (pin, ties, invert) in cases {
+        let roles: Vec<Role> = names
+            .iter()
+            .zip(&d.ports)
+            .map(|(n, (_, r))| {
+                if n == pin {
+                    Role::D
+                } else if let Some((_, b)) = ties.iter().find(|(p, _)| p == n) {
+                    if *b == 1 { Role::TieHigh } else { Role::TieLow }
+                } else if *r == Role::D {
+                    Role::TieLow
+                } else {
+                    *r
+                }
+            })
+            .collect();
+        let desc = format!("data on {pin}, {} (Q = {}{pin})", ties.iter().map(|(p, b)| format!("{p} = {b}")).collect::<Vec<_>>().join(", "), if invert { "!" } else { "" });
+        v.push(Sens { pin: pin.to_string(), roles, invert, desc });
+    }
+    v
+}
+
+/// The DUT driven as in `s`.
+pub fn with_sens(d: &Dut, s: &Sens) -> Dut {
+    Dut {
+        cell: d.cell.clone(),
+        ports: d.ports.iter().zip(&s.roles).map(|((n, _), r)| (n.clone(), *r)).collect(),
+        text: String::new(),
+        invert: s.invert,
+        ties: s.desc.clone(),
+    }
 }
 
 /// Flop + separate kit gate (issue 8 comparison): bench name `kp_<xor|mux|nand>_<flop>`, e.g.
@@ -279,94 +363,103 @@ fn clock_points(edge: Edge, first: f64, t: f64, n: usize, ramp: f64, vdd: f64) -
 }
 
 pub const N_BITS: usize = 127;
-/// Window (clock periods) of the 0 % and 100 % activity copies (their own, shorter deck).
-pub const N_ACT: usize = 32;
 
-/// D bits d[j] sampled at active edge j (j = 0..=N_BITS+1) of the three patterns.
-pub fn patterns() -> [Vec<u8>; 4] {
-    let p = prbs7(0x7f);
-    let n = N_BITS + 2;
-    // (the 0 % and 100 % copies use the first N_ACT + 2 entries)
-    let prbs: Vec<u8> = (0..n).map(|j| p[(j + N_BITS - 1) % N_BITS]).collect();
-    let zero = vec![0u8; n];
-    let alt: Vec<u8> = (0..n).map(|j| (j % 2) as u8).collect();
-    let one = vec![1u8; n];
-    [prbs, zero, alt, one]
+/// De Bruijn sequence B(2,4): every 4-bit pattern once as a cyclic window.
+pub const DB4: [u8; 16] = [0, 0, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1];
+/// Warm-up active edges before the first measured window of the energy deck.
+pub const DB_WARM: usize = 3;
+/// Measured windows of the energy deck (one per 4-bit history).
+pub const N_WIN: usize = 16;
+
+/// D bits d[j] sampled at active edge j of the energy deck (j = 0..DB_WARM+N_WIN): the de Bruijn
+/// sequence repeated, so that windows DB_WARM..DB_WARM+16 see every 4-bit history once.
+pub fn db_bits() -> Vec<u8> {
+    (0..=DB_WARM + N_WIN).map(|j| DB4[j % 16]).collect()
 }
 
-/// `act` = false: the PRBS7 copy (127-period window) with clock-to-Q; true: the 0 % and 100 %
-/// copies (N_ACT-period window).
-pub fn energy_deck(d: &Dut, c: &Corner, o: &Options, act: bool) -> String {
+/// History of window j: (d[j-2], d[j-1], d[j], d[j+1]) as a number 0..16 (d[j-2] the MSB).
+pub fn history(bits: &[u8], j: usize) -> usize {
+    (bits[j - 2] as usize) << 3 | (bits[j - 1] as usize) << 2 | (bits[j] as usize) << 1 | bits[j + 1] as usize
+}
+
+/// Times of the energy deck: active edge j at T (j + 1); window j from T/8 after edge j to T/8
+/// after edge j + 1 (it holds the D change to d[j+1] at T/4 and the edge that takes it).
+fn te(o: &Options, j: usize) -> f64 {
+    o.period * (j + 1) as f64
+}
+
+/// Energy, clock-to-Q and function deck (one DUT copy): the de Bruijn data sequence [`db_bits`];
+/// per measured window the charge of every supply (DUT, D driver and its unloaded reference, CK
+/// driver and its reference); Q samples; clock-to-Q at the first Q rise and fall in the measured
+/// windows.
+pub fn energy_deck(d: &Dut, c: &Corner, o: &Options) -> String {
+    let bits = db_bits();
+    deck_with_bits(d, c, o, &bits, DB_WARM, N_WIN)
+}
+
+/// The full PRBS7 deck (127 measured windows, the method before the de Bruijn deck): kept to show
+/// that the de Bruijn reconstruction gives the PRBS7 figures (`charz-char run --full-prbs`).
+pub fn prbs_deck(d: &Dut, c: &Corner, o: &Options) -> String {
+    let p = prbs7(0x7f);
+    // cyclic: d[j] = p[(j + 125) % 127]; windows 2..129 see the cyclic histories
+    let bits: Vec<u8> = (0..N_BITS + 3).map(|j| p[(j + 2 * N_BITS - 2) % N_BITS]).collect();
+    deck_with_bits(d, c, o, &bits, 2, N_BITS)
+}
+
+fn deck_with_bits(d: &Dut, c: &Corner, o: &Options, bits: &[u8], w0: usize, nwin: usize) -> String {
     let mut s = String::new();
-    header(&mut s, "energy and clock-to-Q", &d.cell, c);
+    header(&mut s, "energy, clock-to-Q, function", &d.cell, c);
     let t = o.period;
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
-    let first = t;
-    let te = |j: usize| first + j as f64 * t;
-    let nwin = if act { N_ACT } else { N_BITS };
-    let n_edges = nwin + 2;
-    let ck = clock_points(edge, first, t, n_edges, o.ramp, vdd);
+    let n_edges = w0 + nwin + 1;
+    let ck = clock_points(edge, te(o, 0), t, n_edges, o.ramp, vdd);
     let _ = writeln!(s, "* clock period {:.0} ps, active edge {:?}; D changes T/4 after each active edge", t * 1e12, edge);
+    let _ = writeln!(s, "* data bits at the active edges: {}", bits.iter().map(|b| b.to_string()).collect::<String>());
     let _ = writeln!(s, "Vck ck_n 0 {}", ngspice::pwl(&ck));
-    let names: &[&str] = if act { &["a0", "a100", "a1"] } else { &["prbs"] };
-    let pats = patterns();
-    for nm in names {
-        let k = ["prbs", "a0", "a100", "a1"].iter().position(|x| x == nm).unwrap();
-        let bits = &pats[k][..n_edges];
-        let ev: Vec<(f64, u8)> = (1..bits.len()).map(|j| (te(j - 1) + t / 4.0, 1 - bits[j])).collect();
-        let dp = ngspice::digital_points(1 - bits[0], &ev, o.ramp, vdd);
-        let _ = writeln!(s, "* copy {nm}");
-        let _ = writeln!(s, "Vd_{nm} dn_{nm} 0 {}", ngspice::pwl(&dp));
-        for (drv, inp, out) in [("d", format!("dn_{nm}"), format!("d_{nm}")), ("ck", "ck_n".to_string(), format!("ck_{nm}"))] {
-            let _ = writeln!(s, "V{drv}drv_{nm} vdrv{drv}_{nm} 0 {vdd}");
-            let _ = writeln!(s, "X{drv}drv_{nm} {out} {inp} vdrv{drv}_{nm} vss sg13g2_inv_1");
-            let _ = writeln!(s, "V{drv}ref_{nm} vref{drv}_{nm} 0 {vdd}");
-            let _ = writeln!(s, "X{drv}ref_{nm} {drv}refo_{nm} {inp} vref{drv}_{nm} vss sg13g2_inv_1");
-        }
-        let _ = writeln!(s, "Vdut_{nm} vdut_{nm} 0 {vdd}");
-        let (q, qn) = (format!("q_{nm}"), format!("qn_{nm}"));
-        let _ = writeln!(s, "{}", dut_line(d, &format!("dut_{nm}"), &format!("d_{nm}"), &format!("ck_{nm}"), &q, &qn, &format!("vdut_{nm}")));
-        let mut outs = vec![q.clone()];
-        if has_qn(d) {
-            outs.push(qn.clone());
-        }
-        for on in outs {
-            let _ = writeln!(s, "Xld_{on} ld_{on} {on} vdd vss sg13g2_inv_1\nCw_{on} {on} 0 {:e}", o.c_wire);
-        }
+    let ev: Vec<(f64, u8)> = (1..bits.len()).map(|j| (te(o, j - 1) + t / 4.0, 1 - bits[j])).collect();
+    let dp = ngspice::digital_points(1 - bits[0], &ev, o.ramp, vdd);
+    let _ = writeln!(s, "Vd dn 0 {}", ngspice::pwl(&dp));
+    for (drv, inp, out) in [("d", "dn", "d"), ("ck", "ck_n", "ck")] {
+        let _ = writeln!(s, "V{drv}drv vdrv{drv} 0 {vdd}");
+        let _ = writeln!(s, "X{drv}drv {out} {inp} vdrv{drv} vss sg13g2_inv_1");
+        let _ = writeln!(s, "V{drv}ref vref{drv} 0 {vdd}");
+        let _ = writeln!(s, "X{drv}ref {drv}refo {inp} vref{drv} vss sg13g2_inv_1");
     }
-    let stop = te(n_edges - 1);
-    let _ = writeln!(s, ".tran {:e} {:e}", o.tstep, stop);
-    let (w0, w1) = (te(0) + t / 8.0, te(nwin) + t / 8.0);
-    for nm in names {
-        for src in [format!("Vdut_{nm}"), format!("Vddrv_{nm}"), format!("Vdref_{nm}"), format!("Vckdrv_{nm}"), format!("Vckref_{nm}")] {
-            let _ = writeln!(s, ".meas tran q_{} INTEG i({src}) FROM={w0:e} TO={w1:e}", src.to_ascii_lowercase());
+    let _ = writeln!(s, "Vdut vdut 0 {vdd}");
+    let _ = writeln!(s, "{}", dut_line(d, "dut", "d", "ck", "q", "qn", "vdut"));
+    let mut outs = vec!["q"];
+    if has_qn(d) {
+        outs.push("qn");
+    }
+    for on in outs {
+        let _ = writeln!(s, "Xld_{on} ld_{on} {on} vdd vss sg13g2_inv_1\nCw_{on} {on} 0 {:e}", o.c_wire);
+    }
+    let stop = te(o, w0 + nwin) + t / 4.0;
+    // fixed step control: print step = maximum step (10 ps)
+    let _ = writeln!(s, ".tran {:e} {:e} 0 {:e}", o.tstep, stop, o.tstep);
+    for j in w0..w0 + nwin {
+        let (a, b) = (te(o, j) + t / 8.0, te(o, j + 1) + t / 8.0);
+        for src in ["vdut", "vddrv", "vdref", "vckdrv", "vckref"] {
+            let _ = writeln!(s, ".meas tran q_{src}_{j} INTEG i({src}) FROM={a:e} TO={b:e}");
         }
+        // function: Q sampled T/10 before edge j+1 is the bit taken at edge j
+        let _ = writeln!(s, ".meas tran fq_{j} FIND v(q) AT={:e}", te(o, j + 1) - t / 10.0);
     }
-    if act {
-        let _ = writeln!(s, ".end");
-        return s;
-    }
-    // function: Q sampled T/10 before active edge j+1 must equal the bit taken at edge j
-    for j in 2..=N_BITS {
-        let _ = writeln!(s, ".meas tran fq_{j} FIND v(q_prbs) AT={:e}", te(j + 1) - t / 10.0);
-    }
-    // clock-to-Q on the PRBS copy
-    let bits = &patterns()[0];
+    // clock-to-Q: the first Q rise and fall at an edge inside the measured windows
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
-    // Q edges: the bits as Q shows them (complemented for an inverting merged flop)
     let qb: Vec<u8> = bits.iter().map(|b| b ^ d.invert as u8).collect();
-    let jr = (4..qb.len()).find(|&j| qb[j] == 1 && qb[j - 1] == 0).unwrap();
-    let jf = (4..qb.len()).find(|&j| qb[j] == 0 && qb[j - 1] == 1).unwrap();
+    let jr = (w0 + 1..=w0 + nwin).find(|&j| qb[j] == 1 && qb[j - 1] == 0).unwrap();
+    let jf = (w0 + 1..=w0 + nwin).find(|&j| qb[j] == 0 && qb[j - 1] == 1).unwrap();
     let h = vdd / 2.0;
     for (nm, j, qdir) in [("tcq_r", jr, "RISE"), ("tcq_f", jf, "FALL")] {
-        let td = te(j) - t / 8.0;
-        let _ = writeln!(s, ".meas tran {nm} TRIG v(ck_prbs) VAL={h} {ckdir}=1 TD={td:e} TARG v(q_prbs) VAL={h} {qdir}=1 TD={td:e}");
+        let td = te(o, j) - t / 8.0;
+        let _ = writeln!(s, ".meas tran {nm} TRIG v(ck) VAL={h} {ckdir}=1 TD={td:e} TARG v(q) VAL={h} {qdir}=1 TD={td:e}");
     }
-    let td = te(jr) - t / 8.0;
+    let td = te(o, jr) - t / 8.0;
     let (lo, hi) = (0.2 * vdd, 0.8 * vdd);
     let (a, b) = if edge == Edge::Rise { (lo, hi) } else { (hi, lo) };
-    let _ = writeln!(s, ".meas tran ck_slew TRIG v(ck_prbs) VAL={a} {ckdir}=1 TD={td:e} TARG v(ck_prbs) VAL={b} {ckdir}=1 TD={td:e}");
+    let _ = writeln!(s, ".meas tran ck_slew TRIG v(ck) VAL={a} {ckdir}=1 TD={td:e} TARG v(ck) VAL={b} {ckdir}=1 TD={td:e}");
     let _ = writeln!(s, ".end");
     s
 }
@@ -401,7 +494,8 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
         }
         stop = stop.max(t * (TOG_EDGES as f64 + 0.5));
     }
-    let _ = writeln!(s, ".tran {:e} {:e}", o.tstep, stop);
+    // fixed step control: print step = maximum step
+    let _ = writeln!(s, ".tran {:e} {:e} 0 {:e}", o.tstep, stop, o.tstep);
     for (k, f) in freqs.iter().enumerate() {
         let t = 1.0 / f;
         for e in TOG_EDGES - TOG_CHECK..TOG_EDGES {
@@ -435,21 +529,77 @@ fn write(p: &Path, t: &str) -> Result<()> {
     std::fs::write(p, t).map_err(|e| format!("{}: {e}", p.display()))
 }
 
+/// Toggle search on the geometric grid f_k = tog_lo (tog_hi / tog_lo)^(k / 2^tog_rounds),
+/// k = 0 ..= 2^tog_rounds: bisection of the index bracket [klo, khi] (ends unverified until a
+/// frequency there passes / fails); the result is f_klo (highest passing grid point below the
+/// first failing one, if pass/fail is monotonic).
 struct Item {
     ri: usize,
     di: usize,
     c: Corner,
     dir: PathBuf,
-    lo: f64,
-    hi: f64,
+    klo: usize,
+    khi: usize,
     lo_seen: bool,
     hi_seen: bool,
+    seeded: bool,
+    n: usize,
+}
+
+impl Item {
+    fn n(o: &Options) -> usize {
+        1 << o.tog_rounds
+    }
+    fn freq(&self, o: &Options, k: usize) -> f64 {
+        o.tog_lo * (o.tog_hi / o.tog_lo).powf(k as f64 / Self::n(o) as f64)
+    }
+    /// Slow corner: bracket from the typical corner's rate f_tt (the slow corner toggles at
+    /// 0.45 .. 0.8 of it).
+    fn seed(&mut self, o: &Options, ftt: f64) {
+        if !ftt.is_finite() {
+            return;
+        }
+        let step = (o.tog_hi / o.tog_lo).ln() / Self::n(o) as f64;
+        let k = |f: f64| ((f / o.tog_lo).ln() / step).floor().clamp(0.0, Self::n(o) as f64) as usize;
+        let (a, b) = (k(0.45 * ftt), (k(0.8 * ftt) + 1).min(Self::n(o)));
+        if b > a + 1 {
+            self.klo = a;
+            self.khi = b;
+            self.seeded = true;
+        }
+    }
+    fn next(&mut self) -> Option<usize> {
+        if self.khi - self.klo <= 1 {
+            if self.seeded && !self.hi_seen && self.khi < self.n {
+                self.khi = self.n;
+                self.seeded = false;
+            } else if self.seeded && !self.lo_seen && self.klo > 0 {
+                self.klo = 0;
+                self.seeded = false;
+            } else {
+                return None;
+            }
+        }
+        Some((self.klo + self.khi) / 2)
+    }
+    fn update(&mut self, k: usize, pass: bool) {
+        if pass {
+            self.klo = k;
+            self.lo_seen = true;
+        } else {
+            self.khi = k;
+            self.hi_seen = true;
+        }
+    }
 }
 
 fn account(r: &mut CellResult, x: &Result<ngspice::RunOut>) -> Option<std::collections::HashMap<String, f64>> {
     match x {
         Ok(x) => {
             r.sim_s += x.seconds;
+            if x.cpu.is_finite() {
+                r.cpu_s += x.cpu;
+            }
             r.runs += 1;
             if !x.ok {
                 r.note.push_str("ngspice failed; ");
@@ -463,17 +613,34 @@ fn account(r: &mut CellResult, x: &Result<ngspice::RunOut>) -> Option<std::colle
     }
 }
 
+/// Setup/hold work of one cell, corner and sensitization.
+struct ShItem {
+    item: usize,
+    sens: Sens,
+    arcs: Vec<usize>,
+    dir: PathBuf,
+    tref: [f64; 2],
+    search: [crate::setuphold::Search; 4],
+}
+
 /// Runs all cells and corners. Cells that cannot be set up get a result with a note.
-/// Decks: per cell and corner one PRBS7 energy + clock-to-Q deck, one 0 %/100 % deck (run together,
-/// all in parallel), then `tog_rounds` rounds of three single-copy divide-by-2 decks (one frequency
-/// each, geometric 4-section of the bracket [tog_lo, tog_hi]), each round all in parallel.
+/// Decks (all of one step run in parallel, one per core): per cell and corner one energy deck
+/// ([`energy_deck`]); `tog_rounds` rounds of one divide-by-2 deck (geometric bisection of
+/// [tog_lo, tog_hi]); per sensitization ([`sensitizations`]) `setuphold::ROUNDS` rounds of one
+/// setup/hold deck (one trial per arc). The energy decks run with the first round of the others.
+/// With `full_prbs` the energy deck is the full 127-bit PRBS7 deck ([`prbs_deck`]).
 pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<CellResult>> {
+    run_opts(cells, corners, o, false)
+}
+
+pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bool) -> Result<Vec<CellResult>> {
+    use crate::setuphold as sh;
     std::fs::create_dir_all(&o.out_dir).map_err(|e| e.to_string())?;
     let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
     let mut res = Vec::new();
-    let mut jobs = Vec::new();
     let mut items = Vec::new();
     let mut duts = Vec::new();
+    let mut shs: Vec<ShItem> = Vec::new();
     for cell in cells {
         let d = load_dut(&o.pex_dir, cell).and_then(|d| {
             if d.ports.iter().any(|(_, r)| *r == Role::Vdd) {
@@ -509,115 +676,193 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
                     let dir = out.join(cell).join(&c.name);
                     ngspice::prepare_dir(&dir)?;
                     write(&dir.join("dut.spice"), &d.text)?;
-                    write(&dir.join("energy.sp"), &energy_deck(d, c, o, false))?;
-                    write(&dir.join("activity.sp"), &energy_deck(d, c, o, true))?;
-                    jobs.push(Job { dir: dir.clone(), deck: "energy.sp".into() });
-                    jobs.push(Job { dir: dir.clone(), deck: "activity.sp".into() });
-                    items.push(Item { ri: res.len(), di: duts.len(), c: c.clone(), dir, lo: o.tog_lo, hi: o.tog_hi, lo_seen: false, hi_seen: false });
+                    let deck = if full_prbs { prbs_deck(d, c, o) } else { energy_deck(d, c, o) };
+                    write(&dir.join("energy.sp"), &deck)?;
+                    let it = items.len();
+                    // flop + kit gate benches: setup only (their table shows setup + clock-to-Q)
+                    let arcs: Vec<usize> = if kit_pair(cell).is_some() { vec![0, 1] } else { (0..4).collect() };
+                    let sens_all = if o.energy_only { Vec::new() } else { sensitizations(d) };
+                    for (k, sens) in sens_all.into_iter().enumerate() {
+                        let sdir = dir.join(format!("sh{k}"));
+                        ngspice::prepare_dir(&sdir)?;
+                        write(&sdir.join("dut.spice"), &d.text)?;
+                        shs.push(ShItem { item: it, sens, arcs: arcs.clone(), dir: sdir, tref: [f64::NAN; 2], search: Default::default() });
+                    }
+                    let mut it = Item { ri: res.len(), di: duts.len(), c: c.clone(), dir, klo: 0, khi: Item::n(o), lo_seen: false, hi_seen: false, seeded: false, n: Item::n(o) };
+                    if o.energy_only {
+                        // no toggle search: an empty bracket
+                        it.khi = 1;
+                        it.lo_seen = true;
+                        it.hi_seen = true;
+                    }
+                    items.push(it);
                     res.push(r);
                 }
             }
         }
         duts.push(d.ok());
     }
-    let runs = ngspice::run_parallel(&jobs, o.jobs);
-    for (i, it) in items.iter().enumerate() {
-        let r = &mut res[it.ri];
-        let m1 = account(r, &runs[2 * i]);
-        let m2 = account(r, &runs[2 * i + 1]);
-        let mut m = m1.unwrap_or_default();
-        m.extend(m2.unwrap_or_default());
-        energy_results(r, &m, &it.c, o);
-    }
-    for round in 0..o.tog_rounds {
-        let mut jobs = Vec::new();
-        let mut pts = Vec::new();
-        for it in &items {
-            let d = duts[it.di].as_ref().unwrap();
-            let p: Vec<f64> = (1..=3).map(|k| it.lo * (it.hi / it.lo).powf(k as f64 / 4.0)).collect();
-            for (k, f) in p.iter().enumerate() {
-                let deck = format!("toggle_r{round}_{k}.sp");
-                write(&it.dir.join(&deck), &toggle_deck(d, &it.c, o, &[*f]))?;
-                jobs.push(Job { dir: it.dir.clone(), deck });
+    // Corners one after the other: the slow corner's setup/hold and toggle searches start from the
+    // typical corner's results (narrower brackets, see setuphold::Search::seeded and Item::seed).
+    for (ci, c) in corners.iter().enumerate() {
+        let its: Vec<usize> = (0..items.len()).filter(|&i| items[i].c.name == c.name).collect();
+        if ci > 0 && c.name == "ss" && !o.energy_only {
+            for &i in &its {
+                let r = &res[items[i].ri];
+                if let Some(j) = items.iter().position(|x| x.c.name == "tt" && res[x.ri].cell == r.cell) {
+                    let ft = res[items[j].ri].f_toggle;
+                    items[i].seed(o, ft * 1e9);
+                }
             }
-            pts.push(p);
-        }
-        let runs = ngspice::run_parallel(&jobs, o.jobs);
-        for (i, it) in items.iter_mut().enumerate() {
-            let r = &mut res[it.ri];
-            let pass: Vec<bool> = (0..3).map(|k| account(r, &runs[3 * i + k]).map_or(false, |m| toggle_pass(&m, 0, it.c.vdd))).collect();
-            // bracket: last pass before the first fail
-            let first_fail = pass.iter().position(|p| !p);
-            let (lo, hi) = match first_fail {
-                Some(0) => (it.lo, pts[i][0]),
-                Some(k) => (pts[i][k - 1], pts[i][k]),
-                None => (pts[i][2], it.hi),
-            };
-            if first_fail != Some(0) {
-                it.lo_seen = true;
-            }
-            if first_fail.is_some() {
-                it.hi_seen = true;
-            }
-            it.lo = lo;
-            it.hi = hi;
-        }
-    }
-    // setup/hold: per arc bracket (fail end, pass end, pin offset of the pass end if simulated)
-    let mut sh: Vec<[(f64, f64, f64); 4]> = items.iter().map(|_| [(crate::setuphold::LO, crate::setuphold::HI, f64::NAN); 4]).collect();
-    for round in 0..crate::setuphold::ROUNDS {
-        let mut jobs = Vec::new();
-        let mut offs_all = Vec::new();
-        for (i, it) in items.iter().enumerate() {
-            let d = duts[it.di].as_ref().unwrap();
-            let offs: [Vec<f64>; 4] = std::array::from_fn(|a| {
-                let (lo, hi, _) = sh[i][a];
-                (1..=3).map(|k| lo + (hi - lo) * k as f64 / 4.0).collect()
-            });
-            let deck = format!("sh_r{round}.sp");
-            write(&it.dir.join(&deck), &crate::setuphold::deck(d, &it.c, &offs, o.c_wire, o.tstep))?;
-            jobs.push(Job { dir: it.dir.clone(), deck });
-            offs_all.push(offs);
-        }
-        let runs = ngspice::run_parallel(&jobs, o.jobs);
-        for (i, it) in items.iter().enumerate() {
-            let r = &mut res[it.ri];
-            let Some(m) = account(r, &runs[i]) else { continue };
-            let ev = crate::setuphold::evaluate(&m, &offs_all[i], it.c.vdd, r.invert);
-            for a in 0..4 {
-                let (pass, pin) = &ev[a];
-                let (mut lo, mut hi, mut hp) = sh[i][a];
-                for k in (0..3).rev() {
-                    if pass[k] {
-                        hi = offs_all[i][a][k];
-                        hp = pin[k];
-                    } else {
-                        lo = offs_all[i][a][k];
-                        break;
+            for k in 0..shs.len() {
+                if items[shs[k].item].c.name != "ss" {
+                    continue;
+                }
+                let cell = &res[items[shs[k].item].ri].cell;
+                let twin = shs.iter().position(|x| items[x.item].c.name == "tt" && &res[items[x.item].ri].cell == cell && x.dir.file_name() == shs[k].dir.file_name());
+                if let Some(t) = twin {
+                    let seeds: Vec<f64> = (0..4).map(|a| {
+                        let tref = if sh::ARCS[a].2 == 1 { shs[t].tref[0] } else { shs[t].tref[1] };
+                        shs[t].search[a].result_offset(tref)
+                    }).collect();
+                    for a in 0..4 {
+                        shs[k].search[a] = sh::Search::seeded(seeds[a]);
                     }
                 }
-                sh[i][a] = (lo, hi, hp);
+            }
+        }
+        let mut round = 0;
+        loop {
+            let mut jobs = Vec::new();
+            let mut ejobs = Vec::new();
+            if round == 0 {
+                for &i in &its {
+                    ejobs.push((i, jobs.len()));
+                    jobs.push(Job { dir: items[i].dir.clone(), deck: "energy.sp".into() });
+                }
+            }
+            // toggle: one frequency per cell, the middle grid point of the bracket
+            let mut tjobs = Vec::new();
+            for &i in &its {
+                let it = &mut items[i];
+                let Some(k) = it.next() else { continue };
+                let d = duts[it.di].as_ref().unwrap();
+                let deck = format!("toggle_r{round}.sp");
+                write(&it.dir.join(&deck), &toggle_deck(d, &it.c, o, &[it.freq(o, k)]))?;
+                tjobs.push((i, k, jobs.len()));
+                jobs.push(Job { dir: it.dir.clone(), deck });
+            }
+            // setup/hold: one trial per arc and sensitization
+            let mut sjobs = Vec::new();
+            if round < sh::MAX_ROUNDS {
+                for (k, x) in shs.iter_mut().enumerate() {
+                    let it = &items[x.item];
+                    if it.c.name != c.name {
+                        continue;
+                    }
+                    let mut trials = Vec::new();
+                    for &a in &x.arcs {
+                        if let Some(off) = x.search[a].next() {
+                            trials.push((a, off));
+                        }
+                    }
+                    if trials.is_empty() {
+                        continue;
+                    }
+                    let d = with_sens(duts[it.di].as_ref().unwrap(), &x.sens);
+                    let deck = format!("sh_r{round}.sp");
+                    write(&x.dir.join(&deck), &sh::deck(&d, &it.c, &trials, round == 0, o.c_wire, o.tstep))?;
+                    sjobs.push((k, trials, jobs.len()));
+                    jobs.push(Job { dir: x.dir.clone(), deck });
+                }
+            }
+            if jobs.is_empty() {
+                break;
+            }
+            let runs = ngspice::run_parallel(&jobs, o.jobs);
+            for (i, j) in ejobs {
+                let it = &items[i];
+                let r = &mut res[it.ri];
+                let m = account(r, &runs[j]).unwrap_or_default();
+                if full_prbs {
+                    energy_results_full(r, &m, &it.c);
+                } else {
+                    energy_results(r, &m, &it.c, o);
+                }
+            }
+            for (i, k, j) in tjobs {
+                let it = &mut items[i];
+                let r = &mut res[it.ri];
+                let pass = account(r, &runs[j]).map_or(false, |m| toggle_pass(&m, 0, it.c.vdd));
+                it.update(k, pass);
+            }
+            for (k, trials, j) in sjobs {
+                let x = &mut shs[k];
+                let it = &items[x.item];
+                let r = &mut res[it.ri];
+                let Some(m) = account(r, &runs[j]) else { continue };
+                if round == 0 {
+                    x.tref = sh::refs(&m);
+                }
+                for (i, &(a, off)) in trials.iter().enumerate() {
+                    let t = sh::trial(&m, i, a, x.tref, it.c.vdd, x.sens.invert);
+                    x.search[a].update(off, t);
+                }
+            }
+            round += 1;
+        }
+        // toggle results of this corner (the slow corner's bracket is seeded from them)
+        for &i in &its {
+            let it = &items[i];
+            let r = &mut res[it.ri];
+            if it.lo_seen {
+                r.f_toggle = it.freq(o, it.klo) * 1e-9;
             }
         }
     }
-    for (i, it) in items.iter().enumerate() {
+    // setup/hold results: the bench configuration (first sensitization) and per data input the
+    // worst over its sensitizations
+    let mut per_pin: Vec<Vec<(String, [f64; 4])>> = vec![Vec::new(); items.len()];
+    let mut first_done = vec![false; items.len()];
+    for x in &shs {
+        let it = &items[x.item];
         let r = &mut res[it.ri];
-        for a in 0..4 {
-            let (lo, _, hp) = sh[i][a];
-            r.sh[a] = hp * 1e12;
-            if hp.is_nan() {
-                r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", crate::setuphold::ARCS[a].0, crate::setuphold::HI * 1e12));
-            } else if lo == crate::setuphold::LO {
-                r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", crate::setuphold::ARCS[a].0));
+        let mut v = [f64::NAN; 4];
+        for &a in &x.arcs {
+            let (_, _, nv) = sh::ARCS[a];
+            let tref = if nv == 1 { x.tref[0] } else { x.tref[1] };
+            let (p, _) = x.search[a].result(tref);
+            v[a] = p * 1e12;
+            if !first_done[x.item] {
+                if p.is_nan() {
+                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].0, sh::HI * 1e12));
+                } else if x.search[a].lo == sh::LO {
+                    r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].0));
+                }
             }
         }
+        if !first_done[x.item] {
+            r.sh = v;
+            first_done[x.item] = true;
+        }
+        let pp = &mut per_pin[x.item];
+        match pp.iter_mut().find(|(p, _)| *p == x.sens.pin) {
+            Some((_, w)) => {
+                for a in 0..4 {
+                    // worst = largest; a state with no passing offset makes the pin's figure unknown
+                    w[a] = if w[a].is_nan() || v[a].is_nan() { f64::NAN } else { w[a].max(v[a]) };
+                }
+            }
+            None => pp.push((x.sens.pin.clone(), v)),
+        }
+    }
+    for (i, it) in items.iter().enumerate() {
+        res[it.ri].sh_pins = per_pin[i].clone();
     }
     for it in &items {
         let r = &mut res[it.ri];
-        if it.lo_seen {
-            r.f_toggle = it.lo * 1e-9;
-        } else {
-            r.note.push_str(&format!("toggle: no pass found above {:.2} GHz; ", it.lo * 1e-9));
+        if !it.lo_seen {
+            r.note.push_str(&format!("toggle: no pass found above {:.2} GHz; ", it.freq(o, 0) * 1e-9));
         }
         if !it.hi_seen {
             r.note.push_str("toggle: no fail found (lower bound); ");
@@ -629,19 +874,35 @@ pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<Cell
     Ok(res)
 }
 
+/// Energy figures of the de Bruijn deck ([`energy_deck`]).
 pub fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c: &Corner, _o: &Options) {
-    // energy = -VDD * integral of the source current (ngspice: current into the + node), fJ per bit
-    let tot = |nm: &str| {
-        let n = if nm == "prbs" { N_BITS as f64 } else { N_ACT as f64 };
-        let e = |src: &str| m.get(&format!("q_{src}")).map(|q| -q * c.vdd / n * 1e15).unwrap_or(f64::NAN);
-        let dut = e(&format!("vdut_{nm}"));
-        let dp = e(&format!("vddrv_{nm}")) - e(&format!("vdref_{nm}"));
-        let ckp = e(&format!("vckdrv_{nm}")) - e(&format!("vckref_{nm}"));
-        (dut + dp + ckp, dut, dp, ckp)
-    };
-    let bits = &patterns()[0];
+    energy_from(r, m, c, &db_bits(), DB_WARM, N_WIN);
+}
+
+/// Energy figures of the full PRBS7 deck ([`prbs_deck`]).
+pub fn energy_results_full(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c: &Corner) {
+    let p = prbs7(0x7f);
+    let bits: Vec<u8> = (0..N_BITS + 3).map(|j| p[(j + 2 * N_BITS - 2) % N_BITS]).collect();
+    energy_from(r, m, c, &bits, 2, N_BITS);
+}
+
+/// Per measured window j the energy of every part (cell supply, D pin, CK pin; fJ), grouped by the
+/// window's 4-bit data history; PRBS7 per bit = sum over the histories of (occurrences in one
+/// cyclic PRBS7 period: 8, or 7 for 0000) x mean energy of the history / 127; 0 % = mean of the
+/// histories 0000 and 1111; 100 % = mean of 0101 and 1010.
+fn energy_from(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c: &Corner, bits: &[u8], w0: usize, nwin: usize) {
+    // energy = -VDD * integral of the source current (ngspice: current into the + node), fJ
+    let e = |src: &str, j: usize| m.get(&format!("q_{src}_{j}")).map(|q| -q * c.vdd * 1e15).unwrap_or(f64::NAN);
+    let mut sum = [[0.0f64; 3]; 16];
+    let mut cnt = [0usize; 16];
     let mut mis = 0;
-    for j in 2..=N_BITS {
+    for j in w0..w0 + nwin {
+        let h = history(bits, j);
+        let parts = [e("vdut", j), e("vddrv", j) - e("vdref", j), e("vckdrv", j) - e("vckref", j)];
+        for k in 0..3 {
+            sum[h][k] += parts[k];
+        }
+        cnt[h] += 1;
         let ok = match m.get(&format!("fq_{j}")) {
             Some(&v) => {
                 let b = bits[j] ^ r.invert as u8;
@@ -653,18 +914,26 @@ pub fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, 
             mis += 1;
         }
     }
-    r.mismatches = mis;
-    if mis > 0 {
-        r.note.push_str(&format!("NOT FUNCTIONAL in the PRBS run ({mis}/{} samples wrong); ", N_BITS - 1));
+    let mean = |h: usize, k: usize| if cnt[h] > 0 { sum[h][k] / cnt[h] as f64 } else { f64::NAN };
+    let tot = |h: usize| mean(h, 0) + mean(h, 1) + mean(h, 2);
+    let mut parts = [0.0f64; 3];
+    for h in 0..16 {
+        let w = if h == 0 { 7.0 } else { 8.0 };
+        for k in 0..3 {
+            parts[k] += w * mean(h, k) / N_BITS as f64;
+        }
     }
-    let (p, dut, dp, ckp) = tot("prbs");
-    r.e_prbs = p;
-    r.e_dut = dut;
-    r.e_dpin = dp;
-    r.e_ckpin = ckp;
-    // 0 %: mean of D held low and D held high (dynamic stages differ between the two)
-    r.e_0 = 0.5 * (tot("a0").0 + tot("a1").0);
-    r.e_100 = tot("a100").0;
+    r.mismatches = mis;
+    r.samples = nwin;
+    if mis > 0 {
+        r.note.push_str(&format!("NOT FUNCTIONAL in the energy run ({mis}/{nwin} Q samples wrong); "));
+    }
+    r.e_dut = parts[0];
+    r.e_dpin = parts[1];
+    r.e_ckpin = parts[2];
+    r.e_prbs = parts[0] + parts[1] + parts[2];
+    r.e_0 = 0.5 * (tot(0b0000) + tot(0b1111));
+    r.e_100 = 0.5 * (tot(0b0101) + tot(0b1010));
     let g = |k: &str| m.get(k).map(|v| v * 1e12).unwrap_or(f64::NAN);
     r.tcq_r = g("tcq_r");
     r.tcq_f = g("tcq_f");
@@ -674,18 +943,43 @@ pub fn energy_results(r: &mut CellResult, m: &std::collections::HashMap<String, 
     }
 }
 
-pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\tsim_s\truns\tnote";
+pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\truns\tsh_pins\tnote";
 
+/// Per-pin setup/hold as "PIN=sr,sf,hr,hf;PIN=..." (ps).
+fn fmt_pins(v: &[(String, [f64; 4])]) -> String {
+    v.iter().map(|(p, x)| format!("{p}={:.1},{:.1},{:.1},{:.1}", x[0], x[1], x[2], x[3])).collect::<Vec<_>>().join(";")
+}
+
+fn parse_pins(t: &str) -> Vec<(String, [f64; 4])> {
+    t.split(';')
+        .filter_map(|e| {
+            let (p, v) = e.split_once('=')?;
+            let x: Vec<f64> = v.split(',').map(|y| y.parse().unwrap_or(f64::NAN)).collect();
+            (x.len() == 4).then(|| (p.to_string(), [x[0], x[1], x[2], x[3]]))
+        })
+        .collect()
+}
+
+/// The TSV holds only figures that a rerun reproduces (no run times).
 pub fn write_tsv(p: &Path, rs: &[CellResult]) -> Result<()> {
     let mut s = String::from(TSV_HEADER);
     s.push('\n');
     for r in rs {
         let _ = writeln!(
             s,
-            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{:.1}\t{}\t{}",
+            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{}\t{}\t{}",
             r.cell, r.corner, r.e_prbs, r.e_0, r.e_100, r.e_dut, r.e_dpin, r.e_ckpin, r.tcq_r, r.tcq_f, r.ck_slew, r.f_toggle,
-            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.sim_s, r.runs, r.note
+            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.runs, fmt_pins(&r.sh_pins), r.note
         );
+    }
+    write(p, &s)
+}
+
+/// Run times of a characterisation run (cell, corner, ngspice runs, wall s, CPU s).
+pub fn write_times(p: &Path, rs: &[CellResult]) -> Result<()> {
+    let mut s = String::from("cell\tcorner\truns\twall_s\tcpu_s\n");
+    for r in rs {
+        let _ = writeln!(s, "{}\t{}\t{}\t{:.1}\t{:.1}", r.cell, r.corner, r.runs, r.sim_s, r.cpu_s);
     }
     write(p, &s)
 }
@@ -714,10 +1008,11 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
             f_toggle: x(11),
             sh: [x(12), x(13), x(14), x(15)],
             mismatches: f[16].parse().unwrap_or(usize::MAX),
-            sim_s: x(17),
-            runs: f[18].parse().unwrap_or(0),
+            samples: N_WIN,
+            runs: f[17].parse().unwrap_or(0),
+            sh_pins: parse_pins(f[18]),
             note: f.get(19).unwrap_or(&"").to_string(),
-            invert: false,
+            ..Default::default()
         });
     }
     Ok(v)
@@ -747,8 +1042,24 @@ mod tests {
         assert_eq!(p.iter().filter(|b| **b == 1).count(), 64);
         let tr = (0..127).filter(|&i| p[i] != p[(i + 1) % 127]).count();
         assert_eq!(tr, 64);
-        let pats = super::patterns();
-        let w = &pats[0];
-        assert_eq!((1..=127).filter(|&j| w[j] != w[j - 1]).count(), 64);
+    }
+    #[test]
+    fn de_bruijn_histories() {
+        // the measured windows of the energy deck see every 4-bit history once
+        let b = super::db_bits();
+        let mut seen = [0usize; 16];
+        for j in super::DB_WARM..super::DB_WARM + super::N_WIN {
+            seen[super::history(&b, j)] += 1;
+        }
+        assert!(seen.iter().all(|&n| n == 1));
+        // PRBS7 period: every 4-bit history 8 times, 0000 7 times
+        let p = super::prbs7(0x7f);
+        let mut c = [0usize; 16];
+        for j in 0..127 {
+            let h = (0..4).fold(0, |a, k| a << 1 | p[(j + k) % 127] as usize);
+            c[h] += 1;
+        }
+        assert_eq!(c[0], 7);
+        assert!(c[1..].iter().all(|&n| n == 8));
     }
 }

@@ -1,8 +1,7 @@
 //! Retention of the dynamic cells (issue 6, item 5): the lowest clock rate that keeps state,
 //! by simulation on the extracted netlists at 125 C.
 //!
-//! Bench (two decks per cell, corner and round, one per clock-stop phase; every hold time and
-//! stored value is a DUT copy):
+//! Bench (one deck per cell, corner, round and hold time; the four cases are DUT copies):
 //! - corners: `ss125` = mos_ss, 1.08 V, 125 C (the slow library corner) and `ff125` = mos_ff,
 //!   1.32 V (the kit's fast library voltage), 125 C: the fast devices leak most;
 //! - ideal PWL sources on D and CK (40 ps ramps), Q loaded by one 2 fF capacitor, clock period
@@ -46,10 +45,11 @@ pub fn corners() -> Vec<Corner> {
 
 /// Cases: (stored bit b, clock stopped in the active phase).
 const CASES: [(u8, bool); 4] = [(0, false), (1, false), (0, true), (1, true)];
-/// Cases per deck: copies whose sources switch at the same times share a deck (every source
-/// event forces small time steps on the whole deck, so unrelated event times in one deck cost
-/// more than a second ngspice run).
-const GROUPS: [&[usize]; 2] = [&[0, 1], &[2, 3]];
+/// Decks: one per hold, with the four cases as copies: their sources switch at nearly the same
+/// times and the run lasts as long as that hold (every source event forces small time steps on
+/// the whole deck and a deck runs as long as its longest copy, so holds of different lengths in
+/// one deck cost several times the CPU of one deck per hold).
+const ALL_CASES: [usize; 4] = [0, 1, 2, 3];
 
 fn line(d: &Dut, name: &str) -> String {
     let nodes: Vec<String> = d
@@ -68,8 +68,8 @@ fn line(d: &Dut, name: &str) -> String {
     format!("X{name} {} {}_pex", nodes.join(" "), d.cell)
 }
 
-/// Deck with the copies of the given cases (indices into CASES) x holds.
-pub fn deck(d: &Dut, c: &Corner, holds: &[f64], cases: &[usize]) -> String {
+/// Deck with the copies of the given cases (indices into CASES) x holds (index, seconds).
+pub fn deck(d: &Dut, c: &Corner, holds: &[(usize, f64)], cases: &[usize]) -> String {
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
     let (inact, act) = if edge == Edge::Rise { (0u8, 1u8) } else { (1u8, 0u8) };
@@ -82,7 +82,8 @@ pub fn deck(d: &Dut, c: &Corner, holds: &[f64], cases: &[usize]) -> String {
     let mut meas = String::new();
     for &ci in cases {
         let (b, stop_active) = &CASES[ci];
-        for (hi, h) in holds.iter().enumerate() {
+        for &(hi, h) in holds {
+            let h = &h;
             let nm = format!("c{ci}h{hi}");
             let e2 = e1 + T + h;
             let mut ev = vec![(e0, act), (e0 + T / 2.0, inact), (e1, act)];
@@ -152,8 +153,9 @@ fn case_name(ci: usize) -> String {
     format!("Q={b}, clock stopped {}", if a { "active" } else { "inactive" })
 }
 
-/// Runs both rounds for every cell at both corners; writes `data` (TSV). Returns ngspice runs.
-pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -> Result<usize> {
+/// Runs both rounds for every cell at both corners; writes `data` (TSV). Returns (ngspice runs,
+/// CPU s).
+pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -> Result<(usize, f64)> {
     std::fs::create_dir_all(out).map_err(|e| e.to_string())?;
     let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
     let cs = corners();
@@ -169,23 +171,24 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
     }
     let holds1: Vec<f64> = (0..N1).map(|k| H0 * STEP1.powi(k as i32)).collect();
     let mut runs = 0;
+    let mut cpu = 0.0;
     let mut js = Vec::new();
     for (cell, c, dir) in &items {
         let d = load_dut(pex, cell)?;
-        for (g, cases) in GROUPS.iter().enumerate() {
-            let deck_name = format!("ret_r1_{g}.sp");
-            std::fs::write(dir.join(&deck_name), deck(&d, c, &holds1, cases)).map_err(|e| e.to_string())?;
+        for (hi, h) in holds1.iter().enumerate() {
+            let deck_name = format!("ret_r1_h{hi}.sp");
+            std::fs::write(dir.join(&deck_name), deck(&d, c, &[(hi, *h)], &ALL_CASES)).map_err(|e| e.to_string())?;
             js.push(Job { dir: dir.clone(), deck: deck_name });
         }
     }
     let rs = ngspice::run_parallel(&js, jobs);
     runs += js.len();
-    let merged = |rs: &[Result<ngspice::RunOut>], i: usize| -> HashMap<String, f64> {
+    cpu += rs.iter().filter_map(|r| r.as_ref().ok()).map(|r| if r.cpu.is_finite() { r.cpu } else { 0.0 }).sum::<f64>();
+    // .meas results of decks first..first+n
+    let merged = |rs: &[Result<ngspice::RunOut>], first: usize, n: usize| -> HashMap<String, f64> {
         let mut m = HashMap::new();
-        for g in 0..GROUPS.len() {
-            if let Ok(r) = &rs[GROUPS.len() * i + g] {
-                m.extend(ngspice::parse_meas(&r.log));
-            }
+        for r in rs[first..first + n].iter().flatten() {
+            m.extend(ngspice::parse_meas(&r.log));
         }
         m
     };
@@ -193,7 +196,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
     let mut brk = Vec::new();
     let mut js2 = Vec::new();
     for (i, (cell, c, dir)) in items.iter().enumerate() {
-        let m = merged(&rs, i);
+        let m = merged(&rs, i * holds1.len(), holds1.len());
         let k = kept(&m, holds1.len(), c.vdd);
         let worst = (0..CASES.len()).filter(|&ci| bracket(&holds1, &k[ci]).1.is_finite()).min_by(|&a, &b| {
             bracket(&holds1, &k[a]).1.partial_cmp(&bracket(&holds1, &k[b]).1).unwrap().then(a.cmp(&b))
@@ -210,24 +213,25 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
             let h2: Vec<f64> = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
             let d = load_dut(pex, cell)?;
             let first = js2.len();
-            for (g, cases) in GROUPS.iter().enumerate() {
-                let deck_name = format!("ret_r2_{g}.sp");
-                std::fs::write(dir.join(&deck_name), deck(&d, c, &h2, cases)).map_err(|e| e.to_string())?;
+            for (hi, h) in h2.iter().enumerate() {
+                let deck_name = format!("ret_r2_h{hi}.sp");
+                std::fs::write(dir.join(&deck_name), deck(&d, c, &[(hi, *h)], &ALL_CASES)).map_err(|e| e.to_string())?;
                 js2.push(Job { dir: dir.clone(), deck: deck_name });
             }
-            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((first / GROUPS.len(), h2))));
+            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((first, h2))));
         } else {
             brk.push((cell.clone(), c.name.clone(), ci, p, f, None));
         }
     }
     let rs2 = ngspice::run_parallel(&js2, jobs);
     runs += js2.len();
+    cpu += rs2.iter().filter_map(|r| r.as_ref().ok()).map(|r| if r.cpu.is_finite() { r.cpu } else { 0.0 }).sum::<f64>();
     let mut res = Vec::new();
     for (cell, corner, ci, p, f, r2) in brk {
         let (mut hold, mut fail, mut case) = (p, f, ci);
         if let Some((ji, h2)) = r2 {
             let vdd = cs.iter().find(|c| c.name == corner).unwrap().vdd;
-            let m = merged(&rs2, ji);
+            let m = merged(&rs2, ji, h2.len());
             let k = kept(&m, h2.len(), vdd);
             // the refined retention = min over cases of the longest kept hold in [p, f)
             let mut best = (f64::INFINITY, f, ci);
@@ -258,7 +262,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
         let _ = writeln!(s, "{}\t{}\t{:.4e}\t{:.4e}\t{:.4e}\t{}", r.cell, r.corner, r.hold, r.fail, fmin, r.case);
     }
     std::fs::write(data, s).map_err(|e| format!("{}: {e}", data.display()))?;
-    Ok(runs)
+    Ok((runs, cpu))
 }
 
 /// Reads build/reports/retention.tsv: (cell, corner) -> (retention s, first fail s, f_min Hz, case).
@@ -347,9 +351,18 @@ pub fn datasheet_lines(m: &HashMap<(String, String), (f64, f64, f64, String)>, l
     );
     for k in ["tt", "ss"] {
         if let Some(r) = lib.iter().find(|r| r.cell == cell && r.corner == k) {
+            let din = match crate::measure::merged_kind(cell) {
+                Some("mux") => "D0",
+                Some(_) => "A",
+                None => "D",
+            };
+            let mut pins = format!("{din} pin {:.2} / {:.2} fF (rise / fall)", r.cap_in[0] * 1e3, r.cap_in[1] * 1e3);
+            for (p, cc) in &r.cap_pins {
+                pins.push_str(&format!(", {p} pin {:.2} / {:.2} fF", cc[0] * 1e3, cc[1] * 1e3));
+            }
             s.push_str(&format!(
-                "\nLiberty {k}: D pin {:.2} / {:.2} fF (rise / fall), CK pin {:.2} / {:.2} fF, clock-pin energy {:.2} / {:.2} fJ per CK rise / fall (D held), leakage {:.1} pW (CK high {:.1}, CK low {:.1}).\n",
-                r.cap_in[0] * 1e3, r.cap_in[1] * 1e3, r.cap_ck[0] * 1e3, r.cap_ck[1] * 1e3, r.e_ck[0] * 1e3, r.e_ck[1] * 1e3, r.leak, r.leak_ck[0], r.leak_ck[1]
+                "\nLiberty {k}: {pins}, CK pin {:.2} / {:.2} fF, clock-pin energy {:.2} fJ per clock period (D held; static current included), leakage {:.1} pW (CK high {:.1}, CK low {:.1}).\n",
+                r.cap_ck[0] * 1e3, r.cap_ck[1] * 1e3, (r.e_ck[0] + r.e_ck[1]) * 1e3, r.leak, r.leak_ck[0], r.leak_ck[1]
             ));
         }
     }

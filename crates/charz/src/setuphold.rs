@@ -1,71 +1,90 @@
-//! Setup and hold by bisection on a clock-to-Q push-out criterion (issue 6, first version).
+//! Setup and hold by bisection on a clock-to-Q push-out criterion (issue 6), per data input and
+//! per sensitizing state of the other inputs (issue 8).
 //!
-//! Bench per cell and corner: clock period 2 ns through a kit `sg13g2_inv_1` (ideal 40 ps ramps),
-//! active edges e0, e1, e2 at 2, 4, 6 ns; the arc is measured at e2. D through its own kit
-//! inverter; Q loaded as in the energy bench (kit `sg13g2_inv_1` + 2 fF), QN likewise.
+//! Bench per cell, corner and sensitization (crate::measure::sensitizations): D (the driven data
+//! input) and CK each through a kit `sg13g2_inv_1` (ideal 40 ps ramps at their inputs); Q loaded
+//! as in the energy bench (kit `sg13g2_inv_1` + 2 fF), QN likewise. Ideal clock source: active
+//! edge e1 at [`E1`] (captures the old value, the circuit starts from its DC operating point with
+//! the clock inactive), e2 = e1 + [`T`] is the measured edge; the clock returns to its inactive
+//! level T/2 after e1. The run stops [`OBS`] + 50 ps after e2.
 //! - setup, D rise (fall): D is 0 (1) from the start and goes to 1 (0) `s` before e2 (ideal
 //!   source times); hold, D rise (fall): D goes to 1 (0) 1 ns before e2 and back `h` after e2;
-//! - pass: Q at e2 + 0.9 ns is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2
-//!   is at most 1.10 x the reference clock-to-Q of the same deck (D changed 1 ns before e2, held);
-//! - search: for each arc, the offset bracket [-400 ps, 800 ps] (fail side / pass side) is cut in
-//!   four by three copies per round, 4 rounds (4.7 ps); all arcs of a cell and corner are
-//!   copies in one deck per round;
-//! - reported setup (hold) = CK pin 50 % minus D pin 50 % (D pin 50 % minus CK pin 50 %) of the
-//!   passing copy at the bracket's pass end, so driver delays do not enter.
+//! - pass: Q at e2 + [`OBS`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
+//!   most [`PUSH`] x the reference clock-to-Q (same bench, D changed 1 ns before e2 and held; two
+//!   reference copies, new value 1 and 0, in the first round's deck);
+//! - search: per arc a bisection of the offset bracket [[`LO`], [`HI`]] (fail side, pass side),
+//!   one trial per arc and round, [`ROUNDS`] rounds (final bracket 1200 ps / 2^ROUNDS); the four
+//!   arcs of a sensitization are the copies of one deck per round, all decks of a round run in
+//!   parallel;
+//! - result: CK pin 50 % minus D pin 50 % (setup) or D pin 50 % minus CK pin 50 % (hold) at the
+//!   10 % push-out point, interpolated linearly (in clock-to-Q over the pin offset) between the two
+//!   trials that close the final bracket when the failing one failed by push-out alone (Q reached
+//!   the new value); otherwise the pin offset of the passing end (the bound the bracket gives).
+//!   Pin-referenced, so driver delays do not enter.
 use crate::measure::Dut;
 use crate::ngspice;
 use crate::postlayout::{active_edge, Edge, Role};
 use crate::Corner;
+use std::collections::HashMap;
 use std::fmt::Write as _;
 
+/// Active edge to active edge (the measured edge is the second one).
 pub const T: f64 = 2e-9;
+/// First active edge (ideal source time).
+pub const E1: f64 = 0.2e-9;
+/// Q is checked this long after the measured edge.
+pub const OBS: f64 = 0.9e-9;
 pub const RAMP: f64 = 40e-12;
 pub const PUSH: f64 = 1.10;
 pub const LO: f64 = -400e-12;
 pub const HI: f64 = 800e-12;
-pub const ROUNDS: usize = 4;
+/// Final bracket of the bisection (1200 ps / 2^8 = 4.7 ps); rounds at most (a seeded bracket
+/// that has to be left costs more than 8).
+pub const FINE: f64 = (HI - LO) / 256.0 * 1.001;
+pub const MAX_ROUNDS: usize = 16;
 
 /// Arcs: (name, is_setup, new D value).
 pub const ARCS: [(&str, bool, u8); 4] = [("sr", true, 1), ("sf", true, 0), ("hr", false, 1), ("hf", false, 0)];
 
-fn te(k: usize) -> f64 {
-    T * (k + 1) as f64
+fn e2() -> f64 {
+    E1 + T
 }
 
-/// Deck with, per arc, one copy per offset in `offs[arc]`, plus the two reference copies.
-pub fn deck(d: &Dut, c: &Corner, offs: &[Vec<f64>; 4], c_wire: f64, tstep: f64) -> String {
+/// Deck with one copy per trial (arc index, source offset) and, with `refs`, the two reference
+/// copies.
+pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f64, tstep: f64) -> String {
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
     let mut s = String::new();
     let _ = writeln!(s, "* evalflop setup/hold: {}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
+    if !d.ties.is_empty() {
+        let _ = writeln!(s, "* sensitization: {}", d.ties);
+    }
     let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include {}\n.include dut.spice\n.temp {}", c.mos_lib, crate::kit::stdcell_spice().display(), c.temp_c);
     let _ = writeln!(s, "Vvdd vdd 0 {vdd}\nVvss vss 0 0");
     let (inact, act) = match edge {
         Edge::Rise => (0u8, 1u8),
         Edge::Fall => (1u8, 0u8),
     };
-    let mut ev = Vec::new();
-    for k in 0..4 {
-        ev.push((te(k), 1 - act));
-        ev.push((te(k) + T / 2.0, 1 - inact));
-    }
+    // ideal source carries the inverse of the pin level (a kit inverter follows)
+    let ev = vec![(E1, 1 - act), (E1 + T / 2.0, 1 - inact), (e2(), 1 - act), (e2() + T / 2.0, 1 - inact)];
     let _ = writeln!(s, "Vck ckn 0 {}", ngspice::pwl(&ngspice::digital_points(1 - inact, &ev, RAMP, vdd)));
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
     let h = vdd / 2.0;
     let has_qn = d.ports.iter().any(|(_, r)| *r == Role::Qn);
     // copies: (id, new value, d events as (time, level) of the pin)
     let mut copies: Vec<(String, u8, Vec<(f64, u8)>)> = Vec::new();
-    for nv in [1u8, 0u8] {
-        copies.push((format!("ref{nv}"), nv, vec![(te(2) - 1e-9, nv)]));
-    }
-    for (a, (nm, setup, nv)) in ARCS.iter().enumerate() {
-        for (i, o) in offs[a].iter().enumerate() {
-            let evs = if *setup { vec![(te(2) - o, *nv)] } else { vec![(te(2) - 1e-9, *nv), (te(2) + o, 1 - *nv)] };
-            copies.push((format!("{nm}{i}"), *nv, evs));
+    if refs {
+        for nv in [1u8, 0u8] {
+            copies.push((format!("ref{nv}"), nv, vec![(e2() - 1e-9, nv)]));
         }
     }
+    for (i, &(a, o)) in trials.iter().enumerate() {
+        let (_, setup, nv) = ARCS[a];
+        let evs = if setup { vec![(e2() - o, nv)] } else { vec![(e2() - 1e-9, nv), (e2() + o, 1 - nv)] };
+        copies.push((format!("t{i}"), nv, evs));
+    }
     for (id, nv, evs) in &copies {
-        // the ideal source carries the inverse level (a kit inverter follows)
         let inv: Vec<(f64, u8)> = evs.iter().map(|(t, b)| (*t, 1 - *b)).collect();
         let _ = writeln!(s, "Vd{id} dn{id} 0 {}", ngspice::pwl(&ngspice::digital_points(*nv, &inv, RAMP, vdd)));
         let _ = writeln!(s, "Xdd{id} d{id} dn{id} vdd vss sg13g2_inv_1\nXcd{id} ck{id} ckn vdd vss sg13g2_inv_1");
@@ -87,45 +106,170 @@ pub fn deck(d: &Dut, c: &Corner, offs: &[Vec<f64>; 4], c_wire: f64, tstep: f64) 
             let _ = writeln!(s, "Xlqn{id} lqn{id} qn{id} vdd vss sg13g2_inv_1\nCwqn{id} qn{id} 0 {c_wire:e}");
         }
     }
-    let _ = writeln!(s, ".tran {tstep:e} {:e}", te(2) + T / 2.0);
-    let td = te(2) - T / 4.0;
+    // fixed step control: print step = maximum step
+    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + OBS + 50e-12);
+    let td = e2() - T / 4.0;
+    let tdd = E1 + T / 4.0;
     for (id, nv, _) in &copies {
-        // Q's new value: the complement of D's for an inverting merged flop (NAND, B = 1)
+        // Q's new value: the complement of D's for an inverting sensitization
         let qdir = if (*nv ^ d.invert as u8) == 1 { "RISE" } else { "FALL" };
         let _ = writeln!(s, ".meas tran tcq_{id} TRIG v(ck{id}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{id}) VAL={h} {qdir}=1 TD={td:e}");
-        let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", te(2) + 0.45 * T);
+        let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", e2() + OBS);
         let _ = writeln!(s, ".meas tran ckx_{id} WHEN v(ck{id})={h} {ckdir}=1 TD={td:e}");
-        // D pin crossing nearest the edge: setup -> the one transition; hold -> the return (second)
-        let _ = writeln!(s, ".meas tran dx1_{id} WHEN v(d{id})={h} CROSS=1 TD={:e}", te(1) + T / 2.0);
-        let _ = writeln!(s, ".meas tran dx2_{id} WHEN v(d{id})={h} CROSS=2 TD={:e}", te(1) + T / 2.0);
+        // D pin crossings after e1: setup -> the one transition; hold -> the return (second)
+        let _ = writeln!(s, ".meas tran dx1_{id} WHEN v(d{id})={h} CROSS=1 TD={tdd:e}");
+        let _ = writeln!(s, ".meas tran dx2_{id} WHEN v(d{id})={h} CROSS=2 TD={tdd:e}");
     }
     let _ = writeln!(s, ".end");
     s
 }
 
-/// Per arc: (pass flags of the copies, pin-referenced offsets of the copies).
-pub fn evaluate(m: &std::collections::HashMap<String, f64>, offs: &[Vec<f64>; 4], vdd: f64, invert: bool) -> Vec<(Vec<bool>, Vec<f64>)> {
-    let mut out = Vec::new();
-    for (a, (nm, setup, nv)) in ARCS.iter().enumerate() {
-        let tref = m.get(&format!("tcq_ref{nv}")).copied();
-        let mut pass = Vec::new();
-        let mut pin = Vec::new();
-        for i in 0..offs[a].len() {
-            let id = format!("{nm}{i}");
-            let q = m.get(&format!("qs_{id}")).copied();
-            let qv = *nv ^ invert as u8;
-            let ok_q = q.map_or(false, |v| if qv == 1 { v > 0.9 * vdd } else { v < 0.1 * vdd });
-            let ok_t = match (m.get(&format!("tcq_{id}")), tref) {
-                (Some(t), Some(r)) => *t <= PUSH * r,
-                _ => false,
-            };
-            pass.push(ok_q && ok_t);
-            let ck = m.get(&format!("ckx_{id}")).copied().unwrap_or(f64::NAN);
-            let dx = if *setup { m.get(&format!("dx1_{id}")) } else { m.get(&format!("dx2_{id}")) };
-            let dx = dx.copied().unwrap_or(f64::NAN);
-            pin.push(if *setup { ck - dx } else { dx - ck });
-        }
-        out.push((pass, pin));
+/// Reference clock-to-Q (new value 1, new value 0) of a first-round deck.
+pub fn refs(m: &HashMap<String, f64>) -> [f64; 2] {
+    let g = |k: &str| m.get(k).copied().unwrap_or(f64::NAN);
+    [g("tcq_ref1"), g("tcq_ref0")]
+}
+
+/// One trial: passed?, clock-to-Q (NaN if not measured), Q reached the new value?, pin offset.
+#[derive(Clone, Copy, Debug)]
+pub struct Trial {
+    pub pass: bool,
+    pub tcq: f64,
+    pub q_ok: bool,
+    pub pin: f64,
+}
+
+/// Trial `i` (copy t{i}) of arc `a`; `tref` = [new value 1, new value 0].
+pub fn trial(m: &HashMap<String, f64>, i: usize, a: usize, tref: [f64; 2], vdd: f64, invert: bool) -> Trial {
+    let (_, setup, nv) = ARCS[a];
+    let id = format!("t{i}");
+    let g = |k: String| m.get(&k).copied().unwrap_or(f64::NAN);
+    let q = g(format!("qs_{id}"));
+    let qv = nv ^ invert as u8;
+    let q_ok = if qv == 1 { q > 0.9 * vdd } else { q < 0.1 * vdd };
+    let r = if nv == 1 { tref[0] } else { tref[1] };
+    let tcq = g(format!("tcq_{id}"));
+    let pass = q_ok && tcq.is_finite() && r.is_finite() && tcq <= PUSH * r;
+    let ck = g(format!("ckx_{id}"));
+    let pin = if setup { ck - g(format!("dx1_{id}")) } else { g(format!("dx2_{id}")) - ck };
+    Trial { pass, tcq, q_ok, pin }
+}
+
+/// Bisection state of one arc: bracket (fail side, pass side) and the trials at its ends.
+#[derive(Clone, Debug)]
+pub struct Search {
+    pub lo: f64,
+    pub hi: f64,
+    pub lo_t: Option<Trial>,
+    pub hi_t: Option<Trial>,
+    pub seeded: bool,
+}
+
+impl Default for Search {
+    fn default() -> Self {
+        Search { lo: LO, hi: HI, lo_t: None, hi_t: None, seeded: false }
     }
-    out
+}
+
+impl Search {
+    /// Bracket seeded from the same arc at the typical corner (source offset `x` of its result):
+    /// the slow corner's figure is 1.3 .. 2.4 x that (+-20 ps). The ends are assumptions, as the
+    /// default bracket's are; a search that never passes (fails) inside them continues outside.
+    pub fn seeded(x: f64) -> Search {
+        if !x.is_finite() {
+            return Search::default();
+        }
+        let (a, b) = (1.3 * x, 2.4 * x);
+        let lo = (a.min(b) - 20e-12).max(LO);
+        let hi = (a.max(b) + 20e-12).min(HI);
+        if hi - lo < 4.0 * FINE {
+            return Search::default();
+        }
+        Search { lo, hi, seeded: true, ..Default::default() }
+    }
+    /// The two trials that close the bracket allow interpolating the push-out limit `lim`: the
+    /// failing one reached the new value with a clock-to-Q above the limit, the passing one below.
+    fn interpolable(&self, lim: f64) -> Option<(Trial, Trial)> {
+        let (l, h) = (self.lo_t?, self.hi_t?);
+        (l.q_ok && l.tcq.is_finite() && h.tcq.is_finite() && l.pin.is_finite() && h.pin.is_finite() && l.tcq > lim && h.tcq <= lim).then_some((l, h))
+    }
+    /// Offset of the next trial (bisection), None when the bracket is at most FINE.
+    pub fn next(&mut self) -> Option<f64> {
+        if self.hi - self.lo <= FINE {
+            // a seeded bracket whose end was never confirmed: the figure lies beyond it
+            if self.seeded && self.hi_t.is_none() && self.hi < HI {
+                self.hi = HI;
+                self.seeded = false;
+            } else if self.seeded && self.lo_t.is_none() && self.lo > LO {
+                self.lo = LO;
+                self.seeded = false;
+            } else {
+                return None;
+            }
+        }
+        Some(0.5 * (self.lo + self.hi))
+    }
+    pub fn update(&mut self, off: f64, t: Trial) {
+        if t.pass {
+            self.hi = off;
+            self.hi_t = Some(t);
+        } else {
+            self.lo = off;
+            self.lo_t = Some(t);
+        }
+    }
+    /// Source offset of the result (interpolated like the pin offset), for seeding.
+    pub fn result_offset(&self, tref: f64) -> f64 {
+        let Some(h) = self.hi_t else { return f64::NAN };
+        if let Some((l, h)) = self.interpolable(PUSH * tref) {
+            let f = (PUSH * tref - h.tcq) / (l.tcq - h.tcq);
+            return self.hi + f * (self.lo - self.hi);
+        }
+        let _ = h;
+        self.hi
+    }
+    /// (result pin offset in s, NaN if no trial passed; interpolated?)
+    pub fn result(&self, tref: f64) -> (f64, bool) {
+        let Some(h) = self.hi_t else { return (f64::NAN, false) };
+        if let Some((l, h)) = self.interpolable(PUSH * tref) {
+            let f = (PUSH * tref - h.tcq) / (l.tcq - h.tcq);
+            return (h.pin + f * (l.pin - h.pin), true);
+        }
+        (h.pin, false)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn bisection_interpolates() {
+        let mut s = Search::default();
+        let t = |pass, tcq, pin| Trial { pass, tcq, q_ok: true, pin };
+        assert_eq!(s.next(), Some(200e-12));
+        s.update(200e-12, t(true, 100e-12, 210e-12));
+        s.update(100e-12, t(false, 130e-12, 110e-12));
+        // limit 110 ps: a third of the way from the passing end
+        let (p, i) = s.result(100e-12);
+        assert!(i);
+        assert!((p - (210e-12 - 100e-12 / 3.0)).abs() < 1e-15);
+        assert_eq!(s.next(), Some(150e-12));
+        // eight halvings of the default bracket end the search
+        let mut s = Search::default();
+        let mut n = 0;
+        while let Some(x) = s.next() {
+            s.update(x, t(x > 123e-12, 100e-12, x));
+            n += 1;
+        }
+        assert_eq!(n, 8);
+        assert!(s.hi - s.lo <= FINE && s.hi > 123e-12 && s.lo <= 123e-12);
+        // a seeded bracket below the figure is left upwards
+        let mut s = Search::seeded(50e-12);
+        let mut n = 0;
+        while let Some(x) = s.next() {
+            s.update(x, t(x > 300e-12, 100e-12, x));
+            n += 1;
+        }
+        assert!(s.hi > 300e-12 && s.lo <= 300e-12 && s.hi - s.lo <= FINE, "{s:?} after {n}");
+    }
 }

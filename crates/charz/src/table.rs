@@ -1,7 +1,7 @@
 //! reports/comparison.md and reports/datasheet.md from the characterisation results
 //! (build/reports/char.tsv written by `charz-char run`), and the re-simulation check `char-check`.
-use crate::measure::{self, CellResult, Options};
-use crate::{ngspice, Corner, Result};
+use crate::measure::{self, CellResult};
+use crate::Result;
 use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -111,7 +111,7 @@ delay is not in clock-to-Q but in setup, so the timing cost is given as **setup 
 + mean clock-to-Q (data-to-Q through the flop). Area = flop area + kit gate area (kit LEF). Saving = (gate + own flop) \
 minus merged cell (positive = the merge saves).\n"
     );
-    let _ = writeln!(s, "| merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | PRBS Q errors |");
+    let _ = writeln!(s, "| merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | Q errors |");
     let _ = writeln!(s, "|---|---|---:|---:|---:|---:|---:|---:|---:|");
     let find = |v: &[CellResult], c: &str| v.iter().find(|r| r.cell == c && r.corner == "tt").cloned();
     let mut sav = String::new();
@@ -147,7 +147,7 @@ minus merged cell (positive = the merge saves).\n"
                     f1(db - da),
                     f2(ab - aa),
                     f1(100.0 * (ab - aa) / ab),
-                    if a.mismatches != 0 || b.mismatches != 0 { " (a PRBS error: not comparable)" } else { "" }
+                    if a.mismatches != 0 || b.mismatches != 0 { " (a function error: not comparable)" } else { "" }
                 );
             }
         }
@@ -184,36 +184,55 @@ const BENCH: &str = "Bench (both corners): DUT = Magic extraction (C-only parasi
 `pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal \
 40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist); clock 1 GHz at both corners; D changes T/4 \
 after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `sg13g2_inv_1` plus 2 fF \
-wire; RESET_B tied high. Fixed step `.tran 10p`, fixed stimulus: deterministic.\n\n\
+wire; RESET_B tied high. Fixed step control (`.tran 10p stop 0 10p`: maximum step = print step = 10 ps), fixed \
+stimulus, every search a fixed sequence of decks: deterministic, so `make test` regenerates this file and the \
+datasheet and compares them byte for byte (check `table-regen`).\n\n\
 - **Energy/bit** = (DUT supply energy + energy of the D and CK driver inverters minus that of identical unloaded \
-reference inverters on the same inputs) / clock periods: the cell's own supply energy plus the energy the drivers \
-spend because of the D and CK pin loads (the drivers' own internal energy is excluded). PRBS7 = x^7+x^6+1, seed \
-0x7F, 127 bits cyclic (64 D transitions, activity 0.5), 127-period window. 0 % = mean of D held low and D held high; \
-100 % = D alternating; 32-period window.\n\
-- **Function**: Q sampled T/10 before each active edge (edges 3..128 of the PRBS run) must equal the bit taken at \
-the previous edge, beyond 10 %/90 % VDD; a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the \
-winner and the ranking (its numbers are shown for the record only).\n\
-- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall after edge 4 of the PRBS run; \
-CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.\n\
+reference inverters on the same inputs) per clock period: the cell's own supply energy plus the energy the drivers \
+spend because of the D and CK pin loads (the drivers' own internal energy is excluded). Measured per clock period \
+(from T/8 after an active edge to T/8 after the next; the period holds the D change to the next bit and the edge that \
+takes it) on a de Bruijn data sequence (0000100110101111, repeated; 3 warm-up periods), whose 16 measured periods see \
+every 4-bit data history (the bits taken two edges before, one edge before, at the period's start and at its end) \
+once. **PRBS7** (x^7+x^6+1, 127 bits cyclic, activity 0.5) per bit = (8 x the sum of the 16 history energies - the \
+0000 energy) / 127: one PRBS7 period holds every 4-bit history 8 times but 0000 7 times. **0 %** = mean of the 0000 \
+and 1111 periods (D held low / high), **100 %** = mean of 0101 and 1010 (D alternating). This assumes a period's \
+energy depends on the last four bits only; `charz-char run --full-prbs` runs the full 127-bit PRBS7 instead (one \
+cyclic run, every period measured) and agreed to within 0.1 fJ/bit for every cell and corner when this was \
+introduced (notes/char-speed.md), at a sixth of the simulated time.\n\
+- **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal \
+the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is \
+marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).\n\
+- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin \
+slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.\n\
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per \
-frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; geometric \
-4-section of [0.5, 16] GHz in 3 rounds (bracket 5.6 %); the highest passing frequency is given.\n\
-- **Setup / hold** (D rise and D fall): separate bench, clock period 2 ns, arc at the third active edge; D through a \
-kit inverter. Setup: D changes `s` before the edge; hold: D arrives 1 ns before the edge and returns `h` after it. \
-Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the \
-clock-to-Q with D held (10 % push-out criterion). Bisection: the offset bracket [-400, 800] ps cut in four by three \
-copies per round (all arcs of a cell in one deck), 4 rounds (4.7 ps). Given: CK pin 50 % minus D pin 50 % (setup), \
-D pin 50 % minus CK pin 50 % (hold) of the passing end of the final bracket; negative = the window extends beyond \
-the edge.\n\
+frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on \
+the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from \
+0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the \
+first failing one is given.\n\
+- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the \
+old value), the measured edge 2 ns later; D and CK through kit inverters. Setup: D changes `s` before the edge; \
+hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, \
+0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). \
+Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of \
+one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset \
+(+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin \
+50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the \
+failing one failed by push-out alone, else the passing trial's (a bound within 4.7 ps); negative = the window \
+extends beyond the edge.\n\
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
 D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on \
 A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are \
 Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter \
-left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). Their setup/hold are of that data input with the others \
-tied. They are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
+left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that \
+state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of \
+the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; \
+mux: D0 with S = 0, D1 with S = 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given. They \
+are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
 
 /// Writes the comparison table and the datasheet.
-pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, comparison: &Path, datasheet: &Path, _wall: &str) -> Result<()> {
+/// `sweep`: reports/sweep.md (its equal-delay section goes into the comparison); the pairs,
+/// retention and Liberty figures are read beside `tsv` (char-pairs.tsv, retention.tsv, lib.tsv).
+pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, sweep: &Path, comparison: &Path, datasheet: &Path) -> Result<()> {
     let rs = measure::read_tsv(tsv)?;
     let lay = layout(layout_tsv)?;
     let mos = pex_mos(pex_tsv);
@@ -279,7 +298,7 @@ extract each point, interpolate energy at the target).\n",
     let _ = writeln!(s, "By energy x clock-to-Q (tt, fJ*ns): {}\n", ranking.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs * tcq(r) * 1e-3))).collect::<Vec<_>>().join(", "));
     for k in ["tt", "ss"] {
         let _ = writeln!(s, "## Corner {k} ({}), extracted netlists\n", if k == "tt" { "mos_tt, 1.20 V, 25 C" } else { "mos_ss, 1.08 V, 125 C" });
-        let _ = writeln!(s, "| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | PRBS Q errors | note |");
+        let _ = writeln!(s, "| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |");
         let _ = writeln!(s, "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|");
         for c in &cells {
             let Some(r) = get(c, k) else { continue };
@@ -322,7 +341,7 @@ extract each point, interpolate energy at the target).\n",
     }
     let _ = writeln!(s, "-->");
     // equal-delay result of the sizing sweep (crate::sweep, `make sweep`), when present
-    if let Ok(sw) = std::fs::read_to_string(comparison.with_file_name("sweep.md")) {
+    if let Ok(sw) = std::fs::read_to_string(sweep) {
         s = crate::sweep::merge_into_comparison(&s, &sw);
     }
     std::fs::write(comparison, &s).map_err(|e| format!("{}: {e}", comparison.display()))?;
@@ -349,10 +368,20 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d, "{}", row("energy/bit 0 % / 100 % activity (fJ)", &|r| format!("{} / {}", f1(r.e_0), f1(r.e_100))));
         let _ = writeln!(d, "{}", row("clock-to-Q rise / fall (ps)", &|r| format!("{} / {}", f1(r.tcq_r), f1(r.tcq_f))));
         let _ = writeln!(d, "{}", row("CK pin slew 20-80 % (ps)", &|r| f1(r.ck_slew)));
-        let _ = writeln!(d, "{}", row("setup D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[0]), f1(r.sh[1]))));
-        let _ = writeln!(d, "{}", row("hold D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
+        // setup/hold per data input (merged-logic flops: worst over the states of the other inputs)
+        let pins: Vec<String> = get(c, "tt").or(get(c, "ss")).map(|r| r.sh_pins.iter().map(|x| x.0.clone()).collect()).unwrap_or_default();
+        if pins.len() <= 1 {
+            let _ = writeln!(d, "{}", row("setup D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[0]), f1(r.sh[1]))));
+            let _ = writeln!(d, "{}", row("hold D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
+        } else {
+            for p in &pins {
+                let v = |r: &CellResult| r.sh_pins.iter().find(|x| &x.0 == p).map(|x| x.1).unwrap_or([f64::NAN; 4]);
+                let _ = writeln!(d, "{}", row(&format!("setup {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[0]), f1(v(r)[1]))));
+                let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
+            }
+        }
         let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));
-        let _ = writeln!(d, "{}", row("PRBS run: wrong Q samples of 126", &|r| if r.mismatches == usize::MAX { "-".into() } else { r.mismatches.to_string() }));
+        let _ = writeln!(d, "{}", row(&format!("energy run: wrong Q samples of {}", measure::N_WIN), &|r| if r.mismatches == usize::MAX { "-".into() } else { r.mismatches.to_string() }));
         let _ = write!(d, "{}", crate::retention::datasheet_lines(&ret, &libd, c));
         let notes: Vec<String> = ["tt", "ss"].iter().filter_map(|k| get(c, k).filter(|r| !r.note.is_empty()).map(|r| format!("{k}: {}", r.note))).collect();
         if !notes.is_empty() {
@@ -386,38 +415,16 @@ pub fn committed_tcq(comparison: &Path) -> Result<HashMap<(String, String), (f64
     Ok(m)
 }
 
-/// Re-simulates the clock-to-Q arc (tt) of every cell and compares with the committed table
-/// (within 10 %). Writes `<out>/check.txt`; prints one line per cell "cell pass|fail ...".
-pub fn check(cells: &[String], o: &Options, comparison: &Path) -> Result<bool> {
+/// The clock-to-Q (tt) of every cell in a characterisation TSV (the table-regen run) against the
+/// committed table (within 10 %). Prints one line per cell "cell pass|fail ...".
+pub fn check(cells: &[String], tsv: &Path, comparison: &Path) -> Result<bool> {
     let want = committed_tcq(comparison)?;
-    let c = Corner::typ();
-    std::fs::create_dir_all(&o.out_dir).map_err(|e| e.to_string())?;
-    let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
-    let mut jobs = Vec::new();
-    let mut ok_cells = Vec::new();
+    let rs = measure::read_tsv(tsv)?;
     let mut all = true;
     for cell in cells {
-        match measure::load_dut(&o.pex_dir, cell) {
-            Ok(d) => {
-                let dir = out.join(cell);
-                ngspice::prepare_dir(&dir)?;
-                std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
-                std::fs::write(dir.join("tcq.sp"), measure::energy_deck(&d, &c, o, false)).map_err(|e| e.to_string())?;
-                jobs.push(ngspice::Job { dir, deck: "tcq.sp".into() });
-                ok_cells.push(cell.clone());
-            }
-            Err(e) => {
-                println!("{cell} fail {e}");
-                all = false;
-            }
-        }
-    }
-    let runs = ngspice::run_parallel(&jobs, o.jobs);
-    for (cell, r) in ok_cells.iter().zip(runs) {
-        let m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
-        let got = (m.get("tcq_r").map(|v| v * 1e12), m.get("tcq_f").map(|v| v * 1e12));
+        let got = rs.iter().find(|r| &r.cell == cell && r.corner == "tt").map(|r| (r.tcq_r, r.tcq_f));
         let line = match (want.get(&(cell.clone(), "tt".to_string())), got) {
-            (Some(&(wr, wf)), (Some(gr), Some(gf))) => {
+            (Some(&(wr, wf)), Some((gr, gf))) if gr.is_finite() && gf.is_finite() => {
                 let ok = (gr - wr).abs() <= 0.1 * wr && (gf - wf).abs() <= 0.1 * wf;
                 all &= ok;
                 format!("{cell} {} rise {gr:.1} ps (table {wr:.1}), fall {gf:.1} ps (table {wf:.1})", if ok { "pass" } else { "fail" })
@@ -428,7 +435,7 @@ pub fn check(cells: &[String], o: &Options, comparison: &Path) -> Result<bool> {
             }
             _ => {
                 all = false;
-                format!("{cell} fail clock-to-Q not measured")
+                format!("{cell} fail clock-to-Q not measured in {}", tsv.display())
             }
         };
         println!("{line}");

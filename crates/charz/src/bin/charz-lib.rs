@@ -52,9 +52,14 @@ fn main() {
     match mode.as_str() {
         "run" => {
             let t0 = std::time::Instant::now();
-            let (v, n, sim) = liberty::run(&pex, &out, &cells, &corners, jobs).unwrap_or_else(|e| die(e));
+            let (v, n, sim, cpu) = liberty::run(&pex, &out, &cells, &corners, jobs).unwrap_or_else(|e| die(e));
             liberty::write_data(&data, &v).unwrap_or_else(|e| die(e));
-            println!("charz-lib run: {} cells x {} corners, {n} ngspice runs, {sim:.1} s simulated, wall {:.1} s", cells.len(), corners.len(), t0.elapsed().as_secs_f64());
+            println!(
+                "charz-lib run: {} cells x {} corners, {n} ngspice runs, {sim:.1} s simulated, {cpu:.0} CPU s, wall {:.1} s (jobs {jobs})",
+                cells.len(),
+                corners.len(),
+                t0.elapsed().as_secs_f64()
+            );
         }
         "write" => {
             let v = liberty::read_data(&data).unwrap_or_else(|e| die(e));
@@ -68,21 +73,28 @@ fn main() {
                     if f.len() < 4 {
                         continue;
                     }
-                    let mut sh = [f64::NAN; 4];
+                    let mut sh: Vec<(String, [f64; 4])> = Vec::new();
                     let mut note = String::new();
                     if let Some(r) = ch.iter().find(|r| r.cell == f[0] && r.corner == c.name) {
-                        for k in 0..4 {
-                            sh[k] = r.sh[k] * 1e-3;
-                        }
                         if r.mismatches != 0 {
-                            note = format!("NOT FUNCTIONAL at this corner in the 1 GHz PRBS run ({} of 126 Q samples wrong); figures are for the record only", r.mismatches);
+                            note = format!("NOT FUNCTIONAL at this corner in the 1 GHz energy run ({} of {} Q samples wrong); figures are for the record only", r.mismatches, r.samples);
                         }
-                        for k in 0..4 {
-                            if !sh[k].is_finite() {
-                                // no passing offset inside the bisection bracket: state the bracket end
-                                sh[k] = charz::setuphold::HI * 1e9;
-                                note.push_str(&format!("{}{} constraint: no pass up to {} ns in the bisection, bracket end written", if note.is_empty() { "" } else { "; " }, ["setup rise", "setup fall", "hold rise", "hold fall"][k], sh[k]));
+                        for (pin, v) in &r.sh_pins {
+                            let mut x = [f64::NAN; 4];
+                            for k in 0..4 {
+                                x[k] = v[k] * 1e-3;
+                                if !x[k].is_finite() {
+                                    // no passing offset inside the bisection bracket: state the bracket end
+                                    x[k] = charz::setuphold::HI * 1e9;
+                                    note.push_str(&format!(
+                                        "{}{pin} {} constraint: no pass up to {} ns in the bisection, bracket end written",
+                                        if note.is_empty() { "" } else { "; " },
+                                        ["setup rise", "setup fall", "hold rise", "hold fall"][k],
+                                        x[k]
+                                    ));
+                                }
                             }
+                            sh.push((pin.clone(), x));
                         }
                     }
                     info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, note, dont_use: charz::dont_use::reason(f[0]) });
@@ -112,8 +124,8 @@ fn main() {
         }
         "retention" => {
             let t0 = std::time::Instant::now();
-            let n = charz::retention::run(&pex, &out, &data, &cells, jobs).unwrap_or_else(|e| die(e));
-            println!("charz-lib retention: {} cells, {n} ngspice runs, wall {:.1} s", cells.len(), t0.elapsed().as_secs_f64());
+            let (n, cpu) = charz::retention::run(&pex, &out, &data, &cells, jobs).unwrap_or_else(|e| die(e));
+            println!("charz-lib retention: {} cells, {n} ngspice runs, {cpu:.0} CPU s, wall {:.1} s (jobs {jobs})", cells.len(), t0.elapsed().as_secs_f64());
         }
         _ => die(format!("unknown mode {mode}")),
     }
