@@ -7,15 +7,17 @@
 #                           -> build/reports/retention.tsv (read by the comparison table and datasheet)
 #   make liberty-check      (test) OpenSTA reads the kit Liberty and ours with no warning and reports a
 #                           path through every cell of build/liberty/allcells.v at both corners; the
-#                           Liberty runs are repeated and the files written again under build/ must
-#                           equal the committed ones
+#                           Liberty runs are repeated (build/liberty/test/lib.tsv, once per make run; the
+#                           comparison/datasheet regeneration of table-regen reads them too) and the files
+#                           written again under build/ must equal the committed ones
 #   make liberty-arc-check  (test) one clock-to-Q (A->Y) arc per cell re-simulated at tt at a point
 #                           between the grid points within 10 % of the committed Liberty table
 #                           (interpolated); a copy with one cell_rise table halved must be caught
 #   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
 CHARZ_LIB := target/release/charz-lib
 # The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (issue 8: A B CK Q, D0 D1 S CK Q;
-# characterised as D flops with the other inputs tied, see crates/charz/src/measure.rs) and evf_inv_1.
+# clock-to-Q and clock power as D flops with the other inputs tied, pin capacitance and setup/hold per data
+# input, see crates/charz/src/measure.rs) and evf_inv_1.
 LIB_PLAIN := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +D +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_MERGED := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +(A +B|D0 +D1 +S) +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_FLOPS := $(LIB_PLAIN) $(LIB_MERGED)
@@ -59,12 +61,17 @@ retention: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@flow/stagetime.sh retention $(CHARZ_LIB) retention --pex $(PEX_DIR) --out $(BUILD)/retention \
 	  --data $(BUILD)/reports/retention.tsv --jobs $(JOBS) $(DYN_CELLS) | tee $(BUILD)/reports/retention-run.log
 
-liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
+# the Liberty runs of make test: a file target that always reruns, once per make run (liberty-check and
+# table-regen both read it)
+$(LIBTEST)/lib.tsv: $(CHARZ_LIB) $(PEX_STAMP) regen-force
+	@mkdir -p $(LIBTEST)
+	@flow/stagetime.sh liberty-test $(CHARZ_LIB) run --pex $(PEX_DIR) --out $(LIBTEST)/runs --data $(LIBTEST)/lib.tsv \
+	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) > $(LIBTEST)/run.log 2>&1; cat $(LIBTEST)/run.log
+
+liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 	@mkdir -p $(BUILD)/liberty/test
 	@flow/liberty/sta_check.sh $(BUILD)/liberty/test $(LIB_CELLS)
-	@$(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/test/runs --data $(BUILD)/liberty/test/lib.tsv \
-	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) > $(BUILD)/liberty/test/run.log 2>&1; \
-	  $(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
+	@$(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(BUILD)/liberty/test/lib >> $(BUILD)/liberty/test/run.log 2>&1; \
 	  for f in $(notdir $(LIB_FILES)); do \
 	  if diff -u $(LIB_DIR)/$$f $(BUILD)/liberty/test/lib/$$f > $(BUILD)/liberty/test/$$f.diff 2>&1; then st=pass; else st=fail; fi; \
