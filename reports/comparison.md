@@ -2,14 +2,14 @@
 
 All figures from **extracted netlists** (Magic, C-only). Corners: **tt** = `mos_tt`, 1.20 V, 25 C; **ss** = `mos_ss`, 1.08 V, 125 C.
 
-Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device `pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal 40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist); clock 1 GHz at both corners; D changes T/4 after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `sg13g2_inv_1` plus 2 fF wire; RESET_B tied high. Fixed step `.tran 10p`, fixed stimulus: deterministic.
+Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device `pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal 40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist); clock 1 GHz at both corners; D changes T/4 after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `sg13g2_inv_1` plus 2 fF wire; RESET_B tied high. Fixed step control (`.tran 10p stop 0 10p`: maximum step = print step = 10 ps), fixed stimulus, every search a fixed sequence of decks: deterministic, so `make test` regenerates this file and the datasheet and compares them byte for byte (check `table-regen`).
 
-- **Energy/bit** = (DUT supply energy + energy of the D and CK driver inverters minus that of identical unloaded reference inverters on the same inputs) / clock periods: the cell's own supply energy plus the energy the drivers spend because of the D and CK pin loads (the drivers' own internal energy is excluded). PRBS7 = x^7+x^6+1, seed 0x7F, 127 bits cyclic (64 D transitions, activity 0.5), 127-period window. 0 % = mean of D held low and D held high; 100 % = D alternating; 32-period window.
-- **Function**: Q sampled T/10 before each active edge (edges 3..128 of the PRBS run) must equal the bit taken at the previous edge, beyond 10 %/90 % VDD; a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
-- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall after edge 4 of the PRBS run; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
-- **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; geometric 4-section of [0.5, 16] GHz in 3 rounds (bracket 5.6 %); the highest passing frequency is given.
-- **Setup / hold** (D rise and D fall): separate bench, clock period 2 ns, arc at the third active edge; D through a kit inverter. Setup: D changes `s` before the edge; hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). Bisection: the offset bracket [-400, 800] ps cut in four by three copies per round (all arcs of a cell in one deck), 4 rounds (4.7 ps). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) of the passing end of the final bracket; negative = the window extends beyond the edge.
-- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). Their setup/hold are of that data input with the others tied. They are listed but not in the winner or the ranking, which stay over the plain topologies.
+- **Energy/bit** = (DUT supply energy + energy of the D and CK driver inverters minus that of identical unloaded reference inverters on the same inputs) per clock period: the cell's own supply energy plus the energy the drivers spend because of the D and CK pin loads (the drivers' own internal energy is excluded). Measured per clock period (from T/8 after an active edge to T/8 after the next; the period holds the D change to the next bit and the edge that takes it) on a de Bruijn data sequence (0000100110101111, repeated; 3 warm-up periods), whose 16 measured periods see every 4-bit data history (the bits taken two edges before, one edge before, at the period's start and at its end) once. **PRBS7** (x^7+x^6+1, 127 bits cyclic, activity 0.5) per bit = (8 x the sum of the 16 history energies - the 0000 energy) / 127: one PRBS7 period holds every 4-bit history 8 times but 0000 7 times. **0 %** = mean of the 0000 and 1111 periods (D held low / high), **100 %** = mean of 0101 and 1010 (D alternating). This assumes a period's energy depends on the last four bits only; `charz-char run --full-prbs` runs the full 127-bit PRBS7 instead (one cyclic run, every period measured) and agreed to within 0.1 fJ/bit for every cell and corner when this was introduced (notes/char-speed.md), at a sixth of the simulated time.
+- **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
+- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
+- **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the first failing one is given.
+- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Setup: D changes `s` before the edge; hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 4.7 ps); negative = the window extends beyond the edge.
+- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0, D1 with S = 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given. They are listed but not in the winner or the ranking, which stay over the plain topologies.
 
 ## Winner at equal clock-to-Q (sizing sweep, tt, extracted)
 
@@ -17,21 +17,21 @@ Each drive-1 topology swept in device width (x0.5 .. x2.0, every width of the ce
 
 **Target clock-to-Q = 156.9 ps**: the mean clock-to-Q of the kit's `sg13g2_dfrbpq_1` measured in the same bench at the same time (its extraction from the kit GDS). Reason: the library is to replace the kit flop, so a topology is compared at the speed the kit flop gives; the choice does not depend on which topologies happen to be in the sweep.
 
-**Primary target winner at equal clock-to-Q (156.9 ps, tt, extracted): `evf_tspc_1`** — ≤ 16.1 fJ/bit (upper bound: every swept size of it is faster than the target; its slowest point is already below every other topology's figure at the target); kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 36 % of it).
+**Primary target winner at equal clock-to-Q (156.9 ps, tt, extracted): `evf_tspc_1`** — ≤ 16.0 fJ/bit (upper bound: every swept size of it is faster than the target; its slowest point is already below every other topology's figure at the target); kit `sg13g2_dfrbpq_1` in the same bench: 45.1 fJ/bit (the winner needs 35 % of it).
 
 Not fully resolved: the upper bounds `evf_etspcf_1` (≤ 79.7) lie above the winner's figure (their true energy at the target is at most the bound, possibly lower); a sweep reaching down to the target would settle them (the gap to the winner is the margin).
 
-Interpolated at the target, lowest first: `evf_tspcr_1` 63.4, `evf_etspc_1` 63.4
+Interpolated at the target, lowest first: `evf_etspc_1` 63.3, `evf_tspcr_1` 63.4
 
-Upper bounds (every sweep point faster than the target): `evf_tspc_1` ≤ 16.1, `evf_etspcf_1` ≤ 79.7
+Upper bounds (every sweep point faster than the target): `evf_tspc_1` ≤ 16.0, `evf_etspcf_1` ≤ 79.7
 
 Cannot reach 156.9 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
 
 **Check target = 136.6 ps**: the fastest point of the slowest topology among those that reach the primary target (every such topology reaches it; fewer are bounded). It checks that the winner does not depend on the target choice.
 
-**Check target winner at equal clock-to-Q (136.6 ps, tt, extracted): `evf_tspc_1`** — 17.5 fJ/bit, interpolated at the target; kit `sg13g2_dfrbpq_1` in the same bench: 45.0 fJ/bit (the winner needs 39 % of it).
+**Check target winner at equal clock-to-Q (136.6 ps, tt, extracted): `evf_tspc_1`** — 17.5 fJ/bit, interpolated at the target; kit `sg13g2_dfrbpq_1` in the same bench: 45.1 fJ/bit (the winner needs 39 % of it).
 
-Interpolated at the target, lowest first: `evf_tspc_1` 17.5, `evf_etspc_1` 64.8, `evf_etspcf_1` 80.7, `evf_tspcr_1` 99.2
+Interpolated at the target, lowest first: `evf_tspc_1` 17.5, `evf_etspc_1` 64.7, `evf_etspcf_1` 80.6, `evf_tspcr_1` 99.3
 
 Cannot reach 136.6 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
 
@@ -39,127 +39,127 @@ Cannot reach 136.6 ps at any swept size: `evf_c2mos_1`, `evf_tspcs_1`
 
 The cells as drawn (drive 1 and 2, no resizing): target clock-to-Q = the mean clock-to-Q of the kit's `sg13g2_dfrbpq_1` in this bench at tt (156.9 ps); every cell that is functional in the PRBS run and whose measured mean clock-to-Q is at or below the target is eligible, and among those the lowest PRBS7 energy per bit wins (a faster cell could be downsized to the target and would then use less energy, so its figure is an upper bound at equal delay). Energy x clock-to-Q is listed beside it.
 
-**Best as drawn: `evf_tspc_1`** — 21.0 fJ/bit at 114.8 ps mean clock-to-Q (target 156.9 ps); `sg13g2_dfrbpq_1`: 45.0 fJ/bit.
+**Best as drawn: `evf_tspc_1`** — 20.9 fJ/bit at 114.8 ps mean clock-to-Q (target 156.9 ps); `sg13g2_dfrbpq_1`: 45.1 fJ/bit.
 
-Eligible cells by energy/bit (tt): `evf_tspc_1` 21.0, `evf_tspc_2` 23.3, `sg13g2_dfrbpq_1` 45.0, `evf_etspc_1` 68.1, `evf_etspc_2` 71.7, `evf_tspcr_1` 73.5, `evf_etspcf_1` 99.8, `evf_etspcf_2` 101.0
+Eligible cells by energy/bit (tt): `evf_tspc_1` 20.9, `evf_tspc_2` 23.2, `sg13g2_dfrbpq_1` 45.1, `evf_etspc_1` 68.0, `evf_etspc_2` 71.6, `evf_tspcr_1` 73.5, `evf_etspcf_1` 99.7, `evf_etspcf_2` 101.0
 
-By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.4, `evf_tspc_2` 2.9, `evf_tspcs_1` 4.6, `evf_tspcs_2` 6.1, `evf_c2mos_1` 6.6, `sg13g2_dfrbpq_1` 7.1, `evf_etspc_1` 7.3, `sg13g2_dfrbp_1` 8.5, `evf_c2mos_2` 8.8, `evf_etspc_2` 9.7, `evf_etspcf_1` 10.8, `evf_tspcr_1` 11.3, `evf_tspcr_2` 11.8, `evf_etspcf_2` 12.3
+By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.4, `evf_tspc_2` 2.9, `evf_c2mos_1` 6.6, `sg13g2_dfrbpq_1` 7.1, `evf_etspc_1` 7.3, `sg13g2_dfrbp_1` 8.5, `evf_c2mos_2` 8.7, `evf_etspc_2` 9.7, `evf_etspcf_1` 10.8, `evf_tspcr_1` 11.3, `evf_tspcr_2` 11.8, `evf_etspcf_2` 12.3
 
 ## Corner tt (mos_tt, 1.20 V, 25 C), extracted netlists
 
-| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | PRBS Q errors | note |
+| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 37.7 | 23.7 | 51.4 | 128.0 | 222.4 | 175.2 | 6.6 | 135.0 / 123.5 | -86.3 / -34.3 | 2.83 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 42.5 | 26.0 | 58.5 | 164.7 | 248.8 | 206.8 | 8.8 | 143.1 / 117.7 | -81.6 / -35.5 | 2.28 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.9 | 62.0 | 186.6 | 243.6 | 215.1 | 9.3 | 268.4 / 229.1 | -146.1 / -72.5 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 46.7 | 29.2 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 185.9 / 167.4 | -127.1 / -62.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 42.7 | 25.9 | 58.3 | 268.5 | 202.8 | 235.7 | 10.1 | 141.8 / 152.3 | -125.4 / -41.4 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 43.4 | 25.4 | 61.1 | 248.8 | 164.9 | 206.9 | 9.0 | 166.6 / 149.3 | -114.2 / -49.1 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.9 | 61.5 | 154.2 | 235.4 | 194.8 | 8.3 | 200.0 / 219.7 | -162.9 / -69.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.3 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 180.2 / 195.0 | -152.5 / -55.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 68.1 | 61.8 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.0 / 74.1 | -35.2 / 48.5 | 5.42 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 71.7 | 64.0 | 79.5 | 123.0 | 148.7 | 135.8 | 9.7 | -25.8 / 72.0 | -37.7 / 69.4 | 4.86 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 99.8 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.5 / 4.8 | 25.0 / -17.5 | 5.42 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.2 | 114.3 | 128.9 | 121.6 | 12.3 | 49.7 / 1.8 | 41.8 / -19.6 | 4.36 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 77.8 | 68.4 | 87.3 | 122.4 | 153.8 | 138.1 | 10.7 | -13.6 / 130.4 | -44.7 / 58.0 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.5 | 79.6 | 114.1 | 133.4 | 123.8 | 8.7 | -7.2 / 110.0 | -52.4 / 51.3 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 73.4 | 64.4 | 82.1 | 185.0 | 152.5 | 168.8 | 12.4 | -17.0 / 74.5 | -32.2 / 47.5 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 74.0 | 63.1 | 84.7 | 217.0 | 158.7 | 187.8 | 13.9 | -14.1 / 103.2 | -78.0 / 58.4 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 74.2 | 65.3 | 83.5 | 103.9 | 184.4 | 144.2 | 10.7 | -7.3 / 197.2 | -101.2 / 155.7 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.9 | 95.8 | 144.1 | 169.2 | 156.6 | 13.1 | -5.6 / 158.8 | -83.0 / 59.3 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 21.0 | 13.3 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 44.7 / 79.0 | -44.3 / 39.5 | 4.86 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 23.3 | 13.7 | 32.6 | 114.0 | 137.1 | 125.5 | 2.9 | 42.0 / 70.1 | -36.0 / 47.4 | 5.13 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 31.2 | 19.0 | 43.0 | 113.2 | 134.3 | 123.8 | 3.9 | 45.0 / 132.2 | -82.5 / 28.5 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 32.1 | 17.7 | 46.2 | 133.1 | 167.7 | 150.4 | 4.8 | 47.1 / 129.7 | -75.9 / 57.4 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 24.7 | 13.3 | 35.3 | 183.3 | 171.7 | 177.5 | 4.4 | 7.9 / 91.9 | -57.0 / 35.9 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 27.6 | 14.8 | 39.8 | 188.0 | 153.9 | 170.9 | 4.7 | 3.2 / 101.9 | -67.2 / 49.9 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.7 | 154.0 | 152.7 | 153.3 | 11.3 | 35.5 / -32.6 | 76.8 / -10.4 | 4.36 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.0 | 141.5 | 173.5 | 157.5 | 11.8 | 25.4 / -28.4 | 72.0 / -4.7 | 3.71 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.8 | 30.6 | 360.6 | 142.3 | 251.5 | 4.6 | 403.8 / 96.7 | -36.1 / 37.9 | 1.33 | 0 |  |
-| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.1 | 445.2 | 156.5 | 300.9 | 6.1 | 477.7 / 94.5 | -35.5 / 43.7 | 1.26 | 0 |  |
-| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.1 | 41.6 | 97.0 | 114.1 | 105.5 | 3.0 | 66.8 / 174.7 | -107.9 / 8.3 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.5 | 49.4 | 123.4 | 137.0 | 130.2 | 4.5 | 44.3 / 181.3 | -105.3 / 19.4 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.0 | 27.5 | 62.3 | 151.9 | 162.0 | 156.9 | 7.1 | 169.9 / 143.4 | -28.8 / -23.0 | 2.83 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 48.9 | 27.6 | 69.6 | 174.0 | 173.6 | 173.8 | 8.5 | 164.8 / 143.2 | -24.2 / -13.7 | 2.68 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.6 / 119.9 | -89.0 / -34.8 | 2.83 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 116.9 | -86.7 / -38.3 | 2.28 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.1 / 224.9 | -147.1 / -75.7 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.0 / 164.6 | -131.0 / -66.3 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.1 / 151.3 | -126.0 / -44.8 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.7 / 148.9 | -115.0 / -52.7 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.6 | -163.1 / -73.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.2 / 193.4 | -154.0 / -58.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.1 / 70.9 | -35.5 / 45.8 | 5.42 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.3 / 70.2 | -37.8 / 68.4 | 4.86 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 3.8 | 24.3 / -17.4 | 5.42 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 49.9 / -0.2 | 38.6 / -19.5 | 4.36 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | -16.6 / 127.0 | -44.6 / 56.9 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.8 / 106.4 | -52.3 / 48.8 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.7 / 73.0 | -32.7 / 46.9 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -13.9 / 100.6 | -78.2 / 58.1 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 196.4 | -101.2 / 151.9 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -8.0 / 155.2 | -82.7 / 58.7 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.6 / 76.5 | -44.3 / 39.4 | 4.86 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 38.1 / 68.0 | -36.2 / 43.6 | 5.13 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 41.3 / 131.1 | -82.8 / 25.0 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 46.0 / 127.8 | -75.9 / 55.6 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.2 / 87.6 | -57.1 / 33.5 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | 0.6 / 101.3 | -67.4 / 48.9 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.5 / -33.2 | 73.5 / -10.2 | 4.36 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 24.8 / -29.4 | 68.4 / -4.6 | 3.71 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 398.3 / 91.2 | -37.3 / 34.5 | 1.33 | 0 |  |
+| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 476.9 / 92.6 | -36.5 / 40.0 | 1.26 | 0 |  |
+| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 65.1 / 170.7 | -108.1 / 6.7 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 42.7 / 177.9 | -105.3 / 16.7 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.2 / 141.5 | -31.0 / -26.5 | 2.83 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.2 / 142.7 | -27.8 / -17.2 | 2.68 | 0 |  |
 
 ## Corner ss (mos_ss, 1.08 V, 125 C), extracted netlists
 
-| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | PRBS Q errors | note |
+| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.4 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 219.9 / 198.3 | -140.0 / -55.8 | 1.65 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 34.4 | 21.3 | 47.3 | 278.9 | 400.7 | 339.8 | 11.7 | 238.4 / 191.4 | -136.1 / -63.1 | 1.48 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 35.5 | 20.1 | 50.6 | 344.6 | 397.2 | 370.9 | 13.2 | 434.7 / 367.7 | -227.8 / -122.0 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 37.6 | 23.6 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 303.6 / 266.5 | -202.0 / -103.2 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 34.6 | 21.3 | 47.8 | 440.6 | 333.2 | 386.9 | 13.4 | 234.7 / 248.1 | -196.3 / -71.3 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 48.8 | 404.5 | 272.5 | 338.5 | 11.8 | 274.0 / 243.8 | -180.0 / -83.5 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 34.7 | 19.6 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 330.9 / 350.0 | -254.8 / -118.7 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 42.8 | 25.7 | 59.4 | 342.0 | 445.5 | 393.8 | 16.9 | 301.8 / 312.0 | -239.7 / -91.4 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 38.1 | 33.0 | 43.3 | 153.2 | 194.4 | 173.8 | 6.6 | -24.4 / 119.4 | -66.1 / 78.8 | 3.33 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 41.0 | 34.8 | 47.2 | 206.0 | 238.0 | 222.0 | 9.1 | -45.7 / 118.0 | -69.7 / 116.8 | 2.83 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 53.6 | 48.2 | 58.6 | 171.4 | 177.8 | 174.6 | 9.4 | 87.8 / 8.8 | 44.1 / -37.9 | 3.33 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.8 | 61.1 | 185.3 | 206.7 | 196.0 | 10.7 | 92.6 / -0.8 | 67.7 / -43.4 | 2.99 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 45.9 | 38.3 | 53.5 | 203.5 | 247.0 | 225.2 | 10.3 | -30.5 / 215.4 | -91.5 / 98.6 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 40.2 | 32.8 | 47.4 | 190.6 | 213.0 | 201.8 | 8.1 | -10.5 / 177.7 | -91.2 / 82.7 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 42.5 | 35.1 | 49.5 | 300.6 | 251.9 | 276.2 | 11.7 | -26.2 / 120.7 | -63.4 / 80.6 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 42.9 | 34.0 | 51.5 | 352.8 | 261.1 | 307.0 | 13.2 | -24.6 / 167.4 | -137.3 / 101.6 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 42.6 | 35.7 | 49.6 | 171.9 | 312.1 | 242.0 | 10.3 | -11.8 / 318.3 | -194.2 / 264.6 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 50.3 | 40.3 | 60.1 | 240.7 | 273.1 | 256.9 | 12.9 | -17.2 / 254.6 | -159.9 / 99.0 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 17.1 | 10.8 | 23.2 | 159.4 | 213.5 | 186.4 | 3.2 | 72.6 / 124.3 | -75.0 / 69.5 | 2.99 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 18.8 | 11.1 | 26.2 | 187.0 | 220.8 | 203.9 | 3.8 | 66.7 / 111.1 | -61.9 / 77.2 | 2.99 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 25.2 | 15.3 | 34.8 | 185.7 | 218.0 | 201.8 | 5.1 | 80.2 / 219.6 | -141.8 / 43.5 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 25.9 | 14.3 | 37.1 | 219.1 | 271.6 | 245.4 | 6.3 | 86.2 / 212.9 | -121.1 / 96.6 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.8 | 28.7 | 300.2 | 280.9 | 290.5 | 5.8 | 15.1 / 145.9 | -97.0 / 61.9 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 22.4 | 12.0 | 32.3 | 307.8 | 248.9 | 278.4 | 6.2 | 6.1 / 165.9 | -111.9 / 84.4 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.7 | 48.5 | 248.6 | 250.0 | 249.3 | 10.8 | 58.3 / -56.2 | 123.8 / -24.1 | 2.68 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.1 | 228.4 | 282.5 | 255.4 | 11.4 | 48.3 / -47.0 | 114.3 / -13.3 | 2.28 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 11.8 | 4.1 | 13.5 | 7683.6 | 7151.2 | 7417.4 | 87.2 | - / 149.7 | -46.4 / 64.7 | 0.66 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps |
-| evf_tspcs_2 | 34.47 | 14 | 11.3 | 3.6 | 12.3 | 19978.7 | 21281.8 | 20630.2 | 233.5 | - / 151.7 | - / 70.8 | 0.62 | 48 | NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps |
-| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.2 | 33.4 | 157.5 | 183.8 | 170.7 | 3.9 | 123.5 / 280.1 | -189.9 / 15.7 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.9 | 39.7 | 202.9 | 221.3 | 212.1 | 5.8 | 75.6 / 292.4 | -188.3 / 27.7 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.4 | 22.1 | 50.6 | 243.0 | 262.8 | 252.9 | 9.2 | 283.5 / 238.7 | -40.0 / -28.7 | 1.74 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.3 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 278.6 / 238.9 | -35.2 / -14.8 | 1.65 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.8 / 193.0 | -141.6 / -57.8 | 1.65 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.8 / 187.2 | -137.1 / -64.5 | 1.48 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.4 / 364.0 | -229.7 / -124.5 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 302.7 / 263.2 | -206.4 / -107.0 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 242.7 | -198.8 / -74.4 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.2 / 239.6 | -180.8 / -88.0 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -256.9 / -119.4 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 296.9 / 310.4 | -242.3 / -94.5 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -26.0 / 117.8 | -67.7 / 76.6 | 3.33 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -49.9 / 116.1 | -67.0 / 114.9 | 2.83 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.7 / 5.0 | 44.0 / -39.9 | 3.33 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.3 / -2.5 | 65.3 / -45.2 | 2.99 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -31.1 / 212.5 | -93.1 / 94.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -14.7 / 176.6 | -92.2 / 81.1 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.8 / 119.5 | -64.6 / 77.7 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -25.9 / 165.6 | -138.0 / 99.0 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.4 / 318.2 | -195.1 / 259.7 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -17.6 / 253.1 | -161.6 / 96.2 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.8 / 123.0 | -74.9 / 66.0 | 2.99 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 66.2 / 109.1 | -63.9 / 72.4 | 2.99 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 75.4 / 214.6 | -143.2 / 42.3 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 82.8 / 208.9 | -125.8 / 93.7 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.5 / 142.1 | -95.6 / 57.2 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 2.8 / 163.8 | -113.6 / 82.3 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.1 / -56.8 | 122.0 / -22.5 | 2.68 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.3 / -49.7 | 114.0 / -12.3 | 2.28 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | - / 145.3 | -49.0 / 60.7 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps |
+| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 147.0 | - / 67.0 | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps |
+| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 120.0 / 278.0 | -188.5 / 12.0 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 75.5 / 289.5 | -190.1 / 27.6 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.7 / 234.0 | -43.3 / -29.3 | 1.74 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.0 / 236.1 | -38.9 / -16.3 | 1.65 | 0 |  |
 
 ## Merged-logic flops vs flop + separate kit gate (tt, drive 1)
 
 Same bench as above (tt only). `gate + flop` = the kit gate (kit schematic netlist, on the DUT supply so its energy is counted) driving D of the flop (extracted, as everywhere here); it is driven and tied exactly like the merged cell (XOR: B = 0, NAND: B = 1, mux: S = 0, D1 = 0), so it is measured as a D flop with the gate in front. The gate's delay is not in clock-to-Q but in setup, so the timing cost is given as **setup + clock-to-Q** = max(setup rise, fall) + mean clock-to-Q (data-to-Q through the flop). Area = flop area + kit gate area (kit LEF). Saving = (gate + own flop) minus merged cell (positive = the merge saves).
 
-| merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | PRBS Q errors |
+| merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | Q errors |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.2 | 156.9 | 262.1 | 419.1 | 2.16 | 0 |
-| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 174.7 | 280.2 | 3.33 | 0 |
-| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.1 | 114.7 | 180.2 | 294.9 | 3.15 | 0 |
-| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 219.7 | 414.5 | 2.16 | 0 |
-| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 233.4 | 408.6 | 2.16 | 0 |
-| xor | evf_etspcxor_1 | 48.99 | 74.2 | 144.2 | 197.2 | 341.4 | 2.83 | 0 |
-| xor | sg13g2_xor2_1 + evf_etspc_1 | 41.74 | 74.1 | 107.3 | 165.7 | 273.0 | 3.51 | 0 |
-| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.6 | 156.9 | 251.3 | 408.2 | 2.28 | 0 |
-| mux | evf_tspcmux_1 | 63.50 | 31.2 | 123.8 | 132.2 | 255.9 | 3.71 | 0 |
-| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.4 | 114.8 | 186.0 | 300.8 | 3.15 | 0 |
-| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 268.4 | 483.5 | 1.94 | 0 |
-| mux | sg13g2_mux2_1 + evf_c2mos_1 | 63.50 | 43.0 | 175.2 | 230.3 | 405.5 | 2.16 | 0 |
-| mux | evf_etspcmux_1 | 54.43 | 77.8 | 138.1 | 130.4 | 268.5 | 3.71 | 0 |
-| mux | sg13g2_mux2_1 + evf_etspc_1 | 45.36 | 73.4 | 107.4 | 171.8 | 279.2 | 3.51 | 0 |
-| nand | sg13g2_nand2_1 + sg13g2_dfrbpq_1 | 56.25 | 47.6 | 156.9 | 192.2 | 349.1 | 2.54 | 0 |
-| nand | evf_tspcnand_1 | 38.10 | 24.7 | 177.5 | 91.9 | 269.4 | 3.33 | 0 |
-| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 122.7 | 237.6 | 4.13 | 0 |
-| nand | evf_c2mosnand_1 | 54.43 | 42.7 | 235.7 | 152.3 | 388.0 | 2.40 | 0 |
-| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 166.5 | 341.6 | 2.54 | 0 |
-| nand | evf_etspcnand_1 | 39.92 | 73.4 | 168.8 | 74.5 | 243.2 | 3.71 | 0 |
-| nand | sg13g2_nand2_1 + evf_etspc_1 | 34.48 | 70.8 | 107.5 | 107.7 | 215.2 | 4.60 | 0 |
+| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.1 | 156.9 | 261.5 | 418.4 | 2.16 | 0 |
+| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 170.7 | 276.2 | 3.33 | 0 |
+| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.0 | 114.7 | 176.7 | 291.4 | 3.15 | 0 |
+| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 216.6 | 411.4 | 2.16 | 0 |
+| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 231.4 | 406.6 | 2.16 | 0 |
+| xor | evf_etspcxor_1 | 48.99 | 74.1 | 144.2 | 196.4 | 340.6 | 2.83 | 0 |
+| xor | sg13g2_xor2_1 + evf_etspc_1 | 41.74 | 73.9 | 107.3 | 163.2 | 270.5 | 3.51 | 0 |
+| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.4 | 156.9 | 249.0 | 405.9 | 2.28 | 0 |
+| mux | evf_tspcmux_1 | 63.50 | 31.1 | 123.8 | 131.1 | 254.8 | 3.71 | 0 |
+| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.3 | 114.8 | 185.9 | 300.6 | 3.15 | 0 |
+| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 267.1 | 482.2 | 1.94 | 0 |
+| mux | sg13g2_mux2_1 + evf_c2mos_1 | 63.50 | 43.0 | 175.2 | 228.9 | 404.1 | 2.16 | 0 |
+| mux | evf_etspcmux_1 | 54.43 | 77.7 | 138.1 | 127.0 | 265.1 | 3.71 | 0 |
+| mux | sg13g2_mux2_1 + evf_etspc_1 | 45.36 | 73.3 | 107.4 | 167.6 | 275.0 | 3.51 | 0 |
+| nand | sg13g2_nand2_1 + sg13g2_dfrbpq_1 | 56.25 | 47.7 | 156.9 | 191.7 | 348.6 | 2.54 | 0 |
+| nand | evf_tspcnand_1 | 38.10 | 24.6 | 177.5 | 87.6 | 265.1 | 3.33 | 0 |
+| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 121.0 | 235.8 | 4.13 | 0 |
+| nand | evf_c2mosnand_1 | 54.43 | 42.5 | 235.8 | 151.3 | 387.1 | 2.40 | 0 |
+| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 164.1 | 339.2 | 2.54 | 0 |
+| nand | evf_etspcnand_1 | 39.92 | 73.3 | 168.8 | 73.0 | 241.8 | 3.71 | 0 |
+| nand | sg13g2_nand2_1 + evf_etspc_1 | 34.48 | 70.8 | 107.5 | 104.6 | 212.1 | 4.60 | 0 |
 
 Saving of each merged cell against its own unmerged flop + the kit gate (tt):
 
 | merge | compared | energy/bit saved | clk-Q saved | setup + clk-Q saved | area saved |
 |---|---|---:|---:|---:|---:|
-| xor | `evf_tspcxor_1` vs `sg13g2_xor2_1` + `evf_tspc_1` | -1.5 fJ (-5.6 %) | 9.2 ps | 14.6 ps | -21.76 um2 (-52.1 %) |
-| xor | `evf_c2mosxor_1` vs `sg13g2_xor2_1` + `evf_c2mos_1` | 0.9 fJ (1.9 %) | -19.6 ps | -5.9 ps | -16.32 um2 (-27.3 %) |
-| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.1 %) | -36.8 ps | -68.3 ps | -7.25 um2 (-17.4 %) |
-| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-17.9 %) | -9.0 ps | 44.8 ps | -18.14 um2 (-40.0 %) |
-| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -78.0 ps | -12.70 um2 (-20.0 %) |
-| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 10.7 ps | -9.07 um2 (-20.0 %) |
-| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.3 %) | -62.7 ps | -31.8 ps | -3.62 um2 (-10.5 %) |
-| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.5 fJ (-6.3 %) | -60.5 ps | -46.3 ps | -1.81 um2 (-3.4 %) |
-| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.7 %) | -61.3 ps | -28.1 ps | -5.44 um2 (-15.8 %) |
+| xor | `evf_tspcxor_1` vs `sg13g2_xor2_1` + `evf_tspc_1` | -1.6 fJ (-5.9 %) | 9.2 ps | 15.1 ps | -21.76 um2 (-52.1 %) |
+| xor | `evf_c2mosxor_1` vs `sg13g2_xor2_1` + `evf_c2mos_1` | 0.8 fJ (1.9 %) | -19.6 ps | -4.8 ps | -16.32 um2 (-27.3 %) |
+| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.2 %) | -36.8 ps | -70.1 ps | -7.25 um2 (-17.4 %) |
+| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-18.0 %) | -9.0 ps | 45.8 ps | -18.14 um2 (-40.0 %) |
+| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -78.1 ps | -12.70 um2 (-20.0 %) |
+| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 9.9 ps | -9.07 um2 (-20.0 %) |
+| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.2 %) | -62.7 ps | -29.3 ps | -3.62 um2 (-10.5 %) |
+| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.4 fJ (-6.0 %) | -60.6 ps | -47.8 ps | -1.81 um2 (-3.4 %) |
+| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.6 %) | -61.3 ps | -29.7 ps | -5.44 um2 (-15.8 %) |
 
 ## Minimum clock rate (retention, extracted netlists)
 
@@ -175,9 +175,9 @@ Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is sur
 | evf_c2mosnand_2 | - | - | - / - |
 | evf_c2mosxor_1 | - | - | - / - |
 | evf_c2mosxor_2 | - | - | - / - |
-| evf_etspc_1 | 131.44 kHz (kept 3.80 us) | 2.56 MHz (kept 195.0 ns) | Q=0, clock stopped active / Q=1, clock stopped inactive |
+| evf_etspc_1 | 88.45 kHz (kept 5.65 us) | 2.56 MHz (kept 195.0 ns) | Q=1, clock stopped inactive / Q=1, clock stopped inactive |
 | evf_etspc_2 | 48.83 kHz (kept 10.24 us) | 2.10 MHz (kept 237.8 ns) | Q=0, clock stopped active / Q=1, clock stopped active |
-| evf_etspcf_1 | 131.44 kHz (kept 3.80 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped active / Q=0, clock stopped inactive |
+| evf_etspcf_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
 | evf_etspcf_2 | 40.05 kHz (kept 12.48 us) | 3.81 MHz (kept 131.2 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
 | evf_etspcmux_1 | - | - | - / - |
 | evf_etspcmux_2 | - | - | - / - |
@@ -191,7 +191,7 @@ Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is sur
 | evf_tspcmux_2 | - | - | - / - |
 | evf_tspcnand_1 | - | - | - / - |
 | evf_tspcnand_2 | - | - | - / - |
-| evf_tspcr_1 | 131.44 kHz (kept 3.80 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped active / Q=0, clock stopped inactive |
+| evf_tspcr_1 | 59.52 kHz (kept 8.40 us) | 6.90 MHz (kept 72.5 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
 | evf_tspcr_2 | 48.83 kHz (kept 10.24 us) | 4.64 MHz (kept 107.7 ns) | Q=0, clock stopped inactive / Q=0, clock stopped inactive |
 | evf_tspcs_1 | 131.44 kHz (kept 3.80 us) | 5.66 MHz (kept 88.3 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
 | evf_tspcs_2 | 160.22 kHz (kept 3.12 us) | 8.41 MHz (kept 59.4 ns) | Q=1, clock stopped active / Q=1, clock stopped active |
@@ -208,13 +208,13 @@ evf_c2mos_1 ss 213.0 359.8
 evf_c2mos_2 tt 164.7 248.8
 evf_c2mos_2 ss 278.9 400.7
 evf_c2mosmux_1 tt 186.6 243.6
-evf_c2mosmux_1 ss 344.6 397.2
+evf_c2mosmux_1 ss 344.5 397.2
 evf_c2mosmux_2 tt 174.8 261.8
 evf_c2mosmux_2 ss 294.7 423.2
-evf_c2mosnand_1 tt 268.5 202.8
+evf_c2mosnand_1 tt 268.5 203.0
 evf_c2mosnand_1 ss 440.6 333.2
 evf_c2mosnand_2 tt 248.8 164.9
-evf_c2mosnand_2 ss 404.5 272.5
+evf_c2mosnand_2 ss 404.5 272.7
 evf_c2mosxor_1 tt 154.2 235.4
 evf_c2mosxor_1 ss 260.2 380.6
 evf_c2mosxor_2 tt 203.2 277.1
@@ -235,7 +235,7 @@ evf_etspcnand_1 tt 185.0 152.5
 evf_etspcnand_1 ss 300.6 251.9
 evf_etspcnand_2 tt 217.0 158.7
 evf_etspcnand_2 ss 352.8 261.1
-evf_etspcxor_1 tt 103.9 184.4
+evf_etspcxor_1 tt 104.0 184.4
 evf_etspcxor_1 ss 171.9 312.1
 evf_etspcxor_2 tt 144.1 169.2
 evf_etspcxor_2 ss 240.7 273.1
@@ -256,13 +256,13 @@ evf_tspcr_1 ss 248.6 250.0
 evf_tspcr_2 tt 141.5 173.5
 evf_tspcr_2 ss 228.4 282.5
 evf_tspcs_1 tt 360.6 142.3
-evf_tspcs_1 ss 7683.6 7151.2
+evf_tspcs_1 ss 4683.6 4151.2
 evf_tspcs_2 tt 445.2 156.5
-evf_tspcs_2 ss 19978.7 21281.8
+evf_tspcs_2 ss 9978.6 11281.8
 evf_tspcxor_1 tt 97.0 114.1
 evf_tspcxor_1 ss 157.5 183.8
 evf_tspcxor_2 tt 123.4 137.0
-evf_tspcxor_2 ss 202.9 221.3
+evf_tspcxor_2 ss 202.8 221.3
 sg13g2_dfrbpq_1 tt 151.9 162.0
 sg13g2_dfrbpq_1 ss 243.0 262.8
 sg13g2_dfrbp_1 tt 174.0 173.6

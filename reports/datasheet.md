@@ -8,21 +8,21 @@ Area 45.36 um2, 24 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 37.7 | 30.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 24.5 / 0.81 / 12.4 | 19.7 / 0.68 / 10.0 |
-| energy/bit 0 % / 100 % activity (fJ) | 23.7 / 51.4 | 19.4 / 41.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 37.5 | 30.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 24.3 / 0.81 / 12.4 | 19.7 / 0.68 / 10.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 23.5 / 51.3 | 19.0 / 41.5 |
 | clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
 | CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
-| setup D rise / D fall (ps) | 135.0 / 123.5 | 219.9 / 198.3 |
-| hold D rise / D fall (ps) | -86.3 / -34.3 | -140.0 / -55.8 |
+| setup D rise / D fall (ps) | 132.6 / 119.9 | 218.8 / 193.0 |
+| hold D rise / D fall (ps) | -89.0 / -34.8 | -141.6 / -57.8 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.19 / 2.16 fF (rise / fall), CK pin 8.25 / 7.69 fF, clock-pin energy -0.18 / 11.03 fJ per CK rise / fall (D held), leakage 435.0 pW (CK high 603.5, CK low 266.5).
+Liberty tt: D pin 2.04 / 2.01 fF (rise / fall), CK pin 8.31 / 7.75 fF, clock-pin energy 11.09 fJ per clock period (D held; static current included), leakage 231.8 pW (CK high 247.0, CK low 216.6).
 
-Liberty ss: D pin 2.12 / 2.09 fF (rise / fall), CK pin 8.45 / 8.57 fF, clock-pin energy 0.09 / 9.01 fJ per CK rise / fall (D held), leakage 1367.7 pW (CK high 1664.7, CK low 1070.7).
+Liberty ss: D pin 1.97 / 1.94 fF (rise / fall), CK pin 8.45 / 8.59 fF, clock-pin energy 9.19 fJ per clock period (D held; static current included), leakage 1182.0 pW (CK high 1302.2, CK low 1061.9).
 
 ## evf_c2mos_2
 
@@ -30,21 +30,21 @@ Area 48.99 um2, 26 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 42.5 | 34.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 28.4 / 0.79 / 13.2 | 23.0 / 0.66 / 10.7 |
-| energy/bit 0 % / 100 % activity (fJ) | 26.0 / 58.5 | 21.3 / 47.3 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.3 | 34.2 |
+|   of which cell supply / D pin / CK pin (fJ) | 28.2 / 0.79 / 13.2 | 22.9 / 0.66 / 10.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 25.7 / 58.5 | 20.9 / 47.3 |
 | clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
 | CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
-| setup D rise / D fall (ps) | 143.1 / 117.7 | 238.4 / 191.4 |
-| hold D rise / D fall (ps) | -81.6 / -35.5 | -136.1 / -63.1 |
+| setup D rise / D fall (ps) | 142.1 / 116.9 | 234.8 / 187.2 |
+| hold D rise / D fall (ps) | -86.7 / -38.3 | -137.1 / -64.5 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.08 / 2.06 fF (rise / fall), CK pin 9.00 / 9.18 fF, clock-pin energy 0.48 / 11.80 fJ per CK rise / fall (D held), leakage 494.0 pW (CK high 664.4, CK low 323.6).
+Liberty tt: D pin 1.94 / 1.92 fF (rise / fall), CK pin 9.05 / 9.22 fF, clock-pin energy 12.50 fJ per clock period (D held; static current included), leakage 289.8 pW (CK high 305.0, CK low 274.6).
 
-Liberty ss: D pin 2.01 / 1.99 fF (rise / fall), CK pin 9.01 / 9.54 fF, clock-pin energy 0.62 / 9.65 fJ per CK rise / fall (D held), leakage 1672.2 pW (CK high 1971.4, CK low 1372.9).
+Liberty ss: D pin 1.87 / 1.85 fF (rise / fall), CK pin 9.01 / 9.56 fF, clock-pin energy 10.37 fJ per clock period (D held; static current included), leakage 1485.4 pW (CK high 1605.5, CK low 1365.2).
 
 ## evf_c2mosmux_1
 
@@ -52,21 +52,25 @@ Area 76.20 um2, 32 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 43.4 | 35.5 |
-|   of which cell supply / D pin / CK pin (fJ) | 30.5 / 1.11 / 11.8 | 25.1 / 0.90 / 9.5 |
-| energy/bit 0 % / 100 % activity (fJ) | 24.9 / 62.0 | 20.1 / 50.6 |
-| clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.6 / 397.2 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 43.4 | 35.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 30.5 / 1.12 / 11.8 | 25.0 / 0.91 / 9.5 |
+| energy/bit 0 % / 100 % activity (fJ) | 24.4 / 61.9 | 19.7 / 50.7 |
+| clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.5 / 397.2 |
 | CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
-| setup D rise / D fall (ps) | 268.4 / 229.1 | 434.7 / 367.7 |
-| hold D rise / D fall (ps) | -146.1 / -72.5 | -227.8 / -122.0 |
+| setup D0 rise / D0 fall (ps) | 267.1 / 224.9 | 432.4 / 364.0 |
+| hold D0 rise / D0 fall (ps) | -147.1 / -75.7 | -229.7 / -124.5 |
+| setup D1 rise / D1 fall (ps) | 283.3 / 240.8 | 459.4 / 388.6 |
+| hold D1 rise / D1 fall (ps) | -156.4 / -77.9 | -241.0 / -129.1 |
+| setup S rise / S fall (ps) | 333.7 / 327.5 | 540.6 / 529.8 |
+| hold S rise / S fall (ps) | -133.8 / -69.9 | -216.7 / -115.8 |
 | max toggle rate (GHz) | 1.94 | 1.19 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.98 / 2.76 fF (rise / fall), CK pin 8.91 / 8.41 fF, clock-pin energy 0.05 / 12.25 fJ per CK rise / fall (D held), leakage 526.0 pW (CK high 677.2, CK low 374.8).
+Liberty tt: D0 pin 2.79 / 2.58 fF (rise / fall), D1 pin 2.65 / 2.43 fF, S pin 5.70 / 5.46 fF, CK pin 8.94 / 8.44 fF, clock-pin energy 12.50 fJ per clock period (D held; static current included), leakage 329.5 pW (CK high 329.7, CK low 329.3).
 
-Liberty ss: D pin 2.87 / 2.65 fF (rise / fall), CK pin 8.52 / 8.36 fF, clock-pin energy 0.25 / 9.95 fJ per CK rise / fall (D held), leakage 1604.1 pW (CK high 1767.9, CK low 1440.3).
+Liberty ss: D0 pin 2.71 / 2.48 fF (rise / fall), D1 pin 2.56 / 2.32 fF, S pin 5.52 / 5.29 fF, CK pin 8.52 / 8.37 fF, clock-pin energy 10.29 fJ per clock period (D held; static current included), leakage 1435.3 pW (CK high 1444.9, CK low 1425.7).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -76,21 +80,25 @@ Area 83.46 um2, 34 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 46.7 | 37.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 29.2 / 1.06 / 16.4 | 23.6 / 0.87 / 13.2 |
-| energy/bit 0 % / 100 % activity (fJ) | 29.2 / 64.0 | 23.6 / 51.4 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 46.5 | 37.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.0 / 1.07 / 16.4 | 23.4 / 0.88 / 13.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 28.6 / 64.0 | 23.2 / 51.4 |
 | clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
 | CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
-| setup D rise / D fall (ps) | 185.9 / 167.4 | 303.6 / 266.5 |
-| hold D rise / D fall (ps) | -127.1 / -62.8 | -202.0 / -103.2 |
+| setup D0 rise / D0 fall (ps) | 182.0 / 164.6 | 302.7 / 263.2 |
+| hold D0 rise / D0 fall (ps) | -131.0 / -66.3 | -206.4 / -107.0 |
+| setup D1 rise / D1 fall (ps) | 209.1 / 188.8 | 349.4 / 300.4 |
+| hold D1 rise / D1 fall (ps) | -147.0 / -71.8 | -228.0 / -117.6 |
+| setup S rise / S fall (ps) | 264.3 / 247.0 | 427.2 / 408.7 |
+| hold S rise / S fall (ps) | -128.7 / -73.4 | -208.1 / -120.5 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.82 / 2.79 fF (rise / fall), CK pin 11.46 / 12.18 fF, clock-pin energy -3.32 / 15.55 fJ per CK rise / fall (D held), leakage 584.9 pW (CK high 737.5, CK low 432.2).
+Liberty tt: D0 pin 2.65 / 2.61 fF (rise / fall), D1 pin 2.75 / 2.91 fF, S pin 6.63 / 6.74 fF, CK pin 11.49 / 12.22 fF, clock-pin energy 12.46 fJ per clock period (D held; static current included), leakage 387.5 pW (CK high 387.7, CK low 387.3).
 
-Liberty ss: D pin 2.72 / 2.68 fF (rise / fall), CK pin 11.33 / 12.21 fF, clock-pin energy -2.46 / 12.66 fJ per CK rise / fall (D held), leakage 1915.0 pW (CK high 2085.9, CK low 1744.0).
+Liberty ss: D0 pin 2.56 / 2.52 fF (rise / fall), D1 pin 2.66 / 2.80 fF, S pin 6.45 / 6.54 fF, CK pin 11.34 / 12.22 fF, clock-pin energy 10.32 fJ per clock period (D held; static current included), leakage 1738.7 pW (CK high 1748.3, CK low 1729.1).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -100,21 +108,23 @@ Area 54.43 um2, 26 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 42.7 | 34.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 29.3 / 1.43 / 11.9 | 23.8 / 1.18 / 9.6 |
-| energy/bit 0 % / 100 % activity (fJ) | 25.9 / 58.3 | 21.3 / 47.8 |
-| clock-to-Q rise / fall (ps) | 268.5 / 202.8 | 440.6 / 333.2 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.5 | 34.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.2 / 1.43 / 11.9 | 23.7 / 1.18 / 9.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 25.8 / 59.0 | 20.9 / 47.8 |
+| clock-to-Q rise / fall (ps) | 268.5 / 203.0 | 440.6 / 333.2 |
 | CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
-| setup D rise / D fall (ps) | 141.8 / 152.3 | 234.7 / 248.1 |
-| hold D rise / D fall (ps) | -125.4 / -41.4 | -196.3 / -71.3 |
+| setup A rise / A fall (ps) | 138.1 / 151.3 | 229.9 / 242.7 |
+| hold A rise / A fall (ps) | -126.0 / -44.8 | -198.8 / -74.4 |
+| setup B rise / B fall (ps) | 133.5 / 151.3 | 221.2 / 240.8 |
+| hold B rise / B fall (ps) | -125.2 / -38.9 | -196.3 / -63.3 |
 | max toggle rate (GHz) | 2.40 | 1.48 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.41 / 3.40 fF (rise / fall), CK pin 8.70 / 7.59 fF, clock-pin energy 1.02 / 12.62 fJ per CK rise / fall (D held), leakage 461.6 pW (CK high 625.2, CK low 298.0).
+Liberty tt: A pin 3.19 / 3.17 fF (rise / fall), B pin 2.27 / 2.20 fF, CK pin 8.73 / 7.62 fF, clock-pin energy 13.78 fJ per clock period (D held; static current included), leakage 292.9 pW (CK high 313.2, CK low 272.6).
 
-Liberty ss: D pin 3.31 / 3.30 fF (rise / fall), CK pin 8.66 / 8.32 fF, clock-pin energy 1.00 / 10.25 fJ per CK rise / fall (D held), leakage 1530.9 pW (CK high 1797.3, CK low 1264.5).
+Liberty ss: A pin 3.10 / 3.09 fF (rise / fall), B pin 2.19 / 2.12 fF, CK pin 8.67 / 8.33 fF, clock-pin energy 11.33 fJ per clock period (D held; static current included), leakage 1448.8 pW (CK high 1640.2, CK low 1257.3).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -124,21 +134,23 @@ Area 54.43 um2, 28 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 43.4 | 35.0 |
-|   of which cell supply / D pin / CK pin (fJ) | 29.9 / 1.42 / 12.1 | 24.1 / 1.16 / 9.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 25.4 / 61.1 | 20.3 / 48.8 |
-| clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 43.2 | 35.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 29.7 / 1.42 / 12.1 | 24.1 / 1.17 / 9.8 |
+| energy/bit 0 % / 100 % activity (fJ) | 25.1 / 61.0 | 20.3 / 49.4 |
+| clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.7 |
 | CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
-| setup D rise / D fall (ps) | 166.6 / 149.3 | 274.0 / 243.8 |
-| hold D rise / D fall (ps) | -114.2 / -49.1 | -180.0 / -83.5 |
+| setup A rise / A fall (ps) | 162.7 / 148.9 | 269.2 / 239.6 |
+| hold A rise / A fall (ps) | -115.0 / -52.7 | -180.8 / -88.0 |
+| setup B rise / B fall (ps) | 166.0 / 159.5 | 273.9 / 254.5 |
+| hold B rise / B fall (ps) | -124.6 / -55.7 | -194.7 / -92.4 |
 | max toggle rate (GHz) | 2.54 | 1.48 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.59 / 3.70 fF (rise / fall), CK pin 8.71 / 8.92 fF, clock-pin energy 0.94 / 11.77 fJ per CK rise / fall (D held), leakage 547.2 pW (CK high 712.7, CK low 381.8).
+Liberty tt: A pin 3.35 / 3.45 fF (rise / fall), B pin 2.46 / 2.39 fF, CK pin 8.73 / 8.95 fF, clock-pin energy 12.90 fJ per clock period (D held; static current included), leakage 376.6 pW (CK high 396.9, CK low 356.3).
 
-Liberty ss: D pin 3.50 / 3.60 fF (rise / fall), CK pin 8.53 / 8.94 fF, clock-pin energy 0.98 / 9.59 fJ per CK rise / fall (D held), leakage 1988.1 pW (CK high 2270.3, CK low 1705.9).
+Liberty ss: A pin 3.27 / 3.37 fF (rise / fall), B pin 2.37 / 2.31 fF, CK pin 8.54 / 8.94 fF, clock-pin energy 10.66 fJ per clock period (D held; static current included), leakage 1890.5 pW (CK high 2082.0, CK low 1699.1).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -148,21 +160,23 @@ Area 76.20 um2, 32 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 42.8 | 34.7 |
-|   of which cell supply / D pin / CK pin (fJ) | 28.5 / 2.27 / 12.0 | 23.3 / 1.82 / 9.6 |
-| energy/bit 0 % / 100 % activity (fJ) | 23.9 / 61.5 | 19.6 / 49.6 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 42.8 | 34.6 |
+|   of which cell supply / D pin / CK pin (fJ) | 28.5 / 2.26 / 12.0 | 23.2 / 1.82 / 9.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 23.7 / 61.4 | 19.2 / 49.6 |
 | clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
 | CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
-| setup D rise / D fall (ps) | 200.0 / 219.7 | 330.9 / 350.0 |
-| hold D rise / D fall (ps) | -162.9 / -69.0 | -254.8 / -118.7 |
+| setup A rise / A fall (ps) | 249.9 / 258.9 | 404.7 / 428.6 |
+| hold A rise / A fall (ps) | -133.0 / -73.0 | -216.9 / -119.4 |
+| setup B rise / B fall (ps) | 242.4 / 260.0 | 393.1 / 429.8 |
+| hold B rise / B fall (ps) | -125.8 / -78.2 | -204.7 / -127.1 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 6.07 / 6.05 fF (rise / fall), CK pin 8.29 / 8.28 fF, clock-pin energy 0.46 / 11.11 fJ per CK rise / fall (D held), leakage 499.8 pW (CK high 675.1, CK low 324.4).
+Liberty tt: A pin 5.68 / 5.67 fF (rise / fall), B pin 6.21 / 5.69 fF, CK pin 8.33 / 8.32 fF, clock-pin energy 11.77 fJ per clock period (D held; static current included), leakage 322.0 pW (CK high 330.2, CK low 313.8).
 
-Liberty ss: D pin 5.94 / 5.91 fF (rise / fall), CK pin 8.12 / 8.69 fF, clock-pin energy 0.60 / 9.03 fJ per CK rise / fall (D held), leakage 1686.1 pW (CK high 1873.9, CK low 1498.4).
+Liberty ss: A pin 5.56 / 5.54 fF (rise / fall), B pin 6.01 / 5.50 fF, CK pin 8.13 / 8.70 fF, clock-pin energy 9.71 fJ per clock period (D held; static current included), leakage 1526.0 pW (CK high 1549.5, CK low 1502.6).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -172,21 +186,23 @@ Area 83.46 um2, 34 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 53.0 | 42.8 |
-|   of which cell supply / D pin / CK pin (fJ) | 33.7 / 2.04 / 17.2 | 27.6 / 1.65 / 13.6 |
-| energy/bit 0 % / 100 % activity (fJ) | 31.3 / 74.5 | 25.7 / 59.4 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 53.0 | 42.7 |
+|   of which cell supply / D pin / CK pin (fJ) | 33.8 / 2.04 / 17.2 | 27.4 / 1.65 / 13.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 31.0 / 74.5 | 25.1 / 59.4 |
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
-| setup D rise / D fall (ps) | 180.2 / 195.0 | 301.8 / 312.0 |
-| hold D rise / D fall (ps) | -152.5 / -55.0 | -239.7 / -91.4 |
+| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.1 / 383.9 |
+| hold A rise / A fall (ps) | -112.1 / -58.0 | -182.7 / -94.5 |
+| setup B rise / B fall (ps) | 219.3 / 235.8 | 355.5 / 389.6 |
+| hold B rise / B fall (ps) | -107.6 / -63.5 | -174.6 / -102.2 |
 | max toggle rate (GHz) | 2.28 | 1.13 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 5.47 / 5.47 fF (rise / fall), CK pin 12.41 / 11.53 fF, clock-pin energy -1.05 / 14.88 fJ per CK rise / fall (D held), leakage 547.2 pW (CK high 728.8, CK low 365.5).
+Liberty tt: A pin 5.11 / 5.13 fF (rise / fall), B pin 5.58 / 5.26 fF, CK pin 12.44 / 11.57 fF, clock-pin energy 14.03 fJ per clock period (D held; static current included), leakage 373.4 pW (CK high 374.9, CK low 371.8).
 
-Liberty ss: D pin 5.34 / 5.33 fF (rise / fall), CK pin 12.10 / 12.12 fF, clock-pin energy -0.64 / 12.12 fJ per CK rise / fall (D held), leakage 1996.6 pW (CK high 2191.6, CK low 1801.5).
+Liberty ss: A pin 4.99 / 4.99 fF (rise / fall), B pin 5.40 / 5.07 fF, CK pin 12.12 / 12.14 fF, clock-pin energy 11.59 fJ per clock period (D held; static current included), leakage 1788.6 pW (CK high 1771.1, CK low 1806.1).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -196,21 +212,21 @@ Area 27.22 um2, 10 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 68.1 | 38.1 |
-|   of which cell supply / D pin / CK pin (fJ) | 60.1 / 0.86 / 7.1 | 31.6 / 0.71 / 5.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 61.8 / 74.5 | 33.0 / 43.3 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 68.0 | 38.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 60.0 / 0.86 / 7.1 | 31.6 / 0.70 / 5.8 |
+| energy/bit 0 % / 100 % activity (fJ) | 61.6 / 74.5 | 32.8 / 43.4 |
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
-| setup D rise / D fall (ps) | -14.0 / 74.1 | -24.4 / 119.4 |
-| hold D rise / D fall (ps) | -35.2 / 48.5 | -66.1 / 78.8 |
+| setup D rise / D fall (ps) | -14.1 / 70.9 | -26.0 / 117.8 |
+| hold D rise / D fall (ps) | -35.5 / 45.8 | -67.7 / 76.6 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
-Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **88.45 kHz (kept 5.65 us)** at mos_ss 1.08 V 125 C; 2.56 MHz (kept 195.0 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.14 / 1.71 fF (rise / fall), CK pin 4.22 / 4.84 fF, clock-pin energy 132.50 / 82.75 fJ per CK rise / fall (D held), leakage 53203297.2 pW (CK high 68130295.3, CK low 38276299.1).
+Liberty tt: D pin 2.04 / 1.58 fF (rise / fall), CK pin 4.22 / 4.84 fF, clock-pin energy 215.24 fJ per clock period (D held; static current included), leakage 53203682.3 pW (CK high 68130958.2, CK low 38276406.3).
 
-Liberty ss: D pin 2.08 / 1.64 fF (rise / fall), CK pin 4.09 / 4.63 fF, clock-pin energy 62.97 / 42.77 fJ per CK rise / fall (D held), leakage 25796041.3 pW (CK high 32485751.7, CK low 19106330.9).
+Liberty ss: D pin 1.96 / 1.52 fF (rise / fall), CK pin 4.08 / 4.63 fF, clock-pin energy 105.74 fJ per clock period (D held; static current included), leakage 25796809.1 pW (CK high 32486618.8, CK low 19106999.4).
 
 ## evf_etspc_2
 
@@ -218,21 +234,21 @@ Area 29.03 um2, 12 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 71.7 | 41.0 |
-|   of which cell supply / D pin / CK pin (fJ) | 61.9 / 0.84 / 9.0 | 33.1 / 0.68 / 7.2 |
-| energy/bit 0 % / 100 % activity (fJ) | 64.0 / 79.5 | 34.8 / 47.2 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 71.6 | 40.9 |
+|   of which cell supply / D pin / CK pin (fJ) | 61.8 / 0.84 / 9.0 | 33.0 / 0.68 / 7.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 63.7 / 79.7 | 34.5 / 47.3 |
 | clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
-| setup D rise / D fall (ps) | -25.8 / 72.0 | -45.7 / 118.0 |
-| hold D rise / D fall (ps) | -37.7 / 69.4 | -69.7 / 116.8 |
+| setup D rise / D fall (ps) | -27.3 / 70.2 | -49.9 / 116.1 |
+| hold D rise / D fall (ps) | -37.8 / 68.4 | -67.0 / 114.9 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 2.10 MHz (kept 237.8 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.12 / 1.70 fF (rise / fall), CK pin 6.03 / 5.34 fF, clock-pin energy 131.35 / 84.82 fJ per CK rise / fall (D held), leakage 53204049.9 pW (CK high 68131704.4, CK low 38276395.3).
+Liberty tt: D pin 2.00 / 1.57 fF (rise / fall), CK pin 5.99 / 5.34 fF, clock-pin energy 216.05 fJ per clock period (D held; static current included), leakage 53204573.4 pW (CK high 68132777.0, CK low 38276369.8).
 
-Liberty ss: D pin 2.06 / 1.63 fF (rise / fall), CK pin 5.56 / 5.15 fF, clock-pin energy 62.00 / 44.43 fJ per CK rise / fall (D held), leakage 25797147.9 pW (CK high 32487949.8, CK low 19106346.0).
+Liberty ss: D pin 1.93 / 1.51 fF (rise / fall), CK pin 5.55 / 5.16 fF, clock-pin energy 106.45 fJ per clock period (D held; static current included), leakage 25798256.5 pW (CK high 32489174.0, CK low 19107339.0).
 
 ## evf_etspcf_1
 
@@ -240,21 +256,21 @@ Area 27.22 um2, 10 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 99.8 | 53.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 91.4 / 1.14 / 7.2 | 46.7 / 0.94 / 5.9 |
-| energy/bit 0 % / 100 % activity (fJ) | 93.0 / 106.0 | 48.2 / 58.6 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 99.7 | 53.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 91.3 / 1.14 / 7.2 | 46.7 / 0.94 / 5.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 93.0 / 106.0 | 48.1 / 58.7 |
 | clock-to-Q rise / fall (ps) | 106.3 / 109.9 | 171.4 / 177.8 |
 | CK pin slew 20-80 % (ps) | 19.4 | 30.2 |
-| setup D rise / D fall (ps) | 47.5 / 4.8 | 87.8 / 8.8 |
-| hold D rise / D fall (ps) | 25.0 / -17.5 | 44.1 / -37.9 |
+| setup D rise / D fall (ps) | 47.0 / 3.8 | 84.7 / 5.0 |
+| hold D rise / D fall (ps) | 24.3 / -17.4 | 44.0 / -39.9 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
-Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.08 / 3.15 fF (rise / fall), CK pin 5.29 / 4.43 fF, clock-pin energy 235.09 / 112.57 fJ per CK rise / fall (D held), leakage 86875090.0 pW (CK high 120995268.0, CK low 52754911.9).
+Liberty tt: D pin 1.92 / 3.00 fF (rise / fall), CK pin 5.30 / 4.47 fF, clock-pin energy 347.43 fJ per clock period (D held; static current included), leakage 87275612.6 pW (CK high 120995957.9, CK low 53555267.4).
 
-Liberty ss: D pin 1.99 / 3.07 fF (rise / fall), CK pin 5.19 / 4.31 fF, clock-pin energy 115.08 / 58.22 fJ per CK rise / fall (D held), leakage 43131798.0 pW (CK high 59397937.2, CK low 26865658.8).
+Liberty ss: D pin 1.84 / 2.92 fF (rise / fall), CK pin 5.13 / 4.33 fF, clock-pin energy 173.18 fJ per clock period (D held; static current included), leakage 43330499.4 pW (CK high 59399143.1, CK low 27261855.6).
 
 ## evf_etspcf_2
 
@@ -263,20 +279,20 @@ Area 27.22 um2, 12 transistors.
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 101.0 | 54.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 94.1 / 1.16 / 5.8 | 49.0 / 0.96 / 4.7 |
-| energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.2 | 47.8 / 61.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 94.0 / 1.16 / 5.8 | 49.0 / 0.96 / 4.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.3 | 47.7 / 61.3 |
 | clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
 | CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
-| setup D rise / D fall (ps) | 49.7 / 1.8 | 92.6 / -0.8 |
-| hold D rise / D fall (ps) | 41.8 / -19.6 | 67.7 / -43.4 |
+| setup D rise / D fall (ps) | 49.9 / -0.2 | 89.3 / -2.5 |
+| hold D rise / D fall (ps) | 38.6 / -19.5 | 65.3 / -45.2 |
 | max toggle rate (GHz) | 4.36 | 2.99 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **40.05 kHz (kept 12.48 us)** at mos_ss 1.08 V 125 C; 3.81 MHz (kept 131.2 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.34 / 3.44 fF (rise / fall), CK pin 4.20 / 3.83 fF, clock-pin energy 235.70 / 112.31 fJ per CK rise / fall (D held), leakage 86875448.7 pW (CK high 120995748.0, CK low 52755149.4).
+Liberty tt: D pin 2.16 / 3.27 fF (rise / fall), CK pin 4.18 / 3.87 fF, clock-pin energy 347.73 fJ per clock period (D held; static current included), leakage 87275659.4 pW (CK high 120995994.2, CK low 53555324.6).
 
-Liberty ss: D pin 2.26 / 3.36 fF (rise / fall), CK pin 4.06 / 3.74 fF, clock-pin energy 115.54 / 57.99 fJ per CK rise / fall (D held), leakage 43132531.2 pW (CK high 59398785.0, CK low 26866277.3).
+Liberty ss: D pin 2.08 / 3.20 fF (rise / fall), CK pin 4.04 / 3.76 fF, clock-pin energy 173.42 fJ per clock period (D held; static current included), leakage 43330805.5 pW (CK high 59399447.7, CK low 27262163.3).
 
 ## evf_etspcmux_1
 
@@ -284,21 +300,25 @@ Area 54.43 um2, 19 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 77.8 | 45.9 |
-|   of which cell supply / D pin / CK pin (fJ) | 62.9 / 1.15 / 13.8 | 33.9 / 0.95 / 11.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 68.4 / 87.3 | 38.3 / 53.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 77.7 | 45.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 62.8 / 1.15 / 13.8 | 33.8 / 0.95 / 11.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D rise / D fall (ps) | -13.6 / 130.4 | -30.5 / 215.4 |
-| hold D rise / D fall (ps) | -44.7 / 58.0 | -91.5 / 98.6 |
+| setup D0 rise / D0 fall (ps) | -16.6 / 127.0 | -31.1 / 212.5 |
+| hold D0 rise / D0 fall (ps) | -44.6 / 56.9 | -93.1 / 94.8 |
+| setup D1 rise / D1 fall (ps) | -17.4 / 126.7 | -32.0 / 212.1 |
+| hold D1 rise / D1 fall (ps) | -45.1 / 56.8 | -91.8 / 95.5 |
+| setup S rise / S fall (ps) | 206.1 / 174.1 | 338.4 / 286.9 |
+| hold S rise / S fall (ps) | 29.4 / 32.0 | 51.5 / 52.2 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.18 / 2.46 fF (rise / fall), CK pin 7.99 / 8.71 fF, clock-pin energy 131.48 / 86.07 fJ per CK rise / fall (D held), leakage 53043113.3 pW (CK high 68129460.7, CK low 37956766.0).
+Liberty tt: D0 pin 3.03 / 2.29 fF (rise / fall), D1 pin 2.72 / 2.02 fF, S pin 8.98 / 6.79 fF, CK pin 7.98 / 8.70 fF, clock-pin energy 217.37 fJ per clock period (D held; static current included), leakage 53044043.9 pW (CK high 68131067.9, CK low 37957020.0).
 
-Liberty ss: D pin 3.10 / 2.39 fF (rise / fall), CK pin 7.70 / 7.73 fF, clock-pin energy 62.10 / 45.64 fJ per CK rise / fall (D held), leakage 25716347.4 pW (CK high 32484757.9, CK low 18947937.0).
+Liberty ss: D0 pin 2.96 / 2.22 fF (rise / fall), D1 pin 2.65 / 1.95 fF, S pin 8.82 / 6.64 fF, CK pin 7.70 / 7.73 fF, clock-pin energy 107.74 fJ per clock period (D held; static current included), leakage 25717974.6 pW (CK high 32486844.1, CK low 18949105.2).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -308,21 +328,25 @@ Area 58.06 um2, 21 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 70.5 | 40.2 |
-|   of which cell supply / D pin / CK pin (fJ) | 63.1 / 1.13 / 6.3 | 34.1 / 0.95 / 5.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 61.5 / 79.6 | 32.8 / 47.4 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 70.5 | 40.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 63.0 / 1.14 / 6.3 | 34.0 / 0.95 / 5.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D rise / D fall (ps) | -7.2 / 110.0 | -10.5 / 177.7 |
-| hold D rise / D fall (ps) | -52.4 / 51.3 | -91.2 / 82.7 |
+| setup D0 rise / D0 fall (ps) | -7.8 / 106.4 | -14.7 / 176.6 |
+| hold D0 rise / D0 fall (ps) | -52.3 / 48.8 | -92.2 / 81.1 |
+| setup D1 rise / D1 fall (ps) | -8.0 / 109.5 | -14.1 / 180.8 |
+| hold D1 rise / D1 fall (ps) | -51.1 / 48.1 | -93.3 / 80.0 |
+| setup S rise / S fall (ps) | 231.7 / 149.3 | 378.0 / 245.6 |
+| hold S rise / S fall (ps) | -6.8 / 33.0 | -7.7 / 54.1 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.14 / 2.72 fF (rise / fall), CK pin 4.16 / 4.33 fF, clock-pin energy 132.92 / 81.90 fJ per CK rise / fall (D held), leakage 53044678.5 pW (CK high 68132697.8, CK low 37956659.2).
+Liberty tt: D0 pin 2.97 / 2.53 fF (rise / fall), D1 pin 3.45 / 3.01 fF, S pin 7.43 / 5.92 fF, CK pin 4.13 / 4.34 fF, clock-pin energy 214.86 fJ per clock period (D held; static current included), leakage 53044471.9 pW (CK high 68131960.4, CK low 37956983.5).
 
-Liberty ss: D pin 3.07 / 2.65 fF (rise / fall), CK pin 3.96 / 4.06 fF, clock-pin energy 63.32 / 42.23 fJ per CK rise / fall (D held), leakage 25718473.7 pW (CK high 32489036.6, CK low 18947910.7).
+Liberty ss: D0 pin 2.90 / 2.46 fF (rise / fall), D1 pin 3.38 / 2.94 fF, S pin 7.21 / 5.77 fF, CK pin 3.96 / 4.07 fF, clock-pin energy 105.63 fJ per clock period (D held; static current included), leakage 25717368.3 pW (CK high 32485291.9, CK low 18949444.7).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -332,21 +356,23 @@ Area 39.92 um2, 15 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 73.4 | 42.5 |
-|   of which cell supply / D pin / CK pin (fJ) | 62.2 / 1.15 / 10.1 | 33.4 / 0.96 / 8.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 64.4 / 82.1 | 35.1 / 49.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 73.3 | 42.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 62.1 / 1.15 / 10.1 | 33.3 / 0.96 / 8.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 64.3 / 82.5 | 35.0 / 49.9 |
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
-| setup D rise / D fall (ps) | -17.0 / 74.5 | -26.2 / 120.7 |
-| hold D rise / D fall (ps) | -32.2 / 47.5 | -63.4 / 80.6 |
+| setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.5 |
+| hold A rise / A fall (ps) | -32.7 / 46.9 | -64.6 / 77.7 |
+| setup B rise / B fall (ps) | -4.9 / 115.2 | -9.7 / 186.9 |
+| hold B rise / B fall (ps) | -68.8 / 40.1 | -127.9 / 65.1 |
 | max toggle rate (GHz) | 3.71 | 2.40 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.20 / 2.30 fF (rise / fall), CK pin 6.16 / 6.70 fF, clock-pin energy 131.84 / 83.77 fJ per CK rise / fall (D held), leakage 53042679.4 pW (CK high 68128832.6, CK low 37956526.2).
+Liberty tt: A pin 3.05 / 2.14 fF (rise / fall), B pin 3.77 / 2.50 fF, CK pin 6.18 / 6.71 fF, clock-pin energy 215.56 fJ per clock period (D held; static current included), leakage 53043443.5 pW (CK high 68129955.9, CK low 37956931.1).
 
-Liberty ss: D pin 3.14 / 2.21 fF (rise / fall), CK pin 6.04 / 6.28 fF, clock-pin energy 62.48 / 43.78 fJ per CK rise / fall (D held), leakage 25715993.6 pW (CK high 32483954.7, CK low 18948032.5).
+Liberty ss: A pin 3.00 / 2.06 fF (rise / fall), B pin 3.62 / 2.42 fF, CK pin 6.03 / 6.28 fF, clock-pin energy 106.27 fJ per clock period (D held; static current included), leakage 25717225.5 pW (CK high 32485346.0, CK low 18949105.1).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -356,21 +382,23 @@ Area 43.55 um2, 17 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 74.0 | 42.9 |
-|   of which cell supply / D pin / CK pin (fJ) | 64.6 / 1.16 / 8.3 | 35.2 / 0.95 / 6.7 |
-| energy/bit 0 % / 100 % activity (fJ) | 63.1 / 84.7 | 34.0 / 51.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 73.9 | 42.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 64.5 / 1.16 / 8.3 | 35.1 / 0.95 / 6.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 62.9 / 85.1 | 33.9 / 51.9 |
 | clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
 | CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
-| setup D rise / D fall (ps) | -14.1 / 103.2 | -24.6 / 167.4 |
-| hold D rise / D fall (ps) | -78.0 / 58.4 | -137.3 / 101.6 |
+| setup A rise / A fall (ps) | -13.9 / 100.6 | -25.9 / 165.6 |
+| hold A rise / A fall (ps) | -78.2 / 58.1 | -138.0 / 99.0 |
+| setup B rise / B fall (ps) | -3.2 / 152.5 | -8.0 / 248.6 |
+| hold B rise / B fall (ps) | -115.0 / 53.9 | -206.5 / 90.8 |
 | max toggle rate (GHz) | 3.51 | 2.28 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.91 / 2.43 fF (rise / fall), CK pin 5.05 / 5.32 fF, clock-pin energy 132.33 / 83.02 fJ per CK rise / fall (D held), leakage 53043161.2 pW (CK high 68129488.5, CK low 37956833.9).
+Liberty tt: A pin 2.76 / 2.27 fF (rise / fall), B pin 3.75 / 2.55 fF, CK pin 5.04 / 5.33 fF, clock-pin energy 215.32 fJ per clock period (D held; static current included), leakage 53043673.6 pW (CK high 68130335.3, CK low 37957011.8).
 
-Liberty ss: D pin 2.84 / 2.35 fF (rise / fall), CK pin 4.89 / 5.07 fF, clock-pin energy 62.79 / 43.18 fJ per CK rise / fall (D held), leakage 25716787.3 pW (CK high 32484940.8, CK low 18948633.8).
+Liberty ss: A pin 2.71 / 2.19 fF (rise / fall), B pin 3.61 / 2.47 fF, CK pin 4.89 / 5.07 fF, clock-pin energy 106.00 fJ per clock period (D held; static current included), leakage 25717766.0 pW (CK high 32486053.2, CK low 18949478.8).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -380,21 +408,23 @@ Area 48.99 um2, 19 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 74.2 | 42.6 |
-|   of which cell supply / D pin / CK pin (fJ) | 61.9 / 2.38 / 9.9 | 32.6 / 1.98 / 8.0 |
-| energy/bit 0 % / 100 % activity (fJ) | 65.3 / 83.5 | 35.7 / 49.6 |
-| clock-to-Q rise / fall (ps) | 103.9 / 184.4 | 171.9 / 312.1 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 74.1 | 42.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 61.8 / 2.37 / 9.9 | 32.6 / 1.98 / 8.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 65.1 / 83.4 | 35.5 / 49.4 |
+| clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
-| setup D rise / D fall (ps) | -7.3 / 197.2 | -11.8 / 318.3 |
-| hold D rise / D fall (ps) | -101.2 / 155.7 | -194.2 / 264.6 |
+| setup A rise / A fall (ps) | 191.1 / 196.4 | 307.9 / 318.2 |
+| hold A rise / A fall (ps) | -21.6 / 151.9 | -35.8 / 259.7 |
+| setup B rise / B fall (ps) | 179.8 / 211.6 | 289.7 / 344.5 |
+| hold B rise / B fall (ps) | -0.5 / 46.2 | -0.2 / 77.1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 8.01 / 7.19 fF (rise / fall), CK pin 6.34 / 6.70 fF, clock-pin energy 132.16 / 84.11 fJ per CK rise / fall (D held), leakage 53044452.5 pW (CK high 68130964.8, CK low 37957940.2).
+Liberty tt: A pin 7.60 / 6.72 fF (rise / fall), B pin 6.78 / 5.31 fF, CK pin 6.35 / 6.70 fF, clock-pin energy 216.08 fJ per clock period (D held; static current included), leakage 53043582.4 pW (CK high 68130147.0, CK low 37957017.7).
 
-Liberty ss: D pin 7.89 / 7.07 fF (rise / fall), CK pin 6.21 / 6.33 fF, clock-pin energy 62.59 / 43.98 fJ per CK rise / fall (D held), leakage 25717963.0 pW (CK high 32486611.5, CK low 18949314.4).
+Liberty ss: A pin 7.46 / 6.61 fF (rise / fall), B pin 6.60 / 5.15 fF, CK pin 6.21 / 6.34 fF, clock-pin energy 106.57 fJ per clock period (D held; static current included), leakage 25682268.6 pW (CK high 32415367.1, CK low 18949170.1).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -404,21 +434,23 @@ Area 52.62 um2, 21 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 83.3 | 50.3 |
-|   of which cell supply / D pin / CK pin (fJ) | 65.5 / 2.52 / 15.3 | 36.0 / 2.03 / 12.3 |
-| energy/bit 0 % / 100 % activity (fJ) | 70.9 / 95.8 | 40.3 / 60.1 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 83.3 | 50.2 |
+|   of which cell supply / D pin / CK pin (fJ) | 65.4 / 2.53 / 15.3 | 35.9 / 2.04 / 12.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 70.6 / 96.0 | 40.1 / 60.2 |
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
-| setup D rise / D fall (ps) | -5.6 / 158.8 | -17.2 / 254.6 |
-| hold D rise / D fall (ps) | -83.0 / 59.3 | -159.9 / 99.0 |
+| setup A rise / A fall (ps) | 160.7 / 155.2 | 261.1 / 253.1 |
+| hold A rise / A fall (ps) | -5.3 / 58.7 | -8.4 / 96.2 |
+| setup B rise / B fall (ps) | 156.0 / 146.1 | 253.9 / 237.6 |
+| hold B rise / B fall (ps) | -5.9 / 71.7 | -8.2 / 117.6 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 7.15 / 5.97 fF (rise / fall), CK pin 9.53 / 8.84 fF, clock-pin energy 129.96 / 88.83 fJ per CK rise / fall (D held), leakage 53043698.5 pW (CK high 68130861.5, CK low 37956535.6).
+Liberty tt: A pin 6.79 / 5.59 fF (rise / fall), B pin 6.98 / 5.84 fF, CK pin 9.49 / 8.83 fF, clock-pin energy 218.69 fJ per clock period (D held; static current included), leakage 53044909.5 pW (CK high 68132837.8, CK low 37956981.3).
 
-Liberty ss: D pin 7.04 / 5.84 fF (rise / fall), CK pin 8.89 / 8.04 fF, clock-pin energy 60.96 / 47.89 fJ per CK rise / fall (D held), leakage 25717442.6 pW (CK high 32487002.4, CK low 18947882.9).
+Liberty ss: A pin 6.67 / 5.47 fF (rise / fall), B pin 6.80 / 5.68 fF, CK pin 8.87 / 8.03 fF, clock-pin energy 108.85 fJ per clock period (D held; static current included), leakage 25719484.8 pW (CK high 32489459.9, CK low 18949509.6).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -428,21 +460,21 @@ Area 27.22 um2, 11 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 21.0 | 17.1 |
-|   of which cell supply / D pin / CK pin (fJ) | 12.8 / 0.99 / 7.3 | 10.4 / 0.82 / 5.9 |
-| energy/bit 0 % / 100 % activity (fJ) | 13.3 / 28.6 | 10.8 / 23.2 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 20.9 | 17.0 |
+|   of which cell supply / D pin / CK pin (fJ) | 12.7 / 0.99 / 7.3 | 10.3 / 0.82 / 5.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.2 / 28.6 | 10.7 / 23.3 |
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
-| setup D rise / D fall (ps) | 44.7 / 79.0 | 72.6 / 124.3 |
-| hold D rise / D fall (ps) | -44.3 / 39.5 | -75.0 / 69.5 |
+| setup D rise / D fall (ps) | 39.6 / 76.5 | 70.8 / 123.0 |
+| hold D rise / D fall (ps) | -44.3 / 39.4 | -74.9 / 66.0 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.64 / 2.41 fF (rise / fall), CK pin 4.76 / 5.26 fF, clock-pin energy 0.70 / 5.38 fJ per CK rise / fall (D held), leakage 123.6 pW (CK high 54.7, CK low 192.4).
+Liberty tt: D pin 2.46 / 2.25 fF (rise / fall), CK pin 4.77 / 5.27 fF, clock-pin energy 6.22 fJ per clock period (D held; static current included), leakage 173.0 pW (CK high 183.4, CK low 162.5).
 
-Liberty ss: D pin 2.58 / 2.33 fF (rise / fall), CK pin 4.59 / 5.06 fF, clock-pin energy 0.62 / 4.38 fJ per CK rise / fall (D held), leakage 372.2 pW (CK high 410.9, CK low 333.6).
+Liberty ss: D pin 2.41 / 2.17 fF (rise / fall), CK pin 4.59 / 5.07 fF, clock-pin energy 5.07 fJ per clock period (D held; static current included), leakage 956.0 pW (CK high 844.8, CK low 1067.2).
 
 ## evf_tspc_2
 
@@ -450,21 +482,21 @@ Area 30.84 um2, 13 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 23.3 | 18.8 |
-|   of which cell supply / D pin / CK pin (fJ) | 14.7 / 0.85 / 7.7 | 11.9 / 0.71 / 6.2 |
-| energy/bit 0 % / 100 % activity (fJ) | 13.7 / 32.6 | 11.1 / 26.2 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 23.2 | 18.7 |
+|   of which cell supply / D pin / CK pin (fJ) | 14.6 / 0.85 / 7.7 | 11.8 / 0.71 / 6.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.4 / 32.8 | 10.9 / 26.4 |
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
-| setup D rise / D fall (ps) | 42.0 / 70.1 | 66.7 / 111.1 |
-| hold D rise / D fall (ps) | -36.0 / 47.4 | -61.9 / 77.2 |
+| setup D rise / D fall (ps) | 38.1 / 68.0 | 66.2 / 109.1 |
+| hold D rise / D fall (ps) | -36.2 / 43.6 | -63.9 / 72.4 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 5.66 MHz (kept 88.3 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.23 / 2.13 fF (rise / fall), CK pin 4.85 / 5.67 fF, clock-pin energy 0.59 / 5.35 fJ per CK rise / fall (D held), leakage 183.7 pW (CK high 50.0, CK low 317.5).
+Liberty tt: D pin 2.08 / 1.99 fF (rise / fall), CK pin 4.82 / 5.69 fF, clock-pin energy 6.15 fJ per clock period (D held; static current included), leakage 231.0 pW (CK high 241.4, CK low 220.5).
 
-Liberty ss: D pin 2.16 / 2.05 fF (rise / fall), CK pin 4.55 / 5.47 fF, clock-pin energy 0.58 / 4.35 fJ per CK rise / fall (D held), leakage 596.8 pW (CK high 659.3, CK low 534.2).
+Liberty ss: D pin 2.02 / 1.92 fF (rise / fall), CK pin 4.55 / 5.48 fF, clock-pin energy 5.03 fJ per clock period (D held; static current included), leakage 1381.5 pW (CK high 1148.2, CK low 1614.9).
 
 ## evf_tspcmux_1
 
@@ -472,21 +504,25 @@ Area 63.50 um2, 24 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 31.2 | 25.2 |
-|   of which cell supply / D pin / CK pin (fJ) | 15.0 / 3.03 / 13.1 | 12.2 / 2.45 / 10.6 |
-| energy/bit 0 % / 100 % activity (fJ) | 19.0 / 43.0 | 15.3 / 34.8 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 31.1 | 25.1 |
+|   of which cell supply / D pin / CK pin (fJ) | 14.9 / 3.03 / 13.2 | 12.1 / 2.45 / 10.6 |
+| energy/bit 0 % / 100 % activity (fJ) | 18.8 / 43.2 | 15.1 / 34.9 |
 | clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
-| setup D rise / D fall (ps) | 45.0 / 132.2 | 80.2 / 219.6 |
-| hold D rise / D fall (ps) | -82.5 / 28.5 | -141.8 / 43.5 |
+| setup D0 rise / D0 fall (ps) | 41.3 / 131.1 | 75.4 / 214.6 |
+| hold D0 rise / D0 fall (ps) | -82.8 / 25.0 | -143.2 / 42.3 |
+| setup D1 rise / D1 fall (ps) | 22.9 / 139.3 | 45.2 / 225.9 |
+| hold D1 rise / D1 fall (ps) | -81.2 / 38.6 | -138.9 / 66.6 |
+| setup S rise / S fall (ps) | 230.8 / 167.1 | 378.6 / 271.2 |
+| hold S rise / S fall (ps) | -25.2 / 33.4 | -38.6 / 57.7 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 8.10 / 6.46 fF (rise / fall), CK pin 8.41 / 9.65 fF, clock-pin energy -3.24 / 9.20 fJ per CK rise / fall (D held), leakage -29.7 pW (CK high -84.4, CK low 25.1).
+Liberty tt: D0 pin 7.70 / 6.05 fF (rise / fall), D1 pin 4.88 / 4.76 fF, S pin 7.34 / 7.47 fF, CK pin 8.42 / 9.66 fF, clock-pin energy 6.25 fJ per clock period (D held; static current included), leakage 307.5 pW (CK high 305.8, CK low 309.2).
 
-Liberty ss: D pin 7.96 / 6.29 fF (rise / fall), CK pin 8.19 / 9.17 fF, clock-pin energy -2.47 / 7.47 fJ per CK rise / fall (D held), leakage 456.2 pW (CK high 321.4, CK low 591.1).
+Liberty ss: D0 pin 7.59 / 5.91 fF (rise / fall), D1 pin 4.76 / 4.62 fF, S pin 7.10 / 7.20 fF, CK pin 8.19 / 9.18 fF, clock-pin energy 5.11 fJ per clock period (D held; static current included), leakage 1302.2 pW (CK high 1064.5, CK low 1539.8).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -496,21 +532,25 @@ Area 67.13 um2, 26 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 32.1 | 25.9 |
-|   of which cell supply / D pin / CK pin (fJ) | 19.8 / 2.54 / 9.8 | 15.9 / 2.05 / 7.9 |
-| energy/bit 0 % / 100 % activity (fJ) | 17.7 / 46.2 | 14.3 / 37.1 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 32.0 | 25.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 19.6 / 2.54 / 9.8 | 15.8 / 2.05 / 7.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 17.4 / 46.5 | 14.0 / 37.3 |
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
-| setup D rise / D fall (ps) | 47.1 / 129.7 | 86.2 / 212.9 |
-| hold D rise / D fall (ps) | -75.9 / 57.4 | -121.1 / 96.6 |
+| setup D0 rise / D0 fall (ps) | 46.0 / 127.8 | 82.8 / 208.9 |
+| hold D0 rise / D0 fall (ps) | -75.9 / 55.6 | -125.8 / 93.7 |
+| setup D1 rise / D1 fall (ps) | 41.7 / 150.7 | 78.8 / 243.7 |
+| hold D1 rise / D1 fall (ps) | -86.5 / 60.8 | -142.1 / 103.1 |
+| setup S rise / S fall (ps) | 256.4 / 180.7 | 421.4 / 293.7 |
+| hold S rise / S fall (ps) | -33.5 / 50.0 | -51.7 / 83.5 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 6.92 / 6.63 fF (rise / fall), CK pin 6.12 / 7.11 fF, clock-pin energy 0.71 / 7.44 fJ per CK rise / fall (D held), leakage -488.2 pW (CK high -826.2, CK low -150.2).
+Liberty tt: D0 pin 6.52 / 6.22 fF (rise / fall), D1 pin 3.73 / 3.91 fF, S pin 11.07 / 11.10 fF, CK pin 6.09 / 7.12 fF, clock-pin energy 8.35 fJ per clock period (D held; static current included), leakage 371.6 pW (CK high 363.8, CK low 379.3).
 
-Liberty ss: D pin 6.79 / 6.49 fF (rise / fall), CK pin 5.72 / 6.75 fF, clock-pin energy 0.62 / 6.00 fJ per CK rise / fall (D held), leakage 77.8 pW (CK high -3.6, CK low 159.2).
+Liberty ss: D0 pin 6.38 / 6.08 fF (rise / fall), D1 pin 3.60 / 3.75 fF, S pin 10.77 / 10.69 fF, CK pin 5.71 / 6.76 fF, clock-pin energy 6.86 fJ per clock period (D held; static current included), leakage 1774.0 pW (CK high 1362.4, CK low 2185.5).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -520,21 +560,23 @@ Area 38.10 um2, 15 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 24.7 | 20.0 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 24.6 | 20.0 |
 |   of which cell supply / D pin / CK pin (fJ) | 15.9 / 1.30 / 7.4 | 12.9 / 1.07 / 6.0 |
-| energy/bit 0 % / 100 % activity (fJ) | 13.3 / 35.3 | 10.8 / 28.7 |
+| energy/bit 0 % / 100 % activity (fJ) | 13.2 / 35.9 | 10.6 / 29.1 |
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
-| setup D rise / D fall (ps) | 7.9 / 91.9 | 15.1 / 145.9 |
-| hold D rise / D fall (ps) | -57.0 / 35.9 | -97.0 / 61.9 |
+| setup A rise / A fall (ps) | 7.2 / 87.6 | 14.5 / 142.1 |
+| hold A rise / A fall (ps) | -57.1 / 33.5 | -95.6 / 57.2 |
+| setup B rise / B fall (ps) | 12.3 / 103.0 | 23.6 / 165.0 |
+| hold B rise / B fall (ps) | -67.2 / 31.3 | -112.1 / 53.8 |
 | max toggle rate (GHz) | 3.33 | 2.16 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.41 / 2.93 fF (rise / fall), CK pin 5.21 / 5.47 fF, clock-pin energy 0.27 / 5.60 fJ per CK rise / fall (D held), leakage 89.6 pW (CK high 74.7, CK low 104.5).
+Liberty tt: A pin 3.22 / 2.74 fF (rise / fall), B pin 3.18 / 2.98 fF, CK pin 5.20 / 5.48 fF, clock-pin energy 6.09 fJ per clock period (D held; static current included), leakage 251.4 pW (CK high 258.9, CK low 243.9).
 
-Liberty ss: D pin 3.31 / 2.81 fF (rise / fall), CK pin 4.99 / 5.23 fF, clock-pin energy 0.34 / 4.56 fJ per CK rise / fall (D held), leakage 621.0 pW (CK high 582.6, CK low 659.3).
+Liberty ss: A pin 3.14 / 2.62 fF (rise / fall), B pin 3.07 / 2.87 fF, CK pin 4.99 / 5.24 fF, clock-pin energy 4.96 fJ per clock period (D held; static current included), leakage 1120.7 pW (CK high 1013.7, CK low 1227.7).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -544,21 +586,23 @@ Area 41.73 um2, 17 transistors.
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 27.6 | 22.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 18.6 / 1.16 / 7.8 | 15.1 / 0.95 / 6.3 |
-| energy/bit 0 % / 100 % activity (fJ) | 14.8 / 39.8 | 12.0 / 32.3 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 27.5 | 22.3 |
+|   of which cell supply / D pin / CK pin (fJ) | 18.5 / 1.16 / 7.8 | 15.1 / 0.95 / 6.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 14.6 / 40.4 | 11.8 / 32.8 |
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
-| setup D rise / D fall (ps) | 3.2 / 101.9 | 6.1 / 165.9 |
-| hold D rise / D fall (ps) | -67.2 / 49.9 | -111.9 / 84.4 |
+| setup A rise / A fall (ps) | 0.6 / 101.3 | 2.8 / 163.8 |
+| hold A rise / A fall (ps) | -67.4 / 48.9 | -113.6 / 82.3 |
+| setup B rise / B fall (ps) | 8.9 / 120.0 | 17.8 / 192.8 |
+| hold B rise / B fall (ps) | -80.7 / 41.1 | -138.4 / 69.4 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 3.03 / 2.85 fF (rise / fall), CK pin 5.05 / 5.32 fF, clock-pin energy 1.11 / 6.00 fJ per CK rise / fall (D held), leakage -104.2 pW (CK high -527.9, CK low 319.4).
+Liberty tt: A pin 2.85 / 2.66 fF (rise / fall), B pin 3.61 / 3.11 fF, CK pin 5.04 / 5.32 fF, clock-pin energy 7.19 fJ per clock period (D held; static current included), leakage 314.2 pW (CK high 315.0, CK low 313.3).
 
-Liberty ss: D pin 2.93 / 2.73 fF (rise / fall), CK pin 4.86 / 5.06 fF, clock-pin energy 0.91 / 4.87 fJ per CK rise / fall (D held), leakage 735.2 pW (CK high 373.6, CK low 1096.9).
+Liberty ss: A pin 2.76 / 2.55 fF (rise / fall), B pin 3.50 / 3.00 fF, CK pin 4.86 / 5.06 fF, clock-pin energy 5.87 fJ per clock period (D held; static current included), leakage 1507.9 pW (CK high 1379.0, CK low 1636.9).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -569,20 +613,20 @@ Area 32.66 um2, 12 transistors.
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 73.5 | 43.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 68.5 / 0.95 / 4.1 | 39.3 / 0.79 / 3.3 |
-| energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.7 | 37.7 / 48.5 |
+|   of which cell supply / D pin / CK pin (fJ) | 68.5 / 0.96 / 4.1 | 39.3 / 0.80 / 3.3 |
+| energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.9 | 37.6 / 48.6 |
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
-| setup D rise / D fall (ps) | 35.5 / -32.6 | 58.3 / -56.2 |
-| hold D rise / D fall (ps) | 76.8 / -10.4 | 123.8 / -24.1 |
+| setup D rise / D fall (ps) | 32.5 / -33.2 | 57.1 / -56.8 |
+| hold D rise / D fall (ps) | 73.5 / -10.2 | 122.0 / -22.5 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
-Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
+Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 V 125 C; 6.90 MHz (kept 72.5 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.38 / 2.79 fF (rise / fall), CK pin 2.68 / 2.65 fF, clock-pin energy 107.57 / 112.94 fJ per CK rise / fall (D held), leakage 52810440.6 pW (CK high 52754852.0, CK low 52866029.1).
+Liberty tt: D pin 2.22 / 2.62 fF (rise / fall), CK pin 2.69 / 2.69 fF, clock-pin energy 220.62 fJ per clock period (D held; static current included), leakage 52810734.6 pW (CK high 52755209.6, CK low 52866259.7).
 
-Liberty ss: D pin 2.30 / 2.71 fF (rise / fall), CK pin 2.62 / 2.57 fF, clock-pin energy 55.40 / 59.56 fJ per CK rise / fall (D held), leakage 26890017.7 pW (CK high 26865738.4, CK low 26914297.0).
+Liberty ss: D pin 2.15 / 2.56 fF (rise / fall), CK pin 2.62 / 2.58 fF, clock-pin energy 115.00 fJ per clock period (D held; static current included), leakage 26890556.9 pW (CK high 26866253.2, CK low 26914860.7).
 
 ## evf_tspcr_2
 
@@ -592,67 +636,71 @@ Area 36.29 um2, 14 transistors.
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 75.1 | 44.6 |
 |   of which cell supply / D pin / CK pin (fJ) | 70.0 / 1.22 / 3.9 | 40.5 / 1.00 / 3.2 |
-| energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.0 | 37.5 / 51.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.2 | 37.5 / 51.2 |
 | clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
 | CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
-| setup D rise / D fall (ps) | 25.4 / -28.4 | 48.3 / -47.0 |
-| hold D rise / D fall (ps) | 72.0 / -4.7 | 114.3 / -13.3 |
+| setup D rise / D fall (ps) | 24.8 / -29.4 | 45.3 / -49.7 |
+| hold D rise / D fall (ps) | 68.4 / -4.6 | 114.0 / -12.3 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08 V 125 C; 4.64 MHz (kept 107.7 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.69 / 3.12 fF (rise / fall), CK pin 2.57 / 2.53 fF, clock-pin energy 107.03 / 113.57 fJ per CK rise / fall (D held), leakage 52810560.5 pW (CK high 52755044.4, CK low 52866076.6).
+Liberty tt: D pin 2.50 / 2.93 fF (rise / fall), CK pin 2.58 / 2.56 fF, clock-pin energy 220.65 fJ per clock period (D held; static current included), leakage 52810830.9 pW (CK high 52755338.9, CK low 52866322.9).
 
-Liberty ss: D pin 2.60 / 3.04 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin energy 54.91 / 60.01 fJ per CK rise / fall (D held), leakage 26890392.5 pW (CK high 26866365.2, CK low 26914419.8).
+Liberty ss: D pin 2.43 / 2.86 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin energy 114.97 fJ per clock period (D held; static current included), leakage 26890986.1 pW (CK high 26866809.3, CK low 26915163.0).
 
 ## evf_tspcs_1
 
 Area 30.84 um2, 12 transistors.
 
+**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional in the PRBS run at the slow corner (48 of 126 samples wrong at 1 GHz) and its setup/hold cannot be resolved there.
+
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 18.4 | 11.8 |
 |   of which cell supply / D pin / CK pin (fJ) | 12.2 / 0.99 / 5.3 | 6.5 / 0.81 / 4.4 |
-| energy/bit 0 % / 100 % activity (fJ) | 4.8 / 30.6 | 4.1 / 13.5 |
-| clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 7683.6 / 7151.2 |
+| energy/bit 0 % / 100 % activity (fJ) | 4.9 / 30.8 | 6.5 / 13.4 |
+| clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 4683.6 / 4151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
-| setup D rise / D fall (ps) | 403.8 / 96.7 | - / 149.7 |
-| hold D rise / D fall (ps) | -36.1 / 37.9 | -46.4 / 64.7 |
+| setup D rise / D fall (ps) | 398.3 / 91.2 | - / 145.3 |
+| hold D rise / D fall (ps) | -37.3 / 34.5 | -49.0 / 60.7 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
-| PRBS run: wrong Q samples of 126 | 0 | 48 |
+| energy run: wrong Q samples of 16 | 0 | 6 |
 
 Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08 V 125 C; 5.66 MHz (kept 88.3 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.47 / 2.56 fF (rise / fall), CK pin 2.53 / 3.76 fF, clock-pin energy -1.59 / 1.62 fJ per CK rise / fall (D held), leakage 130.6 pW (CK high 272.6, CK low -11.3).
+Liberty tt: D pin 2.29 / 2.40 fF (rise / fall), CK pin 2.53 / 3.85 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 182.2 pW (CK high 181.1, CK low 183.2).
 
-Liberty ss: D pin 2.39 / 2.46 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy -1.27 / 1.30 fJ per CK rise / fall (D held), leakage 771.1 pW (CK high 1015.8, CK low 526.4).
+Liberty ss: D pin 2.21 / 2.31 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 1009.9 pW (CK high 959.8, CK low 1060.0).
 
-Notes: ss: NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps
 
 ## evf_tspcs_2
 
 Area 34.47 um2, 14 transistors.
 
+**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional in the PRBS run at the slow corner (48 of 126 samples wrong at 1 GHz) and its setup/hold cannot be resolved there.
+
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 20.3 | 11.3 |
-|   of which cell supply / D pin / CK pin (fJ) | 14.5 / 1.06 / 4.7 | 6.6 / 0.88 / 3.9 |
-| energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.1 | 3.6 / 12.3 |
-| clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 19978.7 / 21281.8 |
+|   of which cell supply / D pin / CK pin (fJ) | 14.5 / 1.06 / 4.7 | 6.5 / 0.88 / 3.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.4 | 6.2 / 12.2 |
+| clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 9978.6 / 11281.8 |
 | CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
-| setup D rise / D fall (ps) | 477.7 / 94.5 | - / 151.7 |
-| hold D rise / D fall (ps) | -35.5 / 43.7 | - / 70.8 |
+| setup D rise / D fall (ps) | 476.9 / 92.6 | - / 147.0 |
+| hold D rise / D fall (ps) | -36.5 / 40.0 | - / 67.0 |
 | max toggle rate (GHz) | 1.26 | 0.62 |
-| PRBS run: wrong Q samples of 126 | 0 | 48 |
+| energy run: wrong Q samples of 16 | 0 | 6 |
 
 Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08 V 125 C; 8.41 MHz (kept 59.4 ns) at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 2.92 / 2.43 fF (rise / fall), CK pin 2.54 / 3.35 fF, clock-pin energy -2.07 / 2.10 fJ per CK rise / fall (D held), leakage 163.6 pW (CK high 416.2, CK low -89.0).
+Liberty tt: D pin 2.75 / 2.28 fF (rise / fall), CK pin 2.53 / 3.40 fF, clock-pin energy 0.06 fJ per clock period (D held; static current included), leakage 240.2 pW (CK high 239.1, CK low 241.2).
 
-Liberty ss: D pin 2.84 / 2.34 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy -1.66 / 1.69 fJ per CK rise / fall (D held), leakage 1056.8 pW (CK high 1414.1, CK low 699.4).
+Liberty ss: D pin 2.68 / 2.19 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy 0.06 fJ per clock period (D held; static current included), leakage 1313.4 pW (CK high 1263.2, CK low 1363.5).
 
-Notes: ss: NOT FUNCTIONAL in the PRBS run (48/126 samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps
 
 ## evf_tspcxor_1
 
@@ -661,20 +709,22 @@ Area 63.50 um2, 22 transistors.
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 28.6 | 23.0 |
-|   of which cell supply / D pin / CK pin (fJ) | 15.1 / 3.60 / 9.9 | 12.2 / 2.87 / 7.9 |
-| energy/bit 0 % / 100 % activity (fJ) | 15.1 / 41.6 | 12.2 / 33.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 15.1 / 3.60 / 9.9 | 12.1 / 2.87 / 8.0 |
+| energy/bit 0 % / 100 % activity (fJ) | 15.0 / 41.7 | 12.1 / 33.5 |
 | clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
 | CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
-| setup D rise / D fall (ps) | 66.8 / 174.7 | 123.5 / 280.1 |
-| hold D rise / D fall (ps) | -107.9 / 8.3 | -189.9 / 15.7 |
+| setup A rise / A fall (ps) | 164.6 / 170.7 | 268.5 / 278.0 |
+| hold A rise / A fall (ps) | -38.6 / 6.7 | -61.3 / 12.0 |
+| setup B rise / B fall (ps) | 171.0 / 156.0 | 280.7 / 253.8 |
+| hold B rise / B fall (ps) | -50.5 / 6.5 | -80.6 / 11.9 |
 | max toggle rate (GHz) | 3.33 | 2.04 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 9.13 / 9.63 fF (rise / fall), CK pin 6.38 / 7.34 fF, clock-pin energy -0.10 / 5.33 fJ per CK rise / fall (D held), leakage 464.9 pW (CK high 522.1, CK low 407.7).
+Liberty tt: A pin 8.54 / 9.06 fF (rise / fall), B pin 9.23 / 8.81 fF, CK pin 6.40 / 7.35 fF, clock-pin energy 5.52 fJ per clock period (D held; static current included), leakage 274.4 pW (CK high 278.7, CK low 270.1).
 
-Liberty ss: D pin 8.95 / 9.40 fF (rise / fall), CK pin 6.22 / 6.79 fF, clock-pin energy 0.11 / 4.36 fJ per CK rise / fall (D held), leakage 990.8 pW (CK high 1023.7, CK low 957.9).
+Liberty ss: A pin 8.37 / 8.85 fF (rise / fall), B pin 9.00 / 8.59 fF, CK pin 6.22 / 6.78 fF, clock-pin energy 4.50 fJ per clock period (D held; static current included), leakage 1372.9 pW (CK high 1118.0, CK low 1627.9).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -685,20 +735,22 @@ Area 67.13 um2, 24 transistors.
 | figure | tt | ss |
 |---|---:|---:|
 | energy/bit PRBS7 @ 1 GHz (fJ) | 34.2 | 27.5 |
-|   of which cell supply / D pin / CK pin (fJ) | 18.4 / 3.56 / 12.3 | 14.8 / 2.85 / 9.8 |
-| energy/bit 0 % / 100 % activity (fJ) | 18.5 / 49.4 | 14.9 / 39.7 |
-| clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.9 / 221.3 |
+|   of which cell supply / D pin / CK pin (fJ) | 18.3 / 3.55 / 12.3 | 14.8 / 2.85 / 9.9 |
+| energy/bit 0 % / 100 % activity (fJ) | 18.3 / 49.7 | 14.7 / 39.9 |
+| clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
-| setup D rise / D fall (ps) | 44.3 / 181.3 | 75.6 / 292.4 |
-| hold D rise / D fall (ps) | -105.3 / 19.4 | -188.3 / 27.7 |
+| setup A rise / A fall (ps) | 190.9 / 177.9 | 311.5 / 289.5 |
+| hold A rise / A fall (ps) | -39.8 / 16.7 | -64.3 / 27.6 |
+| setup B rise / B fall (ps) | 188.7 / 183.7 | 309.9 / 299.2 |
+| hold B rise / B fall (ps) | -31.0 / 10.2 | -49.9 / 17.1 |
 | max toggle rate (GHz) | 3.15 | 1.94 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.32 V 125 C.
 
-Liberty tt: D pin 9.79 / 9.51 fF (rise / fall), CK pin 8.18 / 8.91 fF, clock-pin energy 0.34 / 6.01 fJ per CK rise / fall (D held), leakage 449.2 pW (CK high 369.3, CK low 529.0).
+Liberty tt: A pin 9.13 / 8.86 fF (rise / fall), B pin 10.36 / 8.70 fF, CK pin 8.15 / 8.91 fF, clock-pin energy 6.51 fJ per clock period (D held; static current included), leakage 332.4 pW (CK high 336.7, CK low 328.1).
 
-Liberty ss: D pin 9.64 / 9.33 fF (rise / fall), CK pin 7.84 / 8.23 fF, clock-pin energy 0.37 / 4.85 fJ per CK rise / fall (D held), leakage 1305.9 pW (CK high 1269.1, CK low 1342.7).
+Liberty ss: A pin 8.97 / 8.68 fF (rise / fall), B pin 10.14 / 8.48 fF, CK pin 7.84 / 8.23 fF, clock-pin energy 5.26 fJ per clock period (D held; static current included), leakage 1798.5 pW (CK high 1421.4, CK low 2175.6).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -708,15 +760,15 @@ Area 48.99 um2, 32 transistors (kit cell, area from kit LEF).
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 45.0 | 36.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 39.3 / 0.78 / 5.0 | 31.7 / 0.64 / 4.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 27.5 / 62.3 | 22.1 / 50.6 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 45.1 | 36.3 |
+|   of which cell supply / D pin / CK pin (fJ) | 39.3 / 0.78 / 5.0 | 31.6 / 0.64 / 4.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 27.1 / 62.9 | 22.0 / 50.5 |
 | clock-to-Q rise / fall (ps) | 151.9 / 162.0 | 243.0 / 262.8 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 169.9 / 143.4 | 283.5 / 238.7 |
-| hold D rise / D fall (ps) | -28.8 / -23.0 | -40.0 / -28.7 |
+| setup D rise / D fall (ps) | 165.2 / 141.5 | 279.7 / 234.0 |
+| hold D rise / D fall (ps) | -31.0 / -26.5 | -43.3 / -29.3 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
@@ -726,15 +778,15 @@ Area 52.62 um2, 34 transistors (kit cell, area from kit LEF).
 
 | figure | tt | ss |
 |---|---:|---:|
-| energy/bit PRBS7 @ 1 GHz (fJ) | 48.9 | 39.4 |
-|   of which cell supply / D pin / CK pin (fJ) | 43.1 / 0.78 / 5.0 | 34.7 / 0.64 / 4.1 |
-| energy/bit 0 % / 100 % activity (fJ) | 27.6 / 69.6 | 22.3 / 56.5 |
+| energy/bit PRBS7 @ 1 GHz (fJ) | 49.0 | 39.4 |
+|   of which cell supply / D pin / CK pin (fJ) | 43.2 / 0.78 / 5.0 | 34.6 / 0.64 / 4.1 |
+| energy/bit 0 % / 100 % activity (fJ) | 27.2 / 70.5 | 22.0 / 56.5 |
 | clock-to-Q rise / fall (ps) | 174.0 / 173.6 | 277.5 / 281.9 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 164.8 / 143.2 | 278.6 / 238.9 |
-| hold D rise / D fall (ps) | -24.2 / -13.7 | -35.2 / -14.8 |
+| setup D rise / D fall (ps) | 162.2 / 142.7 | 276.0 / 236.1 |
+| hold D rise / D fall (ps) | -27.8 / -17.2 | -38.9 / -16.3 |
 | max toggle rate (GHz) | 2.68 | 1.65 |
-| PRBS run: wrong Q samples of 126 | 0 | 0 |
+| energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
 
