@@ -35,8 +35,9 @@ Packing copies saves the start-up of a run (0.2 CPU s) and wall time, not CPU. S
 - searches are run one trial per arc and round (a binary bisection is the fewest trials for a
   bracket), with the arcs of one cell as the copies of one deck per round and all cells' decks of a
   round in parallel;
-- the Liberty grid is one deck per CK slew (its 4 loads switch together) plus a power deck: 0.71x the
-  CPU of one deck with everything (reports/bench-char.md);
+- the Liberty grid is one deck per CK slew (its 4 loads switch together) plus a power deck: 0.75x the
+  CPU of one deck with everything for evf_tspc_1 (reports/bench-char.md), 0.70x for evf_c2mosmux_2
+  and evf_etspcxor_1;
 - retention: one deck per hold length (its 4 cases switch together): 399 -> 189 CPU s.
 
 The step control could not be loosened: with the maximum step at 20/50/100 ps instead of 10 ps the
