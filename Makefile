@@ -54,7 +54,7 @@ test:
 	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
 	@bash flow/stagetime.sh start
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP)
-	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(TEST_ORDER)
+	-@$(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER)
 	@bash flow/results.sh
 
 clean:
