@@ -24,11 +24,11 @@ if [ -f build/reports/stage-times.tsv ]; then
     echo "# make test stage times"
     echo
     echo "Last run: $(date -u '+%Y-%m-%d %H:%M') UTC on $(nproc) cores; wall time $wall s ($((wall / 60)) min); $pass passed, $fail failed."
-    echo "Stages run in parallel (make -j), so their sum exceeds the wall time. Slowest 25:"
+    echo "Stages run in parallel (make -j), so their sum exceeds the wall time; start/end in seconds since the run began. Slowest 25:"
     echo
-    echo "| stage | seconds |"
-    echo "|---|---:|"
-    tail -n +2 build/reports/stage-times.tsv | sort -t$'\t' -k2 -g -r | head -25 | awk -F'\t' '{printf "| %s | %s |\n", $1, $2}'
+    echo "| stage | seconds | start s | end s |"
+    echo "|---|---:|---:|---:|"
+    tail -n +2 build/reports/stage-times.tsv | sort -t$'\t' -k2 -g -r | head -25 | awk -F'\t' '{printf "| %s | %s | %s | %s |\n", $1, $2, $3, $4}'
     echo
     echo "Sum of all $(($(wc -l < build/reports/stage-times.tsv) - 1)) stages: $(awk -F'\t' 'NR>1{s+=$2} END{printf "%.0f", s}' build/reports/stage-times.tsv) s."
   } > reports/ci-times.md
