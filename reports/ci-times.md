@@ -1,43 +1,43 @@
 # make test stage times
 
-Last run: 2026-12-16 07:51 UTC on 2 cores; wall time 3632 s (60 min); 478 passed, 31 failed.
+Last run: 2026-12-16 13:56 UTC on 2 cores; wall time 3300 s (55 min); 521 passed, 0 failed.
 Stages run in parallel (make -j), so their sum exceeds the wall time. Slowest 25:
 
 | stage | seconds |
 |---|---:|
-| postlayout | 733.1 |
-| orfs allcells evf_tspc_1 | 195.0 |
-| drc block allcells | 174.7 |
-| drc block des8 | 161.3 |
-| orfs prbs7 evf_tspc_1 | 145.0 |
-| cargo test | 142.2 |
-| drc mixed | 123.9 |
-| layout | 120.9 |
-| schematic-evf_tspcxor_2 | 113.7 |
-| orfs ser8 evf_tspc_1 | 109.8 |
-| orfs des8 evf_tspc_1 | 105.1 |
-| drc block prbs7 | 96.9 |
-| drc block ser8 | 91.0 |
-| schematic-evf_c2mosmux_2 | 71.7 |
-| schematic-evf_c2mosxor_2 | 66.4 |
-| schematic-evf_c2mosmux_1 | 62.9 |
-| schematic-evf_c2mosxor_1 | 60.2 |
-| schematic-evf_c2mosnand_2 | 55.5 |
-| schematic-evf_c2mosnand_1 | 49.2 |
-| damage drc m1space | 42.9 |
-| schematic-evf_c2mos_2 | 41.9 |
-| schematic-evf_tspcmux_2 | 41.5 |
-| schematic-evf_etspcmux_2 | 38.5 |
-| schematic-evf_etspcxor_2 | 37.6 |
-| schematic-evf_tspcmux_1 | 36.5 |
+| regen-char | 1122.3 |
+| tran block prbs7 evf_tspc_1 | 789.9 |
+| liberty-test | 678.6 |
+| postlayout | 260.1 |
+| orfs allcells evf_tspc_1 | 198.0 |
+| regen-retention | 194.3 |
+| drc mixed | 171.4 |
+| cargo test | 119.2 |
+| drc block allcells | 111.0 |
+| drc block prbs7 | 96.1 |
+| dominance | 89.8 |
+| orfs ser8 evf_tspc_1 | 89.7 |
+| drc block ser8 | 87.4 |
+| orfs des8 evf_tspc_1 | 86.8 |
+| drc block des8 | 86.8 |
+| regen-char-pairs | 78.3 |
+| cargo build | 66.4 |
+| orfs prbs7 evf_tspc_1 | 66.2 |
+| drc batch cells+arrays | 63.3 |
+| pex block prbs7 evf_tspc_1 | 46.7 |
+| schematic-evf_c2mosmux_2 | 36.6 |
+| damage drc m1space | 35.4 |
+| schematic-evf_c2mosmux_1 | 34.7 |
+| schematic-evf_c2mosxor_1 | 31.8 |
+| schematic-evf_c2mosnand_2 | 31.4 |
 
-Sum of all 149 stages: 5473 s.
+Sum of all 131 stages: 5434 s.
 
-Measured in a fresh clone of commit e2d722b (before the extracted prbs7 transient was added to
-the gate) with `taskset -c 0,1` (JOBS=2), other work kept off those two cores: 3632 s, just over the 60-minute
-budget. The 31 failures of that run were the dominance check started before extraction (fixed since: an
-empty PEX_STAMP prerequisite) and the Liberty leakage digit that moved with Magic's capacitor order (fixed
-since: canonical extraction order). The extracted prbs7 transient added since costs about 8 min on one core
-(measured 451-485 s under load), so the gate as it stands is expected at roughly 60-68 min on 2 cores:
-over budget. Largest costs on 2 cores: 65 kit DRC runs (2020 s of stage time), schematic benches (1185 s),
-postlayout (733 s), ORFS (555 s).
+Measured in a fresh clone of commit 5bea68e with `.ci/run` under `taskset -c 0,1` (JOBS=2), other work kept
+off those two cores: **3300 s, under the 60-minute budget**, 521 passed, 0 failed. Before this session's
+changes (e2d722b, without the prbs7 transient and the comparison regeneration): 3632 s. What moved it: one
+kit DRC run for all 62 cells and arrays, the Metal2 track search pruned (layout 141 -> 17 s), 50 ps steps in
+the functional transients, the prbs7 transient's inputs made first (it ran 197-987 s), the characterisation at
+3303 instead of 7315 CPU s. Next saving, not yet measured: `regen-char` (1122 s) started only at 2100 s, after
+make's first walk over all goals, because its file target hangs off a phony `regen-force`; without that it
+would overlap the block checks.
