@@ -762,8 +762,8 @@ fn pg_and_pin_attrs(s: &mut String, ind: &str) {
 /// Per-cell extra data for the Liberty writer.
 pub struct CellInfo {
     pub area: f64,
-    /// per data input: setup rise, setup fall, hold rise, hold fall (ns), the input's worst over
-    /// the sensitizing states of the other inputs
+    /// per data input: setup rise, setup fall, hold rise, hold fall (ns; named by the data edge at
+    /// the check, crate::setuphold::ARCS), the input's worst over the sensitizing states of the other inputs
     pub sh: Vec<(String, [f64; 4])>,
     pub note: String,
     /// Why the cell is withdrawn from use (crate::dont_use), if it is.
@@ -779,8 +779,10 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "   netlists (Magic, C-only parasitics); corner {} = {}, {} V, {} C. Do not edit.", c.name, c.mos_lib, c.vdd, c.temp_c);
     let _ = writeln!(s, "   Delay tables: {}x{} grid (input slew 20-80 % x output load), ideal sources on the pins,", SLEWS.len(), LOADS.len());
     let _ = writeln!(s, "   capacitive load only; setup/hold: scalar constraints per data input (worst over the states of the");
-    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a 10 % clock-to-Q push-out with");
-    let _ = writeln!(s, "   kit-inverter-driven pins (reports/comparison.md); internal power: clock pin only (D held), supply");
+    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a 10 % clock-to-Q push-out, pin to pin at");
+    let _ = writeln!(s, "   50 %, pins driven by kit sg13g2_inv_1 from {} ps ramps, Q loaded by sg13g2_inv_1 + {} fF, clock", crate::setuphold::RAMP * 1e12, crate::measure::Options::default().c_wire * 1e15);
+    let _ = writeln!(s, "   period {} ns (reports/comparison.md); rise/fall_constraint named by the data pin's edge at the check", crate::setuphold::T * 1e9);
+    let _ = writeln!(s, "   (hold rise = data rises after the clock edge); internal power: clock pin only (D held), supply");
     let _ = writeln!(s, "   energy of one whole {} ns clock period (the state returns, so stored charge cancels), half on each", T_LIB * 1e9);
     let _ = writeln!(s, "   edge, static current included (E-TSPC: counted again by cell_leakage_power, an upper bound);");
     let _ = writeln!(s, "   data-dependent energy is not in this file (see reports/datasheet.md). Leakage: power dissipated");

@@ -104,11 +104,15 @@ pub struct CellResult {
     pub ck_slew: f64,
     /// GHz
     pub f_toggle: f64,
-    /// Setup D rise / D fall, hold D rise / D fall (ps), see crate::setuphold.
+    /// Setup D rise / D fall, hold D rise / D fall (ps), named as Liberty names constraints, by the
+    /// edge of D at the check (hold rise = D rises after the edge), see crate::setuphold::ARCS.
     pub sh: [f64; 4],
     /// Per data input (D; A, B; D0, D1, S): setup rise / fall, hold rise / fall (ps), the worst
     /// (largest) over the sensitizing states of the other inputs (merged-logic flops, issue 8).
     pub sh_pins: Vec<(String, [f64; 4])>,
+    /// Per data input and state of the other data inputs (pin, state such as "S=0 D1=1", figures
+    /// as `sh`): the values `sh_pins` is the worst of (the datasheet names the worst state).
+    pub sh_states: Vec<(String, String, [f64; 4])>,
     /// Energy run: samples where Q differs from the D bit taken at the previous active edge
     /// (one per measured window; a level between 10 % and 90 % VDD counts as a mismatch).
     pub mismatches: usize,
@@ -179,12 +183,16 @@ pub struct Sens {
     pub roles: Vec<Role>,
     pub invert: bool,
     pub desc: String,
+    /// The other data inputs' levels, e.g. "S=0 D1=1" (empty for a plain flop).
+    pub state: String,
 }
 
 /// Sensitizations of a flop for setup/hold per data input (issue 8). The first is the bench's own
 /// D-flop configuration (the figures of the comparison table). Merged-logic flops:
-/// XOR: A with B = 0 and B = 1, B with A = 0 and A = 1; NAND: A with B = 1, B with A = 1;
-/// mux: D0 with S = 0 (D1 = 0), D1 with S = 1 (D0 = 0), S with D0 = 0, D1 = 1 and with D0 = 1, D1 = 0.
+/// every state of the other data inputs that passes the input to Q (a Liberty constraint is one
+/// scalar per pin, so it must be the worst over them): XOR: A with B = 0 and B = 1, B with A = 0
+/// and A = 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0, 1, D1 with S = 1 and
+/// D0 = 0, 1, S with D0 = 0, D1 = 1 and with D0 = 1, D1 = 0.
 /// Flop + kit gate benches and plain flops: their bench configuration only.
 pub fn sensitizations(d: &Dut) -> Vec<Sens> {
     let first = Sens {
@@ -192,6 +200,7 @@ pub fn sensitizations(d: &Dut) -> Vec<Sens> {
         roles: d.ports.iter().map(|(_, r)| *r).collect(),
         invert: d.invert,
         desc: d.ties.clone(),
+        state: String::new(),
     };
     let Some(kind) = merged_kind(&d.cell) else { return vec![first] };
     let names: Vec<String> = d.ports.iter().map(|(n, _)| n.to_ascii_uppercase()).collect();
@@ -201,7 +210,9 @@ pub fn sensitizations(d: &Dut) -> Vec<Sens> {
         "nand" => vec![("A", vec![("B", 1)], true), ("B", vec![("A", 1)], true)],
         _ => vec![
             ("D0", vec![("S", 0), ("D1", 0)], false),
+            ("D0", vec![("S", 0), ("D1", 1)], false),
             ("D1", vec![("S", 1), ("D0", 0)], false),
+            ("D1", vec![("S", 1), ("D0", 1)], false),
             ("S", vec![("D0", 0), ("D1", 1)], false),
             ("S", vec![("D0", 1), ("D1", 0)], true),
         ],
@@ -224,7 +235,8 @@ pub fn sensitizations(d: &Dut) -> Vec<Sens> {
             })
             .collect();
         let desc = format!("data on {pin}, {} (Q = {}{pin})", ties.iter().map(|(p, b)| format!("{p} = {b}")).collect::<Vec<_>>().join(", "), if invert { "!" } else { "" });
-        v.push(Sens { pin: pin.to_string(), roles, invert, desc });
+        let state = ties.iter().map(|(p, b)| format!("{p}={b}")).collect::<Vec<_>>().join(" ");
+        v.push(Sens { pin: pin.to_string(), roles, invert, desc, state });
     }
     v
 }
@@ -722,7 +734,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 let twin = shs.iter().position(|x| items[x.item].c.name == "tt" && &res[items[x.item].ri].cell == cell && x.dir.file_name() == shs[k].dir.file_name());
                 if let Some(t) = twin {
                     let seeds: Vec<f64> = (0..4).map(|a| {
-                        let tref = if sh::ARCS[a].2 == 1 { shs[t].tref[0] } else { shs[t].tref[1] };
+                        let tref = if sh::ARCS[a].captured() == 1 { shs[t].tref[0] } else { shs[t].tref[1] };
                         shs[t].search[a].result_offset(tref)
                     }).collect();
                     for a in 0..4 {
@@ -829,15 +841,14 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
         let r = &mut res[it.ri];
         let mut v = [f64::NAN; 4];
         for &a in &x.arcs {
-            let (_, _, nv) = sh::ARCS[a];
-            let tref = if nv == 1 { x.tref[0] } else { x.tref[1] };
+            let tref = if sh::ARCS[a].captured() == 1 { x.tref[0] } else { x.tref[1] };
             let (p, _) = x.search[a].result(tref);
             v[a] = p * 1e12;
             if !first_done[x.item] {
                 if p.is_nan() {
-                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].0, sh::HI * 1e12));
+                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::HI * 1e12));
                 } else if x.search[a].lo == sh::LO {
-                    r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].0));
+                    r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].name));
                 }
             }
         }
@@ -845,6 +856,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
             r.sh = v;
             first_done[x.item] = true;
         }
+        r.sh_states.push((x.sens.pin.clone(), x.sens.state.clone(), v));
         let pp = &mut per_pin[x.item];
         match pp.iter_mut().find(|(p, _)| *p == x.sens.pin) {
             Some((_, w)) => {
@@ -943,17 +955,32 @@ fn energy_from(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c
     }
 }
 
-pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\truns\tsh_pins\tnote";
+pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\truns\tsh_pins\tsh_states\tnote";
 
-/// Per-pin setup/hold as "PIN=sr,sf,hr,hf;PIN=..." (ps).
+/// Per-pin setup/hold as "PIN=sr,sf,hr,hf;PIN=..." (ps; setup rise, setup fall, hold rise, hold fall).
 fn fmt_pins(v: &[(String, [f64; 4])]) -> String {
     v.iter().map(|(p, x)| format!("{p}={:.1},{:.1},{:.1},{:.1}", x[0], x[1], x[2], x[3])).collect::<Vec<_>>().join(";")
+}
+
+/// Per-pin, per-state setup/hold as "PIN[S=0 D1=1]=sr,sf,hr,hf;..." (ps; "PIN[]" for a plain flop).
+fn fmt_states(v: &[(String, String, [f64; 4])]) -> String {
+    v.iter().map(|(p, st, x)| format!("{p}[{st}]={:.1},{:.1},{:.1},{:.1}", x[0], x[1], x[2], x[3])).collect::<Vec<_>>().join(";")
+}
+
+fn parse_states(t: &str) -> Vec<(String, String, [f64; 4])> {
+    parse_pins(t)
+        .into_iter()
+        .filter_map(|(k, x)| {
+            let (p, st) = k.strip_suffix(']')?.split_once('[')?;
+            Some((p.to_string(), st.to_string(), x))
+        })
+        .collect()
 }
 
 fn parse_pins(t: &str) -> Vec<(String, [f64; 4])> {
     t.split(';')
         .filter_map(|e| {
-            let (p, v) = e.split_once('=')?;
+            let (p, v) = e.rsplit_once('=')?;
             let x: Vec<f64> = v.split(',').map(|y| y.parse().unwrap_or(f64::NAN)).collect();
             (x.len() == 4).then(|| (p.to_string(), [x[0], x[1], x[2], x[3]]))
         })
@@ -967,9 +994,9 @@ pub fn write_tsv(p: &Path, rs: &[CellResult]) -> Result<()> {
     for r in rs {
         let _ = writeln!(
             s,
-            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{}\t{}\t{}",
+            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{}\t{}\t{}\t{}",
             r.cell, r.corner, r.e_prbs, r.e_0, r.e_100, r.e_dut, r.e_dpin, r.e_ckpin, r.tcq_r, r.tcq_f, r.ck_slew, r.f_toggle,
-            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.runs, fmt_pins(&r.sh_pins), r.note
+            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.runs, fmt_pins(&r.sh_pins), fmt_states(&r.sh_states), r.note
         );
     }
     write(p, &s)
@@ -989,8 +1016,8 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
     let mut v = Vec::new();
     for l in t.lines().skip(1) {
         let f: Vec<&str> = l.split('\t').collect();
-        if f.len() < 19 {
-            continue;
+        if f.len() < 20 {
+            return Err(format!("{}:{}: {} fields, the header has 21 ({TSV_HEADER})", p.display(), v.len() + 2, f.len()));
         }
         let x = |i: usize| f[i].parse::<f64>().unwrap_or(f64::NAN);
         v.push(CellResult {
@@ -1011,7 +1038,8 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
             samples: N_WIN,
             runs: f[17].parse().unwrap_or(0),
             sh_pins: parse_pins(f[18]),
-            note: f.get(19).unwrap_or(&"").to_string(),
+            sh_states: parse_states(f[19]),
+            note: f.get(20).unwrap_or(&"").to_string(),
             ..Default::default()
         });
     }
@@ -1035,6 +1063,64 @@ mod tests {
         assert_eq!(super::merged_kind("evf_etspcmux_2"), Some("mux"));
         assert_eq!(super::merged_kind("evf_etspc_2"), None);
         assert_eq!(super::kit_pair("kp_nand_evf_tspc_1"), Some(("nand", "sg13g2_nand2_1", "evf_tspc_1")));
+    }
+    #[test]
+    fn sensitizations_are_every_state_that_passes_the_pin() {
+        // for each merged kind: the states listed per pin are exactly the assignments of the other
+        // data inputs under which Q depends on the pin, with the right inversion
+        let f = |kind: &str, v: &std::collections::HashMap<&str, u8>| -> u8 {
+            match kind {
+                "xor" => v["A"] ^ v["B"],
+                "nand" => 1 - (v["A"] & v["B"]),
+                _ => if v["S"] == 1 { v["D1"] } else { v["D0"] },
+            }
+        };
+        for (cell, pins) in [("evf_tspcxor_1", vec!["A", "B"]), ("evf_tspcnand_1", vec!["A", "B"]), ("evf_tspcmux_1", vec!["D0", "D1", "S"])] {
+            let mut names: Vec<String> = pins.iter().map(|p| p.to_string()).collect();
+            names.extend(["CK", "Q", "VDD", "VSS"].iter().map(|p| p.to_string()));
+            let (roles, invert, ties) = super::merged_ties(cell, &names).unwrap();
+            let d = super::Dut { cell: cell.into(), ports: names.iter().cloned().zip(roles).collect(), text: String::new(), invert, ties };
+            let kind = super::merged_kind(cell).unwrap();
+            let sens = super::sensitizations(&d);
+            for p in &pins {
+                let others: Vec<&str> = pins.iter().copied().filter(|x| x != p).collect();
+                let mut want = Vec::new();
+                for k in 0..(1u32 << others.len()) {
+                    let mut v: std::collections::HashMap<&str, u8> = others.iter().enumerate().map(|(i, o)| (*o, ((k >> i) & 1) as u8)).collect();
+                    v.insert(p, 0);
+                    let q0 = f(kind, &v);
+                    v.insert(p, 1);
+                    let q1 = f(kind, &v);
+                    if q0 != q1 {
+                        let st: Vec<String> = others.iter().map(|o| format!("{o}={}", v[o])).collect();
+                        want.push((st, q1 == 0));
+                    }
+                }
+                let mut got: Vec<(Vec<String>, bool)> = sens
+                    .iter()
+                    .filter(|s| s.pin == *p)
+                    .map(|s| {
+                        let mut st: Vec<String> = s.state.split(' ').map(|x| x.to_string()).collect();
+                        st.sort_by_key(|x| others.iter().position(|o| x.starts_with(&format!("{o}="))));
+                        (st, s.invert)
+                    })
+                    .collect();
+                got.sort();
+                want.sort();
+                assert_eq!(got, want, "{cell} pin {p}");
+            }
+            // the first sensitization is the bench's own D-flop configuration
+            assert_eq!(sens[0].roles.iter().zip(&d.ports).filter(|(a, (_, b))| a != &b).count(), 0, "{cell}");
+        }
+    }
+    #[test]
+    fn states_column_round_trip() {
+        let v = vec![("D0".to_string(), "S=0 D1=1".to_string(), [170.9, 131.1, -82.8, 25.0]), ("D".to_string(), String::new(), [1.0, 2.0, 3.0, f64::NAN])];
+        let back = super::parse_states(&super::fmt_states(&v));
+        assert_eq!(back.len(), 2);
+        assert_eq!((back[0].0.as_str(), back[0].1.as_str(), back[0].2[0]), ("D0", "S=0 D1=1", 170.9));
+        assert_eq!((back[1].0.as_str(), back[1].1.as_str()), ("D", ""));
+        assert!(back[1].2[3].is_nan());
     }
     #[test]
     fn prbs7_balance() {

@@ -7,8 +7,11 @@
 //! edge e1 at [`E1`] (captures the old value, the circuit starts from its DC operating point with
 //! the clock inactive), e2 = e1 + [`T`] is the measured edge; the clock returns to its inactive
 //! level T/2 after e1. The run stops [`OBS`] + 50 ps after e2.
-//! - setup, D rise (fall): D is 0 (1) from the start and goes to 1 (0) `s` before e2 (ideal
-//!   source times); hold, D rise (fall): D goes to 1 (0) 1 ns before e2 and back `h` after e2;
+//! - arcs are named as Liberty names a constraint: by the edge of the data pin **at the check**
+//!   (OpenSTA reads a hold `rise_constraint` as the limit for a D rise after the clock edge):
+//!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before e2 (ideal source
+//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) 1 ns before e2, is captured, and
+//!   rises (falls) `h` after e2;
 //! - pass: Q at e2 + [`OBS`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
 //!   most [`PUSH`] x the reference clock-to-Q (same bench, D changed 1 ns before e2 and held; two
 //!   reference copies, new value 1 and 0, in the first round's deck);
@@ -43,11 +46,49 @@ pub const HI: f64 = 800e-12;
 pub const FINE: f64 = (HI - LO) / 256.0 * 1.001;
 pub const MAX_ROUNDS: usize = 16;
 
-/// Arcs: (name, is_setup, new D value).
-pub const ARCS: [(&str, bool, u8); 4] = [("sr", true, 1), ("sf", true, 0), ("hr", false, 1), ("hf", false, 0)];
+/// One setup or hold arc, named by the edge of the data pin at the check (Liberty convention).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Arc {
+    pub name: &'static str,
+    pub setup: bool,
+    /// Level the data pin goes to at the checked edge (1 = rise).
+    pub edge: u8,
+}
+
+impl Arc {
+    /// Value of the data pin taken by the measured clock edge: the new level for setup; for hold,
+    /// the level before the checked edge (the edge after the clock must not disturb it).
+    pub fn captured(&self) -> u8 {
+        if self.setup {
+            self.edge
+        } else {
+            1 - self.edge
+        }
+    }
+}
+
+/// The four arcs in the order of every `[f64; 4]` setup/hold array of this crate and of
+/// views/lib/char.tsv: setup rise, setup fall, hold rise, hold fall.
+pub const ARCS: [Arc; 4] = [
+    Arc { name: "setup rise", setup: true, edge: 1 },
+    Arc { name: "setup fall", setup: true, edge: 0 },
+    Arc { name: "hold rise", setup: false, edge: 1 },
+    Arc { name: "hold fall", setup: false, edge: 0 },
+];
 
 fn e2() -> f64 {
     E1 + T
+}
+
+/// Data pin events (ideal source time, level) of a trial of arc `a` at source offset `o`; the pin
+/// starts at the complement of the captured value (taken by the first edge).
+pub fn d_events(a: usize, o: f64) -> Vec<(f64, u8)> {
+    let arc = ARCS[a];
+    if arc.setup {
+        vec![(e2() - o, arc.edge)]
+    } else {
+        vec![(e2() - 1e-9, arc.captured()), (e2() + o, arc.edge)]
+    }
 }
 
 /// Deck with one copy per trial (arc index, source offset) and, with `refs`, the two reference
@@ -80,9 +121,7 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
         }
     }
     for (i, &(a, o)) in trials.iter().enumerate() {
-        let (_, setup, nv) = ARCS[a];
-        let evs = if setup { vec![(e2() - o, nv)] } else { vec![(e2() - 1e-9, nv), (e2() + o, 1 - nv)] };
-        copies.push((format!("t{i}"), nv, evs));
+        copies.push((format!("t{i}"), ARCS[a].captured(), d_events(a, o)));
     }
     for (id, nv, evs) in &copies {
         let inv: Vec<(f64, u8)> = evs.iter().map(|(t, b)| (*t, 1 - *b)).collect();
@@ -141,7 +180,7 @@ pub struct Trial {
 
 /// Trial `i` (copy t{i}) of arc `a`; `tref` = [new value 1, new value 0].
 pub fn trial(m: &HashMap<String, f64>, i: usize, a: usize, tref: [f64; 2], vdd: f64, invert: bool) -> Trial {
-    let (_, setup, nv) = ARCS[a];
+    let (setup, nv) = (ARCS[a].setup, ARCS[a].captured());
     let id = format!("t{i}");
     let g = |k: String| m.get(&k).copied().unwrap_or(f64::NAN);
     let q = g(format!("qs_{id}"));
@@ -242,6 +281,29 @@ impl Search {
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn arcs_named_by_the_data_edge_at_the_check() {
+        // Liberty: a hold rise_constraint limits a D *rise after* the clock edge (the value captured
+        // is 0); a setup rise_constraint a D rise before it (captured 1)
+        let names: Vec<&str> = ARCS.iter().map(|a| a.name).collect();
+        assert_eq!(names, ["setup rise", "setup fall", "hold rise", "hold fall"]);
+        for (a, arc) in ARCS.iter().enumerate() {
+            let ev = d_events(a, 30e-12);
+            let (t, lv) = *ev.last().unwrap();
+            assert_eq!(lv, arc.edge, "{}: last D edge", arc.name);
+            if arc.setup {
+                assert!(t < e2() && ev.len() == 1, "{}", arc.name);
+                assert_eq!(arc.captured(), arc.edge);
+            } else {
+                assert!(t > e2(), "{}: the checked edge follows the clock", arc.name);
+                // before it, D settles at the captured value, the complement of the checked edge
+                assert_eq!(ev[0].1, arc.captured());
+                assert_eq!(arc.captured(), 1 - arc.edge);
+            }
+        }
+        assert_eq!(ARCS[2].captured(), 0);
+        assert_eq!(ARCS[3].captured(), 1);
+    }
     #[test]
     fn bisection_interpolates() {
         let mut s = Search::default();

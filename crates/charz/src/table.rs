@@ -210,8 +210,9 @@ the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per ro
 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the \
 first failing one is given.\n\
 - **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the \
-old value), the measured edge 2 ns later; D and CK through kit inverters. Setup: D changes `s` before the edge; \
-hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, \
+old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, \
+by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 \
+(1) 1 ns before the edge, which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, \
 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). \
 Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of \
 one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset \
@@ -226,8 +227,8 @@ Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q stra
 left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that \
 state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of \
 the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; \
-mux: D0 with S = 0, D1 with S = 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given. They \
-are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
+mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst \
+(largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
 
 /// Writes the comparison table and the datasheet.
 /// `sweep`: reports/sweep.md (its equal-delay section goes into the comparison); the pairs,
@@ -370,14 +371,17 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d, "{}", row("CK pin slew 20-80 % (ps)", &|r| f1(r.ck_slew)));
         // setup/hold per data input (merged-logic flops: worst over the states of the other inputs)
         let pins: Vec<String> = get(c, "tt").or(get(c, "ss")).map(|r| r.sh_pins.iter().map(|x| x.0.clone()).collect()).unwrap_or_default();
+        // (named as the Liberty names them, by the data edge at the check: hold rise = D rises after
+        // the clock edge)
         if pins.len() <= 1 {
             let _ = writeln!(d, "{}", row("setup D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[0]), f1(r.sh[1]))));
-            let _ = writeln!(d, "{}", row("hold D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
+            let _ = writeln!(d, "{}", row("hold D rise / D fall after the edge (ps)", &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
         } else {
             for p in &pins {
                 let v = |r: &CellResult| r.sh_pins.iter().find(|x| &x.0 == p).map(|x| x.1).unwrap_or([f64::NAN; 4]);
                 let _ = writeln!(d, "{}", row(&format!("setup {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[0]), f1(v(r)[1]))));
-                let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
+                let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall after the edge (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
+                let _ = writeln!(d, "{}", row(&format!("  worst state of the other inputs: setup r / f, hold r / f"), &|r| worst_states(r, p)));
             }
         }
         let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));
@@ -390,6 +394,27 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d);
     }
     std::fs::write(datasheet, &d).map_err(|e| format!("{}: {e}", datasheet.display()))
+}
+
+/// The state of the other data inputs that gives each of `pin`'s four figures (setup rise / fall,
+/// hold rise / fall: the largest), e.g. "D1=1 / D1=1 / D1=0 / D1=1"; "(one state: B=1)" when only one
+/// state passes the pin to Q; "-" where a state's figure was not resolved.
+pub fn worst_states(r: &CellResult, pin: &str) -> String {
+    let st: Vec<&(String, String, [f64; 4])> = r.sh_states.iter().filter(|x| x.0 == pin).collect();
+    match st.len() {
+        0 => "-".into(),
+        1 => format!("(one state: {})", st[0].1),
+        _ => (0..4)
+            .map(|a| {
+                if st.iter().any(|x| x.2[a].is_nan()) {
+                    return "-".to_string();
+                }
+                let w = st.iter().fold(st[0], |m, x| if x.2[a] > m.2[a] { x } else { m });
+                w.1.clone()
+            })
+            .collect::<Vec<_>>()
+            .join(" / "),
+    }
 }
 
 /// Committed clock-to-Q values (cell, corner) -> (rise, fall) from the comparison table.

@@ -8,8 +8,8 @@ Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell lay
 - **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
 - **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the first failing one is given.
-- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Setup: D changes `s` before the edge; hold: D arrives 1 ns before the edge and returns `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 4.7 ps); negative = the window extends beyond the edge.
-- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0, D1 with S = 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given. They are listed but not in the winner or the ranking, which stay over the plain topologies.
+- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 1 ns before the edge, which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 4.7 ps); negative = the window extends beyond the edge.
+- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.
 
 ## Winner at equal clock-to-Q (sizing sweep, tt, extracted)
 
@@ -49,75 +49,75 @@ By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.4, `evf_tspc_2` 2.9, `evf_c2m
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.6 / 119.9 | -89.0 / -34.8 | 2.83 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 116.9 | -86.7 / -38.3 | 2.28 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.1 / 224.9 | -147.1 / -75.7 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.0 / 164.6 | -131.0 / -66.3 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.1 / 151.3 | -126.0 / -44.8 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.7 / 148.9 | -115.0 / -52.7 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.6 | -163.1 / -73.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.2 / 193.4 | -154.0 / -58.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.1 / 70.9 | -35.5 / 45.8 | 5.42 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.3 / 70.2 | -37.8 / 68.4 | 4.86 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 3.8 | 24.3 / -17.4 | 5.42 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 49.9 / -0.2 | 38.6 / -19.5 | 4.36 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | -16.6 / 127.0 | -44.6 / 56.9 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.8 / 106.4 | -52.3 / 48.8 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.7 / 73.0 | -32.7 / 46.9 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -13.9 / 100.6 | -78.2 / 58.1 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 196.4 | -101.2 / 151.9 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -8.0 / 155.2 | -82.7 / 58.7 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.6 / 76.5 | -44.3 / 39.4 | 4.86 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 38.1 / 68.0 | -36.2 / 43.6 | 5.13 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 41.3 / 131.1 | -82.8 / 25.0 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 46.0 / 127.8 | -75.9 / 55.6 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.2 / 87.6 | -57.1 / 33.5 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | 0.6 / 101.3 | -67.4 / 48.9 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.5 / -33.2 | 73.5 / -10.2 | 4.36 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 24.8 / -29.4 | 68.4 / -4.6 | 3.71 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 398.3 / 91.2 | -37.3 / 34.5 | 1.33 | 0 |  |
-| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 476.9 / 92.6 | -36.5 / 40.0 | 1.26 | 0 |  |
-| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 65.1 / 170.7 | -108.1 / 6.7 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 42.7 / 177.9 | -105.3 / 16.7 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.2 / 141.5 | -31.0 / -26.5 | 2.83 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.2 / 142.7 | -27.8 / -17.2 | 2.68 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.6 / 119.9 | -34.8 / -89.0 | 2.83 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 116.9 | -38.3 / -86.7 | 2.28 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.1 / 224.9 | -75.7 / -147.1 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.0 / 164.6 | -66.3 / -131.0 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.1 / 151.3 | -44.8 / -126.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.7 / 148.9 | -52.7 / -115.0 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.6 | -73.0 / -163.1 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.2 / 193.4 | -58.0 / -154.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.1 / 70.9 | 45.8 / -35.5 | 5.42 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.3 / 70.2 | 68.4 / -37.8 | 4.86 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 3.8 | -17.4 / 24.3 | 5.42 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 49.9 / -0.2 | -19.5 / 38.6 | 4.36 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | -16.6 / 127.0 | 56.9 / -44.6 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.8 / 106.4 | 48.8 / -52.3 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.7 / 73.0 | 46.9 / -32.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -13.9 / 100.6 | 58.1 / -78.2 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 196.4 | 151.9 / -101.2 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -8.0 / 155.2 | 58.7 / -82.7 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.6 / 76.5 | 39.4 / -44.3 | 4.86 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 38.1 / 68.0 | 43.6 / -36.2 | 5.13 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 41.3 / 131.1 | 25.0 / -82.8 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 46.0 / 127.8 | 55.6 / -75.9 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.2 / 87.6 | 33.5 / -57.1 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | 0.6 / 101.3 | 48.9 / -67.4 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.5 / -33.2 | -10.2 / 73.5 | 4.36 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 24.8 / -29.4 | -4.6 / 68.4 | 3.71 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 398.3 / 91.2 | 34.5 / -37.3 | 1.33 | 0 |  |
+| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 476.9 / 92.6 | 40.0 / -36.5 | 1.26 | 0 |  |
+| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 65.1 / 170.7 | 6.7 / -108.1 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 42.7 / 177.9 | 16.7 / -105.3 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.2 / 141.5 | -26.5 / -31.0 | 2.83 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.2 / 142.7 | -17.2 / -27.8 | 2.68 | 0 |  |
 
 ## Corner ss (mos_ss, 1.08 V, 125 C), extracted netlists
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.8 / 193.0 | -141.6 / -57.8 | 1.65 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.8 / 187.2 | -137.1 / -64.5 | 1.48 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.4 / 364.0 | -229.7 / -124.5 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 302.7 / 263.2 | -206.4 / -107.0 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 242.7 | -198.8 / -74.4 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.2 / 239.6 | -180.8 / -88.0 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -256.9 / -119.4 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 296.9 / 310.4 | -242.3 / -94.5 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -26.0 / 117.8 | -67.7 / 76.6 | 3.33 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -49.9 / 116.1 | -67.0 / 114.9 | 2.83 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.7 / 5.0 | 44.0 / -39.9 | 3.33 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.3 / -2.5 | 65.3 / -45.2 | 2.99 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -31.1 / 212.5 | -93.1 / 94.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -14.7 / 176.6 | -92.2 / 81.1 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.8 / 119.5 | -64.6 / 77.7 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -25.9 / 165.6 | -138.0 / 99.0 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.4 / 318.2 | -195.1 / 259.7 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -17.6 / 253.1 | -161.6 / 96.2 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.8 / 123.0 | -74.9 / 66.0 | 2.99 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 66.2 / 109.1 | -63.9 / 72.4 | 2.99 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 75.4 / 214.6 | -143.2 / 42.3 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 82.8 / 208.9 | -125.8 / 93.7 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.5 / 142.1 | -95.6 / 57.2 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 2.8 / 163.8 | -113.6 / 82.3 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.1 / -56.8 | 122.0 / -22.5 | 2.68 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.3 / -49.7 | 114.0 / -12.3 | 2.28 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | - / 145.3 | -49.0 / 60.7 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps |
-| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 147.0 | - / 67.0 | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps |
-| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 120.0 / 278.0 | -188.5 / 12.0 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 75.5 / 289.5 | -190.1 / 27.6 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.7 / 234.0 | -43.3 / -29.3 | 1.74 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.0 / 236.1 | -38.9 / -16.3 | 1.65 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.8 / 193.0 | -57.8 / -141.6 | 1.65 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.8 / 187.2 | -64.5 / -137.1 | 1.48 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.4 / 364.0 | -124.5 / -229.7 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 302.7 / 263.2 | -107.0 / -206.4 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 242.8 | -74.3 / -198.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.2 / 239.6 | -88.0 / -180.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -119.4 / -256.9 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 296.9 / 310.4 | -94.5 / -242.3 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -26.0 / 117.8 | 76.6 / -67.7 | 3.33 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -49.9 / 116.1 | 114.9 / -67.0 | 2.83 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.7 / 5.0 | -39.9 / 44.0 | 3.33 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.3 / -2.5 | -45.2 / 65.3 | 2.99 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -31.1 / 212.5 | 94.8 / -93.1 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -14.7 / 176.6 | 81.1 / -92.2 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.8 / 119.5 | 77.7 / -64.6 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -25.9 / 165.6 | 99.0 / -138.0 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.4 / 318.2 | 259.7 / -195.1 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -17.6 / 253.1 | 96.2 / -161.6 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.8 / 123.0 | 66.0 / -74.9 | 2.99 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 66.2 / 109.1 | 72.4 / -63.9 | 2.99 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 75.4 / 214.6 | 42.3 / -143.2 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 82.8 / 208.9 | 93.7 / -125.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.5 / 142.1 | 57.2 / -95.6 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 2.8 / 163.8 | 82.3 / -113.6 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.1 / -56.8 | -22.5 / 122.0 | 2.68 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.3 / -49.7 | -12.3 / 114.0 | 2.28 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | - / 145.3 | 60.7 / -49.0 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps |
+| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 147.0 | 67.0 / - | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps; hold fall: no pass up to 800 ps |
+| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 120.0 / 278.0 | 12.0 / -188.5 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 75.5 / 289.5 | 27.6 / -190.1 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.7 / 234.0 | -29.3 / -43.3 | 1.74 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.0 / 236.1 | -16.3 / -38.9 | 1.65 | 0 |  |
 
 ## Merged-logic flops vs flop + separate kit gate (tt, drive 1)
 

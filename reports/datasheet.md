@@ -14,7 +14,7 @@ Area 45.36 um2, 24 transistors.
 | clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
 | CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
 | setup D rise / D fall (ps) | 132.6 / 119.9 | 218.8 / 193.0 |
-| hold D rise / D fall (ps) | -89.0 / -34.8 | -141.6 / -57.8 |
+| hold D rise / D fall after the edge (ps) | -34.8 / -89.0 | -57.8 / -141.6 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -36,7 +36,7 @@ Area 48.99 um2, 26 transistors.
 | clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
 | CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
 | setup D rise / D fall (ps) | 142.1 / 116.9 | 234.8 / 187.2 |
-| hold D rise / D fall (ps) | -86.7 / -38.3 | -137.1 / -64.5 |
+| hold D rise / D fall after the edge (ps) | -38.3 / -86.7 | -64.5 / -137.1 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -57,12 +57,15 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 24.4 / 61.9 | 19.7 / 50.7 |
 | clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.5 / 397.2 |
 | CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
-| setup D0 rise / D0 fall (ps) | 267.1 / 224.9 | 432.4 / 364.0 |
-| hold D0 rise / D0 fall (ps) | -147.1 / -75.7 | -229.7 / -124.5 |
-| setup D1 rise / D1 fall (ps) | 283.3 / 240.8 | 459.4 / 388.6 |
-| hold D1 rise / D1 fall (ps) | -156.4 / -77.9 | -241.0 / -129.1 |
+| setup D0 rise / D0 fall (ps) | 274.5 / 275.3 | 444.3 / 444.1 |
+| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -147.1 | -124.5 / -229.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 287.6 / 289.9 | 466.8 / 466.9 |
+| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.1 / -241.0 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 333.7 / 327.5 | 540.6 / 529.8 |
-| hold S rise / S fall (ps) | -133.8 / -69.9 | -216.7 / -115.8 |
+| hold S rise / S fall after the edge (ps) | -69.9 / -133.8 | -115.8 / -216.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 1.94 | 1.19 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -85,12 +88,15 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 28.6 / 64.0 | 23.2 / 51.4 |
 | clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
 | CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
-| setup D0 rise / D0 fall (ps) | 182.0 / 164.6 | 302.7 / 263.2 |
-| hold D0 rise / D0 fall (ps) | -131.0 / -66.3 | -206.4 / -107.0 |
-| setup D1 rise / D1 fall (ps) | 209.1 / 188.8 | 349.4 / 300.4 |
-| hold D1 rise / D1 fall (ps) | -147.0 / -71.8 | -228.0 / -117.6 |
+| setup D0 rise / D0 fall (ps) | 188.8 / 204.6 | 313.6 / 326.6 |
+| hold D0 rise / D0 fall after the edge (ps) | -66.3 / -131.0 | -107.0 / -206.4 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 212.2 / 227.0 | 354.8 / 362.1 |
+| hold D1 rise / D1 fall after the edge (ps) | -71.8 / -147.0 | -117.6 / -228.0 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 264.3 / 247.0 | 427.2 / 408.7 |
-| hold S rise / S fall (ps) | -128.7 / -73.4 | -208.1 / -120.5 |
+| hold S rise / S fall after the edge (ps) | -73.4 / -128.7 | -120.5 / -208.1 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -113,10 +119,12 @@ Area 54.43 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.8 / 59.0 | 20.9 / 47.8 |
 | clock-to-Q rise / fall (ps) | 268.5 / 203.0 | 440.6 / 333.2 |
 | CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
-| setup A rise / A fall (ps) | 138.1 / 151.3 | 229.9 / 242.7 |
-| hold A rise / A fall (ps) | -126.0 / -44.8 | -198.8 / -74.4 |
+| setup A rise / A fall (ps) | 138.1 / 151.3 | 229.9 / 242.8 |
+| hold A rise / A fall after the edge (ps) | -44.8 / -126.0 | -74.3 / -198.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | 133.5 / 151.3 | 221.2 / 240.8 |
-| hold B rise / B fall (ps) | -125.2 / -38.9 | -196.3 / -63.3 |
+| hold B rise / B fall after the edge (ps) | -38.9 / -125.2 | -63.3 / -196.3 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.40 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -140,9 +148,11 @@ Area 54.43 um2, 28 transistors.
 | clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.7 |
 | CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
 | setup A rise / A fall (ps) | 162.7 / 148.9 | 269.2 / 239.6 |
-| hold A rise / A fall (ps) | -115.0 / -52.7 | -180.8 / -88.0 |
+| hold A rise / A fall after the edge (ps) | -52.7 / -115.0 | -88.0 / -180.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | 166.0 / 159.5 | 273.9 / 254.5 |
-| hold B rise / B fall (ps) | -124.6 / -55.7 | -194.7 / -92.4 |
+| hold B rise / B fall after the edge (ps) | -55.7 / -124.6 | -92.4 / -194.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.54 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -166,9 +176,11 @@ Area 76.20 um2, 32 transistors.
 | clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
 | CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
 | setup A rise / A fall (ps) | 249.9 / 258.9 | 404.7 / 428.6 |
-| hold A rise / A fall (ps) | -133.0 / -73.0 | -216.9 / -119.4 |
+| hold A rise / A fall after the edge (ps) | -73.0 / -133.0 | -119.4 / -216.9 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 242.4 / 260.0 | 393.1 / 429.8 |
-| hold B rise / B fall (ps) | -125.8 / -78.2 | -204.7 / -127.1 |
+| hold B rise / B fall after the edge (ps) | -78.2 / -125.8 | -127.1 / -204.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -192,9 +204,11 @@ Area 83.46 um2, 34 transistors.
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
 | setup A rise / A fall (ps) | 223.5 / 231.7 | 362.1 / 383.9 |
-| hold A rise / A fall (ps) | -112.1 / -58.0 | -182.7 / -94.5 |
+| hold A rise / A fall after the edge (ps) | -58.0 / -112.1 | -94.5 / -182.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 219.3 / 235.8 | 355.5 / 389.6 |
-| hold B rise / B fall (ps) | -107.6 / -63.5 | -174.6 / -102.2 |
+| hold B rise / B fall after the edge (ps) | -63.5 / -107.6 | -102.2 / -174.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.28 | 1.13 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -218,7 +232,7 @@ Area 27.22 um2, 10 transistors.
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
 | setup D rise / D fall (ps) | -14.1 / 70.9 | -26.0 / 117.8 |
-| hold D rise / D fall (ps) | -35.5 / 45.8 | -67.7 / 76.6 |
+| hold D rise / D fall after the edge (ps) | 45.8 / -35.5 | 76.6 / -67.7 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -240,7 +254,7 @@ Area 29.03 um2, 12 transistors.
 | clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
 | setup D rise / D fall (ps) | -27.3 / 70.2 | -49.9 / 116.1 |
-| hold D rise / D fall (ps) | -37.8 / 68.4 | -67.0 / 114.9 |
+| hold D rise / D fall after the edge (ps) | 68.4 / -37.8 | 114.9 / -67.0 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -262,7 +276,7 @@ Area 27.22 um2, 10 transistors.
 | clock-to-Q rise / fall (ps) | 106.3 / 109.9 | 171.4 / 177.8 |
 | CK pin slew 20-80 % (ps) | 19.4 | 30.2 |
 | setup D rise / D fall (ps) | 47.0 / 3.8 | 84.7 / 5.0 |
-| hold D rise / D fall (ps) | 24.3 / -17.4 | 44.0 / -39.9 |
+| hold D rise / D fall after the edge (ps) | -17.4 / 24.3 | -39.9 / 44.0 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -284,7 +298,7 @@ Area 27.22 um2, 12 transistors.
 | clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
 | CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
 | setup D rise / D fall (ps) | 49.9 / -0.2 | 89.3 / -2.5 |
-| hold D rise / D fall (ps) | 38.6 / -19.5 | 65.3 / -45.2 |
+| hold D rise / D fall after the edge (ps) | -19.5 / 38.6 | -45.2 / 65.3 |
 | max toggle rate (GHz) | 4.36 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -305,12 +319,15 @@ Area 54.43 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D0 rise / D0 fall (ps) | -16.6 / 127.0 | -31.1 / 212.5 |
-| hold D0 rise / D0 fall (ps) | -44.6 / 56.9 | -93.1 / 94.8 |
-| setup D1 rise / D1 fall (ps) | -17.4 / 126.7 | -32.0 / 212.1 |
-| hold D1 rise / D1 fall (ps) | -45.1 / 56.8 | -91.8 / 95.5 |
+| setup D0 rise / D0 fall (ps) | -16.6 / 158.1 | -31.1 / 261.5 |
+| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -44.6 | 95.9 / -93.1 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | -17.4 / 164.3 | -32.0 / 271.5 |
+| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -45.1 | 96.8 / -91.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 206.1 / 174.1 | 338.4 / 286.9 |
-| hold S rise / S fall (ps) | 29.4 / 32.0 | 51.5 / 52.2 |
+| hold S rise / S fall after the edge (ps) | 32.0 / 29.4 | 52.2 / 51.5 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -333,12 +350,15 @@ Area 58.06 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D0 rise / D0 fall (ps) | -7.8 / 106.4 | -14.7 / 176.6 |
-| hold D0 rise / D0 fall (ps) | -52.3 / 48.8 | -92.2 / 81.1 |
-| setup D1 rise / D1 fall (ps) | -8.0 / 109.5 | -14.1 / 180.8 |
-| hold D1 rise / D1 fall (ps) | -51.1 / 48.1 | -93.3 / 80.0 |
+| setup D0 rise / D0 fall (ps) | -7.8 / 136.0 | -14.7 / 223.2 |
+| hold D0 rise / D0 fall after the edge (ps) | 49.4 / -52.3 | 82.5 / -92.2 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | -7.9 / 165.2 | -14.1 / 269.1 |
+| hold D1 rise / D1 fall after the edge (ps) | 49.4 / -51.1 | 82.6 / -93.3 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 231.7 / 149.3 | 378.0 / 245.6 |
-| hold S rise / S fall (ps) | -6.8 / 33.0 | -7.7 / 54.1 |
+| hold S rise / S fall after the edge (ps) | 33.0 / -6.8 | 54.1 / -7.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -362,9 +382,11 @@ Area 39.92 um2, 15 transistors.
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
 | setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.5 |
-| hold A rise / A fall (ps) | -32.7 / 46.9 | -64.6 / 77.7 |
+| hold A rise / A fall after the edge (ps) | 46.9 / -32.7 | 77.7 / -64.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | -4.9 / 115.2 | -9.7 / 186.9 |
-| hold B rise / B fall (ps) | -68.8 / 40.1 | -127.9 / 65.1 |
+| hold B rise / B fall after the edge (ps) | 40.1 / -68.8 | 65.1 / -127.9 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.40 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -388,9 +410,11 @@ Area 43.55 um2, 17 transistors.
 | clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
 | CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
 | setup A rise / A fall (ps) | -13.9 / 100.6 | -25.9 / 165.6 |
-| hold A rise / A fall (ps) | -78.2 / 58.1 | -138.0 / 99.0 |
+| hold A rise / A fall after the edge (ps) | 58.1 / -78.2 | 99.0 / -138.0 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | -3.2 / 152.5 | -8.0 / 248.6 |
-| hold B rise / B fall (ps) | -115.0 / 53.9 | -206.5 / 90.8 |
+| hold B rise / B fall after the edge (ps) | 53.9 / -115.0 | 90.8 / -206.5 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.51 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -414,9 +438,11 @@ Area 48.99 um2, 19 transistors.
 | clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
 | setup A rise / A fall (ps) | 191.1 / 196.4 | 307.9 / 318.2 |
-| hold A rise / A fall (ps) | -21.6 / 151.9 | -35.8 / 259.7 |
+| hold A rise / A fall after the edge (ps) | 151.9 / -21.6 | 259.7 / -35.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 179.8 / 211.6 | 289.7 / 344.5 |
-| hold B rise / B fall (ps) | -0.5 / 46.2 | -0.2 / 77.1 |
+| hold B rise / B fall after the edge (ps) | 46.2 / -0.5 | 77.1 / -0.2 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -440,9 +466,11 @@ Area 52.62 um2, 21 transistors.
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
 | setup A rise / A fall (ps) | 160.7 / 155.2 | 261.1 / 253.1 |
-| hold A rise / A fall (ps) | -5.3 / 58.7 | -8.4 / 96.2 |
+| hold A rise / A fall after the edge (ps) | 58.7 / -5.3 | 96.2 / -8.4 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 156.0 / 146.1 | 253.9 / 237.6 |
-| hold B rise / B fall (ps) | -5.9 / 71.7 | -8.2 / 117.6 |
+| hold B rise / B fall after the edge (ps) | 71.7 / -5.9 | 117.6 / -8.2 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -466,7 +494,7 @@ Area 27.22 um2, 11 transistors.
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
 | setup D rise / D fall (ps) | 39.6 / 76.5 | 70.8 / 123.0 |
-| hold D rise / D fall (ps) | -44.3 / 39.4 | -74.9 / 66.0 |
+| hold D rise / D fall after the edge (ps) | 39.4 / -44.3 | 66.0 / -74.9 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -488,7 +516,7 @@ Area 30.84 um2, 13 transistors.
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
 | setup D rise / D fall (ps) | 38.1 / 68.0 | 66.2 / 109.1 |
-| hold D rise / D fall (ps) | -36.2 / 43.6 | -63.9 / 72.4 |
+| hold D rise / D fall after the edge (ps) | 43.6 / -36.2 | 72.4 / -63.9 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -509,12 +537,15 @@ Area 63.50 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.8 / 43.2 | 15.1 / 34.9 |
 | clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
-| setup D0 rise / D0 fall (ps) | 41.3 / 131.1 | 75.4 / 214.6 |
-| hold D0 rise / D0 fall (ps) | -82.8 / 25.0 | -143.2 / 42.3 |
-| setup D1 rise / D1 fall (ps) | 22.9 / 139.3 | 45.2 / 225.9 |
-| hold D1 rise / D1 fall (ps) | -81.2 / 38.6 | -138.9 / 66.6 |
+| setup D0 rise / D0 fall (ps) | 41.3 / 171.3 | 75.4 / 278.7 |
+| hold D0 rise / D0 fall after the edge (ps) | 25.0 / -82.8 | 42.3 / -143.2 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 22.9 / 175.7 | 45.2 / 284.0 |
+| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -81.2 | 66.6 / -138.9 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 230.8 / 167.1 | 378.6 / 271.2 |
-| hold S rise / S fall (ps) | -25.2 / 33.4 | -38.6 / 57.7 |
+| hold S rise / S fall after the edge (ps) | 33.4 / -25.2 | 57.7 / -38.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -537,12 +568,15 @@ Area 67.13 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 17.4 / 46.5 | 14.0 / 37.3 |
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
-| setup D0 rise / D0 fall (ps) | 46.0 / 127.8 | 82.8 / 208.9 |
-| hold D0 rise / D0 fall (ps) | -75.9 / 55.6 | -125.8 / 93.7 |
-| setup D1 rise / D1 fall (ps) | 41.7 / 150.7 | 78.8 / 243.7 |
-| hold D1 rise / D1 fall (ps) | -86.5 / 60.8 | -142.1 / 103.1 |
+| setup D0 rise / D0 fall (ps) | 46.0 / 170.9 | 82.8 / 278.1 |
+| hold D0 rise / D0 fall after the edge (ps) | 55.7 / -75.9 | 94.2 / -125.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 41.7 / 190.8 | 78.8 / 308.5 |
+| hold D1 rise / D1 fall after the edge (ps) | 60.8 / -86.5 | 103.5 / -142.1 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 256.4 / 180.7 | 421.4 / 293.7 |
-| hold S rise / S fall (ps) | -33.5 / 50.0 | -51.7 / 83.5 |
+| hold S rise / S fall after the edge (ps) | 50.0 / -33.5 | 83.5 / -51.7 |
+|   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -566,9 +600,11 @@ Area 38.10 um2, 15 transistors.
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
 | setup A rise / A fall (ps) | 7.2 / 87.6 | 14.5 / 142.1 |
-| hold A rise / A fall (ps) | -57.1 / 33.5 | -95.6 / 57.2 |
+| hold A rise / A fall after the edge (ps) | 33.5 / -57.1 | 57.2 / -95.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | 12.3 / 103.0 | 23.6 / 165.0 |
-| hold B rise / B fall (ps) | -67.2 / 31.3 | -112.1 / 53.8 |
+| hold B rise / B fall after the edge (ps) | 31.3 / -67.2 | 53.8 / -112.1 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.33 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -592,9 +628,11 @@ Area 41.73 um2, 17 transistors.
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
 | setup A rise / A fall (ps) | 0.6 / 101.3 | 2.8 / 163.8 |
-| hold A rise / A fall (ps) | -67.4 / 48.9 | -113.6 / 82.3 |
+| hold A rise / A fall after the edge (ps) | 48.9 / -67.4 | 82.3 / -113.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | 8.9 / 120.0 | 17.8 / 192.8 |
-| hold B rise / B fall (ps) | -80.7 / 41.1 | -138.4 / 69.4 |
+| hold B rise / B fall after the edge (ps) | 41.1 / -80.7 | 69.4 / -138.4 |
+|   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -618,7 +656,7 @@ Area 32.66 um2, 12 transistors.
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
 | setup D rise / D fall (ps) | 32.5 / -33.2 | 57.1 / -56.8 |
-| hold D rise / D fall (ps) | 73.5 / -10.2 | 122.0 / -22.5 |
+| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -22.5 / 122.0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -640,7 +678,7 @@ Area 36.29 um2, 14 transistors.
 | clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
 | CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
 | setup D rise / D fall (ps) | 24.8 / -29.4 | 45.3 / -49.7 |
-| hold D rise / D fall (ps) | 68.4 / -4.6 | 114.0 / -12.3 |
+| hold D rise / D fall after the edge (ps) | -4.6 / 68.4 | -12.3 / 114.0 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -664,7 +702,7 @@ Area 30.84 um2, 12 transistors.
 | clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 4683.6 / 4151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
 | setup D rise / D fall (ps) | 398.3 / 91.2 | - / 145.3 |
-| hold D rise / D fall (ps) | -37.3 / 34.5 | -49.0 / 60.7 |
+| hold D rise / D fall after the edge (ps) | 34.5 / -37.3 | 60.7 / -49.0 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -674,7 +712,7 @@ Liberty tt: D pin 2.29 / 2.40 fF (rise / fall), CK pin 2.53 / 3.85 fF, clock-pin
 
 Liberty ss: D pin 2.21 / 2.31 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 1009.9 pW (CK high 959.8, CK low 1060.0).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps
 
 ## evf_tspcs_2
 
@@ -690,7 +728,7 @@ Area 34.47 um2, 14 transistors.
 | clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 9978.6 / 11281.8 |
 | CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
 | setup D rise / D fall (ps) | 476.9 / 92.6 | - / 147.0 |
-| hold D rise / D fall (ps) | -36.5 / 40.0 | - / 67.0 |
+| hold D rise / D fall after the edge (ps) | 40.0 / -36.5 | 67.0 / - |
 | max toggle rate (GHz) | 1.26 | 0.62 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -700,7 +738,7 @@ Liberty tt: D pin 2.75 / 2.28 fF (rise / fall), CK pin 2.53 / 3.40 fF, clock-pin
 
 Liberty ss: D pin 2.68 / 2.19 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy 0.06 fJ per clock period (D held; static current included), leakage 1313.4 pW (CK high 1263.2, CK low 1363.5).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); sr: no pass up to 800 ps; hr: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps; hold fall: no pass up to 800 ps
 
 ## evf_tspcxor_1
 
@@ -714,9 +752,11 @@ Area 63.50 um2, 22 transistors.
 | clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
 | CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
 | setup A rise / A fall (ps) | 164.6 / 170.7 | 268.5 / 278.0 |
-| hold A rise / A fall (ps) | -38.6 / 6.7 | -61.3 / 12.0 |
+| hold A rise / A fall after the edge (ps) | 6.7 / -38.6 | 12.0 / -61.3 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 171.0 / 156.0 | 280.7 / 253.8 |
-| hold B rise / B fall (ps) | -50.5 / 6.5 | -80.6 / 11.9 |
+| hold B rise / B fall after the edge (ps) | 6.5 / -50.5 | 11.9 / -80.6 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.33 | 2.04 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -740,9 +780,11 @@ Area 67.13 um2, 24 transistors.
 | clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
 | setup A rise / A fall (ps) | 190.9 / 177.9 | 311.5 / 289.5 |
-| hold A rise / A fall (ps) | -39.8 / 16.7 | -64.3 / 27.6 |
+| hold A rise / A fall after the edge (ps) | 16.7 / -39.8 | 27.6 / -64.3 |
+|   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 188.7 / 183.7 | 309.9 / 299.2 |
-| hold B rise / B fall (ps) | -31.0 / 10.2 | -49.9 / 17.1 |
+| hold B rise / B fall after the edge (ps) | 10.2 / -31.0 | 17.1 / -49.9 |
+|   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.15 | 1.94 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -766,7 +808,7 @@ Area 48.99 um2, 32 transistors (kit cell, area from kit LEF).
 | clock-to-Q rise / fall (ps) | 151.9 / 162.0 | 243.0 / 262.8 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
 | setup D rise / D fall (ps) | 165.2 / 141.5 | 279.7 / 234.0 |
-| hold D rise / D fall (ps) | -31.0 / -26.5 | -43.3 / -29.3 |
+| hold D rise / D fall after the edge (ps) | -26.5 / -31.0 | -29.3 / -43.3 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -784,7 +826,7 @@ Area 52.62 um2, 34 transistors (kit cell, area from kit LEF).
 | clock-to-Q rise / fall (ps) | 174.0 / 173.6 | 277.5 / 281.9 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
 | setup D rise / D fall (ps) | 162.2 / 142.7 | 276.0 / 236.1 |
-| hold D rise / D fall (ps) | -27.8 / -17.2 | -38.9 / -16.3 |
+| hold D rise / D fall after the edge (ps) | -17.2 / -27.8 | -16.3 / -38.9 |
 | max toggle rate (GHz) | 2.68 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
