@@ -1,0 +1,78 @@
+# The Liberty setup/hold constraints checked by OpenSTA against transient simulation.
+#   make sta-tran-check  (test) flow/liberty/sta_tran.py on every flop cell (LIB_FLOPS, mk/liberty.mk) at
+#                        tt and ss: each data pin's setup/hold rise/fall value L of the committed Liberty
+#                        is placed at L +- 5 ps (measured at the pins) in every state of the other data
+#                        inputs; OpenSTA's slack of that check must agree with the transient (met: every
+#                        state passes; violated: some state fails). Independent of crates/charz: own
+#                        decks from the Liberty header's bench. One result `sta-tran <cell>-<corner>`;
+#                        build/liberty/statran/<corner>/{summary,cases}.tsv.
+#                        Then three damaged copies (flow/liberty/damage_lib.py), each run on the damaged
+#                        cell and corner only; caught = the check disagrees on the damaged (pin, check,
+#                        edge); results `damage sta-tran-damaged-<what>-caught`:
+#                          swap   the hold rise/fall pair of DAMAGE_SWAP_CELL exchanged (the bug found in the
+#                                 committed files: on those the swap *fixes* the pair, so this copy is
+#                                 caught only once the Liberty is corrected),
+#                          setup  a setup value replaced by the minimum over states (views/lib/char.tsv
+#                                 sh_states when it has the column, DAMAGE_SETUP_VALUE until then),
+#                          flip   a hold value's sign flipped.
+# Run alone (without the layout and extraction that build/pex.stamp stands for, when build/pex is there):
+#   make -o build/pex.stamp sta-tran-check
+STATRAN := flow/liberty/sta_tran.py
+STATRAN_DIR := $(BUILD)/liberty/statran
+STATRAN_CORNERS ?= tt ss
+STATRAN_LIB_tt := $(LIB_DIR)/evalflop_typ_1p20V_25C.lib
+STATRAN_LIB_ss := $(LIB_DIR)/evalflop_slow_1p08V_125C.lib
+DAMAGE_CORNER ?= tt
+DAMAGE_SWAP_CELL ?= evf_tspc_1
+DAMAGE_SWAP_PIN ?= D
+# evf_tspcmux_1 D0 setup fall at tt: 130.9 ps with D1 = 0, 171.1 ps with D1 = 1 (this check's bench,
+# clock-to-Q at 1.10 x the reference, interpolated on a 4 ps grid); the minimum is the damaged value
+DAMAGE_SETUP_CELL ?= evf_tspcmux_1
+DAMAGE_SETUP_PIN ?= D0
+DAMAGE_SETUP_EDGE ?= fall
+DAMAGE_SETUP_VALUE ?= 130.9
+# evf_c2mos_1: its hold rise and fall differ by 54 ps, so a flipped value is far from either
+DAMAGE_FLIP_CELL ?= evf_c2mos_1
+DAMAGE_FLIP_PIN ?= D
+DAMAGE_FLIP_EDGE ?= rise
+
+.PHONY: sta-tran-check
+TEST_TARGETS += sta-tran-check
+
+# A crashed or missing run leaves no summary.tsv (the script removes it first and writes it last), so
+# its cells fail; the exit status says only whether all cases agree and is not needed here.
+sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/damage_lib.py
+	@mkdir -p $(STATRAN_DIR)
+	@for k in $(STATRAN_CORNERS); do \
+	  d=$(STATRAN_DIR)/$$k; rm -f $$d/summary.tsv; \
+	  lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
+	  flow/stagetime.sh sta-tran-$$k python3 $(STATRAN) --lib $$lib --corner $$k --pex $(PEX_DIR) --out $$d \
+	    --jobs $(JOBS) $(LIB_FLOPS) > $(STATRAN_DIR)/$$k.log 2>&1; \
+	  tail -1 $(STATRAN_DIR)/$$k.log; \
+	  for c in $(LIB_FLOPS); do \
+	    if awk -F'\t' -v c=$$c -v k=$$k '$$1==c && $$2==k && $$3=="pass" {f=1} END {exit !f}' $$d/summary.tsv 2>/dev/null; \
+	    then st=pass; else st=fail; fi; \
+	    flow/result.sh sta-tran $$c-$$k $$st $$d/summary.tsv; \
+	  done; \
+	  if [ -f $$d/summary.tsv ]; then cut -f1-5,10 $$d/summary.tsv | column -t -s $$'\t'; \
+	  else echo "sta-tran $$k: no summary (see $(STATRAN_DIR)/$$k.log)"; fi; \
+	done
+	@k=$(DAMAGE_CORNER); dd=$(STATRAN_DIR)/damaged; mkdir -p $$dd; \
+	lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
+	damaged() { what=$$1 cell=$$2 item=$$3; shift 3; \
+	  rm -rf $$dd/$$what; mkdir -p $$dd/$$what; \
+	  if python3 flow/liberty/damage_lib.py --lib $$lib --out $$dd/$$what/$$what.lib "$$@" > $$dd/$$what/damage.log 2>&1; then \
+	    flow/stagetime.sh sta-tran-damaged-$$what python3 $(STATRAN) --lib $$dd/$$what/$$what.lib --corner $$k --pex $(PEX_DIR) --out $$dd/$$what \
+	      --jobs $(JOBS) $$cell >> $$dd/$$what/damage.log 2>&1; fi; \
+	  if awk -F'\t' -v c=$$cell -v k=$$k -v it="$$item " '$$1==c && $$2==k { n = split($$10, a, "; "); \
+	    for (i = 1; i <= n; i++) if (index(a[i], it) == 1) f = 1 } END {exit !f}' \
+	    $$dd/$$what/summary.tsv 2>/dev/null; then st=pass; else st=fail; fi; \
+	  flow/result.sh damage sta-tran-damaged-$$what-caught $$st $$dd/$$what/damage.log; \
+	  echo "damaged copy $$what ($$cell $$k, $$(grep -m1 '^damage_lib' $$dd/$$what/damage.log)): $$([ $$st = pass ] && echo caught || echo 'NOT caught')"; }; \
+	damaged swap $(DAMAGE_SWAP_CELL) "$(DAMAGE_SWAP_PIN) hold" swap-hold --cell $(DAMAGE_SWAP_CELL) --pin $(DAMAGE_SWAP_PIN); \
+	if grep -q sh_states $(LIB_DIR)/char.tsv; then src="--char-tsv $(LIB_DIR)/char.tsv --corner $$k"; \
+	else src="--value $(DAMAGE_SETUP_VALUE)"; fi; \
+	damaged setup $(DAMAGE_SETUP_CELL) "$(DAMAGE_SETUP_PIN) setup $(DAMAGE_SETUP_EDGE)" setup-min --cell $(DAMAGE_SETUP_CELL) \
+	  --pin $(DAMAGE_SETUP_PIN) --edge $(DAMAGE_SETUP_EDGE) $$src; \
+	damaged flip $(DAMAGE_FLIP_CELL) "$(DAMAGE_FLIP_PIN) hold $(DAMAGE_FLIP_EDGE)" flip-hold --cell $(DAMAGE_FLIP_CELL) \
+	  --pin $(DAMAGE_FLIP_PIN) --edge $(DAMAGE_FLIP_EDGE)
