@@ -457,6 +457,7 @@ class Copy:
         self.placed = math.nan
         self.note = ""
         self.hist = []          # (round, source start, placed offset) of every run of a case
+        self.fixes = 0          # re-timings from its own measurement (at most FIX_ROUNDS)
 
 
 def build_copies(cell):
@@ -715,21 +716,37 @@ class CellRun:
             c.t_src = pin_t - dly
             if not math.isfinite(c.t_src):
                 c.note = "references did not calibrate the drivers (a reference D or CK crossing missing)"
-        todo = [c for c in self.cases if math.isfinite(c.t_src) and self.feasible(c)]
+        # The met-side copies run first; each violated-side copy then starts from its met sibling's
+        # first-run error (same pin, state, check and edge, 10 ps apart: the two errors agree within
+        # +-3 ps, where the drivers' calibration alone misses by up to 11 ps), which halves the reruns.
+        ok = lambda c: math.isfinite(c.t_src) and self.feasible(c)
+        todo = [c for c in self.cases if c.case[2] == "met" and ok(c)]
+        later = [c for c in self.cases if c.case[2] == "viol" and math.isfinite(c.t_src)]
+        sib = {(c.pin, state_name(c.ties), c.case[0], c.case[1]): c for c in self.cases if c.case[2] == "met"}
         rnd = 1
-        while todo:
-            self.run_decks(f"r{rnd}", todo)
+        while todo or later:
+            if rnd == 2:
+                for c in later:
+                    m = sib[(c.pin, state_name(c.ties), c.case[0], c.case[1])]
+                    if m.hist and math.isfinite(m.hist[0][2]):
+                        err = m.case[4] - m.hist[0][2]
+                        c.t_src += -err if c.case[0] == "setup" else err
+                todo += [c for c in later if ok(c)]
+                later = []
+            if todo:
+                self.run_decks(f"r{rnd}", todo)
             again = []
             for c in todo:
                 self.measure(c)
                 c.hist.append((rnd, c.t_src, c.placed))
                 if self.in_window(c):
                     continue
-                if rnd > FIX_ROUNDS or not math.isfinite(c.placed):
+                if c.fixes >= FIX_ROUNDS or not math.isfinite(c.placed):
                     continue
                 # re-time from this copy's own measurement (slope 1: the source moves the pin)
                 err = c.case[4] - c.placed
                 c.t_src += -err if c.case[0] == "setup" else err
+                c.fixes += 1
                 if self.feasible(c):
                     again.append(c)
             todo = again
