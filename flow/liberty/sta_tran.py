@@ -29,7 +29,8 @@ so both checks read as "the constraint's sense": larger = safer).
         and the clock-to-Q at e2 (CK pin 50 % -> Q 50 %) is at most 1.10 x the reference's.
 
 Outputs: DIR/cases.tsv, DIR/summary.tsv (written under temporary names and renamed at the end; the
-old ones are removed first, so a crash leaves no summary). Exit 0 only when every case agrees.
+old ones are removed first, so a crash leaves no summary). Exit 0 when every case agrees, 1 when some
+disagree, 2 on bad input (nothing written), 3 when ngspice or OpenSTA failed (no summary).
 """
 import argparse
 import concurrent.futures
@@ -600,6 +601,7 @@ def parse_meas(log):
 
 
 _cpu_lock = threading.Lock()
+ABORT = threading.Event()   # set on the first failed run: the other cells stop at their next round
 CPU = {"s": 0.0, "decks": 0}
 
 
@@ -668,6 +670,8 @@ class CellRun:
     def run_decks(self, name, copies):
         """Copies packed DECK_COPIES to a deck (in order: one pin and state together), the decks of
         a round run in parallel on the shared pool (at most --jobs ngspice at once)."""
+        if ABORT.is_set():
+            raise RuntimeError("stopped after a failed run")
         chunks = [copies[i:i + DECK_COPIES] for i in range(0, len(copies), DECK_COPIES)]
         futs = [self.pool.submit(self._deck, f"{name}_{k}", ch) for k, ch in enumerate(chunks)]
         for fu in futs:
@@ -866,6 +870,10 @@ def main(argv):
             raise UserError(f"{a.lib}: no such Liberty file")
         if not shutil.which("ngspice") or not shutil.which("sta"):
             raise UserError("ngspice and sta (OpenSTA) must be on PATH")
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+        for f in ("libs.tech/ngspice/.spiceinit", "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"):
+            if not os.path.isfile(os.path.join(kit, f)):
+                raise UserError(f"{os.path.join(kit, f)}: kit file missing (PDK_ROOT={os.environ.get('PDK_ROOT', '')})")
         lib, cells = read_cells(a.lib, a.corner, a.cells)
         # every input read before anything is written
         runs = [CellRun(c, a.corner, a.pex, a.out, a.tmax * 1e-12) for c in cells]
@@ -888,15 +896,24 @@ def main(argv):
         for r in order:
             r.pool = pool
         futs = [drivers.submit(r.run) for r in order]
-        for fu in futs:
-            fu.result()     # an ngspice failure is a crash: no summary
+        try:
+            for fu in futs:
+                fu.result()     # an ngspice failure is a crash: no summary
+        except RuntimeError as e:
+            ABORT.set()
+            print(f"sta_tran: error: {e}; no summary written", file=sys.stderr)
+            return 3
     case_lines = ["\t".join(["cell", "corner", "pin", "check", "edge", "side", "L_ps", "target_ps", "state", "placed_ps",
                              "tcq_ps", "tcq_ref_ps", "q_ok", "tran_pass", "sta_slack_ps", "sta_verdict", "agree", "note"])]
     sum_lines = ["\t".join(["cell", "corner", "result", "groups", "disagree", "copies", "copy_runs", "decks", "cpu_s", "disagreements"])]
     all_ok = True
     ps = lambda x: f"{x * 1e12:.2f}" if math.isfinite(x) else "nan"
     for r in runs:
-        slack = run_sta(r, a.lib, a.corner)
+        try:
+            slack = run_sta(r, a.lib, a.corner)
+        except RuntimeError as e:
+            print(f"sta_tran: error: {e}; no summary written", file=sys.stderr)
+            return 3
         groups = {}
         for c in r.cases:
             groups.setdefault((c.pin, c.case[0], c.case[1], c.case[2]), []).append(c)
