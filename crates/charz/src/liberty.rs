@@ -765,9 +765,46 @@ pub struct CellInfo {
     /// per data input: setup rise, setup fall, hold rise, hold fall (ns; named by the data edge at
     /// the check, crate::setuphold::ARCS), the input's worst over the sensitizing states of the other inputs
     pub sh: Vec<(String, [f64; 4])>,
-    pub note: String,
     /// Why the cell is withdrawn from use (crate::dont_use), if it is.
     pub dont_use: Option<String>,
+    /// Why the cell is left out of this corner's file: a withdrawn cell that does not work at the
+    /// corner (its constraints there cannot be measured, and any figure would let STA sign off a
+    /// block that fails). See [`omission`].
+    pub omit: Option<String>,
+}
+
+/// What keeps a cell's characterisation at one corner out of a Liberty file: (not functional: why;
+/// the constraints with no passing offset, "D setup rise (up to 1 ns)").
+pub fn problems(r: &crate::measure::CellResult) -> (Option<String>, Vec<String>) {
+    let nf = (r.mismatches != 0).then(|| format!("not functional in the 1 GHz energy run ({} of {} Q samples wrong)", r.mismatches, r.samples));
+    let mut unresolved = Vec::new();
+    for (pin, v) in &r.sh_pins {
+        for (k, x) in v.iter().enumerate() {
+            if !x.is_finite() {
+                unresolved.push(format!("{pin} {} (up to {} ns)", crate::setuphold::ARCS[k].name, crate::setuphold::HI_EXT * 1e9));
+            }
+        }
+    }
+    (nf, unresolved)
+}
+
+/// Whether a cell goes into a corner's file. `not_functional`: the characterisation found it not
+/// functional there (wrong Q samples); `unresolved`: the constraints it could not measure. A withdrawn
+/// cell is then left out of that corner (Ok(Some(why))); a cell offered for use must work and have
+/// every figure at every corner (Err).
+pub fn omission(cell: &str, corner: &str, withdrawn: bool, not_functional: Option<String>, unresolved: &[String]) -> Result<Option<String>> {
+    if not_functional.is_none() && unresolved.is_empty() {
+        return Ok(None);
+    }
+    let mut why: Vec<String> = not_functional.into_iter().collect();
+    if !unresolved.is_empty() {
+        why.push(format!("no passing offset for {}", unresolved.join(", ")));
+    }
+    if withdrawn {
+        Ok(Some(why.join("; ")))
+    } else {
+        Err(format!("{cell} {corner}: {} — a cell offered for use must work and be characterised at every corner (or be withdrawn, {})", why.join("; "), crate::dont_use::LIST))
+    }
 }
 
 /// One Liberty file for corner `c`.
@@ -787,7 +824,11 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "   edge, static current included (E-TSPC: counted again by cell_leakage_power, an upper bound);");
     let _ = writeln!(s, "   data-dependent energy is not in this file (see reports/datasheet.md). Leakage: power dissipated");
     let _ = writeln!(s, "   at the DC state with the clock held in each phase (D = 0 and 1), dynamic storage nodes held at");
-    let _ = writeln!(s, "   their levels; mean of the phases. */");
+    let _ = writeln!(s, "   their levels; mean of the phases.");
+    for (cell, inf) in info.iter().filter(|(k, v)| v.omit.is_some() && data.iter().any(|r| &r.cell == *k && r.corner == c.name)) {
+        let _ = writeln!(s, "   Not in this file: {cell}, withdrawn from use ({}) and not working at this corner: {}.", crate::dont_use::LIST, inf.omit.as_deref().unwrap_or(""));
+    }
+    let _ = writeln!(s, "*/");
     let _ = writeln!(s, "library ({name}) {{");
     for l in [
         "delay_model : table_lookup;",
@@ -833,6 +874,9 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let maxcap = LOADS[2];
     for r in data.iter().filter(|r| r.corner == c.name) {
         let inf = info.get(&r.cell).ok_or(format!("no area for {}", r.cell))?;
+        if inf.omit.is_some() {
+            continue;
+        }
         // delays may be negative (slow CK ramps: Q can cross 50 % before CK does); transitions not
         for t in r.delay.iter() {
             if t.iter().flatten().any(|x| !x.is_finite()) {
@@ -845,9 +889,6 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
             }
         }
         let _ = writeln!(s, "  cell ({}) {{", r.cell);
-        if !inf.note.is_empty() {
-            let _ = writeln!(s, "    /* {} */", inf.note);
-        }
         if let Some(k) = crate::measure::merged_kind(&r.cell) {
             let how = match k {
                 "xor" => "A driven, B = 0 (Q = A)",
@@ -1017,6 +1058,17 @@ pub fn halve_table(lib: &str, cell: &str, name: &str) -> Result<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    #[test]
+    fn a_cell_that_fails_at_a_corner_is_left_out_only_when_withdrawn() {
+        let nf = || Some("not functional".to_string());
+        assert_eq!(super::omission("c", "tt", false, None, &[]).unwrap(), None);
+        assert_eq!(super::omission("c", "tt", true, None, &[]).unwrap(), None);
+        assert!(super::omission("c", "ss", true, nf(), &[]).unwrap().unwrap().contains("not functional"));
+        assert!(super::omission("c", "ss", true, None, &["D setup rise".into()]).unwrap().unwrap().contains("D setup rise"));
+        // offered for use: an error naming the cell, never a silent omission or a bracket end
+        assert!(super::omission("evf_x", "ss", false, nf(), &[]).unwrap_err().contains("evf_x ss"));
+        assert!(super::omission("evf_x", "ss", false, None, &["D hold fall".into()]).unwrap_err().contains("D hold fall"));
+    }
     #[test]
     fn interp_and_halve() {
         let i1 = vec![0.0, 1.0, 3.0];

@@ -846,7 +846,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
             v[a] = p * 1e12;
             if !first_done[x.item] {
                 if p.is_nan() {
-                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::HI * 1e12));
+                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::HI_EXT * 1e12));
                 } else if x.search[a].lo == sh::LO {
                     r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].name));
                 }

@@ -10,13 +10,14 @@
 //! - arcs are named as Liberty names a constraint: by the edge of the data pin **at the check**
 //!   (OpenSTA reads a hold `rise_constraint` as the limit for a D rise after the clock edge):
 //!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before e2 (ideal source
-//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) 1 ns before e2, is captured, and
-//!   rises (falls) `h` after e2;
+//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) [`D_EARLY`] before e2, is
+//!   captured, and rises (falls) `h` after e2;
 //! - pass: Q at e2 + [`OBS`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
-//!   most [`PUSH`] x the reference clock-to-Q (same bench, D changed 1 ns before e2 and held; two
-//!   reference copies, new value 1 and 0, in the first round's deck);
+//!   most [`PUSH`] x the reference clock-to-Q (same bench, D changed [`D_EARLY`] before e2 and held;
+//!   two reference copies, new value 1 and 0, in the first round's deck);
 //! - search: per arc a bisection of the offset bracket [[`LO`], [`HI`]] (fail side, pass side),
-//!   one trial per arc and round, [`ROUNDS`] rounds (final bracket 1200 ps / 2^ROUNDS); the four
+//!   one trial per arc and round, until the bracket is [`FINE`] (4.7 ps), or [`FINE_STEEP`]
+//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`HI_EXT`]; the four
 //!   arcs of a sensitization are the copies of one deck per round, all decks of a round run in
 //!   parallel;
 //! - result: CK pin 50 % minus D pin 50 % (setup) or D pin 50 % minus CK pin 50 % (hold) at the
@@ -38,13 +39,29 @@ pub const E1: f64 = 0.2e-9;
 /// Q is checked this long after the measured edge.
 pub const OBS: f64 = 0.9e-9;
 pub const RAMP: f64 = 40e-12;
+/// The reference copies, and the hold copies before their checked edge, change D this long before
+/// the measured edge (ideal source time): 0.8 ns after the previous active edge, inside its active
+/// phase, as a flop-to-flop path does and as the Liberty delay bench does (D changes a quarter period
+/// after an edge). Not at T/2 = 1 ns: there D changes as the clock returns to its inactive level, and
+/// evf_tspcmux_2's reference clock-to-Q came out 3.6 ps shorter than from 1.1 ns on (a flat region),
+/// which made its setup 15 ps pessimistic against an independent bench.
+pub const D_EARLY: f64 = 1.2e-9;
 pub const PUSH: f64 = 1.10;
 pub const LO: f64 = -400e-12;
 pub const HI: f64 = 800e-12;
 /// Final bracket of the bisection (1200 ps / 2^8 = 4.7 ps); rounds at most (a seeded bracket
 /// that has to be left costs more than 8).
 pub const FINE: f64 = (HI - LO) / 256.0 * 1.001;
-pub const MAX_ROUNDS: usize = 16;
+/// Final bracket where the failing end did not fail by push-out alone (Q took the wrong value, so
+/// the limit cannot be interpolated and the passing end is given): two more halvings, so that such a
+/// figure is at most 1.2 ps pessimistic (4.7 ps was enough to fail the STA-against-transient check).
+pub const FINE_STEEP: f64 = FINE / 4.0;
+pub const MAX_ROUNDS: usize = 24;
+/// A search that finds no pass up to [`HI`] goes on up to half the period: there the reference
+/// copies change D (D then changes as the clock returns to its inactive level before the measured
+/// edge), so a larger setup or hold cannot be stated at this bench period. (evf_tspcs_* at ss: clock-to-Q
+/// rise 0.68 ns, setup rise beyond 0.8 ns.)
+pub const HI_EXT: f64 = T / 2.0;
 
 /// One setup or hold arc, named by the edge of the data pin at the check (Liberty convention).
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -87,7 +104,7 @@ pub fn d_events(a: usize, o: f64) -> Vec<(f64, u8)> {
     if arc.setup {
         vec![(e2() - o, arc.edge)]
     } else {
-        vec![(e2() - 1e-9, arc.captured()), (e2() + o, arc.edge)]
+        vec![(e2() - D_EARLY, arc.captured()), (e2() + o, arc.edge)]
     }
 }
 
@@ -117,7 +134,7 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
     let mut copies: Vec<(String, u8, Vec<(f64, u8)>)> = Vec::new();
     if refs {
         for nv in [1u8, 0u8] {
-            copies.push((format!("ref{nv}"), nv, vec![(e2() - 1e-9, nv)]));
+            copies.push((format!("ref{nv}"), nv, vec![(e2() - D_EARLY, nv)]));
         }
     }
     for (i, &(a, o)) in trials.iter().enumerate() {
@@ -232,7 +249,16 @@ impl Search {
         let (l, h) = (self.lo_t?, self.hi_t?);
         (l.q_ok && l.tcq.is_finite() && h.tcq.is_finite() && l.pin.is_finite() && h.pin.is_finite() && l.tcq > lim && h.tcq <= lim).then_some((l, h))
     }
-    /// Offset of the next trial (bisection), None when the bracket is at most FINE.
+    /// Both ends tried, and the failing one did not fail by push-out alone (Q wrong or no clock-to-Q):
+    /// the figure will be the passing end, not an interpolation.
+    fn steep(&self) -> bool {
+        match (self.lo_t, self.hi_t) {
+            (Some(l), Some(_)) => !(l.q_ok && l.tcq.is_finite() && l.pin.is_finite()),
+            _ => false,
+        }
+    }
+    /// Offset of the next trial (bisection), None when the bracket is at most FINE (FINE_STEEP where
+    /// the figure cannot be interpolated).
     pub fn next(&mut self) -> Option<f64> {
         if self.hi - self.lo <= FINE {
             // a seeded bracket whose end was never confirmed: the figure lies beyond it
@@ -242,6 +268,12 @@ impl Search {
             } else if self.seeded && self.lo_t.is_none() && self.lo > LO {
                 self.lo = LO;
                 self.seeded = false;
+            } else if !self.seeded && self.hi_t.is_none() && self.hi < HI_EXT {
+                // no pass up to HI: the figure lies beyond the default bracket
+                self.lo = self.hi;
+                self.hi = HI_EXT;
+            } else if self.steep() && self.hi - self.lo > FINE_STEEP {
+                // the passing end will be the figure: halve on
             } else {
                 return None;
             }
@@ -333,5 +365,39 @@ mod tests {
             n += 1;
         }
         assert!(s.hi > 300e-12 && s.lo <= 300e-12 && s.hi - s.lo <= FINE, "{s:?} after {n}");
+        // no pass below HI: the search continues up to half the period, within MAX_ROUNDS
+        let mut s = Search::default();
+        let mut n = 0;
+        while let Some(x) = s.next() {
+            s.update(x, t(x > 900e-12, 100e-12, x));
+            n += 1;
+        }
+        assert!(s.hi > 900e-12 && s.lo <= 900e-12 && s.hi - s.lo <= FINE && n <= MAX_ROUNDS, "{s:?} after {n}");
+        // a seeded bracket far below, then the default end, then half the period
+        let mut s = Search::seeded(50e-12);
+        let mut n = 0;
+        while let Some(x) = s.next() {
+            s.update(x, t(x > 950e-12, 100e-12, x));
+            n += 1;
+        }
+        assert!(s.hi > 950e-12 && s.lo <= 950e-12 && n <= MAX_ROUNDS, "{s:?} after {n}");
+        // Q wrong on the failing side: two more halvings, the passing end given
+        let mut s = Search::default();
+        let mut n = 0;
+        let tq = |pass: bool, x: f64| Trial { pass, tcq: if pass { 100e-12 } else { f64::NAN }, q_ok: pass, pin: x };
+        while let Some(x) = s.next() {
+            s.update(x, tq(x > 123e-12, x));
+            n += 1;
+        }
+        assert_eq!(n, 10);
+        assert!(s.hi - s.lo <= FINE_STEEP && s.hi > 123e-12 && s.lo <= 123e-12);
+        let (p, interp) = s.result(100e-12);
+        assert!(!interp && p - 123e-12 <= FINE_STEEP);
+        // never a pass: no figure (NaN), not the bracket end
+        let mut s = Search::default();
+        while let Some(x) = s.next() {
+            s.update(x, t(false, f64::NAN, x));
+        }
+        assert!(s.result(100e-12).0.is_nan() && s.hi == HI_EXT);
     }
 }

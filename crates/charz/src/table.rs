@@ -212,13 +212,14 @@ first failing one is given.\n\
 - **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the \
 old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, \
 by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 \
-(1) 1 ns before the edge, which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, \
-0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D held (10 % push-out criterion). \
-Search: bisection of the offset bracket [-400, 800] ps, one trial per arc and round (the arcs of a cell as copies of \
-one deck per round), until the bracket is 4.7 ps; the slow corner starts from 1.3-2.4 x the typical corner's offset \
+(1) 1.2 ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q \
+reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q \
+with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: bisection of the offset bracket \
+[-400, 800] ps (on up to 1 ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per \
+round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); the slow corner starts from 1.3-2.4 x the typical corner's offset \
 (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin \
 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the \
-failing one failed by push-out alone, else the passing trial's (a bound within 4.7 ps); negative = the window \
+failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \
 extends beyond the edge.\n\
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
 D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on \
@@ -358,7 +359,17 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d, "## {c}\n");
         let _ = writeln!(d, "Area {} um2, {} transistors{}.\n", f2(area(c)), tr(c), if crate::kit::is_kit_cell(c) { " (kit cell, area from kit LEF)" } else { "" });
         if let Some(why) = withdrawn(c) {
-            let _ = writeln!(d, "**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): {why}.\n");
+            // the Liberty writer leaves a withdrawn cell out of a corner where it does not work
+            // (crate::liberty::omission)
+            let out: Vec<&str> = ["tt", "ss"]
+                .into_iter()
+                .filter(|k| get(c, k).is_some_and(|r| {
+                    let (nf, un) = crate::liberty::problems(r);
+                    nf.is_some() || !un.is_empty()
+                }))
+                .collect();
+            let lib = if out.is_empty() { "dont_use in the Liberty".to_string() } else { format!("dont_use in the Liberty, and not in the {} Liberty, where it does not work", out.join(" and ")) };
+            let _ = writeln!(d, "**Withdrawn from use** ({lib}; left out of allcells, the winner and the ranking): {why}.\n");
         }
         let _ = writeln!(d, "| figure | tt | ss |\n|---|---:|---:|");
         let row = |name: &str, f: &dyn Fn(&CellResult) -> String| -> String {

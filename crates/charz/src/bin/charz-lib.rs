@@ -74,30 +74,14 @@ fn main() {
                         continue;
                     }
                     let mut sh: Vec<(String, [f64; 4])> = Vec::new();
-                    let mut note = String::new();
+                    let dont_use = charz::dont_use::reason(f[0]);
+                    let mut omit = None;
                     if let Some(r) = ch.iter().find(|r| r.cell == f[0] && r.corner == c.name) {
-                        if r.mismatches != 0 {
-                            note = format!("NOT FUNCTIONAL at this corner in the 1 GHz energy run ({} of {} Q samples wrong); figures are for the record only", r.mismatches, r.samples);
-                        }
-                        for (pin, v) in &r.sh_pins {
-                            let mut x = [f64::NAN; 4];
-                            for k in 0..4 {
-                                x[k] = v[k] * 1e-3;
-                                if !x[k].is_finite() {
-                                    // no passing offset inside the bisection bracket: state the bracket end
-                                    x[k] = charz::setuphold::HI * 1e9;
-                                    note.push_str(&format!(
-                                        "{}{pin} {} constraint: no pass up to {} ns in the bisection, bracket end written",
-                                        if note.is_empty() { "" } else { "; " },
-                                        ["setup rise", "setup fall", "hold rise", "hold fall"][k],
-                                        x[k]
-                                    ));
-                                }
-                            }
-                            sh.push((pin.clone(), x));
-                        }
+                        let (nf, unresolved) = liberty::problems(r);
+                        sh = r.sh_pins.iter().map(|(pin, v)| (pin.clone(), v.map(|x| x * 1e-3))).collect();
+                        omit = liberty::omission(f[0], &c.name, dont_use.is_some(), nf, &unresolved).unwrap_or_else(|e| die(e));
                     }
-                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, note, dont_use: charz::dont_use::reason(f[0]) });
+                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, dont_use, omit });
                 }
                 let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
                 let p = libdir.join(format!("{}.lib", liberty::lib_name(c)));

@@ -13,8 +13,8 @@ Area 45.36 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.5 / 51.3 | 19.0 / 41.5 |
 | clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
 | CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
-| setup D rise / D fall (ps) | 132.6 / 119.9 | 218.8 / 193.0 |
-| hold D rise / D fall after the edge (ps) | -34.8 / -89.0 | -57.8 / -141.6 |
+| setup D rise / D fall (ps) | 132.5 / 119.9 | 218.8 / 193.0 |
+| hold D rise / D fall after the edge (ps) | -34.9 / -89.0 | -57.8 / -141.6 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -35,8 +35,8 @@ Area 48.99 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.7 / 58.5 | 20.9 / 47.3 |
 | clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
 | CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
-| setup D rise / D fall (ps) | 142.1 / 116.9 | 234.8 / 187.2 |
-| hold D rise / D fall after the edge (ps) | -38.3 / -86.7 | -64.5 / -137.1 |
+| setup D rise / D fall (ps) | 142.1 / 116.9 | 234.8 / 187.3 |
+| hold D rise / D fall after the edge (ps) | -38.4 / -86.7 | -64.5 / -137.2 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -57,14 +57,14 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 24.4 / 61.9 | 19.7 / 50.7 |
 | clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.5 / 397.2 |
 | CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
-| setup D0 rise / D0 fall (ps) | 274.5 / 275.3 | 444.3 / 444.1 |
-| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -147.1 | -124.5 / -229.7 |
+| setup D0 rise / D0 fall (ps) | 274.5 / 275.3 | 444.4 / 444.1 |
+| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -147.1 | -124.6 / -229.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 287.6 / 289.9 | 466.8 / 466.9 |
-| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.1 / -241.0 |
+| setup D1 rise / D1 fall (ps) | 287.6 / 289.9 | 467.0 / 466.9 |
+| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.2 / -241.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 333.7 / 327.5 | 540.6 / 529.8 |
-| hold S rise / S fall after the edge (ps) | -69.9 / -133.8 | -115.8 / -216.7 |
+| setup S rise / S fall (ps) | 333.7 / 327.6 | 540.7 / 531.1 |
+| hold S rise / S fall after the edge (ps) | -70.0 / -133.9 | -115.9 / -218.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 1.94 | 1.19 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -89,13 +89,13 @@ Area 83.46 um2, 34 transistors.
 | clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
 | CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
 | setup D0 rise / D0 fall (ps) | 188.8 / 204.6 | 313.6 / 326.6 |
-| hold D0 rise / D0 fall after the edge (ps) | -66.3 / -131.0 | -107.0 / -206.4 |
+| hold D0 rise / D0 fall after the edge (ps) | -66.3 / -131.0 | -107.1 / -206.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
 | setup D1 rise / D1 fall (ps) | 212.2 / 227.0 | 354.8 / 362.1 |
-| hold D1 rise / D1 fall after the edge (ps) | -71.8 / -147.0 | -117.6 / -228.0 |
+| hold D1 rise / D1 fall after the edge (ps) | -71.8 / -147.0 | -117.7 / -228.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 264.3 / 247.0 | 427.2 / 408.7 |
-| hold S rise / S fall after the edge (ps) | -73.4 / -128.7 | -120.5 / -208.1 |
+| setup S rise / S fall (ps) | 264.3 / 247.0 | 427.3 / 408.8 |
+| hold S rise / S fall after the edge (ps) | -73.4 / -128.8 | -120.7 / -208.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -120,10 +120,10 @@ Area 54.43 um2, 26 transistors.
 | clock-to-Q rise / fall (ps) | 268.5 / 203.0 | 440.6 / 333.2 |
 | CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
 | setup A rise / A fall (ps) | 138.1 / 151.3 | 229.9 / 242.8 |
-| hold A rise / A fall after the edge (ps) | -44.8 / -126.0 | -74.3 / -198.8 |
+| hold A rise / A fall after the edge (ps) | -44.8 / -126.0 | -74.4 / -198.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 133.5 / 151.3 | 221.2 / 240.8 |
-| hold B rise / B fall after the edge (ps) | -38.9 / -125.2 | -63.3 / -196.3 |
+| setup B rise / B fall (ps) | 133.6 / 151.3 | 221.2 / 240.8 |
+| hold B rise / B fall after the edge (ps) | -38.9 / -125.2 | -63.3 / -196.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.40 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -148,10 +148,10 @@ Area 54.43 um2, 28 transistors.
 | clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.7 |
 | CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
 | setup A rise / A fall (ps) | 162.7 / 148.9 | 269.2 / 239.6 |
-| hold A rise / A fall after the edge (ps) | -52.7 / -115.0 | -88.0 / -180.8 |
+| hold A rise / A fall after the edge (ps) | -52.7 / -115.0 | -88.1 / -180.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | 166.0 / 159.5 | 273.9 / 254.5 |
-| hold B rise / B fall after the edge (ps) | -55.7 / -124.6 | -92.4 / -194.7 |
+| hold B rise / B fall after the edge (ps) | -55.7 / -124.6 | -92.4 / -194.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.54 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -175,11 +175,11 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.7 / 61.4 | 19.2 / 49.6 |
 | clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
 | CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
-| setup A rise / A fall (ps) | 249.9 / 258.9 | 404.7 / 428.6 |
-| hold A rise / A fall after the edge (ps) | -73.0 / -133.0 | -119.4 / -216.9 |
+| setup A rise / A fall (ps) | 249.9 / 258.9 | 404.7 / 428.7 |
+| hold A rise / A fall after the edge (ps) | -73.0 / -133.1 | -119.5 / -217.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 242.4 / 260.0 | 393.1 / 429.8 |
-| hold B rise / B fall after the edge (ps) | -78.2 / -125.8 | -127.1 / -204.7 |
+| setup B rise / B fall (ps) | 242.4 / 260.0 | 393.1 / 429.9 |
+| hold B rise / B fall after the edge (ps) | -78.3 / -125.9 | -127.2 / -205.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -203,11 +203,11 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 31.0 / 74.5 | 25.1 / 59.4 |
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
-| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.1 / 383.9 |
-| hold A rise / A fall after the edge (ps) | -58.0 / -112.1 | -94.5 / -182.7 |
+| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.0 / 384.0 |
+| hold A rise / A fall after the edge (ps) | -58.1 / -112.2 | -94.6 / -183.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 219.3 / 235.8 | 355.5 / 389.6 |
-| hold B rise / B fall after the edge (ps) | -63.5 / -107.6 | -102.2 / -174.6 |
+| hold B rise / B fall after the edge (ps) | -63.6 / -107.7 | -102.3 / -175.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.28 | 1.13 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -231,8 +231,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.6 / 74.5 | 32.8 / 43.4 |
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
-| setup D rise / D fall (ps) | -14.1 / 70.9 | -26.0 / 117.8 |
-| hold D rise / D fall after the edge (ps) | 45.8 / -35.5 | 76.6 / -67.7 |
+| setup D rise / D fall (ps) | -14.1 / 71.0 | -26.0 / 118.0 |
+| hold D rise / D fall after the edge (ps) | 45.7 / -37.4 | 76.5 / -68.0 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -253,8 +253,8 @@ Area 29.03 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 63.7 / 79.7 | 34.5 / 47.3 |
 | clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
-| setup D rise / D fall (ps) | -27.3 / 70.2 | -49.9 / 116.1 |
-| hold D rise / D fall after the edge (ps) | 68.4 / -37.8 | 114.9 / -67.0 |
+| setup D rise / D fall (ps) | -27.3 / 70.2 | -50.0 / 116.2 |
+| hold D rise / D fall after the edge (ps) | 68.4 / -40.1 | 114.9 / -71.3 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -275,8 +275,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 93.0 / 106.0 | 48.1 / 58.7 |
 | clock-to-Q rise / fall (ps) | 106.3 / 109.9 | 171.4 / 177.8 |
 | CK pin slew 20-80 % (ps) | 19.4 | 30.2 |
-| setup D rise / D fall (ps) | 47.0 / 3.8 | 84.7 / 5.0 |
-| hold D rise / D fall after the edge (ps) | -17.4 / 24.3 | -39.9 / 44.0 |
+| setup D rise / D fall (ps) | 47.0 / 3.7 | 84.7 / 5.0 |
+| hold D rise / D fall after the edge (ps) | -20.7 / 24.5 | -42.9 / 44.0 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -297,8 +297,8 @@ Area 27.22 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.3 | 47.7 / 61.3 |
 | clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
 | CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
-| setup D rise / D fall (ps) | 49.9 / -0.2 | 89.3 / -2.5 |
-| hold D rise / D fall after the edge (ps) | -19.5 / 38.6 | -45.2 / 65.3 |
+| setup D rise / D fall (ps) | 50.2 / -0.8 | 89.4 / -3.3 |
+| hold D rise / D fall after the edge (ps) | -23.0 / 38.4 | -48.0 / 65.1 |
 | max toggle rate (GHz) | 4.36 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -319,14 +319,14 @@ Area 54.43 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D0 rise / D0 fall (ps) | -16.6 / 158.1 | -31.1 / 261.5 |
-| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -44.6 | 95.9 / -93.1 |
+| setup D0 rise / D0 fall (ps) | -16.3 / 158.1 | -30.9 / 261.5 |
+| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.7 | 95.8 / -94.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | -17.4 / 164.3 | -32.0 / 271.5 |
-| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -45.1 | 96.8 / -91.8 |
+| setup D1 rise / D1 fall (ps) | -17.3 / 164.3 | -31.4 / 271.5 |
+| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -46.3 | 96.8 / -94.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 206.1 / 174.1 | 338.4 / 286.9 |
-| hold S rise / S fall after the edge (ps) | 32.0 / 29.4 | 52.2 / 51.5 |
+| setup S rise / S fall (ps) | 205.5 / 174.5 | 337.5 / 287.5 |
+| hold S rise / S fall after the edge (ps) | 31.8 / 29.4 | 51.8 / 51.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -350,14 +350,14 @@ Area 58.06 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D0 rise / D0 fall (ps) | -7.8 / 136.0 | -14.7 / 223.2 |
-| hold D0 rise / D0 fall after the edge (ps) | 49.4 / -52.3 | 82.5 / -92.2 |
+| setup D0 rise / D0 fall (ps) | -7.9 / 136.0 | -15.1 / 223.3 |
+| hold D0 rise / D0 fall after the edge (ps) | 49.4 / -52.2 | 82.4 / -94.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | -7.9 / 165.2 | -14.1 / 269.1 |
-| hold D1 rise / D1 fall after the edge (ps) | 49.4 / -51.1 | 82.6 / -93.3 |
+| setup D1 rise / D1 fall (ps) | -8.2 / 165.3 | -14.3 / 269.3 |
+| hold D1 rise / D1 fall after the edge (ps) | 49.4 / -53.5 | 82.6 / -95.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 231.7 / 149.3 | 378.0 / 245.6 |
-| hold S rise / S fall after the edge (ps) | 33.0 / -6.8 | 54.1 / -7.7 |
+| setup S rise / S fall (ps) | 231.7 / 149.5 | 378.0 / 245.8 |
+| hold S rise / S fall after the edge (ps) | 32.9 / -6.9 | 54.0 / -7.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -381,11 +381,11 @@ Area 39.92 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 64.3 / 82.5 | 35.0 / 49.9 |
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
-| setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.5 |
-| hold A rise / A fall after the edge (ps) | 46.9 / -32.7 | 77.7 / -64.6 |
+| setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.4 |
+| hold A rise / A fall after the edge (ps) | 46.9 / -34.6 | 77.6 / -67.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | -4.9 / 115.2 | -9.7 / 186.9 |
-| hold B rise / B fall after the edge (ps) | 40.1 / -68.8 | 65.1 / -127.9 |
+| hold B rise / B fall after the edge (ps) | 40.1 / -70.1 | 65.1 / -130.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.40 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -409,11 +409,11 @@ Area 43.55 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 62.9 / 85.1 | 33.9 / 51.9 |
 | clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
 | CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
-| setup A rise / A fall (ps) | -13.9 / 100.6 | -25.9 / 165.6 |
-| hold A rise / A fall after the edge (ps) | 58.1 / -78.2 | 99.0 / -138.0 |
+| setup A rise / A fall (ps) | -14.0 / 99.5 | -26.3 / 163.9 |
+| hold A rise / A fall after the edge (ps) | 59.5 / -78.2 | 100.8 / -137.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | -3.2 / 152.5 | -8.0 / 248.6 |
-| hold B rise / B fall after the edge (ps) | 53.9 / -115.0 | 90.8 / -206.5 |
+| setup B rise / B fall (ps) | -4.2 / 152.0 | -9.4 / 247.6 |
+| hold B rise / B fall after the edge (ps) | 54.7 / -115.9 | 91.8 / -204.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.51 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -437,11 +437,11 @@ Area 48.99 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 65.1 / 83.4 | 35.5 / 49.4 |
 | clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
-| setup A rise / A fall (ps) | 191.1 / 196.4 | 307.9 / 318.2 |
-| hold A rise / A fall after the edge (ps) | 151.9 / -21.6 | 259.7 / -35.8 |
+| setup A rise / A fall (ps) | 191.0 / 197.4 | 307.6 / 319.8 |
+| hold A rise / A fall after the edge (ps) | 151.6 / -21.5 | 259.1 / -35.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 179.8 / 211.6 | 289.7 / 344.5 |
-| hold B rise / B fall after the edge (ps) | 46.2 / -0.5 | 77.1 / -0.2 |
+| setup B rise / B fall (ps) | 179.6 / 211.5 | 289.8 / 344.9 |
+| hold B rise / B fall after the edge (ps) | 46.1 / -0.7 | 76.9 / -0.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -465,11 +465,11 @@ Area 52.62 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 70.6 / 96.0 | 40.1 / 60.2 |
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
-| setup A rise / A fall (ps) | 160.7 / 155.2 | 261.1 / 253.1 |
-| hold A rise / A fall after the edge (ps) | 58.7 / -5.3 | 96.2 / -8.4 |
+| setup A rise / A fall (ps) | 160.4 / 155.2 | 260.8 / 253.1 |
+| hold A rise / A fall after the edge (ps) | 58.7 / -5.4 | 96.2 / -8.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 156.0 / 146.1 | 253.9 / 237.6 |
-| hold B rise / B fall after the edge (ps) | 71.7 / -5.9 | 117.6 / -8.2 |
+| setup B rise / B fall (ps) | 155.8 / 146.1 | 253.7 / 237.5 |
+| hold B rise / B fall after the edge (ps) | 71.8 / -6.0 | 117.7 / -8.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -493,8 +493,8 @@ Area 27.22 um2, 11 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 28.6 | 10.7 / 23.3 |
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
-| setup D rise / D fall (ps) | 39.6 / 76.5 | 70.8 / 123.0 |
-| hold D rise / D fall after the edge (ps) | 39.4 / -44.3 | 66.0 / -74.9 |
+| setup D rise / D fall (ps) | 39.1 / 76.3 | 70.1 / 123.0 |
+| hold D rise / D fall after the edge (ps) | 39.3 / -45.4 | 65.9 / -76.8 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -515,8 +515,8 @@ Area 30.84 um2, 13 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.4 / 32.8 | 10.9 / 26.4 |
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
-| setup D rise / D fall (ps) | 38.1 / 68.0 | 66.2 / 109.1 |
-| hold D rise / D fall after the edge (ps) | 43.6 / -36.2 | 72.4 / -63.9 |
+| setup D rise / D fall (ps) | 37.4 / 68.0 | 64.9 / 109.4 |
+| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -65.0 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -537,14 +537,14 @@ Area 63.50 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.8 / 43.2 | 15.1 / 34.9 |
 | clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
-| setup D0 rise / D0 fall (ps) | 41.3 / 171.3 | 75.4 / 278.7 |
-| hold D0 rise / D0 fall after the edge (ps) | 25.0 / -82.8 | 42.3 / -143.2 |
+| setup D0 rise / D0 fall (ps) | 40.1 / 171.3 | 73.4 / 278.8 |
+| hold D0 rise / D0 fall after the edge (ps) | 25.0 / -83.7 | 42.3 / -142.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 22.9 / 175.7 | 45.2 / 284.0 |
-| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -81.2 | 66.6 / -138.9 |
+| setup D1 rise / D1 fall (ps) | 22.0 / 175.7 | 42.1 / 284.0 |
+| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.2 | 66.7 / -139.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 230.8 / 167.1 | 378.6 / 271.2 |
-| hold S rise / S fall after the edge (ps) | 33.4 / -25.2 | 57.7 / -38.6 |
+| setup S rise / S fall (ps) | 230.8 / 167.1 | 378.4 / 271.1 |
+| hold S rise / S fall after the edge (ps) | 33.4 / -25.3 | 57.7 / -38.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -568,14 +568,14 @@ Area 67.13 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 17.4 / 46.5 | 14.0 / 37.3 |
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
-| setup D0 rise / D0 fall (ps) | 46.0 / 170.9 | 82.8 / 278.1 |
-| hold D0 rise / D0 fall after the edge (ps) | 55.7 / -75.9 | 94.2 / -125.8 |
-|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 41.7 / 190.8 | 78.8 / 308.5 |
-| hold D1 rise / D1 fall after the edge (ps) | 60.8 / -86.5 | 103.5 / -142.1 |
+| setup D0 rise / D0 fall (ps) | 31.6 / 169.8 | 57.4 / 276.3 |
+| hold D0 rise / D0 fall after the edge (ps) | 55.9 / -78.2 | 94.8 / -124.1 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 27.8 / 189.5 | 56.0 / 306.7 |
+| hold D1 rise / D1 fall after the edge (ps) | 61.2 / -90.0 | 104.1 / -140.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 256.4 / 180.7 | 421.4 / 293.7 |
-| hold S rise / S fall after the edge (ps) | 50.0 / -33.5 | 83.5 / -51.7 |
+| setup S rise / S fall (ps) | 255.3 / 178.8 | 421.2 / 291.4 |
+| hold S rise / S fall after the edge (ps) | 50.4 / -33.2 | 84.1 / -51.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -599,11 +599,11 @@ Area 38.10 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 35.9 | 10.6 / 29.1 |
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
-| setup A rise / A fall (ps) | 7.2 / 87.6 | 14.5 / 142.1 |
-| hold A rise / A fall after the edge (ps) | 33.5 / -57.1 | 57.2 / -95.6 |
+| setup A rise / A fall (ps) | 7.1 / 87.5 | 14.2 / 142.2 |
+| hold A rise / A fall after the edge (ps) | 33.5 / -56.2 | 57.1 / -96.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 12.3 / 103.0 | 23.6 / 165.0 |
-| hold B rise / B fall after the edge (ps) | 31.3 / -67.2 | 53.8 / -112.1 |
+| setup B rise / B fall (ps) | 12.2 / 102.9 | 23.1 / 165.1 |
+| hold B rise / B fall after the edge (ps) | 31.3 / -66.0 | 53.8 / -115.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.33 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -627,11 +627,11 @@ Area 41.73 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 14.6 / 40.4 | 11.8 / 32.8 |
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
-| setup A rise / A fall (ps) | 0.6 / 101.3 | 2.8 / 163.8 |
-| hold A rise / A fall after the edge (ps) | 48.9 / -67.4 | 82.3 / -113.6 |
+| setup A rise / A fall (ps) | -0.3 / 101.2 | 0.8 / 163.6 |
+| hold A rise / A fall after the edge (ps) | 49.0 / -68.7 | 82.3 / -113.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 8.9 / 120.0 | 17.8 / 192.8 |
-| hold B rise / B fall after the edge (ps) | 41.1 / -80.7 | 69.4 / -138.4 |
+| setup B rise / B fall (ps) | 7.1 / 120.0 | 15.0 / 193.0 |
+| hold B rise / B fall after the edge (ps) | 41.2 / -83.2 | 69.5 / -137.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -655,8 +655,8 @@ Area 32.66 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.9 | 37.6 / 48.6 |
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
-| setup D rise / D fall (ps) | 32.5 / -33.2 | 57.1 / -56.8 |
-| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -22.5 / 122.0 |
+| setup D rise / D fall (ps) | 32.5 / -33.2 | 57.0 / -56.9 |
+| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -25.0 / 122.0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -677,8 +677,8 @@ Area 36.29 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.2 | 37.5 / 51.2 |
 | clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
 | CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
-| setup D rise / D fall (ps) | 24.8 / -29.4 | 45.3 / -49.7 |
-| hold D rise / D fall after the edge (ps) | -4.6 / 68.4 | -12.3 / 114.0 |
+| setup D rise / D fall (ps) | 24.9 / -29.4 | 45.5 / -49.7 |
+| hold D rise / D fall after the edge (ps) | -4.6 / 68.2 | -14.5 / 113.7 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -692,7 +692,7 @@ Liberty ss: D pin 2.43 / 2.86 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin
 
 Area 30.84 um2, 12 transistors.
 
-**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
+**Withdrawn from use** (dont_use in the Liberty, and not in the ss Liberty, where it does not work; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
 
 | figure | tt | ss |
 |---|---:|---:|
@@ -701,8 +701,8 @@ Area 30.84 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.9 / 30.8 | 6.5 / 13.4 |
 | clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 4683.6 / 4151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
-| setup D rise / D fall (ps) | 398.3 / 91.2 | - / 145.3 |
-| hold D rise / D fall after the edge (ps) | 34.5 / -37.3 | 60.7 / -49.0 |
+| setup D rise / D fall (ps) | 376.0 / 92.3 | - / 147.6 |
+| hold D rise / D fall after the edge (ps) | 33.0 / -35.8 | 57.6 / 214.9 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -712,13 +712,13 @@ Liberty tt: D pin 2.29 / 2.40 fF (rise / fall), CK pin 2.53 / 3.85 fF, clock-pin
 
 Liberty ss: D pin 2.21 / 2.31 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 1009.9 pW (CK high 959.8, CK low 1060.0).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps
 
 ## evf_tspcs_2
 
 Area 34.47 um2, 14 transistors.
 
-**Withdrawn from use** (dont_use in the Liberty, left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
+**Withdrawn from use** (dont_use in the Liberty, and not in the ss Liberty, where it does not work; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
 
 | figure | tt | ss |
 |---|---:|---:|
@@ -727,8 +727,8 @@ Area 34.47 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.4 | 6.2 / 12.2 |
 | clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 9978.6 / 11281.8 |
 | CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
-| setup D rise / D fall (ps) | 476.9 / 92.6 | - / 147.0 |
-| hold D rise / D fall after the edge (ps) | 40.0 / -36.5 | 67.0 / - |
+| setup D rise / D fall (ps) | 463.0 / 98.0 | - / 154.2 |
+| hold D rise / D fall after the edge (ps) | 33.5 / 19.0 | 57.4 / - |
 | max toggle rate (GHz) | 1.26 | 0.62 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -738,7 +738,7 @@ Liberty tt: D pin 2.75 / 2.28 fF (rise / fall), CK pin 2.53 / 3.40 fF, clock-pin
 
 Liberty ss: D pin 2.68 / 2.19 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy 0.06 fJ per clock period (D held; static current included), leakage 1313.4 pW (CK high 1263.2, CK low 1363.5).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 800 ps; hold fall: no pass up to 800 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps; hold fall: no pass up to 1000 ps
 
 ## evf_tspcxor_1
 
@@ -751,11 +751,11 @@ Area 63.50 um2, 22 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 15.0 / 41.7 | 12.1 / 33.5 |
 | clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
 | CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
-| setup A rise / A fall (ps) | 164.6 / 170.7 | 268.5 / 278.0 |
-| hold A rise / A fall after the edge (ps) | 6.7 / -38.6 | 12.0 / -61.3 |
+| setup A rise / A fall (ps) | 164.7 / 170.7 | 268.4 / 277.9 |
+| hold A rise / A fall after the edge (ps) | 6.6 / -38.6 | 11.8 / -61.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 171.0 / 156.0 | 280.7 / 253.8 |
-| hold B rise / B fall after the edge (ps) | 6.5 / -50.5 | 11.9 / -80.6 |
+| setup B rise / B fall (ps) | 171.0 / 156.0 | 280.8 / 253.7 |
+| hold B rise / B fall after the edge (ps) | 6.4 / -50.5 | 11.7 / -80.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.33 | 2.04 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -779,11 +779,11 @@ Area 67.13 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.3 / 49.7 | 14.7 / 39.9 |
 | clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
-| setup A rise / A fall (ps) | 190.9 / 177.9 | 311.5 / 289.5 |
-| hold A rise / A fall after the edge (ps) | 16.7 / -39.8 | 27.6 / -64.3 |
+| setup A rise / A fall (ps) | 190.9 / 178.0 | 311.5 / 289.6 |
+| hold A rise / A fall after the edge (ps) | 16.6 / -39.7 | 27.6 / -64.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 188.7 / 183.7 | 309.9 / 299.2 |
-| hold B rise / B fall after the edge (ps) | 10.2 / -31.0 | 17.1 / -49.9 |
+| setup B rise / B fall (ps) | 188.8 / 183.8 | 309.8 / 299.3 |
+| hold B rise / B fall after the edge (ps) | 10.1 / -30.9 | 17.0 / -49.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.15 | 1.94 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -807,7 +807,7 @@ Area 48.99 um2, 32 transistors (kit cell, area from kit LEF).
 | energy/bit 0 % / 100 % activity (fJ) | 27.1 / 62.9 | 22.0 / 50.5 |
 | clock-to-Q rise / fall (ps) | 151.9 / 162.0 | 243.0 / 262.8 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 165.2 / 141.5 | 279.7 / 234.0 |
+| setup D rise / D fall (ps) | 165.2 / 141.5 | 279.8 / 234.0 |
 | hold D rise / D fall after the edge (ps) | -26.5 / -31.0 | -29.3 / -43.3 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -826,7 +826,7 @@ Area 52.62 um2, 34 transistors (kit cell, area from kit LEF).
 | clock-to-Q rise / fall (ps) | 174.0 / 173.6 | 277.5 / 281.9 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
 | setup D rise / D fall (ps) | 162.2 / 142.7 | 276.0 / 236.1 |
-| hold D rise / D fall after the edge (ps) | -17.2 / -27.8 | -16.3 / -38.9 |
+| hold D rise / D fall after the edge (ps) | -17.2 / -27.8 | -16.3 / -39.1 |
 | max toggle rate (GHz) | 2.68 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
