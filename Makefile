@@ -51,7 +51,7 @@ TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGET
   $(filter $(TEST_LAST),$(TEST_TARGETS))
 
 test:
-	@rm -rf $(BUILD)/results; mkdir -p $(BUILD)/results
+	@rm -rf $(BUILD)/results $(REGEN) $(LIBTEST); mkdir -p $(BUILD)/results
 	@bash flow/stagetime.sh start
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP)
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER)

@@ -26,3 +26,8 @@ export TNS_END_PERCENT = 100
 # Timing repair sees both Liberty corners (typ and slow): hold at the slow corner is fixed in the
 # flow, not found later by the sign-off STA.
 export CORNERS = typ slow
+# Hold repair with 50 ps to spare, every block: the placement-time parasitics ORFS repairs with left
+# ser8's rst -> counter paths 15 ps short of the slow corner's hold at signoff (OpenRCX SPEF, tspc hold
+# 66 ps at ss), and allcells' din -> g17 (evf_etspcnand_2 B, hold 91 ps at ss) 23 ps short once the hold
+# rise/fall constraints were named the Liberty way.
+export HOLD_SLACK_MARGIN ?= 0.05

@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # Usage: flow/dont_use.sh CELL [LIB...] — exit 0 when CELL is listed in views/lib/dont_use.tsv (prints the
-# reason) and, for every LIB given, that Liberty's cell group of CELL carries `dont_use : true`.
+# reason) and, for every LIB given, that Liberty's cell group of CELL carries `dont_use : true`, or the LIB
+# holds no such group and its header says why ("Not in this file: CELL", a withdrawn cell that does not
+# work at that corner, crates/charz/src/liberty.rs `omission`).
 set -u
 cell=$1; shift
 reason=""
@@ -12,6 +14,10 @@ done < "$(dirname "$0")/../views/lib/dont_use.tsv"
 [ -n "$reason" ] || { echo "$cell: not in views/lib/dont_use.tsv"; exit 1; }
 echo "$cell: dont_use ($reason)"
 for lib in "$@"; do
+  if ! grep -qE "^ *cell *\( *\"?$cell\"? *\)" "$lib"; then
+    grep -q "Not in this file: $cell," "$lib" || { echo "$cell: neither in $lib nor named there as left out"; exit 1; }
+    echo "$cell: not in $lib ($(grep -o "Not in this file: $cell, .*" "$lib" | cut -c1-160))"; continue
+  fi
   awk -v c="$cell" '$0 ~ "^ *cell *\\( *\"?" c "\"? *\\)" {on=1; next} on && /^ *cell *\(/ {exit} on && /dont_use *: *true/ {f=1; exit} END {exit !f}' "$lib" \
     || { echo "$cell: no dont_use : true in $lib"; exit 1; }
 done

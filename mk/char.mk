@@ -17,7 +17,7 @@ CHAR_CELLS = $(FLOP_CELLS) $(KIT_FLOPS)
 CHAR_CORNERS ?= tt,ss
 REGEN := $(BUILD)/regen
 
-.PHONY: table table-regen char-check regen-force
+.PHONY: table table-regen char-check
 ALL_TARGETS += table
 TEST_TARGETS += char-check table-regen
 
@@ -44,16 +44,18 @@ table: $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	@echo "wrote reports/comparison.md reports/datasheet.md"
 	@$(MAKE) --no-print-directory liberty-write
 
-# --- make test: the runs again into build/regen (file targets: once per make run, always rerun) ---
-regen-force:
-$(REGEN)/char.tsv: $(CHARZ_CHAR) $(PEX_STAMP) regen-force
+# --- make test: the runs again into build/regen ---
+# Plain file targets: `make test` removes build/regen and build/liberty/test before it starts, so they run
+# once in every gate (remove them by hand to rerun table-regen alone). A phony prerequisite that forced
+# them made make -j start regen-char only on its second walk over the goals (2100 s into a 2-core run).
+$(REGEN)/char.tsv: $(CHARZ_CHAR) $(PEX_STAMP)
 	@mkdir -p $(REGEN)
 	@flow/stagetime.sh regen-char $(CHARZ_CHAR) run --pex $(PEX_DIR) --out $(REGEN)/char --tsv $(REGEN)/char.tsv \
 	  --times $(REGEN)/char-times.tsv --corners $(CHAR_CORNERS) --jobs $(JOBS) $(CHAR_CELLS) > $(REGEN)/char-run.log 2>&1; \
 	  flow/stagetime.sh regen-char-pairs $(CHARZ_CHAR) run --pex $(PEX_DIR) --out $(REGEN)/char-pairs --tsv $(REGEN)/char-pairs.tsv \
 	  --times $(REGEN)/char-pairs-times.tsv --corners tt --jobs $(JOBS) $$($(CHARZ_CHAR) pairs) > $(REGEN)/char-pairs-run.log 2>&1; \
 	  cat $(REGEN)/char-run.log $(REGEN)/char-pairs-run.log
-$(REGEN)/retention.tsv: $(CHARZ_LIB) $(PEX_STAMP) regen-force
+$(REGEN)/retention.tsv: $(CHARZ_LIB) $(PEX_STAMP)
 	@mkdir -p $(REGEN)
 	@flow/stagetime.sh regen-retention $(CHARZ_LIB) retention --pex $(PEX_DIR) --out $(REGEN)/retention \
 	  --data $(REGEN)/retention.tsv --jobs $(JOBS) $(DYN_CELLS) > $(REGEN)/retention-run.log 2>&1; cat $(REGEN)/retention-run.log

@@ -61,9 +61,9 @@ retention: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@flow/stagetime.sh retention $(CHARZ_LIB) retention --pex $(PEX_DIR) --out $(BUILD)/retention \
 	  --data $(BUILD)/reports/retention.tsv --jobs $(JOBS) $(DYN_CELLS) | tee $(BUILD)/reports/retention-run.log
 
-# the Liberty runs of make test: a file target that always reruns, once per make run (liberty-check and
-# table-regen both read it)
-$(LIBTEST)/lib.tsv: $(CHARZ_LIB) $(PEX_STAMP) regen-force
+# the Liberty runs of make test (liberty-check and table-regen both read them): a file target, run once per
+# gate (`make test` removes build/liberty/test first, see mk/char.mk)
+$(LIBTEST)/lib.tsv: $(CHARZ_LIB) $(PEX_STAMP)
 	@mkdir -p $(LIBTEST)
 	@flow/stagetime.sh liberty-test $(CHARZ_LIB) run --pex $(PEX_DIR) --out $(LIBTEST)/runs --data $(LIBTEST)/lib.tsv \
 	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) > $(LIBTEST)/run.log 2>&1; cat $(LIBTEST)/run.log

@@ -5,7 +5,9 @@
 #                        inputs; OpenSTA's slack of that check must agree with the transient (met: every
 #                        state passes; violated: some state fails). Independent of crates/charz: own
 #                        decks from the Liberty header's bench. One result `sta-tran <cell>-<corner>`;
-#                        build/liberty/statran/<corner>/{summary,cases}.tsv.
+#                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the corner's file
+#                        leaves out passes only as a withdrawn cell named there as left out (it does not
+#                        work at that corner: no figure is claimed, flow/dont_use.sh).
 #                        Then three damaged copies (flow/liberty/damage_lib.py), each run on the damaged
 #                        cell and corner only; caught = the check disagrees on the damaged (pin, check,
 #                        edge); results `damage sta-tran-damaged-<what>-caught`:
@@ -13,7 +15,7 @@
 #                                 committed files: on those the swap *fixes* the pair, so this copy is
 #                                 caught only once the Liberty is corrected),
 #                          setup  a setup value replaced by the minimum over states (views/lib/char.tsv
-#                                 sh_states when it has the column, DAMAGE_SETUP_VALUE until then),
+#                                 sh_states),
 #                          flip   a hold value's sign flipped.
 # Run alone (without the layout and extraction that build/pex.stamp stands for, when build/pex is there):
 #   make -o build/pex.stamp sta-tran-check
@@ -30,7 +32,6 @@ DAMAGE_SWAP_PIN ?= D
 DAMAGE_SETUP_CELL ?= evf_tspcmux_1
 DAMAGE_SETUP_PIN ?= D0
 DAMAGE_SETUP_EDGE ?= fall
-DAMAGE_SETUP_VALUE ?= 130.9
 # evf_c2mos_1: its hold rise and fall differ by 54 ps, so a flipped value is far from either
 DAMAGE_FLIP_CELL ?= evf_c2mos_1
 DAMAGE_FLIP_PIN ?= D
@@ -46,10 +47,17 @@ sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/d
 	@for k in $(STATRAN_CORNERS); do \
 	  d=$(STATRAN_DIR)/$$k; rm -f $$d/summary.tsv; \
 	  lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
+	  here=""; out=""; for c in $(LIB_FLOPS); do \
+	    if grep -qE "^ *cell *\( *\"?$$c\"? *\)" $$lib; then here="$$here $$c"; else out="$$out $$c"; fi; done; \
 	  flow/stagetime.sh sta-tran-$$k python3 $(STATRAN) --lib $$lib --corner $$k --pex $(PEX_DIR) --out $$d \
-	    --jobs $(JOBS) $(LIB_FLOPS) > $(STATRAN_DIR)/$$k.log 2>&1; \
+	    --jobs $(JOBS) $$here > $(STATRAN_DIR)/$$k.log 2>&1; \
 	  tail -1 $(STATRAN_DIR)/$$k.log; \
-	  for c in $(LIB_FLOPS); do \
+	  for c in $$out; do \
+	    if flow/dont_use.sh $$c $$lib > $(STATRAN_DIR)/$$c-$$k.left-out.txt 2>&1; then st=pass; else st=fail; fi; \
+	    flow/result.sh sta-tran $$c-$$k $$st $(STATRAN_DIR)/$$c-$$k.left-out.txt; \
+	    echo "sta-tran $$c-$$k: not in $$lib: $$st ($$(tail -1 $(STATRAN_DIR)/$$c-$$k.left-out.txt | cut -c1-140))"; \
+	  done; \
+	  for c in $$here; do \
 	    if awk -F'\t' -v c=$$c -v k=$$k '$$1==c && $$2==k && $$3=="pass" {f=1} END {exit !f}' $$d/summary.tsv 2>/dev/null; \
 	    then st=pass; else st=fail; fi; \
 	    flow/result.sh sta-tran $$c-$$k $$st $$d/summary.tsv; \
@@ -70,8 +78,7 @@ sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/d
 	  flow/result.sh damage sta-tran-damaged-$$what-caught $$st $$dd/$$what/damage.log; \
 	  echo "damaged copy $$what ($$cell $$k, $$(grep -m1 '^damage_lib' $$dd/$$what/damage.log)): $$([ $$st = pass ] && echo caught || echo 'NOT caught')"; }; \
 	damaged swap $(DAMAGE_SWAP_CELL) "$(DAMAGE_SWAP_PIN) hold" swap-hold --cell $(DAMAGE_SWAP_CELL) --pin $(DAMAGE_SWAP_PIN); \
-	if grep -q sh_states $(LIB_DIR)/char.tsv; then src="--char-tsv $(LIB_DIR)/char.tsv --corner $$k"; \
-	else src="--value $(DAMAGE_SETUP_VALUE)"; fi; \
+	src="--char-tsv $(LIB_DIR)/char.tsv --corner $$k"; \
 	damaged setup $(DAMAGE_SETUP_CELL) "$(DAMAGE_SETUP_PIN) setup $(DAMAGE_SETUP_EDGE)" setup-min --cell $(DAMAGE_SETUP_CELL) \
 	  --pin $(DAMAGE_SETUP_PIN) --edge $(DAMAGE_SETUP_EDGE) $$src; \
 	damaged flip $(DAMAGE_FLIP_CELL) "$(DAMAGE_FLIP_PIN) hold $(DAMAGE_FLIP_EDGE)" flip-hold --cell $(DAMAGE_FLIP_CELL) \

@@ -1,23 +1,32 @@
 #!/usr/bin/env bash
 # Usage: flow/liberty/sta_check.sh OUTDIR CELL...  — OpenSTA reads the kit Liberty and both evalflop
-# Liberty files (views/lib), times build/liberty/allcells.v at each corner and records one result per
-# corner (reads cleanly: no warning/error) and per cell (a path through the cell at both corners).
+# Liberty files (views/lib), times a netlist with every cell of that file (build/liberty/allcells_<corner>.v)
+# at each corner and records one result per corner (reads cleanly: no warning/error) and per cell (a path
+# through the cell at every corner; a cell a corner's file leaves out must be withdrawn and named there as
+# left out, flow/dont_use.sh).
 set -u
 out=$1; shift
 cells="$*"
 mkdir -p "$out"
 kitlib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
-target/release/charz-lib verilog --to "$out/allcells.v" $cells || exit 1
 declare -A seen
 for corner in typ_1p20V_25C slow_1p08V_125C; do
+  lib=views/lib/evalflop_$corner.lib
+  here=""; rm -f "$out/left_out_$corner.txt"
+  for c in $cells; do
+    if grep -qE "^ *cell *\\( *\"?$c\"? *\\)" "$lib"; then here="$here $c"
+    elif flow/dont_use.sh "$c" "$lib" >> "$out/left_out_$corner.txt" 2>&1; then seen[$c]="${seen[$c]:-}ok"
+    else echo "$c: not in $lib and not withdrawn there" >> "$out/left_out_$corner.txt"; fi
+  done
+  target/release/charz-lib verilog --to "$out/allcells_$corner.v" $here || exit 1
   log=$out/sta_$corner.log
-  KIT_LIB=$kitlib/sg13g2_stdcell_$corner.lib EVF_LIB=views/lib/evalflop_$corner.lib NETLIST=$out/allcells.v CELLS="$cells" \
+  KIT_LIB=$kitlib/sg13g2_stdcell_$corner.lib EVF_LIB=$lib NETLIST=$out/allcells_$corner.v CELLS="$here" \
     sta -no_init -no_splash -exit flow/liberty/sta_check.tcl > "$log" 2>&1
   rc=$?
   if [ $rc -eq 0 ] && ! grep -qiE 'warning|error' "$log"; then st=pass; else st=fail; fi
   flow/result.sh liberty-check read-$corner $st "$log"
   echo "liberty-check read-$corner $st ($log)"
-  for c in $cells; do
+  for c in $here; do
     pin=Q; case $c in evf_inv*) pin=Y;; esac
     blk=$(awk -v c="$c" '$0=="EVF-PATH-BEGIN "c{on=1;next} $0=="EVF-PATH-END "c{on=0} on' "$log")
     if printf '%s\n' "$blk" | grep -q "u_$c/$pin ($c)" && printf '%s\n' "$blk" | grep -q 'slack'; then

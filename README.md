@@ -34,6 +34,7 @@ Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `mak
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
+| `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
 | `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 
@@ -63,7 +64,17 @@ make cells-table && column -t -s $'\t' build/reports/cells.tsv
 CDL with D/CK swapped is rejected by the rule checker), a Via1 removed and the TSPC master's precharged
 node `y` cut (LVS and post-layout simulation), S and D0 swapped on `evf_tspcmux_1` (LVS and simulation),
 a LEF pin moved one track (LEF check), a Liberty delay halved (arc re-simulation), the ratioed slave
-pull-down of `evf_tspcr_1` narrowed (dominance check at the skewed corner). The test output lists
+pull-down of `evf_tspcr_1` narrowed (dominance check at the skewed corner), and three Liberty copies
+caught by the STA-against-transient check: a hold rise/fall pair swapped, a mux setup replaced by its
+minimum over the other inputs' states, a hold constraint's sign flipped.
+
+## Setup and hold in the Liberty
+
+Constraints are named as Liberty and OpenSTA read them, by the edge of the data pin at the check: a
+hold `rise_constraint` limits a data **rise after** the clock edge. Each is the worst over every state
+of the other data inputs that passes the pin to Q (the datasheet names the worst state). A withdrawn
+cell that does not work at a corner (`evf_tspcs_*` at ss) is left out of that corner's file, which
+says so in its header, rather than given figures STA would trust. The test output lists
 each by name; `reports/ci-times.md` holds the stage times of the last run.
 
 ## Extraction
