@@ -2,7 +2,7 @@
 # Usage: flow/dont_use.sh CELL [LIB...] — exit 0 when CELL is listed in views/lib/dont_use.tsv (prints the
 # reason) and, for every LIB given, that Liberty's cell group of CELL carries `dont_use : true`, or the LIB
 # holds no such group and its header says why ("Not in this file: CELL", a withdrawn cell that does not
-# work at that corner, crates/charz/src/liberty.rs `omission`).
+# work at some corner, crates/charz/src/liberty.rs `omission`).
 set -u
 cell=$1; shift
 reason=""

@@ -31,7 +31,7 @@ rules-check: $(EVALFLOP) $(PEX_STAMP)
 	    rules=$$(printf '%s' "$$row" | cut -f3 | tr ';' '\n' | cut -d: -f1 | grep -v '^-$$' | paste -sd, -); rules=$${rules:--}; \
 	    if [ "$$verdict $$rules" = "$$exp" ]; then st=pass; else st=fail; echo "rules $$c ($$kind): got '$$verdict $$rules', expected '$$exp' (tests/cases/rules/expected.tsv)" >> $$rep; fi; \
 	    if [ "$$verdict" != PASS ] && [ "$$verdict" != STATIC ] && ! flow/dont_use.sh $$c $(LIB_FILES) >> $$rep; then st=fail; \
-	      echo "rules $$c ($$kind): a cell that violates a composition rule must not be offered for use (views/lib/dont_use.tsv, dont_use in both Liberty files)" >> $$rep; fi; \
+	      echo "rules $$c ($$kind): a cell that violates a composition rule must not be offered for use (views/lib/dont_use.tsv; dont_use in both Liberty files or named there as left out)" >> $$rep; fi; \
 	    flow/result.sh rules $$c-$$kind $$st $$rep; \
 	  done; \
 	done

@@ -5,9 +5,9 @@
 #                        inputs; OpenSTA's slack of that check must agree with the transient (met: every
 #                        state passes; violated: some state fails). Independent of crates/charz: own
 #                        decks from the Liberty header's bench. One result `sta-tran <cell>-<corner>`;
-#                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the corner's file
-#                        leaves out passes only as a withdrawn cell named there as left out (it does not
-#                        work at that corner: no figure is claimed, flow/dont_use.sh).
+#                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the file leaves
+#                        out passes only as a withdrawn cell named there as left out (it does not work
+#                        at some corner: no figure is claimed, flow/dont_use.sh).
 #                        Then three damaged copies (flow/liberty/damage_lib.py), each run on the damaged
 #                        cell and corner only; caught = the check disagrees on the damaged (pin, check,
 #                        edge); results `damage sta-tran-damaged-<what>-caught`:

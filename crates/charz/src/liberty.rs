@@ -767,9 +767,9 @@ pub struct CellInfo {
     pub sh: Vec<(String, [f64; 4])>,
     /// Why the cell is withdrawn from use (crate::dont_use), if it is.
     pub dont_use: Option<String>,
-    /// Why the cell is left out of this corner's file: a withdrawn cell that does not work at the
-    /// corner (its constraints there cannot be measured, and any figure would let STA sign off a
-    /// block that fails). See [`omission`].
+    /// Why the cell is left out of the files: a withdrawn cell that does not work at some corner (its
+    /// constraints there cannot be measured, and any figure would let STA sign off a block that
+    /// fails). See [`omission`].
     pub omit: Option<String>,
 }
 
@@ -788,22 +788,29 @@ pub fn problems(r: &crate::measure::CellResult) -> (Option<String>, Vec<String>)
     (nf, unresolved)
 }
 
-/// Whether a cell goes into a corner's file. `not_functional`: the characterisation found it not
-/// functional there (wrong Q samples); `unresolved`: the constraints it could not measure. A withdrawn
-/// cell is then left out of that corner (Ok(Some(why))); a cell offered for use must work and have
-/// every figure at every corner (Err).
-pub fn omission(cell: &str, corner: &str, withdrawn: bool, not_functional: Option<String>, unresolved: &[String]) -> Result<Option<String>> {
-    if not_functional.is_none() && unresolved.is_empty() {
-        return Ok(None);
+/// Whether a cell goes into the Liberty files, from its problems at every characterised corner
+/// (corner, not functional: why, unresolved constraints; see [`problems`]). The corner files must
+/// hold the same cells (OpenSTA links every cell of a multi-corner run at each corner), so a
+/// withdrawn cell that does not work at some corner is left out of all of them (Ok(Some(why))); a
+/// cell offered for use must work and have every figure at every corner (Err).
+pub fn omission(cell: &str, withdrawn: bool, per_corner: &[(String, Option<String>, Vec<String>)]) -> Result<Option<String>> {
+    let mut why = Vec::new();
+    for (corner, nf, unresolved) in per_corner {
+        let mut w: Vec<String> = nf.iter().cloned().collect();
+        if !unresolved.is_empty() {
+            w.push(format!("no passing offset for {}", unresolved.join(", ")));
+        }
+        if !w.is_empty() {
+            why.push(format!("at {corner}: {}", w.join("; ")));
+        }
     }
-    let mut why: Vec<String> = not_functional.into_iter().collect();
-    if !unresolved.is_empty() {
-        why.push(format!("no passing offset for {}", unresolved.join(", ")));
+    if why.is_empty() {
+        return Ok(None);
     }
     if withdrawn {
         Ok(Some(why.join("; ")))
     } else {
-        Err(format!("{cell} {corner}: {} — a cell offered for use must work and be characterised at every corner (or be withdrawn, {})", why.join("; "), crate::dont_use::LIST))
+        Err(format!("{cell} {} — a cell offered for use must work and be characterised at every corner (or be withdrawn, {})", why.join("; "), crate::dont_use::LIST))
     }
 }
 
@@ -826,7 +833,8 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "   at the DC state with the clock held in each phase (D = 0 and 1), dynamic storage nodes held at");
     let _ = writeln!(s, "   their levels; mean of the phases.");
     for (cell, inf) in info.iter().filter(|(k, v)| v.omit.is_some() && data.iter().any(|r| &r.cell == *k && r.corner == c.name)) {
-        let _ = writeln!(s, "   Not in this file: {cell}, withdrawn from use ({}) and not working at this corner: {}.", crate::dont_use::LIST, inf.omit.as_deref().unwrap_or(""));
+        let _ = writeln!(s, "   Not in this file: {cell}, withdrawn from use ({}) and not working at every corner (the corner files", crate::dont_use::LIST);
+        let _ = writeln!(s, "   hold the same cells), {}.", inf.omit.as_deref().unwrap_or(""));
     }
     let _ = writeln!(s, "*/");
     let _ = writeln!(s, "library ({name}) {{");
@@ -1060,14 +1068,17 @@ mod tests {
     use super::*;
     #[test]
     fn a_cell_that_fails_at_a_corner_is_left_out_only_when_withdrawn() {
-        let nf = || Some("not functional".to_string());
-        assert_eq!(super::omission("c", "tt", false, None, &[]).unwrap(), None);
-        assert_eq!(super::omission("c", "tt", true, None, &[]).unwrap(), None);
-        assert!(super::omission("c", "ss", true, nf(), &[]).unwrap().unwrap().contains("not functional"));
-        assert!(super::omission("c", "ss", true, None, &["D setup rise".into()]).unwrap().unwrap().contains("D setup rise"));
-        // offered for use: an error naming the cell, never a silent omission or a bracket end
-        assert!(super::omission("evf_x", "ss", false, nf(), &[]).unwrap_err().contains("evf_x ss"));
-        assert!(super::omission("evf_x", "ss", false, None, &["D hold fall".into()]).unwrap_err().contains("D hold fall"));
+        let ok = |k: &str| (k.to_string(), None, Vec::new());
+        let nf = |k: &str| (k.to_string(), Some("not functional".to_string()), Vec::new());
+        let un = |k: &str| (k.to_string(), None, vec!["D hold fall".to_string()]);
+        assert_eq!(super::omission("c", false, &[ok("tt"), ok("ss")]).unwrap(), None);
+        assert_eq!(super::omission("c", true, &[ok("tt"), ok("ss")]).unwrap(), None);
+        let w = super::omission("c", true, &[ok("tt"), nf("ss")]).unwrap().unwrap();
+        assert!(w.contains("at ss: not functional") && !w.contains("tt"));
+        assert!(super::omission("c", true, &[un("tt"), ok("ss")]).unwrap().unwrap().contains("at tt: no passing offset for D hold fall"));
+        // offered for use: an error naming the cell and corner, never a silent omission or a bracket end
+        assert!(super::omission("evf_x", false, &[ok("tt"), nf("ss")]).unwrap_err().contains("evf_x at ss"));
+        assert!(super::omission("evf_x", false, &[un("tt")]).unwrap_err().contains("D hold fall"));
     }
     #[test]
     fn interp_and_halve() {

@@ -359,8 +359,8 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d, "## {c}\n");
         let _ = writeln!(d, "Area {} um2, {} transistors{}.\n", f2(area(c)), tr(c), if crate::kit::is_kit_cell(c) { " (kit cell, area from kit LEF)" } else { "" });
         if let Some(why) = withdrawn(c) {
-            // the Liberty writer leaves a withdrawn cell out of a corner where it does not work
-            // (crate::liberty::omission)
+            // the Liberty writer leaves a withdrawn cell out of the files if it does not work at some
+            // corner (crate::liberty::omission)
             let out: Vec<&str> = ["tt", "ss"]
                 .into_iter()
                 .filter(|k| get(c, k).is_some_and(|r| {
@@ -368,7 +368,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
                     nf.is_some() || !un.is_empty()
                 }))
                 .collect();
-            let lib = if out.is_empty() { "dont_use in the Liberty".to_string() } else { format!("dont_use in the Liberty, and not in the {} Liberty, where it does not work", out.join(" and ")) };
+            let lib = if out.is_empty() { "dont_use in the Liberty".to_string() } else { format!("not in the Liberty files: it does not work at {}", out.join(" and ")) };
             let _ = writeln!(d, "**Withdrawn from use** ({lib}; left out of allcells, the winner and the ranking): {why}.\n");
         }
         let _ = writeln!(d, "| figure | tt | ss |\n|---|---:|---:|");

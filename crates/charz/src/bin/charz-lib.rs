@@ -75,11 +75,18 @@ fn main() {
                     }
                     let mut sh: Vec<(String, [f64; 4])> = Vec::new();
                     let dont_use = charz::dont_use::reason(f[0]);
-                    let mut omit = None;
+                    // every characterised corner decides (the corner files hold the same cells)
+                    let per_corner: Vec<(String, Option<String>, Vec<String>)> = ch
+                        .iter()
+                        .filter(|r| r.cell == f[0])
+                        .map(|r| {
+                            let (nf, un) = liberty::problems(r);
+                            (r.corner.clone(), nf, un)
+                        })
+                        .collect();
+                    let omit = liberty::omission(f[0], dont_use.is_some(), &per_corner).unwrap_or_else(|e| die(e));
                     if let Some(r) = ch.iter().find(|r| r.cell == f[0] && r.corner == c.name) {
-                        let (nf, unresolved) = liberty::problems(r);
                         sh = r.sh_pins.iter().map(|(pin, v)| (pin.clone(), v.map(|x| x * 1e-3))).collect();
-                        omit = liberty::omission(f[0], &c.name, dont_use.is_some(), nf, &unresolved).unwrap_or_else(|e| die(e));
                     }
                     info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, dont_use, omit });
                 }

@@ -73,8 +73,10 @@ minimum over the other inputs' states, a hold constraint's sign flipped.
 Constraints are named as Liberty and OpenSTA read them, by the edge of the data pin at the check: a
 hold `rise_constraint` limits a data **rise after** the clock edge. Each is the worst over every state
 of the other data inputs that passes the pin to Q (the datasheet names the worst state). A withdrawn
-cell that does not work at a corner (`evf_tspcs_*` at ss) is left out of that corner's file, which
-says so in its header, rather than given figures STA would trust. The test output lists
+cell that does not work at some corner (`evf_tspcs_*`: not functional at ss, no setup that passes) is
+left out of both files, whose headers say so, rather than given figures STA would trust: the corner
+files must hold the same cells, since OpenSTA (and ORFS) link every cell at each corner. A cell offered
+for use that does not work or has an unresolved constraint at any corner stops the Liberty writer. The test output lists
 each by name; `reports/ci-times.md` holds the stage times of the last run.
 
 ## Extraction
