@@ -12,7 +12,8 @@
 #                           written again under build/ must equal the committed ones
 #   make liberty-arc-check  (test) one clock-to-Q (A->Y) arc per cell re-simulated at tt at a point
 #                           between the grid points within 10 % of the committed Liberty table
-#                           (interpolated); a copy with one cell_rise table halved must be caught
+#                           (interpolated); a copy with one cell_rise table halved must be caught; a cell
+#                           the file leaves out passes only as a withdrawn cell it names (flow/dont_use.sh)
 #   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
 CHARZ_LIB := target/release/charz-lib
 # The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (issue 8: A B CK Q, D0 D1 S CK Q;
@@ -80,10 +81,15 @@ liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@mkdir -p $(BUILD)/liberty/arc
 	@$(CHARZ_LIB) halve --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
-	@$(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
-	  --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --lib $(BUILD)/liberty/arc/halved.lib $(LIB_CELLS) > $(BUILD)/liberty/arc/check.txt; \
-	  for c in $(LIB_CELLS); do \
+	@lib=$(LIB_DIR)/evalflop_typ_1p20V_25C.lib; here=""; out=""; for c in $(LIB_CELLS); do \
+	  if grep -qE "^ *cell *\( *\"?$$c\"? *\)" $$lib; then here="$$here $$c"; else out="$$out $$c"; fi; done; \
+	  $(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
+	  --lib $$lib --lib $(BUILD)/liberty/arc/halved.lib $$here > $(BUILD)/liberty/arc/check.txt; \
+	  for c in $$here; do \
 	  if grep -q "^$$c pass $(LIB_DIR)/" $(BUILD)/liberty/arc/check.txt; then st=pass; else st=fail; fi; \
+	  flow/result.sh liberty-arc-check $$c $$st $(BUILD)/liberty/arc/check.txt; done; \
+	  for c in $$out; do \
+	  if flow/dont_use.sh $$c $$lib >> $(BUILD)/liberty/arc/check.txt 2>&1; then st=pass; else st=fail; fi; \
 	  flow/result.sh liberty-arc-check $$c $$st $(BUILD)/liberty/arc/check.txt; done; \
 	  if grep -q "^$(HALVED_CELL) fail $(BUILD)/liberty/arc/halved.lib" $(BUILD)/liberty/arc/check.txt; then st=pass; else st=fail; fi; \
 	  flow/result.sh liberty-arc-check halved-$(HALVED_CELL)-caught $$st $(BUILD)/liberty/arc/check.txt; \
