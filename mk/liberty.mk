@@ -81,8 +81,8 @@ liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@mkdir -p $(BUILD)/liberty/arc
 	@$(CHARZ_LIB) halve --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
-	@lib=$(LIB_DIR)/evalflop_typ_1p20V_25C.lib; here=""; out=""; for c in $(LIB_CELLS); do \
-	  if grep -qE "^ *cell *\( *\"?$$c\"? *\)" $$lib; then here="$$here $$c"; else out="$$out $$c"; fi; done; \
+	@lib=$(LIB_DIR)/evalflop_typ_1p20V_25C.lib; here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_CELLS)); \
+	  out=$$(flow/liberty/in_lib.sh out $$lib $(LIB_CELLS)); \
 	  $(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
 	  --lib $$lib --lib $(BUILD)/liberty/arc/halved.lib $$here > $(BUILD)/liberty/arc/check.txt; \
 	  for c in $$here; do \

@@ -47,8 +47,7 @@ sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/d
 	@for k in $(STATRAN_CORNERS); do \
 	  d=$(STATRAN_DIR)/$$k; rm -f $$d/summary.tsv; \
 	  lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
-	  here=""; out=""; for c in $(LIB_FLOPS); do \
-	    if grep -qE "^ *cell *\( *\"?$$c\"? *\)" $$lib; then here="$$here $$c"; else out="$$out $$c"; fi; done; \
+	  here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_FLOPS)); out=$$(flow/liberty/in_lib.sh out $$lib $(LIB_FLOPS)); \
 	  flow/stagetime.sh sta-tran-$$k python3 $(STATRAN) --lib $$lib --corner $$k --pex $(PEX_DIR) --out $$d \
 	    --jobs $(JOBS) $$here > $(STATRAN_DIR)/$$k.log 2>&1; \
 	  tail -1 $(STATRAN_DIR)/$$k.log; \

@@ -12,10 +12,10 @@ kitlib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 declare -A seen
 for corner in typ_1p20V_25C slow_1p08V_125C; do
   lib=views/lib/evalflop_$corner.lib
-  here=""; rm -f "$out/left_out_$corner.txt"
-  for c in $cells; do
-    if grep -qE "^ *cell *\\( *\"?$c\"? *\\)" "$lib"; then here="$here $c"
-    elif flow/dont_use.sh "$c" "$lib" >> "$out/left_out_$corner.txt" 2>&1; then seen[$c]="${seen[$c]:-}ok"
+  rm -f "$out/left_out_$corner.txt"
+  here=$(flow/liberty/in_lib.sh in "$lib" $cells) || exit 1
+  for c in $(flow/liberty/in_lib.sh out "$lib" $cells); do
+    if flow/dont_use.sh "$c" "$lib" >> "$out/left_out_$corner.txt" 2>&1; then seen[$c]="${seen[$c]:-}ok"
     else echo "$c: not in $lib and not withdrawn there" >> "$out/left_out_$corner.txt"; fi
   done
   target/release/charz-lib verilog --to "$out/allcells_$corner.v" $here || exit 1
