@@ -42,10 +42,11 @@ all:
 # slot where it must, and comes back to a target that was not ready only on its next walk, after all the
 # goals: a 2-core run spent its first 11 minutes on schematic benches with the layout waiting, and
 # started the block DRC of allcells 29 minutes after its layout existed (reports/ci-times.md). So: the
-# tools, the layout and the inputs of the longest job (TEST_PREP, from mk/*.mk) first; then the longest
-# job and the block checks, the cell checks, and last the checks nothing waits for.
+# tools, the layout, the extraction and the inputs of the prbs7 transient (TEST_PREP, from mk/*.mk) first;
+# then the longest jobs (the characterisation's regeneration, the prbs7 transient) and the block checks,
+# the cell checks, and last the checks nothing waits for.
 TEST_PREP ?=
-TEST_FIRST := design-tran-prbs7 designs-check
+TEST_FIRST := $(REGEN)/char.tsv design-tran-prbs7 designs-check
 TEST_LAST := gds-determinism schematic-check cargo-test
 TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGETS)) \
   $(filter $(TEST_LAST),$(TEST_TARGETS))

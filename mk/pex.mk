@@ -27,6 +27,9 @@ $(PEX_STAMP): $(CELLS_STAMP) flow/magic/extract.tcl flow/magic/extract.sh
 	  cat $(PEX_DIR)/$$c.pex.tsv 2>/dev/null || printf '%s\t-\t-\tmissing\n' $$c; done; } > $(BUILD)/reports/pex.tsv
 	@touch $@
 
+# made in the gate's first pass: a check whose prerequisite is still being made when make -j first walks
+# the goals waits for the end of that walk, and regen-char (the longest job) started 1734 s into a 2-core run
+TEST_PREP += $(PEX_STAMP)
 pex: $(PEX_STAMP)
 	@column -t -s $$'\t' $(BUILD)/reports/pex.tsv
 	@! grep -q missing $(BUILD)/reports/pex.tsv
