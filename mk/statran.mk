@@ -1,9 +1,9 @@
 # The Liberty setup/hold constraints checked by OpenSTA against transient simulation.
 #   make sta-tran-check  (test) flow/liberty/sta_tran.py on every flop cell (LIB_FLOPS, mk/liberty.mk) at
 #                        tt and ss: each data pin's setup/hold rise/fall value L of the committed Liberty
-#                        is placed at L +- 5 ps (measured at the pins) in every state of the other data
-#                        inputs; OpenSTA's slack of that check must agree with the transient (met: every
-#                        state passes; violated: some state fails). Independent of crates/charz: own
+#                        is placed at L - 5, L + 5 and L + 15 ps (measured at the pins) in every state of
+#                        the other data inputs; OpenSTA's slack of that check must agree with the
+#                        transient (met: every state passes; violated: some state fails). Independent of crates/charz: own
 #                        decks from the Liberty header's bench. One result `sta-tran <cell>-<corner>`;
 #                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the file leaves
 #                        out passes only as a withdrawn cell named there as left out (it does not work

@@ -11,8 +11,10 @@ own ngspice decks from the physical definition the Liberty header states, and as
 For every flop cell (a cell with an `ff` group; all of them when no cell is named) and every data pin
 (`nextstate_type : "data"`), check (setup, hold) and edge of the data pin (rise, fall; the Liberty
 names a constraint by the edge of the data pin at the check), the Liberty value L is tested at L + 5 ps
-(met side) and L - 5 ps (violated side) in every state of the other data pins that passes the pin to Q
-(from `next_state`). The transient decides pass/fail per state; OpenSTA decides met/violated on the
+(met side), L + 15 ps (far side: met too) and L - 5 ps (violated side) in every state of the other data
+pins that passes the pin to Q (from `next_state`). The far side catches a push-out that crosses the limit
+again above L (evf_etspcmux_1 tt D0 setup rise, when the Liberty had -16.3 ps: passes at -11, fails from
+-3 to +7 ps). The transient decides pass/fail per state; OpenSTA decides met/violated on the
 offset measured at the pins. A case agrees when STA met and all states pass, or STA violated and at
 least one state fails (a scalar constraint must hold in every state: it is the worst over them).
 
@@ -69,10 +71,12 @@ PUSH = 1.10         # clock-to-Q push-out limit (the Liberty's 10 % criterion)
 C_WIRE = 2e-15      # Q wire load beside the kit inverter
 TSTOP = E2 + OBS + 10e-12
 
-# Placement: cases sit MARGIN from L; a measured offset must land WIN_LO..WIN_HI on its side of L,
-# else the copy is re-timed from its own measurement and rerun, at most FIX_ROUNDS times.
+# Placement: cases sit MARGIN from L (the far side FAR above it); a measured offset must land WIN_LO..WIN_HI
+# on its side of L (the far side within FAR_TOL of its target), else the copy is re-timed from its own
+# measurement and rerun, at most FIX_ROUNDS times.
 MARGIN = 5e-12
 WIN_LO, WIN_HI = 2e-12, 8e-12
+FAR, FAR_TOL = 15e-12, 3e-12
 FIX_ROUNDS = 3
 # .tran maximum step (and print step). Step study (flow/liberty/sta_tran_step.py, evf_tspc_1 and
 # evf_tspcmux_1 at tt and ss, against 1 ps): at 3 ps the pin offsets move <= 0.043 ps, clock-to-Q
@@ -86,7 +90,10 @@ DECK_COPIES = 4
 
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
-SIDES = ("met", "viol")
+SIDES = ("met", "far", "viol")
+# what STA must say on each side (the far side is a second met case)
+EXPECT = {"met": "met", "far": "met", "viol": "violated"}
+TARGET = {"met": MARGIN, "far": FAR, "viol": -MARGIN}
 
 
 class UserError(Exception):
@@ -471,7 +478,7 @@ def build_copies(cell):
                 for edge in EDGES:
                     L = cell.cons[(pin, chk, edge)].value
                     for side in SIDES:
-                        target = L + MARGIN if side == "met" else L - MARGIN
+                        target = L + TARGET[side]
                         # captured value at e2: setup rise/hold fall capture 1, setup fall/hold rise 0
                         v = 1 if (chk == "setup") == (edge == "rise") else 0
                         cases.append(Copy(f"c{len(cases)}", "case", pin, ties, inv, v, (chk, edge, side, L, target)))
@@ -695,12 +702,14 @@ class CellRun:
         lo = E1 + T / 4 + 20e-12 if c.case[0] == "setup" else E2 - EARLY + RAMP + 20e-12
         if lo <= c.t_src <= E2 + 0.5e-9:
             return True
-        c.note = (f"not placed: {c.case[0]} {c.case[1]} at L {'+' if c.case[2] == 'met' else '-'} 5 ps needs the D source "
+        c.note = (f"not placed: {c.case[0]} {c.case[1]} at L {TARGET[c.case[2]] * 1e12:+g} ps needs the D source "
                   f"at {c.t_src * 1e9:.4f} ns, outside the bench ({lo * 1e9:.4f}..{(E2 + 0.5e-9) * 1e9:.4f} ns)")
         return False
 
     def in_window(self, c):
         L, side = c.case[3], c.case[2]
+        if side == "far":
+            return abs(c.placed - L - FAR) <= FAR_TOL + 1e-15
         off = (c.placed - L) if side == "met" else (L - c.placed)
         return WIN_LO - 1e-15 <= off <= WIN_HI + 1e-15
 
@@ -724,7 +733,7 @@ class CellRun:
         # first-run error (same pin, state, check and edge, 10 ps apart: the two errors agree within
         # +-3 ps, where the drivers' calibration alone misses by up to 11 ps), which halves the reruns.
         ok = lambda c: math.isfinite(c.t_src) and self.feasible(c)
-        todo = [c for c in self.cases if c.case[2] == "met" and ok(c)]
+        todo = [c for c in self.cases if c.case[2] in ("met", "far") and ok(c)]
         later = [c for c in self.cases if c.case[2] == "viol" and math.isfinite(c.t_src)]
         sib = {(c.pin, state_name(c.ties), c.case[0], c.case[1]): c for c in self.cases if c.case[2] == "met"}
         rnd = 1
@@ -757,9 +766,12 @@ class CellRun:
             rnd += 1
         for c in self.cases:
             if math.isfinite(c.t_src) and not self.in_window(c) and not c.note:
-                side = "above" if c.case[2] == "met" else "below"
-                c.note = (f"not placed: measured {c.placed * 1e12:.2f} ps, needs {WIN_LO * 1e12:g}..{WIN_HI * 1e12:g} ps "
-                          f"{side} L = {c.case[3] * 1e12:.2f} ps after {c.rounds} runs")
+                if c.case[2] == "far":
+                    need = f"{(FAR - FAR_TOL) * 1e12:g}..{(FAR + FAR_TOL) * 1e12:g} ps above"
+                else:
+                    need = f"{WIN_LO * 1e12:g}..{WIN_HI * 1e12:g} ps {'above' if c.case[2] == 'met' else 'below'}"
+                c.note = (f"not placed: measured {c.placed * 1e12:.2f} ps, needs {need} "
+                          f"L = {c.case[3] * 1e12:.2f} ps after {c.rounds} runs")
         # the placement rounds, for a case that was hard to place
         with open(os.path.join(self.dir, "placement.tsv"), "w") as f:
             f.write("copy\tpin\tstate\tcheck\tedge\tside\tL_ps\ttarget_ps\tround\tsource_ns\tplaced_ps\n")
@@ -927,7 +939,7 @@ def main(argv):
                 placed = r.in_window(c) and math.isfinite(c.placed) and math.isfinite(s)
                 verdict = ("met" if s >= 0 else "violated") if placed else "none"
                 res.append((c, q_ok, tcq, tref, ok, raw, verdict, placed))
-            if side == "met":
+            if EXPECT[side] == "met":
                 agree = all(x[7] and x[6] == "met" and x[4] for x in res)
             else:
                 agree = all(x[7] and x[6] == "violated" for x in res) and any(not x[4] for x in res)

@@ -774,7 +774,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                     }
                     let mut trials = Vec::new();
                     for &a in &x.arcs {
-                        if let Some(off) = x.search[a].next() {
+                        for off in x.search[a].next_batch() {
                             trials.push((a, off));
                         }
                     }
@@ -815,6 +815,9 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 let Some(m) = account(r, &runs[j]) else { continue };
                 if round == 0 {
                     x.tref = sh::refs(&m);
+                    for a in 0..4 {
+                        x.search[a].lim = sh::PUSH * if sh::ARCS[a].captured() == 1 { x.tref[0] } else { x.tref[1] };
+                    }
                 }
                 for (i, &(a, off)) in trials.iter().enumerate() {
                     let t = sh::trial(&m, i, a, x.tref, it.c.vdd, x.sens.invert);
@@ -842,7 +845,12 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
         let mut v = [f64::NAN; 4];
         for &a in &x.arcs {
             let tref = if sh::ARCS[a].captured() == 1 { x.tref[0] } else { x.tref[1] };
-            let (p, _) = x.search[a].result(tref);
+            let (mut p, _) = x.search[a].result(tref);
+            // a search cut off by MAX_ROUNDS gives no figure (the Liberty writer then refuses the cell)
+            if !x.search[a].clone().next_batch().is_empty() {
+                p = f64::NAN;
+                r.note.push_str(&format!("{} {} [{}]: search not finished in {} rounds; ", x.sens.pin, sh::ARCS[a].name, x.sens.state, sh::MAX_ROUNDS));
+            }
             v[a] = p * 1e12;
             if !first_done[x.item] {
                 if p.is_nan() {

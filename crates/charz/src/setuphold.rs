@@ -17,7 +17,9 @@
 //!   two reference copies, new value 1 and 0, in the first round's deck);
 //! - search: per arc a bisection of the offset bracket [[`LO`], [`HI`]] (fail side, pass side),
 //!   one trial per arc and round, until the bracket is [`FINE`] (4.7 ps), or [`FINE_STEEP`]
-//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`HI_EXT`]; the four
+//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`HI_EXT`];
+//!   then the region from the result up to the first clear pass (clock-to-Q 1 % under the limit) is
+//!   swept at 4.7 ps and a failure there moves the figure above it ([`NEAR`]); the four
 //!   arcs of a sensitization are the copies of one deck per round, all decks of a round run in
 //!   parallel;
 //! - result: CK pin 50 % minus D pin 50 % (setup) or D pin 50 % minus CK pin 50 % (hold) at the
@@ -219,13 +221,29 @@ pub struct Search {
     pub lo_t: Option<Trial>,
     pub hi_t: Option<Trial>,
     pub seeded: bool,
+    /// Push-out limit (PUSH x the reference clock-to-Q), known after the first round; NaN before.
+    pub lim: f64,
+    /// Every trial so far (source offset, trial).
+    pub hist: Vec<(f64, Trial)>,
+    /// The region above the result was swept up to this offset.
+    swept_to: f64,
 }
 
 impl Default for Search {
     fn default() -> Self {
-        Search { lo: LO, hi: HI, lo_t: None, hi_t: None, seeded: false }
+        Search { lo: LO, hi: HI, lo_t: None, hi_t: None, seeded: false, lim: f64::NAN, hist: Vec::new(), swept_to: f64::NEG_INFINITY }
     }
 }
+
+/// Once the bisection has converged, offsets above the result are tried at [`FINE`] spacing,
+/// [`SWEEP_STEP`] a round, until a clear pass (clock-to-Q at most [`NEAR`] x the limit): push-out
+/// can cross the limit more than once, and the bisection finds only one crossing. evf_etspcmux_1 tt D0/D1
+/// setup rise: passes from -14.7 to -5.0 ps (clock-to-Q 1.096-1.100 x the reference), fails from
+/// -3.1 to +7.1 ps (up to 1.104 x), passes again from +9.5 ps; the bisection alone gave -16.3 ps
+/// (its trials above the result were at +13 and +63 ps, the latter the first clear pass).
+pub const NEAR: f64 = 0.99;
+/// Trials a round of that walk (a steep crossing usually ends it in one round).
+pub const SWEEP_STEP: usize = 2;
 
 impl Search {
     /// Bracket seeded from the same arc at the typical corner (source offset `x` of its result):
@@ -280,13 +298,56 @@ impl Search {
         }
         Some(0.5 * (self.lo + self.hi))
     }
+    /// Trial offsets of the next round: the bisection's next trial, or, once it has converged, a
+    /// sweep of the region above the result where a near-limit pass hints at a second crossing
+    /// (empty when the search is done).
+    pub fn next_batch(&mut self) -> Vec<f64> {
+        if let Some(x) = self.next() {
+            return vec![x];
+        }
+        self.sweep()
+    }
+    fn sweep(&mut self) -> Vec<f64> {
+        if !self.lim.is_finite() || self.hi_t.is_none() {
+            return Vec::new();
+        }
+        // walk up from the result, SWEEP_STEP trials a round, until the highest trial is a clear pass
+        // (clock-to-Q at least 1 % under the limit); a failure on the way moves the bracket (update)
+        // and the bisection resumes there
+        let cur = self.hi.max(self.swept_to);
+        let at = self.hist.iter().filter(|(o, _)| (o - cur).abs() < 0.5 * FINE).map(|x| x.1).last();
+        if at.is_some_and(|t| t.pass && t.tcq <= NEAR * self.lim) || cur + FINE > HI_EXT {
+            return Vec::new();
+        }
+        let v: Vec<f64> = (1..=SWEEP_STEP).map(|k| cur + k as f64 * FINE).filter(|o| *o <= HI_EXT).collect();
+        self.swept_to = v.last().copied().unwrap_or(cur);
+        v
+    }
+    /// The bracket is the largest failing offset and the smallest passing one above it: a bisection
+    /// trial moves one end as before; a failure above the passing end (a sweep's find) moves both.
     pub fn update(&mut self, off: f64, t: Trial) {
+        self.hist.push((off, t));
         if t.pass {
-            self.hi = off;
-            self.hi_t = Some(t);
-        } else {
+            if off < self.hi && off > self.lo {
+                self.hi = off;
+                self.hi_t = Some(t);
+            }
+        } else if off > self.lo {
             self.lo = off;
             self.lo_t = Some(t);
+            if off >= self.hi {
+                let above = self.hist.iter().filter(|(o, tr)| tr.pass && *o > off).min_by(|a, b| a.0.total_cmp(&b.0)).copied();
+                match above {
+                    Some((o, tr)) => {
+                        self.hi = o;
+                        self.hi_t = Some(tr);
+                    }
+                    None => {
+                        self.hi = HI_EXT.max(off + FINE);
+                        self.hi_t = None;
+                    }
+                }
+            }
         }
     }
     /// Source offset of the result (interpolated like the pin offset), for seeding.
@@ -393,6 +454,38 @@ mod tests {
         assert!(s.hi - s.lo <= FINE_STEEP && s.hi > 123e-12 && s.lo <= 123e-12);
         let (p, interp) = s.result(100e-12);
         assert!(!interp && p - 123e-12 <= FINE_STEEP);
+        // non-monotonic push-out: fails below -16, passes from -16 to -5 near the limit, fails from
+        // -3 to +7, passes from +9: the bisection alone stops near -16; the sweep finds the second
+        // crossing and the figure moves above +7
+        let ratio = |x: f64| -> f64 {
+            let p = x * 1e12;
+            if p < -16.0 { 1.2 } else if p < -4.0 { 1.097 } else if p < 8.0 { 1.103 } else { 1.098 - 0.0015 * (p - 8.0) }
+        };
+        let mut s = Search::default();
+        s.lim = PUSH * 100e-12;
+        let mut n = 0;
+        loop {
+            let b = s.next_batch();
+            if b.is_empty() {
+                break;
+            }
+            for x in b {
+                let tcq = ratio(x) * 100e-12;
+                s.update(x, Trial { pass: tcq <= s.lim, tcq, q_ok: true, pin: x });
+            }
+            n += 1;
+        }
+        let (p, _) = s.result(100e-12);
+        assert!(p > 7.9e-12 && p < 8.0e-12 + FINE, "figure {p:e} after {n} rounds, {s:?}");
+        assert!(n <= MAX_ROUNDS);
+        // a monotonic curve with no near-limit pass far above: no sweep, the same figure as before
+        let mut s = Search::default();
+        s.lim = PUSH * 100e-12;
+        while let Some(x) = s.next_batch().first().copied() {
+            let tcq = if x > 123e-12 { 100e-12 } else { 130e-12 };
+            s.update(x, Trial { pass: tcq <= s.lim, tcq, q_ok: true, pin: x });
+        }
+        assert!(s.hi - s.lo <= FINE && s.lo <= 123e-12 && s.hi > 123e-12 && s.hist.len() == 8);
         // never a pass: no figure (NaN), not the bracket end
         let mut s = Search::default();
         while let Some(x) = s.next() {

@@ -216,7 +216,9 @@ by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the
 reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q \
 with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: bisection of the offset bracket \
 [-400, 800] ps (on up to 1 ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per \
-round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); the slow corner starts from 1.3-2.4 x the typical corner's offset \
+round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); then the offsets from the \
+result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves \
+the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts from 1.3-2.4 x the typical corner's offset \
 (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin \
 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the \
 failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \

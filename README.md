@@ -34,7 +34,7 @@ Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `mak
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
-| `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
+| `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and 5 and 15 ps outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
 | `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 

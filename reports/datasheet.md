@@ -203,7 +203,7 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 31.0 / 74.5 | 25.1 / 59.4 |
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
-| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.0 / 384.0 |
+| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.0 / 383.9 |
 | hold A rise / A fall after the edge (ps) | -58.1 / -112.2 | -94.6 / -183.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 219.3 / 235.8 | 355.5 / 389.6 |
@@ -232,7 +232,7 @@ Area 27.22 um2, 10 transistors.
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
 | setup D rise / D fall (ps) | -14.1 / 71.0 | -26.0 / 118.0 |
-| hold D rise / D fall after the edge (ps) | 45.7 / -37.4 | 76.5 / -68.0 |
+| hold D rise / D fall after the edge (ps) | 45.7 / -37.5 | 76.5 / -68.0 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -319,13 +319,13 @@ Area 54.43 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D0 rise / D0 fall (ps) | -16.3 / 158.1 | -30.9 / 261.5 |
-| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.7 | 95.8 / -94.4 |
+| setup D0 rise / D0 fall (ps) | 8.4 / 158.1 | -31.0 / 261.5 |
+| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.6 | 95.9 / -94.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | -17.3 / 164.3 | -31.4 / 271.5 |
-| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -46.3 | 96.8 / -94.1 |
+| setup D1 rise / D1 fall (ps) | 8.0 / 164.3 | -31.2 / 271.5 |
+| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -45.1 | 96.8 / -93.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 205.5 / 174.5 | 337.5 / 287.5 |
+| setup S rise / S fall (ps) | 205.5 / 174.5 | 337.6 / 287.5 |
 | hold S rise / S fall after the edge (ps) | 31.8 / 29.4 | 51.8 / 51.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
@@ -350,7 +350,7 @@ Area 58.06 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D0 rise / D0 fall (ps) | -7.9 / 136.0 | -15.1 / 223.3 |
+| setup D0 rise / D0 fall (ps) | -7.9 / 136.0 | -15.1 / 223.2 |
 | hold D0 rise / D0 fall after the edge (ps) | 49.4 / -52.2 | 82.4 / -94.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
 | setup D1 rise / D1 fall (ps) | -8.2 / 165.3 | -14.3 / 269.3 |
@@ -382,7 +382,7 @@ Area 39.92 um2, 15 transistors.
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
 | setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.4 |
-| hold A rise / A fall after the edge (ps) | 46.9 / -34.6 | 77.6 / -67.1 |
+| hold A rise / A fall after the edge (ps) | 46.9 / -34.8 | 77.6 / -67.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
 | setup B rise / B fall (ps) | -4.9 / 115.2 | -9.7 / 186.9 |
 | hold B rise / B fall after the edge (ps) | 40.1 / -70.1 | 65.1 / -130.1 |
@@ -438,9 +438,9 @@ Area 48.99 um2, 19 transistors.
 | clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
 | setup A rise / A fall (ps) | 191.0 / 197.4 | 307.6 / 319.8 |
-| hold A rise / A fall after the edge (ps) | 151.6 / -21.5 | 259.1 / -35.6 |
+| hold A rise / A fall after the edge (ps) | 151.6 / -21.5 | 259.5 / -35.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 179.6 / 211.5 | 289.8 / 344.9 |
+| setup B rise / B fall (ps) | 179.6 / 211.5 | 289.8 / 344.7 |
 | hold B rise / B fall after the edge (ps) | 46.1 / -0.7 | 76.9 / -0.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
@@ -465,11 +465,11 @@ Area 52.62 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 70.6 / 96.0 | 40.1 / 60.2 |
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
-| setup A rise / A fall (ps) | 160.4 / 155.2 | 260.8 / 253.1 |
+| setup A rise / A fall (ps) | 160.4 / 155.2 | 260.7 / 253.1 |
 | hold A rise / A fall after the edge (ps) | 58.7 / -5.4 | 96.2 / -8.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 155.8 / 146.1 | 253.7 / 237.5 |
-| hold B rise / B fall after the edge (ps) | 71.8 / -6.0 | 117.7 / -8.4 |
+| setup B rise / B fall (ps) | 155.8 / 146.1 | 253.6 / 237.6 |
+| hold B rise / B fall after the edge (ps) | 71.8 / -6.0 | 117.8 / -8.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -493,7 +493,7 @@ Area 27.22 um2, 11 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 28.6 | 10.7 / 23.3 |
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
-| setup D rise / D fall (ps) | 39.1 / 76.3 | 70.1 / 123.0 |
+| setup D rise / D fall (ps) | 39.1 / 76.3 | 70.1 / 123.1 |
 | hold D rise / D fall after the edge (ps) | 39.3 / -45.4 | 65.9 / -76.8 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -516,7 +516,7 @@ Area 30.84 um2, 13 transistors.
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
 | setup D rise / D fall (ps) | 37.4 / 68.0 | 64.9 / 109.4 |
-| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -65.0 |
+| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -65.1 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -541,7 +541,7 @@ Area 63.50 um2, 24 transistors.
 | hold D0 rise / D0 fall after the edge (ps) | 25.0 / -83.7 | 42.3 / -142.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
 | setup D1 rise / D1 fall (ps) | 22.0 / 175.7 | 42.1 / 284.0 |
-| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.2 | 66.7 / -139.3 |
+| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.3 | 66.7 / -139.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
 | setup S rise / S fall (ps) | 230.8 / 167.1 | 378.4 / 271.1 |
 | hold S rise / S fall after the edge (ps) | 33.4 / -25.3 | 57.7 / -38.6 |
@@ -569,12 +569,12 @@ Area 67.13 um2, 26 transistors.
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
 | setup D0 rise / D0 fall (ps) | 31.6 / 169.8 | 57.4 / 276.3 |
-| hold D0 rise / D0 fall after the edge (ps) | 55.9 / -78.2 | 94.8 / -124.1 |
+| hold D0 rise / D0 fall after the edge (ps) | 55.9 / -78.2 | 94.8 / -124.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
 | setup D1 rise / D1 fall (ps) | 27.8 / 189.5 | 56.0 / 306.7 |
 | hold D1 rise / D1 fall after the edge (ps) | 61.2 / -90.0 | 104.1 / -140.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 255.3 / 178.8 | 421.2 / 291.4 |
+| setup S rise / S fall (ps) | 255.3 / 178.8 | 421.2 / 291.3 |
 | hold S rise / S fall after the edge (ps) | 50.4 / -33.2 | 84.1 / -51.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
@@ -599,10 +599,10 @@ Area 38.10 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 35.9 | 10.6 / 29.1 |
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
-| setup A rise / A fall (ps) | 7.1 / 87.5 | 14.2 / 142.2 |
-| hold A rise / A fall after the edge (ps) | 33.5 / -56.2 | 57.1 / -96.5 |
+| setup A rise / A fall (ps) | 7.1 / 87.5 | 14.2 / 141.9 |
+| hold A rise / A fall after the edge (ps) | 33.5 / -56.2 | 57.2 / -96.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 12.2 / 102.9 | 23.1 / 165.1 |
+| setup B rise / B fall (ps) | 12.2 / 102.9 | 23.1 / 164.8 |
 | hold B rise / B fall after the edge (ps) | 31.3 / -66.0 | 53.8 / -115.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.33 | 2.16 |
@@ -628,10 +628,10 @@ Area 41.73 um2, 17 transistors.
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
 | setup A rise / A fall (ps) | -0.3 / 101.2 | 0.8 / 163.6 |
-| hold A rise / A fall after the edge (ps) | 49.0 / -68.7 | 82.3 / -113.3 |
+| hold A rise / A fall after the edge (ps) | 49.0 / -68.7 | 82.5 / -113.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 7.1 / 120.0 | 15.0 / 193.0 |
-| hold B rise / B fall after the edge (ps) | 41.2 / -83.2 | 69.5 / -137.3 |
+| setup B rise / B fall (ps) | 7.1 / 120.0 | 15.0 / 192.9 |
+| hold B rise / B fall after the edge (ps) | 41.2 / -83.0 | 69.6 / -137.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -656,7 +656,7 @@ Area 32.66 um2, 12 transistors.
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
 | setup D rise / D fall (ps) | 32.5 / -33.2 | 57.0 / -56.9 |
-| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -25.0 / 122.0 |
+| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -24.9 / 122.0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -779,7 +779,7 @@ Area 67.13 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.3 / 49.7 | 14.7 / 39.9 |
 | clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
-| setup A rise / A fall (ps) | 190.9 / 178.0 | 311.5 / 289.6 |
+| setup A rise / A fall (ps) | 190.9 / 178.0 | 311.4 / 289.6 |
 | hold A rise / A fall after the edge (ps) | 16.6 / -39.7 | 27.6 / -64.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
 | setup B rise / B fall (ps) | 188.8 / 183.8 | 309.8 / 299.3 |

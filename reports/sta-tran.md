@@ -65,12 +65,13 @@ A copy **passes** when all of the following hold:
 - Q before e2 still holds the e1 value, and Q at e2 + 0.9 ns is the new value (beyond 10 %/90 % VDD);
 - clock-to-Q at e2 (CK pin 50 % to Q 50 %) is at most 1.10 x the reference.
 
-**Placement.** Every L is tested at L + 5 ps (met side) and L - 5 ps (violated side) in every state:
+**Placement.** Every L is tested at L + 5 ps (met side), L + 15 ps (far side, met too) and L - 5 ps (violated
+side) in every state (the far side catches a push-out that crosses the limit again above L, see below):
 - Offsets are measured at the pins (D pin 50 % minus CK pin 50 %).
 - The reference copies calibrate the drivers. The met copies run first; the violated copies start from their
   met sibling's first-run error.
-- A copy that lands outside 2..8 ps on its side of L is re-timed from its own measurement and rerun, at most
-  3 times.
+- A copy that lands outside 2..8 ps on its side of L (far side: outside 12..18 ps above L) is re-timed from its
+  own measurement and rerun, at most 3 times.
 - A case that cannot be placed is a failure, and the note says why.
 
 **OpenSTA.** For each placed copy:
@@ -165,13 +166,24 @@ Damaged copies (tt), each caught on exactly the damaged (pin, check, edge):
   file alone broke every ORFS run: `STA-1112 Liberty cell ... evf_tspcs_1 for corner slow/min not found`); a cell
   offered for use that does not work or has an unresolved constraint stops the writer with an error.
 
-## Known limit of a two-point check: non-monotonic push-out
+## Non-monotonic push-out: the far side
 
-evf_etspcmux_1 tt, D0/D1 setup rise (before the fixes): from -16 to +8 ps of setup, clock-to-Q / reference sits at
-1.096-1.104: it passes at -12.5 and -8.6 ps, fails from -4.7 to +7.4 ps and passes again from +12.3 ps. The Liberty
-value lies at the lower end of this plateau and the check, testing L +- 5 ps, agrees; offsets 12-24 ps larger still
-miss the 10 % criterion by up to 0.4 %. The 10 % criterion is ill-conditioned there; a safe scalar would be about
-+10 ps. Neither the bisection nor this check sees a second crossing.
+evf_etspcmux_1 tt, D0/D1 setup rise, state D1 = 0 (S = 0), this check's bench, offsets around the Liberty's -16.3
+ps (the figure after the fixes above, and the bisection's first crossing):
+
+| setup (ps) | -18.7 | -16.7 | -14.7 .. -5.0 | -3.1 .. +7.1 | +9.5 | +14.5 | +25.0 |
+|---|---|---|---|---|---|---|---|
+| clock-to-Q / reference | 1.108 | 1.100 | 1.096-1.100 | 1.101-1.104 | 1.099 | 1.091 | 1.070 |
+| verdict | fail | fail | pass | **fail** | pass | pass | pass |
+
+The 10 % limit is crossed three times, so a figure at the first crossing lets STA sign off a D 0 ps before the
+edge whose clock-to-Q is pushed out 10.4 %. A sweep of every constraint at tt (L - 6 .. L + 50 ps, every state)
+found this in evf_etspcmux_1 D0 and D1 setup rise only. Two fixes:
+- the check tests L + 15 ps as well (the far side): on the Liberty before the characteriser's fix it fails
+  evf_etspcmux_1 tt `D0 setup rise far; D1 setup rise far` and nothing else of that cell or of evf_tspc_1;
+- the characteriser sweeps the region above its result at 4.7 ps where a pass 4.7 ps or more above it is still
+  within 1 % of the limit, and a failure there moves the figure above it (`crates/charz/src/setuphold.rs`,
+  `PLATEAU_GAP`; unit test with this curve).
 
 ## Max-step study (`sta_tran_step.py`)
 
