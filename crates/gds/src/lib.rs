@@ -185,7 +185,7 @@ struct Writer {
 impl Writer {
     fn header(&mut self, rt: u16, len: usize) {
         let total = len + 4;
-        debug_assert!(total <= 0xFFFF && total.is_multiple_of(2));
+        debug_assert!(total <= 0xFFFF && total % 2 == 0);
         self.out.extend_from_slice(&(total as u16).to_be_bytes());
         self.out.extend_from_slice(&rt.to_be_bytes());
     }

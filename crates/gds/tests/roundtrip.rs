@@ -85,7 +85,7 @@ fn stream_layout_is_as_specified() {
     let mut last = 0;
     while i < b.len() {
         let len = u16::from_be_bytes([b[i], b[i + 1]]) as usize;
-        assert!(len >= 4 && len.is_multiple_of(2));
+        assert!(len >= 4 && len % 2 == 0);
         last = i;
         i += len;
     }

@@ -13,7 +13,10 @@ make test
 
 `make` builds every cell and view into `build/` (git-ignored); `make test` runs the full check and
 ends with the line `N passed, M failed`. Both expect the machine's EDA tools (KLayout, Magic, ngspice,
-Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `make test`.
+Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `make test`. On a new machine
+(even with an empty HOME, `HOME=$(mktemp -d) CI=true bash .ci/run </dev/null`) it first installs what is
+missing by Debian package name, Rust included (`cargo`, which brings `rustc`), and fetches the crates
+into `build/cargo-home`.
 
 ## Targets
 
