@@ -14,7 +14,7 @@ done < "$(dirname "$0")/../views/lib/dont_use.tsv"
 [ -n "$reason" ] || { echo "$cell: not in views/lib/dont_use.tsv"; exit 1; }
 echo "$cell: dont_use ($reason)"
 for lib in "$@"; do
-  if ! grep -qE "^ *cell *\( *\"?$cell\"? *\)" "$lib"; then
+  if [ -z "$("$(dirname "$0")"/liberty/in_lib.sh in "$lib" "$cell")" ]; then
     grep -q "Not in this file: $cell," "$lib" || { echo "$cell: neither in $lib nor named there as left out"; exit 1; }
     echo "$cell: not in $lib ($(grep -o "Not in this file: $cell, .*" "$lib" | cut -c1-160))"; continue
   fi

@@ -11,9 +11,8 @@
 #                        Then three damaged copies (flow/liberty/damage_lib.py), each run on the damaged
 #                        cell and corner only; caught = the check disagrees on the damaged (pin, check,
 #                        edge); results `damage sta-tran-damaged-<what>-caught`:
-#                          swap   the hold rise/fall pair of DAMAGE_SWAP_CELL exchanged (the bug found in the
-#                                 committed files: on those the swap *fixes* the pair, so this copy is
-#                                 caught only once the Liberty is corrected),
+#                          swap   the hold rise/fall pair of DAMAGE_SWAP_CELL exchanged (the bug the check
+#                                 found in the files of 1158da8, named by the edge before the clock),
 #                          setup  a setup value replaced by the minimum over states (views/lib/char.tsv
 #                                 sh_states),
 #                          flip   a hold value's sign flipped.

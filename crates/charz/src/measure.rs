@@ -734,8 +734,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 let twin = shs.iter().position(|x| items[x.item].c.name == "tt" && &res[items[x.item].ri].cell == cell && x.dir.file_name() == shs[k].dir.file_name());
                 if let Some(t) = twin {
                     let seeds: Vec<f64> = (0..4).map(|a| {
-                        let tref = if sh::ARCS[a].captured() == 1 { shs[t].tref[0] } else { shs[t].tref[1] };
-                        shs[t].search[a].result_offset(tref)
+                        shs[t].search[a].result_offset(sh::ARCS[a].reference(shs[t].tref))
                     }).collect();
                     for a in 0..4 {
                         shs[k].search[a] = sh::Search::seeded(seeds[a]);
@@ -816,7 +815,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 if round == 0 {
                     x.tref = sh::refs(&m);
                     for a in 0..4 {
-                        x.search[a].lim = sh::PUSH * if sh::ARCS[a].captured() == 1 { x.tref[0] } else { x.tref[1] };
+                        x.search[a].lim = sh::PUSH * sh::ARCS[a].reference(x.tref);
                     }
                 }
                 for (i, &(a, off)) in trials.iter().enumerate() {
@@ -844,8 +843,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
         let r = &mut res[it.ri];
         let mut v = [f64::NAN; 4];
         for &a in &x.arcs {
-            let tref = if sh::ARCS[a].captured() == 1 { x.tref[0] } else { x.tref[1] };
-            let (mut p, _) = x.search[a].result(tref);
+            let (mut p, _) = x.search[a].result(sh::ARCS[a].reference(x.tref));
             // a search cut off by MAX_ROUNDS gives no figure (the Liberty writer then refuses the cell)
             if !x.search[a].clone().next_batch().is_empty() {
                 p = f64::NAN;

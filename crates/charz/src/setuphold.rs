@@ -84,6 +84,14 @@ impl Arc {
             1 - self.edge
         }
     }
+    /// This arc's reference clock-to-Q out of `tref` = [captured 1, captured 0] (see [`refs`]).
+    pub fn reference(&self, tref: [f64; 2]) -> f64 {
+        if self.captured() == 1 {
+            tref[0]
+        } else {
+            tref[1]
+        }
+    }
 }
 
 /// The four arcs in the order of every `[f64; 4]` setup/hold array of this crate and of
@@ -205,7 +213,7 @@ pub fn trial(m: &HashMap<String, f64>, i: usize, a: usize, tref: [f64; 2], vdd: 
     let q = g(format!("qs_{id}"));
     let qv = nv ^ invert as u8;
     let q_ok = if qv == 1 { q > 0.9 * vdd } else { q < 0.1 * vdd };
-    let r = if nv == 1 { tref[0] } else { tref[1] };
+    let r = ARCS[a].reference(tref);
     let tcq = g(format!("tcq_{id}"));
     let pass = q_ok && tcq.is_finite() && r.is_finite() && tcq <= PUSH * r;
     let ck = g(format!("ckx_{id}"));
@@ -298,9 +306,8 @@ impl Search {
         }
         Some(0.5 * (self.lo + self.hi))
     }
-    /// Trial offsets of the next round: the bisection's next trial, or, once it has converged, a
-    /// sweep of the region above the result where a near-limit pass hints at a second crossing
-    /// (empty when the search is done).
+    /// Trial offsets of the next round: the bisection's next trial, or, once it has converged, the
+    /// next steps of the walk above the result up to a clear pass (empty when the search is done).
     pub fn next_batch(&mut self) -> Vec<f64> {
         if let Some(x) = self.next() {
             return vec![x];

@@ -394,7 +394,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
                 let v = |r: &CellResult| r.sh_pins.iter().find(|x| &x.0 == p).map(|x| x.1).unwrap_or([f64::NAN; 4]);
                 let _ = writeln!(d, "{}", row(&format!("setup {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[0]), f1(v(r)[1]))));
                 let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall after the edge (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
-                let _ = writeln!(d, "{}", row(&format!("  worst state of the other inputs: setup r / f, hold r / f"), &|r| worst_states(r, p)));
+                let _ = writeln!(d, "{}", row("  worst state of the other inputs: setup r / f, hold r / f", &|r| worst_states(r, p)));
             }
         }
         let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));

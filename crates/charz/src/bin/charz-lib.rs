@@ -66,29 +66,35 @@ fn main() {
             let ch = charz::measure::read_tsv(&char_tsv).unwrap_or_else(|e| die(e));
             let lay = std::fs::read_to_string(&layout).unwrap_or_else(|e| die(format!("{}: {e}", layout.display())));
             std::fs::create_dir_all(&libdir).unwrap_or_else(|e| die(e.to_string()));
+            // per cell, once for all corner files: area, withdrawal, and whether it is left out (every
+            // characterised corner decides: the corner files hold the same cells)
+            let mut cells = Vec::new();
+            for l in lay.lines().skip(1) {
+                let f: Vec<&str> = l.split('\t').collect();
+                if f.len() < 4 {
+                    continue;
+                }
+                let dont_use = charz::dont_use::reason(f[0]);
+                let per_corner: Vec<(String, Option<String>, Vec<String>)> = ch
+                    .iter()
+                    .filter(|r| r.cell == f[0])
+                    .map(|r| {
+                        let (nf, un) = liberty::problems(r);
+                        (r.corner.clone(), nf, un)
+                    })
+                    .collect();
+                let omit = liberty::omission(f[0], dont_use.is_some(), &per_corner).unwrap_or_else(|e| die(e));
+                cells.push((f[0], f[3].parse().unwrap_or(f64::NAN), dont_use, omit));
+            }
             for c in &corners {
                 let mut info = BTreeMap::new();
-                for l in lay.lines().skip(1) {
-                    let f: Vec<&str> = l.split('\t').collect();
-                    if f.len() < 4 {
-                        continue;
-                    }
-                    let mut sh: Vec<(String, [f64; 4])> = Vec::new();
-                    let dont_use = charz::dont_use::reason(f[0]);
-                    // every characterised corner decides (the corner files hold the same cells)
-                    let per_corner: Vec<(String, Option<String>, Vec<String>)> = ch
+                for (cell, area, dont_use, omit) in &cells {
+                    let sh = ch
                         .iter()
-                        .filter(|r| r.cell == f[0])
-                        .map(|r| {
-                            let (nf, un) = liberty::problems(r);
-                            (r.corner.clone(), nf, un)
-                        })
-                        .collect();
-                    let omit = liberty::omission(f[0], dont_use.is_some(), &per_corner).unwrap_or_else(|e| die(e));
-                    if let Some(r) = ch.iter().find(|r| r.cell == f[0] && r.corner == c.name) {
-                        sh = r.sh_pins.iter().map(|(pin, v)| (pin.clone(), v.map(|x| x * 1e-3))).collect();
-                    }
-                    info.insert(f[0].to_string(), CellInfo { area: f[3].parse().unwrap_or(f64::NAN), sh, dont_use, omit });
+                        .find(|r| r.cell == *cell && r.corner == c.name)
+                        .map(|r| r.sh_pins.iter().map(|(pin, v)| (pin.clone(), v.map(|x| x * 1e-3))).collect())
+                        .unwrap_or_default();
+                    info.insert(cell.to_string(), CellInfo { area: *area, sh, dont_use: dont_use.clone(), omit: omit.clone() });
                 }
                 let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
                 let p = libdir.join(format!("{}.lib", liberty::lib_name(c)));
