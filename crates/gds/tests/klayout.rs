@@ -1,11 +1,13 @@
 //! KLayout reads our stream and, after flattening, finds exactly the shapes and texts that geom's own
 //! transforms (Orient::apply, Array pitches) predict. This checks that the orientation and AREF
 //! conventions of the writer agree with the tool the kit's DRC/LVS run in.
-//! Needs $PYTHON_EXE with the klayout module; without it this test only says so and returns.
+//! Needs $PYTHON_EXE with the klayout module; without it the test fails saying how to set it.
 
 use geom::{Array, Cell, Instance, Layer, Library, Orient, Path, PathEnd, Point, Polygon, Shape, Transform};
 use std::fmt::Write as _;
 use std::process::Command;
+
+mod need;
 
 fn leaf() -> Cell {
     let mut c = Cell::new("leaf");
@@ -116,13 +118,7 @@ print("klayout agrees on", len(have), "flattened shapes and texts")
 
 #[test]
 fn klayout_flattens_to_what_geom_predicts() {
-    let py = match std::env::var("PYTHON_EXE") {
-        Ok(p) if std::path::Path::new(&p).exists() => p,
-        _ => {
-            eprintln!("SKIP klayout_flattens_to_what_geom_predicts: $PYTHON_EXE not set or absent");
-            return;
-        }
-    };
+    let py = need::python_exe();
     let lib = library();
     let top = lib.cell("top").unwrap();
     let leaf = lib.cell("leaf").unwrap();

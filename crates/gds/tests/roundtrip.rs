@@ -233,17 +233,12 @@ fn own_reader_reads_the_sample() {
     assert_eq!(gds::write_library(&back), gds::write_library(&lib));
 }
 
+// The kit lookup: without $PDK_ROOT or the kit file the test fails saying so (it never skips).
+mod need;
+
 #[test]
 fn own_reader_reads_the_kit_cells() {
-    let Ok(root) = std::env::var("PDK_ROOT") else {
-        eprintln!("SKIP own_reader_reads_the_kit_cells: PDK_ROOT not set");
-        return;
-    };
-    let path = format!("{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds");
-    if !std::path::Path::new(&path).exists() {
-        eprintln!("SKIP own_reader_reads_the_kit_cells: {path} absent");
-        return;
-    }
+    let path = need::kit_file("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds");
     let lib = gds::read_file(&path).unwrap();
     let inv = lib.cell("sg13g2_inv_1").expect("kit inverter");
     let outline: Vec<_> = inv.rects_on(&Layer::new("189/4", 189, 4)).collect();

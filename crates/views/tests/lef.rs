@@ -171,17 +171,15 @@ fn reader_round_trips_random_macros() {
     }
 }
 
+// The kit lookup of the gds tests (one definition): without $PDK_ROOT or the kit LEF the test
+// fails saying so (it never skips).
+#[path = "../../gds/tests/need/mod.rs"]
+mod need;
+
 #[test]
 fn reader_reads_the_kit_lef() {
-    let Ok(root) = std::env::var("PDK_ROOT") else {
-        eprintln!("SKIP reader_reads_the_kit_lef: PDK_ROOT not set");
-        return;
-    };
-    let path = format!("{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
-    let Ok(text) = std::fs::read_to_string(&path) else {
-        eprintln!("SKIP reader_reads_the_kit_lef: {path} absent");
-        return;
-    };
+    let path = need::kit_file("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}", path.display()));
     let ms = read_lef(&text).expect("kit LEF parses");
     assert!(ms.len() > 50);
     let inv = ms.iter().find(|m| m.name == "sg13g2_inv_1").unwrap();
