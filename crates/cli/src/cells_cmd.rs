@@ -90,6 +90,7 @@ pub fn run(args: &[String]) -> i32 {
             return 2;
         }
     };
+    // Tech::load checks the kit ($PDK, $PDK_ROOT) first; nothing is written before it.
     let tech = match tech::Tech::load(&o.template) {
         Ok(t) => t,
         Err(e) => {

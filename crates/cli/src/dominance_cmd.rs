@@ -181,6 +181,12 @@ pub fn run(args: &[String]) -> i32 {
         eprintln!("{USAGE}");
         return 2;
     }
+    // The decks load the kit's models: check the kit before anything is written (--md above reads
+    // only our TSV).
+    if let Err(e) = charz::kit::check() {
+        eprintln!("evalflop dominance: {e}");
+        return 2;
+    }
     let corners = DomCorner::all();
     let mut all: Vec<DomRow> = vec![];
     let mut status = 0;

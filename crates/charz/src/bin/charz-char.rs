@@ -50,6 +50,11 @@ fn main() {
             _ => cells.push(a),
         }
     }
+    // Kit check before anything is read or written; pairs (cell names) and check (our TSV against
+    // our markdown) read nothing of the kit.
+    if !matches!(mode.as_str(), "pairs" | "check") {
+        charz::kit::check().unwrap_or_else(|e| die(e));
+    }
     match mode.as_str() {
         "run" => {
             let t0 = std::time::Instant::now();

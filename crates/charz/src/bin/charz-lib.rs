@@ -49,6 +49,11 @@ fn main() {
             _ => cells.push(a),
         }
     }
+    // Kit check before anything is read or written; write (our TSVs to Liberty), halve (a Liberty
+    // file) and verilog (a netlist of our cells) read nothing of the kit.
+    if !matches!(mode.as_str(), "write" | "halve" | "verilog") {
+        charz::kit::check().unwrap_or_else(|e| die(e));
+    }
     match mode.as_str() {
         "run" => {
             let t0 = std::time::Instant::now();

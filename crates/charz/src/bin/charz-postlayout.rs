@@ -39,6 +39,8 @@ fn main() {
     if cells.is_empty() {
         die("no cells".into());
     }
+    // Kit check before anything is read or written (every run reads the kit's models and Verilog).
+    charz::kit::check().unwrap_or_else(|e| die(e));
     let outs = postlayout::run(&cells, &corners, &opt).unwrap_or_else(|e| die(e));
     postlayout::write_tsv(&report, &outs).unwrap_or_else(|e| die(e));
     for o in &outs {

@@ -56,6 +56,11 @@ fn main() {
         }
         std::fs::write(p, t).unwrap_or_else(|e| die(format!("{}: {e}", p.display())));
     };
+    // Kit check before anything is read or written; variants (our CDL scaled) and report (our TSVs)
+    // read nothing of the kit.
+    if !matches!(mode.as_str(), "variants" | "report") {
+        charz::kit::check().unwrap_or_else(|e| die(e));
+    }
     match mode.as_str() {
         "variants" => {
             let v = sweep::write_variants(&cdl_dir, &out, &cells, &factors).unwrap_or_else(|e| die(e));
