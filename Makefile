@@ -2,16 +2,29 @@
 # Topic rules live in mk/*.mk; each check writes one result line per item under build/results/
 # (see flow/results.sh) and `make test` ends with the summary line "N passed, M failed".
 SHELL := /bin/bash
+comma := ,
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
+# One kit: make sets PDK itself (the machine's environment may name another), so another name can only come
+# from the command line, and a kit that is not there stops make before anything is written.
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK): evalflop is built for the kit ihp-sg13g2 only (do not pass PDK, or pass PDK=ihp-sg13g2))
+endif
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(KIT)/libs.tech/klayout/tech/sg13g2.lyp),)
+$(error PDK_ROOT=$(PDK_ROOT): no kit at $(KIT) ($(KIT)/libs.tech/klayout/tech/sg13g2.lyp missing); set PDK_ROOT to the folder holding ihp-sg13g2)
+endif
+endif
 BUILD := build
 EVALFLOP := target/release/evalflop
 JOBS ?= $(shell nproc)
 
 # Cell list: one source of truth, the CDL files written by hand.
 CELLS := $(sort $(basename $(notdir $(wildcard cdl/evf_*.cdl))))
+# Flops = the library cells whose CDL has a CK pin (evf_inv_1 is not a flop).
+FLOP_CELLS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ .*\bCK\b' cdl/evf_*.cdl 2>/dev/null))))
 
 .PHONY: all cells test check-results clean tool
 # No build product is intermediate: a sub-make reaching build/gds/<cell>.gds through a pattern chain
@@ -32,6 +45,8 @@ CHARZ_PL := target/release/charz-postlayout
 # Topic makefiles add their build targets to ALL_TARGETS and their checks to TEST_TARGETS.
 ALL_TARGETS :=
 TEST_TARGETS :=
+# every result item the checks write, check/item (mk/gate.mk writes the list before make test runs them)
+EXPECT =
 include $(sort $(wildcard mk/*.mk))
 
 # `make` builds every view in parallel: layout, LEF, extraction, characterisation, Liberty, tables.
@@ -51,11 +66,14 @@ TEST_LAST := gds-determinism schematic-check cargo-test
 TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGETS)) \
   $(filter $(TEST_LAST),$(TEST_TARGETS))
 
+# The expected results are listed before any check runs (mk/gate.mk); every check writes its results again.
 test:
-	@rm -rf $(BUILD)/results $(REGEN) $(LIBTEST); mkdir -p $(BUILD)/results
+	@rm -rf $(BUILD)/results $(REGEN) $(LIBTEST)
+	@$(MAKE) --no-print-directory expected-list
 	@bash flow/stagetime.sh start
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP)
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER)
+	@bash flow/stagetime.sh report
 	@bash flow/results.sh
 
 clean:

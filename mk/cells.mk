@@ -26,6 +26,7 @@ lef: $(BUILD)/lef/evalflop.lef
 	@cp $< $(LEF_COMMITTED)
 
 TEST_TARGETS += layout-check lef-check cells-table
+EXPECT += $(addprefix layout/,$(CELLS)) lef/committed-equals-regenerated lef/pins-on-layout damage/lef-moved-pin
 layout-check: $(CELLS_STAMP)
 	@for c in $(CELLS); do \
 	  if grep -q "^$$c	" $(BUILD)/reports/cells-layout.tsv; then flow/result.sh layout $$c pass $(BUILD)/reports/layout.log; \
@@ -52,6 +53,7 @@ cells-table: $(CELLS_STAMP) drc-batch $(addprefix lvs-cell-,$(CELLS))
 
 # Two builds give byte-identical GDS: lay every cell out again into a second folder and compare.
 TEST_TARGETS += gds-determinism
+EXPECT += $(addprefix gds-determinism/,$(CELLS))
 .PHONY: gds-determinism
 gds-determinism: $(CELLS_STAMP)
 	@rm -rf $(BUILD)/again; mkdir -p $(BUILD)/again

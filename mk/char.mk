@@ -20,6 +20,7 @@ REGEN := $(BUILD)/regen
 .PHONY: table table-regen char-check
 ALL_TARGETS += table
 TEST_TARGETS += char-check table-regen
+EXPECT += table-regen/comparison table-regen/datasheet table-regen/liberty-char-tsv $(addprefix char-check/,$(CHAR_CELLS))
 
 $(CHARZ_CHAR): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
 	cargo build --release -q -p evalflop-charz --bin charz-char

@@ -19,6 +19,7 @@ row-template:
 	$(KPY) $(KL)/measure_row.py $(ROW_TOML)
 
 TEST_TARGETS += template-check
+EXPECT += template/sg13g2_row
 template-check:
 	@mkdir -p $(BUILD)/template
 	@flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; \
@@ -37,6 +38,7 @@ DRC_MIXED := $(if $(CELLS),drc-mixed)
 ARRAY_GDS := $(addprefix $(BUILD)/arrays/array_,$(addsuffix .gds,$(CELLS)))
 .PHONY: drc drc-batch $(DRC_CELL) $(DRC_ARRAY) drc-mixed
 TEST_TARGETS += drc
+EXPECT += $(addprefix drc/,$(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed))
 drc: drc-batch $(DRC_MIXED)
 	@$(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed)
 
@@ -68,6 +70,7 @@ drc-mixed: $(BUILD)/arrays/mixed.gds
 LVS_CELL := $(addprefix lvs-cell-,$(CELLS))
 .PHONY: lvs $(LVS_CELL)
 TEST_TARGETS += lvs
+EXPECT += $(addprefix lvs/,$(CELLS))
 lvs: $(LVS_CELL)
 	@$(KPY) $(KL)/report.py lvs $(CELLS)
 $(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
@@ -78,6 +81,7 @@ $(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
 XOR_CELL := $(addprefix xor-cell-,$(CELLS))
 .PHONY: xor-check xor-selftest $(XOR_CELL)
 TEST_TARGETS += xor-check
+EXPECT += $(addprefix xor/,$(CELLS)) xor-selftest/xor_selftest_kit_copy xor-selftest/xor_selftest_one_shape
 xor-check: $(XOR_CELL) xor-selftest
 	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
 $(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
@@ -95,6 +99,7 @@ xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_
 # ---------------------------------------------------------------- damaged copies
 .PHONY: damage-check damage-drc-m1space damage-lvs-nocont
 TEST_TARGETS += damage-check
+EXPECT += $(if $(DAMAGE_CELL),damage/damage_m1space_$(DAMAGE_CELL) damage/damage_nocont_$(DAMAGE_CELL))
 damage-check: $(if $(DAMAGE_CELL),damage-drc-m1space damage-lvs-nocont)
 	@$(KPY) $(KL)/report.py damage $(if $(DAMAGE_CELL),damage_m1space_$(DAMAGE_CELL) damage_nocont_$(DAMAGE_CELL))
 $(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
@@ -119,6 +124,7 @@ checks-standin:
 TSPC_DAMAGE_CELL ?= $(firstword $(filter evf_tspc_1,$(CELLS)))
 .PHONY: damage-lvs-swapdck damage-lvs-cutvia
 damage-check: $(if $(TSPC_DAMAGE_CELL),damage-lvs-swapdck damage-lvs-cutvia)
+EXPECT += $(if $(TSPC_DAMAGE_CELL),damage/damage_swapdck_$(TSPC_DAMAGE_CELL) damage/damage_cutvia_$(TSPC_DAMAGE_CELL))
 $(BUILD)/damage/%_swapdck.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py swapdck $< $* $@
 $(BUILD)/damage/%_cutvia.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
@@ -134,6 +140,7 @@ damage-lvs-cutvia: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutvia.gds
 CUT_NET ?= y
 .PHONY: damage-lvs-cutnode damage-sim-cutnode
 damage-check: $(if $(TSPC_DAMAGE_CELL),damage-lvs-cutnode damage-sim-cutnode)
+EXPECT += $(if $(TSPC_DAMAGE_CELL),damage/damage_cutnode_$(TSPC_DAMAGE_CELL) damage/sim-cutnode-$(TSPC_DAMAGE_CELL))
 $(BUILD)/damage/%_cutnode.gds: $(CELLS_STAMP) $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py cutnet $(CELL_GDS_DIR)/$*.gds $* $@ $(CUT_NET) $(BUILD)/nets/$*.tsv
 damage-lvs-cutnode: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutnode.gds

@@ -18,7 +18,10 @@ DESIGNS := allcells prbs7 ser8 des8
 DESIGNS_FLOP := prbs7 ser8 des8
 DES_BUILD = $(BUILD)/designs
 FLOW_HOME ?= /opt/orfs/flow
-ORFS_CORES ?= $(JOBS)
+# Each ORFS run: a stated thread count (placement and routing may depend on it, so not the machine's core
+# count: CI has 2 cores, the four blocks run side by side) and a fixed detailed-routing seed (OR_SEED).
+ORFS_CORES := 2
+ORFS_SEED := 42
 
 EVF_LEF := $(BUILD)/lef/evalflop.lef
 LIB_TT_VIEW := views/lib/evalflop_typ_1p20V_25C.lib
@@ -47,7 +50,7 @@ ORFS_ENV = EVF_ROOT=$(CURDIR) EVF_FLOP=$(FLOP) EVF_LEF=$(abspath $(EVF_LEF)) \
   EVF_GDS_DIR=$(abspath $(BUILD)/gds) \
   EVF_LIB_TT=$(abspath $(EVF_LIB_TT)) EVF_LIB_SS=$(abspath $(EVF_LIB_SS)) \
   $(if $(filter $(KIT_FLOP),$(FLOP)),EVF_DEFINES=-DEVF_KITFLOP) \
-  FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(ORFS_CORES)
+  FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(ORFS_CORES) OR_SEED=$(ORFS_SEED)
 
 # Blocks built for this FLOP (allcells does not use FLOP: built only with an evalflop FLOP)
 BLOCKS := $(if $(filter $(KIT_FLOP),$(FLOP)),$(DESIGNS_FLOP),$(DESIGNS))
@@ -55,6 +58,8 @@ KIT_LIB_DIR := $(KIT_REF)/lib
 STA_LIBS_tt = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(EVF_LIB_TT)
 STA_LIBS_ss = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(EVF_LIB_SS)
 DES_REP = $(BUILD)/reports/designs
+# corners of the blocks' STA (Liberty pairs STA_LIBS_<corner> above)
+DES_STA_CORNERS := tt ss
 
 .PHONY: designs designs-check designs-report
 ALL_TARGETS += designs
@@ -95,18 +100,19 @@ design-lvs-$(1): $(call rundir,$(1))/$(1)_full.cdl
 	  $(PYTHON_EXE) flow/klayout/lvs.py block_$(1)_$(FLOP) $(call res,$(1))/6_final.gds $(1) $$< --check designs-lvs; \
 	else flow/result.sh designs-lvs block_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
 
-# OpenSTA, typical and slow corner, routed netlist + SPEF: slack at the stated clock and min period
+# OpenSTA, typical and slow corner, routed netlist + SPEF: slack at the stated clock and min period; the gate
+# (flow/orfs/sta_gate.sh) on the unrounded slacks and the max slew/capacitance/fanout violation counts
 design-sta-$(1): design-flow-$(1)
-	@mkdir -p $(DES_REP); for c in tt ss; do \
+	@mkdir -p $(DES_REP); for c in $(DES_STA_CORNERS); do rm -f $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; \
 	  if [ -f $(call res,$(1))/6_final.spef ]; then \
 	    LIBS="$$$$( [ $$$$c = tt ] && echo '$(STA_LIBS_tt)' || echo '$(STA_LIBS_ss)')" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) \
 	    SPEF=$(call res,$(1))/6_final.spef SDC="designs/$(1)/constraint.sdc $(wildcard designs/$(1)/clocks.sdc)" CORNER=$$$$c OUT=$(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv \
 	    sta -no_init -exit flow/orfs/sta.tcl > $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt 2>&1; \
 	  fi; \
-	  if [ -f $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv ] && awk -F'\t' '{exit !($$$$4 >= 0 && $$$$5 >= 0)}' $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv; then \
+	  if flow/orfs/sta_gate.sh $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv >> $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; then \
 	    flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c pass $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; \
 	  else flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c fail $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; fi; \
-	  grep -hs "stated period\|min period" $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt | sed "s/^/sta $(1) $(FLOP) $$$$c: /"; \
+	  grep -hs "stated period\|min period\|^violations\|^sta gate" $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt | sed "s/^/sta $(1) $(FLOP) $$$$c: /"; \
 	done
 endef
 $(foreach d,$(BLOCKS),$(eval $(call DESIGN_RULES,$(d))))
@@ -142,6 +148,19 @@ STA_GATED := $(BLOCKS)
 RULES_GATED := $(if $(filter $(KIT_FLOP),$(FLOP)),,$(foreach d,$(BLOCKS),design-rules-$(d)))
 designs-check: $(foreach d,$(BLOCKS),design-drc-$(d) design-lvs-$(d)) $(foreach d,$(STA_GATED),design-sta-$(d)) design-sim-prbs7 design-sim-serdes \
   design-tran-prbs7 $(RULES_GATED)
+EXPECT += $(foreach d,$(BLOCKS),designs/flow_$(d)_$(FLOP) designs-drc/block_$(d)_$(FLOP) designs-lvs/block_$(d)_$(FLOP)) \
+  $(foreach d,$(STA_GATED),$(foreach c,$(DES_STA_CORNERS),designs-sta/$(d)_$(FLOP)_$(c))) designs-sim/prbs7_$(FLOP) designs-sim/serdes_$(FLOP) \
+  designs-tran/prbs7_$(FLOP) $(foreach d,$(patsubst design-rules-%,%,$(RULES_GATED)),designs-rules/$(d)_$(FLOP))
+
+# The STA gate's own cases (flow/orfs/sta_gate_cases.sh on tests/cases/sta/): a slack of -0.0004 ns, a max
+# slew, capacitance or fanout violation, a crash before the summary must fail; +0.0004 ns must pass.
+.PHONY: sta-gate-check
+TEST_TARGETS += sta-gate-check
+STA_GATE_CASES := clean setup-minus-0p4ps setup-plus-0p4ps hold-minus-0p4ps hold-plus-0p4ps max-slew max-capacitance \
+  max-fanout no-summary
+EXPECT += $(addprefix sta-gate/,$(STA_GATE_CASES))
+sta-gate-check:
+	@flow/orfs/sta_gate_cases.sh $(BUILD)/sta-gate
 
 # ---------------------------------------------------------------- extracted prbs7 transient (check 4)
 # Magic (flow/magic/extract.sh, the cells' extraction script) on the routed merged GDS, then one ngspice

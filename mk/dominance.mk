@@ -18,6 +18,7 @@ DOM_DAMAGE_LABEL := $(DOM_DAMAGE_CELL)-$(DOM_DAMAGE_DEV)-$(DOM_DAMAGE_W)
 
 .PHONY: dominance-check
 TEST_TARGETS += dominance-check
+EXPECT += $(addprefix dominance/,$(CELLS)) damage/dominance-narrow-$(DOM_DAMAGE_CELL)
 
 dominance-check: $(EVALFLOP) $(PEX_STAMP)
 	@mkdir -p $(DOM_DIR) $(BUILD)/reports reports

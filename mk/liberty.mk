@@ -35,6 +35,8 @@ HALVED_CELL ?= evf_tspc_1
 # where it would start a second table run beside that one
 ALL_TARGETS += bench-char
 TEST_TARGETS += liberty-check liberty-arc-check
+EXPECT += $(foreach f,$(LIB_FILES),liberty-check/read-$(patsubst evalflop_%.lib,%,$(notdir $(f))) liberty-check/regen-$(basename $(notdir $(f)))) \
+  $(addprefix liberty-check/path-,$(LIB_CELLS)) $(addprefix liberty-arc-check/,$(LIB_CELLS)) liberty-arc-check/halved-$(HALVED_CELL)-caught
 
 $(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
 	cargo build --release -q -p evalflop-charz --bin charz-lib

@@ -10,6 +10,7 @@ MUX_DAMAGE_CELL ?= $(firstword $(filter evf_tspcmux_1,$(CELLS)))
 
 .PHONY: damage-lvs-swapsd0 damage-sim-swapsd0
 damage-check: $(if $(MUX_DAMAGE_CELL),damage-lvs-swapsd0 damage-sim-swapsd0)
+EXPECT += $(if $(MUX_DAMAGE_CELL),damage/damage_swapsd0_$(MUX_DAMAGE_CELL) damage/sim-swapsd0-$(MUX_DAMAGE_CELL))
 $(BUILD)/damage/%_swapsd0.gds: $(CELLS_STAMP) $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py swaptext $(CELL_GDS_DIR)/$*.gds $* $@ S D0
 damage-lvs-swapsd0: $(BUILD)/damage/$(MUX_DAMAGE_CELL)_swapsd0.gds lvs-cell-$(MUX_DAMAGE_CELL)

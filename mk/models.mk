@@ -3,7 +3,6 @@
 # make schematic-check    ngspice benches per cell on the hand-written CDL (sim/schematic/bench.py):
 #                         96-cycle random-D run vs the Icarus model, divide-by-2, dominance of the
 #                         ratioed / N-MOS-like blocks; one result per cell (check "schematic").
-FLOP_CELLS := $(filter-out evf_inv_1,$(CELLS))
 SCH_DIR := $(BUILD)/sim/schematic
 # Transient corners of the schematic bench: tt and ss are checked on the extracted netlists by
 # `make postlayout`, so the schematic runs cover the others (all five: SCH_TRAN_CORNERS=tt,ss,ff,sf,fs).
@@ -11,16 +10,19 @@ SCH_TRAN_CORNERS ?= ff,sf,fs
 
 .PHONY: schematic-check verilog-check
 TEST_TARGETS += schematic-check verilog-check
+EXPECT += $(addprefix schematic/,$(FLOP_CELLS)) verilog/evalflop.v
 
-schematic-check: $(addprefix $(SCH_DIR)/,$(addsuffix .done,$(FLOP_CELLS)))
+SCH_CELL := $(addprefix schematic-cell-,$(FLOP_CELLS))
+.PHONY: $(SCH_CELL)
+schematic-check: $(SCH_CELL)
 
-# one ngspice at a time per cell job; run in parallel with -j (make test uses -j$(JOBS))
-$(SCH_DIR)/%.done: cdl/%.cdl cdl/evf_inv_1.cdl verilog/evalflop.v verilog/tb/tb_flop.v sim/schematic/bench.py sim/schematic/stim.txt
-	@mkdir -p $(SCH_DIR)/$*
+# one ngspice at a time per cell job; run in parallel with -j (make test uses -j$(JOBS)). Phony: each gate
+# runs the bench and writes the result again (a stamp made by an earlier run would hide the result).
+$(SCH_CELL): schematic-cell-%:
+	@rm -rf $(SCH_DIR)/$*; mkdir -p $(SCH_DIR)/$*
 	@if EVF_TRAN_CORNERS=$(SCH_TRAN_CORNERS) flow/stagetime.sh schematic-$* $(PYTHON_EXE) sim/schematic/bench.py $* $(SCH_DIR)/$* > $(SCH_DIR)/$*.log 2>&1; \
 	  then flow/result.sh schematic $* pass $(SCH_DIR)/$*/report.txt; \
 	  else flow/result.sh schematic $* fail $(SCH_DIR)/$*/report.txt; fi
-	@touch $@
 
 verilog-check:
 	@mkdir -p $(BUILD)/sim/verilog

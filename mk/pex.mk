@@ -6,8 +6,6 @@
 #                    netlist against the Verilog model in Icarus; build/reports/postlayout.tsv
 KIT_FLOPS := sg13g2_dfrbpq_1 sg13g2_dfrbp_1
 KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-# Flops = the library cells whose CDL has a CK pin (evf_inv_1 is not a flop).
-FLOP_CELLS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ .*\bCK\b' cdl/evf_*.cdl 2>/dev/null))))
 PEX_CELLS := $(CELLS) $(KIT_FLOPS)
 PEX_NETLISTS := $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(PEX_CELLS)))
 PL_CORNERS ?= tt,ss
@@ -15,6 +13,8 @@ PL_CORNERS ?= tt,ss
 .PHONY: pex pex-netlists postlayout
 ALL_TARGETS += pex
 TEST_TARGETS += postlayout
+PL_ITEMS = $(foreach c,$(FLOP_CELLS) $(KIT_FLOPS),$(foreach k,$(subst $(comma), ,$(PL_CORNERS)),$(c)-$(k)))
+EXPECT += $(addprefix postlayout/,$(PL_ITEMS))
 
 # One extraction pass, made once per make run (every check that reads extracted netlists depends on
 # the stamp, never on a sub-make of its own: two sub-makes would lay out and extract the same cells at
@@ -51,8 +51,8 @@ postlayout: $(CHARZ_PL) $(PEX_STAMP)
 	@mkdir -p $(BUILD)/reports
 	@flow/stagetime.sh postlayout $(CHARZ_PL) --pex $(PEX_DIR) --out $(BUILD)/postlayout \
 	  --report $(BUILD)/reports/postlayout.tsv --verilog verilog/evalflop.v --corners $(PL_CORNERS) \
-	  --jobs $(JOBS) $(FLOP_CELLS) $(KIT_FLOPS) || { for c in $(FLOP_CELLS) $(KIT_FLOPS); do \
-	  flow/result.sh postlayout $$c fail $(BUILD)/reports/postlayout.tsv; done; exit 1; }
+	  --jobs $(JOBS) $(FLOP_CELLS) $(KIT_FLOPS) || { for i in $(PL_ITEMS); do \
+	  flow/result.sh postlayout $$i fail $(BUILD)/reports/postlayout.tsv; done; exit 1; }
 	@tail -n +2 $(BUILD)/reports/postlayout.tsv | while IFS=$$'\t' read -r cell corner cyc skip mis rest; do \
 	  st=$$(printf '%s\n' "$$rest" | cut -f7); rep=$$(printf '%s\n' "$$rest" | cut -f8); \
 	  flow/result.sh postlayout $$cell-$$corner $$st $$rep; done

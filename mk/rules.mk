@@ -13,15 +13,17 @@ RULES_DAMAGE_CELL := evf_tspc_1
 
 .PHONY: rules-check
 TEST_TARGETS += rules-check
+EXPECT += $(foreach c,$(CELLS),rules/$(c)-cdl rules/$(c)-pex) $(if $(wildcard cdl/$(RULES_DAMAGE_CELL).cdl),rules/$(RULES_DAMAGE_CELL)-dck-rejected)
 
 # One checker run per netlist; its TSV row goes to the table, its text report is the result's report.
-# Extracted netlists are taken as they are present when the check runs (made by `make pex`).
+# Extracted netlists are made by `make pex`; a cell without one fails its pex item.
 rules-check: $(EVALFLOP) $(PEX_STAMP)
 	@mkdir -p $(RULES_DIR) $(BUILD)/reports
 	@printf 'cell\tkind\tverdict\tblocks\tviolations\texceptions\n' > $(BUILD)/reports/rules.tsv
 	@for c in $(CELLS); do \
 	  for kind in cdl pex; do \
-	    if [ $$kind = cdl ]; then f=cdl/$$c.cdl; else f=$(BUILD)/pex/$$c.spice; [ -f $$f ] || continue; fi; \
+	    if [ $$kind = cdl ]; then f=cdl/$$c.cdl; else f=$(BUILD)/pex/$$c.spice; [ -f $$f ] || { echo "rules $$c (pex): no extracted netlist $$f" > $(RULES_DIR)/$$c.pex.txt; \
+	      flow/result.sh rules $$c-pex fail $(RULES_DIR)/$$c.pex.txt; continue; }; fi; \
 	    rep=$(RULES_DIR)/$$c.$$kind.txt; \
 	    $(RULES) $$f --top $$c > $$rep 2>&1; \
 	    row=$$($(RULES) $$f --top $$c --format tsv 2>/dev/null | tail -n +2 | cut -f3-); \

@@ -2,6 +2,7 @@
 # cases in tests/cases/, LEF writer and pin check).
 .PHONY: cargo-test
 TEST_TARGETS += cargo-test
+EXPECT += rust/cargo-test
 cargo-test:
 	@mkdir -p $(BUILD)/reports
 	@if flow/stagetime.sh "cargo test" cargo test --release --workspace -q > $(BUILD)/reports/cargo-test.log 2>&1; then \

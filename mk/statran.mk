@@ -38,6 +38,8 @@ DAMAGE_FLIP_EDGE ?= rise
 
 .PHONY: sta-tran-check
 TEST_TARGETS += sta-tran-check
+EXPECT += $(foreach k,$(STATRAN_CORNERS),$(addsuffix -$(k),$(addprefix sta-tran/,$(LIB_FLOPS)))) \
+  $(foreach w,swap setup flip,damage/sta-tran-damaged-$(w)-caught)
 
 # A crashed or missing run leaves no summary.tsv (the script removes it first and writes it last), so
 # its cells fail; the exit status says only whether all cases agree and is not needed here.

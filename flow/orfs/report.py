@@ -58,11 +58,12 @@ for b in BLOCKS:
         tt = row(os.path.join(R, "sta_%s_%s_tt.tsv" % (b, f))) if b != "allcells" else row(os.path.join(R, "sta_%s_%s_tt.tsv" % (b, flops[0])))
         ss = row(os.path.join(R, "sta_%s_%s_ss.tsv" % (b, f))) if b != "allcells" else row(os.path.join(R, "sta_%s_%s_ss.tsv" % (b, flops[0])))
 
+        # sta.tcl writes the slacks unrounded (for the gate); the table shows them to the ps
         def sl(r):
-            return ("%s / %s @ %s" % (r[3], r[4], r[2])) if r else "-"
+            return ("%.3f / %.3f @ %s" % (float(r[3]), float(r[4]), r[2])) if r else "-"
 
         def mp(r):
-            return ("%s (%s)" % (r[5], r[6])) if r else "-"
+            return ("%.3f (%.2f)" % (float(r[5]), float(r[6]))) if r else "-"
         lines.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
             b, "all cells" if b == "allcells" else f, st[1], st[3], st[2], st[4], st[5], sl(tt), mp(tt), sl(ss), mp(ss),
             energy(b, f)))

@@ -1,11 +1,14 @@
 # OpenSTA on a routed block: Liberty of one corner (kit + ours), the routed netlist, its SPEF, the block's
 # SDC with propagated clocks. Reports setup/hold slack at the stated clock and the smallest clk period
 # with non-negative setup and hold slack (bisection on the SDC's clk_period; generated clocks follow).
-# env: LIBS NETLIST TOP SPEF SDC (files, read in order) CORNER OUT (summary line file)
+# env: LIBS NETLIST TOP SPEF (may be empty: no parasitics) SDC (files, read in order) CORNER OUT (summary
+# line file). The summary holds the slacks unrounded (the gate, flow/orfs/sta_gate.sh, compares them with 0:
+# a slack printed with 3 decimals reads -0.000 at -0.4 ps) and the counts of max slew, max capacitance and
+# max fanout violations against the limits of the Liberty files and the SDC.
 foreach l $::env(LIBS) { read_liberty $l }
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
-read_spef $::env(SPEF)
+if {$::env(SPEF) ne ""} { read_spef $::env(SPEF) }
 set sdc_text ""
 foreach f $::env(SDC) { append sdc_text [read [open $f]] "\n" }
 regexp {set clk_period ([0-9.]+)} $sdc_text -> stated
@@ -13,8 +16,8 @@ regexp {set clk_period ([0-9.]+)} $sdc_text -> stated
 proc apply_period {p} {
   global sdc_text
   regsub {set clk_period [0-9.]+} $sdc_text "set clk_period $p" t
-  set f [open /tmp/evf_sta_[pid].sdc w]; puts $f $t; close $f
-  read_sdc /tmp/evf_sta_[pid].sdc
+  set f [open $::env(OUT).sdc w]; puts $f $t; close $f
+  read_sdc $::env(OUT).sdc
   set_propagated_clock [all_clocks]
 }
 proc ws {kind} {
@@ -24,10 +27,14 @@ proc ws {kind} {
 apply_period $stated
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 set s_max [sta::time_sta_ui [sta::worst_slack_cmd max]]
 set s_min [sta::time_sta_ui [sta::worst_slack_cmd min]]
+set n_slew [sta::max_slew_violation_count]
+set n_cap [sta::max_capacitance_violation_count]
+set n_fanout [sta::max_fanout_violation_count]
 puts "stated period $stated ns: worst setup slack $s_max ns, worst hold slack $s_min ns"
+puts "violations at the stated period: max slew $n_slew, max capacitance $n_cap, max fanout $n_fanout"
 # bisection for the smallest period meeting setup and hold (hold does not depend on it here except
 # through the generated clocks' edges, so both are checked)
 # Each bisection point is judged by the majority of three periods p - 0.1 ps, p, p + 0.1 ps: OpenSTA
@@ -50,6 +57,8 @@ for {set i 0} {$i < 14} {incr i} {
 set fmax [expr {1.0 / $hi}]
 puts [format "min period %.3f ns (fmax %.2f GHz)" $hi $fmax]
 set f [open $::env(OUT) w]
-puts $f [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f\t%.2f" $::env(TOP) $::env(CORNER) $stated $s_max $s_min $hi $fmax]
+# columns: top corner stated_ns setup_slack_ns hold_slack_ns min_period_ns fmax_ghz slew_viol cap_viol fanout_viol
+puts $f [format "%s\t%s\t%s\t%.17g\t%.17g\t%.6f\t%.4f\t%d\t%d\t%d" $::env(TOP) $::env(CORNER) $stated $s_max $s_min $hi $fmax \
+  $n_slew $n_cap $n_fanout]
 close $f
-file delete /tmp/evf_sta_[pid].sdc
+file delete $::env(OUT).sdc

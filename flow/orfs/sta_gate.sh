@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Usage: flow/orfs/sta_gate.sh SUMMARY.tsv  — the STA gate of one block at one corner, on the line
+# flow/orfs/sta.tcl writes (top corner stated setup hold min_period fmax slew_viol cap_viol fanout_viol).
+# Passes when setup and hold slack at the stated period are >= 0 as OpenSTA computed them (unrounded:
+# -0.0004 ns fails) and there is no max slew, max capacitance or max fanout violation (zero allowed).
+# Prints each reason it fails; a missing, short or non-numeric line fails too.
+set -u
+f=$1
+[ -s "$f" ] || { echo "sta gate: no summary $f (STA did not finish)"; exit 1; }
+awk -F'\t' -v f="$f" '
+  function num(x) { return x ~ /^-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ }
+  NR == 1 {
+    if (NF < 10) { print "sta gate: " f ": " NF " fields, expected 10"; bad = 1; exit }
+    for (i = 3; i <= 10; i++) if (!num($i)) { print "sta gate: " f ": field " i " (" $i ") is not a number"; bad = 1; exit }
+    if ($4 + 0 < 0) { print "sta gate: " $1 " " $2 ": setup slack " $4 " ns < 0"; bad = 1 }
+    if ($5 + 0 < 0) { print "sta gate: " $1 " " $2 ": hold slack " $5 " ns < 0"; bad = 1 }
+    if ($8 + 0 != 0) { print "sta gate: " $1 " " $2 ": " $8 " max slew violation(s)"; bad = 1 }
+    if ($9 + 0 != 0) { print "sta gate: " $1 " " $2 ": " $9 " max capacitance violation(s)"; bad = 1 }
+    if ($10 + 0 != 0) { print "sta gate: " $1 " " $2 ": " $10 " max fanout violation(s)"; bad = 1 }
+    seen = 1
+  }
+  END { if (!seen && !bad) { print "sta gate: " f ": empty"; bad = 1 } exit bad }' "$f"

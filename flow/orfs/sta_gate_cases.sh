@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Usage: flow/orfs/sta_gate_cases.sh OUTDIR  — the STA gate (flow/orfs/sta.tcl + flow/orfs/sta_gate.sh, as
+# design-sta-<block> runs them) on a small block of kit cells (tests/cases/sta/tiny.v, tiny.sdc) at the
+# typical corner, in cases just inside and just past each limit. One result per case, `sta-gate <case>`:
+#   clean                     as written: passes
+#   setup-minus-0p4ps         a setup clock uncertainty that leaves -0.0004 ns of setup slack: fails
+#   setup-plus-0p4ps          ... +0.0004 ns: passes
+#   hold-minus-0p4ps          a hold uncertainty that leaves -0.0004 ns of hold slack: fails
+#   hold-plus-0p4ps           ... +0.0004 ns: passes
+#   max-slew                  set_max_transition below every slew of the block: fails
+#   max-capacitance           set_max_capacitance below every net's load: fails
+#   max-fanout                set_max_fanout below the fanout of one: fails
+#   no-summary                STA crashed before writing its summary: fails
+# Each case records pass when the gate's verdict is the one expected and the summary OpenSTA wrote shows
+# what the case is about (the slack it aims at within 1e-6 ns, a violation count above zero).
+set -u
+out=$1
+mkdir -p "$out"
+kitlib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+sta_run() {  # name, extra SDC lines: writes $out/name.tsv and $out/name.rpt
+  local name=$1 extra=$2
+  { cat tests/cases/sta/tiny.sdc; printf '%s\n' "$extra"; } > "$out/$name.sdc"
+  rm -f "$out/$name.tsv"
+  LIBS=$kitlib NETLIST=tests/cases/sta/tiny.v TOP=tiny SPEF= SDC="$out/$name.sdc" CORNER=tt OUT="$out/$name.tsv" \
+    sta -no_init -exit flow/orfs/sta.tcl > "$out/$name.rpt" 2>&1
+}
+# expect NAME pass|fail [AWK-CONDITION on the summary line]
+expect() {
+  local name=$1 want=$2 cond=${3:-} got st=pass
+  if flow/orfs/sta_gate.sh "$out/$name.tsv" >> "$out/$name.rpt" 2>&1; then got=pass; else got=fail; fi
+  [ "$got" = "$want" ] || { st=fail; echo "sta-gate $name: gate says $got, expected $want" >> "$out/$name.rpt"; }
+  if [ -n "$cond" ] && ! awk -F'\t' "function near(x, v) { return x - v < 1e-6 && v - x < 1e-6 } {exit !($cond)}" "$out/$name.tsv" 2>/dev/null; then
+    st=fail; echo "sta-gate $name: the summary does not show $cond" >> "$out/$name.rpt"
+  fi
+  flow/result.sh sta-gate "$name" $st "$out/$name.rpt"
+  echo "sta-gate $name: gate $got (expected $want) -> $st"
+}
+sta_run clean ""
+expect clean pass '$8 == 0 && $9 == 0 && $10 == 0'
+setup=$(cut -f4 "$out/clean.tsv" 2>/dev/null); hold=$(cut -f5 "$out/clean.tsv" 2>/dev/null)
+if [ -n "$setup" ] && [ -n "$hold" ]; then
+  for d in minus plus; do
+    case $d in minus) off=0.0004 want=fail ;; plus) off=-0.0004 want=pass ;; esac
+    u=$(awk -v s="$setup" -v o="$off" 'BEGIN {printf "%.12f", s + o}')
+    sta_run setup-$d-0p4ps "set_clock_uncertainty -setup $u [get_clocks clk]"
+    expect setup-$d-0p4ps $want "near(\$4, -($off))"
+    u=$(awk -v s="$hold" -v o="$off" 'BEGIN {printf "%.12f", s + o}')
+    sta_run hold-$d-0p4ps "set_clock_uncertainty -hold $u [get_clocks clk]"
+    expect hold-$d-0p4ps $want "near(\$5, -($off))"
+  done
+fi
+sta_run max-slew "set_max_transition 0.001 [current_design]"
+expect max-slew fail '$8 > 0' 
+sta_run max-capacitance "set_max_capacitance 0.00001 [current_design]"
+expect max-capacitance fail '$9 > 0' 
+sta_run max-fanout "set_max_fanout 0.5 [current_design]"
+expect max-fanout fail '$10 > 0' 
+# a crash before the summary: the gate reads a file that is not there
+rm -f "$out/no-summary.tsv"; : > "$out/no-summary.rpt"
+expect no-summary fail

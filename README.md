@@ -12,11 +12,32 @@ make test
 ```
 
 `make` builds every cell and view into `build/` (git-ignored); `make test` runs the full check and
-ends with the line `N passed, M failed`. Both expect the machine's EDA tools (KLayout, Magic, ngspice,
-Icarus, OpenROAD) and the kit under `$PDK_ROOT/ihp-sg13g2`; `.ci/run` calls `make test`. On a new machine
+ends with the line `N passed, M failed`. Both expect the machine's EDA tools (KLayout with `$PYTHON_EXE`'s
+klayout module, Magic, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS in `$FLOW_HOME`) and the kit under
+`$PDK_ROOT/ihp-sg13g2`; make sets `PDK=ihp-sg13g2` itself, stops at once if the kit is not there, and
+refuses any other kit name (`make PDK=nokit` is an error). `.ci/run` calls `make test`. On a new machine
 (even with an empty HOME, `HOME=$(mktemp -d) CI=true bash .ci/run </dev/null`) it first installs what is
-missing by Debian package name, Rust included (`cargo`, which brings `rustc`), and fetches the crates
-into `build/cargo-home`.
+missing by Debian package name, Rust included (`cargo`, which brings `rustc`), fetches the crates
+into `build/cargo-home`, and checks that the EDA tools and the kit files the checks read are present,
+naming each one that is missing.
+
+## The gate
+
+- Before any check runs, `make test` writes the list of every result it expects
+  (`build/results/expected.tsv`, from the `EXPECT` items of `mk/*.mk`, derived from the same variables
+  the checks loop over; `make expected-list` writes it alone). Each check writes one result per item
+  (`flow/result.sh`); the summary (`flow/results.sh`) fails an expected item without a result as
+  `no result` (its check crashed or never ran) and a result the list does not hold as `unexpected`.
+  Every check writes its results again on every run (no stamp stands for a result).
+- `reports/open.tsv` is the one list of figures the project states but has not met (figure, target,
+  measured, why, issue). `make test` prints it before its summary line; `make open-check` fails when a
+  report shows a gap (a `-` or an upper bound) without its row, or a row is no longer a gap.
+  `make release VERSION=x.y.z` tags only when the list is empty, the tree clean and the last `make test`
+  green.
+- The STA gate of every block (`flow/orfs/sta_gate.sh`) compares OpenSTA's unrounded setup and hold slack
+  with zero at each corner and allows no max slew, max capacitance or max fanout violation.
+- The gate's own cases (`make gate-check`, `make sta-gate-check`) sit just inside and just past each of
+  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, a release with one open row.
 
 ## Targets
 
@@ -38,8 +59,10 @@ into `build/cargo-home`.
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
 | `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and 5 and 15 ps outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
-| `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
+| `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (NUM_CORES=2 and OR_SEED=42 stated in `mk/designs.mk`) (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
+| `make open-check`, `gate-check`, `sta-gate-check` | the open list against the reports; the gate's own cases (see The gate) |
+| `make release VERSION=x.y.z` | tags the release; refused while `reports/open.tsv` holds a row |
 
 The cell table (width in sites, area, transistor count, DRC errors, LVS result) is written by
 `make cells-table` (part of `make test`) to `build/reports/cells.tsv`:
