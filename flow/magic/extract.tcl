@@ -2,7 +2,8 @@
 # Run through flow/magic/extract.sh, which sets the variables below in the environment:
 #   EVF_GDS   GDS file to read
 #   EVF_CELL  top cell to extract
-#   EVF_OUT   output directory (build/pex/...); the .ext files and <cell>.spice go there
+#   EVF_OUT   run folder of this extraction alone (<OUTDIR>/work/<cell>, Magic's working directory);
+#             the .ext files and <cell>.spice go there, extract.sh moves the netlist to <OUTDIR>
 # Output: <EVF_OUT>/<cell>.spice, an ngspice subcircuit with w/l/ad/as/pd/ps on every device
 # (sg13_lv_nmos / sg13_lv_pmos subcircuit calls) and every coupling and ground capacitance.
 set gds  $::env(EVF_GDS)
