@@ -3,7 +3,7 @@
 //! typical corner and compared with the value interpolated from each given Liberty file (within
 //! 10 %, rise and fall); and the gate-level netlist with every cell that OpenSTA times.
 use crate::liberty::{self, CHECK_POINT};
-use crate::ngspice::{self, Job};
+use crate::ngspice;
 use crate::{Corner, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -18,9 +18,9 @@ pub fn check(pex: &Path, out: &Path, cells: &[String], libs: &[PathBuf], jobs: u
     let texts: Vec<String> = libs.iter().map(|p| std::fs::read_to_string(p).map_err(|e| format!("{}: {e}", p.display()))).collect::<Result<_>>()?;
     let mut js = Vec::new();
     for cell in cells {
-        let dir = out.join(cell);
-        liberty::prepare(pex, &dir, cell, &c, &[CHECK_POINT], false)?;
-        js.push(Job { dir, deck: "lib0.sp".into() });
+        // one point, no power copies: one deck (lib0.sp in its run folder)
+        let p = liberty::prepare(pex, &out.join(cell), cell, &c, &[CHECK_POINT], false)?;
+        js.extend(p.decks.into_iter().take(1));
     }
     let rs = ngspice::run_parallel(&js, jobs);
     let mut all = true;

@@ -499,8 +499,8 @@ pub struct Prep {
     pub cell: String,
     pub dut: Option<Dut>,
     pub nodes: Vec<String>,
-    /// transient decks (lib<n>.sp, pwr.sp)
-    pub decks: Vec<String>,
+    /// transient decks (lib<n>.sp, pwr.sp), each in its run folder `dir/<deck name>/`
+    pub decks: Vec<Job>,
     /// with the power copies (then the leakage decks follow)
     pub power: bool,
 }
@@ -517,15 +517,17 @@ pub enum Split {
     Point,
 }
 
-/// Writes the transient decks of one cell (full grid or given points) into `dir`: lib*.sp (with
-/// `power`: pin capacitances and, for a flop, the power copies, and pexp.spice for the leakage
-/// decks).
+/// Writes the transient decks of one cell (full grid or given points), each in a run folder of its
+/// own under `dir` (`dir/lib<n>/lib<n>.sp`, `dir/pwr/pwr.sp`, see [`ngspice::own_folder`]), from
+/// the netlists in `dir` (dut.spice; with `power`: pin capacitances and, for a flop, the power
+/// copies, and pexp.spice for the leakage decks).
 pub fn prepare(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool) -> Result<Prep> {
     prepare_split(pex_dir, dir, cell, c, pts, power, Split::Slew)
 }
 
 pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[(f64, f64)], power: bool, split: Split) -> Result<Prep> {
-    ngspice::prepare_dir(dir)?;
+    // dir holds the netlists the decks include, copied into each deck's run folder
+    std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     let p = pex_dir.join(format!("{cell}.spice"));
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     let ports = spice::subckt_ports(&text, cell)?;
@@ -568,10 +570,8 @@ pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[
         decks.push(("lib0.sp".into(), inv_deck(cell, &ports, c, pts, power)));
         (None, Vec::new())
     };
-    for (n, t) in &decks {
-        std::fs::write(dir.join(n), t).map_err(|e| e.to_string())?;
-    }
-    Ok(Prep { dir: dir.to_path_buf(), cell: cell.to_string(), dut, nodes, decks: decks.into_iter().map(|x| x.0).collect(), power })
+    let jobs = decks.iter().map(|(n, t)| ngspice::own_folder(dir, n, t, &["dut.spice"])).collect::<Result<Vec<Job>>>()?;
+    Ok(Prep { dir: dir.to_path_buf(), cell: cell.to_string(), dut, nodes, decks: jobs, power })
 }
 
 /// Runs the decks of prepared cells: the transient decks all in parallel, then the leakage decks
@@ -582,9 +582,7 @@ pub fn run_prepared(preps: &[(Prep, Corner)], jobs: usize) -> Result<(Vec<(std::
     let mut idx = Vec::new();
     for (p, _) in preps {
         let first = js.len();
-        for deck in &p.decks {
-            js.push(Job { dir: p.dir.clone(), deck: deck.clone() });
-        }
+        js.extend(p.decks.iter().cloned());
         idx.push((first, js.len()));
     }
     let rs = ngspice::run_parallel(&js, jobs);
@@ -616,10 +614,9 @@ pub fn run_prepared(preps: &[(Prep, Corner)], jobs: usize) -> Result<(Vec<(std::
                 continue;
             }
             let t = leak_deck(d, c, &p.nodes, &ms[i], &pins)?;
-            let deck = format!("leak{pass}.sp");
-            std::fs::write(p.dir.join(&deck), &t).map_err(|e| e.to_string())?;
+            let job = ngspice::own_folder(&p.dir, &format!("leak{pass}.sp"), &t, &["pexp.spice"])?;
             texts[i] = t;
-            lj.push((i, Job { dir: p.dir.clone(), deck }));
+            lj.push((i, job));
         }
         let jl: Vec<Job> = lj.iter().map(|(_, j)| j.clone()).collect();
         let rl = ngspice::run_parallel(&jl, jobs);

@@ -47,11 +47,33 @@ pub fn digital_points(initial: u8, events: &[(f64, u8)], ramp: f64, vdd: f64) ->
     pts
 }
 
-/// One batch run: the deck file inside its directory.
+/// One batch run: the deck file inside its directory, a run folder of this deck alone (see
+/// [`own_folder`]).
 #[derive(Clone, Debug)]
 pub struct Job {
     pub dir: PathBuf,
     pub deck: String,
+}
+
+/// Writes `text` as `deck` into a run folder of its own, `<dir>/<deck name without extension>`
+/// (emptied first, then prepared by [`prepare_dir`]: the kit .spiceinit and one thread), with a copy
+/// of each file of `dir` named in `shared` that the deck includes (dut.spice, pexp.spice), and
+/// returns its job. Why: ngspice reads and writes in its working directory (the .spiceinit, the
+/// included files, the deck's log, any file the deck writes), so decks sharing a folder could read
+/// what another left there or is writing at the same time. The deck text is the one it would have
+/// had beside the shared files, so are its results.
+pub fn own_folder(dir: &Path, deck: &str, text: &str, shared: &[&str]) -> Result<Job> {
+    let stem = Path::new(deck).file_stem().and_then(|s| s.to_str()).filter(|s| !s.is_empty()).ok_or_else(|| format!("deck name {deck:?}"))?;
+    let run = dir.join(stem);
+    if run.exists() {
+        std::fs::remove_dir_all(&run).map_err(|e| format!("{}: {e}", run.display()))?;
+    }
+    prepare_dir(&run)?;
+    for f in shared {
+        std::fs::copy(dir.join(f), run.join(f)).map_err(|e| format!("{}: {e}", dir.join(f).display()))?;
+    }
+    std::fs::write(run.join(deck), text).map_err(|e| format!("{}: {e}", run.display()))?;
+    Ok(Job { dir: run, deck: deck.to_string() })
 }
 
 #[derive(Clone, Debug)]

@@ -19,7 +19,7 @@
 //!   to 41 us is reported as "below" the rate of that hold); round 2: 6 holds geometric
 //!   inside the bracket of the limiting case (step 4^(1/7) = 22 %), all 4 cases again.
 use crate::measure::{load_dut, Dut};
-use crate::ngspice::{self, Job};
+use crate::ngspice;
 use crate::postlayout::{active_edge, Edge, Role};
 use crate::{Corner, Result};
 use std::collections::HashMap;
@@ -163,8 +163,9 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
     for cell in cells {
         let d = load_dut(pex, cell)?;
         for c in &cs {
+            // dut.spice here, copied into each deck's run folder (ngspice::own_folder)
             let dir = out.join(cell).join(&c.name);
-            ngspice::prepare_dir(&dir)?;
+            std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
             std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
             items.push((cell.clone(), c.clone(), dir));
         }
@@ -176,9 +177,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
     for (cell, c, dir) in &items {
         let d = load_dut(pex, cell)?;
         for (hi, h) in holds1.iter().enumerate() {
-            let deck_name = format!("ret_r1_h{hi}.sp");
-            std::fs::write(dir.join(&deck_name), deck(&d, c, &[(hi, *h)], &ALL_CASES)).map_err(|e| e.to_string())?;
-            js.push(Job { dir: dir.clone(), deck: deck_name });
+            js.push(ngspice::own_folder(dir, &format!("ret_r1_h{hi}.sp"), &deck(&d, c, &[(hi, *h)], &ALL_CASES), &["dut.spice"])?);
         }
     }
     let rs = ngspice::run_parallel(&js, jobs);
@@ -214,9 +213,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
             let d = load_dut(pex, cell)?;
             let first = js2.len();
             for (hi, h) in h2.iter().enumerate() {
-                let deck_name = format!("ret_r2_h{hi}.sp");
-                std::fs::write(dir.join(&deck_name), deck(&d, c, &[(hi, *h)], &ALL_CASES)).map_err(|e| e.to_string())?;
-                js2.push(Job { dir: dir.clone(), deck: deck_name });
+                js2.push(ngspice::own_folder(dir, &format!("ret_r2_h{hi}.sp"), &deck(&d, c, &[(hi, *h)], &ALL_CASES), &["dut.spice"])?);
             }
             brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((first, h2))));
         } else {
