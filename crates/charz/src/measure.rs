@@ -550,6 +550,8 @@ struct Item {
     di: usize,
     c: Corner,
     dir: PathBuf,
+    /// the energy deck in its run folder
+    energy: Job,
     klo: usize,
     khi: usize,
     lo_seen: bool,
@@ -685,22 +687,24 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                     if !d.ties.is_empty() {
                         r.note.push_str(&format!("measured as a D flop: {}; ", d.ties));
                     }
+                    // dut.spice here, copied into the run folder of each deck (ngspice::own_folder):
+                    // the energy deck runs beside the first toggle deck
                     let dir = out.join(cell).join(&c.name);
-                    ngspice::prepare_dir(&dir)?;
+                    std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
                     write(&dir.join("dut.spice"), &d.text)?;
                     let deck = if full_prbs { prbs_deck(d, c, o) } else { energy_deck(d, c, o) };
-                    write(&dir.join("energy.sp"), &deck)?;
+                    let energy = ngspice::own_folder(&dir, "energy.sp", &deck, &["dut.spice"])?;
                     let it = items.len();
                     // flop + kit gate benches: setup only (their table shows setup + clock-to-Q)
                     let arcs: Vec<usize> = if kit_pair(cell).is_some() { vec![0, 1] } else { (0..4).collect() };
                     let sens_all = if o.energy_only { Vec::new() } else { sensitizations(d) };
                     for (k, sens) in sens_all.into_iter().enumerate() {
                         let sdir = dir.join(format!("sh{k}"));
-                        ngspice::prepare_dir(&sdir)?;
+                        std::fs::create_dir_all(&sdir).map_err(|e| format!("{}: {e}", sdir.display()))?;
                         write(&sdir.join("dut.spice"), &d.text)?;
                         shs.push(ShItem { item: it, sens, arcs: arcs.clone(), dir: sdir, tref: [f64::NAN; 2], search: Default::default() });
                     }
-                    let mut it = Item { ri: res.len(), di: duts.len(), c: c.clone(), dir, klo: 0, khi: Item::n(o), lo_seen: false, hi_seen: false, seeded: false, n: Item::n(o) };
+                    let mut it = Item { ri: res.len(), di: duts.len(), c: c.clone(), dir, energy, klo: 0, khi: Item::n(o), lo_seen: false, hi_seen: false, seeded: false, n: Item::n(o) };
                     if o.energy_only {
                         // no toggle search: an empty bracket
                         it.khi = 1;
@@ -749,7 +753,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
             if round == 0 {
                 for &i in &its {
                     ejobs.push((i, jobs.len()));
-                    jobs.push(Job { dir: items[i].dir.clone(), deck: "energy.sp".into() });
+                    jobs.push(items[i].energy.clone());
                 }
             }
             // toggle: one frequency per cell, the middle grid point of the bracket
@@ -758,10 +762,9 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 let it = &mut items[i];
                 let Some(k) = it.next() else { continue };
                 let d = duts[it.di].as_ref().unwrap();
-                let deck = format!("toggle_r{round}.sp");
-                write(&it.dir.join(&deck), &toggle_deck(d, &it.c, o, &[it.freq(o, k)]))?;
+                let job = ngspice::own_folder(&it.dir, &format!("toggle_r{round}.sp"), &toggle_deck(d, &it.c, o, &[it.freq(o, k)]), &["dut.spice"])?;
                 tjobs.push((i, k, jobs.len()));
-                jobs.push(Job { dir: it.dir.clone(), deck });
+                jobs.push(job);
             }
             // setup/hold: one trial per arc and sensitization
             let mut sjobs = Vec::new();
@@ -781,10 +784,9 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                         continue;
                     }
                     let d = with_sens(duts[it.di].as_ref().unwrap(), &x.sens);
-                    let deck = format!("sh_r{round}.sp");
-                    write(&x.dir.join(&deck), &sh::deck(&d, &it.c, &trials, round == 0, o.c_wire, o.tstep))?;
+                    let job = ngspice::own_folder(&x.dir, &format!("sh_r{round}.sp"), &sh::deck(&d, &it.c, &trials, round == 0, o.c_wire, o.tstep), &["dut.spice"])?;
                     sjobs.push((k, trials, jobs.len()));
-                    jobs.push(Job { dir: x.dir.clone(), deck });
+                    jobs.push(job);
                 }
             }
             if jobs.is_empty() {

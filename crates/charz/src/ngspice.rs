@@ -48,7 +48,7 @@ pub fn digital_points(initial: u8, events: &[(f64, u8)], ramp: f64, vdd: f64) ->
 }
 
 /// One batch run: the deck file inside its directory, a run folder of this deck alone (see
-/// [`own_folder`]).
+/// [`own_folder`]; [`run_parallel`] refuses two jobs of one batch in the same folder).
 #[derive(Clone, Debug)]
 pub struct Job {
     pub dir: PathBuf,
@@ -134,19 +134,33 @@ pub fn cpu_of(log: &str) -> f64 {
     f64::NAN
 }
 
-/// Runs all jobs, `threads` at a time (0 = one per core), results in job order.
+/// Runs all jobs, `threads` at a time (0 = one per core), results in job order. Jobs that share a
+/// run folder with another job of the batch are not run (an error each): one folder a deck (see
+/// [`own_folder`]).
 pub fn run_parallel(jobs: &[Job], threads: usize) -> Vec<Result<RunOut>> {
     let n = if threads == 0 {
         std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
     } else {
         threads
     };
+    let mut per_dir: HashMap<&Path, usize> = HashMap::new();
+    for j in jobs {
+        *per_dir.entry(j.dir.as_path()).or_default() += 1;
+    }
+    let shared: Vec<bool> = jobs.iter().map(|j| per_dir[j.dir.as_path()] > 1).collect();
     let next = Arc::new(Mutex::new(0usize));
-    let results: Arc<Mutex<Vec<Option<Result<RunOut>>>>> = Arc::new(Mutex::new(vec![None; jobs.len()]));
+    let results: Arc<Mutex<Vec<Option<Result<RunOut>>>>> = Arc::new(Mutex::new(
+        jobs.iter()
+            .zip(&shared)
+            .map(|(j, &sh)| sh.then(|| Err(format!("{}/{}: not run, another deck of the batch has the same run folder", j.dir.display(), j.deck))))
+            .collect(),
+    ));
+    // the jobs that run, by index
+    let todo: Arc<Vec<usize>> = Arc::new((0..jobs.len()).filter(|&i| !shared[i]).collect());
     let jobs = Arc::new(jobs.to_vec());
     let mut hs = Vec::new();
-    for _ in 0..n.min(jobs.len().max(1)) {
-        let (next, results, jobs) = (next.clone(), results.clone(), jobs.clone());
+    for _ in 0..n.min(todo.len().max(1)) {
+        let (next, results, todo, jobs) = (next.clone(), results.clone(), todo.clone(), jobs.clone());
         hs.push(std::thread::spawn(move || loop {
             let i = {
                 let mut g = next.lock().unwrap();
@@ -154,11 +168,11 @@ pub fn run_parallel(jobs: &[Job], threads: usize) -> Vec<Result<RunOut>> {
                 *g += 1;
                 i
             };
-            if i >= jobs.len() {
+            if i >= todo.len() {
                 break;
             }
-            let r = run_batch(&jobs[i]);
-            results.lock().unwrap()[i] = Some(r);
+            let r = run_batch(&jobs[todo[i]]);
+            results.lock().unwrap()[todo[i]] = Some(r);
         }));
     }
     for h in hs {
@@ -197,5 +211,14 @@ mod tests {
         assert_eq!(p.len(), 5);
         assert!(pwl(&p).starts_with("PWL(0.0000e0 0.0000 1.0000e-9 0.0000"));
         assert_eq!(cpu_of("x = 1\n0m0.01s 0m0.00s\n1m2.50s 0m0.25s\n"), 62.75);
+    }
+    #[test]
+    fn decks_sharing_a_run_folder_are_not_run() {
+        let j = |d: &str, deck: &str| Job { dir: PathBuf::from(d), deck: deck.into() };
+        let rs = run_parallel(&[j("/nonexistent/a", "x.sp"), j("/nonexistent/a", "y.sp")], 2);
+        assert_eq!(rs.len(), 2);
+        for r in rs {
+            assert!(r.unwrap_err().contains("same run folder"));
+        }
     }
 }
