@@ -159,7 +159,11 @@ def spiceinit(d):
 
 
 def run(d, name):
-    r = subprocess.run(['ngspice', '-b', name + '.cir'], cwd=d, capture_output=True, text=True, timeout=900,
+    # No wall-clock limit: a timeout made pass/fail depend on the machine's load. Every run is bounded
+    # by count: the transients by their stop time at a step of at most 50 ps (ngspice ends a run whose
+    # step falls below its minimum, "timestep too small"), the DC sweeps by their points, every time or
+    # sweep point by ngspice's iteration limits (itl1, itl2, itl4).
+    r = subprocess.run(['ngspice', '-b', name + '.cir'], cwd=d, capture_output=True, text=True,
                        env=dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=os.path.dirname(KIT)))
     open(os.path.join(d, name + '.log'), 'w').write(r.stdout + r.stderr)
     return r.returncode
