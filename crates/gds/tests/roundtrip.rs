@@ -191,8 +191,13 @@ fn arb_library() -> impl Strategy<Value = Library> {
     })
 }
 
+// Both property tests draw from one fixed seed: the same libraries in every run, so a pass or a failure
+// is reproducible (unseeded, each run drew new ones). The limits are counts (`cases`; proptest's time
+// limits, timeout and max_shrink_time, stay off as by default). The seed is "evalflop" in ASCII.
+const RNG_SEED: prop::test_runner::RngSeed = prop::test_runner::RngSeed::Fixed(0x6576_616c_666c_6f70);
+
 proptest! {
-    #![proptest_config(ProptestConfig { cases: 300, ..ProptestConfig::default() })]
+    #![proptest_config(ProptestConfig { cases: 300, rng_seed: RNG_SEED, ..ProptestConfig::default() })]
 
     #[test]
     fn random_libraries_read_back_equal(lib in arb_library()) {
@@ -254,7 +259,7 @@ fn own_reader_reads_the_kit_cells() {
 }
 
 proptest! {
-    #![proptest_config(ProptestConfig { cases: 200, ..ProptestConfig::default() })]
+    #![proptest_config(ProptestConfig { cases: 200, rng_seed: RNG_SEED, ..ProptestConfig::default() })]
     #[test]
     fn own_reader_reads_random_libraries(lib in arb_library()) {
         let bytes = gds::write_library(&lib);
