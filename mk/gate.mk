@@ -28,7 +28,7 @@ gate-check:
 # the expected results, one "check<TAB>item" line each (make test writes it first; `make expected-list` shows it)
 expected-list:
 	@mkdir -p $(BUILD)/results
-	@printf '%s\n' $(EXPECT) | awk -F/ 'NF == 2 {print $$1 "\t" $$2; next} {print "bad EXPECT item (not check/item): " $$0 > "/dev/stderr"; bad = 1} END {exit bad}' \
+	@set -o pipefail; printf '%s\n' $(EXPECT) | awk -F/ 'NF == 2 {print $$1 "\t" $$2; next} {print "bad EXPECT item (not check/item): " $$0 > "/dev/stderr"; bad = 1} END {exit bad}' \
 	  | sort > $(BUILD)/results/expected.tsv
 	@echo "expected results: $$(wc -l < $(BUILD)/results/expected.tsv) (build/results/expected.tsv)"
 
