@@ -61,7 +61,8 @@ all:
 # then the longest jobs (the characterisation's regeneration, the prbs7 transient) and the block checks,
 # the cell checks, and last the checks nothing waits for.
 TEST_PREP ?=
-TEST_FIRST := $(REGEN)/char.tsv design-tran-prbs7 designs-check
+# drc-mixed among the first too: left to the middle it ran alone at the very end (81 s with one core idle).
+TEST_FIRST := $(REGEN)/char.tsv design-tran-prbs7 designs-check $(DRC_MIXED)
 TEST_LAST := gds-determinism schematic-check cargo-test
 TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGETS)) \
   $(filter $(TEST_LAST),$(TEST_TARGETS))
