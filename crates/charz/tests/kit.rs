@@ -24,7 +24,6 @@ fn kit_runs(d: &Path) -> Vec<(&'static str, Vec<String>)> {
 fn wrong_pdk_stops_every_charz_program_before_output() {
     let d = scratch("charz-nokit");
     for (exe, args) in kit_runs(&d) {
-        let args: Vec<&str> = args.iter().map(String::as_str).collect();
         let o = run(exe, &args, Some("nokit"), &real_root(), &d);
         refused(&o, &["PDK=nokit: evalflop supports only the kit ihp-sg13g2"], &d);
     }
@@ -35,7 +34,6 @@ fn wrong_pdk_stops_every_charz_program_before_output() {
 fn missing_pdk_root_stops_every_charz_program_naming_the_path() {
     let d = scratch("charz-noroot");
     for (exe, args) in kit_runs(&d) {
-        let args: Vec<&str> = args.iter().map(String::as_str).collect();
         let o = run(exe, &args, Some("ihp-sg13g2"), Path::new("/nonexistent"), &d);
         refused(&o, &["/nonexistent/ihp-sg13g2: no such directory"], &d);
     }

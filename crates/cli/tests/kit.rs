@@ -28,7 +28,6 @@ fn kit_runs(d: &Path) -> Vec<Vec<String>> {
 fn wrong_pdk_stops_evalflop_before_output() {
     let d = scratch("cli-nokit");
     for args in kit_runs(&d) {
-        let args: Vec<&str> = args.iter().map(String::as_str).collect();
         let o = run(EXE, &args, Some("nokit"), &real_root(), &d);
         refused(&o, &["PDK=nokit: evalflop supports only the kit ihp-sg13g2 (set PDK=ihp-sg13g2 or unset it)"], &d);
     }
@@ -39,7 +38,6 @@ fn wrong_pdk_stops_evalflop_before_output() {
 fn missing_pdk_root_stops_evalflop_naming_the_path() {
     let d = scratch("cli-noroot");
     for args in kit_runs(&d) {
-        let args: Vec<&str> = args.iter().map(String::as_str).collect();
         let o = run(EXE, &args, Some("ihp-sg13g2"), Path::new("/nonexistent"), &d);
         refused(&o, &["/nonexistent/ihp-sg13g2: no such directory", "PDK_ROOT=/nonexistent"], &d);
     }
@@ -51,9 +49,7 @@ fn missing_pdk_root_stops_evalflop_naming_the_path() {
 fn installed_kit_builds_a_cell() {
     for (k, pdk) in [Some("ihp-sg13g2"), None].into_iter().enumerate() {
         let d = scratch(&format!("cli-ok{k}"));
-        let args = &kit_runs(&d)[0];
-        let args: Vec<&str> = args.iter().map(String::as_str).collect();
-        let o = run(EXE, &args, pdk, &real_root(), &d);
+        let o = run(EXE, &kit_runs(&d)[0], pdk, &real_root(), &d);
         assert!(o.status.success(), "PDK={pdk:?}: {}", stderr(&o));
         assert!(d.join("build/gds/evf_inv_1.gds").is_file());
         let t = std::fs::read_to_string(d.join("build/reports/cells-layout.tsv")).unwrap();

@@ -5,6 +5,7 @@
 
 #![allow(dead_code)]
 
+use std::ffi::OsStr;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -21,8 +22,9 @@ pub fn scratch(name: &str) -> PathBuf {
     d
 }
 
-/// Runs `exe args` with PDK = `pdk` (None: removed) and PDK_ROOT = `root`, in `cwd`.
-pub fn run(exe: &str, args: &[&str], pdk: Option<&str>, root: &Path, cwd: &Path) -> Output {
+/// Runs `exe args` with PDK = `pdk` (None: removed) and PDK_ROOT = `root`, in `cwd` (`args`: string
+/// literals or the owned lists the tests build).
+pub fn run<S: AsRef<OsStr>>(exe: &str, args: &[S], pdk: Option<&str>, root: &Path, cwd: &Path) -> Output {
     let mut c = Command::new(exe);
     c.args(args).env("PDK_ROOT", root).current_dir(cwd);
     match pdk {
