@@ -32,8 +32,20 @@ FLOP_CELLS := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+
 .SECONDARY:
 .DEFAULT_GOAL := all
 
+# The specification (spec/evalflop.toml): corners, bench constants, limits, block constraints, scope. Make
+# reads it through the include flow/spec.py writes (SPEC_* variables; remade, and make restarted, when the
+# specification changes); Tcl through the array file beside it.
+SPEC := spec/evalflop.toml
+SPEC_MK := $(BUILD)/spec/spec.mk
+SPEC_TCL := $(BUILD)/spec/spec.tcl
+$(SPEC_MK): $(SPEC) flow/spec.py
+	@python3 flow/spec.py make $@
+$(SPEC_TCL): $(SPEC) flow/spec.py
+	@python3 flow/spec.py tcl $@
+include $(SPEC_MK)
+
 tool: $(EVALFLOP)
-$(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock)
+$(EVALFLOP): $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml $(wildcard Cargo.lock) $(SPEC)
 	flow/stagetime.sh "cargo build" bash -c "cargo build --release --locked -q 2>/dev/null || cargo build --release -q"
 
 # Stamps that topic files name as prerequisites (defined here: mk/*.mk are read in name order)

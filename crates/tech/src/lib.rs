@@ -5,6 +5,7 @@
 mod layers;
 mod rules;
 mod template;
+pub mod spec;
 
 pub use layers::Layers;
 pub use rules::Rules;

@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""The specification (spec/evalflop.toml) for the Python flows, and the files the other flows read.
+
+As a module (flow/ on sys.path):
+    import spec
+    S = spec.load()                   # the whole file (dict); exits 2 naming file and line if malformed
+    spec.corner("ss")                 # {"name", "model", "process", "vdd_v", "temp_c", "liberty", "orfs", "rc"}
+    spec.sec(S["bench"]["statran"]["ramp_ps"], "ps")     # seconds
+As a program:
+    flow/spec.py make OUT             Make include (SPEC_* variables)
+    flow/spec.py tcl OUT              Tcl: the array evf_spec(<dotted.key>) of every scalar
+    flow/spec.py sdc BLOCK OUT [--signoff]   the block's SDC (ORFS; --signoff adds the generated clocks)
+    flow/spec.py get DOTTED.KEY       one value (lists space separated)
+    flow/spec.py scope                every scope item: name<TAB>release<TAB>proof items (space separated)
+Each OUT is written under a temporary name and renamed, so a failed run leaves no half-written file.
+"""
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PATH = os.path.join(ROOT, "spec", "evalflop.toml")
+REL = "spec/evalflop.toml"
+# exact conversions: dividing by an exact power of ten gives the double nearest to the literal
+_SCALE = {"s": 1.0, "ns": 1e9, "ps": 1e12, "ff": 1e15, "pf": 1e12}
+
+_cache = {}
+
+
+class SpecError(Exception):
+    pass
+
+
+def load(path=None):
+    """The parsed specification; a malformed file stops the caller with its file and line."""
+    p = path or os.environ.get("EVF_SPEC") or PATH
+    if p not in _cache:
+        try:
+            with open(p, "rb") as f:
+                _cache[p] = tomllib.load(f)
+        except tomllib.TOMLDecodeError as e:
+            sys.exit(f"{_rel(p)}: {e}")
+        except OSError as e:
+            sys.exit(f"{_rel(p)}: {e.strerror}")
+    return _cache[p]
+
+
+def _rel(p):
+    return REL if os.path.abspath(p) == PATH else p
+
+
+def get(key, S=None):
+    """Value at a dotted key ("bench.statran.ramp_ps"); a missing key is an error naming it."""
+    v = S or load()
+    for k in key.split("."):
+        if not isinstance(v, dict) or k not in v:
+            raise SpecError(f"{REL}: no key {key}")
+        v = v[k]
+    return v
+
+
+def sec(value, unit):
+    """A quantity in `unit` (s, ns, ps) as seconds; ff/pf as farads."""
+    return value / _SCALE[unit]
+
+
+def corner(name, S=None):
+    S = S or load()
+    c = S["corner"].get(name)
+    if c is None:
+        raise SpecError(f"{REL}: unknown corner {name} (known: {', '.join(S['corner'])})")
+    d = {"name": name, "process": c["model"].removeprefix("mos_")}
+    d.update(c)
+    return d
+
+
+def flow_corners(key, S=None):
+    return list(get("flow." + key, S))
+
+
+def num(v):
+    """A number as the spec writes it (1.0 stays 1.0, 8 stays 8)."""
+    return repr(v) if isinstance(v, float) else str(v)
+
+
+# ------------------------------------------------------------------------------------------ scope
+def cell_names(entry):
+    return [f"evf_{f}_{d}" for f in entry["families"] for d in entry["drives"]]
+
+
+def scope_items(S=None):
+    """[(name, release, [check/item, ...])] of every promised item, proofs expanded."""
+    S = S or load()
+    sc, fl = S["scope"], S["flow"]
+    pr = sc["proof"]
+    flop = fl["block_flop"]
+    flops1 = [c for e in sc["cells"] if e["kind"] == "flop" and e["release"] == 1 for c in cell_names(e)]
+    blocks1 = [b["name"] for b in sc["blocks"] if b["release"] == 1]
+
+    def expand(pats, **sets):
+        out = []
+        for p in pats:
+            combos = [{}]
+            for k, vals in sets.items():
+                if "{" + k + "}" in p:
+                    combos = [dict(c, **{k: v}) for c in combos for v in vals]
+            out += [p.format(**c) for c in combos]
+        return out
+
+    items = []
+    for e in sc["cells"]:
+        for c in cell_names(e):
+            pats = pr["cell"] + (pr["flop"] if e["kind"] == "flop" else [])
+            items.append((f"cell {c}", e["release"], expand(pats, cell=[c], corner=fl["characterised"])))
+    for b in sc["blocks"]:
+        items.append((f"block {b['name']}", b["release"],
+                      expand(pr["block"] + b["extra"], block=[b["name"]], flop=[flop], corner=fl["block_sta"])))
+    for k in sc["corners"]:
+        c = corner(k["name"], S)
+        items.append((f"corner {k['name']}", k["release"],
+                      expand(pr["corner"], corner=[k["name"]], liberty=[c["liberty"]], flopcell=flops1,
+                             blk=blocks1, flop=[flop])))
+    for v in sc["views"]:
+        items.append((f"view {v['name']}", v["release"], list(v["proof"])))
+    for d in sc["damaged"]:
+        items.append((f"damaged copy {d['name']}", d["release"], list(d["proof"])))
+    return items
+
+
+# ------------------------------------------------------------------------------------------ writers
+def _write(out, text):
+    d = os.path.dirname(out)
+    if d:
+        os.makedirs(d, exist_ok=True)
+    tmp = out + ".tmp"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, out)
+
+
+def make_text(S):
+    fl, L = S["flow"], []
+    add = lambda k, v: L.append(f"{k} := {v}")
+    L.append(f"# written by flow/spec.py from {REL}: do not edit")
+    add("SPEC_FILE", REL)
+    add("SPEC_CORNERS", " ".join(S["corner"]))
+    for n in S["corner"]:
+        c = corner(n, S)
+        for k, v in (("MODEL", c["model"]), ("VDD", num(c["vdd_v"])), ("TEMP", num(c["temp_c"])),
+                     ("LIBERTY", c.get("liberty", "")), ("ORFS", c.get("orfs", ""))):
+            add(f"SPEC_CORNER_{n}_{k}", v)
+    for k in ("characterised", "block_sta", "schematic", "dominance_required", "dominance_reference"):
+        add(f"SPEC_{k.upper()}_CORNERS", " ".join(fl[k]))
+    add("SPEC_BLOCK_FLOP", fl["block_flop"])
+    add("SPEC_KIT_FLOP", fl["kit_flop"])
+    add("SPEC_HOLD_REPAIR_MARGIN_NS", num(S["limit"]["hold_repair_margin_ns"]))
+    add("SPEC_BLOCKS", " ".join(b["name"] for b in S["scope"]["blocks"] if b["release"] == 1))
+    add("SPEC_BLOCKS_NEXT", " ".join(b["name"] for b in S["scope"]["blocks"] if b["release"] != 1))
+    return "\n".join(L) + "\n"
+
+
+def tcl_text(S):
+    L = [f"# written by flow/spec.py from {REL}: do not edit; evf_spec(<dotted.key>) of every scalar and list"]
+
+    def walk(pfx, v):
+        if isinstance(v, dict):
+            for k, x in v.items():
+                walk(f"{pfx}.{k}" if pfx else k, x)
+        elif isinstance(v, list):
+            if all(not isinstance(x, (dict, list)) for x in v):
+                L.append(f"set ::evf_spec({pfx}) [list {' '.join(_tcl(x) for x in v)}]")
+        else:
+            L.append(f"set ::evf_spec({pfx}) {_tcl(v)}")
+    walk("", S)
+    return "\n".join(L) + "\n"
+
+
+def _tcl(v):
+    if isinstance(v, bool):
+        return "1" if v else "0"
+    if isinstance(v, (int, float)):
+        return num(v)
+    s = str(v)
+    return "{" + s + "}" if any(ch in s for ch in " \t\n[]$;\"\\{}") else s
+
+
+def _ports(p):
+    return f"[get_ports {{{p}}}]" if (" " in p or "[" in p) else f"[get_ports {p}]"
+
+
+def sdc_text(name, S, signoff):
+    b = S["block"].get(name)
+    if b is None:
+        raise SpecError(f"{REL}: no block.{name} (blocks: {', '.join(S['block'])})")
+    L = [f"# {ln}" for ln in b["note"].splitlines()]
+    L.append(f"# written by flow/spec.py from {REL} (block.{name}){', signoff' if signoff else ', for ORFS'}: do not edit")
+    L.append(f"set clk_period {num(b['period_ns'])}")
+    L.append(f"create_clock -name {b['clock_port']} -period $clk_period {_ports(b['clock_port'])}")
+    for i in b.get("inputs", []):
+        L.append(f"set_input_delay {num(i['delay_ns'])} -clock {b['clock_port']} {_ports(i['ports'])}")
+    for o in b.get("outputs", []):
+        L.append(f"set_output_delay {num(o['delay_ns'])} -clock {b['clock_port']} {_ports(o['ports'])}")
+    L.append(f"set_input_transition {num(b['input_transition_ns'])} [all_inputs]")
+    L.append(f"set_load {num(b['output_load_pf'])} [all_outputs]")
+    L.append(f"set_timing_derate -early {num(b['derate_early'])}")
+    L.append(f"set_timing_derate -late {num(b['derate_late'])}")
+    L.append(f"set_max_transition {num(b['max_transition_ns'])} [current_design]")
+    L.append(f"set_max_capacitance {num(b['max_capacitance_pf'])} [current_design]")
+    L.append(f"set_max_fanout {num(b['max_fanout'])} [current_design]")
+    if signoff:
+        for g in b.get("generated_clocks", []):
+            if "edges" in g:
+                L.append(f"create_generated_clock -name {g['name']} -source [get_ports {g['source_port']}] "
+                         f"-edges {{{' '.join(map(str, g['edges']))}}} [get_pins {g['pin']}]")
+            else:
+                L.append(f"create_generated_clock -name {g['name']} -master_clock {g['master_clock']} "
+                         f"-source [get_pins {g['source_pin']}] -divide_by {g['divide_by']} {_ports(g['port'])}")
+        for i in b.get("clocked_inputs", []):
+            fall = " -clock_fall" if i.get("clock_fall") else ""
+            L.append(f"set_input_delay -max {num(i['max_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
+            L.append(f"set_input_delay -min {num(i['min_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
+        for o in b.get("clocked_outputs", []):
+            L.append(f"set_output_delay {num(o['delay_ns'])} -clock {o['clock']} {_ports(o['ports'])}")
+    return "\n".join(L) + "\n"
+
+
+def main(argv):
+    if not argv:
+        print(__doc__, file=sys.stderr)
+        return 2
+    S = load()
+    try:
+        cmd = argv[0]
+        if cmd == "make" and len(argv) == 2:
+            _write(argv[1], make_text(S))
+        elif cmd == "tcl" and len(argv) == 2:
+            _write(argv[1], tcl_text(S))
+        elif cmd == "sdc" and len(argv) in (3, 4):
+            _write(argv[2], sdc_text(argv[1], S, argv[3:] == ["--signoff"]))
+        elif cmd == "get" and len(argv) == 2:
+            v = get(argv[1], S)
+            print(" ".join(num(x) if not isinstance(x, str) else x for x in v) if isinstance(v, list)
+                  else (num(v) if not isinstance(v, str) else v))
+        elif cmd == "scope" and len(argv) == 1:
+            for n, r, p in scope_items(S):
+                print(f"{n}\t{r}\t{' '.join(p)}")
+        else:
+            print(__doc__, file=sys.stderr)
+            return 2
+    except SpecError as e:
+        print(e, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
