@@ -86,6 +86,7 @@ test:
 	@bash flow/stagetime.sh start
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP)
 	-@$(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER)
+	-@$(MAKE) --no-print-directory open-check
 	@bash flow/stagetime.sh report
 	@bash flow/results.sh
 

@@ -9,6 +9,16 @@
 #   results-complete       every expected result present and passing: green (the other side)
 #   open-complete          the open-list check on reports whose every gap has its row: passes
 #   open-missing           a gap without its row: fails        open-stale   a row that is no gap: fails
+#   open-scope-missing     a scope item with no passing result and no row (the rest right): fails, named
+#   open-scope-stale       a row for a scope item that passes (the rest right): fails, named
+#   open-scope-one-proof-fails   one of an item's two proving results fails, no row: fails
+#   open-scope-not-built   a row for an item with no result at all that does not say "not built": fails
+#   open-cell-not-in-scope a CDL cell the scope does not name: fails
+#   spec-typed-const       a corner supply typed as a Rust constant: found by the spec check
+#   spec-comment-only      the same facts in comments only: not found (the other side)
+#   spec-typed-python      a bench ramp typed as a Python constant: found
+#   spec-typed-sdc         a hand-written SDC constraint: found
+#   spec-malformed         a malformed specification: the reader stops naming the file and line
 #   release-refused        `make release` with a one-row open list: refused for the list
 #   release-not-for-list   with an empty list: not refused for the list (it may be for a dirty tree)
 #   make-nokit             `make PDK=nokit`: stops with an error naming PDK=nokit and ihp-sg13g2
@@ -48,11 +58,54 @@ gate_on unexp
 mkres full $'demo a\ndemo b'; for i in a b; do EVF_RESULTS=$out/full flow/result.sh demo $i pass none; done; gate_on full
 green full && has full '^2 passed, 0 failed'; record results-complete $? "$out/full.txt"
 
+# the open-list check on the case reports and the case scope (tests/cases/open/scope.toml): results proving
+# the built flop, block and corner; the flop of the next release has none
+okres=$out/open-results
+for r in layout/evf_demo_1 postlayout/evf_demo_1-tt designs/flow_demo_evf_demo_1 liberty-check/read-typ_demo; do
+  EVF_RESULTS=$okres flow/result.sh "${r%%/*}" "${r#*/}" pass none
+done
+open_check() {  # case rows results cdl-dir
+  python3 flow/open_check.py --open "$2" --datasheet $C/datasheet.md --sweep $C/sweep.md \
+    --demonstrators $C/demonstrators.md --spec $C/scope.toml --results "$3" --cdl-dir "$4" > "$out/open-$1.txt" 2>&1
+}
 for o in complete missing stale; do
-  python3 flow/open_check.py --open $C/$o.tsv --datasheet $C/datasheet.md --sweep $C/sweep.md \
-    --demonstrators $C/demonstrators.md > "$out/open-$o.txt" 2>&1
+  open_check $o $C/$o.tsv $okres $C/cdl
   rc=$?; if [ $o = complete ]; then [ $rc = 0 ]; else [ $rc = 1 ]; fi; record open-$o $? "$out/open-$o.txt"
 done
+# one scope item without result and row (the rest of the list right), a row for an item that passes
+open_check scope-missing $C/scope-missing.tsv $okres $C/cdl
+[ $? = 1 ] && has open-scope-missing "scope item 'cell evf_next_1' has no passing result and no row" \
+  && [ "$(grep -vc 'gaps in the reports' "$out/open-scope-missing.txt")" = 1 ]; record open-scope-missing $? "$out/open-scope-missing.txt"
+open_check scope-stale $C/scope-stale.tsv $okres $C/cdl
+[ $? = 1 ] && has open-scope-stale "scope item 'cell evf_demo_1' passes every result that proves it" \
+  && [ "$(grep -vc 'gaps in the reports' "$out/open-scope-stale.txt")" = 1 ]; record open-scope-stale $? "$out/open-scope-stale.txt"
+# one of the built flop's two proofs fails (the other passes): it is no longer proven and has no row
+cp -r $okres "$out/open-results-one-fails"; EVF_RESULTS=$out/open-results-one-fails flow/result.sh postlayout evf_demo_1-tt fail none
+open_check scope-one-proof-fails $C/complete.tsv "$out/open-results-one-fails" $C/cdl
+[ $? = 1 ] && has open-scope-one-proof-fails "scope item 'cell evf_demo_1' has no passing result and no row"
+record open-scope-one-proof-fails $? "$out/open-scope-one-proof-fails.txt"
+# an item with no result at all whose row does not say "not built"
+open_check scope-not-built $C/scope-not-built.tsv $okres $C/cdl
+[ $? = 1 ] && has open-scope-not-built "'cell evf_next_1' has no result at all: measured must say 'not built'"
+record open-scope-not-built $? "$out/open-scope-not-built.txt"
+# a cell with a CDL file that the scope does not name
+mkdir -p "$out/cdl-stray"; cp $C/cdl/*.cdl "$out/cdl-stray/"; printf '.SUBCKT evf_stray_1 A Y VDD VSS\n.ENDS\n' > "$out/cdl-stray/evf_stray_1.cdl"
+open_check cell-not-in-scope $C/complete.tsv $okres "$out/cdl-stray"
+[ $? = 1 ] && has open-cell-not-in-scope "cell evf_stray_1 is not in the scope"; record open-cell-not-in-scope $? "$out/open-cell-not-in-scope.txt"
+
+# the specification check on its own cases (tests/cases/spec): a corner supply typed as a Rust constant, a
+# bench ramp as a Python one, a hand-written SDC must be found; the same facts in comments only must not;
+# a malformed specification stops the reader naming the file and line
+S=tests/cases/spec
+spec_on() { python3 flow/spec_check.py "$S/$2" > "$out/$1.txt" 2>&1; }
+spec_on spec-typed-const typed.rs; [ $? = 1 ] && has spec-typed-const "typed.rs:2: VDD_SLOW = 1.08: the value of corner.ss.vdd_v"
+record spec-typed-const $? "$out/spec-typed-const.txt"
+spec_on spec-comment-only commented.rs; [ $? = 0 ] && has spec-comment-only "1 files, .* 0 found"; record spec-comment-only $? "$out/spec-comment-only.txt"
+spec_on spec-typed-python typed.py; [ $? = 1 ] && has spec-typed-python "typed.py:2: EDGE = 40e-12: the value of bench.char.ramp_ps"
+record spec-typed-python $? "$out/spec-typed-python.txt"
+spec_on spec-typed-sdc block.sdc; [ $? = 1 ] && has spec-typed-sdc "block.sdc:2: .*SDC constraint"; record spec-typed-sdc $? "$out/spec-typed-sdc.txt"
+EVF_SPEC=$S/malformed.toml python3 flow/spec.py get supply.vdd_v > "$out/spec-malformed.txt" 2>&1
+[ $? = 1 ] && has spec-malformed "^$S/malformed.toml: .*(at line 3, column"; record spec-malformed $? "$out/spec-malformed.txt"
 
 bash flow/release.sh --dry-run 0.0.0 $C/one-row.tsv > "$out/release-one.txt" 2>&1
 [ $? = 1 ] && grep -q "refused: $C/one-row.tsv holds 1 figure" "$out/release-one.txt"; record release-refused $? "$out/release-one.txt"

@@ -8,12 +8,23 @@ Every gap a committed report shows must have its row in the list, and every row 
   sweep          an upper bound (<=) where the energy at a target clock-to-Q should be:
                  "sweep <topology> energy/bit at clock-to-Q <target> ps"
   demonstrators  a "-" in the block table: "<block> (<flop>) <column>"
-Usage: open_check.py --open FILE --datasheet FILE --sweep FILE --demonstrators FILE
+and every item the specification's scope promises (flow/spec.py scope_items: "cell <name>", "block <name>",
+"corner <name>", "view <name>", "damaged copy <name>") must pass every result item that proves it in the
+results of the last `make test` (DIR/<check>/<item>.res) or have its row; a row for an item that passes is
+stale; an item none of whose results exists is "not built", and its row must say so in the measured column.
+Every cell with a CDL file must be a cell of the scope.
+Usage: open_check.py --open FILE --datasheet FILE --sweep FILE --demonstrators FILE --spec FILE --results DIR
+       --cdl-dir DIR
 Prints every missing and every stale row; exit 1 if any, 2 on unreadable input.
 """
 import argparse
+import glob
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402
 
 
 def cells(line):
@@ -80,30 +91,75 @@ def demonstrator_gaps(text):
     return gaps
 
 
+def results(d):
+    """check/item -> pass|fail of every result under d."""
+    out = {}
+    for f in glob.glob(os.path.join(d, "*", "*.res")):
+        with open(f) as fh:
+            for line in fh:
+                t = line.rstrip("\n").split("\t")
+                if len(t) >= 3:
+                    out[f"{t[1]}/{t[2]}"] = t[0]
+    return out
+
+
+def scope_state(items, res):
+    """name -> (proven, built): proven = every proof passed; built = some proof has a result at all."""
+    return {n: (all(res.get(p) == "pass" for p in proofs), any(p in res for p in proofs))
+            for n, _, proofs in items}
+
+
 def main():
     ap = argparse.ArgumentParser()
-    for k in ("open", "datasheet", "sweep", "demonstrators"):
+    for k in ("open", "datasheet", "sweep", "demonstrators", "spec", "results", "cdl-dir"):
         ap.add_argument("--" + k, required=True)
     a = ap.parse_args()
     try:
         rows = open(a.open).read().splitlines()
         gaps = datasheet_gaps(open(a.datasheet).read()) | sweep_gaps(open(a.sweep).read()) \
             | demonstrator_gaps(open(a.demonstrators).read())
-    except OSError as e:
+        S = spec.load(a.spec)
+        items = spec.scope_items(S)
+    except (OSError, spec.SpecError) as e:
         print(f"open_check: {e}", file=sys.stderr)
         return 2
-    listed = {}
+    except KeyError as e:
+        print(f"open_check: {a.spec}: no key {e} (the scope needs it)", file=sys.stderr)
+        return 2
+    if not os.path.isdir(a.results):
+        print(f"open_check: {a.results}: no results (make test writes them)", file=sys.stderr)
+        return 2
+    state = scope_state(items, results(a.results))
+    listed, measured = {}, {}
     for n, r in enumerate(rows[1:], 2):
         if r.strip():
-            listed[r.split("\t")[0]] = n
+            f = r.split("\t")
+            listed[f[0]], measured[f[0]] = n, (f[2] if len(f) > 2 else "")
     bad = 0
+    open_items = {n for n, (ok, _) in state.items() if not ok}
     for g in sorted(gaps - listed.keys()):
         print(f"open_check: a report shows a gap not in {a.open}: {g}")
         bad = 1
-    for g in sorted(listed.keys() - gaps):
-        print(f"open_check: {a.open}:{listed[g]}: '{g}' is no longer a gap in the reports (remove the row)")
+    for n in sorted(open_items - listed.keys()):
+        print(f"open_check: scope item '{n}' has no passing result and no row in {a.open}")
         bad = 1
-    print(f"open_check: {len(gaps)} gaps in the reports, {len(listed)} rows in {a.open}")
+    for n in sorted(listed.keys() & (state.keys() - open_items)):
+        print(f"open_check: {a.open}:{listed[n]}: scope item '{n}' passes every result that proves it (remove the row)")
+        bad = 1
+    for n in sorted(listed.keys() - gaps - state.keys()):
+        print(f"open_check: {a.open}:{listed[n]}: '{n}' is no longer a gap in the reports (remove the row)")
+        bad = 1
+    for n in sorted(listed.keys() & open_items):
+        if not state[n][1] and measured[n] != "not built":
+            print(f"open_check: {a.open}:{listed[n]}: scope item '{n}' has no result at all: measured must say 'not built'")
+            bad = 1
+    scope_cells = {n.split(" ", 1)[1] for n, _, _ in items if n.startswith("cell ")}
+    for c in sorted(os.path.basename(f)[:-4] for f in glob.glob(os.path.join(a.cdl_dir, "*.cdl"))):
+        if c not in scope_cells:
+            print(f"open_check: {a.cdl_dir}/{c}.cdl: cell {c} is not in the scope of {a.spec}")
+            bad = 1
+    print(f"open_check: {len(gaps)} gaps in the reports, {len(open_items)} of {len(state)} scope items not yet "
+          f"proven, {len(listed)} rows in {a.open}")
     return bad
 
 

@@ -95,7 +95,7 @@ def scope_items(S=None):
     pr = sc["proof"]
     flop = fl["block_flop"]
     flops1 = [c for e in sc["cells"] if e["kind"] == "flop" and e["release"] == 1 for c in cell_names(e)]
-    blocks1 = [b["name"] for b in sc["blocks"] if b["release"] == 1]
+    blocks1 = [b["name"] for b in sc.get("blocks", []) if b["release"] == 1]
 
     def expand(pats, **sets):
         out = []
@@ -112,17 +112,17 @@ def scope_items(S=None):
         for c in cell_names(e):
             pats = pr["cell"] + (pr["flop"] if e["kind"] == "flop" else [])
             items.append((f"cell {c}", e["release"], expand(pats, cell=[c], corner=fl["characterised"])))
-    for b in sc["blocks"]:
+    for b in sc.get("blocks", []):
         items.append((f"block {b['name']}", b["release"],
                       expand(pr["block"] + b["extra"], block=[b["name"]], flop=[flop], corner=fl["block_sta"])))
-    for k in sc["corners"]:
+    for k in sc.get("corners", []):
         c = corner(k["name"], S)
         items.append((f"corner {k['name']}", k["release"],
                       expand(pr["corner"], corner=[k["name"]], liberty=[c["liberty"]], flopcell=flops1,
                              blk=blocks1, flop=[flop])))
-    for v in sc["views"]:
+    for v in sc.get("views", []):
         items.append((f"view {v['name']}", v["release"], list(v["proof"])))
-    for d in sc["damaged"]:
+    for d in sc.get("damaged", []):
         items.append((f"damaged copy {d['name']}", d["release"], list(d["proof"])))
     return items
 

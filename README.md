@@ -21,6 +21,18 @@ missing by Debian package name, Rust included (`cargo`, which brings `rustc`), f
 into `build/cargo-home`, and checks that the EDA tools and the kit files the checks read are present,
 naming each one that is missing.
 
+## The specification
+
+`spec/evalflop.toml` is the one place where each corner (model section, supply, temperature, Liberty name,
+ORFS name, interconnect data), measurement threshold, bench constant, gate limit and block constraint (clock
+period, I/O delays, input transition, load, derates, max transition, capacitance and fanout) is typed, and it
+holds the library's scope: every cell (with drives), block, corner, view and damaged copy promised, first
+release and next, each with the result items that prove it built. Rust reads it through `tech::spec`
+(compiled in), Python through `flow/spec.py` (`tomllib`), Make through `build/spec/spec.mk` and Tcl through
+`build/spec/spec.tcl` (both written by `flow/spec.py`), and the blocks' SDC files are written from it
+(`build/spec/sdc/<block>.sdc`, `<block>_signoff.sdc`). `make spec-check` greps `crates/ flow/ mk/ sim/
+designs/` for its values typed again outside comments.
+
 ## The gate
 
 - Before any check runs, `make test` writes the list of every result it expects
@@ -29,15 +41,21 @@ naming each one that is missing.
   (`flow/result.sh`); the summary (`flow/results.sh`) fails an expected item without a result as
   `no result` (its check crashed or never ran) and a result the list does not hold as `unexpected`.
   Every check writes its results again on every run (no stamp stands for a result).
-- `reports/open.tsv` is the one list of figures the project states but has not met (figure, target,
-  measured, why, issue). `make test` prints it before its summary line; `make open-check` fails when a
-  report shows a gap (a `-` or an upper bound) without its row, or a row is no longer a gap.
+- `reports/open.tsv` is the one list of figures the project states but has not met and of the items the
+  specification's scope promises but that are not yet built (figure, target, measured, why, issue).
+  `make test` prints it before its summary line; `make open-check` (run by `make test` after every other
+  check, on its results) fails when a report shows a gap (a `-` or an upper bound) without its row, when a
+  scope item has no passing result for every item that proves it and no row (a row for an item with no
+  result at all says `not built`), when a row is no longer a gap or names an item that passes, and when a
+  cell's CDL is not in the scope.
   `make release VERSION=x.y.z` tags only when the list is empty, the tree clean and the last `make test`
   green.
 - The STA gate of every block (`flow/orfs/sta_gate.sh`) compares OpenSTA's unrounded setup and hold slack
   with zero at each corner and allows no max slew, max capacitance or max fanout violation.
 - The gate's own cases (`make gate-check`, `make sta-gate-check`) sit just inside and just past each of
-  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, a release with one open row.
+  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, a release with one open row,
+  a scope item with no result and no row, a row for an item that passes, a value of the specification
+  typed again, a malformed specification.
 
 ## Targets
 
@@ -61,7 +79,8 @@ naming each one that is missing.
 | `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and 5 and 15 ps outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
 | `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (NUM_CORES=2 and OR_SEED=42 stated in `mk/designs.mk`) (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
-| `make open-check`, `gate-check`, `sta-gate-check` | the open list against the reports; the gate's own cases (see The gate) |
+| `make open-check`, `gate-check`, `sta-gate-check` | the open list against the reports and the scope; the gate's own cases (see The gate) |
+| `make spec-check` | no value of `spec/evalflop.toml` typed again in the flows (`flow/spec_check.py`) |
 | `make release VERSION=x.y.z` | tags the release; refused while `reports/open.tsv` holds a row |
 
 The cell table (width in sites, area, transistor count, DRC errors, LVS result) is written by
