@@ -2,7 +2,8 @@
 """sta_tran.py -- the Liberty setup/hold constraints checked by OpenSTA against transient simulation.
 
 Usage:
-  flow/liberty/sta_tran.py --lib FILE --corner tt|ss [--pex build/pex] --out DIR [--jobs N] [CELL...]
+  flow/liberty/sta_tran.py --lib FILE --corner CORNER [--pex build/pex] --out DIR [--jobs N] [CELL...]
+  (CORNER: a corner of spec/evalflop.toml with a Liberty name, e.g. tt or ss)
 
 Independent of the characteriser (crates/charz): this file parses the Liberty under check, writes its
 own ngspice decks from the physical definition the Liberty header states, and asks OpenSTA
@@ -47,42 +48,57 @@ import threading
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
+import spec  # noqa: E402  (spec/evalflop.toml: corners, the bench below and its limits)
 
-# Corners as the Liberty files and the project define them (nom_voltage, nom_temperature).
-CORNERS = {
-    "tt": {"mos": "mos_tt", "vdd": 1.20, "temp": 25.0},
-    "ss": {"mos": "mos_ss", "vdd": 1.08, "temp": 125.0},
-}
+_S = spec.load()
+_B = spec.get("bench.statran")
+_ps = lambda k: spec.sec(_B[k], "ps")
+
+# Corners as the Liberty files and the project define them (nom_voltage, nom_temperature): every corner
+# of the specification that has a Liberty name.
+CORNERS = {n: {"mos": c["model"], "vdd": c["vdd_v"], "temp": float(c["temp_c"])}
+           for n, c in ((n, spec.corner(n)) for n in _S["corner"]) if c.get("liberty")}
 
 # Bench timing (seconds). The period and observation time are the Liberty header's situation.
-T = 2e-9            # active edge to active edge
-E1 = 0.1e-9         # first active edge (ideal source start); the DC start has the clock inactive
-E2 = E1 + T         # measured edge
-RAMP = 40e-12       # ideal source ramps, 0-100 %
-EARLY = 1.2e-9      # hold/reference: D takes the value to capture this long before e2 (source time).
-                    # Longer than every setup the library states (the largest, 0.8 ns, is the bracket
-                    # end of the withdrawn evf_tspcs_* at ss), and long enough for the reference to be
-                    # the settled clock-to-Q: evf_c2mosmux_1 ss, S setup fall (D0=1 D1=0), clock-to-Q
-                    # 312.9 ps with D 0.8 ns before e2, 309.6 ps at 1.0 ns, 309.12 ps from 1.1 ns on
-                    # (D before the clock's inactive edge at e2 - 1 ns enters at that edge); 0.4 ns
-                    # after the hold window of e1 (at most 0.27 ns in the library)
-OBS = 0.9e-9        # Q is read this long after e2
-PUSH = 1.10         # clock-to-Q push-out limit (the Liberty's 10 % criterion)
-C_WIRE = 2e-15      # Q wire load beside the kit inverter
-TSTOP = E2 + OBS + 10e-12
+T = _ps("period_ps")            # active edge to active edge
+E1 = _ps("first_edge_ps")       # first active edge (ideal source start); the DC start has the clock inactive
+E2 = E1 + T                     # measured edge
+RAMP = _ps("ramp_ps")           # ideal source ramps, 0-100 %
+# hold/reference: D takes the value to capture EARLY before e2 (source time). Longer than every setup the
+# library states (the largest, 0.8 ns, is the bracket end of the withdrawn evf_tspcs_* at ss), and long
+# enough for the reference to be the settled clock-to-Q: evf_c2mosmux_1 ss, S setup fall (D0=1 D1=0),
+# clock-to-Q 312.9 ps with D 0.8 ns before e2, 309.6 ps at 1.0 ns, 309.12 ps from 1.1 ns on (D before
+# the clock's inactive edge at e2 - 1 ns enters at that edge); 0.4 ns after the hold window of e1 (at
+# most 0.27 ns in the library)
+EARLY = _ps("d_early_ps")
+OBS = _ps("observe_ps")         # Q is read this long after e2
+PUSH = spec.get("limit.setup_hold_pushout")     # clock-to-Q push-out limit (the Liberty's criterion)
+C_WIRE = spec.sec(_B["c_wire_ff"], "ff")        # Q wire load beside the kit inverter
+TSTOP = E2 + OBS + _ps("stop_after_ps")
+# Logic levels and measurement thresholds (fractions of VDD), as the kit's Liberty
+LOW = spec.get("threshold.low_pct") / 100       # a 0 below this
+HIGH = spec.get("threshold.high_pct") / 100     # a 1 above this
+DELAY = spec.get("threshold.delay_pct") / 100   # delay and offset crossings
+SLEW_LO = spec.get("threshold.slew_lower_pct") / 100
+SLEW_HI = spec.get("threshold.slew_upper_pct") / 100
 
 # Placement: cases sit MARGIN from L (the far side FAR above it); a measured offset must land WIN_LO..WIN_HI
 # on its side of L (the far side within FAR_TOL of its target), else the copy is re-timed from its own
 # measurement and rerun, at most FIX_ROUNDS times.
-MARGIN = 5e-12
-WIN_LO, WIN_HI = 2e-12, 8e-12
-FAR, FAR_TOL = 15e-12, 3e-12
+MARGIN = _ps("margin_ps")
+WIN_LO, WIN_HI = _ps("window_lo_ps"), _ps("window_hi_ps")
+FAR, FAR_TOL = _ps("far_ps"), _ps("far_tol_ps")
 FIX_ROUNDS = 3
+# the D source of a case starts at least D_GUARD after the D measurement opens (e1 + T/4) or, for hold,
+# after the early change's ramp, and at most D_LATEST after e2
+D_GUARD, D_LATEST = _ps("d_guard_ps"), _ps("d_latest_ps")
 # .tran maximum step (and print step). Step study (flow/liberty/sta_tran_step.py, evf_tspc_1 and
 # evf_tspcmux_1 at tt and ss, against 1 ps): at 3 ps the pin offsets move <= 0.043 ps, clock-to-Q
 # <= 0.47 ps (<= 0.08 ps within 1.0..1.2 x the reference, where the verdict is decided), the
 # reference <= 0.02 ps; at 5 ps clock-to-Q of pushed-out copies moves up to 2.1 ps, at 10 ps 9.9 ps.
-TMAX_DEFAULT = 3e-12
+TMAX_DEFAULT = _ps("max_step_ps")
 # Copies per deck: all copies of a deck share ngspice's time step, so a deck costs more than its
 # copies run alone once it holds many (evf_tspcmux_1, 3 ps, CPU per copy: 0.40 s alone, 0.365 s
 # in decks of 2 or 4, 0.41 s in 8, 0.52 s in 16; 5 ps, 48 copies: 0.49 s). Four to a deck.
@@ -513,7 +529,7 @@ def d_events(c):
 def write_deck(path, cell, ports, corner, copies, tmax):
     cc = CORNERS[corner]
     vdd = cc["vdd"]
-    h = vdd / 2
+    h = DELAY * vdd
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     std = os.path.join(kit, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     inact = 0 if cell.clock_edge == "rise" else 1
@@ -583,7 +599,7 @@ def write_deck(path, cell, ports, corner, copies, tmax):
         L.append(f".meas tran m_qe_{i} FIND v(q_{i}) AT={E2 + OBS:.4e}")
         L.append(f".meas tran m_qp_{i} FIND v(q_{i}) AT={td_ck:.4e}")
         if c.kind == "ref":
-            lo, hi = 0.2 * vdd, 0.8 * vdd
+            lo, hi = SLEW_LO * vdd, SLEW_HI * vdd
             a, b = (lo, hi) if c.v else (hi, lo)
             L.append(f".meas tran m_dd_{i} param='m_dx_{i}-{E2 - EARLY:.9e}'")
             L.append(f".meas tran m_ds_{i} TRIG v(d_{i}) VAL={a} {ddir}=1 TD={td_d:.4e} TARG v(d_{i}) VAL={b} {ddir}=1 TD={td_d:.4e}")
@@ -699,11 +715,11 @@ class CellRun:
     def feasible(self, c):
         """The D edge under test must fall inside the bench: after the D measurement starts (e1 + T/4)
         and, for hold, after the early change's ramp; before e2 + 0.5 ns. Else the case is not placed."""
-        lo = E1 + T / 4 + 20e-12 if c.case[0] == "setup" else E2 - EARLY + RAMP + 20e-12
-        if lo <= c.t_src <= E2 + 0.5e-9:
+        lo = E1 + T / 4 + D_GUARD if c.case[0] == "setup" else E2 - EARLY + RAMP + D_GUARD
+        if lo <= c.t_src <= E2 + D_LATEST:
             return True
         c.note = (f"not placed: {c.case[0]} {c.case[1]} at L {TARGET[c.case[2]] * 1e12:+g} ps needs the D source "
-                  f"at {c.t_src * 1e9:.4f} ns, outside the bench ({lo * 1e9:.4f}..{(E2 + 0.5e-9) * 1e9:.4f} ns)")
+                  f"at {c.t_src * 1e9:.4f} ns, outside the bench ({lo * 1e9:.4f}..{(E2 + D_LATEST) * 1e9:.4f} ns)")
         return False
 
     def in_window(self, c):
@@ -785,14 +801,14 @@ class CellRun:
         vdd = CORNERS[self.corner]["vdd"]
         qv = c.v ^ int(c.invert)
         qe, qp = c.m.get("qe", math.nan), c.m.get("qp", math.nan)
-        new_ok = qe > 0.9 * vdd if qv else qe < 0.1 * vdd
-        old_ok = qp < 0.1 * vdd if qv else qp > 0.9 * vdd
+        new_ok = qe > HIGH * vdd if qv else qe < LOW * vdd
+        old_ok = qp < LOW * vdd if qv else qp > HIGH * vdd
         q_ok = new_ok and old_ok
         tcq = c.m.get("tcq", math.nan)
         ref = self.ref_of(c, c.v) if c.kind == "case" else c
         rm = ref.m
         tref = rm.get("tcq", math.nan)
-        ref_ok = (rm.get("qe", math.nan) > 0.9 * vdd if qv else rm.get("qe", math.nan) < 0.1 * vdd)
+        ref_ok = (rm.get("qe", math.nan) > HIGH * vdd if qv else rm.get("qe", math.nan) < LOW * vdd)
         if not ref_ok:
             tref = math.nan
         ok = q_ok and math.isfinite(tcq) and math.isfinite(tref) and tcq <= PUSH * tref
@@ -859,7 +875,8 @@ def run_sta(cr, lib_path, corner):
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0], formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lib", required=True, help="Liberty file under check")
-    ap.add_argument("--corner", required=True, help="tt (mos_tt 1.20 V 25 C) or ss (mos_ss 1.08 V 125 C)")
+    ap.add_argument("--corner", required=True, help=", ".join(
+        f"{n} ({c['mos']} {c['vdd']:.2f} V {c['temp']:g} C)" for n, c in CORNERS.items()))
     ap.add_argument("--pex", default="build/pex", help="folder of the extracted netlists <cell>.spice")
     ap.add_argument("--out", required=True, help="output folder (under build/)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice decks (default $JOBS or nproc)")
@@ -874,7 +891,7 @@ def main(argv):
         EARLY = a.early * 1e-12
     try:
         if a.corner not in CORNERS:
-            raise UserError(f"--corner '{a.corner}': unknown corner (tt or ss)")
+            raise UserError(f"--corner '{a.corner}': unknown corner ({' or '.join(CORNERS)})")
         jobs = a.jobs or int(os.environ.get("JOBS", "0") or 0) or os.cpu_count() or 1
         if jobs < 1:
             raise UserError(f"--jobs {jobs}: must be at least 1")

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """sta_tran_step.py -- the .tran maximum-step study of flow/liberty/sta_tran.py.
 
-Usage: flow/liberty/sta_tran_step.py --lib FILE --corner tt|ss --out DIR [--jobs N] [--steps 10,5,2,1] CELL...
+Usage: flow/liberty/sta_tran_step.py --lib FILE --corner CORNER --out DIR [--jobs N] [--steps 10,5,2,1] CELL...
 
 The cases are placed at the finest step (the last of --steps); then the same decks (same source times)
 are run at every step and the pin offsets, clock-to-Q and references are compared with the finest
@@ -15,13 +15,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import sta_tran as st  # noqa: E402
 
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib", required=True)
-    ap.add_argument("--corner", required=True)
+    ap.add_argument("--corner", required=True, help="a corner of sta_tran.py (spec/evalflop.toml, with a Liberty name)")
     ap.add_argument("--pex", default="build/pex")
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=None)
@@ -30,7 +31,7 @@ def main(argv):
     a = ap.parse_args(argv)
     try:
         if a.corner not in st.CORNERS:
-            raise st.UserError(f"--corner '{a.corner}': unknown corner (tt or ss)")
+            raise st.UserError(f"--corner '{a.corner}': unknown corner ({' or '.join(st.CORNERS)})")
         steps = [float(x) for x in a.steps.split(",")]
         _, cells = st.read_cells(a.lib, a.corner, a.cells)
     except (st.UserError, ValueError) as e:
