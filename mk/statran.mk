@@ -1,9 +1,9 @@
 # The Liberty setup/hold constraints checked by OpenSTA against transient simulation.
 #   make sta-tran-check  (test) flow/liberty/sta_tran.py on every flop cell (LIB_FLOPS, mk/liberty.mk) at
-#                        tt and ss: each data pin's setup/hold rise/fall value L of the committed Liberty
-#                        is placed at L - 5, L + 5 and L + 15 ps (measured at the pins) in every state of
-#                        the other data inputs; OpenSTA's slack of that check must agree with the
-#                        transient (met: every state passes; violated: some state fails). Independent of crates/charz: own
+#                        each characterised corner (STATRAN_CORNERS): each data pin's setup/hold rise/fall
+#                        value L of the committed Liberty is placed at L - 5, L + 5 and L + 15 ps (measured
+#                        at the pins) in every state of the other data inputs; OpenSTA's slack of that
+#                        check must agree with the transient (met: every state passes; violated: some state fails). Independent of crates/charz: own
 #                        decks from the Liberty header's bench. One result `sta-tran <cell>-<corner>`;
 #                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the file leaves
 #                        out passes only as a withdrawn cell named there as left out (it does not work
@@ -20,10 +20,12 @@
 #   make -o build/pex.stamp sta-tran-check
 STATRAN := flow/liberty/sta_tran.py
 STATRAN_DIR := $(BUILD)/liberty/statran
-STATRAN_CORNERS ?= tt ss
-STATRAN_LIB_tt := $(LIB_DIR)/evalflop_typ_1p20V_25C.lib
-STATRAN_LIB_ss := $(LIB_DIR)/evalflop_slow_1p08V_125C.lib
-DAMAGE_CORNER ?= tt
+# the characterised corners (spec/evalflop.toml flow.characterised), each with its Liberty file; the
+# damaged copies run at the first of them
+STATRAN_CORNERS ?= $(SPEC_CHARACTERISED_CORNERS)
+$(foreach k,$(SPEC_CORNERS),$(if $(SPEC_CORNER_$(k)_LIBERTY),\
+  $(eval STATRAN_LIB_$(k) := $(LIB_DIR)/evalflop_$(SPEC_CORNER_$(k)_LIBERTY).lib)))
+DAMAGE_CORNER ?= $(firstword $(SPEC_CHARACTERISED_CORNERS))
 DAMAGE_SWAP_CELL ?= evf_tspc_1
 DAMAGE_SWAP_PIN ?= D
 # evf_tspcmux_1 D0 setup fall at tt: 130.9 ps with D1 = 0, 171.1 ps with D1 = 1 (this check's bench,
@@ -45,9 +47,9 @@ EXPECT += $(foreach k,$(STATRAN_CORNERS),$(addsuffix -$(k),$(addprefix sta-tran/
 # its cells fail; the exit status says only whether all cases agree and is not needed here.
 sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/damage_lib.py
 	@mkdir -p $(STATRAN_DIR)
-	@for k in $(STATRAN_CORNERS); do \
+	@for kl in $(foreach k,$(STATRAN_CORNERS),$(k):$(STATRAN_LIB_$(k))); do \
+	  k=$${kl%%:*}; lib=$${kl#*:}; \
 	  d=$(STATRAN_DIR)/$$k; rm -f $$d/summary.tsv; \
-	  lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
 	  here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_FLOPS)); out=$$(flow/liberty/in_lib.sh out $$lib $(LIB_FLOPS)); \
 	  flow/stagetime.sh sta-tran-$$k python3 $(STATRAN) --lib $$lib --corner $$k --pex $(PEX_DIR) --out $$d \
 	    --jobs $(JOBS) $$here > $(STATRAN_DIR)/$$k.log 2>&1; \
@@ -65,8 +67,7 @@ sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/d
 	  if [ -f $$d/summary.tsv ]; then cut -f1-5,10 $$d/summary.tsv | column -t -s $$'\t'; \
 	  else echo "sta-tran $$k: no summary (see $(STATRAN_DIR)/$$k.log)"; fi; \
 	done
-	@k=$(DAMAGE_CORNER); dd=$(STATRAN_DIR)/damaged; mkdir -p $$dd; \
-	lib=$(STATRAN_LIB_tt); [ $$k = ss ] && lib=$(STATRAN_LIB_ss); \
+	@k=$(DAMAGE_CORNER); lib=$(STATRAN_LIB_$(DAMAGE_CORNER)); dd=$(STATRAN_DIR)/damaged; mkdir -p $$dd; \
 	damaged() { what=$$1 cell=$$2 item=$$3; shift 3; \
 	  rm -rf $$dd/$$what; mkdir -p $$dd/$$what; \
 	  if python3 flow/liberty/damage_lib.py --lib $$lib --out $$dd/$$what/$$what.lib "$$@" > $$dd/$$what/damage.log 2>&1; then \

@@ -16,12 +16,15 @@
 set -u
 out=$1
 mkdir -p "$out"
-kitlib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the typical corner of spec/evalflop.toml and the kit Liberty of its name
+corner=tt
+liberty=$(python3 flow/spec.py get corner.$corner.liberty) || exit 1
+kitlib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$liberty.lib
 sta_run() {  # name, extra SDC lines: writes $out/name.tsv and $out/name.rpt
   local name=$1 extra=$2
   { cat tests/cases/sta/tiny.sdc; printf '%s\n' "$extra"; } > "$out/$name.sdc"
   rm -f "$out/$name.tsv"
-  LIBS=$kitlib NETLIST=tests/cases/sta/tiny.v TOP=tiny SPEF= SDC="$out/$name.sdc" CORNER=tt OUT="$out/$name.tsv" \
+  LIBS=$kitlib NETLIST=tests/cases/sta/tiny.v TOP=tiny SPEF= SDC="$out/$name.sdc" CORNER=$corner OUT="$out/$name.tsv" \
     sta -no_init -exit flow/orfs/sta.tcl > "$out/$name.rpt" 2>&1
 }
 # expect NAME pass|fail [AWK-CONDITION on the summary line]
