@@ -9,7 +9,8 @@ GATE_SEQ.txt     the bits the gate-level Icarus bench (verilog/tb/tb_prbs7.v, +s
                  `prbs`, one per line: bit i is the output after rising clk edge i (edge 0 loads the seed)
 OUTDIR           deck, .spiceinit copy, dut.spice, ngspice log, report.txt and summary.tsv
 
-Bench (typical corner: `.lib cornerMOSlv.lib mos_tt`, 1.20 V, 25 C; kit models; pre_layout=0 on every
+Bench (spec/evalflop.toml: the typical corner tt, `.lib cornerMOSlv.lib mos_tt`, 1.20 V, 25 C; the
+block's period block.prbs7.period_ns; the rest [bench.prbs7_tran]; kit models; pre_layout=0 on every
 extracted device as everywhere in the project, flow/magic/README.md):
 - the extracted subcircuits are renamed <name>_pex so they can sit beside the kit's schematic netlist
   (whose sg13g2_inv_1 drives and loads the block, as in the cell benches of crates/charz);
@@ -37,8 +38,14 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
+import spec  # noqa: E402  (spec/evalflop.toml: the corner, the block's period and this bench)
+
+B = spec.get("bench.prbs7_tran")
+CORNER = spec.corner("tt")      # the typical corner
 args = sys.argv[1:]
-opts = {"--period": "1.0", "--bits": "128"}
+opts = {"--period": spec.num(spec.get("block.prbs7.period_ns")), "--bits": str(B["bits"])}
 pos = []
 i = 0
 while i < len(args):
@@ -53,9 +60,11 @@ if len(pos) != 3:
 pex, seqf, out = pos
 T = float(opts["--period"]) * 1e-9
 NB = int(opts["--bits"])
-VDD = 1.2
-T0 = 2e-9
-RAMP = 40e-12
+VDD = CORNER["vdd_v"]
+T0 = spec.sec(B["start_ps"], "ps")
+RAMP = spec.sec(B["ramp_ps"], "ps")
+LOW = spec.get("threshold.low_pct") / 100      # a sampled 0 below LOW * VDD, a 1 above HIGH * VDD
+HIGH = spec.get("threshold.high_pct") / 100
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 os.makedirs(out, exist_ok=True)
@@ -121,11 +130,11 @@ if w1 > tstop:
     tstop = w1 + 0.05 * T
 samples = [T0 + i * T + 0.9 * T for i in range(NB)]
 port_node = {"clk": "ck", "load": "ld", "prbs": "q", "VDD": "vdut", "VSS": "0"}
-deck = ["* prbs7 extracted block, mos_tt 1.20 V 25 C (flow/designs/prbs7_tran.py)",
-        ".lib cornerMOSlv.lib mos_tt",
+deck = ["* prbs7 extracted block, %s %.2f V %g C (flow/designs/prbs7_tran.py)" % (CORNER["model"], VDD, CORNER["temp_c"]),
+        ".lib cornerMOSlv.lib %s" % CORNER["model"],
         ".include %s" % os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
         ".include dut.spice",
-        ".temp 25",
+        ".temp %g" % CORNER["temp_c"],
         ".option rshunt=1e12 klu",
         "Vdut vdut 0 %g" % VDD, "Vck vck 0 %g" % VDD, "Vckr vckr 0 %g" % VDD, "Vvdd vdd 0 %g" % VDD,
         "Vcks cks 0 " + pwl(ck),
@@ -135,8 +144,8 @@ deck = ["* prbs7 extracted block, mos_tt 1.20 V 25 C (flow/designs/prbs7_tran.py
         "Xdld ld lds vdd 0 sg13g2_inv_1",
         "Xdut %s prbs7_pex" % " ".join(port_node[p] for p in ports),
         "Xlq qb q vdd 0 sg13g2_inv_1",
-        "Cq q 0 2f",
-        ".tran 10p %.6gp" % (tstop * 1e12),
+        "Cq q 0 %sf" % spec.num(B["c_wire_ff"]),
+        ".tran %sp %.6gp" % (spec.num(B["step_ps"]), tstop * 1e12),
         ".measure tran e_dut integ i(Vdut) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12),
         ".measure tran e_ck integ i(Vck) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12),
         ".measure tran e_ckr integ i(Vckr) from=%.6gp to=%.6gp" % (w0 * 1e12, w1 * 1e12)]
@@ -169,9 +178,9 @@ for i in range(NB):
     g = gate[i] if i < len(gate) else "?"
     if v is None:
         b = "?"
-    elif v >= 0.9 * VDD:
+    elif v >= HIGH * VDD:
         b = "1"
-    elif v <= 0.1 * VDD:
+    elif v <= LOW * VDD:
         b = "0"
     else:
         b = "x"

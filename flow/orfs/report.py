@@ -7,9 +7,18 @@ usage: report.py OUT.md LIB_KIND FLOP [FLOP ...]
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
+import spec  # noqa: E402  (spec/evalflop.toml: the corners, the block's clock, the transient's bench)
+
 out, lib_kind, flops = sys.argv[1], sys.argv[2], sys.argv[3:]
 R = "build/reports/designs"
 BLOCKS = ["prbs7", "ser8", "des8", "allcells"]
+# signoff STA corners (their columns, in this order) and the extracted prbs7 transient's corner and bench
+STA_CORNERS = spec.flow_corners("block_sta")
+TT = spec.corner("tt")
+TRAN = spec.get("bench.prbs7_tran")
+PRBS7_GHZ = 1 / spec.get("block.prbs7.period_ns")
 
 
 def row(path):
@@ -27,16 +36,23 @@ lines = ["# Demonstrators placed and routed by OpenROAD (ORFS, ihp-sg13g2)", "",
          "period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). Our",
          "Liberty's setup/hold constraints are checked by OpenSTA against transient simulation (make sta-tran-check).",
          "Energy/bit (prbs7 only): one ngspice transient of the Magic extraction (C-only) of the routed merged GDS,",
-         "mos_tt 1.20 V 25 C, pre_layout=0, clk at the stated 1 GHz through a kit sg13g2_inv_1, prbs into a kit",
-         "sg13g2_inv_1 + 2 fF: (block VDD energy + clk-driver energy minus an unloaded reference driver's) over 127",
-         "periods / 127, i.e. per output bit, clock tree, muxes and XOR included; the transient's 128 output bits",
+         "%s %.2f V %g C, pre_layout=0, clk at the stated %g GHz through a kit sg13g2_inv_1, prbs into a kit"
+         % (TT["model"], TT["vdd_v"], TT["temp_c"], PRBS7_GHZ),
+         "sg13g2_inv_1 + %s fF: (block VDD energy + clk-driver energy minus an unloaded reference driver's) over 127"
+         % spec.num(TRAN["c_wire_ff"]),
+         "periods / 127, i.e. per output bit, clock tree, muxes and XOR included; the transient's %d output bits"
+         % TRAN["bits"],
          "equal the gate-level simulation's (flow/designs/prbs7_tran.py).", ""]
 if lib_kind != "views":
     lines += ["**Liberty: TEMPORARY bring-up file (flow/orfs/bringup_lib.py)**: clock-to-Q from the extracted-netlist",
               "characterisation (build/reports/char.tsv), load slope, transitions, setup/hold and pin caps are",
               "placeholders. The STA numbers below are therefore indicative only until views/lib/*.lib exists.", ""]
-lines += ["| block | flop | cells | flops | cell area um2 | flop area um2 | core um2 | tt slack setup / hold @ stated (ns) | tt min period ns (fmax GHz) | ss slack setup / hold (ns) | ss min period ns (fmax GHz) | energy/bit |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+# per STA corner: slack at the stated clock (the first corner's heading says so), min period
+cols = ["block", "flop", "cells", "flops", "cell area um2", "flop area um2", "core um2"]
+for i, k in enumerate(STA_CORNERS):
+    cols += ["%s slack setup / hold%s (ns)" % (k, " @ stated" if i == 0 else ""), "%s min period ns (fmax GHz)" % k]
+cols.append("energy/bit")
+lines += ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
 def energy(b, f):
     if b != "prbs7":
         return "-"
@@ -55,8 +71,7 @@ for b in BLOCKS:
         st = row(os.path.join(R, "stats_%s_%s.tsv" % (b, key)))
         if st is None:
             continue
-        tt = row(os.path.join(R, "sta_%s_%s_tt.tsv" % (b, f))) if b != "allcells" else row(os.path.join(R, "sta_%s_%s_tt.tsv" % (b, flops[0])))
-        ss = row(os.path.join(R, "sta_%s_%s_ss.tsv" % (b, f))) if b != "allcells" else row(os.path.join(R, "sta_%s_%s_ss.tsv" % (b, flops[0])))
+        sta = [row(os.path.join(R, "sta_%s_%s_%s.tsv" % (b, flops[0] if b == "allcells" else f, k))) for k in STA_CORNERS]
 
         # sta.tcl writes the slacks unrounded (for the gate); the table shows them to the ps
         def sl(r):
@@ -64,9 +79,9 @@ for b in BLOCKS:
 
         def mp(r):
             return ("%.3f (%.2f)" % (float(r[5]), float(r[6]))) if r else "-"
-        lines.append("| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
-            b, "all cells" if b == "allcells" else f, st[1], st[3], st[2], st[4], st[5], sl(tt), mp(tt), sl(ss), mp(ss),
-            energy(b, f)))
+        cells = [b, "all cells" if b == "allcells" else f, st[1], st[3], st[2], st[4], st[5]]
+        cells += [x for r in sta for x in (sl(r), mp(r))] + [energy(b, f)]
+        lines.append("| " + " | ".join(cells) + " |")
 lines.append("")
 # the checker's verdict per block (clock clk; derived clocks per flop instance)
 rules = []
