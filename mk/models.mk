@@ -4,9 +4,11 @@
 #                         96-cycle random-D run vs the Icarus model, divide-by-2, dominance of the
 #                         ratioed / N-MOS-like blocks; one result per cell (check "schematic").
 SCH_DIR := $(BUILD)/sim/schematic
-# Transient corners of the schematic bench: tt and ss are checked on the extracted netlists by
-# `make postlayout`, so the schematic runs cover the others (all five: SCH_TRAN_CORNERS=tt,ss,ff,sf,fs).
-SCH_TRAN_CORNERS ?= ff,sf,fs
+# Transient corners of the schematic bench: the characterised corners are checked on the extracted
+# netlists by `make postlayout`, so the schematic runs cover the others (spec/evalflop.toml
+# flow.schematic; all of them: SCH_TRAN_CORNERS=tt,ss,ff,sf,fs). Comma-separated (EVF_TRAN_CORNERS).
+SCH_EMPTY :=
+SCH_TRAN_CORNERS ?= $(subst $(SCH_EMPTY) $(SCH_EMPTY),$(comma),$(strip $(SPEC_SCHEMATIC_CORNERS)))
 
 .PHONY: schematic-check verilog-check
 TEST_TARGETS += schematic-check verilog-check

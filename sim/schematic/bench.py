@@ -18,26 +18,50 @@ D0 D1 S) with its own stream, stream i = stim.txt rotated by 32*i bits, against 
 of the cell's model on the same streams (bench written by merged_tb()); div2 closes the loop
 through the logic: XOR and NAND with A = Q, B = 1 (Q toggles with no inverter), mux with
 S = 1, D1 = !Q through evf_inv_1, D0 = 0.
-Corners (transient): tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V -40 C, sf/fs 1.08 V 125 C.
-Corners (dominance): ss, sf, fs at 1.08 V and 125 C and -40 C (tt 1.2 V 25 C shown for reference).
+Corners, bench constants and limits come from spec/evalflop.toml:
+Corners (transient): flow.characterised + flow.schematic (tt 1.2 V 25 C, ss 1.08 V 125 C, ff 1.32 V
+-40 C, sf/fs 1.08 V 125 C).
+Corners (dominance): flow.dominance_required (ss, sf, fs at 1.08 V and 125 C and -40 C) and
+flow.dominance_reference (tt 1.2 V 25 C, shown for reference).
 """
 import os, re, subprocess, sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, 'flow'))
+sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
+import spec  # noqa: E402  (spec/evalflop.toml)
+
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 STIM = os.path.join(ROOT, 'sim/schematic/stim.txt')
-CLOCK_MHZ = float(os.environ.get('EVF_CLOCK_MHZ', 500.0))   # override only for exploration
-TRAN_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ff', 1.32, -40), ('sf', 1.08, 125), ('fs', 1.08, 125)]
-# make test runs the transients at the corners the post-layout check (tt, ss on extracted netlists)
-# does not cover; EVF_TRAN_CORNERS=tt,ss,ff,sf,fs runs them all for sizing work.
+_B = spec.get('bench.schematic')
+CLOCK_MHZ = float(os.environ.get('EVF_CLOCK_MHZ', _B['clock_mhz']))   # override only for exploration
+
+
+def _pvt(name):
+    """(process, vdd, temp) of a corner of the specification."""
+    c = spec.corner(name)
+    return (c['process'], c['vdd_v'], c['temp_c'])
+
+
+# the kit's model section of each process (cornerMOSlv.lib)
+MODEL = {c['process']: c['model'] for c in map(spec.corner, spec.load()['corner'])}
+# every corner: those the post-layout check covers on the extracted netlists (flow.characterised) and
+# the others (flow.schematic). make test runs the latter (EVF_TRAN_CORNERS, mk/models.mk);
+# EVF_TRAN_CORNERS=tt,ss,ff,sf,fs runs them all for sizing work.
+TRAN_CORNERS = [_pvt(n) for n in spec.flow_corners('characterised') + spec.flow_corners('schematic')]
 if os.environ.get('EVF_TRAN_CORNERS'):
     _want = os.environ['EVF_TRAN_CORNERS'].split(',')
     TRAN_CORNERS = [c for c in TRAN_CORNERS if c[0] in _want]
-DOM_CORNERS = [('tt', 1.2, 25), ('ss', 1.08, 125), ('ss', 1.08, -40), ('sf', 1.08, 125), ('sf', 1.08, -40),
-               ('fs', 1.08, 125), ('fs', 1.08, -40)]
-DOM_REQUIRED = {'ss', 'sf', 'fs'}
-MARGIN_MV = 100.0
-TRISE = 50e-12          # clock and data edges
+DOM_CORNERS = [_pvt(n) for n in spec.flow_corners('dominance_reference') + spec.flow_corners('dominance_required')]
+DOM_REQUIRED = {_pvt(n)[0] for n in spec.flow_corners('dominance_required')}
+MARGIN_MV = float(spec.get('limit.dominance_margin_mv'))
+TRISE = spec.sec(_B['edge_ps'], 'ps')           # clock and data edges
+C_WIRE_FF = _B['c_wire_ff']                     # Q wire load per unit of drive, fF
+STEP = spec.num(_B['step_ps']) + 'p'            # transient step (caps ngspice's time step)
+VT_CURRENT = _B['vt_current_na'] / 1e9          # constant-current threshold: this x W/L (nA -> A)
+# full swing: a 0 within LOW x VDD of VSS, a 1 within (1 - HIGH) x VDD of VDD
+RAIL0 = spec.get('threshold.low_pct') / 100
+RAIL1 = (100 - spec.get('threshold.high_pct')) / 100
 
 # Ratioed / N-MOS-like blocks: (output net, pull-up device, pull-down device,
 #   forced gate nets {net: 0|1}, dominant level 'low'|'high', what the output drives, Table-1 text)
@@ -149,7 +173,7 @@ def cdl_to_spice(txt):
 
 
 def header(corner, vdd, temp):
-    return (f'* evalflop schematic bench\n.lib cornerMOSlv.lib mos_{corner}\n.temp {temp}\n'
+    return (f'* evalflop schematic bench\n.lib cornerMOSlv.lib {MODEL[corner]}\n.temp {temp}\n'
             f'.param vdd={vdd}\n')
 
 
@@ -206,9 +230,9 @@ def expected(cell, neg, nbits, d):
 
 
 def load(cell):
-    """Q load: drive 1 = one evf_inv_1 input + 5 fF wire; drive 2 = twice that."""
+    """Q load: drive 1 = one evf_inv_1 input + C_WIRE_FF (5 fF) wire; drive 2 = twice that."""
     n = 2 if cell.endswith('_2') else 1
-    return ''.join(f'Xld{i} Q ld{i} vdd 0 evf_inv_1\n' for i in range(n)) + f'Cw Q 0 {5 * n}f\n'
+    return ''.join(f'Xld{i} Q ld{i} vdd 0 evf_inv_1\n' for i in range(n)) + f'Cw Q 0 {C_WIRE_FF * n}f\n'
 
 
 def tran_deck(cell, corner, vdd, temp, mode, bits):
@@ -242,7 +266,7 @@ def tran_deck(cell, corner, vdd, temp, mode, bits):
     # tstep caps ngspice's step (edges are breakpoints, truncation error control stays). 50p gives
     # reports identical to 10p (evf_tspc_1, evf_c2mosxor_2 at ff/sf/fs) in 2.7x less time
     # (8 s vs 22 s, 23 s vs 65 s); 10p had in turn matched 2p at 4.7x less.
-    s += (f'.control\nset wr_singlescale\ntran 50p {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
+    s += (f'.control\nset wr_singlescale\ntran {STEP} {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
     return s, T, n
 
 
@@ -258,23 +282,28 @@ def check_tran(cell, corner, vdd, temp, d, bits, exp):
             continue
         rows = read_wrdata(os.path.join(d, mode + '.txt'))
         os.remove(os.path.join(d, mode + '.txt'))
-        got, worst, errs = [], 0.0, 0
+        got, w0, w1, errs = [], 0.0, 0.0, 0
         for k in range(n):
             v = interp(rows, 1, (k + 1.95) * T)
             bit = 1 if v > vdd / 2 else 0
             got.append(bit)
             if mode == 'seq' or k >= 2:   # div2 starts from an undefined DC state: settle 2 cycles
-                worst = max(worst, abs(vdd - v) if bit else abs(v))
+                if bit:
+                    w1 = max(w1, abs(vdd - v))
+                else:
+                    w0 = max(w0, abs(v))
+        worst = max(w0, w1)
+        swing = w0 <= RAIL0 * vdd and w1 <= RAIL1 * vdd
         if mode == 'seq':
             for k in range(n):
                 if exp[k] in '01' and int(exp[k]) != got[k]:
                     errs += 1
-            ok = errs == 0 and worst <= 0.1 * vdd
+            ok = errs == 0 and swing
             res[mode] = (ok, f'{n} cycles, {errs} mismatches, worst level {worst * 1000:.0f} mV from rail'
                          f', Q={"".join(map(str, got))}')
         else:
             tog = sum(1 for k in range(2, n) if got[k] == got[k - 1])
-            ok = tog == 0 and worst <= 0.1 * vdd
+            ok = tog == 0 and swing
             res[mode] = (ok, f'{n} cycles, {tog} missed toggles, worst level {worst * 1000:.0f} mV from rail')
     return res
 
@@ -311,12 +340,12 @@ def dom_deck(cell, corner, vdd, temp):
             meas.append((i, f'meas dc th{i} find v(sw) when v(vi{i})={vdd / 2} cross=1'))
         elif kind == 'vtn':
             n_ = max((v for k, v in drv if 'nmos' in v['model']), key=lambda v: v['w'])
-            icc = 100e-9 * n_['w'] / 0.13
+            icc = VT_CURRENT * n_['w'] / 0.13
             s += f'Vtd{i} td{i} 0 {{vdd}}\nXT{i} td{i} sw 0 0 sg13_lv_nmos w={n_["w"]}u l=0.13u ng=1 m=1\n'
             meas.append((i, f'meas dc th{i} find v(sw) when i(Vtd{i})=-{icc:.4e} cross=1'))
         else:
             p_ = max((v for k, v in drv if 'pmos' in v['model']), key=lambda v: v['w'])
-            icc = 100e-9 * p_['w'] / 0.13
+            icc = VT_CURRENT * p_['w'] / 0.13
             s += f'XT{i} 0 sw vdd vdd sg13_lv_pmos w={p_["w"]}u l=0.13u ng=1 m=1\nVtd{i} vdd tdp{i} 0\n'
             s = s.replace(f'XT{i} 0 sw vdd vdd', f'XT{i} 0 sw tdp{i} vdd')
             meas.append((i, f'meas dc th{i} find v(sw) when i(Vtd{i})={icc:.4e} cross=1'))
