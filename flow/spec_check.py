@@ -10,8 +10,8 @@ The literals looked for, all derived from the specification:
     variable) set to a real number (not a count, not a power of ten) that is a value of the [bench.*],
     [limit] or [threshold] sections or a corner's supply or temperature, in the units code holds it (a ramp
     of 40 ps as 40e-12, a percentage of 20 as 0.2): the value is typed again under another name;
-  - an SDC command with a number (create_clock, set_input_delay, set_max_transition ...): SDCs are written
-    from the specification (flow/spec.py sdc), none is typed;
+  - an SDC command with a number (create_clock, set_input_delay, set_max_transition ...) in designs/ or an
+    SDC or Tcl file: SDCs are written from the specification (flow/spec.py sdc), none is typed;
   - a Make assignment of HOLD_SLACK_MARGIN to a number.
 Comments are not searched (Rust //, shell/Make/Tcl #, SPICE *, Python comments and docstrings), nor
 Markdown, nor a Rust file's test module (from #[cfg(test)] on) nor this file and flow/spec.py (the
@@ -34,6 +34,15 @@ SDC_CMDS = r"\b(create_clock|create_generated_clock|set_input_delay|set_output_d
            r"set_max_transition|set_max_capacitance|set_max_fanout|set_timing_derate)\b[^\n]*\d"
 
 
+SDC_WHAT = "SDC constraint (write it from the spec)"
+
+
+def sdc_file(rel):
+    """Where a constraint is a block's or a bench's: designs/, SDC and Tcl files (a shell script that plants
+    a violation for the STA gate's own cases is not a constraint of the library)."""
+    return rel.startswith("designs/") or rel.endswith((".sdc", ".tcl"))
+
+
 def patterns(S):
     pats, have, out = [], set(), []
     for name, c in S["corner"].items():
@@ -42,7 +51,7 @@ def patterns(S):
             pats.append((re.escape(c["liberty"]), f"corner {name} Liberty name"))
         if c["vdd_v"] != S["supply"]["vdd_v"]:
             pats.append((r"(?<![\w.])" + re.escape(f"{c['vdd_v']:g}") + r"(?![\w.])", f"corner {name} supply"))
-    pats.append((SDC_CMDS, "SDC constraint (write it from the spec)"))
+    pats.append((SDC_CMDS, SDC_WHAT))
     pats.append((r"^\s*(export\s+)?HOLD_SLACK_MARGIN\s*[?:]?=\s*[0-9.]", "limit.hold_repair_margin_ns"))
     for p, w in pats:
         if p not in have:
@@ -220,6 +229,8 @@ def main():
         files += 1
         for n, code in code_lines(rel, text):
             for p, what in pats:
+                if what == SDC_WHAT and not sdc_file(rel):
+                    continue
                 m = p.search(code)
                 if m:
                     print(f"{rel}:{n}: {m.group(0)[:60]!r}: {what} typed again (read it from the spec)")
