@@ -1,10 +1,15 @@
 # OpenSTA on a routed block: Liberty of one corner (kit + ours), the routed netlist, its SPEF, the block's
 # SDC with propagated clocks. Reports setup/hold slack at the stated clock and the smallest clk period
-# with non-negative setup and hold slack (bisection on the SDC's clk_period; generated clocks follow).
-# env: LIBS NETLIST TOP SPEF (may be empty: no parasitics) SDC (files, read in order) CORNER OUT (summary
-# line file). The summary holds the slacks unrounded (the gate, flow/orfs/sta_gate.sh, compares them with 0:
-# a slack printed with 3 decimals reads -0.000 at -0.4 ps) and the counts of max slew, max capacitance and
-# max fanout violations against the limits of the Liberty files and the SDC.
+# whose setup and hold slack meet the spec's limits (limit.setup_slack_ns, limit.hold_slack_ns of
+# spec/evalflop.toml; bisection on the SDC's clk_period; generated clocks follow).
+# env: LIBS NETLIST TOP SPEF (may be empty: no parasitics) SDC (files, read in order) CORNER (the name the
+# summary carries) OUT (summary line file). The summary holds the slacks unrounded (the gate,
+# flow/orfs/sta_gate.sh, compares them with the same limits: a slack printed with 3 decimals reads -0.000 at
+# -0.4 ps) and the counts of max slew, max capacitance and max fanout violations against the limits of the
+# Liberty files and the SDC.
+set spec_py [file join [file dirname [file normalize [info script]]] .. spec.py]
+set setup_lim [exec python3 $spec_py get limit.setup_slack_ns]
+set hold_lim [exec python3 $spec_py get limit.hold_slack_ns]
 foreach l $::env(LIBS) { read_liberty $l }
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
@@ -35,7 +40,7 @@ set n_cap [sta::max_capacitance_violation_count]
 set n_fanout [sta::max_fanout_violation_count]
 puts "stated period $stated ns: worst setup slack $s_max ns, worst hold slack $s_min ns"
 puts "violations at the stated period: max slew $n_slew, max capacitance $n_cap, max fanout $n_fanout"
-# bisection for the smallest period meeting setup and hold (hold does not depend on it here except
+# bisection for the smallest period meeting the setup and hold limits (hold does not depend on it here except
 # through the generated clocks' edges, so both are checked)
 # Each bisection point is judged by the majority of three periods p - 0.1 ps, p, p + 0.1 ps: OpenSTA
 # pairs the edges of a generated clock and its master modulo the generated period in floating point,
@@ -45,8 +50,9 @@ puts "violations at the stated period: max slew $n_slew, max capacitance $n_cap,
 # interval of periods; the vote only removes such isolated points from the min-period search. The
 # verdict at the stated period above is not affected (it is a single exact evaluation).
 proc meets {p} {
+  global setup_lim hold_lim
   apply_period $p
-  return [expr {[sta::time_sta_ui [sta::worst_slack_cmd max]] >= 0 && [sta::time_sta_ui [sta::worst_slack_cmd min]] >= 0}]
+  return [expr {[sta::time_sta_ui [sta::worst_slack_cmd max]] >= $setup_lim && [sta::time_sta_ui [sta::worst_slack_cmd min]] >= $hold_lim}]
 }
 set lo 0.05; set hi [expr {$stated * 4}]
 for {set i 0} {$i < 14} {incr i} {
