@@ -1,21 +1,25 @@
 # Demonstrator blocks placed and routed by OpenROAD-flow-scripts (issues 9 and 10 item 5).
 #   make designs                 allcells, prbs7, ser8, des8 through ORFS (build/designs/<FLOP>/<name>/)
 #   make designs FLOP=sg13g2_dfrbpq_1   the same blocks with the kit flop (side-by-side row)
-#   make designs-check           kit DRC + LVS of each merged GDS, OpenSTA (typ, slow) with SPEF,
-#                                Icarus gate-level benches (prbs7 127-bit period, ser8->des8 round trip)
+#   make designs-check           kit DRC + LVS of each merged GDS, OpenSTA (every block_sta corner of the
+#                                spec) with SPEF, Icarus gate-level benches (prbs7 127-bit period,
+#                                ser8->des8 round trip)
 #   make designs-report          reports/demonstrators.md (area, cell count, max clock, energy/bit; both
 #                                flops: runs the kit-flop build, its STA and its prbs7 transient first)
-#   make design-tran-prbs7       Magic extraction of the routed prbs7 + one ngspice transient (mos_tt
-#                                1.2 V 25 C) compared bit by bit with the gate-level sequence; energy/bit
+#   make design-tran-prbs7       Magic extraction of the routed prbs7 + one ngspice transient (corner and
+#                                supply: flow/designs/prbs7_tran.py) compared bit by bit with the
+#                                gate-level sequence; energy/bit
 #   make design-rules-<block>    evalflop rules on the block's transistor netlist (block CDL + cell CDLs
 #                                + kit CDL), in designs-check for every block (check 5)
-# Liberty: views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib when present, otherwise a TEMPORARY
-# bring-up Liberty written under build/designs/lib/ by flow/orfs/bringup_lib.py (see that file).
-FLOP ?= evf_tspc_1
-KIT_FLOP := sg13g2_dfrbpq_1
-DESIGNS := allcells prbs7 ser8 des8
+# Every constraint comes from spec/evalflop.toml (through build/spec/spec.mk): the blocks (scope.blocks of
+# release 1), the flops (flow.block_flop, flow.kit_flop), the STA corners (flow.block_sta) with their
+# Liberty and ORFS names (corner.<c>.liberty, .orfs), the hold repair margin (limit.hold_repair_margin_ns)
+# and each block's SDC ([block.<name>], written by flow/spec.py under build/spec/sdc/).
+FLOP ?= $(SPEC_BLOCK_FLOP)
+KIT_FLOP := $(SPEC_KIT_FLOP)
+DESIGNS := $(SPEC_BLOCKS)
 # allcells instantiates every cell itself and does not depend on FLOP
-DESIGNS_FLOP := prbs7 ser8 des8
+DESIGNS_FLOP := $(filter-out allcells,$(DESIGNS))
 DES_BUILD = $(BUILD)/designs
 FLOW_HOME ?= /opt/orfs/flow
 # Each ORFS run: a stated thread count (placement and routing may depend on it, so not the machine's core
@@ -23,43 +27,47 @@ FLOW_HOME ?= /opt/orfs/flow
 ORFS_CORES := 2
 ORFS_SEED := 42
 
+# corners of the blocks' STA and of ORFS's timing repair; per corner c: our Liberty EVF_LIB_<c> (committed
+# views/lib/evalflop_<liberty>.lib), the kit's, and the pair STA reads (STA_LIBS_<c>)
+DES_STA_CORNERS := $(SPEC_BLOCK_STA_CORNERS)
 EVF_LEF := $(BUILD)/lef/evalflop.lef
-LIB_TT_VIEW := views/lib/evalflop_typ_1p20V_25C.lib
-LIB_SS_VIEW := views/lib/evalflop_slow_1p08V_125C.lib
-ifneq ($(wildcard $(LIB_TT_VIEW)),)
-EVF_LIB_TT := $(LIB_TT_VIEW)
-EVF_LIB_SS := $(LIB_SS_VIEW)
-LIB_KIND := views
-else
-EVF_LIB_TT := $(DES_BUILD)/lib/bringup_tt.lib
-EVF_LIB_SS := $(DES_BUILD)/lib/bringup_ss.lib
-LIB_KIND := bringup
-endif
 KIT_REF := $(KIT)/libs.ref/sg13g2_stdcell
 KIT_CDL := $(KIT_REF)/cdl/sg13g2_stdcell.cdl
+KIT_LIB_DIR := $(KIT_REF)/lib
+$(foreach c,$(DES_STA_CORNERS),$(if $(SPEC_CORNER_$(c)_LIBERTY),,$(error $(SPEC_FILE): corner.$(c) of flow.block_sta has no liberty name)) \
+  $(if $(SPEC_CORNER_$(c)_ORFS),,$(error $(SPEC_FILE): corner.$(c) of flow.block_sta has no orfs name)) \
+  $(eval EVF_LIB_$(c) := views/lib/evalflop_$(SPEC_CORNER_$(c)_LIBERTY).lib) \
+  $(eval STA_LIBS_$(c) := $(KIT_LIB_DIR)/sg13g2_stdcell_$(SPEC_CORNER_$(c)_LIBERTY).lib $(EVF_LIB_$(c))))
+EVF_LIBS := $(foreach c,$(DES_STA_CORNERS),$(EVF_LIB_$(c)))
+# ORFS: CORNERS = the ORFS names; designs/common.mk adds EVF_LIB_<orfs name> to ADDITIONAL_<ORFS NAME>_LIBS
+ORFS_CORNERS := $(foreach c,$(DES_STA_CORNERS),$(SPEC_CORNER_$(c)_ORFS))
 
-$(DES_BUILD)/lib/bringup_%.lib: flow/orfs/bringup_lib.py $(EVF_LEF)
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) flow/orfs/bringup_lib.py $(BUILD)/reports/char.tsv $(EVF_LEF) $* $@
+# The blocks' SDC, written from the specification: <block>.sdc for ORFS, <block>_signoff.sdc (the same
+# plus the generated clocks and their I/O delays, which ORFS cannot take) for the signoff STA
+DES_SDC_DIR := $(BUILD)/spec/sdc
+sdc_orfs = $(DES_SDC_DIR)/$(1).sdc
+sdc_signoff = $(DES_SDC_DIR)/$(1)_signoff.sdc
+$(foreach d,$(DESIGNS),$(call sdc_orfs,$(d))): $(DES_SDC_DIR)/%.sdc: $(SPEC) flow/spec.py
+	@python3 flow/spec.py sdc $* $@
+$(foreach d,$(DESIGNS),$(call sdc_signoff,$(d))): $(DES_SDC_DIR)/%_signoff.sdc: $(SPEC) flow/spec.py
+	@python3 flow/spec.py sdc $* $@ --signoff
 
 # run folder of one block for one flop choice: allcells always under evf (it does not use FLOP)
 rundir = $(DES_BUILD)/$(if $(filter allcells,$(1)),all,$(FLOP))/$(1)
 res = $(call rundir,$(1))/results/ihp-sg13g2/$(1)/base
 
+# what designs/common.mk reads (absolute paths): the block's ORFS SDC, the hold repair margin, the ORFS
+# corners and our Liberty of each (EVF_LIB_<orfs name>); $(1) = block
 ORFS_ENV = EVF_ROOT=$(CURDIR) EVF_FLOP=$(FLOP) EVF_LEF=$(abspath $(EVF_LEF)) \
-  EVF_GDS_DIR=$(abspath $(BUILD)/gds) \
-  EVF_LIB_TT=$(abspath $(EVF_LIB_TT)) EVF_LIB_SS=$(abspath $(EVF_LIB_SS)) \
+  EVF_GDS_DIR=$(abspath $(BUILD)/gds) EVF_SDC=$(abspath $(call sdc_orfs,$(1))) \
+  EVF_HOLD_MARGIN=$(SPEC_HOLD_REPAIR_MARGIN_NS) EVF_CORNERS="$(ORFS_CORNERS)" \
+  $(foreach c,$(DES_STA_CORNERS),EVF_LIB_$(SPEC_CORNER_$(c)_ORFS)=$(abspath $(EVF_LIB_$(c)))) \
   $(if $(filter $(KIT_FLOP),$(FLOP)),EVF_DEFINES=-DEVF_KITFLOP) \
   FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(ORFS_CORES) OR_SEED=$(ORFS_SEED)
 
 # Blocks built for this FLOP (allcells does not use FLOP: built only with an evalflop FLOP)
 BLOCKS := $(if $(filter $(KIT_FLOP),$(FLOP)),$(DESIGNS_FLOP),$(DESIGNS))
-KIT_LIB_DIR := $(KIT_REF)/lib
-STA_LIBS_tt = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(EVF_LIB_TT)
-STA_LIBS_ss = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(EVF_LIB_SS)
 DES_REP = $(BUILD)/reports/designs
-# corners of the blocks' STA (Liberty pairs STA_LIBS_<corner> above)
-DES_STA_CORNERS := tt ss
 
 .PHONY: designs designs-check designs-report
 ALL_TARGETS += designs
@@ -72,14 +80,14 @@ TEST_TARGETS += designs-check
 define DESIGN_RULES
 .PHONY: design-flow-$(1) design-drc-$(1) design-lvs-$(1) design-sta-$(1)
 # The ORFS run (from scratch) is a stamp holding pass|fail; it reruns only when an input changed.
-$(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_LEF) $(EVF_LIB_TT) $(EVF_LIB_SS) designs/$(1)/$(1).v \
-    designs/$(1)/constraint.sdc designs/$(1)/config.mk designs/common.mk designs/evf_ff.vh
+$(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_LEF) $(EVF_LIBS) designs/$(1)/$(1).v \
+    $(call sdc_orfs,$(1)) designs/$(1)/config.mk designs/common.mk designs/evf_ff.vh
 	@rm -rf $(call rundir,$(1)); mkdir -p $(call rundir,$(1))
-	@if flow/stagetime.sh "orfs $(1) $(FLOP)" bash -c 'cd $(call rundir,$(1)) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(ORFS_ENV) \
+	@if flow/stagetime.sh "orfs $(1) $(FLOP)" bash -c 'cd $(call rundir,$(1)) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(call ORFS_ENV,$(1)) \
 	  make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/designs/$(1)/config.mk > flow.log 2>&1' \
 	  && [ -f $(call res,$(1))/6_final.gds ]; then echo pass > $$@; else echo fail > $$@; fi
 design-flow-$(1): $(call rundir,$(1))/flow.stamp
-	@if grep -q pass $$<; then echo "ORFS $(1) ($(FLOP), $(LIB_KIND) Liberty): $(call res,$(1))/6_final.gds"; \
+	@if grep -q pass $$<; then echo "ORFS $(1) ($(FLOP)): $(call res,$(1))/6_final.gds"; \
 	  flow/result.sh designs flow_$(1)_$(FLOP) pass $(call rundir,$(1))/flow.log; \
 	else echo "ORFS $(1) ($(FLOP)) FAILED, see $(call rundir,$(1))/flow.log:"; grep -m5 -E "ERROR|Error" $(call rundir,$(1))/flow.log; \
 	  flow/result.sh designs flow_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
@@ -100,20 +108,23 @@ design-lvs-$(1): $(call rundir,$(1))/$(1)_full.cdl
 	  $(PYTHON_EXE) flow/klayout/lvs.py block_$(1)_$(FLOP) $(call res,$(1))/6_final.gds $(1) $$< --check designs-lvs; \
 	else flow/result.sh designs-lvs block_$(1)_$(FLOP) fail $(call rundir,$(1))/flow.log; fi
 
-# OpenSTA, typical and slow corner, routed netlist + SPEF: slack at the stated clock and min period; the gate
-# (flow/orfs/sta_gate.sh) on the unrounded slacks and the max slew/capacitance/fanout violation counts
-design-sta-$(1): design-flow-$(1)
-	@mkdir -p $(DES_REP); for c in $(DES_STA_CORNERS); do rm -f $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; \
-	  if [ -f $(call res,$(1))/6_final.spef ]; then \
-	    LIBS="$$$$( [ $$$$c = tt ] && echo '$(STA_LIBS_tt)' || echo '$(STA_LIBS_ss)')" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) \
-	    SPEF=$(call res,$(1))/6_final.spef SDC="designs/$(1)/constraint.sdc $(wildcard designs/$(1)/clocks.sdc)" CORNER=$$$$c OUT=$(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv \
-	    sta -no_init -exit flow/orfs/sta.tcl > $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt 2>&1; \
-	  fi; \
-	  if flow/orfs/sta_gate.sh $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.tsv >> $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; then \
-	    flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c pass $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; \
-	  else flow/result.sh designs-sta $(1)_$(FLOP)_$$$$c fail $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt; fi; \
-	  grep -hs "stated period\|min period\|^violations\|^sta gate" $(DES_REP)/sta_$(1)_$(FLOP)_$$$$c.rpt | sed "s/^/sta $(1) $(FLOP) $$$$c: /"; \
-	done
+# OpenSTA at every block_sta corner (its Liberty pair STA_LIBS_<corner>), routed netlist + SPEF, the block's
+# signoff SDC: slack at the stated clock and min period; the gate (flow/orfs/sta_gate.sh) on the unrounded
+# slacks against the spec's limits and the max slew/capacitance/fanout violation counts
+design-sta-$(1): design-flow-$(1) $(call sdc_signoff,$(1))
+	@mkdir -p $(DES_REP)
+	@$(foreach c,$(DES_STA_CORNERS),$(call DESIGN_STA_CORNER,$(1),$(c)))
+endef
+# the STA of block $(1) at corner $(2) (one shell command list, ended by ";")
+define DESIGN_STA_CORNER
+r=$(DES_REP)/sta_$(1)_$(FLOP)_$(2); rm -f $$$$r.tsv $$$$r.rpt; \
+if [ -f $(call res,$(1))/6_final.spef ]; then \
+  LIBS="$(STA_LIBS_$(2))" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) SPEF=$(call res,$(1))/6_final.spef \
+  SDC=$(call sdc_signoff,$(1)) CORNER=$(2) OUT=$$$$r.tsv sta -no_init -exit flow/orfs/sta.tcl > $$$$r.rpt 2>&1; \
+fi; \
+if flow/orfs/sta_gate.sh $$$$r.tsv >> $$$$r.rpt; then flow/result.sh designs-sta $(1)_$(FLOP)_$(2) pass $$$$r.rpt; \
+else flow/result.sh designs-sta $(1)_$(FLOP)_$(2) fail $$$$r.rpt; fi; \
+grep -hs "stated period\|min period\|^violations\|^sta gate" $$$$r.rpt | sed "s/^/sta $(1) $(FLOP) $(2): /";
 endef
 $(foreach d,$(BLOCKS),$(eval $(call DESIGN_RULES,$(d))))
 
@@ -140,8 +151,8 @@ design-sim-serdes: design-flow-ser8 design-flow-des8
 	else flow/result.sh designs-sim serdes_$(FLOP) fail $$rep; fi; grep -h "PASS\|FAIL" $$rep || true
 
 # STA in the gate, every block. ser8's word interface (din launched on the falling edge of the wclk port,
-# designs/ser8/clocks.sdc) is stated since its port hold against c8 was found; allcells passes since the
-# withdrawn evf_tspcs_* (views/lib/dont_use.tsv: its hold at the slow corner could not be resolved) left it.
+# block.ser8 in the spec) is stated since its port hold against c8 was found; allcells passes since the
+# withdrawn evf_tspcs_* (views/lib/dont_use.tsv: its hold at one corner could not be resolved) left it.
 STA_GATED := $(BLOCKS)
 # composition-rule check on every block's transistor netlist (check 5; see "composition rules" below),
 # gated for the evalflop flop; the kit-flop blocks (FLOP=sg13g2_dfrbpq_1) are only for the report row
@@ -228,4 +239,4 @@ designs-report: designs-kit $(foreach d,$(BLOCKS),design-sta-$(d)) design-tran-p
 	@for r in $(DES_BUILD)/*/*/results/ihp-sg13g2/*/base/6_final.odb; do \
 	  [ -f $$r ] || continue; f=$$(echo $$r | cut -d/ -f3); b=$$(echo $$r | cut -d/ -f4); \
 	  ODB=$$r OUT=$(DES_REP)/stats_$${b}_$$f.tsv openroad -exit -no_init flow/orfs/block_stats.tcl > /dev/null 2>&1; done
-	@$(PYTHON_EXE) flow/orfs/report.py reports/demonstrators.md $(LIB_KIND) $(REPORT_FLOPS)
+	@$(PYTHON_EXE) flow/orfs/report.py reports/demonstrators.md views $(REPORT_FLOPS)

@@ -7,9 +7,9 @@
 //   L1  dout  @clk <= c2 ? r2[1] : r2[0]            (1 flop)
 // A 2:1 tree emits r4 in bit-reversed index order (7,3,5,1,6,2,4,0); wiring r4[k] from din[rev(k)]
 // makes dout MSB first: din[7], din[6], ..., din[0].
-// Each stage's data was launched at least one clk period before its capturing edge (see constraint.sdc).
+// Each stage's data was launched at least one clk period before its capturing edge (block.ser8 in spec/evalflop.toml).
 // wclk = c8, the word clock: a new din word is taken on its rising edge; the word source launches din on
-// its falling edge, half a word period earlier (the interface stated in clocks.sdc for signoff STA).
+// its falling edge, half a word period earlier (the interface stated in block.ser8 of the spec, signoff STA).
 `include "evf_ff.vh"
 module ser8 (clk, rst, din, dout, wclk);
   input clk, rst;
