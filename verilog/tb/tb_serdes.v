@@ -26,7 +26,7 @@ module tb_serdes;
     @(posedge clk) #1 rst_d = 0;       // des8's counter samples rst on falling edges: change it mid-high
 
   end
-  // a new word on every falling edge of ser8's word clock wclk (its interface, designs/ser8/clocks.sdc:
+  // a new word on every falling edge of ser8's word clock wclk (its interface, spec/evalflop.toml block.ser8:
   // din launched on wclk falling, taken on the next rising edge, half a word period later)
   always @(negedge wclk_s) if (!rst_s) begin
     din = $random(seed);

@@ -1,4 +1,4 @@
-# the STA gate's cases: the blocks' SDC form (designs/prbs7/constraint.sdc), clk_period as sta.tcl expects it
+# the STA gate's cases: the blocks' SDC form (the SDC flow/spec.py writes for a block), clk_period as sta.tcl expects it
 set clk_period 1.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_input_delay 0.1 -clock clk [get_ports {d rst_n}]
