@@ -19,7 +19,7 @@
 //!    crosses VDD/2.
 //!
 //! Margin = threshold - level (output low) or level - threshold (output high); a block passes a
-//! corner with margin >= MARGIN_MV. `.option rshunt=1e12` (1 pA per volt from every node to
+//! corner with margin >= [`margin_mv`]. `.option rshunt=1e12` (1 pA per volt from every node to
 //! ground) keeps nodes left floating by the forced condition (held nodes of other stages) from
 //! making the matrix singular; it is negligible against the microamperes of the fight.
 use crate::ngspice::{prepare_dir, run_parallel, Job};
@@ -28,8 +28,11 @@ use crate::Result;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// Required margin between the output level and the threshold of what it drives.
-pub const MARGIN_MV: f64 = 100.0;
+/// Required margin between the output level and the threshold of what it drives (mV,
+/// limit.dominance_margin_mv of the specification).
+pub fn margin_mv() -> f64 {
+    tech::spec::num("limit.dominance_margin_mv")
+}
 
 #[derive(Clone, Debug)]
 pub struct DomCorner {
@@ -42,16 +45,17 @@ pub struct DomCorner {
 }
 
 impl DomCorner {
-    fn new(name: &str, vdd: f64, temp_c: f64, required: bool) -> DomCorner {
-        DomCorner { name: name.into(), mos_lib: format!("mos_{name}"), vdd, temp_c, required }
+    /// A corner of the specification, named by its process ("ss" for ss_cold: the label and the run
+    /// folder add the temperature).
+    fn new(c: &tech::spec::CornerSpec, required: bool) -> DomCorner {
+        DomCorner { name: c.process().to_string(), mos_lib: c.model.clone(), vdd: c.vdd, temp_c: c.temp_c, required }
     }
-    /// tt 1.20 V 25 C (reference), then ss, sf, fs at 1.08 V, 125 C and -40 C (required).
+    /// The reference corners (flow.dominance_reference: tt), then the required ones
+    /// (flow.dominance_required: ss, sf, fs at the slow supply, hot and cold).
     pub fn all() -> Vec<DomCorner> {
-        let mut v = vec![DomCorner::new("tt", 1.2, 25.0, false)];
-        for c in ["ss", "sf", "fs"] {
-            for t in [125.0, -40.0] {
-                v.push(DomCorner::new(c, 1.08, t, true));
-            }
+        let mut v = Vec::new();
+        for (key, required) in [("dominance_reference", false), ("dominance_required", true)] {
+            v.extend(tech::spec::flow_corners(key).iter().map(|c| DomCorner::new(c, required)));
         }
         v
     }
@@ -280,6 +284,7 @@ pub fn run_all(cells: &[DomCell], corners: &[DomCorner], outdir: &Path, jobs: us
         out.push(r.map(|_| vec![]));
     }
     let res = run_parallel(&js, jobs);
+    let margin_min = margin_mv();
     for ((ci, b, c), r) in meta.into_iter().zip(res) {
         let (level, th, secs) = match r {
             Ok(o) => {
@@ -304,10 +309,34 @@ pub fn run_all(cells: &[DomCell], corners: &[DomCorner], outdir: &Path, jobs: us
                 thresh_kind: b.thresh.describe(),
                 margin_mv: margin,
                 ratio: b.ratio.clone(),
-                pass: margin.is_some_and(|m| m >= MARGIN_MV),
+                pass: margin.is_some_and(|m| m >= margin_min),
                 seconds: secs,
             });
         }
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The corners in the order and under the labels of the reports: reference first, then the
+    /// required ones, each named by its process.
+    #[test]
+    fn corners_and_labels() {
+        let all = DomCorner::all();
+        let labels: Vec<String> = all.iter().map(|c| c.label()).collect();
+        let spec = |k: &str| tech::spec::flow_corners(k);
+        let want: Vec<String> = spec("dominance_reference")
+            .iter()
+            .chain(spec("dominance_required").iter())
+            .map(|c| format!("{} {:.2}V {}C", c.process(), c.vdd, c.temp_c))
+            .collect();
+        assert_eq!(labels, want);
+        assert_eq!(all.iter().filter(|c| !c.required).count(), spec("dominance_reference").len());
+        assert!(all.iter().all(|c| c.mos_lib.ends_with(&c.name)));
+        let c = DomCorner { name: "xx".into(), mos_lib: "mos_xx".into(), vdd: 1.5, temp_c: -5.0, required: true };
+        assert_eq!(c.label(), "xx 1.50V -5C");
+    }
 }

@@ -2,7 +2,11 @@
 //! anything that reads the kit; the path functions below do not check again.
 use std::path::PathBuf;
 
-pub const KIT_FLOPS: [&str; 2] = ["sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"];
+/// The kit flops extracted and characterised beside ours: the reference flop of the specification
+/// (flow.kit_flop) and the kit's flop with QN.
+pub fn kit_flops() -> [&'static str; 2] {
+    [tech::spec::text("flow.kit_flop"), "sg13g2_dfrbp_1"]
+}
 
 const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
 const STDCELL_SPICE: &str = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";

@@ -39,42 +39,66 @@
 use crate::measure::{load_dut, Dut};
 use crate::ngspice::{self, Job};
 use crate::postlayout::{active_edge, Edge, Role};
-use crate::{spice, Corner, Result};
+use crate::{spice, threshold, Corner, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
+use tech::spec;
 
-/// CK / A input slews (ns, 20-80 %) and output loads (pF) of the NLDM tables.
-pub const NS: usize = 3;
-pub const NL: usize = 4;
-pub const SLEWS: [f64; NS] = [0.0186, 0.174, 0.6408];
-/// (0.006 pF added between the kit's first two load points: with 0.001 / 0.0234 only, linear
-/// interpolation at 0.012 pF was 7-13 % below the simulated delay)
-pub const LOADS: [f64; NL] = [0.001, 0.006, 0.0234, 0.0648];
-/// Name of the delay table template.
-pub const TEMPLATE: &str = "evf_delay_3x4";
-/// Point re-simulated by the arc check (between grid points, so interpolation is exercised).
-pub const CHECK_POINT: (f64, f64) = (0.0966, 0.012);
-/// Clock period of the Liberty bench (s) and its first active edge.
-pub const T_LIB: f64 = 4e-9;
-pub const T0: f64 = 0.5e-9;
+// The bench constants are those of the specification ([bench.liberty]).
+
+/// CK / A input slews (ns, 20-80 %) of the NLDM tables (kit index values).
+pub fn slews() -> Vec<f64> {
+    spec::nums("bench.liberty.slews_ns")
+}
+/// Output loads (pF) of the NLDM tables (0.006 pF added between the kit's first two load points:
+/// with 0.001 / 0.0234 only, linear interpolation at 0.012 pF was 7-13 % below the simulated delay).
+pub fn loads() -> Vec<f64> {
+    spec::nums("bench.liberty.loads_pf")
+}
+/// Name of the delay table template ("evf_delay_3x4": slews x loads).
+pub fn template() -> String {
+    format!("evf_delay_{}x{}", slews().len(), loads().len())
+}
+/// Point (CK slew ns, Q load pF) re-simulated by the arc check (between grid points, so
+/// interpolation is exercised).
+pub fn check_point() -> (f64, f64) {
+    (spec::num("bench.liberty.check_slew_ns"), spec::num("bench.liberty.check_load_pf"))
+}
+/// Clock period of the Liberty bench (s).
+pub fn t_lib() -> f64 {
+    spec::ps("bench.liberty.period_ps")
+}
+/// First active edge of the Liberty bench (s).
+pub fn t0() -> f64 {
+    spec::ps("bench.liberty.first_edge_ps")
+}
 /// Leakage: the node voltages of the held state are taken this long after the last clock edge.
-pub const LEAK_SETTLE: f64 = 2e-9;
+pub fn leak_settle() -> f64 {
+    spec::ps("bench.liberty.leak_settle_ps")
+}
 /// Maximum time step of the Liberty transients (s; print step 5 ps). 10 ps as in the other
 /// benches: at 20 ps a 22 ps output transition came out 21 % long and the CK pin charge 6 % high
 /// (against 2 ps), unless other copies' source events happened to add time points.
-pub const TMAX: f64 = 10e-12;
+pub fn tmax() -> f64 {
+    spec::ps("bench.liberty.max_step_ps")
+}
 /// Slew of the D source (ns).
-pub const D_SLEW: f64 = 0.0186;
+pub fn d_slew() -> f64 {
+    spec::num("bench.liberty.d_slew_ns")
+}
+
+/// One NLDM table: [slew][load] (ns).
+pub type Table = Vec<Vec<f64>>;
 
 /// Measured data of one cell at one corner (ns, pF, pJ, pW).
 #[derive(Clone, Debug, Default)]
 pub struct LibData {
     pub cell: String,
     pub corner: String,
-    /// [rise, fall][slew][load] delays and output transitions (ns); NaN = not measured.
-    pub delay: [[[f64; NL]; NS]; 2],
-    pub trans: [[[f64; NL]; NS]; 2],
+    /// [rise, fall] tables of delays and output transitions (ns, [slew][load]); NaN = not measured.
+    pub delay: [Table; 2],
+    pub trans: [Table; 2],
     /// input pin (D or A) rise / fall capacitance, clock pin rise / fall capacitance (pF)
     pub cap_in: [f64; 2],
     pub cap_ck: [f64; 2],
@@ -88,7 +112,7 @@ pub struct LibData {
 }
 
 fn ramp(slew_ns: f64) -> f64 {
-    slew_ns * 1e-9 / 0.6
+    slew_ns * 1e-9 / threshold::slew_span()
 }
 
 fn header(s: &mut String, what: &str, cell: &str, c: &Corner) {
@@ -120,7 +144,7 @@ fn flop_line(d: &Dut, name: &str, nd: &str, nck: &str, nq: &str, nvdd: &str) -> 
 
 /// Active edge k (ideal source time).
 fn te(k: usize) -> f64 {
-    T0 + T_LIB * k as f64
+    t0() + t_lib() * k as f64
 }
 
 /// Pin-level clock points: active edges at te(k), k = 0..n; with `hold_active` the clock stays at
@@ -135,7 +159,7 @@ fn ck_pin_h(edge: Edge, n: usize, r: f64, vdd: f64, hold_active: bool) -> Vec<(f
     for k in 0..n {
         ev.push((te(k), act));
         if !(hold_active && k + 1 == n) {
-            ev.push((te(k) + T_LIB / 2.0, inact));
+            ev.push((te(k) + t_lib() / 2.0, inact));
         }
     }
     ngspice::digital_points(inact, &ev, r, vdd)
@@ -144,8 +168,9 @@ fn ck_pin_h(edge: Edge, n: usize, r: f64, vdd: f64, hold_active: bool) -> Vec<(f
 /// Grid points of a full Liberty deck.
 pub fn grid() -> Vec<(f64, f64)> {
     let mut v = Vec::new();
-    for s in SLEWS {
-        for l in LOADS {
+    let loads = loads();
+    for s in slews() {
+        for &l in &loads {
             v.push((s, l));
         }
     }
@@ -175,11 +200,12 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], k0: usize, caps: bool,
     let mut s = String::new();
     header(&mut s, "clock-to-Q, pin caps, clock pin energy, held states", &d.cell, c);
     let vdd = c.vdd;
-    let h = vdd / 2.0;
+    let h = vdd * threshold::delay();
+    let t_lib = t_lib();
     let edge = active_edge(&d.cell);
     let n_edges = 3;
-    let rd = ramp(D_SLEW);
-    let d_ev = vec![(te(0) + T_LIB / 4.0, 1u8), (te(1) + T_LIB / 4.0, 0u8)];
+    let rd = ramp(d_slew());
+    let d_ev = vec![(te(0) + t_lib / 4.0, 1u8), (te(1) + t_lib / 4.0, 0u8)];
     let dpts = ngspice::pwl(&ngspice::digital_points(0, &d_ev, rd, vdd));
     for (i, (sl, ld)) in pts.iter().enumerate() {
         let k = k0 + i;
@@ -198,17 +224,18 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], k0: usize, caps: bool,
         let _ = writeln!(s, "Clc{p} qc{p} 0 {:e}", pts[0].1 * 1e-12);
     }
     let mut pmeas = String::new();
-    let mut stop = if pts.is_empty() { 0.0 } else { te(2) + 0.9 * T_LIB };
+    let mut stop = if pts.is_empty() { 0.0 } else { te(2) + 0.9 * t_lib };
     if let Some(nodes) = power {
         stop = stop.max(power_copies(&mut s, &mut pmeas, d, c, nodes));
     }
-    let _ = writeln!(s, ".tran 5p {stop:e} 0 {TMAX:e}");
+    let _ = writeln!(s, ".tran 5p {stop:e} 0 {:e}", tmax());
     s.push_str(&pmeas);
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
     let (er, ef) = if d.invert { (2usize, 1usize) } else { (1usize, 2usize) };
+    let (s20, s80) = (threshold::slew_lower() * vdd, threshold::slew_upper() * vdd);
     for k in k0..k0 + pts.len() {
-        for (nm, e, qdir, lo, hi) in [("r", er, "RISE", 0.2 * vdd, 0.8 * vdd), ("f", ef, "FALL", 0.8 * vdd, 0.2 * vdd)] {
-            let td = te(e) - T_LIB / 4.0;
+        for (nm, e, qdir, lo, hi) in [("r", er, "RISE", s20, s80), ("f", ef, "FALL", s80, s20)] {
+            let td = te(e) - t_lib / 4.0;
             let _ = writeln!(s, ".meas tran dl{nm}_{k} TRIG v(ck{k}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{k}) VAL={h} {qdir}=1 TD={td:e}");
             let _ = writeln!(s, ".meas tran tr{nm}_{k} TRIG v(q{k}) VAL={lo} {qdir}=1 TD={td:e} TARG v(q{k}) VAL={hi} {qdir}=1 TD={td:e}");
         }
@@ -218,16 +245,16 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], k0: usize, caps: bool,
         let r0 = ramp(pts[0].0);
         let (vd, vck) = (format!("vd{k0}"), format!("vck{k0}"));
         let win = |t: f64, r: f64| (t - 5e-12, t + r + 150e-12);
-        let (ck_r, ck_f) = if edge == Edge::Rise { (te(1), te(1) + T_LIB / 2.0) } else { (te(1) + T_LIB / 2.0, te(1)) };
+        let (ck_r, ck_f) = if edge == Edge::Rise { (te(1), te(1) + t_lib / 2.0) } else { (te(1) + t_lib / 2.0, te(1)) };
         let mut q = vec![
-            ("qd_r".to_string(), vd.clone(), te(0) + T_LIB / 4.0, rd),
-            ("qd_f".to_string(), vd, te(1) + T_LIB / 4.0, rd),
+            ("qd_r".to_string(), vd.clone(), te(0) + t_lib / 4.0, rd),
+            ("qd_f".to_string(), vd, te(1) + t_lib / 4.0, rd),
             ("qck_r".to_string(), vck.clone(), ck_r, r0),
             ("qck_f".to_string(), vck, ck_f, r0),
         ];
         for (p, _) in &others {
-            q.push((format!("qp{p}_r"), format!("vdc{p}"), te(0) + T_LIB / 4.0, rd));
-            q.push((format!("qp{p}_f"), format!("vdc{p}"), te(1) + T_LIB / 4.0, rd));
+            q.push((format!("qp{p}_r"), format!("vdc{p}"), te(0) + t_lib / 4.0, rd));
+            q.push((format!("qp{p}_f"), format!("vdc{p}"), te(1) + t_lib / 4.0, rd));
         }
         for (nm, src, t, r) in q {
             let (a, b) = win(t, r);
@@ -263,15 +290,15 @@ fn power_copies(s: &mut String, meas: &mut String, d: &Dut, c: &Corner, nodes: &
     for (k, (b, act)) in PCOPIES.iter().enumerate() {
         let p = pname(k);
         let _ = writeln!(s, "* power copy {p}: D held {b}, clock held in its {} phase after the last active edge", if *act { "active" } else { "inactive" });
-        let _ = writeln!(s, "Vck{p} ck{p} 0 {}", ngspice::pwl(&ck_pin_h(edge, n_edges, ramp(SLEWS[0]), vdd, *act)));
+        let _ = writeln!(s, "Vck{p} ck{p} 0 {}", ngspice::pwl(&ck_pin_h(edge, n_edges, ramp(slews()[0]), vdd, *act)));
         let _ = writeln!(s, "Vd{p} d{p} 0 {}", if *b == 0 { 0.0 } else { vdd });
         let _ = writeln!(s, "Vs{p} vs{p} 0 {vdd}");
         let _ = writeln!(s, "{}", flop_line(d, &p, &format!("d{p}"), &format!("ck{p}"), &format!("q{p}"), &format!("vs{p}")));
-        let _ = writeln!(s, "Cl{p} q{p} 0 {:e}", LOADS[0] * 1e-12);
+        let _ = writeln!(s, "Cl{p} q{p} 0 {:e}", loads()[0] * 1e-12);
         // (1e15 ohm: a DC path for the integrator node; its time constant is 1e15 s)
         let _ = writeln!(s, "Bq{p} nq{p} 0 I=i(Vs{p})*u(time-{w0:e})*u({w1:e}-time)\nCq{p} nq{p} 0 1\nRq{p} nq{p} 0 1e15");
     }
-    let ts = te(2) + T_LIB / 2.0 + LEAK_SETTLE;
+    let ts = te(2) + t_lib() / 2.0 + leak_settle();
     for k in 0..PCOPIES.len() {
         let p = pname(k);
         let _ = writeln!(meas, ".meas tran eq_{p} FIND v(nq{p}) AT={:e}", w1 + 10e-12);
@@ -398,7 +425,7 @@ pub fn inv_deck(cell: &str, ports: &[String], c: &Corner, pts: &[(f64, f64)], po
     let mut s = String::new();
     header(&mut s, "A -> Y delay, pin cap, leakage", cell, c);
     let vdd = c.vdd;
-    let h = vdd / 2.0;
+    let h = vdd * threshold::delay();
     let line = |name: &str, a: &str, y: &str, v: &str| -> String {
         let n: Vec<&str> = ports
             .iter()
@@ -422,10 +449,11 @@ pub fn inv_deck(cell: &str, ports: &[String], c: &Corner, pts: &[(f64, f64)], po
             let _ = writeln!(s, "{}", line(&format!("p{b}"), &format!("ap{b}"), &format!("yp{b}"), &format!("vsp{b}")));
         }
     }
-    let _ = writeln!(s, ".tran 5p 5e-9 0 {TMAX:e}");
+    let _ = writeln!(s, ".tran 5p 5e-9 0 {:e}", tmax());
+    let (s20, s80) = (threshold::slew_lower() * vdd, threshold::slew_upper() * vdd);
     for k in 0..pts.len() {
         // cell_rise: A falls (3 ns) -> Y rises; cell_fall: A rises (1 ns) -> Y falls
-        for (nm, td, adir, ydir, lo, hi) in [("r", 2.5e-9, "FALL", "RISE", 0.2 * vdd, 0.8 * vdd), ("f", 0.5e-9, "RISE", "FALL", 0.8 * vdd, 0.2 * vdd)] {
+        for (nm, td, adir, ydir, lo, hi) in [("r", 2.5e-9, "FALL", "RISE", s20, s80), ("f", 0.5e-9, "RISE", "FALL", s80, s20)] {
             let _ = writeln!(s, ".meas tran dl{nm}_{k} TRIG v(a{k}) VAL={h} {adir}=1 TD={td:e} TARG v(y{k}) VAL={h} {ydir}=1 TD={td:e}");
             let _ = writeln!(s, ".meas tran tr{nm}_{k} TRIG v(y{k}) VAL={lo} {ydir}=1 TD={td:e} TARG v(y{k}) VAL={hi} {ydir}=1 TD={td:e}");
         }
@@ -451,8 +479,12 @@ fn get(m: &std::collections::HashMap<String, f64>, k: &str) -> f64 {
 /// text, flops only).
 pub fn parse(d: Option<&Dut>, cell: &str, c: &Corner, m: &std::collections::HashMap<String, f64>, lk: &str) -> LibData {
     let mut r = LibData { cell: cell.into(), corner: c.name.clone(), ..Default::default() };
+    let (ns, nl) = (slews().len(), loads().len());
+    let empty = vec![vec![f64::NAN; nl]; ns];
+    r.delay = [empty.clone(), empty.clone()];
+    r.trans = [empty.clone(), empty];
     for (k, _) in grid().iter().enumerate() {
-        let (i, j) = (k / NL, k % NL);
+        let (i, j) = (k / nl, k % nl);
         r.delay[0][i][j] = get(m, &format!("dlr_{k}")) * 1e9;
         r.delay[1][i][j] = get(m, &format!("dlf_{k}")) * 1e9;
         r.trans[0][i][j] = get(m, &format!("trr_{k}")) * 1e9;
@@ -684,6 +716,7 @@ pub fn read_data(p: &Path) -> Result<Vec<LibData>> {
     let t = std::fs::read_to_string(p).map_err(|e| format!("{}: {e}", p.display()))?;
     let mut m: BTreeMap<(String, String), LibData> = BTreeMap::new();
     let mut order = Vec::new();
+    let (ns, nl) = (slews().len(), loads().len());
     for l in t.lines().filter(|l| !l.starts_with('#')) {
         let f: Vec<&str> = l.split('\t').collect();
         if f.len() < 4 {
@@ -695,7 +728,7 @@ pub fn read_data(p: &Path) -> Result<Vec<LibData>> {
         }
         let r = m.entry(key).or_insert_with(|| LibData { cell: f[0].into(), corner: f[1].into(), ..Default::default() });
         let x: Vec<f64> = f[3..].iter().map(|v| v.parse().unwrap_or(f64::NAN)).collect();
-        let tab = |x: &[f64]| -> [[f64; NL]; NS] { std::array::from_fn(|i| std::array::from_fn(|j| x.get(NL * i + j).copied().unwrap_or(f64::NAN))) };
+        let tab = |x: &[f64]| -> Table { (0..ns).map(|i| (0..nl).map(|j| x.get(nl * i + j).copied().unwrap_or(f64::NAN)).collect()).collect() };
         match f[2] {
             "delay_rise" => r.delay[0] = tab(&x),
             "delay_fall" => r.delay[1] = tab(&x),
@@ -718,15 +751,11 @@ pub fn read_data(p: &Path) -> Result<Vec<LibData>> {
     Ok(order.into_iter().map(|k| m.remove(&k).unwrap()).collect())
 }
 
-/// Kit library corner names and conditions of our corners.
-pub fn lib_name(c: &Corner) -> String {
-    let v = format!("{:.2}", c.vdd).replace('.', "p");
-    let kind = match c.name.as_str() {
-        "tt" => "typ",
-        "ss" => "slow",
-        _ => "corner",
-    };
-    format!("evalflop_{kind}_{v}V_{}C", c.temp_c as i64)
+/// Name of our Liberty library (and file) of a corner: `evalflop_<liberty>`, with the corner's name in
+/// the kit's Liberty file names (corner.<name>.liberty of the specification).
+pub fn lib_name(c: &Corner) -> Result<String> {
+    let l = c.liberty.as_deref().ok_or(format!("corner {}: no Liberty name in {} (corner.{}.liberty)", c.name, spec::FILE, c.name))?;
+    Ok(format!("evalflop_{l}"))
 }
 
 fn l3(a: &[f64]) -> String {
@@ -737,13 +766,13 @@ fn v6(x: f64) -> String {
     format!("{x:.6}")
 }
 
-fn table(s: &mut String, ind: &str, name: &str, t: &[[f64; NL]; NS]) {
-    let _ = writeln!(s, "{ind}{name} ({TEMPLATE}) {{");
-    let _ = writeln!(s, "{ind}  index_1 (\"{}\");", l3(&SLEWS));
-    let _ = writeln!(s, "{ind}  index_2 (\"{}\");", l3(&LOADS));
+fn table(s: &mut String, ind: &str, name: &str, t: &Table) {
+    let _ = writeln!(s, "{ind}{name} ({}) {{", template());
+    let _ = writeln!(s, "{ind}  index_1 (\"{}\");", l3(&slews()));
+    let _ = writeln!(s, "{ind}  index_2 (\"{}\");", l3(&loads()));
     let _ = writeln!(s, "{ind}  values ( \\");
     for (i, row) in t.iter().enumerate() {
-        let _ = writeln!(s, "{ind}    \"{}\"{}", row.iter().map(|x| v6(*x)).collect::<Vec<_>>().join(", "), if i + 1 < NS { ", \\" } else { " \\" });
+        let _ = writeln!(s, "{ind}    \"{}\"{}", row.iter().map(|x| v6(*x)).collect::<Vec<_>>().join(", "), if i + 1 < t.len() { ", \\" } else { " \\" });
     }
     let _ = writeln!(s, "{ind}  );\n{ind}}}");
 }
@@ -773,12 +802,13 @@ pub struct CellInfo {
 /// What keeps a cell's characterisation at one corner out of a Liberty file: (not functional: why;
 /// the constraints with no passing offset, "D setup rise (up to 1 ns)").
 pub fn problems(r: &crate::measure::CellResult) -> (Option<String>, Vec<String>) {
-    let nf = (r.mismatches != 0).then(|| format!("not functional in the 1 GHz energy run ({} of {} Q samples wrong)", r.mismatches, r.samples));
+    let ghz = 1e3 / spec::num("bench.char.period_ps");
+    let nf = (r.mismatches != 0).then(|| format!("not functional in the {ghz} GHz energy run ({} of {} Q samples wrong)", r.mismatches, r.samples));
     let mut unresolved = Vec::new();
     for (pin, v) in &r.sh_pins {
         for (k, x) in v.iter().enumerate() {
             if !x.is_finite() {
-                unresolved.push(format!("{pin} {} (up to {} ns)", crate::setuphold::ARCS[k].name, crate::setuphold::HI_EXT * 1e9));
+                unresolved.push(format!("{pin} {} (up to {} ns)", crate::setuphold::ARCS[k].name, crate::setuphold::hi_ext() * 1e9));
             }
         }
     }
@@ -813,18 +843,28 @@ pub fn omission(cell: &str, withdrawn: bool, per_corner: &[(String, Option<Strin
 
 /// One Liberty file for corner `c`.
 pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellInfo>) -> Result<String> {
-    let name = lib_name(c);
+    let name = lib_name(c)?;
+    let (slews, loads) = (slews(), loads());
+    // thresholds (%), the setup/hold and Liberty benches' constants as the header states them
+    let pct = |k: &str| spec::num(&format!("threshold.{k}_pct"));
+    let (p_delay, p_lo, p_hi) = (pct("delay"), pct("slew_lower"), pct("slew_upper"));
+    let pushout = (crate::setuphold::push() - 1.0) * 100.0;
+    let sh_ramp = spec::num("bench.setuphold.ramp_ps");
+    let c_wire = spec::num("bench.char.c_wire_ff");
+    let sh_period = spec::num("bench.setuphold.period_ps") / 1e3;
+    let lib_period = spec::num("bench.liberty.period_ps") / 1e3;
+    let (dcell, lcell) = (crate::measure::driver(), crate::measure::load());
     let mut s = String::new();
     let _ = writeln!(s, "/* {name}: evalflop flip-flop cells, IHP SG13G2.");
     let _ = writeln!(s, "   Generated by `charz-lib write` (crates/charz/src/liberty.rs) from ngspice runs on the extracted");
     let _ = writeln!(s, "   netlists (Magic, C-only parasitics); corner {} = {}, {} V, {} C. Do not edit.", c.name, c.mos_lib, c.vdd, c.temp_c);
-    let _ = writeln!(s, "   Delay tables: {}x{} grid (input slew 20-80 % x output load), ideal sources on the pins,", SLEWS.len(), LOADS.len());
+    let _ = writeln!(s, "   Delay tables: {}x{} grid (input slew {p_lo}-{p_hi} % x output load), ideal sources on the pins,", slews.len(), loads.len());
     let _ = writeln!(s, "   capacitive load only; setup/hold: scalar constraints per data input (worst over the states of the");
-    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a 10 % clock-to-Q push-out, pin to pin at");
-    let _ = writeln!(s, "   50 %, pins driven by kit sg13g2_inv_1 from {} ps ramps, Q loaded by sg13g2_inv_1 + {} fF, clock", crate::setuphold::RAMP * 1e12, crate::measure::Options::default().c_wire * 1e15);
-    let _ = writeln!(s, "   period {} ns (reports/comparison.md); rise/fall_constraint named by the data pin's edge at the check", crate::setuphold::T * 1e9);
+    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a {pushout:.0} % clock-to-Q push-out, pin to pin at");
+    let _ = writeln!(s, "   {p_delay} %, pins driven by kit {dcell} from {sh_ramp} ps ramps, Q loaded by {lcell} + {c_wire} fF, clock");
+    let _ = writeln!(s, "   period {sh_period} ns (reports/comparison.md); rise/fall_constraint named by the data pin's edge at the check");
     let _ = writeln!(s, "   (hold rise = data rises after the clock edge); internal power: clock pin only (D held), supply");
-    let _ = writeln!(s, "   energy of one whole {} ns clock period (the state returns, so stored charge cancels), half on each", T_LIB * 1e9);
+    let _ = writeln!(s, "   energy of one whole {lib_period} ns clock period (the state returns, so stored charge cancels), half on each");
     let _ = writeln!(s, "   edge, static current included (E-TSPC: counted again by cell_leakage_power, an upper bound);");
     let _ = writeln!(s, "   data-dependent energy is not in this file (see reports/datasheet.md). Leakage: power dissipated");
     let _ = writeln!(s, "   at the DC state with the clock held in each phase (D = 0 and 1), dynamic storage nodes held at");
@@ -851,8 +891,8 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
         "default_max_fanout : 8;",
         "default_output_pin_cap : 0;",
         "in_place_swap_mode : match_footprint;",
-        "input_threshold_pct_fall : 50;",
-        "input_threshold_pct_rise : 50;",
+        format!("input_threshold_pct_fall : {p_delay};").as_str(),
+        format!("input_threshold_pct_rise : {p_delay};").as_str(),
         "nom_process : 1;",
     ] {
         let _ = writeln!(s, "  {l}");
@@ -860,29 +900,34 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "  nom_temperature : {};", c.temp_c);
     let _ = writeln!(s, "  nom_voltage : {};", c.vdd);
     for l in [
-        "output_threshold_pct_fall : 50;",
-        "output_threshold_pct_rise : 50;",
+        format!("output_threshold_pct_fall : {p_delay};").as_str(),
+        format!("output_threshold_pct_rise : {p_delay};").as_str(),
         "slew_derate_from_library : 1;",
-        "slew_lower_threshold_pct_fall : 20;",
-        "slew_lower_threshold_pct_rise : 20;",
-        "slew_upper_threshold_pct_fall : 80;",
-        "slew_upper_threshold_pct_rise : 80;",
+        format!("slew_lower_threshold_pct_fall : {p_lo};").as_str(),
+        format!("slew_lower_threshold_pct_rise : {p_lo};").as_str(),
+        format!("slew_upper_threshold_pct_fall : {p_hi};").as_str(),
+        format!("slew_upper_threshold_pct_rise : {p_hi};").as_str(),
     ] {
         let _ = writeln!(s, "  {l}");
     }
     let _ = writeln!(s, "  voltage_map (VDD, {});\n  voltage_map (VSS, 0);", c.vdd);
     let _ = writeln!(s, "  operating_conditions ({name}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", c.temp_c, c.vdd);
     let _ = writeln!(s, "  default_operating_conditions : {name};");
-    let _ = writeln!(s, "  lu_table_template ({TEMPLATE}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;");
-    let _ = writeln!(s, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", l3(&SLEWS), l3(&LOADS));
-    let maxtr = SLEWS[2];
-    let maxcap = LOADS[2];
+    let _ = writeln!(s, "  lu_table_template ({}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;", template());
+    let _ = writeln!(s, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", l3(&slews), l3(&loads));
+    let maxtr = slews[2];
+    let maxcap = loads[2];
     for r in data.iter().filter(|r| r.corner == c.name) {
         let inf = info.get(&r.cell).ok_or(format!("no area for {}", r.cell))?;
         if inf.omit.is_some() {
             continue;
         }
         // delays may be negative (slow CK ramps: Q can cross 50 % before CK does); transitions not
+        for t in r.delay.iter().chain(&r.trans) {
+            if t.len() != slews.len() || t.iter().any(|row| row.len() != loads.len()) {
+                return Err(format!("{} {}: a table is not {}x{} (the grid of {})", r.cell, c.name, slews.len(), loads.len(), spec::FILE));
+            }
+        }
         for t in r.delay.iter() {
             if t.iter().flatten().any(|x| !x.is_finite()) {
                 return Err(format!("{} {}: a delay point was not measured", r.cell, c.name));

@@ -35,9 +35,19 @@
 //!   sequence of decks: a rerun gives the same figures (make test compares the tables byte for byte).
 use crate::ngspice::{self, Job};
 use crate::postlayout::{active_edge, role, Edge, Role};
-use crate::{kit, spice, Corner, Result};
+use crate::{kit, spice, threshold, Corner, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
+use tech::spec;
+
+/// The kit cell that drives D and CK, and the one on Q (and QN), in the benches of this crate
+/// (bench.char.driver / load of the specification).
+pub fn driver() -> &'static str {
+    spec::text("bench.char.driver")
+}
+pub fn load() -> &'static str {
+    spec::text("bench.char.load")
+}
 
 #[derive(Clone, Debug)]
 pub struct Options {
@@ -56,22 +66,28 @@ pub struct Options {
     pub energy_only: bool,
 }
 
+/// The bench of the specification ([bench.char]).
 impl Default for Options {
     fn default() -> Self {
         Options {
             pex_dir: "build/pex".into(),
             out_dir: "build/char".into(),
-            period: 1e-9,
-            tstep: 10e-12,
-            ramp: 40e-12,
-            c_wire: 2e-15,
+            period: spec::ps("bench.char.period_ps"),
+            tstep: spec::ps("bench.char.step_ps"),
+            ramp: spec::ps("bench.char.ramp_ps"),
+            c_wire: spec::ff("bench.char.c_wire_ff"),
             jobs: 0,
-            tog_lo: 0.5e9,
-            tog_hi: 16e9,
-            tog_rounds: 6,
+            tog_lo: spec::num("bench.char.toggle_lo_ghz") * 1e9,
+            tog_hi: spec::num("bench.char.toggle_hi_ghz") * 1e9,
+            tog_rounds: spec::int("bench.char.toggle_rounds") as usize,
             energy_only: false,
         }
     }
+}
+
+/// A toggling output's levels: below / above these fractions of the supply (bench.char).
+pub fn toggle_levels() -> (f64, f64) {
+    (spec::pct("bench.char.toggle_low_pct"), spec::pct("bench.char.toggle_high_pct"))
 }
 
 /// PRBS7, x^7 + x^6 + 1, seed 0x7F: 127 bits (64 ones).
@@ -432,11 +448,12 @@ fn deck_with_bits(d: &Dut, c: &Corner, o: &Options, bits: &[u8], w0: usize, nwin
     let ev: Vec<(f64, u8)> = (1..bits.len()).map(|j| (te(o, j - 1) + t / 4.0, 1 - bits[j])).collect();
     let dp = ngspice::digital_points(1 - bits[0], &ev, o.ramp, vdd);
     let _ = writeln!(s, "Vd dn 0 {}", ngspice::pwl(&dp));
+    let (dcell, lcell) = (driver(), load());
     for (drv, inp, out) in [("d", "dn", "d"), ("ck", "ck_n", "ck")] {
         let _ = writeln!(s, "V{drv}drv vdrv{drv} 0 {vdd}");
-        let _ = writeln!(s, "X{drv}drv {out} {inp} vdrv{drv} vss sg13g2_inv_1");
+        let _ = writeln!(s, "X{drv}drv {out} {inp} vdrv{drv} vss {dcell}");
         let _ = writeln!(s, "V{drv}ref vref{drv} 0 {vdd}");
-        let _ = writeln!(s, "X{drv}ref {drv}refo {inp} vref{drv} vss sg13g2_inv_1");
+        let _ = writeln!(s, "X{drv}ref {drv}refo {inp} vref{drv} vss {dcell}");
     }
     let _ = writeln!(s, "Vdut vdut 0 {vdd}");
     let _ = writeln!(s, "{}", dut_line(d, "dut", "d", "ck", "q", "qn", "vdut"));
@@ -445,7 +462,7 @@ fn deck_with_bits(d: &Dut, c: &Corner, o: &Options, bits: &[u8], w0: usize, nwin
         outs.push("qn");
     }
     for on in outs {
-        let _ = writeln!(s, "Xld_{on} ld_{on} {on} vdd vss sg13g2_inv_1\nCw_{on} {on} 0 {:e}", o.c_wire);
+        let _ = writeln!(s, "Xld_{on} ld_{on} {on} vdd vss {lcell}\nCw_{on} {on} 0 {:e}", o.c_wire);
     }
     let stop = te(o, w0 + nwin) + t / 4.0;
     // fixed step control: print step = maximum step (10 ps)
@@ -463,13 +480,13 @@ fn deck_with_bits(d: &Dut, c: &Corner, o: &Options, bits: &[u8], w0: usize, nwin
     let qb: Vec<u8> = bits.iter().map(|b| b ^ d.invert as u8).collect();
     let jr = (w0 + 1..=w0 + nwin).find(|&j| qb[j] == 1 && qb[j - 1] == 0).unwrap();
     let jf = (w0 + 1..=w0 + nwin).find(|&j| qb[j] == 0 && qb[j - 1] == 1).unwrap();
-    let h = vdd / 2.0;
+    let h = vdd * threshold::delay();
     for (nm, j, qdir) in [("tcq_r", jr, "RISE"), ("tcq_f", jf, "FALL")] {
         let td = te(o, j) - t / 8.0;
         let _ = writeln!(s, ".meas tran {nm} TRIG v(ck) VAL={h} {ckdir}=1 TD={td:e} TARG v(q) VAL={h} {qdir}=1 TD={td:e}");
     }
     let td = te(o, jr) - t / 8.0;
-    let (lo, hi) = (0.2 * vdd, 0.8 * vdd);
+    let (lo, hi) = (threshold::slew_lower() * vdd, threshold::slew_upper() * vdd);
     let (a, b) = if edge == Edge::Rise { (lo, hi) } else { (hi, lo) };
     let _ = writeln!(s, ".meas tran ck_slew TRIG v(ck) VAL={a} {ckdir}=1 TD={td:e} TARG v(ck) VAL={b} {ckdir}=1 TD={td:e}");
     let _ = writeln!(s, ".end");
@@ -484,6 +501,7 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
     header(&mut s, "toggle rate, divide-by-2", &d.cell, c);
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
+    let (dcell, lcell) = (driver(), load());
     let mut stop: f64 = 0.0;
     for (k, f) in freqs.iter().enumerate() {
         let t = 1.0 / f;
@@ -491,18 +509,18 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
         let ck = clock_points(edge, t, t, TOG_EDGES, ramp, vdd);
         let _ = writeln!(s, "* copy {k}: {:.4} GHz", f * 1e-9);
         let _ = writeln!(s, "Vck{k} ckn{k} 0 {}", ngspice::pwl(&ck));
-        let _ = writeln!(s, "Xckdrv{k} ck{k} ckn{k} vdd vss sg13g2_inv_1");
+        let _ = writeln!(s, "Xckdrv{k} ck{k} ckn{k} vdd vss {dcell}");
         if d.invert {
             // inverting merged flop (NAND, B = 1): Q straight back to the data input; the kit
             // inverter stays on Q as a load so that Q sees what it sees in the other cells
             let _ = writeln!(s, "{}", dut_line(d, &format!("dut{k}"), &format!("q{k}"), &format!("ck{k}"), &format!("q{k}"), &format!("qn{k}"), "vdd"));
-            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss sg13g2_inv_1\nCw{k} q{k} 0 {:e}", o.c_wire);
+            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss {lcell}\nCw{k} q{k} 0 {:e}", o.c_wire);
         } else {
             let _ = writeln!(s, "{}", dut_line(d, &format!("dut{k}"), &format!("d{k}"), &format!("ck{k}"), &format!("q{k}"), &format!("qn{k}"), "vdd"));
-            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss sg13g2_inv_1\nCw{k} q{k} 0 {:e}", o.c_wire);
+            let _ = writeln!(s, "Xfb{k} d{k} q{k} vdd vss {lcell}\nCw{k} q{k} 0 {:e}", o.c_wire);
         }
         if has_qn(d) {
-            let _ = writeln!(s, "Xldn{k} ldn{k} qn{k} vdd vss sg13g2_inv_1\nCwn{k} qn{k} 0 {:e}", o.c_wire);
+            let _ = writeln!(s, "Xldn{k} ldn{k} qn{k} vdd vss {lcell}\nCwn{k} qn{k} 0 {:e}", o.c_wire);
         }
         stop = stop.max(t * (TOG_EDGES as f64 + 0.5));
     }
@@ -519,12 +537,13 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
 }
 
 fn toggle_pass(m: &std::collections::HashMap<String, f64>, k: usize, vdd: f64) -> bool {
+    let (low, high) = toggle_levels();
     let mut prev: Option<bool> = None;
     for e in TOG_EDGES - TOG_CHECK..TOG_EDGES {
         let Some(v) = m.get(&format!("t{k}_{e}")).copied() else { return false };
-        let lv = if v < 0.2 * vdd {
+        let lv = if v < low * vdd {
             false
-        } else if v > 0.8 * vdd {
+        } else if v > high * vdd {
             true
         } else {
             return false;
@@ -817,7 +836,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 if round == 0 {
                     x.tref = sh::refs(&m);
                     for a in 0..4 {
-                        x.search[a].lim = sh::PUSH * sh::ARCS[a].reference(x.tref);
+                        x.search[a].lim = sh::push() * sh::ARCS[a].reference(x.tref);
                     }
                 }
                 for (i, &(a, off)) in trials.iter().enumerate() {
@@ -854,7 +873,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
             v[a] = p * 1e12;
             if !first_done[x.item] {
                 if p.is_nan() {
-                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::HI_EXT * 1e12));
+                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::hi_ext() * 1e12));
                 } else if x.search[a].lo == sh::LO {
                     r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].name));
                 }
@@ -926,7 +945,7 @@ fn energy_from(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c
         let ok = match m.get(&format!("fq_{j}")) {
             Some(&v) => {
                 let b = bits[j] ^ r.invert as u8;
-                (b == 1 && v > 0.9 * c.vdd) || (b == 0 && v < 0.1 * c.vdd)
+                (b == 1 && v > threshold::high() * c.vdd) || (b == 0 && v < threshold::low() * c.vdd)
             }
             None => false,
         };

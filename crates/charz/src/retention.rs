@@ -21,26 +21,47 @@
 use crate::measure::{load_dut, Dut};
 use crate::ngspice;
 use crate::postlayout::{active_edge, Edge, Role};
-use crate::{Corner, Result};
+use crate::{threshold, Corner, Result};
 use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::path::Path;
+use tech::spec;
 
-const T: f64 = 4e-9;
-const RAMP: f64 = 40e-12;
-const C_Q: f64 = 2e-15;
-pub const H0: f64 = 10e-9;
+// The bench constants are those of the specification ([bench.retention]); the search (STEP1, N1,
+// N2) is the method's.
+
+/// Clock period around the hold (s).
+fn period() -> f64 {
+    spec::ps("bench.retention.period_ps")
+}
+/// Ramp of the ideal D and CK sources (s).
+fn ramp() -> f64 {
+    spec::ps("bench.retention.ramp_ps")
+}
+/// The capacitor on Q (F).
+fn c_q() -> f64 {
+    spec::ff("bench.retention.c_q_ff")
+}
+/// The first hold of round 1 (s).
+pub fn h0() -> f64 {
+    spec::ns("bench.retention.first_hold_ns")
+}
 pub const STEP1: f64 = 4.0;
 pub const N1: usize = 7;
 pub const N2: usize = 6;
 /// Maximum time step during the long holds (s).
-const TMAX: f64 = 50e-9;
+fn tmax() -> f64 {
+    spec::ns("bench.retention.max_step_ns")
+}
 
+/// Label of a retention corner in file names and reports: process and temperature ("ss125").
+pub fn label(c: &Corner) -> String {
+    format!("{}{}", c.process(), c.temp_c as i64)
+}
+
+/// The retention corners (flow.retention of the specification), each named by its [`label`].
 pub fn corners() -> Vec<Corner> {
-    vec![
-        Corner { name: "ss125".into(), mos_lib: "mos_ss".into(), vdd: 1.08, temp_c: 125.0 },
-        Corner { name: "ff125".into(), mos_lib: "mos_ff".into(), vdd: 1.32, temp_c: 125.0 },
-    ]
+    Corner::flow("retention").into_iter().map(|c| Corner { name: label(&c), ..c }).collect()
 }
 
 /// Cases: (stored bit b, clock stopped in the active phase).
@@ -77,7 +98,8 @@ pub fn deck(d: &Dut, c: &Corner, holds: &[(usize, f64)], cases: &[usize]) -> Str
     let _ = writeln!(s, "* evalflop retention: {}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
     let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include dut.spice\n.temp {}", c.mos_lib, c.temp_c);
     let _ = writeln!(s, "Vvdd vdd 0 {vdd}\nVvss vss 0 0");
-    let (e0, e1) = (T, 2.0 * T);
+    let (t, ramp, c_q) = (period(), ramp(), c_q());
+    let (e0, e1) = (t, 2.0 * t);
     let mut stop: f64 = 0.0;
     let mut meas = String::new();
     for &ci in cases {
@@ -85,27 +107,28 @@ pub fn deck(d: &Dut, c: &Corner, holds: &[(usize, f64)], cases: &[usize]) -> Str
         for &(hi, h) in holds {
             let h = &h;
             let nm = format!("c{ci}h{hi}");
-            let e2 = e1 + T + h;
-            let mut ev = vec![(e0, act), (e0 + T / 2.0, inact), (e1, act)];
-            ev.push((if *stop_active { e1 + T / 2.0 + h } else { e1 + T / 2.0 }, inact));
+            let e2 = e1 + t + h;
+            let mut ev = vec![(e0, act), (e0 + t / 2.0, inact), (e1, act)];
+            ev.push((if *stop_active { e1 + t / 2.0 + h } else { e1 + t / 2.0 }, inact));
             ev.push((e2, act));
-            ev.push((e2 + T / 2.0, inact));
-            let ck = ngspice::digital_points(inact, &ev, RAMP, vdd);
-            let dv = ngspice::digital_points(1 - b, &[(e0 + T / 4.0, *b), (e1 + T / 4.0, 1 - b)], RAMP, vdd);
+            ev.push((e2 + t / 2.0, inact));
+            let ck = ngspice::digital_points(inact, &ev, ramp, vdd);
+            let dv = ngspice::digital_points(1 - b, &[(e0 + t / 4.0, *b), (e1 + t / 4.0, 1 - b)], ramp, vdd);
             let _ = writeln!(s, "* case {ci}: stored {b}, clock stopped in its {} phase, hold {h:e} s", if *stop_active { "active" } else { "inactive" });
             let _ = writeln!(s, "Vck_{nm} ck_{nm} 0 {}\nVd_{nm} d_{nm} 0 {}", ngspice::pwl(&ck), ngspice::pwl(&dv));
-            let _ = writeln!(s, "{}\nCq_{nm} q_{nm} 0 {C_Q:e}", line(d, &nm));
+            let _ = writeln!(s, "{}\nCq_{nm} q_{nm} 0 {c_q:e}", line(d, &nm));
             let _ = writeln!(meas, ".meas tran a_{nm} FIND v(q_{nm}) AT={:e}", e2 - 50e-12);
-            let _ = writeln!(meas, ".meas tran b_{nm} FIND v(q_{nm}) AT={:e}", e2 + T / 2.0);
-            stop = stop.max(e2 + T / 2.0 + 0.1e-9);
+            let _ = writeln!(meas, ".meas tran b_{nm} FIND v(q_{nm}) AT={:e}", e2 + t / 2.0);
+            stop = stop.max(e2 + t / 2.0 + 0.1e-9);
         }
     }
-    let _ = writeln!(s, ".tran 10p {stop:e} 0 {TMAX:e}\n{meas}.end");
+    let _ = writeln!(s, ".tran 10p {stop:e} 0 {:e}\n{meas}.end", tmax());
     s
 }
 
 /// Per case, per hold: kept?
 fn kept(m: &HashMap<String, f64>, n: usize, vdd: f64) -> Vec<Vec<bool>> {
+    let (low, high) = (threshold::low(), threshold::high());
     CASES
         .iter()
         .enumerate()
@@ -117,7 +140,7 @@ fn kept(m: &HashMap<String, f64>, n: usize, vdd: f64) -> Vec<Vec<bool>> {
                     match (a, bb) {
                         (Some(a), Some(bb)) => {
                             let ok_a = if *b == 1 { a > vdd / 2.0 } else { a < vdd / 2.0 };
-                            let ok_b = if *b == 1 { bb < 0.1 * vdd } else { bb > 0.9 * vdd };
+                            let ok_b = if *b == 1 { bb < low * vdd } else { bb > high * vdd };
                             ok_a && ok_b
                         }
                         _ => false,
@@ -170,7 +193,7 @@ pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -
             items.push((cell.clone(), c.clone(), dir));
         }
     }
-    let holds1: Vec<f64> = (0..N1).map(|k| H0 * STEP1.powi(k as i32)).collect();
+    let holds1: Vec<f64> = (0..N1).map(|k| h0() * STEP1.powi(k as i32)).collect();
     let mut runs = 0;
     let mut cpu = 0.0;
     let mut js = Vec::new();
@@ -316,37 +339,55 @@ fn secs(v: f64) -> String {
     }
 }
 
-/// Section of reports/comparison.md: lowest clock rate of every flop at both retention corners.
+/// A retention corner in report prose: process and temperature ("ss 125 C").
+pub fn title(c: &Corner) -> String {
+    format!("{} {} C", c.process(), c.temp_c)
+}
+
+/// Section of reports/comparison.md: lowest clock rate of every flop at each retention corner.
 pub fn comparison_section(m: &HashMap<(String, String), (f64, f64, f64, String)>, cells: &[String]) -> String {
+    let cs = corners();
+    // the corners stated: the last of flow.retention is the one that leaks most (the fast process at
+    // the high supply, hot)
+    let stated: Vec<String> = cs
+        .iter()
+        .enumerate()
+        .map(|(i, c)| format!("**{}** = {}{}", title(c), c.describe(), if i + 1 == cs.len() { " (leaks most)" } else { "" }))
+        .collect();
+    let step2 = (STEP1.powf(1.0 / (N2 + 1) as f64) - 1.0) * 100.0;
+    let top = h0() * STEP1.powi(N1 as i32 - 1) * 1e6;
     let mut s = String::from("## Minimum clock rate (retention, extracted netlists)\n\n");
-    s.push_str("Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is survived): ideal D/CK \
-sources, Q on 2 fF; Q=0 and Q=1 stored, clock stopped in its active or in its inactive phase, D driven to the opposite \
+    s.push_str(&format!("Lowest clock rate that keeps state = 1 / (2 x the longest clock stop that is survived): ideal D/CK \
+sources, Q on {} fF; Q=0 and Q=1 stored, clock stopped in its active or in its inactive phase, D driven to the opposite \
 value during the stop (worst case); kept = Q still on its side of VDD/2 at the end of the stop and the next active edge \
-delivers the new D. Holds 10 ns x 4^k up to 41 us, then 6 steps of 22 % inside the bracket of the limiting case. \
-**ss 125 C** = mos_ss, 1.08 V, 125 C; **ff 125 C** = mos_ff, 1.32 V, 125 C (leaks most). Static cells (C2MOS with \
-feedback, kit flops): \"static\".\n\n");
-    s.push_str("| cell | min clock ss 125 C | min clock ff 125 C | limiting case (ss / ff) |\n|---|---:|---:|---|\n");
+delivers the new D. Holds {} ns x {STEP1}^k up to {top:.0} us, then {N2} steps of {step2:.0} % inside the bracket of the limiting case. \
+{}. Static cells (C2MOS with \
+feedback, kit flops): \"static\".\n\n", spec::num("bench.retention.c_q_ff"), spec::num("bench.retention.first_hold_ns"), stated.join("; ")));
+    let heads: String = cs.iter().map(|c| format!(" min clock {} |", title(c))).collect();
+    let procs: Vec<&str> = cs.iter().map(|c| c.process()).collect();
+    s.push_str(&format!("| cell |{heads} limiting case ({}) |\n|---|{}---|\n", procs.join(" / "), "---:|".repeat(cs.len())));
     for c in cells {
         let case = |k: &str| m.get(&(c.clone(), k.to_string())).map(|x| x.3.clone()).unwrap_or("-".into());
-        let st = describe(m, c, "ss125") == "static";
-        s.push_str(&format!(
-            "| {c} | {} | {} | {} |\n",
-            describe(m, c, "ss125"),
-            describe(m, c, "ff125"),
-            if st { "-".into() } else { format!("{} / {}", case("ss125"), case("ff125")) }
-        ));
+        let descs: Vec<String> = cs.iter().map(|k| describe(m, c, &k.name)).collect();
+        let st = descs[0] == "static";
+        let cases: Vec<String> = cs.iter().map(|k| case(&k.name)).collect();
+        s.push_str(&format!("| {c} | {} | {} |\n", descs.join(" | "), if st { "-".into() } else { cases.join(" / ") }));
     }
     s
 }
 
 /// Lines of one datasheet section: lowest clock rate and the Liberty pin figures.
 pub fn datasheet_lines(m: &HashMap<(String, String), (f64, f64, f64, String)>, lib: &[crate::liberty::LibData], cell: &str) -> String {
-    let mut s = format!(
-        "\nLowest clock rate that keeps state: **{}** at mos_ss 1.08 V 125 C; {} at mos_ff 1.32 V 125 C.\n",
-        describe(m, cell, "ss125"),
-        describe(m, cell, "ff125")
-    );
-    for k in ["tt", "ss"] {
+    let at: Vec<String> = corners()
+        .iter()
+        .enumerate()
+        .map(|(i, c)| {
+            let d = describe(m, cell, &c.name);
+            if i == 0 { format!("**{d}** at {}", c.short()) } else { format!("{d} at {}", c.short()) }
+        })
+        .collect();
+    let mut s = format!("\nLowest clock rate that keeps state: {}.\n", at.join("; "));
+    for k in Corner::characterised().iter().map(|c| c.name.clone()) {
         if let Some(r) = lib.iter().find(|r| r.cell == cell && r.corner == k) {
             let din = match crate::measure::merged_kind(cell) {
                 Some("mux") => "D0",
@@ -364,4 +405,23 @@ pub fn datasheet_lines(m: &HashMap<(String, String), (f64, f64, f64, String)>, l
         }
     }
     s
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The label is the process and the temperature: the corner names of the TSV and the run folders.
+    #[test]
+    fn retention_labels() {
+        let c = |model: &str, temp_c: f64| Corner { name: "x".into(), mos_lib: model.into(), vdd: 1.5, temp_c, liberty: None };
+        assert_eq!(label(&c("mos_xs", 125.0)), "xs125");
+        assert_eq!(label(&c("mos_xf", -40.0)), "xf-40");
+        assert_eq!(title(&c("mos_xf", 125.0)), "xf 125 C");
+        // the corners of the specification, each under its label, in its order
+        let want: Vec<String> = spec::flow_corners("retention").iter().map(|s| format!("{}{}", s.process(), s.temp_c as i64)).collect();
+        let got: Vec<String> = corners().into_iter().map(|c| c.name).collect();
+        assert_eq!(got, want);
+        assert_eq!(got, ["ss125", "ff125"]);
+    }
 }

@@ -1,23 +1,24 @@
 //! Setup and hold by bisection on a clock-to-Q push-out criterion (issue 6), per data input and
 //! per sensitizing state of the other inputs (issue 8).
 //!
-//! Bench per cell, corner and sensitization (crate::measure::sensitizations): D (the driven data
-//! input) and CK each through a kit `sg13g2_inv_1` (ideal 40 ps ramps at their inputs); Q loaded
+//! Bench per cell, corner and sensitization (crate::measure::sensitizations; its constants are the
+//! specification's, [bench.setuphold]): D (the driven data input) and CK each through a kit
+//! `sg13g2_inv_1` (ideal 40 ps ramps at their inputs); Q loaded
 //! as in the energy bench (kit `sg13g2_inv_1` + 2 fF), QN likewise. Ideal clock source: active
-//! edge e1 at [`E1`] (captures the old value, the circuit starts from its DC operating point with
-//! the clock inactive), e2 = e1 + [`T`] is the measured edge; the clock returns to its inactive
-//! level T/2 after e1. The run stops [`OBS`] + 50 ps after e2.
+//! edge e1 at [`first_edge`] (captures the old value, the circuit starts from its DC operating point with
+//! the clock inactive), e2 = e1 + [`period`] is the measured edge; the clock returns to its inactive
+//! level T/2 after e1. The run stops [`observe`] + 50 ps after e2.
 //! - arcs are named as Liberty names a constraint: by the edge of the data pin **at the check**
 //!   (OpenSTA reads a hold `rise_constraint` as the limit for a D rise after the clock edge):
 //!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before e2 (ideal source
-//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) [`D_EARLY`] before e2, is
+//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) [`d_early`] before e2, is
 //!   captured, and rises (falls) `h` after e2;
-//! - pass: Q at e2 + [`OBS`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
-//!   most [`PUSH`] x the reference clock-to-Q (same bench, D changed [`D_EARLY`] before e2 and held;
+//! - pass: Q at e2 + [`observe`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
+//!   most [`push`] x the reference clock-to-Q (same bench, D changed [`d_early`] before e2 and held;
 //!   two reference copies, new value 1 and 0, in the first round's deck);
 //! - search: per arc a bisection of the offset bracket [[`LO`], [`HI`]] (fail side, pass side),
 //!   one trial per arc and round, until the bracket is [`FINE`] (4.7 ps), or [`FINE_STEEP`]
-//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`HI_EXT`];
+//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`hi_ext`];
 //!   then the region from the result up to the first clear pass (clock-to-Q 1 % under the limit) is
 //!   swept at 4.7 ps and a failure there moves the figure above it ([`NEAR`]); the four
 //!   arcs of a sensitization are the copies of one deck per round, all decks of a round run in
@@ -27,28 +28,47 @@
 //!   trials that close the final bracket when the failing one failed by push-out alone (Q reached
 //!   the new value); otherwise the pin offset of the passing end (the bound the bracket gives).
 //!   Pin-referenced, so driver delays do not enter.
-use crate::measure::Dut;
+use crate::measure::{self, Dut};
 use crate::ngspice;
 use crate::postlayout::{active_edge, Edge, Role};
-use crate::Corner;
+use crate::{threshold, Corner};
 use std::collections::HashMap;
 use std::fmt::Write as _;
+use tech::spec;
 
-/// Active edge to active edge (the measured edge is the second one).
-pub const T: f64 = 2e-9;
-/// First active edge (ideal source time).
-pub const E1: f64 = 0.2e-9;
-/// Q is checked this long after the measured edge.
-pub const OBS: f64 = 0.9e-9;
-pub const RAMP: f64 = 40e-12;
+// The bench constants are those of the specification ([bench.setuphold], limit.setup_hold_pushout):
+// [`period`] (T), [`first_edge`] (E1), [`observe`] (OBS), [`ramp`], [`d_early`] (D_EARLY), [`push`]
+// (PUSH). The search constants below ([`LO`], [`HI`], [`FINE`], ...) are the method's.
+
+/// Active edge to active edge (the measured edge is the second one), T.
+pub fn period() -> f64 {
+    spec::ps("bench.setuphold.period_ps")
+}
+/// First active edge (ideal source time), E1.
+pub fn first_edge() -> f64 {
+    spec::ps("bench.setuphold.first_edge_ps")
+}
+/// Q is checked this long after the measured edge, OBS.
+pub fn observe() -> f64 {
+    spec::ps("bench.setuphold.observe_ps")
+}
+/// Ramp of the ideal sources in front of the kit inverters.
+pub fn ramp() -> f64 {
+    spec::ps("bench.setuphold.ramp_ps")
+}
 /// The reference copies, and the hold copies before their checked edge, change D this long before
-/// the measured edge (ideal source time): 0.8 ns after the previous active edge, inside its active
-/// phase, as a flop-to-flop path does and as the Liberty delay bench does (D changes a quarter period
-/// after an edge). Not at T/2 = 1 ns: there D changes as the clock returns to its inactive level, and
-/// evf_tspcmux_2's reference clock-to-Q came out 3.6 ps shorter than from 1.1 ns on (a flat region),
-/// which made its setup 15 ps pessimistic against an independent bench.
-pub const D_EARLY: f64 = 1.2e-9;
-pub const PUSH: f64 = 1.10;
+/// the measured edge (ideal source time), D_EARLY: 0.8 ns after the previous active edge, inside its
+/// active phase, as a flop-to-flop path does and as the Liberty delay bench does (D changes a quarter
+/// period after an edge). Not at T/2 = 1 ns: there D changes as the clock returns to its inactive
+/// level, and evf_tspcmux_2's reference clock-to-Q came out 3.6 ps shorter than from 1.1 ns on (a
+/// flat region), which made its setup 15 ps pessimistic against an independent bench.
+pub fn d_early() -> f64 {
+    spec::ps("bench.setuphold.d_early_ps")
+}
+/// Clock-to-Q push-out that ends the window (x the reference clock-to-Q), PUSH.
+pub fn push() -> f64 {
+    spec::num("limit.setup_hold_pushout")
+}
 pub const LO: f64 = -400e-12;
 pub const HI: f64 = 800e-12;
 /// Final bracket of the bisection (1200 ps / 2^8 = 4.7 ps); rounds at most (a seeded bracket
@@ -59,11 +79,13 @@ pub const FINE: f64 = (HI - LO) / 256.0 * 1.001;
 /// figure is at most 1.2 ps pessimistic (4.7 ps was enough to fail the STA-against-transient check).
 pub const FINE_STEEP: f64 = FINE / 4.0;
 pub const MAX_ROUNDS: usize = 24;
-/// A search that finds no pass up to [`HI`] goes on up to half the period: there the reference
-/// copies change D (D then changes as the clock returns to its inactive level before the measured
-/// edge), so a larger setup or hold cannot be stated at this bench period. (evf_tspcs_* at ss: clock-to-Q
-/// rise 0.68 ns, setup rise beyond 0.8 ns.)
-pub const HI_EXT: f64 = T / 2.0;
+/// A search that finds no pass up to [`HI`] goes on up to half the period (hi_ext()): there the
+/// reference copies change D (D then changes as the clock returns to its inactive level before the
+/// measured edge), so a larger setup or hold cannot be stated at this bench period. (evf_tspcs_* at
+/// ss: clock-to-Q rise 0.68 ns, setup rise beyond 0.8 ns.)
+pub fn hi_ext() -> f64 {
+    period() / 2.0
+}
 
 /// One setup or hold arc, named by the edge of the data pin at the check (Liberty convention).
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -104,7 +126,7 @@ pub const ARCS: [Arc; 4] = [
 ];
 
 fn e2() -> f64 {
-    E1 + T
+    first_edge() + period()
 }
 
 /// Data pin events (ideal source time, level) of a trial of arc `a` at source offset `o`; the pin
@@ -114,7 +136,7 @@ pub fn d_events(a: usize, o: f64) -> Vec<(f64, u8)> {
     if arc.setup {
         vec![(e2() - o, arc.edge)]
     } else {
-        vec![(e2() - D_EARLY, arc.captured()), (e2() + o, arc.edge)]
+        vec![(e2() - d_early(), arc.captured()), (e2() + o, arc.edge)]
     }
 }
 
@@ -122,6 +144,8 @@ pub fn d_events(a: usize, o: f64) -> Vec<(f64, u8)> {
 /// copies.
 pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f64, tstep: f64) -> String {
     let vdd = c.vdd;
+    let (t, e1, obs, ramp, d_early) = (period(), first_edge(), observe(), ramp(), d_early());
+    let (dcell, lcell) = (measure::driver(), measure::load());
     let edge = active_edge(&d.cell);
     let mut s = String::new();
     let _ = writeln!(s, "* evalflop setup/hold: {}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
@@ -135,16 +159,16 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
         Edge::Fall => (1u8, 0u8),
     };
     // ideal source carries the inverse of the pin level (a kit inverter follows)
-    let ev = vec![(E1, 1 - act), (E1 + T / 2.0, 1 - inact), (e2(), 1 - act), (e2() + T / 2.0, 1 - inact)];
-    let _ = writeln!(s, "Vck ckn 0 {}", ngspice::pwl(&ngspice::digital_points(1 - inact, &ev, RAMP, vdd)));
+    let ev = vec![(e1, 1 - act), (e1 + t / 2.0, 1 - inact), (e2(), 1 - act), (e2() + t / 2.0, 1 - inact)];
+    let _ = writeln!(s, "Vck ckn 0 {}", ngspice::pwl(&ngspice::digital_points(1 - inact, &ev, ramp, vdd)));
     let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
-    let h = vdd / 2.0;
+    let h = vdd * threshold::delay();
     let has_qn = d.ports.iter().any(|(_, r)| *r == Role::Qn);
     // copies: (id, new value, d events as (time, level) of the pin)
     let mut copies: Vec<(String, u8, Vec<(f64, u8)>)> = Vec::new();
     if refs {
         for nv in [1u8, 0u8] {
-            copies.push((format!("ref{nv}"), nv, vec![(e2() - D_EARLY, nv)]));
+            copies.push((format!("ref{nv}"), nv, vec![(e2() - d_early, nv)]));
         }
     }
     for (i, &(a, o)) in trials.iter().enumerate() {
@@ -152,8 +176,8 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
     }
     for (id, nv, evs) in &copies {
         let inv: Vec<(f64, u8)> = evs.iter().map(|(t, b)| (*t, 1 - *b)).collect();
-        let _ = writeln!(s, "Vd{id} dn{id} 0 {}", ngspice::pwl(&ngspice::digital_points(*nv, &inv, RAMP, vdd)));
-        let _ = writeln!(s, "Xdd{id} d{id} dn{id} vdd vss sg13g2_inv_1\nXcd{id} ck{id} ckn vdd vss sg13g2_inv_1");
+        let _ = writeln!(s, "Vd{id} dn{id} 0 {}", ngspice::pwl(&ngspice::digital_points(*nv, &inv, ramp, vdd)));
+        let _ = writeln!(s, "Xdd{id} d{id} dn{id} vdd vss {dcell}\nXcd{id} ck{id} ckn vdd vss {dcell}");
         let nodes: Vec<String> = d
             .ports
             .iter()
@@ -167,20 +191,20 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
             })
             .collect();
         let _ = writeln!(s, "Xdut{id} {} {}_pex", nodes.join(" "), d.cell);
-        let _ = writeln!(s, "Xlq{id} lq{id} q{id} vdd vss sg13g2_inv_1\nCwq{id} q{id} 0 {c_wire:e}");
+        let _ = writeln!(s, "Xlq{id} lq{id} q{id} vdd vss {lcell}\nCwq{id} q{id} 0 {c_wire:e}");
         if has_qn {
-            let _ = writeln!(s, "Xlqn{id} lqn{id} qn{id} vdd vss sg13g2_inv_1\nCwqn{id} qn{id} 0 {c_wire:e}");
+            let _ = writeln!(s, "Xlqn{id} lqn{id} qn{id} vdd vss {lcell}\nCwqn{id} qn{id} 0 {c_wire:e}");
         }
     }
     // fixed step control: print step = maximum step
-    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + OBS + 50e-12);
-    let td = e2() - T / 4.0;
-    let tdd = E1 + T / 4.0;
+    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + obs + 50e-12);
+    let td = e2() - t / 4.0;
+    let tdd = e1 + t / 4.0;
     for (id, nv, _) in &copies {
         // Q's new value: the complement of D's for an inverting sensitization
         let qdir = if (*nv ^ d.invert as u8) == 1 { "RISE" } else { "FALL" };
         let _ = writeln!(s, ".meas tran tcq_{id} TRIG v(ck{id}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{id}) VAL={h} {qdir}=1 TD={td:e}");
-        let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", e2() + OBS);
+        let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", e2() + obs);
         let _ = writeln!(s, ".meas tran ckx_{id} WHEN v(ck{id})={h} {ckdir}=1 TD={td:e}");
         // D pin crossings after e1: setup -> the one transition; hold -> the return (second)
         let _ = writeln!(s, ".meas tran dx1_{id} WHEN v(d{id})={h} CROSS=1 TD={tdd:e}");
@@ -212,10 +236,10 @@ pub fn trial(m: &HashMap<String, f64>, i: usize, a: usize, tref: [f64; 2], vdd: 
     let g = |k: String| m.get(&k).copied().unwrap_or(f64::NAN);
     let q = g(format!("qs_{id}"));
     let qv = nv ^ invert as u8;
-    let q_ok = if qv == 1 { q > 0.9 * vdd } else { q < 0.1 * vdd };
+    let q_ok = if qv == 1 { q > threshold::high() * vdd } else { q < threshold::low() * vdd };
     let r = ARCS[a].reference(tref);
     let tcq = g(format!("tcq_{id}"));
-    let pass = q_ok && tcq.is_finite() && r.is_finite() && tcq <= PUSH * r;
+    let pass = q_ok && tcq.is_finite() && r.is_finite() && tcq <= push() * r;
     let ck = g(format!("ckx_{id}"));
     let pin = if setup { ck - g(format!("dx1_{id}")) } else { g(format!("dx2_{id}")) - ck };
     Trial { pass, tcq, q_ok, pin }
@@ -294,10 +318,10 @@ impl Search {
             } else if self.seeded && self.lo_t.is_none() && self.lo > LO {
                 self.lo = LO;
                 self.seeded = false;
-            } else if !self.seeded && self.hi_t.is_none() && self.hi < HI_EXT {
+            } else if !self.seeded && self.hi_t.is_none() && self.hi < hi_ext() {
                 // no pass up to HI: the figure lies beyond the default bracket
                 self.lo = self.hi;
-                self.hi = HI_EXT;
+                self.hi = hi_ext();
             } else if self.steep() && self.hi - self.lo > FINE_STEEP {
                 // the passing end will be the figure: halve on
             } else {
@@ -323,10 +347,10 @@ impl Search {
         // and the bisection resumes there
         let cur = self.hi.max(self.swept_to);
         let at = self.hist.iter().filter(|(o, _)| (o - cur).abs() < 0.5 * FINE).map(|x| x.1).last();
-        if at.is_some_and(|t| t.pass && t.tcq <= NEAR * self.lim) || cur + FINE > HI_EXT {
+        if at.is_some_and(|t| t.pass && t.tcq <= NEAR * self.lim) || cur + FINE > hi_ext() {
             return Vec::new();
         }
-        let v: Vec<f64> = (1..=SWEEP_STEP).map(|k| cur + k as f64 * FINE).filter(|o| *o <= HI_EXT).collect();
+        let v: Vec<f64> = (1..=SWEEP_STEP).map(|k| cur + k as f64 * FINE).filter(|o| *o <= hi_ext()).collect();
         self.swept_to = v.last().copied().unwrap_or(cur);
         v
     }
@@ -350,7 +374,7 @@ impl Search {
                         self.hi_t = Some(tr);
                     }
                     None => {
-                        self.hi = HI_EXT.max(off + FINE);
+                        self.hi = hi_ext().max(off + FINE);
                         self.hi_t = None;
                     }
                 }
@@ -360,8 +384,8 @@ impl Search {
     /// Source offset of the result (interpolated like the pin offset), for seeding.
     pub fn result_offset(&self, tref: f64) -> f64 {
         let Some(h) = self.hi_t else { return f64::NAN };
-        if let Some((l, h)) = self.interpolable(PUSH * tref) {
-            let f = (PUSH * tref - h.tcq) / (l.tcq - h.tcq);
+        if let Some((l, h)) = self.interpolable(push() * tref) {
+            let f = (push() * tref - h.tcq) / (l.tcq - h.tcq);
             return self.hi + f * (self.lo - self.hi);
         }
         let _ = h;
@@ -370,8 +394,8 @@ impl Search {
     /// (result pin offset in s, NaN if no trial passed; interpolated?)
     pub fn result(&self, tref: f64) -> (f64, bool) {
         let Some(h) = self.hi_t else { return (f64::NAN, false) };
-        if let Some((l, h)) = self.interpolable(PUSH * tref) {
-            let f = (PUSH * tref - h.tcq) / (l.tcq - h.tcq);
+        if let Some((l, h)) = self.interpolable(push() * tref) {
+            let f = (push() * tref - h.tcq) / (l.tcq - h.tcq);
             return (h.pin + f * (l.pin - h.pin), true);
         }
         (h.pin, false)
@@ -469,7 +493,7 @@ mod tests {
             if p < -16.0 { 1.2 } else if p < -4.0 { 1.097 } else if p < 8.0 { 1.103 } else { 1.098 - 0.0015 * (p - 8.0) }
         };
         let mut s = Search::default();
-        s.lim = PUSH * 100e-12;
+        s.lim = push() * 100e-12;
         let mut n = 0;
         loop {
             let b = s.next_batch();
@@ -487,7 +511,7 @@ mod tests {
         assert!(n <= MAX_ROUNDS);
         // a monotonic curve with no near-limit pass far above: no sweep, the same figure as before
         let mut s = Search::default();
-        s.lim = PUSH * 100e-12;
+        s.lim = push() * 100e-12;
         while let Some(x) = s.next_batch().first().copied() {
             let tcq = if x > 123e-12 { 100e-12 } else { 130e-12 };
             s.update(x, Trial { pass: tcq <= s.lim, tcq, q_ok: true, pin: x });
@@ -498,6 +522,6 @@ mod tests {
         while let Some(x) = s.next() {
             s.update(x, t(false, f64::NAN, x));
         }
-        assert!(s.result(100e-12).0.is_nan() && s.hi == HI_EXT);
+        assert!(s.result(100e-12).0.is_nan() && s.hi == hi_ext());
     }
 }

@@ -1,13 +1,22 @@
 //! reports/comparison.md and reports/datasheet.md from the characterisation results
 //! (build/reports/char.tsv written by `charz-char run`), and the re-simulation check `char-check`.
 use crate::measure::{self, CellResult};
-use crate::Result;
+use crate::{Corner, Result};
 use std::collections::HashMap;
 use std::fmt::Write as _;
 use std::path::Path;
+use tech::spec;
 
-/// The kit flop whose clock-to-Q at the typical corner sets the comparison target.
-pub const REFERENCE: &str = "sg13g2_dfrbpq_1";
+/// The kit flop whose clock-to-Q at the typical corner sets the comparison target (flow.kit_flop of
+/// the specification).
+pub fn reference() -> &'static str {
+    spec::text("flow.kit_flop")
+}
+
+/// The names of the characterised corners (flow.characterised), in the order of the tables.
+fn corner_names() -> Vec<String> {
+    Corner::characterised().into_iter().map(|c| c.name).collect()
+}
 
 /// Merged-logic flops (issue 8): evf_<topology>{xor,mux,nand}_<drive>. They are measured as D
 /// flops (logic inputs tied, see measure::merged_ties) and shown in the tables, but the winner and
@@ -87,7 +96,7 @@ pub const MERGES: [(&str, &str); 3] = [("xor", "sg13g2_xor2_1"), ("mux", "sg13g2
 pub fn pair_cells() -> Vec<String> {
     let mut v = Vec::new();
     for (k, _) in MERGES {
-        v.push(format!("kp_{k}_sg13g2_dfrbpq_1"));
+        v.push(format!("kp_{k}_{}", reference()));
         for t in MERGED_TOPOS {
             v.push(format!("kp_{k}_evf_{t}_1"));
         }
@@ -117,9 +126,9 @@ minus merged cell (positive = the merge saves).\n"
     let mut sav = String::new();
     for (k, gate) in MERGES {
         let mut rows: Vec<(String, CellResult, f64)> = Vec::new();
-        let kp = format!("kp_{k}_sg13g2_dfrbpq_1");
+        let kp = format!("kp_{k}_{}", reference());
         if let Some(r) = find(pairs, &kp) {
-            rows.push((measure::label(&kp), r, area(gate) + area("sg13g2_dfrbpq_1")));
+            rows.push((measure::label(&kp), r, area(gate) + area(reference())));
         }
         for t in MERGED_TOPOS {
             let m = format!("evf_{t}{k}_1");
@@ -180,11 +189,31 @@ fn tcq(r: &CellResult) -> f64 {
     0.5 * (r.tcq_r + r.tcq_f)
 }
 
-const BENCH: &str = "Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device \
+/// The bench paragraphs of reports/comparison.md: the constants of the specification ([bench.char],
+/// [bench.setuphold], [threshold], limit.setup_hold_pushout) and the search's own.
+fn bench_text() -> String {
+    use crate::setuphold as sh;
+    let n = |k: &str| spec::num(k);
+    let o = measure::Options::default();
+    let (ramp, step, cw) = (n("bench.char.ramp_ps"), n("bench.char.step_ps"), n("bench.char.c_wire_ff"));
+    let ghz = 1e3 / n("bench.char.period_ps");
+    let (drv, load) = (measure::driver(), measure::load());
+    let (lo, hi, dl, s20, s80) = (n("threshold.low_pct"), n("threshold.high_pct"), n("threshold.delay_pct"), n("threshold.slew_lower_pct"), n("threshold.slew_upper_pct"));
+    let (t20, t80) = (n("bench.char.toggle_low_pct"), n("bench.char.toggle_high_pct"));
+    let (tog_edges, tog_check) = (measure::TOG_EDGES, measure::TOG_CHECK);
+    let tog_n = 1usize << o.tog_rounds;
+    let (tog_lo, tog_hi) = (n("bench.char.toggle_lo_ghz"), n("bench.char.toggle_hi_ghz"));
+    let tog_step = ((tog_hi / tog_lo).powf(1.0 / tog_n as f64) - 1.0) * 100.0;
+    let ns = |k: &str| n(k) / 1e3;
+    let (e1, sh_t, d_early, obs) = (ns("bench.setuphold.first_edge_ps"), ns("bench.setuphold.period_ps"), ns("bench.setuphold.d_early_ps"), ns("bench.setuphold.observe_ps"));
+    let hi_ext = sh_t / 2.0;
+    let push = sh::push();
+    let pushout = (push - 1.0) * 100.0;
+    format!("Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device \
 `pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal \
-40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist); clock 1 GHz at both corners; D changes T/4 \
-after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `sg13g2_inv_1` plus 2 fF \
-wire; RESET_B tied high. Fixed step control (`.tran 10p stop 0 10p`: maximum step = print step = 10 ps), fixed \
+{ramp} ps ramps into one kit `{drv}` each (kit schematic netlist); clock {ghz} GHz at both corners; D changes T/4 \
+after each active edge (falling edge for `evf_etspcf_*`). Q (and QN) each drive one kit `{load}` plus {cw} fF \
+wire; RESET_B tied high. Fixed step control (`.tran {step}p stop 0 {step}p`: maximum step = print step = {step} ps), fixed \
 stimulus, every search a fixed sequence of decks: deterministic, so `make test` regenerates this file and the \
 datasheet and compares them byte for byte (check `table-regen`).\n\n\
 - **Energy/bit** = (DUT supply energy + energy of the D and CK driver inverters minus that of identical unloaded \
@@ -200,27 +229,27 @@ energy depends on the last four bits only; `charz-char run --full-prbs` runs the
 cyclic run, every period measured) and agreed to within 0.1 fJ/bit for every cell and corner when this was \
 introduced (notes/char-speed.md), at a sixth of the simulated time.\n\
 - **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal \
-the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is \
+the bit taken at the previous edge, beyond {lo} %/{hi} % VDD (every 4-bit history once); a cell with any wrong sample is \
 marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).\n\
-- **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin \
-slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.\n\
-- **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per \
-frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on \
-the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from \
+- **Clock-to-Q**: CK pin {dl} % (active edge) to Q {dl} %, first Q rise and first Q fall in the measured periods; CK pin \
+slew ({s20}-{s80} %) from the kit inverter is given; mean = (rise + fall)/2.\n\
+- **Toggle rate**: divide-by-2, Q -> kit `{load}` -> D ({cw} fF on Q), clock through a kit inverter; one deck per \
+frequency, {tog_edges} active edges, pass = Q at the last {tog_check} active-edge times alternates beyond {t20} %/{t80} % VDD; bisection on \
+the geometric grid of {tog_n} steps over [{tog_lo}, {tog_hi}] GHz ({tog_step:.1} % apart), one deck per round; the slow corner starts from \
 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the \
 first failing one is given.\n\
-- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the \
-old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, \
+- **Setup / hold** (data input rise and fall): separate bench, first active edge {e1} ns after a DC start (it takes the \
+old value), the measured edge {sh_t} ns later; D and CK through kit inverters. Named as the Liberty names constraints, \
 by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 \
-(1) 1.2 ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q \
-reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q \
-with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: bisection of the offset bracket \
-[-400, 800] ps (on up to 1 ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per \
+(1) {d_early} ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q \
+reaches the new value (beyond {lo} %/{hi} % VDD, {obs} ns after the edge) **and** clock-to-Q is at most {push:.2} x the clock-to-Q \
+with D changed {d_early} ns before the edge and held ({pushout:.0} % push-out criterion). Search: bisection of the offset bracket \
+[-400, 800] ps (on up to {hi_ext} ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per \
 round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); then the offsets from the \
 result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves \
 the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts from 1.3-2.4 x the typical corner's offset \
-(+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin \
-50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the \
+(+-20 ps; left if the figure lies outside). Given: CK pin {dl} % minus D pin {dl} % (setup), D pin {dl} % minus CK pin \
+{dl} % (hold) at the {pushout:.0} % push-out point, interpolated between the two trials that close the final bracket when the \
 failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \
 extends beyond the edge.\n\
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
@@ -231,7 +260,8 @@ left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in t
 state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of \
 the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; \
 mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst \
-(largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.\n";
+(largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.\n")
+}
 
 /// Writes the comparison table and the datasheet.
 /// `sweep`: reports/sweep.md (its equal-delay section goes into the comparison); the pairs,
@@ -257,12 +287,16 @@ pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, sweep: &Path
         lay.get(c).map(|x| x.1.clone()).or_else(|| mos.get(c).cloned()).unwrap_or("-".into())
     };
     let get = |c: &str, k: &str| rs.iter().find(|r| r.cell == c && r.corner == k);
+    let kit_ref = reference();
+    let corners = Corner::characterised();
+    let names = corner_names();
+    let stated: Vec<String> = corners.iter().map(|c| format!("**{}** = `{}`, {:.2} V, {} C", c.name, c.mos_lib, c.vdd, c.temp_c)).collect();
     let mut s = String::new();
     let _ = writeln!(s, "# evalflop comparison table (generated by `make table`; do not edit)\n");
-    let _ = writeln!(s, "All figures from **extracted netlists** (Magic, C-only). Corners: **tt** = `mos_tt`, 1.20 V, 25 C; **ss** = `mos_ss`, 1.08 V, 125 C.\n");
-    let _ = writeln!(s, "{BENCH}");
+    let _ = writeln!(s, "All figures from **extracted netlists** (Magic, C-only). Corners: {}.\n", stated.join("; "));
+    let _ = writeln!(s, "{}", bench_text());
     // winner
-    let refr = get(REFERENCE, "tt");
+    let refr = get(kit_ref, "tt");
     let target = refr.map(tcq).unwrap_or(f64::NAN);
     let _ = writeln!(s, "## Winner (tt, extracted)\n");
     let mut elig: Vec<&CellResult> = rs
@@ -273,7 +307,7 @@ pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, sweep: &Path
     let _ = writeln!(
         s,
         "Sizing has **not** been swept yet, so energy at exactly equal clock-to-Q is not available. The comparison made \
-here: target clock-to-Q = the mean clock-to-Q of the kit's `{REFERENCE}` in this bench at tt ({} ps); every cell that is functional in the PRBS run and whose \
+here: target clock-to-Q = the mean clock-to-Q of the kit's `{kit_ref}` in this bench at tt ({} ps); every cell that is functional in the PRBS run and whose \
 measured mean clock-to-Q is at or below the target is eligible, and among those the lowest PRBS7 energy per bit wins \
 (a faster cell could be downsized to the target and would then use less energy, so its figure is an upper bound at \
 equal delay). Energy x clock-to-Q is listed beside it. **Left to do:** the equal-delay sweep (size each topology, \
@@ -284,7 +318,7 @@ extract each point, interpolate energy at the target).\n",
         Some(w) => {
             let _ = writeln!(
                 s,
-                "**Winner: `{}`** — {} fJ/bit at {} ps mean clock-to-Q (target {} ps); `{REFERENCE}`: {} fJ/bit.\n",
+                "**Winner: `{}`** — {} fJ/bit at {} ps mean clock-to-Q (target {} ps); `{kit_ref}`: {} fJ/bit.\n",
                 w.cell,
                 f1(w.e_prbs),
                 f1(tcq(w)),
@@ -300,8 +334,9 @@ extract each point, interpolate energy at the target).\n",
     let mut ranking: Vec<&CellResult> = rs.iter().filter(|r| r.corner == "tt" && !is_merged(&r.cell) && r.mismatches == 0 && withdrawn(&r.cell).is_none() && (r.e_prbs * tcq(r)).is_finite()).collect();
     ranking.sort_by(|a, b| (a.e_prbs * tcq(a)).partial_cmp(&(b.e_prbs * tcq(b))).unwrap());
     let _ = writeln!(s, "By energy x clock-to-Q (tt, fJ*ns): {}\n", ranking.iter().map(|r| format!("`{}` {}", r.cell, f1(r.e_prbs * tcq(r) * 1e-3))).collect::<Vec<_>>().join(", "));
-    for k in ["tt", "ss"] {
-        let _ = writeln!(s, "## Corner {k} ({}), extracted netlists\n", if k == "tt" { "mos_tt, 1.20 V, 25 C" } else { "mos_ss, 1.08 V, 125 C" });
+    for c in &corners {
+        let k = c.name.as_str();
+        let _ = writeln!(s, "## Corner {k} ({}), extracted netlists\n", c.describe());
         let _ = writeln!(s, "| cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |");
         let _ = writeln!(s, "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|");
         for c in &cells {
@@ -353,9 +388,10 @@ extract each point, interpolate energy at the target).\n",
     // datasheet
     let mut d = String::new();
     let _ = writeln!(d, "# evalflop datasheet (generated by `make table`; do not edit)\n");
-    let _ = writeln!(d, "Extracted netlists; tt = mos_tt 1.20 V 25 C, ss = mos_ss 1.08 V 125 C. Bench and methods: see reports/comparison.md. \
+    let stated: Vec<String> = corners.iter().map(|c| format!("{} = {}", c.name, c.short())).collect();
+    let _ = writeln!(d, "Extracted netlists; {}. Bench and methods: see reports/comparison.md. \
 Lowest clock rate (retention): see reports/comparison.md for the bench. Pin capacitances, clock-pin energy and leakage \
-are the Liberty figures (views/lib, ideal sources on the pins).\n");
+are the Liberty figures (views/lib, ideal sources on the pins).\n", stated.join(", "));
     let libd = crate::liberty::read_data(&tsv.with_file_name("lib.tsv")).unwrap_or_default();
     for c in &cells {
         let _ = writeln!(d, "## {c}\n");
@@ -363,8 +399,9 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         if let Some(why) = withdrawn(c) {
             // the Liberty writer leaves a withdrawn cell out of the files if it does not work at some
             // corner (crate::liberty::omission)
-            let out: Vec<&str> = ["tt", "ss"]
-                .into_iter()
+            let out: Vec<&str> = names
+                .iter()
+                .map(String::as_str)
                 .filter(|k| get(c, k).is_some_and(|r| {
                     let (nf, un) = crate::liberty::problems(r);
                     nf.is_some() || !un.is_empty()
@@ -373,17 +410,18 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
             let lib = if out.is_empty() { "dont_use in the Liberty".to_string() } else { format!("not in the Liberty files: it does not work at {}", out.join(" and ")) };
             let _ = writeln!(d, "**Withdrawn from use** ({lib}; left out of allcells, the winner and the ranking): {why}.\n");
         }
-        let _ = writeln!(d, "| figure | tt | ss |\n|---|---:|---:|");
+        let _ = writeln!(d, "| figure | {} |\n|---|{}", names.join(" | "), "---:|".repeat(names.len()));
         let row = |name: &str, f: &dyn Fn(&CellResult) -> String| -> String {
-            format!("| {name} | {} | {} |", get(c, "tt").map(f).unwrap_or("-".into()), get(c, "ss").map(f).unwrap_or("-".into()))
+            let v: Vec<String> = names.iter().map(|k| get(c, k).map(f).unwrap_or("-".into())).collect();
+            format!("| {name} | {} |", v.join(" | "))
         };
-        let _ = writeln!(d, "{}", row("energy/bit PRBS7 @ 1 GHz (fJ)", &|r| f1(r.e_prbs)));
+        let _ = writeln!(d, "{}", row(&format!("energy/bit PRBS7 @ {} GHz (fJ)", 1e3 / spec::num("bench.char.period_ps")), &|r| f1(r.e_prbs)));
         let _ = writeln!(d, "{}", row("  of which cell supply / D pin / CK pin (fJ)", &|r| format!("{} / {} / {}", f1(r.e_dut), f2(r.e_dpin), f1(r.e_ckpin))));
         let _ = writeln!(d, "{}", row("energy/bit 0 % / 100 % activity (fJ)", &|r| format!("{} / {}", f1(r.e_0), f1(r.e_100))));
         let _ = writeln!(d, "{}", row("clock-to-Q rise / fall (ps)", &|r| format!("{} / {}", f1(r.tcq_r), f1(r.tcq_f))));
         let _ = writeln!(d, "{}", row("CK pin slew 20-80 % (ps)", &|r| f1(r.ck_slew)));
         // setup/hold per data input (merged-logic flops: worst over the states of the other inputs)
-        let pins: Vec<String> = get(c, "tt").or(get(c, "ss")).map(|r| r.sh_pins.iter().map(|x| x.0.clone()).collect()).unwrap_or_default();
+        let pins: Vec<String> = names.iter().find_map(|k| get(c, k)).map(|r| r.sh_pins.iter().map(|x| x.0.clone()).collect()).unwrap_or_default();
         // (named as the Liberty names them, by the data edge at the check: hold rise = D rises after
         // the clock edge)
         if pins.len() <= 1 {
@@ -400,7 +438,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n");
         let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));
         let _ = writeln!(d, "{}", row(&format!("energy run: wrong Q samples of {}", measure::N_WIN), &|r| if r.mismatches == usize::MAX { "-".into() } else { r.mismatches.to_string() }));
         let _ = write!(d, "{}", crate::retention::datasheet_lines(&ret, &libd, c));
-        let notes: Vec<String> = ["tt", "ss"].iter().filter_map(|k| get(c, k).filter(|r| !r.note.is_empty()).map(|r| format!("{k}: {}", r.note))).collect();
+        let notes: Vec<String> = names.iter().filter_map(|k| get(c, k).filter(|r| !r.note.is_empty()).map(|r| format!("{k}: {}", r.note))).collect();
         if !notes.is_empty() {
             let _ = writeln!(d, "\nNotes: {}", notes.join("; "));
         }
@@ -458,12 +496,14 @@ pub fn committed_tcq(comparison: &Path) -> Result<HashMap<(String, String), (f64
 pub fn check(cells: &[String], tsv: &Path, comparison: &Path) -> Result<bool> {
     let want = committed_tcq(comparison)?;
     let rs = measure::read_tsv(tsv)?;
+    // limit.char_tolerance of the specification
+    let tol = spec::num("limit.char_tolerance");
     let mut all = true;
     for cell in cells {
         let got = rs.iter().find(|r| &r.cell == cell && r.corner == "tt").map(|r| (r.tcq_r, r.tcq_f));
         let line = match (want.get(&(cell.clone(), "tt".to_string())), got) {
             (Some(&(wr, wf)), Some((gr, gf))) if gr.is_finite() && gf.is_finite() => {
-                let ok = (gr - wr).abs() <= 0.1 * wr && (gf - wf).abs() <= 0.1 * wf;
+                let ok = (gr - wr).abs() <= tol * wr && (gf - wf).abs() <= tol * wf;
                 all &= ok;
                 format!("{cell} {} rise {gr:.1} ps (table {wr:.1}), fall {gf:.1} ps (table {wf:.1})", if ok { "pass" } else { "fail" })
             }

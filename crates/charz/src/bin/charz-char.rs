@@ -21,7 +21,7 @@ fn main() {
     let mode = args.next().unwrap_or_else(|| die("mode run|table|check".into()));
     let mut o = Options::default();
     let mut tsv = PathBuf::from("build/reports/char.tsv");
-    let mut corners = vec![Corner::typ(), Corner::slow()];
+    let mut corners = Corner::characterised();
     let mut layout = PathBuf::from("build/reports/cells-layout.tsv");
     let mut pex_tsv = PathBuf::from("build/reports/pex.tsv");
     let mut comparison = PathBuf::from("reports/comparison.md");

@@ -28,7 +28,7 @@ fn main() {
     let mut libs: Vec<PathBuf> = Vec::new();
     let mut to = PathBuf::new();
     let mut hcell = String::new();
-    let mut corners = vec![Corner::typ(), Corner::slow()];
+    let mut corners = Corner::characterised();
     let mut jobs = 0usize;
     let mut cells = Vec::new();
     while let Some(a) = args.next() {
@@ -102,7 +102,7 @@ fn main() {
                     info.insert(cell.to_string(), CellInfo { area: *area, sh, dont_use: dont_use.clone(), omit: omit.clone() });
                 }
                 let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
-                let p = libdir.join(format!("{}.lib", liberty::lib_name(c)));
+                let p = libdir.join(format!("{}.lib", liberty::lib_name(c).unwrap_or_else(|e| die(e))));
                 std::fs::write(&p, text).unwrap_or_else(|e| die(e.to_string()));
                 println!("wrote {}", p.display());
             }

@@ -8,7 +8,7 @@ use charz::Corner;
 fn main() {
     let mut opt = Options::default();
     let mut report = std::path::PathBuf::from("build/reports/postlayout.tsv");
-    let mut corners = vec![Corner::typ(), Corner::slow()];
+    let mut corners = Corner::characterised();
     let mut cells = Vec::new();
     let mut args = std::env::args().skip(1);
     let die = |m: String| -> ! {

@@ -3,7 +3,7 @@
 //!          writes DIR/<cell>_x<100f>.cdl and DIR/clamped.tsv; prints the variant names
 //!        charz-sweep run --pex DIR [--kit-pex build/pex] --out DIR --tsv FILE [--jobs N] [--kit CELL]... VARIANT...
 //!        charz-sweep report --tsv FILE --areas build/sweep/reports/cells-layout.tsv --clamped DIR/clamped.tsv
-//!          [--anchor sg13g2_dfrbpq_1] --md reports/sweep.md --svg build/sweep/energy_vs_tcq.svg
+//!          [--anchor KIT_FLOP (default: flow.kit_flop of spec/evalflop.toml)] --md reports/sweep.md --svg build/sweep/energy_vs_tcq.svg
 use charz::sweep;
 use std::collections::HashMap;
 use std::path::PathBuf;
@@ -26,7 +26,7 @@ fn main() {
     let mut clamped = PathBuf::from("build/sweep/cdl/clamped.tsv");
     let mut md = PathBuf::from("reports/sweep.md");
     let mut svg = PathBuf::from("build/sweep/energy_vs_tcq.svg");
-    let mut anchor = "sg13g2_dfrbpq_1".to_string();
+    let mut anchor = tech::spec::text("flow.kit_flop").to_string();
     let mut jobs = 0usize;
     let mut kit = Vec::new();
     let mut cells = Vec::new();
