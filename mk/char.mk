@@ -1,6 +1,7 @@
 # Characterisation on extracted netlists (issue 6) and setup/hold per data input (issue 8).
 #   make table       energy/bit (PRBS7, 0 %, 100 %), clock-to-Q, function, divide-by-2 toggle rate and
-#                    setup/hold of every flop and the kit flops at tt and ss on build/pex netlists
+#                    setup/hold of every flop and the kit flops at the characterised corners of
+#                    spec/evalflop.toml (flow.characterised: tt and ss) on build/pex netlists
 #                    (charz-char run, decks in parallel, one per core); merged-logic flops: setup/hold per
 #                    data input; the flop + separate kit gate benches (`charz-char pairs`, tt only);
 #                    the Liberty runs and retention (mk/liberty.mk); writes build/reports/char.tsv,
@@ -14,7 +15,12 @@
 #                    committed reports/comparison.md (catches a drift that table-regen reports as a diff)
 CHARZ_CHAR := target/release/charz-char
 CHAR_CELLS = $(FLOP_CELLS) $(KIT_FLOPS)
-CHAR_CORNERS ?= tt,ss
+# the characterised corners of the specification, comma-joined for the --corners flags (here and in
+# mk/liberty.mk, mk/pex.mk)
+CHARZ_EMPTY :=
+CHARZ_SPACE := $(CHARZ_EMPTY) $(CHARZ_EMPTY)
+SPEC_CHARACTERISED_CSV = $(subst $(CHARZ_SPACE),$(comma),$(strip $(SPEC_CHARACTERISED_CORNERS)))
+CHAR_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
 REGEN := $(BUILD)/regen
 
 .PHONY: table table-regen char-check
@@ -22,7 +28,7 @@ ALL_TARGETS += table
 TEST_TARGETS += char-check table-regen
 EXPECT += table-regen/comparison table-regen/datasheet table-regen/liberty-char-tsv $(addprefix char-check/,$(CHAR_CELLS))
 
-$(CHARZ_CHAR): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+$(CHARZ_CHAR): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-char
 
 # Liberty runs of liberty-check (mk/liberty.mk), reused by table-regen

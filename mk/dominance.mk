@@ -1,9 +1,11 @@
 # Dominance check of ratioed and N-MOS-like blocks (issue 7, E-TSPC Table 1) on extracted netlists.
 #   make dominance-check   `evalflop dominance` on every cell's build/pex/<cell>.spice: the rule
 #                          checker's N-MOS-like / ratioed blocks, each forced into its Table 1
-#                          conducting condition (DC operating point) at tt (reference) and at
-#                          ss, sf, fs 1.08 V, 125 C and -40 C (required: margin >= 100 mV to the
-#                          threshold of what the output drives). Writes build/reports/dominance.tsv
+#                          conducting condition (DC operating point) at the reference and the
+#                          required corners of spec/evalflop.toml (flow.dominance_reference: tt;
+#                          flow.dominance_required: ss, sf, fs at the slow supply, hot and cold;
+#                          required: margin >= limit.dominance_margin_mv to the threshold of what
+#                          the output drives). Writes build/reports/dominance.tsv
 #                          (cell, block, condition, corner, level, threshold, margin, W ratio, result),
 #                          reports/dominance.md (datasheet section, committed) and one result per cell.
 # Damaged copy: evf_tspcr_1 with its slave pull-down MN3 (stage c) narrowed to DOM_DAMAGE_W, laid out

@@ -1,17 +1,20 @@
 # Liberty views, Liberty checks, retention and the characterisation speed bench (issue 6).
-#   make liberty            views/lib/evalflop_typ_1p20V_25C.lib and evalflop_slow_1p08V_125C.lib (committed):
+#   make liberty            views/lib/evalflop_<liberty>.lib of each characterised corner (committed; the
+#                           corners and their Liberty names from spec/evalflop.toml):
 #                           `liberty-runs` (3x4 clock-to-Q tables, pin caps, clock power, leakage of every
-#                           cell at tt and ss, build/reports/lib.tsv) then `liberty-write` (with the
-#                           setup/hold of build/reports/char.tsv). `make table` runs both (and retention)
-#   make retention          lowest clock rate that keeps state, dynamic cells, mos_ss/mos_ff at 125 C
+#                           cell at each of those corners, build/reports/lib.tsv) then `liberty-write` (with
+#                           the setup/hold of build/reports/char.tsv). `make table` runs both (and retention)
+#   make retention          lowest clock rate that keeps state, dynamic cells, at the retention corners of
+#                           the specification (flow.retention)
 #                           -> build/reports/retention.tsv (read by the comparison table and datasheet)
 #   make liberty-check      (test) OpenSTA reads the kit Liberty and ours with no warning and reports a
 #                           path through every cell of build/liberty/allcells.v at both corners; the
 #                           Liberty runs are repeated (build/liberty/test/lib.tsv, once per make run; the
 #                           comparison/datasheet regeneration of table-regen reads them too) and the files
 #                           written again under build/ must equal the committed ones
-#   make liberty-arc-check  (test) one clock-to-Q (A->Y) arc per cell re-simulated at tt at a point
-#                           between the grid points within 10 % of the committed Liberty table
+#   make liberty-arc-check  (test) one clock-to-Q (A->Y) arc per cell re-simulated at the first characterised
+#                           corner (tt) at a point between the grid points within limit.arc_tolerance (10 %)
+#                           of that corner's committed Liberty table
 #                           (interpolated); a copy with one cell_rise table halved must be caught; a cell
 #                           the file leaves out passes only as a withdrawn cell it names (flow/dont_use.sh)
 #   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
@@ -23,9 +26,12 @@ LIB_PLAIN := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ 
 LIB_MERGED := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +(A +B|D0 +D1 +S) +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_FLOPS := $(LIB_PLAIN) $(LIB_MERGED)
 LIB_CELLS = $(LIB_FLOPS) evf_inv_1
-LIB_CORNERS ?= tt,ss
+LIB_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
 LIB_DIR := views/lib
-LIB_FILES := $(LIB_DIR)/evalflop_typ_1p20V_25C.lib $(LIB_DIR)/evalflop_slow_1p08V_125C.lib
+# one file per characterised corner, named by the corner's name in the kit's Liberty file names
+LIB_FILES := $(foreach c,$(SPEC_CHARACTERISED_CORNERS),$(LIB_DIR)/evalflop_$(SPEC_CORNER_$(c)_LIBERTY).lib)
+# the file of the arc check: the first characterised corner's (the corner charz-lib check simulates)
+ARC_LIB := $(firstword $(LIB_FILES))
 # retention: the plain dynamic flops (the merged cells are not in the retention run yet)
 DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_PLAIN))
 HALVED_CELL ?= evf_tspc_1
@@ -38,7 +44,7 @@ TEST_TARGETS += liberty-check liberty-arc-check
 EXPECT += $(foreach f,$(LIB_FILES),liberty-check/read-$(patsubst evalflop_%.lib,%,$(notdir $(f))) liberty-check/regen-$(basename $(notdir $(f)))) \
   $(addprefix liberty-check/path-,$(LIB_CELLS)) $(addprefix liberty-arc-check/,$(LIB_CELLS)) liberty-arc-check/halved-$(HALVED_CELL)-caught
 
-$(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+$(CHARZ_LIB): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-lib
 
 liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
@@ -82,8 +88,8 @@ liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 
 liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@mkdir -p $(BUILD)/liberty/arc
-	@$(CHARZ_LIB) halve --lib $(LIB_DIR)/evalflop_typ_1p20V_25C.lib --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
-	@lib=$(LIB_DIR)/evalflop_typ_1p20V_25C.lib; here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_CELLS)); \
+	@$(CHARZ_LIB) halve --lib $(ARC_LIB) --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
+	@lib=$(ARC_LIB); here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_CELLS)); \
 	  out=$$(flow/liberty/in_lib.sh out $$lib $(LIB_CELLS)); \
 	  $(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
 	  --lib $$lib --lib $(BUILD)/liberty/arc/halved.lib $$here > $(BUILD)/liberty/arc/check.txt; \

@@ -2,13 +2,14 @@
 #   make pex         build/pex/<cell>.spice for every library cell (from build/gds/<cell>.gds,
 #                    made by `make cells`) and for the kit flops (from the kit GDS);
 #                    build/reports/pex.tsv (cell, MOSFETs, capacitors, extraction seconds)
-#   make postlayout  one ngspice transient per flop and corner (tt, ss) on the extracted
+#   make postlayout  one ngspice transient per flop and characterised corner (tt, ss) on the extracted
 #                    netlist against the Verilog model in Icarus; build/reports/postlayout.tsv
-KIT_FLOPS := sg13g2_dfrbpq_1 sg13g2_dfrbp_1
+# the kit flops: the reference flop of the specification (flow.kit_flop) and the kit's flop with QN
+KIT_FLOPS := $(SPEC_KIT_FLOP) sg13g2_dfrbp_1
 KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 PEX_CELLS := $(CELLS) $(KIT_FLOPS)
 PEX_NETLISTS := $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(PEX_CELLS)))
-PL_CORNERS ?= tt,ss
+PL_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
 
 .PHONY: pex pex-netlists postlayout
 ALL_TARGETS += pex
@@ -42,7 +43,7 @@ $(PEX_DIR)/%.spice: $(BUILD)/gds/%.gds flow/magic/extract.tcl flow/magic/extract
 $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(KIT_FLOPS))): $(PEX_DIR)/%.spice: flow/magic/extract.tcl flow/magic/extract.sh
 	flow/magic/extract.sh $(KIT_GDS) $* $(PEX_DIR)
 
-$(CHARZ_PL): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+$(CHARZ_PL): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-postlayout
 
 # Extraction runs first (a cell without GDS/netlist still gets its failing result line);

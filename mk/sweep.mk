@@ -2,19 +2,20 @@
 #   make sweep   every flop topology at drive 1 scaled by SWEEP_FACTORS (all device widths of the cell
 #                times one factor, 0.005 um grid, 0.30 um floor), laid out (evalflop cells) and extracted
 #                (Magic) under build/sweep/, the PRBS7 energy + clock-to-Q deck of `make table` at tt
-#                on every variant and on the kit sg13g2_dfrbpq_1 (the target), decks in parallel;
+#                on every variant and on the kit flop of the specification (flow.kit_flop: the target),
+#                decks in parallel;
 #                writes reports/sweep.md (committed) and build/sweep/energy_vs_tcq.{svg,png};
 #                stage wall times in build/sweep/wall.txt
 SWEEP_TOPOS := evf_tspc_1 evf_tspcs_1 evf_tspcr_1 evf_etspc_1 evf_etspcf_1 evf_c2mos_1
 SWEEP_FACTORS ?= 0.5,0.6,0.7,0.85,1,1.4,2
-SWEEP_KIT := sg13g2_dfrbpq_1
+SWEEP_KIT := $(SPEC_KIT_FLOP)
 SWEEP_DIR := $(BUILD)/sweep
 CHARZ_SWEEP := target/release/charz-sweep
 
 .PHONY: sweep
 ALL_TARGETS += sweep
 
-$(CHARZ_SWEEP): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml)
+$(CHARZ_SWEEP): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-sweep
 
 # One recipe: the variant list is only known after `variants`; extraction runs one Magic per core.
