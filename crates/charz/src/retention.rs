@@ -1,9 +1,11 @@
 //! Retention of the dynamic cells (issue 6, item 5): the lowest clock rate that keeps state,
 //! by simulation on the extracted netlists at 125 C.
 //!
-//! Bench (one deck per cell, corner, round and hold time; the four cases are DUT copies):
-//! - corners: `ss125` = mos_ss, 1.08 V, 125 C (the slow library corner) and `ff125` = mos_ff,
-//!   1.32 V (the kit's fast library voltage), 125 C: the fast devices leak most;
+//! Bench (one deck per cell, corner, round and hold time; the four cases are DUT copies; corners
+//! and constants of the specification, flow.retention and [bench.retention]):
+//! - corners: the slow library corner ss and the fast process at the fast library voltage, hot
+//!   (ff_hot): the fast devices leak most; each labelled by process and temperature (`ss125`,
+//!   `ff125`, [`label`]);
 //! - ideal PWL sources on D and CK (40 ps ramps), Q loaded by one 2 fF capacitor, clock period
 //!   T = 4 ns around the hold: active edge e0 at T captures !b, e1 at 2T captures b; D goes to !b
 //!   T/4 after e1 (the input opposes the stored value during the hold: worst case);

@@ -3,9 +3,10 @@
 //!
 //! Dominance check of every N-MOS-like / ratioed block (E-TSPC Table 1, issue 7): the rule
 //! checker (crate etspc) finds the blocks and their conducting conditions on the extracted
-//! netlist; charz::dominance forces each condition in ngspice (DC operating point) at tt (shown)
-//! and ss/sf/fs 1.08 V, 125 C and -40 C (required), and compares the output level with the
-//! threshold of what it drives. Exit 0 when every required row passes, 1 otherwise, 2 on error.
+//! netlist; charz::dominance forces each condition in ngspice (DC operating point) at the reference
+//! corners of spec/evalflop.toml (flow.dominance_reference: tt, shown) and its required ones
+//! (flow.dominance_required: ss/sf/fs at the slow supply, hot and cold), and compares the output
+//! level with the threshold of what it drives. Exit 0 when every required row passes, 1 otherwise, 2 on error.
 use charz::dominance::{self, DomBlock, DomCell, DomCorner, DomRow, Thresh};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
