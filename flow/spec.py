@@ -9,7 +9,8 @@ As a module (flow/ on sys.path):
 As a program:
     flow/spec.py make OUT             Make include (SPEC_* variables)
     flow/spec.py tcl OUT              Tcl: the array evf_spec(<dotted.key>) of every scalar
-    flow/spec.py sdc BLOCK OUT [--signoff]   the block's SDC (ORFS; --signoff adds the generated clocks)
+    flow/spec.py sdc BLOCK OUT [--signoff|--derived]   the block's SDC (ORFS; --signoff adds the generated
+                                      clocks and their I/O delays; --derived: those alone, for ORFS after CTS)
     flow/spec.py get DOTTED.KEY       one value (lists space separated)
     flow/spec.py scope                every scope item: name<TAB>release<TAB>proof items (space separated)
 Each OUT is written under a temporary name and renamed, so a failed run leaves no half-written file.
@@ -188,14 +189,37 @@ def _ports(p):
     return f"[get_ports {{{p}}}]" if (" " in p or "[" in p) else f"[get_ports {p}]"
 
 
-def sdc_text(name, S, signoff):
+SDC_KINDS = ("orfs", "signoff", "derived")
+
+
+def sdc_text(name, S, kind):
+    """The block's SDC. kind "orfs": the clock, I/O delays, input transition, load, derates and design
+    limits (ORFS's SDC_FILE); "derived": the generated clocks and the I/O delays stated against them alone
+    (ORFS reads them once the clock tree exists, flow/orfs/post_cts.tcl: its clock_tree_synthesis cannot take
+    them); "signoff": the first followed by the second (the signoff STA). A block with no generated clock
+    has a "derived" file of comments only."""
     b = S["block"].get(name)
     if b is None:
         raise SpecError(f"{REL}: no block.{name} (blocks: {', '.join(S['block'])})")
-    L = [f"# {ln}" for ln in b["note"].splitlines()]
-    L.append(f"# written by flow/spec.py from {REL} (block.{name}){', signoff' if signoff else ', for ORFS'}: do not edit")
-    L.append(f"set clk_period {num(b['period_ns'])}")
-    L.append(f"create_clock -name {b['clock_port']} -period $clk_period {_ports(b['clock_port'])}")
+    if kind not in SDC_KINDS:
+        raise SpecError(f"unknown SDC kind {kind} (kinds: {', '.join(SDC_KINDS)})")
+    if kind == "derived":
+        L = [f"# block.{name}: the generated clocks and the I/O delays stated against them alone, read by ORFS",
+             "# once the clock tree exists (flow/orfs/post_cts.tcl; its clock_tree_synthesis cannot take them)",
+             f"# written by flow/spec.py from {REL} (block.{name}), derived: do not edit"]
+    else:
+        L = [f"# {ln}" for ln in b["note"].splitlines()]
+        L.append(f"# written by flow/spec.py from {REL} (block.{name}){', signoff' if kind == 'signoff' else ', for ORFS'}: do not edit")
+    if kind != "derived":
+        L += _sdc_base(name, b)
+    if kind != "orfs":
+        L += _sdc_derived(b)
+    return "\n".join(L) + "\n"
+
+
+def _sdc_base(name, b):
+    L = [f"set clk_period {num(b['period_ns'])}",
+         f"create_clock -name {b['clock_port']} -period $clk_period {_ports(b['clock_port'])}"]
     for i in b.get("inputs", []):
         L.append(f"set_input_delay {num(i['delay_ns'])} -clock {b['clock_port']} {_ports(i['ports'])}")
     for o in b.get("outputs", []):
@@ -207,21 +231,25 @@ def sdc_text(name, S, signoff):
     L.append(f"set_max_transition {num(b['max_transition_ns'])} [current_design]")
     L.append(f"set_max_capacitance {num(b['max_capacitance_pf'])} [current_design]")
     L.append(f"set_max_fanout {num(b['max_fanout'])} [current_design]")
-    if signoff:
-        for g in b.get("generated_clocks", []):
-            if "edges" in g:
-                L.append(f"create_generated_clock -name {g['name']} -source [get_ports {g['source_port']}] "
-                         f"-edges {{{' '.join(map(str, g['edges']))}}} [get_pins {g['pin']}]")
-            else:
-                L.append(f"create_generated_clock -name {g['name']} -master_clock {g['master_clock']} "
-                         f"-source [get_pins {g['source_pin']}] -divide_by {g['divide_by']} {_ports(g['port'])}")
-        for i in b.get("clocked_inputs", []):
-            fall = " -clock_fall" if i.get("clock_fall") else ""
-            L.append(f"set_input_delay -max {num(i['max_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
-            L.append(f"set_input_delay -min {num(i['min_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
-        for o in b.get("clocked_outputs", []):
-            L.append(f"set_output_delay {num(o['delay_ns'])} -clock {o['clock']} {_ports(o['ports'])}")
-    return "\n".join(L) + "\n"
+    return L
+
+
+def _sdc_derived(b):
+    L = []
+    for g in b.get("generated_clocks", []):
+        if "edges" in g:
+            L.append(f"create_generated_clock -name {g['name']} -source [get_ports {g['source_port']}] "
+                     f"-edges {{{' '.join(map(str, g['edges']))}}} [get_pins {g['pin']}]")
+        else:
+            L.append(f"create_generated_clock -name {g['name']} -master_clock {g['master_clock']} "
+                     f"-source [get_pins {g['source_pin']}] -divide_by {g['divide_by']} {_ports(g['port'])}")
+    for i in b.get("clocked_inputs", []):
+        fall = " -clock_fall" if i.get("clock_fall") else ""
+        L.append(f"set_input_delay -max {num(i['max_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
+        L.append(f"set_input_delay -min {num(i['min_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")
+    for o in b.get("clocked_outputs", []):
+        L.append(f"set_output_delay {num(o['delay_ns'])} -clock {o['clock']} {_ports(o['ports'])}")
+    return L
 
 
 def main(argv):
@@ -235,8 +263,10 @@ def main(argv):
             _write(argv[1], make_text(S))
         elif cmd == "tcl" and len(argv) == 2:
             _write(argv[1], tcl_text(S))
-        elif cmd == "sdc" and len(argv) in (3, 4):
-            _write(argv[2], sdc_text(argv[1], S, argv[3:] == ["--signoff"]))
+        elif cmd == "sdc" and len(argv) == 3:
+            _write(argv[2], sdc_text(argv[1], S, "orfs"))
+        elif cmd == "sdc" and len(argv) == 4 and argv[3] in ("--signoff", "--derived"):
+            _write(argv[2], sdc_text(argv[1], S, argv[3][2:]))
         elif cmd == "get" and len(argv) == 2:
             v = get(argv[1], S)
             print(" ".join(num(x) if not isinstance(x, str) else x for x in v) if isinstance(v, list)
