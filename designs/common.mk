@@ -1,8 +1,9 @@
 # Shared ORFS settings for the evalflop demonstrators (included by designs/<name>/config.mk).
 # mk/designs.mk exports, from spec/evalflop.toml: EVF_ROOT (repo), EVF_FLOP (flop cell), EVF_LEF, EVF_GDS_DIR,
-# EVF_SDC (the block's SDC, written by flow/spec.py), EVF_HOLD_MARGIN (limit.hold_repair_margin_ns),
-# EVF_CORNERS (the ORFS names of the flow.block_sta corners) and EVF_LIB_<name> (our Liberty of each).
-$(foreach v,EVF_ROOT EVF_FLOP EVF_LEF EVF_GDS_DIR EVF_SDC EVF_HOLD_MARGIN EVF_CORNERS,$(if $($(v)),,$(error $(v) is not set: run the blocks through make designs (mk/designs.mk))))
+# EVF_SDC (the block's SDC, written by flow/spec.py), EVF_DERIVED_SDC (its generated clocks and their I/O
+# delays alone, written by flow/spec.py), EVF_HOLD_MARGIN (limit.hold_repair_margin_ns), EVF_CORNERS (the
+# ORFS names of the flow.block_sta corners) and EVF_LIB_<name> (our Liberty of each).
+$(foreach v,EVF_ROOT EVF_FLOP EVF_LEF EVF_GDS_DIR EVF_SDC EVF_DERIVED_SDC EVF_HOLD_MARGIN EVF_CORNERS,$(if $($(v)),,$(error $(v) is not set: run the blocks through make designs (mk/designs.mk))))
 export PLATFORM = ihp-sg13g2
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export VERILOG_FILES = $(EVF_ROOT)/designs/$(DESIGN_NAME)/$(DESIGN_NAME).v
@@ -36,3 +37,20 @@ $(foreach c,$(EVF_CORNERS),$(if $(EVF_LIB_$(c)),,$(error EVF_LIB_$(c) is not set
 # SPEF, tspc hold 66 ps there), and allcells' din -> g17 (evf_etspcnand_2 B, hold 91 ps there) 23 ps
 # short once the hold rise/fall constraints were named the Liberty way.
 export HOLD_SLACK_MARGIN = $(EVF_HOLD_MARGIN)
+
+# The generated clocks of the signoff STA (ser8 c2/c4/c8/wclk, des8 c8, at counter flops' Q pins) are not
+# in SDC_FILE: OpenROAD's clock_tree_synthesis dies (signal 11) on them. A block whose EVF_DERIVED_SDC holds
+# constraints reads them right after CTS (flow/orfs/post_cts.tcl: propagated, setup/hold repair again with
+# HOLD_SLACK_MARGIN, detailed placement), so 4_cts.sdc and every later stage (global route's repair, the
+# final SDC) time the word registers against their own clock, as the signoff STA does. A block without
+# generated clocks (a file of comments only) runs ORFS without the hook.
+$(if $(wildcard $(EVF_DERIVED_SDC)),,$(error EVF_DERIVED_SDC=$(EVF_DERIVED_SDC): no such file))
+# In that repair the kit's delay cells are not used (EVF_POST_CTS_DONT_USE, Liberty cell names): a path to
+# a des8 word register (sh[k].u_sr on clk -> sh[k].u_w on c8) has half a bit period between its setup and
+# hold edges. With them, RSZ put sg13g2_dlygate4sd3_1 (0.61 ns at the slow corner) on seven of the eight
+# paths and undid the same move on sh[5] (0.59 ns of setup slack there), leaving its hold at -0.0008 ns
+# at signoff (ss); with kit buffers every hold is met. The other stages keep ORFS's choice.
+export EVF_POST_CTS_DONT_USE = sg13g2_dlygate*
+ifneq ($(shell grep -sv '^[[:space:]]*\(#\|$$\)' $(EVF_DERIVED_SDC)),)
+export POST_CTS_TCL = $(EVF_ROOT)/flow/orfs/post_cts.tcl
+endif

@@ -43,23 +43,29 @@ EVF_LIBS := $(foreach c,$(DES_STA_CORNERS),$(EVF_LIB_$(c)))
 ORFS_CORNERS := $(foreach c,$(DES_STA_CORNERS),$(SPEC_CORNER_$(c)_ORFS))
 
 # The blocks' SDC, written from the specification: <block>.sdc for ORFS, <block>_signoff.sdc (the same
-# plus the generated clocks and their I/O delays, which ORFS cannot take) for the signoff STA
+# plus the generated clocks and their I/O delays, which ORFS's CTS cannot take) for the signoff STA, and
+# <block>_derived.sdc (those generated clocks and I/O delays alone; comments only for a block without
+# generated clocks), which ORFS reads once the clock tree exists (flow/orfs/post_cts.tcl, POST_CTS_TCL)
 DES_SDC_DIR := $(BUILD)/spec/sdc
 sdc_orfs = $(DES_SDC_DIR)/$(1).sdc
 sdc_signoff = $(DES_SDC_DIR)/$(1)_signoff.sdc
+sdc_derived = $(DES_SDC_DIR)/$(1)_derived.sdc
 $(foreach d,$(DESIGNS),$(call sdc_orfs,$(d))): $(DES_SDC_DIR)/%.sdc: $(SPEC) flow/spec.py
 	@python3 flow/spec.py sdc $* $@
 $(foreach d,$(DESIGNS),$(call sdc_signoff,$(d))): $(DES_SDC_DIR)/%_signoff.sdc: $(SPEC) flow/spec.py
 	@python3 flow/spec.py sdc $* $@ --signoff
+$(foreach d,$(DESIGNS),$(call sdc_derived,$(d))): $(DES_SDC_DIR)/%_derived.sdc: $(SPEC) flow/spec.py
+	@python3 flow/spec.py sdc $* $@ --derived
 
 # run folder of one block for one flop choice: allcells always under evf (it does not use FLOP)
 rundir = $(DES_BUILD)/$(if $(filter allcells,$(1)),all,$(FLOP))/$(1)
 res = $(call rundir,$(1))/results/ihp-sg13g2/$(1)/base
 
-# what designs/common.mk reads (absolute paths): the block's ORFS SDC, the hold repair margin, the ORFS
-# corners and our Liberty of each (EVF_LIB_<orfs name>); $(1) = block
+# what designs/common.mk reads (absolute paths): the block's ORFS SDC and derived-clock SDC, the hold repair
+# margin, the ORFS corners and our Liberty of each (EVF_LIB_<orfs name>); $(1) = block
 ORFS_ENV = EVF_ROOT=$(CURDIR) EVF_FLOP=$(FLOP) EVF_LEF=$(abspath $(EVF_LEF)) \
   EVF_GDS_DIR=$(abspath $(BUILD)/gds) EVF_SDC=$(abspath $(call sdc_orfs,$(1))) \
+  EVF_DERIVED_SDC=$(abspath $(call sdc_derived,$(1))) \
   EVF_HOLD_MARGIN=$(SPEC_HOLD_REPAIR_MARGIN_NS) EVF_CORNERS="$(ORFS_CORNERS)" \
   $(foreach c,$(DES_STA_CORNERS),EVF_LIB_$(SPEC_CORNER_$(c)_ORFS)=$(abspath $(EVF_LIB_$(c)))) \
   $(if $(filter $(KIT_FLOP),$(FLOP)),EVF_DEFINES=-DEVF_KITFLOP) \
@@ -81,7 +87,8 @@ define DESIGN_RULES
 .PHONY: design-flow-$(1) design-drc-$(1) design-lvs-$(1) design-sta-$(1)
 # The ORFS run (from scratch) is a stamp holding pass|fail; it reruns only when an input changed.
 $(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_LEF) $(EVF_LIBS) designs/$(1)/$(1).v \
-    $(call sdc_orfs,$(1)) designs/$(1)/config.mk designs/common.mk designs/evf_ff.vh
+    $(call sdc_orfs,$(1)) $(call sdc_derived,$(1)) flow/orfs/post_cts.tcl designs/$(1)/config.mk \
+    designs/common.mk designs/evf_ff.vh
 	@rm -rf $(call rundir,$(1)); mkdir -p $(call rundir,$(1))
 	@if flow/stagetime.sh "orfs $(1) $(FLOP)" bash -c 'cd $(call rundir,$(1)) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(call ORFS_ENV,$(1)) \
 	  make --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/designs/$(1)/config.mk > flow.log 2>&1' \
