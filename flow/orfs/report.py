@@ -19,6 +19,9 @@ STA_CORNERS = spec.flow_corners("block_sta")
 TT = spec.corner("tt")
 TRAN = spec.get("bench.prbs7_tran")
 PRBS7_GHZ = 1 / spec.get("block.prbs7.period_ns")
+# the generated clocks of each block's signoff SDC (block.<name>.generated_clocks), e.g. "ser8 c2/c4, des8 c8"
+DERIVED = ", ".join("%s %s" % (b, "/".join(g["name"] for g in spec.get("block")[b]["generated_clocks"]))
+                    for b in BLOCKS if spec.get("block")[b].get("generated_clocks"))
 
 
 def row(path):
@@ -33,8 +36,10 @@ lines = ["# Demonstrators placed and routed by OpenROAD (ORFS, ihp-sg13g2)", "",
          "Cells: every instance but fill cells (kit buffers, clock buffers, ties, muxes included); area = sum of",
          "the cells' LEF SIZE. STA: OpenSTA, routed netlist + OpenRCX SPEF, propagated clocks, kit Liberty plus",
          "ours; 'slack' = worst setup / hold slack at the block's stated clock (SDC), 'min period' = smallest clk",
-         "period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). Our",
-         "Liberty's setup/hold constraints are checked by OpenSTA against transient simulation (make sta-tran-check).",
+         "period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). The",
+         "signoff SDC's generated clocks (%s) are given to ORFS once its clock tree exists" % DERIVED,
+         "and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree only.",
+         "Our Liberty's setup/hold constraints are checked by OpenSTA against transient simulation (make sta-tran-check).",
          "Energy/bit (prbs7 only): one ngspice transient of the Magic extraction (C-only) of the routed merged GDS,",
          "%s %.2f V %g C, pre_layout=0, clk at the stated %g GHz through a kit sg13g2_inv_1, prbs into a kit"
          % (TT["model"], TT["vdd_v"], TT["temp_c"], PRBS7_GHZ),
