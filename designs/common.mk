@@ -40,16 +40,18 @@ export HOLD_SLACK_MARGIN = $(EVF_HOLD_MARGIN)
 
 # The generated clocks of the signoff STA (ser8 c2/c4/c8/wclk, des8 c8, at counter flops' Q pins) are not
 # in SDC_FILE: OpenROAD's clock_tree_synthesis dies (signal 11) on them. A block whose EVF_DERIVED_SDC holds
-# constraints reads them right after CTS (flow/orfs/post_cts.tcl: propagated, setup/hold repair again with
-# HOLD_SLACK_MARGIN, detailed placement), so 4_cts.sdc and every later stage (global route's repair, the
-# final SDC) time the word registers against their own clock, as the signoff STA does. A block without
-# generated clocks (a file of comments only) runs ORFS without the hook.
+# constraints reads them right after CTS (flow/orfs/post_cts.tcl: a last repair_design while their nets are
+# data nets, then the generated clocks, propagated, and setup/hold repair again with HOLD_SLACK_MARGIN,
+# detailed placement), so 4_cts.sdc and every later stage (global route's repair_timing, the final SDC)
+# time the word registers against their own clock, as the signoff STA does. A block without generated
+# clocks (a file of comments only) runs ORFS without the hook.
 $(if $(wildcard $(EVF_DERIVED_SDC)),,$(error EVF_DERIVED_SDC=$(EVF_DERIVED_SDC): no such file))
-# In that repair the kit's delay cells are not used (EVF_POST_CTS_DONT_USE, Liberty cell names): a path to
-# a des8 word register (sh[k].u_sr on clk -> sh[k].u_w on c8) has half a bit period between its setup and
-# hold edges. With them, RSZ put sg13g2_dlygate4sd3_1 (0.61 ns at the slow corner) on seven of the eight
-# paths and undid the same move on sh[5] (0.59 ns of setup slack there), leaving its hold at -0.0008 ns
-# at signoff (ss); with kit buffers every hold is met. The other stages keep ORFS's choice.
+# In the hook's timing repair the kit's delay cells are not used (EVF_POST_CTS_DONT_USE, Liberty cell
+# names): a path to a des8 word register (sh[k].u_sr on clk -> sh[k].u_w on c8) has half a bit period
+# between its setup and hold edges. With them, RSZ put sg13g2_dlygate4sd3_1 (0.61 ns at the slow corner)
+# on seven of the eight paths and undid the same move on sh[5] (0.59 ns of setup slack there), leaving its
+# hold at -0.0008 ns at signoff (ss); with kit buffers every hold is met. The other repairs keep ORFS's
+# choice.
 export EVF_POST_CTS_DONT_USE = sg13g2_dlygate*
 ifneq ($(shell grep -sv '^[[:space:]]*\(#\|$$\)' $(EVF_DERIVED_SDC)),)
 export POST_CTS_TCL = $(EVF_ROOT)/flow/orfs/post_cts.tcl
