@@ -80,7 +80,7 @@ for b in BLOCKS:
 
         # sta.tcl writes the slacks unrounded (for the gate); the table shows them to the ps
         def sl(r):
-            return ("%.3f / %.3f @ %s" % (float(r[3]), float(r[4]), r[2])) if r else "-"
+            return ("%.3f / %.3f @ %.3f" % (float(r[3]), float(r[4]), float(r[2]))) if r else "-"
 
         def mp(r):
             return ("%.3f (%.2f)" % (float(r[5]), float(r[6]))) if r else "-"
