@@ -30,7 +30,8 @@ holds the library's scope: every cell (with drives), block, corner, view and dam
 release and next, each with the result items that prove it built. Rust reads it through `tech::spec`
 (compiled in), Python through `flow/spec.py` (`tomllib`), Make through `build/spec/spec.mk` and Tcl through
 `build/spec/spec.tcl` (both written by `flow/spec.py`), and the blocks' SDC files are written from it
-(`build/spec/sdc/<block>.sdc`, `<block>_signoff.sdc`). `make spec-check` greps `crates/ flow/ mk/ sim/
+(`build/spec/sdc/<block>.sdc` for ORFS, `<block>_derived.sdc` with the counter-derived clocks, which ORFS
+reads once the clock tree exists, `flow/orfs/post_cts.tcl`, and `<block>_signoff.sdc` with both). `make spec-check` greps `crates/ flow/ mk/ sim/
 designs/` for its values typed again outside comments.
 
 ## The gate
