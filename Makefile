@@ -3,6 +3,12 @@
 # (see flow/results.sh) and `make test` ends with the summary line "N passed, M failed".
 SHELL := /bin/bash
 comma := ,
+space := $(subst ,, )
+# a list joined by commas (the --corners flags of the charz programs and the benches)
+csv = $(subst $(space),$(comma),$(strip $(1)))
+# our Liberty view of corner $(1): views/lib/evalflop_<the corner's name in the kit's Liberty file names>.lib
+LIB_DIR := views/lib
+evf_lib = $(LIB_DIR)/evalflop_$(SPEC_CORNER_$(1)_LIBERTY).lib
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3

@@ -15,12 +15,8 @@
 #                    committed reports/comparison.md (catches a drift that table-regen reports as a diff)
 CHARZ_CHAR := target/release/charz-char
 CHAR_CELLS = $(FLOP_CELLS) $(KIT_FLOPS)
-# the characterised corners of the specification, comma-joined for the --corners flags (here and in
-# mk/liberty.mk, mk/pex.mk)
-CHARZ_EMPTY :=
-CHARZ_SPACE := $(CHARZ_EMPTY) $(CHARZ_EMPTY)
-SPEC_CHARACTERISED_CSV = $(subst $(CHARZ_SPACE),$(comma),$(strip $(SPEC_CHARACTERISED_CORNERS)))
-CHAR_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
+# the characterised corners of the specification
+CHAR_CORNERS ?= $(call csv,$(SPEC_CHARACTERISED_CORNERS))
 REGEN := $(BUILD)/regen
 
 .PHONY: table table-regen char-check

@@ -36,7 +36,7 @@ KIT_CDL := $(KIT_REF)/cdl/sg13g2_stdcell.cdl
 KIT_LIB_DIR := $(KIT_REF)/lib
 $(foreach c,$(DES_STA_CORNERS),$(if $(SPEC_CORNER_$(c)_LIBERTY),,$(error $(SPEC_FILE): corner.$(c) of flow.block_sta has no liberty name)) \
   $(if $(SPEC_CORNER_$(c)_ORFS),,$(error $(SPEC_FILE): corner.$(c) of flow.block_sta has no orfs name)) \
-  $(eval EVF_LIB_$(c) := views/lib/evalflop_$(SPEC_CORNER_$(c)_LIBERTY).lib) \
+  $(eval EVF_LIB_$(c) := $(call evf_lib,$(c))) \
   $(eval STA_LIBS_$(c) := $(KIT_LIB_DIR)/sg13g2_stdcell_$(SPEC_CORNER_$(c)_LIBERTY).lib $(EVF_LIB_$(c))))
 EVF_LIBS := $(foreach c,$(DES_STA_CORNERS),$(EVF_LIB_$(c)))
 # ORFS: CORNERS = the ORFS names; designs/common.mk adds EVF_LIB_<orfs name> to ADDITIONAL_<ORFS NAME>_LIBS

@@ -26,10 +26,9 @@ LIB_PLAIN := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ 
 LIB_MERGED := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +(A +B|D0 +D1 +S) +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_FLOPS := $(LIB_PLAIN) $(LIB_MERGED)
 LIB_CELLS = $(LIB_FLOPS) evf_inv_1
-LIB_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
-LIB_DIR := views/lib
-# one file per characterised corner, named by the corner's name in the kit's Liberty file names
-LIB_FILES := $(foreach c,$(SPEC_CHARACTERISED_CORNERS),$(LIB_DIR)/evalflop_$(SPEC_CORNER_$(c)_LIBERTY).lib)
+LIB_CORNERS ?= $(call csv,$(SPEC_CHARACTERISED_CORNERS))
+# one file per characterised corner (evf_lib, the top Makefile)
+LIB_FILES := $(foreach c,$(SPEC_CHARACTERISED_CORNERS),$(call evf_lib,$(c)))
 # the file of the arc check: the first characterised corner's (the corner charz-lib check simulates)
 ARC_LIB := $(firstword $(LIB_FILES))
 # retention: the plain dynamic flops (the merged cells are not in the retention run yet)

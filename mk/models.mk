@@ -7,8 +7,7 @@ SCH_DIR := $(BUILD)/sim/schematic
 # Transient corners of the schematic bench: the characterised corners are checked on the extracted
 # netlists by `make postlayout`, so the schematic runs cover the others (spec/evalflop.toml
 # flow.schematic; all of them: SCH_TRAN_CORNERS=tt,ss,ff,sf,fs). Comma-separated (EVF_TRAN_CORNERS).
-SCH_EMPTY :=
-SCH_TRAN_CORNERS ?= $(subst $(SCH_EMPTY) $(SCH_EMPTY),$(comma),$(strip $(SPEC_SCHEMATIC_CORNERS)))
+SCH_TRAN_CORNERS ?= $(call csv,$(SPEC_SCHEMATIC_CORNERS))
 
 .PHONY: schematic-check verilog-check
 TEST_TARGETS += schematic-check verilog-check

@@ -9,7 +9,7 @@ KIT_FLOPS := $(SPEC_KIT_FLOP) sg13g2_dfrbp_1
 KIT_GDS := $(KIT)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 PEX_CELLS := $(CELLS) $(KIT_FLOPS)
 PEX_NETLISTS := $(addprefix $(PEX_DIR)/,$(addsuffix .spice,$(PEX_CELLS)))
-PL_CORNERS ?= $(SPEC_CHARACTERISED_CSV)
+PL_CORNERS ?= $(call csv,$(SPEC_CHARACTERISED_CORNERS))
 
 .PHONY: pex pex-netlists postlayout
 ALL_TARGETS += pex

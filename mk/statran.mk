@@ -24,7 +24,7 @@ STATRAN_DIR := $(BUILD)/liberty/statran
 # damaged copies run at the first of them
 STATRAN_CORNERS ?= $(SPEC_CHARACTERISED_CORNERS)
 $(foreach k,$(SPEC_CORNERS),$(if $(SPEC_CORNER_$(k)_LIBERTY),\
-  $(eval STATRAN_LIB_$(k) := $(LIB_DIR)/evalflop_$(SPEC_CORNER_$(k)_LIBERTY).lib)))
+  $(eval STATRAN_LIB_$(k) := $(call evf_lib,$(k)))))
 DAMAGE_CORNER ?= $(firstword $(SPEC_CHARACTERISED_CORNERS))
 DAMAGE_SWAP_CELL ?= evf_tspc_1
 DAMAGE_SWAP_PIN ?= D
