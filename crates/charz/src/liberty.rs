@@ -802,7 +802,7 @@ pub struct CellInfo {
 /// What keeps a cell's characterisation at one corner out of a Liberty file: (not functional: why;
 /// the constraints with no passing offset, "D setup rise (up to 1 ns)").
 pub fn problems(r: &crate::measure::CellResult) -> (Option<String>, Vec<String>) {
-    let ghz = 1e3 / spec::num("bench.char.period_ps");
+    let ghz = crate::measure::clock_ghz();
     let nf = (r.mismatches != 0).then(|| format!("not functional in the {ghz} GHz energy run ({} of {} Q samples wrong)", r.mismatches, r.samples));
     let mut unresolved = Vec::new();
     for (pin, v) in &r.sh_pins {

@@ -85,6 +85,11 @@ impl Default for Options {
     }
 }
 
+/// Clock rate of the energy bench in GHz (bench.char.period_ps), as the reports state it.
+pub fn clock_ghz() -> f64 {
+    1e3 / spec::num("bench.char.period_ps")
+}
+
 /// A toggling output's levels: below / above these fractions of the supply (bench.char).
 pub fn toggle_levels() -> (f64, f64) {
     (spec::pct("bench.char.toggle_low_pct"), spec::pct("bench.char.toggle_high_pct"))

@@ -19,10 +19,6 @@ use std::path::Path;
 
 pub const DEFAULT_FACTORS: [f64; 7] = [0.5, 0.6, 0.7, 0.85, 1.0, 1.4, 2.0];
 
-/// Clock rate of the energy bench (GHz, bench.char.period_ps of the specification).
-fn ghz() -> f64 {
-    1e3 / tech::spec::num("bench.char.period_ps")
-}
 /// Width floor (nm) for devices whose original width is at least this.
 pub const W_FLOOR_NM: i64 = 300;
 pub const GRID_NM: i64 = 5;
@@ -312,7 +308,7 @@ pub fn report(rs: &[CellResult], areas: &std::collections::HashMap<String, f64>,
     let c = Corner::typ();
     let dl = tech::spec::num("threshold.delay_pct");
     let _ = writeln!(s, "Corner **{}** (`{}`, {:.2} V, {} C), **extracted** netlists (Magic, C-only), the energy bench of `make table` (reports/comparison.md): same drivers, same load (one kit `{}` + {} fF on Q), {} GHz, PRBS7 energy per bit from the 16 four-bit data histories of a de Bruijn run, energy = cell supply + D/CK pin energy; clock-to-Q = mean of rise and fall (CK pin {dl} % to Q {dl} %).\n",
-        c.name, c.mos_lib, c.vdd, c.temp_c, measure::load(), tech::spec::num("bench.char.c_wire_ff"), ghz());
+        c.name, c.mos_lib, c.vdd, c.temp_c, measure::load(), tech::spec::num("bench.char.c_wire_ff"), measure::clock_ghz());
     let _ = writeln!(s, "**Sizing**: every device width of a topology's hand-written CDL times the same factor (so ratioed blocks keep their ratios), on the 0.005 um grid, never below 0.30 um where the original is at least 0.30 um (devices held at that floor are counted in the table: they break the uniform scaling slightly); L = 0.13 um unchanged; each variant is laid out by the evalflop generator (wide devices become fingers) and extracted with the same Magic script. Only functional points (no wrong Q sample in the energy run) count.\n");
     let _ = writeln!(s, "**Target clock-to-Q = {target:.1} ps**: the mean clock-to-Q of the kit's `{kit_anchor}` measured in the same bench at the same time (its extraction from the kit GDS). Reason: the library is to replace the kit flop, so a topology is compared at the speed the kit flop gives; the choice does not depend on which topologies happen to be in the sweep.\n");
     let _ = writeln!(s, "**Interpolation**: per topology, the functional points sorted by clock-to-Q; a point is dropped if a faster point has lower energy (the lower energy-delay envelope); energy linearly interpolated on the envelope at the target. A topology whose fastest point is slower than the target *cannot reach* it. A topology whose every point is faster than the target is given the energy of its slowest envelope point as an **upper bound** (≤): the sweep did not reach down to the target, and smaller devices would save energy.\n");
@@ -461,7 +457,7 @@ fn plot_svg(pts: &[Point], kit: &[Point], envs: &[(String, Vec<(f64, f64)>)], ta
         let _ = writeln!(s, "{}", seg(a, bb, c, d, 1.2, "black"));
     }
     let _ = writeln!(s, "<text x=\"{}\" y=\"{}\" text-anchor=\"middle\">clock-to-Q, mean of rise and fall (ps)</text>", (l + w - r) / 2.0, h - 15.0);
-    let _ = writeln!(s, "<text transform=\"translate(22,{}) rotate(-90)\" text-anchor=\"middle\">energy per bit, PRBS7, {} GHz (fJ)</text>", (t + h - b) / 2.0, ghz());
+    let _ = writeln!(s, "<text transform=\"translate(22,{}) rotate(-90)\" text-anchor=\"middle\">energy per bit, PRBS7, {} GHz (fJ)</text>", (t + h - b) / 2.0, measure::clock_ghz());
     // target
     let mut yy = t;
     while yy < h - b {

@@ -196,7 +196,7 @@ fn bench_text() -> String {
     let n = |k: &str| spec::num(k);
     let o = measure::Options::default();
     let (ramp, step, cw) = (n("bench.char.ramp_ps"), n("bench.char.step_ps"), n("bench.char.c_wire_ff"));
-    let ghz = 1e3 / n("bench.char.period_ps");
+    let ghz = measure::clock_ghz();
     let (drv, load) = (measure::driver(), measure::load());
     let (lo, hi, dl, s20, s80) = (n("threshold.low_pct"), n("threshold.high_pct"), n("threshold.delay_pct"), n("threshold.slew_lower_pct"), n("threshold.slew_upper_pct"));
     let (t20, t80) = (n("bench.char.toggle_low_pct"), n("bench.char.toggle_high_pct"));
@@ -415,7 +415,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n", stated.join(
             let v: Vec<String> = names.iter().map(|k| get(c, k).map(f).unwrap_or("-".into())).collect();
             format!("| {name} | {} |", v.join(" | "))
         };
-        let _ = writeln!(d, "{}", row(&format!("energy/bit PRBS7 @ {} GHz (fJ)", 1e3 / spec::num("bench.char.period_ps")), &|r| f1(r.e_prbs)));
+        let _ = writeln!(d, "{}", row(&format!("energy/bit PRBS7 @ {} GHz (fJ)", measure::clock_ghz()), &|r| f1(r.e_prbs)));
         let _ = writeln!(d, "{}", row("  of which cell supply / D pin / CK pin (fJ)", &|r| format!("{} / {} / {}", f1(r.e_dut), f2(r.e_dpin), f1(r.e_ckpin))));
         let _ = writeln!(d, "{}", row("energy/bit 0 % / 100 % activity (fJ)", &|r| format!("{} / {}", f1(r.e_0), f1(r.e_100))));
         let _ = writeln!(d, "{}", row("clock-to-Q rise / fall (ps)", &|r| format!("{} / {}", f1(r.tcq_r), f1(r.tcq_f))));

@@ -124,11 +124,6 @@ fn deg(t: f64) -> String {
     if t < 0.0 { format!("\u{2212}{} °C", -t) } else { format!("{t} °C") }
 }
 
-/// A corner of the specification that the markdown names.
-fn spec_corner(name: &str) -> Result<tech::spec::CornerSpec, String> {
-    tech::spec::corner(name)
-}
-
 fn md(tsv: &Path) -> Result<String, String> {
     let text = std::fs::read_to_string(tsv).map_err(|e| format!("{}: {e}", tsv.display()))?;
     // the corners as the specification gives them (flow.dominance_reference, dominance_required)
@@ -153,7 +148,7 @@ fn md(tsv: &Path) -> Result<String, String> {
         dominance::margin_mv()
     ));
     // the damaged copy's finding: the skewed corner that catches it, and the slow one that does not
-    let (sf, ss) = (spec_corner("sf")?, spec_corner("ss")?);
+    let (sf, ss) = (tech::spec::corner("sf")?, tech::spec::corner("ss")?);
     let damaged_text = format!(
         "\n### Damaged copy (must be caught)\n\nThe ratioed TSPC flop with its slave pull-down narrowed (layout regenerated and extracted): the check\nmust fail it at a required corner while it still passes at {r}. The worst corner is the skewed {sf} (slow NMOS,\nfast PMOS) at {sft}, where the NMOS-dominant block is weakest; {ssm} slows both networks alike and\nkeeps nearly the {r} margin, so {ssp} alone would not catch this copy: the skewed corners are required.\n\n",
         r = first_ref.name,
