@@ -41,6 +41,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import spec  # noqa: E402  (spec/evalflop.toml: the corner, the block's period and this bench)
+import simcount  # noqa: E402  (the gate's simulation count)
 
 B = spec.get("bench.prbs7_tran")
 CORNER = spec.corner("tt")      # the typical corner
@@ -109,7 +110,7 @@ if set(ports) != need:
 
 # ---------------------------------------------------------------- .spiceinit copy (one thread)
 si = open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read()
-open(os.path.join(out, ".spiceinit"), "w").write(si + "\nset num_threads=1\n")
+open(os.path.join(out, ".spiceinit"), "w").write(si + "\nset num_threads=1\n" + simcount.SPICEINIT_ACCT)
 
 # ---------------------------------------------------------------- deck
 def pwl(points):
@@ -159,6 +160,7 @@ env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")  # the kit .spiceini
 r = subprocess.run(["ngspice", "-b", "prbs7.sp"], cwd=out, capture_output=True, text=True, env=env)
 secs = time.time() - t0
 open(os.path.join(out, "ngspice.log"), "w").write(r.stdout + r.stderr)
+simcount.record(os.path.join(out, "prbs7.sp"), r.stdout + r.stderr)
 m = {}
 for l in (r.stdout + r.stderr).splitlines():
     mm = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", l)

@@ -51,6 +51,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import spec  # noqa: E402  (spec/evalflop.toml: corners, the bench below and its limits)
+import simcount  # noqa: E402  (the gate's simulation count)
 
 _S = spec.load()
 _B = spec.get("bench.statran")
@@ -635,7 +636,7 @@ def run_ngspice(rundir, deck="deck.cir"):
     with open(os.path.join(kit, "libs.tech/ngspice/.spiceinit")) as f:
         init = f.read()
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
-        f.write(init + "\n* sta_tran: decks run in parallel, one thread each\nset num_threads=1\n")
+        f.write(init + "\n* sta_tran: decks run in parallel, one thread each\nset num_threads=1\n" + simcount.SPICEINIT_ACCT)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
     logp = os.path.join(rundir, deck + ".log")
     errp = os.path.join(rundir, deck + ".err")
@@ -653,6 +654,7 @@ def run_ngspice(rundir, deck="deck.cir"):
         CPU["decks"] += 1
     with open(logp, errors="replace") as f:
         log = f.read()
+    simcount.record(os.path.join(rundir, deck), log)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed (exit {p.returncode}) in {rundir}; see {logp} and {errp}")
     return parse_meas(log), cpu

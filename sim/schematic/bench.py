@@ -30,6 +30,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, 'flow'))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import spec  # noqa: E402  (spec/evalflop.toml)
+import simcount  # noqa: E402  (the gate's simulation count)
 
 KIT = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
 STIM = os.path.join(ROOT, 'sim/schematic/stim.txt')
@@ -179,7 +180,7 @@ def header(corner, vdd, temp):
 
 def spiceinit(d):
     src = open(os.path.join(KIT, 'libs.tech/ngspice/.spiceinit')).read()
-    open(os.path.join(d, '.spiceinit'), 'w').write(src + '\nset num_threads=1\n')
+    open(os.path.join(d, '.spiceinit'), 'w').write(src + '\nset num_threads=1\n' + simcount.SPICEINIT_ACCT)
 
 
 def run(d, name):
@@ -190,6 +191,7 @@ def run(d, name):
     r = subprocess.run(['ngspice', '-b', name + '.cir'], cwd=d, capture_output=True, text=True,
                        env=dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=os.path.dirname(KIT)))
     open(os.path.join(d, name + '.log'), 'w').write(r.stdout + r.stderr)
+    simcount.record(os.path.join(d, name + '.cir'), r.stdout + r.stderr)
     return r.returncode
 
 
@@ -266,7 +268,7 @@ def tran_deck(cell, corner, vdd, temp, mode, bits):
     # tstep caps ngspice's step (edges are breakpoints, truncation error control stays). 50p gives
     # reports identical to 10p (evf_tspc_1, evf_c2mosxor_2 at ff/sf/fs) in 2.7x less time
     # (8 s vs 22 s, 23 s vs 65 s); 10p had in turn matched 2p at 4.7x less.
-    s += (f'.control\nset wr_singlescale\ntran {STEP} {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n.endc\n.end\n')
+    s += (f'.control\nset wr_singlescale\ntran {STEP} {tstop}\nwrdata {mode}.txt v(Q) v(CK) v({dp[0]})\n' + simcount.ACCEPT_CMD + '.endc\n.end\n')
     return s, T, n
 
 

@@ -8,12 +8,14 @@ use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
 /// Creates `dir` and puts a copy of the kit's .spiceinit into it, with `set num_threads=1` added
-/// (decks run in parallel, one per core).
+/// (decks run in parallel, one per core) and the option acct (the log reports the accepted time
+/// points, which the gate's simulation budget counts: see [`record`]).
 pub fn prepare_dir(dir: &Path) -> Result<()> {
     std::fs::create_dir_all(dir).map_err(|e| format!("{}: {e}", dir.display()))?;
     let src = kit::spiceinit();
     let mut init = std::fs::read_to_string(&src).map_err(|e| format!("{}: {e}", src.display()))?;
     init.push_str("\n* evalflop: one thread per ngspice, decks run in parallel\nset num_threads=1\n");
+    init.push_str(SPICEINIT_ACCT);
     std::fs::write(dir.join(".spiceinit"), init).map_err(|e| format!("{}: {e}", dir.display()))
 }
 
@@ -76,6 +78,29 @@ pub fn own_folder(dir: &Path, deck: &str, text: &str, shared: &[&str]) -> Result
     Ok(Job { dir: run, deck: deck.to_string() })
 }
 
+/// The .spiceinit lines that make ngspice print its accepted time points ("Accepted timepoints = N")
+/// at the end of a deck without a .control section (flow/simcount.py has the same line).
+pub const SPICEINIT_ACCT: &str = "* the accepted time points in every log (the gate's simulation budget)\noption acct\n";
+
+/// The accepted transient time points a log reports (0 for an operating point or a DC sweep).
+pub fn accepted_points(log: &str) -> u64 {
+    log.lines()
+        .filter_map(|l| l.trim().strip_prefix("Accepted timepoints"))
+        .filter_map(|r| r.trim().strip_prefix('=')?.trim().parse::<u64>().ok())
+        .sum()
+}
+
+/// Appends "deck<TAB>accepted time points" to the file `$EVF_SIMLOG` names, if set: the simulation
+/// count of a gate stage (flow/stagetime.sh sets it per stage; spec/evalflop.toml holds the budget).
+pub fn record(deck: &Path, log: &str) {
+    if let Ok(f) = std::env::var("EVF_SIMLOG") {
+        use std::io::Write as _;
+        if let Ok(mut fh) = std::fs::OpenOptions::new().create(true).append(true).open(f) {
+            let _ = writeln!(fh, "{}\t{}", deck.display(), accepted_points(log));
+        }
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct RunOut {
     /// ngspice's standard output and error (the log; `.meas` results are in it).
@@ -106,6 +131,7 @@ pub fn run_batch(job: &Job) -> Result<RunOut> {
     let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
     log.push_str(&String::from_utf8_lossy(&out.stderr));
     let _ = std::fs::write(job.dir.join(format!("{}.log", job.deck)), &log);
+    record(&job.dir.join(&job.deck), &log);
     let cpu = cpu_of(&log);
     // per-run times for the speed accounting (EVF_RUNLOG=FILE: appends "dir<TAB>deck<TAB>wall s<TAB>CPU s")
     if let Ok(f) = std::env::var("EVF_RUNLOG") {
@@ -211,6 +237,10 @@ mod tests {
         assert_eq!(p.len(), 5);
         assert!(pwl(&p).starts_with("PWL(0.0000e0 0.0000 1.0000e-9 0.0000"));
         assert_eq!(cpu_of("x = 1\n0m0.01s 0m0.00s\n1m2.50s 0m0.25s\n"), 62.75);
+        assert_eq!(accepted_points("Transient timepoints = 12\nAccepted timepoints = 10\nRejected timepoints = 2\n"), 10);
+        assert_eq!(accepted_points("s0 = 1.0\n"), 0);
+        // the acct lines are not measurements
+        assert!(!parse_meas("Accepted timepoints = 10\n").contains_key("accepted"));
     }
     #[test]
     fn decks_sharing_a_run_folder_are_not_run() {
