@@ -86,7 +86,8 @@ TEST_ORDER = $(TEST_FIRST) $(filter-out $(TEST_FIRST) $(TEST_LAST),$(TEST_TARGET
   $(filter $(TEST_LAST),$(TEST_TARGETS))
 
 # The expected results are listed before any check runs (mk/gate.mk); every check writes its results again.
-# An ngspice run outside every stage of flow/stagetime.sh is counted too, in UNSTAGED_SIMS.
+# An ngspice run outside every stage of flow/stagetime.sh is counted too, in UNSTAGED_SIMS; the CPU seconds of
+# all the checks (user + system, bash `times` of the recipe's shell) go to build/reports/test-cpu.txt.
 UNSTAGED_SIMS := $(BUILD)/reports/sims/outside-any-stage.tsv
 test:
 	@rm -rf $(BUILD)/results $(REGEN) $(LIBTEST)
@@ -94,8 +95,8 @@ test:
 	@bash flow/stagetime.sh start
 	-@export EVF_SIMLOG=$(abspath $(UNSTAGED_SIMS)); \
 	  $(MAKE) --no-print-directory -k -j$(JOBS) $(CELLS_STAMP) $(TEST_PREP); \
-	  $(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER)
-	-@$(MAKE) --no-print-directory open-check
+	  $(MAKE) --no-print-directory -k -j$(JOBS) TEST_PREPPED=1 $(TEST_ORDER); \
+	  $(MAKE) --no-print-directory budget-check open-check; times > $(BUILD)/reports/test-cpu.txt
 	@bash flow/stagetime.sh report
 	@bash flow/results.sh
 

@@ -23,6 +23,13 @@
 #   release-not-for-list   with an empty list: not refused for the list (it may be for a dirty tree)
 #   make-nokit             `make PDK=nokit`: stops with an error naming PDK=nokit and ihp-sg13g2
 #   make-no-kit-root       `make PDK_ROOT=<missing>`: stops naming the missing kit folder
+#   budget-at-limit        every stage exactly at its ngspice-run and accepted-point budget: passes (the other
+#                          side); budget-run-over  one stage one run over, the rest at their limits: only that
+#                          stage fails; budget-point-over  one stage of a pattern one accepted point over: only
+#                          that budget fails; budget-not-run  a budgeted stage without a row: fails;
+#                          budget-unbudgeted  a stage that ran ngspice without a budget: fails, named;
+#                          budget-outside  an ngspice run outside every stage: fails; budget-malformed  a
+#                          budget without its point count: stops naming the file (tests/cases/budget/)
 set -u
 out=$1
 rm -rf "$out"; mkdir -p "$out"
@@ -117,3 +124,23 @@ make -n --no-print-directory PDK=nokit cells > "$out/make-nokit.txt" 2>&1
 [ $? != 0 ] && grep -q 'PDK=nokit: .*ihp-sg13g2 only' "$out/make-nokit.txt"; record make-nokit $? "$out/make-nokit.txt"
 make -n --no-print-directory PDK_ROOT="$out/no-such-kit" cells > "$out/make-nokitroot.txt" 2>&1
 [ $? != 0 ] && grep -q "no kit at $out/no-such-kit/ihp-sg13g2" "$out/make-nokitroot.txt"; record make-no-kit-root $? "$out/make-nokitroot.txt"
+
+B=tests/cases/budget
+budget_on() { python3 flow/budget.py --spec $B/${2:-spec.toml} --times $B/$1/stage-times.tsv > "$out/budget-$1.txt" 2>&1; echo $? >> "$out/budget-$1.txt"; }
+bline() { grep -q "^$2"$'\t'"$3"$'\t' "$out/budget-$1.txt"; }
+brc() { [ "$(tail -1 "$out/budget-$1.txt")" = "$2" ]; }
+budget_on at-limit; brc at-limit 0 && bline at-limit regen-x pass && bline at-limit bench-all pass && bline at-limit unbudgeted pass
+record budget-at-limit $? "$out/budget-at-limit.txt"
+budget_on run-over; brc run-over 1 && bline run-over regen-x fail && bline run-over bench-all pass && bline run-over unbudgeted pass
+record budget-run-over $? "$out/budget-run-over.txt"
+budget_on point-over; brc point-over 1 && bline point-over regen-x pass && bline point-over bench-all fail && has budget-point-over '41 accepted points > budget 40'
+record budget-point-over $? "$out/budget-point-over.txt"
+budget_on not-run; brc not-run 1 && bline not-run regen-x fail && has budget-not-run 'did not run' && bline not-run bench-all pass
+record budget-not-run $? "$out/budget-not-run.txt"
+budget_on unbudgeted; brc unbudgeted 1 && bline unbudgeted unbudgeted fail && has budget-unbudgeted 'postlayout (1 ngspice runs)' && bline unbudgeted regen-x pass
+record budget-unbudgeted $? "$out/budget-unbudgeted.txt"
+budget_on outside; brc outside 1 && bline outside unbudgeted fail && has budget-outside 'outside any stage'
+record budget-outside $? "$out/budget-outside.txt"
+budget_on at-limit malformed.toml; mv "$out/budget-at-limit.txt" "$out/budget-malformed.txt"
+brc malformed 2 && has budget-malformed "^$B/malformed.toml: budget.stage.\"regen x\" must hold sims and points"
+record budget-malformed $? "$out/budget-malformed.txt"

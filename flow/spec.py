@@ -16,6 +16,7 @@ As a program:
 Each OUT is written under a temporary name and renamed, so a failed run leaves no half-written file.
 """
 import os
+import re
 import sys
 import tomllib
 
@@ -139,6 +140,12 @@ def _write(out, text):
     os.replace(tmp, out)
 
 
+def budget_item(stage):
+    """The result item of a budget of the gate (flow/budget.py): the stage name (a pattern's `*` as "all"),
+    each run of characters outside [A-Za-z0-9_.] as one '-'."""
+    return re.sub(r"[^A-Za-z0-9_.]+", "-", stage.replace("*", "all")).strip("-")
+
+
 def make_text(S):
     fl, L = S["flow"], []
     add = lambda k, v: L.append(f"{k} := {v}")
@@ -157,6 +164,7 @@ def make_text(S):
     add("SPEC_HOLD_REPAIR_MARGIN_NS", num(S["limit"]["hold_repair_margin_ns"]))
     add("SPEC_BLOCKS", " ".join(b["name"] for b in S["scope"]["blocks"] if b["release"] == 1))
     add("SPEC_BLOCKS_NEXT", " ".join(b["name"] for b in S["scope"]["blocks"] if b["release"] != 1))
+    add("SPEC_BUDGET_ITEMS", " ".join(budget_item(k) for k in S.get("budget", {}).get("stage", {})))
     return "\n".join(L) + "\n"
 
 

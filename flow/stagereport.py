@@ -94,6 +94,16 @@ def main():
               f"after the start; stage wall sum {tot(before, 'seconds'):.0f} s, CPU sum "
               f"{tot(before, 'cpu'):.0f} s, {tot(before, 'sims')} ngspice runs, {tot(before, 'points')} accepted "
               "points).", ""]
+    allcpu = None
+    tc = os.path.join(os.path.dirname(a.times), "test-cpu.txt")
+    if os.path.exists(tc):
+        ln = open(tc).read().splitlines()
+        if len(ln) >= 2:
+            allcpu = sum(float(m) * 60 + float(s_) for m, s_ in
+                         (w.rstrip("s").split("m") for w in ln[1].split()[:2]))
+    if allcpu is not None:
+        L += [f"CPU seconds of all the checks (every process of make test): {allcpu:.0f} s, of which "
+              f"{tot(now, 'cpu'):.0f} s in the stages below.", ""]
     L += ["| stage | wall s | CPU s | start s | end s | ngspice runs | budget | accepted points | budget "
           "| wall s before | CPU s before |",
           "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]

@@ -43,7 +43,7 @@ dominance-check: $(EVALFLOP) $(PEX_STAMP)
 	diff cdl/$(DOM_DAMAGE_CELL).cdl $(DOM_DAMAGE)/cdl/$(DOM_DAMAGE_CELL).cdl >> $$rep; \
 	$(EVALFLOP) cells --cdl-dir $(DOM_DAMAGE)/cdl --out $(DOM_DAMAGE)/build >> $$rep 2>&1 && \
 	flow/magic/extract.sh $(DOM_DAMAGE)/build/gds/$(DOM_DAMAGE_CELL).gds $(DOM_DAMAGE_CELL) $(DOM_DAMAGE)/pex >> $$rep 2>&1; \
-	$(EVALFLOP) dominance $(DOM_DAMAGE_CELL) --netlist $(DOM_DAMAGE)/pex/$(DOM_DAMAGE_CELL).spice --label $(DOM_DAMAGE_LABEL) \
+	flow/stagetime.sh "damage dominance" $(EVALFLOP) dominance $(DOM_DAMAGE_CELL) --netlist $(DOM_DAMAGE)/pex/$(DOM_DAMAGE_CELL).spice --label $(DOM_DAMAGE_LABEL) \
 	  --cdl-dir $(DOM_DAMAGE)/cdl --out $(DOM_DIR)/run --tsv $(DOM_DIR)/damage.tsv >> $$rep 2>&1; rc=$$?; \
 	failed=$$(awk -F'\t' 'NR>1 && $$5=="yes" && $$11=="fail" {print $$2}' $(DOM_DIR)/damage.tsv 2>/dev/null | sort -u); \
 	ttok=$$(printf '%s\n' "$$failed" | while IFS= read -r b; do [ -n "$$b" ] || continue; \

@@ -9,11 +9,15 @@
 #   make spec-check   (test) no value of spec/evalflop.toml typed again in crates/ flow/ mk/ sim/ designs/
 #                     outside comments (flow/spec_check.py: corner model and Liberty names, corner supplies,
 #                     named constants holding a bench, limit or threshold value, hand-written SDC)
+#   make budget-check (test, after every other check) the ngspice runs and accepted transient time points of
+#                     each stage of this make test (flow/stagetime.sh) against [budget.stage] of the
+#                     specification (flow/budget.py): one result per budget, and `unbudgeted` (a stage that ran
+#                     ngspice without one); alone it reads the stage table of the last make test
 #   make gate-check   (test) the gate's own cases (flow/gate_cases.sh): a crashed check counted failed and
 #                     named, a folder with one result not green, release refused while the list holds a row,
 #                     `make PDK=nokit` stopped with a clear error
 #   make release VERSION=x.y.z   tags vx.y.z; refused while reports/open.tsv holds a row (flow/release.sh)
-.PHONY: open-check spec-check gate-check release expected-list
+.PHONY: open-check spec-check gate-check release expected-list budget-check
 # open-check reads the results of every other check: make test runs it after them (see the top Makefile)
 TEST_TARGETS += gate-check spec-check
 EXPECT += spec/literals
@@ -22,8 +26,18 @@ EXPECT += open-list/reports-match
 GATE_CASES := results-crash results-one-file results-no-list results-unexpected results-complete open-complete \
   open-missing open-stale open-scope-missing open-scope-stale open-scope-one-proof-fails open-scope-not-built \
   open-cell-not-in-scope spec-typed-const spec-comment-only spec-typed-python spec-typed-sdc spec-malformed \
-  release-refused release-not-for-list make-nokit make-no-kit-root
+  release-refused release-not-for-list make-nokit make-no-kit-root budget-at-limit budget-run-over budget-point-over \
+  budget-not-run budget-unbudgeted budget-outside budget-malformed
 EXPECT += $(addprefix gate/,$(GATE_CASES))
+
+EXPECT += $(addprefix budget/,$(SPEC_BUDGET_ITEMS) unbudgeted)
+budget-check:
+	@mkdir -p $(BUILD)/reports
+	@python3 flow/budget.py --times $(BUILD)/reports/stage-times.tsv > $(BUILD)/reports/budget.tsv 2> $(BUILD)/reports/budget.err; \
+	  for i in $(SPEC_BUDGET_ITEMS) unbudgeted; do \
+	  if awk -F'\t' -v i=$$i '$$1 == i && $$2 == "pass" {ok = 1} END {exit !ok}' $(BUILD)/reports/budget.tsv; then st=pass; else st=fail; fi; \
+	  flow/result.sh budget $$i $$st $(BUILD)/reports/budget.tsv; done; \
+	  cat $(BUILD)/reports/budget.err; awk -F'\t' '{print "budget " $$1 ": " $$2 " (" $$3 ")"}' $(BUILD)/reports/budget.tsv
 
 open-check:
 	@mkdir -p $(BUILD)/reports
