@@ -51,6 +51,13 @@ designs/` for its values typed again outside comments.
   cell's CDL is not in the scope.
   `make release VERSION=x.y.z` tags only when the list is empty, the tree clean and the last `make test`
   green.
+- The gate's cost is budgeted in counts, which are the same on every machine: each stage that runs
+  ngspice (`flow/stagetime.sh` names the stages) may run at most the ngspice decks and accepted transient
+  time points that `[budget.stage]` of the specification gives it; `make budget-check` (run by `make test`
+  after every other check) fails a stage over either count, a budgeted stage that did not run, and a stage
+  or a run outside every stage that has no budget. `reports/ci-times.md` gives the wall and CPU seconds of
+  every stage beside its counts (reported, never gated) and those of the run before the cut
+  (`reports/ci-stages-before.tsv`).
 - The STA gate of every block (`flow/orfs/sta_gate.sh`) compares OpenSTA's unrounded setup and hold slack
   with zero at each corner and allows no max slew, max capacitance or max fanout violation.
 - The gate's own cases (`make gate-check`, `make sta-gate-check`) sit just inside and just past each of
@@ -123,7 +130,7 @@ cell that does not work at some corner (`evf_tspcs_*`: not functional at ss, no 
 left out of both files, whose headers say so, rather than given figures STA would trust: the corner
 files must hold the same cells, since OpenSTA (and ORFS) link every cell at each corner. A cell offered
 for use that does not work or has an unresolved constraint at any corner stops the Liberty writer. The test output lists
-each by name; `reports/ci-times.md` holds the stage times of the last run.
+each by name.
 
 ## Extraction
 
