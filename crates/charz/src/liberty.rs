@@ -224,7 +224,12 @@ pub fn flop_deck(d: &Dut, c: &Corner, pts: &[(f64, f64)], k0: usize, caps: bool,
         let _ = writeln!(s, "Clc{p} qc{p} 0 {:e}", pts[0].1 * 1e-12);
     }
     let mut pmeas = String::new();
-    let mut stop = if pts.is_empty() { 0.0 } else { te(2) + 0.9 * t_lib };
+    // The clock-to-Q copies run to the clock's return T/2 after the last active edge: the last
+    // crossing any table reads (Q 20/80 % after the slowest CK ramp into the largest load, ss)
+    // comes 1.7 ns after that edge, and a measurement the deck ends before is missing, which the
+    // writer refuses. ngspice's steps do not depend on the stop time, so every value is that of
+    // a longer deck.
+    let mut stop = if pts.is_empty() { 0.0 } else { te(2) + t_lib / 2.0 };
     if let Some(nodes) = power {
         stop = stop.max(power_copies(&mut s, &mut pmeas, d, c, nodes));
     }
