@@ -19,7 +19,10 @@
 //!   kept too); lowest clock rate = 1 / (2 x retention time) (half a period may float);
 //! - search: round 1 holds 10 ns x 4^k (k = 0..6, up to 41 us; a cell that keeps every case up
 //!   to 41 us is reported as "below" the rate of that hold); round 2: 6 holds geometric
-//!   inside the bracket of the limiting case (step 4^(1/7) = 22 %), all 4 cases again.
+//!   inside the bracket of the limiting case (step 4^(1/7) = 22 %), all 4 cases again. Each
+//!   round runs its holds in increasing order and stops at the first one a case loses: the
+//!   figure is that first lost hold of the grid, so the longer holds were never read (one deck
+//!   of every unfinished search per batch of parallel runs).
 use crate::measure::{load_dut, Dut};
 use crate::ngspice;
 use crate::postlayout::{active_edge, Edge, Role};
@@ -128,39 +131,23 @@ pub fn deck(d: &Dut, c: &Corner, holds: &[(usize, f64)], cases: &[usize]) -> Str
     s
 }
 
-/// Per case, per hold: kept?
-fn kept(m: &HashMap<String, f64>, n: usize, vdd: f64) -> Vec<Vec<bool>> {
+/// Per case: kept at the hold numbered `hi` of a deck?
+fn kept_at(m: &HashMap<String, f64>, hi: usize, vdd: f64) -> [bool; 4] {
     let (low, high) = (threshold::low(), threshold::high());
-    CASES
-        .iter()
-        .enumerate()
-        .map(|(ci, (b, _))| {
-            (0..n)
-                .map(|hi| {
-                    let a = m.get(&format!("a_c{ci}h{hi}")).copied();
-                    let bb = m.get(&format!("b_c{ci}h{hi}")).copied();
-                    match (a, bb) {
-                        (Some(a), Some(bb)) => {
-                            let ok_a = if *b == 1 { a > vdd / 2.0 } else { a < vdd / 2.0 };
-                            let ok_b = if *b == 1 { bb < low * vdd } else { bb > high * vdd };
-                            ok_a && ok_b
-                        }
-                        _ => false,
-                    }
-                })
-                .collect()
-        })
-        .collect()
-}
-
-/// (longest kept hold with all shorter kept, first failing hold) of one case; NaN if none.
-fn bracket(holds: &[f64], k: &[bool]) -> (f64, f64) {
-    let first_fail = k.iter().position(|x| !x);
-    match first_fail {
-        Some(0) => (f64::NAN, holds[0]),
-        Some(i) => (holds[i - 1], holds[i]),
-        None => (holds[holds.len() - 1], f64::NAN),
+    let mut k = [false; 4];
+    for (ci, (b, _)) in CASES.iter().enumerate() {
+        let a = m.get(&format!("a_c{ci}h{hi}")).copied();
+        let bb = m.get(&format!("b_c{ci}h{hi}")).copied();
+        k[ci] = match (a, bb) {
+            (Some(a), Some(bb)) => {
+                let ok_a = if *b == 1 { a > vdd / 2.0 } else { a < vdd / 2.0 };
+                let ok_b = if *b == 1 { bb < low * vdd } else { bb > high * vdd };
+                ok_a && ok_b
+            }
+            _ => false,
+        };
     }
+    k
 }
 
 #[derive(Clone, Debug)]
@@ -178,110 +165,97 @@ fn case_name(ci: usize) -> String {
     format!("Q={b}, clock stopped {}", if a { "active" } else { "inactive" })
 }
 
-/// Runs both rounds for every cell at both corners; writes `data` (TSV). Returns (ngspice runs,
-/// CPU s).
+/// Where the search of one cell at one corner stands.
+#[derive(Clone, Debug)]
+enum Search {
+    /// round 1: hold `i` of the round-1 holds next
+    R1(usize),
+    /// round 2 inside (p, f) (round 1 lost `f` first, case `ci` the first to lose it): hold `j`
+    /// of `h2` next
+    R2 { ci: usize, p: f64, f: f64, h2: Vec<f64>, j: usize },
+    /// (retention, first lost hold, limiting case)
+    Done(f64, f64, usize),
+}
+
+/// One step of the search from the cases kept at the hold just run. Each round goes up its holds
+/// and stops at the first one some case loses: the result is the first lost hold of the grid
+/// (round 1, then round 2 inside its bracket), with the lowest-numbered case that loses it, and
+/// the holds above it were never read, so running them changes nothing.
+fn step(s: &Search, k: &[bool; 4], holds1: &[f64]) -> Search {
+    let lost = k.iter().position(|x| !x);
+    match (s, lost) {
+        (Search::R1(i), None) if i + 1 < holds1.len() => Search::R1(i + 1),
+        // every case kept every hold: reported as "below" the rate of the longest
+        (Search::R1(_), None) => Search::Done(holds1[holds1.len() - 1], f64::NAN, 0),
+        (Search::R1(0), Some(ci)) => Search::Done(f64::NAN, holds1[0], ci),
+        (Search::R1(i), Some(ci)) => {
+            let (p, f) = (holds1[i - 1], holds1[*i]);
+            let h2 = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
+            Search::R2 { ci, p, f, h2, j: 0 }
+        }
+        (Search::R2 { ci, p, f, h2, j }, None) if j + 1 < h2.len() => Search::R2 { ci: *ci, p: *p, f: *f, h2: h2.clone(), j: j + 1 },
+        // kept up to the last hold inside the bracket: round 1's case loses f
+        (Search::R2 { ci, f, h2, .. }, None) => Search::Done(h2[h2.len() - 1], *f, *ci),
+        (Search::R2 { p, h2, j, .. }, Some(c2)) => Search::Done(if *j == 0 { *p } else { h2[j - 1] }, h2[*j], c2),
+        (Search::Done(..), _) => s.clone(),
+    }
+}
+
+/// Runs the search for every cell at both corners; writes `data` (TSV). Returns (ngspice runs,
+/// CPU s). The searches advance together, one deck each per batch of parallel runs.
 pub fn run(pex: &Path, out: &Path, data: &Path, cells: &[String], jobs: usize) -> Result<(usize, f64)> {
     std::fs::create_dir_all(out).map_err(|e| e.to_string())?;
     let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
     let cs = corners();
+    let duts = cells.iter().map(|cell| load_dut(pex, cell)).collect::<Result<Vec<Dut>>>()?;
     let mut items = Vec::new();
-    for cell in cells {
-        let d = load_dut(pex, cell)?;
+    for d in &duts {
         for c in &cs {
             // dut.spice here, copied into each deck's run folder (ngspice::own_folder)
-            let dir = out.join(cell).join(&c.name);
+            let dir = out.join(&d.cell).join(&c.name);
             std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
             std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
-            items.push((cell.clone(), c.clone(), dir));
+            items.push((d, c.clone(), dir));
         }
     }
     let holds1: Vec<f64> = (0..N1).map(|k| h0() * STEP1.powi(k as i32)).collect();
+    let mut state = vec![Search::R1(0); items.len()];
     let mut runs = 0;
     let mut cpu = 0.0;
-    let mut js = Vec::new();
-    for (cell, c, dir) in &items {
-        let d = load_dut(pex, cell)?;
-        for (hi, h) in holds1.iter().enumerate() {
-            js.push(ngspice::own_folder(dir, &format!("ret_r1_h{hi}.sp"), &deck(&d, c, &[(hi, *h)], &ALL_CASES), &["dut.spice"])?);
+    loop {
+        let mut js = Vec::new();
+        let mut who = Vec::new();
+        for (i, ((d, c, dir), s)) in items.iter().zip(&state).enumerate() {
+            let (name, hi, h) = match s {
+                Search::R1(k) => (format!("ret_r1_h{k}.sp"), *k, holds1[*k]),
+                Search::R2 { h2, j, .. } => (format!("ret_r2_h{j}.sp"), *j, h2[*j]),
+                Search::Done(..) => continue,
+            };
+            js.push(ngspice::own_folder(dir, &name, &deck(d, c, &[(hi, h)], &ALL_CASES), &["dut.spice"])?);
+            who.push((i, hi));
         }
-    }
-    let rs = ngspice::run_parallel(&js, jobs);
-    runs += js.len();
-    cpu += rs.iter().filter_map(|r| r.as_ref().ok()).map(|r| if r.cpu.is_finite() { r.cpu } else { 0.0 }).sum::<f64>();
-    // .meas results of decks first..first+n
-    let merged = |rs: &[Result<ngspice::RunOut>], first: usize, n: usize| -> HashMap<String, f64> {
-        let mut m = HashMap::new();
-        for r in rs[first..first + n].iter().flatten() {
-            m.extend(ngspice::parse_meas(&r.log));
+        if js.is_empty() {
+            break;
         }
-        m
-    };
-    // round 2 inside the limiting case's bracket
-    let mut brk = Vec::new();
-    let mut js2 = Vec::new();
-    for (i, (cell, c, dir)) in items.iter().enumerate() {
-        let m = merged(&rs, i * holds1.len(), holds1.len());
-        let k = kept(&m, holds1.len(), c.vdd);
-        let worst = (0..CASES.len()).filter(|&ci| bracket(&holds1, &k[ci]).1.is_finite()).min_by(|&a, &b| {
-            bracket(&holds1, &k[a]).1.partial_cmp(&bracket(&holds1, &k[b]).1).unwrap().then(a.cmp(&b))
-        });
-        let (ci, p, f) = match worst {
-            Some(w) => {
-                let (p, f) = bracket(&holds1, &k[w]);
-                (w, p, f)
-            }
-            // every case kept every hold
-            None => (0, holds1[holds1.len() - 1], f64::NAN),
-        };
-        if p.is_finite() && f.is_finite() {
-            let h2: Vec<f64> = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
-            let d = load_dut(pex, cell)?;
-            let first = js2.len();
-            for (hi, h) in h2.iter().enumerate() {
-                js2.push(ngspice::own_folder(dir, &format!("ret_r2_h{hi}.sp"), &deck(&d, c, &[(hi, *h)], &ALL_CASES), &["dut.spice"])?);
-            }
-            brk.push((cell.clone(), c.name.clone(), ci, p, f, Some((first, h2))));
-        } else {
-            brk.push((cell.clone(), c.name.clone(), ci, p, f, None));
-        }
-    }
-    let rs2 = ngspice::run_parallel(&js2, jobs);
-    runs += js2.len();
-    cpu += rs2.iter().filter_map(|r| r.as_ref().ok()).map(|r| if r.cpu.is_finite() { r.cpu } else { 0.0 }).sum::<f64>();
-    let mut res = Vec::new();
-    for (cell, corner, ci, p, f, r2) in brk {
-        let (mut hold, mut fail, mut case) = (p, f, ci);
-        if let Some((ji, h2)) = r2 {
-            let vdd = cs.iter().find(|c| c.name == corner).unwrap().vdd;
-            let m = merged(&rs2, ji, h2.len());
-            let k = kept(&m, h2.len(), vdd);
-            // the refined retention = min over cases of the longest kept hold in [p, f)
-            let mut best = (f64::INFINITY, f, ci);
-            for c2 in 0..CASES.len() {
-                let first_fail = k[c2].iter().position(|x| !x);
-                let (hp, hf) = match first_fail {
-                    Some(0) => (p, h2[0]),
-                    Some(i) => (h2[i - 1], h2[i]),
-                    None => (h2[h2.len() - 1], f),
-                };
-                if first_fail.is_some() && hp < best.0 {
-                    best = (hp, hf, c2);
+        let rs = ngspice::run_parallel(&js, jobs);
+        runs += js.len();
+        for ((i, hi), r) in who.into_iter().zip(rs) {
+            // a run that failed has no results: every case counts as lost
+            let m = match r {
+                Ok(r) => {
+                    cpu += if r.cpu.is_finite() { r.cpu } else { 0.0 };
+                    ngspice::parse_meas(&r.log)
                 }
-            }
-            if best.0.is_finite() {
-                hold = best.0;
-                fail = best.1;
-                case = best.2;
-            } else {
-                hold = h2[h2.len() - 1];
-            }
+                Err(_) => HashMap::new(),
+            };
+            state[i] = step(&state[i], &kept_at(&m, hi, items[i].1.vdd), &holds1);
         }
-        res.push(Ret { cell, corner, hold, fail, case: case_name(case) });
     }
     let mut s = String::from("cell\tcorner\tretention_s\tfirst_fail_s\tf_min_hz\tlimiting_case\n");
-    for r in &res {
-        let fmin = if r.hold.is_finite() { 1.0 / (2.0 * r.hold) } else { f64::NAN };
-        let _ = writeln!(s, "{}\t{}\t{:.4e}\t{:.4e}\t{:.4e}\t{}", r.cell, r.corner, r.hold, r.fail, fmin, r.case);
+    for ((d, c, _), st) in items.iter().zip(&state) {
+        let Search::Done(hold, fail, ci) = st else { unreachable!("every search ends") };
+        let fmin = if hold.is_finite() { 1.0 / (2.0 * hold) } else { f64::NAN };
+        let _ = writeln!(s, "{}\t{}\t{:.4e}\t{:.4e}\t{:.4e}\t{}", d.cell, c.name, hold, fail, fmin, case_name(*ci));
     }
     std::fs::write(data, s).map_err(|e| format!("{}: {e}", data.display()))?;
     Ok((runs, cpu))
@@ -412,6 +386,64 @@ pub fn datasheet_lines(m: &HashMap<(String, String), (f64, f64, f64, String)>, l
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The scan gives what running every hold of both rounds gave (the search before it), for any
+    /// pattern of kept and lost holds, monotone or not.
+    #[test]
+    fn the_scan_finds_what_every_hold_found() {
+        let holds1: Vec<f64> = (0..N1).map(|k| 10e-9 * STEP1.powi(k as i32)).collect();
+        // every round-1 and round-2 hold: kept per case, from a fixed-seed generator
+        let mut x: u64 = 0x2545_f491_4f6c_dd1d;
+        let mut bit = |pct: u64| {
+            x ^= x << 13;
+            x ^= x >> 7;
+            x ^= x << 17;
+            x % 100 < pct
+        };
+        for trial in 0..4000 {
+            let pct = [97, 90, 80, 60][trial % 4];
+            let r1: Vec<[bool; 4]> = (0..N1).map(|_| [bit(pct), bit(pct), bit(pct), bit(pct)]).collect();
+            let r2: Vec<[bool; 4]> = (0..N2).map(|_| [bit(pct), bit(pct), bit(pct), bit(pct)]).collect();
+            // every hold run, then the choice of the earlier search
+            let first_fail = |k: &[[bool; 4]], ci: usize| k.iter().position(|h| !h[ci]);
+            let worst = (0..4).filter_map(|ci| first_fail(&r1, ci).map(|i| (i, ci))).min();
+            let want = match worst {
+                None => (holds1[N1 - 1], f64::NAN, 0),
+                Some((0, ci)) => (f64::NAN, holds1[0], ci),
+                Some((i, ci)) => {
+                    let (p, f) = (holds1[i - 1], holds1[i]);
+                    let h2: Vec<f64> = (1..=N2).map(|j| p * (f / p).powf(j as f64 / (N2 + 1) as f64)).collect();
+                    let mut best = (f64::INFINITY, f, ci);
+                    for c2 in 0..4 {
+                        let (hp, hf) = match first_fail(&r2, c2) {
+                            None => continue,
+                            Some(0) => (p, h2[0]),
+                            Some(j) => (h2[j - 1], h2[j]),
+                        };
+                        if hp < best.0 {
+                            best = (hp, hf, c2);
+                        }
+                    }
+                    if best.0.is_finite() { best } else { (h2[N2 - 1], f, ci) }
+                }
+            };
+            let mut s = Search::R1(0);
+            let mut n = 0;
+            loop {
+                let k = match &s {
+                    Search::R1(i) => r1[*i],
+                    Search::R2 { j, .. } => r2[*j],
+                    Search::Done(..) => break,
+                };
+                s = step(&s, &k, &holds1);
+                n += 1;
+            }
+            let Search::Done(h, f, c) = s else { unreachable!() };
+            let same = |a: f64, b: f64| a == b || (a.is_nan() && b.is_nan());
+            assert!(same(h, want.0) && same(f, want.1) && c == want.2, "trial {trial}: scan {h} {f} {c}, every hold {want:?}");
+            assert!(n <= N1 + N2);
+        }
+    }
 
     /// The label is the process and the temperature: the corner names of the TSV and the run folders.
     #[test]
