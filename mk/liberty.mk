@@ -90,7 +90,7 @@ liberty-arc-check: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@$(CHARZ_LIB) halve --lib $(ARC_LIB) --cell $(HALVED_CELL) --to $(BUILD)/liberty/arc/halved.lib
 	@lib=$(ARC_LIB); here=$$(flow/liberty/in_lib.sh in $$lib $(LIB_CELLS)); \
 	  out=$$(flow/liberty/in_lib.sh out $$lib $(LIB_CELLS)); \
-	  $(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
+	  flow/stagetime.sh liberty-arc-check $(CHARZ_LIB) check --pex $(PEX_DIR) --out $(BUILD)/liberty/arc/runs --jobs $(JOBS) \
 	  --lib $$lib --lib $(BUILD)/liberty/arc/halved.lib $$here > $(BUILD)/liberty/arc/check.txt; \
 	  for c in $$here; do \
 	  if grep -q "^$$c pass $(LIB_DIR)/" $(BUILD)/liberty/arc/check.txt; then st=pass; else st=fail; fi; \
