@@ -167,8 +167,12 @@ pub struct Options {
     pub jobs: usize,
     /// pre_layout value given to every device of the extracted netlist (see flow/magic/README.md).
     pub pre_layout: u8,
-    /// Transient step.
+    /// Transient step (print step and ngspice's first step).
     pub tstep: f64,
+    /// Largest internal time step.
+    pub tmax: f64,
+    /// Integration method (`.option method=`).
+    pub method: String,
     /// Ramp of the ideal sources in front of the driver inverters.
     pub ramp: f64,
     /// Wire capacitance on each output, beside the kit inverter load.
@@ -188,10 +192,12 @@ impl Default for Options {
             seed: u16::try_from(seed).unwrap_or_else(|_| panic!("{}: bench.postlayout.seed {seed} is not a 16-bit LFSR seed", spec::FILE)),
             jobs: 0,
             pre_layout: 0,
-            // The step also caps ngspice's internal step (TMAX = tstep): 50 ps keeps the sampled
-            // levels within 25 uV of a 10 ps run (evf_tspc_1, tt, 81 samples) at 2.5x less time;
-            // edges and ramps are breakpoints and the truncation-error control is unchanged.
             tstep: spec::ps("bench.postlayout.step_ps"),
+            // Between the source edges (breakpoints, where the truncation-error control takes
+            // short steps) the levels are flat: a step of TMAX there reads the same settled
+            // levels (the convergence comparison is in the specification's comment).
+            tmax: spec::ps("bench.postlayout.max_step_ps"),
+            method: spec::text("bench.postlayout.method").to_string(),
             ramp: spec::ps("bench.postlayout.ramp_ps"),
             c_wire: spec::ff("bench.postlayout.c_wire_ff"),
         }
@@ -293,7 +299,8 @@ pub fn deck(cell: &str, ports: &[(String, Pin)], corner: &Corner, t: &Timing, st
     for o in &outs {
         let _ = writeln!(s, "Xld_{o} ld_{o} {o} vdd vss {lcell}\nCw_{o} {o} 0 {:e}", opt.c_wire);
     }
-    let _ = writeln!(s, ".tran {:e} {:e}", opt.tstep, t.stop());
+    let _ = writeln!(s, ".option method={}", opt.method);
+    let _ = writeln!(s, ".tran {:e} {:e} 0 {:e}", opt.tstep, t.stop(), opt.tmax);
     for k in 0..=t.cycles {
         for o in &outs {
             let _ = writeln!(s, ".meas tran {o}_s{k} FIND v({o}) AT={:e}", t.sample_time(k));

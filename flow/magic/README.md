@@ -60,8 +60,9 @@ whose CDL has a CK pin, plus the two kit flops) and corner (`mos_tt` 1.20 V 25 C
 - D and CK are ideal 40 ps ramps into one kit `sg13g2_inv_1` each (kit schematic netlist), whose
   outputs drive the pins; kit flops' RESET_B is tied to VDD;
 - Q (and QN/Q_N) each drive one kit `sg13g2_inv_1` input plus 2 fF wire;
-- `.tran 10p`, ngspice 1 thread per deck (`set num_threads=1` in the `.spiceinit` copy beside each
-  deck), one deck per core;
+- `.tran 50p` with a largest internal step of 200 ps and Gear integration (`[bench.postlayout]` of
+  spec/evalflop.toml, which gives the convergence comparison), ngspice 1 thread per deck
+  (`set num_threads=1` in the `.spiceinit` copy beside each deck), one deck per core;
 - outputs are sampled T/10 (200 ps) before every active edge, 81 samples; sample k shows the bit
   taken at edge k-1; it is correct only when within 10 % of VDD of the rail the Verilog model gives;
 - the expected sequence is the cell's Verilog model (`verilog/evalflop.v`; kit flops: the kit's
