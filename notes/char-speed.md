@@ -117,3 +117,34 @@ be: fewer sensitizations (one state of the other inputs per data input instead o
 two), a coarser final bracket (9.4 ps: one round less), a shorter first clock phase (about -16 %),
 or ideal instead of kit-inverter drivers (-10 to -25 %). None of these was taken here: each changes
 what the figures mean.
+
+## The gate's Liberty, retention and post-layout runs (stage counts)
+
+Each stage's command alone, before (commit 1759b81) and after, one after the other on the same two
+cores (`--jobs 2`); CPU = user + system of every process of the stage (flow/stagetime.sh), accepted
+transient time points as counted for the gate's budget:
+
+| stage | ngspice runs | accepted points | CPU s |
+|---|---:|---:|---:|
+| liberty-test (both corners) | 354 -> 354 | 306886 -> 277006 | 451 -> 427 |
+| regen-retention | 260 -> 170 | 70814 -> 33267 | 136 -> 74 |
+| postlayout | 64 -> 64 | 302624 -> 204254 | 198 -> 170 |
+| liberty-arc-check (now a stage of its own) | 29 -> 29 | 35997 -> 31349 | 14 -> 13 |
+
+- **Liberty clock-to-Q decks** stop at the clock's return T/2 after the last active edge instead of
+  0.9 T after it: the last crossing a table reads (ss, the slowest CK ramp into the largest load)
+  comes 1.7 ns after that edge. ngspice's steps do not depend on the stop time, so lib.tsv and both
+  Liberty files regenerate byte for byte. The removed tail was settled (cheap) time points: -10 %
+  points, -5 % CPU. The power deck is unchanged: its held-state voltages 2 ns after the clock's last
+  transition start the leakage operating points, and taking them 0.5 ns after instead moved 48 of 62
+  leakage figures (up to 5.4 pW).
+- **Retention**: each round goes up its holds and stops at the first hold some case loses; the
+  figure is that first lost hold of the grid, so the holds above it (up to 41 us, the longest runs)
+  were never read. retention.tsv, comparison.md and datasheet.md byte-identical. A deck is short
+  (about 200 points); reading the kit's model library is about 0.14 CPU s of each run's 0.3-0.4.
+- **Post-layout check**: a largest internal step of 200 ps with Gear integration instead of the
+  50 ps print step with the trapezoidal rule (spec [bench.postlayout]). All 64 decks against a 10 ps
+  trapezoidal run: samples within 0.8 mV (before 0.09 mV), output extremes within 37 mV (as before),
+  no sample changes its logic level; every result and mismatch count unchanged, the damaged
+  cutnode/swapsd0 runs still give 37 and 19 mismatches, cycle by cycle the same. The trapezoidal rule
+  at 200 ps rang by up to 86 mV on the extremes. The points left are mostly the clock and data edges.
