@@ -26,8 +26,9 @@
 //! - clock-to-Q: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall at an edge inside
 //!   the measured periods; the CK pin 20-80 % slew at the rise edge is reported;
 //! - toggle: Q -> kit sg13g2_inv_1 -> D (plus `c_wire` on Q), clock through a kit inverter (ideal
-//!   ramp min(40 ps, T/5)); one deck per frequency; 12 active edges; pass = Q sampled at the last 6
-//!   ideal active-edge times alternates with levels below 0.2 VDD / above 0.8 VDD. Search: bisection
+//!   ramp min(40 ps, T/5)); one deck per frequency; 12 active edges, the run stops one time step
+//!   after the last; pass = Q sampled at the last 6 ideal active-edge times alternates with levels
+//!   below 0.2 VDD / above 0.8 VDD. Search: bisection
 //!   on the geometric grid of 2^tog_rounds = 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per
 //!   round; result = the highest passing grid frequency below the first failing one (assumes
 //!   pass/fail is monotonic; then the same grid point as the earlier 4-section search);
@@ -527,7 +528,8 @@ pub fn toggle_deck(d: &Dut, c: &Corner, o: &Options, freqs: &[f64]) -> String {
         if has_qn(d) {
             let _ = writeln!(s, "Xldn{k} ldn{k} qn{k} vdd vss {lcell}\nCwn{k} qn{k} 0 {:e}", o.c_wire);
         }
-        stop = stop.max(t * (TOG_EDGES as f64 + 0.5));
+        // the last sample is at the last edge: one step beyond it is all the deck needs
+        stop = stop.max(t * TOG_EDGES as f64 + o.tstep);
     }
     // fixed step control: print step = maximum step
     let _ = writeln!(s, ".tran {:e} {:e} 0 {:e}", o.tstep, stop, o.tstep);
@@ -664,8 +666,9 @@ struct ShItem {
 /// Runs all cells and corners. Cells that cannot be set up get a result with a note.
 /// Decks (all of one step run in parallel, one per core): per cell and corner one energy deck
 /// ([`energy_deck`]); `tog_rounds` rounds of one divide-by-2 deck (geometric bisection of
-/// [tog_lo, tog_hi]); per sensitization ([`sensitizations`]) `setuphold::ROUNDS` rounds of one
-/// setup/hold deck (one trial per arc). The energy decks run with the first round of the others.
+/// [tog_lo, tog_hi]); per sensitization ([`sensitizations`]) rounds of one setup/hold deck holding
+/// the next trials of its arcs (crate::setuphold::Search), until every arc's search is done. The
+/// energy decks run with the first round of the others.
 /// With `full_prbs` the energy deck is the full 127-bit PRBS7 deck ([`prbs_deck`]).
 pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<CellResult>> {
     run_opts(cells, corners, o, false)
@@ -743,7 +746,8 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
         duts.push(d.ok());
     }
     // Corners one after the other: the slow corner's setup/hold and toggle searches start from the
-    // typical corner's results (narrower brackets, see setuphold::Search::seeded and Item::seed).
+    // typical corner's results (the setup/hold search starts around SLOW_RATIO x the typical figure,
+    // see setuphold::Search::seeded; the toggle bracket: Item::seed).
     for (ci, c) in corners.iter().enumerate() {
         let its: Vec<usize> = (0..items.len()).filter(|&i| items[i].c.name == c.name).collect();
         if ci > 0 && c.name == "ss" && !o.energy_only {
@@ -765,7 +769,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                         shs[t].search[a].result_offset(sh::ARCS[a].reference(shs[t].tref))
                     }).collect();
                     for a in 0..4 {
-                        shs[k].search[a] = sh::Search::seeded(seeds[a]);
+                        shs[k].search[a] = sh::Search::seeded(sh::SLOW_RATIO * seeds[a], sh::SEED_HALF);
                     }
                 }
             }
@@ -790,7 +794,7 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 tjobs.push((i, k, jobs.len()));
                 jobs.push(job);
             }
-            // setup/hold: one trial per arc and sensitization
+            // setup/hold: per sensitization one deck with the next trials of its arcs
             let mut sjobs = Vec::new();
             if round < sh::MAX_ROUNDS {
                 for (k, x) in shs.iter_mut().enumerate() {

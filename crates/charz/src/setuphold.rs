@@ -1,5 +1,5 @@
-//! Setup and hold by bisection on a clock-to-Q push-out criterion (issue 6), per data input and
-//! per sensitizing state of the other inputs (issue 8).
+//! Setup and hold by a bracketing search on a clock-to-Q push-out criterion (issue 6), per data
+//! input and per sensitizing state of the other inputs (issue 8).
 //!
 //! Bench per cell, corner and sensitization (crate::measure::sensitizations; its constants are the
 //! specification's, [bench.setuphold]): D (the driven data input) and CK each through a kit
@@ -7,7 +7,7 @@
 //! as in the energy bench (kit `sg13g2_inv_1` + 2 fF), QN likewise. Ideal clock source: active
 //! edge e1 at [`first_edge`] (captures the old value, the circuit starts from its DC operating point with
 //! the clock inactive), e2 = e1 + [`period`] is the measured edge; the clock returns to its inactive
-//! level T/2 after e1. The run stops [`observe`] + 50 ps after e2.
+//! level T/2 after e1. The run stops one time step after e2 + [`observe`], the last measurement.
 //! - arcs are named as Liberty names a constraint: by the edge of the data pin **at the check**
 //!   (OpenSTA reads a hold `rise_constraint` as the limit for a D rise after the clock edge):
 //!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before e2 (ideal source
@@ -16,13 +16,36 @@
 //! - pass: Q at e2 + [`observe`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
 //!   most [`push`] x the reference clock-to-Q (same bench, D changed [`d_early`] before e2 and held;
 //!   two reference copies, new value 1 and 0, in the first round's deck);
-//! - search: per arc a bisection of the offset bracket [[`LO`], [`HI`]] (fail side, pass side),
-//!   one trial per arc and round, until the bracket is [`FINE`] (4.7 ps), or [`FINE_STEEP`]
-//!   (1.2 ps) where the figure cannot be interpolated; no pass up to [`HI`]: on up to [`hi_ext`];
-//!   then the region from the result up to the first clear pass (clock-to-Q 1 % under the limit) is
-//!   swept at 4.7 ps and a failure there moves the figure above it ([`NEAR`]); the four
-//!   arcs of a sensitization are the copies of one deck per round, all decks of a round run in
-//!   parallel;
+//! - search ([`Search`]): per arc a bracket of the source offset (largest failing trial, smallest
+//!   passing trial above it) narrowed until it is at most [`FINE`] (4.7 ps) wide, or [`FINE_STEEP`]
+//!   (1.2 ps) where the figure cannot be interpolated (the failing end did not fail by push-out
+//!   alone). Each round proposes the trials of every arc; the four arcs of a sensitization are the
+//!   copies of one deck per round, all decks of a round run in parallel. A round's trials:
+//!   - no information on the push-out yet: bisection of the bracket, [[`LO`], [`HI`]] at first,
+//!     extended up to [`hi_ext`] when nothing passes up to [`HI`] (as before); a seeded search
+//!     (the slow corner, from the typical corner's figure x [`SLOW_RATIO`]) starts with a pair
+//!     [`SEED_HALF`] either side of its guess and leaves it in steps growing 4x on the side that
+//!     did not bracket the figure;
+//!   - once the bracket's failing end failed by push-out alone (Q reached the new value): a
+//!     regula-falsi step on ln(push-out) between the two ends (the push-out decays about
+//!     exponentially away from the failure, so ln(push-out) is nearly linear in the offset);
+//!     a bracket at most [`CLOSE_W`] wide is closed at once by a pair under 4.7 ps apart around
+//!     the estimate; a wider one gets a pair 1/8 of its width either side; an interpolation that
+//!     did not halve the bracket is followed by one bisection (regula falsi can stall on one end);
+//!   - two passes (or two push-out failures) whose push-out visibly changes with the offset
+//!     ([`CURVE`]) extrapolate to the limit the same way;
+//!   - steep brackets (failing end without a push-out) within 9.4 ps: bisection only.
+//!
+//!   The search stops only on a bracket of the stated width whose two ends are trials of this
+//!   bench, so the figure is found with the same resolution as by the bisection it replaces
+//!   (8 halvings of 1200 ps, then two more where it cannot be interpolated): the model steps only
+//!   choose where the trials go. The earlier figures moved by less than that step.
+//! - walk above the result (the guarantee that no failure lies above the figure, at 4.7 ps): from
+//!   the passing end up to the first clear pass (clock-to-Q at most [`NEAR`] x the limit) every
+//!   offset at most 4.7 ps above the previous one is a passing trial; the walk counts the trials
+//!   already there and adds the missing ones ([`SWEEP_STEP`] a round, one where the push-out line
+//!   predicts a clear pass; a closing pair whose passing end is predicted not clear brings the
+//!   first one along); a failure found moves the bracket above it and the search goes on there;
 //! - result: CK pin 50 % minus D pin 50 % (setup) or D pin 50 % minus CK pin 50 % (hold) at the
 //!   10 % push-out point, interpolated linearly (in clock-to-Q over the pin offset) between the two
 //!   trials that close the final bracket when the failing one failed by push-out alone (Q reached
@@ -196,8 +219,9 @@ pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f6
             let _ = writeln!(s, "Xlqn{id} lqn{id} qn{id} vdd vss {lcell}\nCwqn{id} qn{id} 0 {c_wire:e}");
         }
     }
-    // fixed step control: print step = maximum step
-    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + obs + 50e-12);
+    // fixed step control: print step = maximum step; Q is checked at e2 + OBS, one step beyond it
+    // is all the deck needs
+    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + obs + tstep);
     let td = e2() - t / 4.0;
     let tdd = e1 + t / 4.0;
     for (id, nv, _) in &copies {
@@ -245,53 +269,72 @@ pub fn trial(m: &HashMap<String, f64>, i: usize, a: usize, tref: [f64; 2], vdd: 
     Trial { pass, tcq, q_ok, pin }
 }
 
-/// Bisection state of one arc: bracket (fail side, pass side) and the trials at its ends.
+/// Search state of one arc: bracket (fail side, pass side), the trials at its ends, every trial.
 #[derive(Clone, Debug)]
 pub struct Search {
     pub lo: f64,
     pub hi: f64,
     pub lo_t: Option<Trial>,
     pub hi_t: Option<Trial>,
-    pub seeded: bool,
     /// Push-out limit (PUSH x the reference clock-to-Q), known after the first round; NaN before.
     pub lim: f64,
     /// Every trial so far (source offset, trial).
     pub hist: Vec<(f64, Trial)>,
-    /// The region above the result was swept up to this offset.
-    swept_to: f64,
+    /// Seed: guessed source offset of the figure and the half-width of the first round's bracket.
+    seed: Option<(f64, f64)>,
+    /// Steps taken outward from the seed while no trial has failed (passed) on that side.
+    steps: i32,
+    /// Bracket width when the last model step was proposed; infinite after any other step.
+    model_w: f64,
 }
 
 impl Default for Search {
     fn default() -> Self {
-        Search { lo: LO, hi: HI, lo_t: None, hi_t: None, seeded: false, lim: f64::NAN, hist: Vec::new(), swept_to: f64::NEG_INFINITY }
+        Search { lo: LO, hi: HI, lo_t: None, hi_t: None, lim: f64::NAN, hist: Vec::new(), seed: None, steps: 0, model_w: f64::INFINITY }
     }
 }
 
-/// Once the bisection has converged, offsets above the result are tried at [`FINE`] spacing,
-/// [`SWEEP_STEP`] a round, until a clear pass (clock-to-Q at most [`NEAR`] x the limit): push-out
-/// can cross the limit more than once, and the bisection finds only one crossing. evf_etspcmux_1 tt D0/D1
+/// Once the bracket has converged, offsets above the result are tried at [`FINE`] spacing until a
+/// clear pass (clock-to-Q at most [`NEAR`] x the limit): push-out can cross the limit more than
+/// once, and a search that converges on one crossing finds only that one. evf_etspcmux_1 tt D0/D1
 /// setup rise: passes from -14.7 to -5.0 ps (clock-to-Q 1.096-1.100 x the reference), fails from
 /// -3.1 to +7.1 ps (up to 1.104 x), passes again from +9.5 ps; the bisection alone gave -16.3 ps
 /// (its trials above the result were at +13 and +63 ps, the latter the first clear pass).
 pub const NEAR: f64 = 0.99;
-/// Trials a round of that walk (a steep crossing usually ends it in one round).
+/// Trials a round of that walk, unless the push-out curve predicts a clear pass one step up.
 pub const SWEEP_STEP: usize = 2;
+/// Push-out (clock-to-Q over the reference, minus 1) from which a passing trial tells how far the
+/// limit is: far passes scatter by about 1 % around the reference (the D edge moves internal nodes).
+pub const P_INFO: f64 = 0.02;
+/// Two trials extrapolate to the limit only where the push-out of the one nearer the failure is
+/// this much larger (and the limit lies at most 4 x their distance away).
+pub const CURVE: f64 = 1.05;
+/// An interpolable bracket this narrow is closed at once: the log-push-out interpolation over up
+/// to 4 steps (19 ps) was within +-1.5 ps of the figure for 80 % of the earlier searches' brackets.
+pub const CLOSE_W: f64 = 4.0 * FINE;
+/// Half-width of the closing pair around the estimate: the pair is under [`FINE`] apart.
+pub const CLOSE_H: f64 = 0.49 * FINE;
+/// Slow-corner figure over the typical corner's (source offset), for the seeded search: 1.5 .. 1.9
+/// over this library's arcs (all 4 arc kinds, every sensitization), most within 1.6 .. 1.7.
+pub const SLOW_RATIO: f64 = 1.65;
+/// Half-width of a seeded first round: the slow corner's figure was within 6 ps of SLOW_RATIO x
+/// the typical one's for 2/3 of the arcs.
+pub const SEED_HALF: f64 = 6e-12;
 
 impl Search {
-    /// Bracket seeded from the same arc at the typical corner (source offset `x` of its result):
-    /// the slow corner's figure is 1.3 .. 2.4 x that (+-20 ps). The ends are assumptions, as the
-    /// default bracket's are; a search that never passes (fails) inside them continues outside.
-    pub fn seeded(x: f64) -> Search {
+    /// Search seeded with a guess `x` of the figure's source offset: the first round tries `x` -
+    /// `half` and `x` + `half`; a side that does not bracket the figure is left in steps growing 4x,
+    /// up to the ends of the search ([`LO`], [`hi_ext`]); a non-finite guess gives the default search.
+    pub fn seeded(x: f64, half: f64) -> Search {
         if !x.is_finite() {
             return Search::default();
         }
-        let (a, b) = (1.3 * x, 2.4 * x);
-        let lo = (a.min(b) - 20e-12).max(LO);
-        let hi = (a.max(b) + 20e-12).min(HI);
-        if hi - lo < 4.0 * FINE {
-            return Search::default();
-        }
-        Search { lo, hi, seeded: true, ..Default::default() }
+        let x = x.clamp(LO + half + FINE, hi_ext() - half - FINE);
+        Search { hi: hi_ext(), seed: Some((x, half)), ..Default::default() }
+    }
+    /// Push-out of a trial that reached the new value with a measured clock-to-Q.
+    fn pushout(&self, t: &Trial) -> Option<f64> {
+        (t.q_ok && t.tcq.is_finite() && self.lim.is_finite()).then(|| t.tcq * push() / self.lim - 1.0)
     }
     /// The two trials that close the bracket allow interpolating the push-out limit `lim`: the
     /// failing one reached the new value with a clock-to-Q above the limit, the passing one below.
@@ -307,55 +350,195 @@ impl Search {
             _ => false,
         }
     }
-    /// Offset of the next trial (bisection), None when the bracket is at most FINE (FINE_STEEP where
-    /// the figure cannot be interpolated).
-    pub fn next(&mut self) -> Option<f64> {
-        if self.hi - self.lo <= FINE {
-            // a seeded bracket whose end was never confirmed: the figure lies beyond it
-            if self.seeded && self.hi_t.is_none() && self.hi < HI {
-                self.hi = HI;
-                self.seeded = false;
-            } else if self.seeded && self.lo_t.is_none() && self.lo > LO {
-                self.lo = LO;
-                self.seeded = false;
-            } else if !self.seeded && self.hi_t.is_none() && self.hi < hi_ext() {
-                // no pass up to HI: the figure lies beyond the default bracket
-                self.lo = self.hi;
-                self.hi = hi_ext();
-            } else if self.steep() && self.hi - self.lo > FINE_STEEP {
-                // the passing end will be the figure: halve on
-            } else {
-                return None;
+    /// Estimate of the source offset where the push-out reaches the limit, its uncertainty (0: close
+    /// the bracket around it) and whether it interpolates the bracket, from the push-out curve: ln(push-out) is close to linear in
+    /// the offset near the limit (push-out decays about exponentially away from the failure), so
+    /// - an interpolable bracket: ln(push-out) interpolated between its ends (regula falsi on it);
+    /// - else two passes (or two failures by push-out alone) whose push-out visibly falls with the
+    ///   offset ([`CURVE`]): extrapolated to the limit.
+    fn estimate(&self) -> Option<(f64, f64, bool)> {
+        let y = (push() - 1.0).ln();
+        let w = self.hi - self.lo;
+        if let (Some(l), Some(h)) = (self.lo_t, self.hi_t) {
+            if let (Some(pl), Some(ph)) = (self.pushout(&l), self.pushout(&h)) {
+                if pl > push() - 1.0 && ph <= push() - 1.0 {
+                    let (a, b) = (pl.ln(), ph.max(1e-3).ln());
+                    let x = self.hi + (y - b) / (a - b) * (self.lo - self.hi);
+                    let u = if w <= CLOSE_W && ph >= P_INFO { 0.0 } else { w / 8.0 };
+                    return Some((x, u, true));
+                }
             }
         }
-        Some(0.5 * (self.lo + self.hi))
+        // no interpolable bracket: two trials on one side with a push-out that changes with the
+        // offset, extrapolated to the limit; the two lowest passes above the failing end (push-out
+        // at least P_INFO), else the two highest failures by push-out alone below the passing end
+        let pts = |pass: bool| -> Vec<(f64, f64)> {
+            let mut v: Vec<(f64, f64)> = self
+                .hist
+                .iter()
+                .filter(|(o, t)| t.pass == pass && if pass { *o > self.lo } else { *o < self.hi })
+                .filter_map(|(o, t)| self.pushout(t).map(|p| (*o, p)))
+                .filter(|(_, p)| if pass { *p >= P_INFO } else { *p > push() - 1.0 })
+                .collect();
+            v.sort_by(|a, b| a.0.total_cmp(&b.0));
+            v
+        };
+        let ps = pts(true);
+        let fs = pts(false);
+        let pair = if ps.len() >= 2 {
+            Some((ps[0], ps[1]))
+        } else if fs.len() >= 2 {
+            Some((fs[fs.len() - 2], fs[fs.len() - 1]))
+        } else {
+            None
+        };
+        let ((x1, p1), (x2, p2)) = pair?;
+        // the push-out must visibly fall with the offset (a plateau of a few % over the reference
+        // tells nothing of where the limit is), and the limit must not lie far outside the pair
+        if !(p1 >= CURVE * p2 && x2 > x1) {
+            return None;
+        }
+        let x = x1 + (y - p1.ln()) / (p2.ln() - p1.ln()) * (x2 - x1);
+        let d = if x < x1 { x1 - x } else { (x - x2).max(0.0) };
+        (d <= 4.0 * (x2 - x1)).then(|| (x, (0.5 * d).max(CLOSE_H), false))
     }
-    /// Trial offsets of the next round: the bisection's next trial, or, once it has converged, the
-    /// next steps of the walk above the result up to a clear pass (empty when the search is done).
-    pub fn next_batch(&mut self) -> Vec<f64> {
-        if let Some(x) = self.next() {
-            return vec![x];
+    /// Trials around an estimate, inside the bracket: `x` +- `u`, or for `u` = 0 the closing pair
+    /// `x` +- [`CLOSE_H`] (moved inside the bracket), plus the first step of the walk above the
+    /// pair's passing trial when its push-out is predicted above NEAR x the limit.
+    fn around(&self, x: f64, u: f64) -> Vec<f64> {
+        let eps = 0.02 * FINE;
+        let (lo, hi) = (self.lo + eps, self.hi - eps);
+        let (mut a, mut b) = if u > 0.0 { (x - u, x + u) } else { (x - CLOSE_H, x + CLOSE_H) };
+        if u <= 0.0 {
+            if a <= lo {
+                a = f64::NAN;
+                b = self.lo + 2.0 * CLOSE_H;
+            } else if b >= hi {
+                b = f64::NAN;
+                a = self.hi - 2.0 * CLOSE_H;
+            }
         }
-        self.sweep()
-    }
-    fn sweep(&mut self) -> Vec<f64> {
-        if !self.lim.is_finite() || self.hi_t.is_none() {
-            return Vec::new();
+        let mut v: Vec<f64> = [a, b].into_iter().filter(|z| z.is_finite() && *z > lo && *z < hi).collect();
+        if v.is_empty() {
+            v.push(0.5 * (self.lo + self.hi));
         }
-        // walk up from the result, SWEEP_STEP trials a round, until the highest trial is a clear pass
-        // (clock-to-Q at least 1 % under the limit); a failure on the way moves the bracket (update)
-        // and the bisection resumes there
-        let cur = self.hi.max(self.swept_to);
-        let at = self.hist.iter().filter(|(o, _)| (o - cur).abs() < 0.5 * FINE).map(|x| x.1).last();
-        if at.is_some_and(|t| t.pass && t.tcq <= NEAR * self.lim) || cur + FINE > hi_ext() {
-            return Vec::new();
+        if u <= 0.0 && b.is_finite() && b > lo && b < hi && !self.clear_at(b) {
+            let z = b + FINE;
+            if z <= hi_ext() && !self.hist.iter().any(|(o, _)| (o - z).abs() < eps) {
+                v.push(z);
+            }
         }
-        let v: Vec<f64> = (1..=SWEEP_STEP).map(|k| cur + k as f64 * FINE).filter(|o| *o <= hi_ext()).collect();
-        self.swept_to = v.last().copied().unwrap_or(cur);
         v
     }
-    /// The bracket is the largest failing offset and the smallest passing one above it: a bisection
-    /// trial moves one end as before; a failure above the passing end (a sweep's find) moves both.
+    /// Predicted clear pass at `x` above the bracket (ln-push-out line through its ends).
+    fn clear_at(&self, x: f64) -> bool {
+        let (Some(l), Some(h)) = (self.lo_t, self.hi_t) else { return false };
+        let (Some(pl), Some(ph)) = (self.pushout(&l), self.pushout(&h)) else { return false };
+        if !(pl > 0.0 && ph > 0.0) || self.hi <= self.lo {
+            return false;
+        }
+        let s = (ph.ln() - pl.ln()) / (self.hi - self.lo);
+        let p = (ph.ln() + s * (x - self.hi)).exp();
+        s < 0.0 && 1.0 + p <= NEAR * push()
+    }
+    /// Trial offsets of the next round (empty when the search is done): see the module comment.
+    pub fn next_batch(&mut self) -> Vec<f64> {
+        if self.hist.is_empty() {
+            return match self.seed {
+                Some((g, s)) => vec![g - s, g + s],
+                None => vec![0.5 * (self.lo + self.hi)],
+            };
+        }
+        // an interpolation that did not halve the bracket is followed by one bisection (regula
+        // falsi can keep one end for many rounds)
+        let model_ok = !(self.model_w.is_finite() && self.hi - self.lo > 0.5 * self.model_w);
+        let w = self.hi - self.lo;
+        self.model_w = f64::INFINITY;
+        match (self.lo_t.is_some(), self.hi_t.is_some()) {
+            (true, true) => {
+                if w <= if self.steep() { FINE_STEEP } else { FINE } {
+                    return self.sweep();
+                }
+                if model_ok && !(self.steep() && w <= 2.0 * FINE) {
+                    if let Some((x, u, interp)) = self.estimate() {
+                        if interp {
+                            self.model_w = w;
+                        }
+                        return self.around(x, u);
+                    }
+                }
+                vec![0.5 * (self.lo + self.hi)]
+            }
+            (false, true) => {
+                // no failure below the passing end yet
+                if w <= FINE {
+                    return self.sweep();
+                }
+                if model_ok {
+                    if let Some((x, u, _)) = self.estimate() {
+                        return self.around(x, u.max(CLOSE_H));
+                    }
+                }
+                if let Some((_, s)) = self.seed {
+                    self.steps += 1;
+                    let x = self.hi - s * 4f64.powi(self.steps);
+                    if x > self.lo + FINE {
+                        return vec![x];
+                    }
+                }
+                vec![0.5 * (self.lo + self.hi)]
+            }
+            (true, false) => {
+                // no pass above the failing end yet
+                if w <= FINE {
+                    if self.seed.is_none() && self.hi < hi_ext() {
+                        // no pass up to HI: the figure lies beyond the default bracket
+                        self.lo = self.hi;
+                        self.hi = hi_ext();
+                    } else {
+                        return Vec::new();
+                    }
+                } else if let Some((x, u, _)) = self.estimate() {
+                    return self.around(x, u.max(CLOSE_H));
+                } else if let Some((_, s)) = self.seed {
+                    self.steps += 1;
+                    let x = self.lo + s * 4f64.powi(self.steps);
+                    if x < self.hi - FINE {
+                        return vec![x];
+                    }
+                }
+                vec![0.5 * (self.lo + self.hi)]
+            }
+            (false, false) => Vec::new(),
+        }
+    }
+    /// The walk above the result: from the passing end up through the trials already there (each
+    /// at most [`FINE`] above the previous one) to the first clear pass; if none, the next
+    /// [`SWEEP_STEP`] offsets [`FINE`] apart (one where the push-out line predicts a clear pass).
+    fn sweep(&self) -> Vec<f64> {
+        let Some(mut t) = self.hi_t else { return Vec::new() };
+        if !self.lim.is_finite() {
+            return Vec::new();
+        }
+        let mut cur = self.hi;
+        loop {
+            if t.pass && t.tcq <= NEAR * self.lim {
+                return Vec::new();
+            }
+            let up = self.hist.iter().filter(|(o, _)| *o > cur && *o <= cur + FINE + 0.01 * FINE).max_by(|a, b| a.0.total_cmp(&b.0));
+            match up {
+                Some(&(o, tr)) => {
+                    cur = o;
+                    t = tr;
+                }
+                None => break,
+            }
+        }
+        let n = if self.clear_at(cur + FINE) { 1 } else { SWEEP_STEP };
+        (1..=n).map(|k| cur + k as f64 * FINE).filter(|o| *o <= hi_ext()).collect()
+    }
+    /// The bracket is the largest failing offset and the smallest passing one above it: a trial
+    /// inside it moves one end; a failure above the passing end (the walk's find) moves both.
     pub fn update(&mut self, off: f64, t: Trial) {
         self.hist.push((off, t));
         if t.pass {
@@ -428,100 +611,118 @@ mod tests {
         assert_eq!(ARCS[2].captured(), 0);
         assert_eq!(ARCS[3].captured(), 1);
     }
-    #[test]
-    fn bisection_interpolates() {
-        let mut s = Search::default();
-        let t = |pass, tcq, pin| Trial { pass, tcq, q_ok: true, pin };
-        assert_eq!(s.next(), Some(200e-12));
-        s.update(200e-12, t(true, 100e-12, 210e-12));
-        s.update(100e-12, t(false, 130e-12, 110e-12));
-        // limit 110 ps: a third of the way from the passing end
-        let (p, i) = s.result(100e-12);
-        assert!(i);
-        assert!((p - (210e-12 - 100e-12 / 3.0)).abs() < 1e-15);
-        assert_eq!(s.next(), Some(150e-12));
-        // eight halvings of the default bracket end the search
-        let mut s = Search::default();
-        let mut n = 0;
-        while let Some(x) = s.next() {
-            s.update(x, t(x > 123e-12, 100e-12, x));
-            n += 1;
-        }
-        assert_eq!(n, 8);
-        assert!(s.hi - s.lo <= FINE && s.hi > 123e-12 && s.lo <= 123e-12);
-        // a seeded bracket below the figure is left upwards
-        let mut s = Search::seeded(50e-12);
-        let mut n = 0;
-        while let Some(x) = s.next() {
-            s.update(x, t(x > 300e-12, 100e-12, x));
-            n += 1;
-        }
-        assert!(s.hi > 300e-12 && s.lo <= 300e-12 && s.hi - s.lo <= FINE, "{s:?} after {n}");
-        // no pass below HI: the search continues up to half the period, within MAX_ROUNDS
-        let mut s = Search::default();
-        let mut n = 0;
-        while let Some(x) = s.next() {
-            s.update(x, t(x > 900e-12, 100e-12, x));
-            n += 1;
-        }
-        assert!(s.hi > 900e-12 && s.lo <= 900e-12 && s.hi - s.lo <= FINE && n <= MAX_ROUNDS, "{s:?} after {n}");
-        // a seeded bracket far below, then the default end, then half the period
-        let mut s = Search::seeded(50e-12);
-        let mut n = 0;
-        while let Some(x) = s.next() {
-            s.update(x, t(x > 950e-12, 100e-12, x));
-            n += 1;
-        }
-        assert!(s.hi > 950e-12 && s.lo <= 950e-12 && n <= MAX_ROUNDS, "{s:?} after {n}");
-        // Q wrong on the failing side: two more halvings, the passing end given
-        let mut s = Search::default();
-        let mut n = 0;
-        let tq = |pass: bool, x: f64| Trial { pass, tcq: if pass { 100e-12 } else { f64::NAN }, q_ok: pass, pin: x };
-        while let Some(x) = s.next() {
-            s.update(x, tq(x > 123e-12, x));
-            n += 1;
-        }
-        assert_eq!(n, 10);
-        assert!(s.hi - s.lo <= FINE_STEEP && s.hi > 123e-12 && s.lo <= 123e-12);
-        let (p, interp) = s.result(100e-12);
-        assert!(!interp && p - 123e-12 <= FINE_STEEP);
-        // non-monotonic push-out: fails below -16, passes from -16 to -5 near the limit, fails from
-        // -3 to +7, passes from +9: the bisection alone stops near -16; the sweep finds the second
-        // crossing and the figure moves above +7
-        let ratio = |x: f64| -> f64 {
-            let p = x * 1e12;
-            if p < -16.0 { 1.2 } else if p < -4.0 { 1.097 } else if p < 8.0 { 1.103 } else { 1.098 - 0.0015 * (p - 8.0) }
-        };
-        let mut s = Search::default();
-        s.lim = push() * 100e-12;
-        let mut n = 0;
+    fn trial_of(lim: f64, x: f64, tcq: f64, q_ok: bool) -> Trial {
+        Trial { pass: q_ok && tcq.is_finite() && tcq <= lim, tcq, q_ok, pin: x }
+    }
+    /// Runs a search on a curve (offset -> (clock-to-Q, Q reached the new value)); returns rounds
+    /// and trials.
+    fn drive(s: &mut Search, f: &dyn Fn(f64) -> (f64, bool)) -> (usize, usize) {
+        let (mut rounds, mut n) = (0, 0);
         loop {
             let b = s.next_batch();
             if b.is_empty() {
                 break;
             }
             for x in b {
-                let tcq = ratio(x) * 100e-12;
-                s.update(x, Trial { pass: tcq <= s.lim, tcq, q_ok: true, pin: x });
+                let (tcq, ok) = f(x);
+                let t = trial_of(s.lim, x, tcq, ok);
+                s.update(x, t);
+                n += 1;
             }
-            n += 1;
+            rounds += 1;
+            assert!(rounds <= MAX_ROUNDS, "{s:?}");
         }
-        let (p, _) = s.result(100e-12);
-        assert!(p > 7.9e-12 && p < 8.0e-12 + FINE, "figure {p:e} after {n} rounds, {s:?}");
-        assert!(n <= MAX_ROUNDS);
-        // a monotonic curve with no near-limit pass far above: no sweep, the same figure as before
-        let mut s = Search::default();
-        s.lim = push() * 100e-12;
-        while let Some(x) = s.next_batch().first().copied() {
-            let tcq = if x > 123e-12 { 100e-12 } else { 130e-12 };
-            s.update(x, Trial { pass: tcq <= s.lim, tcq, q_ok: true, pin: x });
+        (rounds, n)
+    }
+    const REF: f64 = 100e-12;
+    fn fresh() -> Search {
+        Search { lim: push() * REF, ..Default::default() }
+    }
+    /// Push-out decaying exponentially above the crossing `xs` (decay length `tau`), Q wrong more
+    /// than `band` below it.
+    fn curve(xs: f64, tau: f64, band: f64) -> impl Fn(f64) -> (f64, bool) {
+        move |x: f64| {
+            if x < xs - band {
+                (f64::NAN, false)
+            } else {
+                (REF * (1.0 + (push() - 1.0) * (-(x - xs) / tau).exp()), true)
+            }
         }
-        assert!(s.hi - s.lo <= FINE && s.lo <= 123e-12 && s.hi > 123e-12 && s.hist.len() == 8);
-        // never a pass: no figure (NaN), not the bracket end
-        let mut s = Search::default();
-        while let Some(x) = s.next() {
-            s.update(x, t(false, f64::NAN, x));
+    }
+    #[test]
+    fn converges_to_the_stated_step() {
+        // push-out band: the figure is interpolated between ends under 4.7 ps apart, in fewer
+        // trials than the 8 halvings of the bisection
+        for xs in [-123e-12, 31e-12, 123e-12, 457e-12] {
+            let mut s = fresh();
+            let (_, n) = drive(&mut s, &curve(xs, 12e-12, 15e-12));
+            let (p, interp) = s.result(REF);
+            assert!(interp && s.hi - s.lo <= FINE && s.lo < xs && s.hi >= xs, "{xs:e}: {s:?}");
+            assert!((p - xs).abs() < 0.5e-12, "{xs:e}: figure {p:e}");
+            assert!(n <= 10, "{xs:e}: {n} trials");
+            // walk: every 4.7 ps above the figure up to a clear pass was tried
+            let mut cur = s.hi;
+            while s.hist.iter().find(|(o, _)| (*o - cur).abs() < 1e-15).is_some_and(|(_, t)| t.tcq > NEAR * s.lim) {
+                let next = s.hist.iter().filter(|(o, _)| *o > cur && *o <= cur + 1.01 * FINE).map(|x| x.0).fold(f64::NAN, f64::max);
+                assert!(next.is_finite(), "{xs:e}: gap above {cur:e}");
+                cur = next;
+            }
         }
-        assert!(s.result(100e-12).0.is_nan() && s.hi == hi_ext());
+        // Q wrong right below the limit: the passing end, within 1.2 ps
+        let mut s = fresh();
+        drive(&mut s, &|x: f64| if x < 123e-12 { (f64::NAN, false) } else { (REF, true) });
+        let (p, interp) = s.result(REF);
+        assert!(!interp && p >= 123e-12 && p - 123e-12 <= FINE_STEEP, "{s:?}");
+    }
+    #[test]
+    fn seeded_search_leaves_a_wrong_guess() {
+        for (guess, xs) in [(50e-12, 300e-12), (300e-12, 50e-12), (100e-12, 104e-12), (-300e-12, 950e-12)] {
+            let mut s = Search::seeded(guess, SEED_HALF);
+            s.lim = push() * REF;
+            let (rounds, _) = drive(&mut s, &curve(xs, 12e-12, 15e-12));
+            assert!(s.lo < xs && s.hi >= xs && s.hi - s.lo <= FINE && rounds <= MAX_ROUNDS, "{guess:e} {xs:e}: {s:?}");
+        }
+        // a close guess: two rounds of two trials (the walk aside)
+        let mut s = Search::seeded(100e-12, SEED_HALF);
+        s.lim = push() * REF;
+        let mut n = 0;
+        for _ in 0..2 {
+            for x in s.next_batch() {
+                let (tcq, ok) = curve(104e-12, 12e-12, 15e-12)(x);
+                s.update(x, trial_of(s.lim, x, tcq, ok));
+                n += 1;
+            }
+        }
+        assert!(s.hi - s.lo <= FINE && n <= 5, "{n}: {s:?}");
+    }
+    #[test]
+    fn no_pass_and_passes_everywhere() {
+        // never a pass: no figure (NaN), the search went on up to half the period
+        let mut s = fresh();
+        drive(&mut s, &|_| (f64::NAN, false));
+        assert!(s.result(REF).0.is_nan() && s.hi == hi_ext());
+        // no pass below HI: found beyond it, up to half the period
+        let mut s = fresh();
+        drive(&mut s, &curve(900e-12, 12e-12, 15e-12));
+        assert!(s.hi >= 900e-12 && s.lo < 900e-12 && s.hi - s.lo <= FINE, "{s:?}");
+        // passes everywhere: the bracket shrinks onto LO (an upper bound)
+        let mut s = fresh();
+        drive(&mut s, &|_| (REF, true));
+        assert!(s.lo == LO && s.hi - LO <= FINE);
+    }
+    #[test]
+    fn walk_finds_a_second_crossing() {
+        // non-monotonic push-out: fails below -16, passes from -16 to -5 near the limit, fails from
+        // -3 to +7, passes from +9: a search converging near -16 alone misses the failures above;
+        // the walk finds them and the figure moves above +7
+        let ratio = |x: f64| -> f64 {
+            let p = x * 1e12;
+            if p < -16.0 { 1.2 } else if p < -4.0 { 1.097 } else if p < 8.0 { 1.103 } else { 1.098 - 0.0015 * (p - 8.0) }
+        };
+        let mut s = fresh();
+        drive(&mut s, &|x| (ratio(x) * REF, true));
+        let (p, _) = s.result(REF);
+        // (the curve jumps at +8: the figure lies in the final bracket around it)
+        assert!(s.lo < 8e-12 && s.hi >= 8e-12 && s.hi - s.lo <= FINE && p > s.lo && p <= s.hi, "figure {p:e}, {s:?}");
     }
 }

@@ -209,6 +209,7 @@ fn bench_text() -> String {
     let hi_ext = sh_t / 2.0;
     let push = sh::push();
     let pushout = (push - 1.0) * 100.0;
+    let (close_w, seed_ratio, seed_half) = (sh::CLOSE_W * 1e12, sh::SLOW_RATIO, sh::SEED_HALF * 1e12);
     format!("Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell layout, every device \
 `pre_layout=0` (flow/magic/README.md); kit flops extracted from the kit GDS with the same script. D and CK are ideal \
 {ramp} ps ramps into one kit `{drv}` each (kit schematic netlist); clock {ghz} GHz at both corners; D changes T/4 \
@@ -243,12 +244,14 @@ old value), the measured edge {sh_t} ns later; D and CK through kit inverters. N
 by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 \
 (1) {d_early} ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q \
 reaches the new value (beyond {lo} %/{hi} % VDD, {obs} ns after the edge) **and** clock-to-Q is at most {push:.2} x the clock-to-Q \
-with D changed {d_early} ns before the edge and held ({pushout:.0} % push-out criterion). Search: bisection of the offset bracket \
-[-400, 800] ps (on up to {hi_ext} ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per \
-round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); then the offsets from the \
-result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves \
-the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts from 1.3-2.4 x the typical corner's offset \
-(+-20 ps; left if the figure lies outside). Given: CK pin {dl} % minus D pin {dl} % (setup), D pin {dl} % minus CK pin \
+with D changed {d_early} ns before the edge and held ({pushout:.0} % push-out criterion). Search: a bracket of the offset, \
+[-400, 800] ps at first (on up to {hi_ext} ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one \
+deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows \
+push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to {close_w:.0} ps closed at once by two \
+trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q \
+1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the \
+limit more than once, evf_etspcmux_1); the slow corner starts with two trials {seed_half:.0} ps either side of {seed_ratio:.2} x the typical \
+corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin {dl} % minus D pin {dl} % (setup), D pin {dl} % minus CK pin \
 {dl} % (hold) at the {pushout:.0} % push-out point, interpolated between the two trials that close the final bracket when the \
 failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \
 extends beyond the edge.\n\

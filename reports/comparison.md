@@ -8,7 +8,7 @@ Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell lay
 - **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
 - **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the first failing one is given.
-- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 1.2 ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: bisection of the offset bracket [-400, 800] ps (on up to 1 ns if nothing passes), one trial per arc and round (the arcs of a cell as copies of one deck per round), until the bracket is 4.7 ps (1.2 ps where the failing end took the wrong value); then the offsets from the result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts from 1.3-2.4 x the typical corner's offset (+-20 ps; left if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window extends beyond the edge.
+- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 1.2 ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: a bracket of the offset, [-400, 800] ps at first (on up to 1 ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to 19 ps closed at once by two trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts with two trials 6 ps either side of 1.65 x the typical corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window extends beyond the edge.
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.
 
 ## Winner at equal clock-to-Q (sizing sweep, tt, extracted)
@@ -49,75 +49,75 @@ By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.4, `evf_tspc_2` 2.9, `evf_c2m
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.5 / 119.9 | -34.9 / -89.0 | 2.83 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 116.9 | -38.4 / -86.7 | 2.28 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.1 / 224.9 | -75.7 / -147.1 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.0 / 164.6 | -66.3 / -131.0 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.1 / 151.3 | -44.8 / -126.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.7 / 148.9 | -52.7 / -115.0 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.6 | -73.0 / -163.1 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.2 / 193.4 | -58.1 / -154.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.1 / 71.0 | 45.7 / -37.5 | 5.42 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.3 / 70.2 | 68.4 / -40.1 | 4.86 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 3.7 | -20.7 / 24.5 | 5.42 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 50.2 / -0.8 | -23.0 / 38.4 | 4.36 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | 8.4 / 127.1 | 56.9 / -45.6 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.9 / 106.5 | 48.8 / -52.2 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.7 / 73.0 | 46.9 / -34.8 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -14.0 / 99.5 | 59.5 / -78.2 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 197.4 | 151.6 / -103.4 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -6.5 / 155.2 | 58.7 / -86.2 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.1 / 76.3 | 39.3 / -45.4 | 4.86 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 37.4 / 68.0 | 43.6 / -39.2 | 5.13 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 40.1 / 131.1 | 25.0 / -83.7 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 31.2 / 126.9 | 55.9 / -78.2 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.1 / 87.5 | 33.5 / -56.2 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | -0.3 / 101.2 | 49.0 / -68.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.5 / -33.2 | -10.2 / 73.5 | 4.36 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 24.9 / -29.4 | -4.6 / 68.2 | 3.71 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 376.0 / 92.3 | 33.0 / -35.8 | 1.33 | 0 |  |
-| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 463.0 / 98.0 | 33.5 / 19.0 | 1.26 | 0 |  |
-| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 66.1 / 170.7 | 6.6 / -109.1 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 43.1 / 178.0 | 16.6 / -107.6 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.2 / 141.5 | -26.5 / -31.0 | 2.83 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.2 / 142.7 | -17.2 / -27.8 | 2.68 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.3 / 120.1 | -34.8 / -89.3 | 2.83 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 117.1 | -38.8 / -86.7 | 2.28 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.5 / 224.9 | -75.7 / -146.9 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.1 / 163.9 | -66.4 / -130.7 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.3 / 151.5 | -45.2 / -126.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.8 / 149.2 | -53.0 / -115.0 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.5 | -72.7 / -163.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.5 / 193.6 | -58.2 / -154.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.0 / 71.1 | 45.1 / -37.4 | 5.42 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.6 / 70.3 | 67.7 / -40.0 | 4.86 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 2.3 | -20.7 / 24.4 | 5.42 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 50.1 / -0.8 | -23.0 / 38.3 | 4.36 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | 7.7 / 127.4 | 57.0 / -45.6 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.7 / 106.0 | 48.8 / -52.3 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.8 / 72.3 | 46.4 / -34.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -13.7 / 100.2 | 59.1 / -77.9 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 197.6 | 151.6 / -103.4 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -6.3 / 155.2 | 58.7 / -86.1 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.1 / 75.8 | 39.4 / -45.4 | 4.86 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 37.2 / 67.5 | 43.6 / -39.2 | 5.13 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 40.3 / 131.1 | 24.8 / -83.7 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 30.7 / 127.0 | 56.1 / -78.3 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.2 / 87.8 | 33.0 / -56.2 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | -0.8 / 101.5 | 48.9 / -68.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.2 / -33.3 | -10.3 / 73.7 | 4.36 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 25.4 / -29.8 | -4.7 / 68.2 | 3.71 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 375.0 / 92.3 | 33.0 / -35.1 | 1.33 | 0 |  |
+| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 464.1 / 97.8 | 33.4 / 18.2 | 1.26 | 0 |  |
+| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 67.2 / 170.9 | 6.3 / -109.1 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 43.1 / 178.4 | 16.5 / -107.4 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.3 / 141.5 | -26.5 / -31.1 | 2.83 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.5 / 142.7 | -16.7 / -27.8 | 2.68 | 0 |  |
 
 ## Corner ss (mos_ss, 1.08 V, 125 C), extracted netlists
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.8 / 193.0 | -57.8 / -141.6 | 1.65 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.8 / 187.3 | -64.5 / -137.2 | 1.48 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.4 / 364.0 | -124.6 / -229.8 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 302.8 / 263.2 | -107.1 / -206.4 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 242.8 | -74.4 / -198.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.2 / 239.6 | -88.1 / -180.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -119.5 / -256.9 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 296.9 / 310.4 | -94.6 / -242.4 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -26.0 / 118.0 | 76.5 / -68.0 | 3.33 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -50.0 / 116.2 | 114.9 / -71.3 | 2.83 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.7 / 5.0 | -42.9 / 44.0 | 3.33 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.4 / -3.3 | -48.0 / 65.1 | 2.99 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -31.0 / 212.3 | 94.9 / -94.4 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -15.1 / 176.7 | 81.0 / -94.4 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.8 / 119.4 | 77.6 / -67.1 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -26.3 / 163.9 | 100.8 / -137.6 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.4 / 319.8 | 259.5 / -193.9 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -16.2 / 253.1 | 96.2 / -161.4 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.1 / 123.1 | 65.9 / -76.8 | 2.99 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 64.9 / 109.4 | 72.3 / -65.1 | 2.99 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 73.4 / 214.8 | 42.3 / -142.2 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 57.4 / 207.6 | 94.2 / -124.2 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.2 / 141.9 | 57.2 / -96.5 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 0.8 / 163.6 | 82.5 / -113.2 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.0 / -56.9 | -24.9 / 122.0 | 2.68 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.5 / -49.7 | -14.5 / 113.7 | 2.28 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | - / 147.6 | 57.6 / 214.9 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps |
-| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 154.2 | 57.4 / - | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps; hold fall: no pass up to 1000 ps |
-| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 121.6 / 277.9 | 11.8 / -187.4 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 76.9 / 289.6 | 27.6 / -189.3 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.8 / 234.0 | -29.3 / -43.3 | 1.74 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.0 / 236.1 | -16.3 / -39.1 | 1.65 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.9 / 193.2 | -57.8 / -141.4 | 1.65 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.9 / 187.6 | -64.8 / -136.9 | 1.48 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.3 / 364.3 | -124.3 / -229.8 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 303.1 / 263.4 | -106.7 / -206.6 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 243.3 | -74.0 / -198.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.0 / 239.8 | -87.8 / -180.7 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -119.4 / -256.9 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 297.0 / 310.3 | -94.2 / -242.3 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -25.2 / 118.3 | 76.2 / -67.8 | 3.33 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -49.3 / 116.3 | 114.5 / -70.8 | 2.83 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.5 / 5.0 | -42.7 / 43.4 | 3.33 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.4 / -2.8 | -48.0 / 64.8 | 2.99 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -30.6 / 212.7 | 95.2 / -93.9 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -14.7 / 176.9 | 81.6 / -94.4 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.5 / 119.8 | 77.8 / -67.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -25.9 / 164.1 | 100.9 / -137.7 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.3 / 319.8 | 259.1 / -194.0 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -16.2 / 253.1 | 96.4 / -161.4 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.5 / 123.4 | 66.1 / -76.5 | 2.99 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 65.3 / 109.6 | 72.3 / -64.8 | 2.99 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 73.9 / 215.0 | 42.5 / -142.7 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 57.6 / 207.6 | 94.3 / -123.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.1 / 142.1 | 57.5 / -96.8 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 1.7 / 163.7 | 82.9 / -113.3 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.7 / -56.3 | -24.6 / 121.6 | 2.68 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.7 / -49.2 | -14.9 / 113.7 | 2.28 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | 860.9 / 147.8 | 57.7 / 214.8 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong) |
+| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 153.9 | 57.7 / - | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps; hold fall: no pass up to 1000 ps |
+| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 121.4 / 278.3 | 11.9 / -187.5 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 76.9 / 289.7 | 27.6 / -188.9 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.7 / 234.2 | -29.4 / -43.6 | 1.74 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.1 / 236.4 | -16.3 / -38.6 | 1.65 | 0 |  |
 
 ## Merged-logic flops vs flop + separate kit gate (tt, drive 1)
 
@@ -125,26 +125,26 @@ Same bench as above (tt only). `gate + flop` = the kit gate (kit schematic netli
 
 | merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | Q errors |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.1 | 156.9 | 261.5 | 418.4 | 2.16 | 0 |
-| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 170.7 | 276.2 | 3.33 | 0 |
-| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.0 | 114.7 | 176.7 | 291.4 | 3.15 | 0 |
-| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 216.6 | 411.4 | 2.16 | 0 |
-| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 231.4 | 406.6 | 2.16 | 0 |
-| xor | evf_etspcxor_1 | 48.99 | 74.1 | 144.2 | 197.4 | 341.6 | 2.83 | 0 |
+| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.1 | 156.9 | 261.6 | 418.6 | 2.16 | 0 |
+| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 170.9 | 276.4 | 3.33 | 0 |
+| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.0 | 114.7 | 176.8 | 291.5 | 3.15 | 0 |
+| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 216.5 | 411.3 | 2.16 | 0 |
+| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 231.3 | 406.5 | 2.16 | 0 |
+| xor | evf_etspcxor_1 | 48.99 | 74.1 | 144.2 | 197.6 | 341.8 | 2.83 | 0 |
 | xor | sg13g2_xor2_1 + evf_etspc_1 | 41.74 | 73.9 | 107.3 | 163.3 | 270.6 | 3.51 | 0 |
-| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.4 | 156.9 | 249.0 | 405.9 | 2.28 | 0 |
+| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.4 | 156.9 | 249.1 | 406.0 | 2.28 | 0 |
 | mux | evf_tspcmux_1 | 63.50 | 31.1 | 123.8 | 131.1 | 254.8 | 3.71 | 0 |
-| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.3 | 114.8 | 185.9 | 300.6 | 3.15 | 0 |
-| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 267.1 | 482.2 | 1.94 | 0 |
+| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.3 | 114.8 | 186.0 | 300.8 | 3.15 | 0 |
+| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 267.5 | 482.6 | 1.94 | 0 |
 | mux | sg13g2_mux2_1 + evf_c2mos_1 | 63.50 | 43.0 | 175.2 | 228.9 | 404.1 | 2.16 | 0 |
-| mux | evf_etspcmux_1 | 54.43 | 77.7 | 138.1 | 127.1 | 265.2 | 3.71 | 0 |
+| mux | evf_etspcmux_1 | 54.43 | 77.7 | 138.1 | 127.4 | 265.5 | 3.71 | 0 |
 | mux | sg13g2_mux2_1 + evf_etspc_1 | 45.36 | 73.3 | 107.4 | 167.7 | 275.1 | 3.51 | 0 |
 | nand | sg13g2_nand2_1 + sg13g2_dfrbpq_1 | 56.25 | 47.7 | 156.9 | 191.7 | 348.6 | 2.54 | 0 |
-| nand | evf_tspcnand_1 | 38.10 | 24.6 | 177.5 | 87.5 | 265.0 | 3.33 | 0 |
-| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 121.1 | 235.9 | 4.13 | 0 |
-| nand | evf_c2mosnand_1 | 54.43 | 42.5 | 235.8 | 151.3 | 387.1 | 2.40 | 0 |
-| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 164.1 | 339.2 | 2.54 | 0 |
-| nand | evf_etspcnand_1 | 39.92 | 73.3 | 168.8 | 73.0 | 241.8 | 3.71 | 0 |
+| nand | evf_tspcnand_1 | 38.10 | 24.6 | 177.5 | 87.8 | 265.3 | 3.33 | 0 |
+| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 121.2 | 236.1 | 4.13 | 0 |
+| nand | evf_c2mosnand_1 | 54.43 | 42.5 | 235.8 | 151.5 | 387.2 | 2.40 | 0 |
+| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 164.2 | 339.4 | 2.54 | 0 |
+| nand | evf_etspcnand_1 | 39.92 | 73.3 | 168.8 | 72.3 | 241.1 | 3.71 | 0 |
 | nand | sg13g2_nand2_1 + evf_etspc_1 | 34.48 | 70.8 | 107.5 | 104.7 | 212.2 | 4.60 | 0 |
 
 Saving of each merged cell against its own unmerged flop + the kit gate (tt):
@@ -153,13 +153,13 @@ Saving of each merged cell against its own unmerged flop + the kit gate (tt):
 |---|---|---:|---:|---:|---:|
 | xor | `evf_tspcxor_1` vs `sg13g2_xor2_1` + `evf_tspc_1` | -1.6 fJ (-5.9 %) | 9.2 ps | 15.1 ps | -21.76 um2 (-52.1 %) |
 | xor | `evf_c2mosxor_1` vs `sg13g2_xor2_1` + `evf_c2mos_1` | 0.8 fJ (1.9 %) | -19.6 ps | -4.8 ps | -16.32 um2 (-27.3 %) |
-| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.2 %) | -36.8 ps | -71.0 ps | -7.25 um2 (-17.4 %) |
-| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-18.0 %) | -9.0 ps | 45.8 ps | -18.14 um2 (-40.0 %) |
-| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -78.1 ps | -12.70 um2 (-20.0 %) |
-| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 9.9 ps | -9.07 um2 (-20.0 %) |
-| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.2 %) | -62.7 ps | -29.1 ps | -3.62 um2 (-10.5 %) |
-| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.4 fJ (-6.0 %) | -60.6 ps | -47.8 ps | -1.81 um2 (-3.4 %) |
-| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.6 %) | -61.3 ps | -29.6 ps | -5.44 um2 (-15.8 %) |
+| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.2 %) | -36.8 ps | -71.1 ps | -7.25 um2 (-17.4 %) |
+| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-18.0 %) | -9.0 ps | 45.9 ps | -18.14 um2 (-40.0 %) |
+| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -78.5 ps | -12.70 um2 (-20.0 %) |
+| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 9.6 ps | -9.07 um2 (-20.0 %) |
+| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.2 %) | -62.7 ps | -29.2 ps | -3.62 um2 (-10.5 %) |
+| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.4 fJ (-6.0 %) | -60.6 ps | -47.9 ps | -1.81 um2 (-3.4 %) |
+| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.6 %) | -61.3 ps | -28.9 ps | -5.44 um2 (-15.8 %) |
 
 ## Minimum clock rate (retention, extracted netlists)
 

@@ -13,8 +13,8 @@ Area 45.36 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.5 / 51.3 | 19.0 / 41.5 |
 | clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
 | CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
-| setup D rise / D fall (ps) | 132.5 / 119.9 | 218.8 / 193.0 |
-| hold D rise / D fall after the edge (ps) | -34.9 / -89.0 | -57.8 / -141.6 |
+| setup D rise / D fall (ps) | 132.3 / 120.1 | 218.9 / 193.2 |
+| hold D rise / D fall after the edge (ps) | -34.8 / -89.3 | -57.8 / -141.4 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -35,8 +35,8 @@ Area 48.99 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.7 / 58.5 | 20.9 / 47.3 |
 | clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
 | CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
-| setup D rise / D fall (ps) | 142.1 / 116.9 | 234.8 / 187.3 |
-| hold D rise / D fall after the edge (ps) | -38.4 / -86.7 | -64.5 / -137.2 |
+| setup D rise / D fall (ps) | 142.1 / 117.1 | 234.9 / 187.6 |
+| hold D rise / D fall after the edge (ps) | -38.8 / -86.7 | -64.8 / -136.9 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -57,14 +57,14 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 24.4 / 61.9 | 19.7 / 50.7 |
 | clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.5 / 397.2 |
 | CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
-| setup D0 rise / D0 fall (ps) | 274.5 / 275.3 | 444.4 / 444.1 |
-| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -147.1 | -124.6 / -229.8 |
+| setup D0 rise / D0 fall (ps) | 274.6 / 275.5 | 444.5 / 444.2 |
+| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -146.9 | -124.3 / -229.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 287.6 / 289.9 | 467.0 / 466.9 |
-| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.2 / -241.1 |
+| setup D1 rise / D1 fall (ps) | 287.7 / 289.7 | 466.9 / 467.0 |
+| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.1 / -241.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 333.7 / 327.6 | 540.7 / 531.1 |
-| hold S rise / S fall after the edge (ps) | -70.0 / -133.9 | -115.9 / -218.7 |
+| setup S rise / S fall (ps) | 333.5 / 327.6 | 540.7 / 531.1 |
+| hold S rise / S fall after the edge (ps) | -70.0 / -134.0 | -115.8 / -218.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 1.94 | 1.19 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -88,14 +88,14 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 28.6 / 64.0 | 23.2 / 51.4 |
 | clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
 | CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
-| setup D0 rise / D0 fall (ps) | 188.8 / 204.6 | 313.6 / 326.6 |
-| hold D0 rise / D0 fall after the edge (ps) | -66.3 / -131.0 | -107.1 / -206.4 |
+| setup D0 rise / D0 fall (ps) | 188.6 / 204.4 | 313.7 / 327.0 |
+| hold D0 rise / D0 fall after the edge (ps) | -66.4 / -130.7 | -106.7 / -206.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 212.2 / 227.0 | 354.8 / 362.1 |
-| hold D1 rise / D1 fall after the edge (ps) | -71.8 / -147.0 | -117.7 / -228.1 |
+| setup D1 rise / D1 fall (ps) | 212.3 / 226.7 | 354.7 / 362.3 |
+| hold D1 rise / D1 fall after the edge (ps) | -71.6 / -147.0 | -117.4 / -228.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 264.3 / 247.0 | 427.3 / 408.8 |
-| hold S rise / S fall after the edge (ps) | -73.4 / -128.8 | -120.7 / -208.8 |
+| setup S rise / S fall (ps) | 264.1 / 247.2 | 427.6 / 408.8 |
+| hold S rise / S fall after the edge (ps) | -73.4 / -129.3 | -120.4 / -208.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -119,11 +119,11 @@ Area 54.43 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.8 / 59.0 | 20.9 / 47.8 |
 | clock-to-Q rise / fall (ps) | 268.5 / 203.0 | 440.6 / 333.2 |
 | CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
-| setup A rise / A fall (ps) | 138.1 / 151.3 | 229.9 / 242.8 |
-| hold A rise / A fall after the edge (ps) | -44.8 / -126.0 | -74.4 / -198.8 |
+| setup A rise / A fall (ps) | 138.3 / 151.5 | 229.9 / 243.3 |
+| hold A rise / A fall after the edge (ps) | -45.2 / -126.0 | -74.0 / -198.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 133.6 / 151.3 | 221.2 / 240.8 |
-| hold B rise / B fall after the edge (ps) | -38.9 / -125.2 | -63.3 / -196.4 |
+| setup B rise / B fall (ps) | 133.3 / 151.0 | 221.0 / 240.9 |
+| hold B rise / B fall after the edge (ps) | -38.9 / -125.3 | -63.0 / -196.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.40 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -147,11 +147,11 @@ Area 54.43 um2, 28 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.1 / 61.0 | 20.3 / 49.4 |
 | clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.7 |
 | CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
-| setup A rise / A fall (ps) | 162.7 / 148.9 | 269.2 / 239.6 |
-| hold A rise / A fall after the edge (ps) | -52.7 / -115.0 | -88.1 / -180.8 |
+| setup A rise / A fall (ps) | 162.8 / 149.2 | 269.0 / 239.8 |
+| hold A rise / A fall after the edge (ps) | -53.0 / -115.0 | -87.8 / -180.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 166.0 / 159.5 | 273.9 / 254.5 |
-| hold B rise / B fall after the edge (ps) | -55.7 / -124.6 | -92.4 / -194.8 |
+| setup B rise / B fall (ps) | 165.7 / 159.4 | 273.7 / 254.6 |
+| hold B rise / B fall after the edge (ps) | -55.8 / -124.4 | -92.0 / -194.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.54 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -175,11 +175,11 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.7 / 61.4 | 19.2 / 49.6 |
 | clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
 | CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
-| setup A rise / A fall (ps) | 249.9 / 258.9 | 404.7 / 428.7 |
-| hold A rise / A fall after the edge (ps) | -73.0 / -133.1 | -119.5 / -217.4 |
+| setup A rise / A fall (ps) | 249.9 / 259.0 | 404.8 / 428.7 |
+| hold A rise / A fall after the edge (ps) | -72.7 / -132.9 | -119.4 / -217.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 242.4 / 260.0 | 393.1 / 429.9 |
-| hold B rise / B fall after the edge (ps) | -78.3 / -125.9 | -127.2 / -205.1 |
+| setup B rise / B fall (ps) | 242.2 / 260.2 | 393.0 / 429.9 |
+| hold B rise / B fall after the edge (ps) | -78.4 / -126.0 | -126.9 / -204.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -203,11 +203,11 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 31.0 / 74.5 | 25.1 / 59.4 |
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
-| setup A rise / A fall (ps) | 223.5 / 231.7 | 362.0 / 383.9 |
-| hold A rise / A fall after the edge (ps) | -58.1 / -112.2 | -94.6 / -183.0 |
+| setup A rise / A fall (ps) | 223.3 / 231.8 | 361.7 / 384.0 |
+| hold A rise / A fall after the edge (ps) | -58.2 / -112.7 | -94.2 / -182.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 219.3 / 235.8 | 355.5 / 389.6 |
-| hold B rise / B fall after the edge (ps) | -63.6 / -107.7 | -102.3 / -175.0 |
+| setup B rise / B fall (ps) | 219.2 / 235.9 | 355.4 / 389.6 |
+| hold B rise / B fall after the edge (ps) | -63.2 / -108.1 | -101.9 / -174.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.28 | 1.13 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -231,8 +231,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.6 / 74.5 | 32.8 / 43.4 |
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
-| setup D rise / D fall (ps) | -14.1 / 71.0 | -26.0 / 118.0 |
-| hold D rise / D fall after the edge (ps) | 45.7 / -37.5 | 76.5 / -68.0 |
+| setup D rise / D fall (ps) | -14.0 / 71.1 | -25.2 / 118.3 |
+| hold D rise / D fall after the edge (ps) | 45.1 / -37.4 | 76.2 / -67.8 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -253,8 +253,8 @@ Area 29.03 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 63.7 / 79.7 | 34.5 / 47.3 |
 | clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
-| setup D rise / D fall (ps) | -27.3 / 70.2 | -50.0 / 116.2 |
-| hold D rise / D fall after the edge (ps) | 68.4 / -40.1 | 114.9 / -71.3 |
+| setup D rise / D fall (ps) | -27.6 / 70.3 | -49.3 / 116.3 |
+| hold D rise / D fall after the edge (ps) | 67.7 / -40.0 | 114.5 / -70.8 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -275,8 +275,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 93.0 / 106.0 | 48.1 / 58.7 |
 | clock-to-Q rise / fall (ps) | 106.3 / 109.9 | 171.4 / 177.8 |
 | CK pin slew 20-80 % (ps) | 19.4 | 30.2 |
-| setup D rise / D fall (ps) | 47.0 / 3.7 | 84.7 / 5.0 |
-| hold D rise / D fall after the edge (ps) | -20.7 / 24.5 | -42.9 / 44.0 |
+| setup D rise / D fall (ps) | 47.0 / 2.3 | 84.5 / 5.0 |
+| hold D rise / D fall after the edge (ps) | -20.7 / 24.4 | -42.7 / 43.4 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -297,8 +297,8 @@ Area 27.22 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.3 | 47.7 / 61.3 |
 | clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
 | CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
-| setup D rise / D fall (ps) | 50.2 / -0.8 | 89.4 / -3.3 |
-| hold D rise / D fall after the edge (ps) | -23.0 / 38.4 | -48.0 / 65.1 |
+| setup D rise / D fall (ps) | 50.1 / -0.8 | 89.4 / -2.8 |
+| hold D rise / D fall after the edge (ps) | -23.0 / 38.3 | -48.0 / 64.8 |
 | max toggle rate (GHz) | 4.36 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -319,14 +319,14 @@ Area 54.43 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D0 rise / D0 fall (ps) | 8.4 / 158.1 | -31.0 / 261.5 |
-| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.6 | 95.9 / -94.4 |
+| setup D0 rise / D0 fall (ps) | 7.7 / 158.2 | -30.6 / 262.1 |
+| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.6 | 96.2 / -93.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 8.0 / 164.3 | -31.2 / 271.5 |
-| hold D1 rise / D1 fall after the edge (ps) | 57.5 / -45.1 | 96.8 / -93.6 |
+| setup D1 rise / D1 fall (ps) | 6.9 / 164.5 | -31.4 / 272.0 |
+| hold D1 rise / D1 fall after the edge (ps) | 57.7 / -46.2 | 96.7 / -93.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 205.5 / 174.5 | 337.6 / 287.5 |
-| hold S rise / S fall after the edge (ps) | 31.8 / 29.4 | 51.8 / 51.7 |
+| setup S rise / S fall (ps) | 205.9 / 174.2 | 337.8 / 287.7 |
+| hold S rise / S fall after the edge (ps) | 31.8 / 29.4 | 52.0 / 52.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -350,14 +350,14 @@ Area 58.06 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D0 rise / D0 fall (ps) | -7.9 / 136.0 | -15.1 / 223.2 |
-| hold D0 rise / D0 fall after the edge (ps) | 49.4 / -52.2 | 82.4 / -94.4 |
+| setup D0 rise / D0 fall (ps) | -7.7 / 136.4 | -14.7 / 223.6 |
+| hold D0 rise / D0 fall after the edge (ps) | 49.5 / -52.3 | 83.1 / -94.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | -8.2 / 165.3 | -14.3 / 269.3 |
-| hold D1 rise / D1 fall after the edge (ps) | 49.4 / -53.5 | 82.6 / -95.4 |
-|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 231.7 / 149.5 | 378.0 / 245.8 |
-| hold S rise / S fall after the edge (ps) | 32.9 / -6.9 | 54.0 / -7.9 |
+| setup D1 rise / D1 fall (ps) | -7.8 / 166.0 | -14.0 / 270.0 |
+| hold D1 rise / D1 fall after the edge (ps) | 49.2 / -53.5 | 83.3 / -95.0 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
+| setup S rise / S fall (ps) | 231.0 / 150.1 | 377.3 / 245.8 |
+| hold S rise / S fall after the edge (ps) | 32.8 / -7.2 | 54.2 / -8.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -381,11 +381,11 @@ Area 39.92 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 64.3 / 82.5 | 35.0 / 49.9 |
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
-| setup A rise / A fall (ps) | -16.7 / 73.0 | -28.8 / 119.4 |
-| hold A rise / A fall after the edge (ps) | 46.9 / -34.8 | 77.6 / -67.1 |
+| setup A rise / A fall (ps) | -16.8 / 72.3 | -28.5 / 119.8 |
+| hold A rise / A fall after the edge (ps) | 46.4 / -34.7 | 77.8 / -67.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | -4.9 / 115.2 | -9.7 / 186.9 |
-| hold B rise / B fall after the edge (ps) | 40.1 / -70.1 | 65.1 / -130.1 |
+| setup B rise / B fall (ps) | -5.2 / 114.8 | -9.1 / 186.8 |
+| hold B rise / B fall after the edge (ps) | 40.0 / -70.1 | 65.6 / -129.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.40 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -409,11 +409,11 @@ Area 43.55 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 62.9 / 85.1 | 33.9 / 51.9 |
 | clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
 | CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
-| setup A rise / A fall (ps) | -14.0 / 99.5 | -26.3 / 163.9 |
-| hold A rise / A fall after the edge (ps) | 59.5 / -78.2 | 100.8 / -137.6 |
+| setup A rise / A fall (ps) | -13.7 / 100.2 | -25.9 / 164.1 |
+| hold A rise / A fall after the edge (ps) | 59.1 / -77.9 | 100.9 / -137.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | -4.2 / 152.0 | -9.4 / 247.6 |
-| hold B rise / B fall after the edge (ps) | 54.7 / -115.9 | 91.8 / -204.7 |
+| setup B rise / B fall (ps) | -4.5 / 151.9 | -8.8 / 247.7 |
+| hold B rise / B fall after the edge (ps) | 54.9 / -115.9 | 92.1 / -204.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.51 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -437,11 +437,11 @@ Area 48.99 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 65.1 / 83.4 | 35.5 / 49.4 |
 | clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
-| setup A rise / A fall (ps) | 191.0 / 197.4 | 307.6 / 319.8 |
-| hold A rise / A fall after the edge (ps) | 151.6 / -21.5 | 259.5 / -35.6 |
+| setup A rise / A fall (ps) | 191.1 / 197.6 | 307.5 / 319.8 |
+| hold A rise / A fall after the edge (ps) | 151.6 / -21.7 | 259.1 / -35.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 179.6 / 211.5 | 289.8 / 344.7 |
-| hold B rise / B fall after the edge (ps) | 46.1 / -0.7 | 76.9 / -0.4 |
+| setup B rise / B fall (ps) | 179.6 / 212.1 | 289.7 / 344.7 |
+| hold B rise / B fall after the edge (ps) | 46.1 / -0.9 | 77.2 / -0.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -465,11 +465,11 @@ Area 52.62 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 70.6 / 96.0 | 40.1 / 60.2 |
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
-| setup A rise / A fall (ps) | 160.4 / 155.2 | 260.7 / 253.1 |
-| hold A rise / A fall after the edge (ps) | 58.7 / -5.4 | 96.2 / -8.5 |
+| setup A rise / A fall (ps) | 160.2 / 155.2 | 260.9 / 253.1 |
+| hold A rise / A fall after the edge (ps) | 58.7 / -5.6 | 96.4 / -8.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 155.8 / 146.1 | 253.6 / 237.6 |
-| hold B rise / B fall after the edge (ps) | 71.8 / -6.0 | 117.8 / -8.4 |
+| setup B rise / B fall (ps) | 155.3 / 146.4 | 254.1 / 237.5 |
+| hold B rise / B fall after the edge (ps) | 72.1 / -6.0 | 117.9 / -8.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -493,8 +493,8 @@ Area 27.22 um2, 11 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 28.6 | 10.7 / 23.3 |
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
-| setup D rise / D fall (ps) | 39.1 / 76.3 | 70.1 / 123.1 |
-| hold D rise / D fall after the edge (ps) | 39.3 / -45.4 | 65.9 / -76.8 |
+| setup D rise / D fall (ps) | 39.1 / 75.8 | 70.5 / 123.4 |
+| hold D rise / D fall after the edge (ps) | 39.4 / -45.4 | 66.1 / -76.5 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -515,8 +515,8 @@ Area 30.84 um2, 13 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.4 / 32.8 | 10.9 / 26.4 |
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
-| setup D rise / D fall (ps) | 37.4 / 68.0 | 64.9 / 109.4 |
-| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -65.1 |
+| setup D rise / D fall (ps) | 37.2 / 67.5 | 65.3 / 109.6 |
+| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -64.8 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -537,14 +537,14 @@ Area 63.50 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.8 / 43.2 | 15.1 / 34.9 |
 | clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
-| setup D0 rise / D0 fall (ps) | 40.1 / 171.3 | 73.4 / 278.8 |
-| hold D0 rise / D0 fall after the edge (ps) | 25.0 / -83.7 | 42.3 / -142.2 |
+| setup D0 rise / D0 fall (ps) | 40.3 / 171.2 | 73.9 / 278.9 |
+| hold D0 rise / D0 fall after the edge (ps) | 24.8 / -83.7 | 42.5 / -142.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 22.0 / 175.7 | 42.1 / 284.0 |
-| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.3 | 66.7 / -139.3 |
+| setup D1 rise / D1 fall (ps) | 20.5 / 175.3 | 41.2 / 283.9 |
+| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.0 | 66.9 / -139.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 230.8 / 167.1 | 378.4 / 271.1 |
-| hold S rise / S fall after the edge (ps) | 33.4 / -25.3 | 57.7 / -38.6 |
+| setup S rise / S fall (ps) | 230.9 / 166.8 | 378.5 / 271.2 |
+| hold S rise / S fall after the edge (ps) | 33.6 / -25.5 | 57.9 / -38.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -568,14 +568,14 @@ Area 67.13 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 17.4 / 46.5 | 14.0 / 37.3 |
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
-| setup D0 rise / D0 fall (ps) | 31.6 / 169.8 | 57.4 / 276.3 |
-| hold D0 rise / D0 fall after the edge (ps) | 55.9 / -78.2 | 94.8 / -124.2 |
-|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 27.8 / 189.5 | 56.0 / 306.7 |
-| hold D1 rise / D1 fall after the edge (ps) | 61.2 / -90.0 | 104.1 / -140.6 |
-|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 255.3 / 178.8 | 421.2 / 291.3 |
-| hold S rise / S fall after the edge (ps) | 50.4 / -33.2 | 84.1 / -51.7 |
+| setup D0 rise / D0 fall (ps) | 30.9 / 170.4 | 57.6 / 276.3 |
+| hold D0 rise / D0 fall after the edge (ps) | 56.2 / -78.3 | 94.8 / -123.8 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall (ps) | 27.7 / 189.6 | 56.3 / 306.6 |
+| hold D1 rise / D1 fall after the edge (ps) | 60.9 / -90.0 | 104.2 / -140.5 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
+| setup S rise / S fall (ps) | 255.3 / 179.2 | 421.4 / 291.3 |
+| hold S rise / S fall after the edge (ps) | 50.4 / -33.1 | 84.2 / -51.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -599,11 +599,11 @@ Area 38.10 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 35.9 | 10.6 / 29.1 |
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
-| setup A rise / A fall (ps) | 7.1 / 87.5 | 14.2 / 141.9 |
-| hold A rise / A fall after the edge (ps) | 33.5 / -56.2 | 57.2 / -96.5 |
+| setup A rise / A fall (ps) | 7.2 / 87.8 | 14.1 / 142.1 |
+| hold A rise / A fall after the edge (ps) | 33.0 / -56.2 | 57.5 / -96.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 12.2 / 102.9 | 23.1 / 164.8 |
-| hold B rise / B fall after the edge (ps) | 31.3 / -66.0 | 53.8 / -115.3 |
+| setup B rise / B fall (ps) | 13.3 / 102.7 | 22.9 / 164.6 |
+| hold B rise / B fall after the edge (ps) | 31.4 / -66.0 | 54.2 / -114.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.33 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -627,11 +627,11 @@ Area 41.73 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 14.6 / 40.4 | 11.8 / 32.8 |
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
-| setup A rise / A fall (ps) | -0.3 / 101.2 | 0.8 / 163.6 |
-| hold A rise / A fall after the edge (ps) | 49.0 / -68.7 | 82.5 / -113.2 |
+| setup A rise / A fall (ps) | -0.8 / 101.5 | 1.7 / 163.7 |
+| hold A rise / A fall after the edge (ps) | 48.9 / -68.7 | 82.9 / -113.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 7.1 / 120.0 | 15.0 / 192.9 |
-| hold B rise / B fall after the edge (ps) | 41.2 / -83.0 | 69.6 / -137.2 |
+| setup B rise / B fall (ps) | 7.3 / 120.2 | 15.1 / 193.0 |
+| hold B rise / B fall after the edge (ps) | 41.5 / -82.9 | 69.6 / -137.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -655,8 +655,8 @@ Area 32.66 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.9 | 37.6 / 48.6 |
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
-| setup D rise / D fall (ps) | 32.5 / -33.2 | 57.0 / -56.9 |
-| hold D rise / D fall after the edge (ps) | -10.2 / 73.5 | -24.9 / 122.0 |
+| setup D rise / D fall (ps) | 32.2 / -33.3 | 57.7 / -56.3 |
+| hold D rise / D fall after the edge (ps) | -10.3 / 73.7 | -24.6 / 121.6 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -677,8 +677,8 @@ Area 36.29 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.2 | 37.5 / 51.2 |
 | clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
 | CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
-| setup D rise / D fall (ps) | 24.9 / -29.4 | 45.5 / -49.7 |
-| hold D rise / D fall after the edge (ps) | -4.6 / 68.2 | -14.5 / 113.7 |
+| setup D rise / D fall (ps) | 25.4 / -29.8 | 45.7 / -49.2 |
+| hold D rise / D fall after the edge (ps) | -4.7 / 68.2 | -14.9 / 113.7 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -701,8 +701,8 @@ Area 30.84 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.9 / 30.8 | 6.5 / 13.4 |
 | clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 4683.6 / 4151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
-| setup D rise / D fall (ps) | 376.0 / 92.3 | - / 147.6 |
-| hold D rise / D fall after the edge (ps) | 33.0 / -35.8 | 57.6 / 214.9 |
+| setup D rise / D fall (ps) | 375.0 / 92.3 | 860.9 / 147.8 |
+| hold D rise / D fall after the edge (ps) | 33.0 / -35.1 | 57.7 / 214.8 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -712,7 +712,7 @@ Liberty tt: D pin 2.29 / 2.40 fF (rise / fall), CK pin 2.53 / 3.85 fF, clock-pin
 
 Liberty ss: D pin 2.21 / 2.31 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 1009.9 pW (CK high 959.8, CK low 1060.0).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong)
 
 ## evf_tspcs_2
 
@@ -727,8 +727,8 @@ Area 34.47 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.4 | 6.2 / 12.2 |
 | clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 9978.6 / 11281.8 |
 | CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
-| setup D rise / D fall (ps) | 463.0 / 98.0 | - / 154.2 |
-| hold D rise / D fall after the edge (ps) | 33.5 / 19.0 | 57.4 / - |
+| setup D rise / D fall (ps) | 464.1 / 97.8 | - / 153.9 |
+| hold D rise / D fall after the edge (ps) | 33.4 / 18.2 | 57.7 / - |
 | max toggle rate (GHz) | 1.26 | 0.62 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -751,11 +751,11 @@ Area 63.50 um2, 22 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 15.0 / 41.7 | 12.1 / 33.5 |
 | clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
 | CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
-| setup A rise / A fall (ps) | 164.7 / 170.7 | 268.4 / 277.9 |
-| hold A rise / A fall after the edge (ps) | 6.6 / -38.6 | 11.8 / -61.3 |
+| setup A rise / A fall (ps) | 164.6 / 170.9 | 268.6 / 278.3 |
+| hold A rise / A fall after the edge (ps) | 6.3 / -38.6 | 11.9 / -61.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 171.0 / 156.0 | 280.8 / 253.7 |
-| hold B rise / B fall after the edge (ps) | 6.4 / -50.5 | 11.7 / -80.4 |
+| setup B rise / B fall (ps) | 171.4 / 155.7 | 280.7 / 253.6 |
+| hold B rise / B fall after the edge (ps) | 6.1 / -50.5 | 12.0 / -80.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.33 | 2.04 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -779,11 +779,11 @@ Area 67.13 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.3 / 49.7 | 14.7 / 39.9 |
 | clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
-| setup A rise / A fall (ps) | 190.9 / 178.0 | 311.4 / 289.6 |
-| hold A rise / A fall after the edge (ps) | 16.6 / -39.7 | 27.6 / -64.2 |
+| setup A rise / A fall (ps) | 190.9 / 178.4 | 311.6 / 289.7 |
+| hold A rise / A fall after the edge (ps) | 16.5 / -39.9 | 27.6 / -63.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 188.8 / 183.8 | 309.8 / 299.3 |
-| hold B rise / B fall after the edge (ps) | 10.1 / -30.9 | 17.0 / -49.7 |
+| setup B rise / B fall (ps) | 188.7 / 183.9 | 309.8 / 299.2 |
+| hold B rise / B fall after the edge (ps) | 10.2 / -30.9 | 17.1 / -49.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.15 | 1.94 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -807,8 +807,8 @@ Area 48.99 um2, 32 transistors (kit cell, area from kit LEF).
 | energy/bit 0 % / 100 % activity (fJ) | 27.1 / 62.9 | 22.0 / 50.5 |
 | clock-to-Q rise / fall (ps) | 151.9 / 162.0 | 243.0 / 262.8 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 165.2 / 141.5 | 279.8 / 234.0 |
-| hold D rise / D fall after the edge (ps) | -26.5 / -31.0 | -29.3 / -43.3 |
+| setup D rise / D fall (ps) | 165.3 / 141.5 | 279.7 / 234.2 |
+| hold D rise / D fall after the edge (ps) | -26.5 / -31.1 | -29.4 / -43.6 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -825,8 +825,8 @@ Area 52.62 um2, 34 transistors (kit cell, area from kit LEF).
 | energy/bit 0 % / 100 % activity (fJ) | 27.2 / 70.5 | 22.0 / 56.5 |
 | clock-to-Q rise / fall (ps) | 174.0 / 173.6 | 277.5 / 281.9 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 162.2 / 142.7 | 276.0 / 236.1 |
-| hold D rise / D fall after the edge (ps) | -17.2 / -27.8 | -16.3 / -39.1 |
+| setup D rise / D fall (ps) | 162.5 / 142.7 | 276.1 / 236.4 |
+| hold D rise / D fall after the edge (ps) | -16.7 / -27.8 | -16.3 / -38.6 |
 | max toggle rate (GHz) | 2.68 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
