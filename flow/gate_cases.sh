@@ -14,6 +14,10 @@
 #   open-scope-one-proof-fails   one of an item's two proving results fails, no row: fails
 #   open-scope-not-built   a row for an item with no result at all that does not say "not built": fails
 #   open-cell-not-in-scope a CDL cell the scope does not name: fails
+#   open-gate-time-over    a 2-core gate run 1 s over limit.gate_wall_2core_s, no row: fails, named;
+#                          open-gate-time-at  at the limit, no row: passes; open-gate-time-stale  at the
+#                          limit with the row: fails (stale); open-gate-time-other-cores  a 4-core run, no
+#                          row: fails (only a 2-core run meets it)
 #   spec-typed-const       a corner supply typed as a Rust constant: found by the spec check
 #   spec-comment-only      the same facts in comments only: not found (the other side)
 #   spec-typed-python      a bench ramp typed as a Python constant: found
@@ -95,6 +99,18 @@ record open-scope-one-proof-fails $? "$out/open-scope-one-proof-fails.txt"
 open_check scope-not-built $C/scope-not-built.tsv $okres $C/cdl
 [ $? = 1 ] && has open-scope-not-built "'cell evf_next_1' has no result at all: measured must say 'not built'"
 record open-scope-not-built $? "$out/open-scope-not-built.txt"
+# the gate's wall time (reports/ci-times.md) against limit.gate_wall_2core_s
+gate_time() {  # case rows ci-times
+  python3 flow/open_check.py --open "$2" --datasheet $C/datasheet.md --sweep $C/sweep.md --demonstrators $C/demonstrators.md \
+    --spec $C/scope.toml --results $okres --cdl-dir $C/cdl --ci-times "$3" > "$out/open-$1.txt" 2>&1
+}
+gate_time gate-time-over $C/complete.tsv $C/ci-times/over.md
+[ $? = 1 ] && has open-gate-time-over "gap not in $C/complete.tsv: make test wall time on 2 cores"; record open-gate-time-over $? "$out/open-gate-time-over.txt"
+gate_time gate-time-at $C/complete.tsv $C/ci-times/at.md; record open-gate-time-at $? "$out/open-gate-time-at.txt"
+gate_time gate-time-stale $C/gate-time-row.tsv $C/ci-times/at.md
+[ $? = 1 ] && has open-gate-time-stale "'make test wall time on 2 cores' is no longer a gap"; record open-gate-time-stale $? "$out/open-gate-time-stale.txt"
+gate_time gate-time-other-cores $C/complete.tsv $C/ci-times/four-cores.md
+[ $? = 1 ] && has open-gate-time-other-cores "make test wall time on 2 cores"; record open-gate-time-other-cores $? "$out/open-gate-time-other-cores.txt"
 # a cell with a CDL file that the scope does not name
 mkdir -p "$out/cdl-stray"; cp $C/cdl/*.cdl "$out/cdl-stray/"; printf '.SUBCKT evf_stray_1 A Y VDD VSS\n.ENDS\n' > "$out/cdl-stray/evf_stray_1.cdl"
 open_check cell-not-in-scope $C/complete.tsv $okres "$out/cdl-stray"

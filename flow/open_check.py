@@ -8,13 +8,15 @@ Every gap a committed report shows must have its row in the list, and every row 
   sweep          an upper bound (<=) where the energy at a target clock-to-Q should be:
                  "sweep <topology> energy/bit at clock-to-Q <target> ps"
   demonstrators  a "-" in the block table: "<block> (<flop>) <column>"
+  ci-times       the last make test run (reports/ci-times.md) on other than 2 cores, or longer than
+                 limit.gate_wall_2core_s: "make test wall time on 2 cores"
 and every item the specification's scope promises (flow/spec.py scope_items: "cell <name>", "block <name>",
 "corner <name>", "view <name>", "damaged copy <name>") must pass every result item that proves it in the
 results of the last `make test` (DIR/<check>/<item>.res) or have its row; a row for an item that passes is
 stale; an item none of whose results exists is "not built", and its row must say so in the measured column.
 Every cell with a CDL file must be a cell of the scope.
 Usage: open_check.py --open FILE --datasheet FILE --sweep FILE --demonstrators FILE --spec FILE --results DIR
-       --cdl-dir DIR
+       --cdl-dir DIR [--ci-times FILE]
 Prints every missing and every stale row; exit 1 if any, 2 on unreadable input.
 """
 import argparse
@@ -91,6 +93,16 @@ def demonstrator_gaps(text):
     return gaps
 
 
+GATE_TIME = "make test wall time on 2 cores"
+
+
+def gate_time_gaps(text, limit):
+    """The gate's wall time is a gap until a 2-core run (the first line of reports/ci-times.md: "... on N
+    cores ...; wall time W s") took at most `limit` seconds."""
+    m = re.search(r"\bon (\d+) cores\b.*?\bwall time (\d+) s\b", text)
+    return set() if m and int(m.group(1)) == 2 and int(m.group(2)) <= limit else {GATE_TIME}
+
+
 def results(d):
     """check/item -> pass|fail of every result under d."""
     out = {}
@@ -113,6 +125,7 @@ def main():
     ap = argparse.ArgumentParser()
     for k in ("open", "datasheet", "sweep", "demonstrators", "spec", "results", "cdl-dir"):
         ap.add_argument("--" + k, required=True)
+    ap.add_argument("--ci-times")
     a = ap.parse_args()
     try:
         rows = open(a.open).read().splitlines()
@@ -120,6 +133,8 @@ def main():
             | demonstrator_gaps(open(a.demonstrators).read())
         S = spec.load(a.spec)
         items = spec.scope_items(S)
+        if a.ci_times:
+            gaps |= gate_time_gaps(open(a.ci_times).read(), S["limit"]["gate_wall_2core_s"])
     except (OSError, spec.SpecError) as e:
         print(f"open_check: {e}", file=sys.stderr)
         return 2

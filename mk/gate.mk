@@ -2,7 +2,8 @@
 #   make test         writes build/results/expected.tsv (every EXPECT item of mk/*.mk: check/item) before
 #                     any check runs; flow/results.sh fails an expected item without a result ("no result")
 #                     and a result the list does not hold ("unexpected")
-#   make open-check   (test, after every other check) reports/open.tsv against the reports and the scope of
+#   make open-check   (test, after every other check) reports/open.tsv against the reports (reports/ci-times.md
+#                     among them: the gate's 2-core wall time against the specification's) and the scope of
 #                     spec/evalflop.toml: every gap the reports show ("-", an upper bound) and every scope
 #                     item without a passing result in build/results has its row, every row is still a
 #                     gap (flow/open_check.py); alone it reads the results of the last make test
@@ -25,7 +26,7 @@ OPEN_LIST := reports/open.tsv
 EXPECT += open-list/reports-match
 GATE_CASES := results-crash results-one-file results-no-list results-unexpected results-complete open-complete \
   open-missing open-stale open-scope-missing open-scope-stale open-scope-one-proof-fails open-scope-not-built \
-  open-cell-not-in-scope spec-typed-const spec-comment-only spec-typed-python spec-typed-sdc spec-malformed \
+  open-cell-not-in-scope open-gate-time-over open-gate-time-at open-gate-time-stale open-gate-time-other-cores spec-typed-const spec-comment-only spec-typed-python spec-typed-sdc spec-malformed \
   release-refused release-not-for-list make-nokit make-no-kit-root budget-at-limit budget-run-over budget-point-over \
   budget-not-run budget-unbudgeted budget-outside budget-malformed
 EXPECT += $(addprefix gate/,$(GATE_CASES))
@@ -43,6 +44,7 @@ open-check:
 	@mkdir -p $(BUILD)/reports
 	@if python3 flow/open_check.py --open $(OPEN_LIST) --datasheet reports/datasheet.md --sweep reports/sweep.md \
 	  --demonstrators reports/demonstrators.md --spec $(SPEC) --results $(BUILD)/results --cdl-dir cdl \
+	  --ci-times reports/ci-times.md \
 	  > $(BUILD)/reports/open-check.txt 2>&1; then st=pass; else st=fail; fi; \
 	  flow/result.sh open-list reports-match $$st $(BUILD)/reports/open-check.txt; cat $(BUILD)/reports/open-check.txt
 

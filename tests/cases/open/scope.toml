@@ -36,3 +36,7 @@ extra = []
 [[scope.corners]]
 name = "tt"
 release = 1
+
+# the gate's wall time on 2 cores (open-gate-time cases of flow/gate_cases.sh)
+[limit]
+gate_wall_2core_s = 1800

@@ -692,7 +692,7 @@ Liberty ss: D pin 2.43 / 2.86 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin
 
 Area 30.84 um2, 12 transistors.
 
-**Withdrawn from use** (not in the Liberty files: it does not work at ss; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
+**Withdrawn from use** (not in the Liberty files: it does not work at ss; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md); at ss evf_tspcs_2 has no setup that passes and evf_tspcs_1 passes only from 861 ps.
 
 | figure | tt | ss |
 |---|---:|---:|
@@ -718,7 +718,7 @@ Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong)
 
 Area 34.47 um2, 14 transistors.
 
-**Withdrawn from use** (not in the Liberty files: it does not work at ss; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md) and its setup cannot be resolved there.
+**Withdrawn from use** (not in the Liberty files: it does not work at ss; left out of allcells, the winner and the ranking): E-TSPC rule r5 violated (latch-latch flop outside the series-TSPC exception, tests/cases/rules/expected.tsv); not functional at the slow corner in the 1 GHz characterisation run (6 of 16 Q samples wrong, reports/comparison.md); at ss evf_tspcs_2 has no setup that passes and evf_tspcs_1 passes only from 861 ps.
 
 | figure | tt | ss |
 |---|---:|---:|
