@@ -23,6 +23,8 @@
 #   spec-typed-python      a bench ramp typed as a Python constant: found
 #   spec-typed-sdc         a hand-written SDC constraint: found
 #   spec-malformed         a malformed specification: the reader stops naming the file and line
+#   spec-tcl               the specification's Tcl array file sources in tclsh, a key with a space (a budget's
+#                          stage name) read back
 #   release-refused        `make release` with a one-row open list: refused for the list
 #   release-not-for-list   with an empty list: not refused for the list (it may be for a dirty tree)
 #   make-nokit             `make PDK=nokit`: stops with an error naming PDK=nokit and ihp-sg13g2
@@ -140,6 +142,10 @@ make -n --no-print-directory PDK=nokit cells > "$out/make-nokit.txt" 2>&1
 [ $? != 0 ] && grep -q 'PDK=nokit: .*ihp-sg13g2 only' "$out/make-nokit.txt"; record make-nokit $? "$out/make-nokit.txt"
 make -n --no-print-directory PDK_ROOT="$out/no-such-kit" cells > "$out/make-nokitroot.txt" 2>&1
 [ $? != 0 ] && grep -q "no kit at $out/no-such-kit/ihp-sg13g2" "$out/make-nokitroot.txt"; record make-no-kit-root $? "$out/make-nokitroot.txt"
+
+python3 flow/spec.py tcl "$out/spec.tcl" > "$out/spec-tcl.txt" 2>&1 && \
+  printf 'source {%s}\nputs "vdd $::evf_spec(supply.vdd_v) dom [set {::evf_spec(budget.stage.damage dominance.sims)}]"\n' "$out/spec.tcl" \
+  | tclsh >> "$out/spec-tcl.txt" 2>&1 && has spec-tcl '^vdd 1.2 dom [0-9]'; record spec-tcl $? "$out/spec-tcl.txt"
 
 B=tests/cases/budget
 budget_on() { python3 flow/budget.py --spec $B/${2:-spec.toml} --times $B/$1/stage-times.tsv > "$out/budget-$1.txt" 2>&1; echo $? >> "$out/budget-$1.txt"; }

@@ -177,9 +177,9 @@ def tcl_text(S):
                 walk(f"{pfx}.{k}" if pfx else k, x)
         elif isinstance(v, list):
             if all(not isinstance(x, (dict, list)) for x in v):
-                L.append(f"set ::evf_spec({pfx}) [list {' '.join(_tcl(x) for x in v)}]")
+                L.append(f"set {_tcl_var(pfx)} [list {' '.join(_tcl(x) for x in v)}]")
         else:
-            L.append(f"set ::evf_spec({pfx}) {_tcl(v)}")
+            L.append(f"set {_tcl_var(pfx)} {_tcl(v)}")
     walk("", S)
     return "\n".join(L) + "\n"
 
@@ -191,6 +191,13 @@ def _tcl(v):
         return num(v)
     s = str(v)
     return "{" + s + "}" if any(ch in s for ch in " \t\n[]$;\"\\{}") else s
+
+
+def _tcl_var(key):
+    """The array element of a dotted key, braced where the key holds a character Tcl would split or
+    substitute (the budget's stage names hold spaces and *)."""
+    v = f"::evf_spec({key})"
+    return "{" + v + "}" if any(ch in key for ch in " \t\n[]$;\"\\{}") else v
 
 
 def _ports(p):
