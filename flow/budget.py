@@ -45,12 +45,18 @@ def read(times):
             g = got.setdefault(r["stage"], [0, 0])
             g[0] += s
             g[1] += p
-    un = os.path.join(os.path.dirname(times), "sims", "outside-any-stage.tsv")
-    if os.path.exists(un):
-        rows = [l.rstrip("\n").split("\t") for l in open(un) if l.strip()]
-        if rows:
-            got[OUTSIDE] = [len(rows), sum(int(r[1]) for r in rows)]
+    o = outside(times)
+    if o:
+        got[OUTSIDE] = o
     return got
+
+
+def outside(times):
+    """[runs, points] of the ngspice runs outside every stage (the file beside the stage table that the
+    top Makefile names UNSTAGED_SIMS), None if there were none."""
+    un = os.path.join(os.path.dirname(times), "sims", "outside-any-stage.tsv")
+    rows = [l.rstrip("\n").split("\t") for l in open(un) if l.strip()] if os.path.exists(un) else []
+    return [len(rows), sum(int(r[1]) for r in rows)] if rows else None
 
 
 def verdicts(budget, got):

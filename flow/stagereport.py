@@ -16,6 +16,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import budget  # noqa: E402
 import spec  # noqa: E402
 
 
@@ -69,14 +70,12 @@ def main():
     ap.add_argument("--before", default="reports/ci-stages-before.tsv")
     a = ap.parse_args()
     now = read_stages(a.times)
-    # the ngspice runs of make test outside every stage (the top Makefile's UNSTAGED_SIMS)
-    un = os.path.join(os.path.dirname(a.times), "sims", "outside-any-stage.tsv")
-    if os.path.exists(un):
-        rows = [l.split("\t") for l in open(un) if l.strip()]
-        now["(outside any stage)"] = {"seconds": 0.0, "cpu": None, "sims": len(rows),
-                                      "points": sum(int(r[1]) for r in rows), "start": 0.0, "end": 0.0}
+    # the ngspice runs of make test outside every stage
+    o = budget.outside(a.times)
+    if o:
+        now[budget.OUTSIDE] = {"seconds": 0.0, "cpu": None, "sims": o[0], "points": o[1], "start": 0.0, "end": 0.0}
     before = read_stages(a.before)
-    budget = spec.load().get("budget", {}).get("stage", {})
+    caps = spec.load().get("budget", {}).get("stage", {})
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     tot = lambda d, k: sum((v[k] or 0) for v in d.values())  # noqa: E731
     L = ["# make test stage times", "",
@@ -109,7 +108,7 @@ def main():
           "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     names = sorted(set(now) | set(before), key=lambda k: -(now.get(k) or before.get(k))["seconds"])
     for k in names:
-        n, b, g = now.get(k), before.get(k), budget.get(k, {})
+        n, b, g = now.get(k), before.get(k), caps.get(k, {})
         L.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |".format(
             k, fmt(n and n["seconds"]), fmt(n and n["cpu"]), fmt(n and n["start"], 0), fmt(n and n["end"], 0),
             "" if not n else n["sims"], g.get("sims", ""), "" if not n else n["points"], g.get("points", ""),
