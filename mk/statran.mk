@@ -9,7 +9,9 @@
 #                        out passes only as a withdrawn cell named there as left out (it does not work
 #                        at some corner: no figure is claimed, flow/dont_use.sh).
 #                        Then three damaged copies (flow/liberty/damage_lib.py), each run on the damaged
-#                        cell and corner only; caught = the check disagrees on the damaged (pin, check,
+#                        cell and corner only (a deck whose inputs are byte for byte one of that corner's
+#                        run above takes its results: --reuse; the damaged constraint's decks run);
+#                        caught = the check disagrees on the damaged (pin, check,
 #                        edge); results `damage sta-tran-damaged-<what>-caught`:
 #                          swap   the hold rise/fall pair of DAMAGE_SWAP_CELL exchanged (the bug the check
 #                                 found in the files of 1158da8, named by the edge before the clock),
@@ -19,6 +21,8 @@
 # Run alone (without the layout and extraction that build/pex.stamp stands for, when build/pex is there):
 #   make -o build/pex.stamp sta-tran-check
 STATRAN := flow/liberty/sta_tran.py
+# its deck runner (ngspice's shared library: a time-dependent maximum step)
+STATRAN_SPICE := flow/liberty/sta_tran_spice.py
 STATRAN_DIR := $(BUILD)/liberty/statran
 # the characterised corners (spec/evalflop.toml flow.characterised), each with its Liberty file; the
 # damaged copies run at the first of them
@@ -26,6 +30,8 @@ STATRAN_CORNERS ?= $(SPEC_CHARACTERISED_CORNERS)
 $(foreach k,$(SPEC_CORNERS),$(if $(SPEC_CORNER_$(k)_LIBERTY),\
   $(eval STATRAN_LIB_$(k) := $(call evf_lib,$(k)))))
 DAMAGE_CORNER ?= $(firstword $(SPEC_CHARACTERISED_CORNERS))
+# the damaged copies read the decks of that corner's run of the same recipe (never an older one's)
+DAMAGE_REUSE = $(if $(filter $(DAMAGE_CORNER),$(STATRAN_CORNERS)),--reuse $(STATRAN_DIR)/$(DAMAGE_CORNER))
 DAMAGE_SWAP_CELL ?= evf_tspc_1
 DAMAGE_SWAP_PIN ?= D
 # evf_tspcmux_1 D0 setup fall at tt: 130.9 ps with D1 = 0, 171.1 ps with D1 = 1 (this check's bench,
@@ -45,7 +51,7 @@ EXPECT += $(foreach k,$(STATRAN_CORNERS),$(addsuffix -$(k),$(addprefix sta-tran/
 
 # A crashed or missing run leaves no summary.tsv (the script removes it first and writes it last), so
 # its cells fail; the exit status says only whether all cases agree and is not needed here.
-sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/damage_lib.py
+sta-tran-check: $(PEX_STAMP) $(STATRAN) $(STATRAN_SPICE) flow/liberty/sta_tran.tcl flow/liberty/damage_lib.py
 	@mkdir -p $(STATRAN_DIR)
 	@for kl in $(foreach k,$(STATRAN_CORNERS),$(k):$(STATRAN_LIB_$(k))); do \
 	  k=$${kl%%:*}; lib=$${kl#*:}; \
@@ -72,7 +78,7 @@ sta-tran-check: $(PEX_STAMP) $(STATRAN) flow/liberty/sta_tran.tcl flow/liberty/d
 	  rm -rf $$dd/$$what; mkdir -p $$dd/$$what; \
 	  if python3 flow/liberty/damage_lib.py --lib $$lib --out $$dd/$$what/$$what.lib "$$@" > $$dd/$$what/damage.log 2>&1; then \
 	    flow/stagetime.sh sta-tran-damaged-$$what python3 $(STATRAN) --lib $$dd/$$what/$$what.lib --corner $$k --pex $(PEX_DIR) --out $$dd/$$what \
-	      --jobs $(JOBS) $$cell >> $$dd/$$what/damage.log 2>&1; fi; \
+	      --jobs $(JOBS) $(DAMAGE_REUSE) $$cell >> $$dd/$$what/damage.log 2>&1; fi; \
 	  if awk -F'\t' -v c=$$cell -v k=$$k -v it="$$item " '$$1==c && $$2==k { n = split($$10, a, "; "); \
 	    for (i = 1; i <= n; i++) if (index(a[i], it) == 1) f = 1 } END {exit !f}' \
 	    $$dd/$$what/summary.tsv 2>/dev/null; then st=pass; else st=fail; fi; \

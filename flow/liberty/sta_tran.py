@@ -2,8 +2,10 @@
 """sta_tran.py -- the Liberty setup/hold constraints checked by OpenSTA against transient simulation.
 
 Usage:
-  flow/liberty/sta_tran.py --lib FILE --corner CORNER [--pex build/pex] --out DIR [--jobs N] [CELL...]
-  (CORNER: a corner of spec/evalflop.toml with a Liberty name, e.g. tt or ss)
+  flow/liberty/sta_tran.py --lib FILE --corner CORNER [--pex build/pex] --out DIR [--jobs N] [--reuse DIR2] [CELL...]
+  (CORNER: a corner of spec/evalflop.toml with a Liberty name, e.g. tt or ss; DIR2: the --out of an
+  earlier run at the same corner, whose decks with byte-identical inputs are read instead of run again:
+  the damaged copies of mk/statran.mk differ from the committed file in one constraint)
 
 Independent of the characteriser (crates/charz): this file parses the Liberty under check, writes its
 own ngspice decks from the physical definition the Liberty header states, and asks OpenSTA
@@ -30,6 +32,11 @@ so both checks read as "the constraint's sense": larger = safer).
   reference: same state and captured value, D changed 1.2 ns before e2 and held;
   pass: Q before e2 holds the e1 value and Q at e2 + 0.9 ns holds the new one (beyond 10 %/90 % VDD),
         and the clock-to-Q at e2 (CK pin 50 % -> Q 50 %) is at most 1.10 x the reference's.
+Time step (flow/liberty/sta_tran_spice.py): at most 3 ps from 5 ps before each source edge after e1 (clock
+or D) to 200 ps after it, and after e2 until Q has crossed; at most 10 ps elsewhere.
+
+Placement rounds: the references first (they calibrate the drivers), then the met- and far-side copies,
+then the violated-side copies from their met sibling's error, then the reruns of copies outside their window.
 
 Outputs: DIR/cases.tsv, DIR/summary.tsv (written under temporary names and renamed at the end; the
 old ones are removed first, so a crash leaves no summary). Exit 0 when every case agrees, 1 when some
@@ -37,6 +44,8 @@ disagree, 2 on bad input (nothing written), 3 when ngspice or OpenSTA failed (no
 """
 import argparse
 import concurrent.futures
+import ctypes
+import hashlib
 import itertools
 import math
 import os
@@ -52,6 +61,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import spec  # noqa: E402  (spec/evalflop.toml: corners, the bench below and its limits)
 import simcount  # noqa: E402  (the gate's simulation count)
+import sta_tran_spice  # noqa: E402  (the runner of each deck)
 
 _S = spec.load()
 _B = spec.get("bench.statran")
@@ -95,15 +105,34 @@ FIX_ROUNDS = 3
 # the D source of a case starts at least D_GUARD after the D measurement opens (e1 + T/4) or, for hold,
 # after the early change's ramp, and at most D_LATEST after e2
 D_GUARD, D_LATEST = _ps("d_guard_ps"), _ps("d_latest_ps")
-# .tran maximum step (and print step). Step study (flow/liberty/sta_tran_step.py, evf_tspc_1 and
-# evf_tspcmux_1 at tt and ss, against 1 ps): at 3 ps the pin offsets move <= 0.043 ps, clock-to-Q
-# <= 0.47 ps (<= 0.08 ps within 1.0..1.2 x the reference, where the verdict is decided), the
-# reference <= 0.02 ps; at 5 ps clock-to-Q of pushed-out copies moves up to 2.1 ps, at 10 ps 9.9 ps.
-TMAX_DEFAULT = _ps("max_step_ps")
-# Copies per deck: all copies of a deck share ngspice's time step, so a deck costs more than its
-# copies run alone once it holds many (evf_tspcmux_1, 3 ps, CPU per copy: 0.40 s alone, 0.365 s
-# in decks of 2 or 4, 0.41 s in 8, 0.52 s in 16; 5 ps, 48 copies: 0.49 s). Four to a deck.
+# Time step (flow/liberty/sta_tran_spice.py runs each deck): at most FINE within the fine windows, where an
+# edge of the bench is at work (fine_windows: from FINE_PRE before each source edge after e1, clock or D,
+# to FINE_POST after it, and after the measured edge until Q has crossed), at most COARSE elsewhere (the
+# circuit settled, its state kept). Step study (flow/liberty/sta_tran_step.py, reports/sta-tran.md):
+# see there; the pin offsets, clock-to-Q and the verdicts are those of FINE over the whole transient.
+FINE = _ps("max_step_ps")
+COARSE = _ps("coarse_step_ps")
+FINE_PRE, FINE_POST = _ps("fine_pre_ps"), _ps("fine_post_ps")
+# Copies per deck: a deck's fixed cost is shared, while every copy's edges add time points to all the
+# others (and the DC start of a cell's floating nodes depends on its deck: see reports/sta-tran.md)
 DECK_COPIES = 4
+SPICE_RUNNER = os.path.join(HERE, "sta_tran_spice.py")
+
+
+class Steps:
+    """The time-step schedule of a run: fine steps within the fine windows, coarse ones elsewhere
+    (uniform: fine over the whole transient, the reference of the step study)."""
+
+    def __init__(self, fine=FINE, coarse=COARSE, pre=FINE_PRE, post=FINE_POST, uniform=False, first_edge=False):
+        self.fine, self.coarse, self.pre, self.post, self.uniform = fine, coarse, pre, post, uniform
+        self.first_edge = first_edge    # a fine window at e1 too (the step study's e1=1)
+
+    def describe(self):
+        if self.uniform:
+            return f"max step {self.fine * 1e12:g} ps"
+        return (f"max step {self.fine * 1e12:g} ps from {self.pre * 1e12:g} ps before to {self.post * 1e12:g} ps "
+                f"after each edge, {self.coarse * 1e12:g} ps elsewhere")
+
 
 CHECKS = ("setup", "hold")
 EDGES = ("rise", "fall")
@@ -527,7 +556,29 @@ def d_events(c):
     return 1 - c.v, [(E2 - EARLY, c.v), (c.t_src, 1 - c.v)]
 
 
-def write_deck(path, cell, ports, corner, copies, tmax):
+def fine_windows(copies, steps, q_end):
+    """The merged fine-step windows [(start, end)] of a deck: FINE_PRE before each source edge to
+    FINE_POST after it (the clock's from its inactive edge after e1 on, every copy's D edges), and after
+    the measured edge until the latest q_end(copy) (Q crossed). Not at e1: the state it captures is
+    driven for the half period after it (Q) or written again before e2 (the master at the inactive
+    edge, the D changes), and the step there moves no measured figure (step study)."""
+    if steps.uniform:
+        return [(0.0, TSTOP)]
+    ev = ([E1] if steps.first_edge else []) + [E1 + T / 2]
+    for c in copies:
+        ev += [t for t, _ in d_events(c)[1]]
+    w = [(t - steps.pre, t + steps.post) for t in ev if t < TSTOP]
+    w.append((E2 - steps.pre, max([E2 + steps.post] + [q_end(c) for c in copies])))
+    out = []
+    for a, b in sorted(w):
+        if out and a <= out[-1][1]:
+            out[-1][1] = max(out[-1][1], b)
+        else:
+            out.append([a, b])
+    return [(a, min(b, TSTOP)) for a, b in out]
+
+
+def write_deck(path, cell, ports, corner, copies, steps):
     cc = CORNERS[corner]
     vdd = cc["vdd"]
     h = DELAY * vdd
@@ -578,7 +629,9 @@ def write_deck(path, cell, ports, corner, copies, tmax):
             L.append(f"Cwn_{i} qn_{i} 0 {C_WIRE:g}")
         saves += [f"v(d_{i})", f"v(ck_{i})", f"v(q_{i})"]
     L.append(".save " + " ".join(saves))
-    L.append(f".tran {tmax:.3e} {TSTOP:.4e} 0 {tmax:.3e}")
+    # the maximum step is the coarse one; sta_tran_spice.py makes it fine within the windows
+    tmax = steps.fine if steps.uniform else steps.coarse
+    L.append(f".tran {steps.fine:.3e} {TSTOP:.4e} 0 {tmax:.3e}")
     td_ck = E2 - T / 4            # after the inactive edge that precedes e2
     td_d = E1 + T / 4             # after e1: the D edges of the bench come later
     for c in copies:
@@ -629,21 +682,41 @@ ABORT = threading.Event()   # set on the first failed run: the other cells stop 
 CPU = {"s": 0.0, "decks": 0}
 
 
-def run_ngspice(rundir, deck="deck.cir"):
-    """ngspice batch in its own folder (the kit .spiceinit copied beside the deck, one thread).
-    Returns (meas, cpu seconds)."""
+def write_inputs(rundir, windows, fine):
+    """Beside deck.cir and dut.spice: the kit .spiceinit (one thread: decks run in parallel) and
+    steps.tsv (the fine step and windows, sta_tran_spice.py)."""
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     with open(os.path.join(kit, "libs.tech/ngspice/.spiceinit")) as f:
         init = f.read()
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
         f.write(init + "\n* sta_tran: decks run in parallel, one thread each\nset num_threads=1\n" + simcount.SPICEINIT_ACCT)
+    with open(os.path.join(rundir, "steps.tsv"), "w") as f:
+        f.write(f"{fine:.6e}\n" + "".join(f"{a:.6e}\t{b:.6e}\n" for a, b in windows))
+
+
+RUN_INPUTS = ("deck.cir", "dut.spice", ".spiceinit", "steps.tsv")
+
+
+def input_key(rundir):
+    """What a run's results depend on: its input files, byte for byte (ngspice is deterministic)."""
+    h = hashlib.sha256()
+    for n in RUN_INPUTS:
+        with open(os.path.join(rundir, n), "rb") as f:
+            data = f.read()
+        h.update(f"{n} {len(data)}\n".encode())
+        h.update(data)
+    return h.hexdigest()
+
+
+def run_ngspice(rundir):
+    """The deck of rundir (write_inputs) in ngspice (sta_tran_spice.py), in its own process.
+    Returns (meas, cpu s); a run that ended leaves run.ok (its CPU s)."""
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), OMP_NUM_THREADS="1")
-    logp = os.path.join(rundir, deck + ".log")
-    errp = os.path.join(rundir, deck + ".err")
-    # the .meas results on stdout, ngspice's messages (e.g. a measurement not found) on stderr:
-    # one stream would interleave the two within a line
-    with open(logp, "w") as lf, open(errp, "w") as ef:
-        p = subprocess.Popen(["ngspice", "-b", deck], cwd=rundir, stdout=lf, stderr=ef,
+    logp = os.path.join(rundir, "deck.cir.log")
+    errp = os.path.join(rundir, "deck.cir.err")
+    # the .meas results in deck.cir.log, ngspice's messages (e.g. a measurement not found) in deck.cir.err
+    with open(os.path.join(rundir, "run.log"), "w") as rf:
+        p = subprocess.Popen([sys.executable, "-S", SPICE_RUNNER, rundir], stdout=rf, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, env=env)
         # wait4 gives this child's own CPU time (user + system)
         _, status, ru = os.wait4(p.pid, 0)
@@ -652,11 +725,15 @@ def run_ngspice(rundir, deck="deck.cir"):
     with _cpu_lock:
         CPU["s"] += cpu
         CPU["decks"] += 1
-    with open(logp, errors="replace") as f:
-        log = f.read()
-    simcount.record(os.path.join(rundir, deck), log)
+    log = ""
+    if os.path.exists(logp):
+        with open(logp, errors="replace") as f:
+            log = f.read()
+    simcount.record(os.path.join(rundir, "deck.cir"), log)
     if p.returncode != 0:
-        raise RuntimeError(f"ngspice failed (exit {p.returncode}) in {rundir}; see {logp} and {errp}")
+        raise RuntimeError(f"ngspice failed (exit {p.returncode}) in {rundir}; see {logp}, {errp} and run.log")
+    with open(os.path.join(rundir, "run.ok"), "w") as f:
+        f.write(f"{cpu:.3f}\n")
     return parse_meas(log), cpu
 
 
@@ -664,9 +741,12 @@ def run_ngspice(rundir, deck="deck.cir"):
 # One cell: reference run (calibration), case rounds, placement.
 # ---------------------------------------------------------------------------------------------
 class CellRun:
-    def __init__(self, cell, corner, pexdir, outdir, tmax, pool=None):
-        self.cell, self.corner, self.tmax, self.pool = cell, corner, tmax, pool
+    def __init__(self, cell, corner, pexdir, outdir, steps, pool=None, reuse=None):
+        self.cell, self.corner, self.steps, self.pool = cell, corner, steps, pool
         self.dir = os.path.join(outdir, cell.name)
+        # a run folder of an earlier run (same corner) whose decks may be read instead of run again
+        self.reuse_dir = os.path.join(reuse, cell.name) if reuse else None
+        self.reuse_index = None
         self.ports, self.dut, _ = read_netlist(os.path.join(pexdir, f"{cell.name}.spice"), cell.name)
         known = set(cell.pins) | {"VDD", "VSS"}
         for p in self.ports:
@@ -678,30 +758,74 @@ class CellRun:
         self.refs, self.cases = build_copies(cell)
         self.cpu = 0.0
         self.decks = 0
+        self.reused = 0
         self.errors = []
+        self._lock = threading.Lock()
+
+    def q_end(self, c):
+        """Until when the measured edge's fine window must last for copy c: its Q crossing, at most the
+        push-out limit x the reference clock-to-Q after the CK pin, then FINE_POST; a reference (its
+        clock-to-Q not known yet) to the end."""
+        if c.kind == "ref":
+            return TSTOP
+        rm = self.ref_of(c, c.v).m
+        ck, tref = rm.get("ck", math.nan), rm.get("tcq", math.nan)
+        if not (math.isfinite(ck) and math.isfinite(tref)):
+            return TSTOP
+        return ck + PUSH * tref + self.steps.post
+
+    def _reusable(self, key):
+        """The folder of an earlier run with these inputs (it ran to its end), or None."""
+        with self._lock:
+            if self.reuse_index is None:
+                self.reuse_index = {}
+                if self.reuse_dir and os.path.isdir(self.reuse_dir):
+                    for n in sorted(os.listdir(self.reuse_dir)):
+                        d = os.path.join(self.reuse_dir, n)
+                        if os.path.exists(os.path.join(d, "run.ok")) and all(
+                                os.path.exists(os.path.join(d, f)) for f in RUN_INPUTS):
+                            self.reuse_index.setdefault(input_key(d), d)
+            return self.reuse_index.get(key)
 
     def _deck(self, name, copies):
         d = os.path.join(self.dir, name)
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, "dut.spice"), "w") as f:
             f.write(self.dut)
-        write_deck(os.path.join(d, "deck.cir"), self.cell, self.ports, self.corner, copies, self.tmax)
-        m, cpu = run_ngspice(d)
+        write_deck(os.path.join(d, "deck.cir"), self.cell, self.ports, self.corner, copies, self.steps)
+        write_inputs(d, fine_windows(copies, self.steps, self.q_end), self.steps.fine)
+        src = self._reusable(input_key(d)) if self.reuse_dir else None
+        if src:
+            # the same inputs ran to their end in the earlier run: its results are this deck's
+            for n in ("deck.cir.log", "deck.cir.err"):
+                shutil.copyfile(os.path.join(src, n), os.path.join(d, n))
+            with open(os.path.join(d, "reused.txt"), "w") as f:
+                f.write(f"results of {src} (the same inputs)\n")
+            with open(os.path.join(d, "deck.cir.log"), errors="replace") as f:
+                m, cpu = parse_meas(f.read()), None
+        else:
+            m, cpu = run_ngspice(d)
         for c in copies:
             c.m = {k[len("m_"):-len(c.cid) - 1]: v for k, v in m.items() if k.endswith("_" + c.cid)}
             c.rounds += 1
         return cpu
 
     def run_decks(self, name, copies):
-        """Copies packed DECK_COPIES to a deck (in order: one pin and state together), the decks of
-        a round run in parallel on the shared pool (at most --jobs ngspice at once)."""
+        """Copies packed DECK_COPIES to a deck (in order: one pin and state together, and so one
+        constraint's copies, whose fine windows overlap), the decks of a round run in parallel on the
+        shared pool (at most --jobs ngspice at once)."""
         if ABORT.is_set():
             raise RuntimeError("stopped after a failed run")
-        chunks = [copies[i:i + DECK_COPIES] for i in range(0, len(copies), DECK_COPIES)]
+        n = DECK_COPIES
+        chunks = [copies[i:i + n] for i in range(0, len(copies), n)]
         futs = [self.pool.submit(self._deck, f"{name}_{k}", ch) for k, ch in enumerate(chunks)]
         for fu in futs:
-            self.cpu += fu.result()
-            self.decks += 1
+            cpu = fu.result()
+            if cpu is None:
+                self.reused += 1
+            else:
+                self.cpu += cpu
+                self.decks += 1
 
     def ref_of(self, c, v):
         for r in self.refs:
@@ -882,15 +1006,24 @@ def main(argv):
     ap.add_argument("--pex", default="build/pex", help="folder of the extracted netlists <cell>.spice")
     ap.add_argument("--out", required=True, help="output folder (under build/)")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice decks (default $JOBS or nproc)")
-    # studies only (the check's definition is TMAX_DEFAULT and EARLY): max step, early time in ps
-    ap.add_argument("--tmax", type=float, default=TMAX_DEFAULT * 1e12, help=argparse.SUPPRESS)
+    ap.add_argument("--reuse", default=None, help="output folder of an earlier run at this corner: a deck whose "
+                    "inputs are byte for byte those of one that ran there to its end takes its results")
+    # studies only (the check's definition is the spec's steps and EARLY): fine and coarse step, fine
+    # window after an edge (ps), the fine step over the whole transient, early time (ps)
+    ap.add_argument("--fine", type=float, default=FINE * 1e12, help=argparse.SUPPRESS)
+    ap.add_argument("--coarse", type=float, default=COARSE * 1e12, help=argparse.SUPPRESS)
+    ap.add_argument("--post", type=float, default=FINE_POST * 1e12, help=argparse.SUPPRESS)
+    ap.add_argument("--uniform", action="store_true", help=argparse.SUPPRESS)
     ap.add_argument("--early", type=float, default=None, help=argparse.SUPPRESS)
+    ap.add_argument("--deck-copies", type=int, default=None, help=argparse.SUPPRESS)
     ap.add_argument("cells", nargs="*")
     a = ap.parse_args(argv)
     t_wall = time.time()
-    global EARLY
+    global EARLY, DECK_COPIES
     if a.early is not None:
         EARLY = a.early * 1e-12
+    if a.deck_copies:
+        DECK_COPIES = a.deck_copies
     try:
         if a.corner not in CORNERS:
             raise UserError(f"--corner '{a.corner}': unknown corner ({' or '.join(CORNERS)})")
@@ -899,15 +1032,23 @@ def main(argv):
             raise UserError(f"--jobs {jobs}: must be at least 1")
         if not os.path.isfile(a.lib):
             raise UserError(f"{a.lib}: no such Liberty file")
-        if not shutil.which("ngspice") or not shutil.which("sta"):
-            raise UserError("ngspice and sta (OpenSTA) must be on PATH")
+        if not shutil.which("sta"):
+            raise UserError("sta (OpenSTA) must be on PATH")
+        try:
+            ctypes.CDLL(sta_tran_spice.LIB)
+        except OSError as e:
+            raise UserError(f"the ngspice shared library {sta_tran_spice.LIB} cannot be loaded ({e}); "
+                            f"flow/liberty/sta_tran_spice.py runs every deck with it")
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
         for f in ("libs.tech/ngspice/.spiceinit", "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"):
             if not os.path.isfile(os.path.join(kit, f)):
                 raise UserError(f"{os.path.join(kit, f)}: kit file missing (PDK_ROOT={os.environ.get('PDK_ROOT', '')})")
         lib, cells = read_cells(a.lib, a.corner, a.cells)
         # every input read before anything is written
-        runs = [CellRun(c, a.corner, a.pex, a.out, a.tmax * 1e-12) for c in cells]
+        if a.reuse and not os.path.isdir(a.reuse):
+            raise UserError(f"--reuse {a.reuse}: no such folder")
+        steps = Steps(a.fine * 1e-12, a.coarse * 1e-12, FINE_PRE, a.post * 1e-12, a.uniform)
+        runs = [CellRun(c, a.corner, a.pex, a.out, steps, reuse=a.reuse) for c in cells]
     except UserError as e:
         print(f"sta_tran: error: {e}", file=sys.stderr)
         return 2
@@ -917,7 +1058,7 @@ def main(argv):
         if os.path.exists(p):
             os.remove(p)
     print(f"sta_tran: {a.lib} corner {a.corner}: {len(runs)} cells, "
-          f"{sum(len(r.refs) + len(r.cases) for r in runs)} copies, {jobs} jobs, max step {a.tmax:g} ps", flush=True)
+          f"{sum(len(r.refs) + len(r.cases) for r in runs)} copies, {jobs} jobs, {steps.describe()}", flush=True)
     # the largest cells first, so the tail of the run is short
     order = sorted(runs, key=lambda r: -(len(r.refs) + len(r.cases)))
     # ngspice decks on one pool of --jobs workers; each cell's rounds are driven by its own thread
@@ -936,7 +1077,7 @@ def main(argv):
             return 3
     case_lines = ["\t".join(["cell", "corner", "pin", "check", "edge", "side", "L_ps", "target_ps", "state", "placed_ps",
                              "tcq_ps", "tcq_ref_ps", "q_ok", "tran_pass", "sta_slack_ps", "sta_verdict", "agree", "note"])]
-    sum_lines = ["\t".join(["cell", "corner", "result", "groups", "disagree", "copies", "copy_runs", "decks", "cpu_s", "disagreements"])]
+    sum_lines = ["\t".join(["cell", "corner", "result", "groups", "disagree", "copies", "copy_runs", "decks", "cpu_s", "disagreements", "decks_reused"])]
     all_ok = True
     ps = lambda x: f"{x * 1e12:.2f}" if math.isfinite(x) else "nan"
     for r in runs:
@@ -974,7 +1115,7 @@ def main(argv):
         all_ok &= ok
         sum_lines.append("\t".join([r.cell.name, a.corner, "pass" if ok else "fail", str(len(groups)), str(len(bad)),
                                     str(len(r.refs) + len(r.cases)),
-                                    str(sum(c.rounds for c in r.refs + r.cases)), str(r.decks), f"{r.cpu:.1f}", "; ".join(bad) or "-"]))
+                                    str(sum(c.rounds for c in r.refs + r.cases)), str(r.decks), f"{r.cpu:.1f}", "; ".join(bad) or "-", str(r.reused)]))
         print(f"sta_tran {r.cell.name} {a.corner} {'pass' if ok else 'FAIL'}" + (f": {'; '.join(bad)}" if bad else ""), flush=True)
     for n, lines in (("cases.tsv", case_lines), ("summary.tsv", sum_lines)):
         with open(os.path.join(a.out, n + ".tmp"), "w") as f:
@@ -982,8 +1123,10 @@ def main(argv):
     # cases first, the summary last: a summary exists only when everything before it was written
     os.replace(os.path.join(a.out, "cases.tsv.tmp"), os.path.join(a.out, "cases.tsv"))
     os.replace(os.path.join(a.out, "summary.tsv.tmp"), os.path.join(a.out, "summary.tsv"))
+    reused = sum(r.reused for r in runs)
     print(f"sta_tran: {a.corner}: {'all cases agree' if all_ok else 'DISAGREEMENTS'}; ngspice CPU {CPU['s']:.1f} s in "
-          f"{CPU['decks']} decks, wall {time.time() - t_wall:.1f} s ({jobs} jobs); {a.out}/summary.tsv")
+          f"{CPU['decks']} decks" + (f" ({reused} more read from {a.reuse})" if reused else "") +
+          f", wall {time.time() - t_wall:.1f} s ({jobs} jobs); {a.out}/summary.tsv")
     return 0 if all_ok else 1
 
 
