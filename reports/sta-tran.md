@@ -3,7 +3,9 @@
 The check asks whether the scalar setup/hold constraints in `views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib`
 are right. OpenSTA's verdict on a placed data edge is compared with the transient's verdict on the same edge.
 It does not use `crates/charz`. `flow/liberty/sta_tran.py` (Python 3, stdlib only) parses the Liberty under check
-and writes its own ngspice decks from the bench that the Liberty header states. `flow/liberty/sta_tran.tcl`
+and writes its own ngspice decks from the bench that the Liberty header states; `flow/liberty/sta_tran_spice.py`
+runs each deck in ngspice's shared library (`libngspice.so.0`, the same ngspice 45 as the program) with a
+time-dependent maximum step (see "Time step" below). `flow/liberty/sta_tran.tcl`
 reads OpenSTA's slack.
 
 ## How to run
@@ -12,12 +14,13 @@ reads OpenSTA's slack.
     flow/liberty/sta_tran.py --lib views/lib/evalflop_typ_1p20V_25C.lib --corner tt --pex build/pex \
         --out build/liberty/statran/tt --jobs 8 [CELL...]
     flow/liberty/damage_lib.py --lib IN --out build/.../x.lib swap-hold|setup-min|flip-hold --cell C [--pin P --edge E ...]
-    flow/liberty/sta_tran_step.py --lib ... --corner tt --out build/... --steps 10,5,3,2,1 CELL...   # max-step study
+    flow/liberty/sta_tran_step.py --lib ... --corner tt --out build/... --schedules u1,u3,w,w:coarse=20 CELL...   # time-step study
 
 Outputs are written to `build/liberty/statran/<corner>/`:
 - `summary.tsv`: one line per cell and corner, with pass/fail and the disagreeing (pin, check, edge, side).
 - `cases.tsv`: one line per case and state.
-- `<cell>/r*_*/`: the decks.
+- `<cell>/r*_*/`: the decks (`deck.cir`, `steps.tsv` with the fine windows, `deck.cir.log` with the results;
+  `reused.txt` where a damaged copy's run read the results of the same inputs from the corner's run).
 - `<cell>/placement.tsv`: every placement round.
 - `<cell>/sta_*`: the OpenSTA inputs and log.
 
@@ -186,77 +189,128 @@ found this in evf_etspcmux_1 D0 and D1 setup rise only. Two fixes:
   within 1 % of the limit, and a failure there moves the figure above it (`crates/charz/src/setuphold.rs`,
   `PLATEAU_GAP`; unit test with this curve).
 
-## Max-step study (`sta_tran_step.py`)
+## Time step (`sta_tran_spice.py`, `sta_tran_step.py`)
 
-Cases were placed at 1 ps max step. The same decks were then rerun at each step, and the table gives the largest
-difference from 1 ps over all copies, in ps. The "cases" column counts copies; there are 8 per (pin, state).
+**What the check needs from the step.** A case sits 2..8 ps from L on its side (far side 12..18 ps), so:
+- the pin offset handed to OpenSTA must be right to well under the 2 ps between the window and L;
+- the transient's pass/fail (clock-to-Q against 1.10 x the reference) must not move, where a copy is near
+  the limit, by more than the uniform 3 ps step already moves it against 1 ps. In the steep push-out
+  region clock-to-Q moves up to 4.6 ps per ps of offset, so 0.7 ps of clock-to-Q is about 0.15 ps of
+  offset there.
 
-| cell (cases) | corner | step | offset | clock-to-Q | clock-to-Q within 1.0-1.2 x ref | reference | verdicts changed |
-|---|---|---|---|---|---|---|---|
-| evf_tspc_1 (8) | tt | 10 | 0.256 | 2.745 | 2.745 | 0.380 | 0 |
-| | | 5 | 0.093 | 0.601 | 0.601 | 0.036 | 0 |
-| | | **3** | 0.050 | 0.137 | 0.137 | 0.019 | 0 |
-| | | 2 | 0.013 | 0.039 | 0.039 | 0.005 | 0 |
-| evf_tspcmux_1 (48) | tt | 10 | 0.520 | 1.741 | 0.487 | 0.164 | 0 |
-| | | 5 | 0.141 | 1.401 | 0.122 | 0.045 | 0 |
-| | | **3** | 0.038 | 0.502 | 0.029 | 0.016 | 0 |
-| | | 2 | 0.014 | 0.289 | 0.017 | 0.015 | 0 |
-| evf_c2mosxor_2 (32) | tt | 10 | 0.467 | 12.567 | 12.567 | 0.098 | 0 |
-| | | 5 | 0.128 | 2.426 | 2.426 | 0.036 | 0 |
-| | | **3** | 0.046 | 0.639 | 0.639 | 0.011 | 0 |
-| | | 2 | 0.018 | 0.218 | 0.218 | 0.005 | 0 |
-| evf_tspc_1 (8) | ss | 10 | 0.301 | 0.948 | 0.948 | 0.036 | 0 |
-| | | 5 | 0.073 | 0.191 | 0.191 | 0.027 | 0 |
-| | | **3** | 0.017 | 0.056 | 0.056 | 0.009 | 0 |
-| | | 2 | 0.012 | 0.021 | 0.021 | 0.003 | 0 |
-| evf_tspcmux_1 (48) | ss | 10 | 0.326 | 6.441 | 0.532 | 0.128 | 0 |
-| | | 5 | 0.083 | 1.478 | 0.155 | 0.036 | 0 |
-| | | **3** | 0.025 | 0.457 | 0.078 | 0.010 | 0 |
-| | | 2 | 0.010 | 0.164 | 0.061 | 0.005 | 0 |
-| evf_c2mosxor_2 (32) | ss | 10 | 0.537 | 4.648 | 4.648 | 0.049 | 0 |
-| | | 5 | 0.103 | 0.655 | 0.655 | 0.034 | 0 |
-| | | **3** | 0.021 | 0.194 | 0.194 | 0.019 | 0 |
-| | | 2 | 0.012 | 0.068 | 0.068 | 0.016 | 0 |
+**Schedule.** The ngspice program takes one maximum step for the whole 3.01 ns transient, and at 3 ps it
+spends about 85 % of its points at that cap where nothing moves (a deck without the cap takes 120-160
+points instead of 1054). Each deck therefore runs in ngspice's shared library, whose step callback
+(`ngSpice_Init_Sync`) caps the step:
+- at 3 ps (`max_step_ps`) from 5 ps before each source edge after e1 (the clock's inactive edge, e2, every
+  copy's D edges) to 200 ps after it (`fine_pre_ps`, `fine_post_ps`);
+- at 3 ps after e2 until Q has crossed: the CK pin crossing + 1.10 x the reference clock-to-Q + 200 ps
+  (a reference, whose clock-to-Q is not known yet, to the end);
+- at 10 ps elsewhere (`coarse_step_ps`).
 
-**3 ps is used.** At 3 ps:
-- offsets are within 0.05 ps and references within 0.02 ps;
-- clock-to-Q is within 0.64 ps.
+Not at e1: the state it captures is driven for the half period after it (Q) or written again before e2
+(the master at the inactive edge, the D changes), and a window there moves no figure below. With one
+window over the whole transient, the library gives the ngspice program's results to the last printed
+digit (same ngspice 45).
 
-The largest clock-to-Q difference is on a copy in the steep push-out region, where clock-to-Q moves 4.6 ps per ps
-of offset (evf_c2mosxor_2 tt, A setup rise viol: 0.62 ps of clock-to-Q, 0.02 ps of offset). Clock-to-Q of
-pushed-out copies moves up to 2.4 ps at 5 ps and up to 12.6 ps at 10 ps.
+**Study.** Cases were placed at a 1 ps step (uniform). The same decks were then run under each schedule,
+and the table gives the largest difference from 1 ps over all copies, in ps; "near" is clock-to-Q within
+1.0-1.2 x the reference, where the verdict is decided.
+
+| cell (cases) | corner | schedule | offset | clock-to-Q near | clock-to-Q | reference | verdicts changed | points |
+|---|---|---|---|---|---|---|---|---|
+| evf_tspc_1 (12) | tt | 3 ps throughout (before) | 0.034 | 0.188 | 0.188 | 0.019 | 0 | 4215 |
+|  |  | **3 / 10 ps windows (now)** | 0.034 | 0.187 | 0.187 | 0.018 | 0 | 2290 |
+| evf_c2mos_1 (12) | tt | 3 ps throughout (before) | 0.024 | 0.071 | 2.988 | 0.012 | 0 | 4201 |
+|  |  | **3 / 10 ps windows (now)** | 0.024 | 0.071 | 3.288 | 0.021 | 0 | 2384 |
+| evf_tspcmux_1 (72) | tt | 3 ps throughout (before) | 0.031 | 0.060 | 0.064 | 0.016 | 0 | 22131 |
+|  |  | **3 / 10 ps windows (now)** | 0.031 | 0.061 | 0.061 | 0.016 | 0 | 12115 |
+| evf_c2mosxor_2 (48) | tt | 3 ps throughout (before) | 0.054 | 0.192 | 1.665 | 0.011 | 0 | 14772 |
+|  |  | **3 / 10 ps windows (now)** | 0.054 | 0.211 | 1.721 | 0.009 | 0 | 8644 |
+| evf_c2mosmux_2 (72) | tt | 3 ps throughout (before) | 0.045 | 0.746 | 0.793 | 0.014 | 0 | 22128 |
+|  |  | **3 / 10 ps windows (now)** | 0.045 | 0.743 | 0.877 | 0.021 | 0 | 12882 |
+| evf_etspcmux_1 (72) | tt | 3 ps throughout (before) | 0.045 | 0.057 | 0.940 | 0.007 | 0 | 22174 |
+|  |  | **3 / 10 ps windows (now)** | 0.045 | 0.057 | 0.978 | 0.007 | 0 | 12143 |
+| evf_tspc_1 (12) | ss | 3 ps throughout (before) | 0.018 | 0.049 | 0.285 | 0.009 | 0 | 4203 |
+|  |  | **3 / 10 ps windows (now)** | 0.018 | 0.049 | 0.285 | 0.008 | 0 | 2379 |
+| evf_c2mos_1 (12) | ss | 3 ps throughout (before) | 0.036 | 0.196 | 0.196 | 0.002 | 0 | 4202 |
+|  |  | **3 / 10 ps windows (now)** | 0.036 | 0.199 | 0.199 | 0.007 | 0 | 2545 |
+| evf_tspcmux_1 (72) | ss | 3 ps throughout (before) | 0.032 | 0.091 | 0.091 | 0.010 | 0 | 22113 |
+|  |  | **3 / 10 ps windows (now)** | 0.033 | 0.087 | 0.087 | 0.010 | 0 | 12825 |
+| evf_c2mosxor_2 (48) | ss | 3 ps throughout (before) | 0.039 | 0.122 | 0.493 | 0.019 | 0 | 14744 |
+|  |  | **3 / 10 ps windows (now)** | 0.041 | 0.144 | 0.613 | 0.022 | 0 | 9312 |
+| evf_c2mosmux_2 (72) | ss | 3 ps throughout (before) | 0.047 | 0.250 | 0.250 | 0.008 | 0 | 22130 |
+|  |  | **3 / 10 ps windows (now)** | 0.043 | 0.374 | 0.374 | 0.013 | 0 | 13937 |
+| evf_etspcmux_1 (72) | ss | 3 ps throughout (before) | 0.028 | 0.031 | 0.239 | 0.005 | 0 | 22114 |
+|  |  | **3 / 10 ps windows (now)** | 0.028 | 0.038 | 0.250 | 0.016 | 0 | 12777 |
+
+Over these 12 cell-corners (1 ps: 652110 points), the windows take 104233 points against 179127 at 3 ps
+throughout, with the same largest differences from 1 ps: offsets 0.054 ps (3 ps: 0.054), clock-to-Q near the
+limit 0.743 ps (0.746), references 0.022 ps (0.019), no verdict changed. Clock-to-Q far from the limit moves
+up to 3.3 ps (3.0 ps at 3 ps throughout) on copies pushed out far beyond it, whose verdict it cannot change.
+
+What each part of the schedule buys (an earlier run of the same study, the same 12 cell-corners, with the
+e1 window and decks of up to 6 copies; largest differences from 1 ps):
+
+| schedule | offset | clock-to-Q near | reference | points |
+|---|---|---|---|---|
+| 3 ps throughout | 0.060 | 0.618 | 0.019 | 131370 |
+| 3 / 10 ps windows, with e1 | 0.060 | 0.620 | 0.022 | 81804 |
+| coarse 20 ps | 0.061 | 1.285 | 0.051 | 71589 |
+| coarse 20 ps, no e1 window | 0.061 | 1.285 | 0.051 | 64391 |
+| coarse 40 ps | 0.148 | 1.765 | 0.256 | 66605 |
+| coarse 20 ps, 120 ps windows | 0.142 | 2.544 | 0.154 | 61908 |
+| fine 2 ps, coarse 20 ps | 0.039 | 0.937 | 0.042 | 97381 |
+| fine 4 ps, coarse 20 ps | 0.142 | 1.633 | 0.058 | 59284 |
+
+The coarse step is where a longer one goes wrong: at 20 ps clock-to-Q near the limit moves twice as much as at
+3 ps throughout (evf_c2mosmux_2 ss 1.29 ps, evf_tspcmux_1 ss 0.39 ps), at 40 ps three times. Windows shorter
+than 200 ps (120 ps) leave the nodes settling after the clock's inactive edge to the coarse step. The fine
+step stays 3 ps: 4 ps moves offsets 0.14 ps and clock-to-Q near the limit 1.6 ps.
+
+**The whole check, before and after** (`make sta-tran-check`, both committed Liberty files): in `cases.tsv`
+every verdict column (q_ok, tran_pass, sta_verdict, agree, note) is identical for all 1968 cases. Placed
+offsets moved by at most 0.03 ps (of the 6 ps window; tt 0.03, ss 0.01), OpenSTA slacks by at most 0.028 ps,
+reference clock-to-Q by at most 0.02 ps, clock-to-Q by at most 0.1 ps but for three violated-side copies far
+past the limit, which fail in both (tt hold rise: evf_c2mosnand_2 A 461.93 -> 460.18 ps, 1.86 x its reference;
+evf_c2mosnand_1 A 409.31 -> 408.73 ps, 1.52 x; evf_c2mosnand_2 B 380.28 -> 379.90 ps, 1.53 x).
+The copy runs are the same (325 at tt, 352 at ss) and every L - 5 / L + 5 copy is again 2.0 to 8.0 ps
+from L, every far copy within 3 ps of L + 15.
 
 ## Copies per deck
 
-All copies in one deck share ngspice's time step, so a large deck costs more per copy. These figures are for
-evf_tspcmux_1 at 3 ps; an empty deck costs 0.09 s.
+All copies in one deck share ngspice's time step: every copy's edges add time points to all of them, while
+reading the kit's models (about 0.1 s) is once per deck. With the windows, decks of 2, 3, 4, 6 and 8 copies
+cost 105-120 s of CPU on the same five cells at tt (evf_tspcmux_1, evf_c2mosmux_2, evf_etspcxor_2,
+evf_c2mos_1, evf_tspc_2), a spread within what the machine's load moves. Four copies to a deck are kept, in
+the same order as before (one pin and state together), because the deck also sets the DC start of a cell's
+floating nodes: the references of evf_c2mosnand_2 at ss in decks of their pin only (2 copies) instead of
+4 in order gave pin A's reference clock-to-Q 272.220 against 271.897 ps, both at a 1 ps step.
 
-| copies per deck | 1 | 2 | 4 | 8 | 16 |
-|---|---|---|---|---|---|
-| CPU per copy | 0.40 s | 0.365 s | 0.365 s | 0.41 s | 0.52 s |
+## Damaged copies: the corner's decks are read
 
-At 5 ps, a 48-copy deck costs 0.49 s per copy, against 0.30 s for one copy alone. The check therefore packs 4
-copies to a deck, one pin and state together, and runs the decks of a round on one pool of `--jobs` workers.
+A damaged copy differs from the committed file in one (pin, check, edge), and runs one cell at the damage
+corner after the whole corner has run in the same recipe. `--reuse` gives it that run's folder: a deck whose
+inputs (deck, netlist, `.spiceinit`, `steps.tsv`) are byte for byte those of one that ran there to its end
+takes that deck's results (`reused.txt` says which); ngspice is deterministic, so the results are the ones
+the deck would give. The references and the decks of the other constraints are read; the damaged
+constraint's decks and those they share run (swap 3, setup 12, flip 2 runs, against 5, 26 and 5).
 
-## CPU and wall time (all 30 flops, 8 cores, JOBS=8)
+## CPU (make sta-tran-check, all 30 flops, cores 6 and 7, JOBS=2)
 
-The work is fixed:
-- 840 copies per corner (2 references and 8 cases per (pin, state));
-- 916 copy runs at tt and 956 at ss, in 244 and 257 decks;
-- the placement reruns are about 10 % of the copy runs.
+Same machine and cores, one run after the other; CPU is user + system of every process of the stage
+(flow/stagetime.sh), points are ngspice's accepted time points.
 
-Its CPU time depends on what else runs on the machine:
+| stage | runs before | runs after | points before | points after | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|
+| sta-tran-tt | 325 | 325 | 342663 | 190231 | 654.3 | 451.7 |
+| sta-tran-ss | 352 | 352 | 370768 | 221002 | 843.7 | 492.4 |
+| sta-tran-damaged-swap | 5 | 3 | 5258 | 1671 | 4.8 | 2.7 |
+| sta-tran-damaged-setup | 26 | 12 | 27370 | 6878 | 44.0 | 14.1 |
+| sta-tran-damaged-flip | 5 | 2 | 5252 | 1176 | 8.9 | 2.9 |
+| total | 713 | 694 | 751311 | 420958 | 1555.7 | 963.8 |
 
-| run | ngspice CPU tt + ss | wall tt + ss | machine |
-|---|---|---|---|
-| final code, sta_tran.py direct | 371 + 392 = **764 s** | 55 + 58 s | quiet |
-| before the met-sibling placement (982 / 1066 copy runs) | 356 + 413 = 769 s | 63 + 65 s | quiet |
-| before the met-sibling placement (982 / 1066 copy runs) | 414 + 483 = 897 s | 54 + 63 s | another session's ngspice running |
-| final code, make sta-tran-check | 502 + 620 = 1122 s (make total 1175 s user, 210 s wall) | | another session's OpenROAD flow running |
-
-On a quiet machine a copy run costs about 0.40 s of CPU. The three damaged copies add about 15 s CPU, and OpenSTA
-takes about 0.2 s per cell. On CI's 2 cores, expect about 400 s of wall time for the target when nothing else is
-running. Nearly all the CPU is in ngspice.
-
-With the same verdicts, a 4 ps max step would save roughly 15 %. It would, however, let clock-to-Q of pushed-out
-copies move by up to 1.4 ps, which is not "well under 1 ps".
+The machine is shared: the same code's CPU moved by up to 20 % between runs (the first run before took 786.6
+and 1062.8 s at tt and ss while another run shared core 7). Of a deck's CPU, reading and expanding the kit
+models and the netlists is now about 30 % (it does not depend on the step), the DC operating point about 6 %,
+and the transient the rest.
