@@ -36,6 +36,13 @@
 #                          budget-unbudgeted  a stage that ran ngspice without a budget: fails, named;
 #                          budget-outside  an ngspice run outside every stage: fails; budget-malformed  a
 #                          budget without its point count: stops naming the file (tests/cases/budget/)
+#   damage-outside-build   flow/liberty/damage_lib.py writing its copy outside a build/ folder: refused
+#   damage-not-smaller     setup-min with a value above the entry: refused (not a damage), nothing written
+#   damage-wrong-option    an option the damage does not read (--with for table-min): refused, named
+#   damage-not-an-index    --at with a transition that is not an index of the table: refused, the indices named
+#   damage-equal-entries   swap-slew of two equal entries: refused (changes nothing)
+#   damage-catch-corners   swap-slew with its default corners: written, and the items that catch it are the
+#                          two table corners (the other side; tests/cases/statran/tables.lib)
 set -u
 out=$1
 rm -rf "$out"; mkdir -p "$out"
@@ -166,3 +173,27 @@ record budget-outside $? "$out/budget-outside.txt"
 budget_on at-limit malformed.toml; mv "$out/budget-at-limit.txt" "$out/budget-malformed.txt"
 brc malformed 2 && has budget-malformed "^$B/malformed.toml: budget.stage.\"regen x\" must hold sims and points"
 record budget-malformed $? "$out/budget-malformed.txt"
+
+# damage_lib.py's arguments on tests/cases/statran/tables.lib: each refusal exits 2 naming the reason and
+# writes nothing; the accepted swap-slew names the two table corners that must catch it
+L=tests/cases/statran/tables.lib
+damage() {  # case args...: exit code on the last line of $out/<case>.txt
+  local c=$1; shift
+  python3 flow/liberty/damage_lib.py --lib $L --catch "$out/build/$c.catch" "$@" > "$out/$c.txt" 2>&1; echo $? >> "$out/$c.txt"
+}
+refused() { [ "$(tail -1 "$out/$1.txt")" = 2 ] && has "$1" "$2" && [ ! -e "$out/build/$1.lib" ]; }
+mkdir -p "$out/build"
+damage damage-outside-build --out "$out/damage-outside-build.lib" table-min --cell demo_dff --pin D --check setup --edge rise
+refused damage-outside-build 'write it under build/' && [ ! -e "$out/damage-outside-build.lib" ]; record damage-outside-build $? "$out/damage-outside-build.txt"
+damage damage-not-smaller --out "$out/build/damage-not-smaller.lib" setup-min --cell demo_dff --pin D --edge rise --value 45
+refused damage-not-smaller "45 ps (--value) is not smaller than the file's 40 ps: not a damage"; record damage-not-smaller $? "$out/damage-not-smaller.txt"
+damage damage-wrong-option --out "$out/build/damage-wrong-option.lib" table-min --cell demo_dff --pin D --check setup --edge rise --with max,max
+refused damage-wrong-option '--with does not apply to table-min'; record damage-wrong-option $? "$out/damage-wrong-option.txt"
+damage damage-not-an-index --out "$out/build/damage-not-an-index.lib" flip-hold --cell demo_dff --pin D --edge rise --at 0.2,min
+refused damage-not-an-index '0.2 is not a data index of demo_dff D hold rise (0.0186, 0.174, 0.6408)'; record damage-not-an-index $? "$out/damage-not-an-index.txt"
+damage damage-equal-entries --out "$out/build/damage-equal-entries.lib" swap-slew --cell demo_mux --pin D1 --check hold --edge rise
+refused damage-equal-entries 'are equal: exchanging them changes nothing'; record damage-equal-entries $? "$out/damage-equal-entries.txt"
+damage damage-catch-corners --out "$out/build/damage-catch-corners.lib" swap-slew --cell demo_dff --pin D --check setup --edge fall
+[ "$(tail -1 "$out/damage-catch-corners.txt")" = 0 ] && [ -s "$out/build/damage-catch-corners.lib" ] \
+  && [ "$(cat "$out/build/damage-catch-corners.catch")" = $'D setup fall d=18.6 ck=18.6\nD setup fall d=640.8 ck=640.8' ]
+record damage-catch-corners $? "$out/damage-catch-corners.txt"

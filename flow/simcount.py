@@ -23,3 +23,12 @@ def record(deck, log):
     if path:
         with open(path, "a") as f:
             f.write(f"{deck}\t{accepted(log)}\n")
+
+
+def record_count(deck, points):
+    """One run of a deck whose accepted time points the runner counted itself (a run whose branches fork
+    from it: flow/liberty/sta_tran_spice.py counts each branch's points after its fork once)."""
+    path = os.environ.get("EVF_SIMLOG")
+    if path:
+        with open(path, "a") as f:
+            f.write(f"{deck}\t{points}\n")

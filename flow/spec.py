@@ -5,7 +5,7 @@ As a module (flow/ on sys.path):
     import spec
     S = spec.load()                   # the whole file (dict); exits 2 naming file and line if malformed
     spec.corner("ss")                 # {"name", "model", "process", "vdd_v", "temp_c", "liberty", "orfs", "rc"}
-    spec.sec(S["bench"]["statran"]["ramp_ps"], "ps")     # seconds
+    spec.sec(S["bench"]["statran"]["period_ps"], "ps")   # seconds
 As a program:
     flow/spec.py make OUT             Make include (SPEC_* variables)
     flow/spec.py tcl OUT              Tcl: the array evf_spec(<dotted.key>) of every scalar
@@ -52,7 +52,7 @@ def _rel(p):
 
 
 def get(key, S=None):
-    """Value at a dotted key ("bench.statran.ramp_ps"); a missing key is an error naming it."""
+    """Value at a dotted key ("bench.statran.period_ps"); a missing key is an error naming it."""
     v = S or load()
     for k in key.split("."):
         if not isinstance(v, dict) or k not in v:

@@ -13,7 +13,8 @@ make test
 
 `make` builds every cell and view into `build/` (git-ignored); `make test` runs the full check and
 ends with the line `N passed, M failed`. Both expect the machine's EDA tools (KLayout with `$PYTHON_EXE`'s
-klayout module, Magic, ngspice, Icarus, Yosys, OpenROAD, OpenSTA, ORFS in `$FLOW_HOME`) and the kit under
+klayout module, Magic, ngspice with its shared library `libngspice.so.0`, Icarus, Yosys, OpenROAD, OpenSTA,
+ORFS in `$FLOW_HOME`) and the kit under
 `$PDK_ROOT/ihp-sg13g2`; make sets `PDK=ihp-sg13g2` itself, stops at once if the kit is not there, and
 refuses any other kit name (`make PDK=nokit` is an error). `.ci/run` calls `make test`. On a new machine
 (even with an empty HOME, `HOME=$(mktemp -d) CI=true bash .ci/run </dev/null`) it first installs what is
@@ -84,7 +85,7 @@ designs/` for its values typed again outside comments.
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
-| `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and 5 and 15 ps outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
+| `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` table of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): at the four corners of each table (smallest and largest data and clock transition, ideal ramps on the pins), the data edge placed 5 ps inside and 5 and 15 ps outside the table's entry, in every state of the other data inputs; OpenSTA's met/violated at those transitions must match the transient's pass/fail everywhere (`reports/sta-tran.md`); then five damaged copies of the tables must be caught; `make sta-tran-unit`: the unit tests of its table reader, placement, step caps and damages (`flow/liberty/sta_tran_test.py`) |
 | `make designs` | `allcells`, `prbs7`, `ser8`, `des8` through OpenROAD-flow-scripts with kit buffers (NUM_CORES=2 and OR_SEED=42 stated in `mk/designs.mk`) (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 | `make open-check`, `gate-check`, `sta-gate-check` | the open list against the reports and the scope; the gate's own cases (see The gate) |
