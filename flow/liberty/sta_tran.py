@@ -121,8 +121,8 @@ FAR, FAR_TOL = _ps("far_ps"), _ps("far_tol_ps")
 D_GUARD, D_LATEST = _ps("d_guard_ps"), _ps("d_latest_ps")
 # Time step (flow/liberty/sta_tran_spice.py runs each deck): at most FINE within the fine windows, where an
 # edge of the bench is at work (fine_windows: from FINE_PRE before each source ramp after e1, the clock's
-# or a D edge's, to a time after its end: FINE_POST after the measured clock edge's, INACTIVE_POST after
-# the inactive one's, D_POST after a D edge's; and from the measured edge until Q has crossed, Q_POST
+# or a D edge's, to a time after its end: FINE_POST after the measured clock edge's and a D edge's,
+# INACTIVE_POST after the inactive one's; and from the measured edge until Q has crossed, Q_POST
 # after the push-out limit), within a ramp's window at least SLOW x its 0-100 % duration (a slow ramp
 # moves the circuit slowly); at most COARSE within SETTLE after the end of every ramp and window (the
 # circuit settling), at most QUIET elsewhere (settled, its state kept), no cap before the first ramp
@@ -133,7 +133,7 @@ COARSE = _ps("coarse_step_ps")
 QUIET = _ps("quiet_step_ps")
 SETTLE = _ps("settle_ps")
 FINE_PRE, FINE_POST = _ps("fine_pre_ps"), _ps("fine_post_ps")
-INACTIVE_POST, D_POST, Q_POST = _ps("inactive_post_ps"), _ps("d_post_ps"), _ps("q_post_ps")
+INACTIVE_POST, Q_POST = _ps("inactive_post_ps"), _ps("q_post_ps")
 SLOW = _B["slow_ramp_frac"]
 # Instances per deck: those of a deck share its fine windows and branch at its earliest D edge under
 # test, so more of them in a deck cost more time points each, while reading the kit models is once per
@@ -155,7 +155,7 @@ class Steps:
     windows (quiet=None), ngspice's trtol."""
 
     def __init__(self, fine=FINE, coarse=COARSE, quiet=QUIET, settle=SETTLE, pre=FINE_PRE, post=FINE_POST,
-                 ipost=INACTIVE_POST, dpost=D_POST, qpost=Q_POST, slow=SLOW, uniform=False, first_edge=False,
+                 ipost=INACTIVE_POST, dpost=FINE_POST, qpost=Q_POST, slow=SLOW, uniform=False, first_edge=False,
                  early=False, inactive=True, free_start=True, trtol=None):
         self.fine, self.coarse, self.quiet, self.settle, self.uniform = fine, coarse, quiet, settle, uniform
         self.pre, self.post, self.ipost, self.dpost, self.qpost, self.slow = pre, post, ipost, dpost, qpost, slow

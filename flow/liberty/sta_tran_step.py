@@ -15,7 +15,8 @@ finest). Every schedule runs the whole check on the cells (the pins are ideal so
 where they are placed under every schedule), and the clock-to-Q of the cases and references is compared
 with the reference's: the largest difference per schedule, cell and table corner (clock-to-Q also
 within 1.0..1.2 x the reference, near the push-out limit), the pass/fail verdicts that change, the
-accepted time points and the ngspice CPU seconds. Writes DIR/step.tsv and prints the table."""
+accepted time points and the ngspice CPU seconds (of the decks run, not those read with --reuse). Writes
+DIR/step.tsv and prints the table."""
 import argparse
 import concurrent.futures
 import math
@@ -72,6 +73,8 @@ def main(argv):
     ap.add_argument("--out", required=True)
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--schedules", default="u1,u3,w", help="the reference (finest) first")
+    ap.add_argument("--reuse", default=None, help="the --out of an earlier study: a schedule's decks with the "
+                    "same inputs there are read (sta_tran.py --reuse)")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     try:
@@ -91,7 +94,9 @@ def main(argv):
         for cell in cells:
             runs = {}
             for nm, sc in zip(names, scheds):
-                cr = st.CellRun(cell, a.corner, a.pex, os.path.join(a.out, nm), sc, pool)
+                old = os.path.join(a.reuse, nm) if a.reuse else None
+                cr = st.CellRun(cell, a.corner, a.pex, os.path.join(a.out, nm), sc, pool,
+                                reuse=old if old and os.path.isdir(old) else None)
                 cr.run()
                 runs[nm] = cr
             fine = runs[names[0]]
