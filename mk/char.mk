@@ -38,10 +38,10 @@ table: $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	  --times $(BUILD)/reports/char-times.tsv --corners $(CHAR_CORNERS) --jobs $(JOBS) $(CHAR_CELLS) | tee $(BUILD)/reports/char-run.log; \
 	  flow/stagetime.sh char-pairs $(CHARZ_CHAR) run --pex $(PEX_DIR) --out $(BUILD)/char-pairs --tsv $(BUILD)/reports/char-pairs.tsv \
 	  --times $(BUILD)/reports/char-pairs-times.tsv --corners tt --jobs $(JOBS) $$($(CHARZ_CHAR) pairs) | tee $(BUILD)/reports/char-pairs-run.log; \
-	  $(MAKE) --no-print-directory liberty-runs retention; \
+	  $(MAKE) --no-print-directory liberty-runs constraints retention; \
 	  t1=$$(date +%s.%N); awk -v a=$$t0 -v b=$$t1 -v n=$$(nproc) -v j=$(JOBS) 'BEGIN{printf "table runs wall %.1f s on %s cores (JOBS=%s)\n", b-a, n, j}' \
 	  > $(BUILD)/reports/char-wall.txt; grep -h "CPU s" $(BUILD)/reports/char-run.log $(BUILD)/reports/char-pairs-run.log \
-	  $(BUILD)/reports/lib-run.log $(BUILD)/reports/retention-run.log >> $(BUILD)/reports/char-wall.txt; cat $(BUILD)/reports/char-wall.txt
+	  $(BUILD)/reports/lib-run.log $(BUILD)/reports/constraint-run.log $(BUILD)/reports/retention-run.log >> $(BUILD)/reports/char-wall.txt; cat $(BUILD)/reports/char-wall.txt
 	@$(CHARZ_CHAR) table --tsv $(BUILD)/reports/char.tsv --layout $(BUILD)/reports/cells-layout.tsv --pex-tsv $(BUILD)/reports/pex.tsv \
 	  --sweep reports/sweep.md --comparison reports/comparison.md --datasheet reports/datasheet.md
 	@echo "wrote reports/comparison.md reports/datasheet.md"
@@ -65,7 +65,7 @@ $(REGEN)/retention.tsv: $(CHARZ_LIB) $(PEX_STAMP)
 
 # comparison.md and datasheet.md from the regenerated figures and the Liberty runs of liberty-check
 table-regen: $(REGEN)/char.tsv $(REGEN)/retention.tsv $(LIBTEST)/lib.tsv
-	@cp $(LIBTEST)/lib.tsv $(REGEN)/lib.tsv
+	@cp $(LIBTEST)/lib.tsv $(REGEN)/lib.tsv; cp $(LIB_DIR)/constraint.tsv $(REGEN)/constraint.tsv
 	@$(CHARZ_CHAR) table --tsv $(REGEN)/char.tsv --layout $(BUILD)/reports/cells-layout.tsv --pex-tsv $(BUILD)/reports/pex.tsv \
 	  --sweep reports/sweep.md --comparison $(REGEN)/comparison.md --datasheet $(REGEN)/datasheet.md > $(REGEN)/table.log 2>&1; \
 	  for f in comparison datasheet; do \

@@ -4,6 +4,13 @@
 #                           `liberty-runs` (3x4 clock-to-Q tables, pin caps, clock power, leakage of every
 #                           cell at each of those corners, build/reports/lib.tsv) then `liberty-write` (with
 #                           the setup/hold of build/reports/char.tsv). `make table` runs both (and retention)
+#   make constraints        setup/hold tables over data x clock pin transition (crates/charz/src/constraint.rs)
+#                           of every flop and kit flop at the characterised corners, and the smallest-transition
+#                           entry of each flop + kit gate bench at tt (the reports' pair section) ->
+#                           build/reports/constraint.tsv, copied to views/lib/constraint.tsv (committed; the
+#                           Liberty writer and the reports read it); `make table` runs it. Not repeated by
+#                           `make test`: every table is checked there against an independent transient at its
+#                           corner transitions (mk/statran.mk)
 #   make retention          lowest clock rate that keeps state, dynamic cells, at the retention corners of
 #                           the specification (flow.retention)
 #                           -> build/reports/retention.tsv (read by the comparison table and datasheet)
@@ -35,7 +42,7 @@ ARC_LIB := $(firstword $(LIB_FILES))
 DYN_CELLS = $(filter-out evf_c2mos_%,$(LIB_PLAIN))
 HALVED_CELL ?= evf_tspc_1
 
-.PHONY: liberty liberty-runs liberty-write retention liberty-check liberty-arc-check bench-char
+.PHONY: liberty liberty-runs liberty-write constraints retention liberty-check liberty-arc-check bench-char
 # `make` writes the Liberty files through `make table` (liberty-write); `liberty` is not in ALL_TARGETS,
 # where it would start a second table run beside that one
 ALL_TARGETS += bench-char
@@ -51,12 +58,25 @@ liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
 	@flow/stagetime.sh liberty $(CHARZ_LIB) run --pex $(PEX_DIR) --out $(BUILD)/liberty/runs --data $(BUILD)/reports/lib.tsv \
 	  --corners $(LIB_CORNERS) --jobs $(JOBS) $(LIB_CELLS) | tee $(BUILD)/reports/lib-run.log
 
-# The setup/hold and function figures the Liberty takes from the characterisation are committed
-# beside it (views/lib/char.tsv), so `make test` can regenerate the Liberty without the full table run.
+# The function figures the Liberty takes from the characterisation and its setup/hold tables are
+# committed beside it (views/lib/char.tsv, constraint.tsv), so `make test` can regenerate the Liberty
+# without the full table run.
 liberty-write: $(CHARZ_LIB)
 	@cp $(BUILD)/reports/char.tsv $(LIB_DIR)/char.tsv
-	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
+	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(LIB_DIR)
+
+# the cells of the Liberty and of the reports (CHAR_CELLS: the flops and the kit flops, mk/char.mk)
+CONS_CELLS = $(sort $(LIB_FLOPS) $(CHAR_CELLS))
+constraints: $(CHARZ_LIB) $(CHARZ_CHAR) $(BUILD)/pex.stamp
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh constraints $(CHARZ_LIB) constraints --pex $(PEX_DIR) --out $(BUILD)/constraints \
+	  --data $(BUILD)/reports/constraint-cells.tsv --corners $(LIB_CORNERS) --jobs $(JOBS) $(CONS_CELLS) | tee $(BUILD)/reports/constraint-run.log
+	@flow/stagetime.sh constraints-pairs $(CHARZ_LIB) constraints --pex $(PEX_DIR) --out $(BUILD)/constraints-pairs \
+	  --data $(BUILD)/reports/constraint-pairs.tsv --corners tt --points 1 --jobs $(JOBS) $$($(CHARZ_CHAR) pairs) \
+	  | tee -a $(BUILD)/reports/constraint-run.log
+	@{ cat $(BUILD)/reports/constraint-cells.tsv; tail -n +2 $(BUILD)/reports/constraint-pairs.tsv; } > $(BUILD)/reports/constraint.tsv.tmp \
+	  && mv $(BUILD)/reports/constraint.tsv.tmp $(BUILD)/reports/constraint.tsv && cp $(BUILD)/reports/constraint.tsv $(LIB_DIR)/constraint.tsv
 
 # `make liberty` alone: the setup/hold come from the last `make table` run (build/reports/char.tsv)
 liberty: $(CHARZ_LIB)
@@ -79,7 +99,7 @@ $(LIBTEST)/lib.tsv: $(CHARZ_LIB) $(PEX_STAMP)
 liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 	@mkdir -p $(BUILD)/liberty/test
 	@flow/liberty/sta_check.sh $(BUILD)/liberty/test $(LIB_CELLS)
-	@$(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv \
+	@$(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(BUILD)/liberty/test/lib >> $(BUILD)/liberty/test/run.log 2>&1; \
 	  for f in $(notdir $(LIB_FILES)); do \
 	  if diff -u $(LIB_DIR)/$$f $(BUILD)/liberty/test/lib/$$f > $(BUILD)/liberty/test/$$f.diff 2>&1; then st=pass; else st=fail; fi; \

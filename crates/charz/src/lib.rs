@@ -4,6 +4,7 @@
 //! Everything here uses only the standard library; ngspice, iverilog and vvp are run as programs.
 
 pub mod dominance;
+pub mod constraint;
 pub mod dont_use;
 pub mod kit;
 pub mod libcheck;

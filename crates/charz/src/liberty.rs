@@ -32,8 +32,10 @@
 //!   current in one phase; it is in these figures). (The supply current averaged over a window in
 //!   the held phase was negative for some dynamic cells: floating nodes drift and charge pumped
 //!   above VDD by the clock flows back into the supply.);
-//! - setup/hold: from the setup/hold bisection of `charz-char run` (views/lib/char.tsv, 10 %
-//!   clock-to-Q push-out, kit-inverter-driven pins), per data input: written as scalar constraints;
+//! - setup/hold: tables over data and clock pin transition from `charz-lib constraints`
+//!   (crate::constraint, views/lib/constraint.tsv; 10 % clock-to-Q push-out, ideal ramps on the
+//!   pins), per data input the worst over the states of the other inputs; a pin's max_transition is
+//!   the largest transition its tables reach (crate::constraint::usable);
 //! - evf_inv_1: A -> Y, same 3x4 grid, copy per point, A rises at 1 ns and falls at 3 ns; leakage =
 //!   supply current of a held input (a static inverter settles).
 use crate::measure::{load_dut, Dut};
@@ -782,6 +784,26 @@ fn table(s: &mut String, ind: &str, name: &str, t: &Table) {
     let _ = writeln!(s, "{ind}  );\n{ind}}}");
 }
 
+/// Name of the constraint table template (data pin transition x clock pin transition).
+pub fn constraint_template() -> String {
+    let n = slews().len();
+    format!("evf_constraint_{n}x{n}")
+}
+
+/// A setup/hold table over the first rows x columns of [`slews`] (data pin x clock pin transition).
+fn constraint(s: &mut String, ind: &str, name: &str, t: &[Vec<f64>]) {
+    let x = slews();
+    let (ni, nj) = (t.len(), t.first().map_or(0, |r| r.len()));
+    let _ = writeln!(s, "{ind}{name} ({}) {{", constraint_template());
+    let _ = writeln!(s, "{ind}  index_1 (\"{}\");", l3(&x[..ni]));
+    let _ = writeln!(s, "{ind}  index_2 (\"{}\");", l3(&x[..nj]));
+    let _ = writeln!(s, "{ind}  values ( \\");
+    for (i, row) in t.iter().enumerate() {
+        let _ = writeln!(s, "{ind}    \"{}\"{}", row.iter().map(|x| v6(*x)).collect::<Vec<_>>().join(", "), if i + 1 < t.len() { ", \\" } else { " \\" });
+    }
+    let _ = writeln!(s, "{ind}  );\n{ind}}}");
+}
+
 fn scalar(s: &mut String, ind: &str, name: &str, v: f64) {
     let _ = writeln!(s, "{ind}{name} (scalar) {{\n{ind}  values (\"{}\");\n{ind}}}", v6(v));
 }
@@ -793,9 +815,11 @@ fn pg_and_pin_attrs(s: &mut String, ind: &str) {
 /// Per-cell extra data for the Liberty writer.
 pub struct CellInfo {
     pub area: f64,
-    /// per data input: setup rise, setup fall, hold rise, hold fall (ns; named by the data edge at
-    /// the check, crate::setuphold::ARCS), the input's worst over the sensitizing states of the other inputs
-    pub sh: Vec<(String, [f64; 4])>,
+    /// per data input: the setup rise, setup fall, hold rise, hold fall tables (ns; named by the data
+    /// edge at the check, crate::setuphold::ARCS), each the input's worst over the sensitizing states
+    /// of the other inputs, by [data slew][clock slew] over the first points of [`slews`]: as many
+    /// rows as the pin's usable data slews, as many columns as the clock's (crate::constraint::usable)
+    pub sh: Vec<(String, [Vec<Vec<f64>>; 4])>,
     /// Why the cell is withdrawn from use (crate::dont_use), if it is.
     pub dont_use: Option<String>,
     /// Why the cell is left out of the files: a withdrawn cell that does not work at some corner (its
@@ -805,7 +829,8 @@ pub struct CellInfo {
 }
 
 /// What keeps a cell's characterisation at one corner out of a Liberty file: (not functional: why;
-/// the constraints with no passing offset, "D setup rise (up to 1 ns)").
+/// the constraints with no passing offset at the smallest transitions, "D setup rise (up to 1 ns)";
+/// `r` with its setup/hold tables applied, crate::measure::apply_tables).
 pub fn problems(r: &crate::measure::CellResult) -> (Option<String>, Vec<String>) {
     let ghz = crate::measure::clock_ghz();
     let nf = (r.mismatches != 0).then(|| format!("not functional in the {ghz} GHz energy run ({} of {} Q samples wrong)", r.mismatches, r.samples));
@@ -854,21 +879,25 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let pct = |k: &str| spec::num(&format!("threshold.{k}_pct"));
     let (p_delay, p_lo, p_hi) = (pct("delay"), pct("slew_lower"), pct("slew_upper"));
     let pushout = (crate::setuphold::push() - 1.0) * 100.0;
-    let sh_ramp = spec::num("bench.setuphold.ramp_ps");
     let c_wire = spec::num("bench.char.c_wire_ff");
-    let sh_period = spec::num("bench.setuphold.period_ps") / 1e3;
+    let ns = |k: &str| spec::num(&format!("bench.constraint.{k}_ps")) / 1e3;
+    let (sh_period, sh_e1, sh_early, sh_obs) = (ns("period"), ns("first_edge"), ns("d_early"), ns("observe"));
     let lib_period = spec::num("bench.liberty.period_ps") / 1e3;
-    let (dcell, lcell) = (crate::measure::driver(), crate::measure::load());
+    let lcell = crate::measure::load();
     let mut s = String::new();
     let _ = writeln!(s, "/* {name}: evalflop flip-flop cells, IHP SG13G2.");
     let _ = writeln!(s, "   Generated by `charz-lib write` (crates/charz/src/liberty.rs) from ngspice runs on the extracted");
     let _ = writeln!(s, "   netlists (Magic, C-only parasitics); corner {} = {}, {} V, {} C. Do not edit.", c.name, c.mos_lib, c.vdd, c.temp_c);
     let _ = writeln!(s, "   Delay tables: {}x{} grid (input slew {p_lo}-{p_hi} % x output load), ideal sources on the pins,", slews.len(), loads.len());
-    let _ = writeln!(s, "   capacitive load only; setup/hold: scalar constraints per data input (worst over the states of the");
-    let _ = writeln!(s, "   other inputs that pass it to Q) from the bisection on a {pushout:.0} % clock-to-Q push-out, pin to pin at");
-    let _ = writeln!(s, "   {p_delay} %, pins driven by kit {dcell} from {sh_ramp} ps ramps, Q loaded by {lcell} + {c_wire} fF, clock");
-    let _ = writeln!(s, "   period {sh_period} ns (reports/comparison.md); rise/fall_constraint named by the data pin's edge at the check");
-    let _ = writeln!(s, "   (hold rise = data rises after the clock edge); internal power: clock pin only (D held), supply");
+    let _ = writeln!(s, "   capacitive load only; setup/hold: tables over data pin x clock pin transition ({p_lo}-{p_hi} %) per data input");
+    let _ = writeln!(s, "   (worst over the states of the other inputs that pass it to Q), each entry from the search on a {pushout:.0} %");
+    let _ = writeln!(s, "   clock-to-Q push-out, pin to pin at {p_delay} %, D and CK ideal linear ramps on the pins, Q loaded by");
+    let _ = writeln!(s, "   {lcell} + {c_wire} fF, clock period {sh_period} ns, first active edge {sh_e1} ns after a DC start with the clock");
+    let _ = writeln!(s, "   inactive, D taking the captured value {sh_early} ns before the measured edge (hold copies and the reference),");
+    let _ = writeln!(s, "   Q read {sh_obs} ns after it; a pin's max_transition is the largest transition of its tables (a cell that");
+    let _ = writeln!(s, "   does not capture at a larger one has shorter tables, reports/datasheet.md); rise/fall_constraint named by");
+    let _ = writeln!(s, "   the data pin's edge at the check (hold rise = data rises after the clock edge); internal power:");
+    let _ = writeln!(s, "   clock pin only (D held), supply");
     let _ = writeln!(s, "   energy of one whole {lib_period} ns clock period (the state returns, so stored charge cancels), half on each");
     let _ = writeln!(s, "   edge, static current included (E-TSPC: counted again by cell_leakage_power, an upper bound);");
     let _ = writeln!(s, "   data-dependent energy is not in this file (see reports/datasheet.md). Leakage: power dissipated");
@@ -920,7 +949,9 @@ pub fn write_liberty(c: &Corner, data: &[LibData], info: &BTreeMap<String, CellI
     let _ = writeln!(s, "  default_operating_conditions : {name};");
     let _ = writeln!(s, "  lu_table_template ({}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;", template());
     let _ = writeln!(s, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", l3(&slews), l3(&loads));
-    let maxtr = slews[2];
+    let _ = writeln!(s, "  lu_table_template ({}) {{\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;", constraint_template());
+    let _ = writeln!(s, "    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", l3(&slews), l3(&slews));
+    let maxtr = slews[slews.len() - 1];
     let maxcap = loads[2];
     for r in data.iter().filter(|r| r.corner == c.name) {
         let inf = info.get(&r.cell).ok_or(format!("no area for {}", r.cell))?;
@@ -988,7 +1019,9 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
                 _ => ("D", &["D"]),
             };
             let _ = writeln!(s, "    ff (IQ,IQN) {{\n      clocked_on : \"{ck}\";\n      next_state : \"{next}\";\n    }}");
-            let _ = writeln!(s, "    pin (CK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : {maxtr};");
+            // the clock's usable transitions: the columns of the constraint tables (all pins alike)
+            let ck_tr = inf.sh.first().and_then(|(_, t)| t[0].first()).map_or(maxtr, |r| slews[r.len().max(1) - 1]);
+            let _ = writeln!(s, "    pin (CK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : {ck_tr};");
             pg_and_pin_attrs(&mut s, "      ");
             cap(&mut s, &r.cap_ck);
             let _ = writeln!(s, "      internal_power () {{");
@@ -997,7 +1030,12 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
             let _ = writeln!(s, "      }}\n    }}");
             // the bench's D input is the first of `dpins` (A; D0); the others have their own figures
             for (n, dp) in dpins.iter().enumerate() {
-                let _ = writeln!(s, "    pin ({dp}) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {maxtr};");
+                let sh = inf.sh.iter().find(|(p, _)| p == dp).map(|x| &x.1).ok_or(format!("{} {}: no setup/hold of pin {dp}", r.cell, c.name))?;
+                let ni = sh[0].len();
+                if ni == 0 || sh.iter().any(|t| t.len() != ni || t.iter().any(|row| row.is_empty() || row.len() != sh[0][0].len() || row.iter().any(|x| !x.is_finite()))) {
+                    return Err(format!("{} {}: the setup/hold tables of pin {dp} are not whole ({})", r.cell, c.name, crate::constraint::TSV_HEADER.split('\t').last().unwrap_or("")));
+                }
+                let _ = writeln!(s, "    pin ({dp}) {{\n      direction : \"input\";\n      nextstate_type : \"data\";\n      max_transition : {};", slews[ni - 1]);
                 pg_and_pin_attrs(&mut s, "      ");
                 let cc = if n == 0 {
                     r.cap_in
@@ -1005,11 +1043,10 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
                     r.cap_pins.iter().find(|(p, _)| p == dp).map(|x| x.1).ok_or(format!("{} {}: no capacitance of pin {dp}", r.cell, c.name))?
                 };
                 cap(&mut s, &cc);
-                let sh = inf.sh.iter().find(|(p, _)| p == dp).map(|x| x.1).ok_or(format!("{} {}: no setup/hold of pin {dp}", r.cell, c.name))?;
-                for (ty, a, b) in [(st, sh[0], sh[1]), (ht, sh[2], sh[3])] {
+                for (ty, a, b) in [(st, &sh[0], &sh[1]), (ht, &sh[2], &sh[3])] {
                     let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_type : {ty};");
-                    scalar(&mut s, "        ", "rise_constraint", a);
-                    scalar(&mut s, "        ", "fall_constraint", b);
+                    constraint(&mut s, "        ", "rise_constraint", a);
+                    constraint(&mut s, "        ", "fall_constraint", b);
                     let _ = writeln!(s, "      }}");
                 }
                 let _ = writeln!(s, "    }}");
@@ -1126,6 +1163,44 @@ mod tests {
         // offered for use: an error naming the cell and corner, never a silent omission or a bracket end
         assert!(super::omission("evf_x", false, &[ok("tt"), nf("ss")]).unwrap_err().contains("evf_x at ss"));
         assert!(super::omission("evf_x", false, &[un("tt")]).unwrap_err().contains("D hold fall"));
+    }
+    /// A flop whose setup/hold tables stop one data transition short (no capture beyond it): the D
+    /// pin's max_transition is the last transition of its tables, the clock's the last of the
+    /// columns, and every constraint group carries its own index (never an invented entry).
+    #[test]
+    fn shortened_constraint_tables() {
+        let x = slews();
+        let (ns, nl) = (x.len(), loads().len());
+        let t = vec![vec![0.1; nl]; ns];
+        let d = LibData {
+            cell: "evf_tspc_1".into(),
+            corner: "tt".into(),
+            delay: [t.clone(), t.clone()],
+            trans: [t.clone(), t],
+            cap_in: [0.002; 2],
+            cap_ck: [0.004; 2],
+            cap_pins: Vec::new(),
+            e_ck: [0.003; 2],
+            leak: 100.0,
+            leak_ck: [90.0, 110.0],
+        };
+        let tab = vec![vec![0.05; ns]; ns - 1];
+        let mut info = BTreeMap::new();
+        info.insert("evf_tspc_1".to_string(), CellInfo { area: 27.0, sh: vec![("D".into(), [tab.clone(), tab.clone(), tab.clone(), tab])], dont_use: None, omit: None });
+        let lib = write_liberty(&Corner::typ(), &[d], &info).unwrap();
+        let pin = |p: &str| lib[lib.find(&format!("pin ({p})")).unwrap()..].lines().find(|l| l.contains("max_transition")).unwrap().trim().to_string();
+        assert_eq!(pin("D"), format!("max_transition : {};", x[ns - 2]));
+        assert_eq!(pin("CK"), format!("max_transition : {};", x[ns - 1]));
+        let short = format!("index_1 (\"{}\");", l3(&x[..ns - 1]));
+        assert_eq!(lib.matches(&short).count(), 4, "{lib}");
+        assert_eq!(lib.matches(&format!("rise_constraint ({})", constraint_template())).count(), 2);
+        assert!(lib.contains("variable_1 : constrained_pin_transition;") && lib.contains("variable_2 : related_pin_transition;"));
+        // a table with a missing entry is refused
+        let mut bad = vec![vec![0.05; ns]; ns];
+        bad[1][1] = f64::NAN;
+        info.get_mut("evf_tspc_1").unwrap().sh = vec![("D".into(), [bad.clone(), bad.clone(), bad.clone(), bad])];
+        let d2 = LibData { cell: "evf_tspc_1".into(), corner: "tt".into(), delay: [vec![vec![0.1; nl]; ns], vec![vec![0.1; nl]; ns]], trans: [vec![vec![0.1; nl]; ns], vec![vec![0.1; nl]; ns]], cap_in: [0.002; 2], cap_ck: [0.004; 2], cap_pins: Vec::new(), e_ck: [0.003; 2], leak: 100.0, leak_ck: [90.0, 110.0] };
+        assert!(write_liberty(&Corner::typ(), &[d2], &info).unwrap_err().contains("not whole"));
     }
     #[test]
     fn interp_and_halve() {

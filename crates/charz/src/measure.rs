@@ -1,6 +1,8 @@
 //! Characterisation on extracted netlists (issue 6): energy per bit on PRBS7 data (and at 0 % /
-//! 100 % data activity), clock-to-Q rise/fall, function, the maximum toggle rate as a divide-by-2,
-//! and setup/hold (crate::setuphold), per data input for the merged-logic flops (issue 8).
+//! 100 % data activity), clock-to-Q rise/fall, function, the maximum toggle rate as a divide-by-2.
+//! Setup/hold are the Liberty's tables (crate::constraint, `charz-lib constraints`); the reports take
+//! their entries at the smallest transitions into [`CellResult::sh`] and the per-pin fields
+//! ([`apply_tables`]).
 //!
 //! Bench (both corners; stated in reports/comparison.md too):
 //! - DUT = Magic extraction, every device `pre_layout=0` (flow/magic/README.md), renamed `<cell>_pex`;
@@ -653,35 +655,21 @@ fn account(r: &mut CellResult, x: &Result<ngspice::RunOut>) -> Option<std::colle
     }
 }
 
-/// Setup/hold work of one cell, corner and sensitization.
-struct ShItem {
-    item: usize,
-    sens: Sens,
-    arcs: Vec<usize>,
-    dir: PathBuf,
-    tref: [f64; 2],
-    search: [crate::setuphold::Search; 4],
-}
-
 /// Runs all cells and corners. Cells that cannot be set up get a result with a note.
 /// Decks (all of one step run in parallel, one per core): per cell and corner one energy deck
 /// ([`energy_deck`]); `tog_rounds` rounds of one divide-by-2 deck (geometric bisection of
-/// [tog_lo, tog_hi]); per sensitization ([`sensitizations`]) rounds of one setup/hold deck holding
-/// the next trials of its arcs (crate::setuphold::Search), until every arc's search is done. The
-/// energy decks run with the first round of the others.
+/// [tog_lo, tog_hi]). The energy decks run with the first round of the others.
 /// With `full_prbs` the energy deck is the full 127-bit PRBS7 deck ([`prbs_deck`]).
 pub fn run(cells: &[String], corners: &[Corner], o: &Options) -> Result<Vec<CellResult>> {
     run_opts(cells, corners, o, false)
 }
 
 pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bool) -> Result<Vec<CellResult>> {
-    use crate::setuphold as sh;
     std::fs::create_dir_all(&o.out_dir).map_err(|e| e.to_string())?;
     let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
     let mut res = Vec::new();
     let mut items = Vec::new();
     let mut duts = Vec::new();
-    let mut shs: Vec<ShItem> = Vec::new();
     for cell in cells {
         let d = load_dut(&o.pex_dir, cell).and_then(|d| {
             if d.ports.iter().any(|(_, r)| *r == Role::Vdd) {
@@ -721,16 +709,6 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                     write(&dir.join("dut.spice"), &d.text)?;
                     let deck = if full_prbs { prbs_deck(d, c, o) } else { energy_deck(d, c, o) };
                     let energy = ngspice::own_folder(&dir, "energy.sp", &deck, &["dut.spice"])?;
-                    let it = items.len();
-                    // flop + kit gate benches: setup only (their table shows setup + clock-to-Q)
-                    let arcs: Vec<usize> = if kit_pair(cell).is_some() { vec![0, 1] } else { (0..4).collect() };
-                    let sens_all = if o.energy_only { Vec::new() } else { sensitizations(d) };
-                    for (k, sens) in sens_all.into_iter().enumerate() {
-                        let sdir = dir.join(format!("sh{k}"));
-                        std::fs::create_dir_all(&sdir).map_err(|e| format!("{}: {e}", sdir.display()))?;
-                        write(&sdir.join("dut.spice"), &d.text)?;
-                        shs.push(ShItem { item: it, sens, arcs: arcs.clone(), dir: sdir, tref: [f64::NAN; 2], search: Default::default() });
-                    }
                     let mut it = Item { ri: res.len(), di: duts.len(), c: c.clone(), dir, energy, klo: 0, khi: Item::n(o), lo_seen: false, hi_seen: false, seeded: false, n: Item::n(o) };
                     if o.energy_only {
                         // no toggle search: an empty bracket
@@ -745,9 +723,8 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
         }
         duts.push(d.ok());
     }
-    // Corners one after the other: the slow corner's setup/hold and toggle searches start from the
-    // typical corner's results (the setup/hold search starts around SLOW_RATIO x the typical figure,
-    // see setuphold::Search::seeded; the toggle bracket: Item::seed).
+    // Corners one after the other: the slow corner's toggle search starts from the typical corner's
+    // rate (Item::seed).
     for (ci, c) in corners.iter().enumerate() {
         let its: Vec<usize> = (0..items.len()).filter(|&i| items[i].c.name == c.name).collect();
         if ci > 0 && c.name == "ss" && !o.energy_only {
@@ -756,21 +733,6 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 if let Some(j) = items.iter().position(|x| x.c.name == "tt" && res[x.ri].cell == r.cell) {
                     let ft = res[items[j].ri].f_toggle;
                     items[i].seed(o, ft * 1e9);
-                }
-            }
-            for k in 0..shs.len() {
-                if items[shs[k].item].c.name != "ss" {
-                    continue;
-                }
-                let cell = &res[items[shs[k].item].ri].cell;
-                let twin = shs.iter().position(|x| items[x.item].c.name == "tt" && &res[items[x.item].ri].cell == cell && x.dir.file_name() == shs[k].dir.file_name());
-                if let Some(t) = twin {
-                    let seeds: Vec<f64> = (0..4).map(|a| {
-                        shs[t].search[a].result_offset(sh::ARCS[a].reference(shs[t].tref))
-                    }).collect();
-                    for a in 0..4 {
-                        shs[k].search[a] = sh::Search::seeded(sh::SLOW_RATIO * seeds[a], sh::SEED_HALF);
-                    }
                 }
             }
         }
@@ -794,29 +756,6 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 tjobs.push((i, k, jobs.len()));
                 jobs.push(job);
             }
-            // setup/hold: per sensitization one deck with the next trials of its arcs
-            let mut sjobs = Vec::new();
-            if round < sh::MAX_ROUNDS {
-                for (k, x) in shs.iter_mut().enumerate() {
-                    let it = &items[x.item];
-                    if it.c.name != c.name {
-                        continue;
-                    }
-                    let mut trials = Vec::new();
-                    for &a in &x.arcs {
-                        for off in x.search[a].next_batch() {
-                            trials.push((a, off));
-                        }
-                    }
-                    if trials.is_empty() {
-                        continue;
-                    }
-                    let d = with_sens(duts[it.di].as_ref().unwrap(), &x.sens);
-                    let job = ngspice::own_folder(&x.dir, &format!("sh_r{round}.sp"), &sh::deck(&d, &it.c, &trials, round == 0, o.c_wire, o.tstep), &["dut.spice"])?;
-                    sjobs.push((k, trials, jobs.len()));
-                    jobs.push(job);
-                }
-            }
             if jobs.is_empty() {
                 break;
             }
@@ -837,22 +776,6 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 let pass = account(r, &runs[j]).map_or(false, |m| toggle_pass(&m, 0, it.c.vdd));
                 it.update(k, pass);
             }
-            for (k, trials, j) in sjobs {
-                let x = &mut shs[k];
-                let it = &items[x.item];
-                let r = &mut res[it.ri];
-                let Some(m) = account(r, &runs[j]) else { continue };
-                if round == 0 {
-                    x.tref = sh::refs(&m);
-                    for a in 0..4 {
-                        x.search[a].lim = sh::push() * sh::ARCS[a].reference(x.tref);
-                    }
-                }
-                for (i, &(a, off)) in trials.iter().enumerate() {
-                    let t = sh::trial(&m, i, a, x.tref, it.c.vdd, x.sens.invert);
-                    x.search[a].update(off, t);
-                }
-            }
             round += 1;
         }
         // toggle results of this corner (the slow corner's bracket is seeded from them)
@@ -863,49 +786,6 @@ pub fn run_opts(cells: &[String], corners: &[Corner], o: &Options, full_prbs: bo
                 r.f_toggle = it.freq(o, it.klo) * 1e-9;
             }
         }
-    }
-    // setup/hold results: the bench configuration (first sensitization) and per data input the
-    // worst over its sensitizations
-    let mut per_pin: Vec<Vec<(String, [f64; 4])>> = vec![Vec::new(); items.len()];
-    let mut first_done = vec![false; items.len()];
-    for x in &shs {
-        let it = &items[x.item];
-        let r = &mut res[it.ri];
-        let mut v = [f64::NAN; 4];
-        for &a in &x.arcs {
-            let (mut p, _) = x.search[a].result(sh::ARCS[a].reference(x.tref));
-            // a search cut off by MAX_ROUNDS gives no figure (the Liberty writer then refuses the cell)
-            if !x.search[a].clone().next_batch().is_empty() {
-                p = f64::NAN;
-                r.note.push_str(&format!("{} {} [{}]: search not finished in {} rounds; ", x.sens.pin, sh::ARCS[a].name, x.sens.state, sh::MAX_ROUNDS));
-            }
-            v[a] = p * 1e12;
-            if !first_done[x.item] {
-                if p.is_nan() {
-                    r.note.push_str(&format!("{}: no pass up to {:.0} ps; ", sh::ARCS[a].name, sh::hi_ext() * 1e12));
-                } else if x.search[a].lo == sh::LO {
-                    r.note.push_str(&format!("{}: passes at the lowest offset (upper bound); ", sh::ARCS[a].name));
-                }
-            }
-        }
-        if !first_done[x.item] {
-            r.sh = v;
-            first_done[x.item] = true;
-        }
-        r.sh_states.push((x.sens.pin.clone(), x.sens.state.clone(), v));
-        let pp = &mut per_pin[x.item];
-        match pp.iter_mut().find(|(p, _)| *p == x.sens.pin) {
-            Some((_, w)) => {
-                for a in 0..4 {
-                    // worst = largest; a state with no passing offset makes the pin's figure unknown
-                    w[a] = if w[a].is_nan() || v[a].is_nan() { f64::NAN } else { w[a].max(v[a]) };
-                }
-            }
-            None => pp.push((x.sens.pin.clone(), v)),
-        }
-    }
-    for (i, it) in items.iter().enumerate() {
-        res[it.ri].sh_pins = per_pin[i].clone();
     }
     for it in &items {
         let r = &mut res[it.ri];
@@ -991,36 +871,44 @@ fn energy_from(r: &mut CellResult, m: &std::collections::HashMap<String, f64>, c
     }
 }
 
-pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tsetup_r_ps\tsetup_f_ps\thold_r_ps\thold_f_ps\tmismatches\truns\tsh_pins\tsh_states\tnote";
+pub const TSV_HEADER: &str = "cell\tcorner\te_prbs_fJ\te_0_fJ\te_100_fJ\te_dut_fJ\te_dpin_fJ\te_ckpin_fJ\ttcq_r_ps\ttcq_f_ps\tck_slew_ps\tf_toggle_GHz\tmismatches\truns\tnote";
 
-/// Per-pin setup/hold as "PIN=sr,sf,hr,hf;PIN=..." (ps; setup rise, setup fall, hold rise, hold fall).
-fn fmt_pins(v: &[(String, [f64; 4])]) -> String {
-    v.iter().map(|(p, x)| format!("{p}={:.1},{:.1},{:.1},{:.1}", x[0], x[1], x[2], x[3])).collect::<Vec<_>>().join(";")
-}
-
-/// Per-pin, per-state setup/hold as "PIN[S=0 D1=1]=sr,sf,hr,hf;..." (ps; "PIN[]" for a plain flop).
-fn fmt_states(v: &[(String, String, [f64; 4])]) -> String {
-    v.iter().map(|(p, st, x)| format!("{p}[{st}]={:.1},{:.1},{:.1},{:.1}", x[0], x[1], x[2], x[3])).collect::<Vec<_>>().join(";")
-}
-
-fn parse_states(t: &str) -> Vec<(String, String, [f64; 4])> {
-    parse_pins(t)
-        .into_iter()
-        .filter_map(|(k, x)| {
-            let (p, st) = k.strip_suffix(']')?.split_once('[')?;
-            Some((p.to_string(), st.to_string(), x))
-        })
-        .collect()
-}
-
-fn parse_pins(t: &str) -> Vec<(String, [f64; 4])> {
-    t.split(';')
-        .filter_map(|e| {
-            let (p, v) = e.rsplit_once('=')?;
-            let x: Vec<f64> = v.split(',').map(|y| y.parse().unwrap_or(f64::NAN)).collect();
-            (x.len() == 4).then(|| (p.to_string(), [x[0], x[1], x[2], x[3]]))
-        })
-        .collect()
+/// The setup/hold of the reports: per cell and corner the entries of its setup/hold tables
+/// (crate::constraint) at the smallest transitions. `sh` = the bench's own data input in its first
+/// state, `sh_pins` = each data input's worst over states, `sh_states` = every state (for the datasheet's
+/// worst-state column); a cell with no table keeps NaN (the reports print "-").
+pub fn apply_tables(rs: &mut [CellResult], tabs: &[crate::constraint::Table]) {
+    for r in rs.iter_mut() {
+        let mine: Vec<&crate::constraint::Table> = tabs.iter().filter(|t| t.cell == r.cell && t.corner == r.corner).collect();
+        let first = |t: &crate::constraint::Table| t.v.first().and_then(|row| row.first()).copied().unwrap_or(f64::NAN);
+        let mut pins: Vec<String> = Vec::new();
+        let mut states: Vec<String> = Vec::new();
+        for t in &mine {
+            if !pins.contains(&t.pin) {
+                pins.push(t.pin.clone());
+            }
+            let k = format!("{}[{}]", t.pin, t.state);
+            if t.state != "*" && !states.contains(&k) {
+                states.push(k);
+            }
+        }
+        let four = |pin: &str, state: &str| -> [f64; 4] {
+            let mut v = [f64::NAN; 4];
+            for t in mine.iter().filter(|t| t.pin == pin && t.state == state) {
+                v[t.arc] = first(t);
+            }
+            v
+        };
+        r.sh_pins = pins.iter().map(|p| (p.clone(), four(p, "*"))).collect();
+        r.sh_states = states
+            .iter()
+            .filter_map(|k| {
+                let (p, st) = k.strip_suffix(']')?.split_once('[')?;
+                Some((p.to_string(), if st == "-" { String::new() } else { st.to_string() }, four(p, st)))
+            })
+            .collect();
+        r.sh = r.sh_states.first().map_or([f64::NAN; 4], |x| x.2);
+    }
 }
 
 /// The TSV holds only figures that a rerun reproduces (no run times).
@@ -1030,9 +918,9 @@ pub fn write_tsv(p: &Path, rs: &[CellResult]) -> Result<()> {
     for r in rs {
         let _ = writeln!(
             s,
-            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.1}\t{}\t{}\t{}\t{}\t{}",
+            "{}\t{}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.2}\t{:.1}\t{:.1}\t{:.1}\t{:.2}\t{}\t{}\t{}",
             r.cell, r.corner, r.e_prbs, r.e_0, r.e_100, r.e_dut, r.e_dpin, r.e_ckpin, r.tcq_r, r.tcq_f, r.ck_slew, r.f_toggle,
-            r.sh[0], r.sh[1], r.sh[2], r.sh[3], r.mismatches, r.runs, fmt_pins(&r.sh_pins), fmt_states(&r.sh_states), r.note
+            r.mismatches, r.runs, r.note
         );
     }
     write(p, &s)
@@ -1052,8 +940,9 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
     let mut v = Vec::new();
     for l in t.lines().skip(1) {
         let f: Vec<&str> = l.split('\t').collect();
-        if f.len() < 20 {
-            return Err(format!("{}:{}: {} fields, the header has 21 ({TSV_HEADER})", p.display(), v.len() + 2, f.len()));
+        let n = TSV_HEADER.split('\t').count();
+        if f.len() < n - 1 {
+            return Err(format!("{}:{}: {} fields, the header has {n} ({TSV_HEADER})", p.display(), v.len() + 2, f.len()));
         }
         let x = |i: usize| f[i].parse::<f64>().unwrap_or(f64::NAN);
         v.push(CellResult {
@@ -1069,13 +958,11 @@ pub fn read_tsv(p: &Path) -> Result<Vec<CellResult>> {
             tcq_f: x(9),
             ck_slew: x(10),
             f_toggle: x(11),
-            sh: [x(12), x(13), x(14), x(15)],
-            mismatches: f[16].parse().unwrap_or(usize::MAX),
+            sh: [f64::NAN; 4],
+            mismatches: f[12].parse().unwrap_or(usize::MAX),
             samples: N_WIN,
-            runs: f[17].parse().unwrap_or(0),
-            sh_pins: parse_pins(f[18]),
-            sh_states: parse_states(f[19]),
-            note: f.get(20).unwrap_or(&"").to_string(),
+            runs: f[13].parse().unwrap_or(0),
+            note: f.get(14).unwrap_or(&"").to_string(),
             ..Default::default()
         });
     }
@@ -1150,13 +1037,24 @@ mod tests {
         }
     }
     #[test]
-    fn states_column_round_trip() {
-        let v = vec![("D0".to_string(), "S=0 D1=1".to_string(), [170.9, 131.1, -82.8, 25.0]), ("D".to_string(), String::new(), [1.0, 2.0, 3.0, f64::NAN])];
-        let back = super::parse_states(&super::fmt_states(&v));
-        assert_eq!(back.len(), 2);
-        assert_eq!((back[0].0.as_str(), back[0].1.as_str(), back[0].2[0]), ("D0", "S=0 D1=1", 170.9));
-        assert_eq!((back[1].0.as_str(), back[1].1.as_str()), ("D", ""));
-        assert!(back[1].2[3].is_nan());
+    fn tables_give_the_reports_setup_hold() {
+        use crate::constraint::Table;
+        let t = |pin: &str, state: &str, arc: usize, v: f64| Table { cell: "c".into(), corner: "tt".into(), pin: pin.into(), state: state.into(), arc, v: vec![vec![v, 99.0], vec![99.0, 99.0]] };
+        let mut tabs = Vec::new();
+        for a in 0..4 {
+            tabs.push(t("D0", "S=0 D1=0", a, 10.0 + a as f64));
+            tabs.push(t("D0", "S=0 D1=1", a, 20.0 + a as f64));
+            tabs.push(t("D0", "*", a, 20.0 + a as f64));
+        }
+        let mut rs = vec![super::CellResult { cell: "c".into(), corner: "tt".into(), ..Default::default() }, super::CellResult { cell: "c".into(), corner: "ss".into(), ..Default::default() }];
+        super::apply_tables(&mut rs, &tabs);
+        // the smallest transitions' entry; sh = the first state; the pin's worst over states
+        assert_eq!(rs[0].sh, [10.0, 11.0, 12.0, 13.0]);
+        assert_eq!(rs[0].sh_pins, vec![("D0".to_string(), [20.0, 21.0, 22.0, 23.0])]);
+        assert_eq!(rs[0].sh_states.len(), 2);
+        assert_eq!(rs[0].sh_states[1].1, "S=0 D1=1");
+        // no table at that corner: unknown, not zero
+        assert!(rs[1].sh.iter().all(|x| x.is_nan()) && rs[1].sh_pins.is_empty());
     }
     #[test]
     fn prbs7_balance() {

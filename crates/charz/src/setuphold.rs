@@ -1,21 +1,15 @@
-//! Setup and hold by a bracketing search on a clock-to-Q push-out criterion (issue 6), per data
-//! input and per sensitizing state of the other inputs (issue 8).
+//! Setup and hold: the push-out criterion and the bracketing search of one arc (issue 6), used by
+//! the setup/hold table bench (crate::constraint, which holds the bench: sources, timing, decks) at
+//! every point of the Liberty's tables, per data input and sensitizing state (issue 8).
 //!
-//! Bench per cell, corner and sensitization (crate::measure::sensitizations; its constants are the
-//! specification's, [bench.setuphold]): D (the driven data input) and CK each through a kit
-//! `sg13g2_inv_1` (ideal 40 ps ramps at their inputs); Q loaded
-//! as in the energy bench (kit `sg13g2_inv_1` + 2 fF), QN likewise. Ideal clock source: active
-//! edge e1 at [`first_edge`] (captures the old value, the circuit starts from its DC operating point with
-//! the clock inactive), e2 = e1 + [`period`] is the measured edge; the clock returns to its inactive
-//! level T/2 after e1. The run stops one time step after e2 + [`observe`], the last measurement.
 //! - arcs are named as Liberty names a constraint: by the edge of the data pin **at the check**
 //!   (OpenSTA reads a hold `rise_constraint` as the limit for a D rise after the clock edge):
-//!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before e2 (ideal source
-//!   times), capturing 1 (0); hold rise (fall): D goes to 0 (1) [`d_early`] before e2, is
-//!   captured, and rises (falls) `h` after e2;
-//! - pass: Q at e2 + [`observe`] is the new value (beyond 10 %/90 % VDD) and the clock-to-Q at e2 is at
-//!   most [`push`] x the reference clock-to-Q (same bench, D changed [`d_early`] before e2 and held;
-//!   two reference copies, new value 1 and 0, in the first round's deck);
+//!   setup rise (fall): D is 0 (1) from the start and rises (falls) `s` before the measured edge
+//!   e2, capturing 1 (0); hold rise (fall): D goes to 0 (1) well before e2, is captured, and rises
+//!   (falls) `h` after e2;
+//! - pass: Q at e2 + the bench's observation time is the new value (beyond 10 %/90 % VDD) and the
+//!   clock-to-Q at e2 is at most [`push`] x the reference clock-to-Q (same bench, D changed well
+//!   before e2 and held; two reference copies, new value 1 and 0, in the first round's deck);
 //! - search ([`Search`]): per arc a bracket of the source offset (largest failing trial, smallest
 //!   passing trial above it) narrowed until it is at most [`FINE`] (4.7 ps) wide, or [`FINE_STEEP`]
 //!   (1.2 ps) where the figure cannot be interpolated (the failing end did not fail by push-out
@@ -51,43 +45,13 @@
 //!   trials that close the final bracket when the failing one failed by push-out alone (Q reached
 //!   the new value); otherwise the pin offset of the passing end (the bound the bracket gives).
 //!   Pin-referenced, so driver delays do not enter.
-use crate::measure::{self, Dut};
-use crate::ngspice;
-use crate::postlayout::{active_edge, Edge, Role};
-use crate::{threshold, Corner};
+use crate::threshold;
 use std::collections::HashMap;
-use std::fmt::Write as _;
 use tech::spec;
 
-// The bench constants are those of the specification ([bench.setuphold], limit.setup_hold_pushout):
-// [`period`] (T), [`first_edge`] (E1), [`observe`] (OBS), [`ramp`], [`d_early`] (D_EARLY), [`push`]
-// (PUSH). The search constants below ([`LO`], [`HI`], [`FINE`], ...) are the method's.
+// The limit is the specification's (limit.setup_hold_pushout); the search constants below ([`LO`],
+// [`HI`], [`FINE`], ...) are the method's.
 
-/// Active edge to active edge (the measured edge is the second one), T.
-pub fn period() -> f64 {
-    spec::ps("bench.setuphold.period_ps")
-}
-/// First active edge (ideal source time), E1.
-pub fn first_edge() -> f64 {
-    spec::ps("bench.setuphold.first_edge_ps")
-}
-/// Q is checked this long after the measured edge, OBS.
-pub fn observe() -> f64 {
-    spec::ps("bench.setuphold.observe_ps")
-}
-/// Ramp of the ideal sources in front of the kit inverters.
-pub fn ramp() -> f64 {
-    spec::ps("bench.setuphold.ramp_ps")
-}
-/// The reference copies, and the hold copies before their checked edge, change D this long before
-/// the measured edge (ideal source time), D_EARLY: 0.8 ns after the previous active edge, inside its
-/// active phase, as a flop-to-flop path does and as the Liberty delay bench does (D changes a quarter
-/// period after an edge). Not at T/2 = 1 ns: there D changes as the clock returns to its inactive
-/// level, and evf_tspcmux_2's reference clock-to-Q came out 3.6 ps shorter than from 1.1 ns on (a
-/// flat region), which made its setup 15 ps pessimistic against an independent bench.
-pub fn d_early() -> f64 {
-    spec::ps("bench.setuphold.d_early_ps")
-}
 /// Clock-to-Q push-out that ends the window (x the reference clock-to-Q), PUSH.
 pub fn push() -> f64 {
     spec::num("limit.setup_hold_pushout")
@@ -102,12 +66,13 @@ pub const FINE: f64 = (HI - LO) / 256.0 * 1.001;
 /// figure is at most 1.2 ps pessimistic (4.7 ps was enough to fail the STA-against-transient check).
 pub const FINE_STEEP: f64 = FINE / 4.0;
 pub const MAX_ROUNDS: usize = 24;
-/// A search that finds no pass up to [`HI`] goes on up to half the period (hi_ext()): there the
-/// reference copies change D (D then changes as the clock returns to its inactive level before the
-/// measured edge), so a larger setup or hold cannot be stated at this bench period. (evf_tspcs_* at
-/// ss: clock-to-Q rise 0.68 ns, setup rise beyond 0.8 ns.)
+/// A search that finds no pass up to [`HI`] goes on up to a quarter of the bench period (hi_ext(),
+/// 1 ns): D then changes half-way between the measured edge and the clock's inactive edge before it
+/// (setup) or after it (hold), and a ramp of the largest transition (1.07 ns) reaches neither edge's
+/// 50 % point; a larger setup or hold is not stated. (evf_tspcs_* at ss: clock-to-Q rise 0.68 ns,
+/// setup rise beyond 0.8 ns.)
 pub fn hi_ext() -> f64 {
-    period() / 2.0
+    crate::constraint::period() / 4.0
 }
 
 /// One setup or hold arc, named by the edge of the data pin at the check (Liberty convention).
@@ -147,96 +112,6 @@ pub const ARCS: [Arc; 4] = [
     Arc { name: "hold rise", setup: false, edge: 1 },
     Arc { name: "hold fall", setup: false, edge: 0 },
 ];
-
-fn e2() -> f64 {
-    first_edge() + period()
-}
-
-/// Data pin events (ideal source time, level) of a trial of arc `a` at source offset `o`; the pin
-/// starts at the complement of the captured value (taken by the first edge).
-pub fn d_events(a: usize, o: f64) -> Vec<(f64, u8)> {
-    let arc = ARCS[a];
-    if arc.setup {
-        vec![(e2() - o, arc.edge)]
-    } else {
-        vec![(e2() - d_early(), arc.captured()), (e2() + o, arc.edge)]
-    }
-}
-
-/// Deck with one copy per trial (arc index, source offset) and, with `refs`, the two reference
-/// copies.
-pub fn deck(d: &Dut, c: &Corner, trials: &[(usize, f64)], refs: bool, c_wire: f64, tstep: f64) -> String {
-    let vdd = c.vdd;
-    let (t, e1, obs, ramp, d_early) = (period(), first_edge(), observe(), ramp(), d_early());
-    let (dcell, lcell) = (measure::driver(), measure::load());
-    let edge = active_edge(&d.cell);
-    let mut s = String::new();
-    let _ = writeln!(s, "* evalflop setup/hold: {}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", d.cell, c.name, c.mos_lib, vdd, c.temp_c);
-    if !d.ties.is_empty() {
-        let _ = writeln!(s, "* sensitization: {}", d.ties);
-    }
-    let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include {}\n.include dut.spice\n.temp {}", c.mos_lib, crate::kit::stdcell_spice().display(), c.temp_c);
-    let _ = writeln!(s, "Vvdd vdd 0 {vdd}\nVvss vss 0 0");
-    let (inact, act) = match edge {
-        Edge::Rise => (0u8, 1u8),
-        Edge::Fall => (1u8, 0u8),
-    };
-    // ideal source carries the inverse of the pin level (a kit inverter follows)
-    let ev = vec![(e1, 1 - act), (e1 + t / 2.0, 1 - inact), (e2(), 1 - act), (e2() + t / 2.0, 1 - inact)];
-    let _ = writeln!(s, "Vck ckn 0 {}", ngspice::pwl(&ngspice::digital_points(1 - inact, &ev, ramp, vdd)));
-    let ckdir = if edge == Edge::Rise { "RISE" } else { "FALL" };
-    let h = vdd * threshold::delay();
-    let has_qn = d.ports.iter().any(|(_, r)| *r == Role::Qn);
-    // copies: (id, new value, d events as (time, level) of the pin)
-    let mut copies: Vec<(String, u8, Vec<(f64, u8)>)> = Vec::new();
-    if refs {
-        for nv in [1u8, 0u8] {
-            copies.push((format!("ref{nv}"), nv, vec![(e2() - d_early, nv)]));
-        }
-    }
-    for (i, &(a, o)) in trials.iter().enumerate() {
-        copies.push((format!("t{i}"), ARCS[a].captured(), d_events(a, o)));
-    }
-    for (id, nv, evs) in &copies {
-        let inv: Vec<(f64, u8)> = evs.iter().map(|(t, b)| (*t, 1 - *b)).collect();
-        let _ = writeln!(s, "Vd{id} dn{id} 0 {}", ngspice::pwl(&ngspice::digital_points(*nv, &inv, ramp, vdd)));
-        let _ = writeln!(s, "Xdd{id} d{id} dn{id} vdd vss {dcell}\nXcd{id} ck{id} ckn vdd vss {dcell}");
-        let nodes: Vec<String> = d
-            .ports
-            .iter()
-            .map(|(_, r)| match r {
-                Role::Vdd | Role::TieHigh => "vdd".to_string(),
-                Role::Vss | Role::TieLow => "vss".to_string(),
-                Role::D => format!("d{id}"),
-                Role::Clock => format!("ck{id}"),
-                Role::Q => format!("q{id}"),
-                Role::Qn => format!("qn{id}"),
-            })
-            .collect();
-        let _ = writeln!(s, "Xdut{id} {} {}_pex", nodes.join(" "), d.cell);
-        let _ = writeln!(s, "Xlq{id} lq{id} q{id} vdd vss {lcell}\nCwq{id} q{id} 0 {c_wire:e}");
-        if has_qn {
-            let _ = writeln!(s, "Xlqn{id} lqn{id} qn{id} vdd vss {lcell}\nCwqn{id} qn{id} 0 {c_wire:e}");
-        }
-    }
-    // fixed step control: print step = maximum step; Q is checked at e2 + OBS, one step beyond it
-    // is all the deck needs
-    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}", e2() + obs + tstep);
-    let td = e2() - t / 4.0;
-    let tdd = e1 + t / 4.0;
-    for (id, nv, _) in &copies {
-        // Q's new value: the complement of D's for an inverting sensitization
-        let qdir = if (*nv ^ d.invert as u8) == 1 { "RISE" } else { "FALL" };
-        let _ = writeln!(s, ".meas tran tcq_{id} TRIG v(ck{id}) VAL={h} {ckdir}=1 TD={td:e} TARG v(q{id}) VAL={h} {qdir}=1 TD={td:e}");
-        let _ = writeln!(s, ".meas tran qs_{id} FIND v(q{id}) AT={:e}", e2() + obs);
-        let _ = writeln!(s, ".meas tran ckx_{id} WHEN v(ck{id})={h} {ckdir}=1 TD={td:e}");
-        // D pin crossings after e1: setup -> the one transition; hold -> the return (second)
-        let _ = writeln!(s, ".meas tran dx1_{id} WHEN v(d{id})={h} CROSS=1 TD={tdd:e}");
-        let _ = writeln!(s, ".meas tran dx2_{id} WHEN v(d{id})={h} CROSS=2 TD={tdd:e}");
-    }
-    let _ = writeln!(s, ".end");
-    s
-}
 
 /// Reference clock-to-Q (new value 1, new value 0) of a first-round deck.
 pub fn refs(m: &HashMap<String, f64>) -> [f64; 2] {
@@ -594,6 +469,7 @@ mod tests {
         // is 0); a setup rise_constraint a D rise before it (captured 1)
         let names: Vec<&str> = ARCS.iter().map(|a| a.name).collect();
         assert_eq!(names, ["setup rise", "setup fall", "hold rise", "hold fall"]);
+        use crate::constraint::{d_events, e2};
         for (a, arc) in ARCS.iter().enumerate() {
             let ev = d_events(a, 30e-12);
             let (t, lv) = *ev.last().unwrap();

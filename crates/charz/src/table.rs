@@ -190,7 +190,7 @@ fn tcq(r: &CellResult) -> f64 {
 }
 
 /// The bench paragraphs of reports/comparison.md: the constants of the specification ([bench.char],
-/// [bench.setuphold], [threshold], limit.setup_hold_pushout) and the search's own.
+/// [bench.constraint], [threshold], limit.setup_hold_pushout) and the search's own.
 fn bench_text() -> String {
     use crate::setuphold as sh;
     let n = |k: &str| spec::num(k);
@@ -205,8 +205,9 @@ fn bench_text() -> String {
     let (tog_lo, tog_hi) = (n("bench.char.toggle_lo_ghz"), n("bench.char.toggle_hi_ghz"));
     let tog_step = ((tog_hi / tog_lo).powf(1.0 / tog_n as f64) - 1.0) * 100.0;
     let ns = |k: &str| n(k) / 1e3;
-    let (e1, sh_t, d_early, obs) = (ns("bench.setuphold.first_edge_ps"), ns("bench.setuphold.period_ps"), ns("bench.setuphold.d_early_ps"), ns("bench.setuphold.observe_ps"));
-    let hi_ext = sh_t / 2.0;
+    let (e1, sh_t, d_early, obs) = (ns("bench.constraint.first_edge_ps"), ns("bench.constraint.period_ps"), ns("bench.constraint.d_early_ps"), ns("bench.constraint.observe_ps"));
+    let hi_ext = sh::hi_ext() * 1e9;
+    let s0 = crate::liberty::slews()[0];
     let push = sh::push();
     let pushout = (push - 1.0) * 100.0;
     let (close_w, seed_ratio, seed_half) = (sh::CLOSE_W * 1e12, sh::SLOW_RATIO, sh::SEED_HALF * 1e12);
@@ -239,10 +240,13 @@ frequency, {tog_edges} active edges, pass = Q at the last {tog_check} active-edg
 the geometric grid of {tog_n} steps over [{tog_lo}, {tog_hi}] GHz ({tog_step:.1} % apart), one deck per round; the slow corner starts from \
 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the \
 first failing one is given.\n\
-- **Setup / hold** (data input rise and fall): separate bench, first active edge {e1} ns after a DC start (it takes the \
-old value), the measured edge {sh_t} ns later; D and CK through kit inverters. Named as the Liberty names constraints, \
+- **Setup / hold** (data input rise and fall): the entries at the smallest transitions ({s0} ns on D and CK) of \
+the Liberty's setup/hold tables (`make constraints`, views/lib/constraint.tsv; the datasheet gives the largest entries \
+and any shortened table); the kit flops and the flop + kit gate benches measured the same way. Separate bench: D and CK \
+ideal linear ramps on the pins at each table transition ({s20}-{s80} %), first active edge {e1} ns after a DC start \
+(it takes the old value), the measured edge {sh_t} ns later. Named as the Liberty names constraints, \
 by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 \
-(1) {d_early} ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q \
+(1) {d_early} ns before the edge (a quarter period after the first), which takes it, and rises (falls) `h` after it. Pass = Q \
 reaches the new value (beyond {lo} %/{hi} % VDD, {obs} ns after the edge) **and** clock-to-Q is at most {push:.2} x the clock-to-Q \
 with D changed {d_early} ns before the edge and held ({pushout:.0} % push-out criterion). Search: a bracket of the offset, \
 [-400, 800] ps at first (on up to {hi_ext} ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one \
@@ -250,11 +254,14 @@ deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong 
 push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to {close_w:.0} ps closed at once by two \
 trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q \
 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the \
-limit more than once, evf_etspcmux_1); the slow corner starts with two trials {seed_half:.0} ps either side of {seed_ratio:.2} x the typical \
-corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin {dl} % minus D pin {dl} % (setup), D pin {dl} % minus CK pin \
+limit more than once, evf_etspcmux_1); the other table points start with two trials {seed_half:.0} ps (or more, the further the guess \
+reaches) either side of a guess from the points already found (the bilinear form through the four points of the two \
+smallest transitions), the slow corner either side of {seed_ratio:.2} x the typical corner's offset (left in steps growing \
+4x if the figure lies outside). Given: CK pin {dl} % minus D pin {dl} % (setup), D pin {dl} % minus CK pin \
 {dl} % (hold) at the {pushout:.0} % push-out point, interpolated between the two trials that close the final bracket when the \
 failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \
-extends beyond the edge.\n\
+extends beyond the edge. `make test` does not repeat these searches; it checks every table at its corner transitions \
+against an independent transient (`make sta-tran-check`).\n\
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
 D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on \
 A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are \
@@ -268,9 +275,13 @@ mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D
 
 /// Writes the comparison table and the datasheet.
 /// `sweep`: reports/sweep.md (its equal-delay section goes into the comparison); the pairs,
-/// retention and Liberty figures are read beside `tsv` (char-pairs.tsv, retention.tsv, lib.tsv).
+/// retention and Liberty figures are read beside `tsv` (char-pairs.tsv, retention.tsv, lib.tsv), and
+/// so are the setup/hold tables (constraint.tsv: the figures at the smallest transitions go into the
+/// tables of both reports, the largest entries into the datasheet).
 pub fn write_reports(tsv: &Path, layout_tsv: &Path, pex_tsv: &Path, sweep: &Path, comparison: &Path, datasheet: &Path) -> Result<()> {
-    let rs = measure::read_tsv(tsv)?;
+    let mut rs = measure::read_tsv(tsv)?;
+    let cons = crate::constraint::read_tsv(&tsv.with_file_name("constraint.tsv"))?;
+    measure::apply_tables(&mut rs, &cons);
     let lay = layout(layout_tsv)?;
     let mos = pex_mos(pex_tsv);
     let mut cells: Vec<String> = Vec::new();
@@ -369,7 +380,8 @@ extract each point, interpolate energy at the target).\n",
         let _ = writeln!(s);
     }
     // merged-logic flops against flop + separate kit gate (build/reports/char-pairs.tsv, `make table`)
-    if let Ok(pairs) = measure::read_tsv(&tsv.with_file_name("char-pairs.tsv")) {
+    if let Ok(mut pairs) = measure::read_tsv(&tsv.with_file_name("char-pairs.tsv")) {
+        measure::apply_tables(&mut pairs, &cons);
         let _ = write!(s, "{}", pairs_section(&rs, &pairs, &area));
     }
     let ret = crate::retention::read(&tsv.with_file_name("retention.tsv"));
@@ -399,6 +411,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n", stated.join(
     for c in &cells {
         let _ = writeln!(d, "## {c}\n");
         let _ = writeln!(d, "Area {} um2, {} transistors{}.\n", f2(area(c)), tr(c), if crate::kit::is_kit_cell(c) { " (kit cell, area from kit LEF)" } else { "" });
+        let mut left_out = false;
         if let Some(why) = withdrawn(c) {
             // the Liberty writer leaves a withdrawn cell out of the files if it does not work at some
             // corner (crate::liberty::omission)
@@ -410,6 +423,7 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n", stated.join(
                     nf.is_some() || !un.is_empty()
                 }))
                 .collect();
+            left_out = !out.is_empty();
             let lib = if out.is_empty() { "dont_use in the Liberty".to_string() } else { format!("not in the Liberty files: it does not work at {}", out.join(" and ")) };
             let _ = writeln!(d, "**Withdrawn from use** ({lib}; left out of allcells, the winner and the ranking): {why}.\n");
         }
@@ -427,20 +441,23 @@ are the Liberty figures (views/lib, ideal sources on the pins).\n", stated.join(
         let pins: Vec<String> = names.iter().find_map(|k| get(c, k)).map(|r| r.sh_pins.iter().map(|x| x.0.clone()).collect()).unwrap_or_default();
         // (named as the Liberty names them, by the data edge at the check: hold rise = D rises after
         // the clock edge)
+        // (the tables' entries at the smallest transitions, crate::measure::apply_tables)
+        let s0 = crate::liberty::slews()[0];
         if pins.len() <= 1 {
-            let _ = writeln!(d, "{}", row("setup D rise / D fall (ps)", &|r| format!("{} / {}", f1(r.sh[0]), f1(r.sh[1]))));
-            let _ = writeln!(d, "{}", row("hold D rise / D fall after the edge (ps)", &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
+            let _ = writeln!(d, "{}", row(&format!("setup D rise / D fall, {s0} ns transitions (ps)"), &|r| format!("{} / {}", f1(r.sh[0]), f1(r.sh[1]))));
+            let _ = writeln!(d, "{}", row(&format!("hold D rise / D fall after the edge, {s0} ns (ps)"), &|r| format!("{} / {}", f1(r.sh[2]), f1(r.sh[3]))));
         } else {
             for p in &pins {
                 let v = |r: &CellResult| r.sh_pins.iter().find(|x| &x.0 == p).map(|x| x.1).unwrap_or([f64::NAN; 4]);
-                let _ = writeln!(d, "{}", row(&format!("setup {p} rise / {p} fall (ps)"), &|r| format!("{} / {}", f1(v(r)[0]), f1(v(r)[1]))));
-                let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall after the edge (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
+                let _ = writeln!(d, "{}", row(&format!("setup {p} rise / {p} fall, {s0} ns transitions (ps)"), &|r| format!("{} / {}", f1(v(r)[0]), f1(v(r)[1]))));
+                let _ = writeln!(d, "{}", row(&format!("hold {p} rise / {p} fall after the edge, {s0} ns (ps)"), &|r| format!("{} / {}", f1(v(r)[2]), f1(v(r)[3]))));
                 let _ = writeln!(d, "{}", row("  worst state of the other inputs: setup r / f, hold r / f", &|r| worst_states(r, p)));
             }
         }
         let _ = writeln!(d, "{}", row("max toggle rate (GHz)", &|r| f2(r.f_toggle)));
         let _ = writeln!(d, "{}", row(&format!("energy run: wrong Q samples of {}", measure::N_WIN), &|r| if r.mismatches == usize::MAX { "-".into() } else { r.mismatches.to_string() }));
         let _ = write!(d, "{}", crate::retention::datasheet_lines(&ret, &libd, c));
+        let _ = write!(d, "{}", crate::constraint::datasheet_lines(&cons, c, !left_out));
         let notes: Vec<String> = names.iter().filter_map(|k| get(c, k).filter(|r| !r.note.is_empty()).map(|r| format!("{k}: {}", r.note))).collect();
         if !notes.is_empty() {
             let _ = writeln!(d, "\nNotes: {}", notes.join("; "));

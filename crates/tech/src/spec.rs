@@ -156,7 +156,7 @@ mod tests {
     #[test]
     fn ps_is_the_literal() {
         assert_eq!(ps("bench.char.ramp_ps"), 40e-12);
-        assert_eq!(ps("bench.setuphold.d_early_ps"), 1.2e-9);
+        assert_eq!(ps("bench.constraint.d_early_ps"), 3e-9);
         assert_eq!(ps("bench.char.period_ps"), 1e-9);
         assert_eq!(pct("threshold.slew_lower_pct"), 0.2);
     }

@@ -1,11 +1,13 @@
 //! charz-lib: Liberty views, the Liberty arc check, the STA netlist and the retention runs (issue 6).
 //! Usage: charz-lib run [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--jobs N] CELL...
-//!        charz-lib write [--data FILE] [--char-tsv FILE] [--layout FILE] [--corners tt,ss] --libdir DIR
+//!        charz-lib write [--data FILE] [--char-tsv FILE] [--constraints FILE] [--layout FILE] [--corners tt,ss] --libdir DIR
 //!        charz-lib check [--pex DIR] [--out DIR] [--jobs N] --lib FILE [--lib FILE...] CELL...
 //!        charz-lib halve --lib FILE --cell CELL --to FILE
 //!        charz-lib verilog --to FILE CELL...
 //!        charz-lib bench [--pex DIR] [--out DIR] --cell CELL --to FILE
 //!        charz-lib retention [--pex DIR] [--out DIR] [--data FILE] [--jobs N] CELL...
+//!        charz-lib constraints [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--points N] [--jobs N] CELL...
+//!                              (setup/hold tables over data and clock slew, crates/charz/src/constraint.rs)
 use charz::liberty::{self, CellInfo};
 use charz::Corner;
 use std::collections::BTreeMap;
@@ -23,6 +25,7 @@ fn main() {
     let mut out = PathBuf::from("build/liberty");
     let mut data = PathBuf::from("build/reports/lib.tsv");
     let mut char_tsv = PathBuf::from("build/reports/char.tsv");
+    let mut cons_tsv = PathBuf::from("views/lib/constraint.tsv");
     let mut layout = PathBuf::from("build/reports/cells-layout.tsv");
     let mut libdir = PathBuf::from("views/lib");
     let mut libs: Vec<PathBuf> = Vec::new();
@@ -30,6 +33,7 @@ fn main() {
     let mut hcell = String::new();
     let mut corners = Corner::characterised();
     let mut jobs = 0usize;
+    let mut points = charz::constraint::slews().len();
     let mut cells = Vec::new();
     while let Some(a) = args.next() {
         let mut val = || args.next().unwrap_or_else(|| die(format!("{a} needs a value")));
@@ -38,6 +42,7 @@ fn main() {
             "--out" => out = val().into(),
             "--data" => data = val().into(),
             "--char-tsv" => char_tsv = val().into(),
+            "--constraints" => cons_tsv = val().into(),
             "--layout" => layout = val().into(),
             "--libdir" => libdir = val().into(),
             "--lib" => libs.push(val().into()),
@@ -45,6 +50,7 @@ fn main() {
             "--cell" => hcell = val(),
             "--corners" => corners = val().split(',').map(|c| Corner::by_name(c).unwrap_or_else(|e| die(e))).collect(),
             "--jobs" => jobs = val().parse().unwrap_or_else(|_| die("bad --jobs".into())),
+            "--points" => points = val().parse().unwrap_or_else(|_| die("bad --points".into())),
             _ if a.starts_with("--") => die(format!("unknown option {a}")),
             _ => cells.push(a),
         }
@@ -68,7 +74,10 @@ fn main() {
         }
         "write" => {
             let v = liberty::read_data(&data).unwrap_or_else(|e| die(e));
-            let ch = charz::measure::read_tsv(&char_tsv).unwrap_or_else(|e| die(e));
+            let mut ch = charz::measure::read_tsv(&char_tsv).unwrap_or_else(|e| die(e));
+            let cons = charz::constraint::read_tsv(&cons_tsv).unwrap_or_else(|e| die(e));
+            // a constraint with no passing offset at the smallest transitions is a problem of its corner
+            charz::measure::apply_tables(&mut ch, &cons);
             let lay = std::fs::read_to_string(&layout).unwrap_or_else(|e| die(format!("{}: {e}", layout.display())));
             std::fs::create_dir_all(&libdir).unwrap_or_else(|e| die(e.to_string()));
             // per cell, once for all corner files: area, withdrawal, and whether it is left out (every
@@ -89,16 +98,21 @@ fn main() {
                     })
                     .collect();
                 let omit = liberty::omission(f[0], dont_use.is_some(), &per_corner).unwrap_or_else(|e| die(e));
-                cells.push((f[0], f[3].parse().unwrap_or(f64::NAN), dont_use, omit));
+                // the part of the setup/hold tables STA may use (a cell left out needs none)
+                let usable = match (charz::constraint::cell_usable(&cons, f[0]), &omit) {
+                    (Ok(u), _) => u,
+                    (Err(_), Some(_)) => None,
+                    (Err(why), None) => die(format!("{}: {}: {why}", cons_tsv.display(), f[0])),
+                };
+                cells.push((f[0], f[3].parse().unwrap_or(f64::NAN), dont_use, omit, usable));
             }
             for c in &corners {
                 let mut info = BTreeMap::new();
-                for (cell, area, dont_use, omit) in &cells {
-                    let sh = ch
-                        .iter()
-                        .find(|r| r.cell == *cell && r.corner == c.name)
-                        .map(|r| r.sh_pins.iter().map(|(pin, v)| (pin.clone(), v.map(|x| x * 1e-3))).collect())
-                        .unwrap_or_default();
+                for (cell, area, dont_use, omit, usable) in &cells {
+                    let sh = match (usable, omit) {
+                        (Some(u), None) => charz::constraint::cut(&cons, cell, &c.name, u).unwrap_or_else(|e| die(format!("{}: {e}", cons_tsv.display()))),
+                        _ => Vec::new(),
+                    };
                     info.insert(cell.to_string(), CellInfo { area: *area, sh, dont_use: dont_use.clone(), omit: omit.clone() });
                 }
                 let text = liberty::write_liberty(c, &v, &info).unwrap_or_else(|e| die(e));
@@ -128,6 +142,24 @@ fn main() {
             let t0 = std::time::Instant::now();
             let (n, cpu) = charz::retention::run(&pex, &out, &data, &cells, jobs).unwrap_or_else(|e| die(e));
             println!("charz-lib retention: {} cells, {n} ngspice runs, {cpu:.0} CPU s, wall {:.1} s (jobs {jobs})", cells.len(), t0.elapsed().as_secs_f64());
+        }
+        "constraints" => {
+            let t0 = std::time::Instant::now();
+            let o = charz::measure::Options::default();
+            let (tabs, inf) = charz::constraint::run(&pex, &out, &cells, &corners, points, jobs, o.c_wire, o.tstep).unwrap_or_else(|e| die(e));
+            for n in &inf.notes {
+                eprintln!("charz-lib constraints: {n}");
+            }
+            charz::constraint::write_tsv(&data, &tabs).unwrap_or_else(|e| die(e));
+            println!(
+                "charz-lib constraints: {} cells x {} corners, {} ngspice runs, {:.0} CPU s, wall {:.1} s (jobs {jobs}); wrote {}",
+                cells.len(),
+                corners.len(),
+                inf.runs,
+                inf.cpu,
+                t0.elapsed().as_secs_f64(),
+                data.display()
+            );
         }
         _ => die(format!("unknown mode {mode}")),
     }

@@ -81,7 +81,7 @@ designs/` for its values typed again outside comments.
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance) |
 | `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
 | `make dominance-check` | every N-MOS-like / ratioed block (from the rule checker) forced to its Table 1 condition on the extracted netlist at ss/sf/fs; `build/reports/dominance.tsv`, `reports/dominance.md` |
-| `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, setup/hold, toggle rate, retention) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
+| `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, toggle rate, retention; setup/hold tables by `make constraints`) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
 | `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): the data edge placed about 5 ps inside and 5 and 15 ps outside the Liberty value, in every state of the other data inputs; OpenSTA's met/violated must match the transient's pass/fail everywhere (`reports/sta-tran.md`) |
@@ -123,9 +123,19 @@ minimum over the other inputs' states, a hold constraint's sign flipped.
 
 ## Setup and hold in the Liberty
 
-Constraints are named as Liberty and OpenSTA read them, by the edge of the data pin at the check: a
-hold `rise_constraint` limits a data **rise after** the clock edge. Each is the worst over every state
-of the other data inputs that passes the pin to Q (the datasheet names the worst state). A withdrawn
+Setup and hold are tables over the data pin's and the clock pin's transition (`make constraints`,
+`crates/charz/src/constraint.rs`, committed as `views/lib/constraint.tsv`): 3 x 3 points from 0.0186 ns
+to the pins' `max_transition` (the delay tables' input slews), D and CK driven by ideal ramps on the pins,
+each entry found by a search on a 10 % clock-to-Q push-out. The reports' setup/hold (comparison,
+datasheet, the kit flops and the flop + kit gate benches alike) are the entries at the smallest
+transitions. A cell that does not capture at some transition gets shorter tables and a lower
+`max_transition` on that pin, never an invented entry; the datasheet says so (`evf_etspcf_*`: no
+setup rise or hold fall passes with a 0.6408 ns clock at tt, so their CK pins stop at 0.174 ns).
+Constraints are named as Liberty and OpenSTA read them, by the edge of the data pin at the check: a hold
+`rise_constraint` limits a data **rise after** the clock edge. Each entry is the worst over every state of
+the other data inputs that passes the pin to Q (the datasheet names the worst state). `make test` does not
+repeat the table searches (about 17000 CPU seconds, 12000 ngspice runs); it checks every table at its four
+corner transitions against an independent transient (`make sta-tran-check`). A withdrawn
 cell that does not work at some corner (`evf_tspcs_*`: not functional at ss, no setup that passes) is
 left out of both files, whose headers say so, rather than given figures STA would trust: the corner
 files must hold the same cells, since OpenSTA (and ORFS) link every cell at each corner. A cell offered

@@ -8,7 +8,7 @@ Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell lay
 - **Function**: in the same run Q is sampled T/10 before each active edge of the 16 measured periods and must equal the bit taken at the previous edge, beyond 10 %/90 % VDD (every 4-bit history once); a cell with any wrong sample is marked NOT FUNCTIONAL and left out of the winner and the ranking (its numbers are shown for the record only).
 - **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the first failing one is given.
-- **Setup / hold** (data input rise and fall): separate bench, first active edge 0.2 ns after a DC start (it takes the old value), the measured edge 2 ns later; D and CK through kit inverters. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 1.2 ns before the edge (in the previous active phase), which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D changed 1.2 ns before the edge and held (10 % push-out criterion). Search: a bracket of the offset, [-400, 800] ps at first (on up to 1 ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to 19 ps closed at once by two trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the slow corner starts with two trials 6 ps either side of 1.65 x the typical corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window extends beyond the edge.
+- **Setup / hold** (data input rise and fall): the entries at the smallest transitions (0.0186 ns on D and CK) of the Liberty's setup/hold tables (`make constraints`, views/lib/constraint.tsv; the datasheet gives the largest entries and any shortened table); the kit flops and the flop + kit gate benches measured the same way. Separate bench: D and CK ideal linear ramps on the pins at each table transition (20-80 %), first active edge 0.7 ns after a DC start (it takes the old value), the measured edge 4 ns later. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 3 ns before the edge (a quarter period after the first), which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D changed 3 ns before the edge and held (10 % push-out criterion). Search: a bracket of the offset, [-400, 800] ps at first (on up to 1 ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to 19 ps closed at once by two trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the other table points start with two trials 6 ps (or more, the further the guess reaches) either side of a guess from the points already found (the bilinear form through the four points of the two smallest transitions), the slow corner either side of 1.65 x the typical corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window extends beyond the edge. `make test` does not repeat these searches; it checks every table at its corner transitions against an independent transient (`make sta-tran-check`).
 - **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.
 
 ## Winner at equal clock-to-Q (sizing sweep, tt, extracted)
@@ -49,75 +49,75 @@ By energy x clock-to-Q (tt, fJ*ns): `evf_tspc_1` 2.4, `evf_tspc_2` 2.9, `evf_c2m
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 132.3 / 120.1 | -34.8 / -89.3 | 2.83 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 142.1 / 117.1 | -38.8 / -86.7 | 2.28 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 267.5 / 224.9 | -75.7 / -146.9 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 182.1 / 163.9 | -66.4 / -130.7 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 138.3 / 151.5 | -45.2 / -126.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 162.8 / 149.2 | -53.0 / -115.0 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 199.3 / 216.5 | -72.7 / -163.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 179.5 / 193.6 | -58.2 / -154.0 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -14.0 / 71.1 | 45.1 / -37.4 | 5.42 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -27.6 / 70.3 | 67.7 / -40.0 | 4.86 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.0 / 2.3 | -20.7 / 24.4 | 5.42 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 50.1 / -0.8 | -23.0 / 38.3 | 4.36 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | 7.7 / 127.4 | 57.0 / -45.6 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -7.7 / 106.0 | 48.8 / -52.3 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -16.8 / 72.3 | 46.4 / -34.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -13.7 / 100.2 | 59.1 / -77.9 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -8.5 / 197.6 | 151.6 / -103.4 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -6.3 / 155.2 | 58.7 / -86.1 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 39.1 / 75.8 | 39.4 / -45.4 | 4.86 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 37.2 / 67.5 | 43.6 / -39.2 | 5.13 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 40.3 / 131.1 | 24.8 / -83.7 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 30.7 / 127.0 | 56.1 / -78.3 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 7.2 / 87.8 | 33.0 / -56.2 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | -0.8 / 101.5 | 48.9 / -68.7 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 32.2 / -33.3 | -10.3 / 73.7 | 4.36 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 25.4 / -29.8 | -4.7 / 68.2 | 3.71 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 375.0 / 92.3 | 33.0 / -35.1 | 1.33 | 0 |  |
-| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 464.1 / 97.8 | 33.4 / 18.2 | 1.26 | 0 |  |
-| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 67.2 / 170.9 | 6.3 / -109.1 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 43.1 / 178.4 | 16.5 / -107.4 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 165.3 / 141.5 | -26.5 / -31.1 | 2.83 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 162.5 / 142.7 | -16.7 / -27.8 | 2.68 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 37.5 | 23.5 | 51.3 | 128.0 | 222.4 | 175.2 | 6.6 | 146.8 / 124.1 | -44.3 / -88.7 | 2.83 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 42.3 | 25.7 | 58.5 | 164.7 | 248.8 | 206.8 | 8.7 | 155.3 / 119.3 | -50.7 / -84.0 | 2.28 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 43.4 | 24.4 | 61.9 | 186.6 | 243.6 | 215.1 | 9.3 | 280.0 / 230.6 | -86.9 / -143.8 | 1.94 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 46.5 | 28.6 | 64.0 | 174.8 | 261.8 | 218.3 | 10.2 | 193.3 / 164.6 | -85.5 / -125.4 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 42.5 | 25.8 | 59.0 | 268.5 | 203.0 | 235.8 | 10.0 | 147.2 / 151.8 | -57.1 / -123.8 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 43.2 | 25.1 | 61.0 | 248.8 | 164.9 | 206.9 | 8.9 | 168.9 / 148.5 | -67.3 / -110.7 | 2.54 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 42.8 | 23.7 | 61.4 | 154.2 | 235.4 | 194.8 | 8.3 | 207.1 / 217.9 | -78.0 / -159.0 | 2.16 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 53.0 | 31.0 | 74.5 | 203.2 | 277.1 | 240.2 | 12.7 | 195.5 / 195.6 | -72.1 / -147.6 | 2.28 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 68.0 | 61.6 | 74.5 | 92.7 | 122.1 | 107.4 | 7.3 | -12.6 / 71.0 | 38.8 / -36.7 | 5.42 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 71.6 | 63.7 | 79.7 | 123.0 | 148.7 | 135.8 | 9.7 | -23.2 / 68.6 | 58.8 / -37.9 | 4.86 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 99.7 | 93.0 | 106.0 | 106.3 | 109.9 | 108.1 | 10.8 | 47.9 / 2.9 | -22.7 / 22.4 | 5.42 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 101.0 | 92.3 | 109.3 | 114.3 | 128.9 | 121.6 | 12.3 | 52.4 / -1.7 | -27.3 / 37.4 | 4.36 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 77.7 | 68.1 | 87.4 | 122.4 | 153.8 | 138.1 | 10.7 | -14.0 / 127.7 | 40.3 / -40.2 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 70.5 | 61.2 | 79.8 | 114.1 | 133.4 | 123.8 | 8.7 | -6.7 / 107.6 | 45.5 / -52.0 | 4.36 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 73.3 | 64.3 | 82.5 | 185.0 | 152.5 | 168.8 | 12.4 | -10.8 / 71.1 | 35.1 / -33.2 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 73.9 | 62.9 | 85.1 | 217.0 | 158.7 | 187.8 | 13.9 | -11.7 / 99.3 | 51.9 / -75.4 | 3.51 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 74.1 | 65.1 | 83.4 | 104.0 | 184.4 | 144.2 | 10.7 | -15.2 / 198.5 | 138.8 / -102.3 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 83.3 | 70.6 | 96.0 | 144.1 | 169.2 | 156.6 | 13.0 | -13.9 / 155.7 | 46.9 / -80.1 | 2.83 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 20.9 | 13.2 | 28.6 | 98.0 | 131.5 | 114.8 | 2.4 | 35.1 / 76.4 | 33.0 / -44.9 | 4.86 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 23.2 | 13.4 | 32.8 | 114.0 | 137.1 | 125.5 | 2.9 | 31.6 / 68.9 | 34.8 / -37.9 | 5.13 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 31.1 | 18.8 | 43.2 | 113.2 | 134.3 | 123.8 | 3.8 | 24.9 / 124.0 | 17.7 / -73.0 | 3.71 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 32.0 | 17.4 | 46.5 | 133.1 | 167.7 | 150.4 | 4.8 | 18.5 / 122.8 | 49.1 / -71.9 | 3.91 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 24.6 | 13.2 | 35.9 | 183.3 | 171.7 | 177.5 | 4.4 | 8.1 / 86.3 | 26.4 / -54.3 | 3.33 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 27.5 | 14.6 | 40.4 | 188.0 | 153.9 | 170.9 | 4.7 | 0.9 / 100.4 | 40.2 / -67.2 | 3.71 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 73.5 | 66.3 | 79.9 | 154.0 | 152.7 | 153.3 | 11.3 | 31.4 / -30.6 | -9.8 / 69.3 | 4.36 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 75.1 | 66.1 | 83.2 | 141.5 | 173.5 | 157.5 | 11.8 | 23.3 / -27.3 | -2.7 / 64.8 | 3.71 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 18.4 | 4.9 | 30.8 | 360.6 | 142.3 | 251.5 | 4.6 | 381.5 / 93.6 | 26.8 / -37.3 | 1.33 | 0 |  |
+| evf_tspcs_2 | 34.47 | 14 | 20.3 | 4.3 | 35.4 | 445.2 | 156.5 | 300.9 | 6.1 | 471.4 / 101.5 | 27.2 / 12.4 | 1.26 | 0 |  |
+| evf_tspcxor_1 | 63.50 | 22 | 28.6 | 15.0 | 41.7 | 97.0 | 114.1 | 105.5 | 3.0 | 38.3 / 160.8 | 6.3 / -95.3 | 3.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 34.2 | 18.3 | 49.7 | 123.4 | 137.0 | 130.2 | 4.5 | 31.5 / 171.0 | 18.0 / -95.3 | 3.15 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 45.1 | 27.1 | 62.9 | 151.9 | 162.0 | 156.9 | 7.1 | 168.5 / 148.2 | -27.8 / -35.7 | 2.83 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 49.0 | 27.2 | 70.5 | 174.0 | 173.6 | 173.8 | 8.5 | 166.1 / 149.6 | -17.9 / -32.4 | 2.68 | 0 |  |
 
 ## Corner ss (mos_ss, 1.08 V, 125 C), extracted netlists
 
 | cell | area um2 | transistors | E/bit PRBS7 fJ | E 0 % fJ | E 100 % fJ | clk-Q rise ps | clk-Q fall ps | clk-Q mean ps | E x clk-Q fJ*ns | setup r/f ps | hold r/f ps | toggle GHz | Q errors | note |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 218.9 / 193.2 | -57.8 / -141.4 | 1.65 | 0 |  |
-| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 234.9 / 187.6 | -64.8 / -136.9 | 1.48 | 0 |  |
-| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 432.3 / 364.3 | -124.3 / -229.8 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 303.1 / 263.4 | -106.7 / -206.6 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 229.9 / 243.3 | -74.0 / -198.8 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 269.0 / 239.8 | -87.8 / -180.7 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 329.8 / 348.9 | -119.4 / -256.9 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 297.0 / 310.3 | -94.2 / -242.3 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -25.2 / 118.3 | 76.2 / -67.8 | 3.33 | 0 |  |
-| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -49.3 / 116.3 | 114.5 / -70.8 | 2.83 | 0 |  |
-| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 84.5 / 5.0 | -42.7 / 43.4 | 3.33 | 0 |  |
-| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 89.4 / -2.8 | -48.0 / 64.8 | 2.99 | 0 |  |
-| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -30.6 / 212.7 | 95.2 / -93.9 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -14.7 / 176.9 | 81.6 / -94.4 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -28.5 / 119.8 | 77.8 / -67.0 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -25.9 / 164.1 | 100.9 / -137.7 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -13.3 / 319.8 | 259.1 / -194.0 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -16.2 / 253.1 | 96.4 / -161.4 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 70.5 / 123.4 | 66.1 / -76.5 | 2.99 | 0 |  |
-| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 65.3 / 109.6 | 72.3 / -64.8 | 2.99 | 0 |  |
-| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 73.9 / 215.0 | 42.5 / -142.7 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 57.6 / 207.6 | 94.3 / -123.8 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
-| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 14.1 / 142.1 | 57.5 / -96.8 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 1.7 / 163.7 | 82.9 / -113.3 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
-| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 57.7 / -56.3 | -24.6 / 121.6 | 2.68 | 0 |  |
-| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 45.7 / -49.2 | -14.9 / 113.7 | 2.28 | 0 |  |
-| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | 860.9 / 147.8 | 57.7 / 214.8 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong) |
-| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | - / 153.9 | 57.7 / - | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps; hold fall: no pass up to 1000 ps |
-| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 121.4 / 278.3 | 11.9 / -187.5 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 76.9 / 289.7 | 27.6 / -188.9 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
-| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 279.7 / 234.2 | -29.4 / -43.6 | 1.74 | 0 |  |
-| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 276.1 / 236.4 | -16.3 / -38.6 | 1.65 | 0 |  |
+| evf_c2mos_1 | 45.36 | 24 | 30.4 | 19.0 | 41.5 | 213.0 | 359.8 | 286.4 | 8.7 | 242.1 / 198.7 | -73.0 / -136.4 | 1.65 | 0 |  |
+| evf_c2mos_2 | 48.99 | 26 | 34.2 | 20.9 | 47.3 | 278.9 | 400.7 | 339.8 | 11.6 | 254.7 / 188.7 | -84.8 / -127.4 | 1.48 | 0 |  |
+| evf_c2mosmux_1 | 76.20 | 32 | 35.4 | 19.7 | 50.7 | 344.5 | 397.2 | 370.9 | 13.1 | 457.3 / 371.3 | -146.1 / -222.7 | 1.19 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosmux_2 | 83.46 | 34 | 37.5 | 23.2 | 51.4 | 294.7 | 423.2 | 358.9 | 13.5 | 320.6 / 261.1 | -143.0 / -194.3 | 1.33 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_c2mosnand_1 | 54.43 | 26 | 34.5 | 20.9 | 47.8 | 440.6 | 333.2 | 386.9 | 13.3 | 245.1 / 242.1 | -96.6 / -192.4 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosnand_2 | 54.43 | 28 | 35.0 | 20.3 | 49.4 | 404.5 | 272.7 | 338.6 | 11.9 | 279.4 / 235.1 | -116.1 / -169.1 | 1.48 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_c2mosxor_1 | 76.20 | 32 | 34.6 | 19.2 | 49.6 | 260.2 | 380.6 | 320.4 | 11.1 | 341.7 / 349.0 | -130.8 / -247.8 | 1.33 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_c2mosxor_2 | 83.46 | 34 | 42.7 | 25.1 | 59.4 | 342.0 | 445.5 | 393.8 | 16.8 | 321.7 / 313.2 | -121.9 / -229.5 | 1.13 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspc_1 | 27.22 | 10 | 38.1 | 32.8 | 43.4 | 153.2 | 194.4 | 173.8 | 6.6 | -20.8 / 117.1 | 63.3 / -64.3 | 3.33 | 0 |  |
+| evf_etspc_2 | 29.03 | 12 | 40.9 | 34.5 | 47.3 | 206.0 | 238.0 | 222.0 | 9.1 | -38.8 / 113.3 | 95.3 / -65.5 | 2.83 | 0 |  |
+| evf_etspcf_1 | 27.22 | 10 | 53.5 | 48.1 | 58.7 | 171.4 | 177.8 | 174.6 | 9.3 | 83.3 / 0.1 | -42.6 / 45.1 | 3.33 | 0 |  |
+| evf_etspcf_2 | 27.22 | 12 | 54.6 | 47.7 | 61.3 | 185.3 | 206.7 | 196.0 | 10.7 | 91.1 / -7.1 | -51.9 / 66.3 | 2.99 | 0 |  |
+| evf_etspcmux_1 | 54.43 | 19 | 45.8 | 38.0 | 53.6 | 203.5 | 247.0 | 225.2 | 10.3 | -24.2 / 211.8 | 67.6 / -80.6 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcmux_2 | 58.06 | 21 | 40.1 | 32.5 | 47.6 | 190.6 | 213.0 | 201.8 | 8.1 | -10.8 / 177.5 | 74.5 / -91.7 | 2.68 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_etspcnand_1 | 39.92 | 15 | 42.4 | 35.0 | 49.9 | 300.6 | 251.9 | 276.2 | 11.7 | -17.3 / 117.0 | 58.0 / -60.8 | 2.40 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcnand_2 | 43.55 | 17 | 42.8 | 33.9 | 51.9 | 352.8 | 261.1 | 307.0 | 13.1 | -18.8 / 161.2 | 85.5 / -132.6 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_etspcxor_1 | 48.99 | 19 | 42.5 | 35.5 | 49.4 | 171.9 | 312.1 | 242.0 | 10.3 | -26.5 / 325.1 | 229.3 / -191.4 | 1.65 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_etspcxor_2 | 52.62 | 21 | 50.2 | 40.1 | 60.2 | 240.7 | 273.1 | 256.9 | 12.9 | -24.0 / 255.6 | 77.3 / -150.1 | 1.74 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspc_1 | 27.22 | 11 | 17.0 | 10.7 | 23.3 | 159.4 | 213.5 | 186.4 | 3.2 | 57.4 / 117.4 | 53.9 / -69.6 | 2.99 | 0 |  |
+| evf_tspc_2 | 30.84 | 13 | 18.7 | 10.9 | 26.4 | 187.0 | 220.8 | 203.9 | 3.8 | 51.6 / 104.5 | 56.1 / -59.1 | 2.99 | 0 |  |
+| evf_tspcmux_1 | 63.50 | 24 | 25.1 | 15.1 | 34.9 | 185.7 | 218.0 | 201.8 | 5.1 | 45.6 / 197.3 | 32.2 / -119.0 | 2.28 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcmux_2 | 67.13 | 26 | 25.8 | 14.0 | 37.3 | 219.1 | 271.6 | 245.4 | 6.3 | 37.4 / 194.2 | 82.8 / -109.0 | 2.16 | 0 | measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0) |
+| evf_tspcnand_1 | 38.10 | 15 | 20.0 | 10.6 | 29.1 | 300.2 | 280.9 | 290.5 | 5.8 | 15.2 / 134.5 | 45.1 / -88.1 | 2.16 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcnand_2 | 41.73 | 17 | 22.3 | 11.8 | 32.8 | 307.8 | 248.9 | 278.4 | 6.2 | 3.6 / 157.3 | 67.4 / -108.3 | 2.28 | 0 | measured as a D flop: data on A, B = 1 (Q = !A, inverting) |
+| evf_tspcr_1 | 32.66 | 12 | 43.4 | 37.6 | 48.6 | 248.6 | 250.0 | 249.3 | 10.8 | 55.9 / -52.0 | -22.9 / 114.3 | 2.68 | 0 |  |
+| evf_tspcr_2 | 36.29 | 14 | 44.6 | 37.5 | 51.2 | 228.4 | 282.5 | 255.4 | 11.4 | 42.7 / -45.1 | -11.3 / 107.1 | 2.28 | 0 |  |
+| evf_tspcs_1 | 30.84 | 12 | 11.8 | 6.5 | 13.4 | 4683.6 | 4151.2 | 4417.4 | 52.0 | 789.8 / 144.1 | 47.2 / -50.6 | 0.66 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong) |
+| evf_tspcs_2 | 34.47 | 14 | 11.3 | 6.2 | 12.2 | 9978.6 | 11281.8 | 10630.2 | 120.3 | 985.7 / 154.3 | 47.7 / 98.5 | 0.62 | 6 | NOT FUNCTIONAL in the energy run (6/16 Q samples wrong) |
+| evf_tspcxor_1 | 63.50 | 22 | 23.0 | 12.1 | 33.5 | 157.5 | 183.8 | 170.7 | 3.9 | 72.3 / 252.4 | 12.8 / -159.5 | 2.04 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| evf_tspcxor_2 | 67.13 | 24 | 27.5 | 14.7 | 39.9 | 202.8 | 221.3 | 212.1 | 5.8 | 58.7 / 268.9 | 31.3 / -161.0 | 1.94 | 0 | measured as a D flop: data on A, B = 0 (Q = A) |
+| sg13g2_dfrbpq_1 | 48.99 | 32 | 36.3 | 22.0 | 50.5 | 243.0 | 262.8 | 252.9 | 9.2 | 286.5 / 244.6 | -32.5 / -49.1 | 1.74 | 0 |  |
+| sg13g2_dfrbp_1 | 52.62 | 34 | 39.4 | 22.0 | 56.5 | 277.5 | 281.9 | 279.7 | 11.0 | 282.4 / 246.4 | -18.7 / -43.5 | 1.65 | 0 |  |
 
 ## Merged-logic flops vs flop + separate kit gate (tt, drive 1)
 
@@ -125,41 +125,41 @@ Same bench as above (tt only). `gate + flop` = the kit gate (kit schematic netli
 
 | merge | cell | area um2 | E/bit PRBS7 fJ | clk-Q mean ps | setup max ps | setup + clk-Q ps | toggle GHz | Q errors |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.1 | 156.9 | 261.6 | 418.6 | 2.16 | 0 |
-| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 170.9 | 276.4 | 3.33 | 0 |
-| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.0 | 114.7 | 176.8 | 291.5 | 3.15 | 0 |
-| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 216.5 | 411.3 | 2.16 | 0 |
-| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 231.3 | 406.5 | 2.16 | 0 |
-| xor | evf_etspcxor_1 | 48.99 | 74.1 | 144.2 | 197.6 | 341.8 | 2.83 | 0 |
-| xor | sg13g2_xor2_1 + evf_etspc_1 | 41.74 | 73.9 | 107.3 | 163.3 | 270.6 | 3.51 | 0 |
-| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.4 | 156.9 | 249.1 | 406.0 | 2.28 | 0 |
-| mux | evf_tspcmux_1 | 63.50 | 31.1 | 123.8 | 131.1 | 254.8 | 3.71 | 0 |
-| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.3 | 114.8 | 186.0 | 300.8 | 3.15 | 0 |
-| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 267.5 | 482.6 | 1.94 | 0 |
-| mux | sg13g2_mux2_1 + evf_c2mos_1 | 63.50 | 43.0 | 175.2 | 228.9 | 404.1 | 2.16 | 0 |
-| mux | evf_etspcmux_1 | 54.43 | 77.7 | 138.1 | 127.4 | 265.5 | 3.71 | 0 |
-| mux | sg13g2_mux2_1 + evf_etspc_1 | 45.36 | 73.3 | 107.4 | 167.7 | 275.1 | 3.51 | 0 |
-| nand | sg13g2_nand2_1 + sg13g2_dfrbpq_1 | 56.25 | 47.7 | 156.9 | 191.7 | 348.6 | 2.54 | 0 |
-| nand | evf_tspcnand_1 | 38.10 | 24.6 | 177.5 | 87.8 | 265.3 | 3.33 | 0 |
-| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 121.2 | 236.1 | 4.13 | 0 |
-| nand | evf_c2mosnand_1 | 54.43 | 42.5 | 235.8 | 151.5 | 387.2 | 2.40 | 0 |
-| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 164.2 | 339.4 | 2.54 | 0 |
-| nand | evf_etspcnand_1 | 39.92 | 73.3 | 168.8 | 72.3 | 241.1 | 3.71 | 0 |
-| nand | sg13g2_nand2_1 + evf_etspc_1 | 34.48 | 70.8 | 107.5 | 104.7 | 212.2 | 4.60 | 0 |
+| xor | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 63.50 | 51.1 | 156.9 | 256.1 | 413.1 | 2.16 | 0 |
+| xor | evf_tspcxor_1 | 63.50 | 28.6 | 105.5 | 160.8 | 266.4 | 3.33 | 0 |
+| xor | sg13g2_xor2_1 + evf_tspc_1 | 41.74 | 27.0 | 114.7 | 171.8 | 286.5 | 3.15 | 0 |
+| xor | evf_c2mosxor_1 | 76.20 | 42.8 | 194.8 | 217.9 | 412.7 | 2.16 | 0 |
+| xor | sg13g2_xor2_1 + evf_c2mos_1 | 59.88 | 43.6 | 175.2 | 236.9 | 412.1 | 2.16 | 0 |
+| xor | evf_etspcxor_1 | 48.99 | 74.1 | 144.2 | 198.5 | 342.7 | 2.83 | 0 |
+| xor | sg13g2_xor2_1 + evf_etspc_1 | 41.74 | 73.9 | 107.3 | 159.3 | 266.6 | 3.51 | 0 |
+| mux | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 67.13 | 50.4 | 156.9 | 253.0 | 409.9 | 2.28 | 0 |
+| mux | evf_tspcmux_1 | 63.50 | 31.1 | 123.8 | 124.0 | 247.8 | 3.71 | 0 |
+| mux | sg13g2_mux2_1 + evf_tspc_1 | 45.36 | 26.3 | 114.8 | 184.0 | 298.8 | 3.15 | 0 |
+| mux | evf_c2mosmux_1 | 76.20 | 43.4 | 215.1 | 280.0 | 495.1 | 1.94 | 0 |
+| mux | sg13g2_mux2_1 + evf_c2mos_1 | 63.50 | 43.0 | 175.2 | 231.0 | 406.2 | 2.16 | 0 |
+| mux | evf_etspcmux_1 | 54.43 | 77.7 | 138.1 | 127.7 | 265.8 | 3.71 | 0 |
+| mux | sg13g2_mux2_1 + evf_etspc_1 | 45.36 | 73.3 | 107.4 | 166.7 | 274.1 | 3.51 | 0 |
+| nand | sg13g2_nand2_1 + sg13g2_dfrbpq_1 | 56.25 | 47.7 | 156.9 | 195.3 | 352.2 | 2.54 | 0 |
+| nand | evf_tspcnand_1 | 38.10 | 24.6 | 177.5 | 86.3 | 263.8 | 3.33 | 0 |
+| nand | sg13g2_nand2_1 + evf_tspc_1 | 34.48 | 23.6 | 114.8 | 117.1 | 231.9 | 4.13 | 0 |
+| nand | evf_c2mosnand_1 | 54.43 | 42.5 | 235.8 | 151.8 | 387.6 | 2.40 | 0 |
+| nand | sg13g2_nand2_1 + evf_c2mos_1 | 52.62 | 40.1 | 175.2 | 175.0 | 350.1 | 2.54 | 0 |
+| nand | evf_etspcnand_1 | 39.92 | 73.3 | 168.8 | 71.1 | 239.8 | 3.71 | 0 |
+| nand | sg13g2_nand2_1 + evf_etspc_1 | 34.48 | 70.8 | 107.5 | 102.7 | 210.2 | 4.60 | 0 |
 
 Saving of each merged cell against its own unmerged flop + the kit gate (tt):
 
 | merge | compared | energy/bit saved | clk-Q saved | setup + clk-Q saved | area saved |
 |---|---|---:|---:|---:|---:|
-| xor | `evf_tspcxor_1` vs `sg13g2_xor2_1` + `evf_tspc_1` | -1.6 fJ (-5.9 %) | 9.2 ps | 15.1 ps | -21.76 um2 (-52.1 %) |
-| xor | `evf_c2mosxor_1` vs `sg13g2_xor2_1` + `evf_c2mos_1` | 0.8 fJ (1.9 %) | -19.6 ps | -4.8 ps | -16.32 um2 (-27.3 %) |
-| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.2 %) | -36.8 ps | -71.1 ps | -7.25 um2 (-17.4 %) |
-| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-18.0 %) | -9.0 ps | 45.9 ps | -18.14 um2 (-40.0 %) |
-| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -78.5 ps | -12.70 um2 (-20.0 %) |
-| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 9.6 ps | -9.07 um2 (-20.0 %) |
-| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.2 %) | -62.7 ps | -29.2 ps | -3.62 um2 (-10.5 %) |
-| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.4 fJ (-6.0 %) | -60.6 ps | -47.9 ps | -1.81 um2 (-3.4 %) |
-| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.6 %) | -61.3 ps | -28.9 ps | -5.44 um2 (-15.8 %) |
+| xor | `evf_tspcxor_1` vs `sg13g2_xor2_1` + `evf_tspc_1` | -1.6 fJ (-5.9 %) | 9.2 ps | 20.1 ps | -21.76 um2 (-52.1 %) |
+| xor | `evf_c2mosxor_1` vs `sg13g2_xor2_1` + `evf_c2mos_1` | 0.8 fJ (1.9 %) | -19.6 ps | -0.6 ps | -16.32 um2 (-27.3 %) |
+| xor | `evf_etspcxor_1` vs `sg13g2_xor2_1` + `evf_etspc_1` | -0.1 fJ (-0.2 %) | -36.8 ps | -76.1 ps | -7.25 um2 (-17.4 %) |
+| mux | `evf_tspcmux_1` vs `sg13g2_mux2_1` + `evf_tspc_1` | -4.7 fJ (-18.0 %) | -9.0 ps | 51.0 ps | -18.14 um2 (-40.0 %) |
+| mux | `evf_c2mosmux_1` vs `sg13g2_mux2_1` + `evf_c2mos_1` | -0.4 fJ (-0.9 %) | -39.9 ps | -88.9 ps | -12.70 um2 (-20.0 %) |
+| mux | `evf_etspcmux_1` vs `sg13g2_mux2_1` + `evf_etspc_1` | -4.4 fJ (-5.9 %) | -30.7 ps | 8.3 ps | -9.07 um2 (-20.0 %) |
+| nand | `evf_tspcnand_1` vs `sg13g2_nand2_1` + `evf_tspc_1` | -1.0 fJ (-4.2 %) | -62.7 ps | -31.9 ps | -3.62 um2 (-10.5 %) |
+| nand | `evf_c2mosnand_1` vs `sg13g2_nand2_1` + `evf_c2mos_1` | -2.4 fJ (-6.0 %) | -60.6 ps | -37.4 ps | -1.81 um2 (-3.4 %) |
+| nand | `evf_etspcnand_1` vs `sg13g2_nand2_1` + `evf_etspc_1` | -2.6 fJ (-3.6 %) | -61.3 ps | -29.7 ps | -5.44 um2 (-15.8 %) |
 
 ## Minimum clock rate (retention, extracted netlists)
 

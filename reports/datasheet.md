@@ -13,8 +13,8 @@ Area 45.36 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.5 / 51.3 | 19.0 / 41.5 |
 | clock-to-Q rise / fall (ps) | 128.0 / 222.4 | 213.0 / 359.8 |
 | CK pin slew 20-80 % (ps) | 38.3 | 56.9 |
-| setup D rise / D fall (ps) | 132.3 / 120.1 | 218.9 / 193.2 |
-| hold D rise / D fall after the edge (ps) | -34.8 / -89.3 | -57.8 / -141.4 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 146.8 / 124.1 | 242.1 / 198.7 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -44.3 / -88.7 | -73.0 / -136.4 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -23,6 +23,10 @@ Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at
 Liberty tt: D pin 2.04 / 2.01 fF (rise / fall), CK pin 8.31 / 7.75 fF, clock-pin energy 11.09 fJ per clock period (D held; static current included), leakage 231.8 pW (CK high 247.0, CK low 216.6).
 
 Liberty ss: D pin 1.97 / 1.94 fF (rise / fall), CK pin 8.45 / 8.59 fF, clock-pin energy 9.19 fJ per clock period (D held; static current included), leakage 1182.0 pW (CK high 1302.2, CK low 1061.9).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 378.9 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 49.3 ps (D rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 520.2 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 55.4 ps (D rise at data 0.0186 / CK 0.6408 ns).
 
 ## evf_c2mos_2
 
@@ -35,8 +39,8 @@ Area 48.99 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.7 / 58.5 | 20.9 / 47.3 |
 | clock-to-Q rise / fall (ps) | 164.7 / 248.8 | 278.9 / 400.7 |
 | CK pin slew 20-80 % (ps) | 38.7 | 57.8 |
-| setup D rise / D fall (ps) | 142.1 / 117.1 | 234.9 / 187.6 |
-| hold D rise / D fall after the edge (ps) | -38.8 / -86.7 | -64.8 / -136.9 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 155.3 / 119.3 | 254.7 / 188.7 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -50.7 / -84.0 | -84.8 / -127.4 |
 | max toggle rate (GHz) | 2.28 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -45,6 +49,10 @@ Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at
 Liberty tt: D pin 1.94 / 1.92 fF (rise / fall), CK pin 9.05 / 9.22 fF, clock-pin energy 12.50 fJ per clock period (D held; static current included), leakage 289.8 pW (CK high 305.0, CK low 274.6).
 
 Liberty ss: D pin 1.87 / 1.85 fF (rise / fall), CK pin 9.01 / 9.56 fF, clock-pin energy 10.37 fJ per clock period (D held; static current included), leakage 1485.4 pW (CK high 1605.5, CK low 1365.2).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 386.1 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 43.8 ps (D rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 524.8 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 46.0 ps (D rise at data 0.0186 / CK 0.6408 ns).
 
 ## evf_c2mosmux_1
 
@@ -57,14 +65,14 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 24.4 / 61.9 | 19.7 / 50.7 |
 | clock-to-Q rise / fall (ps) | 186.6 / 243.6 | 344.5 / 397.2 |
 | CK pin slew 20-80 % (ps) | 36.4 | 53.4 |
-| setup D0 rise / D0 fall (ps) | 274.6 / 275.5 | 444.5 / 444.2 |
-| hold D0 rise / D0 fall after the edge (ps) | -75.7 / -146.9 | -124.3 / -229.8 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | 287.5 / 281.4 | 469.2 / 451.8 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | -86.9 / -143.8 | -146.1 / -222.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 287.7 / 289.7 | 466.9 / 467.0 |
-| hold D1 rise / D1 fall after the edge (ps) | -77.9 / -156.4 | -129.1 / -241.2 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | 301.0 / 295.9 | 493.6 / 474.5 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | -92.0 / -154.1 | -159.5 / -237.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 333.5 / 327.6 | 540.7 / 531.1 |
-| hold S rise / S fall after the edge (ps) | -70.0 / -134.0 | -115.8 / -218.5 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 329.1 / 340.1 | 531.9 / 554.0 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | -74.4 / -144.5 | -126.0 / -238.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 1.94 | 1.19 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -74,6 +82,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 2.79 / 2.58 fF (rise / fall), D1 pin 2.65 / 2.43 fF, S pin 5.70 / 5.46 fF, CK pin 8.94 / 8.44 fF, clock-pin energy 12.50 fJ per clock period (D held; static current included), leakage 329.5 pW (CK high 329.7, CK low 329.3).
 
 Liberty ss: D0 pin 2.71 / 2.48 fF (rise / fall), D1 pin 2.56 / 2.32 fF, S pin 5.52 / 5.29 fF, CK pin 8.52 / 8.37 fF, clock-pin energy 10.29 fJ per clock period (D held; static current included), leakage 1435.3 pW (CK high 1444.9, CK low 1425.7).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 653.4 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 1.9 ps (S rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 896.4 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to -13.9 ps (S rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -88,14 +100,14 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 28.6 / 64.0 | 23.2 / 51.4 |
 | clock-to-Q rise / fall (ps) | 174.8 / 261.8 | 294.7 / 423.2 |
 | CK pin slew 20-80 % (ps) | 48.8 | 73.9 |
-| setup D0 rise / D0 fall (ps) | 188.6 / 204.4 | 313.7 / 327.0 |
-| hold D0 rise / D0 fall after the edge (ps) | -66.4 / -130.7 | -106.7 / -206.6 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | 199.7 / 205.7 | 331.3 / 327.3 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | -85.5 / -125.4 | -143.0 / -194.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=1 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 212.3 / 226.7 | 354.7 / 362.3 |
-| hold D1 rise / D1 fall after the edge (ps) | -71.6 / -147.0 | -117.4 / -228.1 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | 223.9 / 227.2 | 373.2 / 360.9 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | -100.9 / -141.7 | -173.9 / -218.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=1 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 264.1 / 247.2 | 427.6 / 408.8 |
-| hold S rise / S fall after the edge (ps) | -73.4 / -129.3 | -120.4 / -208.6 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 253.0 / 256.3 | 408.4 / 421.1 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | -92.6 / -146.2 | -159.3 / -239.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=1 D1=0 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -105,6 +117,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 2.65 / 2.61 fF (rise / fall), D1 pin 2.75 / 2.91 fF, S pin 6.63 / 6.74 fF, CK pin 11.49 / 12.22 fF, clock-pin energy 12.46 fJ per clock period (D held; static current included), leakage 387.5 pW (CK high 387.7, CK low 387.3).
 
 Liberty ss: D0 pin 2.56 / 2.52 fF (rise / fall), D1 pin 2.66 / 2.80 fF, S pin 6.45 / 6.54 fF, CK pin 11.34 / 12.22 fF, clock-pin energy 10.32 fJ per clock period (D held; static current included), leakage 1738.7 pW (CK high 1748.3, CK low 1729.1).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 603.8 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to -9.6 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 820.0 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to -25.5 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -119,11 +135,11 @@ Area 54.43 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.8 / 59.0 | 20.9 / 47.8 |
 | clock-to-Q rise / fall (ps) | 268.5 / 203.0 | 440.6 / 333.2 |
 | CK pin slew 20-80 % (ps) | 35.6 | 53.2 |
-| setup A rise / A fall (ps) | 138.3 / 151.5 | 229.9 / 243.3 |
-| hold A rise / A fall after the edge (ps) | -45.2 / -126.0 | -74.0 / -198.8 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 147.2 / 151.8 | 245.1 / 242.1 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | -57.1 / -123.8 | -96.6 / -192.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 133.3 / 151.0 | 221.0 / 240.9 |
-| hold B rise / B fall after the edge (ps) | -38.9 / -125.3 | -63.0 / -196.2 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 144.7 / 153.7 | 239.6 / 243.4 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | -53.1 / -125.5 | -88.8 / -193.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.40 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -133,6 +149,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 3.19 / 3.17 fF (rise / fall), B pin 2.27 / 2.20 fF, CK pin 8.73 / 7.62 fF, clock-pin energy 13.78 fJ per clock period (D held; static current included), leakage 292.9 pW (CK high 313.2, CK low 272.6).
 
 Liberty ss: A pin 3.10 / 3.09 fF (rise / fall), B pin 2.19 / 2.12 fF, CK pin 8.67 / 8.33 fF, clock-pin energy 11.33 fJ per clock period (D held; static current included), leakage 1448.8 pW (CK high 1640.2, CK low 1257.3).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 470.9 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 66.7 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 632.7 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 76.8 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -147,11 +167,11 @@ Area 54.43 um2, 28 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 25.1 / 61.0 | 20.3 / 49.4 |
 | clock-to-Q rise / fall (ps) | 248.8 / 164.9 | 404.5 / 272.7 |
 | CK pin slew 20-80 % (ps) | 34.1 | 51.3 |
-| setup A rise / A fall (ps) | 162.8 / 149.2 | 269.0 / 239.8 |
-| hold A rise / A fall after the edge (ps) | -53.0 / -115.0 | -87.8 / -180.7 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 168.9 / 148.5 | 279.4 / 235.1 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | -67.3 / -110.7 | -116.1 / -169.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 165.7 / 159.4 | 273.7 / 254.6 |
-| hold B rise / B fall after the edge (ps) | -55.8 / -124.4 | -92.0 / -194.7 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 174.0 / 159.9 | 287.0 / 252.4 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | -71.3 / -121.0 | -120.6 / -184.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 2.54 | 1.48 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -161,6 +181,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 3.35 / 3.45 fF (rise / fall), B pin 2.46 / 2.39 fF, CK pin 8.73 / 8.95 fF, clock-pin energy 12.90 fJ per clock period (D held; static current included), leakage 376.6 pW (CK high 396.9, CK low 356.3).
 
 Liberty ss: A pin 3.27 / 3.37 fF (rise / fall), B pin 2.37 / 2.31 fF, CK pin 8.54 / 8.94 fF, clock-pin energy 10.66 fJ per clock period (D held; static current included), leakage 1890.5 pW (CK high 2082.0, CK low 1699.1).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 491.6 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 57.1 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 656.6 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 63.4 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -175,11 +199,11 @@ Area 76.20 um2, 32 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 23.7 / 61.4 | 19.2 / 49.6 |
 | clock-to-Q rise / fall (ps) | 154.2 / 235.4 | 260.2 / 380.6 |
 | CK pin slew 20-80 % (ps) | 37.7 | 54.8 |
-| setup A rise / A fall (ps) | 249.9 / 259.0 | 404.8 / 428.7 |
-| hold A rise / A fall after the edge (ps) | -72.7 / -132.9 | -119.4 / -217.3 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 242.9 / 268.5 | 393.3 / 442.8 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | -78.0 / -138.6 | -130.8 / -228.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 242.2 / 260.2 | 393.0 / 429.9 |
-| hold B rise / B fall after the edge (ps) | -78.4 / -126.0 | -126.9 / -204.9 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 238.3 / 272.0 | 384.9 / 447.2 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | -80.7 / -134.5 | -133.8 / -221.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.16 | 1.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -189,6 +213,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 5.68 / 5.67 fF (rise / fall), B pin 6.21 / 5.69 fF, CK pin 8.33 / 8.32 fF, clock-pin energy 11.77 fJ per clock period (D held; static current included), leakage 322.0 pW (CK high 330.2, CK low 313.8).
 
 Liberty ss: A pin 5.56 / 5.54 fF (rise / fall), B pin 6.01 / 5.50 fF, CK pin 8.13 / 8.70 fF, clock-pin energy 9.71 fJ per clock period (D held; static current included), leakage 1526.0 pW (CK high 1549.5, CK low 1502.6).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 522.6 ps (A rise at data 0.6408 / CK 0.6408 ns), hold up to 8.6 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 725.5 ps (A rise at data 0.6408 / CK 0.6408 ns), hold up to -3.9 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -203,11 +231,11 @@ Area 83.46 um2, 34 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 31.0 / 74.5 | 25.1 / 59.4 |
 | clock-to-Q rise / fall (ps) | 203.2 / 277.1 | 342.0 / 445.5 |
 | CK pin slew 20-80 % (ps) | 51.1 | 74.9 |
-| setup A rise / A fall (ps) | 223.3 / 231.8 | 361.7 / 384.0 |
-| hold A rise / A fall after the edge (ps) | -58.2 / -112.7 | -94.2 / -182.8 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 217.8 / 249.3 | 352.1 / 410.6 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | -72.1 / -126.4 | -121.9 / -208.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=1 / B=0 / B=1 | B=1 / B=1 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 219.2 / 235.9 | 355.4 / 389.6 |
-| hold B rise / B fall after the edge (ps) | -63.2 / -108.1 | -101.9 / -174.7 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 216.0 / 255.4 | 347.6 / 419.1 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | -74.1 / -124.3 | -123.2 / -205.2 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=1 / A=0 / A=1 | A=1 / A=1 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.28 | 1.13 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -217,6 +245,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 5.11 / 5.13 fF (rise / fall), B pin 5.58 / 5.26 fF, CK pin 12.44 / 11.57 fF, clock-pin energy 14.03 fJ per clock period (D held; static current included), leakage 373.4 pW (CK high 374.9, CK low 371.8).
 
 Liberty ss: A pin 4.99 / 4.99 fF (rise / fall), B pin 5.40 / 5.07 fF, CK pin 12.12 / 12.14 fF, clock-pin energy 11.59 fJ per clock period (D held; static current included), leakage 1788.6 pW (CK high 1771.1, CK low 1806.1).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 490.5 ps (A rise at data 0.6408 / CK 0.6408 ns), hold up to 34.2 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 683.2 ps (B rise at data 0.6408 / CK 0.6408 ns), hold up to 29.9 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -231,8 +263,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.6 / 74.5 | 32.8 / 43.4 |
 | clock-to-Q rise / fall (ps) | 92.7 / 122.1 | 153.2 / 194.4 |
 | CK pin slew 20-80 % (ps) | 23.0 | 34.5 |
-| setup D rise / D fall (ps) | -14.0 / 71.1 | -25.2 / 118.3 |
-| hold D rise / D fall after the edge (ps) | 45.1 / -37.4 | 76.2 / -67.8 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | -12.6 / 71.0 | -20.8 / 117.1 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 38.8 / -36.7 | 63.3 / -64.3 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -241,6 +273,10 @@ Lowest clock rate that keeps state: **88.45 kHz (kept 5.65 us)** at mos_ss 1.08 
 Liberty tt: D pin 2.04 / 1.58 fF (rise / fall), CK pin 4.22 / 4.84 fF, clock-pin energy 215.24 fJ per clock period (D held; static current included), leakage 53203682.3 pW (CK high 68130958.2, CK low 38276406.3).
 
 Liberty ss: D pin 1.96 / 1.52 fF (rise / fall), CK pin 4.08 / 4.63 fF, clock-pin energy 105.74 fJ per clock period (D held; static current included), leakage 25796809.1 pW (CK high 32486618.8, CK low 19106999.4).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 276.5 ps (D fall at data 0.0186 / CK 0.6408 ns), hold up to 175.9 ps (D rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 376.6 ps (D fall at data 0.0186 / CK 0.6408 ns), hold up to 230.1 ps (D rise at data 0.6408 / CK 0.6408 ns).
 
 ## evf_etspc_2
 
@@ -253,8 +289,8 @@ Area 29.03 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 63.7 / 79.7 | 34.5 / 47.3 |
 | clock-to-Q rise / fall (ps) | 123.0 / 148.7 | 206.0 / 238.0 |
 | CK pin slew 20-80 % (ps) | 25.9 | 38.9 |
-| setup D rise / D fall (ps) | -27.6 / 70.3 | -49.3 / 116.3 |
-| hold D rise / D fall after the edge (ps) | 67.7 / -40.0 | 114.5 / -70.8 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | -23.2 / 68.6 | -38.8 / 113.3 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 58.8 / -37.9 | 95.3 / -65.5 |
 | max toggle rate (GHz) | 4.86 | 2.83 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -263,6 +299,10 @@ Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08
 Liberty tt: D pin 2.00 / 1.57 fF (rise / fall), CK pin 5.99 / 5.34 fF, clock-pin energy 216.05 fJ per clock period (D held; static current included), leakage 53204573.4 pW (CK high 68132777.0, CK low 38276369.8).
 
 Liberty ss: D pin 1.93 / 1.51 fF (rise / fall), CK pin 5.55 / 5.16 fF, clock-pin energy 106.45 fJ per clock period (D held; static current included), leakage 25798256.5 pW (CK high 32489174.0, CK low 19107339.0).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 270.1 ps (D fall at data 0.0186 / CK 0.6408 ns), hold up to 215.4 ps (D rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 371.1 ps (D fall at data 0.0186 / CK 0.6408 ns), hold up to 281.9 ps (D rise at data 0.6408 / CK 0.6408 ns).
 
 ## evf_etspcf_1
 
@@ -275,8 +315,8 @@ Area 27.22 um2, 10 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 93.0 / 106.0 | 48.1 / 58.7 |
 | clock-to-Q rise / fall (ps) | 106.3 / 109.9 | 171.4 / 177.8 |
 | CK pin slew 20-80 % (ps) | 19.4 | 30.2 |
-| setup D rise / D fall (ps) | 47.0 / 2.3 | 84.5 / 5.0 |
-| hold D rise / D fall after the edge (ps) | -20.7 / 24.4 | -42.7 / 43.4 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 47.9 / 2.9 | 83.3 / 0.1 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -22.7 / 22.4 | -42.6 / 45.1 |
 | max toggle rate (GHz) | 5.42 | 3.33 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -285,6 +325,10 @@ Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 
 Liberty tt: D pin 1.92 / 3.00 fF (rise / fall), CK pin 5.30 / 4.47 fF, clock-pin energy 347.43 fJ per clock period (D held; static current included), leakage 87275612.6 pW (CK high 120995957.9, CK low 53555267.4).
 
 Liberty ss: D pin 1.84 / 2.92 fF (rise / fall), CK pin 5.13 / 4.33 fF, clock-pin energy 173.18 fJ per clock period (D held; static current included), leakage 43330499.4 pW (CK high 59399143.1, CK low 27261855.6).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.174 ns, D 0.6408 ns (**shortened**: at a larger transition some entry has no passing offset up to 1 ns).
+Liberty tt: setup up to 186.6 ps (D rise at data 0.6408 / CK 0.174 ns), hold up to 98.9 ps (D fall at data 0.6408 / CK 0.0186 ns).
+Liberty ss: setup up to 200.5 ps (D rise at data 0.6408 / CK 0.174 ns), hold up to 93.2 ps (D fall at data 0.6408 / CK 0.0186 ns).
 
 ## evf_etspcf_2
 
@@ -297,8 +341,8 @@ Area 27.22 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 92.3 / 109.3 | 47.7 / 61.3 |
 | clock-to-Q rise / fall (ps) | 114.3 / 128.9 | 185.3 / 206.7 |
 | CK pin slew 20-80 % (ps) | 16.1 | 25.9 |
-| setup D rise / D fall (ps) | 50.1 / -0.8 | 89.4 / -2.8 |
-| hold D rise / D fall after the edge (ps) | -23.0 / 38.3 | -48.0 / 64.8 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 52.4 / -1.7 | 91.1 / -7.1 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -27.3 / 37.4 | -51.9 / 66.3 |
 | max toggle rate (GHz) | 4.36 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -307,6 +351,10 @@ Lowest clock rate that keeps state: **40.05 kHz (kept 12.48 us)** at mos_ss 1.08
 Liberty tt: D pin 2.16 / 3.27 fF (rise / fall), CK pin 4.18 / 3.87 fF, clock-pin energy 347.73 fJ per clock period (D held; static current included), leakage 87275659.4 pW (CK high 120995994.2, CK low 53555324.6).
 
 Liberty ss: D pin 2.08 / 3.20 fF (rise / fall), CK pin 4.04 / 3.76 fF, clock-pin energy 173.42 fJ per clock period (D held; static current included), leakage 43330805.5 pW (CK high 59399447.7, CK low 27262163.3).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.174 ns, D 0.6408 ns (**shortened**: at a larger transition some entry has no passing offset up to 1 ns).
+Liberty tt: setup up to 184.5 ps (D rise at data 0.6408 / CK 0.174 ns), hold up to 102.6 ps (D fall at data 0.6408 / CK 0.0186 ns).
+Liberty ss: setup up to 200.5 ps (D rise at data 0.6408 / CK 0.174 ns), hold up to 100.0 ps (D fall at data 0.6408 / CK 0.0186 ns).
 
 ## evf_etspcmux_1
 
@@ -319,14 +367,14 @@ Area 54.43 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 68.1 / 87.4 | 38.0 / 53.6 |
 | clock-to-Q rise / fall (ps) | 122.4 / 153.8 | 203.5 / 247.0 |
 | CK pin slew 20-80 % (ps) | 35.9 | 53.7 |
-| setup D0 rise / D0 fall (ps) | 7.7 / 158.2 | -30.6 / 262.1 |
-| hold D0 rise / D0 fall after the edge (ps) | 57.3 / -45.6 | 96.2 / -93.9 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | -14.0 / 158.6 | -24.2 / 260.2 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | 40.4 / -40.2 | 68.1 / -80.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 6.9 / 164.5 | -31.4 / 272.0 |
-| hold D1 rise / D1 fall after the edge (ps) | 57.7 / -46.2 | 96.7 / -93.5 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | -13.8 / 164.5 | -23.6 / 269.3 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | 40.5 / -40.2 | 67.6 / -79.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 205.9 / 174.2 | 337.8 / 287.7 |
-| hold S rise / S fall after the edge (ps) | 31.8 / 29.4 | 52.0 / 52.2 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 196.6 / 179.7 | 313.1 / 297.2 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | 23.9 / 20.8 | 42.3 / 35.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -336,6 +384,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 3.03 / 2.29 fF (rise / fall), D1 pin 2.72 / 2.02 fF, S pin 8.98 / 6.79 fF, CK pin 7.98 / 8.70 fF, clock-pin energy 217.37 fJ per clock period (D held; static current included), leakage 53044043.9 pW (CK high 68131067.9, CK low 37957020.0).
 
 Liberty ss: D0 pin 2.96 / 2.22 fF (rise / fall), D1 pin 2.65 / 1.95 fF, S pin 8.82 / 6.64 fF, CK pin 7.70 / 7.73 fF, clock-pin energy 107.74 fJ per clock period (D held; static current included), leakage 25717974.6 pW (CK high 32486844.1, CK low 18949105.2).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 556.5 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 194.2 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 728.4 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 270.1 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -350,14 +402,14 @@ Area 58.06 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 61.2 / 79.8 | 32.5 / 47.6 |
 | clock-to-Q rise / fall (ps) | 114.1 / 133.4 | 190.6 / 213.0 |
 | CK pin slew 20-80 % (ps) | 22.5 | 33.4 |
-| setup D0 rise / D0 fall (ps) | -7.7 / 136.4 | -14.7 / 223.6 |
-| hold D0 rise / D0 fall after the edge (ps) | 49.5 / -52.3 | 83.1 / -94.4 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | -6.7 / 136.8 | -10.8 / 223.6 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | 46.2 / -52.0 | 75.8 / -91.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | -7.8 / 166.0 | -14.0 / 270.0 |
-| hold D1 rise / D1 fall after the edge (ps) | 49.2 / -53.5 | 83.3 / -95.0 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | -6.8 / 166.1 | -11.1 / 271.0 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | 46.8 / -53.1 | 77.0 / -93.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 231.0 / 150.1 | 377.3 / 245.8 |
-| hold S rise / S fall after the edge (ps) | 32.8 / -7.2 | 54.2 / -8.2 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 224.5 / 152.7 | 358.0 / 250.9 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | 35.6 / -8.3 | 61.4 / -4.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -367,6 +419,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 2.97 / 2.53 fF (rise / fall), D1 pin 3.45 / 3.01 fF, S pin 7.43 / 5.92 fF, CK pin 4.13 / 4.34 fF, clock-pin energy 214.86 fJ per clock period (D held; static current included), leakage 53044471.9 pW (CK high 68131960.4, CK low 37956983.5).
 
 Liberty ss: D0 pin 2.90 / 2.46 fF (rise / fall), D1 pin 3.38 / 2.94 fF, S pin 7.21 / 5.77 fF, CK pin 3.96 / 4.07 fF, clock-pin energy 105.63 fJ per clock period (D held; static current included), leakage 25717368.3 pW (CK high 32485291.9, CK low 18949444.7).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 601.4 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 169.0 ps (D0 rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 789.1 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 240.4 ps (D1 rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -381,11 +437,11 @@ Area 39.92 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 64.3 / 82.5 | 35.0 / 49.9 |
 | clock-to-Q rise / fall (ps) | 185.0 / 152.5 | 300.6 / 251.9 |
 | CK pin slew 20-80 % (ps) | 29.6 | 43.2 |
-| setup A rise / A fall (ps) | -16.8 / 72.3 | -28.5 / 119.8 |
-| hold A rise / A fall after the edge (ps) | 46.4 / -34.7 | 77.8 / -67.0 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | -10.8 / 71.1 | -17.3 / 117.0 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 35.1 / -33.2 | 58.0 / -60.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | -5.2 / 114.8 | -9.1 / 186.8 |
-| hold B rise / B fall after the edge (ps) | 40.0 / -70.1 | 65.6 / -129.7 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | -2.4 / 112.7 | -5.7 / 183.8 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 30.1 / -66.0 | 50.5 / -121.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.40 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -395,6 +451,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 3.05 / 2.14 fF (rise / fall), B pin 3.77 / 2.50 fF, CK pin 6.18 / 6.71 fF, clock-pin energy 215.56 fJ per clock period (D held; static current included), leakage 53043443.5 pW (CK high 68129955.9, CK low 37956931.1).
 
 Liberty ss: A pin 3.00 / 2.06 fF (rise / fall), B pin 3.62 / 2.42 fF, CK pin 6.03 / 6.28 fF, clock-pin energy 106.27 fJ per clock period (D held; static current included), leakage 25717225.5 pW (CK high 32485346.0, CK low 18949105.1).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 368.3 ps (B fall at data 0.0186 / CK 0.6408 ns), hold up to 167.8 ps (A rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 477.0 ps (B fall at data 0.0186 / CK 0.6408 ns), hold up to 241.2 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -409,11 +469,11 @@ Area 43.55 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 62.9 / 85.1 | 33.9 / 51.9 |
 | clock-to-Q rise / fall (ps) | 217.0 / 158.7 | 352.8 / 261.1 |
 | CK pin slew 20-80 % (ps) | 27.0 | 39.6 |
-| setup A rise / A fall (ps) | -13.7 / 100.2 | -25.9 / 164.1 |
-| hold A rise / A fall after the edge (ps) | 59.1 / -77.9 | 100.9 / -137.7 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | -11.7 / 99.3 | -18.8 / 161.2 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 51.9 / -75.4 | 85.5 / -132.6 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | -4.5 / 151.9 | -8.8 / 247.7 |
-| hold B rise / B fall after the edge (ps) | 54.9 / -115.9 | 92.1 / -204.5 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | -4.6 / 150.5 | -9.7 / 245.0 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 48.1 / -112.9 | 81.4 / -203.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.51 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -423,6 +483,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 2.76 / 2.27 fF (rise / fall), B pin 3.75 / 2.55 fF, CK pin 5.04 / 5.33 fF, clock-pin energy 215.32 fJ per clock period (D held; static current included), leakage 53043673.6 pW (CK high 68130335.3, CK low 37957011.8).
 
 Liberty ss: A pin 2.71 / 2.19 fF (rise / fall), B pin 3.61 / 2.47 fF, CK pin 4.89 / 5.07 fF, clock-pin energy 106.00 fJ per clock period (D held; static current included), leakage 25717766.0 pW (CK high 32486053.2, CK low 18949478.8).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 404.9 ps (B fall at data 0.0186 / CK 0.6408 ns), hold up to 187.4 ps (A rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 523.9 ps (B fall at data 0.0186 / CK 0.6408 ns), hold up to 254.8 ps (A rise at data 0.6408 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -437,11 +501,11 @@ Area 48.99 um2, 19 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 65.1 / 83.4 | 35.5 / 49.4 |
 | clock-to-Q rise / fall (ps) | 104.0 / 184.4 | 171.9 / 312.1 |
 | CK pin slew 20-80 % (ps) | 31.4 | 47.6 |
-| setup A rise / A fall (ps) | 191.1 / 197.6 | 307.5 / 319.8 |
-| hold A rise / A fall after the edge (ps) | 151.6 / -21.7 | 259.1 / -35.7 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 178.6 / 198.5 | 283.0 / 325.1 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 138.8 / -18.4 | 229.3 / -30.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 179.6 / 212.1 | 289.7 / 344.7 |
-| hold B rise / B fall after the edge (ps) | 46.1 / -0.9 | 77.2 / -0.2 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 171.6 / 215.0 | 270.4 / 350.2 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 43.7 / -3.8 | 75.5 / -3.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -451,6 +515,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 7.60 / 6.72 fF (rise / fall), B pin 6.78 / 5.31 fF, CK pin 6.35 / 6.70 fF, clock-pin energy 216.08 fJ per clock period (D held; static current included), leakage 53043582.4 pW (CK high 68130147.0, CK low 37957017.7).
 
 Liberty ss: A pin 7.46 / 6.61 fF (rise / fall), B pin 6.60 / 5.15 fF, CK pin 6.21 / 6.34 fF, clock-pin energy 106.57 fJ per clock period (D held; static current included), leakage 25682268.6 pW (CK high 32415367.1, CK low 18949170.1).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 507.7 ps (A rise at data 0.6408 / CK 0.6408 ns), hold up to 217.1 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 677.2 ps (B rise at data 0.6408 / CK 0.6408 ns), hold up to 367.7 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -465,11 +533,11 @@ Area 52.62 um2, 21 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 70.6 / 96.0 | 40.1 / 60.2 |
 | clock-to-Q rise / fall (ps) | 144.1 / 169.2 | 240.7 / 273.1 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.3 |
-| setup A rise / A fall (ps) | 160.2 / 155.2 | 260.9 / 253.1 |
-| hold A rise / A fall after the edge (ps) | 58.7 / -5.6 | 96.4 / -8.6 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 151.2 / 155.7 | 240.1 / 255.6 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 46.9 / -18.1 | 77.3 / -28.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 155.3 / 146.4 | 254.1 / 237.5 |
-| hold B rise / B fall after the edge (ps) | 72.1 / -6.0 | 117.9 / -8.1 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 147.9 / 148.1 | 233.9 / 241.7 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 62.4 / -19.3 | 102.8 / -28.7 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -479,6 +547,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 6.79 / 5.59 fF (rise / fall), B pin 6.98 / 5.84 fF, CK pin 9.49 / 8.83 fF, clock-pin energy 218.69 fJ per clock period (D held; static current included), leakage 53044909.5 pW (CK high 68132837.8, CK low 37956981.3).
 
 Liberty ss: A pin 6.67 / 5.47 fF (rise / fall), B pin 6.80 / 5.68 fF, CK pin 8.87 / 8.03 fF, clock-pin energy 108.85 fJ per clock period (D held; static current included), leakage 25719484.8 pW (CK high 32489459.9, CK low 18949509.6).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 477.8 ps (B rise at data 0.6408 / CK 0.6408 ns), hold up to 237.4 ps (B rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 643.3 ps (B rise at data 0.6408 / CK 0.6408 ns), hold up to 340.0 ps (B rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -493,8 +565,8 @@ Area 27.22 um2, 11 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 28.6 | 10.7 / 23.3 |
 | clock-to-Q rise / fall (ps) | 98.0 / 131.5 | 159.4 / 213.5 |
 | CK pin slew 20-80 % (ps) | 23.7 | 35.9 |
-| setup D rise / D fall (ps) | 39.1 / 75.8 | 70.5 / 123.4 |
-| hold D rise / D fall after the edge (ps) | 39.4 / -45.4 | 66.1 / -76.5 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 35.1 / 76.4 | 57.4 / 117.4 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 33.0 / -44.9 | 53.9 / -69.6 |
 | max toggle rate (GHz) | 4.86 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -503,6 +575,10 @@ Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08
 Liberty tt: D pin 2.46 / 2.25 fF (rise / fall), CK pin 4.77 / 5.27 fF, clock-pin energy 6.22 fJ per clock period (D held; static current included), leakage 173.0 pW (CK high 183.4, CK low 162.5).
 
 Liberty ss: D pin 2.41 / 2.17 fF (rise / fall), CK pin 4.59 / 5.07 fF, clock-pin energy 5.07 fJ per clock period (D held; static current included), leakage 956.0 pW (CK high 844.8, CK low 1067.2).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 283.4 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 136.0 ps (D rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 416.7 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 214.2 ps (D rise at data 0.0186 / CK 0.6408 ns).
 
 ## evf_tspc_2
 
@@ -515,8 +591,8 @@ Area 30.84 um2, 13 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.4 / 32.8 | 10.9 / 26.4 |
 | clock-to-Q rise / fall (ps) | 114.0 / 137.1 | 187.0 / 220.8 |
 | CK pin slew 20-80 % (ps) | 24.3 | 37.0 |
-| setup D rise / D fall (ps) | 37.2 / 67.5 | 65.3 / 109.6 |
-| hold D rise / D fall after the edge (ps) | 43.6 / -39.2 | 72.3 / -64.8 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 31.6 / 68.9 | 51.6 / 104.5 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 34.8 / -37.9 | 56.1 / -59.1 |
 | max toggle rate (GHz) | 5.13 | 2.99 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -525,6 +601,10 @@ Lowest clock rate that keeps state: **160.22 kHz (kept 3.12 us)** at mos_ss 1.08
 Liberty tt: D pin 2.08 / 1.99 fF (rise / fall), CK pin 4.82 / 5.69 fF, clock-pin energy 6.15 fJ per clock period (D held; static current included), leakage 231.0 pW (CK high 241.4, CK low 220.5).
 
 Liberty ss: D pin 2.02 / 1.92 fF (rise / fall), CK pin 4.55 / 5.48 fF, clock-pin energy 5.03 fJ per clock period (D held; static current included), leakage 1381.5 pW (CK high 1148.2, CK low 1614.9).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 267.1 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 147.2 ps (D rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 394.9 ps (D fall at data 0.6408 / CK 0.6408 ns), hold up to 227.6 ps (D rise at data 0.0186 / CK 0.6408 ns).
 
 ## evf_tspcmux_1
 
@@ -537,14 +617,14 @@ Area 63.50 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.8 / 43.2 | 15.1 / 34.9 |
 | clock-to-Q rise / fall (ps) | 113.2 / 134.3 | 185.7 / 218.0 |
 | CK pin slew 20-80 % (ps) | 38.6 | 58.7 |
-| setup D0 rise / D0 fall (ps) | 40.3 / 171.2 | 73.9 / 278.9 |
-| hold D0 rise / D0 fall after the edge (ps) | 24.8 / -83.7 | 42.5 / -142.7 |
-|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 20.5 / 175.3 | 41.2 / 283.9 |
-| hold D1 rise / D1 fall after the edge (ps) | 38.6 / -83.0 | 66.9 / -139.6 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | 24.9 / 167.3 | 45.6 / 264.9 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | 17.7 / -73.0 | 32.5 / -119.0 |
+|   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=0 / S=0 D1=1 / S=0 D1=0 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | 18.0 / 174.5 | 36.5 / 273.9 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | 29.1 / -76.6 | 48.7 / -120.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=0 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 230.9 / 166.8 | 378.5 / 271.2 |
-| hold S rise / S fall after the edge (ps) | 33.6 / -25.5 | 57.9 / -38.6 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 217.3 / 159.9 | 351.9 / 252.0 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | 26.7 / -27.1 | 45.2 / -40.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -554,6 +634,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 7.70 / 6.05 fF (rise / fall), D1 pin 4.88 / 4.76 fF, S pin 7.34 / 7.47 fF, CK pin 8.42 / 9.66 fF, clock-pin energy 6.25 fJ per clock period (D held; static current included), leakage 307.5 pW (CK high 305.8, CK low 309.2).
 
 Liberty ss: D0 pin 7.59 / 5.91 fF (rise / fall), D1 pin 4.76 / 4.62 fF, S pin 7.10 / 7.20 fF, CK pin 8.19 / 9.18 fF, clock-pin energy 5.11 fJ per clock period (D held; static current included), leakage 1302.2 pW (CK high 1064.5, CK low 1539.8).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 571.0 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 144.9 ps (D1 rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 790.8 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 220.9 ps (D1 rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -568,14 +652,14 @@ Area 67.13 um2, 26 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 17.4 / 46.5 | 14.0 / 37.3 |
 | clock-to-Q rise / fall (ps) | 133.1 / 167.7 | 219.1 / 271.6 |
 | CK pin slew 20-80 % (ps) | 28.4 | 42.6 |
-| setup D0 rise / D0 fall (ps) | 30.9 / 170.4 | 57.6 / 276.3 |
-| hold D0 rise / D0 fall after the edge (ps) | 56.2 / -78.3 | 94.8 / -123.8 |
+| setup D0 rise / D0 fall, 0.0186 ns transitions (ps) | 18.6 / 168.2 | 37.4 / 266.4 |
+| hold D0 rise / D0 fall after the edge, 0.0186 ns (ps) | 49.3 / -71.9 | 83.6 / -109.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=0 D1=1 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 | S=0 D1=0 / S=0 D1=1 / S=0 D1=1 / S=0 D1=0 |
-| setup D1 rise / D1 fall (ps) | 27.7 / 189.6 | 56.3 / 306.6 |
-| hold D1 rise / D1 fall after the edge (ps) | 60.9 / -90.0 | 104.2 / -140.5 |
+| setup D1 rise / D1 fall, 0.0186 ns transitions (ps) | 17.9 / 190.0 | 39.7 / 298.6 |
+| hold D1 rise / D1 fall after the edge, 0.0186 ns (ps) | 50.1 / -87.1 | 85.0 / -132.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 | S=1 D0=0 / S=1 D0=1 / S=1 D0=1 / S=1 D0=0 |
-| setup S rise / S fall (ps) | 255.3 / 179.2 | 421.4 / 291.3 |
-| hold S rise / S fall after the edge (ps) | 50.4 / -33.1 | 84.2 / -51.5 |
+| setup S rise / S fall, 0.0186 ns transitions (ps) | 232.9 / 168.3 | 378.8 / 265.4 |
+| hold S rise / S fall after the edge, 0.0186 ns (ps) | 45.7 / -35.7 | 77.4 / -54.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 | D0=1 D1=0 / D0=0 D1=1 / D0=0 D1=1 / D0=1 D1=0 |
 | max toggle rate (GHz) | 3.91 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -585,6 +669,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: D0 pin 6.52 / 6.22 fF (rise / fall), D1 pin 3.73 / 3.91 fF, S pin 11.07 / 11.10 fF, CK pin 6.09 / 7.12 fF, clock-pin energy 8.35 fJ per clock period (D held; static current included), leakage 371.6 pW (CK high 363.8, CK low 379.3).
 
 Liberty ss: D0 pin 6.38 / 6.08 fF (rise / fall), D1 pin 3.60 / 3.75 fF, S pin 10.77 / 10.69 fF, CK pin 5.71 / 6.76 fF, clock-pin energy 6.86 fJ per clock period (D held; static current included), leakage 1774.0 pW (CK high 1362.4, CK low 2185.5).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D0 0.6408 ns, D1 0.6408 ns, S 0.6408 ns.
+Liberty tt: setup up to 574.7 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 187.9 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 807.8 ps (S rise at data 0.6408 / CK 0.6408 ns), hold up to 280.2 ps (D0 rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0); ss: measured as a D flop: data on D0, S = 0, D1 = 0 (Q = D0)
 
@@ -599,11 +687,11 @@ Area 38.10 um2, 15 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 13.2 / 35.9 | 10.6 / 29.1 |
 | clock-to-Q rise / fall (ps) | 183.3 / 171.7 | 300.2 / 280.9 |
 | CK pin slew 20-80 % (ps) | 26.7 | 39.3 |
-| setup A rise / A fall (ps) | 7.2 / 87.8 | 14.1 / 142.1 |
-| hold A rise / A fall after the edge (ps) | 33.0 / -56.2 | 57.5 / -96.8 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 8.1 / 86.3 | 15.2 / 134.5 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 26.4 / -54.3 | 45.1 / -88.1 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 13.3 / 102.7 | 22.9 / 164.6 |
-| hold B rise / B fall after the edge (ps) | 31.4 / -66.0 | 54.2 / -114.8 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 12.0 / 101.3 | 22.3 / 156.5 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 25.2 / -64.8 | 43.0 / -105.5 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.33 | 2.16 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -613,6 +701,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 3.22 / 2.74 fF (rise / fall), B pin 3.18 / 2.98 fF, CK pin 5.20 / 5.48 fF, clock-pin energy 6.09 fJ per clock period (D held; static current included), leakage 251.4 pW (CK high 258.9, CK low 243.9).
 
 Liberty ss: A pin 3.14 / 2.62 fF (rise / fall), B pin 3.07 / 2.87 fF, CK pin 4.99 / 5.24 fF, clock-pin energy 4.96 fJ per clock period (D held; static current included), leakage 1120.7 pW (CK high 1013.7, CK low 1227.7).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 373.6 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 144.5 ps (A rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 528.7 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 213.5 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -627,11 +719,11 @@ Area 41.73 um2, 17 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 14.6 / 40.4 | 11.8 / 32.8 |
 | clock-to-Q rise / fall (ps) | 188.0 / 153.9 | 307.8 / 248.9 |
 | CK pin slew 20-80 % (ps) | 27.3 | 40.1 |
-| setup A rise / A fall (ps) | -0.8 / 101.5 | 1.7 / 163.7 |
-| hold A rise / A fall after the edge (ps) | 48.9 / -68.7 | 82.9 / -113.3 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 0.9 / 100.4 | 3.6 / 157.3 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 40.2 / -67.2 | 67.4 / -108.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: B=1) | (one state: B=1) |
-| setup B rise / B fall (ps) | 7.3 / 120.2 | 15.1 / 193.0 |
-| hold B rise / B fall after the edge (ps) | 41.5 / -82.9 | 69.6 / -137.5 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 6.2 / 119.0 | 12.5 / 185.0 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 34.4 / -80.1 | 58.4 / -131.4 |
 |   worst state of the other inputs: setup r / f, hold r / f | (one state: A=1) | (one state: A=1) |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -641,6 +733,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 2.85 / 2.66 fF (rise / fall), B pin 3.61 / 3.11 fF, CK pin 5.04 / 5.32 fF, clock-pin energy 7.19 fJ per clock period (D held; static current included), leakage 314.2 pW (CK high 315.0, CK low 313.3).
 
 Liberty ss: A pin 2.76 / 2.55 fF (rise / fall), B pin 3.50 / 3.00 fF, CK pin 4.86 / 5.06 fF, clock-pin energy 5.87 fJ per clock period (D held; static current included), leakage 1507.9 pW (CK high 1379.0, CK low 1636.9).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 403.5 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 165.5 ps (A rise at data 0.6408 / CK 0.6408 ns).
+Liberty ss: setup up to 564.7 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 238.3 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 1 (Q = !A, inverting); ss: measured as a D flop: data on A, B = 1 (Q = !A, inverting)
 
@@ -655,8 +751,8 @@ Area 32.66 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.3 / 79.9 | 37.6 / 48.6 |
 | clock-to-Q rise / fall (ps) | 154.0 / 152.7 | 248.6 / 250.0 |
 | CK pin slew 20-80 % (ps) | 15.9 | 21.9 |
-| setup D rise / D fall (ps) | 32.2 / -33.3 | 57.7 / -56.3 |
-| hold D rise / D fall after the edge (ps) | -10.3 / 73.7 | -24.6 / 121.6 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 31.4 / -30.6 | 55.9 / -52.0 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -9.8 / 69.3 | -22.9 / 114.3 |
 | max toggle rate (GHz) | 4.36 | 2.68 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -665,6 +761,10 @@ Lowest clock rate that keeps state: **59.52 kHz (kept 8.40 us)** at mos_ss 1.08 
 Liberty tt: D pin 2.22 / 2.62 fF (rise / fall), CK pin 2.69 / 2.69 fF, clock-pin energy 220.62 fJ per clock period (D held; static current included), leakage 52810734.6 pW (CK high 52755209.6, CK low 52866259.7).
 
 Liberty ss: D pin 2.15 / 2.56 fF (rise / fall), CK pin 2.62 / 2.58 fF, clock-pin energy 115.00 fJ per clock period (D held; static current included), leakage 26890556.9 pW (CK high 26866253.2, CK low 26914860.7).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 164.7 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 204.3 ps (D fall at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 241.2 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 301.2 ps (D fall at data 0.0186 / CK 0.6408 ns).
 
 ## evf_tspcr_2
 
@@ -677,8 +777,8 @@ Area 36.29 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 66.1 / 83.2 | 37.5 / 51.2 |
 | clock-to-Q rise / fall (ps) | 141.5 / 173.5 | 228.4 / 282.5 |
 | CK pin slew 20-80 % (ps) | 15.8 | 21.7 |
-| setup D rise / D fall (ps) | 25.4 / -29.8 | 45.7 / -49.2 |
-| hold D rise / D fall after the edge (ps) | -4.7 / 68.2 | -14.9 / 113.7 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 23.3 / -27.3 | 42.7 / -45.1 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -2.7 / 64.8 | -11.3 / 107.1 |
 | max toggle rate (GHz) | 3.71 | 2.28 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
@@ -687,6 +787,10 @@ Lowest clock rate that keeps state: **48.83 kHz (kept 10.24 us)** at mos_ss 1.08
 Liberty tt: D pin 2.50 / 2.93 fF (rise / fall), CK pin 2.58 / 2.56 fF, clock-pin energy 220.65 fJ per clock period (D held; static current included), leakage 52810830.9 pW (CK high 52755338.9, CK low 52866322.9).
 
 Liberty ss: D pin 2.43 / 2.86 fF (rise / fall), CK pin 2.52 / 2.45 fF, clock-pin energy 114.97 fJ per clock period (D held; static current included), leakage 26890986.1 pW (CK high 26866809.3, CK low 26915163.0).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 148.1 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 203.4 ps (D fall at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 219.6 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 296.2 ps (D fall at data 0.0186 / CK 0.6408 ns).
 
 ## evf_tspcs_1
 
@@ -701,8 +805,8 @@ Area 30.84 um2, 12 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.9 / 30.8 | 6.5 / 13.4 |
 | clock-to-Q rise / fall (ps) | 360.6 / 142.3 | 4683.6 / 4151.2 |
 | CK pin slew 20-80 % (ps) | 19.2 | 28.6 |
-| setup D rise / D fall (ps) | 375.0 / 92.3 | 860.9 / 147.8 |
-| hold D rise / D fall after the edge (ps) | 33.0 / -35.1 | 57.7 / 214.8 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 381.5 / 93.6 | 789.8 / 144.1 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 26.8 / -37.3 | 47.2 / -50.6 |
 | max toggle rate (GHz) | 1.33 | 0.66 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -711,6 +815,10 @@ Lowest clock rate that keeps state: **131.44 kHz (kept 3.80 us)** at mos_ss 1.08
 Liberty tt: D pin 2.29 / 2.40 fF (rise / fall), CK pin 2.53 / 3.85 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 182.2 pW (CK high 181.1, CK low 183.2).
 
 Liberty ss: D pin 2.21 / 2.31 fF (rise / fall), CK pin 2.54 / 3.75 fF, clock-pin energy 0.10 fJ per clock period (D held; static current included), leakage 1009.9 pW (CK high 959.8, CK low 1060.0).
+
+Setup/hold tables (the Liberty files leave the cell out) (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): usable up to CK 0.0186 ns, D 0.6408 ns (**shortened**: at a larger transition some entry has no passing offset up to 1 ns).
+Tables tt: setup up to 540.9 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 26.8 ps (D rise at data 0.0186 / CK 0.0186 ns).
+Tables ss: setup up to 995.5 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 47.2 ps (D rise at data 0.0186 / CK 0.0186 ns).
 
 Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong)
 
@@ -727,8 +835,8 @@ Area 34.47 um2, 14 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 4.3 / 35.4 | 6.2 / 12.2 |
 | clock-to-Q rise / fall (ps) | 445.2 / 156.5 | 9978.6 / 11281.8 |
 | CK pin slew 20-80 % (ps) | 18.8 | 27.9 |
-| setup D rise / D fall (ps) | 464.1 / 97.8 | - / 153.9 |
-| hold D rise / D fall after the edge (ps) | 33.4 / 18.2 | 57.7 / - |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 471.4 / 101.5 | 985.7 / 154.3 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | 27.2 / 12.4 | 47.7 / 98.5 |
 | max toggle rate (GHz) | 1.26 | 0.62 |
 | energy run: wrong Q samples of 16 | 0 | 6 |
 
@@ -738,7 +846,11 @@ Liberty tt: D pin 2.75 / 2.28 fF (rise / fall), CK pin 2.53 / 3.40 fF, clock-pin
 
 Liberty ss: D pin 2.68 / 2.19 fF (rise / fall), CK pin 2.59 / 3.29 fF, clock-pin energy 0.06 fJ per clock period (D held; static current included), leakage 1313.4 pW (CK high 1263.2, CK low 1363.5).
 
-Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong); setup rise: no pass up to 1000 ps; hold fall: no pass up to 1000 ps
+Setup/hold tables (the Liberty files leave the cell out) (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): usable up to CK 0.0186 ns, D 0.0186 ns (**shortened**: at a larger transition some entry has no passing offset up to 1 ns).
+Tables tt: setup up to 471.4 ps (D rise at data 0.0186 / CK 0.0186 ns), hold up to 27.2 ps (D rise at data 0.0186 / CK 0.0186 ns).
+Tables ss: setup up to 985.7 ps (D rise at data 0.0186 / CK 0.0186 ns), hold up to 98.5 ps (D fall at data 0.0186 / CK 0.0186 ns).
+
+Notes: ss: NOT FUNCTIONAL in the energy run (6/16 Q samples wrong)
 
 ## evf_tspcxor_1
 
@@ -751,11 +863,11 @@ Area 63.50 um2, 22 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 15.0 / 41.7 | 12.1 / 33.5 |
 | clock-to-Q rise / fall (ps) | 97.0 / 114.1 | 157.5 / 183.8 |
 | CK pin slew 20-80 % (ps) | 30.9 | 46.5 |
-| setup A rise / A fall (ps) | 164.6 / 170.9 | 268.6 / 278.3 |
-| hold A rise / A fall after the edge (ps) | 6.3 / -38.6 | 11.9 / -61.1 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 149.2 / 160.8 | 239.2 / 252.4 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 6.3 / -40.2 | 12.8 / -62.3 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 171.4 / 155.7 | 280.7 / 253.6 |
-| hold B rise / B fall after the edge (ps) | 6.1 / -50.5 | 12.0 / -80.3 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 155.1 / 148.8 | 249.1 / 236.5 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 9.5 / -46.3 | 17.2 / -71.9 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.33 | 2.04 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -765,6 +877,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 8.54 / 9.06 fF (rise / fall), B pin 9.23 / 8.81 fF, CK pin 6.40 / 7.35 fF, clock-pin energy 5.52 fJ per clock period (D held; static current included), leakage 274.4 pW (CK high 278.7, CK low 270.1).
 
 Liberty ss: A pin 8.37 / 8.85 fF (rise / fall), B pin 9.00 / 8.59 fF, CK pin 6.22 / 6.78 fF, clock-pin energy 4.50 fJ per clock period (D held; static current included), leakage 1372.9 pW (CK high 1118.0, CK low 1627.9).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 470.5 ps (A fall at data 0.6408 / CK 0.6408 ns), hold up to 112.1 ps (B rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 649.7 ps (A fall at data 0.6408 / CK 0.6408 ns), hold up to 176.2 ps (B rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -779,11 +895,11 @@ Area 67.13 um2, 24 transistors.
 | energy/bit 0 % / 100 % activity (fJ) | 18.3 / 49.7 | 14.7 / 39.9 |
 | clock-to-Q rise / fall (ps) | 123.4 / 137.0 | 202.8 / 221.3 |
 | CK pin slew 20-80 % (ps) | 37.4 | 56.7 |
-| setup A rise / A fall (ps) | 190.9 / 178.4 | 311.6 / 289.7 |
-| hold A rise / A fall after the edge (ps) | 16.5 / -39.9 | 27.6 / -63.9 |
+| setup A rise / A fall, 0.0186 ns transitions (ps) | 172.4 / 171.0 | 277.9 / 268.9 |
+| hold A rise / A fall after the edge, 0.0186 ns (ps) | 18.0 / -40.0 | 31.3 / -62.0 |
 |   worst state of the other inputs: setup r / f, hold r / f | B=1 / B=0 / B=0 / B=1 | B=1 / B=0 / B=0 / B=1 |
-| setup B rise / B fall (ps) | 188.7 / 183.9 | 309.8 / 299.2 |
-| hold B rise / B fall after the edge (ps) | 10.2 / -30.9 | 17.1 / -49.5 |
+| setup B rise / B fall, 0.0186 ns transitions (ps) | 173.9 / 175.7 | 278.9 / 281.4 |
+| hold B rise / B fall after the edge, 0.0186 ns (ps) | 6.8 / -29.5 | 11.7 / -43.8 |
 |   worst state of the other inputs: setup r / f, hold r / f | A=1 / A=0 / A=0 / A=1 | A=1 / A=0 / A=0 / A=1 |
 | max toggle rate (GHz) | 3.15 | 1.94 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
@@ -793,6 +909,10 @@ Lowest clock rate that keeps state: **-** at mos_ss 1.08 V 125 C; - at mos_ff 1.
 Liberty tt: A pin 9.13 / 8.86 fF (rise / fall), B pin 10.36 / 8.70 fF, CK pin 8.15 / 8.91 fF, clock-pin energy 6.51 fJ per clock period (D held; static current included), leakage 332.4 pW (CK high 336.7, CK low 328.1).
 
 Liberty ss: A pin 8.97 / 8.68 fF (rise / fall), B pin 10.14 / 8.48 fF, CK pin 7.84 / 8.23 fF, clock-pin energy 5.26 fJ per clock period (D held; static current included), leakage 1798.5 pW (CK high 1421.4, CK low 2175.6).
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, A 0.6408 ns, B 0.6408 ns.
+Liberty tt: setup up to 463.2 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 142.6 ps (A rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 645.9 ps (B fall at data 0.6408 / CK 0.6408 ns), hold up to 213.6 ps (A rise at data 0.0186 / CK 0.6408 ns).
 
 Notes: tt: measured as a D flop: data on A, B = 0 (Q = A); ss: measured as a D flop: data on A, B = 0 (Q = A)
 
@@ -807,12 +927,16 @@ Area 48.99 um2, 32 transistors (kit cell, area from kit LEF).
 | energy/bit 0 % / 100 % activity (fJ) | 27.1 / 62.9 | 22.0 / 50.5 |
 | clock-to-Q rise / fall (ps) | 151.9 / 162.0 | 243.0 / 262.8 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 165.3 / 141.5 | 279.7 / 234.2 |
-| hold D rise / D fall after the edge (ps) | -26.5 / -31.1 | -29.4 / -43.6 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 168.5 / 148.2 | 286.5 / 244.6 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -27.8 / -35.7 | -32.5 / -49.1 |
 | max toggle rate (GHz) | 2.83 | 1.74 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 374.6 ps (D fall at data 0.6408 / CK 0.0186 ns), hold up to 75.9 ps (D fall at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 528.3 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 95.0 ps (D fall at data 0.0186 / CK 0.6408 ns).
 
 ## sg13g2_dfrbp_1
 
@@ -825,10 +949,14 @@ Area 52.62 um2, 34 transistors (kit cell, area from kit LEF).
 | energy/bit 0 % / 100 % activity (fJ) | 27.2 / 70.5 | 22.0 / 56.5 |
 | clock-to-Q rise / fall (ps) | 174.0 / 173.6 | 277.5 / 281.9 |
 | CK pin slew 20-80 % (ps) | 17.3 | 25.7 |
-| setup D rise / D fall (ps) | 162.5 / 142.7 | 276.1 / 236.4 |
-| hold D rise / D fall after the edge (ps) | -16.7 / -27.8 | -16.3 / -38.6 |
+| setup D rise / D fall, 0.0186 ns transitions (ps) | 166.1 / 149.6 | 282.4 / 246.4 |
+| hold D rise / D fall after the edge, 0.0186 ns (ps) | -17.9 / -32.4 | -18.7 / -43.5 |
 | max toggle rate (GHz) | 2.68 | 1.65 |
 | energy run: wrong Q samples of 16 | 0 | 0 |
 
 Lowest clock rate that keeps state: **static** at mos_ss 1.08 V 125 C; static at mos_ff 1.32 V 125 C.
+
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, D 0.6408 ns.
+Liberty tt: setup up to 376.1 ps (D fall at data 0.6408 / CK 0.0186 ns), hold up to 77.5 ps (D fall at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 524.1 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up to 99.7 ps (D fall at data 0.0186 / CK 0.6408 ns).
 
