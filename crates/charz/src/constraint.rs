@@ -240,6 +240,246 @@ pub struct RunInfo {
     pub notes: Vec<String>,
 }
 
+/// One deck to run: a point's trials (and, in its first round, the references).
+struct Spec {
+    dut: Dut,
+    corner: Corner,
+    sd: f64,
+    sck: f64,
+    trials: Vec<(usize, f64)>,
+    refs: bool,
+    dir: PathBuf,
+    name: String,
+}
+
+/// Runs the decks in parallel and returns each one's measurements. A deck ngspice cannot finish
+/// ("timestep too small" where the ramps of several copies meet: evf_tspcmux_2 ss, a hold copy's ramp
+/// start at 4.23 ns) runs again as one deck per copy: the same circuits and method, each copy alone
+/// finishes; a copy that fails alone too (at the stop time: evf_c2mosmux_2 ss) runs once more at half
+/// the maximum step; if that fails, its trial counts as failed.
+fn execute(specs: &[Spec], jobs: usize, c_wire: f64, tstep: f64, info: &mut RunInfo) -> Result<Vec<HashMap<String, f64>>> {
+    let mut jobs_v = Vec::new();
+    for sp in specs {
+        let text = deck(&sp.dut, &sp.corner, sp.sd, sp.sck, &sp.trials, sp.refs, c_wire, tstep, None);
+        jobs_v.push(ngspice::own_folder(&sp.dir, &format!("{}.sp", sp.name), &text, &["dut.spice"])?);
+    }
+    let runs = ngspice::run_parallel(&jobs_v, jobs);
+    let mut meas: Vec<HashMap<String, f64>> = Vec::new();
+    let mut retry = Vec::new();
+    for (sp, run) in specs.iter().zip(&runs) {
+        info.runs += 1;
+        let m = match run {
+            Ok(r) => {
+                if r.cpu.is_finite() {
+                    info.cpu += r.cpu;
+                }
+                if !r.ok {
+                    for id in copy_ids(sp.trials.len(), sp.refs) {
+                        let text = deck(&sp.dut, &sp.corner, sp.sd, sp.sck, &sp.trials, sp.refs, c_wire, tstep, Some(&id));
+                        retry.push((meas.len(), ngspice::own_folder(&sp.dir, &format!("{}_{id}.sp", sp.name), &text, &["dut.spice"])?));
+                    }
+                    HashMap::new()
+                } else {
+                    ngspice::parse_meas(&r.log)
+                }
+            }
+            Err(e) => {
+                info.notes.push(e.clone());
+                HashMap::new()
+            }
+        };
+        meas.push(m);
+    }
+    for pass in 0..2 {
+        if retry.is_empty() {
+            break;
+        }
+        let rj: Vec<ngspice::Job> = retry.iter().map(|(_, j)| j.clone()).collect();
+        let rr = ngspice::run_parallel(&rj, jobs);
+        let mut again = Vec::new();
+        for ((mi, job), r) in retry.iter().zip(&rr) {
+            info.runs += 1;
+            match r {
+                Ok(r) => {
+                    if r.cpu.is_finite() {
+                        info.cpu += r.cpu;
+                    }
+                    if r.ok {
+                        meas[*mi].extend(ngspice::parse_meas(&r.log));
+                        continue;
+                    }
+                    match (pass, std::fs::read_to_string(job.dir.join(&job.deck))) {
+                        (0, Ok(text)) => {
+                            let half = tstep / 2.0;
+                            let text = text.replace(&format!(".tran {tstep:e} "), &format!(".tran {half:e} ")).replace(&format!(" 0 {tstep:e}\n"), &format!(" 0 {half:e}\n"));
+                            let stem = job.dir.file_name().and_then(|x| x.to_str()).unwrap_or("copy").to_string();
+                            let parent = job.dir.parent().unwrap_or(&job.dir).to_path_buf();
+                            again.push((*mi, ngspice::own_folder(&parent, &format!("{stem}_half.sp"), &text, &["dut.spice"])?));
+                        }
+                        _ => info.notes.push(format!("{}: ngspice failed on a copy alone", job.dir.display())),
+                    }
+                }
+                Err(e) => info.notes.push(e.clone()),
+            }
+        }
+        retry = again;
+    }
+    Ok(meas)
+}
+
+/// The arcs of one point whose default search passed at its lowest offset
+/// ([`Search::at_lowest`]: an upper bound; the hold of the c2mos and mux cells at large transitions,
+/// which the STA-against-transient check cannot confirm): searched again below the default bracket,
+/// down to -hi_ext, from [`Search::below`]. The references are measured again in the first round,
+/// so that the same searches started from a written table ([`refine_file`]) find the same figures.
+struct Below {
+    dut: Dut,
+    corner: Corner,
+    slews: (f64, f64),
+    dir: PathBuf,
+    search: [Option<Search>; 4],
+    tref: [f64; 2],
+}
+
+impl Below {
+    fn new(dut: Dut, corner: Corner, slews: (f64, f64), dir: PathBuf, arcs: &[usize]) -> Below {
+        let mut search: [Option<Search>; 4] = Default::default();
+        for &a in arcs {
+            search[a] = Some(Search::below(-sh::hi_ext(), sh::LO + sh::FINE));
+        }
+        Below { dut, corner, slews, dir, search, tref: [f64::NAN; 2] }
+    }
+}
+
+/// Figure (ps) of a finished search; NaN if it did not finish or nothing passed.
+fn figure(s: &Search, tref: [f64; 2], a: usize) -> f64 {
+    if !s.clone().next_batch().is_empty() {
+        return f64::NAN;
+    }
+    s.result(ARCS[a].reference(tref)).0 * 1e12
+}
+
+/// Rounds of the searches below the default bracket (see [`Below`]), decks `b<round>` in each
+/// point's folder.
+fn below(items: &mut [Below], jobs: usize, c_wire: f64, tstep: f64, info: &mut RunInfo) -> Result<()> {
+    for round in 0..sh::MAX_ROUNDS {
+        let mut specs = Vec::new();
+        let mut sj = Vec::new();
+        for (k, it) in items.iter_mut().enumerate() {
+            let mut trials = Vec::new();
+            for a in 0..4 {
+                if let Some(s) = it.search[a].as_mut() {
+                    for off in s.next_batch() {
+                        trials.push((a, off));
+                    }
+                }
+            }
+            if trials.is_empty() {
+                continue;
+            }
+            sj.push((k, trials.clone()));
+            specs.push(Spec { dut: Dut { cell: it.dut.cell.clone(), ports: it.dut.ports.clone(), text: String::new(), invert: it.dut.invert, ties: it.dut.ties.clone() }, corner: it.corner.clone(), sd: it.slews.0, sck: it.slews.1, trials, refs: round == 0, dir: it.dir.clone(), name: format!("b{round}") });
+        }
+        if specs.is_empty() {
+            break;
+        }
+        let meas = execute(&specs, jobs, c_wire, tstep, info)?;
+        for ((k, trials), m) in sj.into_iter().zip(meas) {
+            let it = &mut items[k];
+            if round == 0 {
+                it.tref = sh::refs(&m);
+                for a in 0..4 {
+                    if let Some(s) = it.search[a].as_mut() {
+                        s.lim = sh::push() * ARCS[a].reference(it.tref);
+                    }
+                }
+            }
+            for (i, &(a, off)) in trials.iter().enumerate() {
+                let t = sh::trial(&m, i, a, it.tref, it.corner.vdd, it.dut.invert);
+                if let Some(s) = it.search[a].as_mut() {
+                    s.update(off, t);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The searches below the default bracket for a table file written before they existed: every
+/// per-state entry at the lowest offset of the default bracket (its value, printed to 0.1 ps, at most
+/// [`sh::LO`] + [`sh::FINE`]: the default search's passing end there) is searched again as in
+/// [`run`]; the worst-over-states tables are formed again. Returns the new tables.
+pub fn refine_file(pex: &Path, out: &Path, tabs: &[Table], jobs: usize, c_wire: f64, tstep: f64) -> Result<(Vec<Table>, RunInfo)> {
+    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
+    let x = slews();
+    let bound = ((sh::LO + sh::FINE) * 1e12 * 10.0).round() / 10.0;
+    let mut info = RunInfo::default();
+    let mut items: Vec<Below> = Vec::new();
+    // (table index, point) of each item's arcs
+    let mut keys: Vec<Vec<(usize, usize, (usize, usize))>> = Vec::new();
+    let mut duts: HashMap<String, (Dut, Vec<Sens>)> = HashMap::new();
+    let mut by_point: HashMap<(String, String, String, String, (usize, usize)), usize> = HashMap::new();
+    for (ti, t) in tabs.iter().enumerate() {
+        if t.state == "*" {
+            continue;
+        }
+        for (i, row) in t.v.iter().enumerate() {
+            for (j, y) in row.iter().enumerate() {
+                if !(y.is_finite() && *y <= bound + 1e-9) {
+                    continue;
+                }
+                if !duts.contains_key(&t.cell) {
+                    let d = measure::load_dut(pex, &t.cell)?;
+                    let ss = measure::sensitizations(&d);
+                    duts.insert(t.cell.clone(), (d, ss));
+                }
+                let (d, ss) = &duts[&t.cell];
+                let si = ss.iter().position(|s| s.pin == t.pin && (s.state == t.state || (t.state == "-" && s.state.is_empty()))).ok_or_else(|| format!("{} {}: no state {} of pin {}", t.cell, t.corner, t.state, t.pin))?;
+                let corner = Corner::by_name(&t.corner)?;
+                let key = (t.cell.clone(), t.corner.clone(), t.pin.clone(), t.state.clone(), (i, j));
+                let k = match by_point.get(&key) {
+                    Some(k) => *k,
+                    None => {
+                        let dir = out.join(&t.cell).join(&t.corner).join(format!("s{si}_{i}{j}"));
+                        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+                        std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| format!("{}: {e}", dir.display()))?;
+                        items.push(Below::new(measure::with_sens(d, &ss[si]), corner, (x[i], x[j]), dir, &[]));
+                        keys.push(Vec::new());
+                        by_point.insert(key, items.len() - 1);
+                        items.len() - 1
+                    }
+                };
+                items[k].search[t.arc] = Some(Search::below(-sh::hi_ext(), sh::LO + sh::FINE));
+                keys[k].push((ti, t.arc, (i, j)));
+            }
+        }
+    }
+    below(&mut items, jobs, c_wire, tstep, &mut info)?;
+    let mut outt: Vec<Table> = tabs.to_vec();
+    for (it, ks) in items.iter().zip(&keys) {
+        for &(ti, a, (i, j)) in ks {
+            if let Some(s) = &it.search[a] {
+                outt[ti].v[i][j] = figure(s, it.tref, a);
+            }
+        }
+    }
+    // the worst over states again
+    let n = x.len();
+    for ti in 0..outt.len() {
+        if outt[ti].state != "*" {
+            continue;
+        }
+        let (cell, corner, pin, arc) = (outt[ti].cell.clone(), outt[ti].corner.clone(), outt[ti].pin.clone(), outt[ti].arc);
+        let states: Vec<Table> = outt.iter().filter(|t| t.cell == cell && t.corner == corner && t.pin == pin && t.arc == arc && t.state != "*").cloned().collect();
+        let refs: Vec<&Table> = states.iter().collect();
+        let m = outt[ti].v.len().min(n);
+        let w = worst(&refs, m);
+        outt[ti].v = w;
+    }
+    Ok((outt, info))
+}
+
 /// Runs the tables of `cells` at `corners` (in order: a corner named "ss" after "tt" starts from
 /// the typical corner's figures x [`sh::SLOW_RATIO`]).
 /// `points`: the first so many transitions of [`slews`] (1: the smallest alone, as the reports'
@@ -315,7 +555,7 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
             }
             let mut round = 0;
             loop {
-                let mut jobs_v = Vec::new();
+                let mut specs = Vec::new();
                 let mut sj = Vec::new();
                 if round < sh::MAX_ROUNDS {
                     for (k, pt) in pts.iter_mut().enumerate() {
@@ -332,89 +572,15 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
                             continue;
                         }
                         let (d, ss) = &duts[pt.cell];
-                        let dd = measure::with_sens(d, &ss[pt.sens]);
-                        let text = deck(&dd, c, x[pt.p.0], x[pt.p.1], &trials, round == 0, c_wire, tstep, None);
-                        let job = ngspice::own_folder(&pt.dir, &format!("r{round}.sp"), &text, &["dut.spice"])?;
-                        sj.push((k, trials, jobs_v.len()));
-                        jobs_v.push(job);
+                        sj.push((k, trials.clone()));
+                        specs.push(Spec { dut: measure::with_sens(d, &ss[pt.sens]), corner: c.clone(), sd: x[pt.p.0], sck: x[pt.p.1], trials, refs: round == 0, dir: pt.dir.clone(), name: format!("r{round}") });
                     }
                 }
-                if jobs_v.is_empty() {
+                if specs.is_empty() {
                     break;
                 }
-                let runs = ngspice::run_parallel(&jobs_v, jobs);
-                let mut meas: Vec<HashMap<String, f64>> = Vec::new();
-                // A deck ngspice cannot finish ("timestep too small" where the ramps of several
-                // copies meet: evf_tspcmux_2 ss, a hold copy's ramp start at 4.23 ns) runs again as
-                // one deck per copy: the same circuits and method, each copy alone finishes.
-                let mut retry = Vec::new();
-                for (k, trials, j) in &sj {
-                    info.runs += 1;
-                    let m = match &runs[*j] {
-                        Ok(r) => {
-                            if r.cpu.is_finite() {
-                                info.cpu += r.cpu;
-                            }
-                            if !r.ok {
-                                let pt = &pts[*k];
-                                let (d, ss) = &duts[pt.cell];
-                                let dd = measure::with_sens(d, &ss[pt.sens]);
-                                for id in copy_ids(trials.len(), round == 0) {
-                                    let text = deck(&dd, c, x[pt.p.0], x[pt.p.1], trials, round == 0, c_wire, tstep, Some(&id));
-                                    retry.push((meas.len(), ngspice::own_folder(&pt.dir, &format!("r{round}_{id}.sp"), &text, &["dut.spice"])?));
-                                }
-                                HashMap::new()
-                            } else {
-                                ngspice::parse_meas(&r.log)
-                            }
-                        }
-                        Err(e) => {
-                            info.notes.push(e.clone());
-                            HashMap::new()
-                        }
-                    };
-                    meas.push(m);
-                }
-                // a copy that fails alone too (at the stop time: evf_c2mosmux_2 ss) runs once more at
-                // half the maximum step; if that fails, its trial counts as failed
-                for pass in 0..2 {
-                    if retry.is_empty() {
-                        break;
-                    }
-                    let rj: Vec<ngspice::Job> = retry.iter().map(|(_, j)| j.clone()).collect();
-                    let rr = ngspice::run_parallel(&rj, jobs);
-                    let mut again = Vec::new();
-                    for ((mi, job), r) in retry.iter().zip(&rr) {
-                        info.runs += 1;
-                        match r {
-                            Ok(r) if r.ok => {
-                                if r.cpu.is_finite() {
-                                    info.cpu += r.cpu;
-                                }
-                                meas[*mi].extend(ngspice::parse_meas(&r.log));
-                            }
-                            Ok(r) => {
-                                if r.cpu.is_finite() {
-                                    info.cpu += r.cpu;
-                                }
-                                let deck_p = job.dir.join(&job.deck);
-                                match (pass, std::fs::read_to_string(&deck_p)) {
-                                    (0, Ok(text)) => {
-                                        let half = tstep / 2.0;
-                                        let text = text.replace(&format!(".tran {tstep:e} "), &format!(".tran {half:e} ")).replace(&format!(" 0 {tstep:e}\n"), &format!(" 0 {half:e}\n"));
-                                        let stem = job.dir.file_name().and_then(|x| x.to_str()).unwrap_or("copy").to_string();
-                                        let parent = job.dir.parent().unwrap_or(&job.dir).to_path_buf();
-                                        again.push((*mi, ngspice::own_folder(&parent, &format!("{stem}_half.sp"), &text, &["dut.spice"])?));
-                                    }
-                                    _ => info.notes.push(format!("{}: ngspice failed on a copy alone", job.dir.display())),
-                                }
-                            }
-                            Err(e) => info.notes.push(e.clone()),
-                        }
-                    }
-                    retry = again;
-                }
-                for ((k, trials, _), m) in sj.into_iter().zip(meas) {
+                let meas = execute(&specs, jobs, c_wire, tstep, &mut info)?;
+                for ((k, trials), m) in sj.into_iter().zip(meas) {
                     let pt = &mut pts[k];
                     if round == 0 {
                         pt.tref = sh::refs(&m);
@@ -432,6 +598,27 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
             }
         }
     }
+    // searches that passed at the lowest offset of the default bracket search again below it
+    let mut items = Vec::new();
+    let mut owners = Vec::new();
+    for (k, pt) in pts.iter().enumerate() {
+        let arcs: Vec<usize> = (0..4).filter(|&a| pt.search[a].at_lowest()).collect();
+        if arcs.is_empty() {
+            continue;
+        }
+        let (d, ss) = &duts[pt.cell];
+        items.push(Below::new(measure::with_sens(d, &ss[pt.sens]), corners[pt.corner].clone(), (x[pt.p.0], x[pt.p.1]), pt.dir.clone(), &arcs));
+        owners.push(k);
+    }
+    below(&mut items, jobs, c_wire, tstep, &mut info)?;
+    let mut lowered: HashMap<(usize, usize), f64> = HashMap::new();
+    for (it, k) in items.iter().zip(&owners) {
+        for a in 0..4 {
+            if let Some(s) = &it.search[a] {
+                lowered.insert((*k, a), figure(s, it.tref, a));
+            }
+        }
+    }
     // tables per state, then the worst over states per pin
     let mut tabs: Vec<Table> = Vec::new();
     for (ci, c) in corners.iter().enumerate() {
@@ -440,7 +627,11 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
             for (si, sens) in ss.iter().enumerate() {
                 for a in 0..4 {
                     let mut v = vec![vec![f64::NAN; n]; n];
-                    for pt in pts.iter().filter(|p| p.cell == k && p.corner == ci && p.sens == si) {
+                    for (pk, pt) in pts.iter().enumerate().filter(|(_, p)| p.cell == k && p.corner == ci && p.sens == si) {
+                        if let Some(y) = lowered.get(&(pk, a)) {
+                            v[pt.p.0][pt.p.1] = *y;
+                            continue;
+                        }
                         let s = &pt.search[a];
                         let (r, _) = s.result(ARCS[a].reference(pt.tref));
                         if !s.clone().next_batch().is_empty() {

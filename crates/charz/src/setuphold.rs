@@ -28,7 +28,9 @@
 //!     did not halve the bracket is followed by one bisection (regula falsi can stall on one end);
 //!   - two passes (or two push-out failures) whose push-out visibly changes with the offset
 //!     ([`CURVE`]) extrapolate to the limit the same way;
-//!   - steep brackets (failing end without a push-out) within 9.4 ps: bisection only.
+//!   - steep brackets (failing end without a push-out) within 9.4 ps: bisection only;
+//!   - a search that passes everywhere down to [`LO`] gives only a bound; the table bench then
+//!     searches below it ([`Search::below`], down to -[`hi_ext`]).
 //!
 //!   The search stops only on a bracket of the stated width whose two ends are trials of this
 //!   bench, so the figure is found with the same resolution as by the bisection it replaces
@@ -206,6 +208,19 @@ impl Search {
         }
         let x = x.clamp(LO + half + FINE, hi_ext() - half - FINE);
         Search { hi: hi_ext(), seed: Some((x, half)), ..Default::default() }
+    }
+    /// A search below the default bracket, for an arc whose default search passed at its lowest
+    /// offset (an upper bound, [`Search::at_lowest`]): over [`lo`, `hi`], `hi` = [`LO`] + [`FINE`]
+    /// (the default search's last passing end or above it); the first round tries `hi` itself and the
+    /// middle of the bracket, and a side that does not bracket the figure is left in steps growing 4x.
+    pub fn below(lo: f64, hi: f64) -> Search {
+        let g = 0.5 * (0.5 * (lo + hi) + hi);
+        Search { lo, hi: hi + FINE, seed: Some((g, hi - g)), ..Default::default() }
+    }
+    /// The search ended passing at the lowest offset of the default bracket, with no failure: its
+    /// figure is only an upper bound.
+    pub fn at_lowest(&self) -> bool {
+        self.lo == LO && self.lo_t.is_none() && self.hi_t.is_some() && self.hi - self.lo <= FINE
     }
     /// Push-out of a trial that reached the new value with a measured clock-to-Q.
     fn pushout(&self, t: &Trial) -> Option<f64> {
@@ -585,6 +600,28 @@ mod tests {
         let mut s = fresh();
         drive(&mut s, &|_| (REF, true));
         assert!(s.lo == LO && s.hi - LO <= FINE);
+    }
+    #[test]
+    fn a_figure_below_the_default_bracket() {
+        // passes everywhere down to LO: an upper bound; the search below finds the figure at -620 ps
+        let mut s = fresh();
+        drive(&mut s, &curve(-620e-12, 12e-12, 15e-12));
+        assert!(s.at_lowest(), "{s:?}");
+        let mut b = Search::below(-hi_ext(), LO + FINE);
+        b.lim = push() * REF;
+        let first = b.next_batch();
+        assert!(first.iter().any(|x| (x - (LO + FINE)).abs() < 1e-15) && first.len() == 2, "{first:?}");
+        for x in first {
+            let (tcq, ok) = curve(-620e-12, 12e-12, 15e-12)(x);
+            b.update(x, trial_of(b.lim, x, tcq, ok));
+        }
+        drive(&mut b, &curve(-620e-12, 12e-12, 15e-12));
+        let (p, interp) = b.result(REF);
+        assert!(interp && (p + 620e-12).abs() < 0.5e-12 && !b.at_lowest(), "{p:e} {b:?}");
+        // a figure inside the default bracket is not a bound
+        let mut s = fresh();
+        drive(&mut s, &curve(-123e-12, 12e-12, 15e-12));
+        assert!(!s.at_lowest());
     }
     #[test]
     fn walk_finds_a_second_crossing() {

@@ -249,7 +249,8 @@ by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the
 (1) {d_early} ns before the edge (a quarter period after the first), which takes it, and rises (falls) `h` after it. Pass = Q \
 reaches the new value (beyond {lo} %/{hi} % VDD, {obs} ns after the edge) **and** clock-to-Q is at most {push:.2} x the clock-to-Q \
 with D changed {d_early} ns before the edge and held ({pushout:.0} % push-out criterion). Search: a bracket of the offset, \
-[-400, 800] ps at first (on up to {hi_ext} ns if nothing passes), narrowed round by round (the arcs of a cell as copies of one \
+[-400, 800] ps at first (on up to {hi_ext} ns if nothing passes; down to -{hi_ext} ns, references measured again, if \
+everything passes down to -400 ps), narrowed round by round (the arcs of a cell as copies of one \
 deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows \
 push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to {close_w:.0} ps closed at once by two \
 trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q \
