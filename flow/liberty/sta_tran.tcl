@@ -1,7 +1,8 @@
 # OpenSTA side of flow/liberty/sta_tran.py: the slack of one setup or hold check per placed case.
 # Env: STA_LIB (Liberty under check), STA_NETLIST, STA_TOP (one flop, instance u, every pin a top port),
 # STA_CLOCK (clock pin), STA_CLOCK_EDGE (rise|fall: the ff's clocked_on), STA_PERIOD_PS,
-# STA_CASES (lines: id pin setup|hold rise|fall offset_ps d_slew_ps ck_rise_slew_ps ck_fall_slew_ps;
+# STA_CASES (lines: id pin setup|hold rise|fall offset_ps d_slew_ps ck_rise_slew_ps ck_fall_slew_ps, the
+# transitions of the case's table corner, so that the check reads that entry of the table;
 # offset in the constraint's sense, measured at the pins: setup = CK - D, hold = D - CK),
 # STA_OUT (lines: id slack_ps). Times in ps throughout.
 read_liberty $::env(STA_LIB)

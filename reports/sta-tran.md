@@ -1,44 +1,62 @@
-# Liberty setup/hold: OpenSTA against transient simulation (`make sta-tran-check`)
+# Liberty setup/hold tables: OpenSTA against transient simulation (`make sta-tran-check`)
 
-The check asks whether the scalar setup/hold constraints in `views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib`
-are right. OpenSTA's verdict on a placed data edge is compared with the transient's verdict on the same edge.
-It does not use `crates/charz`. `flow/liberty/sta_tran.py` (Python 3, stdlib only) parses the Liberty under check
-and writes its own ngspice decks from the bench that the Liberty header states; `flow/liberty/sta_tran_spice.py`
-runs each deck in ngspice's shared library (`libngspice.so.0`, the same ngspice 45 as the program) with a
-time-dependent maximum step (see "Time step" below). `flow/liberty/sta_tran.tcl`
+The check asks whether the setup/hold constraint tables in `views/lib/evalflop_{typ_1p20V_25C,slow_1p08V_125C}.lib`
+are right, at the corners of each table. OpenSTA's verdict on a placed data edge is compared with the transient's
+verdict on the same edge. It does not use `crates/charz`. `flow/liberty/sta_tran.py` (Python 3, stdlib only)
+parses the Liberty under check and writes its own ngspice decks from the bench that the Liberty header states;
+`flow/liberty/sta_tran_spice.py` runs each deck in ngspice's shared library (`libngspice.so.0`, the same ngspice
+45 as the program; `.ci/run` names it when it cannot be loaded), with a time-dependent maximum step and with
+the sides of each case branching off one transient (see "How a corner runs" below). `flow/liberty/sta_tran.tcl`
 reads OpenSTA's slack.
 
 ## How to run
 
-    make -o build/pex.stamp sta-tran-check JOBS=8      # both corners, every flop (LIB_FLOPS), then 3 damaged copies
+    make -o build/pex.stamp sta-tran-check JOBS=3      # both corners, every flop (LIB_FLOPS), then 5 damaged copies
+    make sta-tran-unit                                 # unit tests of the table reader, placement, step caps, damages
     flow/liberty/sta_tran.py --lib views/lib/evalflop_typ_1p20V_25C.lib --corner tt --pex build/pex \
-        --out build/liberty/statran/tt --jobs 8 [CELL...]
-    flow/liberty/damage_lib.py --lib IN --out build/.../x.lib swap-hold|setup-min|flip-hold --cell C [--pin P --edge E ...]
-    flow/liberty/sta_tran_step.py --lib ... --corner tt --out build/... --schedules u1,u3,w,w:coarse=20 CELL...   # time-step study
+        --out build/liberty/statran/tt --jobs 3 [CELL...]
+    flow/liberty/damage_lib.py --lib IN --out build/.../x.lib [--catch FILE] \
+        swap-hold|setup-min|flip-hold|swap-slew|table-min --cell C [--pin P --check K --edge E --at D,CK ...]
+    flow/liberty/sta_tran_step.py --lib ... --corner tt --out build/... --schedules u1,u3,w,w:slow=0 CELL...   # time-step study
 
 Outputs are written to `build/liberty/statran/<corner>/`:
-- `summary.tsv`: one line per cell and corner, with pass/fail and the disagreeing (pin, check, edge, side).
-- `cases.tsv`: one line per case and state.
-- `<cell>/r*_*/`: the decks (`deck.cir`, `steps.tsv` with the fine windows, `deck.cir.log` with the results;
-  `reused.txt` where a damaged copy's run read the results of the same inputs from the corner's run).
-- `<cell>/placement.tsv`: every placement round.
+- `summary.tsv`: one line per cell and corner, with pass/fail and the disagreeing groups, each named
+  `PIN CHECK EDGE d=<data transition> ck=<clock transition> SIDE` (transitions in ps).
+- `cases.tsv`: one line per case and state: the table corner, L, the placed offset, the measured pin
+  transitions, clock-to-Q against the reference, OpenSTA's slack and verdict.
+- `<cell>/r*_*/`: the decks (`deck.cir`, `waves.tsv` the data waveforms of each branch, `steps.tsv` the step
+  caps, `deck.cir.log` and `deck.b<k>.cir.log` the results of each branch, `points.tsv` the accepted time points
+  of each branch after its fork; `reused.txt` where a damaged copy's run read the results of the same inputs
+  from the corner's run).
 - `<cell>/sta_*`: the OpenSTA inputs and log.
 
 The `-o build/pex.stamp` only matters when `build/pex` exists without its stamp. Results are recorded as:
 - `sta-tran <cell>-<corner>`, one per flop cell and corner;
-- `damage sta-tran-damaged-{swap,setup,flip}-caught`.
-
-The `damage` results are listed by name in `flow/results.sh`.
+- `damage sta-tran-damaged-{swap,setup,flip,swap-slew,table-min}-caught`;
+- `sta-tran-unit tests`.
 
 ## Definition
 
-**Constraints.** For each flop cell (a cell with an `ff` group), the script takes from the Liberty:
+**Constraint tables.** For each flop cell (a cell with an `ff` group), the script takes from the Liberty:
 - `clocked_on` (`CK` or `!CK`) and `next_state` (operators `! & | ^ ( )`);
-- the data pins (`nextstate_type : "data"`);
-- each data pin's `setup_*`/`hold_*` `rise_constraint`/`fall_constraint`.
+- the data pins (`nextstate_type : "data"`) and every pin's `max_transition` (or the library's default);
+- each data pin's `setup_*`/`hold_*` `rise_constraint`/`fall_constraint` table: its `lu_table_template`
+  (whose `variable_1`/`variable_2` must be `constrained_pin_transition` and `related_pin_transition`, in either
+  order), the template's `index_1`/`index_2` or the group's own, and `values`, read as rows over the data pin's
+  transition and columns over the clock pin's. The template's name is read from the file, never assumed.
 
-It follows the Liberty convention as OpenSTA reads it: the constraint is named by the data pin's edge. For example,
-hold `rise_constraint` means D **rises** `h` after the active edge while the flop captures 0.
+A scalar constraint is an error naming the file and line (the library states tables), and so are a template over
+other variables, a `values` whose shape is not its indices', an index that does not increase, and a table whose
+largest data (clock) transition is not the data (clock) pin's `max_transition`: OpenSTA would read such a table
+beyond its last index, where no entry was measured. A cell that does not capture at some transition has
+shorter tables and a lower `max_transition` (evf_etspcf_1/_2: two clock transitions); their corners are those of
+the shorter table. The convention is OpenSTA's: a constraint is named by the data pin's edge at the check (hold
+`rise_constraint`: D **rises** `h` after the active edge while the flop captures 0).
+
+**Cases: the four corners of each table.** For every cell, data pin, check and edge, the table's entries at
+(smallest, largest data transition) x (smallest, largest clock transition) are each L of three cases: L + 5 ps
+(met side), L + 15 ps (far side, met too) and L - 5 ps (violated side), in every state of the other data pins.
+A table with one point along a variable has two corners (one when it has one point along both).
 
 **Corner.** `--corner tt|ss` must match the Liberty's `nom_voltage`/`nom_temperature` (1.2 V/25 C, 1.08 V/125 C).
 If it does not, the script stops with an error that names the file and line.
@@ -52,48 +70,52 @@ depends on that pin, and the script notes whether Q is the pin or its complement
 | NAND | A with B = 1 |
 | mux | D0 with S = 0, D1 in {0, 1}; D1 with S = 1, D0 in {0, 1}; S with D0 != D1 |
 
-**Bench.** One copy per case and state:
-- The data pin and CK are each driven by a kit `sg13g2_inv_1` from an ideal 40 ps ramp. Q is loaded by a kit
-  `sg13g2_inv_1` plus 2 fF. The other data pins are tied to the rails.
+**Bench** (the Liberty header's; this check's own keys, `[bench.statran]` of `spec/evalflop.toml`):
+- D and CK are ideal linear ramps directly on the pins, their 20-80 % time the corner's transition (the
+  0-100 % ramp lasts transition / 0.6). Q (and QN) is loaded by a kit `sg13g2_inv_1` plus 2 fF. The other
+  data pins are tied to the rails.
 - The extracted netlist runs with `pre_layout=0` on every MOSFET.
-- The clock period is 2 ns with 50 % duty. The DC start has the clock inactive, e1 = 0.1 ns, and e2 = e1 + 2 ns.
+- The clock period is 4 ns with 50 % duty. The circuit starts from its DC point with the clock inactive, the
+  first active edge e1 is at 0.7 ns (50 % point), the measured edge e2 = e1 + 4 ns.
 
-| case | D waveform |
+| case | D waveform (50 % points) |
 |---|---|
 | setup, D edge rise (fall) | D is 0 (1) from the start and changes `a` before e2 |
-| hold, D edge rise (fall) | D starts at 1 (0), goes to 0 (1) at e2 - 1.2 ns, and returns `h` after e2 |
-| reference (per state and captured value) | D changes at e2 - 1.2 ns and is held |
+| hold, D edge rise (fall) | D starts at 1 (0), goes to 0 (1) 3 ns before e2 (1 ns after e1) and returns `h` after e2 |
+| reference (per pin, state, clock transition and captured value) | D changes 3 ns before e2 and is held |
 
 A copy **passes** when all of the following hold:
-- Q before e2 still holds the e1 value, and Q at e2 + 0.9 ns is the new value (beyond 10 %/90 % VDD);
-- clock-to-Q at e2 (CK pin 50 % to Q 50 %) is at most 1.10 x the reference.
+- Q before e2 still holds the e1 value, and Q 0.9 ns after e2 is the new value (beyond 10 %/90 % VDD);
+- clock-to-Q at e2 (CK pin 50 % to Q 50 %) is at most 1.10 x the reference's.
 
-**Placement.** Every L is tested at L + 5 ps (met side), L + 15 ps (far side, met too) and L - 5 ps (violated
-side) in every state (the far side catches a push-out that crosses the limit again above L, see below):
-- Offsets are measured at the pins (D pin 50 % minus CK pin 50 %).
-- The reference copies calibrate the drivers. The met copies run first; the violated copies start from their
-  met sibling's first-run error.
-- A copy that lands outside 2..8 ps on its side of L (far side: outside 12..18 ps above L) is re-timed from its
-  own measurement and rerun, at most 3 times.
-- A case that cannot be placed is a failure, and the note says why.
+The reference's D change, 3 ns before e2, is settled long before e2, so one reference per (pin, state, clock
+transition, captured value) serves the cases of both data transitions; it changes D at the table's smallest
+data transition.
 
-**OpenSTA.** For each placed copy:
-- A one-flop netlist is used (instance `u`, every pin a top port), with `create_clock -period 2000` in ps.
+**Placement.** The pins are ideal sources, so each case sits where it is placed: D's 50 % point at
+e2 -/+ (L + 5, L + 15, L - 5). The measured offset (D pin 50 % minus CK pin 50 %) must still land in its window
+(2..8 ps on its side of L, the far side 12..18 ps above it), else the case is not placed and disagrees; so must
+the D ramp start inside the bench (after e1 + T/4 + 20 ps, after the hold copy's early ramp + 20 ps, before
+e2 + 0.5 ns). On the committed tables every offset lands on its target and every measured pin transition on
+the table's index (to the 0.01 ps of `cases.tsv`). There are no reruns.
+
+**OpenSTA.** For each placed case:
+- A one-flop netlist is used (instance `u`, every pin a top port), with `create_clock -period 4000` in ps.
+- `set_input_transition` gives the data pin the corner's data transition, `set_clock_transition` (rise and
+  fall) the clock the corner's clock transition: the check reads the table at its corner, that very entry
+  (on the committed tables the slack is the placed offset minus L to 0.001 ps, OpenSTA's float).
 - One `set_input_delay -rise|-fall -max|-min` (plus `-clock_fall` for `!CK`) places D at the measured offset.
   Setup is launched one period before the capturing edge; hold is launched by the same edge.
-- The measured pin slews are set.
 - The script reads `get_property u/<pin> slack_{max,min}_{rise,fall}` in ps with 6 digits, which is OpenSTA's
   float unrounded, and then removes the delay.
 
-**Agreement.** A case agrees in one of two ways:
-- met side: STA says met and every state passes;
-- violated side: STA says violated and at least one state fails.
+**Agreement.** A (pin, check, edge, table corner, side) agrees in one of two ways:
+- met side (and far side): STA says met and every state passes;
+- violated side: STA says violated and at least one state fails (an entry is the worst over the states).
 
 The exit code is 0 only when every case agrees. `summary.tsv` is removed at the start and written last
 (temporary name, then renamed). Bad input stops the script before anything is written, with an error that names
-the problem. The tested inputs are a missing Liberty, an unknown or non-flop cell, a missing netlist, an unknown
-corner, a corner that does not match the Liberty, a duplicate cell, a truncated file, a setup/hold edge that
-disagrees with `clocked_on`, and an unknown operator.
+the problem.
 
 ### `-rise` constrains only the rise (one-off experiment, OpenSTA 3.1.0, `evf_tspc_1` typ)
 
@@ -120,25 +142,175 @@ It also checks that the delay is gone after `unset_input_delay`.
 A pitfall: `set_cmd_units -time ps` before `read_liberty` makes OpenSTA read the library's 1 ns values as ps.
 The Tcl therefore sets the units after reading the library.
 
-## Result on the committed Liberty files
+## Result on the committed Liberty tables
 
-Both files as committed (regenerated by `make table` after the fixes below), all 28 flops they hold, tt and ss:
-**every case agrees** (12 to 36 (pin, check, edge, side) groups per cell, 1968 copies; every L - 5 / L + 5 copy
-placed 2.0 to 8.0 ps from L on its side, 79 % within 4 to 6 ps; every far copy within 3 ps of L + 15). `evf_tspcs_1/_2`
-are in neither file (withdrawn, not functional at ss; the corner files must hold the same cells, as OpenSTA links
-every cell at each corner); the gate passes their items only because each file names them as left out and
-`views/lib/dont_use.tsv` withdraws them (`flow/dont_use.sh`). Before they were left out, their typical-corner
-constraints agreed too.
+Both files as committed (the characteriser's constraint tables, `4eac0e7` and `fe2372d` on main), all 28 flops
+they hold, tt and ss: **every case agrees**. Per corner: 3936 cases in 2496 (pin, check, edge, table corner,
+side) groups (48 per plain flop, 96 per XOR/NAND, 144 per mux), every one placed on its target; 903 (tt) and
+898 (ss) case copies fail in the transient, all on violated sides; no copy's clock-to-Q lies closer to
+1.10 x its reference than 0.005 % (tt) and 0.02 % (ss). `evf_tspcs_1/_2` are in neither file (withdrawn,
+not functional at ss); the gate passes their items only because each file names them as left out and
+`views/lib/dont_use.tsv` withdraws them (`flow/dont_use.sh`).
 
-Damaged copies (tt), each caught on exactly the damaged (pin, check, edge):
+Damaged copies (tt, `mk/statran.mk`), each caught on the item `damage_lib.py --catch` names:
 
-| copy | damage | caught as |
-|---|---|---|
-| swap | evf_tspc_1 D hold rise 0.0393 <-> fall -0.0454 ns | D hold rise met side fails in the transient, D hold fall violated side passes |
-| setup | evf_tspcmux_1 D0 setup fall 0.1713 -> 0.1311 ns (minimum over D1 = 0/1, `char.tsv` sh_states) | D0 setup fall met side: the D1 = 1 state fails |
-| flip | evf_c2mos_1 D hold rise -0.0349 -> +0.0349 ns | D hold rise violated side passes |
+| copy | damage | which entries, and why it must be caught | caught as |
+|---|---|---|---|
+| swap | evf_tspc_1 D hold rise and fall tables exchanged | every entry: a writer's edge naming is table-wide; at the smallest transitions rise 33.0 ps, fall -44.9 ps | `D hold ...` disagreements |
+| setup | evf_tspcmux_1 D0 setup fall (18.6, 18.6) 167.3 -> 124.0 ps, the minimum over D1 = 0/1 (`views/lib/constraint.tsv`) | one entry: the worst over the states is per entry; the states differ by 43 ps there | `D0 setup fall d=18.6 ck=18.6 met` (the D1 = 1 state fails) |
+| flip | evf_c2mos_1 D hold rise, every entry's sign | every entry: a sign convention is table-wide; -44.3 ps at the smallest transitions, 49.3 at (18.6, 640.8) | `D hold rise ...` |
+| swap-slew | evf_tspc_1 D setup fall (18.6, 18.6) 76.4 <-> (640.8, 640.8) 283.4 ps | two entries that differ by 207 ps, far more than the 5 ps margin | either corner |
+| table-min | evf_tspc_1 D setup rise, every entry -16.0 ps (its smallest, at (18.6, 640.8)) | the whole table: one transition's figure written over it; 129.5 ps at (640.8, 18.6) | `D setup rise ...` |
 
-## What the check found in the files before (commit 1158da8), and the fixes
+Each runs on its cell at tt only, and reads the corner run's decks whose inputs are byte for byte its own
+(`--reuse`): the decks of the damaged entries run (swap 4, setup 1, flip 4, swap-slew 2, table-min 3 runs).
+
+## Made-up tables (before the characteriser's files)
+
+Before main had the tables, the check ran on copies of the scalar files with every constraint written as a
+3 x 3 table over the same transitions (the template the characteriser writes), entry = scalar + 0.3 x (data transition -
+18.6 ps), and on a `constraint.tsv` made from `char.tsv`'s per-state scalars the same way. As intended the large
+transitions disagree (tt, groups disagreeing of 624 per table corner; ss in brackets):
+
+| table corner (data, clock ps) | met | far | violated | all |
+|---|---|---|---|---|
+| 18.6, 18.6 | 26 (53) | 2 (13) | 74 (93) | 102 (159) |
+| 18.6, 640.8 | 142 (140) | 142 (140) | 66 (68) | 350 (348) |
+| 640.8, 18.6 | 6 (39) | 3 (29) | 197 (162) | 206 (230) |
+| 640.8, 640.8 | 55 (55) | 51 (53) | 146 (149) | 252 (257) |
+
+The smallest corner did not agree as the scalars did on the bench they were measured on: the scalar bench drove
+the pins through kit inverters (pin transitions 10-45 ps, with the inverter's slow start and tail), this one by
+ideal linear ramps. The same five cells run with the scalar bench's period, first edge and early change
+(2 ns, 0.4 ns, 1.2 ns) give the same 16 disagreements at (18.6, 18.6) as with this bench's timing, so it is the
+edge's shape: evf_tspc_1 D hold rise passes at 34.4 ps here and fails at 30 ps, while the scalar (and the scalar
+check) had 39.4 ps; the committed table has 33.0 ps. The five damaged copies were caught on the made-up files too.
+
+## How a corner runs: instances, branches, decks
+
+**Branches.** The three sides of a case (pin, state, check, edge, table corner) differ only in the time of the
+D edge under test, 10 ps apart: up to the earliest of them their transients are one. They are one DUT instance
+whose data pin is an EXTERNAL ngspice source: `sta_tran_spice.py` gives it the waveform of the branch the process
+runs (GetVSRCData), runs the trunk (the side whose edge comes last) and, at each other branch's fork time (where
+its waveforms first leave the trunk's, before the earliest D ramp of that side in the deck), forks the process
+(`os.fork` in the step callback): the child takes that side's waveforms and runs on to the end with its own
+logs. A step ends on every corner of every branch's waveforms, which a PWL source that drives nothing carries as
+breakpoints, so that ngspice starts the next step at first order as on a PWL source of its own (without them
+a 3 ps step moved evf_c2mos_1 tt clock-to-Q near the limit 0.36 ps from a 1 ps step, with them 0.12 as with PWL
+sources); times are on a 0.1 fs grid so that no two breakpoints are a rounding apart. The far side now costs
+only its own end of the transient.
+
+Checks of the branching, tt, evf_tspc_1 and evf_c2mos_1 at a 1 ps step: the branched runs against runs with
+every case a PWL copy of its own, clock-to-Q within 0.03 ps; the whole tt corner (made-up tables) branched and
+unbranched (decks of 24 copies, a schedule with longer windows): every one of the 3936 verdicts identical.
+
+**Decks.** A deck holds up to 4 instances of one cell with one clock and one data transition and one check
+(setup cases apart from hold cases: a deck branches at its earliest D edge, before e2 for setup, about e2 for
+hold). 4 instances cost least of 2, 3, 4, 6, 8 and 12 (evf_tspcmux_1, evf_c2mosxor_2, evf_tspc_1 at tt: 101 to
+118 CPU s, the spread of the machine's load): more instances share the reading of the kit models, fewer branch
+later and share fewer fine windows. Splitting setup from hold cut the made-up tt corner from 862 to 726 CPU s
+(decks of 8; one run each on a loaded machine).
+The references run first (round r0, 92 decks per corner), their clock-to-Q bounding the cases' fine window after
+e2; then the cases (368 decks, each a trunk and two forks). Per corner: 4264 copies (3936 cases, 328
+references) in 1640 instances, 460 ngspice runs.
+
+## Time step (`sta_tran_spice.py`, `sta_tran_step.py`)
+
+**What the check needs from the step.** The offsets are exact (ideal sources); the transient's pass/fail
+(clock-to-Q against 1.10 x the reference) must not move, where a copy is near the limit, by more than a uniform
+3 ps step already moves it against 1 ps.
+
+**Schedule** (`[bench.statran]`, `Steps` in `sta_tran.py`; the ngspice library's step callback caps each step):
+- at most 3 ps (`max_step_ps`) from 5 ps before each source ramp after e1 (the clock's inactive edge, e2, every
+  D edge under test) to 200 ps after the end of e2's ramp and of a D ramp (`fine_post_ps`), 100 ps after the
+  inactive edge's (`inactive_post_ps`), and after e2 until the CK pin crossing + 1.10 x the reference clock-to-Q
+  + 50 ps (`q_post_ps`; a reference to the end);
+- within a ramp's window at least 0.5 % of its 0-100 % length (`slow_ramp_frac`: 5.3 ps in a 640.8 ps ramp,
+  which moves the circuit slowly);
+- at most 10 ps (`coarse_step_ps`) within 200 ps (`settle_ps`) after the end of every ramp and window, while the
+  circuit settles, and 50 ps (`quiet_step_ps`) elsewhere; ngspice's own step before the first ramp (the DC
+  point holds).
+
+Not at e1, nor at the hold copies' and references' early D change: the state they set is driven for the half
+period after them (Q) or written again before e2 (the master at the inactive edge), and a window there moves no
+figure (study: dropping the early-change window left every difference from 1 ps as it was).
+
+**Study** (made-up tables; every case and reference of the cell at 1 ps over the whole transient, at 3 ps, and
+at the schedule; the largest difference from 1 ps in ps; "near": cases with clock-to-Q within 1.0-1.2 x the
+reference, where the verdict is decided; verdicts: those that differ from 1 ps):
+
+| cell (cases) | corner | 3 ps: near | 3 ps: reference | schedule: near | schedule: reference | verdicts (3 ps / schedule) | points 1 ps / 3 ps / schedule |
+|---|---|---|---|---|---|---|---|
+| evf_tspc_1 (48) | tt | 0.158 | 0.034 | 0.157 | 0.033 | 0 / 0 | 77036 / 26638 / 10525 |
+| evf_c2mos_1 (48) | tt | 0.091 | 0.064 | 0.105 | 0.068 | 1 / 1 | 77764 / 26771 / 11017 |
+| evf_etspcmux_1 (288) | tt | 0.132 | 0.064 | 0.134 | 0.065 | 1 / 1 | 232719 / 79948 / 32029 |
+| evf_c2mosxor_2 (192) | tt | 0.188 | 0.073 | 0.190 | 0.077 | 0 / 0 | 157686 / 54252 / 23398 |
+| evf_c2mosmux_2 (288) | tt | 0.092 | 0.074 | 0.102 | 0.079 | 0 / 0 | 237309 / 81518 / 34716 |
+| evf_tspcnand_2 (96) | tt | 0.087 | 0.044 | 0.085 | 0.043 | 0 / 0 | 78983 / 27827 / 12160 |
+| evf_tspc_1 (48) | ss | 0.158 | 0.028 | 0.158 | 0.033 | 0 / 0 | 77641 / 26808 / 10920 |
+| evf_c2mos_1 (48) | ss | 0.117 | 0.076 | 0.118 | 0.079 | 0 / 0 | 78846 / 27035 / 11952 |
+| evf_etspcmux_1 (288) | ss | 0.278 | 0.107 | 0.306 | 0.116 | 0 / 0 | 236593 / 81758 / 35097 |
+| evf_c2mosmux_2 (288) | ss | 0.121 | 0.102 | 0.231 | 0.217 | 0 / 0 | 242243 / 83164 / 38643 |
+
+Over these 10 cell-corners the schedule takes 41 % of the 3 ps points (230397 against 566064) with clock-to-Q
+near the limit within 0.31 ps of 1 ps (3 ps: 0.28) and references within 0.22 ps (3 ps: 0.11). The two verdicts
+that differ, in 3 ps and the schedule alike, are cases within 0.002 % and 0.004 % of the limit at 1 ps.
+Clock-to-Q far from the limit moves more (up to 19 ps on an evf_etspcmux_1 ss copy pushed far past it, 3 ps
+throughout likewise), where it cannot change a verdict.
+
+What the parts cost and buy (the same study, largest near-limit difference from 1 ps over the cells named):
+- a 1 % cap in slow ramps (10.7 ps at 640.8 ps) instead of 0.5 %: 12 % fewer points on evf_c2mos_1 ss, near
+  0.42 ps (0.5 %: 0.12; 3 ps there too: 0.12 at 23 % more points);
+- 50 ps after a D ramp instead of 200: 2 % fewer points, evf_c2mosxor_2 tt near 0.41 ps (200: 0.19);
+- 100 ps after every ramp's end at 10 ps instead of 200: 4 % fewer points, evf_c2mosmux_2 tt near 0.68 ps
+  (200: 0.10), evf_c2mosxor_2 0.76 (200: 0.41, with 50 ps after a D ramp);
+- 100 ps instead of 200 after the inactive edge, 50 ps instead of 200 after the Q limit: 4 % fewer points each,
+  the differences moved by at most 0.014 ps; a quiet step of 100 ps instead of 50: 3 % fewer points, no
+  difference moved (not taken: little to gain);
+- no fine window at the inactive edge: evf_tspc_1 tt near 0.42 ps (0.16), references 0.12 (0.04).
+
+## CPU, runs and points: the scalar check before, the tables now
+
+The check before (main at `21caf33`, the scalar files) and now (the committed tables), one after the other on
+the same three cores of the same machine (taskset, `--jobs 3`); CPU is user + system of every process of the
+run, points are ngspice's accepted time points (a branch's own, after its fork, counted once).
+
+| corner | cases before | cases now | copies before | copies now | runs before | runs now | points before | points now | CPU s before | CPU s now |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 984 | 3936 | 1148 | 4264 | 326 | 460 | 343745 | 529110 | 546.0 | 942.4 |
+| ss | 984 | 3936 | 1148 | 4264 | 352 | 460 | 370780 | 572122 | 719.5 | 883.8 |
+
+The damaged copies: 14 runs, 16791 points, 13.4 CPU s now (`make sta-tran-check` on the same cores) against
+36 runs, 37900 points, 62.6 CPU s in the 2-core gate run of `reports/ci-times.md`. In all, 4 times the cases on
+a bench twice as long cost 1.44 times the CPU of before (+561 s at tt and ss, -49 s for the damaged copies).
+The machine is shared: the same code's CPU moved by up to 25 % between runs (the tt corner now: 942 s here,
+1153 s in the `make` run before it while the machine was loaded by other work, whose load average reached 18).
+
+Where the cost went (whole tt corner on the made-up tables, one run each, the machine's load varying):
+- every case a copy of its own, decks of 24 copies of one table corner, a schedule close to the final one
+  (200 ps windows after every ramp, 1 % in slow ramps): 1665 CPU s, 240 runs, 147079 points;
+- the sides of a case branching off one transient (the far side costs only its own end; expanding the kit's
+  transistor wrapper, about 2.5 ms per transistor, once per instance instead of per case), decks of 8
+  instances, shorter windows after D edges, the inactive edge and the Q limit: 862 s;
+- setup and hold cases in decks of their own: 726 s;
+- 4 instances per deck, 200 ps after D edges and 0.5 % in slow ramps again (the step study): 919 s, 460 runs,
+  512582 points.
+
+Of a deck's CPU, reading the kit models is about 9 %, expanding and parsing the netlist about 16 %, the
+references' round 10 % of the corner.
+
+## History: the scalar check (before the tables)
+
+Until the tables, the check read scalar constraints and tested them on the bench the scalars were measured on:
+D and CK through kit `sg13g2_inv_1` drivers from ideal 40 ps ramps, period 2 ns, the D change 1.2 ns before e2,
+each case a copy of its own, re-timed from its own measurement until it landed in its window (the drivers'
+delay), decks of 4 copies. Its time step (3 ps within 200 ps windows after each edge, 10 ps elsewhere, run in
+ngspice's shared library) was studied against 1 ps on 6 cells at tt and ss: offsets within 0.054 ps, clock-to-Q
+near the limit within 0.743 ps as at 3 ps throughout, 104233 points against 179127; on both committed scalar
+files every one of the 1968 verdicts was that of 3 ps throughout. The table check's schedule grew from it.
+What the scalar check found, and why it tests the far side:
+
+### What the check found in the files before (commit 1158da8), and the fixes
 
 - **Every hold pair swapped**, in every cell, both corners: the characteriser called "hold rise" a D that rose
   *before* the edge and fell after it; Liberty names the constraint by the data edge at the check. Example
@@ -170,7 +342,7 @@ Damaged copies (tt), each caught on exactly the damaged (pin, check, edge):
   file alone broke every ORFS run: `STA-1112 Liberty cell ... evf_tspcs_1 for corner slow/min not found`); a cell
   offered for use that does not work or has an unresolved constraint stops the writer with an error.
 
-## Non-monotonic push-out: the far side
+### Non-monotonic push-out: the far side
 
 evf_etspcmux_1 tt, D0/D1 setup rise, state D1 = 0 (S = 0), this check's bench, offsets around the Liberty's -16.3
 ps (the figure after the fixes above, and the bisection's first crossing):
@@ -188,129 +360,3 @@ found this in evf_etspcmux_1 D0 and D1 setup rise only. Two fixes:
 - the characteriser sweeps the region above its result at 4.7 ps where a pass 4.7 ps or more above it is still
   within 1 % of the limit, and a failure there moves the figure above it (`crates/charz/src/setuphold.rs`,
   `PLATEAU_GAP`; unit test with this curve).
-
-## Time step (`sta_tran_spice.py`, `sta_tran_step.py`)
-
-**What the check needs from the step.** A case sits 2..8 ps from L on its side (far side 12..18 ps), so:
-- the pin offset handed to OpenSTA must be right to well under the 2 ps between the window and L;
-- the transient's pass/fail (clock-to-Q against 1.10 x the reference) must not move, where a copy is near
-  the limit, by more than the uniform 3 ps step already moves it against 1 ps. In the steep push-out
-  region clock-to-Q moves up to 4.6 ps per ps of offset, so 0.7 ps of clock-to-Q is about 0.15 ps of
-  offset there.
-
-**Schedule.** The ngspice program takes one maximum step for the whole 3.01 ns transient, and at 3 ps it
-spends about 85 % of its points at that cap where nothing moves (a deck without the cap takes 120-160
-points instead of 1054). Each deck therefore runs in ngspice's shared library, whose step callback
-(`ngSpice_Init_Sync`) caps the step:
-- at 3 ps (`max_step_ps`) from 5 ps before each source edge after e1 (the clock's inactive edge, e2, every
-  copy's D edges) to 200 ps after it (`fine_pre_ps`, `fine_post_ps`);
-- at 3 ps after e2 until Q has crossed: the CK pin crossing + 1.10 x the reference clock-to-Q + 200 ps
-  (a reference, whose clock-to-Q is not known yet, to the end);
-- at 10 ps elsewhere (`coarse_step_ps`).
-
-Not at e1: the state it captures is driven for the half period after it (Q) or written again before e2
-(the master at the inactive edge, the D changes), and a window there moves no figure below. With one
-window over the whole transient, the library gives the ngspice program's results to the last printed
-digit (same ngspice 45).
-
-**Study.** Cases were placed at a 1 ps step (uniform). The same decks were then run under each schedule,
-and the table gives the largest difference from 1 ps over all copies, in ps; "near" is clock-to-Q within
-1.0-1.2 x the reference, where the verdict is decided.
-
-| cell (cases) | corner | schedule | offset | clock-to-Q near | clock-to-Q | reference | verdicts changed | points |
-|---|---|---|---|---|---|---|---|---|
-| evf_tspc_1 (12) | tt | 3 ps throughout (before) | 0.034 | 0.188 | 0.188 | 0.019 | 0 | 4215 |
-|  |  | **3 / 10 ps windows (now)** | 0.034 | 0.187 | 0.187 | 0.018 | 0 | 2290 |
-| evf_c2mos_1 (12) | tt | 3 ps throughout (before) | 0.024 | 0.071 | 2.988 | 0.012 | 0 | 4201 |
-|  |  | **3 / 10 ps windows (now)** | 0.024 | 0.071 | 3.288 | 0.021 | 0 | 2384 |
-| evf_tspcmux_1 (72) | tt | 3 ps throughout (before) | 0.031 | 0.060 | 0.064 | 0.016 | 0 | 22131 |
-|  |  | **3 / 10 ps windows (now)** | 0.031 | 0.061 | 0.061 | 0.016 | 0 | 12115 |
-| evf_c2mosxor_2 (48) | tt | 3 ps throughout (before) | 0.054 | 0.192 | 1.665 | 0.011 | 0 | 14772 |
-|  |  | **3 / 10 ps windows (now)** | 0.054 | 0.211 | 1.721 | 0.009 | 0 | 8644 |
-| evf_c2mosmux_2 (72) | tt | 3 ps throughout (before) | 0.045 | 0.746 | 0.793 | 0.014 | 0 | 22128 |
-|  |  | **3 / 10 ps windows (now)** | 0.045 | 0.743 | 0.877 | 0.021 | 0 | 12882 |
-| evf_etspcmux_1 (72) | tt | 3 ps throughout (before) | 0.045 | 0.057 | 0.940 | 0.007 | 0 | 22174 |
-|  |  | **3 / 10 ps windows (now)** | 0.045 | 0.057 | 0.978 | 0.007 | 0 | 12143 |
-| evf_tspc_1 (12) | ss | 3 ps throughout (before) | 0.018 | 0.049 | 0.285 | 0.009 | 0 | 4203 |
-|  |  | **3 / 10 ps windows (now)** | 0.018 | 0.049 | 0.285 | 0.008 | 0 | 2379 |
-| evf_c2mos_1 (12) | ss | 3 ps throughout (before) | 0.036 | 0.196 | 0.196 | 0.002 | 0 | 4202 |
-|  |  | **3 / 10 ps windows (now)** | 0.036 | 0.199 | 0.199 | 0.007 | 0 | 2545 |
-| evf_tspcmux_1 (72) | ss | 3 ps throughout (before) | 0.032 | 0.091 | 0.091 | 0.010 | 0 | 22113 |
-|  |  | **3 / 10 ps windows (now)** | 0.033 | 0.087 | 0.087 | 0.010 | 0 | 12825 |
-| evf_c2mosxor_2 (48) | ss | 3 ps throughout (before) | 0.039 | 0.122 | 0.493 | 0.019 | 0 | 14744 |
-|  |  | **3 / 10 ps windows (now)** | 0.041 | 0.144 | 0.613 | 0.022 | 0 | 9312 |
-| evf_c2mosmux_2 (72) | ss | 3 ps throughout (before) | 0.047 | 0.250 | 0.250 | 0.008 | 0 | 22130 |
-|  |  | **3 / 10 ps windows (now)** | 0.043 | 0.374 | 0.374 | 0.013 | 0 | 13937 |
-| evf_etspcmux_1 (72) | ss | 3 ps throughout (before) | 0.028 | 0.031 | 0.239 | 0.005 | 0 | 22114 |
-|  |  | **3 / 10 ps windows (now)** | 0.028 | 0.038 | 0.250 | 0.016 | 0 | 12777 |
-
-Over these 12 cell-corners (1 ps: 652110 points), the windows take 104233 points against 179127 at 3 ps
-throughout, with the same largest differences from 1 ps: offsets 0.054 ps (3 ps: 0.054), clock-to-Q near the
-limit 0.743 ps (0.746), references 0.022 ps (0.019), no verdict changed. Clock-to-Q far from the limit moves
-up to 3.3 ps (3.0 ps at 3 ps throughout) on copies pushed out far beyond it, whose verdict it cannot change.
-
-What each part of the schedule buys (an earlier run of the same study, the same 12 cell-corners, with the
-e1 window and decks of up to 6 copies; largest differences from 1 ps):
-
-| schedule | offset | clock-to-Q near | reference | points |
-|---|---|---|---|---|
-| 3 ps throughout | 0.060 | 0.618 | 0.019 | 131370 |
-| 3 / 10 ps windows, with e1 | 0.060 | 0.620 | 0.022 | 81804 |
-| coarse 20 ps | 0.061 | 1.285 | 0.051 | 71589 |
-| coarse 20 ps, no e1 window | 0.061 | 1.285 | 0.051 | 64391 |
-| coarse 40 ps | 0.148 | 1.765 | 0.256 | 66605 |
-| coarse 20 ps, 120 ps windows | 0.142 | 2.544 | 0.154 | 61908 |
-| fine 2 ps, coarse 20 ps | 0.039 | 0.937 | 0.042 | 97381 |
-| fine 4 ps, coarse 20 ps | 0.142 | 1.633 | 0.058 | 59284 |
-
-The coarse step is where a longer one goes wrong: at 20 ps clock-to-Q near the limit moves twice as much as at
-3 ps throughout (evf_c2mosmux_2 ss 1.29 ps, evf_tspcmux_1 ss 0.39 ps), at 40 ps three times. Windows shorter
-than 200 ps (120 ps) leave the nodes settling after the clock's inactive edge to the coarse step. The fine
-step stays 3 ps: 4 ps moves offsets 0.14 ps and clock-to-Q near the limit 1.6 ps.
-
-**The whole check, before and after** (`make sta-tran-check`, both committed Liberty files): in `cases.tsv`
-every verdict column (q_ok, tran_pass, sta_verdict, agree, note) is identical for all 1968 cases. Placed
-offsets moved by at most 0.03 ps (of the 6 ps window; tt 0.03, ss 0.01), OpenSTA slacks by at most 0.028 ps,
-reference clock-to-Q by at most 0.02 ps, clock-to-Q by at most 0.1 ps but for three violated-side copies far
-past the limit, which fail in both (tt hold rise: evf_c2mosnand_2 A 461.93 -> 460.18 ps, 1.86 x its reference;
-evf_c2mosnand_1 A 409.31 -> 408.73 ps, 1.52 x; evf_c2mosnand_2 B 380.28 -> 379.90 ps, 1.53 x).
-The copy runs are the same (325 at tt, 352 at ss) and every L - 5 / L + 5 copy is again 2.0 to 8.0 ps
-from L, every far copy within 3 ps of L + 15.
-
-## Copies per deck
-
-All copies in one deck share ngspice's time step: every copy's edges add time points to all of them, while
-reading the kit's models (about 0.1 s) is once per deck. With the windows, decks of 2, 3, 4, 6 and 8 copies
-cost 105-120 s of CPU on the same five cells at tt (evf_tspcmux_1, evf_c2mosmux_2, evf_etspcxor_2,
-evf_c2mos_1, evf_tspc_2), a spread within what the machine's load moves. Four copies to a deck are kept, in
-the same order as before (one pin and state together), because the deck also sets the DC start of a cell's
-floating nodes: the references of evf_c2mosnand_2 at ss in decks of their pin only (2 copies) instead of
-4 in order gave pin A's reference clock-to-Q 272.220 against 271.897 ps, both at a 1 ps step.
-
-## Damaged copies: the corner's decks are read
-
-A damaged copy differs from the committed file in one (pin, check, edge), and runs one cell at the damage
-corner after the whole corner has run in the same recipe. `--reuse` gives it that run's folder: a deck whose
-inputs (deck, netlist, `.spiceinit`, `steps.tsv`) are byte for byte those of one that ran there to its end
-takes that deck's results (`reused.txt` says which); ngspice is deterministic, so the results are the ones
-the deck would give. The references and the decks of the other constraints are read; the damaged
-constraint's decks and those they share run (swap 3, setup 12, flip 2 runs, against 5, 26 and 5).
-
-## CPU (make sta-tran-check, all 30 flops, cores 6 and 7, JOBS=2)
-
-Same machine and cores, one run after the other; CPU is user + system of every process of the stage
-(flow/stagetime.sh), points are ngspice's accepted time points.
-
-| stage | runs before | runs after | points before | points after | CPU s before | CPU s after |
-|---|---|---|---|---|---|---|
-| sta-tran-tt | 325 | 325 | 342663 | 190231 | 654.3 | 451.7 |
-| sta-tran-ss | 352 | 352 | 370768 | 221002 | 843.7 | 492.4 |
-| sta-tran-damaged-swap | 5 | 3 | 5258 | 1671 | 4.8 | 2.7 |
-| sta-tran-damaged-setup | 26 | 12 | 27370 | 6878 | 44.0 | 14.1 |
-| sta-tran-damaged-flip | 5 | 2 | 5252 | 1176 | 8.9 | 2.9 |
-| total | 713 | 694 | 751311 | 420958 | 1555.7 | 963.8 |
-
-The machine is shared: the same code's CPU moved by up to 20 % between runs (the first run before took 786.6
-and 1062.8 s at tt and ss while another run shared core 7). Of a deck's CPU, reading and expanding the kit
-models and the netlists is now about 30 % (it does not depend on the step), the DC operating point about 6 %,
-and the transient the rest.
