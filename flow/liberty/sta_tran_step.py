@@ -1,22 +1,21 @@
 #!/usr/bin/env python3
 """sta_tran_step.py -- the time-step study of flow/liberty/sta_tran.py.
 
-Usage: flow/liberty/sta_tran_step.py --lib FILE --corner CORNER --out DIR [--jobs N]
-           [--schedules u1,u3,w,w:coarse=20,w:free=1+quiet=50+settle=500] CELL...
+Usage: flow/liberty/sta_tran_step.py --lib FILE --corner CORNER --out DIR [--jobs N] [--reuse DIR2]
+           [--schedules u1,u3,w,w:slow=0,w:settle=100+quiet=100] CELL...
 
-A schedule is uN (a maximum step of N ps over the whole transient) or w (the check's: a fine step within
-the fine windows of sta_tran.fine_windows, a coarse one elsewhere, as spec/evalflop.toml [bench.statran]
-gives them) with any of these changed, joined by +: fine=, coarse=, pre=, post= (ps); e1=1 (a fine window
-at the first edge too), early=0 (none at the early D change), inactive=0 (none at the inactive clock
-edge), free=1 (no cap before the first ramp), quiet= with settle= (ps: the cap beyond `settle` after every
-ramp's end, the coarse one before), trtol= (ngspice's), slow= (the cap within a ramp's window at least
-this times the ramp's duration). The first schedule is the reference (the
+A schedule is uN (a maximum step of N ps over the whole transient) or w (the check's, as spec/evalflop.toml
+[bench.statran] gives it: sta_tran.Steps) with any of its parts changed, joined by +: fine=, coarse=,
+quiet=, settle=, pre=, post=, ipost=, dpost=, qpost= (ps; quiet=none: the coarse step everywhere outside
+the windows), e1=, early=, inactive=, free= (1 or 0: a fine window at the first edge, at the early D
+change, at the inactive clock edge; no cap before the first ramp), slow= (the cap within a ramp's window
+at least this times the ramp's length), trtol= (ngspice's). The first schedule is the reference (the
 finest). Every schedule runs the whole check on the cells (the pins are ideal sources: the cases sit
 where they are placed under every schedule), and the clock-to-Q of the cases and references is compared
 with the reference's: the largest difference per schedule, cell and table corner (clock-to-Q also
 within 1.0..1.2 x the reference, near the push-out limit), the pass/fail verdicts that change, the
-accepted time points and the ngspice CPU seconds (of the decks run, not those read with --reuse). Writes
-DIR/step.tsv and prints the table."""
+accepted time points and the ngspice CPU seconds (of the decks run, not those read from DIR2, the --out
+of an earlier study, whose decks with the same inputs are read). Writes DIR/step.tsv and prints the table."""
 import argparse
 import concurrent.futures
 import math
