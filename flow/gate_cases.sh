@@ -183,8 +183,11 @@ damage() {  # case args...: exit code on the last line of $out/<case>.txt
 }
 refused() { [ "$(tail -1 "$out/$1.txt")" = 2 ] && has "$1" "$2" && [ ! -e "$out/build/$1.lib" ]; }
 mkdir -p "$out/build"
-damage damage-outside-build --out "$out/damage-outside-build.lib" table-min --cell demo_dff --pin D --check setup --edge rise
-refused damage-outside-build 'write it under build/' && [ ! -e "$out/damage-outside-build.lib" ]; record damage-outside-build $? "$out/damage-outside-build.txt"
+# outside any build/ folder: a fresh temporary folder (the gate's own $out lies under build/ in make test)
+nb=$(mktemp -d)
+damage damage-outside-build --out "$nb/damage-outside-build.lib" table-min --cell demo_dff --pin D --check setup --edge rise
+refused damage-outside-build 'write it under build/' && [ ! -e "$nb/damage-outside-build.lib" ]; record damage-outside-build $? "$out/damage-outside-build.txt"
+rmdir "$nb"
 damage damage-not-smaller --out "$out/build/damage-not-smaller.lib" setup-min --cell demo_dff --pin D --edge rise --value 45
 refused damage-not-smaller "45 ps (--value) is not smaller than the file's 40 ps: not a damage"; record damage-not-smaller $? "$out/damage-not-smaller.txt"
 damage damage-wrong-option --out "$out/build/damage-wrong-option.lib" table-min --cell demo_dff --pin D --check setup --edge rise --with max,max

@@ -135,7 +135,7 @@ setup rise or hold fall passes with a 0.6408 ns clock at tt, so their CK pins st
 Constraints are named as Liberty and OpenSTA read them, by the edge of the data pin at the check: a hold
 `rise_constraint` limits a data **rise after** the clock edge. Each entry is the worst over every state of
 the other data inputs that passes the pin to Q (the datasheet names the worst state). `make test` does not
-repeat the table searches (about 17000 CPU seconds, 12000 ngspice runs); it checks every table at its four
+repeat the table searches (about 19000 CPU seconds in 14000 ngspice runs); it checks every table at its four
 corner transitions against an independent transient (`make sta-tran-check`). A withdrawn
 cell that does not work at some corner (`evf_tspcs_*`: not functional at ss, no setup that passes) is
 left out of both files, whose headers say so, rather than given figures STA would trust: the corner
