@@ -327,12 +327,14 @@ fn execute(specs: &[Spec], jobs: usize, c_wire: f64, tstep: f64, info: &mut RunI
     Ok(meas)
 }
 
-/// The arcs of one point whose default search passed at its lowest offset
-/// ([`Search::at_lowest`]: an upper bound; the hold of the c2mos and mux cells at large transitions,
-/// which the STA-against-transient check cannot confirm): searched again below the default bracket,
-/// down to -hi_ext, from [`Search::below`]. The references are measured again in the first round,
-/// so that the same searches started from a written table ([`refine_file`]) find the same figures.
-struct Below {
+/// The searches of one point (data and clock slew) of one cell, corner and state, as [`rounds`]
+/// runs them: the arcs in `search` that are `Some`. Also the arcs whose default search passed at its
+/// lowest offset ([`Search::at_lowest`]: an upper bound; the hold of the c2mos and mux cells at large
+/// transitions, which the STA-against-transient check cannot confirm), searched again below the
+/// default bracket, down to -hi_ext, from [`Search::below`] ([`Probe::below`]), after every other
+/// search; their references are measured again in their first round, so that they depend on the
+/// bound alone and not on the default search's path.
+struct Probe {
     dut: Dut,
     corner: Corner,
     slews: (f64, f64),
@@ -341,13 +343,13 @@ struct Below {
     tref: [f64; 2],
 }
 
-impl Below {
-    fn new(dut: Dut, corner: Corner, slews: (f64, f64), dir: PathBuf, arcs: &[usize]) -> Below {
+impl Probe {
+    fn below(dut: Dut, corner: Corner, slews: (f64, f64), dir: PathBuf, arcs: &[usize]) -> Probe {
         let mut search: [Option<Search>; 4] = Default::default();
         for &a in arcs {
             search[a] = Some(Search::below(-sh::hi_ext(), sh::LO + sh::FINE));
         }
-        Below { dut, corner, slews, dir, search, tref: [f64::NAN; 2] }
+        Probe { dut, corner, slews, dir, search, tref: [f64::NAN; 2] }
     }
 }
 
@@ -359,9 +361,10 @@ fn figure(s: &Search, tref: [f64; 2], a: usize) -> f64 {
     s.result(ARCS[a].reference(tref)).0 * 1e12
 }
 
-/// Rounds of the searches below the default bracket (see [`Below`]), decks `b<round>` in each
-/// point's folder.
-fn below(items: &mut [Below], jobs: usize, c_wire: f64, tstep: f64, info: &mut RunInfo) -> Result<()> {
+/// Rounds of the probes' searches until every one is done (at most [`sh::MAX_ROUNDS`]): per probe and
+/// round one deck `<prefix><round>` in its folder with the next trials of its arcs, the references
+/// in the first round; all decks of a round run in parallel ([`execute`]).
+fn rounds(items: &mut [Probe], prefix: &str, jobs: usize, c_wire: f64, tstep: f64, info: &mut RunInfo) -> Result<()> {
     for round in 0..sh::MAX_ROUNDS {
         let mut specs = Vec::new();
         let mut sj = Vec::new();
@@ -378,7 +381,7 @@ fn below(items: &mut [Below], jobs: usize, c_wire: f64, tstep: f64, info: &mut R
                 continue;
             }
             sj.push((k, trials.clone()));
-            specs.push(Spec { dut: Dut { cell: it.dut.cell.clone(), ports: it.dut.ports.clone(), text: String::new(), invert: it.dut.invert, ties: it.dut.ties.clone() }, corner: it.corner.clone(), sd: it.slews.0, sck: it.slews.1, trials, refs: round == 0, dir: it.dir.clone(), name: format!("b{round}") });
+            specs.push(Spec { dut: it.dut.clone(), corner: it.corner.clone(), sd: it.slews.0, sck: it.slews.1, trials, refs: round == 0, dir: it.dir.clone(), name: format!("{prefix}{round}") });
         }
         if specs.is_empty() {
             break;
@@ -403,81 +406,6 @@ fn below(items: &mut [Below], jobs: usize, c_wire: f64, tstep: f64, info: &mut R
         }
     }
     Ok(())
-}
-
-/// The searches below the default bracket for a table file written before they existed: every
-/// per-state entry at the lowest offset of the default bracket (its value, printed to 0.1 ps, at most
-/// [`sh::LO`] + [`sh::FINE`]: the default search's passing end there) is searched again as in
-/// [`run`]; the worst-over-states tables are formed again. Returns the new tables.
-pub fn refine_file(pex: &Path, out: &Path, tabs: &[Table], jobs: usize, c_wire: f64, tstep: f64) -> Result<(Vec<Table>, RunInfo)> {
-    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
-    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
-    let x = slews();
-    let bound = ((sh::LO + sh::FINE) * 1e12 * 10.0).round() / 10.0;
-    let mut info = RunInfo::default();
-    let mut items: Vec<Below> = Vec::new();
-    // (table index, point) of each item's arcs
-    let mut keys: Vec<Vec<(usize, usize, (usize, usize))>> = Vec::new();
-    let mut duts: HashMap<String, (Dut, Vec<Sens>)> = HashMap::new();
-    let mut by_point: HashMap<(String, String, String, String, (usize, usize)), usize> = HashMap::new();
-    for (ti, t) in tabs.iter().enumerate() {
-        if t.state == "*" {
-            continue;
-        }
-        for (i, row) in t.v.iter().enumerate() {
-            for (j, y) in row.iter().enumerate() {
-                if !(y.is_finite() && *y <= bound + 1e-9) {
-                    continue;
-                }
-                if !duts.contains_key(&t.cell) {
-                    let d = measure::load_dut(pex, &t.cell)?;
-                    let ss = measure::sensitizations(&d);
-                    duts.insert(t.cell.clone(), (d, ss));
-                }
-                let (d, ss) = &duts[&t.cell];
-                let si = ss.iter().position(|s| s.pin == t.pin && (s.state == t.state || (t.state == "-" && s.state.is_empty()))).ok_or_else(|| format!("{} {}: no state {} of pin {}", t.cell, t.corner, t.state, t.pin))?;
-                let corner = Corner::by_name(&t.corner)?;
-                let key = (t.cell.clone(), t.corner.clone(), t.pin.clone(), t.state.clone(), (i, j));
-                let k = match by_point.get(&key) {
-                    Some(k) => *k,
-                    None => {
-                        let dir = out.join(&t.cell).join(&t.corner).join(format!("s{si}_{i}{j}"));
-                        std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
-                        std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| format!("{}: {e}", dir.display()))?;
-                        items.push(Below::new(measure::with_sens(d, &ss[si]), corner, (x[i], x[j]), dir, &[]));
-                        keys.push(Vec::new());
-                        by_point.insert(key, items.len() - 1);
-                        items.len() - 1
-                    }
-                };
-                items[k].search[t.arc] = Some(Search::below(-sh::hi_ext(), sh::LO + sh::FINE));
-                keys[k].push((ti, t.arc, (i, j)));
-            }
-        }
-    }
-    below(&mut items, jobs, c_wire, tstep, &mut info)?;
-    let mut outt: Vec<Table> = tabs.to_vec();
-    for (it, ks) in items.iter().zip(&keys) {
-        for &(ti, a, (i, j)) in ks {
-            if let Some(s) = &it.search[a] {
-                outt[ti].v[i][j] = figure(s, it.tref, a);
-            }
-        }
-    }
-    // the worst over states again
-    let n = x.len();
-    for ti in 0..outt.len() {
-        if outt[ti].state != "*" {
-            continue;
-        }
-        let (cell, corner, pin, arc) = (outt[ti].cell.clone(), outt[ti].corner.clone(), outt[ti].pin.clone(), outt[ti].arc);
-        let states: Vec<Table> = outt.iter().filter(|t| t.cell == cell && t.corner == corner && t.pin == pin && t.arc == arc && t.state != "*").cloned().collect();
-        let refs: Vec<&Table> = states.iter().collect();
-        let m = outt[ti].v.len().min(n);
-        let w = worst(&refs, m);
-        outt[ti].v = w;
-    }
-    Ok((outt, info))
 }
 
 /// Runs the tables of `cells` at `corners` (in order: a corner named "ss" after "tt" starts from
@@ -553,48 +481,29 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
                 }
                 pts[k].started = true;
             }
-            let mut round = 0;
-            loop {
-                let mut specs = Vec::new();
-                let mut sj = Vec::new();
-                if round < sh::MAX_ROUNDS {
-                    for (k, pt) in pts.iter_mut().enumerate() {
-                        if pt.corner != ci || !stage.contains(&pt.p) {
-                            continue;
-                        }
-                        let mut trials = Vec::new();
-                        for a in 0..4 {
-                            for off in pt.search[a].next_batch() {
-                                trials.push((a, off));
-                            }
-                        }
-                        if trials.is_empty() {
-                            continue;
-                        }
-                        let (d, ss) = &duts[pt.cell];
-                        sj.push((k, trials.clone()));
-                        specs.push(Spec { dut: measure::with_sens(d, &ss[pt.sens]), corner: c.clone(), sd: x[pt.p.0], sck: x[pt.p.1], trials, refs: round == 0, dir: pt.dir.clone(), name: format!("r{round}") });
-                    }
-                }
-                if specs.is_empty() {
-                    break;
-                }
-                let meas = execute(&specs, jobs, c_wire, tstep, &mut info)?;
-                for ((k, trials), m) in sj.into_iter().zip(meas) {
+            // this stage's points as probes of the shared round loop (their searches moved there and back)
+            let ks: Vec<usize> = (0..pts.len()).filter(|&k| pts[k].corner == ci && stage.contains(&pts[k].p)).collect();
+            let mut probes: Vec<Probe> = ks
+                .iter()
+                .map(|&k| {
                     let pt = &mut pts[k];
-                    if round == 0 {
-                        pt.tref = sh::refs(&m);
-                        for a in 0..4 {
-                            pt.search[a].lim = sh::push() * ARCS[a].reference(pt.tref);
-                        }
+                    let (d, ss) = &duts[pt.cell];
+                    Probe {
+                        dut: measure::with_sens(d, &ss[pt.sens]),
+                        corner: c.clone(),
+                        slews: (x[pt.p.0], x[pt.p.1]),
+                        dir: pt.dir.clone(),
+                        search: std::array::from_fn(|a| Some(std::mem::take(&mut pt.search[a]))),
+                        tref: [f64::NAN; 2],
                     }
-                    let inv = duts[pt.cell].1[pt.sens].invert;
-                    for (i, &(a, off)) in trials.iter().enumerate() {
-                        let t = sh::trial(&m, i, a, pt.tref, c.vdd, inv);
-                        pt.search[a].update(off, t);
-                    }
+                })
+                .collect();
+            rounds(&mut probes, "r", jobs, c_wire, tstep, &mut info)?;
+            for (&k, pr) in ks.iter().zip(probes) {
+                pts[k].tref = pr.tref;
+                for (a, sr) in pr.search.into_iter().enumerate() {
+                    pts[k].search[a] = sr.unwrap_or_default();
                 }
-                round += 1;
             }
         }
     }
@@ -607,10 +516,10 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
             continue;
         }
         let (d, ss) = &duts[pt.cell];
-        items.push(Below::new(measure::with_sens(d, &ss[pt.sens]), corners[pt.corner].clone(), (x[pt.p.0], x[pt.p.1]), pt.dir.clone(), &arcs));
+        items.push(Probe::below(measure::with_sens(d, &ss[pt.sens]), corners[pt.corner].clone(), (x[pt.p.0], x[pt.p.1]), pt.dir.clone(), &arcs));
         owners.push(k);
     }
-    below(&mut items, jobs, c_wire, tstep, &mut info)?;
+    rounds(&mut items, "b", jobs, c_wire, tstep, &mut info)?;
     let mut lowered: HashMap<(usize, usize), f64> = HashMap::new();
     for (it, k) in items.iter().zip(&owners) {
         for a in 0..4 {
@@ -649,13 +558,20 @@ pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points:
             }
             for pin in pins {
                 for a in 0..4 {
-                    let states: Vec<&Table> = tabs.iter().filter(|t| t.cell == d.cell && t.corner == c.name && t.pin == pin && t.arc == a && t.state != "*").collect();
-                    tabs.push(Table { cell: d.cell.clone(), corner: c.name.clone(), pin: pin.clone(), state: "*".into(), arc: a, v: worst(&states, n) });
+                    let v = worst_of(&tabs, &d.cell, &c.name, &pin, a, n);
+                    tabs.push(Table { cell: d.cell.clone(), corner: c.name.clone(), pin: pin.clone(), state: "*".into(), arc: a, v });
                 }
             }
         }
     }
     Ok((tabs, info))
+}
+
+/// The worst-over-states table of `cell`, `corner`, `pin` and `arc` from its per-state tables in
+/// `tabs` ([`worst`], `n` x `n`).
+fn worst_of(tabs: &[Table], cell: &str, corner: &str, pin: &str, arc: usize, n: usize) -> Vec<Vec<f64>> {
+    let states: Vec<&Table> = tabs.iter().filter(|t| t.cell == cell && t.corner == corner && t.pin == pin && t.arc == arc && t.state != "*").collect();
+    worst(&states, n)
 }
 
 /// Entry-wise worst (largest) over the states; a state with no passing offset makes the entry NaN.

@@ -150,6 +150,7 @@ pub struct CellResult {
     pub invert: bool,
 }
 
+#[derive(Clone)]
 pub struct Dut {
     pub cell: String,
     pub ports: Vec<(String, Role)>,
@@ -882,14 +883,13 @@ pub fn apply_tables(rs: &mut [CellResult], tabs: &[crate::constraint::Table]) {
         let mine: Vec<&crate::constraint::Table> = tabs.iter().filter(|t| t.cell == r.cell && t.corner == r.corner).collect();
         let first = |t: &crate::constraint::Table| t.v.first().and_then(|row| row.first()).copied().unwrap_or(f64::NAN);
         let mut pins: Vec<String> = Vec::new();
-        let mut states: Vec<String> = Vec::new();
+        let mut states: Vec<(&str, &str)> = Vec::new();
         for t in &mine {
             if !pins.contains(&t.pin) {
                 pins.push(t.pin.clone());
             }
-            let k = format!("{}[{}]", t.pin, t.state);
-            if t.state != "*" && !states.contains(&k) {
-                states.push(k);
+            if t.state != "*" && !states.contains(&(t.pin.as_str(), t.state.as_str())) {
+                states.push((&t.pin, &t.state));
             }
         }
         let four = |pin: &str, state: &str| -> [f64; 4] {
@@ -900,13 +900,7 @@ pub fn apply_tables(rs: &mut [CellResult], tabs: &[crate::constraint::Table]) {
             v
         };
         r.sh_pins = pins.iter().map(|p| (p.clone(), four(p, "*"))).collect();
-        r.sh_states = states
-            .iter()
-            .filter_map(|k| {
-                let (p, st) = k.strip_suffix(']')?.split_once('[')?;
-                Some((p.to_string(), if st == "-" { String::new() } else { st.to_string() }, four(p, st)))
-            })
-            .collect();
+        r.sh_states = states.iter().map(|&(p, st)| (p.to_string(), if st == "-" { String::new() } else { st.to_string() }, four(p, st))).collect();
         r.sh = r.sh_states.first().map_or([f64::NAN; 4], |x| x.2);
     }
 }

@@ -8,9 +8,6 @@
 //!        charz-lib retention [--pex DIR] [--out DIR] [--data FILE] [--jobs N] CELL...
 //!        charz-lib constraints [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--points N] [--jobs N] CELL...
 //!                              (setup/hold tables over data and clock slew, crates/charz/src/constraint.rs)
-//!        charz-lib constraints --refine FILE [--pex DIR] [--out DIR] [--data FILE] [--jobs N]
-//!                              (a table file of before the searches below the default bracket: those
-//!                              searches run, the file written again as a full run writes it)
 use charz::liberty::{self, CellInfo};
 use charz::Corner;
 use std::collections::BTreeMap;
@@ -29,7 +26,6 @@ fn main() {
     let mut data = PathBuf::from("build/reports/lib.tsv");
     let mut char_tsv = PathBuf::from("build/reports/char.tsv");
     let mut cons_tsv = PathBuf::from("views/lib/constraint.tsv");
-    let mut refine: Option<PathBuf> = None;
     let mut layout = PathBuf::from("build/reports/cells-layout.tsv");
     let mut libdir = PathBuf::from("views/lib");
     let mut libs: Vec<PathBuf> = Vec::new();
@@ -47,7 +43,6 @@ fn main() {
             "--data" => data = val().into(),
             "--char-tsv" => char_tsv = val().into(),
             "--constraints" => cons_tsv = val().into(),
-            "--refine" => refine = Some(val().into()),
             "--layout" => layout = val().into(),
             "--libdir" => libdir = val().into(),
             "--lib" => libs.push(val().into()),
@@ -151,13 +146,7 @@ fn main() {
         "constraints" => {
             let t0 = std::time::Instant::now();
             let o = charz::measure::Options::default();
-            let (tabs, inf) = match &refine {
-                Some(f) => {
-                    let t = charz::constraint::read_tsv(f).unwrap_or_else(|e| die(e));
-                    charz::constraint::refine_file(&pex, &out, &t, jobs, o.c_wire, o.tstep).unwrap_or_else(|e| die(e))
-                }
-                None => charz::constraint::run(&pex, &out, &cells, &corners, points, jobs, o.c_wire, o.tstep).unwrap_or_else(|e| die(e)),
-            };
+            let (tabs, inf) = charz::constraint::run(&pex, &out, &cells, &corners, points, jobs, o.c_wire, o.tstep).unwrap_or_else(|e| die(e));
             for n in &inf.notes {
                 eprintln!("charz-lib constraints: {n}");
             }
