@@ -20,7 +20,9 @@
 #                                function breaks); result divider-indep/<cell>-setuphold-<corner>
 #   make divider-indep-cases     (test) the comparisons' own cases (tests/cases/divider_indep/*/: just inside and
 #                                just past each limit on each side, worst values in both orders, missing and
-#                                garbled figures, measurements and Liberty files); result divider-indep-case/<case>
+#                                garbled figures, measurements and Liberty files); result divider-indep-case/<case>;
+#                                and the bench's unit tests (sim/divider/bench_test.py: waveform reading, counting,
+#                                interpolation, Liberty reader, setup/hold outcome): divider-indep-case/unit-tests
 # Run alone (without the layout and extraction build/pex.stamp stands for, when build/pex is there):
 #   make -o build/pex.stamp divider-indep-check
 DIVI := sim/divider/bench.py
@@ -38,7 +40,7 @@ divider-indep-check: divider-indep-fmax divider-indep-ckq divider-indep-setuphol
 TEST_TARGETS += $(if $(DIVI_CELLS),divider-indep-fmax divider-indep-ckq divider-indep-setuphold) divider-indep-cases
 EXPECT += $(foreach c,$(DIVI_CELLS),$(foreach k,$(DIVI_CORNERS),divider-indep/$(c)-fmax-$(k) divider-indep/$(c)-ckq-$(k)) \
   divider-indep/$(c)-setuphold-$(DIVI_SH_CORNER) damage/divider-indep-halved-$(c)) \
-  $(addprefix divider-indep-case/,$(DIVI_CASES))
+  $(addprefix divider-indep-case/,$(DIVI_CASES) unit-tests)
 
 # one result per item from the comparison's lines ("<item> pass|fail: why"); an item without its line fails
 divi_results = for i in $(2); do if grep -q "^$$i pass:" $(1); then st=pass; else st=fail; fi; \
@@ -79,3 +81,6 @@ divider-indep-setuphold: $(PEX_STAMP)
 
 divider-indep-cases:
 	@bash sim/divider/cases.sh $(DIVI_DIR)/cases $(DIVI_CASES)
+	@if python3 sim/divider/bench_test.py > $(DIVI_DIR)/cases/unit-tests.txt 2>&1; then st=pass; else st=fail; fi; \
+	  flow/result.sh divider-indep-case unit-tests $$st $(DIVI_DIR)/cases/unit-tests.txt; \
+	  echo "divider-indep unit tests: $$st ($$(tail -1 $(DIVI_DIR)/cases/unit-tests.txt))"

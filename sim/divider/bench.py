@@ -36,11 +36,13 @@ points reaches it.
 Highest input frequency (fmax), per corner and modulus (MC a DC level):
   - fmax_warmup_cycles + fmax_cycles rising CK edges at frequency f (50 % duty, the fmax CK transition of
     the specification), Q on fmax_q_load_ff, at most fmax_max_step_ps per time step;
-  - Q's waveform is read as events: its crossings of 10 %, 50 % and 90 % of the supply in time order. A
-    clean rise is 10 %, 50 %, 90 % upward in a row, a clean fall the same downward; from the first event
-    after the warm-up, the events must be clean rises and falls in turn (a runt pulse, a level that stops
-    between, fails);
-  - pass = over the fmax_cycles input periods after the warm-up Q rises (clean, at its 50 % time)
+  - Q's waveform is read as a Schmitt trigger reads it (transitions()): Q is low once at or below 10 % of
+    the supply, high once at or above 90 %; a transition is the change between the two, timed at Q's 50 %
+    crossing before it. A droop or bump that stays on its side of 50 % is no transition (the cell's Q
+    droops after each falling CK edge: to 92 % of the supply at tt, 1 GHz, below 90 % near its highest
+    frequency in divide by 5); a pulse that crosses 50 % and
+    turns back before the other level (a runt) fails the run, as does Q stopping between the levels;
+  - pass = over the fmax_cycles input periods after the warm-up Q rises (transitions timed at 50 %)
     exactly fmax_cycles / modulus times, consecutive rises modulus input periods apart and each high
     (50 % rise to 50 % fall) for 2 input periods (each within half an input period);
   - the search: bisection of [fmax_lo_ghz, fmax_hi_ghz] on a continuous geometric scale; its low end must
@@ -62,7 +64,7 @@ transition x smallest and largest Q load; there the table value is the entry its
   - CK period = 2 x (the CK ramp's 0-100 % duration + ckq_settle_ps); MC = 0 for ckq_warmup_cycles + 4
     edges, then MC = 1 (its ramp centred half a period after the last MC = 0 edge) for 10 edges; Q on the
     point's load as a capacitor;
-  - every clean Q transition after the warm-up (the events above) is measured from the CK rising edge
+  - every Q transition after the warm-up (read as above) is measured from the CK rising edge
     before it (CK 50 % to Q 50 %), its transition 20 %-80 %; it is labelled with the MC level at that
     edge; one deck per point (the MC = 0 and MC = 1 transitions of both edges);
   - comparison: every measured Q rise against cell_rise, every Q fall against cell_fall of the Liberty's
@@ -288,8 +290,9 @@ def read_wave(path):
 
 # ------------------------------------------------------------------------------------------ waveforms
 def crossings(t, v, level):
-    """[(time, +1 up / -1 down)] of every crossing of `level`, the time interpolated linearly. A point
-    exactly on the level belongs to the side it came from (a touch is no crossing)."""
+    """[(time, +1 up / -1 down)] of every crossing of `level`, the time interpolated linearly between the
+    last point on one side and the first on the other (points exactly on the level are passed over: a
+    touch of the level and back is no crossing)."""
     out = []
     side = None
     for i in range(len(t)):
