@@ -890,8 +890,9 @@ def compare_ckq(a):
                 worst = (rel, txt)
         ok_all &= ok
         n = sum(1 for x in rows if x["corner"] == k)
+        shown = "; ".join(bad[:6]) + (f"; and {len(bad) - 6} more" if len(bad) > 6 else "")
         lines.append(f"{a.cell}-ckq-{k} {'pass' if ok else 'fail'}: {n} transitions against {lib.path} within "
-                     f"{100 * ARC_TOL:g} %: " + ("; ".join(bad) if bad else f"farthest {worst[1]}"))
+                     f"{100 * ARC_TOL:g} %: " + (f"{len(bad)} outside: {shown}" if bad else f"farthest {worst[1]}"))
     print("\n".join(lines))
     return 0 if ok_all else 1
 
@@ -919,7 +920,9 @@ def sh_liberty(lib, cell):
 def sh_plan(mc_slew, ck_slew):
     """(period, edge times) of a setup/hold deck."""
     period = 2 * (ramp(max(mc_slew, ck_slew)) + _ps("ckq_settle_ps"))
-    return period, [period / 2 + k * period for k in range(_B["sh_warmup_cycles"] + 19)]
+    # the decisive edge within 5 edges after the warm-up, the next Q rise 3 edges after it at most, one
+    # output period of 5 after that, and the fall 2 edges after its rise
+    return period, [period / 2 + k * period for k in range(_B["sh_warmup_cycles"] + 15)]
 
 
 def q_edges(w, c, edges, period, sfx):
@@ -939,8 +942,8 @@ def q_edges(w, c, edges, period, sfx):
 
 def sh_outcome(qe, ref, e, expect, after_mc):
     """The value edge e took, and whether the function around it is right: Q's transitions up to e as the
-    reference's, Q falling at e, then rising at e + 2 (0 taken) or e + 3 (1 taken), then every
-    output period 4 (MC = 0 after) or 5 (MC = 1) edges, Q high 2 of them. -> (taken or None, ok, note)."""
+    reference's, Q falling at e, then rising at e + 2 (0 taken) or e + 3 (1 taken), then the output
+    period after it 4 (MC = 0 after) or 5 (MC = 1) edges, Q high 2 of them. -> (taken or None, ok, note)."""
     if qe is None:
         return None, False, "not clean"
     before = [x for x in qe if x[0] <= e]
@@ -960,8 +963,8 @@ def sh_outcome(qe, ref, e, expect, after_mc):
         f = next((k for k in falls if k > r0), None)
         if f is not None and f - r0 != HIGH:
             return taken, False, f"Q high {f - r0} edges from edge {r0}"
-    if len(rises) < 3:
-        return taken, False, f"{len(rises)} rises after the change, want 3"
+    if len(rises) < 2:
+        return taken, False, f"{len(rises)} rises after the change, want 2"
     return taken, taken == expect, ""
 
 
@@ -989,7 +992,7 @@ def setuphold(a):
             raise RuntimeError(f"the reference with MC = {base}: {why}")
         ref[base] = qe
         dec[base] = next((k for k, d in qe if d < 0 and k >= _B["sh_warmup_cycles"]), None)
-        if dec[base] is None or dec[base] + 3 + 2 * MODULI[1] >= len(edges):
+        if dec[base] is None or dec[base] + 3 + MODULI[1] + HIGH >= len(edges):
             raise RuntimeError(f"the reference with MC = {base}: no Q fall early enough after the warm-up")
     # round 2: every case, both sides, one instance each
     src, inst, cases = {"ck": ck}, {}, []

@@ -129,6 +129,7 @@ designs/` for its values typed again outside comments.
 | `make divider-check` | the dual-modulus divider `evf_tspcdiv45_1` extracted, at tt and ss, against its Verilog model in Icarus (`charz-divider check`): 197 input periods at 1 GHz with MC changed 15 times, in every state of each cycle; one copy of the model per value of its registers (the cell has no reset) must give every sample after the warm-up, every output period must be 4 input periods with MC = 0 and 5 with MC = 1 (Q high 2) but the one in progress at a change, and Q must swing beyond 10 %/90 %; `build/reports/divider-check.tsv` |
 | `make divider-damage` | copies of the divider's layout with MC cut off its gates and with MC's port moved onto an inner net (`flow/klayout/damage.py cutpin`, `movepin`), each extracted and run through `divider-check` at tt: both must fail it |
 | `make divider-figures` | the divider's highest input frequency per modulus at tt and ss beside the same divider from kit cells (three `sg13g2_dfrbpq_1`, `sg13g2_nor2_1`, `sg13g2_and2_1`, each extracted from the kit GDS), and its lowest input frequency that keeps state at ss 125 C (`charz-divider measure`): `build/reports/divider.tsv`, which `make table` writes into the comparison and the datasheet and `make test` measures again (stage `regen-divider`, compared through `table-regen`) |
+| `make divider-indep-check` | the divider's figures again by a bench that shares no deck, measurement or parser with `crates/charz` (`sim/divider/bench.py`, constants in `[bench.divider_indep]`): ideal ramps straight on CK and MC, a capacitor on Q, its own reading of the waveforms (Q as a Schmitt trigger at 10 %/90 %, a runt through 50 % fails) and of the Liberty. `divider-indep-fmax`: the highest input frequency per modulus at tt and ss, bisected to 1 % on a continuous scale from 1 and 8 GHz, against the figures of `regen-divider`: the farthest the two boundaries can be apart within their intervals (the figure's 5.6 % grid step included, never added to the tolerance) at most `limit.char_tolerance` of the figure. `divider-indep-ckq`: CK -> Q rise and fall in both moduli at a point between the Liberty grid points and at its four corners, against each corner's committed Liberty (own bilinear interpolation) within `limit.arc_tolerance`; a copy with the cell's delay tables halved (`tests/cases/divider_indep/halved.patch`) must fail it. `divider-indep-setuphold`: MC changed the specification's margin on the safe side of the Liberty's setup and hold (smallest transitions, tt) must be taken, the margin on the other side must not. `divider-indep-cases`: the comparisons' own cases (`tests/cases/divider_indep/`) and the bench's unit tests |
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance; not the divider) |
 | `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
