@@ -17,6 +17,8 @@ bench: a case checks the bench against them.
   sh-*     MC setup/hold: every case right; a safe-side case that took the wrong value; an other-side case that
            took the right one; a case placed 0.9 ps (inside) and 1.1 ps (past) from the Liberty value +/- the
            margin, both signs; a missing row; a Liberty without the MC constraints.
+  measure-* the measuring commands on a missing netlist, one without the divider's ports, an unknown corner:
+           stopped before any deck (exit 2, the file and line named).
 The margins and tolerances are the specification's (spec/evalflop.toml) when this runs: write the cases again
 when they change."""
 import os
@@ -149,7 +151,7 @@ CASES = []
 
 def case(name, cmd, expect, files):
     d = os.path.join(HERE, name)
-    os.makedirs(d)
+    os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, "cmd"), "w") as f:
         f.write(cmd + "\n")
     with open(os.path.join(d, "expect"), "w") as f:
@@ -349,6 +351,20 @@ def sh_cases():
          {"setuphold.tsv": sh_rows().replace("\t1\t-\n", "\tyes\t-\n", 1)})
 
 
+def measure_cases():
+    """The measuring commands stop before any deck when their netlist is missing or not the divider's."""
+    case("measure-pex-missing", f"fmax --pex nowhere --corners tt --out out {CELL}",
+         ["exit 2", f"nowhere/{CELL}.spice: cannot read the extracted netlist"], {})
+    os.makedirs(os.path.join(HERE, "measure-pex-ports", "pex"))
+    with open(os.path.join(HERE, "measure-pex-ports", "pex", f"{CELL}.spice"), "w") as f:
+        f.write(f"* a netlist without the VSS port\n.subckt {CELL} VDD CK MC Q\n"
+                "X0 Q CK VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    case("measure-pex-ports", f"ckq --pex pex --lib ../lib/tt.lib --corner tt --out out {CELL}",
+         ["exit 2", f"pex/{CELL}.spice:2: ports VDD CK MC Q"], {})
+    case("measure-corner-unknown", f"setuphold --lib ../lib/tt.lib --corner nokit --out out {CELL}",
+         ["exit 2", "unknown corner nokit"], {})
+
+
 def main():
     for n in os.listdir(HERE):
         p = os.path.join(HERE, n)
@@ -362,6 +378,7 @@ def main():
     fmax_cases()
     ckq_cases()
     sh_cases()
+    measure_cases()
     print(f"{len(CASES)} cases in {HERE}")
 
 
