@@ -144,6 +144,25 @@ class Liberty(unittest.TestCase):
         self.assertEqual(lib.sub("cell", "c")[0].sub("pin", "Q")[0].attrs["direction"][0], "output")
 
 
+class CommittedLiberty(unittest.TestCase):
+    """The reader on the committed Liberty files, through a flop's entries (the divider's have the same form)."""
+
+    def test_flop_tables(self):
+        import glob
+        files = sorted(glob.glob(os.path.join(B.ROOT, "views/lib/evalflop_*.lib")))
+        self.assertTrue(files)
+        for p in files:
+            lib = B.parse_liberty(p)
+            i1, i2, v = B.table(lib, "evf_tspc_1", "Q", "CK", "rising_edge", "cell_rise", B.DELAY_VARS)
+            self.assertEqual((len(i1), len(i2), len(v), len(v[0])), (3, 4, 3, 4))
+            # the interpolation at a grid point is the entry
+            self.assertEqual(B.bilinear(i1, i2, v, i1[1], i2[2]), v[1][2])
+            i1, i2, v = B.table(lib, "evf_tspc_1", "D", "CK", "hold_rising", "fall_constraint", B.CONSTRAINT_VARS)
+            self.assertEqual((len(i1), len(i2)), (3, 3))
+            with self.assertRaises(B.UserError):
+                B.table(lib, "evf_tspc_1", "Q", "CK", "rising_edge", "cell_rise", B.CONSTRAINT_VARS)
+
+
 class SetupHold(unittest.TestCase):
     # reference: Q falls at edge 5 (the decisive edge), rises at 7 under MC = 0 (period 4)
     REF = [(3, 1), (5, -1), (7, 1), (9, -1), (11, 1), (13, -1)]
