@@ -28,12 +28,16 @@
 CHARZ_LIB := target/release/charz-lib
 # The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (issue 8: A B CK Q, D0 D1 S CK Q;
 # clock-to-Q and clock power as D flops with the other inputs tied, pin capacitance and setup/hold per data
-# input, see crates/charz/src/measure.rs) and evf_inv_1. The dividers (DIV_CELLS, the top Makefile: ports
-# CK MC Q VDD VSS) match neither pattern: no Liberty of theirs yet (their benches: mk/divider.mk).
+# input, see crates/charz/src/measure.rs), evf_inv_1 and the dividers (DIV_CELLS, the top Makefile: ports
+# CK MC Q VDD VSS; their Liberty bench crates/charz/src/divlib.rs: CK -> Q in both moduli, pin caps, clock
+# power, leakage; MC's setup/hold tables come with the flops' in views/lib/constraint.tsv and the minimum
+# CK pulse widths from the divider's figures, views/lib/divider.tsv, both committed beside the Liberty).
 LIB_PLAIN := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +D +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_MERGED := $(sort $(basename $(notdir $(shell grep -l -i -E '^\.SUBCKT +[^ ]+ +(A +B|D0 +D1 +S) +CK +Q +VDD +VSS *$$' cdl/evf_*.cdl 2>/dev/null))))
 LIB_FLOPS := $(LIB_PLAIN) $(LIB_MERGED)
-LIB_CELLS = $(LIB_FLOPS) evf_inv_1
+LIB_CELLS = $(LIB_FLOPS) evf_inv_1 $(DIV_CELLS)
+# the divider figures the Liberty writer reads (minimum CK pulse widths)
+LIB_DIV_FIGS := $(LIB_DIR)/divider.tsv
 LIB_CORNERS ?= $(call csv,$(SPEC_CHARACTERISED_CORNERS))
 # one file per characterised corner (evf_lib, the top Makefile)
 LIB_FILES := $(foreach c,$(SPEC_CHARACTERISED_CORNERS),$(call evf_lib,$(c)))
@@ -64,7 +68,7 @@ liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
 # without the full table run.
 liberty-write: $(CHARZ_LIB)
 	@cp $(BUILD)/reports/char.tsv $(LIB_DIR)/char.tsv
-	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv \
+	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv --divider-figures $(LIB_DIV_FIGS) \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(LIB_DIR)
 
 # the cells of the Liberty and of the reports (CHAR_CELLS: the flops and the kit flops, mk/char.mk)
@@ -100,7 +104,7 @@ $(LIBTEST)/lib.tsv: $(CHARZ_LIB) $(PEX_STAMP)
 liberty-check: $(CHARZ_LIB) $(BUILD)/pex.stamp $(LIBTEST)/lib.tsv
 	@mkdir -p $(BUILD)/liberty/test
 	@flow/liberty/sta_check.sh $(BUILD)/liberty/test $(LIB_CELLS)
-	@$(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv \
+	@$(CHARZ_LIB) write --data $(BUILD)/liberty/test/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv --divider-figures $(LIB_DIV_FIGS) \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(BUILD)/liberty/test/lib >> $(BUILD)/liberty/test/run.log 2>&1; \
 	  for f in $(notdir $(LIB_FILES)); do \
 	  if diff -u $(LIB_DIR)/$$f $(BUILD)/liberty/test/lib/$$f > $(BUILD)/liberty/test/$$f.diff 2>&1; then st=pass; else st=fail; fi; \

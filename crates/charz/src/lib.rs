@@ -6,6 +6,7 @@
 pub mod dominance;
 pub mod constraint;
 pub mod divider;
+pub mod divlib;
 pub mod dont_use;
 pub mod kit;
 pub mod libcheck;

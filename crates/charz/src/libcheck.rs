@@ -1,8 +1,9 @@
 //! Liberty arc check (issue 6): one clock-to-Q arc per cell (A -> Y for the inverter) is
 //! re-simulated at one slew/load point between the grid points ([`liberty::check_point`]) at the
 //! first characterised corner (the typical one) and compared with the value interpolated from each
-//! given Liberty file (within limit.arc_tolerance, 10 %, rise and fall); and the gate-level netlist
-//! with every cell that OpenSTA times.
+//! given Liberty file (within limit.arc_tolerance, 10 %, rise and fall; a divider's CK -> Q arc, the
+//! worse of its two moduli, crate::divlib); and the gate-level netlist with every cell that OpenSTA
+//! times.
 use crate::liberty;
 use crate::ngspice;
 use crate::{Corner, Result};
@@ -36,7 +37,11 @@ pub fn check(pex: &Path, out: &Path, cells: &[String], libs: &[PathBuf], jobs: u
     let rs = ngspice::run_parallel(&js, jobs);
     let mut all = true;
     for (cell, r) in cells.iter().zip(rs) {
-        let m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+        let mut m = r.map(|r| ngspice::parse_meas(&r.log)).unwrap_or_default();
+        if crate::divlib::is_divider(cell) {
+            // a divider's deck times both moduli; its arc is the worse (crate::divlib)
+            m = crate::divlib::with_arcs(&m, &[cp]);
+        }
         let got = [m.get("dlr_0").map(|v| v * 1e9), m.get("dlf_0").map(|v| v * 1e9)];
         for (lp, lt) in libs.iter().zip(&texts) {
             let mut ok = true;
@@ -81,8 +86,10 @@ pub fn verilog(cells: &[String]) -> String {
         let q = format!("n{n}");
         n += 1;
         let _ = writeln!(wires, "  wire {q};");
-        // merged-logic flops: the path goes through the input that is measured, the others tied
+        // merged-logic flops: the path goes through the input that is measured, the others tied; a
+        // divider takes the chain on MC (its setup/hold) and starts it again at Q (its CK -> Q arc)
         let din = match crate::measure::merged_kind(f) {
+            _ if crate::divlib::is_divider(f) => format!(".MC({cur})"),
             Some("xor") => format!(".A({cur}), .B(1'b0)"),
             Some("nand") => format!(".A({cur}), .B(1'b1)"),
             Some(_) => format!(".D0({cur}), .D1(1'b0), .S(1'b0)"),

@@ -113,11 +113,11 @@ pub struct LibData {
     pub leak_ck: [f64; 2],
 }
 
-fn ramp(slew_ns: f64) -> f64 {
+pub(crate) fn ramp(slew_ns: f64) -> f64 {
     slew_ns * 1e-9 / threshold::slew_span()
 }
 
-fn header(s: &mut String, what: &str, cell: &str, c: &Corner) {
+pub(crate) fn header(s: &mut String, what: &str, cell: &str, c: &Corner) {
     let _ = writeln!(s, "* evalflop Liberty bench ({what}): {cell}, {} ({}, {} V, {} C), extracted netlist pre_layout=0", c.name, c.mos_lib, c.vdd, c.temp_c);
     let _ = writeln!(s, ".lib cornerMOSlv.lib {}", c.mos_lib);
     let _ = writeln!(s, ".include dut.spice");
@@ -126,7 +126,7 @@ fn header(s: &mut String, what: &str, cell: &str, c: &Corner) {
 }
 
 /// Instance of a flop DUT: pins by role.
-fn flop_line(d: &Dut, name: &str, nd: &str, nck: &str, nq: &str, nvdd: &str) -> String {
+pub(crate) fn flop_line(d: &Dut, name: &str, nd: &str, nck: &str, nq: &str, nvdd: &str) -> String {
     let nodes: Vec<String> = d
         .ports
         .iter()
@@ -145,13 +145,13 @@ fn flop_line(d: &Dut, name: &str, nd: &str, nck: &str, nq: &str, nvdd: &str) -> 
 }
 
 /// Active edge k (ideal source time).
-fn te(k: usize) -> f64 {
+pub(crate) fn te(k: usize) -> f64 {
     t0() + t_lib() * k as f64
 }
 
 /// Pin-level clock points: active edges at te(k), k = 0..n; with `hold_active` the clock stays at
 /// its active level after the last active edge.
-fn ck_pin(edge: Edge, n: usize, r: f64, vdd: f64) -> Vec<(f64, f64)> {
+pub(crate) fn ck_pin(edge: Edge, n: usize, r: f64, vdd: f64) -> Vec<(f64, f64)> {
     ck_pin_h(edge, n, r, vdd, false)
 }
 
@@ -290,10 +290,16 @@ fn pname(k: usize) -> String {
 /// - leakage: the voltage of every node of each copy [`LEAK_SETTLE`] after the clock's last
 ///   transition, for [`leak_deck`].
 fn power_copies(s: &mut String, meas: &mut String, d: &Dut, c: &Corner, nodes: &[String]) -> f64 {
+    power_copies_over(s, meas, d, c, nodes, 3, 1, 1)
+}
+
+/// [`power_copies`] with `n_edges` active edges and the energy window from 50 ps before active edge
+/// `from` over `periods` whole clock periods (a flop: 3, 1, 1; a divider: a window over which its
+/// state returns in every modulus, crate::divlib).
+pub(crate) fn power_copies_over(s: &mut String, meas: &mut String, d: &Dut, c: &Corner, nodes: &[String], n_edges: usize, from: usize, periods: usize) -> f64 {
     let vdd = c.vdd;
     let edge = active_edge(&d.cell);
-    let n_edges = 3;
-    let (w0, w1) = (te(1) - 50e-12, te(2) - 50e-12);
+    let (w0, w1) = (te(from) - 50e-12, te(from + periods) - 50e-12);
     for (k, (b, act)) in PCOPIES.iter().enumerate() {
         let p = pname(k);
         let _ = writeln!(s, "* power copy {p}: D held {b}, clock held in its {} phase after the last active edge", if *act { "active" } else { "inactive" });
@@ -305,7 +311,7 @@ fn power_copies(s: &mut String, meas: &mut String, d: &Dut, c: &Corner, nodes: &
         // (1e15 ohm: a DC path for the integrator node; its time constant is 1e15 s)
         let _ = writeln!(s, "Bq{p} nq{p} 0 I=i(Vs{p})*u(time-{w0:e})*u({w1:e}-time)\nCq{p} nq{p} 0 1\nRq{p} nq{p} 0 1e15");
     }
-    let ts = te(2) + t_lib() / 2.0 + leak_settle();
+    let ts = te(n_edges - 1) + t_lib() / 2.0 + leak_settle();
     for k in 0..PCOPIES.len() {
         let p = pname(k);
         let _ = writeln!(meas, ".meas tran eq_{p} FIND v(nq{p}) AT={:e}", w1 + 10e-12);
@@ -528,6 +534,14 @@ pub fn parse(d: Option<&Dut>, cell: &str, c: &Corner, m: &std::collections::Hash
     r
 }
 
+/// The LibData of a prepared cell from its runs' results (a divider's by crate::divlib::parse).
+pub fn parse_prep(p: &Prep, c: &Corner, m: &std::collections::HashMap<String, f64>, lk: &str) -> LibData {
+    match (&p.dut, p.divider) {
+        (Some(d), true) => crate::divlib::parse(d, c, m, lk),
+        _ => parse(p.dut.as_ref(), &p.cell, c, m, lk),
+    }
+}
+
 fn is_flop(d_ports: &[String]) -> bool {
     d_ports.iter().any(|p| matches!(p.to_ascii_uppercase().as_str(), "CK" | "CLK"))
 }
@@ -542,6 +556,8 @@ pub struct Prep {
     pub decks: Vec<Job>,
     /// with the power copies (then the leakage decks follow)
     pub power: bool,
+    /// a divider (ports CK MC Q VDD VSS; its decks and parsing: crate::divlib)
+    pub divider: bool,
 }
 
 /// How the points of a flop's Liberty run are put into decks.
@@ -571,8 +587,39 @@ pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[
     let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e}", p.display()))?;
     let ports = spice::subckt_ports(&text, cell)?;
     let flop = is_flop(&ports);
+    let divider = crate::divlib::is_divider_ports(&ports);
     let mut decks: Vec<(String, String)> = Vec::new();
-    let (dut, nodes) = if flop {
+    let (dut, nodes) = if divider {
+        let d = crate::divlib::load_dut(pex_dir, cell)?;
+        std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
+        let nodes = spice::internal_nodes(&d.text, &format!("{cell}_pex"))?;
+        if power {
+            let pexp = spice::expose_nodes(&d.text, &format!("{cell}_pex"), &format!("{cell}_pexp"), &nodes);
+            std::fs::write(dir.join("pexp.spice"), pexp).map_err(|e| e.to_string())?;
+        }
+        // one deck per CK slew (Split::Slew), all points in one (Split::One), or one per point; the
+        // power copies always in a deck of their own
+        let mut groups: Vec<(usize, Vec<(f64, f64)>)> = Vec::new();
+        for (k, p) in pts.iter().enumerate() {
+            let new = match split {
+                Split::One => groups.is_empty(),
+                Split::Point => true,
+                Split::Slew => groups.last().map_or(true, |g| g.1[0].0 != p.0),
+            };
+            if new {
+                groups.push((k, vec![*p]));
+            } else {
+                groups.last_mut().unwrap().1.push(*p);
+            }
+        }
+        for (gi, (k0, g)) in groups.iter().enumerate() {
+            decks.push((format!("lib{gi}.sp"), crate::divlib::deck(&d, c, g, *k0, power && gi == 0)));
+        }
+        if power {
+            decks.push(("pwr.sp".into(), crate::divlib::power_deck(&d, c, &nodes)));
+        }
+        (Some(d), nodes)
+    } else if flop {
         let d = load_dut(pex_dir, cell)?;
         std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
         let nodes = spice::internal_nodes(&d.text, &format!("{cell}_pex"))?;
@@ -610,7 +657,7 @@ pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[
         (None, Vec::new())
     };
     let jobs = decks.iter().map(|(n, t)| ngspice::own_folder(dir, n, t, &["dut.spice"])).collect::<Result<Vec<Job>>>()?;
-    Ok(Prep { dir: dir.to_path_buf(), cell: cell.to_string(), dut, nodes, decks: jobs, power })
+    Ok(Prep { dir: dir.to_path_buf(), cell: cell.to_string(), dut, nodes, decks: jobs, power, divider })
 }
 
 /// Runs the decks of prepared cells: the transient decks all in parallel, then the leakage decks
@@ -687,7 +734,7 @@ pub fn run(pex_dir: &Path, out: &Path, cells: &[String], corners: &[Corner], job
         }
     }
     let (ms, n, wall, cpu) = run_prepared(&preps, jobs)?;
-    let v = preps.iter().zip(&ms).map(|((p, c), (m, lk))| parse(p.dut.as_ref(), &p.cell, c, m, lk)).collect();
+    let v = preps.iter().zip(&ms).map(|((p, c), (m, lk))| parse_prep(p, c, m, lk)).collect();
     Ok((v, n, wall, cpu))
 }
 
@@ -826,6 +873,9 @@ pub struct CellInfo {
     /// constraints there cannot be measured, and any figure would let STA sign off a block that
     /// fails). See [`omission`].
     pub omit: Option<String>,
+    /// A divider's minimum CK pulse widths at this corner, [high, low] (ns; crate::divider's figures
+    /// mpw_high, mpw_low); None for every other cell.
+    pub mpw: Option<[f64; 2]>,
 }
 
 /// What keeps a cell's characterisation at one corner out of a Liberty file: (not functional: why;
@@ -1045,7 +1095,9 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
         let cap = |s: &mut String, cc: &[f64; 2]| {
             let _ = writeln!(s, "      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};", v6((cc[0] + cc[1]) / 2.0), v6(cc[0]), v6(cc[1]));
         };
-        if flop {
+        if crate::divlib::is_divider(&r.cell) {
+            divider_pins(&mut s, r, inf, c, &cap)?;
+        } else if flop {
             let fall = active_edge(&r.cell) == Edge::Fall;
             let (ck, tt, st, ht) = if fall {
                 ("!CK", "falling_edge", "setup_falling", "hold_falling")
@@ -1114,6 +1166,56 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
     }
     let _ = writeln!(s, "}}");
     Ok(s)
+}
+
+/// The pins of a dual-modulus divider (crate::divlib): CK a clock pin with its minimum pulse widths
+/// and internal power; MC an input with its setup/hold tables against CK's rising edge (the edge
+/// that samples it); Q with a rising_edge arc from CK and no function (its output is CK divided, not
+/// a function of the pins: a block states it as a generated clock). No ff group: the cell's state
+/// is three flops; STA needs the arc, the check and the generated clock on Q. The caller writes the
+/// Q arc's tables and closes the groups.
+fn divider_pins(s: &mut String, r: &LibData, inf: &CellInfo, c: &Corner, cap: &dyn Fn(&mut String, &[f64; 2])) -> Result<()> {
+    let slews = slews();
+    let maxcap = loads()[2];
+    let mpw = inf.mpw.ok_or(format!("{} {}: no minimum pulse widths (figures mpw_high, mpw_low)", r.cell, c.name))?;
+    if mpw.iter().any(|x| !x.is_finite() || *x <= 0.0) {
+        return Err(format!("{} {}: a minimum pulse width is not measured ({mpw:?})", r.cell, c.name));
+    }
+    let sh = inf.sh.iter().find(|(p, _)| p == "MC").map(|x| &x.1).ok_or(format!("{} {}: no setup/hold of pin MC", r.cell, c.name))?;
+    let ni = sh[0].len();
+    if ni == 0 || sh.iter().any(|t| t.len() != ni || t.iter().any(|row| row.is_empty() || row.len() != sh[0][0].len() || row.iter().any(|x| !x.is_finite()))) {
+        return Err(format!("{} {}: the setup/hold tables of pin MC are not whole", r.cell, c.name));
+    }
+    let nj = sh[0][0].len();
+    let _ = writeln!(
+        s,
+        "    /* dual-modulus divider: Q is CK divided by 4 (MC = 0, Q high 2 input periods of 4) or by 5 (MC = 1, 2 of 5);\n       \
+MC is sampled on the rising CK edge. CK -> Q: the greater of the two moduli's delay and transition. State it as a\n       \
+generated clock on Q (create_generated_clock -source at CK, -edges 1 5 9 or 1 5 11). CK internal power: the whole\n       \
+supply energy per input period (MC held 0 and 1, mean), half on each edge. */"
+    );
+    let _ = writeln!(s, "    pin (CK) {{\n      clock : true;\n      direction : \"input\";\n      max_transition : {};", slews[nj - 1]);
+    pg_and_pin_attrs(s, "      ");
+    cap(s, &r.cap_ck);
+    let _ = writeln!(s, "      min_pulse_width_high : {};\n      min_pulse_width_low : {};", v6(mpw[0]), v6(mpw[1]));
+    let _ = writeln!(s, "      internal_power () {{");
+    scalar(s, "        ", "rise_power", r.e_ck[0]);
+    scalar(s, "        ", "fall_power", r.e_ck[1]);
+    let _ = writeln!(s, "      }}\n    }}");
+    let _ = writeln!(s, "    pin (MC) {{\n      direction : \"input\";\n      max_transition : {};", slews[ni - 1]);
+    pg_and_pin_attrs(s, "      ");
+    cap(s, &r.cap_in);
+    for (ty, a, b) in [("setup_rising", &sh[0], &sh[1]), ("hold_rising", &sh[2], &sh[3])] {
+        let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_type : {ty};");
+        constraint(s, "        ", "rise_constraint", a);
+        constraint(s, "        ", "fall_constraint", b);
+        let _ = writeln!(s, "      }}");
+    }
+    let _ = writeln!(s, "    }}");
+    let _ = writeln!(s, "    pin (Q) {{\n      direction : \"output\";\n      max_capacitance : {maxcap};");
+    pg_and_pin_attrs(s, "      ");
+    let _ = writeln!(s, "      timing () {{\n        related_pin : \"CK\";\n        timing_sense : non_unate;\n        timing_type : rising_edge;");
+    Ok(())
 }
 
 /// Values of one table (cell_rise / cell_fall) of one cell from a Liberty file written by
@@ -1229,7 +1331,7 @@ mod tests {
         };
         let tab = vec![vec![0.05; ns]; ns - 1];
         let mut info = BTreeMap::new();
-        info.insert("evf_tspc_1".to_string(), CellInfo { area: 27.0, sh: vec![("D".into(), [tab.clone(), tab.clone(), tab.clone(), tab])], dont_use: None, omit: None });
+        info.insert("evf_tspc_1".to_string(), CellInfo { area: 27.0, sh: vec![("D".into(), [tab.clone(), tab.clone(), tab.clone(), tab])], dont_use: None, omit: None, mpw: None });
         let lib = write_liberty(&Corner::typ(), &[d], &info, &[]).unwrap();
         let pin = |p: &str| lib[lib.find(&format!("pin ({p})")).unwrap()..].lines().find(|l| l.contains("max_transition")).unwrap().trim().to_string();
         assert_eq!(pin("D"), format!("max_transition : {};", x[ns - 2]));
@@ -1244,6 +1346,47 @@ mod tests {
         info.get_mut("evf_tspc_1").unwrap().sh = vec![("D".into(), [bad.clone(), bad.clone(), bad.clone(), bad])];
         let d2 = LibData { cell: "evf_tspc_1".into(), corner: "tt".into(), delay: [vec![vec![0.1; nl]; ns], vec![vec![0.1; nl]; ns]], trans: [vec![vec![0.1; nl]; ns], vec![vec![0.1; nl]; ns]], cap_in: [0.002; 2], cap_ck: [0.004; 2], cap_pins: Vec::new(), e_ck: [0.003; 2], leak: 100.0, leak_ck: [90.0, 110.0] };
         assert!(write_liberty(&Corner::typ(), &[d2], &info, &[]).unwrap_err().contains("not whole"));
+    }
+    /// A divider's cell group: CK a clock pin with its pulse widths, MC's setup/hold against CK's
+    /// rising edge, Q a rising_edge arc with no function and no ff group; refused without its pulse
+    /// widths or MC's tables.
+    #[test]
+    fn a_divider_cell_group() {
+        let (ns, nl) = (slews().len(), loads().len());
+        let t = vec![vec![0.2; nl]; ns];
+        let d = LibData {
+            cell: "evf_tspcdiv45_1".into(),
+            corner: "tt".into(),
+            delay: [t.clone(), t.clone()],
+            trans: [t.clone(), t],
+            cap_in: [0.0026; 2],
+            cap_ck: [0.0034; 2],
+            cap_pins: Vec::new(),
+            e_ck: [0.05; 2],
+            leak: 790.0,
+            leak_ck: [770.0, 810.0],
+        };
+        let tab = vec![vec![0.05; ns]; ns];
+        let sh = vec![("MC".to_string(), [tab.clone(), tab.clone(), tab.clone(), tab])];
+        let mut info = BTreeMap::new();
+        info.insert("evf_tspcdiv45_1".to_string(), CellInfo { area: 130.0, sh: sh.clone(), dont_use: None, omit: None, mpw: Some([0.101, 0.102]) });
+        let lib = write_liberty(&Corner::typ(), &[d.clone()], &info, &[]).unwrap();
+        let cell = &lib[lib.find("cell (evf_tspcdiv45_1)").unwrap()..];
+        let ck = &cell[cell.find("pin (CK)").unwrap()..cell.find("pin (MC)").unwrap()];
+        assert!(ck.contains("clock : true;") && ck.contains("min_pulse_width_high : 0.101000;") && ck.contains("min_pulse_width_low : 0.102000;"), "{ck}");
+        let mc = &cell[cell.find("pin (MC)").unwrap()..cell.find("pin (Q)").unwrap()];
+        assert!(mc.contains("timing_type : setup_rising;") && mc.contains("timing_type : hold_rising;") && mc.contains("related_pin : \"CK\";"), "{mc}");
+        let q = &cell[cell.find("pin (Q)").unwrap()..];
+        assert!(q.contains("timing_type : rising_edge;") && !q.contains("function") && q.contains("cell_rise (") && q.contains("fall_transition ("), "{q}");
+        assert!(!cell.contains("ff (") && !cell.contains("pin (D)"));
+        // no pulse widths, or no MC tables: refused, naming what is missing
+        info.get_mut("evf_tspcdiv45_1").unwrap().mpw = None;
+        assert!(write_liberty(&Corner::typ(), &[d.clone()], &info, &[]).unwrap_err().contains("pulse widths"));
+        info.get_mut("evf_tspcdiv45_1").unwrap().mpw = Some([0.101, f64::NAN]);
+        assert!(write_liberty(&Corner::typ(), &[d.clone()], &info, &[]).unwrap_err().contains("pulse width"));
+        info.get_mut("evf_tspcdiv45_1").unwrap().mpw = Some([0.101, 0.102]);
+        info.get_mut("evf_tspcdiv45_1").unwrap().sh = Vec::new();
+        assert!(write_liberty(&Corner::typ(), &[d], &info, &[]).unwrap_err().contains("setup/hold of pin MC"));
     }
     #[test]
     fn a_family_is_the_name_without_the_drive() {

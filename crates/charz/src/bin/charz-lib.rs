@@ -1,6 +1,7 @@
 //! charz-lib: Liberty views, the Liberty arc check, the STA netlist and the retention runs (issue 6).
 //! Usage: charz-lib run [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--jobs N] CELL...
-//!        charz-lib write [--data FILE] [--char-tsv FILE] [--constraints FILE] [--layout FILE] [--corners tt,ss] --libdir DIR
+//!        charz-lib write [--data FILE] [--char-tsv FILE] [--constraints FILE] [--divider-figures FILE] [--layout FILE]
+//!                        [--corners tt,ss] --libdir DIR
 //!        charz-lib check [--pex DIR] [--out DIR] [--jobs N] --lib FILE [--lib FILE...] CELL...
 //!        charz-lib halve --lib FILE --cell CELL --to FILE
 //!        charz-lib verilog --to FILE CELL...
@@ -26,6 +27,7 @@ fn main() {
     let mut data = PathBuf::from("build/reports/lib.tsv");
     let mut char_tsv = PathBuf::from("build/reports/char.tsv");
     let mut cons_tsv = PathBuf::from("views/lib/constraint.tsv");
+    let mut div_tsv = PathBuf::from("views/lib/divider.tsv");
     let mut layout = PathBuf::from("build/reports/cells-layout.tsv");
     let mut libdir = PathBuf::from("views/lib");
     let mut libs: Vec<PathBuf> = Vec::new();
@@ -43,6 +45,7 @@ fn main() {
             "--data" => data = val().into(),
             "--char-tsv" => char_tsv = val().into(),
             "--constraints" => cons_tsv = val().into(),
+            "--divider-figures" => div_tsv = val().into(),
             "--layout" => layout = val().into(),
             "--libdir" => libdir = val().into(),
             "--lib" => libs.push(val().into()),
@@ -78,6 +81,19 @@ fn main() {
             let cons = charz::constraint::read_tsv(&cons_tsv).unwrap_or_else(|e| die(e));
             // a constraint with no passing offset at the smallest transitions is a problem of its corner
             charz::measure::apply_tables(&mut ch, &cons);
+            // the dividers' figures (minimum pulse widths), read when a divider is in the data
+            let div_cache = std::cell::OnceCell::new();
+            let div_figs = || div_cache.get_or_init(|| charz::divider::read_tsv(&div_tsv).unwrap_or_else(|e| die(e))).as_slice();
+            let mpw_of = |figs: &[charz::divider::Figure], cell: &str, corner: &str| -> [f64; 2] {
+                let one = |name: &str| {
+                    let f = figs.iter().filter(|f| f.cell == cell && f.corner == corner && f.figure == name).collect::<Vec<_>>();
+                    match f.as_slice() {
+                        [f] => f.value * 1e9,
+                        _ => die(format!("{}: {} rows of {cell} {corner} {name}, want 1", div_tsv.display(), f.len())),
+                    }
+                };
+                [one("mpw_high"), one("mpw_low")]
+            };
             let lay = std::fs::read_to_string(&layout).unwrap_or_else(|e| die(format!("{}: {e}", layout.display())));
             let synth = charz::dont_use::rows().unwrap_or_else(|e| die(e));
             std::fs::create_dir_all(&libdir).unwrap_or_else(|e| die(e.to_string()));
@@ -114,7 +130,8 @@ fn main() {
                         (Some(u), None) => charz::constraint::cut(&cons, cell, &c.name, u).unwrap_or_else(|e| die(format!("{}: {e}", cons_tsv.display()))),
                         _ => Vec::new(),
                     };
-                    info.insert(cell.to_string(), CellInfo { area: *area, sh, dont_use: dont_use.clone(), omit: omit.clone() });
+                    let mpw = if charz::divlib::is_divider(cell) { Some(mpw_of(&div_figs(), cell, &c.name)) } else { None };
+                    info.insert(cell.to_string(), CellInfo { area: *area, sh, dont_use: dont_use.clone(), omit: omit.clone(), mpw });
                 }
                 let text = liberty::write_liberty(c, &v, &info, synth).unwrap_or_else(|e| die(e));
                 let p = libdir.join(format!("{}.lib", liberty::lib_name(c).unwrap_or_else(|e| die(e))));
