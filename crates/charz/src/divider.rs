@@ -1,6 +1,7 @@
 //! The dual-modulus divider's benches on its extracted netlist: the function check against the
 //! Verilog model, the highest input frequency in each modulus beside the same divider built from kit
-//! cells, and the lowest input frequency that keeps state.
+//! cells, the energy per input cycle and the output duty cycle, the minimum CK pulse widths, the lowest
+//! input frequency that keeps state, and the MC setup/hold tables.
 //!
 //! The cell (`evf_tspcdiv45_1`, pins CK MC Q VDD VSS; cdl/evf_tspcdiv45_1.cdl): three rising-edge TSPC
 //! flops with the states Q1, Q2, Q3 and Q1 <= !(Q2 | Q3), Q2 <= Q1, Q3 <= Q2 & MC, Q = Q2: MC = 0 divides
@@ -49,9 +50,70 @@
 //! divider's pattern unbroken across the stop. The search of crate::retention (holds of
 //! [bench.retention] `first_hold_ns` x 4^k, then six steps inside the bracket); lowest input frequency =
 //! 1 / (2 x the longest hold kept).
+//!
+//! **Energy per input cycle and output duty cycle** (in [`measure`]): per divider, characterised corner and
+//! modulus (MC tied through the driver), at the block input period (bench.divider.block_input_period_ps)
+//! and at the highest input frequency found at that corner in that modulus (its grid frequency; the run
+//! joins the batch after the search ends): the frequency deck's circuit with the cell on a supply of its
+//! own and the CK driver on one beside an unloaded twin on the same input ([`energy_deck`]); energy = the
+//! cell's supply energy + the CK pin's (driver less twin) over `energy_periods` output periods after
+//! `energy_warmup_cycles` input periods ([`energy_window`]: a whole number of output periods, so the
+//! stored charge returns), over those input periods; figures only where the same run counts right
+//! ([`count_pass`] over those periods). The duty cycle: in the run at the block input period, Q above half
+//! the supply over the output period ([`duty_of`]). As for the flops' energy, the MC driver (static here)
+//! and Q's load supply are not counted.
+//!
+//! **Minimum pulse width of CK** (in [`measure`], our cells): CK on the pin as the Liberty's benches drive
+//! it, an ideal ramp of the Liberty's smallest transition (cut to the pulse width where that is shorter),
+//! the pulse under test high or low and the other phase `mpw_other_ps`; one copy per modulus with MC tied
+//! on the pin ([`mpw_deck`]); pass = both copies count right at full swing over `mpw_cycles` input
+//! periods after `fmax_warmup_cycles` ([`count_pass`], as the frequency search judges it); bisection over
+//! the widths [`mpw_width`] (fixed grid step, one deck per round); the figure is the narrowest passing grid
+//! width above the widest failing one, in seconds as every time of the figures TSV (the Liberty's
+//! `min_pulse_width_high` / `_low` on CK, read from views/lib/divider.tsv).
+//!
+//! **MC setup and hold** ([`constraints`], `charz-divider constraints`): tables over MC pin transition
+//! (rows, the constrained pin) x CK pin transition (columns, the related pin) at the constraint slews
+//! (crate::constraint::slews), the arcs setup rise / fall and hold rise / fall named by MC's edge at the
+//! check, as the flops' (crate::setuphold::ARCS); the bench and search of the flops' tables
+//! (crate::constraint: [bench.constraint] timing, CK and MC ideal linear ramps on the pins, Q on
+//! `measure::load()` plus the characterisation's wire, the search of crate::setuphold with its push-out
+//! limit, resolution and result), on these decisions:
+//! - the edge checked: MC is sampled by ff3 at every rising edge (Q3 <= Q2 & MC), but the count depends on
+//!   it at one edge per output period only: the edge leaving the state Q1 Q2 = 0 1 (Q falls there). Before
+//!   it Q1 <= !(Q2 | Q3) is 0 whatever Q3 holds, so ff3's sample at the edge before (Q2 = 1 too) never
+//!   changes the count, and at the others Q2 = 0 makes the sample 0. At the checked edge the captured Q3
+//!   decides the next output period: Q3 = 0 gives Q1 = 1 one edge later and Q rises two edges after the
+//!   checked one (4 input periods), Q3 = 1 delays that by one (5). The divider has no reset, so its phase
+//!   after the DC start is found per CK transition and MC level by a run with MC held ([`phase_deck`],
+//!   [`checked_edge`]: the first fall of Q at or after edge `cons_first_edge`, every level from the edge
+//!   before it on the divider's pattern); the copies of each deck start from the same DC state with MC at
+//!   the same level, so they take the same path up to MC's change, and the references in every first round
+//!   are required to give the captured value's count (else the point has no figure);
+//! - the copies: setup rise (fall): MC 0 (1) from the start, rising (falling) `s` before the checked edge;
+//!   hold rise (fall): MC held at 0 (1), the captured level, rising (falling) `h` after it; the references:
+//!   setup, MC at the new level from [bench.constraint] d_early before the edge (after the edge before it,
+//!   one period earlier); hold, MC held ([`cons_events`]); the searched offsets stay within a quarter
+//!   period of the edge, where no other edge samples MC with effect;
+//! - pass ([`cons_trial`]): the captured value decides the count: Q, read [bench.constraint] observe after
+//!   the edges checked - 1 .. checked + 3, beyond 10 % / 90 %, is high before the checked edge, low after
+//!   it and after the next, and rises at the second edge after it with 0 captured, at the third with 1
+//!   ([`cons_expected`]); and the clock-to-Q of that rise (CK pin to Q at half the supply) is at most
+//!   limit.setup_hold_pushout x the reference's. Q is the only output, and the edge the captured value
+//!   times is that rise: a late or marginal sample that leaves Q3 resolving slowly delays Q1 and so that
+//!   rise, which the push-out criterion catches as for a flop's clock-to-Q; a wrong sample changes the
+//!   period's length, which the levels catch. (With the bench's 4 ns period a marginal Q3 settles well
+//!   within the period, so in practice the levels decide and the search closes on the steep side's
+//!   finer bracket.) Pin offset = the source offset (ideal ramps cross half the supply at the event).
+//!
+//! The rows go to the constraint TSV (crate::constraint::TSV_HEADER) with pin MC and state "-" (MC is the
+//! only data input) and, equal to it, "*" (the worst over states, which crate::constraint::cut and
+//! cell_usable read), so the Liberty writer takes MC's tables as a flop's data pin's.
 use crate::ngspice;
 use crate::postlayout::{Edge, Timing};
 use crate::retention::{self, Search};
+use crate::constraint::Table;
+use crate::setuphold::{self as sh, ARCS};
 use crate::{kit, spice, threshold, Corner, Result};
 use std::collections::HashMap;
 use std::fmt::Write as _;
@@ -328,6 +390,11 @@ pub fn kit_divider(pex: &Path, kit_pex: &Path) -> Result<Dut> {
 }
 
 fn dut_line(d: &Dut, name: &str, ck: &str, mc: &str, q: &str) -> String {
+    dut_line_on(d, name, ck, mc, q, "vdd")
+}
+
+/// The instance line with the cell's VDD on node `vdd` (a supply of its own, whose current is measured).
+fn dut_line_on(d: &Dut, name: &str, ck: &str, mc: &str, q: &str, vdd: &str) -> String {
     let nodes: Vec<&str> = d
         .ports
         .iter()
@@ -335,7 +402,7 @@ fn dut_line(d: &Dut, name: &str, ck: &str, mc: &str, q: &str) -> String {
             "CK" => ck,
             "MC" => mc,
             "Q" => q,
-            "VDD" => "vdd",
+            "VDD" => vdd,
             _ => "vss",
         })
         .collect();
@@ -903,15 +970,7 @@ pub fn fmax_deck(d: &Dut, c: &Corner, f: f64, modulus: usize) -> String {
     let step = ps("fmax_step_ps");
     // fixed step control: print step = maximum step
     let _ = writeln!(s, ".tran {step:e} {:e} 0 {step:e}", edges[n]);
-    let h = vdd * threshold::delay();
-    for i in 1..=crossings(n) {
-        let _ = writeln!(s, ".meas tran r{i} WHEN v(q)={h} RISE={i}");
-        let _ = writeln!(s, ".meas tran f{i} WHEN v(q)={h} FALL={i}");
-    }
-    for k in w..n {
-        let _ = writeln!(s, ".meas tran mn{k} MIN v(q) FROM={:e} TO={:e}", edges[k], edges[k + 1]);
-        let _ = writeln!(s, ".meas tran mx{k} MAX v(q) FROM={:e} TO={:e}", edges[k], edges[k + 1]);
-    }
+    q_meas(&mut s, "", "q", vdd, &edges, w, n);
     let _ = writeln!(s, ".end");
     s
 }
@@ -933,11 +992,30 @@ pub struct Run {
 
 impl Run {
     fn from_meas(m: &HashMap<String, f64>, n: usize) -> Run {
-        let seq = |p: &str| (1..=crossings(n)).map_while(|i| m.get(&format!("{p}{i}")).copied()).collect();
-        let extremes = (int("fmax_warmup_cycles")..n)
-            .map(|k| (k, m.get(&format!("mn{k}")).copied().unwrap_or(f64::NAN), m.get(&format!("mx{k}")).copied().unwrap_or(f64::NAN)))
+        Run::read(m, "", int("fmax_warmup_cycles"), n)
+    }
+    /// The measurements of [`q_meas`] with prefix `p` (edges `w` .. `n` for the extremes).
+    fn read(m: &HashMap<String, f64>, p: &str, w: usize, n: usize) -> Run {
+        let seq = |x: &str| (1..=crossings(n)).map_while(|i| m.get(&format!("{p}{x}{i}")).copied()).collect();
+        let extremes = (w..n)
+            .map(|k| (k, m.get(&format!("{p}mn{k}")).copied().unwrap_or(f64::NAN), m.get(&format!("{p}mx{k}")).copied().unwrap_or(f64::NAN)))
             .collect();
         Run { rises: seq("r"), falls: seq("f"), extremes }
+    }
+}
+
+/// The measurements a count needs, as the frequency deck writes them, on node `q` with names prefixed
+/// `p`: Q's crossings of half the supply, its extremes in input periods `w` .. `n` (rising edge k at
+/// `edges[k]`).
+fn q_meas(s: &mut String, p: &str, q: &str, vdd: f64, edges: &[f64], w: usize, n: usize) {
+    let h = vdd * threshold::delay();
+    for i in 1..=crossings(n) {
+        let _ = writeln!(s, ".meas tran {p}r{i} WHEN v({q})={h} RISE={i}");
+        let _ = writeln!(s, ".meas tran {p}f{i} WHEN v({q})={h} FALL={i}");
+    }
+    for k in w..n {
+        let _ = writeln!(s, ".meas tran {p}mn{k} MIN v({q}) FROM={:e} TO={:e}", edges[k], edges[k + 1]);
+        let _ = writeln!(s, ".meas tran {p}mx{k} MAX v({q}) FROM={:e} TO={:e}", edges[k], edges[k + 1]);
     }
 }
 
@@ -985,6 +1063,154 @@ pub fn fmax_pass(m: &HashMap<String, f64>, vdd: f64, f: f64, modulus: usize) -> 
     count_pass(&Run::from_meas(m, w + c), 1.0 / f, w, c, modulus, vdd).is_ok()
 }
 
+// ------------------------------------------------------------ energy per input cycle, duty cycle
+
+/// The input period of the block the divider clocks (bench.divider.block_input_period_ps).
+pub fn block_period() -> f64 {
+    ps("block_input_period_ps")
+}
+
+/// Warm-up and last edge of an energy run in `modulus`: (energy_warmup_cycles, + modulus x energy_periods).
+pub fn energy_span(modulus: usize) -> (usize, usize) {
+    let w = int("energy_warmup_cycles");
+    (w, w + modulus * int("energy_periods"))
+}
+
+/// The energy window of a run at input period `t` ([`energy_span`]): from a quarter period before edge `w`
+/// (edge k at (k + 1) t) over the `n - w` input periods, a whole number of output periods.
+pub fn energy_window(t: f64, w: usize, n: usize) -> (f64, f64) {
+    let a = t * (w + 1) as f64 - t / 4.0;
+    (a, a + t * (n - w) as f64)
+}
+
+/// The energy deck of one input frequency and modulus: the frequency deck's circuit (CK through the
+/// driver, MC tied through one, Q on the load and the wire) with the cell on a supply of its own and the
+/// CK driver on one beside an unloaded twin driven by the same input; the charge of each supply over
+/// [`energy_window`], and Q's crossings and extremes (the count, the duty cycle).
+pub fn energy_deck(d: &Dut, c: &Corner, f: f64, modulus: usize) -> String {
+    let vdd = c.vdd;
+    let t = 1.0 / f;
+    let (w, n) = energy_span(modulus);
+    let ramp = ps("ramp_ps").min(t / 5.0);
+    let mut s = String::new();
+    header(&mut s, &format!("energy per input cycle, divide by {modulus}"), &d.cell, c);
+    let mc = MODULUS.iter().position(|&m| m == modulus).expect("a modulus of the divider") as u8;
+    let edges: Vec<f64> = (0..=n).map(|k| t * (k + 1) as f64).collect();
+    let ck = clock_points(&edges[..n], &vec![t / 2.0; n], ramp, vdd, true);
+    let _ = writeln!(s, "* input clock {:.4} GHz, {n} rising edges; MC = {mc}", f * 1e-9);
+    let _ = writeln!(s, "Vck ck_n 0 {}", ngspice::pwl(&ck));
+    let _ = writeln!(s, "Vckdrv vckdrv 0 {vdd}\nXdrv_ck ck ck_n vckdrv vss {}", driver());
+    let _ = writeln!(s, "Vckref vckref 0 {vdd}\nXref_ck ckref ck_n vckref vss {}", driver());
+    let _ = writeln!(s, "Vmc mc_n 0 {}", if mc == 1 { 0.0 } else { vdd });
+    let _ = writeln!(s, "Xdrv_mc mc mc_n vdd vss {}", driver());
+    let _ = writeln!(s, "Vdut vdut 0 {vdd}");
+    let _ = writeln!(s, "{}", dut_line_on(d, "Xdut", "ck", "mc", "q", "vdut"));
+    let _ = writeln!(s, "Xld ld q vdd vss {}\nCw q 0 {:e}", load(), spec::ff(&key("c_wire_ff")));
+    let step = ps("fmax_step_ps");
+    let _ = writeln!(s, ".tran {step:e} {:e} 0 {step:e}", edges[n]);
+    let (a, b) = energy_window(t, w, n);
+    for src in ["vdut", "vckdrv", "vckref"] {
+        let _ = writeln!(s, ".meas tran e_{src} INTEG i({src}) FROM={a:e} TO={b:e}");
+    }
+    q_meas(&mut s, "", "q", vdd, &edges, w, n);
+    let _ = writeln!(s, ".end");
+    s
+}
+
+/// The output duty cycle over a window: for every two consecutive rises of Q in [`a`, `b`), the time from
+/// the first to the next fall over the time to the second, summed over the periods; NaN without two rises
+/// or with a period whose fall does not come before the next rise.
+pub fn duty_of(r: &Run, a: f64, b: f64) -> f64 {
+    let rises: Vec<f64> = r.rises.iter().copied().filter(|&x| x >= a && x < b).collect();
+    let (mut high, mut per) = (0.0, 0.0);
+    for w in rises.windows(2) {
+        match r.falls.iter().find(|&&f| f > w[0]) {
+            Some(&f) if f < w[1] => {
+                high += f - w[0];
+                per += w[1] - w[0];
+            }
+            _ => return f64::NAN,
+        }
+    }
+    if per > 0.0 {
+        high / per
+    } else {
+        f64::NAN
+    }
+}
+
+/// What an energy run gives: the energy per input period (J: the cell's supply and the CK pin's, over the
+/// window's input periods) and the output duty cycle, or why not (the count failed, a charge not measured).
+pub fn energy_result(m: &HashMap<String, f64>, vdd: f64, f: f64, modulus: usize) -> std::result::Result<(f64, f64), String> {
+    let t = 1.0 / f;
+    let (w, n) = energy_span(modulus);
+    let r = Run::read(m, "", w, n);
+    count_pass(&r, t, w, n - w, modulus, vdd).map_err(|e| format!("does not divide by {modulus} at {:.2} GHz ({e})", f * 1e-9))?;
+    let q = |k: &str| m.get(&format!("e_{k}")).copied().ok_or(format!("no e_{k} measured"));
+    // ngspice: the current into a source's + node; the energy it delivers is -VDD x its integral
+    let e = -vdd * (q("vdut")? + q("vckdrv")? - q("vckref")?);
+    let (a, b) = energy_window(t, w, n);
+    Ok((e / (n - w) as f64, duty_of(&r, a, b)))
+}
+
+// -------------------------------------------------------------------------- minimum pulse width
+
+/// The pulse widths of the minimum pulse width search, widest first: w_k = mpw_lo + (2^rounds - k) x
+/// mpw_step, k = 0 .. 2^rounds (so that the grid bisection's passing end is the lower index, as the
+/// frequency search's).
+pub fn mpw_width(k: usize) -> f64 {
+    let r = int("mpw_rounds");
+    ps("mpw_lo_ps") + ((1usize << r) - k) as f64 * ps("mpw_step_ps")
+}
+
+/// The CK pulse of the minimum pulse width bench: (rising edge times, high times, period) for a pulse of
+/// `width` in the high (`high`) or low phase, the other phase mpw_other_ps; fmax_warmup_cycles +
+/// mpw_cycles rising edges, edge k at (k + 1) x the period.
+pub fn mpw_clock(high: bool, width: f64) -> (Vec<f64>, Vec<f64>, f64) {
+    let other = ps("mpw_other_ps");
+    let t = width + other;
+    let n = int("fmax_warmup_cycles") + int("mpw_cycles");
+    let edges: Vec<f64> = (0..=n).map(|k| t * (k + 1) as f64).collect();
+    let highs = vec![if high { width } else { other }; n];
+    (edges, highs, t)
+}
+
+/// The minimum pulse width deck: CK an ideal ramp on the pin (the Liberty's smallest transition, its
+/// rail-to-rail time cut to the pulse width where that is shorter, so the pulse still reaches the rail and
+/// is `width` wide at half the supply), one cell per modulus with MC tied on the pin, Q on the load and the
+/// wire; each copy's crossings and extremes (prefix m0_, m1_).
+pub fn mpw_deck(d: &Dut, c: &Corner, high: bool, width: f64) -> String {
+    let vdd = c.vdd;
+    let (edges, highs, t) = mpw_clock(high, width);
+    let n = highs.len();
+    let w = int("fmax_warmup_cycles");
+    let ramp = crate::constraint::ramp_of(crate::constraint::slews()[0]).min(width);
+    let mut s = String::new();
+    header(&mut s, &format!("minimum pulse width, CK {} {:.0} ps", if high { "high" } else { "low" }, width * 1e12), &d.cell, c);
+    let ck = clock_points(&edges[..n], &highs, ramp, vdd, false);
+    let _ = writeln!(s, "* CK on the pin: period {:.1} ps, {} phase {:.1} ps, {n} rising edges", t * 1e12, if high { "high" } else { "low" }, width * 1e12);
+    let _ = writeln!(s, "Vck ck 0 {}", ngspice::pwl(&ck));
+    for (i, _) in MODULUS.iter().enumerate() {
+        let _ = writeln!(s, "Vmc{i} mc{i} 0 {}", if i == 1 { vdd } else { 0.0 });
+        let _ = writeln!(s, "{}", dut_line(d, &format!("Xdut{i}"), "ck", &format!("mc{i}"), &format!("q{i}")));
+        let _ = writeln!(s, "Xld{i} ld{i} q{i} vdd vss {}\nCw{i} q{i} 0 {:e}", load(), spec::ff(&key("c_wire_ff")));
+    }
+    let step = ps("mpw_tran_step_ps");
+    let _ = writeln!(s, ".tran {step:e} {:e} 0 {step:e}", edges[n]);
+    for (i, _) in MODULUS.iter().enumerate() {
+        q_meas(&mut s, &format!("m{i}_"), &format!("q{i}"), vdd, &edges, w, n);
+    }
+    let _ = writeln!(s, ".end");
+    s
+}
+
+/// Pass of a minimum pulse width deck: both copies count right at full swing ([`count_pass`]).
+pub fn mpw_pass(m: &HashMap<String, f64>, vdd: f64, high: bool, width: f64) -> bool {
+    let (w, c) = (int("fmax_warmup_cycles"), int("mpw_cycles"));
+    let (_, _, t) = mpw_clock(high, width);
+    MODULUS.iter().enumerate().all(|(i, &md)| count_pass(&Run::read(m, &format!("m{i}_"), w, w + c), t, w, c, md, vdd).is_ok())
+}
+
 /// Bisection of the grid index bracket (ends unverified until a frequency there passes / fails).
 #[derive(Clone, Debug)]
 struct Bisect {
@@ -995,7 +1221,11 @@ struct Bisect {
 }
 impl Bisect {
     fn new() -> Bisect {
-        Bisect { klo: 0, khi: 1 << grid().2, lo_seen: false, hi_seen: false }
+        Bisect::with_rounds(grid().2)
+    }
+    /// Over the indices 0 ..= 2^rounds (the passing side the lower).
+    fn with_rounds(rounds: usize) -> Bisect {
+        Bisect { klo: 0, khi: 1 << rounds, lo_seen: false, hi_seen: false }
     }
     fn next(&self) -> Option<usize> {
         (self.khi - self.klo > 1).then_some((self.klo + self.khi) / 2)
@@ -1016,11 +1246,14 @@ impl Bisect {
 pub struct Figure {
     pub cell: String,
     pub corner: String,
-    /// "fmax4", "fmax5" (Hz) or "retention" (s)
+    /// "fmax4", "fmax5" (Hz), "retention" (s), "energy_block_m4", "energy_block_m5", "energy_fmax_m4",
+    /// "energy_fmax_m5" (J per input cycle), "duty_m4", "duty_m5" (a fraction), "mpw_high", "mpw_low" (s)
     pub figure: String,
-    /// fmax: the highest passing grid frequency; retention: the longest hold kept
+    /// fmax: the highest passing grid frequency; retention: the longest hold kept; energy, duty: the
+    /// figure (NaN where the run did not divide, the note says why); mpw: the narrowest passing grid width
     pub value: f64,
-    /// fmax: the lowest failing grid frequency above it; retention: the first hold lost
+    /// fmax: the lowest failing grid frequency above it; retention: the first hold lost; energy, duty: the
+    /// input frequency of the run (Hz); mpw: the widest failing grid width below it
     pub bound: f64,
     pub note: String,
 }
@@ -1032,7 +1265,10 @@ pub fn write_tsv(p: &Path, figs: &[Figure]) -> Result<()> {
     for f in figs {
         let _ = writeln!(s, "{}\t{}\t{}\t{:.4e}\t{:.4e}\t{}", f.cell, f.corner, f.figure, f.value, f.bound, f.note);
     }
-    std::fs::write(p, s).map_err(|e| format!("{}: {e}", p.display()))
+    // the whole file under a temporary name, then renamed: a failed run leaves no half-written figures
+    let tmp = p.with_extension("tsv.tmp");
+    std::fs::write(&tmp, s).map_err(|e| format!("{}: {e}", tmp.display()))?;
+    std::fs::rename(&tmp, p).map_err(|e| format!("{}: {e}", p.display()))
 }
 
 pub fn read_tsv(p: &Path) -> Result<Vec<Figure>> {
@@ -1146,9 +1382,12 @@ fn case_name(ci: usize) -> String {
 }
 
 /// The highest input frequency of each divider (ours in `cells` and the kit-cell divider) in each
-/// modulus at each characterised corner, and the retention of ours at the retention corner. Returns
-/// the figures, ngspice runs and CPU seconds. The searches advance together, one deck each per batch
-/// of parallel runs.
+/// modulus at each characterised corner, the energy per input cycle of each there in each modulus at the
+/// block input period and at that highest input frequency (with the output duty cycle at the block input
+/// period), and of ours the minimum CK pulse widths at each characterised corner and the retention at the
+/// retention corner. Returns the figures, ngspice runs and CPU seconds. The searches advance together, one
+/// deck each per batch of parallel runs; an energy run at the highest input frequency joins the batch
+/// after its search ends.
 pub fn measure(cells: &[String], o: &MeasureOptions) -> Result<(Vec<Figure>, usize, f64)> {
     std::fs::create_dir_all(&o.out_dir).map_err(|e| format!("{}: {e}", o.out_dir.display()))?;
     let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
@@ -1166,14 +1405,42 @@ pub fn measure(cells: &[String], o: &MeasureOptions) -> Result<(Vec<Figure>, usi
         dir: PathBuf,
         b: Bisect,
     }
+    // energy runs: (dut, corner, modulus, at the block input period (else at the fmax search fi's
+    // figure), dir, result)
+    struct E {
+        di: usize,
+        c: Corner,
+        m: usize,
+        fi: Option<usize>,
+        dir: PathBuf,
+        f: f64,
+        res: Option<std::result::Result<(f64, f64), String>>,
+    }
+    // minimum pulse width searches (ours): (dut, corner, high phase, dir, bisection over mpw_width)
+    struct P {
+        di: usize,
+        c: Corner,
+        high: bool,
+        dir: PathBuf,
+        b: Bisect,
+    }
     let mut fs = Vec::new();
+    let mut es = Vec::new();
+    let mut ps_ = Vec::new();
     for (di, d) in duts.iter().enumerate() {
         for c in Corner::characterised() {
             let dir = out.join(&d.cell).join(&c.name);
             std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
             std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| format!("{}: {e}", dir.display()))?;
             for m in MODULUS {
+                es.push(E { di, c: c.clone(), m, fi: None, dir: dir.clone(), f: 1.0 / block_period(), res: None });
+                es.push(E { di, c: c.clone(), m, fi: Some(fs.len()), dir: dir.clone(), f: f64::NAN, res: None });
                 fs.push(F { di, c: c.clone(), m, dir: dir.clone(), b: Bisect::new() });
+            }
+            if di < ours {
+                for high in [true, false] {
+                    ps_.push(P { di, c: c.clone(), high, dir: dir.clone(), b: Bisect::with_rounds(int("mpw_rounds")) });
+                }
             }
         }
     }
@@ -1209,6 +1476,36 @@ pub fn measure(cells: &[String], o: &MeasureOptions) -> Result<(Vec<Figure>, usi
             jobs.push(ngspice::own_folder(dir, &name, &retention_deck(&duts[*di], &rc, h), &["dut.spice"])?);
             rwho.push(i);
         }
+        // energy runs whose frequency is known (the block input rate; an fmax search that has ended)
+        let mut ewho = Vec::new();
+        for (i, e) in es.iter_mut().enumerate() {
+            if e.res.is_some() {
+                continue;
+            }
+            let name = match e.fi {
+                None => format!("energy_block_m{}.sp", e.m),
+                Some(fi) => {
+                    if fs[fi].b.next().is_some() {
+                        continue;
+                    }
+                    if !fs[fi].b.lo_seen {
+                        e.res = Some(Err("no highest input frequency found".into()));
+                        continue;
+                    }
+                    e.f = grid_freq(fs[fi].b.klo);
+                    format!("energy_fmax_m{}.sp", e.m)
+                }
+            };
+            jobs.push(ngspice::own_folder(&e.dir, &name, &energy_deck(&duts[e.di], &e.c, e.f, e.m), &["dut.spice"])?);
+            ewho.push(i);
+        }
+        let mut pwho = Vec::new();
+        for (i, p) in ps_.iter().enumerate() {
+            let Some(k) = p.b.next() else { continue };
+            let deck = mpw_deck(&duts[p.di], &p.c, p.high, mpw_width(k));
+            jobs.push(ngspice::own_folder(&p.dir, &format!("mpw_{}_r{round}.sp", if p.high { "high" } else { "low" }), &deck, &["dut.spice"])?);
+            pwho.push((i, k));
+        }
         if jobs.is_empty() {
             break;
         }
@@ -1241,6 +1538,15 @@ pub fn measure(cells: &[String], o: &MeasureOptions) -> Result<(Vec<Figure>, usi
             let kept = ret_kept(&m, rc.vdd);
             rs[i].2 = retention::step(&rs[i].2, &kept, &holds1);
         }
+        for i in ewho {
+            let m = meas(res.next());
+            es[i].res = Some(energy_result(&m, es[i].c.vdd, es[i].f, es[i].m));
+        }
+        for (i, k) in pwho {
+            let m = meas(res.next());
+            let pass = mpw_pass(&m, ps_[i].c.vdd, ps_[i].high, mpw_width(k));
+            ps_[i].b.update(k, pass);
+        }
         round += 1;
     }
     let mut figs = Vec::new();
@@ -1265,7 +1571,466 @@ pub fn measure(cells: &[String], o: &MeasureOptions) -> Result<(Vec<Figure>, usi
         let Search::Done(hold, fail, ci) = st else { unreachable!("every search ends") };
         figs.push(Figure { cell: duts[*di].cell.clone(), corner: rc.name.clone(), figure: "retention".into(), value: *hold, bound: *fail, note: case_name(*ci) });
     }
+    // energy (J per input cycle; bound: the input frequency of the run, Hz) and duty cycle (a fraction; at
+    // the block input period), per divider and corner in the order of the runs
+    for e in &es {
+        let what = if e.fi.is_none() { "block" } else { "fmax" };
+        let (v, duty, note) = match e.res.as_ref().expect("every energy run ends") {
+            Ok((en, du)) => (*en, *du, String::new()),
+            Err(why) => (f64::NAN, f64::NAN, why.replace(['\t', '\n'], " ")),
+        };
+        let (cell, corner) = (duts[e.di].cell.clone(), e.c.name.clone());
+        figs.push(Figure { cell: cell.clone(), corner: corner.clone(), figure: format!("energy_{what}_m{}", e.m), value: v, bound: e.f, note: note.clone() });
+        if e.fi.is_none() {
+            figs.push(Figure { cell, corner, figure: format!("duty_m{}", e.m), value: duty, bound: e.f, note });
+        }
+    }
+    // minimum pulse widths (s): the narrowest passing grid width above the widest failing one
+    for p in &ps_ {
+        let mut note = Vec::new();
+        if !p.b.lo_seen {
+            note.push(format!("no pass found up to {:.0} ps", mpw_width(0) * 1e12));
+        }
+        if !p.b.hi_seen {
+            note.push(format!("no fail found down to {:.0} ps (an upper bound)", mpw_width(1 << int("mpw_rounds")) * 1e12));
+        }
+        figs.push(Figure {
+            cell: duts[p.di].cell.clone(),
+            corner: p.c.name.clone(),
+            figure: if p.high { "mpw_high" } else { "mpw_low" }.into(),
+            value: if p.b.lo_seen { mpw_width(p.b.klo) } else { f64::NAN },
+            bound: if p.b.hi_seen { mpw_width(p.b.khi) } else { f64::NAN },
+            note: note.join("; "),
+        });
+    }
     Ok((figs, runs, cpu))
+}
+
+// ---------------------------------------------------------------------- MC setup and hold tables
+
+/// Rising CK edge k (half the supply on the pin) of the setup/hold bench: [bench.constraint] first edge
+/// + k periods.
+pub fn cons_edge(k: usize) -> f64 {
+    crate::constraint::first_edge() + k as f64 * crate::constraint::period()
+}
+
+/// The edge at which ff3's sample of MC decides the count, from Q's levels after each edge of a run with
+/// MC held in `modulus` (`bits[k]`: Q read [bench.constraint] observe after edge k, None between 10 % and
+/// 90 %): the first edge k >= `first` at which Q falls (high after edge k - 1, low after edge k: the state
+/// Q1 Q2 = 0 1 before it, where Q1 <= !(Q2 | Q3) is 0 whatever ff3 holds and the captured Q3 = MC alone
+/// decides whether the next period has 4 or 5 input periods), with every level from edge `first` - 1 on
+/// the divider's pattern of that modulus, and three more edges after it in the run.
+pub fn checked_edge(bits: &[Option<u8>], modulus: usize, first: usize) -> std::result::Result<usize, String> {
+    let from = first.max(1) - 1;
+    let lv: Option<Vec<u8>> = bits.get(from..).map(|b| b.iter().copied().collect()).unwrap_or(None);
+    let Some(lv) = lv else { return Err(format!("Q between 10 % and 90 % after some edge from edge {from} on")) };
+    if pattern_phase(&lv, modulus).is_none() {
+        return Err(format!("Q after edges {from} .. {} is not the divide-by-{modulus} pattern: {lv:?}", bits.len().saturating_sub(1)));
+    }
+    (first.max(1)..bits.len().saturating_sub(3))
+        .find(|&k| bits[k - 1] == Some(1) && bits[k] == Some(0))
+        .ok_or(format!("no fall of Q from edge {first} with three edges after it in {} edges", bits.len()))
+}
+
+/// Q's levels expected after the edges checked edge - 1 .. checked edge + 3 for a captured MC: high before,
+/// low after it and after the next; with 0 captured the next period is 4 input periods (Q rises at the
+/// second edge after it), with 1, 5 (at the third).
+pub fn cons_expected(captured: u8) -> [u8; 5] {
+    [1, 0, 0, 1 - captured, 1]
+}
+
+/// The edge of the Q rise that ends the checked period, counted from the checked edge.
+pub fn cons_rise_after(captured: u8) -> usize {
+    2 + captured as usize
+}
+
+/// The run that finds the checked edge of each CK transition (slew index j) and MC level m0: one copy of
+/// the cell each (`p{j}_{m0}`), CK an ideal ramp on the pin, MC held on the pin, Q on the bench's load;
+/// Q read after each of cons_phase_edges edges.
+pub fn phase_deck(d: &Dut, c: &Corner, c_wire: f64, tstep: f64) -> String {
+    let vdd = c.vdd;
+    let n = int("cons_phase_edges");
+    let x = crate::constraint::slews();
+    let t = crate::constraint::period();
+    let mut s = String::new();
+    header(&mut s, "MC setup/hold: the checked edge with MC held", &d.cell, c);
+    let ev: Vec<(f64, u8)> = (0..n).flat_map(|k| [(cons_edge(k), 1u8), (cons_edge(k) + t / 2.0, 0u8)]).collect();
+    for (j, &sck) in x.iter().enumerate() {
+        let _ = writeln!(s, "Vck{j} ck{j} 0 {}", ngspice::pwl(&crate::constraint::pin_points(0, &ev, sck, vdd)));
+    }
+    for m0 in 0..2 {
+        let _ = writeln!(s, "Vmc{m0} mc{m0} 0 {}", if m0 == 1 { vdd } else { 0.0 });
+    }
+    let obs = crate::constraint::observe();
+    let mut meas = String::new();
+    for j in 0..x.len() {
+        for m0 in 0..2 {
+            let id = format!("p{j}_{m0}");
+            let _ = writeln!(s, "{}", dut_line(d, &format!("X{id}"), &format!("ck{j}"), &format!("mc{m0}"), &format!("q{id}")));
+            let _ = writeln!(s, "Xl{id} l{id} q{id} vdd vss {}\nCw{id} q{id} 0 {c_wire:e}", crate::measure::load());
+            for k in 0..n {
+                let _ = writeln!(meas, ".meas tran {id}_s{k} FIND v(q{id}) AT={:e}", cons_edge(k) + obs);
+            }
+        }
+    }
+    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}\n{meas}.end", cons_edge(n - 1) + obs + tstep);
+    s
+}
+
+/// The MC level before the change of arc `a` (its complement after: the arc's edge).
+pub fn cons_m0(a: usize) -> u8 {
+    1 - ARCS[a].edge
+}
+
+/// The MC events of a copy of arc `a` around the checked edge at `e`: a trial at offset `o` (setup: MC
+/// changes `o` before the edge; hold: `o` after it), or with `o` None the reference (setup: the change
+/// [bench.constraint] d_early before the edge; hold: none, MC held at the captured level).
+pub fn cons_events(a: usize, e: f64, o: Option<f64>) -> Vec<(f64, u8)> {
+    let arc = ARCS[a];
+    match (arc.setup, o) {
+        (true, Some(o)) => vec![(e - o, arc.edge)],
+        (false, Some(o)) => vec![(e + o, arc.edge)],
+        (true, None) => vec![(e - crate::constraint::d_early(), arc.edge)],
+        (false, None) => Vec::new(),
+    }
+}
+
+/// One copy of a setup/hold deck: its id, arc and offset (None: the arc's reference).
+pub type ConsCopy = (String, usize, Option<f64>);
+
+/// The deck of one table point (`sd` MC slew, `sck` CK slew): CK an ideal ramp on the pin, every copy
+/// its own MC ramp on the pin ([`cons_events`]) around the checked edge of its MC level (`estar[m0]`),
+/// Q on the bench's load; per copy Q read after the edges checked - 1 .. checked + 3 (`<id>_s0` ..
+/// `<id>_s4`) and the clock-to-Q of the rise that ends the checked period (`tcq_<id>`).
+#[allow(clippy::too_many_arguments)]
+pub fn cons_deck(d: &Dut, c: &Corner, sd: f64, sck: f64, estar: [usize; 2], copies: &[ConsCopy], c_wire: f64, tstep: f64) -> String {
+    let vdd = c.vdd;
+    let t = crate::constraint::period();
+    let n = estar[0].max(estar[1]) + 4;
+    let mut s = String::new();
+    let _ = writeln!(
+        s,
+        "* evalflop divider MC setup/hold table point: {}, {} ({}, {} V, {} C), MC slew {:.4} ns, CK slew {:.4} ns, extracted netlist pre_layout=0",
+        d.cell, c.name, c.mos_lib, vdd, c.temp_c, sd * 1e9, sck * 1e9
+    );
+    let _ = writeln!(s, "* checked edges: {} (MC held 0 before the change), {} (MC held 1)", estar[0], estar[1]);
+    let _ = writeln!(s, ".lib cornerMOSlv.lib {}\n.include {}\n.include dut.spice\n.temp {}", c.mos_lib, kit::stdcell_spice().display(), c.temp_c);
+    let _ = writeln!(s, "Vvdd vdd 0 {vdd}\nVvss vss 0 0");
+    let ev: Vec<(f64, u8)> = (0..n).flat_map(|k| [(cons_edge(k), 1u8), (cons_edge(k) + t / 2.0, 0u8)]).collect();
+    let _ = writeln!(s, "Vck ck 0 {}", ngspice::pwl(&crate::constraint::pin_points(0, &ev, sck, vdd)));
+    let h = vdd * threshold::delay();
+    let obs = crate::constraint::observe();
+    let mut meas = String::new();
+    for (id, a, o) in copies {
+        let m0 = cons_m0(*a);
+        let k = estar[m0 as usize];
+        let evs = cons_events(*a, cons_edge(k), *o);
+        let _ = writeln!(s, "Vmc{id} mc{id} 0 {}", ngspice::pwl(&crate::constraint::pin_points(m0, &evs, sd, vdd)));
+        let _ = writeln!(s, "{}", dut_line(d, &format!("X{id}"), "ck", &format!("mc{id}"), &format!("q{id}")));
+        let _ = writeln!(s, "Xl{id} l{id} q{id} vdd vss {}\nCw{id} q{id} 0 {c_wire:e}", crate::measure::load());
+        for i in 0..5 {
+            let _ = writeln!(meas, ".meas tran {id}_s{i} FIND v(q{id}) AT={:e}", cons_edge(k + i - 1) + obs);
+        }
+        let er = cons_edge(k + cons_rise_after(ARCS[*a].captured()));
+        let td = er - t / 4.0;
+        let _ = writeln!(meas, ".meas tran tcq_{id} TRIG v(ck) VAL={h} RISE=1 TD={td:e} TARG v(q{id}) VAL={h} RISE=1 TD={td:e}");
+    }
+    let _ = writeln!(s, ".tran {tstep:e} {:e} 0 {tstep:e}\n{meas}.end", cons_edge(n - 1) + obs + tstep);
+    s
+}
+
+/// Q's levels of a copy (`<id>_s0` .. `<id>_s4`) match the captured value's ([`cons_expected`])?
+pub fn cons_q_ok(m: &HashMap<String, f64>, id: &str, captured: u8, vdd: f64) -> bool {
+    cons_expected(captured).iter().enumerate().all(|(i, &b)| m.get(&format!("{id}_s{i}")).and_then(|v| level(*v, vdd)) == Some(b))
+}
+
+/// A trial of arc `a` at source offset `o` (copy `id`), against the reference clock-to-Q `r`: pass = Q's
+/// levels right and the clock-to-Q at most limit.setup_hold_pushout x `r`; pin offset = `o` (ideal ramps on
+/// the pins cross half the supply at the event).
+pub fn cons_trial(m: &HashMap<String, f64>, id: &str, a: usize, o: f64, r: f64, vdd: f64) -> sh::Trial {
+    let q_ok = cons_q_ok(m, id, ARCS[a].captured(), vdd);
+    let tcq = m.get(&format!("tcq_{id}")).copied().unwrap_or(f64::NAN);
+    let pass = q_ok && tcq.is_finite() && r.is_finite() && tcq <= sh::push() * r;
+    sh::Trial { pass, tcq, q_ok, pin: o }
+}
+
+/// Options of [`constraints`].
+#[derive(Clone, Debug)]
+pub struct ConsOptions {
+    pub pex_dir: PathBuf,
+    pub out_dir: PathBuf,
+    pub jobs: usize,
+}
+
+/// One table point's searches in the round loop: its deck folder, the checked edges, the references'
+/// clock-to-Q of each arc, each arc's search (None: not searched here) and why the point has no figure.
+struct ConsPoint {
+    dut: Dut,
+    corner: Corner,
+    slews: (f64, f64),
+    estar: [usize; 2],
+    dir: PathBuf,
+    tref: [f64; 4],
+    search: [Option<sh::Search>; 4],
+    err: Option<String>,
+}
+
+/// Rounds of the points' searches until each is done (at most setuphold::MAX_ROUNDS): per point and round
+/// one deck `<prefix><round>` with the next trials of its arcs, the references in the first round; all
+/// decks of a round run in parallel. A deck ngspice does not finish, or a reference whose Q is not the
+/// captured value's, ends the point with no figure (a note).
+fn cons_rounds(items: &mut [ConsPoint], prefix: &str, jobs: usize, c_wire: f64, tstep: f64, runs: &mut usize, cpu: &mut f64) -> Result<()> {
+    for round in 0..sh::MAX_ROUNDS {
+        let mut who = Vec::new();
+        let mut decks = Vec::new();
+        for (k, it) in items.iter_mut().enumerate() {
+            if it.err.is_some() {
+                continue;
+            }
+            let mut copies: Vec<ConsCopy> = Vec::new();
+            if round == 0 {
+                for a in 0..4 {
+                    if it.search[a].is_some() {
+                        copies.push((format!("ref{a}"), a, None));
+                    }
+                }
+            }
+            let mut trials = Vec::new();
+            for a in 0..4 {
+                if let Some(s) = it.search[a].as_mut() {
+                    for o in s.next_batch() {
+                        copies.push((format!("t{}", trials.len()), a, Some(o)));
+                        trials.push((a, o));
+                    }
+                }
+            }
+            if trials.is_empty() {
+                continue;
+            }
+            let text = cons_deck(&it.dut, &it.corner, it.slews.0, it.slews.1, it.estar, &copies, c_wire, tstep);
+            decks.push(ngspice::own_folder(&it.dir, &format!("{prefix}{round}.sp"), &text, &["dut.spice"])?);
+            who.push((k, trials));
+        }
+        if decks.is_empty() {
+            break;
+        }
+        let res = ngspice::run_parallel(&decks, jobs);
+        *runs += decks.len();
+        for ((k, trials), r) in who.into_iter().zip(res) {
+            let it = &mut items[k];
+            let m = match r {
+                Ok(r) => {
+                    if r.cpu.is_finite() {
+                        *cpu += r.cpu;
+                    }
+                    if !r.ok {
+                        it.err = Some(format!("{}: ngspice did not finish round {round}", it.dir.display()));
+                        continue;
+                    }
+                    ngspice::parse_meas(&r.log)
+                }
+                Err(e) => {
+                    it.err = Some(e);
+                    continue;
+                }
+            };
+            if round == 0 {
+                for a in 0..4 {
+                    if it.search[a].is_none() {
+                        continue;
+                    }
+                    let id = format!("ref{a}");
+                    let r = m.get(&format!("tcq_{id}")).copied().unwrap_or(f64::NAN);
+                    if !cons_q_ok(&m, &id, ARCS[a].captured(), it.corner.vdd) || !r.is_finite() {
+                        it.err = Some(format!("{}: the reference of {} does not count as its captured value", it.dir.display(), ARCS[a].name));
+                    }
+                    it.tref[a] = r;
+                    if let Some(s) = it.search[a].as_mut() {
+                        s.lim = sh::push() * r;
+                    }
+                }
+                if it.err.is_some() {
+                    continue;
+                }
+            }
+            for (i, (a, o)) in trials.into_iter().enumerate() {
+                let t = cons_trial(&m, &format!("t{i}"), a, o, it.tref[a], it.corner.vdd);
+                if let Some(s) = it.search[a].as_mut() {
+                    s.update(o, t);
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+/// The MC setup/hold tables of the divider `cells` at `corners` (in order: a corner named "ss" after "tt"
+/// starts each search from the typical corner's figure x setuphold::SLOW_RATIO, as the flops' tables):
+/// per corner and cell the phase run ([`phase_deck`], [`checked_edge`]), then every point of the 3 x 3
+/// table (MC x CK transition) searched in rounds, and below the default bracket where a search passed at
+/// its lowest offset. Returns the tables (pin MC, state "-" and its worst over states "*", equal: MC is
+/// the cell's only data input), ngspice runs, CPU seconds and notes.
+pub fn constraints(cells: &[String], corners: &[Corner], o: &ConsOptions) -> Result<(Vec<Table>, usize, f64, Vec<String>)> {
+    std::fs::create_dir_all(&o.out_dir).map_err(|e| format!("{}: {e}", o.out_dir.display()))?;
+    let out = std::fs::canonicalize(&o.out_dir).map_err(|e| e.to_string())?;
+    let mo = crate::measure::Options::default();
+    let (c_wire, tstep) = (mo.c_wire, mo.tstep);
+    let x = crate::constraint::slews();
+    let n = x.len();
+    let (mut runs, mut cpu, mut notes) = (0usize, 0.0f64, Vec::new());
+    let mut duts = Vec::new();
+    for c in cells {
+        duts.push(load_dut(&o.pex_dir, c)?);
+    }
+    // the searches of every corner, kept for the slow corner's seeds: (cell, corner, i, j) -> point
+    let mut done: Vec<(usize, usize, (usize, usize), ConsPoint)> = Vec::new();
+    let mut below: HashMap<(usize, usize, (usize, usize), usize), f64> = HashMap::new();
+    for (ci, c) in corners.iter().enumerate() {
+        let twin = corners.iter().position(|k| k.name == "tt").filter(|&t| t < ci && c.name == "ss");
+        // the phase runs of this corner
+        let mut phase_jobs = Vec::new();
+        for d in &duts {
+            let dir = out.join(&d.cell).join(&c.name);
+            std::fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
+            std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| format!("{}: {e}", dir.display()))?;
+            phase_jobs.push(ngspice::own_folder(&dir, "phase.sp", &phase_deck(d, c, c_wire, tstep), &["dut.spice"])?);
+        }
+        let pres = ngspice::run_parallel(&phase_jobs, o.jobs);
+        runs += phase_jobs.len();
+        let mut pts: Vec<(usize, (usize, usize), ConsPoint)> = Vec::new();
+        for (di, (d, r)) in duts.iter().zip(pres).enumerate() {
+            let dir = out.join(&d.cell).join(&c.name);
+            let m = match r {
+                Ok(r) => {
+                    if r.cpu.is_finite() {
+                        cpu += r.cpu;
+                    }
+                    if r.ok {
+                        ngspice::parse_meas(&r.log)
+                    } else {
+                        HashMap::new()
+                    }
+                }
+                Err(e) => {
+                    notes.push(e);
+                    HashMap::new()
+                }
+            };
+            let ne = int("cons_phase_edges");
+            let mut estar = vec![[0usize; 2]; n];
+            let mut perr: Vec<Option<String>> = vec![None; n];
+            for j in 0..n {
+                for m0 in 0..2 {
+                    let bits: Vec<Option<u8>> = (0..ne).map(|k| m.get(&format!("p{j}_{m0}_s{k}")).and_then(|v| level(*v, c.vdd))).collect();
+                    match checked_edge(&bits, MODULUS[m0], int("cons_first_edge")) {
+                        Ok(k) => estar[j][m0] = k,
+                        Err(e) => perr[j] = Some(format!("{} {} CK {} ns, MC = {m0}: {e}", d.cell, c.name, x[j] * 1e9)),
+                    }
+                }
+            }
+            for i in 0..n {
+                for j in 0..n {
+                    let pdir = dir.join(format!("p{i}{j}"));
+                    std::fs::create_dir_all(&pdir).map_err(|e| format!("{}: {e}", pdir.display()))?;
+                    std::fs::write(pdir.join("dut.spice"), &d.text).map_err(|e| format!("{}: {e}", pdir.display()))?;
+                    let search: [Option<sh::Search>; 4] = std::array::from_fn(|a| {
+                        let seed = twin.and_then(|t| done.iter().find(|(dd, cc, p, _)| *dd == di && *cc == t && *p == (i, j))).and_then(|(_, _, _, q)| {
+                            q.search[a].as_ref().map(|s| s.result_offset(q.tref[a])).filter(|v| v.is_finite())
+                        });
+                        Some(match seed {
+                            Some(off) => sh::Search::seeded(sh::SLOW_RATIO * off, sh::SEED_HALF),
+                            None => sh::Search::default(),
+                        })
+                    });
+                    pts.push((di, (i, j), ConsPoint { dut: d.clone(), corner: c.clone(), slews: (x[i], x[j]), estar: estar[j], dir: pdir, tref: [f64::NAN; 4], search, err: perr[j].clone() }));
+                }
+            }
+        }
+        let mut items: Vec<ConsPoint> = pts.iter_mut().map(|p| std::mem::replace(&mut p.2, placeholder())).collect();
+        cons_rounds(&mut items, "r", o.jobs, c_wire, tstep, &mut runs, &mut cpu)?;
+        for (p, it) in pts.iter_mut().zip(items) {
+            p.2 = it;
+        }
+        // searches that passed at the lowest offset of the default bracket search again below it
+        let mut probes = Vec::new();
+        let mut owners = Vec::new();
+        for (k, (_, _, p)) in pts.iter().enumerate() {
+            if p.err.is_some() {
+                continue;
+            }
+            let arcs: Vec<usize> = (0..4).filter(|&a| p.search[a].as_ref().is_some_and(|s| s.at_lowest())).collect();
+            if arcs.is_empty() {
+                continue;
+            }
+            let search: [Option<sh::Search>; 4] = std::array::from_fn(|a| arcs.contains(&a).then(|| sh::Search::below(-sh::hi_ext(), sh::LO + sh::FINE)));
+            probes.push(ConsPoint { dut: p.dut.clone(), corner: c.clone(), slews: p.slews, estar: p.estar, dir: p.dir.clone(), tref: [f64::NAN; 4], search, err: None });
+            owners.push(k);
+        }
+        cons_rounds(&mut probes, "b", o.jobs, c_wire, tstep, &mut runs, &mut cpu)?;
+        for (pr, k) in probes.iter().zip(&owners) {
+            let (di, p, _) = &pts[*k];
+            for a in 0..4 {
+                if let Some(s) = &pr.search[a] {
+                    let v = if pr.err.is_some() { f64::NAN } else { figure_of(s, pr.tref[a]) };
+                    below.insert((*di, ci, *p, a), v);
+                }
+            }
+            if let Some(e) = &pr.err {
+                notes.push(e.clone());
+            }
+        }
+        for (di, p, it) in pts {
+            if let Some(e) = &it.err {
+                notes.push(e.clone());
+            }
+            done.push((di, ci, p, it));
+        }
+    }
+    // the tables: per cell and corner, arc by arc, [MC slew][CK slew]
+    let mut tabs = Vec::new();
+    for (ci, c) in corners.iter().enumerate() {
+        for (di, d) in duts.iter().enumerate() {
+            for state in ["-", "*"] {
+                for a in 0..4 {
+                    let mut v = vec![vec![f64::NAN; n]; n];
+                    for (dd, cc, p, it) in &done {
+                        if *dd != di || *cc != ci || it.err.is_some() {
+                            continue;
+                        }
+                        v[p.0][p.1] = match below.get(&(di, ci, *p, a)) {
+                            Some(y) => *y,
+                            None => it.search[a].as_ref().map_or(f64::NAN, |s| figure_of(s, it.tref[a])),
+                        };
+                    }
+                    tabs.push(Table { cell: d.cell.clone(), corner: c.name.clone(), pin: "MC".into(), state: state.into(), arc: a, v });
+                }
+            }
+        }
+    }
+    Ok((tabs, runs, cpu, notes))
+}
+
+/// An empty point (a slot while the round loop holds the point).
+fn placeholder() -> ConsPoint {
+    ConsPoint {
+        dut: Dut { cell: String::new(), ports: Vec::new(), text: String::new() },
+        corner: Corner::typ(),
+        slews: (0.0, 0.0),
+        estar: [0; 2],
+        dir: PathBuf::new(),
+        tref: [f64::NAN; 4],
+        search: Default::default(),
+        err: None,
+    }
+}
+
+/// The figure (ps) of a finished search: pin to pin at the push-out limit (setuphold::Search::result);
+/// NaN if it did not finish or nothing passed.
+fn figure_of(s: &sh::Search, tref: f64) -> f64 {
+    if !s.clone().next_batch().is_empty() {
+        return f64::NAN;
+    }
+    s.result(tref).0 * 1e12
 }
 
 // ------------------------------------------------------------------------------------ the reports
@@ -1354,8 +2119,53 @@ of the grid). The divider's figure is the lower of its two moduli's.\n\
 period {rp} ns; the clock stopped in its active or inactive phase after each state of each cycle ({ncases} cases); kept = Q at the \
 end of the stop and after it, {ra} edges, still the divider's pattern, unbroken; lowest input frequency = 1 / (2 x the longest \
 stop survived); holds as the flops' search.\n\
+- **Energy per input cycle** per modulus (MC tied): the highest input frequency's bench with the cell on a supply of its own \
+and the CK driver beside an unloaded twin on the same input; the cell's supply energy and the CK pin's (the driver's less \
+the twin's) over {ep} output periods after {ew} warm-up input periods, over those input periods; at the input rate of the \
+block the divider clocks ({bghz:.2} GHz, bench.divider.block_input_period_ps) and at the highest input frequency found at that \
+corner in that modulus (its grid frequency, above); a run that does not count right (as above, over those periods) gives \
+none. **Output duty cycle**: in the run at {bghz:.2} GHz, the time Q is above half the supply over the output period.\n\
+- **Minimum pulse width** of CK, high and low (our cell): CK on the pin, an ideal ramp of the Liberty's smallest transition \
+({s0} ns, {s20}-{s80} %; its rail-to-rail time cut to the pulse width where that is shorter), the other phase {mo} ps long; one \
+copy in each modulus, MC tied on the pin; pass = both count right at full swing (as above) over {mc} input periods after \
+{fw}; bisection over the widths {mlo} + k x {mst} ps, k = 0 .. {msteps}, one deck per round, fixed step {mts} ps; the \
+narrowest passing width above the widest failing one is given (the Liberty's `min_pulse_width_high` / `_low` on CK, \
+views/lib/divider.tsv).\n\
+- **MC setup / hold** against the rising CK edge that samples MC: tables over MC x CK pin transition ({slews} ns) from \
+`charz-divider constraints` (`make constraints`, views/lib/constraint.tsv, pin MC; not repeated by `make test`); this table \
+and the datasheet give the entries at the smallest transitions. CK and MC ideal linear ramps on the pins, Q on one kit \
+`{lcell}` plus {ccw} fF, clock period {cp} ns from a DC start with CK low and MC at its level before the check. The edge checked \
+is the one at which ff3's sample of MC decides the count: Q falls there (state Q1 Q2 = 0 1), and the next output period has 4 \
+input periods if it took 0, 5 if it took 1; MC's value at the other edges does not change the count. It is the first such \
+edge at or after edge {cfe}, found for each CK transition and MC level by a run with MC held. Named by MC's edge at the \
+check, as the flops': setup rise (fall): MC rises (falls) `s` before that edge; hold rise (fall): MC holds 0 (1) and rises \
+(falls) `h` after it. Pass = Q (read {obs} ns after each edge, beyond {low} %/{high} %) is high before the edge, low after it \
+and after the next one, and rises again at the second edge after it when the captured value is 0, at the third when it is \
+1, with a clock-to-Q at that rise at most {push:.2} x that of a reference copy (MC at the captured value from {de} ns before \
+the edge, or held there). The search, its resolution and the figure (pin to pin at {dl} %) are the flops' (above).\n\
 - Figures from `charz-divider measure` (`make table`); `make test` measures them again (stage `regen-divider`) and \
 compares this file byte for byte: a fixed sequence of decks, the same on any number of cores.\n",
+        ep = n("energy_periods"),
+        ew = n("energy_warmup_cycles"),
+        bghz = 1e-9 / block_period(),
+        s0 = crate::liberty::slews()[0],
+        s20 = spec::num("threshold.slew_lower_pct"),
+        s80 = spec::num("threshold.slew_upper_pct"),
+        mo = n("mpw_other_ps"),
+        mc = n("mpw_cycles"),
+        mlo = n("mpw_lo_ps"),
+        mst = n("mpw_step_ps"),
+        msteps = 1usize << int("mpw_rounds"),
+        mts = n("mpw_tran_step_ps"),
+        slews = crate::liberty::slews().iter().map(|x| x.to_string()).collect::<Vec<_>>().join(", "),
+        lcell = crate::measure::load(),
+        ccw = spec::num("bench.char.c_wire_ff"),
+        cp = crate::constraint::period() * 1e9,
+        cfe = int("cons_first_edge"),
+        obs = crate::constraint::observe() * 1e9,
+        push = crate::setuphold::push(),
+        de = crate::constraint::d_early() * 1e9,
+        dl = spec::num("threshold.delay_pct"),
         ramp = n("ramp_ps"),
         drv = driver(),
         ld = load(),
@@ -1383,8 +2193,8 @@ compares this file byte for byte: a fixed sequence of decks, the same on any num
     )
 }
 
-/// The comparison's divider section.
-pub fn comparison_section(figs: &[Figure], cells: &[String], area: &dyn Fn(&str) -> f64, transistors: &dyn Fn(&str) -> String) -> String {
+/// The comparison's divider section; `cons`: the setup/hold tables (crate::constraint; the cell's pin MC).
+pub fn comparison_section(figs: &[Figure], cons: &[Table], cells: &[String], area: &dyn Fn(&str) -> f64, transistors: &dyn Fn(&str) -> String) -> String {
     let mut s = String::from("## Dual-modulus divider (divide by 4/5): the cell against the same divider from kit cells\n\n");
     s.push_str(&bench_text());
     let cs = Corner::characterised();
@@ -1411,6 +2221,67 @@ pub fn comparison_section(figs: &[Figure], cells: &[String], area: &dyn Fn(&str)
             if r >= target { "met" } else if r.is_finite() { "not met, reports/open.tsv" } else { "not measured" }
         );
     }
+    // energy per input cycle and duty cycle of both dividers
+    let bghz = 1e-9 / block_period();
+    let heads: Vec<String> = cs
+        .iter()
+        .flat_map(|c| {
+            let k = c.name.clone();
+            MODULUS.iter().map(move |m| format!("/{m} {k} at {bghz:.2} GHz")).chain(MODULUS.iter().map(move |m| format!("/{m} {} at its highest", c.name)))
+        })
+        .collect();
+    let _ = writeln!(s, "\nEnergy per input cycle (fJ; the cell's supply and its CK pin), MC tied, at the block input rate and at the divider's own highest input frequency in that modulus (above):\n");
+    let _ = writeln!(s, "| divider | {} |", heads.join(" | "));
+    let _ = writeln!(s, "|---|{}", "---:|".repeat(heads.len()));
+    let mut fails = Vec::new();
+    for c in &rows {
+        let mut vals = Vec::new();
+        for k in &cs {
+            for what in ["block", "fmax"] {
+                for m in MODULUS {
+                    let f = get(figs, c, &k.name, &format!("energy_{what}_m{m}"));
+                    vals.push(fj(f));
+                    if let Some(f) = f.filter(|f| !f.value.is_finite() && !f.note.is_empty()) {
+                        fails.push(format!("{} at {}: {}", label(c), k.name, f.note));
+                    }
+                }
+            }
+        }
+        let _ = writeln!(s, "| {} | {} |", label(c), vals.join(" | "));
+    }
+    if !fails.is_empty() {
+        let _ = writeln!(s, "\n\"fails\": no figure, the run did not count right: {}.", fails.join("; "));
+    }
+    for c in cells {
+        let (ours, kit) = (get(figs, c, "tt", "energy_block_m4"), get(figs, &kit_name(), "tt", "energy_block_m4"));
+        if let (Some(a), Some(b)) = (ours, kit) {
+            let _ = writeln!(
+                s,
+                "\n**`{c}` at tt and {bghz:.2} GHz (divide by 4): {} fJ per input cycle, {:.0} % of the kit-cell divider's {} fJ.**",
+                fj(Some(a)),
+                100.0 * a.value / b.value,
+                fj(Some(b))
+            );
+        }
+    }
+    let heads: Vec<String> = cs.iter().flat_map(|c| MODULUS.iter().map(move |m| format!("/{m} {}", c.name))).collect();
+    let _ = writeln!(s, "\nOutput duty cycle at {bghz:.2} GHz (%; Q high 2 of 4 / 2 of 5 input periods in the function):\n");
+    let _ = writeln!(s, "| divider | {} |", heads.join(" | "));
+    let _ = writeln!(s, "|---|{}", "---:|".repeat(heads.len()));
+    for c in &rows {
+        let vals: Vec<String> = cs.iter().flat_map(|k| MODULUS.iter().map(|m| pct(get(figs, c, &k.name, &format!("duty_m{m}")))).collect::<Vec<_>>()).collect();
+        let _ = writeln!(s, "| {} | {} |", label(c), vals.join(" | "));
+    }
+    // our cells' pulse widths and MC setup/hold
+    let names: Vec<String> = cs.iter().map(|c| c.name.clone()).collect();
+    let s0 = crate::liberty::slews()[0];
+    for c in cells {
+        let _ = writeln!(s, "\n`{c}`: CK pulse widths and MC setup / hold (the tables' entries at the smallest transitions, {s0} ns on MC and CK):\n");
+        let _ = writeln!(s, "| figure | {} |\n|---|{}", names.join(" | "), "---:|".repeat(names.len()));
+        for (fig, row) in char_rows(figs, cons, c, &names) {
+            let _ = writeln!(s, "| {fig} | {} |", row.join(" | "));
+        }
+    }
     s.push('\n');
     s
 }
@@ -1423,16 +2294,78 @@ fn f2(v: f64) -> String {
     }
 }
 
-/// The figures a divider's characterisation gives (and the values each shows) that no bench measures yet:
-/// the datasheet shows them as "-", so the open list holds each.
-const PENDING: &[(&str, usize)] = &[
-    ("energy per input cycle at the blocks' bit clock (fJ)", 1),
-    ("output duty cycle, divide by 4 / 5", 2),
-    ("MC setup / hold against the rising CK edge (ps)", 2),
-];
+/// An energy figure in fJ ("fails" where the run did not count right, "-" where there is none).
+fn fj(f: Option<&Figure>) -> String {
+    match f {
+        Some(f) if f.value.is_finite() => format!("{:.1}", f.value * 1e15),
+        Some(f) if !f.note.is_empty() => "fails".into(),
+        _ => "-".into(),
+    }
+}
 
-/// The datasheet's section of a divider cell.
-pub fn datasheet_section(figs: &[Figure], cell: &str, area: f64, transistors: &str) -> String {
+/// A duty cycle in %.
+fn pct(f: Option<&Figure>) -> String {
+    match f {
+        Some(f) if f.value.is_finite() => format!("{:.1}", f.value * 100.0),
+        _ => "-".into(),
+    }
+}
+
+/// A pulse width in ps.
+fn width_ps(f: Option<&Figure>) -> String {
+    match f {
+        Some(f) if f.value.is_finite() => format!("{:.0}", f.value * 1e12),
+        _ => "-".into(),
+    }
+}
+
+/// The entry at the smallest transitions (ps) of `cell`'s MC table of arc `a` at `corner` (the worst over
+/// states, "*"); NaN without one.
+pub fn mc_entry(cons: &[Table], cell: &str, corner: &str, a: usize) -> f64 {
+    cons.iter()
+        .find(|t| t.cell == cell && t.corner == corner && t.pin == "MC" && t.state == "*" && t.arc == a)
+        .and_then(|t| t.v.first().and_then(|r| r.first()).copied())
+        .unwrap_or(f64::NAN)
+}
+
+fn f1(v: f64) -> String {
+    if v.is_finite() {
+        format!("{v:.1}")
+    } else {
+        "-".into()
+    }
+}
+
+/// The characterisation rows of a divider cell shown per corner: energy, duty cycle, pulse widths, MC
+/// setup/hold at the smallest transitions (setup and hold rows named as the flops' in the datasheet:
+/// "setup MC rise / MC fall ...", which the open list's check reads rise and fall apart).
+fn char_rows(figs: &[Figure], cons: &[Table], cell: &str, corners: &[String]) -> Vec<(String, Vec<String>)> {
+    let bghz = 1e-9 / block_period();
+    let s0 = crate::liberty::slews()[0];
+    let pair = |a: String, b: String| format!("{a} / {b}");
+    let per = |f: &dyn Fn(&str) -> String| -> Vec<String> { corners.iter().map(|k| f(k)).collect() };
+    vec![
+        (
+            format!("energy per input cycle at the block input rate {bghz:.2} GHz, divide by 4 / 5 (fJ)"),
+            per(&|k| pair(fj(get(figs, cell, k, "energy_block_m4")), fj(get(figs, cell, k, "energy_block_m5")))),
+        ),
+        (
+            "energy per input cycle at the highest input frequency, divide by 4 / 5 (fJ)".to_string(),
+            per(&|k| pair(fj(get(figs, cell, k, "energy_fmax_m4")), fj(get(figs, cell, k, "energy_fmax_m5")))),
+        ),
+        (format!("output duty cycle at {bghz:.2} GHz, divide by 4 / 5 (%)"), per(&|k| pair(pct(get(figs, cell, k, "duty_m4")), pct(get(figs, cell, k, "duty_m5"))))),
+        ("minimum pulse width CK high / low (ps)".to_string(), per(&|k| pair(width_ps(get(figs, cell, k, "mpw_high")), width_ps(get(figs, cell, k, "mpw_low"))))),
+        (
+            format!("setup MC rise / MC fall before the rising CK edge that samples it, {s0} ns transitions (ps)"),
+            per(&|k| pair(f1(mc_entry(cons, cell, k, 0)), f1(mc_entry(cons, cell, k, 1)))),
+        ),
+        (format!("hold MC rise / MC fall after that edge, {s0} ns (ps)"), per(&|k| pair(f1(mc_entry(cons, cell, k, 2)), f1(mc_entry(cons, cell, k, 3))))),
+    ]
+}
+
+/// The datasheet's section of a divider cell; `cons`: the setup/hold tables (its pin MC); `in_liberty`:
+/// the Liberty files hold the cell.
+pub fn datasheet_section(figs: &[Figure], cons: &[Table], cell: &str, area: f64, transistors: &str, in_liberty: bool) -> String {
     let cs = Corner::characterised();
     let names: Vec<String> = cs.iter().map(|c| c.name.clone()).collect();
     let mut d = format!("## {cell}\n\n");
@@ -1441,7 +2374,7 @@ pub fn datasheet_section(figs: &[Figure], cell: &str, area: f64, transistors: &s
         "Area {} um2, {transistors} transistors. Dual-modulus divider (pins CK MC Q): MC = 0 divides CK by 4 (Q high 2 input \
 periods of 4), MC = 1 by 5 (2 of 5); MC is sampled on the rising CK edge and a change takes effect in the output period after \
 it. Dynamic: keep the clock running. Bench, and the run that makes these figures (`charz-divider measure`, measured again \
-by every `make test`): reports/comparison.md (dual-modulus divider).\n",
+by every `make test`; the MC setup/hold tables: `charz-divider constraints`): reports/comparison.md (dual-modulus divider).\n",
         f2(area)
     );
     let _ = writeln!(d, "| figure | {} |\n|---|{}", names.join(" | "), "---:|".repeat(names.len()));
@@ -1456,10 +2389,9 @@ by every `make test`): reports/comparison.md (dual-modulus divider).\n",
     let _ = writeln!(d, "| the same divider from kit cells ({}), divide by 4 / 5 (GHz) | {} |", kit_label(), v.join(" | "));
     let v: Vec<String> = names.iter().map(|k| f2(fmax_both(figs, cell, k) / fmax_both(figs, &kit_name(), k))).collect();
     let _ = writeln!(d, "| highest input frequency against the kit-cell divider (lower modulus figure of each) | {} |", v.join(" | "));
-    // the characterisation's figures, not measured yet: each "-" is a row of reports/open.tsv
-    for (fig, parts) in PENDING {
-        let v = vec![vec!["-"; *parts].join(" / "); names.len()];
-        let _ = writeln!(d, "| {fig} | {} |", v.join(" | "));
+    // each "-" here is a row of reports/open.tsv
+    for (fig, row) in char_rows(figs, cons, cell, &names) {
+        let _ = writeln!(d, "| {fig} | {} |", row.join(" | "));
     }
     let r = ratio_tt(figs, cell);
     let target = target_ratio();
@@ -1469,10 +2401,30 @@ by every `make test`): reports/comparison.md (dual-modulus divider).\n",
         f2(r),
         if r >= target { "met" } else if r.is_finite() { "not met" } else { "not measured" }
     );
+    let (rk, margin) = (rate_corner(), rate_margin());
+    let rr = fmax_both(figs, cell, rk) * block_period();
+    let _ = writeln!(
+        d,
+        "\nHighest input frequency at {rk} (lower modulus) over the block input rate {:.2} GHz: **{}x** (limit.divider_rate_margin {margin}x: {}; gate divider-rate).",
+        1e-9 / block_period(),
+        f2(rr),
+        if rr >= margin { "met" } else if rr.is_finite() { "not met" } else { "not measured" }
+    );
+    let _ = write!(d, "{}", crate::constraint::datasheet_lines(cons, cell, in_liberty));
     let rc = retention_corner();
     let (rn, rshort) = rc.as_ref().map(|c| (c.name.clone(), c.short())).unwrap_or_default();
     let _ = writeln!(d, "\nLowest clock rate that keeps state: **{}** at {rshort}.\n", ret_text(get(figs, cell, &rn, "retention")));
     d
+}
+
+/// The corner of the gate divider-rate (bench.divider.rate_corner).
+pub fn rate_corner() -> &'static str {
+    spec::text(&key("rate_corner"))
+}
+
+/// limit.divider_rate_margin.
+pub fn rate_margin() -> f64 {
+    spec::num("limit.divider_rate_margin")
 }
 
 #[cfg(test)]
@@ -1579,6 +2531,190 @@ mod tests {
         assert!(model_registers("module evf_d; reg [7:0] s; endmodule", "evf_d").unwrap_err().contains("at most"));
         assert!(model_registers("module evf_d; reg [W-1:0] s; endmodule", "evf_d").unwrap_err().contains("not [number:number]"));
         assert!(model_registers("module other; reg a; endmodule", "evf_d").unwrap_err().contains("no module evf_d"));
+    }
+
+    #[test]
+    fn duty_cycle_over_whole_periods() {
+        // rises every 4 ns from 1 ns, high 2 ns: 50 %; a fall missing before the next rise: none
+        let r = Run { rises: vec![1e-9, 5e-9, 9e-9, 13e-9], falls: vec![3e-9, 7e-9, 11e-9, 15e-9], extremes: Vec::new() };
+        assert!((duty_of(&r, 0.0, 20e-9) - 0.5).abs() < 1e-12);
+        // only the rises inside the window count: two of them, one period
+        let r2 = Run { rises: vec![1e-9, 5e-9, 9e-9], falls: vec![2.5e-9, 6.6e-9, 10e-9], extremes: Vec::new() };
+        assert!((duty_of(&r2, 4e-9, 20e-9) - 1.6 / 4.0).abs() < 1e-12);
+        let bad = Run { rises: vec![1e-9, 5e-9], falls: vec![6e-9], extremes: Vec::new() };
+        assert!(duty_of(&bad, 0.0, 10e-9).is_nan());
+        assert!(duty_of(&Run::default(), 0.0, 10e-9).is_nan());
+    }
+
+    #[test]
+    fn energy_runs_cover_whole_output_periods() {
+        for m in MODULUS {
+            let (w, n) = energy_span(m);
+            assert!(w > 0 && (n - w) % m == 0 && n - w >= m, "{m}: {w} {n}");
+            let t = block_period();
+            let (a, b) = energy_window(t, w, n);
+            // inside the run (the deck stops one period after the last edge) and after the warm-up's last edge
+            assert!(a > t * w as f64 && b < t * (n + 1) as f64, "{a:e} {b:e}");
+            assert!(((b - a) / t - (n - w) as f64).abs() < 1e-9);
+        }
+    }
+
+    #[test]
+    fn energy_from_the_supplies_and_the_count() {
+        let vdd = 1.2;
+        let f = 2e9;
+        let t = 1.0 / f;
+        for m in MODULUS {
+            let (w, n) = energy_span(m);
+            // a good count: Q rises 0.3 periods after every m-th edge, high 2 periods, full swing
+            let mut meas = HashMap::new();
+            let rises: Vec<f64> = (0..).map(|i| t * (1.3 + (m * i) as f64)).take_while(|&x| x < t * (n + 1) as f64).collect();
+            for (i, x) in rises.iter().enumerate() {
+                meas.insert(format!("r{}", i + 1), *x);
+                meas.insert(format!("f{}", i + 1), x + 2.0 * t);
+            }
+            for k in w..n {
+                meas.insert(format!("mn{k}"), 0.0);
+                meas.insert(format!("mx{k}"), vdd);
+            }
+            meas.insert("e_vdut".into(), -1.0e-12);
+            meas.insert("e_vckdrv".into(), -0.3e-12);
+            meas.insert("e_vckref".into(), -0.1e-12);
+            let (e, d) = energy_result(&meas, vdd, f, m).unwrap();
+            assert!((e - 1.2 * 1.2e-12 / (n - w) as f64).abs() < 1e-20, "{e:e}");
+            assert!((d - 2.0 / m as f64).abs() < 1e-9, "{d}");
+            // a charge missing: no figure; the count wrong (the other modulus): no figure, named
+            let mut m2 = meas.clone();
+            m2.remove("e_vckref");
+            assert!(energy_result(&m2, vdd, f, m).unwrap_err().contains("e_vckref"));
+            let other = if m == 4 { 5 } else { 4 };
+            assert!(energy_result(&meas, vdd, f, other).unwrap_err().contains("does not divide"));
+        }
+    }
+
+    #[test]
+    fn pulse_width_grid_and_clock() {
+        let r = int("mpw_rounds");
+        // widest first, one step apart, the narrowest mpw_lo_ps
+        assert!((mpw_width(1 << r) - ps("mpw_lo_ps")).abs() < 1e-18);
+        assert!((mpw_width(0) - mpw_width(1) - ps("mpw_step_ps")).abs() < 1e-18);
+        for high in [true, false] {
+            let w = mpw_width(7);
+            let (edges, highs, t) = mpw_clock(high, w);
+            assert_eq!(edges.len(), highs.len() + 1);
+            assert!((t - w - ps("mpw_other_ps")).abs() < 1e-18);
+            // the pulse under test is the high phase or the low one (period less the high phase)
+            let pulse = if high { highs[0] } else { t - highs[0] };
+            assert!((pulse - w).abs() < 1e-18);
+        }
+    }
+
+    #[test]
+    fn the_checked_edge_is_where_mc_decides_the_count() {
+        // the model: the state before the edge at which Q falls is (0, 1, x), where MC alone decides the
+        // next period (4 if 0, 5 if 1)
+        for mc in [0u8, 1] {
+            for st in cycle(mc) {
+                if st[0] == 0 && st[1] == 1 {
+                    let mut per = Vec::new();
+                    for taken in [0u8, 1] {
+                        // s: the state after edge e* + k - 1; Q rises at edge e* + k
+                        let mut s = next(st, taken);
+                        let mut k = 1;
+                        while !(s[1] == 0 && next(s, 0)[1] == 1) {
+                            s = next(s, 0);
+                            k += 1;
+                        }
+                        per.push(k);
+                    }
+                    assert_eq!(per, vec![cons_rise_after(0), cons_rise_after(1)], "{st:?}");
+                    let e0 = cons_expected(0);
+                    let e1 = cons_expected(1);
+                    assert_eq!((e0[3], e1[3]), (1, 0));
+                }
+            }
+        }
+        // levels after each edge, divide by 4 falling after edges 2, 6, 10; by 5 after edges 4, 9
+        let b4: Vec<Option<u8>> = [0, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0].iter().map(|&b| Some(b)).collect();
+        assert_eq!(checked_edge(&b4, 4, 3), Ok(6));
+        assert_eq!(checked_edge(&b4, 4, 2), Ok(2));
+        let b5: Vec<Option<u8>> = [1, 0, 0, 1, 1, 0, 0, 0, 1, 1, 0, 0].iter().map(|&b| Some(b)).collect();
+        assert_eq!(checked_edge(&b5, 5, 3), Ok(5));
+        // the wrong modulus, a level between 10 % and 90 %, no fall with three edges after it
+        assert!(checked_edge(&b4, 5, 3).unwrap_err().contains("pattern"));
+        let mut bx = b4.clone();
+        bx[7] = None;
+        assert!(checked_edge(&bx, 4, 3).is_err());
+        assert!(checked_edge(&b4[..9], 4, 3).unwrap_err().contains("no fall"));
+    }
+
+    #[test]
+    fn mc_events_of_each_arc() {
+        let e = 10e-9;
+        for (a, arc) in ARCS.iter().enumerate() {
+            // MC starts at the complement of the arc's edge
+            assert_eq!(cons_m0(a), 1 - arc.edge);
+            let ev = cons_events(a, e, Some(30e-12));
+            assert_eq!(ev.len(), 1);
+            assert_eq!(ev[0].1, arc.edge);
+            if arc.setup {
+                assert!((ev[0].0 - (e - 30e-12)).abs() < 1e-18);
+                // the reference changes d_early before the edge and captures the new level
+                let r = cons_events(a, e, None);
+                assert_eq!(r, vec![(e - crate::constraint::d_early(), arc.edge)]);
+                assert_eq!(arc.captured(), arc.edge);
+            } else {
+                assert!((ev[0].0 - (e + 30e-12)).abs() < 1e-18);
+                // the reference holds MC at the captured level, the level before the change
+                assert!(cons_events(a, e, None).is_empty());
+                assert_eq!(arc.captured(), cons_m0(a));
+            }
+        }
+        // the reference's change lies after the edge before the checked one
+        assert!(crate::constraint::d_early() < crate::constraint::period());
+    }
+
+    #[test]
+    fn a_trial_passes_on_the_right_count_within_the_pushout() {
+        let vdd = 1.2;
+        let levels = |id: &str, b: [u8; 5]| -> HashMap<String, f64> { (0..5).map(|i| (format!("{id}_s{i}"), if b[i] == 1 { 1.15 } else { 0.02 })).collect() };
+        for cap in [0u8, 1] {
+            let a = ARCS.iter().position(|x| x.setup && x.captured() == cap).unwrap();
+            let mut m = levels("t0", cons_expected(cap));
+            let r = 100e-12;
+            m.insert("tcq_t0".into(), r * sh::push());
+            let t = cons_trial(&m, "t0", a, 42e-12, r, vdd);
+            assert!(t.pass && t.q_ok && t.pin == 42e-12);
+            // just past the push-out limit: fails, with Q right
+            m.insert("tcq_t0".into(), r * sh::push() * 1.0001);
+            let t = cons_trial(&m, "t0", a, 42e-12, r, vdd);
+            assert!(!t.pass && t.q_ok);
+            // the other captured value's levels: Q wrong
+            let mut w = levels("t0", cons_expected(1 - cap));
+            w.insert("tcq_t0".into(), r);
+            assert!(!cons_trial(&w, "t0", a, 42e-12, r, vdd).q_ok);
+            // a level between 10 % and 90 %: Q wrong
+            let mut mid = levels("t0", cons_expected(cap));
+            mid.insert("t0_s3".into(), 0.6);
+            mid.insert("tcq_t0".into(), r);
+            assert!(!cons_trial(&mid, "t0", a, 42e-12, r, vdd).pass);
+        }
+    }
+
+    #[test]
+    fn mc_entries_and_the_lower_modulus() {
+        let t = |state: &str, arc: usize, v: f64| Table { cell: "d".into(), corner: "tt".into(), pin: "MC".into(), state: state.into(), arc, v: vec![vec![v, 9.0], vec![9.0, 9.0]] };
+        let cons = vec![t("-", 0, 1.0), t("*", 0, 2.0), t("*", 3, -4.5)];
+        assert_eq!(mc_entry(&cons, "d", "tt", 0), 2.0);
+        assert_eq!(mc_entry(&cons, "d", "tt", 3), -4.5);
+        assert!(mc_entry(&cons, "d", "ss", 0).is_nan() && mc_entry(&cons, "d", "tt", 1).is_nan());
+        // the divider's figure is the lower of its moduli's, whichever is lower
+        let fig = |f: &str, v: f64| Figure { cell: "d".into(), corner: "ss".into(), figure: f.into(), value: v, bound: f64::NAN, note: String::new() };
+        for (a, b) in [(2.5e9, 2.4e9), (2.4e9, 2.5e9)] {
+            let figs = vec![fig("fmax4", a), fig("fmax5", b)];
+            assert_eq!(fmax_both(&figs, "d", "ss"), 2.4e9);
+        }
+        assert!(fmax_both(&[fig("fmax4", 2.5e9)], "d", "ss").is_nan());
     }
 
     #[test]

@@ -478,7 +478,7 @@ extract each point, interpolate energy at the target).\n",
         }
     };
     if let Some(f) = &div {
-        let _ = write!(s, "{}", crate::divider::comparison_section(f, &div_cells, &div_area, &div_tr));
+        let _ = write!(s, "{}", crate::divider::comparison_section(f, &cons, &div_cells, &div_area, &div_tr));
     }
     let _ = writeln!(s, "Not yet in this table: kit flops from their schematic netlists. Liberty views: views/lib (`make liberty`).\n");
     let _ = writeln!(s, "<!-- char-check data: cell corner tcq_r_ps tcq_f_ps");
@@ -578,7 +578,7 @@ in the Liberty); `instantiate` cells are offered by name only.\n",
     }
     if let Some(f) = &div {
         for c in &div_cells {
-            let _ = write!(d, "{}", crate::divider::datasheet_section(f, c, div_area(c), &div_tr(c)));
+            let _ = write!(d, "{}", crate::divider::datasheet_section(f, &cons, c, div_area(c), &div_tr(c), libd.iter().any(|r| &r.cell == c)));
         }
     }
     std::fs::write(datasheet, &d).map_err(|e| format!("{}: {e}", datasheet.display()))
