@@ -11,7 +11,8 @@
 #   make table-regen (test) the same runs (char, pairs, retention into build/regen/, the Liberty runs of
 #                    liberty-check reused) write comparison.md and datasheet.md again under build/regen/:
 #                    both must equal the committed files byte for byte, and the characterisation figures
-#                    that the Liberty takes (views/lib/char.tsv) must equal the regenerated ones
+#                    that the Liberty takes (views/lib/char.tsv; the divider's, views/lib/divider.tsv) must
+#                    equal the regenerated ones
 #   make char-check  (test) the clock-to-Q of every flop at tt from the table-regen run within 10 % of the
 #                    committed reports/comparison.md (catches a drift that table-regen reports as a diff)
 CHARZ_CHAR := target/release/charz-char
@@ -23,7 +24,8 @@ REGEN := $(BUILD)/regen
 .PHONY: table table-regen char-check
 ALL_TARGETS += table
 TEST_TARGETS += char-check table-regen
-EXPECT += table-regen/comparison table-regen/datasheet table-regen/liberty-char-tsv $(addprefix char-check/,$(CHAR_CELLS))
+EXPECT += table-regen/comparison table-regen/datasheet table-regen/liberty-char-tsv $(addprefix char-check/,$(CHAR_CELLS)) \
+  $(if $(DIV_CELLS),table-regen/liberty-divider-tsv)
 
 $(CHARZ_CHAR): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-char
@@ -75,6 +77,8 @@ table-regen: $(REGEN)/char.tsv $(REGEN)/retention.tsv $(LIBTEST)/lib.tsv
 	  flow/result.sh table-regen $$f $$st $(REGEN)/$$f.diff; echo "table-regen $$f $$st"; done; \
 	  if diff -u $(LIB_DIR)/char.tsv $(REGEN)/char.tsv > $(REGEN)/char-tsv.diff 2>&1; then st=pass; else st=fail; fi; \
 	  flow/result.sh table-regen liberty-char-tsv $$st $(REGEN)/char-tsv.diff; echo "table-regen liberty-char-tsv $$st"; \
+	  $(if $(DIV_CELLS),if diff -u $(LIB_DIR)/divider.tsv $(REGEN)/divider.tsv > $(REGEN)/divider-tsv.diff 2>&1; then st=pass; else st=fail; fi; \
+	  flow/result.sh table-regen liberty-divider-tsv $$st $(REGEN)/divider-tsv.diff; echo "table-regen liberty-divider-tsv $$st";) \
 	  grep -h "CPU s" $(REGEN)/char-run.log $(REGEN)/char-pairs-run.log $(REGEN)/retention-run.log $(LIBTEST)/run.log \
 	  $(if $(DIV_CELLS),$(REGEN)/divider-run.log)
 

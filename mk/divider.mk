@@ -10,10 +10,27 @@
 #                         $(DIV_SWAP_NET), whose label goes on MC's old net (flow/klayout/damage.py cutpin, movepin)
 #   make divider-figures  highest input frequency in each modulus at tt and ss of the cell and of the same divider
 #                         from kit cells (three flow.kit_flop, the kit gates of bench.divider, each extracted by
-#                         flow/magic/extract.sh), and the lowest input frequency that keeps state at the retention
-#                         corner: build/reports/divider.tsv (make table runs it; the reports take it)
-#   make test             measures them again into build/regen/divider.tsv (stage regen-divider); table-regen
-#                         writes comparison.md and datasheet.md from it and compares them byte for byte
+#                         flow/magic/extract.sh), the energy per input cycle of both in each modulus at the block
+#                         input rate (bench.divider.block_input_period_ps) and at that highest input frequency, the
+#                         output duty cycle at the block input rate, the cell's minimum CK pulse widths (high, low)
+#                         at tt and ss, and its lowest input frequency that keeps state at the retention corner:
+#                         build/reports/divider.tsv (make table runs it; the reports take it; liberty-write copies
+#                         it to views/lib/divider.tsv, committed, where the Liberty writer reads the pulse widths)
+#   make divider-constraints  the cell's MC setup/hold tables over MC x CK pin transition against the rising CK edge
+#                         whose sample of MC decides the count, at tt and ss (charz-divider constraints):
+#                         build/reports/divider-constraint.tsv, rows of the constraint TSV (pin MC); `make
+#                         constraints` runs it and appends the rows to build/reports/constraint.tsv and
+#                         views/lib/constraint.tsv. Not repeated by `make test`
+#   make test             measures the figures again into build/regen/divider.tsv (stage regen-divider); table-regen
+#                         writes comparison.md and datasheet.md from it and compares them byte for byte, and
+#                         views/lib/divider.tsv with it
+#   make divider-rate-check  (test) the gate divider-rate: from build/regen/divider.tsv, the cell's highest input
+#                         frequency at bench.divider.rate_corner (the lower modulus figure) at least
+#                         limit.divider_rate_margin x 1 / block_input_period (flow/divider_rate.py); then the
+#                         cases of tests/cases/divider_rate/ (the figure at the limit and one last digit below it,
+#                         in either modulus, a figure missing or not measured, a garbled or missing file) must
+#                         give their stated verdicts (their figures are written for the specification's block
+#                         input period and margin)
 # The divider cells: DIV_CELLS of the top Makefile (the CDL files with the ports CK MC Q VDD VSS).
 CHARZ_DIV := target/release/charz-divider
 # the Verilog model of the divider cells (module = cell name)
@@ -28,9 +45,11 @@ DIV_SWAP_NET ?= x3a
 DIV_DAMAGE := mc-cut mc-swap
 DIV_DAMAGE_CORNER = $(firstword $(SPEC_CHARACTERISED_CORNERS))
 
-.PHONY: divider-check divider-damage divider-figures
-TEST_TARGETS += $(if $(DIV_CELLS),divider-check divider-damage)
+.PHONY: divider-check divider-damage divider-figures divider-constraints divider-rate-check
+TEST_TARGETS += $(if $(DIV_CELLS),divider-check divider-damage divider-rate-check)
 EXPECT += $(addprefix divider/,$(DIV_ITEMS)) $(foreach c,$(DIV_CELLS),$(foreach k,$(DIV_DAMAGE),damage/div-$(k)-$(c)))
+DIV_RATE_CASES := $(sort $(notdir $(patsubst %/expect,%,$(wildcard tests/cases/divider_rate/*/expect))))
+EXPECT += $(if $(DIV_CELLS),$(addprefix divider-rate/,$(DIV_CELLS)) $(addprefix divider-rate-case/,$(DIV_RATE_CASES)))
 
 $(CHARZ_DIV): $(shell find crates/charz -name '*.rs' -o -name Cargo.toml) $(SPEC)
 	cargo build --release -q -p evalflop-charz --bin charz-divider
@@ -77,3 +96,26 @@ $(REGEN)/divider.tsv: $(CHARZ_DIV) $(PEX_STAMP) $(DIV_KIT_NETLISTS)
 	@flow/stagetime.sh regen-divider $(CHARZ_DIV) measure --out $(REGEN)/divider --data $@ $(DIV_FIG_ARGS) \
 	  > $(REGEN)/divider-run.log 2>&1; cat $(REGEN)/divider-run.log
 table-regen: $(if $(DIV_CELLS),$(REGEN)/divider.tsv)
+
+# the MC setup/hold tables (not in make test; `make constraints` appends their rows to the constraint TSV)
+divider-constraints: $(CHARZ_DIV) $(PEX_STAMP)
+	@mkdir -p $(BUILD)/reports
+	@flow/stagetime.sh divider-constraints $(CHARZ_DIV) constraints --pex $(PEX_DIR) --out $(BUILD)/divider/constraints \
+	  --data $(BUILD)/reports/divider-constraint.tsv --corners $(DIV_CORNERS) --jobs $(JOBS) $(DIV_CELLS) \
+	  | tee $(BUILD)/reports/divider-constraint-run.log
+
+# the gate divider-rate on the figures of this make test, then its cases (the cell evf_demodiv_1 of their files)
+divider-rate-check: $(REGEN)/divider.tsv
+	@mkdir -p $(BUILD)/divider/rate; rep=$(BUILD)/divider/rate/regen.txt; \
+	  python3 flow/divider_rate.py --figures $(REGEN)/divider.tsv $(DIV_CELLS) > $$rep 2>&1; \
+	  for c in $(DIV_CELLS); do if grep -q "^divider-rate/$$c pass:" $$rep; then st=pass; else st=fail; fi; \
+	  flow/result.sh divider-rate $$c $$st $$rep; done; cat $$rep
+	@for c in $(DIV_RATE_CASES); do d=tests/cases/divider_rate/$$c; rep=$(BUILD)/divider/rate/$$c.txt; \
+	  python3 flow/divider_rate.py --figures $$d/divider.tsv evf_demodiv_1 > $$rep 2>&1; rc=$$?; \
+	  exp=$$(cat $$d/expect); case "$$exp" in \
+	    pass) [ $$rc = 0 ] && grep -q "^divider-rate/evf_demodiv_1 pass:" $$rep ;; \
+	    fail) [ $$rc = 1 ] && grep -q "^divider-rate/evf_demodiv_1 fail:" $$rep ;; \
+	    "exit 2") [ $$rc = 2 ] && grep -q "^divider_rate: .*divider.tsv" $$rep ;; \
+	    *) echo "$$d/expect: not pass, fail or exit 2" >> $$rep; false ;; \
+	  esac; if [ $$? = 0 ]; then st=pass; else st=fail; fi; \
+	  flow/result.sh divider-rate-case $$c $$st $$rep; echo "divider-rate case $$c ($$exp, exit $$rc): $$st"; done

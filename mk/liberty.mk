@@ -7,7 +7,9 @@
 #   make constraints        setup/hold tables over data x clock pin transition (crates/charz/src/constraint.rs)
 #                           of every flop and kit flop at the characterised corners, and the smallest-transition
 #                           entry of each flop + kit gate bench at tt (the reports' pair section) ->
-#                           build/reports/constraint.tsv, copied to views/lib/constraint.tsv (committed; the
+#                           build/reports/constraint.tsv, with the divider cells' MC tables appended (make
+#                           divider-constraints, mk/divider.mk: pin MC, the one state "-" and its worst "*"),
+#                           copied to views/lib/constraint.tsv (committed; the
 #                           Liberty writer and the reports read it); `make table` runs it. Not repeated by
 #                           `make test`: every table is checked there against an independent transient at its
 #                           corner transitions (mk/statran.mk)
@@ -64,6 +66,7 @@ liberty-runs: $(CHARZ_LIB) $(BUILD)/pex.stamp
 # without the full table run.
 liberty-write: $(CHARZ_LIB)
 	@cp $(BUILD)/reports/char.tsv $(LIB_DIR)/char.tsv
+	@$(if $(DIV_CELLS),cp $(BUILD)/reports/divider.tsv $(LIB_DIR)/divider.tsv)
 	@$(CHARZ_LIB) write --data $(BUILD)/reports/lib.tsv --char-tsv $(LIB_DIR)/char.tsv --constraints $(LIB_DIR)/constraint.tsv \
 	  --layout $(BUILD)/reports/cells-layout.tsv --libdir $(LIB_DIR)
 
@@ -76,7 +79,9 @@ constraints: $(CHARZ_LIB) $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	@flow/stagetime.sh constraints-pairs $(CHARZ_LIB) constraints --pex $(PEX_DIR) --out $(BUILD)/constraints-pairs \
 	  --data $(BUILD)/reports/constraint-pairs.tsv --corners tt --points 1 --jobs $(JOBS) $$($(CHARZ_CHAR) pairs) \
 	  | tee -a $(BUILD)/reports/constraint-run.log
-	@{ cat $(BUILD)/reports/constraint-cells.tsv; tail -n +2 $(BUILD)/reports/constraint-pairs.tsv; } > $(BUILD)/reports/constraint.tsv.tmp \
+	@$(if $(DIV_CELLS),$(MAKE) --no-print-directory divider-constraints)
+	@{ cat $(BUILD)/reports/constraint-cells.tsv; tail -n +2 $(BUILD)/reports/constraint-pairs.tsv; \
+	  $(if $(DIV_CELLS),tail -n +2 $(BUILD)/reports/divider-constraint.tsv;) } > $(BUILD)/reports/constraint.tsv.tmp \
 	  && mv $(BUILD)/reports/constraint.tsv.tmp $(BUILD)/reports/constraint.tsv && cp $(BUILD)/reports/constraint.tsv $(LIB_DIR)/constraint.tsv
 
 # `make liberty` alone: the setup/hold come from the last `make table` run (build/reports/char.tsv)
