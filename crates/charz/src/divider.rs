@@ -2265,7 +2265,7 @@ pub fn comparison_section(figs: &[Figure], cons: &[Table], cells: &[String], are
         }
     }
     let heads: Vec<String> = cs.iter().flat_map(|c| MODULUS.iter().map(move |m| format!("/{m} {}", c.name))).collect();
-    let _ = writeln!(s, "\nOutput duty cycle at {bghz:.2} GHz (%; Q high 2 of 4 / 2 of 5 input periods in the function):\n");
+    let _ = writeln!(s, "\nOutput duty cycle at {bghz:.2} GHz (%; Q high 2 of 4 / 2 of 5 input periods in the function; \"fails\" as above):\n");
     let _ = writeln!(s, "| divider | {} |", heads.join(" | "));
     let _ = writeln!(s, "|---|{}", "---:|".repeat(heads.len()));
     for c in &rows {
@@ -2278,7 +2278,8 @@ pub fn comparison_section(figs: &[Figure], cons: &[Table], cells: &[String], are
     for c in cells {
         let _ = writeln!(s, "\n`{c}`: CK pulse widths and MC setup / hold (the tables' entries at the smallest transitions, {s0} ns on MC and CK):\n");
         let _ = writeln!(s, "| figure | {} |\n|---|{}", names.join(" | "), "---:|".repeat(names.len()));
-        for (fig, row) in char_rows(figs, cons, c, &names) {
+        // (the energy and duty cycle rows are in the tables above)
+        for (fig, row) in char_rows(figs, cons, c, &names).into_iter().skip(3) {
             let _ = writeln!(s, "| {fig} | {} |", row.join(" | "));
         }
     }
@@ -2303,10 +2304,11 @@ fn fj(f: Option<&Figure>) -> String {
     }
 }
 
-/// A duty cycle in %.
+/// A duty cycle in % ("fails" where the run did not count right, "-" where there is none).
 fn pct(f: Option<&Figure>) -> String {
     match f {
         Some(f) if f.value.is_finite() => format!("{:.1}", f.value * 100.0),
+        Some(f) if !f.note.is_empty() => "fails".into(),
         _ => "-".into(),
     }
 }

@@ -128,7 +128,9 @@ designs/` for its values typed again outside comments.
 | `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus (the flops: the divider has its own benches, see Layout) |
 | `make divider-check` | the dual-modulus divider `evf_tspcdiv45_1` extracted, at tt and ss, against its Verilog model in Icarus (`charz-divider check`): 197 input periods at 1 GHz with MC changed 15 times, in every state of each cycle; one copy of the model per value of its registers (the cell has no reset) must give every sample after the warm-up, every output period must be 4 input periods with MC = 0 and 5 with MC = 1 (Q high 2) but the one in progress at a change, and Q must swing beyond 10 %/90 %; `build/reports/divider-check.tsv` |
 | `make divider-damage` | copies of the divider's layout with MC cut off its gates and with MC's port moved onto an inner net (`flow/klayout/damage.py cutpin`, `movepin`), each extracted and run through `divider-check` at tt: both must fail it |
-| `make divider-figures` | the divider's highest input frequency per modulus at tt and ss beside the same divider from kit cells (three `sg13g2_dfrbpq_1`, `sg13g2_nor2_1`, `sg13g2_and2_1`, each extracted from the kit GDS), and its lowest input frequency that keeps state at ss 125 C (`charz-divider measure`): `build/reports/divider.tsv`, which `make table` writes into the comparison and the datasheet and `make test` measures again (stage `regen-divider`, compared through `table-regen`) |
+| `make divider-figures` | the divider's highest input frequency per modulus at tt and ss beside the same divider from kit cells (three `sg13g2_dfrbpq_1`, `sg13g2_nor2_1`, `sg13g2_and2_1`, each extracted from the kit GDS), the energy per input cycle of both in each modulus at the block input rate (`bench.divider.block_input_period_ps`, 2 GHz) and at that highest input frequency, the output duty cycle at the block input rate, the cell's minimum CK pulse widths high and low (CK on the pin, the other phase long, both moduli must count) and its lowest input frequency that keeps state at ss 125 C (`charz-divider measure`): `build/reports/divider.tsv`, which `make table` writes into the comparison and the datasheet and copies to `views/lib/divider.tsv` (committed: the pulse widths, in seconds, for the Liberty), and `make test` measures again (stage `regen-divider`, compared through `table-regen`, with `views/lib/divider.tsv` too) |
+| `make divider-constraints` | the divider's MC setup/hold tables, 3 x 3 over MC x CK pin transition at tt and ss, against the rising CK edge whose sample of MC decides the count (Q falls there; the next output period is 4 or 5 input periods as it took 0 or 1), ideal ramps on the pins, pass = the count the captured value gives with the Q rise it times within the flops' 10 % push-out (`charz-divider constraints`): `build/reports/divider-constraint.tsv`, rows of the constraint TSV with pin MC; `make constraints` runs it and appends them to `views/lib/constraint.tsv`. Not repeated by `make test` |
+| `make divider-rate-check` | the gate `divider-rate`: the divider's highest input frequency at ss (the lower modulus figure, from `make test`'s regenerated figures) must be at least `limit.divider_rate_margin` (1.2) x the block input rate (`flow/divider_rate.py`, exact comparison); its cases (`tests/cases/divider_rate/`: the figure at the limit and one last digit below it, in either modulus, a figure missing or not measured, a garbled or missing file) must give their stated verdicts |
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance; not the divider) |
 | `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
@@ -199,7 +201,8 @@ Beside the cells, a copy of `views/evalflop.mk` without its `DONT_USE_CELLS` lin
 ## Setup and hold in the Liberty
 
 Setup and hold are tables over the data pin's and the clock pin's transition (`make constraints`,
-`crates/charz/src/constraint.rs`, committed as `views/lib/constraint.tsv`): 3 x 3 points from 0.0186 ns
+`crates/charz/src/constraint.rs`, committed as `views/lib/constraint.tsv`, which also holds the divider's MC
+tables from `make divider-constraints`, pin MC): 3 x 3 points from 0.0186 ns
 to the pins' `max_transition` (the delay tables' input slews), D and CK driven by ideal ramps on the pins,
 each entry found by a search on a 10 % clock-to-Q push-out. The reports' setup/hold (comparison,
 datasheet, the kit flops and the flop + kit gate benches alike) are the entries at the smallest
