@@ -10,7 +10,10 @@
 #                        Liberty header's bench. One result `sta-tran <cell>-<corner>`;
 #                        build/liberty/statran/<corner>/{summary,cases}.tsv. A cell the file leaves
 #                        out passes only as a withdrawn cell named there as left out (it does not work
-#                        at some corner: no figure is claimed, flow/dont_use.sh).
+#                        at some corner: no figure is claimed, flow/dont_use.sh). The divider cells
+#                        (DIV_CELLS), whose MC tables views/lib/constraint.tsv holds, are not in LIB_FLOPS:
+#                        this bench's copies judge a flop's captured D on Q after one edge, not a count, so
+#                        it leaves them out (their tables: mk/divider.mk, divider-constraints).
 #                        Then five damaged copies (flow/liberty/damage_lib.py), each run on the damaged
 #                        cell and corner only (a deck whose inputs are byte for byte one of that corner's
 #                        run above takes its results: --reuse; the decks of the damaged entries run);

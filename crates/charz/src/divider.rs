@@ -2413,6 +2413,13 @@ by every `make test`; the MC setup/hold tables: `charz-divider constraints`): re
         if rr >= margin { "met" } else if rr.is_finite() { "not met" } else { "not measured" }
     );
     let _ = write!(d, "{}", crate::constraint::datasheet_lines(cons, cell, in_liberty));
+    if names.iter().any(|k| (0..2).any(|a| mc_entry(cons, cell, k, a) < 0.0)) {
+        let _ = writeln!(
+            d,
+            "The cell takes MC behind its clock buffer: a negative setup is a change of MC that long after the CK pin's edge \
+that is still taken; setup and hold of one MC edge together are the window in which MC must hold still."
+        );
+    }
     let rc = retention_corner();
     let (rn, rshort) = rc.as_ref().map(|c| (c.name.clone(), c.short())).unwrap_or_default();
     let _ = writeln!(d, "\nLowest clock rate that keeps state: **{}** at {rshort}.\n", ret_text(get(figs, cell, &rn, "retention")));
