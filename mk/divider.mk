@@ -100,7 +100,7 @@ table-regen: $(if $(DIV_CELLS),$(REGEN)/divider.tsv)
 # the MC setup/hold tables (not in make test; `make constraints` appends their rows to the constraint TSV)
 divider-constraints: $(CHARZ_DIV) $(PEX_STAMP)
 	@mkdir -p $(BUILD)/reports
-	@flow/stagetime.sh divider-constraints $(CHARZ_DIV) constraints --pex $(PEX_DIR) --out $(BUILD)/divider/constraints \
+	@set -o pipefail; flow/stagetime.sh divider-constraints $(CHARZ_DIV) constraints --pex $(PEX_DIR) --out $(BUILD)/divider/constraints \
 	  --data $(BUILD)/reports/divider-constraint.tsv --corners $(DIV_CORNERS) --jobs $(JOBS) $(DIV_CELLS) \
 	  | tee $(BUILD)/reports/divider-constraint-run.log
 

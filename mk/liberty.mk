@@ -81,7 +81,7 @@ constraints: $(CHARZ_LIB) $(CHARZ_CHAR) $(BUILD)/pex.stamp
 	  | tee -a $(BUILD)/reports/constraint-run.log
 	@$(if $(DIV_CELLS),$(MAKE) --no-print-directory divider-constraints)
 	@{ cat $(BUILD)/reports/constraint-cells.tsv; tail -n +2 $(BUILD)/reports/constraint-pairs.tsv; \
-	  $(if $(DIV_CELLS),tail -n +2 $(BUILD)/reports/divider-constraint.tsv;) } > $(BUILD)/reports/constraint.tsv.tmp \
+	  $(if $(DIV_CELLS),tail -n +2 $(BUILD)/reports/divider-constraint.tsv &&) true; } > $(BUILD)/reports/constraint.tsv.tmp \
 	  && mv $(BUILD)/reports/constraint.tsv.tmp $(BUILD)/reports/constraint.tsv && cp $(BUILD)/reports/constraint.tsv $(LIB_DIR)/constraint.tsv
 
 # `make liberty` alone: the setup/hold come from the last `make table` run (build/reports/char.tsv)
