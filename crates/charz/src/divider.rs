@@ -1990,24 +1990,36 @@ pub fn constraints(cells: &[String], corners: &[Corner], o: &ConsOptions) -> Res
     let mut tabs = Vec::new();
     for (ci, c) in corners.iter().enumerate() {
         for (di, d) in duts.iter().enumerate() {
-            for state in ["-", "*"] {
-                for a in 0..4 {
-                    let mut v = vec![vec![f64::NAN; n]; n];
-                    for (dd, cc, p, it) in &done {
-                        if *dd != di || *cc != ci || it.err.is_some() {
-                            continue;
-                        }
-                        v[p.0][p.1] = match below.get(&(di, ci, *p, a)) {
-                            Some(y) => *y,
-                            None => it.search[a].as_ref().map_or(f64::NAN, |s| figure_of(s, it.tref[a])),
-                        };
+            let four: [Vec<Vec<f64>>; 4] = std::array::from_fn(|a| {
+                let mut v = vec![vec![f64::NAN; n]; n];
+                for (dd, cc, p, it) in &done {
+                    if *dd != di || *cc != ci || it.err.is_some() {
+                        continue;
                     }
-                    tabs.push(Table { cell: d.cell.clone(), corner: c.name.clone(), pin: "MC".into(), state: state.into(), arc: a, v });
+                    v[p.0][p.1] = match below.get(&(di, ci, *p, a)) {
+                        Some(y) => *y,
+                        None => it.search[a].as_ref().map_or(f64::NAN, |s| figure_of(s, it.tref[a])),
+                    };
                 }
-            }
+                v
+            });
+            tabs.extend(mc_tables(&d.cell, &c.name, &four));
         }
     }
     Ok((tabs, runs, cpu, notes))
+}
+
+/// The constraint TSV's rows of one divider cell and corner from its four MC tables (ps, [MC slew][CK
+/// slew], in the order of setuphold::ARCS): state "-" (MC is the only data input) and, equal, "*" (the
+/// worst over states, which crate::constraint::cell_usable and cut read, as for a flop's data pin).
+pub fn mc_tables(cell: &str, corner: &str, four: &[Vec<Vec<f64>>; 4]) -> Vec<Table> {
+    let mut v = Vec::new();
+    for state in ["-", "*"] {
+        for (a, t) in four.iter().enumerate() {
+            v.push(Table { cell: cell.into(), corner: corner.into(), pin: "MC".into(), state: state.into(), arc: a, v: t.clone() });
+        }
+    }
+    v
 }
 
 /// An empty point (a slot while the round loop holds the point).
@@ -2724,6 +2736,37 @@ mod tests {
             assert_eq!(fmax_both(&figs, "d", "ss"), 2.4e9);
         }
         assert!(fmax_both(&[fig("fmax4", 2.5e9)], "d", "ss").is_nan());
+    }
+
+    #[test]
+    fn mc_tables_read_as_a_data_pins() {
+        // the rows as constraints() writes them go through the constraint TSV and come back usable, cut to
+        // MC's four tables in ns, as the Liberty writer reads a flop's data pin
+        let x = crate::constraint::slews().len();
+        let four: [Vec<Vec<f64>>; 4] = std::array::from_fn(|a| (0..x).map(|i| (0..x).map(|j| (a * 100 + i * 10 + j) as f64 - 97.5).collect()).collect());
+        let mut tabs = mc_tables("evf_d", "tt", &four);
+        tabs.extend(mc_tables("evf_d", "ss", &four));
+        let dir = std::env::temp_dir().join(format!("evf-divider-mc-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let p = dir.join("constraint.tsv");
+        crate::constraint::write_tsv(&p, &tabs).unwrap();
+        let back = crate::constraint::read_tsv(&p).unwrap();
+        assert_eq!(back.len(), 16);
+        let u = crate::constraint::cell_usable(&back, "evf_d").unwrap().unwrap();
+        assert_eq!(u, (x - 1, vec![("MC".to_string(), x - 1)]));
+        let cut = crate::constraint::cut(&back, "evf_d", "ss", &u).unwrap();
+        assert_eq!(cut.len(), 1);
+        assert_eq!(cut[0].0, "MC");
+        for a in 0..4 {
+            assert!((cut[0].1[a][1][2] - ((a * 100 + 12) as f64 - 97.5) * 1e-3).abs() < 1e-12);
+        }
+        // the reports' entries at the smallest transitions
+        assert_eq!(mc_entry(&back, "evf_d", "tt", 2), 102.5);
+        // an entry with no passing offset at the smallest transitions: not usable (the writer stops on it)
+        let mut bad = four.clone();
+        bad[1][0][0] = f64::NAN;
+        assert!(crate::constraint::cell_usable(&mc_tables("evf_d", "tt", &bad), "evf_d").is_err());
+        let _ = std::fs::remove_dir_all(&dir);
     }
 
     #[test]
