@@ -219,6 +219,9 @@ Bench: DUT = the Magic extraction (C-only parasitics) of the cell layout, every 
 - **Function** (`make divider-check`, in `make test`): 197 rising edges at 1 GHz, MC changed 15 times (segments of 11 to 15 input periods) so that it changes in every state of each cycle from every state the cell can be in after the warm-up; Q sampled a tenth of a period before each edge and compared, after 2 warm-up samples, with the Verilog model in Icarus (one copy of the model for every value of its registers, which the bench sets after the warm-up: the cell has no reset); pass = one copy gives every sample beyond 10 %/90 % of the supply, every output period is 4 input periods with MC = 0 and 5 with MC = 1 (Q high for 2), but the one in progress when MC changes (a change takes effect within 1 output period), and Q swings beyond 10 %/90 %. Damaged copies of the layout (MC cut off its gates; MC's port text moved onto an inner node) must fail it.
 - **Highest input frequency** per modulus (MC tied): 8 warm-up and 40 counted input periods; pass = the right count at full swing: Q rises through half the supply exactly 40 / modulus times, every modulus input periods, stays high 2 of them, and goes beyond 10 %/90 % of the supply in every output period; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round, fixed step 10 ps; the highest passing grid frequency below the first failing one is given (a figure marked ≥ passed at the top of the grid). The divider's figure is the lower of its two moduli's.
 - **Lowest input frequency that keeps state** at mos_ss, 1.08 V, 125 C: as for the flops (above), ideal CK and MC sources, Q on 2 fF, input period 4 ns; the clock stopped in its active or inactive phase after each state of each cycle (18 cases); kept = Q at the end of the stop and after it, 10 edges, still the divider's pattern, unbroken; lowest input frequency = 1 / (2 x the longest stop survived); holds as the flops' search.
+- **Energy per input cycle** per modulus (MC tied): the highest input frequency's bench with the cell on a supply of its own and the CK driver beside an unloaded twin on the same input; the cell's supply energy and the CK pin's (the driver's less the twin's) over 3 output periods after 8 warm-up input periods, over those input periods; at the input rate of the block the divider clocks (2.00 GHz, bench.divider.block_input_period_ps) and at the highest input frequency found at that corner in that modulus (its grid frequency, above); a run that does not count right (as above, over those periods) gives none. **Output duty cycle**: in the run at 2.00 GHz, the time Q is above half the supply over the output period.
+- **Minimum pulse width** of CK, high and low (our cell): CK on the pin, an ideal ramp of the Liberty's smallest transition (0.0186 ns, 20-80 %; its rail-to-rail time cut to the pulse width where that is shorter), the other phase 500 ps long; one copy in each modulus, MC tied on the pin; pass = both count right at full swing (as above) over 20 input periods after 8; bisection over the widths 20 + k x 2 ps, k = 0 .. 128, one deck per round, fixed step 5 ps; the narrowest passing width above the widest failing one is given (the Liberty's `min_pulse_width_high` / `_low` on CK, views/lib/divider.tsv).
+- **MC setup / hold** against the rising CK edge that samples MC: tables over MC x CK pin transition (0.0186, 0.174, 0.6408 ns) from `charz-divider constraints` (`make constraints`, views/lib/constraint.tsv, pin MC; not repeated by `make test`); this table and the datasheet give the entries at the smallest transitions. CK and MC ideal linear ramps on the pins, Q on one kit `sg13g2_inv_1` plus 2 fF, clock period 4 ns from a DC start with CK low and MC at its level before the check. The edge checked is the one at which ff3's sample of MC decides the count: Q falls there (state Q1 Q2 = 0 1), and the next output period has 4 input periods if it took 0, 5 if it took 1; MC's value at the other edges does not change the count. It is the first such edge at or after edge 3, found for each CK transition and MC level by a run with MC held. Named by MC's edge at the check, as the flops': setup rise (fall): MC rises (falls) `s` before that edge; hold rise (fall): MC holds 0 (1) and rises (falls) `h` after it. Pass = Q (read 0.9 ns after each edge, beyond 10 %/90 %) is high before the edge, low after it and after the next one, and rises again at the second edge after it when the captured value is 0, at the third when it is 1, with a clock-to-Q at that rise at most 1.10 x that of a reference copy (MC at the captured value from 3 ns before the edge, or held there). The search, its resolution and the figure (pin to pin at 50 %) are the flops' (above).
 - Figures from `charz-divider measure` (`make table`); `make test` measures them again (stage `regen-divider`) and compares this file byte for byte: a fixed sequence of decks, the same on any number of cores.
 
 | divider | area um2 | transistors | /4 tt GHz | /5 tt GHz | /4 ss GHz | /5 ss GHz | lowest input clock that keeps state |
@@ -227,6 +230,32 @@ Bench: DUT = the Magic extraction (C-only parasitics) of the cell layout, every 
 | 3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1 | 163.30 | 106 | 2.68 | 2.54 | 1.65 | 1.56 | static |
 
 **`evf_tspcdiv45_1` at tt: 4.13 GHz, 1.63x the kit-cell divider's 2.54 GHz** (the lower of the two moduli's figures; target 1.5x: met).
+
+Energy per input cycle (fJ; the cell's supply and its CK pin), MC tied, at the block input rate and at the divider's own highest input frequency in that modulus (above):
+
+| divider | /4 tt at 2.00 GHz | /5 tt at 2.00 GHz | /4 tt at its highest | /5 tt at its highest | /4 ss at 2.00 GHz | /5 ss at 2.00 GHz | /4 ss at its highest | /5 ss at its highest |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| evf_tspcdiv45_1 | 112.0 | 110.1 | 105.3 | 104.0 | 88.5 | 87.2 | 85.3 | 85.3 |
+| 3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1 | 115.9 | 123.9 | 115.0 | 123.1 | fails | fails | 92.3 | 98.9 |
+
+"fails": no figure, the run did not count right: 3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1 at ss: does not divide by 4 at 2.00 GHz (2 output periods in 12 input periods, want 3); 3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1 at ss: does not divide by 5 at 2.00 GHz (2 output periods in 15 input periods, want 3).
+
+**`evf_tspcdiv45_1` at tt and 2.00 GHz (divide by 4): 112.0 fJ per input cycle, 97 % of the kit-cell divider's 115.9 fJ.**
+
+Output duty cycle at 2.00 GHz (%; Q high 2 of 4 / 2 of 5 input periods in the function; "fails" as above):
+
+| divider | /4 tt | /5 tt | /4 ss | /5 ss |
+|---|---:|---:|---:|---:|
+| evf_tspcdiv45_1 | 51.2 | 40.9 | 50.8 | 40.5 |
+| 3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1 | 50.4 | 40.3 | fails | fails |
+
+`evf_tspcdiv45_1`: CK pulse widths and MC setup / hold (the tables' entries at the smallest transitions, 0.0186 ns on MC and CK):
+
+| figure | tt | ss |
+|---|---:|---:|
+| minimum pulse width CK high / low (ps) | 98 / 104 | 162 / 168 |
+| setup MC rise / MC fall before the rising CK edge that samples it, 0.0186 ns transitions (ps) | -97.7 / -10.9 | -159.6 / -13.5 |
+| hold MC rise / MC fall after that edge, 0.0186 ns (ps) | 98.0 / 11.3 | 160.3 / 14.2 |
 
 Not yet in this table: kit flops from their schematic netlists. Liberty views: views/lib (`make liberty`).
 
