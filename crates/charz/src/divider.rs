@@ -2631,6 +2631,39 @@ mod tests {
     }
 
     #[test]
+    fn a_pulse_width_passes_only_when_both_moduli_count() {
+        // the measurements of a good count in copy i (modulus MODULUS[i]) on the bench's clock
+        let vdd = 1.2;
+        let (high, width) = (true, mpw_width(40));
+        let (_, _, t) = mpw_clock(high, width);
+        let (w, c) = (int("fmax_warmup_cycles"), int("mpw_cycles"));
+        let good = |m: &mut HashMap<String, f64>, i: usize| {
+            let md = MODULUS[i];
+            let rises: Vec<f64> = (0..).map(|k| t * (1.3 + (md * k) as f64)).take_while(|&x| x < t * (w + c + 1) as f64).collect();
+            for (k, x) in rises.iter().enumerate() {
+                m.insert(format!("m{i}_r{}", k + 1), *x);
+                m.insert(format!("m{i}_f{}", k + 1), x + 2.0 * t);
+            }
+            for k in w..w + c {
+                m.insert(format!("m{i}_mn{k}"), 0.0);
+                m.insert(format!("m{i}_mx{k}"), vdd);
+            }
+        };
+        let mut m = HashMap::new();
+        good(&mut m, 0);
+        good(&mut m, 1);
+        assert!(mpw_pass(&m, vdd, high, width));
+        // either copy short of full swing (the other good): no pass, in both orders
+        for i in 0..2 {
+            let mut b = m.clone();
+            for k in w..w + c {
+                b.insert(format!("m{i}_mx{k}"), 0.8 * vdd);
+            }
+            assert!(!mpw_pass(&b, vdd, high, width), "copy {i}");
+        }
+    }
+
+    #[test]
     fn the_checked_edge_is_where_mc_decides_the_count() {
         // the model: the state before the edge at which Q falls is (0, 1, x), where MC alone decides the
         // next period (4 if 0, 5 if 1)
