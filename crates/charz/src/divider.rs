@@ -2380,8 +2380,16 @@ fn char_rows(figs: &[Figure], cons: &[Table], cell: &str, corners: &[String]) ->
 /// The datasheet's section of a divider cell; `cons`: the setup/hold tables (its pin MC); `in_liberty`:
 /// the Liberty files hold the cell.
 pub fn datasheet_section(figs: &[Figure], cons: &[Table], cell: &str, area: f64, transistors: &str, in_liberty: bool) -> String {
-    let cs = Corner::characterised();
-    let names: Vec<String> = cs.iter().map(|c| c.name.clone()).collect();
+    // the characterised corners, then the scope's others (the fast corner of the next release): their
+    // columns hold "-" until they are characterised, each a row of reports/open.tsv
+    let mut names: Vec<String> = Corner::characterised().iter().map(|c| c.name.clone()).collect();
+    if let Some(a) = spec::value("scope.corners").ok().and_then(|v| v.as_array()) {
+        for n in a.iter().filter_map(|t| t.get("name").and_then(|x| x.as_str())) {
+            if !names.iter().any(|k| k == n) {
+                names.push(n.to_string());
+            }
+        }
+    }
     let mut d = format!("## {cell}\n\n");
     let _ = writeln!(
         d,

@@ -17,6 +17,7 @@ A block takes the library with one line in its ORFS `config.mk`, `include <evalf
 | `evf_*mux_*` | instantiate | merged-logic flop (2:1 mux in the master latch): synthesis does not put logic inside a flop; instantiate it where the merge saves (reports/comparison.md, merged-logic flops) |
 | `evf_*nand_*` | instantiate | merged-logic flop (NAND in the master latch, inverting): synthesis does not put logic inside a flop; instantiate it where the merge saves (reports/comparison.md, merged-logic flops) |
 | `evf_inv_1` | instantiate | one drive and no family to size in: synthesis and the resizer use the kit's inverters; offered for the divided clocks the blocks build by hand |
+| `evf_tspcdiv45_*` | instantiate | dual-modulus clock divider (divide by 4/5): its Q is a divided clock, stated in a block's SDC as a generated clock, not a function synthesis maps; instantiated by hand (designs/ser8div) |
 
 ## evf_c2mos_1
 
@@ -1032,26 +1033,26 @@ Liberty ss: setup up to 524.1 ps (D rise at data 0.6408 / CK 0.0186 ns), hold up
 
 Area 130.64 um2, 43 transistors. Dual-modulus divider (pins CK MC Q): MC = 0 divides CK by 4 (Q high 2 input periods of 4), MC = 1 by 5 (2 of 5); MC is sampled on the rising CK edge and a change takes effect in the output period after it. Dynamic: keep the clock running. Bench, and the run that makes these figures (`charz-divider measure`, measured again by every `make test`; the MC setup/hold tables: `charz-divider constraints`): reports/comparison.md (dual-modulus divider).
 
-| figure | tt | ss |
-|---|---:|---:|
-| highest input frequency, divide by 4 (GHz) | 4.13 | 2.54 |
-| highest input frequency, divide by 5 (GHz) | 4.13 | 2.40 |
-| the same divider from kit cells (3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1), divide by 4 / 5 (GHz) | 2.68 / 2.54 | 1.65 / 1.56 |
-| highest input frequency against the kit-cell divider (lower modulus figure of each) | 1.63 | 1.54 |
-| energy per input cycle at the block input rate 2.00 GHz, divide by 4 / 5 (fJ) | 112.0 / 110.1 | 88.5 / 87.2 |
-| energy per input cycle at the highest input frequency, divide by 4 / 5 (fJ) | 105.3 / 104.0 | 85.3 / 85.3 |
-| output duty cycle at 2.00 GHz, divide by 4 / 5 (%) | 51.2 / 40.9 | 50.8 / 40.5 |
-| minimum pulse width CK high / low (ps) | 98 / 104 | 162 / 168 |
-| setup MC rise / MC fall before the rising CK edge that samples it, 0.0186 ns transitions (ps) | -97.7 / -10.9 | -159.6 / -13.5 |
-| hold MC rise / MC fall after that edge, 0.0186 ns (ps) | 98.0 / 11.3 | 160.3 / 14.2 |
+| figure | tt | ss | ff |
+|---|---:|---:|---:|
+| highest input frequency, divide by 4 (GHz) | 4.13 | 2.54 | - |
+| highest input frequency, divide by 5 (GHz) | 4.13 | 2.40 | - |
+| the same divider from kit cells (3 x sg13g2_dfrbpq_1 + sg13g2_nor2_1 + sg13g2_and2_1), divide by 4 / 5 (GHz) | 2.68 / 2.54 | 1.65 / 1.56 | - / - |
+| highest input frequency against the kit-cell divider (lower modulus figure of each) | 1.63 | 1.54 | - |
+| energy per input cycle at the block input rate 2.00 GHz, divide by 4 / 5 (fJ) | 112.0 / 110.1 | 88.5 / 87.2 | - / - |
+| energy per input cycle at the highest input frequency, divide by 4 / 5 (fJ) | 105.3 / 104.0 | 85.3 / 85.3 | - / - |
+| output duty cycle at 2.00 GHz, divide by 4 / 5 (%) | 51.2 / 40.9 | 50.8 / 40.5 | - / - |
+| minimum pulse width CK high / low (ps) | 98 / 104 | 162 / 168 | - / - |
+| setup MC rise / MC fall before the rising CK edge that samples it, 0.0186 ns transitions (ps) | -97.7 / -10.9 | -159.6 / -13.5 | - / - |
+| hold MC rise / MC fall after that edge, 0.0186 ns (ps) | 98.0 / 11.3 | 160.3 / 14.2 | - / - |
 
 Highest input frequency at tt against the kit-cell divider: **1.63x** (target 1.5x: met).
 
 Highest input frequency at ss (lower modulus) over the block input rate 2.00 GHz: **1.20x** (limit.divider_rate_margin 1.2x: met; gate divider-rate).
 
-Setup/hold tables (the Liberty files leave the cell out) (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): usable up to CK 0.6408 ns, MC 0.6408 ns.
-Tables tt: setup up to 100.4 ps (MC fall at data 0.6408 / CK 0.0186 ns), hold up to 280.9 ps (MC rise at data 0.0186 / CK 0.6408 ns).
-Tables ss: setup up to 149.1 ps (MC fall at data 0.6408 / CK 0.0186 ns), hold up to 391.4 ps (MC rise at data 0.0186 / CK 0.6408 ns).
+Setup/hold tables in the Liberty (data x clock pin transition 0.0186 .. 0.6408 ns, ideal ramps, worst over the states of the other inputs): max_transition CK 0.6408 ns, MC 0.6408 ns.
+Liberty tt: setup up to 100.4 ps (MC fall at data 0.6408 / CK 0.0186 ns), hold up to 280.9 ps (MC rise at data 0.0186 / CK 0.6408 ns).
+Liberty ss: setup up to 149.1 ps (MC fall at data 0.6408 / CK 0.0186 ns), hold up to 391.4 ps (MC rise at data 0.0186 / CK 0.6408 ns).
 The cell takes MC behind its clock buffer: a negative setup is a change of MC that long after the CK pin's edge that is still taken; setup and hold of one MC edge together are the window in which MC must hold still.
 
 Lowest clock rate that keeps state: **195.31 kHz (kept 2.56 us)** at mos_ss 1.08 V 125 C.
