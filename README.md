@@ -43,8 +43,8 @@ clock rate). Set `CORNERS = typ slow` so that ORFS repairs timing at both corner
 **What `make` writes**: everything under `build/` (git-ignored: cell GDS in `build/gds`, extractions in
 `build/pex`, reports in `build/reports`, routed blocks in `build/designs`), and it regenerates the committed
 views and reports (`views/lef`, `views/lib`, `reports/*.md`). **How long** on 2 cores (`taskset -c 0,1` of
-an 8-core AMD EPYC): `make test` from a clean clone with an empty HOME (`.ci/run`) 2270 s at fc3c106
-(`reports/ci-times.md`); `make` from a clean clone 7962 s (2.2 h) at 2aa5668 on cores 6,7 of the same machine,
+an 8-core AMD EPYC): `make test` from a clean clone with an empty HOME (`.ci/run`) 2270 s at fc3c106 on an
+otherwise idle machine, 3265 s at bd8412e with the other six cores running other flows (`reports/ci-times.md`); `make` from a clean clone 7962 s (2.2 h) at 2aa5668 on cores 6,7 of the same machine,
 7470 s of it the setup/hold table searches (14030 ngspice runs, 14334 CPU s), which `make test` does not repeat;
 every committed view and report it wrote again came out byte for byte as committed but `reports/bench-char.md`
 (the wall seconds of its timing bench).
@@ -128,7 +128,9 @@ designs/` for its values typed again outside comments.
 | `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus (the flops: the divider has its own benches, see Layout) |
 | `make divider-check` | the dual-modulus divider `evf_tspcdiv45_1` extracted, at tt and ss, against its Verilog model in Icarus (`charz-divider check`): 197 input periods at 1 GHz with MC changed 15 times, in every state of each cycle; one copy of the model per value of its registers (the cell has no reset) must give every sample after the warm-up, every output period must be 4 input periods with MC = 0 and 5 with MC = 1 (Q high 2) but the one in progress at a change, and Q must swing beyond 10 %/90 %; `build/reports/divider-check.tsv` |
 | `make divider-damage` | copies of the divider's layout with MC cut off its gates and with MC's port moved onto an inner net (`flow/klayout/damage.py cutpin`, `movepin`), each extracted and run through `divider-check` at tt: both must fail it |
-| `make divider-figures` | the divider's highest input frequency per modulus at tt and ss beside the same divider from kit cells (three `sg13g2_dfrbpq_1`, `sg13g2_nor2_1`, `sg13g2_and2_1`, each extracted from the kit GDS), and its lowest input frequency that keeps state at ss 125 C (`charz-divider measure`): `build/reports/divider.tsv`, which `make table` writes into the comparison and the datasheet and `make test` measures again (stage `regen-divider`, compared through `table-regen`) |
+| `make divider-figures` | the divider's highest input frequency per modulus at tt and ss beside the same divider from kit cells (three `sg13g2_dfrbpq_1`, `sg13g2_nor2_1`, `sg13g2_and2_1`, each extracted from the kit GDS), the energy per input cycle of both in each modulus at the block input rate (`bench.divider.block_input_period_ps`, 2 GHz) and at that highest input frequency, the output duty cycle at the block input rate, the cell's minimum CK pulse widths high and low (CK on the pin, the other phase long, both moduli must count) and its lowest input frequency that keeps state at ss 125 C (`charz-divider measure`): `build/reports/divider.tsv`, which `make table` writes into the comparison and the datasheet and copies to `views/lib/divider.tsv` (committed: the pulse widths, in seconds, for the Liberty), and `make test` measures again (stage `regen-divider`, compared through `table-regen`, with `views/lib/divider.tsv` too) |
+| `make divider-constraints` | the divider's MC setup/hold tables, 3 x 3 over MC x CK pin transition at tt and ss, against the rising CK edge whose sample of MC decides the count (Q falls there; the next output period is 4 or 5 input periods as it took 0 or 1), ideal ramps on the pins, pass = the count the captured value gives with the Q rise it times within the flops' 10 % push-out (`charz-divider constraints`): `build/reports/divider-constraint.tsv`, rows of the constraint TSV with pin MC; `make constraints` runs it and appends them to `views/lib/constraint.tsv`. Not repeated by `make test` |
+| `make divider-rate-check` | the gate `divider-rate`: the divider's highest input frequency at ss (the lower modulus figure, from `make test`'s regenerated figures) must be at least `limit.divider_rate_margin` (1.2) x the block input rate (`flow/divider_rate.py`, exact comparison); its cases (`tests/cases/divider_rate/`: the figure at the limit and one last digit below it, in either modulus, a figure missing or not measured, a garbled or missing file) must give their stated verdicts |
 | `make divider-indep-check` | the divider's figures again by a bench that shares no deck, measurement or parser with `crates/charz` (`sim/divider/bench.py`, constants in `[bench.divider_indep]`): ideal ramps straight on CK and MC, a capacitor on Q, its own reading of the waveforms (Q as a Schmitt trigger at 10 %/90 %, a runt through 50 % fails) and of the Liberty. `divider-indep-fmax`: the highest input frequency per modulus at tt and ss, bisected to 1 % on a continuous scale from 1 and 8 GHz, against the figures of `regen-divider`: the farthest the two boundaries can be apart within their intervals (the figure's 5.6 % grid step included, never added to the tolerance) at most `limit.char_tolerance` of the figure. `divider-indep-ckq`: CK -> Q rise and fall in both moduli at a point between the Liberty grid points and at its four corners, against each corner's committed Liberty (own bilinear interpolation) within `limit.arc_tolerance`; a copy with the cell's delay tables halved (`tests/cases/divider_indep/halved.patch`) must fail it. `divider-indep-setuphold`: MC changed the specification's margin on the safe side of the Liberty's setup and hold (smallest transitions, tt) must be taken, the margin on the other side must not. `divider-indep-cases`: the comparisons' own cases (`tests/cases/divider_indep/`) and the bench's unit tests |
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance; not the divider) |
@@ -200,7 +202,8 @@ Beside the cells, a copy of `views/evalflop.mk` without its `DONT_USE_CELLS` lin
 ## Setup and hold in the Liberty
 
 Setup and hold are tables over the data pin's and the clock pin's transition (`make constraints`,
-`crates/charz/src/constraint.rs`, committed as `views/lib/constraint.tsv`): 3 x 3 points from 0.0186 ns
+`crates/charz/src/constraint.rs`, committed as `views/lib/constraint.tsv`, which also holds the divider's MC
+tables from `make divider-constraints`, pin MC): 3 x 3 points from 0.0186 ns
 to the pins' `max_transition` (the delay tables' input slews), D and CK driven by ideal ramps on the pins,
 each entry found by a search on a 10 % clock-to-Q push-out. The reports' setup/hold (comparison,
 datasheet, the kit flops and the flop + kit gate benches alike) are the entries at the smallest
