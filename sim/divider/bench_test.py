@@ -58,6 +58,17 @@ class Transitions(unittest.TestCase):
         self.assertIsNone(tr)
         self.assertIn("runt", why)
 
+    def test_levels_limits(self):
+        # a rise to 91 % is a transition, to 89 % is not (Q stops between the levels); a fall to 9 % / 11 %
+        for top, ok in ((0.91, True), (0.89, False)):
+            t, v = wave([(0, 0), (10, 0), (12, top), (40, top)])
+            tr, why = B.transitions(t, v, VDD, 0, 1e9)
+            self.assertEqual(tr is not None, ok, why)
+        for bottom, ok in ((0.09, True), (0.11, False)):
+            t, v = wave([(0, 1), (10, 1), (12, bottom), (40, bottom)])
+            tr, why = B.transitions(t, v, VDD, 0, 1e9)
+            self.assertEqual(tr is not None, ok, why)
+
     def test_stop_between_levels(self):
         t, v = wave([(0, 0), (10, 0), (12, 0.6), (40, 0.6)])
         tr, why = B.transitions(t, v, VDD, 0, 30)
@@ -93,6 +104,20 @@ class Count(unittest.TestCase):
         ok, why = B.count_pass(self.rises(5, high=3), "", 1.0, 5, 0, self.n)
         self.assertFalse(ok)
         self.assertIn("Q high 3.00", why)
+
+    def test_period_and_high_limits(self):
+        # an output period or a high time half an input period off fails, just inside passes
+        T = 1.0
+        for m in B.MODULI:
+            for dp, ok in ((0.49, True), (0.51, False), (-0.49, True), (-0.51, False)):
+                tr = self.rises(m)
+                k = 2 * 3                         # the fourth rise and the rest moved by dp: one period off
+                tr = tr[:k] + [(t + dp, d) for t, d in tr[k:]]
+                got, why = B.count_pass(tr, "", T, m, 0, self.n)
+                self.assertEqual(got, ok, (m, dp, why))
+            for dh, ok in ((0.49, True), (0.51, False), (-0.49, True), (-0.51, False)):
+                got, why = B.count_pass(self.rises(m, high=2 + dh), "", T, m, 0, self.n)
+                self.assertEqual(got, ok, (m, dh, why))
 
     def test_other_modulus(self):
         ok, _ = B.count_pass(self.rises(5), "", 1.0, 4, 0, self.n)
