@@ -25,6 +25,13 @@
 #   spec-typed-python      a bench ramp typed as a Python constant: found
 #   spec-typed-sdc         a hand-written SDC constraint: found
 #   spec-malformed         a malformed specification: the reader stops naming the file and line
+#   spec-modes-sdc         a block with two modes (tests/cases/spec/modes.toml): each mode's signoff SDC carries
+#                          that mode's edges, the ORFS SDC the build mode's, the period read from period_from
+#                          (500 ps: 0.5 ns); a mode the block does not have, or a mode for a block without
+#                          modes: refused, named
+#   spec-modes-edges-missing   a generated clock without edges for one of the modes: stops naming file and line
+#   spec-modes-build-unknown   a build_mode that is not one of the modes: stops naming file and line
+#   spec-period-from-bad   period_from naming a key that is not a time (no _ps/_ns): stops naming file and line
 #   spec-tcl               the specification's Tcl array file sources in tclsh, a key with a space (a budget's
 #                          stage name) read back
 #   release-refused        `make release` with a one-row open list: refused for the list
@@ -160,6 +167,41 @@ record spec-typed-python $? "$out/spec-typed-python.txt"
 spec_on spec-typed-sdc block.sdc; [ $? = 1 ] && has spec-typed-sdc "block.sdc:2: .*SDC constraint"; record spec-typed-sdc $? "$out/spec-typed-sdc.txt"
 EVF_SPEC=$S/malformed.toml python3 flow/spec.py get supply.vdd_v > "$out/spec-malformed.txt" 2>&1
 [ $? = 1 ] && has spec-malformed "^$S/malformed.toml: .*(at line 3, column"; record spec-malformed $? "$out/spec-malformed.txt"
+
+# the block constraints of a block with modes (tests/cases/spec/modes.toml) and its damaged variants
+M=$S/modes.toml
+msdc() {  # case out-name args...: spec.py sdc demo on $M (or $MV) into $out/<out-name>.sdc, its messages in the case's file
+  local c=$1 o=$2; shift 2
+  EVF_SPEC=${MV:-$M} python3 flow/spec.py sdc demo "$out/$o.sdc" "$@" >> "$out/$c.txt" 2>&1
+}
+: > "$out/spec-modes-sdc.txt"
+msdc spec-modes-sdc m0 --signoff --mode m0 && msdc spec-modes-sdc m1 --signoff --mode m1 && msdc spec-modes-sdc orfs \
+  && msdc spec-modes-sdc derived --derived && cat "$out"/{m0,m1,orfs,derived}.sdc >> "$out/spec-modes-sdc.txt" \
+  && grep -qx 'create_generated_clock -name half -source \[get_ports clk\] -edges {1 5 9} \[get_pins u_div/Q\]' "$out/m0.sdc" \
+  && grep -qx 'create_generated_clock -name half -source \[get_ports clk\] -edges {1 5 11} \[get_pins u_div/Q\]' "$out/m1.sdc" \
+  && grep -qx 'create_generated_clock -name quarter -source \[get_pins u_div/Q\] -master_clock half -edges {3 5 7} \[get_pins u_cnt/Q\]' "$out/m1.sdc" \
+  && grep -qx 'set clk_period 0.5' "$out/m1.sdc" && grep -qx 'set clk_period 0.5' "$out/orfs.sdc" && ! grep -q generated "$out/orfs.sdc" \
+  && grep -q -- '-edges {1 5 9}' "$out/derived.sdc" && ! msdc spec-modes-sdc m2 --signoff --mode m2 \
+  && has spec-modes-sdc 'block.demo has no mode m2 (modes: m0, m1)' && ! [ -e "$out/m2.sdc" ] \
+  && ! EVF_SPEC=$M python3 flow/spec.py sdc demo "$out/x.sdc" --signoff --mode m0 --mode m1 >> "$out/spec-modes-sdc.txt" 2>&1 \
+  && ! python3 flow/spec.py sdc prbs7 "$out/p.sdc" --signoff --mode m0 >> "$out/spec-modes-sdc.txt" 2>&1 \
+  && has spec-modes-sdc 'block.prbs7 has no mode m0 (it has no modes)'
+record spec-modes-sdc $? "$out/spec-modes-sdc.txt"
+mvariant() {  # case sed-expression: a copy of modes.toml edited, the line of the edit, the reader on it
+  local c=$1
+  MV=$out/$c.toml; sed "$2" $M > "$MV"; : > "$out/$c.txt"
+  ! cmp -s $M "$MV" && ! msdc $c $c --signoff --mode m0; local rc=$?; unset MV; return $rc
+}
+mvariant spec-modes-edges-missing 's/^edges = { m0 = \[1, 5, 9\], m1 = \[1, 5, 11\] }$/edges = { m0 = [1, 5, 9] }/' \
+  && has spec-modes-edges-missing "^$out/spec-modes-edges-missing.toml:$(grep -n -m1 '^edges = {' $M | cut -d: -f1): block.demo: generated clock half: edges for m0, modes m0, m1" \
+  && ! [ -e "$out/spec-modes-edges-missing.sdc" ]
+record spec-modes-edges-missing $? "$out/spec-modes-edges-missing.txt"
+mvariant spec-modes-build-unknown 's/^build_mode = "m0"$/build_mode = "m2"/' \
+  && has spec-modes-build-unknown "^$out/spec-modes-build-unknown.toml:$(grep -n -m1 '^build_mode' $M | cut -d: -f1): block.demo.build_mode = 'm2': not one of its modes (m0, m1)"
+record spec-modes-build-unknown $? "$out/spec-modes-build-unknown.txt"
+mvariant spec-period-from-bad 's/^period_from = .*$/period_from = "bench.demo.ratio"/' \
+  && has spec-period-from-bad "^$out/spec-period-from-bad.toml:$(grep -n -m1 '^period_from' $M | cut -d: -f1): block.demo.period_from = 'bench.demo.ratio': not a key of a positive time in ps or ns"
+record spec-period-from-bad $? "$out/spec-period-from-bad.txt"
 
 bash flow/release.sh --dry-run 0.0.0 $C/one-row.tsv > "$out/release-one.txt" 2>&1
 [ $? = 1 ] && grep -q "refused: $C/one-row.tsv holds 1 figure" "$out/release-one.txt"; record release-refused $? "$out/release-one.txt"

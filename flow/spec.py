@@ -9,8 +9,10 @@ As a module (flow/ on sys.path):
 As a program:
     flow/spec.py make OUT             Make include (SPEC_* variables)
     flow/spec.py tcl OUT              Tcl: the array evf_spec(<dotted.key>) of every scalar
-    flow/spec.py sdc BLOCK OUT [--signoff|--derived]   the block's SDC (ORFS; --signoff adds the generated
-                                      clocks and their I/O delays; --derived: those alone, for ORFS after CTS)
+    flow/spec.py sdc BLOCK OUT [--signoff|--derived] [--mode M]   the block's SDC (ORFS; --signoff adds the
+                                      generated clocks and their I/O delays; --derived: those alone, for ORFS
+                                      after CTS); a block with modes (block.<name>.modes) in mode M, by default
+                                      its build_mode (the routed build's)
     flow/spec.py get DOTTED.KEY       one value (lists space separated)
     flow/spec.py scope                every scope item: name<TAB>release<TAB>proof items (space separated)
 Each OUT is written under a temporary name and renamed, so a failed run leaves no half-written file.
@@ -215,6 +217,13 @@ def make_text(S):
         add(f"SPEC_BLOCK_{b}_LFSR", f"{deg} {tap}")
         add(f"SPEC_BLOCK_{b}_PERIOD", str((1 << deg) - 1) if B.get("sim_full_period") else "")
         add(f"SPEC_BLOCK_{b}_SIM_BITS", str((1 << deg) - 1 + deg) if B.get("sim_full_period") else str(B["sim_bits"]))
+    # the blocks whose signoff STA runs in more than one mode (block.<name>.modes), and their build mode
+    moded = [b for b in built_blocks(S) if block_modes(b, S)[0]]
+    add("SPEC_MODED_BLOCKS", " ".join(moded))
+    for b in moded:
+        modes, bm = block_modes(b, S)
+        add(f"SPEC_BLOCK_{b}_MODES", " ".join(modes))
+        add(f"SPEC_BLOCK_{b}_BUILD_MODE", bm)
     add("SPEC_BUDGET_ITEMS", " ".join(budget_item(k) for k in S.get("budget", {}).get("stage", {})))
     return "\n".join(L) + "\n"
 
@@ -251,6 +260,59 @@ def _tcl_var(key):
     return "{" + v + "}" if any(ch in key for ch in " \t\n[]$;\"\\{}") else v
 
 
+# a key's line (the key, then =) and an inline table after it, for _where
+_EQ = r"\s*="
+_TABLE = r"\s*\{"
+
+
+def block_period_ns(name, S):
+    """The block's stated clock period in ns: period_ns, or the value of the key period_from names (a key
+    in ps or ns, e.g. bench.divider.block_input_period_ps), read there and not typed again."""
+    b = S["block"][name]
+    if ("period_ns" in b) == ("period_from" in b):
+        raise SpecError(f"{_where(S, re.escape('[block.' + name + ']'))}: block.{name}: give either period_ns or period_from")
+    if "period_ns" in b:
+        return b["period_ns"]
+    key = b["period_from"]
+    unit = key.rsplit("_", 1)[-1]
+    v = get(key, S) if isinstance(key, str) else None
+    if unit not in ("ps", "ns") or isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+        raise SpecError(f"{_where(S, 'period_from' + _EQ)}: block.{name}.period_from = {key!r}: not a key of a "
+                        f"positive time in ps or ns")
+    # ps -> ns: an exact power of ten, so 500 ps is 0.5 as the literal would be
+    return v / 1000 if unit == "ps" else v
+
+
+def block_modes(name, S):
+    """(modes, build_mode) of a block whose constraints differ between modes of operation (block.<name>.modes,
+    .build_mode: one routed build in the build mode, the signoff STA in every mode); ([], None) for a block
+    without. Each generated clock's edges are then either one list or a table with one list per mode."""
+    b = S["block"][name]
+    modes = b.get("modes")
+    if modes is None:
+        if "build_mode" in b:
+            raise SpecError(f"{_where(S, 'build_mode' + _EQ)}: block.{name}: build_mode without modes")
+        for g in b.get("generated_clocks", []):
+            if isinstance(g.get("edges"), dict):
+                raise SpecError(f"{REL}: block.{name}: generated clock {g.get('name')}: edges per mode, but the "
+                                f"block has no modes")
+        return [], None
+    if (not isinstance(modes, list) or not modes or len(set(modes)) != len(modes)
+            or not all(isinstance(m, str) and re.fullmatch(r"[A-Za-z0-9_]+", m) for m in modes)):
+        raise SpecError(f"{_where(S, 'modes' + _EQ)}: block.{name}.modes = {modes!r}: not a list of distinct names "
+                        f"(letters, digits, _)")
+    bm = b.get("build_mode")
+    if bm not in modes:
+        raise SpecError(f"{_where(S, 'build_mode' + _EQ)}: block.{name}.build_mode = {bm!r}: not one of its modes "
+                        f"({', '.join(modes)})")
+    for g in b.get("generated_clocks", []):
+        e = g.get("edges")
+        if isinstance(e, dict) and sorted(e) != sorted(modes):
+            raise SpecError(f"{_where(S, 'edges' + _EQ + _TABLE)}: block.{name}: generated clock {g.get('name')}: edges "
+                            f"for {', '.join(sorted(e))}, modes {', '.join(modes)}")
+    return list(modes), bm
+
+
 def _ports(p):
     return f"[get_ports {{{p}}}]" if (" " in p or "[" in p) else f"[get_ports {p}]"
 
@@ -258,33 +320,40 @@ def _ports(p):
 SDC_KINDS = ("orfs", "signoff", "derived")
 
 
-def sdc_text(name, S, kind):
+def sdc_text(name, S, kind, mode=None):
     """The block's SDC. kind "orfs": the clock, I/O delays, input transition, load, derates and design
     limits (ORFS's SDC_FILE); "derived": the generated clocks and the I/O delays stated against them alone
     (ORFS reads them once the clock tree exists, flow/orfs/post_cts.tcl: its clock_tree_synthesis cannot take
     them); "signoff": the first followed by the second (the signoff STA). A block with no generated clock
-    has a "derived" file of comments only."""
+    has a "derived" file of comments only. A block with modes is written in `mode` (default: its
+    build_mode); a mode for a block without modes is an error."""
     b = S["block"].get(name)
     if b is None:
         raise SpecError(f"{REL}: no block.{name} (blocks: {', '.join(S['block'])})")
     if kind not in SDC_KINDS:
         raise SpecError(f"unknown SDC kind {kind} (kinds: {', '.join(SDC_KINDS)})")
+    modes, build_mode = block_modes(name, S)
+    if mode is not None and mode not in modes:
+        raise SpecError(f"{REL}: block.{name} has no mode {mode}" +
+                        (f" (modes: {', '.join(modes)})" if modes else " (it has no modes)"))
+    mode = mode or build_mode
+    in_mode = f", mode {mode}" + (" (the routed build's)" if mode == build_mode else "") if modes else ""
     if kind == "derived":
         L = [f"# block.{name}: the generated clocks and the I/O delays stated against them alone, read by ORFS",
              "# once the clock tree exists (flow/orfs/post_cts.tcl; its clock_tree_synthesis cannot take them)",
-             f"# written by flow/spec.py from {REL} (block.{name}), derived: do not edit"]
+             f"# written by flow/spec.py from {REL} (block.{name}{in_mode}), derived: do not edit"]
     else:
         L = [f"# {ln}" for ln in b["note"].splitlines()]
-        L.append(f"# written by flow/spec.py from {REL} (block.{name}){', signoff' if kind == 'signoff' else ', for ORFS'}: do not edit")
+        L.append(f"# written by flow/spec.py from {REL} (block.{name}{in_mode}){', signoff' if kind == 'signoff' else ', for ORFS'}: do not edit")
     if kind != "derived":
-        L += _sdc_base(name, b)
+        L += _sdc_base(name, b, block_period_ns(name, S))
     if kind != "orfs":
-        L += _sdc_derived(b)
+        L += _sdc_derived(b, mode)
     return "\n".join(L) + "\n"
 
 
-def _sdc_base(name, b):
-    L = [f"set clk_period {num(b['period_ns'])}",
+def _sdc_base(name, b, period_ns):
+    L = [f"set clk_period {num(period_ns)}",
          f"create_clock -name {b['clock_port']} -period $clk_period {_ports(b['clock_port'])}"]
     for i in b.get("inputs", []):
         L.append(f"set_input_delay {num(i['delay_ns'])} -clock {b['clock_port']} {_ports(i['ports'])}")
@@ -300,12 +369,16 @@ def _sdc_base(name, b):
     return L
 
 
-def _sdc_derived(b):
+def _sdc_derived(b, mode=None):
     L = []
     for g in b.get("generated_clocks", []):
         if "edges" in g:
-            L.append(f"create_generated_clock -name {g['name']} -source [get_ports {g['source_port']}] "
-                     f"-edges {{{' '.join(map(str, g['edges']))}}} [get_pins {g['pin']}]")
+            e = g["edges"][mode] if isinstance(g["edges"], dict) else g["edges"]
+            # from a port (the block's clock), or from the pin of another generated clock (its master)
+            src = (f"-source [get_ports {g['source_port']}]" if "source_port" in g else
+                   f"-source [get_pins {g['source_pin']}] -master_clock {g['master_clock']}")
+            L.append(f"create_generated_clock -name {g['name']} {src} "
+                     f"-edges {{{' '.join(map(str, e))}}} [get_pins {g['pin']}]")
         else:
             L.append(f"create_generated_clock -name {g['name']} -master_clock {g['master_clock']} "
                      f"-source [get_pins {g['source_pin']}] -divide_by {g['divide_by']} {_ports(g['port'])}")
@@ -329,10 +402,17 @@ def main(argv):
             _write(argv[1], make_text(S))
         elif cmd == "tcl" and len(argv) == 2:
             _write(argv[1], tcl_text(S))
-        elif cmd == "sdc" and len(argv) == 3:
-            _write(argv[2], sdc_text(argv[1], S, "orfs"))
-        elif cmd == "sdc" and len(argv) == 4 and argv[3] in ("--signoff", "--derived"):
-            _write(argv[2], sdc_text(argv[1], S, argv[3][2:]))
+        elif cmd == "sdc" and len(argv) in (3, 4, 5, 6):
+            rest, kind, mode = argv[3:], "orfs", None
+            while rest:
+                if rest[0] in ("--signoff", "--derived") and kind == "orfs":
+                    kind, rest = rest[0][2:], rest[1:]
+                elif rest[0] == "--mode" and len(rest) > 1 and mode is None:
+                    mode, rest = rest[1], rest[2:]
+                else:
+                    print(__doc__, file=sys.stderr)
+                    return 2
+            _write(argv[2], sdc_text(argv[1], S, kind, mode))
         elif cmd == "get" and len(argv) == 2:
             v = get(argv[1], S)
             print(" ".join(num(x) if not isinstance(x, str) else x for x in v) if isinstance(v, list)

@@ -56,12 +56,26 @@ DES_SDC_DIR := $(BUILD)/spec/sdc
 sdc_orfs = $(DES_SDC_DIR)/$(1).sdc
 sdc_signoff = $(DES_SDC_DIR)/$(1)_signoff.sdc
 sdc_derived = $(DES_SDC_DIR)/$(1)_derived.sdc
+# A block whose constraints differ between modes of operation (block.<name>.modes, SPEC_MODED_BLOCKS: ser8div's
+# two moduli) is built once, with the SDC of its build mode (the ORFS and derived files above), and signed off
+# in every mode: one signoff SDC per mode, <block>_signoff_<mode>.sdc, in place of <block>_signoff.sdc.
+des_modes = $(SPEC_BLOCK_$(1)_MODES)
+sdc_signoff_mode = $(DES_SDC_DIR)/$(1)_signoff_$(2).sdc
+sdc_signoffs = $(if $(call des_modes,$(1)),$(foreach m,$(call des_modes,$(1)),$(call sdc_signoff_mode,$(1),$(m))),$(call sdc_signoff,$(1)))
 $(foreach d,$(DESIGNS),$(call sdc_orfs,$(d))): $(DES_SDC_DIR)/%.sdc: $(SPEC) flow/spec.py
 	@python3 flow/spec.py sdc $* $@
-$(foreach d,$(DESIGNS),$(call sdc_signoff,$(d))): $(DES_SDC_DIR)/%_signoff.sdc: $(SPEC) flow/spec.py
+$(foreach d,$(filter-out $(SPEC_MODED_BLOCKS),$(DESIGNS)),$(call sdc_signoff,$(d))): $(DES_SDC_DIR)/%_signoff.sdc: $(SPEC) flow/spec.py
 	@python3 flow/spec.py sdc $* $@ --signoff
+define SDC_SIGNOFF_MODE
+$(call sdc_signoff_mode,$(1),$(2)): $(SPEC) flow/spec.py
+	@python3 flow/spec.py sdc $(1) $$@ --signoff --mode $(2)
+endef
+$(foreach d,$(SPEC_MODED_BLOCKS),$(foreach m,$(call des_modes,$(d)),$(eval $(call SDC_SIGNOFF_MODE,$(d),$(m)))))
 $(foreach d,$(DESIGNS),$(call sdc_derived,$(d))): $(DES_SDC_DIR)/%_derived.sdc: $(SPEC) flow/spec.py
 	@python3 flow/spec.py sdc $* $@ --derived
+
+# the files of designs/ a block's Verilog reads through `include (ser8div reads designs/ser8/ser8.v)
+des_includes = $(addprefix designs/,$(shell sed -n 's/^[[:space:]]*`include[[:space:]]*"\([^"]*\)".*/\1/p' designs/$(1)/$(1).v 2>/dev/null))
 
 # run folder of one block for one flop choice: allcells always under evf (it does not use FLOP)
 rundir = $(DES_BUILD)/$(if $(filter allcells,$(1)),all,$(FLOP))/$(1)
@@ -90,7 +104,7 @@ TEST_TARGETS += designs-check
 define DESIGN_RULES
 .PHONY: design-flow-$(1) design-drc-$(1) design-lvs-$(1) design-sta-$(1)
 # The ORFS run (from scratch) is a stamp holding pass|fail; it reruns only when an input changed.
-$(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_INCLUDE) $(EVF_LIBS) designs/$(1)/$(1).v \
+$(call rundir,$(1))/flow.stamp: $(CELLS_STAMP) $(EVF_INCLUDE) $(EVF_LIBS) designs/$(1)/$(1).v $(call des_includes,$(1)) \
     $(call sdc_orfs,$(1)) $(call sdc_derived,$(1)) flow/orfs/post_cts.tcl designs/$(1)/config.mk \
     designs/common.mk designs/evf_ff.vh views/evalflop.mk views/lib/dont_use.tsv views/lef/evalflop.lef
 	@rm -rf $(call rundir,$(1)); mkdir -p $(call rundir,$(1))
@@ -121,21 +135,35 @@ design-lvs-$(1): $(call rundir,$(1))/$(1)_full.cdl
 
 # OpenSTA at every block_sta corner (its Liberty pair STA_LIBS_<corner>), routed netlist + SPEF, the block's
 # signoff SDC: slack at the stated clock and min period; the gate (flow/orfs/sta_gate.sh) on the unrounded
-# slacks against the spec's limits and the max slew/capacitance/fanout violation counts
-design-sta-$(1): design-flow-$(1) $(call sdc_signoff,$(1))
+# slacks against the spec's limits and the max slew/capacitance/fanout violation counts. A block with modes:
+# one analysis per mode at each corner (its signoff SDC of that mode), and the corner's item passes only
+# when the gate passes every analysis.
+design-sta-$(1): design-flow-$(1) $(call sdc_signoffs,$(1))
 	@mkdir -p $(DES_REP)
 	@$(foreach c,$(DES_STA_CORNERS),$(call DESIGN_STA_CORNER,$(1),$(c)))
 endef
-# the STA of block $(1) at corner $(2) (one shell command list, ended by ";")
+# the STA of block $(1) at corner $(2) (one shell command list, ended by ";"): report and summary
+# sta_<block>_<flop>_<corner>.rpt/.tsv, or for a block with modes one pair sta_..._<corner>-<mode>.rpt/.tsv per
+# mode and the gate's verdict on all of them in sta_..._<corner>.rpt
 define DESIGN_STA_CORNER
-r=$(DES_REP)/sta_$(1)_$(FLOP)_$(2); rm -f $$$$r.tsv $$$$r.rpt; \
+r=$(DES_REP)/sta_$(1)_$(FLOP)_$(2); rm -f $$$$r.tsv $$$$r.rpt $$$$r-*.tsv $$$$r-*.rpt; \
+$(foreach m,$(or $(call des_modes,$(1)),-),$(call DESIGN_STA_RUN,$(1),$(2),$(m))) \
+$(if $(call des_modes,$(1)),echo "sta $(1) $(FLOP) $(2): one analysis per mode$(comma) $(foreach m,$(call des_modes,$(1)),$$$$r-$(m).rpt)" > $$$$r.rpt;) \
+if flow/orfs/sta_gate.sh $(foreach m,$(or $(call des_modes,$(1)),-),$(call sta_out,$(m)).tsv) >> $$$$r.rpt; then \
+  flow/result.sh designs-sta $(1)_$(FLOP)_$(2) pass $$$$r.rpt; \
+else flow/result.sh designs-sta $(1)_$(FLOP)_$(2) fail $$$$r.rpt; fi; \
+$(foreach m,$(or $(call des_modes,$(1)),-),grep -hs "stated period\|min period\|^violations" $(call sta_out,$(m)).rpt \
+  | sed "s/^/sta $(1) $(FLOP) $(2)$(if $(filter-out -,$(m)), $(m)): /";) grep -hs "^sta gate" $$$$r.rpt | sed "s/^/sta $(1) $(FLOP) $(2): /";
+endef
+# the report/summary name (without suffix) of mode $(1) in DESIGN_STA_CORNER ("-": a block without modes)
+sta_out = $$$$r$(if $(filter-out -,$(1)),-$(1))
+# one OpenSTA run of block $(1) at corner $(2) in mode $(3) ("-": the block's one signoff SDC)
+define DESIGN_STA_RUN
 if [ -f $(call res,$(1))/6_final.spef ]; then \
   LIBS="$(STA_LIBS_$(2))" NETLIST=$(call res,$(1))/6_final.v TOP=$(1) SPEF=$(call res,$(1))/6_final.spef \
-  SDC=$(call sdc_signoff,$(1)) CORNER=$(2) OUT=$$$$r.tsv sta -no_init -exit flow/orfs/sta.tcl > $$$$r.rpt 2>&1; \
-fi; \
-if flow/orfs/sta_gate.sh $$$$r.tsv >> $$$$r.rpt; then flow/result.sh designs-sta $(1)_$(FLOP)_$(2) pass $$$$r.rpt; \
-else flow/result.sh designs-sta $(1)_$(FLOP)_$(2) fail $$$$r.rpt; fi; \
-grep -hs "stated period\|min period\|^violations\|^sta gate" $$$$r.rpt | sed "s/^/sta $(1) $(FLOP) $(2): /";
+  SDC=$(if $(filter-out -,$(3)),$(call sdc_signoff_mode,$(1),$(3)),$(call sdc_signoff,$(1))) CORNER=$(2) \
+  OUT=$(call sta_out,$(3)).tsv sta -no_init -exit flow/orfs/sta.tcl > $(call sta_out,$(3)).rpt 2>&1; \
+fi;
 endef
 $(foreach d,$(BLOCKS),$(eval $(call DESIGN_RULES,$(d))))
 
@@ -190,11 +218,12 @@ EXPECT += $(foreach d,$(BLOCKS),designs/flow_$(d)_$(FLOP) designs-drc/block_$(d)
   $(foreach d,$(RTL_SIMS),designs-sim/$(d)_$(FLOP)) designs-tran/prbs7_$(FLOP) $(foreach d,$(patsubst design-rules-%,%,$(RULES_GATED)),designs-rules/$(d)_$(FLOP))
 
 # The STA gate's own cases (flow/orfs/sta_gate_cases.sh on tests/cases/sta/): a slack of -0.0004 ns, a max
-# slew, capacitance or fanout violation, a crash before the summary must fail; +0.0004 ns must pass.
+# slew, capacitance or fanout violation, a crash before the summary must fail; +0.0004 ns must pass; a block
+# with modes fails when one of its analyses fails (either one) or has no summary.
 .PHONY: sta-gate-check
 TEST_TARGETS += sta-gate-check
 STA_GATE_CASES := clean setup-minus-0p4ps setup-plus-0p4ps hold-minus-0p4ps hold-plus-0p4ps max-slew max-capacitance \
-  max-fanout no-summary
+  max-fanout no-summary modes-all-pass modes-second-fails modes-first-fails modes-one-missing
 EXPECT += $(addprefix sta-gate/,$(STA_GATE_CASES))
 sta-gate-check:
 	@flow/orfs/sta_gate_cases.sh $(BUILD)/sta-gate

@@ -27,6 +27,7 @@ EXPECT += open-list/reports-match
 GATE_CASES := results-crash results-one-file results-no-list results-unexpected results-complete open-complete \
   open-missing open-stale open-scope-missing open-scope-stale open-scope-one-proof-fails open-scope-not-built \
   open-cell-not-in-scope open-divider-target open-scope-kind-unknown open-gate-time-over open-gate-time-at open-gate-time-stale open-gate-time-other-cores spec-typed-const spec-comment-only spec-typed-python spec-typed-sdc spec-malformed spec-tcl \
+  spec-modes-sdc spec-modes-edges-missing spec-modes-build-unknown spec-period-from-bad \
   release-refused release-not-for-list make-nokit make-no-kit-root budget-at-limit budget-run-over budget-point-over \
   budget-not-run budget-unbudgeted budget-outside budget-malformed damage-outside-build damage-not-smaller \
   damage-wrong-option damage-not-an-index damage-equal-entries damage-catch-corners

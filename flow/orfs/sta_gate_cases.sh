@@ -11,6 +11,12 @@
 #   max-capacitance           set_max_capacitance below every net's load: fails
 #   max-fanout                set_max_fanout below the fanout of one: fails
 #   no-summary                STA crashed before writing its summary: fails
+# A block with modes (block.<name>.modes) is gated on one summary per mode (its analyses at one corner), which
+# must all pass; on the summaries above:
+#   modes-all-pass            clean and setup-plus-0p4ps: passes
+#   modes-second-fails        clean, then setup-minus-0p4ps: fails
+#   modes-first-fails         setup-minus-0p4ps, then clean: fails
+#   modes-one-missing         clean and a summary STA never wrote: fails
 # Each case records pass when the gate's verdict is the one expected and the summary OpenSTA wrote shows
 # what the case is about (the slack it aims at within 1e-6 ns, a violation count above zero).
 set -u
@@ -61,3 +67,18 @@ expect max-fanout fail '$10 > 0'
 # a crash before the summary: the gate reads a file that is not there
 rm -f "$out/no-summary.tsv"; : > "$out/no-summary.rpt"
 expect no-summary fail
+# expect_modes NAME pass|fail CASE...: the gate on the summaries of those cases together
+expect_modes() {
+  local name=$1 want=$2 got st=pass; shift 2
+  local files=() c
+  for c in "$@"; do files+=("$out/$c.tsv"); done
+  echo "sta-gate $name: the gate on ${files[*]}" > "$out/$name.rpt"
+  if flow/orfs/sta_gate.sh "${files[@]}" >> "$out/$name.rpt" 2>&1; then got=pass; else got=fail; fi
+  [ "$got" = "$want" ] || { st=fail; echo "sta-gate $name: gate says $got, expected $want" >> "$out/$name.rpt"; }
+  flow/result.sh sta-gate "$name" $st "$out/$name.rpt"
+  echo "sta-gate $name: gate $got (expected $want) -> $st"
+}
+expect_modes modes-all-pass pass clean setup-plus-0p4ps
+expect_modes modes-second-fails fail clean setup-minus-0p4ps
+expect_modes modes-first-fails fail setup-minus-0p4ps clean
+expect_modes modes-one-missing fail clean no-summary
