@@ -27,19 +27,35 @@ if [ ! -s "$work/$cell.spice" ] || ! grep -qi "^\.subckt $cell " "$work/$cell.sp
 fi
 # Magic writes the capacitors in hash-table order and with either node first, both of which change from
 # run to run (same elements); that moves ngspice's matrix sums in the last digits and so the Liberty
-# figures at their rounding edge. Each is written with its nodes in name order, the list sorted and
-# renumbered in place of the first one, so a netlist is reproducible.
+# figures at their rounding edge. Each is written with its nodes in name order, and the capacitors of each
+# subcircuit sorted and renumbered in place of its first one, so a netlist is reproducible. A routed block's
+# extraction holds one subcircuit per cell master beside the top: each capacitor stays in the subcircuit
+# Magic wrote it in (its nodes are that subcircuit's nodes). A cell's extraction is one subcircuit.
 python3 - "$work/$cell.spice" <<'PY'
 import re, sys
 p = sys.argv[1]
 lines = open(p).read().split('\n')
 cap = re.compile(r'^C\d+ (\S+) (\S+) (\S+)$')
-caps = [' '.join(sorted(m.group(1, 2)) + [m.group(3)]) for m in map(cap.match, lines) if m]
-if caps:
-    first = next(i for i, l in enumerate(lines) if cap.match(l))
-    rest = [l for l in lines if not cap.match(l)]
-    body = [f'C{i} {c}' for i, c in enumerate(sorted(caps))]
-    open(p, 'w').write('\n'.join(rest[:first] + body + rest[first:]))
+# sections: a subcircuit from its .subckt line to its .ends, and the lines between subcircuits
+sec, n = [], 0
+for l in lines:
+    w = l.split()[:1]
+    if w and w[0].lower() == '.subckt':
+        n += 1
+    sec.append(n)
+    if w and w[0].lower() == '.ends':
+        n += 1
+out, placed = [], set()
+for i, l in enumerate(lines):
+    if not cap.match(l):
+        out.append(l)
+    elif sec[i] not in placed:
+        placed.add(sec[i])
+        caps = sorted(' '.join(sorted(m.group(1, 2)) + [m.group(3)])
+                      for m in (cap.match(x) for j, x in enumerate(lines) if sec[j] == sec[i]) if m)
+        out += [f'C{k} {c}' for k, c in enumerate(caps)]
+if placed:
+    open(p, 'w').write('\n'.join(out))
 PY
 mv "$work/$cell.spice" "$out/$cell.spice"
 nmos=$(grep -ci '^X.* sg13_' "$out/$cell.spice" || true)
