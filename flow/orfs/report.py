@@ -26,6 +26,10 @@ DERIVED = ", ".join("%s %s" % (b, "/".join(g["name"] for g in spec.get("block")[
                     for b in BLOCKS if spec.get("block")[b].get("generated_clocks"))
 
 
+# the blocks whose signoff STA runs in more than one mode (block.<name>.modes)
+MODED = [b for b in BLOCKS if spec.block_modes(b, spec.load())[0]]
+
+
 def row(path):
     if not os.path.exists(path):
         return None
@@ -41,6 +45,10 @@ lines = ["# Demonstrators placed and routed by OpenROAD (ORFS, ihp-sg13g2)", "",
          "period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). The",
          "signoff SDC's generated clocks (%s) are given to ORFS once its clock tree exists" % DERIVED,
          "and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree only.",
+         "A block with modes (%s) is built in its build mode and signed off in each: its STA cells give each mode's"
+         % ", ".join("%s: %s, built in %s" % (b, " / ".join(spec.block_modes(b, spec.load())[0]),
+                                             spec.block_modes(b, spec.load())[1]) for b in MODED),
+         "figures by name (block.<name>.modes of the specification).",
          "Our Liberty's setup/hold constraints are checked by OpenSTA against transient simulation (make sta-tran-check).",
          "Energy/bit (prbs7 only): one ngspice transient of the Magic extraction (C-only) of the routed merged GDS,",
          "%s %.2f V %g C, pre_layout=0, clk at the stated %g GHz through a kit sg13g2_inv_1, prbs into a kit"
@@ -78,7 +86,11 @@ for b in BLOCKS:
         st = row(os.path.join(R, "stats_%s_%s.tsv" % (b, key)))
         if st is None:
             continue
-        sta = [row(os.path.join(R, "sta_%s_%s_%s.tsv" % (b, flops[0] if b == "allcells" else f, k))) for k in STA_CORNERS]
+        # one analysis per corner, or for a block with modes one per mode (sta_..._<corner>-<mode>.tsv), each shown
+        modes = spec.block_modes(b, spec.load())[0]
+        sta = [[(m, row(os.path.join(R, "sta_%s_%s_%s%s.tsv" % (b, flops[0] if b == "allcells" else f, k,
+                                                                   "-" + m if m else ""))))
+                for m in (modes or [""])] for k in STA_CORNERS]
 
         # sta.tcl writes the slacks unrounded (for the gate); the table shows them to the ps
         def sl(r):
@@ -86,8 +98,11 @@ for b in BLOCKS:
 
         def mp(r):
             return ("%.3f (%.2f)" % (float(r[5]), float(r[6]))) if r else "-"
+
+        def each(rs, fmt):
+            return fmt(rs[0][1]) if rs[0][0] == "" else ", ".join("%s %s" % (m, fmt(r)) for m, r in rs)
         cells = [b, "all cells" if b == "allcells" else "synthesis's choice" if b == "rtlpipe" else f, st[1], st[3], st[2], st[4], st[5]]
-        cells += [x for r in sta for x in (sl(r), mp(r))] + [energy(b, f)]
+        cells += [x for rs in sta for x in (each(rs, sl), each(rs, mp))] + [energy(b, f)]
         lines.append("| " + " | ".join(cells) + " |")
 lines.append("")
 # the checker's verdict per block (clock clk; derived clocks per flop instance)
