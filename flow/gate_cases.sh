@@ -26,9 +26,10 @@
 #   spec-typed-sdc         a hand-written SDC constraint: found
 #   spec-malformed         a malformed specification: the reader stops naming the file and line
 #   spec-modes-sdc         a block with two modes (tests/cases/spec/modes.toml): each mode's signoff SDC carries
-#                          that mode's edges, the ORFS SDC the build mode's, the period read from period_from
-#                          (500 ps: 0.5 ns); a mode the block does not have, or a mode for a block without
-#                          modes: refused, named
+#                          that mode's edges, the ORFS SDC the build mode's (the clock CTS takes, before_cts;
+#                          the other in the derived SDC alone), the period read from period_from (500 ps:
+#                          0.5 ns); a mode the block does not have, or a mode for a block without modes:
+#                          refused, named
 #   spec-modes-edges-missing   a generated clock without edges for one of the modes: stops naming file and line
 #   spec-modes-build-unknown   a build_mode that is not one of the modes: stops naming file and line
 #   spec-period-from-bad   period_from naming a key that is not a time (no _ps/_ns): stops naming file and line
@@ -180,8 +181,10 @@ msdc spec-modes-sdc m0 --signoff --mode m0 && msdc spec-modes-sdc m1 --signoff -
   && grep -qx 'create_generated_clock -name half -source \[get_ports clk\] -edges {1 5 9} \[get_pins u_div/Q\]' "$out/m0.sdc" \
   && grep -qx 'create_generated_clock -name half -source \[get_ports clk\] -edges {1 5 11} \[get_pins u_div/Q\]' "$out/m1.sdc" \
   && grep -qx 'create_generated_clock -name quarter -source \[get_pins u_div/Q\] -master_clock half -edges {3 5 7} \[get_pins u_cnt/Q\]' "$out/m1.sdc" \
-  && grep -qx 'set clk_period 0.5' "$out/m1.sdc" && grep -qx 'set clk_period 0.5' "$out/orfs.sdc" && ! grep -q generated "$out/orfs.sdc" \
-  && grep -q -- '-edges {1 5 9}' "$out/derived.sdc" && ! msdc spec-modes-sdc m2 --signoff --mode m2 \
+  && grep -qx 'set clk_period 0.5' "$out/m1.sdc" && grep -qx 'set clk_period 0.5' "$out/orfs.sdc" \
+  && [ "$(grep -c generated "$out/m1.sdc")" = 2 ] && [ "$(grep -c generated "$out/orfs.sdc")" = 1 ] \
+  && grep -q -- '-name half .*-edges {1 5 9}' "$out/orfs.sdc" && ! grep -q -- '-name half' "$out/derived.sdc" \
+  && grep -q -- '-name quarter .*-edges {3 5 7}' "$out/derived.sdc" && ! msdc spec-modes-sdc m2 --signoff --mode m2 \
   && has spec-modes-sdc 'block.demo has no mode m2 (modes: m0, m1)' && ! [ -e "$out/m2.sdc" ] \
   && ! EVF_SPEC=$M python3 flow/spec.py sdc demo "$out/x.sdc" --signoff --mode m0 --mode m1 >> "$out/spec-modes-sdc.txt" 2>&1 \
   && ! python3 flow/spec.py sdc prbs7 "$out/p.sdc" --signoff --mode m0 >> "$out/spec-modes-sdc.txt" 2>&1 \

@@ -321,8 +321,9 @@ SDC_KINDS = ("orfs", "signoff", "derived")
 
 
 def sdc_text(name, S, kind, mode=None):
-    """The block's SDC. kind "orfs": the clock, I/O delays, input transition, load, derates and design
-    limits (ORFS's SDC_FILE); "derived": the generated clocks and the I/O delays stated against them alone
+    """The block's SDC. kind "orfs": the clock, the generated clocks ORFS's clock tree synthesis takes
+    (before_cts = true), I/O delays, input transition, load, derates and design limits (ORFS's SDC_FILE);
+    "derived": the other generated clocks and the I/O delays stated against generated clocks alone
     (ORFS reads them once the clock tree exists, flow/orfs/post_cts.tcl: its clock_tree_synthesis cannot take
     them); "signoff": the first followed by the second (the signoff STA). A block with no generated clock
     has a "derived" file of comments only. A block with modes is written in `mode` (default: its
@@ -346,15 +347,17 @@ def sdc_text(name, S, kind, mode=None):
         L = [f"# {ln}" for ln in b["note"].splitlines()]
         L.append(f"# written by flow/spec.py from {REL} (block.{name}{in_mode}){', signoff' if kind == 'signoff' else ', for ORFS'}: do not edit")
     if kind != "derived":
-        L += _sdc_base(name, b, block_period_ns(name, S))
+        L += _sdc_base(name, b, block_period_ns(name, S), mode)
     if kind != "orfs":
         L += _sdc_derived(b, mode)
     return "\n".join(L) + "\n"
 
 
-def _sdc_base(name, b, period_ns):
+def _sdc_base(name, b, period_ns, mode=None):
     L = [f"set clk_period {num(period_ns)}",
          f"create_clock -name {b['clock_port']} -period $clk_period {_ports(b['clock_port'])}"]
+    # generated clocks ORFS's clock_tree_synthesis takes (before_cts = true: ser8div's bit clock at the divider's Q)
+    L += _generated([g for g in b.get("generated_clocks", []) if g.get("before_cts")], mode)
     for i in b.get("inputs", []):
         L.append(f"set_input_delay {num(i['delay_ns'])} -clock {b['clock_port']} {_ports(i['ports'])}")
     for o in b.get("outputs", []):
@@ -369,9 +372,9 @@ def _sdc_base(name, b, period_ns):
     return L
 
 
-def _sdc_derived(b, mode=None):
+def _generated(clocks, mode):
     L = []
-    for g in b.get("generated_clocks", []):
+    for g in clocks:
         if "edges" in g:
             e = g["edges"][mode] if isinstance(g["edges"], dict) else g["edges"]
             # from a port (the block's clock), or from the pin of another generated clock (its master)
@@ -382,6 +385,11 @@ def _sdc_derived(b, mode=None):
         else:
             L.append(f"create_generated_clock -name {g['name']} -master_clock {g['master_clock']} "
                      f"-source [get_pins {g['source_pin']}] -divide_by {g['divide_by']} {_ports(g['port'])}")
+    return L
+
+
+def _sdc_derived(b, mode=None):
+    L = _generated([g for g in b.get("generated_clocks", []) if not g.get("before_cts")], mode)
     for i in b.get("clocked_inputs", []):
         fall = " -clock_fall" if i.get("clock_fall") else ""
         L.append(f"set_input_delay -max {num(i['max_ns'])} -clock {i['clock']}{fall} {_ports(i['ports'])}")

@@ -27,6 +27,7 @@ name = "half"
 source_port = "clk"
 edges = { m0 = [1, 5, 9], m1 = [1, 5, 11] }
 pin = "u_div/Q"
+before_cts = true
 [[block.demo.generated_clocks]]
 name = "quarter"
 master_clock = "half"

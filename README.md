@@ -105,9 +105,12 @@ designs/` for its values typed again outside comments.
   every stage beside its counts (reported, never gated) and those of the run before the cut
   (`reports/ci-stages-before.tsv`).
 - The STA gate of every block (`flow/orfs/sta_gate.sh`) compares OpenSTA's unrounded setup and hold slack
-  with zero at each corner and allows no max slew, max capacitance or max fanout violation.
+  with zero at each corner and allows no max slew, max capacitance or max fanout violation. A block with
+  modes (`block.<name>.modes` of the specification: `ser8div`'s two moduli) is built once, in its build mode,
+  and analysed in every mode at each corner; the corner's item passes only when every analysis does.
 - The gate's own cases (`make gate-check`, `make sta-gate-check`) sit just inside and just past each of
-  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, a release with one open row,
+  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, one failing analysis of a block
+  with modes (either one) or one missing, a release with one open row,
   a scope item with no result and no row, a row for an item that passes, a value of the specification
   typed again, a malformed specification.
 
@@ -137,10 +140,11 @@ designs/` for its values typed again outside comments.
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
 | `make char-check`, `liberty-check`, `liberty-arc-check` | one clock-to-Q arc per cell re-simulated against the table and the Liberty (10 %); OpenSTA reads both Liberty files |
 | `make sta-tran-check` | every setup/hold `rise_constraint`/`fall_constraint` table of both Liberty files checked by OpenSTA against ngspice on the extracted netlist (`flow/liberty/sta_tran.py`, written without `crates/charz`): at the four corners of each table (smallest and largest data and clock transition, ideal ramps on the pins), the data edge placed 5 ps inside and 5 and 15 ps outside the table's entry, in every state of the other data inputs; OpenSTA's met/violated at those transitions must match the transient's pass/fail everywhere (`reports/sta-tran.md`); then five damaged copies of the tables must be caught; `make sta-tran-unit`: the unit tests of its table reader, placement, step caps and damages (`flow/liberty/sta_tran_test.py`) |
-| `make designs` | `allcells`, `prbs7`, `ser8`, `des8`, `rtlpipe`, `prbs15`, `prbs31` (every block whose constraints the specification states) through OpenROAD-flow-scripts with kit buffers (NUM_CORES=2 and OR_SEED=42 stated in `mk/designs.mk`) (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
+| `make designs` | `allcells`, `prbs7`, `ser8`, `des8`, `rtlpipe`, `prbs15`, `prbs31`, `ser8div` (every block whose constraints the specification states) through OpenROAD-flow-scripts with kit buffers (NUM_CORES=2 and OR_SEED=42 stated in `mk/designs.mk`) (`FLOP=sg13g2_dfrbpq_1` for the kit-flop build); `make designs-check` runs kit DRC/LVS, STA (typ, slow; every block), gate-level benches and the extracted prbs7 transient (`design-tran-prbs7`, bit by bit against the gate-level sequence); `make designs-report` builds the kit-flop row too and writes `reports/demonstrators.md`; `design-rules-<block>` (rule checker on each block's transistor netlist) is in `designs-check` |
 | `make footprint-check` | drive swapping under ORFS's `MATCH_CELL_FOOTPRINT = 1` (platform ihp-sg13g2): OpenROAD reads the kit LEF and Liberty and ours at each characterised corner; `report_equiv_cells -match_cell_footprint` of every cell of ours must list its family's drives (the name without the drive, read from the Liberty) and no cell of another family (E-TSPC and TSPC flops are equivalent in function and pins: only the footprint keeps them apart), every cell must carry its family as `cell_footprint` and every report line must parse; the resizer (ORFS's `repair_design_helper`, `repair_timing_helper -setup`) must make `evf_tspc_1` driving six kit inverters (`flow/footprint/upsize_block.v`) `evf_tspc_2` where only a faster drive meets the required time; then its own cases on copies (`tests/cases/footprint/*.patch`, see Damaged copies); `build/footprint/committed/report.txt` |
 | `make designs-map` | `rtlpipe` is plain RTL (a pipeline of 64 rising-edge and 16 falling-edge registers with synchronous reset and enable, no cell instantiated) whose `config.mk` takes the library from `views/evalflop.mk` alone; `flow/orfs/flop_map.py` finds every register bit of the RTL (listed by Yosys from the RTL alone) in the synthesised and the routed netlist: rising-edge bits on `flow.block_flop` (routed: its `cell_footprint` family), falling-edge bits on the choice `views/lib/dont_use.tsv` leaves to synthesis (the winner behind one clock inverter while a row keeps `evf_etspcf_1` off), no other storage cell, none with a reset or enable pin; `design-map-planted` synthesises it through a copy of `views/evalflop.mk` without `DONT_USE_CELLS` (`tests/cases/flopmap/no-dont-use.patch`), which the check must fail; `design-map-cases` runs the check's own cases (`tests/cases/flopmap/`); `design-sim-rtlpipe` (in `designs-check`) runs the routed netlist beside its RTL in Icarus (`verilog/tb/tb_rtlpipe.v`, fixed-seed random reset, enable and data, outputs compared after every clock edge) |
 | `make prbs-proof`, `prbs-damage` | `prbs15` (x^15 + x^14 + 1) and `prbs31` (x^31 + x^28 + 1), built as `prbs7` (seed of ones loaded through kit muxes): their gate-level bench (`design-sim-<block>`, in `designs-check`; `verilog/tb/tb_prbsn.v`) compares the routed netlist with a reference `flow/designs/prbs.py` writes from the specification's polynomial by its recurrence (prbs15: the whole period, and the first 15 bits must recur first after exactly 32767 bits; prbs31: the first 100 000 bits); `prbs-proof` proves each polynomial primitive (the order of x modulo it is 2^n - 1: prbs31's period is proven, not simulated) and must refuse it with its tap moved one place down; `prbs-damage` runs the bench on the RTL as written (must pass) and on copies with the tap moved or a seed of zeros (`tests/cases/prbs/*.patch`; must fail) |
+| `make design-sim-ser8div`, `ser8div-damage`, `design-tran-ser8div` | `ser8div` is `ser8` (its RTL read through an include, instanced as `u_ser`) clocked from the divide-by-4/5 cell `evf_tspcdiv45_1` (instanced by hand as `u_div`): `clk` is the input clock at `bench.divider.block_input_period_ps` (500 ps), the divider's Q the bit clock (2.0 ns with `mc` = 0, 2.5 ns with `mc` = 1). Its SDCs (`block.ser8div`) state the bit clock as a generated clock at `u_div/Q` (`-edges {1 5 9}` with `mc` = 0, `{1 5 11}` with `mc` = 1) and ser8's c2/c4/c8/wclk on it; one routed build constrained with `mc` = 0, the faster bit clock, and the signoff STA in both moduli at tt and ss (`mc` a timed input of the divider in both, its setup and hold against `clk`), each analysis passing on its own. `design-sim-ser8div` (in `designs-check`): the routed block and the routed `des8` in one Icarus bench (`verilog/tb/tb_ser8div.v`, the divider's Verilog model with its phase set through the hierarchy) once per modulus: every bit period 4 or 5 input periods, high 2, and 160 random words bit-exact through ser8div -> des8; `ser8div-damage` runs it on the RTL (must pass) and on copies with the divider's MC tied low and the word rotated by one bit (`tests/cases/ser8div/*.patch`, must fail, each on what it breaks); `design-tran-ser8div` (in `designs-check`): the routed block extracted by Magic, then one ngspice transient at tt of the divider's own extraction (`build/pex`) on the block's first clock stage (its Q on the extracted bit-clock net with the cells on it, its CK on the extracted clk net; `flow/designs/ser8div_tran.py`), `mc` 0 then 1, every output period counted in input periods; `ser8div-tran-unit` tests that count on waveforms just inside and past each limit |
 | `make cargo-test` | the crates' unit and property tests (GDS read-back with gds21, netlist reader, rule-checker cases) |
 | `make open-check`, `gate-check`, `sta-gate-check` | the open list against the reports and the scope; the gate's own cases (see The gate) |
 | `make spec-check` | no value of `spec/evalflop.toml` typed again in the flows (`flow/spec_check.py`) |
@@ -192,7 +196,8 @@ cross-family equivalence), `evf_tspc_1`'s footprint removed, a syntax error, the
 line of a form its reader does not know; beside them the committed files pass through the same copy and run.
 The PRBS bench takes copies of the prbs15 and prbs31 RTL with the feedback tap moved one place down
 (x^14 to x^13, x^28 to x^27) and with a seed of zeros (stuck at 0), and the primitivity proof the moved
-polynomials.
+polynomials. The ser8div bench takes copies of its RTL with the divider's MC tied low (caught by the bit-clock
+count of the run with `mc` = 1) and with the word rotated by one bit into ser8 (caught by the words out of des8).
 Beside the cells, a copy of `views/evalflop.mk` without its `DONT_USE_CELLS` line (`tests/cases/flopmap/no-dont-use.patch`) through which
 `rtlpipe` is synthesised: the flop mapping check must fail and name a register bit mapped to another cell.
 
