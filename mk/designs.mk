@@ -218,12 +218,13 @@ EXPECT += $(foreach d,$(BLOCKS),designs/flow_$(d)_$(FLOP) designs-drc/block_$(d)
   $(foreach d,$(RTL_SIMS),designs-sim/$(d)_$(FLOP)) designs-tran/prbs7_$(FLOP) $(foreach d,$(patsubst design-rules-%,%,$(RULES_GATED)),designs-rules/$(d)_$(FLOP))
 
 # The STA gate's own cases (flow/orfs/sta_gate_cases.sh on tests/cases/sta/): a slack of -0.0004 ns, a max
-# slew, capacitance or fanout violation, a crash before the summary must fail; +0.0004 ns must pass; a block
+# slew, capacitance or fanout violation, a minimum pulse width 0.0004 ns above the clock's pulses, a crash
+# before the summary must fail; +0.0004 ns of slack and a pulse width 0.0004 ns below them must pass; a block
 # with modes fails when one of its analyses fails (either one) or has no summary.
 .PHONY: sta-gate-check
 TEST_TARGETS += sta-gate-check
 STA_GATE_CASES := clean setup-minus-0p4ps setup-plus-0p4ps hold-minus-0p4ps hold-plus-0p4ps max-slew max-capacitance \
-  max-fanout no-summary modes-all-pass modes-second-fails modes-first-fails modes-one-missing
+  max-fanout min-pulse-width-minus-0p4ps min-pulse-width-plus-0p4ps no-summary modes-all-pass modes-second-fails modes-first-fails modes-one-missing
 EXPECT += $(addprefix sta-gate/,$(STA_GATE_CASES))
 sta-gate-check:
 	@flow/orfs/sta_gate_cases.sh $(BUILD)/sta-gate

@@ -6,7 +6,8 @@
 # summary carries) OUT (summary line file). The summary holds the slacks unrounded (the gate,
 # flow/orfs/sta_gate.sh, compares them with the same limits: a slack printed with 3 decimals reads -0.000 at
 # -0.4 ps) and the counts of max slew, max capacitance and max fanout violations against the limits of the
-# Liberty files and the SDC.
+# Liberty files and the SDC, and of minimum pulse width violations against the Liberty's min_pulse_width
+# constraints (the kit flops' clock and reset pins, our divider's CK) and the SDC's, as OpenSTA judges them.
 set spec_py [file join [file dirname [file normalize [info script]]] .. spec.py]
 set setup_lim [exec python3 $spec_py get limit.setup_slack_ns]
 set hold_lim [exec python3 $spec_py get limit.hold_slack_ns]
@@ -33,13 +34,20 @@ apply_period $stated
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+# the worst minimum pulse width check (to the fs), then every violation, counted
+report_check_types -min_pulse_width -verbose -digits 6
+sta::redirect_string_begin
+report_check_types -min_pulse_width -violators
+set mpw_text [sta::redirect_string_end]
+puts $mpw_text
+set n_mpw [regexp -all {\(VIOLATED\)} $mpw_text]
 set s_max [sta::time_sta_ui [sta::worst_slack_cmd max]]
 set s_min [sta::time_sta_ui [sta::worst_slack_cmd min]]
 set n_slew [sta::max_slew_violation_count]
 set n_cap [sta::max_capacitance_violation_count]
 set n_fanout [sta::max_fanout_violation_count]
 puts "stated period $stated ns: worst setup slack $s_max ns, worst hold slack $s_min ns"
-puts "violations at the stated period: max slew $n_slew, max capacitance $n_cap, max fanout $n_fanout"
+puts "violations at the stated period: max slew $n_slew, max capacitance $n_cap, max fanout $n_fanout, min pulse width $n_mpw"
 # bisection for the smallest period meeting the setup and hold limits (hold does not depend on it here except
 # through the generated clocks' edges, so both are checked)
 # Each bisection point is judged by the majority of three periods p - 0.1 ps, p, p + 0.1 ps: OpenSTA
@@ -63,8 +71,8 @@ for {set i 0} {$i < 14} {incr i} {
 set fmax [expr {1.0 / $hi}]
 puts [format "min period %.3f ns (fmax %.2f GHz)" $hi $fmax]
 set f [open $::env(OUT) w]
-# columns: top corner stated_ns setup_slack_ns hold_slack_ns min_period_ns fmax_ghz slew_viol cap_viol fanout_viol
-puts $f [format "%s\t%s\t%s\t%.17g\t%.17g\t%.6f\t%.4f\t%d\t%d\t%d" $::env(TOP) $::env(CORNER) $stated $s_max $s_min $hi $fmax \
-  $n_slew $n_cap $n_fanout]
+# columns: top corner stated_ns setup_slack_ns hold_slack_ns min_period_ns fmax_ghz slew_viol cap_viol fanout_viol mpw_viol
+puts $f [format "%s\t%s\t%s\t%.17g\t%.17g\t%.6f\t%.4f\t%d\t%d\t%d\t%d" $::env(TOP) $::env(CORNER) $stated $s_max $s_min $hi $fmax \
+  $n_slew $n_cap $n_fanout $n_mpw]
 close $f
 file delete $::env(OUT).sdc

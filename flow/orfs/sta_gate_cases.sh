@@ -10,6 +10,9 @@
 #   max-slew                  set_max_transition below every slew of the block: fails
 #   max-capacitance           set_max_capacitance below every net's load: fails
 #   max-fanout                set_max_fanout below the fanout of one: fails
+#   min-pulse-width-minus-0p4ps  a minimum pulse width on the flops' clock pins 0.0004 ns above the clock's
+#                             half period (their high and low times): fails
+#   min-pulse-width-plus-0p4ps   ... 0.0004 ns below it: passes
 #   no-summary                STA crashed before writing its summary: fails
 # A block with modes (block.<name>.modes) is gated on one summary per mode (its analyses at one corner), which
 # must all pass; on the summaries above:
@@ -45,7 +48,7 @@ expect() {
   echo "sta-gate $name: gate $got (expected $want) -> $st"
 }
 sta_run clean ""
-expect clean pass '$8 == 0 && $9 == 0 && $10 == 0'
+expect clean pass '$8 == 0 && $9 == 0 && $10 == 0 && $11 == 0'
 setup=$(cut -f4 "$out/clean.tsv" 2>/dev/null); hold=$(cut -f5 "$out/clean.tsv" 2>/dev/null)
 if [ -n "$setup" ] && [ -n "$hold" ]; then
   for d in minus plus; do
@@ -64,6 +67,14 @@ sta_run max-capacitance "set_max_capacitance 0.00001 [current_design]"
 expect max-capacitance fail '$9 > 0' 
 sta_run max-fanout "set_max_fanout 0.5 [current_design]"
 expect max-fanout fail '$10 > 0' 
+# the clock's high and low times at the flops' clock pins (straight from the port, no parasitics): half its period
+half=$(awk '$1 == "set" && $2 == "clk_period" {printf "%.12f", $3 / 2}' tests/cases/sta/tiny.sdc)
+for d in minus plus; do
+  case $d in minus) off=0.0004 want=fail cond='$11 > 0' ;; plus) off=-0.0004 want=pass cond='$11 == 0' ;; esac
+  w=$(awk -v h="$half" -v o="$off" 'BEGIN {printf "%.12f", h + o}')
+  sta_run min-pulse-width-$d-0p4ps "set_min_pulse_width $w [get_pins {f1/CLK f2/CLK}]"
+  expect min-pulse-width-$d-0p4ps $want "$cond"
+done
 # a crash before the summary: the gate reads a file that is not there
 rm -f "$out/no-summary.tsv"; : > "$out/no-summary.rpt"
 expect no-summary fail

@@ -105,11 +105,13 @@ designs/` for its values typed again outside comments.
   every stage beside its counts (reported, never gated) and those of the run before the cut
   (`reports/ci-stages-before.tsv`).
 - The STA gate of every block (`flow/orfs/sta_gate.sh`) compares OpenSTA's unrounded setup and hold slack
-  with zero at each corner and allows no max slew, max capacitance or max fanout violation. A block with
+  with zero at each corner and allows no max slew, max capacitance, max fanout or minimum pulse width violation
+  (the Liberty's `min_pulse_width` constraints: the kit flops' and our divider's clock pins). A block with
   modes (`block.<name>.modes` of the specification: `ser8div`'s two moduli) is built once, in its build mode,
   and analysed in every mode at each corner; the corner's item passes only when every analysis does.
 - The gate's own cases (`make gate-check`, `make sta-gate-check`) sit just inside and just past each of
-  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, one failing analysis of a block
+  these limits: a crashed check, a slack of -0.0004 ns, a max-slew violation, a minimum pulse width 0.0004 ns
+  over the clock's pulses, one failing analysis of a block
   with modes (either one) or one missing, a release with one open row,
   a scope item with no result and no row, a row for an item that passes, a value of the specification
   typed again, a malformed specification.
