@@ -12,14 +12,17 @@ import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import ser8div_tran as st  # noqa: E402
 import rawfile  # noqa: E402
+import spec  # noqa: E402
 
-T = 0.5e-9          # input period
-VDD = 1.2
-N0 = N1 = 8
-W = 2               # warm-up input periods
+# the bench's own input period, supply, counts and warm-up (spec/evalflop.toml)
+T = spec.sec(spec.block_period_ns("ser8div", spec.load()), "ns")
+VDD = spec.corner("tt")["vdd_v"]
+N0, N1 = spec.get("bench.ser8div_tran.mc0_periods"), spec.get("bench.ser8div_tran.mc1_periods")
+W = spec.get("bench.divider.warmup_cycles")
 
 
 def wave(lengths, highs=None, lag=0.27, top=VDD, bottom=0.0, change_after=N0 + 1):
