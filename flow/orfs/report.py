@@ -21,9 +21,12 @@ STA_CORNERS = spec.flow_corners("block_sta")
 TT = spec.corner("tt")
 TRAN = spec.get("bench.prbs7_tran")
 PRBS7_GHZ = 1 / spec.get("block.prbs7.period_ns")
-# the generated clocks of each block's signoff SDC (block.<name>.generated_clocks), e.g. "ser8 c2/c4, des8 c8"
-DERIVED = ", ".join("%s %s" % (b, "/".join(g["name"] for g in spec.get("block")[b]["generated_clocks"]))
-                    for b in BLOCKS if spec.get("block")[b].get("generated_clocks"))
+# the generated clocks of each block's signoff SDC (block.<name>.generated_clocks), e.g. "ser8 c2/c4, des8 c8": those
+# ORFS reads after CTS, and those its clock tree synthesis takes (before_cts)
+DERIVED = ", ".join("%s %s" % (b, "/".join(g["name"] for g in spec.get("block")[b]["generated_clocks"] if not g.get("before_cts")))
+                    for b in BLOCKS if any(not g.get("before_cts") for g in spec.get("block")[b].get("generated_clocks", [])))
+BEFORE_CTS = ", ".join("%s %s" % (b, "/".join(g["name"] for g in spec.get("block")[b]["generated_clocks"] if g.get("before_cts")))
+                       for b in BLOCKS if any(g.get("before_cts") for g in spec.get("block")[b].get("generated_clocks", [])))
 
 
 # the blocks whose signoff STA runs in more than one mode (block.<name>.modes)
@@ -44,7 +47,8 @@ lines = ["# Demonstrators placed and routed by OpenROAD (ORFS, ihp-sg13g2)", "",
          "ours; 'slack' = worst setup / hold slack at the block's stated clock (SDC), 'min period' = smallest clk",
          "period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). The",
          "signoff SDC's generated clocks (%s) are given to ORFS once its clock tree exists" % DERIVED,
-         "and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree only.",
+         "and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree%s."
+         % (" and those of the generated clocks ORFS's SDC states (%s)" % BEFORE_CTS if BEFORE_CTS else " only"),
          "A block with modes (%s) is built in its build mode and signed off in each: its STA cells give each mode's"
          % ", ".join("%s: %s, built in %s" % (b, " / ".join(spec.block_modes(b, spec.load())[0]),
                                              spec.block_modes(b, spec.load())[1]) for b in MODED),

@@ -5,8 +5,10 @@ Cells: every instance but fill cells (kit buffers, clock buffers, ties, muxes in
 the cells' LEF SIZE. STA: OpenSTA, routed netlist + OpenRCX SPEF, propagated clocks, kit Liberty plus
 ours; 'slack' = worst setup / hold slack at the block's stated clock (SDC), 'min period' = smallest clk
 period with setup and hold slack >= 0 (bisection; I/O delays held fixed; fmax = 1 / min period). The
-signoff SDC's generated clocks (ser8 c2/c4/c8/wclk, des8 c8) are given to ORFS once its clock tree exists
-and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree only.
+signoff SDC's generated clocks (ser8 c2/c4/c8/wclk, des8 c8, ser8div c2/c4/c8/wclk) are given to ORFS once its clock tree exists
+and its timing repair runs again with them (flow/orfs/post_cts.tcl); CTS itself builds the clk tree and those of the generated clocks ORFS's SDC states (ser8div bclk).
+A block with modes (ser8div: mc0 / mc1, built in mc0) is built in its build mode and signed off in each: its STA cells give each mode's
+figures by name (block.<name>.modes of the specification).
 Our Liberty's setup/hold constraints are checked by OpenSTA against transient simulation (make sta-tran-check).
 Energy/bit (prbs7 only): one ngspice transient of the Magic extraction (C-only) of the routed merged GDS,
 mos_tt 1.20 V 25 C, pre_layout=0, clk at the stated 1 GHz through a kit sg13g2_inv_1, prbs into a kit
@@ -16,8 +18,8 @@ equal the gate-level simulation's (flow/designs/prbs7_tran.py).
 
 | block | flop | cells | flops | cell area um2 | flop area um2 | core um2 | tt slack setup / hold @ stated (ns) | tt min period ns (fmax GHz) | ss slack setup / hold (ns) | ss min period ns (fmax GHz) | energy/bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| prbs7 | evf_tspc_1 | 30 | 7 | 479.00 | 190.51 | 11583.1 | 0.413 / 0.142 @ 1.000 | 0.587 (1.70) | 0.119 / 0.183 @ 1.000 | 0.881 (1.13) | 229.0 fJ |
-| prbs7 | sg13g2_dfrbpq_1 | 36 | 7 | 658.63 | 342.92 | 11583.1 | 0.427 / 0.183 @ 1.000 | 0.573 (1.75) | 0.121 / 0.230 @ 1.000 | 0.879 (1.14) | 340.5 fJ |
+| prbs7 | evf_tspc_1 | 30 | 7 | 479.00 | 190.51 | 11583.1 | 0.413 / 0.142 @ 1.000 | 0.587 (1.70) | 0.119 / 0.183 @ 1.000 | 0.881 (1.13) | 346.8 fJ |
+| prbs7 | sg13g2_dfrbpq_1 | 36 | 7 | 658.63 | 342.92 | 11583.1 | 0.427 / 0.183 @ 1.000 | 0.573 (1.75) | 0.121 / 0.230 @ 1.000 | 0.879 (1.14) | 508.8 fJ |
 | ser8 | evf_tspc_1 | 53 | 18 | 883.61 | 489.89 | 11583.1 | 0.388 / 0.192 @ 1.000 | 0.612 (1.63) | 0.044 / 0.314 @ 1.000 | 0.956 (1.05) | - |
 | ser8 | sg13g2_dfrbpq_1 | 69 | 18 | 1393.46 | 883.61 | 11583.1 | 0.309 / 0.089 @ 1.000 | 0.691 (1.45) | -0.092 / 0.082 @ 1.000 | 1.092 (0.92) | - |
 | des8 | evf_tspc_1 | 56 | 19 | 849.14 | 517.10 | 11583.1 | 0.254 / 0.066 @ 1.000 | 0.540 (1.85) | 0.128 / 0.106 @ 1.000 | 0.873 (1.15) | - |
@@ -28,6 +30,8 @@ equal the gate-level simulation's (flow/designs/prbs7_tran.py).
 | prbs15 | sg13g2_dfrbpq_1 | 73 | 15 | 1364.43 | 734.83 | 11583.1 | 0.417 / 0.254 @ 1.000 | 0.584 (1.71) | 0.147 / 0.344 @ 1.000 | 0.853 (1.17) | - |
 | prbs31 | evf_tspc_1 | 115 | 31 | 1881.53 | 843.70 | 11583.1 | 0.388 / 0.100 @ 1.000 | 0.612 (1.63) | 0.088 / 0.103 @ 1.000 | 0.912 (1.10) | - |
 | prbs31 | sg13g2_dfrbpq_1 | 146 | 31 | 2768.77 | 1518.65 | 11583.1 | 0.367 / 0.224 @ 1.000 | 0.633 (1.58) | 0.050 / 0.299 @ 1.000 | 0.950 (1.05) | - |
+| ser8div | evf_tspc_1 | 57 | 18 | 1048.72 | 497.15 | 11583.1 | mc0 0.333 / 0.080 @ 0.500, mc1 0.333 / 0.080 @ 0.500 | mc0 0.167 (5.98), mc1 0.167 (5.98) | mc0 0.288 / 0.067 @ 0.500, mc1 0.288 / 0.067 @ 0.500 | mc0 0.234 (4.26), mc1 0.212 (4.72) | - |
+| ser8div | sg13g2_dfrbpq_1 | 73 | 18 | 1538.61 | 885.43 | 11583.1 | mc0 0.341 / 0.071 @ 0.500, mc1 0.341 / 0.071 @ 0.500 | mc0 0.159 (6.28), mc1 0.159 (6.28) | mc0 0.303 / 0.051 @ 0.500, mc1 0.303 / 0.051 @ 0.500 | mc0 0.249 (4.02), mc1 0.199 (5.02) | - |
 
 Composition-rule checker (`evalflop rules`, clock clk) on each block's transistor netlist (block CDL from
 write_cdl + cdl/ + kit CDL), evf_tspc_1 build; details in build/reports/designs/rules_<block>_<flop>.txt:
@@ -40,6 +44,7 @@ write_cdl + cdl/ + kit CDL), evf_tspc_1 build; details in build/reports/designs/
 | rtlpipe | PASS | 1371 chains obey r1-r5, exception re applied 500x |
 | prbs15 | PASS | 50 chains obey r1-r5, exception re applied 31x |
 | prbs31 | PASS | 98 chains obey r1-r5, exception re applied 63x |
+| ser8div | PASS | 88 chains obey r1-r5, exception re applied 43x |
 
 Rows per block: the evalflop flop (evf_tspc_1) and the kit flop built the same way (`make designs FLOP=sg13g2_dfrbpq_1`, its RESET_B tied high).
 
