@@ -34,8 +34,10 @@ $(foreach c,$(EVF_CORNERS),$(if $(filter $(c),$(EVALFLOP_CORNERS)),,$(error corn
 # short once the hold rise/fall constraints were named the Liberty way.
 export HOLD_SLACK_MARGIN = $(EVF_HOLD_MARGIN)
 
-# The generated clocks of the signoff STA (ser8 c2/c4/c8/wclk, des8 c8, at counter flops' Q pins) are not
-# in SDC_FILE: OpenROAD's clock_tree_synthesis dies (signal 11) on them. A block whose EVF_DERIVED_SDC holds
+# The generated clocks of the signoff STA at counter flops' Q pins (ser8 c2/c4/c8/wclk, des8 c8, and ser8's
+# within ser8div) are not in SDC_FILE: OpenROAD's clock_tree_synthesis dies (signal 11) on ser8's and des8's.
+# ser8div's bit clock bclk, at the divider cell's Q, is in it (block.ser8div, before_cts): CTS builds its
+# tree. A block whose EVF_DERIVED_SDC holds
 # constraints reads them right after CTS (flow/orfs/post_cts.tcl: a last repair_design while their nets are
 # data nets, then the generated clocks, propagated, and setup/hold repair again with HOLD_SLACK_MARGIN,
 # detailed placement), so 4_cts.sdc and every later stage (global route's repair_timing, the final SDC)
