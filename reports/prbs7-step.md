@@ -1,5 +1,14 @@
 # prbs7 extracted transient: time step study
 
+**Measured on a misplaced extraction.** Every run below read a netlist whose capacitors flow/magic/extract.sh
+had all moved into the first subcircuit of the file, a kit buffer's (the script sorted them across the whole
+file; since 375443b it sorts them within each subcircuit). With each capacitor where Magic wrote it, the
+committed deck (20 ps, trtol 1) gives 346.77 fJ/bit (8,238 accepted points, 160 s of one core) and a 5 ps
+step with ngspice's default trtol 345.92 fJ/bit (27,275 points, 394 s), 0.85 fJ apart, beyond the 0.5 fJ the
+figure is stated to; 128 of 128 bits equal the gate-level sequence in both (tt, the routed evf_tspc_1 prbs7
+of ea5e791, one core of an AMD EPYC each). The study below has not been repeated on the corrected
+extraction: its step, tolerance and resolution are those chosen on the misplaced one.
+
 The transient of the extracted prbs7 block (`make design-tran-prbs7`, flow/designs/prbs7_tran.py) checks
 the block's output bit for bit against the gate-level sequence and gives the energy/bit published in
 reports/demonstrators.md. This study chose its `.tran` step and truncation-error factor
