@@ -237,8 +237,9 @@ sta-gate-check:
 $(call rundir,prbs7)/pex/prbs7.spice: $(call rundir,prbs7)/flow.stamp flow/magic/extract.sh flow/magic/extract.tcl
 	@rm -f $@; if [ -f $(call res,prbs7)/6_final.gds ]; then flow/stagetime.sh "pex block prbs7 $(FLOP)" \
 	  flow/magic/extract.sh $(call res,prbs7)/6_final.gds prbs7 $(@D) || true; fi
-# The transient (several minutes) reruns only when the netlist, the script or the gate-level sequence
-# changed (the bench rewrites gate_seq.txt only when its content differs); the result is written each time.
+# The transient (several minutes) reruns only when the netlist, the script, the specification (its corner,
+# the block's period and [bench.prbs7_tran]: step, trtol) or the gate-level sequence changed (the bench
+# rewrites gate_seq.txt only when its content differs); the result is written each time.
 # In the gate's main pass (TEST_PREPPED=1) the sequence was made by the TEST_PREP pass just before: a phony
 # prerequisite here would make the transient wait for make's next walk over all goals (it started at
 # 1606 s of a 2-core run instead of ~250 s); design-sim-prbs7 still runs and records its result.
@@ -248,7 +249,8 @@ $(call rundir,prbs7)/gate_seq.txt: design-sim-prbs7
 else
 $(call rundir,prbs7)/gate_seq.txt: ;
 endif
-$(call rundir,prbs7)/tran/summary.tsv: $(call rundir,prbs7)/pex/prbs7.spice $(call rundir,prbs7)/gate_seq.txt flow/designs/prbs7_tran.py
+$(call rundir,prbs7)/tran/summary.tsv: $(call rundir,prbs7)/pex/prbs7.spice $(call rundir,prbs7)/gate_seq.txt flow/designs/prbs7_tran.py \
+    $(SPEC)
 	@d=$(call rundir,prbs7); rm -rf $$d/tran; mkdir -p $$d/tran; \
 	if [ -f $$d/pex/prbs7.spice ] && [ -f $$d/gate_seq.txt ]; then flow/stagetime.sh "tran block prbs7 $(FLOP)" \
 	  $(PYTHON_EXE) flow/designs/prbs7_tran.py $$d/pex/prbs7.spice $$d/gate_seq.txt $$d/tran || true; \
