@@ -54,12 +54,13 @@ ser8div-damage:
 	  flow/result.sh damage ser8div-$(x) $$st $$c/report.txt; \
 	  echo "damage ser8div-$(x): $$([ $$st = pass ] && echo caught || echo NOT CAUGHT): $$(grep -h '^FAIL' $$c/report.txt | head -1 | cut -c1-120)";)
 
-# the block's extraction (as prbs7's), then the transient; the result is written each time
+# the block's extraction (as prbs7's), then the transient (again when the specification changes: its bench
+# constants, the block's input period); the result is written each time
 $(call rundir,ser8div)/pex/ser8div.spice: $(call rundir,ser8div)/flow.stamp flow/magic/extract.sh flow/magic/extract.tcl
 	@rm -f $@; if [ -f $(call res,ser8div)/6_final.gds ]; then flow/stagetime.sh "pex block ser8div $(FLOP)" \
 	  flow/magic/extract.sh $(call res,ser8div)/6_final.gds ser8div $(@D) || true; fi
 $(call rundir,ser8div)/tran/summary.tsv: $(call rundir,ser8div)/pex/ser8div.spice $(PEX_STAMP) flow/designs/ser8div_tran.py \
-    flow/designs/rawfile.py
+    flow/designs/rawfile.py $(SPEC)
 	@d=$(call rundir,ser8div); rm -rf $$d/tran; mkdir -p $$d/tran; \
 	flow/stagetime.sh "tran block ser8div $(FLOP)" $(PYTHON_EXE) flow/designs/ser8div_tran.py $$d/pex/ser8div.spice \
 	  $(PEX_DIR)/evf_tspcdiv45_1.spice $$d/tran > $$d/tran/run.log 2>&1 || true
