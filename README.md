@@ -35,7 +35,9 @@ itself (`views/lib/dont_use.tsv`, with the reason for each; the datasheet shows 
   reset, so such a register maps to the kit's flops;
 - the other cells (E-TSPC, ratioed TSPC, C2MOS, the merged XOR/mux/NAND flops, `evf_inv_1`) are instantiated
   by name where wanted; `evf_tspcs_*` are withdrawn;
-- the TSPC divide-by-4/5 `evf_tspcdiv45_1` (next release) is in the LEF and the GDS but has no Liberty yet.
+- the TSPC divide-by-4/5 `evf_tspcdiv45_1` is instantiated by hand (dont_use list: in `DONT_USE_CELLS`): CK on
+  the fast clock, its Q stated as a generated clock (`-edges {1 5 9}` with MC = 0, `{1 5 11}` with MC = 1), as
+  `designs/ser8div` does.
 
 The winner is dynamic: keep the clock running, at least 4.64 MHz at `mos_ff` 1.32 V 125 C (datasheet, lowest
 clock rate). Set `CORNERS = typ slow` so that ORFS repairs timing at both corners of our Liberty.
@@ -174,15 +176,16 @@ make cells-table && column -t -s $'\t' build/reports/cells.tsv
   well taps lie under both rails in every cell, as in the kit. Signal pins are Metal1 stripes centred on
   a routing track.
 - The cells: the D flip-flops (plain `D CK Q`, merged-logic `A B CK Q` and `D0 D1 S CK Q`), the inverter
-  `evf_inv_1` and the TSPC dual-modulus divide-by-4/5 `evf_tspcdiv45_1` (pins `CK MC Q`, 60 sites: three TSPC
+  `evf_inv_1` and the TSPC dual-modulus divide-by-4/5 `evf_tspcdiv45_1` (pins `CK MC Q`, 72 sites: three TSPC
   flops with the gating in their masters; `MC` = 0 divides `CK` by 4, `MC` = 1 by 5, `MC` sampled on the rising
   `CK` edge). Every cell goes through the cell checks (layout, kit DRC alone, in its 4 x 2 array and in the mixed
   row, kit LVS, XOR, GDS determinism, rule checker, extraction, dominance, LEF). The divider (`DIV_CELLS` of the
   top Makefile: the cells whose CDL ports are `CK MC Q VDD VSS`) is clocked but no D flip-flop: the flop benches
-  (schematic, post-layout, characterisation, Liberty, retention, STA against transient, footprints, blocks)
-  leave it out, and its own benches (post-layout function at each characterised corner and its damaged copies,
-  highest input frequency beside the same divider from kit cells, lowest input frequency that keeps state) are
-  in `mk/divider.mk`.
+  (schematic, post-layout, characterisation, retention, STA against transient, footprints) leave it out; the
+  Liberty runs take it with a bench of its own (`crates/charz/src/divlib.rs`: CK -> Q in both moduli, pin caps,
+  clock power, leakage), and its own benches (post-layout function at each characterised corner and its damaged
+  copies, highest input frequency beside the same divider from kit cells, energy, duty cycle, CK pulse widths,
+  MC setup/hold tables, lowest input frequency that keeps state) are in `mk/divider.mk`.
 
 ## Damaged copies
 
