@@ -1,4 +1,4 @@
-//! Liberty views from simulations of the extracted netlists (issue 6, item "Liberty").
+//! Liberty views from simulations of the extracted netlists (the library's Liberty views).
 //!
 //! Bench of the Liberty runs (per cell and corner one deck per CK slew and one power deck, all
 //! points as copies; then two small DC decks for the leakage):
@@ -572,6 +572,25 @@ pub enum Split {
     Point,
 }
 
+/// The points of one cell's decks as groups of consecutive points (index of the first, points): one
+/// group per CK slew (Split::Slew), all in one (Split::One), or one per point.
+fn point_groups(pts: &[(f64, f64)], split: Split) -> Vec<(usize, Vec<(f64, f64)>)> {
+    let mut groups: Vec<(usize, Vec<(f64, f64)>)> = Vec::new();
+    for (k, p) in pts.iter().enumerate() {
+        let new = match split {
+            Split::One => groups.is_empty(),
+            Split::Point => true,
+            Split::Slew => groups.last().map_or(true, |g| g.1[0].0 != p.0),
+        };
+        if new {
+            groups.push((k, vec![*p]));
+        } else {
+            groups.last_mut().unwrap().1.push(*p);
+        }
+    }
+    groups
+}
+
 /// Writes the transient decks of one cell (full grid or given points), each in a run folder of its
 /// own under `dir` (`dir/lib<n>/lib<n>.sp`, `dir/pwr/pwr.sp`, see [`ngspice::own_folder`]), from
 /// the netlists in `dir` (dut.spice; with `power`: pin capacitances and, for a flop, the power
@@ -589,65 +608,33 @@ pub fn prepare_split(pex_dir: &Path, dir: &Path, cell: &str, c: &Corner, pts: &[
     let flop = is_flop(&ports);
     let divider = crate::divlib::is_divider_ports(&ports);
     let mut decks: Vec<(String, String)> = Vec::new();
-    let (dut, nodes) = if divider {
-        let d = crate::divlib::load_dut(pex_dir, cell)?;
+    let (dut, nodes) = if divider || flop {
+        // a clocked cell: its extraction as a bench DUT, its internal nodes (the leakage decks)
+        let d = if divider { crate::divlib::load_dut(pex_dir, cell)? } else { load_dut(pex_dir, cell)? };
         std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
         let nodes = spice::internal_nodes(&d.text, &format!("{cell}_pex"))?;
         if power {
             let pexp = spice::expose_nodes(&d.text, &format!("{cell}_pex"), &format!("{cell}_pexp"), &nodes);
             std::fs::write(dir.join("pexp.spice"), pexp).map_err(|e| e.to_string())?;
         }
-        // one deck per CK slew (Split::Slew), all points in one (Split::One), or one per point; the
-        // power copies always in a deck of their own
-        let mut groups: Vec<(usize, Vec<(f64, f64)>)> = Vec::new();
-        for (k, p) in pts.iter().enumerate() {
-            let new = match split {
-                Split::One => groups.is_empty(),
-                Split::Point => true,
-                Split::Slew => groups.last().map_or(true, |g| g.1[0].0 != p.0),
-            };
-            if new {
-                groups.push((k, vec![*p]));
-            } else {
-                groups.last_mut().unwrap().1.push(*p);
+        let groups = point_groups(pts, split);
+        if divider {
+            // the divider's power copies always in a deck of their own
+            for (gi, (k0, g)) in groups.iter().enumerate() {
+                decks.push((format!("lib{gi}.sp"), crate::divlib::deck(&d, c, g, *k0, power && gi == 0)));
             }
-        }
-        for (gi, (k0, g)) in groups.iter().enumerate() {
-            decks.push((format!("lib{gi}.sp"), crate::divlib::deck(&d, c, g, *k0, power && gi == 0)));
-        }
-        if power {
-            decks.push(("pwr.sp".into(), crate::divlib::power_deck(&d, c, &nodes)));
-        }
-        (Some(d), nodes)
-    } else if flop {
-        let d = load_dut(pex_dir, cell)?;
-        std::fs::write(dir.join("dut.spice"), &d.text).map_err(|e| e.to_string())?;
-        let nodes = spice::internal_nodes(&d.text, &format!("{cell}_pex"))?;
-        if power {
-            let pexp = spice::expose_nodes(&d.text, &format!("{cell}_pex"), &format!("{cell}_pexp"), &nodes);
-            std::fs::write(dir.join("pexp.spice"), pexp).map_err(|e| e.to_string())?;
-        }
-        // groups of consecutive points (index of the first, points)
-        let mut groups: Vec<(usize, Vec<(f64, f64)>)> = Vec::new();
-        for (k, p) in pts.iter().enumerate() {
-            let new = match split {
-                Split::One => groups.is_empty(),
-                Split::Point => true,
-                Split::Slew => groups.last().map_or(true, |g| g.1[0].0 != p.0),
-            };
-            if new {
-                groups.push((k, vec![*p]));
-            } else {
-                groups.last_mut().unwrap().1.push(*p);
+            if power {
+                decks.push(("pwr.sp".into(), crate::divlib::power_deck(&d, c, &nodes)));
             }
-        }
-        let pw = power.then_some(&nodes[..]);
-        for (gi, (k0, g)) in groups.iter().enumerate() {
-            let with_power = if split == Split::One { pw } else { None };
-            decks.push((format!("lib{gi}.sp"), flop_deck(&d, c, g, *k0, power && gi == 0, with_power)));
-        }
-        if split != Split::One && power {
-            decks.push(("pwr.sp".into(), flop_deck(&d, c, &[], 0, false, pw)));
+        } else {
+            let pw = power.then_some(&nodes[..]);
+            for (gi, (k0, g)) in groups.iter().enumerate() {
+                let with_power = if split == Split::One { pw } else { None };
+                decks.push((format!("lib{gi}.sp"), flop_deck(&d, c, g, *k0, power && gi == 0, with_power)));
+            }
+            if split != Split::One && power {
+                decks.push(("pwr.sp".into(), flop_deck(&d, c, &[], 0, false, pw)));
+            }
         }
         (Some(d), nodes)
     } else {
@@ -1115,7 +1102,7 @@ setup/hold per data input (setup/hold: worst over the states of the other inputs
             } else {
                 ("CK", "rising_edge", "setup_rising", "hold_rising")
             };
-            // merged-logic flops (issue 8): next_state is the logic; the data pins are listed with the
+            // merged-logic flops: next_state is the logic; the data pins are listed with the
             // figures of the input measured as a D flop (others tied), see the cell comment
             let kind = crate::measure::merged_kind(&r.cell);
             let (next, dpins): (&str, &[&str]) = match kind {
