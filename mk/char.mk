@@ -1,4 +1,4 @@
-# Characterisation on extracted netlists (issue 6) and setup/hold per data input (issue 8).
+# Characterisation on extracted netlists and setup/hold per data input.
 #   make table       energy/bit (PRBS7, 0 %, 100 %), clock-to-Q, function, divide-by-2 toggle rate and
 #                    setup/hold of every flop and the kit flops at the characterised corners of
 #                    spec/evalflop.toml (flow.characterised: tt and ss) on build/pex netlists

@@ -1,4 +1,4 @@
-# The gate itself (issue 15): the expected-result list, the list of figures not yet met, `make release`.
+# The gate itself: the expected-result list, the list of figures not yet met, `make release`.
 #   make test         writes build/results/expected.tsv (every EXPECT item of mk/*.mk: check/item) before
 #                     any check runs; flow/results.sh fails an expected item without a result ("no result")
 #                     and a result the list does not hold ("unexpected")

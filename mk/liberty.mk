@@ -1,4 +1,4 @@
-# Liberty views, Liberty checks, retention and the characterisation speed bench (issue 6).
+# Liberty views, Liberty checks, retention and the characterisation speed bench.
 #   make liberty            views/lib/evalflop_<liberty>.lib of each characterised corner (committed; the
 #                           corners and their Liberty names from spec/evalflop.toml):
 #                           `liberty-runs` (3x4 clock-to-Q tables, pin caps, clock power, leakage of every
@@ -28,7 +28,7 @@
 #                           the file leaves out passes only as a withdrawn cell it names (flow/dont_use.sh)
 #   make bench-char         wall time and ngspice runs, one cell at one corner, vs one point per run
 CHARZ_LIB := target/release/charz-lib
-# The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (issue 8: A B CK Q, D0 D1 S CK Q;
+# The plain D flip-flops (ports D CK Q VDD VSS), the merged-logic flops (A B CK Q, D0 D1 S CK Q;
 # clock-to-Q and clock power as D flops with the other inputs tied, pin capacitance and setup/hold per data
 # input, see crates/charz/src/measure.rs), evf_inv_1 and the dividers (DIV_CELLS, the top Makefile: ports
 # CK MC Q VDD VSS; their Liberty bench crates/charz/src/divlib.rs: CK -> Q in both moduli, pin caps, clock

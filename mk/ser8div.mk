@@ -55,7 +55,9 @@ ser8div-damage:
 	  echo "damage ser8div-$(x): $$([ $$st = pass ] && echo caught || echo NOT CAUGHT): $$(grep -h '^FAIL' $$c/report.txt | head -1 | cut -c1-120)";)
 
 # the block's extraction (as prbs7's), then the transient (again when the specification changes: its bench
-# constants, the block's input period); the result is written each time
+# constants, the block's input period). `|| true` only lets make go on to design-tran-ser8div, which writes
+# the result: a failed extraction leaves no netlist (removed first), a failed or crashed transient no
+# summary.tsv or one whose last line is not pass, and each records designs-tran/ser8div_<FLOP> as fail
 $(call rundir,ser8div)/pex/ser8div.spice: $(call rundir,ser8div)/flow.stamp flow/magic/extract.sh flow/magic/extract.tcl
 	@rm -f $@; if [ -f $(call res,ser8div)/6_final.gds ]; then flow/stagetime.sh "pex block ser8div $(FLOP)" \
 	  flow/magic/extract.sh $(call res,ser8div)/6_final.gds ser8div $(@D) || true; fi

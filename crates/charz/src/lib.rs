@@ -1,5 +1,5 @@
 //! evalflop charz: ngspice deck writing, parallel ngspice runs, results parsing,
-//! and the post-layout functional check against the Verilog models (issue 4).
+//! and the post-layout functional check against the Verilog models.
 //!
 //! Everything here uses only the standard library; ngspice, iverilog and vvp are run as programs.
 

@@ -1,4 +1,4 @@
-//! Liberty arc check (issue 6): one clock-to-Q arc per cell (A -> Y for the inverter) is
+//! Liberty arc check: one clock-to-Q arc per cell (A -> Y for the inverter) is
 //! re-simulated at one slew/load point between the grid points ([`liberty::check_point`]) at the
 //! first characterised corner (the typical one) and compared with the value interpolated from each
 //! given Liberty file (within limit.arc_tolerance, 10 %, rise and fall; a divider's CK -> Q arc, the

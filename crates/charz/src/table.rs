@@ -18,7 +18,7 @@ fn corner_names() -> Vec<String> {
     Corner::characterised().into_iter().map(|c| c.name).collect()
 }
 
-/// Merged-logic flops (issue 8): evf_<topology>{xor,mux,nand}_<drive>. They are measured as D
+/// Merged-logic flops: evf_<topology>{xor,mux,nand}_<drive>. They are measured as D
 /// flops (logic inputs tied, see measure::merged_ties) and shown in the tables, but the winner and
 /// the ranking stay over the plain topologies.
 pub fn is_merged(cell: &str) -> bool {
@@ -87,7 +87,7 @@ fn f2(v: f64) -> String {
     }
 }
 
-/// Topologies that have merged-logic flops (issue 8) and the merges.
+/// Topologies that have merged-logic flops and the merges.
 pub const MERGED_TOPOS: [&str; 3] = ["tspc", "c2mos", "etspc"];
 pub const MERGES: [(&str, &str); 3] = [("xor", "sg13g2_xor2_1"), ("mux", "sg13g2_mux2_1"), ("nand", "sg13g2_nand2_1")];
 
@@ -334,7 +334,7 @@ smallest transitions), the slow corner either side of {seed_ratio:.2} x the typi
 failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window \
 extends beyond the edge. `make test` does not repeat these searches; it checks every table at its corner transitions \
 against an independent transient (`make sta-tran-check`).\n\
-- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain \
+- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`) are measured in this same bench as plain \
 D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on \
 A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are \
 Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter \

@@ -1,4 +1,4 @@
-//! charz-lib: Liberty views, the Liberty arc check, the STA netlist and the retention runs (issue 6).
+//! charz-lib: Liberty views, the Liberty arc check, the STA netlist and the retention runs.
 //! Usage: charz-lib run [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--jobs N] CELL...
 //!        charz-lib write [--data FILE] [--char-tsv FILE] [--constraints FILE] [--divider-figures FILE] [--layout FILE]
 //!                        [--corners tt,ss] --libdir DIR

@@ -9,7 +9,7 @@ Bench (both corners): DUT = Magic extraction (C-only parasitics) of the cell lay
 - **Clock-to-Q**: CK pin 50 % (active edge) to Q 50 %, first Q rise and first Q fall in the measured periods; CK pin slew (20-80 %) from the kit inverter is given; mean = (rise + fall)/2.
 - **Toggle rate**: divide-by-2, Q -> kit `sg13g2_inv_1` -> D (2 fF on Q), clock through a kit inverter; one deck per frequency, 12 active edges, pass = Q at the last 6 active-edge times alternates beyond 20 %/80 % VDD; bisection on the geometric grid of 64 steps over [0.5, 16] GHz (5.6 % apart), one deck per round; the slow corner starts from 0.45-0.8 x the typical corner's rate (left if the figure lies outside); the highest passing grid frequency below the first failing one is given.
 - **Setup / hold** (data input rise and fall): the entries at the smallest transitions (0.0186 ns on D and CK) of the Liberty's setup/hold tables (`make constraints`, views/lib/constraint.tsv; the datasheet gives the largest entries and any shortened table); the kit flops and the flop + kit gate benches measured the same way. Separate bench: D and CK ideal linear ramps on the pins at each table transition (20-80 %), first active edge 0.7 ns after a DC start (it takes the old value), the measured edge 4 ns later. Named as the Liberty names constraints, by the edge of D at the check: setup rise (fall): D rises (falls) `s` before the edge; hold rise (fall): D goes to 0 (1) 3 ns before the edge (a quarter period after the first), which takes it, and rises (falls) `h` after it. Pass = Q reaches the new value (beyond 10 %/90 % VDD, 0.9 ns after the edge) **and** clock-to-Q is at most 1.10 x the clock-to-Q with D changed 3 ns before the edge and held (10 % push-out criterion). Search: a bracket of the offset, [-400, 800] ps at first (on up to 1 ns if nothing passes; down to -1 ns, references measured again, if everything passes down to -400 ps), narrowed round by round (the arcs of a cell as copies of one deck per round) until it is 4.7 ps (1.2 ps where the failing end took the wrong value): bisection until a trial shows push-out, then regula-falsi steps on the logarithm of the push-out, a bracket of up to 19 ps closed at once by two trials under 4.7 ps apart around the estimate; then the offsets from the result up to the first pass with clock-to-Q 1 % under the limit are tried at 4.7 ps steps and a failure there moves the figure above it (push-out that crosses the limit more than once, evf_etspcmux_1); the other table points start with two trials 6 ps (or more, the further the guess reaches) either side of a guess from the points already found (the bilinear form through the four points of the two smallest transitions), the slow corner either side of 1.65 x the typical corner's offset (left in steps growing 4x if the figure lies outside). Given: CK pin 50 % minus D pin 50 % (setup), D pin 50 % minus CK pin 50 % (hold) at the 10 % push-out point, interpolated between the two trials that close the final bracket when the failing one failed by push-out alone, else the passing trial's (a bound within 1.2 ps); negative = the window extends beyond the edge. `make test` does not repeat these searches; it checks every table at its corner transitions against an independent transient (`make sta-tran-check`).
-- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`, issue 8) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.
+- **Merged-logic flops** (`evf_*xor_*`, `evf_*mux_*`, `evf_*nand_*`) are measured in this same bench as plain D flops: the bench's D stimulus drives one data input and the others are tied so that the logic passes it: XOR: data on A, B = 0 (Q = A); NAND: data on A, B = 1 (Q = !A; the function check expects the complement, clock-to-Q rise/fall are Q rise/fall, setup/hold rise/fall are of the A pin; the divide-by-2 feeds Q straight back to A, with the kit inverter left on Q as load); mux: data on D0, S = 0, D1 = 0 (Q = D0). The setup/hold in these tables are of that input in that state; setup/hold **per data input** (datasheet, Liberty) are measured the same way for every input in every state of the other inputs that passes it to Q (XOR: A with B = 0 and 1, B with A = 0 and 1; NAND: A with B = 1, B with A = 1; mux: D0 with S = 0 and D1 = 0 and 1, D1 with S = 1 and D0 = 0 and 1, S with D0/D1 = 0/1 and 1/0), the worst (largest) of an input's states given (the datasheet names the state). They are listed but not in the winner or the ranking, which stay over the plain topologies.
 
 ## Winner at equal clock-to-Q (sizing sweep, tt, extracted)
 
