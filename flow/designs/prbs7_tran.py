@@ -37,7 +37,6 @@ extracted device as everywhere in the project, flow/magic/README.md):
 Pass: every sampled bit 0..N-1 equals the gate-level bit (N = 128 by default: the 127-bit period and
 its first repeat).
 """
-import array
 import bisect
 import math
 import os
@@ -51,6 +50,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.dont_write_bytecode = True   # no __pycache__ left in the work tree
 import spec  # noqa: E402  (spec/evalflop.toml: the corner, the block's period and this bench)
 import simcount  # noqa: E402  (the gate's simulation count)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rawfile  # noqa: E402  (ngspice raw files)
 
 B = spec.get("bench.prbs7_tran")
 CORNER = spec.corner("tt")      # the typical corner
@@ -181,40 +182,6 @@ open(os.path.join(out, "ngspice.log"), "w").write(r.stdout + r.stderr)
 simcount.record(os.path.join(out, "prbs7.sp"), r.stdout + r.stderr)
 
 
-def read_raw(path):
-    """The vectors of an ngspice raw file (one real transient plot, binary or ascii) by lower-case name."""
-    with open(path, "rb") as f:
-        data = f.read()
-    names, npts, pos = [], 0, 0
-    while True:
-        eol = data.index(b"\n", pos)
-        line = data[pos:eol].decode()
-        pos = eol + 1
-        if line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            while True:
-                eol = data.index(b"\n", pos)
-                w = data[pos:eol].decode().split()
-                if not w or not w[0].isdigit():
-                    break
-                names.append(w[1].lower())
-                pos = eol + 1
-        elif line.startswith(("Binary:", "Values:")):
-            break
-    nv = len(names)
-    if line.startswith("Binary:"):
-        a = array.array("d")
-        a.frombytes(data[pos:pos + 8 * nv * npts])
-        if sys.byteorder != "little":
-            a.byteswap()
-        vals = a.tolist()
-    else:   # ascii: "index value" then one value per line per point
-        w = data[pos:].decode().split()
-        vals = [float(x) for k in range(npts) for x in w[k * (nv + 1) + 1:(k + 1) * (nv + 1)]]
-    return {n: vals[i::nv][:npts] for i, n in enumerate(names)}
-
-
 def at(t, y, x):
     """y linearly interpolated at x (as ngspice's `.measure find ... at=`)."""
     k = min(max(bisect.bisect_left(t, x), 1), len(t) - 1)
@@ -231,7 +198,7 @@ def integ(t, y, a, b):
 
 
 m = {}
-w = read_raw(raw) if r.returncode == 0 and os.path.exists(raw) else {}
+w = rawfile.read(raw) if r.returncode == 0 and os.path.exists(raw) else {}
 if {"time", "i(vdut)", "i(vck)", "i(vckr)", "v(q)"} <= set(w) and w["time"][-1] >= tstop * (1 - 1e-9):
     tt = w["time"]
     for i, x in enumerate(samples):

@@ -1,5 +1,5 @@
 """The vectors of an ngspice raw file (one real transient plot, binary or ascii), by lower-case name: the
-reader of flow/designs/prbs7_tran.py, for the other block transients (flow/designs/ser8div_tran.py)."""
+block transients' reader (flow/designs/prbs7_tran.py, ser8div_tran.py)."""
 import array
 import sys
 
