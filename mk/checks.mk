@@ -73,8 +73,11 @@ TEST_TARGETS += lvs
 EXPECT += $(addprefix lvs/,$(CELLS))
 lvs: $(LVS_CELL)
 	@$(KPY) $(KL)/report.py lvs $(CELLS)
+# The CDL's .subckt ports must be in the library's order: the Verilog model's ports, then the supplies
+# ([layout_gate] in the specification; flow/klayout/lvs.py says why).
 $(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
-	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $(CELL_GDS_DIR)/$*.gds $* $(CELL_CDL_DIR)/$*.cdl; \
+	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "lvs $*" $(KPY) $(KL)/lvs.py $* $(CELL_GDS_DIR)/$*.gds $* $(CELL_CDL_DIR)/$*.cdl \
+	  --port-order verilog/evalflop.v --supplies "$(shell python3 flow/spec.py get layout_gate.lvs_supply_ports)"; \
 	else $(call NO_GDS,lvs,$*); fi
 
 # ---------------------------------------------------------------- XOR against every kit cell
