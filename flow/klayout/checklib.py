@@ -26,7 +26,8 @@ def result(check, item, ok, report):
 
 
 HEADERS = {"drc": "name\terrors\trules\tstatus", "lvs": "name\tresult\tdetail\tstatus",
-           "xor": "name\tresult\tdetail\tstatus", "damage": "name\tresult\tdetail\tstatus"}
+           "xor": "name\tresult\tdetail\tstatus", "damage": "name\tresult\tdetail\tstatus",
+           "drc-case": "name\texpect\tgot\tdetail\tstatus"}
 
 
 def row_path(table, name):

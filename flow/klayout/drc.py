@@ -3,16 +3,22 @@
 .lyrdb in the run directory, write build/reports/drc/<name>.tsv (rule, count), a row of
 build/reports/drc.tsv and a result line per layout.
 
-usage: drc.py NAME GDS TOPCELL [--check drc] [--expect-errors RULE --baseline TSV]
+usage: drc.py NAME GDS TOPCELL [--check drc]
          one layout, one kit run.
-         --expect-errors RULE : a damaged copy; pass when RULE rises above its count in the good layout.
-       drc.py --batch BATCH NAME=GDS:TOPCELL...
+       drc.py --batch BATCH [--check drc] [--case NAME=GDS:TOPCELL:EXPECT]... NAME=GDS:TOPCELL...
          many layouts in one kit run: each is flattened into one top cell "drc_batch", side by side with a
          gap of twice the longest-reaching rule of the layers our layouts draw (latch-up LU.a/LU.b, from
          the kit's rule JSON), so no rule sees two layouts at once; every marker is given to the layout
-         whose area (grown by half the gap) it touches. A marker outside every layout fails them all.
-         The kit deck is loaded twice per run, not twice per layout: the batch costs about what two
-         single runs cost (reports/ci-times.md).
+         whose area (grown by half the gap) it touches. A marker outside every layout, or a kit report that
+         cannot be read, fails them all. A layout whose GDS is missing or cannot be read (a damaged stream,
+         no such top cell, another database unit) fails by name ("no layout", "unreadable GDS"); the
+         others are still judged. The kit deck is loaded twice per run, not twice per layout: the batch
+         costs about what two single runs cost (reports/ci-times.md).
+         --case: a test layout in the same run (tests/cases/drc/cases.tsv, flow/klayout/drc_cases.py),
+         recorded as check drc-case (build/reports/drc-case/NAME.row, result drc-case NAME), never as drc.
+         It passes when the check behaves as EXPECT says: a kit rule name (M1.b): at least one marker of
+         that rule in its layout and none of any other; `clean`: no marker; `no-result`: its GDS is
+         missing or unreadable and the batch recorded it failed for that.
 """
 import argparse
 import glob
@@ -54,13 +60,21 @@ def run_kit_drc(gds, topcell, run_dir):
     for deck in ("main", "sg13g2_maximal"):
         if not any(n.endswith("_%s.log" % deck) for n in logs):
             problems.append("deck %s did not run" % deck)
-    if rc != 0 and not any(cl.lyrdb_counts(p) for p in dbs):
+    if rc != 0 and not any(n for n, _ in (read_counts(p) for p in dbs)):
         problems.append("run_drc.py exit %d with no errors in the lyrdb (see %s)" % (rc, log))
     return rc, dt, dbs, problems
 
 
-def write_report(name, gds, topcell, counts, rc, dt, dbs, problems):
-    report = os.path.join(cl.REPORTS, "drc", name + ".tsv")
+def read_counts(path):
+    """({category: count}, '') of one report database, or ({}, why) when it cannot be read."""
+    try:
+        return cl.lyrdb_counts(path), ""
+    except (ET.ParseError, OSError) as e:
+        return {}, "unreadable kit report %s: %s" % (path, e)
+
+
+def write_report(name, gds, topcell, counts, rc, dt, dbs, problems, table="drc"):
+    report = os.path.join(cl.REPORTS, table, name + ".tsv")
     os.makedirs(os.path.dirname(report), exist_ok=True)
     with open(report, "w") as f:
         f.write("# %s: %s top %s, %d errors, run_drc.py rc %d, %.1f s, lyrdb: %s\n" % (
@@ -85,27 +99,17 @@ def record_clean(name, check, counts, report, problems, have_db):
 
 
 def single(a):
-    cl.clear_row("damage" if a.expect_errors else "drc", a.name)
+    cl.clear_row("drc", a.name)
     rc, dt, dbs, problems = run_kit_drc(a.gds, a.topcell, os.path.join("build/drc", a.name))
     counts = {}
     for p in dbs:
-        for k, v in cl.lyrdb_counts(p).items():
+        got, why = read_counts(p)
+        if why:
+            problems.append(why)
+        for k, v in got.items():
             counts[k] = counts.get(k, 0) + v
     report = write_report(a.name, a.gds, a.topcell, counts, rc, dt, dbs, problems)
-    if a.expect_errors:
-        base = 0
-        if a.baseline:
-            for line in open(a.baseline):
-                t = line.rstrip("\n").split("\t")
-                if len(t) == 2 and t[0] == a.expect_errors:
-                    base = int(t[1])
-        ok = bool(dbs) and not [p for p in problems if "did not run" in p] and counts.get(a.expect_errors, 0) > base
-        detail = "drc %d errors %s (%s in the good layout: %d)" % (sum(counts.values()), rules_text(counts),
-                                                                   a.expect_errors, base)
-        cl.write_row("damage", a.name, ["caught" if ok else "missed", detail], ok)
-        cl.result(a.check, a.name, ok, report)
-    else:
-        record_clean(a.name, a.check, counts, report, problems, bool(dbs))
+    record_clean(a.name, a.check, counts, report, problems, bool(dbs))
     print("drc %s: %d errors (%s) in %.1f s" % (a.name, sum(counts.values()), rules_text(counts), dt))
 
 
@@ -114,22 +118,42 @@ def batch_gap_dbu():
     return int(round(2 * max(float(rules[r]) for r in FAR_RULES) * 1000))
 
 
+def read_layout(gds, topcell):
+    """(source layout, flattened top cell, '') or (None, None, why) for a layout the batch cannot use."""
+    import klayout.db as db
+    if not os.path.exists(gds):
+        return None, None, "no layout: %s does not exist" % gds
+    src = db.Layout()
+    try:
+        src.read(gds)
+    except Exception as e:  # KLayout raises RuntimeError on a damaged stream; any failure is this item's
+        return None, None, "unreadable GDS: %s: %s" % (gds, str(e).splitlines()[0] if str(e) else type(e).__name__)
+    if abs(src.dbu - 0.001) > 1e-12:
+        return None, None, "unreadable GDS: %s: database unit %g um, want 0.001" % (gds, src.dbu)
+    c = src.cell(topcell)
+    if c is None:
+        return None, None, "unreadable GDS: %s has no cell %s" % (gds, topcell)
+    c.flatten(True)
+    return src, c, ""
+
+
 def build_batch(items, out):
-    """Flatten every (name, gds, top) into one top cell; return {name: Box of its layout} (dbu 1 nm)."""
+    """Flatten every (name, gds, top) into one top cell. Returns ({name: Box of its layout} (dbu 1 nm), gap,
+    {name: why} of the layouts that could not be read: a missing or unreadable GDS fails its own item only)."""
     import klayout.db as db
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("drc_batch")
     gap = batch_gap_dbu()
-    srcs = []
+    srcs, bad = [], {}
     for name, gds, topcell in items:
-        src = db.Layout()
-        src.read(gds)
-        assert abs(src.dbu - 0.001) < 1e-12, "%s: dbu %g" % (gds, src.dbu)
-        c = src.cell(topcell)
-        assert c is not None, "%s has no cell %s" % (gds, topcell)
-        c.flatten(True)
-        srcs.append((name, src, c))
+        src, c, why = read_layout(gds, topcell)
+        if why:
+            bad[name] = why
+        else:
+            srcs.append((name, src, c))
+    if not srcs:
+        return {}, gap, bad
     # rows of about equal width, so the layout is near square
     total_w = sum(c.bbox().width() + gap for _, _, c in srcs)
     row_w = max(int((total_w * max(c.bbox().height() + gap for _, _, c in srcs)) ** 0.5),
@@ -148,8 +172,11 @@ def build_batch(items, out):
         x += b.width() + gap
         row_h = max(row_h, b.height())
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    ly.write(out)
-    return regions, gap
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    ly.write(out + ".tmp", opts)
+    os.replace(out + ".tmp", out)
+    return regions, gap, bad
 
 
 NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
@@ -173,22 +200,44 @@ def marker_boxes(path):
     return out
 
 
-def batch(batch_name, specs, check):
-    items = []
-    for s in specs:
-        name, rest = s.split("=", 1)
-        gds, topcell = rest.rsplit(":", 1)
-        cl.clear_row("drc", name)
-        items.append((name, gds, topcell))
-    run_dir = os.path.join("build/drc", batch_name)
-    gds = os.path.join("build/drc", batch_name + ".gds")
-    regions, gap = build_batch([i for i in items if os.path.exists(i[1])], gds)
-    rc, dt, dbs, problems = run_kit_drc(gds, "drc_batch", run_dir)
-    counts = {n: {} for n, _, _ in items}
-    stray = []
+CASE_CHECK = "drc-case"
+RULE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_.]*$")
+
+
+def parse_items(specs, cases):
+    """[(name, gds, topcell, expect)]: expect None for a layout of the library, else the case's expectation
+    (a kit rule name, `clean` or `no-result`). A malformed item stops the batch before anything is run."""
+    items, seen = [], set()
+    for s, is_case in [(s, False) for s in specs] + [(s, True) for s in cases]:
+        name, eq, rest = s.partition("=")
+        parts = rest.rsplit(":", 2 if is_case else 1)
+        form = "NAME=GDS:TOPCELL:EXPECT" if is_case else "NAME=GDS:TOPCELL"
+        if not eq or not name or len(parts) != (3 if is_case else 2) or not all(parts):
+            raise SystemExit("drc.py --batch: item %r is not %s" % (s, form))
+        expect = parts[2] if is_case else None
+        if is_case and expect not in ("clean", "no-result") and not RULE_NAME.match(expect):
+            raise SystemExit("drc.py --batch: case %s: EXPECT %r is not a rule name, clean or no-result" % (name, expect))
+        if name in seen:
+            raise SystemExit("drc.py --batch: item %s given twice" % name)
+        seen.add(name)
+        items.append((name, parts[0], parts[1], expect))
+    return items
+
+
+def attribute(dbs, regions, gap):
+    """({name: {rule: markers}}, problems): every marker given to the layout whose area (grown by half the
+    gap) it touches; a marker outside every layout, or one whose position cannot be read, is counted for
+    all of them; a report that cannot be read is a problem for all of them (never a clean result)."""
+    counts = {n: {} for n in regions}
+    problems, stray = [], []
     grow = gap // 2
     for p in dbs:
-        for cat, cell, box in marker_boxes(p):
+        try:
+            marks = marker_boxes(p)
+        except (ET.ParseError, OSError) as e:
+            problems.append("unreadable kit report %s: %s" % (p, e))
+            continue
+        for cat, cell, box in marks:
             hit = []
             if box is not None and cell == "drc_batch":
                 x0, y0, x1, y1 = (int(round(v * 1000)) for v in box)
@@ -200,19 +249,72 @@ def batch(batch_name, specs, check):
             for n in hit:
                 counts[n][cat] = counts[n].get(cat, 0) + 1
     if stray:
-        problems = problems + ["%d markers outside every layout, counted for all: %s" % (len(stray), "; ".join(stray[:5]))]
-    nbad = 0
-    for name, g, topcell in items:
-        if name not in regions:
-            report = write_report(name, g, topcell, {}, -1, 0.0, [], ["no layout %s" % g])
-            record_clean(name, check, {}, report, ["no layout"], False)
-            nbad += 1
+        problems.append("%d markers outside every layout, counted for all: %s" % (len(stray), "; ".join(stray[:5])))
+    return counts, problems
+
+
+def case_verdict(expect, counts, problems, have_db, why_input):
+    """(ok, got) of one case item: the check behaved as the case expects."""
+    if why_input:
+        return expect == "no-result", why_input.split(":")[0]
+    if problems or not have_db:
+        return False, "no verdict: " + ("; ".join(problems) or "no kit report")
+    got = rules_text(counts)
+    if expect == "no-result":
+        return False, "judged (%s)" % got
+    if expect == "clean":
+        return not counts, got
+    return counts.get(expect, 0) >= 1 and set(counts) == {expect}, got
+
+
+def judge(batch_name, items, regions, gap, bad, rc, dt, dbs, problems, check):
+    """Record every item of one kit run: a layout of the library as clean or not (CHECK), a case as behaving
+    as it expects or not (drc-case); returns (layouts failed, cases not as expected)."""
+    counts, more = attribute(dbs, regions, gap)
+    problems = problems + more
+    nbad = ncase_bad = 0
+    for name, g, topcell, expect in items:
+        table = "drc" if expect is None else CASE_CHECK
+        why = bad.get(name, "" if name in regions else "no layout: %s" % g)
+        if why:
+            report = write_report(name, g, topcell, {}, -1, 0.0, [], [why], table)
+            got = {}
+        else:
+            r = regions[name]
+            where = "batch %s at (%d, %d) nm" % (batch_name, r.left, r.bottom)
+            got = counts[name]
+            report = write_report(name, g + " (" + where + ")", topcell, got, rc, dt, dbs, problems, table)
+        if expect is None:
+            if why:
+                cl.write_row("drc", name, ["no-result", why.split(":")[0]], False)
+                cl.result(check, name, False, report)
+                nbad += 1
+            else:
+                nbad += not record_clean(name, check, got, report, problems, bool(dbs))
             continue
-        r = regions[name]
-        where = "batch %s at (%d, %d) nm" % (batch_name, r.left, r.bottom)
-        report = write_report(name, g + " (" + where + ")", topcell, counts[name], rc, dt, dbs, problems)
-        nbad += not record_clean(name, check, counts[name], report, problems, bool(dbs))
-    print("drc batch %s: %d layouts, %d failed, one kit run of %.1f s" % (batch_name, len(items), nbad, dt))
+        ok, text = case_verdict(expect, got, problems, bool(dbs), why)
+        detail = why or "%d markers in its layout" % sum(got.values())
+        cl.write_row(CASE_CHECK, name, [expect, text, detail], ok)
+        cl.result(CASE_CHECK, name, ok, report)
+        ncase_bad += not ok
+    return nbad, ncase_bad
+
+
+def batch(batch_name, specs, cases, check):
+    items = parse_items(specs, cases)
+    for name, _, _, expect in items:
+        cl.clear_row("drc" if expect is None else CASE_CHECK, name)
+    run_dir = os.path.join("build/drc", batch_name)
+    gds = os.path.join("build/drc", batch_name + ".gds")
+    regions, gap, bad = build_batch([(n, g, t) for n, g, t, _ in items], gds)
+    if regions:
+        rc, dt, dbs, problems = run_kit_drc(gds, "drc_batch", run_dir)
+    else:
+        rc, dt, dbs, problems = -1, 0.0, [], ["no layout of the batch could be read"]
+    nbad, ncase_bad = judge(batch_name, items, regions, gap, bad, rc, dt, dbs, problems, check)
+    ncase = sum(1 for i in items if i[3] is not None)
+    print("drc batch %s: %d layouts, %d failed; %d cases, %d not as expected; one kit run of %.1f s" % (
+        batch_name, len(items) - ncase, nbad, ncase, ncase_bad, dt))
 
 
 def main():
@@ -220,17 +322,18 @@ def main():
         ap = argparse.ArgumentParser()
         ap.add_argument("--batch", required=True)
         ap.add_argument("--check", default="drc")
-        ap.add_argument("items", nargs="+", metavar="NAME=GDS:TOPCELL")
+        ap.add_argument("--case", action="append", default=[], metavar="NAME=GDS:TOPCELL:EXPECT")
+        ap.add_argument("items", nargs="*", metavar="NAME=GDS:TOPCELL")
         a = ap.parse_args()
-        batch(a.batch, a.items, a.check)
+        if not a.items and not a.case:
+            ap.error("no items")
+        batch(a.batch, a.items, a.case, a.check)
         return 0
     ap = argparse.ArgumentParser()
     ap.add_argument("name")
     ap.add_argument("gds")
     ap.add_argument("topcell")
     ap.add_argument("--check", default="drc")
-    ap.add_argument("--expect-errors", metavar="RULE")
-    ap.add_argument("--baseline", metavar="TSV", help="the good layout's report: RULE must rise above its count there")
     single(ap.parse_args())
     return 0  # result recorded; `make drc|lvs|...` (report.py) and flow/results.sh judge
 
