@@ -5,8 +5,8 @@
 # DIR/<check>/<item>.res ("pass|fail<TAB>check<TAB>item<TAB>report", flow/result.sh). An expected item
 # without a result (its check crashed, or never ran) fails as "no result"; a result nobody expected fails as
 # "unexpected" (the list and the checks have drifted apart). Prints the failures with the report to open,
-# the damaged copies by name (the flop mapping check's planted copies among them), the figures not yet met
-# (reports/open.tsv), then "N passed, M failed".
+# the damaged copies by name (the flop mapping check's planted copies and the DRC cases under the rule among
+# them), the figures not yet met (reports/open.tsv), then "N passed, M failed".
 set -u
 dir=${1:-build/results}
 declare -A st rep
@@ -40,7 +40,8 @@ done
 # Damaged copies, by name: each must have been caught by its real check.
 if [ -f "$dir/expected.tsv" ]; then
   while IFS=$'\t' read -r check item; do
-    [ "$check" = damage ] || [[ "$item" == *-dck-rejected ]] || [[ "$check/$item" == designs-map/planted-* ]] || continue
+    [ "$check" = damage ] || [[ "$item" == *-dck-rejected ]] || [[ "$check/$item" == designs-map/planted-* ]] \
+      || [[ "$check/$item" == drc-case/*-under ]] || continue
     k="$check"$'\t'"$item"
     case "${st[$k]:-none}" in pass) v=caught ;; fail) v='NOT CAUGHT' ;; *) v='NO RESULT' ;; esac
     printf 'damaged copy %-40s %s\n' "$item" "$v"

@@ -1,16 +1,18 @@
 # Kit-derived row template and the KLayout check pipeline: DRC (cells, 4x2 arrays, mixed row with kit
-# cells), LVS, XOR against the kit cells, damaged copies. Scripts: flow/klayout/*.py (run with $PYTHON_EXE).
+# cells, and the DRC cases at the rule limit), LVS, XOR against the kit cells, damaged copies. Scripts:
+# flow/klayout/*.py (run with $PYTHON_EXE).
 # Every layout is its own make target so `make -j` runs them in parallel.
 #   make drc | lvs | xor-check | damage-check | template-check
 #   one item: make drc-cell-evf_inv_1, drc-array-evf_inv_1, drc-mixed, lvs-cell-evf_inv_1, xor-cell-evf_inv_1
-# Reports: build/reports/drc.tsv, lvs.tsv, xor.tsv, damage.tsv (+ per-layout files in build/reports/*/).
+# Reports: build/reports/drc.tsv, drc-case.tsv, lvs.tsv, xor.tsv, damage.tsv (+ per-layout files in
+# build/reports/*/); the DRC cases with their rule, limit and value: build/drc-cases/cases.tsv.
 KL := flow/klayout
 KPY := $(PYTHON_EXE)
 ROW_TOML := tech/sg13g2_row.toml
 # where the cell GDS and CDL come from (override only to try the pipeline on stand-ins)
 CELL_GDS_DIR ?= $(BUILD)/gds
 CELL_CDL_DIR ?= cdl
-# the good cell the damaged copies are made from
+# the good cell the damaged copy of the LVS (the only contact of a gate removed) is made from
 DAMAGE_CELL ?= $(firstword $(filter evf_inv_1,$(CELLS)) $(CELLS))
 
 # ---------------------------------------------------------------- row template
@@ -32,23 +34,57 @@ template-check:
 # The gate runs every cell and every 4x2 array in one kit run (drc.py --batch: layouts side by side,
 # further apart than any rule reaches, markers given back to their layout) and the mixed row in another;
 # the kit deck loads in ~30 s, so one run per layout cost 63 loads. drc-cell-X / drc-array-X run one alone.
+# The DRC cases ride in the same kit run (drc.py --case): copies of a good cell with one deliberate
+# change (flow/klayout/drc_cases.py, listed in tests/cases/drc/cases.tsv), each recorded as drc-case/NAME:
+# for Metal1, GatPoly and Activ a space and a width one grid step (5 nm) under the kit rule, each beside
+# its twin exactly at the rule; the Activ enclosure of a Cont 5 nm short and at the rule; a GDS that does
+# not exist and one cut in half, each of which must fail by name with the rest of the batch judged. The
+# report cases give the batch's judgement a kit report cut in half and one holding a marker without a
+# position: no layout may then pass (no kit run).
 DRC_CELL := $(addprefix drc-cell-,$(CELLS))
 DRC_ARRAY := $(addprefix drc-array-,$(CELLS))
 DRC_MIXED := $(if $(CELLS),drc-mixed)
 ARRAY_GDS := $(addprefix $(BUILD)/arrays/array_,$(addsuffix .gds,$(CELLS)))
-.PHONY: drc drc-batch $(DRC_CELL) $(DRC_ARRAY) drc-mixed
+DRC_CASES_TSV := tests/cases/drc/cases.tsv
+DRC_CASE_DIR := $(BUILD)/drc-cases
+# the case list's columns: name cell layer kind rule offset_nm expect (lines starting with # are notes)
+drc_cases_where = $(shell awk -F'\t' 'NR > 1 && $$1 !~ /^\#/ && $(1) {print $$1}' $(DRC_CASES_TSV))
+DRC_CASES := $(call drc_cases_where,$$4 !~ /^report-/)
+DRC_CASE_COPIES := $(call drc_cases_where,$$4 !~ /^report-/ && $$4 != "missing")
+DRC_CASE_MISSING := $(call drc_cases_where,$$4 == "missing")
+DRC_REPORT_CASES := $(call drc_cases_where,$$4 ~ /^report-/)
+ifeq ($(DRC_CASES),)
+$(error $(DRC_CASES_TSV): no DRC case listed (name cell layer kind rule offset_nm expect))
+endif
+DRC_CASE_GDS := $(addprefix $(DRC_CASE_DIR)/,$(addsuffix .gds,$(DRC_CASE_COPIES)))
+DRC_CASE_ARGS = $(shell awk -F'\t' 'NR > 1 && $$1 !~ /^\#/ && $$4 !~ /^report-/ \
+  {printf " --case %s=$(DRC_CASE_DIR)/%s.gds:%s:%s", $$1, $$1, $$2, $$7}' $(DRC_CASES_TSV))
+.PHONY: drc drc-batch drc-report-cases $(DRC_CELL) $(DRC_ARRAY) drc-mixed
 TEST_TARGETS += drc
 EXPECT += $(addprefix drc/,$(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed))
-drc: drc-batch $(DRC_MIXED)
-	@$(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed)
+EXPECT += $(addprefix drc-case/,$(DRC_CASES) $(DRC_REPORT_CASES))
+drc: drc-batch drc-report-cases $(DRC_MIXED)
+	@r=0; $(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed) || r=1; \
+	  $(KPY) $(KL)/report.py drc-case $(DRC_CASES) $(DRC_REPORT_CASES) || r=1; exit $$r
 
 # A cell without layout gets a failing result here instead of stopping the other checks.
 NO_GDS = { echo "$(1) $*: no layout, see $(BUILD)/reports/layout.log"; flow/result.sh $(1) $(2) fail $(BUILD)/reports/layout.log; }
-# an array of a cell without layout is not made; the batch then records that layout as missing
+# an array of a cell without layout is not made, nor a case copy that cannot be made (drc_cases.py names
+# it); the batch then records that layout as missing. The missing-input case's path is never made.
 drc-batch: $(CELLS_STAMP)
 	@-$(MAKE) --no-print-directory -k -s $(ARRAY_GDS) 2>/dev/null
+	@-$(MAKE) --no-print-directory -k -s $(DRC_CASE_GDS)
+	@rm -f $(addprefix $(DRC_CASE_DIR)/,$(addsuffix .gds,$(DRC_CASE_MISSING)))
 	@flow/stagetime.sh "drc batch cells+arrays" $(KPY) $(KL)/drc.py --batch cells_arrays \
-	  $(foreach c,$(CELLS),$(c)=$(CELL_GDS_DIR)/$(c).gds:$(c) array_$(c)=$(BUILD)/arrays/array_$(c).gds:array_$(c))
+	  $(foreach c,$(CELLS),$(c)=$(CELL_GDS_DIR)/$(c).gds:$(c) array_$(c)=$(BUILD)/arrays/array_$(c).gds:array_$(c)) \
+	  $(DRC_CASE_ARGS)
+	@$(KPY) $(KL)/drc_cases.py table $(DRC_CASE_DIR)/cases.tsv
+$(DRC_CASE_DIR)/%.gds: $(DRC_CASES_TSV) $(KL)/drc_cases.py $(KL)/checklib.py $(CELLS_STAMP)
+	@$(KPY) $(KL)/drc_cases.py make $* $@ --gds-dir $(CELL_GDS_DIR)
+drc-report-cases: $(CELLS_STAMP)
+	@mkdir -p $(DRC_CASE_DIR); for c in $(DRC_REPORT_CASES); do $(KPY) $(KL)/drc_cases.py report $$c $(DRC_CASE_DIR)/$$c --gds-dir $(CELL_GDS_DIR) \
+	  > $(DRC_CASE_DIR)/$$c.log 2>&1 || { cat $(DRC_CASE_DIR)/$$c.log; flow/result.sh drc-case $$c fail $(DRC_CASE_DIR)/$$c.log; }; \
+	  tail -1 $(DRC_CASE_DIR)/$$c.log; done
 $(DRC_CELL): drc-cell-%: $(CELLS_STAMP)
 	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "drc $*" $(KPY) $(KL)/drc.py $* $(CELL_GDS_DIR)/$*.gds $*; \
 	else $(call NO_GDS,drc,$*); fi
@@ -87,7 +123,7 @@ xor-check: $(XOR_CELL) xor-selftest
 $(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
 	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "xor $*" $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
-# and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different.
+# and the same copy with one Metal1 shape grown toward its neighbour (damage.py m1space) is found different.
 $(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py
 	@$(KPY) $(KL)/standin.py sg13g2_inv_1 xortest_inv_1 $@
 $(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL)/damage.py
@@ -97,18 +133,15 @@ xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_
 	@$(KPY) $(KL)/xor.py xor_selftest_one_shape $(word 2,$^) xortest_inv_1 --check xor-selftest
 
 # ---------------------------------------------------------------- damaged copies
-.PHONY: damage-check damage-drc-m1space damage-lvs-nocont
+# (the DRC's damaged copies are the DRC cases above, in the batch run)
+.PHONY: damage-check damage-lvs-nocont
 TEST_TARGETS += damage-check
-EXPECT += $(if $(DAMAGE_CELL),damage/damage_m1space_$(DAMAGE_CELL) damage/damage_nocont_$(DAMAGE_CELL))
-damage-check: $(if $(DAMAGE_CELL),damage-drc-m1space damage-lvs-nocont)
-	@$(KPY) $(KL)/report.py damage $(if $(DAMAGE_CELL),damage_m1space_$(DAMAGE_CELL) damage_nocont_$(DAMAGE_CELL))
-$(BUILD)/damage/%_m1space.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
-	@$(KPY) $(KL)/damage.py m1space $< $* $@
+EXPECT += $(if $(DAMAGE_CELL),damage/damage_nocont_$(DAMAGE_CELL))
+damage-check: $(if $(DAMAGE_CELL),damage-lvs-nocont)
+	@$(KPY) $(KL)/report.py damage $(if $(DAMAGE_CELL),damage_nocont_$(DAMAGE_CELL))
 $(BUILD)/damage/%_nocont.gds: $(CELL_GDS_DIR)/%.gds $(KL)/damage.py
 	@$(KPY) $(KL)/damage.py nocont $< $* $@
-# caught = more M1.b errors than the good cell has / LVS mismatch where the good cell matches
-damage-drc-m1space: $(BUILD)/damage/$(DAMAGE_CELL)_m1space.gds drc-batch
-	@flow/stagetime.sh "damage drc m1space" $(KPY) $(KL)/drc.py damage_m1space_$(DAMAGE_CELL) $< $(DAMAGE_CELL) --check damage --expect-errors M1.b --baseline $(BUILD)/reports/drc/$(DAMAGE_CELL).tsv
+# caught = LVS mismatch where the good cell matches
 damage-lvs-nocont: $(BUILD)/damage/$(DAMAGE_CELL)_nocont.gds $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl lvs-cell-$(DAMAGE_CELL)
 	@flow/stagetime.sh "damage lvs nocont" $(KPY) $(KL)/lvs.py damage_nocont_$(DAMAGE_CELL) $< $(DAMAGE_CELL) $(CELL_CDL_DIR)/$(DAMAGE_CELL).cdl --check damage --expect-mismatch --baseline $(BUILD)/reports/lvs/$(DAMAGE_CELL).row
 
@@ -120,7 +153,8 @@ checks-standin:
 	$(KPY) $(KL)/standin.py sg13g2_dfrbpq_1 evf_dfrbpq_1 $(BUILD)/standin/evf_dfrbpq_1.gds $(BUILD)/standin/evf_dfrbpq_1.cdl
 
 
-# Damaged copies of a TSPC flop's layout (issue 3): D and CK swapped, an inner node cut. LVS must catch both.
+# Damaged copies of a TSPC flop's layout: D and CK swapped (the inputs exchanged), a Via1 removed (an inner
+# node cut off its Metal2). LVS must catch both.
 TSPC_DAMAGE_CELL ?= $(firstword $(filter evf_tspc_1,$(CELLS)))
 .PHONY: damage-lvs-swapdck damage-lvs-cutvia
 damage-check: $(if $(TSPC_DAMAGE_CELL),damage-lvs-swapdck damage-lvs-cutvia)
@@ -135,7 +169,7 @@ damage-lvs-cutvia: $(BUILD)/damage/$(TSPC_DAMAGE_CELL)_cutvia.gds
 	@flow/stagetime.sh "damage lvs cutvia" $(KPY) $(KL)/lvs.py damage_cutvia_$(TSPC_DAMAGE_CELL) $< $(TSPC_DAMAGE_CELL) $(CELL_CDL_DIR)/$(TSPC_DAMAGE_CELL).cdl --check damage --expect-mismatch
 
 # The precharged inner node of the TSPC master (net y of evf_tspc_1: the n-dynamic stage's output)
-# cut in the layout (issue 4): kit LVS must mismatch, and the post-layout simulation of the cut
+# cut in the layout (its Metal2 removed): kit LVS must mismatch, and the post-layout simulation of the cut
 # copy's extraction must disagree with the Verilog model.
 CUT_NET ?= y
 .PHONY: damage-lvs-cutnode damage-sim-cutnode

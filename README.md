@@ -128,10 +128,10 @@ designs/` for its values typed again outside comments.
 | `make include-check` | `views/evalflop.mk` read by make as a block's `config.mk` reads it gives ORFS the committed LEF, every cell's GDS, our Liberty of every characterised corner and every glob of `views/lib/dont_use.tsv` in `DONT_USE_CELLS`; copies with the GDS, LEF, Liberty or table missing or a row garbled stop make with an error naming them |
 | `make synth-choice-check` | what `views/lib/dont_use.tsv` leaves to synthesis against this gate's measurements (`flow/synth_choice.py`): no row names the winner's family, and the cheaper correct falling-edge register at tt (`evf_etspcf_1`, or the winner behind a kit clock inverter, `kp_ckinv_evf_tspc_1` of the pair benches) is the one synthesis gets; the cases of `tests/cases/synth_choice/` (either side cheaper by 0.01 fJ, in both orders, a wrong Q sample, garbled inputs) give their stated verdicts |
 | `make lef` | regenerates the committed `views/lef/evalflop.lef` from the layout |
-| `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
+| `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv`. The DRC cases of `tests/cases/drc/cases.tsv` ride in the same kit run as the cells and arrays (`flow/klayout/drc_cases.py` makes them under `build/drc-cases/`): Metal1, GatPoly and Activ space and width 5 nm under the kit rule (M1.b, M1.a, Gat.b, Gat.a, Act.b, Act.a) and the Activ enclosure of a Cont 5 nm short (Cnt.c), each flagged with its rule alone, beside twins exactly at the rule that are clean; a missing and a truncated GDS each fail by name with the rest of the batch judged; a kit report cut in half or with a marker without a position leaves no layout clean; `build/reports/drc-case.tsv`, the rule, limit and value of each in `build/drc-cases/cases.tsv` |
 | `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
 | `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
-| `make damage-check` | damaged copies (Metal1 spacing cut, only contact of a node removed) must be caught by DRC / LVS |
+| `make damage-check` | damaged copies (only contact of a node removed, D and CK swapped, a Via1 removed, the precharged node cut) must be caught by LVS and, for the cut node, post-layout simulation (the DRC's are the DRC cases of `make drc`) |
 | `make pex` | Magic extraction of every cell and of the kit's `sg13g2_dfrbpq_1`, `sg13g2_dfrbp_1` into `build/pex/` |
 | `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus (the flops: the divider has its own benches, see Layout) |
 | `make divider-check` | the dual-modulus divider `evf_tspcdiv45_1` extracted, at tt and ss, against its Verilog model in Icarus (`charz-divider check`): 197 input periods at 1 GHz with MC changed 15 times, in every state of each cycle; one copy of the model per value of its registers (the cell has no reset) must give every sample after the warm-up, every output period must be 4 input periods with MC = 0 and 5 with MC = 1 (Q high 2) but the one in progress at a change, and Q must swing beyond 10 %/90 %; `build/reports/divider-check.tsv` |
@@ -190,8 +190,9 @@ make cells-table && column -t -s $'\t' build/reports/cells.tsv
 
 ## Damaged copies
 
-`make test` makes each from a good cell and expects the real check to catch it: a Metal1 spacing cut
-(DRC), the only contact of a gate removed (LVS), D and CK texts swapped on `evf_tspc_1` (LVS; and the
+`make test` makes each from a good cell and expects the real check to catch it: Metal1, GatPoly and
+Activ space and width and the Activ enclosure of a Cont one grid step (5 nm) under the kit rule, each
+beside a twin exactly at the rule that must pass (DRC, in the batch run of every cell), the only contact of a gate removed (LVS), D and CK texts swapped on `evf_tspc_1` (LVS; and the
 CDL with D/CK swapped is rejected by the rule checker), a Via1 removed and the TSPC master's precharged
 node `y` cut (LVS and post-layout simulation), S and D0 swapped on `evf_tspcmux_1` (LVS and simulation),
 a LEF pin moved one track (LEF check), the divider `evf_tspcdiv45_1` with MC cut off its gates and with MC's port
