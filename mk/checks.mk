@@ -65,19 +65,21 @@ EXPECT += $(addprefix drc/,$(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),m
 EXPECT += $(addprefix drc-case/,$(DRC_CASES) $(DRC_REPORT_CASES))
 drc: drc-batch drc-report-cases $(DRC_MIXED)
 	@r=0; $(KPY) $(KL)/report.py drc $(CELLS) $(addprefix array_,$(CELLS)) $(if $(CELLS),mixed) || r=1; \
-	  $(KPY) $(KL)/report.py drc-case $(DRC_CASES) $(DRC_REPORT_CASES) || r=1; exit $$r
+	  $(KPY) $(KL)/report.py drc-case $(DRC_CASES) $(DRC_REPORT_CASES) $(LVS_DRC_CASES) || r=1; exit $$r
 
 # A cell without layout gets a failing result here instead of stopping the other checks.
 NO_GDS = { echo "$(1) $*: no layout, see $(BUILD)/reports/layout.log"; flow/result.sh $(1) $(2) fail $(BUILD)/reports/layout.log; }
 # an array of a cell without layout is not made, nor a case copy that cannot be made (drc_cases.py names
 # it); the batch then records that layout as missing. The missing-input case's path is never made.
-drc-batch: $(CELLS_STAMP)
+# The layout copies of the LVS cases with one gate's W or L one grid step off (and their twins) ride here
+# too, expected clean: DRC, the check before LVS, passes them (mk/lvs_cases.mk).
+drc-batch: $(CELLS_STAMP) $(BUILD)/lvs-cases/copies.stamp
 	@-$(MAKE) --no-print-directory -k -s $(ARRAY_GDS) 2>/dev/null
 	@-$(MAKE) --no-print-directory -k -s $(DRC_CASE_GDS)
 	@rm -f $(addprefix $(DRC_CASE_DIR)/,$(addsuffix .gds,$(DRC_CASE_MISSING)))
 	@flow/stagetime.sh "drc batch cells+arrays" $(KPY) $(KL)/drc.py --batch cells_arrays \
 	  $(foreach c,$(CELLS),$(c)=$(CELL_GDS_DIR)/$(c).gds:$(c) array_$(c)=$(BUILD)/arrays/array_$(c).gds:array_$(c)) \
-	  $(DRC_CASE_ARGS)
+	  $(DRC_CASE_ARGS) $(LVS_DRC_CASE_ARGS)
 	@$(KPY) $(KL)/drc_cases.py table $(DRC_CASE_DIR)/cases.tsv
 $(DRC_CASE_DIR)/%.gds: $(DRC_CASES_TSV) $(KL)/drc_cases.py $(KL)/checklib.py $(CELLS_STAMP)
 	@$(KPY) $(KL)/drc_cases.py make $* $@ --gds-dir $(CELL_GDS_DIR)

@@ -12,7 +12,14 @@
 LVS_CASE_DIR := $(BUILD)/lvs-cases
 LVS_CASE_SRC := tests/cases/lvs/cases.tsv tests/cases/lvs/lvs_cases.py tests/cases/lvs/run_cases.py $(SPEC)
 LVS_CASE_GDS := $(addprefix $(LVS_CASE_DIR)/,w-gds-past.gds w-gds-at.gds l-gds-past.gds l-gds-at.gds)
+# the deck fixtures (tests/cases/lvs/decks/NAME) and the exit each must give: 1 a MOS tolerance that
+# differs from the specification, 0 none, 2 the reader cannot run (a statement it cannot read; a folder
+# that does not exist, "missing", which is never made)
 LVS_DECKS := mos-w:1 mos-class-l:1 diode-only:0 garbled:2 missing:2
+# the layout W/L copies in the kit DRC batch (mk/checks.mk drc-batch), each expected clean
+LVS_DRC_CASES := $(addprefix lvs-,w-gds-past w-gds-at l-gds-past l-gds-at)
+LVS_DRC_CASE_ARGS = $(foreach n,$(LVS_DRC_CASES),--case $(n)=$(LVS_CASE_DIR)/$(n:lvs-%=%).gds:$(shell python3 flow/spec.py get layout_gate.lvs_case_cell):clean)
+EXPECT += $(addprefix drc-case/,$(LVS_DRC_CASES))
 .PHONY: lvs-cases lvs-setup
 TEST_TARGETS += lvs-cases lvs-setup
 EXPECT += $(shell python3 tests/cases/lvs/run_cases.py items) lvs-setup/tolerance-from-deck \

@@ -16,9 +16,10 @@ usage (run with $PYTHON_EXE from the repository root):
   lvs_cases.py cdl-extra CDL CELL "LINE" OUT
       one device line added before .ENDS
   lvs_cases.py gds-gate-w GDS CELL DELTA_NM OUT
-      one gate's Activ widened by DELTA_NM across the gate (W + DELTA_NM for that device alone)
+      the Activ edge at one gate's end moved out by DELTA_NM along its whole length (W + DELTA_NM for that
+      device alone)
   lvs_cases.py gds-gate-l GDS CELL DELTA_NM OUT
-      one gate's GatPoly widened by DELTA_NM over its Activ (L + DELTA_NM for that device alone)
+      one gate's GatPoly widened by DELTA_NM over its Activ and end caps (L + DELTA_NM for that device alone)
   lvs_cases.py gds-short GDS CELL GAP_NM OUT
       the Metal1 shape nearest the VDD rail grown toward the rail until the gap is GAP_NM (0: the two nets
       touch, a short; 5: one grid step apart)
@@ -179,20 +180,27 @@ def gds_gate(gds, cell, delta, out, what):
     probe = max(delta, 5)
     for g in gates(ly, c):
         if what == "w":
-            # Activ one step higher across the gate and 40 nm of its source and drain, where the gate's
-            # GatPoly goes on upward (no end cap shortened) and no other gate is within reach
-            boxes = [db.Box(g.left - 40, g.top, g.right + 40, g.top + delta)]
-            pb = db.Box(g.left - 40, g.top, g.right + 40, g.top + probe)
+            # the whole top edge of the gate's Activ raised one step, from end to end of that edge, where
+            # the gate is the only one on it (its source and drain keep their length) and its GatPoly goes
+            # on upward (no end cap shortened)
+            edges = [e for e in act.edges().each() if e.dy() == 0 and e.p1.y == g.top
+                     and min(e.p1.x, e.p2.x) <= g.left and max(e.p1.x, e.p2.x) >= g.right]
+            if len(edges) != 1:
+                continue
+            x0, x1 = sorted((edges[0].p1.x, edges[0].p2.x))
+            if any(o != g and o.top == g.top and o.right > x0 and o.left < x1 for o in gates(ly, c)):
+                continue
+            boxes = [db.Box(x0, g.top, x1, g.top + delta)]
+            pb = db.Box(x0, g.top, x1, g.top + probe)
             beyond = db.Region(db.Box(g.left, g.top, g.right, g.top + rule_nm("Gat_c") + probe))
             if not (beyond - poly).is_empty():
                 continue
-            others = gates(ly, c)
-            if any(o != g and o.overlaps(pb.enlarged(db.Vector(rule_nm("Gat_b"), 0))) for o in others):
-                continue
         else:
-            # GatPoly one step wider on the gate's right side, over its Activ only
-            boxes = [db.Box(g.right, g.bottom, g.right + delta, g.top)]
-            pb = db.Box(g.right, g.bottom, g.right + probe, g.top)
+            # GatPoly one step wider on the gate's right side, over its Activ and the end cap beyond it on
+            # both sides (the end cap keeps its length across the widened gate)
+            cap = rule_nm("Gat_c")
+            boxes = [db.Box(g.right, g.bottom - cap, g.right + delta, g.top + cap)]
+            pb = db.Box(g.right, g.bottom - cap, g.right + probe, g.top + cap)
         trial_ly = db.Layout()
         trial_ly.read(gds)
         tc = trial_ly.cell(cell)
