@@ -2,7 +2,9 @@
 #   make cells   build/gds/<cell>.gds for every cdl/evf_*.cdl, build/reports/cells-layout.tsv
 #   make lef     views/lef/evalflop.lef regenerated from the layout (committed)
 #   make test    layout-check (every CDL gave a layout), lef-check (committed LEF equals the regenerated
-#                one; every LEF pin lies on its Metal1 pin shape; a moved pin is caught), cells-table
+#                one; every LEF pin equals its pin shapes; the cases of tests/cases/lef/cases.tsv: pins moved
+#                or shrunk by one grid step caught, their 0 nm twins passing, missing or cut inputs errors
+#                naming the file), cells-table
 LEF_COMMITTED := views/lef/evalflop.lef
 
 .PHONY: cells lef layout-check lef-check cells-table
@@ -26,7 +28,10 @@ lef: $(BUILD)/lef/evalflop.lef
 	@cp $< $(LEF_COMMITTED)
 
 TEST_TARGETS += layout-check lef-check cells-table
-EXPECT += $(addprefix layout/,$(CELLS)) lef/committed-equals-regenerated lef/pins-on-layout damage/lef-moved-pin
+LEF_CASES := tests/cases/lef/cases.tsv
+# check/name of every row of the cases list (comments and the header left out)
+EXPECT += $(addprefix layout/,$(CELLS)) lef/committed-equals-regenerated lef/pins-on-layout \
+  $(shell awk -F'\t' 'substr($$1, 1, 1) != "\#" && NF > 1 && $$1 != "name" {print $$2 "/" $$1}' $(LEF_CASES))
 layout-check: $(CELLS_STAMP)
 	@for c in $(CELLS); do \
 	  if grep -q "^$$c	" $(BUILD)/reports/cells-layout.tsv; then flow/result.sh layout $$c pass $(BUILD)/reports/layout.log; \
@@ -40,12 +45,11 @@ lef-check: $(CELLS_STAMP)
 	@if $(EVALFLOP) lef-check $(BUILD)/lef/evalflop.lef $(BUILD)/gds/*.gds > $(BUILD)/reports/lef/pins.txt; then \
 	  flow/result.sh lef pins-on-layout pass $(BUILD)/reports/lef/pins.txt; \
 	else flow/result.sh lef pins-on-layout fail $(BUILD)/reports/lef/pins.txt; fi
-	@# Damaged copy: the D pin of the first flop moved by one routing track must be caught.
-	@c=$$(ls $(BUILD)/gds | grep -m1 tspc_1); c=$${c%.gds}; \
-	  $(EVALFLOP) lef-move-pin $(BUILD)/lef/evalflop.lef $$c D 480 $(BUILD)/reports/lef/moved_pin.lef && \
-	  if $(EVALFLOP) lef-check $(BUILD)/reports/lef/moved_pin.lef $(BUILD)/gds/*.gds > $(BUILD)/reports/lef/moved_pin.txt; then \
-	    flow/result.sh damage lef-moved-pin fail $(BUILD)/reports/lef/moved_pin.txt; \
-	  else flow/result.sh damage lef-moved-pin pass $(BUILD)/reports/lef/moved_pin.txt; fi
+	@# The check's cases (tests/cases/lef/cases.tsv): damaged copies of the generated LEF (a pin moved one grid
+	@# step each way, a pin shrunk by one), each caught; their twins (offset 0) passing; a missing or cut LEF or
+	@# GDS an error naming the file.
+	@python3 tests/cases/lef/run.py --cases $(LEF_CASES) --lef $(BUILD)/lef/evalflop.lef --gds-dir $(BUILD)/gds \
+	  --evalflop $(EVALFLOP) --out $(BUILD)/lef-cases
 
 # The cell table joins the layout facts with the DRC and LVS results (run after them).
 cells-table: $(CELLS_STAMP) drc-batch $(addprefix lvs-cell-,$(CELLS))

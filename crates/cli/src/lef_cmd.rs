@@ -1,25 +1,45 @@
-//! `evalflop lef-check LEF GDS...`: every LEF pin must lie on its pin's Metal1 shape in the layout.
-//! `evalflop lef-move-pin LEF CELL PIN DX OUT`: writes a damaged copy with one pin moved (for the
-//! damaged-copy test; the check above must catch it).
+//! `evalflop lef-check LEF GDS...`: every LEF pin must equal its pin's shapes in the layout.
+//! Exit 0: the LEF agrees with the layout; 1: problems, one line each, naming cell and pin;
+//! 2: an input is missing or does not read (a cut LEF or GDS among them), the message naming the file.
 
 pub fn check(args: &[String]) -> i32 {
     let [lef, gdss @ ..] = args else {
         eprintln!("usage: evalflop lef-check LEF GDS...");
         return 2;
     };
+    if gdss.is_empty() {
+        eprintln!("usage: evalflop lef-check LEF GDS... (no GDS given)");
+        return 2;
+    }
     let text = match std::fs::read_to_string(lef) {
         Ok(t) => t,
         Err(e) => {
-            eprintln!("{lef}: {e}");
+            eprintln!("evalflop lef-check: {lef}: {e}");
             return 2;
         }
     };
+    match views::read_lef(&text) {
+        Ok(m) if m.is_empty() => {
+            eprintln!("evalflop lef-check: {lef}: no MACRO in the LEF");
+            return 2;
+        }
+        Ok(_) => {}
+        Err(e) => {
+            eprintln!("evalflop lef-check: {lef}: {e}");
+            return 2;
+        }
+    }
     let mut cells = Vec::new();
     for g in gdss {
         match gds::read_file(g) {
+            Ok(lib) if lib.cells.is_empty() => {
+                eprintln!("evalflop lef-check: {g}: no cell in the GDS");
+                return 2;
+            }
             Ok(lib) => cells.extend(lib.cells),
             Err(e) => {
-                eprintln!("{g}: {e}");
+                // gds::read_file names the file
+                eprintln!("evalflop lef-check: {e}");
                 return 2;
             }
         }
@@ -30,29 +50,4 @@ pub fn check(args: &[String]) -> i32 {
     }
     println!("{lef}: {} problem(s) against {} layout cell(s)", errs.len(), cells.len());
     (!errs.is_empty()) as i32
-}
-
-pub fn move_pin(args: &[String]) -> i32 {
-    let [lef, cell, pin, dx, out] = args else {
-        eprintln!("usage: evalflop lef-move-pin LEF CELL PIN DX_NM OUT");
-        return 2;
-    };
-    let run = || -> Result<(), String> {
-        let text = std::fs::read_to_string(lef).map_err(|e| e.to_string())?;
-        let dx: i64 = dx.parse().map_err(|_| format!("bad DX {dx}"))?;
-        let mut macros = views::read_lef(&text)?;
-        let m = macros.iter_mut().find(|m| &m.name == cell).ok_or(format!("no macro {cell}"))?;
-        let p = m.pins.iter_mut().find(|p| &p.name == pin).ok_or(format!("no pin {pin}"))?;
-        for (_, r) in p.rects.iter_mut() {
-            *r = geom::Rect::new(r.x0 + dx, r.y0, r.x1 + dx, r.y1);
-        }
-        std::fs::write(out, views::write_lef(&macros)).map_err(|e| e.to_string())
-    };
-    match run() {
-        Ok(()) => 0,
-        Err(e) => {
-            eprintln!("evalflop lef-move-pin: {e}");
-            2
-        }
-    }
 }

@@ -8,11 +8,10 @@ fn main() {
     let code = match args.first().map(String::as_str) {
         Some("cells") => cells_cmd::run(&args[1..]),
         Some("lef-check") => lef_cmd::check(&args[1..]),
-        Some("lef-move-pin") => lef_cmd::move_pin(&args[1..]),
         Some("rules") => etspc::cli_main(&args[1..]),
         Some("dominance") => dominance_cmd::run(&args[1..]),
         _ => {
-            eprintln!("usage: evalflop <cells|lef-check|lef-move-pin|rules> ...\n  cells [--cdl-dir D] [--out BUILD] [--template T] [CELL...]\n  rules FILE [--top NAME] [--clock NET] [--format tsv|json]");
+            eprintln!("usage: evalflop <cells|lef-check|rules|dominance> ...\n  cells [--cdl-dir D] [--out BUILD] [--template T] [CELL...]\n  lef-check LEF GDS...\n  rules FILE [--top NAME] [--clock NET] [--format tsv|json]");
             2
         }
     };

@@ -465,8 +465,11 @@ pub fn read_library(bytes: &[u8]) -> Result<Library, String> {
             return Err(format!("truncated record header at byte {i}"));
         }
         let len = u16::from_be_bytes([bytes[i], bytes[i + 1]]) as usize;
-        if len < 4 || i + len > bytes.len() {
+        if len < 4 {
             return Err(format!("bad record length {len} at byte {i}"));
+        }
+        if i + len > bytes.len() {
+            return Err(format!("record of {len} bytes at byte {i} runs past the end of the data ({} bytes): a cut file", bytes.len()));
         }
         let rt = u16::from_be_bytes([bytes[i + 2], bytes[i + 3]]);
         recs.push(Rec { rt, data: &bytes[i + 4..i + len] });

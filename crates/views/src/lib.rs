@@ -6,8 +6,8 @@
 //! - [`lef_from_cell`]: a [`LefMacro`] from a layout cell: pins from Metal1.pin (8/2) shapes named by
 //!   the Metal1 text (8/25) labels inside them; OBS from the rest of Metal1 (8/0), and Via1/Metal2.
 //! - [`read_lef`]: reads back the LEF we write (macros, size, pins with direction/use/rects, OBS).
-//! - [`check_lef_against_gds`]: every LEF pin rectangle must lie on that pin's labelled Metal1.pin
-//!   shapes and on Metal1 drawing in the layout; sizes must equal the prBoundary.
+//! - [`check_lef_against_gds`]: every LEF pin's port must equal that pin's labelled pin shapes
+//!   (Metal1.pin, Metal2.pin) exactly and lie on drawing in the layout; sizes must equal the prBoundary.
 
 pub mod region;
 
@@ -210,7 +210,10 @@ impl<'a> Tokens<'a> {
         Tokens { toks, pos: 0 }
     }
     fn next(&mut self) -> Result<&'a str, String> {
-        let t = self.toks.get(self.pos).map(|x| x.1).ok_or("unexpected end of LEF")?;
+        let Some(&(_, t)) = self.toks.get(self.pos) else {
+            let last = self.toks.last().map(|x| x.0).unwrap_or(0);
+            return Err(format!("line {last}: unexpected end of LEF (the text stops inside a statement or block)"));
+        };
         self.pos += 1;
         Ok(t)
     }
@@ -259,7 +262,7 @@ fn read_geometry(t: &mut Tokens) -> Result<Vec<(String, Rect)>, String> {
 
 /// Read a LEF written by [`write_lef`] (and simple kit-style cell LEFs): macros with SIZE, SITE,
 /// pins (DIRECTION, USE, SHAPE ABUTMENT, PORT rectangles) and OBS rectangles. Other statements are
-/// skipped. Errors name the line.
+/// skipped. The text must end with END LIBRARY (so a cut file is an error). Errors name the line.
 pub fn read_lef(text: &str) -> Result<Vec<LefMacro>, String> {
     let mut t = Tokens::new(text);
     let mut out = Vec::new();
@@ -339,12 +342,18 @@ pub fn read_lef(text: &str) -> Result<Vec<LefMacro>, String> {
                 }
             }
             "END" => {
-                t.next()?; // END LIBRARY
+                let n = t.next()?;
+                if n != "LIBRARY" {
+                    return Err(format!("line {}: END {n} outside any block", t.line()));
+                }
+                // What follows END LIBRARY is not LEF.
+                return Ok(out);
             }
             _ => t.skip_statement()?,
         }
     }
-    Ok(out)
+    let last = t.toks.last().map(|x| x.0).unwrap_or(0);
+    Err(format!("line {last}: the LEF ends without END LIBRARY (a cut file)"))
 }
 
 // ------------------------------------------------------------------------------- from layout
@@ -540,10 +549,11 @@ pub fn lef_from_cell(cell: &Cell, site: &str, pins: &[PinSpec]) -> Result<LefMac
 // ----------------------------------------------------------------------------------- check
 
 /// Check a LEF against the layout cells (as read from the GDS). For every macro: a cell of that
-/// name exists; SIZE equals its prBoundary; every pin rectangle is on layer Metal1 and lies inside
-/// the union of the cell's Metal1.pin (8/2) shapes labelled with that pin's name, and inside the
-/// union of its Metal1 (8/0) drawing; every labelled pin of the cell appears in the LEF. Returns one
-/// message per problem; empty means the LEF agrees with the layout.
+/// name exists; SIZE equals its prBoundary; on each of Metal1 and Metal2 the union of a pin's port
+/// rectangles equals the union of the cell's pin shapes (8/2, 10/2) labelled with that pin's name,
+/// exactly (every rectangle lies inside the shapes and no part of a shape is left out), and every
+/// rectangle lies on drawing of its layer; every labelled pin of the cell appears in the LEF. Returns
+/// one message per problem; empty means the LEF agrees with the layout.
 pub fn check_lef_against_gds(lef_text: &str, gds_cells: &[Cell]) -> Vec<String> {
     let macros = match read_lef(lef_text) {
         Ok(m) => m,
@@ -603,6 +613,23 @@ pub fn check_lef_against_gds(lef_text: &str, gds_cells: &[Cell]) -> Vec<String> 
                 continue;
             }
             let own2 = shapes2.get(&p.name).cloned().unwrap_or_default();
+            // Exactly the pin shape, layer by layer: a router reaches the pin only where the LEF says, so a
+            // LEF port that leaves part of the shape out (or reaches past it, below) is wrong.
+            for (l, own) in [("Metal1", &own), ("Metal2", &own2)] {
+                let port: Vec<Rect> = p.rects.iter().filter(|(m, _)| m == l).map(|(_, r)| *r).collect();
+                let left_out = region::difference(own, &port);
+                if !left_out.is_empty() {
+                    let at: Vec<String> =
+                        left_out.iter().map(|r| format!("{} {} {} {}", um(r.x0), um(r.y0), um(r.x1), um(r.y1))).collect();
+                    errs.push(format!(
+                        "{}: pin {} {l}.pin shape labelled {} not in the LEF port: {} (the LEF pin must equal the pin shape)",
+                        m.name,
+                        p.name,
+                        p.name,
+                        at.join(", ")
+                    ));
+                }
+            }
             for (l, r) in &p.rects {
                 let at = format!("{} {} {} {}", um(r.x0), um(r.y0), um(r.x1), um(r.y1));
                 let (own, drawn) = match l.as_str() {

@@ -292,5 +292,69 @@ fn check_runs_on_the_written_gds() {
     let (_, text) = toy_lef();
     assert!(check_lef_against_gds(&text, &back.cells).is_empty());
     let moved = text.replace("RECT 0.355 1.400 0.605 2.000 ;", "RECT 0.835 1.400 1.085 2.000 ;");
-    assert_eq!(check_lef_against_gds(&moved, &back.cells).len(), 1);
+    // Off A's shape, and A's shape left out of its port: two problems.
+    assert_eq!(check_lef_against_gds(&moved, &back.cells).len(), 2);
+}
+
+/// A's port rectangle (0.355 1.400 0.605 2.000) with its edges moved by the given nm.
+fn a_port(text: &str, dx0: i64, dy0: i64, dx1: i64, dy1: i64) -> String {
+    let r = format!("RECT {} {} {} {} ;", um(355 + dx0), um(1400 + dy0), um(605 + dx1), um(2000 + dy1));
+    let t = text.replace("RECT 0.355 1.400 0.605 2.000 ;", &r);
+    assert!(t.contains(&r));
+    t
+}
+
+#[test]
+fn check_wants_the_pin_shape_exactly() {
+    let (_, text) = toy_lef();
+    // One grid step (5 nm) in each direction: caught, naming cell and pin; by 0 nm: passes.
+    for (dx, dy) in [(-5, 0), (5, 0), (0, 5), (0, -5)] {
+        let errs = check_lef_against_gds(&a_port(&text, dx, dy, dx, dy), &[toy()]);
+        assert!(errs.iter().any(|e| e.starts_with("evf_toy_1: pin A ")), "moved {dx},{dy}: {errs:#?}");
+        assert!(errs.iter().any(|e| e.contains("not in the LEF port")), "moved {dx},{dy}: {errs:#?}");
+    }
+    assert!(check_lef_against_gds(&a_port(&text, 0, 0, 0, 0), &[toy()]).is_empty());
+    // Shrunk: each edge pulled in by 5 nm, still inside the shape, is caught; pulled in by 0 passes.
+    for (dx0, dy0, dx1, dy1) in [(5, 0, 0, 0), (0, 5, 0, 0), (0, 0, -5, 0), (0, 0, 0, -5)] {
+        let errs = check_lef_against_gds(&a_port(&text, dx0, dy0, dx1, dy1), &[toy()]);
+        assert_eq!(errs.len(), 1, "{errs:#?}");
+        assert!(errs[0].starts_with("evf_toy_1: pin A Metal1.pin shape labelled A not in the LEF port"), "{errs:#?}");
+    }
+    // Y's L made of two rectangles: the port may split it differently, but must cover it all.
+    let split = text.replace("RECT 1.090 0.600 1.300 0.860 ;", "RECT 1.090 0.600 1.200 0.860 ;\n        RECT 1.200 0.600 1.300 0.860 ;");
+    assert_ne!(split, text);
+    assert!(check_lef_against_gds(&split, &[toy()]).is_empty());
+    let short = text.replace("RECT 1.090 0.600 1.300 0.860 ;", "RECT 1.090 0.600 1.295 0.860 ;");
+    assert_ne!(short, text);
+    assert!(check_lef_against_gds(&short, &[toy()]).iter().any(|e| e.contains("pin Y Metal1.pin shape labelled Y not in the LEF port: 1.295 0.600 1.300 0.860")));
+}
+
+#[test]
+fn check_wants_the_metal2_pin_shape_too() {
+    let mut c = toy();
+    c.rect(&layer(METAL2), Rect::new(300, 1500, 1000, 1700));
+    c.rect(&layer(METAL2_PIN), Rect::new(300, 1500, 1000, 1700));
+    c.label(&layer(METAL2_TEXT), "A", Point::new(400, 1600));
+    let m = lef_from_cell(&c, "CoreSite", &specs()).unwrap();
+    let text = write_lef(std::slice::from_ref(&m));
+    assert!(check_lef_against_gds(&text, std::slice::from_ref(&c)).is_empty());
+    // The Metal2 port left out of the LEF: the router would not know it.
+    let mut no_m2 = m.clone();
+    no_m2.pins[0].rects.retain(|(l, _)| l == "Metal1");
+    let errs = check_lef_against_gds(&write_lef(&[no_m2]), std::slice::from_ref(&c));
+    assert!(errs.iter().any(|e| e.contains("pin A Metal2.pin shape labelled A not in the LEF port")), "{errs:#?}");
+}
+
+#[test]
+fn reader_refuses_a_cut_lef() {
+    let (_, text) = toy_lef();
+    assert!(read_lef(&text).is_ok());
+    // Cut after a whole macro (END LIBRARY gone) and cut inside one: both errors naming a line.
+    let at_macro = &text[..text.find("END LIBRARY").unwrap()];
+    let e = read_lef(at_macro).unwrap_err();
+    assert!(e.starts_with("line ") && e.contains("without END LIBRARY"), "{e}");
+    let mid = &text[..text.len() / 2];
+    let e = read_lef(mid).unwrap_err();
+    assert!(e.starts_with("line "), "{e}");
+    assert!(read_lef("").is_err());
 }

@@ -128,6 +128,7 @@ designs/` for its values typed again outside comments.
 | `make include-check` | `views/evalflop.mk` read by make as a block's `config.mk` reads it gives ORFS the committed LEF, every cell's GDS, our Liberty of every characterised corner and every glob of `views/lib/dont_use.tsv` in `DONT_USE_CELLS`; copies with the GDS, LEF, Liberty or table missing or a row garbled stop make with an error naming them |
 | `make synth-choice-check` | what `views/lib/dont_use.tsv` leaves to synthesis against this gate's measurements (`flow/synth_choice.py`): no row names the winner's family, and the cheaper correct falling-edge register at tt (`evf_etspcf_1`, or the winner behind a kit clock inverter, `kp_ckinv_evf_tspc_1` of the pair benches) is the one synthesis gets; the cases of `tests/cases/synth_choice/` (either side cheaper by 0.01 fJ, in both orders, a wrong Q sample, garbled inputs) give their stated verdicts |
 | `make lef` | regenerates the committed `views/lef/evalflop.lef` from the layout |
+| `make lef-check` | the committed LEF equals the one regenerated from the layout, and `evalflop lef-check` finds every pin's port equal to its pin shapes in the GDS (Metal1.pin and Metal2.pin, exactly: a router reaches a pin only where the LEF says) and SIZE equal to the prBoundary; then the cases of `tests/cases/lef/cases.tsv` (`tests/cases/lef/run.py`): `evf_tspc_1`'s D pin moved one grid step (5 nm) left, right, up and down and shrunk by one (an edge pulled in) must be caught naming cell and pin, the same transforms by 0 nm pass, and a missing or cut LEF or GDS is an error naming the file |
 | `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
 | `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
 | `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
@@ -194,7 +195,8 @@ make cells-table && column -t -s $'\t' build/reports/cells.tsv
 (DRC), the only contact of a gate removed (LVS), D and CK texts swapped on `evf_tspc_1` (LVS; and the
 CDL with D/CK swapped is rejected by the rule checker), a Via1 removed and the TSPC master's precharged
 node `y` cut (LVS and post-layout simulation), S and D0 swapped on `evf_tspcmux_1` (LVS and simulation),
-a LEF pin moved one track (LEF check), the divider `evf_tspcdiv45_1` with MC cut off its gates and with MC's port
+a LEF pin moved one grid step (5 nm) each way and one shrunk by a grid step (LEF check, beside the same
+transforms by 0 nm, which pass), the divider `evf_tspcdiv45_1` with MC cut off its gates and with MC's port
 on an inner net (the divider's function check after extraction), a Liberty delay halved (arc re-simulation), the ratioed slave
 pull-down of `evf_tspcr_1` narrowed (dominance check at the skewed corner), and three Liberty copies
 caught by the STA-against-transient check: a hold rise/fall pair swapped, a mux setup replaced by its
