@@ -78,16 +78,22 @@ $(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
 	else $(call NO_GDS,lvs,$*); fi
 
 # ---------------------------------------------------------------- XOR against every kit cell
+# Each cell against every kit cell in each orientation a placer uses (R0, MX, MY, R180; flow/klayout/xor.py).
 XOR_CELL := $(addprefix xor-cell-,$(CELLS))
 .PHONY: xor-check xor-selftest $(XOR_CELL)
 TEST_TARGETS += xor-check
-EXPECT += $(addprefix xor/,$(CELLS)) xor-selftest/xor_selftest_kit_copy xor-selftest/xor_selftest_one_shape
+XOR_CASES := tests/cases/xor/cases.tsv
+EXPECT += $(addprefix xor/,$(CELLS)) xor-selftest/xor_selftest_kit_copy xor-selftest/xor_selftest_one_shape \
+  $(shell awk -F'\t' 'substr($$1, 1, 1) != "\#" && NF > 1 && $$1 != "name" {print $$2 "/" $$1}' $(XOR_CASES))
 xor-check: $(XOR_CELL) xor-selftest
 	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
 $(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
 	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "xor $*" $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
-# and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different.
+# and the same copy with one Metal1 shape grown (the M1 spacing damage) is found different. Then the cases
+# of tests/cases/xor/cases.tsv (tests/cases/xor/run.py): a kit cell moved one grid step, mirrored (MX, MY,
+# R180), each found equal in that orientation; one Activ shape moved one grid step found different beside
+# its 0 nm twin; our GDS or the kit's missing, cut or garbled: an error naming the file.
 $(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py
 	@$(KPY) $(KL)/standin.py sg13g2_inv_1 xortest_inv_1 $@
 $(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL)/damage.py
@@ -95,6 +101,7 @@ $(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL
 xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_1_m1.gds
 	@$(KPY) $(KL)/xor.py xor_selftest_kit_copy $< xortest_inv_1 --check xor-selftest --expect-equal sg13g2_inv_1
 	@$(KPY) $(KL)/xor.py xor_selftest_one_shape $(word 2,$^) xortest_inv_1 --check xor-selftest
+	@python3 tests/cases/xor/run.py --cases $(XOR_CASES) --kpy $(KPY) --out $(BUILD)/xor-cases
 
 # ---------------------------------------------------------------- damaged copies
 .PHONY: damage-check damage-drc-m1space damage-lvs-nocont

@@ -131,7 +131,7 @@ designs/` for its values typed again outside comments.
 | `make lef-check` | the committed LEF equals the one regenerated from the layout, and `evalflop lef-check` finds every pin's port equal to its pin shapes in the GDS (Metal1.pin and Metal2.pin, exactly: a router reaches a pin only where the LEF says) and SIZE equal to the prBoundary; then the cases of `tests/cases/lef/cases.tsv` (`tests/cases/lef/run.py`): `evf_tspc_1`'s D pin moved one grid step (5 nm) left, right, up and down and shrunk by one (an edge pulled in) must be caught naming cell and pin, the same transforms by 0 nm pass, and a missing or cut LEF or GDS is an error naming the file |
 | `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv` |
 | `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
-| `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
+| `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell in each orientation a placer uses (R0, MX, MY, R180: mirrored about the kit cell's centre lines, re-aligned to its prBoundary corner; none may be equal; `build/reports/xor/<cell>.tsv` names the orientation of any match); its self-test (`tests/cases/xor/cases.tsv`, `tests/cases/xor/run.py`): copies of `sg13g2_dfrbpq_1` moved one grid step, mirrored MX, MY and turned R180 must be found equal in that orientation, one with an Activ shape moved one grid step different (its 0 nm twin equal), and our GDS or the kit's missing, cut or garbled an error naming the file |
 | `make damage-check` | damaged copies (Metal1 spacing cut, only contact of a node removed) must be caught by DRC / LVS |
 | `make pex` | Magic extraction of every cell and of the kit's `sg13g2_dfrbpq_1`, `sg13g2_dfrbp_1` into `build/pex/` |
 | `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus (the flops: the divider has its own benches, see Layout) |
