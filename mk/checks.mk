@@ -18,15 +18,28 @@ DAMAGE_CELL ?= $(firstword $(filter evf_inv_1,$(CELLS)) $(CELLS))
 row-template:
 	$(KPY) $(KL)/measure_row.py $(ROW_TOML)
 
+# template-check: the kit measured again (the former measurement removed first, so a failed one never leaves an
+# old TOML to compare), then compared with the committed template byte for byte (flow/template_compare.py: a
+# missing or garbled committed file is an error naming it). Then the cases of tests/cases/template/cases.tsv
+# (tests/cases/template/run.py): a kit GDS, LEF or tech LEF missing, cut or garbled must stop measure_row.py
+# with an error naming the file and no TOML written, beside intact copies that measure as the kit; the
+# committed template missing, cut, garbled or one value off must fail the comparison beside an intact copy.
+TEMPLATE_CASES := tests/cases/template/cases.tsv
 TEST_TARGETS += template-check
-EXPECT += template/sg13g2_row
+EXPECT += template/sg13g2_row \
+  $(shell awk -F'\t' 'substr($$1, 1, 1) != "\#" && NF > 1 && $$1 != "name" {print $$2 "/" $$1}' $(TEMPLATE_CASES))
 template-check:
 	@mkdir -p $(BUILD)/template
-	@flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; \
-	if diff -u $(ROW_TOML) $(BUILD)/template/sg13g2_row.toml > $(BUILD)/template/diff.txt; then \
-	  flow/result.sh template sg13g2_row pass $(BUILD)/template/diff.txt; \
-	else flow/result.sh template sg13g2_row fail $(BUILD)/template/diff.txt; \
-	  echo "template-check: $(ROW_TOML) differs from the kit measurement, see $(BUILD)/template/diff.txt"; exit 1; fi
+	@rm -f $(BUILD)/template/sg13g2_row.toml $(BUILD)/template/sg13g2_row.toml.tmp
+	@st=fail; rep=$(BUILD)/template/diff.txt; \
+	if flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; then \
+	  if python3 flow/template_compare.py $(ROW_TOML) $(BUILD)/template/sg13g2_row.toml > $$rep 2>&1; then st=pass; fi; \
+	else rep=$(BUILD)/template/measure.log; fi; \
+	flow/result.sh template sg13g2_row $$st $$rep; \
+	python3 tests/cases/template/run.py --cases $(TEMPLATE_CASES) --kpy $(KPY) --committed $(ROW_TOML) \
+	  --measured $(BUILD)/template/sg13g2_row.toml --out $(BUILD)/template-cases; cases=$$?; \
+	if [ $$st != pass ]; then tail -3 $$rep; echo "template-check: $(ROW_TOML) does not equal the kit measurement, see $$rep"; exit 1; fi; \
+	exit $$cases
 
 # ---------------------------------------------------------------- DRC
 # The gate runs every cell and every 4x2 array in one kit run (drc.py --batch: layouts side by side,

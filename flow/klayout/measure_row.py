@@ -3,11 +3,17 @@
 
 Reads $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/{gds/sg13g2_stdcell.gds, lef/sg13g2_stdcell.lef,
 lef/sg13g2_tech.lef}, measures every cell, checks that the cells agree and writes tech/sg13g2_row.toml
-(all lengths in integer nm).  Usage: $PYTHON_EXE flow/klayout/measure_row.py OUT.toml
+(all lengths in integer nm).
+Usage: $PYTHON_EXE flow/klayout/measure_row.py OUT.toml [--kit-gds P] [--kit-lef P] [--kit-tech-lef P]
+(the kit's files by default; the [source] table names a given file as given).
 
 Where cells disagree the value most cells share is written, and the spread is reported on stderr and in
 the [spread] table of the output.  Run from the repository root.
+A kit file that is missing or does not read (a cut or garbled GDS, a LEF without its END LIBRARY or with a
+block not closed, a cell in the GDS but not in the LEF) is an error naming the file (and line): exit 2, and
+no TOML is written (the output goes to OUT.toml.tmp and is renamed only when complete).
 """
+import argparse
 import os
 import re
 import sys
@@ -85,40 +91,85 @@ class Tally:
         return {cell: val for cell, val in self.v[key].items() if val != m}
 
 
+class BadInput(Exception):
+    """A kit file that is missing or does not read; the message names the file."""
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise BadInput("%s: no such file" % path)
+    try:
+        txt = open(path).read()
+    except (OSError, UnicodeDecodeError) as e:
+        raise BadInput("%s: does not read: %s" % (path, e))
+    # The last statement of a LEF is END LIBRARY; a file that stops before it was cut.
+    lines = txt.splitlines()
+    last = max((i for i, l in enumerate(lines) if l.split("#")[0].strip()), default=-1)
+    if last < 0 or lines[last].split("#")[0].split() != ["END", "LIBRARY"]:
+        raise BadInput("%s:%d: the LEF does not end with END LIBRARY (a cut file)" % (path, last + 1))
+    return txt
+
+
+def line_of(txt, pos):
+    return txt.count("\n", 0, pos) + 1
+
+
+def blocks(txt, path, keyword, flags=0):
+    """(name, body) of every `keyword name ... END name` block whose END starts its line (as the kit writes
+    its macros, sites and layers); every block opened must be closed by an END name (indented or not), else
+    the file was cut or garbled: an error naming the line."""
+    for m in re.finditer(r"^%s\s+(\S+)" % keyword, txt, re.M | flags):
+        if not re.compile(r"^\s*END\s+%s\s*$" % re.escape(m.group(1)), re.M).search(txt, m.end()):
+            raise BadInput("%s:%d: %s %s is not closed by END %s" % (path, line_of(txt, m.start()), keyword, m.group(1), m.group(1)))
+    return [(m.group(1), m.group(2)) for m in re.finditer(r"^%s\s+(\S+)(.*?)^END\s+\1" % keyword, txt, re.S | re.M | flags)]
+
+
 # ----------------------------------------------------------------------------- LEF parsing
 def parse_tech_lef(path):
-    txt = open(path).read()
+    txt = read_text(path)
     layers = {}
-    for m in re.finditer(r"^LAYER\s+(\S+)(.*?)^END\s+\1", txt, re.S | re.M):
-        body = m.group(2)
+    for name, body in blocks(txt, path, "LAYER"):
         d = {}
         for k in ("PITCH", "OFFSET", "WIDTH"):
             mm = re.search(r"^\s*%s\s+([\d.]+)\s*;" % k, body, re.M)
             if mm:
                 d[k] = um(mm.group(1))
-        layers[m.group(1)] = d
+        layers[name] = d
+    for name in ("Metal1", "Metal2"):
+        missing = [k for k in ("PITCH", "OFFSET", "WIDTH") if k not in layers.get(name, {})]
+        if missing:
+            raise BadInput("%s: no LAYER %s with %s" % (path, name, ", ".join(missing)))
     vias = {}
-    for m in re.finditer(r"^Via\s+(\S+)(.*?)^END\s+\1", txt, re.S | re.M | re.I):
-        body = m.group(2)
+    for name, body in blocks(txt, path, "Via", re.I):
         mm = re.search(r"LAYER\s+Via1\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", body)
         if mm:
             x0, y0, x1, y1 = (um(v) for v in mm.groups())
-            vias[m.group(1)] = (x1 - x0, y1 - y0)
+            vias[name] = (x1 - x0, y1 - y0)
+    if not vias:
+        raise BadInput("%s: no Via with a Via1 rectangle" % path)
     return layers, vias
 
 
 def parse_cell_lef(path):
     """-> (site dict, {macro: {"size": (w,h), "pins": {name: (use, [rects on Metal1])}}})"""
-    txt = open(path).read()
+    txt = read_text(path)
     site = {}
-    m = re.search(r"^SITE\s+(\S+)(.*?)^END\s+\1", txt, re.S | re.M)
-    site["name"] = m.group(1)
-    w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2)).groups()
+    sites = blocks(txt, path, "SITE")
+    if not sites:
+        raise BadInput("%s: no SITE" % path)
+    sname, sbody = sites[0]
+    site["name"] = sname
+    mm = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", sbody)
+    if not mm:
+        raise BadInput("%s: SITE %s has no SIZE" % (path, sname))
+    w, h = mm.groups()
     site["width"], site["height"] = um(w), um(h)
     macros = {}
-    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1", txt, re.S | re.M):
-        body = m.group(2)
-        w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body).groups()
+    for mname, body in blocks(txt, path, "MACRO"):
+        mm = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", body)
+        if not mm:
+            raise BadInput("%s: MACRO %s has no SIZE" % (path, mname))
+        w, h = mm.groups()
         sites = re.findall(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
         pins = {}
         for p in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1", body, re.S | re.M):
@@ -133,26 +184,42 @@ def parse_cell_lef(path):
                 if rm and layer == "Metal1":
                     rects.append(tuple(um(v) for v in rm.groups()))
             pins[p.group(1)] = (use.group(1) if use else "SIGNAL", rects)
-        macros[m.group(1)] = {"size": (um(w), um(h)), "sites": sites, "pins": pins}
+        macros[mname] = {"size": (um(w), um(h)), "sites": sites, "pins": pins}
     return site, macros
 
 
 # ----------------------------------------------------------------------------- measurement
-def measure(out_path):
-    gds, lef, tlef = (os.path.join(KIT, p) for p in (REL_GDS, REL_LEF, REL_TLEF))
+def read_gds(path):
+    if not os.path.isfile(path):
+        raise BadInput("%s: no such file" % path)
     ly = db.Layout()
-    ly.read(gds)
-    assert ly.dbu == 0.001, "kit GDS dbu %g, expected 0.001" % ly.dbu
+    try:
+        ly.read(path)
+    except RuntimeError as e:
+        raise BadInput("%s: does not read: %s" % (path, str(e).splitlines()[0]))
+    if abs(ly.dbu - 0.001) > 1e-12:
+        raise BadInput("%s: database unit %g um, expected 0.001" % (path, ly.dbu))
+    if not list(ly.top_cells()):
+        raise BadInput("%s: no cell" % path)
+    return ly
+
+
+def source(path, rel):
+    """How [source] names a file: the kit's as $PDK_ROOT/..., any other as given."""
+    return "$PDK_ROOT/ihp-sg13g2/" + rel if os.path.abspath(path) == os.path.abspath(os.path.join(KIT, rel)) else path
+
+
+def measure(out_path, gds, lef, tlef):
+    ly = read_gds(gds)
     li = {k: ly.find_layer(*v) for k, v in L.items()}
     site, macros = parse_cell_lef(lef)
     tech_layers, vias = parse_tech_lef(tlef)
 
     T = Tally()
-    problems = []
     cells = sorted(c.name for c in ly.each_cell() if c.is_top())
     missing = sorted(set(cells) ^ set(macros))
     if missing:
-        problems.append("cells not in both GDS and LEF: %s" % missing)
+        raise BadInput("%s, %s: cells not in both the GDS and the LEF: %s" % (gds, lef, " ".join(missing)[:300]))
 
     for name in cells:
         c = ly.cell(name)
@@ -279,8 +346,6 @@ def measure(out_path):
             print("measure_row: %s: %d of %d cells share %r; differ: %s" % (
                 key, len(T.v[key]) - len(o), len(T.v[key]), T.common(key),
                 ", ".join("%s=%r" % kv for kv in sorted(o.items()))), file=sys.stderr)
-    for p in problems:
-        print("measure_row: " + p, file=sys.stderr)
 
     # hard agreements: these must hold for every kit cell, else the template is meaningless
     for key in ("row.height", "rails.vss", "rails.vdd", "width_is_sites", "lef_size_matches_gds"):
@@ -324,9 +389,9 @@ def measure(out_path):
         "# all lengths in integer nm; cell origin at the prBoundary lower-left corner",
         "",
         "[source]",
-        "kit_gds = %s" % q("$PDK_ROOT/ihp-sg13g2/" + REL_GDS),
-        "kit_lef = %s" % q("$PDK_ROOT/ihp-sg13g2/" + REL_LEF),
-        "kit_tech_lef = %s" % q("$PDK_ROOT/ihp-sg13g2/" + REL_TLEF),
+        "kit_gds = %s" % q(source(gds, REL_GDS)),
+        "kit_lef = %s" % q(source(lef, REL_LEF)),
+        "kit_tech_lef = %s" % q(source(tlef, REL_TLEF)),
         "cells_measured = %d" % ncells,
         "",
         "[row]",
@@ -407,10 +472,31 @@ def measure(out_path):
     for key in sorted(spread):
         items = ", ".join('%s = %s' % (cell, q(repr(v))) for cell, v in sorted(spread[key].items()))
         lines.append('%s = { %s }' % (q(key), items))
-    with open(out_path, "w") as f:
+    with open(out_path + ".tmp", "w") as f:
         f.write("\n".join(lines) + "\n")
+    os.replace(out_path + ".tmp", out_path)
     print("measure_row: %d cells measured, wrote %s" % (ncells, out_path), file=sys.stderr)
 
 
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("out", nargs="?", default="tech/sg13g2_row.toml")
+    ap.add_argument("--kit-gds", default=os.path.join(KIT, REL_GDS))
+    ap.add_argument("--kit-lef", default=os.path.join(KIT, REL_LEF))
+    ap.add_argument("--kit-tech-lef", default=os.path.join(KIT, REL_TLEF))
+    a = ap.parse_args()
+    try:
+        measure(a.out, a.kit_gds, a.kit_lef, a.kit_tech_lef)
+    except BadInput as e:
+        print("measure_row: %s (nothing written to %s)" % (e, a.out), file=sys.stderr)
+        return 2
+    except (AssertionError, KeyError, ValueError, IndexError, AttributeError, TypeError, StopIteration) as e:
+        # a kit file read but not as a kit's: no line to point at, so all three are named
+        print("measure_row: measuring %s, %s, %s failed: %s: %s (nothing written to %s)" % (
+            a.kit_gds, a.kit_lef, a.kit_tech_lef, type(e).__name__, e, a.out), file=sys.stderr)
+        return 2
+    return 0
+
+
 if __name__ == "__main__":
-    measure(sys.argv[1] if len(sys.argv) > 1 else "tech/sg13g2_row.toml")
+    sys.exit(main())

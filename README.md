@@ -143,7 +143,7 @@ designs/` for its values typed again outside comments.
 | `make divider-indep-check` | the divider's figures again by a bench that shares no deck, measurement or parser with `crates/charz` (`sim/divider/bench.py`, constants in `[bench.divider_indep]`): ideal ramps straight on CK and MC, a capacitor on Q, its own reading of the waveforms (Q as a Schmitt trigger at 10 %/90 %, a runt through 50 % fails) and of the Liberty. `divider-indep-fmax`: the highest input frequency per modulus at tt and ss, bisected to 1 % on a continuous scale from 1 and 8 GHz, against the figures of `regen-divider`: the farthest the two boundaries can be apart within their intervals (the figure's 5.6 % grid step included, never added to the tolerance) at most `limit.char_tolerance` of the figure. `divider-indep-ckq`: CK -> Q rise and fall in both moduli at a point between the Liberty grid points and at its four corners, against each corner's committed Liberty (own bilinear interpolation) within `limit.arc_tolerance`; a copy with the cell's delay tables halved (`tests/cases/divider_indep/halved.patch`) must fail it. `divider-indep-setuphold`: MC changed the specification's margin on the safe side of the Liberty's setup and hold (smallest transitions, tt) must be taken, the margin on the other side must not. `divider-indep-cases`: the comparisons' own cases (`tests/cases/divider_indep/`) and the bench's unit tests |
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance; not the divider) |
-| `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
+| `make template-check` | re-measures the kit row template (`flow/klayout/measure_row.py`; `--kit-gds`, `--kit-lef`, `--kit-tech-lef` name other copies of the kit files) and compares it with `tech/sg13g2_row.toml` byte for byte (`flow/template_compare.py`); its cases (`tests/cases/template/cases.tsv`): the kit GDS, LEF or tech LEF missing, cut or garbled stops the measurement with an error naming the file and no TOML written, intact copies measure as the kit; the committed template missing, cut, garbled or its height 5 nm off fails the comparison, an intact copy passes |
 | `make dominance-check` | every N-MOS-like / ratioed block (from the rule checker) forced to its Table 1 condition on the extracted netlist at ss/sf/fs; `build/reports/dominance.tsv`, `reports/dominance.md` |
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, toggle rate, retention; setup/hold tables by `make constraints`; the divider's figures by `make divider-figures`) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
