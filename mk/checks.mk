@@ -20,15 +20,28 @@ DAMAGE_CELL ?= $(firstword $(filter evf_inv_1,$(CELLS)) $(CELLS))
 row-template:
 	$(KPY) $(KL)/measure_row.py $(ROW_TOML)
 
+# template-check: the kit measured again (the former measurement removed first, so a failed one never leaves an
+# old TOML to compare), then compared with the committed template byte for byte (flow/template_compare.py: a
+# missing or garbled committed file is an error naming it). Then the cases of tests/cases/template/cases.tsv
+# (tests/cases/template/run.py): a kit GDS, LEF or tech LEF missing, cut or garbled must stop measure_row.py
+# with an error naming the file and no TOML written, beside intact copies that measure as the kit; the
+# committed template missing, cut, garbled or one value off must fail the comparison beside an intact copy.
+TEMPLATE_CASES := tests/cases/template/cases.tsv
 TEST_TARGETS += template-check
-EXPECT += template/sg13g2_row
+EXPECT += template/sg13g2_row \
+  $(shell awk -F'\t' 'substr($$1, 1, 1) != "\#" && NF > 1 && $$1 != "name" {print $$2 "/" $$1}' $(TEMPLATE_CASES))
 template-check:
 	@mkdir -p $(BUILD)/template
-	@flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; \
-	if diff -u $(ROW_TOML) $(BUILD)/template/sg13g2_row.toml > $(BUILD)/template/diff.txt; then \
-	  flow/result.sh template sg13g2_row pass $(BUILD)/template/diff.txt; \
-	else flow/result.sh template sg13g2_row fail $(BUILD)/template/diff.txt; \
-	  echo "template-check: $(ROW_TOML) differs from the kit measurement, see $(BUILD)/template/diff.txt"; exit 1; fi
+	@rm -f $(BUILD)/template/sg13g2_row.toml $(BUILD)/template/sg13g2_row.toml.tmp
+	@st=fail; rep=$(BUILD)/template/diff.txt; \
+	if flow/stagetime.sh template $(KPY) $(KL)/measure_row.py $(BUILD)/template/sg13g2_row.toml 2> $(BUILD)/template/measure.log; then \
+	  if python3 flow/template_compare.py $(ROW_TOML) $(BUILD)/template/sg13g2_row.toml > $$rep 2>&1; then st=pass; fi; \
+	else rep=$(BUILD)/template/measure.log; fi; \
+	flow/result.sh template sg13g2_row $$st $$rep; \
+	python3 tests/cases/template/run.py --cases $(TEMPLATE_CASES) --kpy $(KPY) --committed $(ROW_TOML) \
+	  --measured $(BUILD)/template/sg13g2_row.toml --out $(BUILD)/template-cases; cases=$$?; \
+	if [ $$st != pass ]; then tail -3 $$rep; echo "template-check: $(ROW_TOML) does not equal the kit measurement, see $$rep"; exit 1; fi; \
+	exit $$cases
 
 # ---------------------------------------------------------------- DRC
 # The gate runs every cell and every 4x2 array in one kit run (drc.py --batch: layouts side by side,
@@ -119,16 +132,22 @@ $(LVS_CELL): lvs-cell-%: $(CELLS_STAMP) $(CELL_CDL_DIR)/%.cdl
 	else $(call NO_GDS,lvs,$*); fi
 
 # ---------------------------------------------------------------- XOR against every kit cell
+# Each cell against every kit cell in each orientation a placer uses (R0, MX, MY, R180; flow/klayout/xor.py).
 XOR_CELL := $(addprefix xor-cell-,$(CELLS))
 .PHONY: xor-check xor-selftest $(XOR_CELL)
 TEST_TARGETS += xor-check
-EXPECT += $(addprefix xor/,$(CELLS)) xor-selftest/xor_selftest_kit_copy xor-selftest/xor_selftest_one_shape
+XOR_CASES := tests/cases/xor/cases.tsv
+EXPECT += $(addprefix xor/,$(CELLS)) xor-selftest/xor_selftest_kit_copy xor-selftest/xor_selftest_one_shape \
+  $(shell awk -F'\t' 'substr($$1, 1, 1) != "\#" && NF > 1 && $$1 != "name" {print $$2 "/" $$1}' $(XOR_CASES))
 xor-check: $(XOR_CELL) xor-selftest
 	@$(KPY) $(KL)/report.py xor $(CELLS) xor_selftest_kit_copy xor_selftest_one_shape
 $(XOR_CELL): xor-cell-%: $(CELLS_STAMP)
 	@if [ -f $(CELL_GDS_DIR)/$*.gds ]; then flow/stagetime.sh "xor $*" $(KPY) $(KL)/xor.py $* $(CELL_GDS_DIR)/$*.gds $*; else $(call NO_GDS,xor,$*); fi
 # The check must work: the kit's sg13g2_inv_1 under another name is found equal to sg13g2_inv_1,
 # and the same copy with one Metal1 shape grown toward its neighbour (damage.py m1space) is found different.
+# Then the cases of tests/cases/xor/cases.tsv (tests/cases/xor/run.py): a kit cell moved one grid step,
+# mirrored (MX, MY, R180), each found equal in that orientation; one Activ shape moved one grid step found
+# different beside its 0 nm twin; our GDS or the kit's missing, cut or garbled: an error naming the file.
 $(BUILD)/selftest/xortest_inv_1.gds: $(KL)/standin.py
 	@$(KPY) $(KL)/standin.py sg13g2_inv_1 xortest_inv_1 $@
 $(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL)/damage.py
@@ -136,6 +155,7 @@ $(BUILD)/selftest/xortest_inv_1_m1.gds: $(BUILD)/selftest/xortest_inv_1.gds $(KL
 xor-selftest: $(BUILD)/selftest/xortest_inv_1.gds $(BUILD)/selftest/xortest_inv_1_m1.gds
 	@$(KPY) $(KL)/xor.py xor_selftest_kit_copy $< xortest_inv_1 --check xor-selftest --expect-equal sg13g2_inv_1
 	@$(KPY) $(KL)/xor.py xor_selftest_one_shape $(word 2,$^) xortest_inv_1 --check xor-selftest
+	@python3 tests/cases/xor/run.py --cases $(XOR_CASES) --kpy $(KPY) --out $(BUILD)/xor-cases
 
 # ---------------------------------------------------------------- damaged copies
 # (the DRC's damaged copies are the DRC cases above, in the batch run)

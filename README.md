@@ -128,10 +128,11 @@ designs/` for its values typed again outside comments.
 | `make include-check` | `views/evalflop.mk` read by make as a block's `config.mk` reads it gives ORFS the committed LEF, every cell's GDS, our Liberty of every characterised corner and every glob of `views/lib/dont_use.tsv` in `DONT_USE_CELLS`; copies with the GDS, LEF, Liberty or table missing or a row garbled stop make with an error naming them |
 | `make synth-choice-check` | what `views/lib/dont_use.tsv` leaves to synthesis against this gate's measurements (`flow/synth_choice.py`): no row names the winner's family, and the cheaper correct falling-edge register at tt (`evf_etspcf_1`, or the winner behind a kit clock inverter, `kp_ckinv_evf_tspc_1` of the pair benches) is the one synthesis gets; the cases of `tests/cases/synth_choice/` (either side cheaper by 0.01 fJ, in both orders, a wrong Q sample, garbled inputs) give their stated verdicts |
 | `make lef` | regenerates the committed `views/lef/evalflop.lef` from the layout |
+| `make lef-check` | the committed LEF equals the one regenerated from the layout, and `evalflop lef-check` finds every pin's port equal to its pin shapes in the GDS (Metal1.pin and Metal2.pin, exactly: a router reaches a pin only where the LEF says) and SIZE equal to the prBoundary; then the cases of `tests/cases/lef/cases.tsv` (`tests/cases/lef/run.py`): `evf_tspc_1`'s D pin moved one grid step (5 nm) left, right, up and down and shrunk by one (an edge pulled in) must be caught naming cell and pin, the same transforms by 0 nm pass, and a missing or cut LEF or GDS is an error naming the file |
 | `make drc` | kit `run_drc.py --no_density` (main and extra decks) on each cell, on a 4 x 2 array of each (all in one kit run, layouts 40 um apart and markers given back by position; `make drc-cell-X` runs one alone), and on a mixed row of every cell between kit cells, mirrored and not; `build/reports/drc.tsv`. The DRC cases of `tests/cases/drc/cases.tsv` ride in the same kit run as the cells and arrays (`flow/klayout/drc_cases.py` makes them under `build/drc-cases/`): Metal1, GatPoly and Activ space and width 5 nm under the kit rule (M1.b, M1.a, Gat.b, Gat.a, Act.b, Act.a) and the Activ enclosure of a Cont 5 nm short (Cnt.c), each flagged with its rule alone, beside twins exactly at the rule that are clean; a missing and a truncated GDS each fail by name with the rest of the batch judged; a kit report cut in half or with a marker without a position leaves no layout clean; `build/reports/drc-case.tsv`, the rule, limit and value of each in `build/drc-cases/cases.tsv` |
-| `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL; `build/reports/lvs.tsv` |
-| `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell (none may be equal) |
-| `make damage-check` | damaged copies (only contact of a node removed, D and CK swapped, a Via1 removed, the precharged node cut) must be caught by LVS and, for the cut node, post-layout simulation (the DRC's are the DRC cases of `make drc`) |
+| `make lvs` | kit `run_lvs.py --run_mode=deep` of each cell against its hand-written CDL, the CDL's `.subckt` ports in the library's order (the Verilog model's, then VDD VSS: the kit matches ports by name); `build/reports/lvs.tsv`. `make lvs-cases` (tests/cases/lvs/cases.tsv): `evf_tspc_1` with one device's W and L one grid step (5 nm) past the kit deck's tolerance (none for the MOS devices; `make lvs-setup` reads it from the deck and compares it with the specification) on the CDL and on the drawn gate, D and CK swapped in the `.subckt` line, a Metal1 short and an extra device must mismatch, each beside a twin at the limit that matches; a missing or truncated layout, netlist or port-order model is a named no-result |
+| `make xor-check` | KLayout XOR of Activ, GatPoly, Metal1 of each cell against every kit cell in each orientation a placer uses (R0, MX, MY, R180: mirrored about the kit cell's centre lines, re-aligned to its prBoundary corner; none may be equal; `build/reports/xor/<cell>.tsv` names the orientation of any match); its self-test (`tests/cases/xor/cases.tsv`, `tests/cases/xor/run.py`): copies of `sg13g2_dfrbpq_1` moved one grid step, mirrored MX, MY and turned R180 must be found equal in that orientation, one with an Activ shape moved one grid step different (its 0 nm twin equal), and our GDS or the kit's missing, cut or garbled an error naming the file |
+| `make damage-check` | damaged copies (only contact of a node removed, D and CK texts swapped, a Via1 removed, the precharged node cut) must be caught by LVS and, for the cut node, post-layout simulation (the DRC's are the DRC cases of `make drc`) |
 | `make pex` | Magic extraction of every cell and of the kit's `sg13g2_dfrbpq_1`, `sg13g2_dfrbp_1` into `build/pex/` |
 | `make postlayout` | ngspice on each extracted flop at `mos_tt` 1.20 V 25 C and `mos_ss` 1.08 V 125 C against the Verilog model in Icarus (the flops: the divider has its own benches, see Layout) |
 | `make divider-check` | the dual-modulus divider `evf_tspcdiv45_1` extracted, at tt and ss, against its Verilog model in Icarus (`charz-divider check`): 197 input periods at 1 GHz with MC changed 15 times, in every state of each cycle; one copy of the model per value of its registers (the cell has no reset) must give every sample after the warm-up, every output period must be 4 input periods with MC = 0 and 5 with MC = 1 (Q high 2) but the one in progress at a change, and Q must swing beyond 10 %/90 %; `build/reports/divider-check.tsv` |
@@ -142,7 +143,7 @@ designs/` for its values typed again outside comments.
 | `make divider-indep-check` | the divider's figures again by a bench that shares no deck, measurement or parser with `crates/charz` (`sim/divider/bench.py`, constants in `[bench.divider_indep]`): ideal ramps straight on CK and MC, a capacitor on Q, its own reading of the waveforms (Q as a Schmitt trigger at 10 %/90 %, a runt through 50 % fails) and of the Liberty. `divider-indep-fmax`: the highest input frequency per modulus at tt and ss, bisected to 1 % on a continuous scale from 1 and 8 GHz, against the figures of `regen-divider`: the farthest the two boundaries can be apart within their intervals (the figure's 5.6 % grid step included, never added to the tolerance) at most `limit.char_tolerance` of the figure. `divider-indep-ckq`: CK -> Q rise and fall in both moduli at a point between the Liberty grid points and at its four corners, against each corner's committed Liberty (own bilinear interpolation) within `limit.arc_tolerance`; a copy with the cell's delay tables halved (`tests/cases/divider_indep/halved.patch`) must fail it. `divider-indep-setuphold`: MC changed the specification's margin on the safe side of the Liberty's setup and hold (smallest transitions, tt) must be taken, the margin on the other side must not. `divider-indep-cases`: the comparisons' own cases (`tests/cases/divider_indep/`) and the bench's unit tests |
 | `make rules-check` | E-TSPC composition-rule checker (`evalflop rules`) on every CDL and extracted netlist |
 | `make schematic-check` | schematic-level ngspice benches of every flop (sizing, dominance; not the divider) |
-| `make template-check` | re-measures the kit row template and compares it with `tech/sg13g2_row.toml` |
+| `make template-check` | re-measures the kit row template (`flow/klayout/measure_row.py`; `--kit-gds`, `--kit-lef`, `--kit-tech-lef` name other copies of the kit files) and compares it with `tech/sg13g2_row.toml` byte for byte (`flow/template_compare.py`); its cases (`tests/cases/template/cases.tsv`): the kit GDS, LEF or tech LEF missing, cut or garbled stops the measurement with an error naming the file and no TOML written, intact copies measure as the kit; the committed template missing, cut, garbled or its height 5 nm off fails the comparison, an intact copy passes |
 | `make dominance-check` | every N-MOS-like / ratioed block (from the rule checker) forced to its Table 1 condition on the extracted netlist at ss/sf/fs; `build/reports/dominance.tsv`, `reports/dominance.md` |
 | `make table` | characterisation on extracted netlists (energy/bit PRBS7, clock-to-Q, toggle rate, retention; setup/hold tables by `make constraints`; the divider's figures by `make divider-figures`) at tt and ss: `reports/comparison.md`, `reports/datasheet.md`, Liberty `views/lib/*.lib` |
 | `make sweep` | sizing sweep of the six topologies for the equal clock-to-Q comparison (`reports/sweep.md`) |
@@ -195,7 +196,8 @@ Activ space and width and the Activ enclosure of a Cont one grid step (5 nm) und
 beside a twin exactly at the rule that must pass (DRC, in the batch run of every cell), the only contact of a gate removed (LVS), D and CK texts swapped on `evf_tspc_1` (LVS; and the
 CDL with D/CK swapped is rejected by the rule checker), a Via1 removed and the TSPC master's precharged
 node `y` cut (LVS and post-layout simulation), S and D0 swapped on `evf_tspcmux_1` (LVS and simulation),
-a LEF pin moved one track (LEF check), the divider `evf_tspcdiv45_1` with MC cut off its gates and with MC's port
+a LEF pin moved one grid step (5 nm) each way and one shrunk by a grid step (LEF check, beside the same
+transforms by 0 nm, which pass), the divider `evf_tspcdiv45_1` with MC cut off its gates and with MC's port
 on an inner net (the divider's function check after extraction), a Liberty delay halved (arc re-simulation), the ratioed slave
 pull-down of `evf_tspcr_1` narrowed (dominance check at the skewed corner), and three Liberty copies
 caught by the STA-against-transient check: a hold rise/fall pair swapped, a mux setup replaced by its
