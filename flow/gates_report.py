@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""reports/gates.md from the specification and the gates' case lists: every layout gate with its limit, the
+cases just past it and just inside it, and where each runs (make target, result check).
+
+usage: python3 flow/gates_report.py OUT.md
+Each case list is a TSV with '#' comment lines, a header line and at least the columns name and expect;
+every column is shown. A missing list, a row with the wrong number of fields or a list without
+those columns stops the report (exit 2, file and line); the output is written whole or not at all.
+"""
+import json
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+import spec  # noqa: E402
+
+RULE_JSON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                         "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+
+def stop(msg):
+    sys.stderr.write("gates_report.py: %s\n" % msg)
+    sys.exit(2)
+
+
+def read_cases(rel):
+    path = os.path.join(ROOT, rel)
+    if not os.path.isfile(path):
+        stop("%s: no such case list" % rel)
+    head, rows, notes = None, [], []
+    for n, line in enumerate(open(path).read().split("\n"), 1):
+        if not line.strip():
+            continue
+        if line.startswith("#"):
+            notes.append(line[1:].strip())
+            continue
+        t = line.split("\t")
+        if head is None:
+            head = t
+            for c in ("name", "expect"):
+                if c not in head:
+                    stop("%s:%d: the header has no column %s" % (rel, n, c))
+            continue
+        if len(t) != len(head):
+            stop("%s:%d: %d fields, the header has %d" % (rel, n, len(t), len(head)))
+        rows.append(t)
+    if head is None or not rows:
+        stop("%s: no cases" % rel)
+    return head, rows, " ".join(notes)
+
+
+def table(head, rows):
+    out = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in rows:
+        out.append("| " + " | ".join(x.replace("|", "\\|") for x in r) + " |")
+    return out
+
+
+def rules():
+    try:
+        return json.load(open(RULE_JSON))["drc_rules"]
+    except (OSError, ValueError, KeyError) as e:
+        stop("%s: cannot read the kit's rule values (%s)" % (RULE_JSON, e))
+
+
+def main():
+    if len(sys.argv) != 2:
+        stop("usage: gates_report.py OUT.md")
+    S = spec.load()
+    g = S["layout_gate"]
+    R = rules()
+    grid = g["grid_nm"]
+
+    def rule(k):
+        return "%s = %d nm" % (k.replace("_", "."), int(round(float(R[k]) * 1000)))
+
+    gates = [
+        ("DRC", "tests/cases/drc/cases.tsv",
+         "kit `run_drc.py --no_density`, main and extra decks: 0 errors. The cases' rules: %s; grid %d nm. "
+         "A just-past copy must raise its rule and no other; its twin at the rule must be clean." % (
+             ", ".join(rule(k) for k in ("M1_a", "M1_b", "Gat_a", "Gat_b", "Act_a", "Act_b", "Cnt_c")), grid),
+         "`make drc` (`drc-batch`: every cell, every 4x2 array and every case in one kit run; markers given "
+         "back to the layout they lie in; the LVS cases' layout copies with a gate's W or L one grid step "
+         "off, and their twins, ride in it too, each expected clean: lvs-w-gds-past, lvs-w-gds-at, "
+         "lvs-l-gds-past, lvs-l-gds-at)", "drc-case"),
+        ("LVS", "tests/cases/lvs/cases.tsv",
+         "kit `run_lvs.py --run_mode=deep` against the hand-written CDL: the netlists match, the ports are "
+         "the CDL's and the .subckt line lists them in the library's order (the Verilog model's ports, then "
+         "%s). W and L tolerance of sg13_lv_nmos/pmos: %d nm / %d nm (none in the kit deck; "
+         "`make lvs-setup` reads it there). Grid %d nm." % (
+             " ".join(g["lvs_supply_ports"]), g["lvs_mos_w_tolerance_nm"], g["lvs_mos_l_tolerance_nm"], grid),
+         "`make lvs-cases` (cell %s; the CDL copies also through the rule checker, `-rules` items; the "
+         "layout W/L copies also in the DRC batch)" % g["lvs_case_cell"], "lvs-case"),
+        ("LEF", "tests/cases/lef/cases.tsv",
+         "`evalflop lef-check`: every LEF pin rectangle equals its pin shape in the layout. Grid %d nm." % grid,
+         "`make lef-check`", "the list's check column"),
+        ("XOR against the kit", "tests/cases/xor/cases.tsv",
+         "Activ, GatPoly and Metal1 XOR to nothing against a kit cell, in any orientation a placer gives it, "
+         "after aligning the prBoundary corners: the cell is a copy. Grid %d nm." % grid,
+         "`make xor-check` (`xor-selftest`)", "xor-case"),
+        ("Row template", "tests/cases/template/cases.tsv",
+         "tech/sg13g2_row.toml equals the measurement of the kit's cells; an input that cannot be read stops "
+         "the measurement, naming the file.", "`make template-check`", "template-case"),
+    ]
+    out = ["# Layout gates at their limits", "",
+           "Generated by `flow/gates_report.py` from `spec/evalflop.toml` and the case lists named below; "
+           "`make test` compares this file with a fresh copy (gates/report). Every case is a damaged or "
+           "garbled copy made by test code under `build/`; its result is `<check>/<name>` and passes when "
+           "the gate gives the expected verdict.", ""]
+    for title, rel, limit, where, check in gates:
+        head, rows, notes = read_cases(rel)
+        out += ["## " + title, "", "- Limit: " + limit, "- Runs in: " + where + "; results `<check>/<name>`, check: %s" % check,
+                "- Cases: `%s`%s" % (rel, (" -- " + notes) if notes else ""), ""]
+        out += table(head, rows) + [""]
+    text = "\n".join(out)
+    tmp = sys.argv[1] + ".tmp"
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    open(tmp, "w").write(text)
+    os.replace(tmp, sys.argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
