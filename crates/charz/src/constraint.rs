@@ -413,13 +413,23 @@ fn rounds(items: &mut [Probe], prefix: &str, jobs: usize, c_wire: f64, tstep: f6
 /// `points`: the first so many transitions of [`slews`] (1: the smallest alone, as the reports'
 /// flop + kit gate benches need).
 pub fn run(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], points: usize, jobs: usize, c_wire: f64, tstep: f64) -> Result<(Vec<Table>, RunInfo)> {
-    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
-    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
     let mut x = slews();
     if points == 0 || points > x.len() {
         return Err(format!("--points {points}: 1 to {}", x.len()));
     }
     x.truncate(points);
+    run_at(pex, out, cells, corners, x, jobs, c_wire, tstep)
+}
+
+/// [`run`] at the transition points `x` (s, increasing, at most the tables' largest): the same searches at
+/// points of a study between the tables' indices (charz-lib constraints --slews).
+#[allow(clippy::too_many_arguments)]
+pub fn run_at(pex: &Path, out: &Path, cells: &[String], corners: &[Corner], x: Vec<f64>, jobs: usize, c_wire: f64, tstep: f64) -> Result<(Vec<Table>, RunInfo)> {
+    if x.is_empty() || x.windows(2).any(|w| w[1] <= w[0]) || x[0] <= 0.0 || *x.last().unwrap() > *slews().last().unwrap() * (1.0 + 1e-9) {
+        return Err(format!("transition points {x:?}: increasing, above 0 and at most the tables' largest"));
+    }
+    std::fs::create_dir_all(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let out = std::fs::canonicalize(out).map_err(|e| e.to_string())?;
     let n = x.len();
     let mut duts: Vec<(Dut, Vec<Sens>)> = Vec::new();
     for cell in cells {
@@ -786,6 +796,17 @@ mod tests {
         assert_eq!(p.len(), 3);
         assert!((p[1].0 - 1.5e-9).abs() < 1e-18 && (p[2].0 - 2.5e-9).abs() < 1e-18, "{p:?}");
         assert_eq!((p[1].1, p[2].1), (0.0, 1.2));
+    }
+
+    #[test]
+    fn study_points_refused_out_of_order_or_range() {
+        // nothing is written or simulated for a bad list: the check comes before the output folder
+        let p = Path::new("/nonexistent-evalflop-study");
+        let top = *slews().last().unwrap();
+        for x in [vec![], vec![0.4e-9, 0.1e-9], vec![0.1e-9, 0.1e-9], vec![-0.1e-9], vec![top * 1.01]] {
+            let e = run_at(p, p, &[], &[], x.clone(), 1, 0.0, 0.0).unwrap_err();
+            assert!(e.contains("transition points"), "{x:?}: {e}");
+        }
     }
 
     #[test]

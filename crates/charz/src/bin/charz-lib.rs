@@ -7,7 +7,7 @@
 //!        charz-lib verilog --to FILE CELL...
 //!        charz-lib bench [--pex DIR] [--out DIR] --cell CELL --to FILE
 //!        charz-lib retention [--pex DIR] [--out DIR] [--data FILE] [--jobs N] CELL...
-//!        charz-lib constraints [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--points N] [--jobs N] CELL...
+//!        charz-lib constraints [--pex DIR] [--out DIR] [--data FILE] [--corners tt,ss] [--points N | --slews NS,NS..] [--jobs N] CELL...
 //!                              (setup/hold tables over data and clock slew, crates/charz/src/constraint.rs)
 use charz::liberty::{self, CellInfo};
 use charz::Corner;
@@ -36,6 +36,7 @@ fn main() {
     let mut corners = Corner::characterised();
     let mut jobs = 0usize;
     let mut points = charz::constraint::slews().len();
+    let mut at_slews: Option<Vec<f64>> = None;
     let mut cells = Vec::new();
     while let Some(a) = args.next() {
         let mut val = || args.next().unwrap_or_else(|| die(format!("{a} needs a value")));
@@ -54,6 +55,9 @@ fn main() {
             "--corners" => corners = val().split(',').map(|c| Corner::by_name(c).unwrap_or_else(|e| die(e))).collect(),
             "--jobs" => jobs = val().parse().unwrap_or_else(|_| die("bad --jobs".into())),
             "--points" => points = val().parse().unwrap_or_else(|_| die("bad --points".into())),
+            "--slews" => {
+                at_slews = Some(val().split(',').map(|v| v.trim().parse::<f64>().map(|ns| ns * 1e-9).unwrap_or_else(|_| die(format!("--slews: bad number {v}")))).collect())
+            }
             _ if a.starts_with("--") => die(format!("unknown option {a}")),
             _ => cells.push(a),
         }
@@ -164,7 +168,11 @@ fn main() {
         "constraints" => {
             let t0 = std::time::Instant::now();
             let o = charz::measure::Options::default();
-            let (tabs, inf) = charz::constraint::run(&pex, &out, &cells, &corners, points, jobs, o.c_wire, o.tstep).unwrap_or_else(|e| die(e));
+            let (tabs, inf) = match &at_slews {
+                Some(x) => charz::constraint::run_at(&pex, &out, &cells, &corners, x.clone(), jobs, o.c_wire, o.tstep),
+                None => charz::constraint::run(&pex, &out, &cells, &corners, points, jobs, o.c_wire, o.tstep),
+            }
+            .unwrap_or_else(|e| die(e));
             for n in &inf.notes {
                 eprintln!("charz-lib constraints: {n}");
             }
