@@ -13,6 +13,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+import caselib  # noqa: E402
 import spec  # noqa: E402
 
 RULE_JSON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
@@ -25,29 +27,8 @@ def stop(msg):
 
 
 def read_cases(rel):
-    path = os.path.join(ROOT, rel)
-    if not os.path.isfile(path):
-        stop("%s: no such case list" % rel)
-    head, rows, notes = None, [], []
-    for n, line in enumerate(open(path).read().split("\n"), 1):
-        if not line.strip():
-            continue
-        if line.startswith("#"):
-            notes.append(line[1:].strip())
-            continue
-        t = line.split("\t")
-        if head is None:
-            head = t
-            for c in ("name", "expect"):
-                if c not in head:
-                    stop("%s:%d: the header has no column %s" % (rel, n, c))
-            continue
-        if len(t) != len(head):
-            stop("%s:%d: %d fields, the header has %d" % (rel, n, len(t), len(head)))
-        rows.append(t)
-    if head is None or not rows:
-        stop("%s: no cases" % rel)
-    return head, rows, " ".join(notes)
+    head, rows, notes = caselib.read_table(os.path.join(ROOT, rel), require=("name", "expect"))
+    return head, [[r[c] for c in head] for r in rows], " ".join(notes)
 
 
 def table(head, rows):

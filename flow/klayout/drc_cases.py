@@ -238,6 +238,28 @@ def add_box(ly, c, layer, box):
 
 
 # ----------------------------------------------------------------------------------------------- checks
+def judge(viol, at_rule, rule, value, box, reach, kind, noun):
+    """'' when the violations `viol` of a check at the rule are what a tab of `value` must give, else why
+    not: under the rule, every violation within `reach` of the tab and all of exactly `value`; at or above
+    it, none, and the check one above the rule (at_rule()) finds the tab at exactly `value`."""
+    if value < rule:
+        if viol.is_empty():
+            return "no %s under the rule after the change" % kind
+        far = [ep for ep in viol.each() if not ep.bbox().touches(box.enlarged(reach, reach))]
+        if far:
+            return "%s errors away from the tab: %s" % (kind, far[0])
+        got = sorted({ep.distance() for ep in viol.each()})
+        if got != [value]:
+            return "%s(s) %s nm, want %d" % (noun, got, value)
+    else:
+        if not viol.is_empty():
+            return "%s errors at the rule: %s" % (kind, next(viol.each()))
+        at = near(at_rule(), box, 1)
+        if not at or sorted({ep.distance() for ep in at}) != [value]:
+            return "the tab's %s is not %d nm" % (noun, value)
+    return ""
+
+
 def check_space(R0, R, rule, target, box):
     """'' when R (R0 with the tab) has exactly the intended gap at the tab, else why not."""
     k = db()
@@ -247,22 +269,8 @@ def check_space(R0, R, rule, target, box):
     viol = R.space_check(rule, False, k.Metrics.Euclidian)
     if before:
         return "the good cell already has %d space errors" % before
-    if target < rule:
-        if viol.is_empty():
-            return "no space under the rule after the change"
-        far = [ep for ep in viol.each() if not ep.bbox().touches(box.enlarged(rule, rule))]
-        if far:
-            return "space errors away from the tab: %s" % far[0]
-        got = sorted({ep.distance() for ep in viol.each()})
-        if got != [target]:
-            return "gap(s) %s nm, want %d" % (got, target)
-    else:
-        if not viol.is_empty():
-            return "space errors at the rule: %s" % next(viol.each())
-        at = near(R.space_check(rule + 1, False, k.Metrics.Euclidian), box, 1)
-        if not at or sorted({ep.distance() for ep in at}) != [target]:
-            return "the tab's gap is not %d nm" % target
-    return ""
+    return judge(viol, lambda: R.space_check(rule + 1, False, k.Metrics.Euclidian), rule, target, box, rule,
+                 "space", "gap")
 
 
 def check_width(R0, R, rule, w, space_rule, box):
@@ -274,22 +282,8 @@ def check_width(R0, R, rule, w, space_rule, box):
     if not R.space_check(space_rule, False, k.Metrics.Euclidian).is_empty():
         return "the tab is closer than the space rule to a shape"
     viol = R.width_check(rule, False, k.Metrics.Euclidian)
-    if w < rule:
-        if viol.is_empty():
-            return "no width under the rule after the change"
-        far = [ep for ep in viol.each() if not ep.bbox().touches(box.enlarged(1, 1))]
-        if far:
-            return "width errors away from the tab: %s" % far[0]
-        got = sorted({ep.distance() for ep in viol.each()})
-        if got != [w]:
-            return "width(s) %s nm, want %d" % (got, w)
-    else:
-        if not viol.is_empty():
-            return "width errors at the rule: %s" % next(viol.each())
-        at = near(R.width_check(rule + 1, False, k.Metrics.Euclidian), box, 1)
-        if not at or sorted({ep.distance() for ep in at}) != [w]:
-            return "the tab's width is not %d nm" % w
-    return ""
+    return judge(viol, lambda: R.width_check(rule + 1, False, k.Metrics.Euclidian), rule, w, box, 1,
+                 "width", "width")
 
 
 def reach(R, box, direction, far=2000):

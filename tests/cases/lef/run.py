@@ -23,33 +23,15 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+import caselib  # noqa: E402
 COLUMNS = ["name", "check", "damage", "input", "cell", "pin", "limit_nm", "offset_nm", "expect", "what"]
 MOVES = ("move-left", "move-right", "move-up", "move-down", "shrink-top")
 
 
 def read_cases(path):
-    rows, header = [], None
-    with open(path) as f:
-        for n, line in enumerate(f, start=1):
-            line = line.rstrip("\n")
-            if not line or line.startswith("#"):
-                continue
-            cols = line.split("\t")
-            if header is None:
-                if cols != COLUMNS:
-                    sys.exit("%s:%d: header %r, want %r" % (path, n, cols, COLUMNS))
-                header = cols
-                continue
-            if len(cols) != len(header):
-                sys.exit("%s:%d: %d columns, want %d" % (path, n, len(cols), len(header)))
-            r = dict(zip(header, cols))
-            if r["expect"] not in ("caught", "pass", "error"):
-                sys.exit("%s:%d: expect %r is not caught, pass or error" % (path, n, r["expect"]))
-            r["line"] = n
-            rows.append(r)
-    if not rows:
-        sys.exit("%s: no case" % path)
-    return rows
+    return caselib.read_cases(path, COLUMNS, lambda r: None if r["expect"] in ("caught", "pass", "error")
+                              else "expect %r is not caught, pass or error" % r["expect"])
 
 
 def damage(*args):
@@ -97,7 +79,7 @@ def main():
     a = ap.parse_args()
     rows = read_cases(a.cases)
     os.makedirs(a.out, exist_ok=True)
-    table, bad = [], 0
+    table = []
     for r in rows:
         d = os.path.join(a.out, r["name"])
         shutil.rmtree(d, ignore_errors=True)
@@ -133,19 +115,12 @@ def main():
             for n in notes:
                 f.write("  " + n + "\n")
             f.write("$ %s\nexit %s\n--- stdout\n%s--- stderr\n%s" % (cmd, rc, out, err))
-        subprocess.run(["bash", "flow/result.sh", r["check"], r["name"], "pass" if ok else "fail", rep], check=True)
+        caselib.record(r, ok, rep)
         first = next((l for l in (out + err).splitlines() if r["cell"] in l or "evalflop" in l), "")
         print("%-5s %s %s: expect %s, got %s%s  %s" % ("PASS" if ok else "FAIL", r["check"], r["name"], r["expect"], got,
                                                     "".join("; " + n for n in notes), first[:160]))
         table.append([r[c] for c in COLUMNS[:-1]] + [got, "pass" if ok else "fail"])
-        bad += not ok
-    with open(os.path.join(a.out, "cases.tsv.tmp"), "w") as f:
-        f.write("\t".join(COLUMNS[:-1] + ["got", "verdict"]) + "\n")
-        for t in table:
-            f.write("\t".join(t) + "\n")
-    os.replace(os.path.join(a.out, "cases.tsv.tmp"), os.path.join(a.out, "cases.tsv"))
-    print("lef cases: %d, %d not as expected (%s)" % (len(table), bad, os.path.join(a.out, "cases.tsv")))
-    return 1 if bad else 0
+    return 1 if caselib.write_table(a.out, COLUMNS, table, "lef") else 0
 
 
 if __name__ == "__main__":

@@ -178,7 +178,8 @@ def gds_gate(gds, cell, delta, out, what):
     before = local_rules(ly, c)
     layer = ACT if what == "w" else POLY
     probe = max(delta, 5)
-    for g in gates(ly, c):
+    all_gates = gates(ly, c)
+    for g in all_gates:
         if what == "w":
             # the whole top edge of the gate's Activ raised one step, from end to end of that edge, where
             # the gate is the only one on it (its source and drain keep their length) and its GatPoly goes
@@ -188,9 +189,9 @@ def gds_gate(gds, cell, delta, out, what):
             if len(edges) != 1:
                 continue
             x0, x1 = sorted((edges[0].p1.x, edges[0].p2.x))
-            if any(o != g and o.top == g.top and o.right > x0 and o.left < x1 for o in gates(ly, c)):
+            if any(o != g and o.top == g.top and o.right > x0 and o.left < x1 for o in all_gates):
                 continue
-            boxes = [db.Box(x0, g.top, x1, g.top + delta)]
+            box = db.Box(x0, g.top, x1, g.top + delta)
             pb = db.Box(x0, g.top, x1, g.top + probe)
             beyond = db.Region(db.Box(g.left, g.top, g.right, g.top + rule_nm("Gat_c") + probe))
             if not (beyond - poly).is_empty():
@@ -199,22 +200,19 @@ def gds_gate(gds, cell, delta, out, what):
             # GatPoly one step wider on the gate's right side, over its Activ and the end cap beyond it on
             # both sides (the end cap keeps its length across the widened gate)
             cap = rule_nm("Gat_c")
-            boxes = [db.Box(g.right, g.bottom - cap, g.right + delta, g.top + cap)]
+            box = db.Box(g.right, g.bottom - cap, g.right + delta, g.top + cap)
             pb = db.Box(g.right, g.bottom - cap, g.right + probe, g.top + cap)
-        trial_ly = db.Layout()
-        trial_ly.read(gds)
+        # the probe (one step even for the 0 nm twin, so both pick the same gate) on a copy
+        trial_ly = ly.dup()
         tc = trial_ly.cell(cell)
-        tc.flatten(True)
-        for b in [pb]:
-            tc.shapes(trial_ly.layer(*layer)).insert(b)
+        tc.shapes(trial_ly.layer(*layer)).insert(pb)
         if local_rules(trial_ly, tc) - before:
             continue
         tg = [b for b in gates(trial_ly, tc) if b.overlaps(g)]
         if len(tg) != 1:
             continue
-        for b in boxes:
-            if b.width() > 0 and b.height() > 0:
-                c.shapes(ly.layer(*layer)).insert(b)
+        if box.width() > 0 and box.height() > 0:
+            c.shapes(ly.layer(*layer)).insert(box)
         ng = [b for b in gates(ly, c) if b.overlaps(g)]
         got = (ng[0].height() - g.height()) if what == "w" else (ng[0].width() - g.width())
         if got != delta:
@@ -231,11 +229,11 @@ def gds_short(gds, cell, gap, out):
     ly, c = load(gds, cell)
     li = ly.layer(*M1)
     m1 = db.Region(c.shapes(li)).merged()
-    vdd = None
-    for s in c.shapes(ly.layer(8, 25)).each():
-        if s.is_text() and s.text.string == "VDD":
-            p = db.Point(s.text.x, s.text.y)
-            vdd = [q for q in m1.each() if q.inside(p) or db.Region(q).interacting(db.Region(db.Box(p, p).enlarged(db.Vector(1, 1)))).count()]
+    vdd = []
+    for t in c.shapes(ly.layer(8, 25)).each():
+        if t.is_text() and t.text.string == "VDD":
+            at = db.Region(db.Box(t.text.x - 1, t.text.y - 1, t.text.x + 1, t.text.y + 1))
+            vdd = list(m1.interacting(at).each())
     if not vdd:
         fail("gds-short: no Metal1 shape under the VDD text of %s" % cell)
     rail = vdd[0]

@@ -18,22 +18,20 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "../../.."))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
+sys.path.insert(0, os.path.dirname(HERE))
+import caselib  # noqa: E402
 import spec  # noqa: E402
 
 CASES = os.path.join(HERE, "cases.tsv")
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 
 
+COLUMNS = ["name", "input", "transform", "args", "expect", "before", "what"]
+
+
 def cases():
-    out = []
-    for n, line in enumerate(open(CASES).read().split("\n"), 1):
-        if not line or line.startswith("#") or line.startswith("name\t"):
-            continue
-        t = line.split("\t")
-        if len(t) != 7:
-            sys.exit("%s:%d: %d fields, 7 expected" % (CASES, n, len(t)))
-        out.append(dict(zip(("name", "input", "transform", "args", "expect", "before", "what"), t), line=n))
-    return out
+    return caselib.read_cases(CASES, COLUMNS, lambda r: None if r["expect"] in ("match", "mismatch", "no-result")
+                              else "expect %r is not match, mismatch or no-result" % r["expect"])
 
 
 def setup():
@@ -99,7 +97,7 @@ def make(name, out):
     elif tr in ("gds-short", "gds-extra"):
         cmd = tool + [tr, good, st["cell"], args, mine]
     else:
-        sys.exit("%s:%d: unknown transform %s" % (CASES, c["line"], tr))
+        caselib.stop("%s:%d: unknown transform %s" % (CASES, c["line"], tr))
     return subprocess.call(cmd)
 
 

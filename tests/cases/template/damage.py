@@ -17,6 +17,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import caselib  # noqa: E402
+
 
 def die(msg):
     print("damage.py: " + msg, file=sys.stderr)
@@ -68,17 +71,10 @@ def main():
             die("%s: MACRO %s has no END line" % (src, m.group(1)))
         write(out, (t[:e.start()] + t[e.end():]).encode())
     elif kind == "garble-record":
-        recs, i = [], 0
-        while i + 4 <= len(b):
-            n = int.from_bytes(b[i:i + 2], "big")
-            if n < 4:
-                die("%s: bad record length at byte %d" % (src, i))
-            recs.append(i)
-            if b[i + 2:i + 4] == b"\x04\x00":  # ENDLIB: what follows is padding
-                break
-            i += n
-        k = recs[len(recs) // 2]
-        write(out, b[:k + 2] + b"\xff\xff" + b[k + 4:])
+        try:
+            write(out, caselib.garble_gds_record(b))
+        except ValueError as e:
+            die("%s: %s" % (src, e))
     elif kind == "garble-assign":
         t = b.decode()
         m = re.search(r"^[a-z_0-9]+ (=) ", t, re.M)

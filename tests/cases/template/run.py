@@ -24,6 +24,8 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+import caselib  # noqa: E402
 COLUMNS = ["name", "check", "stage", "damage", "input", "limit_nm", "offset_nm", "expect", "what"]
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_FILES = {"gds": ("--kit-gds", "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"),
@@ -33,34 +35,9 @@ SOURCE_KEYS = {"gds": "kit_gds", "lef": "kit_lef", "tech-lef": "kit_tech_lef"}
 EXPECTS = {"measure": ("measured", "error"), "compare": ("equal", "differs", "error")}
 
 
-def bad_cases(msg):
-    print(msg, file=sys.stderr)
-    sys.exit(2)
-
-
 def read_cases(path):
-    rows, header = [], None
-    with open(path) as f:
-        for n, line in enumerate(f, start=1):
-            line = line.rstrip("\n")
-            if not line or line.startswith("#"):
-                continue
-            cols = line.split("\t")
-            if header is None:
-                if cols != COLUMNS:
-                    bad_cases("%s:%d: header %r, want %r" % (path, n, cols, COLUMNS))
-                header = cols
-                continue
-            if len(cols) != len(header):
-                bad_cases("%s:%d: %d columns, want %d" % (path, n, len(cols), len(header)))
-            r = dict(zip(header, cols))
-            if r["expect"] not in EXPECTS.get(r["stage"], ()):
-                bad_cases("%s:%d: stage %r with expect %r" % (path, n, r["stage"], r["expect"]))
-            r["line"] = n
-            rows.append(r)
-    if not rows:
-        bad_cases("%s: no case" % path)
-    return rows
+    return caselib.read_cases(path, COLUMNS, lambda r: None if r["expect"] in EXPECTS.get(r["stage"], ())
+                              else "stage %r with expect %r" % (r["stage"], r["expect"]))
 
 
 def damage(args, log):
@@ -89,7 +66,7 @@ def main():
     a = ap.parse_args()
     rows = read_cases(a.cases)
     os.makedirs(a.out, exist_ok=True)
-    table, bad = [], 0
+    table = []
     for r in rows:
         d = os.path.join(a.out, r["name"])
         shutil.rmtree(d, ignore_errors=True)
@@ -162,19 +139,12 @@ def main():
                 f.write("  " + n + "\n")
             f.write("".join(log))
             f.write("$ %s\nexit %s\n--- stdout\n%s--- stderr\n%s" % (cmd, rc, out[-20000:], err[-20000:]))
-        subprocess.run(["bash", "flow/result.sh", r["check"], r["name"], "pass" if ok else "fail", rep], check=True)
+        caselib.record(r, ok, rep)
         last = err.strip().splitlines()[-1][:220] if got == "error" and err.strip() else ""
         print("%-5s %s %s: expect %s, got %s%s  %s" % ("PASS" if ok else "FAIL", r["check"], r["name"], r["expect"], got,
                                                     "".join("; " + n for n in notes), last))
         table.append([r[c] for c in COLUMNS[:-1]] + [got, "pass" if ok else "fail"])
-        bad += not ok
-    with open(os.path.join(a.out, "cases.tsv.tmp"), "w") as f:
-        f.write("\t".join(COLUMNS[:-1] + ["got", "verdict"]) + "\n")
-        for t in table:
-            f.write("\t".join(t) + "\n")
-    os.replace(os.path.join(a.out, "cases.tsv.tmp"), os.path.join(a.out, "cases.tsv"))
-    print("template cases: %d, %d not as expected (%s)" % (len(table), bad, os.path.join(a.out, "cases.tsv")))
-    return 1 if bad else 0
+    return 1 if caselib.write_table(a.out, COLUMNS, table, "template") else 0
 
 
 if __name__ == "__main__":

@@ -27,6 +27,9 @@ import klayout.db as db
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "flow", "klayout"))
 import checklib as cl  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import caselib  # noqa: E402
+
 
 def die(msg):
     print("make_copy.py: " + msg, file=sys.stderr)
@@ -124,17 +127,10 @@ def main():
         if kind == "cut-bytes":
             write_bytes(out, b[:len(b) // 2])
             return
-        recs, i = [], 0
-        while i + 4 <= len(b):
-            n = int.from_bytes(b[i:i + 2], "big")
-            if n < 4:
-                die("%s: bad record length at byte %d" % (src, i))
-            recs.append(i)
-            if b[i + 2:i + 4] == b"\x04\x00":  # ENDLIB: what follows is padding
-                break
-            i += n
-        k = recs[len(recs) // 2]
-        write_bytes(out, b[:k + 2] + b"\xff\xff" + b[k + 4:])
+        try:
+            write_bytes(out, caselib.garble_gds_record(b))
+        except ValueError as e:
+            die("%s: %s" % (src, e))
     else:
         die("unknown copy %s" % kind)
 

@@ -18,38 +18,16 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+import caselib  # noqa: E402
 COLUMNS = ["name", "check", "damage", "kit_cell", "limit_nm", "offset_nm", "expect", "what"]
 XOR = "flow/klayout/xor.py"
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 
 def read_cases(path):
-    rows, header = [], None
-    with open(path) as f:
-        for n, line in enumerate(f, start=1):
-            line = line.rstrip("\n")
-            if not line or line.startswith("#"):
-                continue
-            cols = line.split("\t")
-            if header is None:
-                if cols != COLUMNS:
-                    print("%s:%d: header %r, want %r" % (path, n, cols, COLUMNS), file=sys.stderr)
-                    sys.exit(2)
-                header = cols
-                continue
-            if len(cols) != len(header):
-                print("%s:%d: %d columns, want %d" % (path, n, len(cols), len(header)), file=sys.stderr)
-                sys.exit(2)
-            r = dict(zip(header, cols))
-            if not (r["expect"] in ("differs", "error") or r["expect"].startswith("equal:")):
-                print("%s:%d: expect %r is not equal:..., differs or error" % (path, n, r["expect"]), file=sys.stderr)
-                sys.exit(2)
-            r["line"] = n
-            rows.append(r)
-    if not rows:
-        print("%s: no case" % path, file=sys.stderr)
-        sys.exit(2)
-    return rows
+    return caselib.read_cases(path, COLUMNS, lambda r: None if r["expect"] in ("differs", "error") or r["expect"].startswith("equal:")
+                              else "expect %r is not equal:..., differs or error" % r["expect"])
 
 
 def main():
@@ -60,7 +38,7 @@ def main():
     rows = read_cases(a.cases)
     os.makedirs(a.out, exist_ok=True)
     env = dict(os.environ, EVF_RESULTS=os.path.join(a.out, "results"))
-    table, bad = [], 0
+    table = []
     for r in rows:
         d = os.path.join(a.out, r["name"])
         shutil.rmtree(d, ignore_errors=True)
@@ -129,19 +107,12 @@ def main():
                 f.write("  " + n + "\n")
             f.write("".join(log))
             f.write("$ %s\nexit %s\n--- stdout\n%s--- stderr\n%s" % (cmd, rc, out, err))
-        subprocess.run(["bash", "flow/result.sh", r["check"], r["name"], "pass" if ok else "fail", rep], check=True)
+        caselib.record(r, ok, rep)
         print("%-5s %s %s: expect %s, got %s%s%s" % ("PASS" if ok else "FAIL", r["check"], r["name"], r["expect"], got,
                                                   "".join("; " + n for n in notes),
                                                   ("  " + err.strip().splitlines()[-1][:200]) if got == "error" and err.strip() else ""))
         table.append([r[c] for c in COLUMNS[:-1]] + [got, "pass" if ok else "fail"])
-        bad += not ok
-    with open(os.path.join(a.out, "cases.tsv.tmp"), "w") as f:
-        f.write("\t".join(COLUMNS[:-1] + ["got", "verdict"]) + "\n")
-        for t in table:
-            f.write("\t".join(t) + "\n")
-    os.replace(os.path.join(a.out, "cases.tsv.tmp"), os.path.join(a.out, "cases.tsv"))
-    print("xor cases: %d, %d not as expected (%s)" % (len(table), bad, os.path.join(a.out, "cases.tsv")))
-    return 1 if bad else 0
+    return 1 if caselib.write_table(a.out, COLUMNS, table, "xor") else 0
 
 
 if __name__ == "__main__":
