@@ -5,7 +5,7 @@
 .PHONY: gates-report gates-report-check
 TEST_TARGETS += gates-report-check
 EXPECT += gates/report
-GATES_REPORT_SRC := flow/gates_report.py $(SPEC) tests/cases/drc/cases.tsv tests/cases/lvs/cases.tsv \
+GATES_REPORT_SRC := flow/gates_report.py tests/cases/caselib.py $(SPEC) tests/cases/drc/cases.tsv tests/cases/lvs/cases.tsv \
   tests/cases/lef/cases.tsv tests/cases/xor/cases.tsv tests/cases/template/cases.tsv
 gates-report: $(GATES_REPORT_SRC)
 	python3 flow/gates_report.py reports/gates.md

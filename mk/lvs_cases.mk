@@ -10,7 +10,7 @@
 # small decks that give the MOS devices a tolerance, none, or a statement the reader cannot read.
 #   make lvs-cases lvs-setup
 LVS_CASE_DIR := $(BUILD)/lvs-cases
-LVS_CASE_SRC := tests/cases/lvs/cases.tsv tests/cases/lvs/lvs_cases.py tests/cases/lvs/run_cases.py $(SPEC)
+LVS_CASE_SRC := tests/cases/caselib.py tests/cases/lvs/cases.tsv tests/cases/lvs/lvs_cases.py tests/cases/lvs/run_cases.py $(SPEC)
 LVS_CASE_GDS := $(addprefix $(LVS_CASE_DIR)/,w-gds-past.gds w-gds-at.gds l-gds-past.gds l-gds-at.gds)
 # the deck fixtures (tests/cases/lvs/decks/NAME) and the exit each must give: 1 a MOS tolerance that
 # differs from the specification, 0 none, 2 the reader cannot run (a statement it cannot read; a folder
