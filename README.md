@@ -45,7 +45,8 @@ clock rate). Set `CORNERS = typ slow` so that ORFS repairs timing at both corner
 **What `make` writes**: everything under `build/` (git-ignored: cell GDS in `build/gds`, extractions in
 `build/pex`, reports in `build/reports`, routed blocks in `build/designs`), and it regenerates the committed
 views and reports (`views/lef`, `views/lib`, `reports/*.md`). **How long** on 2 cores (`taskset -c 0,1` of
-an 8-core AMD EPYC): `make test` from a clean clone with an empty HOME (`.ci/run`) 2758 s at ecf78f5 (5418 CPU s, `reports/ci-times.md`;
+an 8-core AMD EPYC): `make test` from a clean clone with an empty HOME (`.ci/run`) 2800 s at af1bc0c on an otherwise idle
+machine (5522 CPU s, `reports/ci-times.md`), 2758 s at ecf78f5 (5418 CPU s;
 table searches ran on six other cores for its first 20 minutes), 3149 s at b0bb54e (6187 CPU s; another
 `make test` ran on five other cores for its first 46 minutes), 2791 s at 7e14721 on an otherwise idle machine (5506 CPU s, before the layout gates' cases), 2270 s at fc3c106 before the divider's
 Liberty, figures and independent bench and the ser8div block; `make` from a clean clone 7962 s (2.2 h) at 2aa5668 on cores 6,7 of the same machine,
